@@ -1,0 +1,90 @@
+"""Magic: full DRC and extraction (LVS netlist, or netlist with parasitic capacitance)."""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ToolError, pdk_root, run
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    count: int                      # error boxes, counted from `drc listall why`
+    by_rule: dict = field(default_factory=dict)
+
+    @property
+    def clean(self):
+        return self.count == 0
+
+
+def _magic(script, rundir, log):
+    rc = pdk_root() / "libs.tech/magic/sky130A.magicrc"
+    tcl = Path(rundir) / f"{log}.tcl"
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    tcl.write_text(script + "\nquit -noprompt\n")
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], rundir, f"{log}.log")
+
+
+def _check_gds(gds):
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise ToolError(f"{gds}: GDS not found")
+    return gds
+
+
+def drc(gds, top, rundir):
+    """Magic DRC, style drc(full) (the default drc(fast) skips rules), on cell TOP of GDS."""
+    gds = _check_gds(gds)
+    out = _magic(f"""
+gds read {gds}
+if {{[lsearch [cellname list allcells] {top}] < 0}} {{ puts "AFERR no cell {top}"; quit -noprompt }}
+load {top}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+# count boxes from listall: `drc list count total` undercounts (TOOLCHAIN.md)
+foreach {{why boxes}} [drc listall why] {{ puts "AFDRC [llength $boxes]\t$why" }}
+puts "AFDRC_END"
+""", rundir, "magic_drc")
+    if "AFERR" in out:
+        raise ToolError(f"{gds}: no cell {top} in it")
+    if "AFDRC_END" not in out:
+        raise ToolError(f"{Path(rundir) / 'magic_drc.log'}: Magic stopped before the DRC finished")
+    by_rule = {}
+    for m in re.finditer(r"^AFDRC (\d+)\t(.*)$", out, re.M):
+        by_rule[m.group(2)] = by_rule.get(m.group(2), 0) + int(m.group(1))
+    return DrcResult("magic", sum(by_rule.values()), by_rule)
+
+
+def extract(gds, top, rundir, parasitics=False):
+    """Extract TOP from GDS; return the SPICE path. parasitics=True adds capacitance to
+    substrate and between nets (ext2spice cthresh 0); the LVS form has devices only."""
+    gds = _check_gds(gds)
+    rundir = Path(rundir)
+    # ext2spice must run in the folder holding the .ext files: with `extract path` it
+    # silently wrote nothing (TOOLCHAIN.md)
+    if parasitics:
+        body = """extract style ngspice()
+extract do all
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0"""
+    else:
+        body = """extract all
+ext2spice lvs"""
+    name = f"{top}{'.pex' if parasitics else ''}.spice"
+    out_file = rundir / name
+    if out_file.exists():
+        out_file.unlink()
+    _magic(f"""
+gds read {gds}
+load {top}
+select top cell
+{body}
+ext2spice -o {name}
+""", rundir, "magic_ext_pex" if parasitics else "magic_ext")
+    if not out_file.is_file() or ".subckt" not in out_file.read_text().lower():
+        raise ToolError(f"{out_file}: Magic wrote no netlist for {top}")
+    return out_file

@@ -1,0 +1,43 @@
+"""ngspice in batch mode, one thread per run, one run folder per deck.
+
+Results come back as a dict of the deck's `.meas`/`meas` values (lower-case names);
+a measurement ngspice could not make is missing from the dict, never a made-up number.
+"""
+import re
+from pathlib import Path
+
+from . import ToolError, pdk_root, run
+
+CORNERS = {
+    # name: (model section, temperature C, supply V) -- the kit's Liberty corner names
+    "tt": ("tt", 25.0, 1.80),
+    "ss": ("ss", 100.0, 1.60),
+    "ff": ("ff", -40.0, 1.95),
+}
+
+
+def model_lib():
+    return pdk_root() / "libs.tech/combined/sky130.lib.spice"
+
+
+def kit_spice():
+    return pdk_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def simulate(deck, rundir, name="deck"):
+    """Write DECK to RUNDIR/NAME.sp and run it; return {measure: float}."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    # This ngspice is built with OpenMP and ignores OMP_NUM_THREADS: one thread per run
+    # has to be set in a .spiceinit beside the deck (TOOLCHAIN.md).
+    (rundir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    sp = rundir / f"{name}.sp"
+    sp.write_text(deck)
+    out = run(["ngspice", "-b", sp.name], rundir, f"{name}.log")
+    if re.search(r"^\s*(Error|error):", out, re.M) or "Simulation interrupted" in out:
+        line = next(l for l in out.splitlines() if "rror" in l or "interrupted" in l)
+        raise ToolError(f"{rundir / (name + '.log')}: ngspice: {line.strip()[:200]}")
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
