@@ -33,7 +33,7 @@ def simulate(deck, rundir, name="deck"):
     rundir.mkdir(parents=True, exist_ok=True)
     # This ngspice is built with OpenMP and ignores OMP_NUM_THREADS: one thread per run
     # has to be set in a .spiceinit beside the deck (TOOLCHAIN.md).
-    (rundir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (rundir / ".spiceinit").write_text("set num_threads=1\n")
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
     out = run(["ngspice", "-b", sp.name], rundir, f"{name}.log")
