@@ -1,0 +1,73 @@
+"""The 12-transition bench: our schematic passes, a broken netlist fails, bad input is refused,
+and the bench reproduces the reference figures for the kit's xor2_1 (TOOLCHAIN.md)."""
+import os
+from pathlib import Path
+
+import pytest
+
+from afslice.bench import transitions as tb
+from afslice.tools import ToolError
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
+BROKEN = ROOT / "tests/cases/af_xnx2_1_nofeedback.spice"
+XNX = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
+SWING = 0.1          # swing limit, fraction of VDD
+
+
+@pytest.fixture
+def kit():
+    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir():
+        pytest.skip("nokit")
+
+
+def test_sequence_covers_every_ordered_pair():
+    pairs = list(zip(tb.SEQUENCE, tb.SEQUENCE[1:]))
+    assert sorted(pairs) == [(a, b) for a in range(4) for b in range(4) if a != b]
+    assert tb.SEQUENCE[:6] == (0, 1, 0, 2, 0, 3)     # 00->01->00->10->00->11 as in the paper
+
+
+def test_schematic_tt(kit, tmp_path):
+    ok, r = tb.check_function(SCHEMATIC, "af_xnx2_1", "tt", tmp_path, XNX, swing_limit=SWING)
+    assert ok and r.functional
+    assert r.swing_margin < SWING * r.vdd
+    assert len(r.states) == 13 and len(r.transitions) == 12
+    # 8 of the 12 transitions switch both outputs; each is measured from its one switching input
+    assert sum(len(t.delays) for t in r.transitions) == 16
+    assert all(0 < d < 1e-9 for t in r.transitions for d in t.delays.values())
+    assert 0 < r.power < 1e-4
+    assert r.pdp == pytest.approx(r.worst_delay * r.power)
+
+
+def test_broken_feedback_fails_swing_at_00(kit, tmp_path):
+    ok, r = tb.check_function(BROKEN, "af_xnx2_1", "tt", tmp_path, XNX, swing_limit=SWING)
+    assert not ok
+    bad = r.swing_failures(SWING * r.vdd)
+    assert bad, "the broken netlist passed the swing check"
+    assert {(s.inputs["A"], s.inputs["B"]) for s in bad} == {(0, 0)}
+    assert all(s.margin > SWING * r.vdd for s in bad)
+
+
+def test_kit_xor2_1_reference(kit, tmp_path):
+    # TOOLCHAIN.md: kit xor2_1 extracted, tt, this bench with buf_1 drive and load
+    # (extracted the same way): 154.5 ps worst delay, 6.05 uW cell supply
+    from afslice.bench.kitcells import KIT_OUTPUTS, extract_kit_cell
+    cell = "sky130_fd_sc_hd__xor2_1"
+    net = extract_kit_cell(cell, tmp_path / "xor")
+    buf = extract_kit_cell("sky130_fd_sc_hd__buf_1", tmp_path / "buf")
+    r = tb.run_bench(net, cell, "tt", tmp_path / "run", KIT_OUTPUTS[cell], buf=buf)
+    assert r.functional
+    assert r.worst_delay == pytest.approx(154.5e-12, rel=0.03)
+    assert r.power == pytest.approx(6.05e-6, rel=0.03)
+
+
+def test_bad_input_is_refused(kit, tmp_path):
+    with pytest.raises(ToolError, match="not found"):
+        tb.run_bench(tmp_path / "none.spice", "af_xnx2_1", "tt", tmp_path, XNX)
+    with pytest.raises(ToolError, match="no .subckt nope"):
+        tb.run_bench(SCHEMATIC, "nope", "tt", tmp_path, XNX)
+    with pytest.raises(ToolError, match="pins"):
+        tb.run_bench(SCHEMATIC, "af_xnx2_1", "tt", tmp_path, {"X": XNX["X"]})
+    with pytest.raises(ToolError, match="unknown corner"):
+        tb.run_bench(SCHEMATIC, "af_xnx2_1", "xx", tmp_path, XNX)
+    assert not list(tmp_path.iterdir()), "a refused run wrote files"
