@@ -1,0 +1,333 @@
+"""LEF view generated from the layout, and the checks that keep a committed LEF honest.
+
+The LEF is derived, never hand-edited: write_lef() reads the GDS, lef_matches() regenerates
+and compares, pin_on_shape() proves every pin rectangle sits on the li1/met shape that
+carries the pin's label.
+"""
+import os
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from afslice.tech import layers as L
+from afslice.tools import ToolError
+
+# Routing layers that carry pins and obstructions, in LEF order, with their LEF names.
+ROUTING = [(L.LI1, "li1"), (L.MET1, "met1"), (L.MET2, "met2")]
+SUPPLY = {"VPWR": "POWER", "VGND": "GROUND"}
+BODY = {"VPB": ("nwell", "POWER"), "VNB": ("pwell", "GROUND")}
+# Output names of the kit and of our cells (af_xnx2_1: X, XN); anything else is an input
+# unless the caller's directions say so (kit inputs include C and S, so they are not here).
+OUTPUTS = {"X", "XN", "Y", "Q", "Q_N", "SUM", "COUT", "CO"}
+# The kit draws the VNB pwell as each nmos diffusion island grown by 0.13 um (measured on
+# 221 of the kit's LEFs); the GDS carries no pwell layer, so we rebuild it the same way.
+PWELL_MARGIN_UM = 0.13
+
+
+def load_cell(gds, cell):
+    """Read GDS and return (layout, cell); one-line ToolError on a missing/corrupt file or cell."""
+    path = Path(gds)
+    if not path.is_file():
+        raise ToolError(f"{path}: GDS not found")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise ToolError(f"{path}: cannot read GDS ({str(e).splitlines()[0][:120]})") from None
+    c = ly.cell(cell)
+    if c is None:
+        raise ToolError(f"{path}: no cell {cell!r}")
+    return ly, c
+
+
+def region(ly, c, layer):
+    """Merged flat region of one (layer, datatype) of the cell and its children."""
+    li = ly.find_layer(*layer)
+    if li is None:
+        return db.Region()
+    return db.Region(c.begin_shapes_rec(li)).merged()
+
+
+def cell_box(ly, c, fallback_bbox=False):
+    """The cell's placement box: prBoundary, else areaid.standardc (kit cells carry their
+    boundary on a layer our map does not use, but always an areaid.standardc box of the same
+    size on single-height cells), else (only if asked) the bounding box of everything."""
+    for layer in (L.PR_BOUNDARY, L.AREAID_SC):
+        r = region(ly, c, layer)
+        if not r.is_empty():
+            return r.bbox()
+    if fallback_bbox and not c.bbox().empty():
+        return c.bbox()
+    raise ToolError(f"{c.name}: no prBoundary {L.PR_BOUNDARY} box to size the cell")
+
+
+def top_texts(ly, c, layers):
+    """Texts drawn in the cell itself on the given layers: [(string, Point)].
+    Only the top cell: labels inside placed child cells are the children's pins, not ours."""
+    out = []
+    for layer in layers:
+        li = ly.find_layer(*layer)
+        if li is None:
+            continue
+        for s in c.shapes(li).each():
+            if s.is_text():
+                out.append((s.text.string, s.text.trans.disp))
+    return out
+
+
+def rects(reg):
+    """Decompose a merged region into rectangles the way the kit LEF does: horizontal slabs,
+    vertically stacked slabs of the same width joined. Non-Manhattan pieces stay polygons.
+    Returns (sorted boxes, sorted polygons) for deterministic output."""
+    boxes, polys = [], []
+    for p in reg.merged().each():
+        if not p.is_box() and any(e.dx() and e.dy() for e in p.each_edge()):
+            polys.append(p)
+            continue
+        # Cut at every vertex height; within a band the merged pieces are maximal intervals.
+        ys = sorted({q.y for q in p.each_point_hull()} | {q.y for h in range(p.holes())
+                                                           for q in p.each_point_hole(h)})
+        bb, shape = p.bbox(), db.Region(p)
+        merged = []
+        for y0, y1 in zip(ys, ys[1:]):
+            band = shape & db.Region(db.Box(bb.left, y0, bb.right, y1))
+            for b in sorted((q.bbox() for q in band.each()), key=lambda b: b.left):
+                for i, m in enumerate(merged):
+                    if m.left == b.left and m.right == b.right and m.top == b.bottom:
+                        merged[i] = db.Box(m.left, m.bottom, m.right, b.top)
+                        break
+                else:
+                    merged.append(b)
+        boxes += merged
+    boxes.sort(key=lambda b: (-b.top, b.left, -b.bottom, b.right))
+    polys.sort(key=lambda p: (-p.bbox().top, p.bbox().left, str(p)))
+    return boxes, polys
+
+
+def _um(v, dbu):
+    return f"{round(v * dbu, 3) + 0.0:.3f}"  # + 0.0 avoids "-0.000"
+
+
+def _geometry(reg, dbu, indent):
+    boxes, polys = rects(reg)
+    lines = [f"{indent}RECT {' '.join(_um(v, dbu) for v in (b.left, b.bottom, b.right, b.top))} ;"
+             for b in boxes]
+    for p in polys:
+        pts = " ".join(f"{_um(q.x, dbu)} {_um(q.y, dbu)}" for q in p.each_point_hull())
+        lines.append(f"{indent}POLYGON {pts} ;")
+    return lines
+
+
+def pin_shapes(ly, c):
+    """({pin name: {lef layer name: region}}, {(layer, datatype): region of pin shapes}), in cell
+    coordinates. A routing pin is every merged shape its label sits on; a body pin is the
+    well. Raises ToolError if one shape carries two names (a short) or a label hits nothing."""
+    pins, used, used_regions = {}, {}, {}
+    for layer, name in ROUTING:
+        merged = list(region(ly, c, layer).each())
+        for text, pt in top_texts(ly, c, [L.LABEL_OF[layer], L.PIN_OF[layer]]):
+            hit = [i for i, p in enumerate(merged) if p.inside(pt)]
+            if not hit:
+                raise ToolError(f"{c.name}: label {text!r} on {name} at {pt} touches no {name} shape")
+            for i in hit:
+                if (layer, i) not in used:
+                    used_regions.setdefault(layer, db.Region()).insert(merged[i])
+                owner = used.setdefault((layer, i), text)
+                if owner != text:
+                    raise ToolError(f"{c.name}: one {name} shape carries pins {owner!r} and {text!r}")
+                pins.setdefault(text, {}).setdefault(name, db.Region()).insert(merged[i])
+    body = {t for t, _ in top_texts(ly, c, [L.NWELL_LABEL, L.PWELL_LABEL])}
+    if "VPB" in body:
+        pins.setdefault("VPB", {})["nwell"] = region(ly, c, L.NWELL)
+    if "VNB" in body:
+        nwell = region(ly, c, L.NWELL)
+        islands = (region(ly, c, L.DIFF) - nwell).merged()
+        grow = round(PWELL_MARGIN_UM / ly.dbu)
+        pw = db.Region([p.bbox().enlarged(grow, grow) for p in islands.each()])
+        pins.setdefault("VNB", {})["pwell"] = (pw + region(ly, c, L.PWELL_PIN)).merged()
+    return pins, used_regions
+
+
+def lef_text(ly, c, directions=None):
+    """The MACRO text for cell c (a full LEF file with header), deterministic."""
+    directions = directions or {}
+    box = cell_box(ly, c)
+    move = db.Trans(-box.left, -box.bottom)  # LEF ORIGIN 0 0 is the box's lower left
+    dbu = ly.dbu
+    pins, used = pin_shapes(ly, c)
+    if not pins:
+        raise ToolError(f"{c.name}: no pin labels found")
+    out = ["VERSION 5.7 ;", '  NOWIREEXTENSIONATPIN ON ;', '  DIVIDERCHAR "/" ;',
+           '  BUSBITCHARS "[]" ;', f"MACRO {c.name}", "  CLASS CORE ;",
+           f"  FOREIGN {c.name} ;", "  ORIGIN 0.000 0.000 ;",
+           f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
+           "  SYMMETRY X Y ;", "  SITE unithd ;"]
+    for name in sorted(pins):
+        if name in SUPPLY or name in BODY:
+            direction, use = "INOUT", SUPPLY.get(name) or BODY[name][1]
+        else:
+            direction = directions.get(name, "OUTPUT" if name in OUTPUTS else "INPUT").upper()
+            if direction not in ("INPUT", "OUTPUT", "INOUT"):
+                raise ToolError(f"{c.name}: pin {name} has unknown direction {direction!r}")
+            use = "SIGNAL"
+        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if name in SUPPLY:
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for lname in ("li1", "met1", "met2", "nwell", "pwell"):
+            if lname in pins[name]:
+                out.append(f"      LAYER {lname} ;")
+                out += _geometry(pins[name][lname].transformed(move), dbu, "        ")
+        out += ["    END", f"  END {name}"]
+    obs = []
+    for layer, lname in ROUTING:
+        rest = region(ly, c, layer) - used.get(layer, db.Region())
+        if not rest.is_empty():
+            obs.append(f"      LAYER {lname} ;")
+            obs += _geometry(rest.transformed(move), dbu, "        ")
+    if obs:
+        out += ["  OBS"] + obs + ["  END"]
+    out += [f"END {c.name}", "END LIBRARY", ""]
+    return "\n".join(out)
+
+
+def write_atomic(out, text):
+    """Write text to a temp file beside OUT, then rename: a failed run leaves OUT as it was."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, out)
+
+
+def write_lef(gds, cell, out, directions=None):
+    """Write the LEF of CELL from GDS to OUT (temp file then rename). directions maps pin
+    name to INPUT/OUTPUT/INOUT for signal pins not covered by the OUTPUTS table."""
+    ly, c = load_cell(gds, cell)
+    text = lef_text(ly, c, directions)
+    write_atomic(out, text)
+    return Path(out)
+
+
+# ---- reading LEF back (only what we write: macros, pins, ports, obs, rect/polygon) ----
+
+
+
+def parse_lef(text, dbu=0.001):
+    """{macro: {"attrs": {KEY: value}, "pins": {name: {"attrs":{}, "layers":{layer: Region}}},
+    "obs": {layer: Region}}}, coordinates in dbu."""
+    macros, m, pin, layers, layer = {}, None, None, None, None
+    to = lambda s: round(float(s) / dbu)
+    for raw in text.splitlines():
+        words = raw.replace(";", " ").split()
+        if not words:
+            continue
+        k = words[0]
+        if k == "MACRO":
+            m = macros[words[1]] = {"attrs": {}, "pins": {}, "obs": {}}
+        elif m is None:
+            continue
+        elif k == "PIN":
+            pin = m["pins"][words[1]] = {"attrs": {}, "layers": {}}
+            layers = pin["layers"]
+        elif k == "OBS":
+            pin, layers = None, m["obs"]
+        elif k == "LAYER":
+            layer = words[1]
+            layers.setdefault(layer, db.Region())
+        elif k == "RECT":
+            x1, y1, x2, y2 = (to(v) for v in words[1:5])
+            layers[layer].insert(db.Box(x1, y1, x2, y2))
+        elif k == "POLYGON":
+            v = [to(x) for x in words[1:]]
+            layers[layer].insert(db.Polygon([db.Point(v[i], v[i + 1]) for i in range(0, len(v), 2)]))
+        elif k in ("PORT", "END"):
+            if k == "END" and len(words) > 1 and words[1] in macros:
+                m = pin = None
+            continue
+        else:
+            (pin["attrs"] if pin is not None else m["attrs"])[k] = " ".join(words[1:])
+    return macros
+
+
+def _compare(name, a, b):
+    """Differences between two parsed macros (a = expected/regenerated, b = other)."""
+    diffs = []
+    for k in sorted(set(a["attrs"]) | set(b["attrs"])):
+        if a["attrs"].get(k) != b["attrs"].get(k):
+            diffs.append(f"{name}: {k} {a['attrs'].get(k)!r} vs {b['attrs'].get(k)!r}")
+    for p in sorted(set(a["pins"]) | set(b["pins"])):
+        if p not in a["pins"] or p not in b["pins"]:
+            diffs.append(f"{name}: pin {p} only in {'first' if p in a['pins'] else 'second'}")
+            continue
+        pa, pb = a["pins"][p], b["pins"][p]
+        for k in sorted(set(pa["attrs"]) | set(pb["attrs"])):
+            if pa["attrs"].get(k) != pb["attrs"].get(k):
+                diffs.append(f"{name}: pin {p} {k} {pa['attrs'].get(k)!r} vs {pb['attrs'].get(k)!r}")
+        diffs += _geom(f"{name}: pin {p}", pa["layers"], pb["layers"])
+    diffs += _geom(f"{name}: OBS", a["obs"], b["obs"])
+    return diffs
+
+
+def _geom(what, la, lb):
+    diffs = []
+    for layer in sorted(set(la) | set(lb)):
+        x = la.get(layer, db.Region()) ^ lb.get(layer, db.Region())
+        if not x.is_empty():
+            diffs.append(f"{what} {layer} geometry differs over {x.area() * 1e-6:.4f} um2 "
+                         f"(first at {x.bbox()})")
+    return diffs
+
+
+def compare_lef(text_a, text_b, macro):
+    """Differences in MACRO between two LEF texts, geometry compared as merged areas."""
+    a, b = parse_lef(text_a).get(macro), parse_lef(text_b).get(macro)
+    if a is None or b is None:
+        return [f"{macro}: macro missing from {'first' if a is None else 'second'} LEF"]
+    return _compare(macro, a, b)
+
+
+def lef_matches(gds, cell, committed_lef, directions=None):
+    """Regenerate CELL's LEF from GDS and compare with the committed file. [] means equal;
+    else one line per difference (attributes, pins, geometry, or text formatting)."""
+    path = Path(committed_lef)
+    if not path.is_file():
+        raise ToolError(f"{path}: LEF not found")
+    ly, c = load_cell(gds, cell)
+    fresh, old = lef_text(ly, c, directions), path.read_text()
+    if fresh == old:
+        return []
+    diffs = compare_lef(fresh, old, cell)
+    return diffs or [f"{path}: same content as regenerated but formatting differs"]
+
+
+def pin_on_shape(lef, gds):
+    """Check each pin rectangle of every macro in LEF lies inside the GDS shape that carries
+    that pin's label (routing layers only; wells are derived). Returns a list of problems."""
+    path = Path(lef)
+    if not path.is_file():
+        raise ToolError(f"{path}: LEF not found")
+    macros = parse_lef(path.read_text())
+    if not macros:
+        raise ToolError(f"{path}: no MACRO in LEF")
+    problems = []
+    for name, m in sorted(macros.items()):
+        ly, c = load_cell(gds, name)
+        box = cell_box(ly, c)
+        move = db.Trans(-box.left, -box.bottom)
+        pins, _ = pin_shapes(ly, c)
+        for p, pin in sorted(m["pins"].items()):
+            for lname, reg in sorted(pin["layers"].items()):
+                if lname not in dict((n, l) for l, n in ROUTING):
+                    continue
+                shape = pins.get(p, {}).get(lname)
+                if shape is None:
+                    problems.append(f"{name}: pin {p} on {lname} has no labelled {lname} shape in {gds}")
+                    continue
+                off = reg - shape.transformed(move)
+                if not off.is_empty():
+                    problems.append(f"{name}: pin {p} {lname} leaves its labelled shape by "
+                                    f"{off.area() * ly.dbu ** 2:.4f} um2 at {off.bbox()}")
+    return problems

@@ -1,0 +1,107 @@
+"""LEF view: generated from the layout, compared with the kit, and checks that can fail."""
+import os
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from afslice.tools import ToolError
+from afslice.views import lef
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+CELL = "sky130_fd_sc_hd__xor2_1"
+
+
+@pytest.fixture
+def xor2(tmp_path):
+    """The kit's xor2_1 written alone to a GDS in tmp_path (stands in for our cell)."""
+    if not KIT.is_dir():
+        pytest.skip("nokit")
+    ly = db.Layout()
+    ly.read(str(KIT / "gds" / "sky130_fd_sc_hd.gds"))
+    out = tmp_path / "xor2.gds"
+    ly.cell(CELL).write(str(out))
+    return out
+
+
+def test_lef_geometry_equals_kit(xor2, tmp_path):
+    out = lef.write_lef(xor2, CELL, tmp_path / "xor2.lef")
+    diffs = lef.compare_lef(out.read_text(), (KIT / "lef" / "sky130_fd_sc_hd.lef").read_text(), CELL)
+    # Pins, directions, rails, nwell and every li1/met1 rectangle must agree with the kit.
+    # What we do not write: antenna areas, R90 symmetry; the VNB pwell stub is the pin
+    # square only (the kit's reaches 20 nm further up to meet the pwell).
+    for d in diffs:
+        assert ("ANTENNA" in d or "SYMMETRY" in d or "pin VNB pwell" in d), d
+    assert any("SYMMETRY" in d for d in diffs)  # the comparison does see differences
+    text = out.read_text()
+    assert "RECT 0.840 1.075 1.390 1.275 ;" in text  # pin A as the kit writes it
+    assert "  SIZE 3.220 BY 2.720 ;" in text
+
+
+def test_deterministic(xor2, tmp_path):
+    a = lef.write_lef(xor2, CELL, tmp_path / "a.lef").read_bytes()
+    b = lef.write_lef(xor2, CELL, tmp_path / "b.lef").read_bytes()
+    assert a == b
+
+
+def test_directions_table(xor2, tmp_path):
+    text = lef.write_lef(xor2, CELL, tmp_path / "x.lef", {"A": "inout"}).read_text()
+    pin_a = text.split("PIN A\n")[1].split("END A")[0]
+    assert "DIRECTION INOUT ;" in pin_a
+    pin_x = text.split("PIN X\n")[1].split("END X")[0]
+    assert "DIRECTION OUTPUT ;" in pin_x
+
+
+def test_pin_on_shape_passes_then_fails_when_moved(xor2, tmp_path):
+    good = lef.write_lef(xor2, CELL, tmp_path / "good.lef")
+    assert lef.pin_on_shape(good, xor2) == []
+    # Move pin A's rectangle 0.5 um up, off its li1 shape.
+    moved = tmp_path / "moved.lef"
+    moved.write_text(good.read_text().replace("RECT 0.840 1.075 1.390 1.275 ;",
+                                              "RECT 0.840 1.575 1.390 1.775 ;"))
+    problems = lef.pin_on_shape(moved, xor2)
+    assert len(problems) == 1 and "pin A li1" in problems[0]
+
+
+def test_lef_matches_detects_change(xor2, tmp_path):
+    good = lef.write_lef(xor2, CELL, tmp_path / "c.lef")
+    assert lef.lef_matches(xor2, CELL, good) == []
+    text = good.read_text()
+    edited = tmp_path / "edited.lef"
+    edited.write_text(text.replace("RECT 2.845 0.085 3.135 0.920 ;", "RECT 2.845 0.085 3.135 0.900 ;"))
+    diffs = lef.lef_matches(xor2, CELL, edited)
+    assert diffs and "OBS li1" in diffs[0]
+    edited.write_text(text.replace("SIZE 3.220 BY 2.720", "SIZE 3.680 BY 2.720"))
+    assert any("SIZE" in d for d in lef.lef_matches(xor2, CELL, edited))
+    edited.write_text(text.replace("  CLASS CORE ;", "  CLASS CORE ;   "))  # formatting only
+    assert lef.lef_matches(xor2, CELL, edited) == [
+        f"{edited}: same content as regenerated but formatting differs"]
+
+
+def test_bad_input_one_line_and_old_output_kept(xor2, tmp_path):
+    out = lef.write_lef(xor2, CELL, tmp_path / "keep.lef")
+    before = out.read_bytes()
+    with pytest.raises(ToolError, match=r"missing\.gds: GDS not found"):
+        lef.write_lef(tmp_path / "missing.gds", CELL, out)
+    bad = tmp_path / "corrupt.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage" * 3)
+    with pytest.raises(ToolError, match=r"corrupt\.gds: cannot read GDS") as err:
+        lef.write_lef(bad, CELL, out)
+    assert "\n" not in str(err.value)
+    with pytest.raises(ToolError, match=r"xor2\.gds: no cell 'nosuchcell'"):
+        lef.write_lef(xor2, "nosuchcell", out)
+    assert out.read_bytes() == before
+    assert [p.name for p in tmp_path.iterdir() if p.suffix == ".tmp"] == []
+
+
+def test_label_off_shape_is_an_error(tmp_path):
+    from afslice.tech import layers as L
+    ly = db.Layout()
+    c = ly.create_cell("lonely")
+    c.shapes(ly.layer(*L.PR_BOUNDARY)).insert(db.Box(0, 0, 460, 2720))
+    c.shapes(ly.layer(*L.LI1)).insert(db.Box(100, 1000, 300, 1200))
+    c.shapes(ly.layer(*L.LI1_LABEL)).insert(db.Text("A", db.Trans(400, 400)))
+    gds = tmp_path / "lonely.gds"
+    ly.write(str(gds))
+    with pytest.raises(ToolError, match="label 'A' on li1 .* touches no li1 shape"):
+        lef.write_lef(gds, "lonely", tmp_path / "lonely.lef")
