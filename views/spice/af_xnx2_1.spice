@@ -6,17 +6,17 @@
 * Units: the kit models set .option scale=1.0u, so w/l are microns.
 .subckt af_xnx2_1 A B VGND VNB VPB VPWR X XN
 * input inverter
-XPI BN B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
-XNI BN B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPI BN B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XNI BN B VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * XOR (Fig. 2a): MP1 passes B when A=0, MP2 passes A when B=0, MN0 passes BN when A=1
-XP1 X A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
-XP2 X B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
-XN0 X A BN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XP1 X A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XP2 X B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XN0 X A BN VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * XNOR (Fig. 2b): MN1 passes B when A=1, MN2 passes A when B=1, MP0 passes BN when A=0
-XN1 XN A B VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XN2 XN B A VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XP0 XN A BN VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
+XN1 XN A B VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN2 XN B A VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XP0 XN A BN VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
 * feedback pair
-XPF XN X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
-XNF X XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPF XN X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XNF X XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 .ends af_xnx2_1
