@@ -116,8 +116,12 @@ def build():
     py = d("poly_encl_licon_2side")             # poly past the licon along the gate
     lanes = R.lanes
     notch_half = h + d("polylicon_to_psdm")
-    g4pad_y = R.p_licon[0]
-    g3pad_y = R.n_licon[0]
+    # g3's and g4's contacts sit in the diffusion breaks, a device row tall: two licons
+    # stacked as on the source/drain strips
+    g3pad_ys = R.n_licon
+    g4pad_ys = R.p_licon
+    g3pad_y = (g3pad_ys[0][0], g3pad_ys[1][1])
+    g4pad_y = (g4pad_ys[0][0], g4pad_ys[1][1])
     n_islands = [(x["N0"] - diff_end, x["N2"] + diff_end), (x["N3"] - diff_end, x["N6"] + diff_end)]
     frame(dr, W, n_islands=n_islands, psdm_notches=[(x["g4pad"] - notch_half, x["g4pad"] + notch_half,
                                 g4pad_y[1] + d("polylicon_to_psdm"))])
@@ -136,20 +140,23 @@ def build():
     # g4: MNF, n only; up through the band into the p break to its contact
     g(L.POLY, x["g4"] - gl / 2, n_lo, x["g4"] + gl / 2, g4pad_y[1] + py)
 
-    # --- poly contacts (single: the band holds one licon height)
+    # --- poly contacts: single in the band (it holds one licon height), doubled in the breaks
     band = R.pad_licon
     pads = {"g1": (x["g1pad"], band), "g2": (x["g2"], band), "g5": (x["g5"], band),
             "g6": (x["g6pad"], band), "g3": (x["g3pad"], g3pad_y), "g4": (x["g4pad"], g4pad_y)}
+    cuts = {k: [band] for k in ("g1", "g2", "g5", "g6")}
+    cuts["g3"], cuts["g4"] = g3pad_ys, g4pad_ys
     for k, (cx, (y0, y1)) in pads.items():
         g(L.POLY, cx - px, y0 - py, cx + px, y1 + py)
-        dr.cut(L.LICON1, cx, (y0 + y1) / 2)
+        for c0, c1 in cuts[k]:
+            dr.cut(L.LICON1, cx, (c0 + c1) / 2)
     # g1 and g6 contacts sit at the cell ends: poly straps across the band to them
     g(L.POLY, x["g1pad"], band[0] - py, x["g1"], band[1] + py)
     g(L.POLY, x["g6"], band[0] - py, x["g6pad"], band[1] + py)
     # npc over the off-band contacts (the band's npc is in the frame); g4's merges with it
     npc = d("npc_encl_polylicon")
     cx, (y0, y1) = pads["g3"]
-    g(L.NPC, cx - h - npc, y0 - npc, cx + h + npc, y1 + npc)
+    g(L.NPC, cx - h - npc, y0 - npc, cx + h + npc, R.npc[0] + 0.005)
     cx, (y0, y1) = pads["g4"]
     g(L.NPC, cx - h - npc, R.npc[1] - 0.005, cx + h + npc, y1 + npc)
 
@@ -211,6 +218,25 @@ def build():
             g(L.MET1, cx - m / 2 - e1, cy - m / 2 - e2, cx + m / 2 + e1, cy + m / 2 + e2)
         dr.cut(L.MCON, cx, cy)
 
+    def land_pair(cx0, cx1, lane):
+        """Two mcons side by side on LANE (doubled contact), centres cx0 < cx1."""
+        (y0, y1), _ = lanes[lane]
+        cy = (y0 + y1) / 2
+        e2 = d("m1_encl_mcon_2side")
+        assert cx1 - cx0 >= m + d("mcon_space") - 1e-9
+        g(L.MET1, cx0 - m / 2 - e2, cy - m / 2 - e1, cx1 + m / 2 + e2, cy + m / 2 + e1)
+        dr.cut(L.MCON, cx0, cy)
+        dr.cut(L.MCON, cx1, cy)
+        return cy
+
+    def land_stack(cx, cy0, cy1):
+        """Two mcons stacked on a vertical li1 strip (doubled contact)."""
+        e2 = d("m1_encl_mcon_2side")
+        assert cy1 - cy0 >= m + d("mcon_space") - 1e-9
+        g(L.MET1, cx - m / 2 - e1, cy0 - m / 2 - e2, cx + m / 2 + e1, cy1 + m / 2 + e2)
+        dr.cut(L.MCON, cx, cy0)
+        dr.cut(L.MCON, cx, cy1)
+
     def lane(lane_name, xa, xb):
         _, (y0, y1) = lanes[lane_name]
         g(L.MET1, min(xa, xb), y0, max(xa, xb), y1)
@@ -220,11 +246,26 @@ def build():
         half = (wide or w) / 2
         g(L.MET1, cx - half, y0, cx + half, y1)
 
-    # B: LN1 from N0 to g2's column; LP2 from g2's column over g5's to P6
-    land(x["N0"], "LN1"); land(x["g2"], "LN1"); lane("LN1", x["N0"], x["g2"])
-    land(x["g2"], "LP2"); land(x["g5"], "LP2"); land(x["P6"], "LP2"); lane("LP2", x["g2"], x["P6"])
-    # X: LN1 from N3 (with g3's contact) to N6 (with R)
-    land(x["N3"], "LN1"); land(x["N6"], "LN1"); lane("LN1", x["N3"], x["N6"])
+    mp = m + d("mcon_space")                     # mcon pitch in a doubled contact
+    ln1_y = (lanes["LN1"][0][0] + lanes["LN1"][0][1]) / 2
+    # B: LN1 from N0 to g2's column; LP2 from g2's column over g5's to P6. Doubled where a
+    # li1 tab fits beside the strip: left of N0, left of g2's column, right of P6.
+    land_pair(x["N0"] - mp, x["N0"], "LN1")
+    g(L.LI1, x["N0"] - mp - h, ln1_y - h, x["N0"], ln1_y + h)
+    land_pair(x["g2"] - mp, x["g2"], "LN1")
+    g(L.LI1, x["g2"] - mp - h, ln1_y - h, x["g2"], ln1_y + h)
+    lane("LN1", x["N0"], x["g2"])
+    lp2_y = (lanes["LP2"][0][0] + lanes["LP2"][0][1]) / 2
+    land(x["g2"], "LP2"); land(x["g5"], "LP2")
+    land_pair(x["P6"], x["P6"] + mp, "LP2")
+    g(L.LI1, x["P6"], lp2_y - h, x["P6"] + mp + h, lp2_y + h)
+    lane("LP2", x["g2"], x["P6"])
+    # X: LN1 from N3 (doubled on g3's contact block) to N6 (doubled up the strip into R)
+    land_pair(x["g3pad"], x["g3pad"] + mp, "LN1")
+    e2 = d("m1_encl_mcon_2side")
+    y0 = lanes["LN1"][0][0] + e2 + m / 2
+    land_stack(x["N6"], y0, y0 + mp)
+    lane("LN1", x["g3pad"], x["N6"])
     # A: g1's contact down to LN2, along to N2 (Z); P4 (Z) along LP1 to g6's contact
     land(x["g1pad"], "LM"); land(x["N2"], "LN2")
     vertical(x["g1pad"], lanes["LN2"][1][0], lanes["LM"][0][1], wide=m + 2 * d("m1_encl_mcon_2side"))
@@ -238,9 +279,12 @@ def build():
     vertical(x["N5"], lanes["LN2"][0][0], lanes["LM"][1][1], wide=m + 2 * e1)
     lane("LM", x["P1"], x["N5"])
     # XN: P0 along LP2, down between P1 and g2, along LP1 to P3 (with g4's contact)
-    land(x["P0"], "LP2"); lane("LP2", x["P0"], x["xd"])
+    y1 = lanes["LP2"][0][1] - e2 - m / 2
+    land_stack(x["P0"], y1 - mp, y1)
+    lane("LP2", x["P0"], x["xd"])
     vertical(x["xd"], lanes["LP1"][1][0], lanes["LP2"][1][1])
-    land(x["P3"], "LP1"); lane("LP1", x["xd"], x["P3"])
+    land_pair(x["P3"], x["P3"] + mp, "LP1")
+    lane("LP1", x["xd"], x["P3"])
 
     # --- pins: li1 pin squares with labels, on shapes the router can reach
     dr.pin("A", L.LI1, x["N2"], (R.n_licon[0][0] + R.n_licon[0][1]) / 2)
