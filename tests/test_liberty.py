@@ -18,9 +18,10 @@ POINT = dict(output="X", related="A", sense="positive_unate", table="cell_rise",
 
 
 @pytest.fixture(autouse=True)
-def kit():
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir():
-        pytest.skip("nokit")
+def netlist(cell_pex):
+    """The extracted netlist the committed Liberty names in its header, rebuilt here."""
+    assert Path(liberty.source_netlist(LIB)).resolve() == Path(cell_pex).resolve()
+    return cell_pex
 
 
 def test_sta_reads_committed_lib(tmp_path):
@@ -70,7 +71,9 @@ def test_damaged_lib_fails_point_check(tmp_path):
 
 def test_full_regeneration_matches(tmp_path):
     """Slow: re-characterises every point on all cores (about 35 s on 8 cores)."""
-    area = float(liberty.parse_liberty(LIB).find("cell", CELL)[0].attrs["area"])
+    from afslice.cells import af_xnx2_1
+    area = af_xnx2_1.area()
+    assert float(liberty.parse_liberty(LIB).find("cell", CELL)[0].attrs["area"]) == pytest.approx(area)
     t0 = time.monotonic()
     new = liberty.characterise(liberty.source_netlist(LIB), CELL, area, tmp_path / "run",
                                tmp_path / "regen.lib")

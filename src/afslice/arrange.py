@@ -9,14 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tools import ToolError, pdk_root
+from .tools import ToolError, kit_view
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 ROW = 2.72
 
 
 def kit_gds():
-    return pdk_root() / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    return kit_view("gds")
 
 
 def _load(gds, cell):

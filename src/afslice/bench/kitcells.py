@@ -6,7 +6,7 @@ GDS exactly as ours are. Everything lands in a build folder, never in git.
 """
 from pathlib import Path
 
-from ..tools import ToolError, magic, pdk_root
+from ..tools import ToolError, magic, kit_view
 
 # kit cell -> its outputs as Verilog-model functions of (A, B)
 KIT_OUTPUTS = {
@@ -16,7 +16,7 @@ KIT_OUTPUTS = {
 
 
 def kit_gds():
-    return pdk_root() / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    return kit_view("gds")
 
 
 def extract_kit_cell(cell, rundir):

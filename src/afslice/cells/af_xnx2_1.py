@@ -296,3 +296,8 @@ def build():
 
 def width():
     return _geometry()[1]
+
+
+def area():
+    """Cell area in um^2 (width x row height), as the Liberty and LEF state it."""
+    return round(width() * HEIGHT, 4)

@@ -7,14 +7,14 @@ import functools
 import klayout.db as db
 
 from afslice.tech import layers as L
-from afslice.tools import ToolError, pdk_root
+from afslice.tools import ToolError, kit_view
 from afslice.views.lef import cell_box, load_cell, region
 
 COMPARED = ("diff", "poly", "li1", "met1")
 
 
 def kit_gds():
-    return pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    return kit_view("gds")
 
 
 def _signature(ly, c, orient=db.Trans()):

@@ -1,5 +1,6 @@
 """One wrapper per tool. Each returns a result object; none hands back text to grep."""
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -17,6 +18,18 @@ def pdk_root():
     return tech
 
 
+KIT_LIB = "sky130_fd_sc_hd"
+_KIT_EXT = {"gds": "gds", "spice": "spice", "lef": "lef", "verilog": "v"}
+
+
+def kit_view(view):
+    """Path of the kit library's VIEW file (gds, spice, lef, verilog) under $PDK_ROOT."""
+    path = pdk_root() / "libs.ref" / KIT_LIB / view / f"{KIT_LIB}.{_KIT_EXT[view]}"
+    if not path.is_file():
+        raise ToolError(f"{path}: kit {view} view not found")
+    return path
+
+
 def run(cmd, cwd, log, env=None, stdin=None):
     """Run a tool in its own run folder; keep its output in LOG; raise ToolError on failure."""
     cwd = Path(cwd)
@@ -29,6 +42,9 @@ def run(cmd, cwd, log, env=None, stdin=None):
         raise ToolError(f"{cmd[0]}: not installed ({e.strerror})") from None
     (cwd / log).write_text(p.stdout)
     if p.returncode != 0:
-        tail = [l for l in p.stdout.strip().splitlines() if l.strip()][-1:] or ["no output"]
-        raise ToolError(f"{cwd / log}: {cmd[0]} exited {p.returncode}: {tail[0][:200]}")
+        # name the cause: the first error line if the tool printed one, else its last line
+        lines = [l for l in p.stdout.strip().splitlines() if l.strip()]
+        errs = [l for l in lines if re.search(r"\berror\b|\bunknown\b", l, re.I)]
+        why = (errs or lines[-1:] or ["no output"])[0].strip()
+        raise ToolError(f"{cwd / log}: {cmd[0]} exited {p.returncode}: {why[:200]}")
     return p.stdout

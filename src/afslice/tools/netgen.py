@@ -12,24 +12,41 @@ class LvsResult:
     problems: list = field(default_factory=list)
 
 
-def lvs(layout, layout_cell, schematic, schematic_cell, rundir):
+def lvs(layout, layout_cell, schematic, schematic_cell, rundir, schematic_libs=()):
+    """LVS of LAYOUT (extracted SPICE) against SCHEMATIC. SCHEMATIC_LIBS are read first into
+    the same schematic circuit (e.g. the kit's SPICE and our cells' SPICE before a block's
+    Verilog netlist): `readnet` takes a file type from the suffix (.v is Verilog)."""
     setup = pdk_root() / "libs.tech/netgen/sky130A_setup.tcl"
-    for f in (layout, schematic):
-        if not Path(f).is_file():
+    files = [Path(f) for f in (layout, *schematic_libs, schematic)]
+    for f in files:
+        if not f.is_file():
             raise ToolError(f"{f}: netlist not found")
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    report = rundir / "lvs.out"
-    out = run(["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {layout_cell}",
-               f"{Path(schematic).resolve()} {schematic_cell}", str(setup), report.name, "-json"],
-              rundir, "netgen.log")
-    js = rundir / "lvs.json"
-    if not js.is_file():
-        raise ToolError(f"{js}: netgen wrote no JSON report")
+    for f in ("lvs.out", "lvs.json"):
+        (rundir / f).unlink(missing_ok=True)
+
+    def kind(f):
+        return "verilog" if f.suffix == ".v" else "spice"
+    sch = [f.resolve() for f in (*map(Path, schematic_libs), Path(schematic))]
+    lines = [f"set sch [readnet {kind(sch[0])} {sch[0]}]"]
+    lines += [f"readnet {kind(f)} {f} $sch" for f in sch[1:]]
+    lines += [f"set lay [readnet spice {Path(layout).resolve()}]",
+              f'lvs "$lay {layout_cell}" "$sch {schematic_cell}" {setup} lvs.out -json']
+    (rundir / "lvs.tcl").write_text("\n".join(lines) + "\n")
+    run(["netgen", "-batch", "source", "lvs.tcl"], rundir, "netgen.log")
+    return verdict(rundir)
+
+
+def verdict(rundir):
+    """Read netgen's reports in RUNDIR. "Circuits match uniquely." is printed even when W or
+    L differ (TOOLCHAIN.md): a pass needs the JSON free of bad nets, bad devices, property
+    errors and pin/device/net count differences, and none of the failure lines."""
+    rundir = Path(rundir)
+    js, report = rundir / "lvs.json", rundir / "lvs.out"
+    if not js.is_file() or not report.is_file():
+        raise ToolError(f"{js}: netgen wrote no report")
     problems = []
-    text = report.read_text() if report.is_file() else out
-    # "Circuits match uniquely." is printed even when W or L differ (TOOLCHAIN.md): a pass
-    # needs the JSON free of bad nets, bad devices, property errors and pin mismatches.
     data = json.loads(js.read_text())
     for circuit in data if isinstance(data, list) else [data]:
         name = circuit.get("name", ["?", "?"])
@@ -41,12 +58,11 @@ def lvs(layout, layout_cell, schematic, schematic_cell, rundir):
         pins = circuit.get("pins")
         if pins and len(pins) == 2 and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
             problems.append(f"{name}: pins differ {pins[0]} vs {pins[1]}")
-        dev = circuit.get("devices")
-        if dev and len(dev) == 2 and dev[0] != dev[1]:
-            problems.append(f"{name}: device counts differ")
-        nets = circuit.get("nets")
-        if nets and len(nets) == 2 and nets[0] != nets[1]:
-            problems.append(f"{name}: net counts differ {nets[0]} vs {nets[1]}")
+        for key in ("devices", "nets"):
+            v = circuit.get(key)
+            if v and len(v) == 2 and v[0] != v[1]:
+                problems.append(f"{name}: {key} differ {v[0]} vs {v[1]}")
+    text = report.read_text()
     for bad in ("Netlists do not match", "Property errors were found", "failed pin matching"):
         if bad in text:
             problems.append(bad)

@@ -6,7 +6,7 @@ a measurement ngspice could not make is missing from the dict, never a made-up n
 import re
 from pathlib import Path
 
-from . import ToolError, pdk_root, run
+from . import ToolError, kit_view, pdk_root, run
 
 CORNERS = {
     # name: (model section, temperature C, supply V) -- the kit's Liberty corner names
@@ -21,7 +21,7 @@ def model_lib():
 
 
 def kit_spice():
-    return pdk_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return kit_view("spice")
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
