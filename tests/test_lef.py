@@ -105,3 +105,83 @@ def test_label_off_shape_is_an_error(tmp_path):
     ly.write(str(gds))
     with pytest.raises(ToolError, match="label 'A' on li1 .* touches no li1 shape"):
         lef.write_lef(gds, "lonely", tmp_path / "lonely.lef")
+
+
+# ---- our cell: pins carry the li1 and met1 joined to the labelled li1 through mcon ----
+
+OURS = "af_xnx2_1"
+
+
+@pytest.fixture(scope="module")
+def xnx2(tmp_path_factory):
+    """af_xnx2_1 built from the drawing code at test time (never a committed GDS)."""
+    from afslice.cells import af_xnx2_1
+    out = tmp_path_factory.mktemp("xnx2") / "af_xnx2_1.gds"
+    af_xnx2_1.build().write(str(out))
+    return out
+
+
+def _pin_block(text, pin):
+    return text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+
+
+def _layer_rects(block, layer):
+    """RECT lines under 'LAYER layer' in one PIN/OBS block."""
+    out, cur = [], None
+    for line in block.splitlines():
+        w = line.split()
+        if w and w[0] == "LAYER":
+            cur = w[1]
+        elif w and w[0] == "RECT" and cur == layer:
+            out.append(line)
+    return out
+
+
+def test_our_pins_carry_their_net(xnx2, tmp_path):
+    text = lef.write_lef(xnx2, OURS, tmp_path / "x.lef").read_text()
+    for pin in ("A", "B", "X", "XN"):
+        assert _layer_rects(_pin_block(text, pin), "li1"), pin
+    assert _layer_rects(_pin_block(text, "A"), "met1")
+    # The rails stay met1-only pins; nothing of a pin net is also listed as OBS.
+    assert _layer_rects(_pin_block(text, "VPWR"), "li1") == []
+    m = lef.parse_lef(text)[OURS]
+    for layer, obs in m["obs"].items():
+        for p, pin in m["pins"].items():
+            if layer in pin["layers"]:
+                assert (obs & pin["layers"][layer]).is_empty(), (p, layer)
+    assert "met1" in m["obs"]  # the internal net (BN) is still an obstruction
+
+
+def test_our_pin_on_shape_passes_then_fails_when_moved(xnx2, tmp_path):
+    good = lef.write_lef(xnx2, OURS, tmp_path / "good.lef")
+    assert lef.pin_on_shape(good, xnx2) == []
+    text = good.read_text()
+    first = _layer_rects(_pin_block(text, "A"), "li1")[0]
+    x1, y1, x2, y2 = (float(v) for v in first.split()[1:5])
+    shifted = first.replace(first.strip(), f"RECT {x1:.3f} {y1 + 1:.3f} {x2:.3f} {y2 + 1:.3f} ;")
+    moved = tmp_path / "moved.lef"
+    moved.write_text(text.replace(first + "\n", shifted + "\n", 1))
+    assert moved.read_text() != text
+    problems = lef.pin_on_shape(moved, xnx2)
+    assert len(problems) == 1 and "pin A li1" in problems[0], problems
+
+
+def test_our_lef_matches_fresh(xnx2, tmp_path):
+    out = lef.write_lef(xnx2, OURS, tmp_path / "c.lef")
+    assert lef.lef_matches(xnx2, OURS, out) == []
+
+
+def test_two_pins_joined_through_met1_is_an_error(tmp_path):
+    from afslice.tech import layers as L
+    ly = db.Layout()
+    c = ly.create_cell("shorted")
+    c.shapes(ly.layer(*L.PR_BOUNDARY)).insert(db.Box(0, 0, 920, 2720))
+    for x, name in ((100, "A"), (600, "B")):  # two labelled li1 pads ...
+        c.shapes(ly.layer(*L.LI1)).insert(db.Box(x, 1000, x + 200, 1200))
+        c.shapes(ly.layer(*L.MCON)).insert(db.Box(x + 15, 1015, x + 185, 1185))
+        c.shapes(ly.layer(*L.LI1_LABEL)).insert(db.Text(name, db.Trans(x + 100, 1100)))
+    c.shapes(ly.layer(*L.MET1)).insert(db.Box(50, 980, 850, 1220))  # ... joined by one met1 lane
+    gds = tmp_path / "shorted.gds"
+    ly.write(str(gds))
+    with pytest.raises(ToolError, match="carries pins 'A' and 'B'"):
+        lef.write_lef(gds, "shorted", tmp_path / "shorted.lef")

@@ -23,6 +23,11 @@ def on_grid(v):
 
 class Drawing:
     def __init__(self, name):
+        # gdsfactory keeps every cell in one global layout and refuses a second cell of the
+        # same name: drop an earlier drawing of this cell so a rebuild gets the exact name
+        old = gf.kcl.layout_cell(name)
+        if old is not None:
+            gf.kcl.delete_cell(old.cell_index())
         self.c = gf.Component(name=name)
 
     def rect(self, layer, x0, y0, x1, y1):

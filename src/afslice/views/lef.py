@@ -1,8 +1,8 @@
 """LEF view generated from the layout, and the checks that keep a committed LEF honest.
 
 The LEF is derived, never hand-edited: write_lef() reads the GDS, lef_matches() regenerates
-and compares, pin_on_shape() proves every pin rectangle sits on the li1/met shape that
-carries the pin's label.
+and compares, pin_on_shape() proves every pin rectangle sits on the li1/met shapes of the
+pin's net (the labelled shape and what mcon joins to it).
 """
 import os
 import tempfile
@@ -119,24 +119,54 @@ def _geometry(reg, dbu, indent):
     return lines
 
 
+def _net(shapes, mcon, seed):
+    """Every li1 and met1 polygon reached from the seed polygons through mcon (li1 <-> mcon <->
+    met1; not through licon, so diff/poly do not join nets). shapes: {layer: [polygons]},
+    seed: {layer: set of indexes}. Returns the grown seed, same form."""
+    net = {layer: set(seed.get(layer, ())) for layer in shapes}
+    while True:
+        cuts = db.Region()
+        for layer, idx in net.items():
+            cuts += mcon.overlapping(db.Region([shapes[layer][i] for i in idx]))
+        grown = {layer: {i for i, p in enumerate(polys) if i in net[layer]
+                         or not db.Region(p).overlapping(cuts).is_empty()}
+                 for layer, polys in shapes.items()}
+        if grown == net:
+            return net
+        net = grown
+
+
 def pin_shapes(ly, c):
     """({pin name: {lef layer name: region}}, {(layer, datatype): region of pin shapes}), in cell
-    coordinates. A routing pin is every merged shape its label sits on; a body pin is the
-    well. Raises ToolError if one shape carries two names (a short) or a label hits nothing."""
+    coordinates. A routing pin is every merged shape its label sits on; a signal pin also
+    carries every li1/met1 shape joined to those through mcon, so a router that drops a contact
+    on the pin's li1 under our own met1 lane lands on the pin, not on an OBS. The supplies stay
+    their labelled rails. A body pin is the well. Raises ToolError if one shape carries two
+    names (a short) or a label hits nothing."""
     pins, used, used_regions = {}, {}, {}
+    shapes = {layer: list(region(ly, c, layer).each()) for layer, _ in ROUTING}
+    lname_of = dict(ROUTING)
+    seeds = {}
     for layer, name in ROUTING:
-        merged = list(region(ly, c, layer).each())
         for text, pt in top_texts(ly, c, [L.LABEL_OF[layer], L.PIN_OF[layer]]):
-            hit = [i for i, p in enumerate(merged) if p.inside(pt)]
+            hit = [i for i, p in enumerate(shapes[layer]) if p.inside(pt)]
             if not hit:
                 raise ToolError(f"{c.name}: label {text!r} on {name} at {pt} touches no {name} shape")
-            for i in hit:
-                if (layer, i) not in used:
-                    used_regions.setdefault(layer, db.Region()).insert(merged[i])
+            seeds.setdefault(text, {}).setdefault(layer, set()).update(hit)
+    mcon = region(ly, c, L.MCON)
+    for text in sorted(seeds):
+        net = seeds[text]
+        if text not in SUPPLY:
+            grown = _net({L.LI1: shapes[L.LI1], L.MET1: shapes[L.MET1]}, mcon, net)
+            net = {**net, **{layer: idx for layer, idx in grown.items() if idx}}
+        for layer, idx in net.items():
+            for i in sorted(idx):
                 owner = used.setdefault((layer, i), text)
                 if owner != text:
-                    raise ToolError(f"{c.name}: one {name} shape carries pins {owner!r} and {text!r}")
-                pins.setdefault(text, {}).setdefault(name, db.Region()).insert(merged[i])
+                    raise ToolError(f"{c.name}: one {lname_of[layer]} shape carries pins "
+                                    f"{owner!r} and {text!r}")
+                used_regions.setdefault(layer, db.Region()).insert(shapes[layer][i])
+                pins.setdefault(text, {}).setdefault(lname_of[layer], db.Region()).insert(shapes[layer][i])
     body = {t for t, _ in top_texts(ly, c, [L.NWELL_LABEL, L.PWELL_LABEL])}
     if "VPB" in body:
         pins.setdefault("VPB", {})["nwell"] = region(ly, c, L.NWELL)
@@ -158,7 +188,8 @@ def lef_text(ly, c, directions=None):
     pins, used = pin_shapes(ly, c)
     if not pins:
         raise ToolError(f"{c.name}: no pin labels found")
-    out = ["VERSION 5.7 ;", '  NOWIREEXTENSIONATPIN ON ;', '  DIVIDERCHAR "/" ;',
+    # no NOWIREEXTENSIONATPIN: obsolete since LEF 5.6, OpenROAD warns on it (LEFPARS-2008)
+    out = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;',
            '  BUSBITCHARS "[]" ;', f"MACRO {c.name}", "  CLASS CORE ;",
            f"  FOREIGN {c.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
@@ -304,8 +335,9 @@ def lef_matches(gds, cell, committed_lef, directions=None):
 
 
 def pin_on_shape(lef, gds):
-    """Check each pin rectangle of every macro in LEF lies inside the GDS shape that carries
-    that pin's label (routing layers only; wells are derived). Returns a list of problems."""
+    """Check each pin rectangle of every macro in LEF lies inside the GDS shapes of that pin's
+    net on the same layer (labelled shape plus what mcon joins to it; routing layers only,
+    wells are derived). Returns a list of problems."""
     path = Path(lef)
     if not path.is_file():
         raise ToolError(f"{path}: LEF not found")
@@ -324,10 +356,10 @@ def pin_on_shape(lef, gds):
                     continue
                 shape = pins.get(p, {}).get(lname)
                 if shape is None:
-                    problems.append(f"{name}: pin {p} on {lname} has no labelled {lname} shape in {gds}")
+                    problems.append(f"{name}: pin {p} on {lname} has no {lname} shape on its net in {gds}")
                     continue
                 off = reg - shape.transformed(move)
                 if not off.is_empty():
-                    problems.append(f"{name}: pin {p} {lname} leaves its labelled shape by "
+                    problems.append(f"{name}: pin {p} {lname} leaves its net's shapes by "
                                     f"{off.area() * ly.dbu ** 2:.4f} um2 at {off.bbox()}")
     return problems

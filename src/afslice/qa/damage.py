@@ -1,0 +1,69 @@
+"""Damaged copies of a cell's GDS, for tests that show each sign-off check can fail.
+
+Each function reads SRC, changes cell CELL in one small way and writes DST; the source is
+never touched. Boxes and points are in um. A damage that finds nothing to change raises
+ValueError: a "damaged" copy identical to the original would make a fault test meaningless.
+"""
+import klayout.db as db
+
+from afslice.views.lef import load_cell
+
+
+def _edit(src, dst, cell, change):
+    ly, c = load_cell(src, cell)
+    change(ly, c)
+    c.write(str(dst))
+    return dst
+
+
+def _box(ly, box):
+    return db.Box(db.DBox(*box).to_itype(ly.dbu))
+
+
+def erase(src, dst, cell, layer, box):
+    """Remove everything of LAYER inside BOX (x0, y0, x1, y1): cuts a wire or a gate, or
+    deletes a contact cut."""
+    def change(ly, c):
+        li = ly.layer(*layer)
+        before = db.Region(c.begin_shapes_rec(li))
+        cut = db.Region(_box(ly, box))
+        if (before & cut).is_empty():
+            raise ValueError(f"no {layer} inside {box}")
+        c.flatten(-1, True)  # our cells are flat already; a hierarchy would keep the shape
+        # compute before clearing: a Region built from the cell reads its shapes lazily
+        after = (before - cut).merged()
+        kept = list(after.each())
+        c.shapes(li).clear()
+        for p in kept:
+            c.shapes(li).insert(p)
+    return _edit(src, dst, cell, change)
+
+
+def add(src, dst, cell, layer, box):
+    """Draw one more rectangle of LAYER (e.g. widen a strip towards its neighbour)."""
+    def change(ly, c):
+        li = ly.layer(*layer)
+        r = db.Region(_box(ly, box))
+        if (r - db.Region(c.begin_shapes_rec(li))).is_empty():
+            raise ValueError(f"{box} adds nothing to {layer}")
+        c.shapes(li).insert(r)
+    return _edit(src, dst, cell, change)
+
+
+def move_pin(src, dst, cell, text, pin_layer, label_layer, x, y):
+    """Move pin TEXT (its label and the pin-purpose shape under it) so both sit at (x, y):
+    the pin name then lands on whatever net is drawn there."""
+    def change(ly, c):
+        lab, pin = ly.layer(*label_layer), ly.layer(*pin_layer)
+        texts = [s for s in c.shapes(lab).each() if s.is_text() and s.text_string == text]
+        if len(texts) != 1:
+            raise ValueError(f"{len(texts)} labels {text!r} on {label_layer}")
+        t = texts[0]
+        at = t.dtext.position()
+        d = db.DVector(x - at.x, y - at.y)
+        under = [s for s in c.shapes(pin).each() if s.dbbox().contains(at)]
+        if not under:
+            raise ValueError(f"no {pin_layer} shape under label {text!r}")
+        for s in under + [t]:
+            s.transform(db.DTrans(d))
+    return _edit(src, dst, cell, change)

@@ -1,0 +1,133 @@
+"""Faults CI must catch: each test damages a copy of af_xnx2_1's GDS in one way and shows the
+real check failing on it, while the same check passes on the intact cell (the control, one
+run per check shared by the module)."""
+import os
+from pathlib import Path
+
+import pytest
+
+from afslice import arrange
+from afslice.bench.transitions import run_bench
+from afslice.cells import af_xnx2_1 as xnx
+from afslice.cells.row import R
+from afslice.qa import damage
+from afslice.qa.contacts import single_contacts
+from afslice.tech import layers as L
+from afslice.tech.rules import d
+from afslice.tools import klayout_drc, magic, netgen
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
+CELL = xnx.NAME
+XNX = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
+SWING = 0.1          # swing limit, fraction of VDD, as test_bench.py
+X, _ = xnx._geometry()
+HALF = d("licon_size") / 2
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir():
+        pytest.skip("nokit")
+    return tmp_path_factory.mktemp("faults")
+
+
+@pytest.fixture(scope="module")
+def intact(work):
+    gds = work / "intact.gds"
+    xnx.build().write(gds)
+    return gds
+
+
+def lvs(gds, rundir):
+    net = magic.extract(gds, CELL, rundir)
+    return netgen.lvs(net, CELL, SCHEMATIC, CELL, rundir)
+
+
+def bench(gds, rundir):
+    """Extract with parasitic C and run the tt bench. The netlist gets `.option rshunt=1e12`
+    (1 Tohm from every node to ground): a gate cut off its contact is a node with capacitors
+    only, which ngspice's operating point cannot solve (singular matrix; it falls back to a
+    pseudo-transient start). The shunt sets such a node to 0 V, an uncharged gate, and
+    changes nothing else: its RC with ~0.1 fF is 100 us against 2 ns states, and its 1.8 pA
+    is far below the transistors' leakage. The control runs with it too."""
+    net = magic.extract(gds, CELL, rundir, parasitics=True)
+    deck = rundir / "dut_rshunt.spice"
+    deck.write_text(".option rshunt=1e12\n" + net.read_text())
+    return run_bench(deck, CELL, "tt", rundir / "bench", XNX)
+
+
+@pytest.fixture(scope="module")
+def intact_lvs(work, intact):
+    return lvs(intact, work / "intact_lvs")
+
+
+def test_feedback_gate_cut_fails_swing_at_00(work, intact):
+    # MNF's gate (g4, net XN) runs up from the n row through the band to its contact in the
+    # p break: remove 0.3 um of it in the band, leaving the n-row gate on its own
+    damaged = damage.erase(intact, work / "f_mnf.gds", CELL, L.POLY,
+                           (X["g4"] - 0.1, 1.10, X["g4"] + 0.1, 1.40))
+    good = bench(intact, work / "mnf_intact")
+    limit = SWING * good.vdd
+    assert good.functional and not good.swing_failures(limit)
+    bad = bench(damaged, work / "mnf_cut")
+    fails = bad.swing_failures(limit)
+    assert fails, "the cut feedback gate passed the swing check"
+    # only AB=00 loses swing: X is held low there by MN0/MP1 alone (weak low)
+    assert {(s.inputs["A"], s.inputs["B"]) for s in fails} == {(0, 0)}
+    assert len(fails) == sum(1 for s in bad.states if s.inputs == {"A": 0, "B": 0})
+    assert all(abs(s.volts["X"]) > limit and s.volts["XN"] > good.vdd - limit for s in fails)
+
+
+def test_li1_spacing_fault_fails_both_drcs(work, intact):
+    # widen BN's n strip N5 to the right until it is 0.10 um from X's strip N6 (li.3: 0.17)
+    gap = 0.10
+    assert gap < d("li_space")
+    damaged = damage.add(intact, work / "f_space.gds", CELL, L.LI1,
+                         (X["N5"] + HALF, R.n_li0, X["N6"] - HALF - gap, R.n_li1))
+    results = {}
+    for name, gds in (("intact", intact), ("damaged", damaged)):
+        tapped, _ = arrange.arrangements(gds, CELL, work / f"space_{name}")
+        top = f"{CELL}_tapped"
+        results[name] = (magic.drc(tapped, top, work / f"space_{name}" / "magic"),
+                         klayout_drc.drc(tapped, top, work / f"space_{name}" / "klayout"))
+    for r in results["intact"]:
+        assert r.count == 0, (r.tool, r.by_rule)
+    for r in results["damaged"]:
+        assert r.count > 0, f"{r.tool} missed a {gap} um li1 spacing"
+    mag, kl = results["damaged"]
+    assert any("li.3" in rule for rule in mag.by_rule), mag.by_rule
+    assert any("li.3" in rule for rule in kl.by_rule), kl.by_rule
+
+
+def test_only_contact_removed_fails_lvs(work, intact, intact_lvs):
+    # g2's poly contact (net B, MP2 and MN2's gate) is a single licon in the band
+    cy = sum(R.pad_licon) / 2
+    assert ("B", "licon", X["g2"], round(cy, 3)) in single_contacts(intact, CELL)
+    damaged = damage.erase(intact, work / "f_licon.gds", CELL, L.LICON1,
+                           (X["g2"] - 0.1, cy - 0.1, X["g2"] + 0.1, cy + 0.1))
+    assert intact_lvs.match, intact_lvs.problems
+    r = lvs(damaged, work / "licon_lvs")
+    # the gate piece left without its contact is one net more than the schematic has
+    assert not r.match and any("badnets" in p for p in r.problems), r.problems
+
+
+def test_pin_on_inner_node_fails_lvs(work, intact, intact_lvs):
+    # put the A pin (label and pin square) on BN's n strip N5
+    damaged = damage.move_pin(intact, work / "f_pin.gds", CELL, "A", L.LI1_PIN, L.LI1_LABEL,
+                              X["N5"], sum(R.n_licon[0]) / 2)
+    assert intact_lvs.match, intact_lvs.problems
+    r = lvs(damaged, work / "pin_lvs")
+    # the devices still match; the ports do not
+    assert not r.match and "failed pin matching" in r.problems, r.problems
+
+
+def test_inner_net_cut_fails_lvs(work, intact, intact_lvs):
+    # BN crosses the band in met1 (lane LM, from P1 to N5): cut it halfway
+    (y0, y1), _ = R.lanes["LM"]
+    mid = (X["P1"] + X["N5"]) / 2
+    damaged = damage.erase(intact, work / "f_bn.gds", CELL, L.MET1,
+                           (mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
+    assert intact_lvs.match, intact_lvs.problems
+    r = lvs(damaged, work / "bn_lvs")
+    assert not r.match and any("badnets" in p for p in r.problems), r.problems
