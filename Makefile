@@ -7,7 +7,7 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS  ?= af_xnx2_1
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views reports block test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports block test fixtures clean
 all: signoff reports
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -20,15 +20,31 @@ venv: $(VENV)/.done
 gds: venv
 	for c in $(CELLS); do $(AFSLICE) gds $$c -o $(BUILD)/$$c/$$c.gds || exit 1; done
 
+# every check on every cell, including the parity block; one line per check
 signoff: venv
 	for c in $(CELLS); do $(AFSLICE) signoff $$c || exit 1; done
 
-reports: venv
+# reports/CELL.md beside the kit's cells; needs a sign-off run first
+reports: signoff
 	for c in $(CELLS); do $(AFSLICE) report $$c || exit 1; done
 
-# Copy the kit's rule table into the tests by command (never retyped).
+# Regenerate the committed views from the layout (the sign-off checks they still match).
+views: lef lib contacts
+lef: venv
+	for c in $(CELLS); do $(AFSLICE) lef $$c || exit 1; done
+lib: venv
+	$(AFSLICE) lib $(CELLS)
+contacts: venv
+	for c in $(CELLS); do $(AFSLICE) contacts $$c || exit 1; done
+
+# the parity block alone: flow, merged-GDS sign-off, simulation
+block: venv
+	$(PYTHON) -m afslice.block run --work $(BUILD)/block
+
+# Copy the kit's rule and layer tables into the tests by command (never retyped).
 fixtures:
 	cp ../shared/reference/skywater-pdk-docs/periphery.csv tests/fixtures/periphery.csv
+	cp ../shared/reference/skywater-pdk-docs/gds_layers.csv tests/fixtures/gds_layers.csv
 
 test: venv
 	$(PYTHON) -m pytest -q -rs

@@ -1,5 +1,5 @@
 # The parity block through OpenROAD-flow-scripts (sky130hd) to a routed, merged 6_final.gds.
-#   make -f flow/parity/Makefile flow [AF_VIEWS=standin|project] [BLOCK_WORK=build/block]
+#   make -f flow/parity/Makefile flow [BLOCK_WORK=build/block]
 # Sign-off and simulation are in afslice.block (python -m afslice.block).
 include $(dir $(lastword $(MAKEFILE_LIST)))views.mk
 
@@ -19,13 +19,10 @@ flow: views
 
 views: $(AF_LEF) $(AF_LIB) $(AF_GDS) $(AF_SPICE)
 
-ifeq ($(AF_VIEWS),standin)
-$(AF_LEF) $(AF_LIB) $(AF_GDS) $(AF_SPICE) &: $(AF_REPO)/src/afslice/block.py
-	$(PYTHON) -m afslice.block standin $(dir $(AF_LEF))
-else
+# the layout is always redrawn: the GDS must be the one the committed views describe
+.PHONY: $(AF_GDS)
 $(AF_GDS):
 	$(AF_REPO)/.venv/bin/afslice gds af_xnx2_1 -o $@
-endif
 
 # For afslice.block: the view files and the flow's result folder, one `name=path` a line.
 print-views:

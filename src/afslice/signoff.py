@@ -196,8 +196,23 @@ def check_kit_copy(cell, gds):
 
 
 def check_block(cell):
-    from .block import run_block
-    return run_block(cell)
+    """The parity block (flow/parity) built from this library: routed by OpenROAD, its
+    merged GDS signed off, its netlists simulated against the RTL."""
+    from . import block
+    if cell != block.CELL:
+        return [Check("block", False, f"no block places {cell} yet")]
+    work = BUILD / "block"
+    shutil.rmtree(work, ignore_errors=True)     # a fresh flow: ORFS's make would keep stale results
+    r = block.run(work)
+    sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
+    return [
+        Check("block.flow", r.af_cells == block.N_CELLS,
+              f"{r.af_cells}/{block.N_CELLS} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
+        Check("block.drc.magic", r.magic_drc == 0, f"{r.magic_drc} errors on the merged GDS"),
+        Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
+        Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
+        Check("block.sim", r.clean or (bool(r.sim) and all(m == 0 for _, m in r.sim.values())), sims),
+    ]
 
 
 STEPS = ("drc", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")

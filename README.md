@@ -1,0 +1,55 @@
+# afslice
+
+Hand-drawn, pitch-matched arithmetic cells for SKY130, abutting `sky130_fd_sc_hd`, signed
+off with the kit's own decks and measured beside the kit's cells on the same bench, so
+teams building multiplier reduction trees can see whether hand-tiled slices pay.
+
+First cell: **af_xnx2_1**, the full-swing dual-output XOR-XNOR cell of Amini Valashani &
+Mirzakuchaki (2016, Fig. 3). Datasheet: `docs/af_xnx2_1.md`; sign-off and comparison with
+the kit's xor2_1/xnor2_1: `reports/af_xnx2_1.md`.
+
+## Set-up and use (a fresh machine of this kind)
+
+    make          # creates .venv/ if missing, draws, signs off and reports every cell (tt)
+    make test     # the test suite (what .ci/run calls)
+
+Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of `../shared/TOOLCHAIN.md`
+(Magic, netgen, KLayout, ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus, OpenSTA).
+Without the kit the tests that need it report `nokit`.
+
+Python: gdsfactory **9.51.0** on CPython 3.12 (pyenv's 3.12.1). gdsfactory 9.46 and later
+need Python >= 3.12 (on 3.11 pip silently stops at 9.45.0); 9.51.0 is the newest that
+installs here. `pyproject.toml` pins the direct dependencies, `requirements.lock` every
+transitive one.
+
+## Commands
+
+    afslice gds CELL -o FILE.gds   draw a cell
+    afslice signoff CELL           every check, one line each with its figure; exit 1 on a failure
+    afslice report CELL            reports/CELL.md beside the kit's cells
+    afslice lef CELL | lib | contacts CELL    regenerate the committed views
+
+`afslice signoff af_xnx2_1` runs: Magic DRC (drc(full)) and the kit's KLayout deck
+(feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
+(mirrored neighbours, a flipped second row); netgen LVS against the hand-written schematic;
+the single-contact list against `reports/af_xnx2_1_contacts.md`; the paper's 12-transition
+bench on the Magic-extracted netlist with parasitic C at tt and ss, against the Verilog
+model and the datasheet's swing margin; LEF and Liberty against regenerations; a KLayout
+XOR against every kit cell; and the parity block (`flow/parity`): OpenROAD on sky130hd,
+Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL.
+
+## Layout of the project
+
+| Path | What |
+|---|---|
+| `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn) |
+| `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
+| `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
+| `src/afslice/views/` | LEF writer, Liberty characterisation (own ngspice benches) |
+| `src/afslice/bench/`, `qa/` | the 12-transition bench, kit-cell extraction, single-contact QA, kit-copy XOR, fault injection |
+| `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
+| `flow/parity/` | the OpenROAD block |
+| `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |
+
+Build products (GDS, extraction, DEF, logs) go to `build/` and are never committed.
+Figures not yet met: `UNMET.md`.
