@@ -48,3 +48,33 @@ def test_layer_numbers_are_the_kits():
              "mcon": L.MCON, "met1": L.MET1, "via": L.VIA, "met2": L.MET2, "areaid.sc": L.AREAID_SC}
     bad = [f"{n} {v}" for n, v in names.items() if v not in kit.get(n, set())]
     assert not bad, bad
+
+
+def test_cross_sections_follow_the_tables():
+    """li1, met1 and met2 wires: drawn width from the rule table, the layer map's drawing
+    layer, electrical ports and square corners (no optical bend radius)."""
+    from afslice.tech import xsections as XS
+    for xs, layer, key in ((XS.LI1, L.LI1, "li_width"), (XS.MET1, L.MET1, "m1_width"),
+                           (XS.MET2, L.MET2, "m2_width")):
+        assert xs.width == pytest.approx(rules.d(key))
+        assert tuple(xs.layer) == layer
+        assert xs.radius is None
+        assert all(set(s.port_types) == {"electrical"} for s in xs.sections)
+
+
+def test_wire_is_manhattan_on_grid(tmp_path):
+    import klayout.db as db
+    from afslice.cells.draw import Drawing
+    from afslice.tech import xsections as XS
+    dr = Drawing("af_wire_case")
+    dr.wire(XS.MET1, [(0.0, 0.5), (1.0, 0.5), (1.0, 1.5)])
+    with pytest.raises(ValueError, match="off the"):
+        dr.wire(XS.MET1, [(0.0, 0.501), (1.0, 0.501)])
+    with pytest.raises(ValueError, match="not Manhattan"):
+        dr.wire(XS.MET1, [(0.0, 0.0), (1.0, 1.0)])
+    ly = db.Layout()
+    ly.read(str(dr.write(tmp_path / "w.gds")))
+    assert [c.name for c in ly.each_cell()] == ["af_wire_case"]     # flat: no extruded child
+    got = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(*L.MET1))).merged()
+    want = db.Region([db.Box(0, 415, 1085, 585), db.Box(915, 415, 1085, 1500)]).merged()
+    assert (got ^ want).is_empty()

@@ -1,4 +1,5 @@
-# 4 ns: four af_xnx2_1 levels between flops with margin for the stand-in's kit timing.
+# 4 ns: four af_xnx2_1 levels between flops (about 0.3 ns each at tt in the Liberty view)
+# plus flop clock-to-Q and setup, with margin.
 current_design parity
 set clk_name  core_clock
 set clk_port_name clk

@@ -211,7 +211,8 @@ def check_block(cell):
         Check("block.drc.magic", r.magic_drc == 0, f"{r.magic_drc} errors on the merged GDS"),
         Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
         Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
-        Check("block.sim", r.clean or (bool(r.sim) and all(m == 0 for _, m in r.sim.values())), sims),
+        Check("block.sim", bool(r.sim) and all(c == block.SIM_CYCLES and m == 0
+                                               for c, m in r.sim.values()), sims),
     ]
 
 

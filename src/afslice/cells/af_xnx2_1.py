@@ -25,17 +25,18 @@ Every source/drain strip carries two licons. Poly contacts are single: the band 
 the device rows holds one licon height (the QA report lists them).
 """
 from ..tech import layers as L
-from ..tech.rules import d
+from ..tech import xsections as XS
+from ..tech.rules import GRID, d
 from .draw import Drawing
-from .row import HEIGHT, R, SITE, frame
+from .row import HEIGHT, KIT_LI_TO_EDGE, R, SITE, frame
 
 NAME = "af_xnx2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
 
 
 def _up(v):
-    """Round up to the 5 nm grid."""
-    return -(-round(v * 1e6) // 5000) * 0.005
+    """Round up to the manufacturing grid."""
+    return -(-round(v / GRID, 6) // 1) * GRID
 
 
 def _geometry():
@@ -89,16 +90,16 @@ def _geometry():
     assert x["g4"] - x["N4"] <= -sd_gate + 1e-9 and x["g5"] - x["N4"] >= sd_gate - 1e-9
 
     # cell edges: keep diffusion, li1 and met1 half a spacing from the boundary, as the kit
-    # cells do (their li1 comes to 0.085 um of the edge, diffusion to 0.175 um)
+    # cells do (their li1 comes to KIT_LI_TO_EDGE of the edge, diffusion to 0.175 um)
     left = min(x["P0"] - diff_end - d("diff_space") / 2,
-               x["g1pad"] - pad_li - (li_sp - 0.085),
+               x["g1pad"] - pad_li - (li_sp - KIT_LI_TO_EDGE),
                x["g1pad"] - land_short - m1s / 2)
     right = max(x["P6"] + diff_end + d("diff_space") / 2,
-                x["g6pad"] + pad_li + (li_sp - 0.085),
+                x["g6pad"] + pad_li + (li_sp - KIT_LI_TO_EDGE),
                 x["g6pad"] + land_short + m1s / 2)
     sites = -(-(right - left) // SITE)
     width = round(sites * SITE, 3)
-    shift = round(((width - (right - left)) / 2 - left) / 0.005) * 0.005
+    shift = round(((width - (right - left)) / 2 - left) / GRID) * GRID
     return {k: round(v + shift, 3) for k, v in x.items()}, width
 
 
@@ -156,9 +157,9 @@ def build():
     # npc over the off-band contacts (the band's npc is in the frame); g4's merges with it
     npc = d("npc_encl_polylicon")
     cx, (y0, y1) = pads["g3"]
-    g(L.NPC, cx - h - npc, y0 - npc, cx + h + npc, R.npc[0] + 0.005)
+    g(L.NPC, cx - h - npc, y0 - npc, cx + h + npc, R.npc[0] + GRID)
     cx, (y0, y1) = pads["g4"]
-    g(L.NPC, cx - h - npc, R.npc[1] - 0.005, cx + h + npc, y1 + npc)
+    g(L.NPC, cx - h - npc, R.npc[1] - GRID, cx + h + npc, y1 + npc)
 
     # --- source/drain strips, two licons each
     for k in ("P0", "P1", "P2", "P3", "P4", "P5", "P6"):
@@ -169,23 +170,21 @@ def build():
         g(L.LI1, x[k] - h, R.n_li0, x[k] + h, R.n_li1)
         for y0, y1 in R.n_licon:
             dr.cut(L.LICON1, x[k], (y0 + y1) / 2)
-    g(L.LI1, x["P2"] - h, R.p_li1 - 0.005, x["P2"] + h, HEIGHT)      # VDD to the li1 rail
-    g(L.LI1, x["N4"] - h, 0.0, x["N4"] + h, R.n_li0 + 0.005)         # VSS to the li1 rail
+    g(L.LI1, x["P2"] - h, R.p_li1 - GRID, x["P2"] + h, HEIGHT)      # VDD to the li1 rail
+    g(L.LI1, x["N4"] - h, 0.0, x["N4"] + h, R.n_li0 + GRID)         # VSS to the li1 rail
 
-    # --- li1 routing
+    # --- li1 routing: li1 wires (tech/xsections.py) along the band, which is one licon
+    # tall, so a minimum-width wire fills it; each dips one grid step into the strips it joins
     b0, b1 = band
+    bm = (b0 + b1) / 2
+    assert abs((b1 - b0) - XS.LI1.width) < 1e-9
+    p_in, n_in = R.p_li0 + GRID, R.n_li1 - GRID
     # L (XN): P0 down into the band, across, up into N1
-    g(L.LI1, x["P0"] - h, b0, x["P0"] + h, R.p_li0 + 0.005)
-    g(L.LI1, x["P0"] - h, b0, x["N1"] + h, b1)
-    g(L.LI1, x["N1"] - h, R.n_li1 - 0.005, x["N1"] + h, b1)
+    dr.wire(XS.LI1, [(x["P0"], p_in), (x["P0"], bm), (x["N1"], bm), (x["N1"], n_in)])
     # Z (A): N2 up into the band, across under g3/g4, down into P4
-    g(L.LI1, x["N2"] - h, R.n_li1 - 0.005, x["N2"] + h, b1)
-    g(L.LI1, x["N2"] - h, b0, x["P4"] + h, b1)
-    g(L.LI1, x["P4"] - h, b0, x["P4"] + h, R.p_li0 + 0.005)
+    dr.wire(XS.LI1, [(x["N2"], n_in), (x["N2"], bm), (x["P4"], bm), (x["P4"], p_in)])
     # R (X): P5 down into the band, across, up into N6
-    g(L.LI1, x["P5"] - h, b0, x["P5"] + h, R.p_li0 + 0.005)
-    g(L.LI1, x["P5"] - h, b0, x["N6"] + h, b1)
-    g(L.LI1, x["N6"] - h, R.n_li1 - 0.005, x["N6"] + h, b1)
+    dr.wire(XS.LI1, [(x["P5"], p_in), (x["P5"], bm), (x["N6"], bm), (x["N6"], n_in)])
     # g1 and g6 contact pads (li.5 enclosure along the band)
     for k in ("g1pad", "g6pad"):
         g(L.LI1, x[k] - pad_li, b0, x[k] + pad_li, b1)
@@ -203,7 +202,6 @@ def build():
 
     # --- met1
     e1 = d("m1_encl_mcon")
-    w = d("m1_width")
 
     def land(cx, lane, along=True):
         """An mcon with its met1 landing on LANE at x=cx. m1.5 wants the longer enclosure
@@ -238,13 +236,18 @@ def build():
         dr.cut(L.MCON, cx, cy1)
 
     def lane(lane_name, xa, xb):
+        # a thin lane is a minimum met1 wire
         _, (y0, y1) = lanes[lane_name]
-        g(L.MET1, min(xa, xb), y0, max(xa, xb), y1)
+        assert abs((y1 - y0) - XS.MET1.width) < 1e-9
+        dr.wire(XS.MET1, [(xa, (y0 + y1) / 2), (xb, (y0 + y1) / 2)])
 
     def vertical(cx, y0, y1, wide=None):
-        # a strap between lanes; as wide as the landings it joins, so it leaves no notch
-        half = (wide or w) / 2
-        g(L.MET1, cx - half, y0, cx + half, y1)
+        # a strap between lanes: a met1 wire, or as wide as the landings it joins so it
+        # leaves no notch
+        if wide is None:
+            dr.wire(XS.MET1, [(cx, y0), (cx, y1)])
+        else:
+            g(L.MET1, cx - wide / 2, y0, cx + wide / 2, y1)
 
     mp = m + d("mcon_space")                     # mcon pitch in a doubled contact
     ln1_y = (lanes["LN1"][0][0] + lanes["LN1"][0][1]) / 2

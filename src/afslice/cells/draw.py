@@ -45,6 +45,17 @@ class Drawing:
         size = {L.LICON1: d("licon_size"), L.MCON: d("mcon_size"), L.VIA: d("via_size")}[layer]
         self.box(layer, cx, cy, size, size)
 
+    def wire(self, xs, points):
+        """A Manhattan wire along POINTS on cross-section XS (tech/xsections.py): extruded by
+        gdsfactory, square corners, copied flat into the cell so it stays one flat cell."""
+        pts = [(on_grid(x), on_grid(y)) for x, y in points]
+        on_grid(xs.width / 2)                 # the edges land on the grid too
+        if any(a[0] != b[0] and a[1] != b[1] for a, b in zip(pts, pts[1:])):
+            raise ValueError(f"wire {pts} is not Manhattan")
+        w = gf.path.extrude(gf.Path(pts), xs)
+        self.c.kdb_cell.copy_shapes(w.kdb_cell)
+        gf.kcl.delete_cell(w.cell_index())
+
     def label(self, text, layer, x, y):
         self.c.add_label(text, position=(on_grid(x), on_grid(y)), layer=layer)
 

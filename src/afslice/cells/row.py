@@ -11,7 +11,7 @@ source/drain strip holds two licons (doubled contacts) on both device rows.
 from dataclasses import dataclass
 
 from ..tech import layers as L
-from ..tech.rules import d
+from ..tech.rules import GRID, d
 
 HEIGHT = 2.72
 SITE = 0.46
@@ -22,6 +22,9 @@ WELL_OVERHANG = 0.19      # nwell and implants overhang the cell as the kit's do
 # 1.395 um; the kit's cells stop theirs at 1.015, 0.38 below (nsd.2). Ours does the same at
 # the edges and rises only over our n diffusion (psd.5a needs 1.07 there), away from the edge.
 NSDM_EDGE_TOP = 1.015
+# The kit's cells bring li1 to 0.085 um of their boundary: ours keep li.3 from it across
+# the abutment, so our li1 stays li.3 - 0.085 from our own edge.
+KIT_LI_TO_EDGE = 0.085
 
 
 def _r(v):
@@ -129,7 +132,7 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
         x0, x1 = min(a for a, _ in n_islands) - enc, max(b for _, b in n_islands) + enc
         if x0 < d("impl_space") or x1 > W - d("impl_space"):
             raise ValueError("n diffusion too close to the cell edge for the kit's nsdm step")
-        dr.rect(L.NSDM, x0, NSDM_EDGE_TOP - 0.005, x1, R.nsdm1)
+        dr.rect(L.NSDM, x0, NSDM_EDGE_TOP - GRID, x1, R.nsdm1)   # overlaps by a grid step
     x = 0.0
     for x0, x1, ytop in sorted(psdm_notches):
         dr.rect(L.PSDM, x, R.psdm0, x0, H + WELL_OVERHANG)

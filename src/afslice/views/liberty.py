@@ -21,6 +21,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..bench.transitions import subckt_pins as bench_pins
 from ..tools import ToolError, run
 from ..tools.ngspice import CORNERS, model_lib, simulate
 
@@ -49,12 +50,8 @@ def _vdd():
 
 
 def subckt_pins(netlist, cell):
-    """Pin names of CELL in order, from its .subckt line (continuation lines included)."""
-    text = Path(netlist).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b((?:.*\n\+.*)*.*)$", text, re.M | re.I)
-    if not m:
-        raise ToolError(f"{netlist}: no .subckt {cell}")
-    pins = [p for p in m.group(1).replace("\n+", " ").split() if "=" not in p]
+    """Pin names of CELL in order, from its .subckt line; every pin the benches drive."""
+    pins = bench_pins(netlist, cell)
     need = set(INPUTS) | set(OUTPUTS) | {"VGND", "VNB", "VPB", "VPWR"}
     if need - set(pins):
         raise ToolError(f"{netlist}: .subckt {cell} lacks pins {sorted(need - set(pins))}")

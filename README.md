@@ -42,7 +42,7 @@ Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL
 
 | Path | What |
 |---|---|
-| `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn) |
+| `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
 | `src/afslice/views/` | LEF writer, Liberty characterisation (own ngspice benches) |
