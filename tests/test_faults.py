@@ -131,3 +131,23 @@ def test_inner_net_cut_fails_lvs(work, intact, intact_lvs):
     assert intact_lvs.match, intact_lvs.problems
     r = lvs(damaged, work / "bn_lvs")
     assert not r.match and any("badnets" in p for p in r.problems), r.problems
+
+
+def test_lef_pin_moved_off_its_shape_fails(work, intact):
+    """A copy of the committed LEF with X's li1 strip on N6 moved 0.3 um left, onto the gap
+    beside it: the regeneration compare and the pin-on-shape check both fail; the committed
+    LEF itself passes both (the control)."""
+    from afslice.views import lef
+    committed = ROOT / "views/lef/af_xnx2_1.lef"
+    assert lef.lef_matches(intact, CELL, committed, directions=xnx.PINS) == []
+    assert lef.pin_on_shape(committed, intact) == []
+    text = committed.read_text()
+    pin_x = text.index("  PIN X\n")
+    old = "        RECT 5.140 0.275 5.310 1.165 ;\n"
+    at = text.index(old, pin_x)
+    bad = work / "moved.lef"
+    bad.write_text(text[:at] + "        RECT 4.840 0.275 5.010 1.165 ;\n" + text[at + len(old):])
+    diffs = lef.lef_matches(intact, CELL, bad, directions=xnx.PINS)
+    assert any("pin X li1 geometry differs" in m for m in diffs), diffs
+    off = lef.pin_on_shape(bad, intact)
+    assert len(off) == 1 and "pin X li1 leaves its net's shapes" in off[0], off

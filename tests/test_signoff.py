@@ -73,15 +73,50 @@ def test_corrupt_or_missing_gds_names_the_file(kit, tmp_path):
         magic.extract(missing, CELL, tmp_path / "ext")
 
 
-def test_signoff_exits_nonzero_on_a_failing_check(cell_gds, monkeypatch, capsys):
-    """A schematic missing the feedback (a case file) must fail LVS, and the command exit 1."""
+def test_signoff_exits_nonzero_on_a_failing_check(cell_gds, monkeypatch, capsys, tmp_path):
+    """A schematic missing the feedback (a case file) must fail LVS, the command exit 1,
+    and the failure be recorded (here in tmp_path, not over the real results)."""
     real = so.paths
 
     def bent(cell):
         p = dict(real(cell))
         p["schematic"] = p["build"].parents[1] / "tests" / "cases" / "af_xnx2_1_nofeedback.spice"
+        p["results"] = tmp_path / "signoff.json"
         return p
     monkeypatch.setattr(so, "paths", bent)
     rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "lvs" for a in ("--skip", s)])
     out = capsys.readouterr().out
     assert rc == 1 and "FAIL  lvs" in out
+    assert [(c.name, c.ok) for c in so.load_results(CELL)] == [("lvs", False)]
+
+
+def _results_before(cell):
+    res = so.paths(cell)["results"]
+    return res, (res.read_bytes() if res.is_file() else None)
+
+
+def test_missing_kit_is_one_line_and_touches_nothing(monkeypatch, capsys, tmp_path):
+    res, before = _results_before(CELL)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
+    assert cli.main(["signoff", CELL]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1
+    assert f"{tmp_path / 'no_kit_here'}/sky130A: process kit not found" in err
+    assert (res.read_bytes() if res.is_file() else None) == before
+
+
+def test_tool_failure_keeps_earlier_results(cell_gds, monkeypatch, capsys):
+    """A tool that fails mid-run: its check says error, the command ends with one line
+    naming the file and cause, exit 2, and the last complete results stay as they were."""
+    res, before = _results_before(CELL)
+
+    def broken(gds, top, rundir):
+        raise ToolError(f"{rundir}/magic_drc.log: magic exited 1: segmentation fault")
+    monkeypatch.setattr(magic, "drc", broken)
+    rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s not in ("drc", "lef")
+                                       for a in ("--skip", s)])
+    out, err = capsys.readouterr()
+    assert rc == 2
+    assert "FAIL  drc " in out and "PASS  lef" in out
+    assert err.count("\n") == 1 and "magic_drc.log: magic exited 1: segmentation fault" in err
+    assert (res.read_bytes() if res.is_file() else None) == before

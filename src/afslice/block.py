@@ -32,7 +32,16 @@ def kit_ref():
     return tools.pdk_root() / "libs.ref" / KIT
 
 
+def flow_home():
+    """OpenROAD-flow-scripts' flow/ folder ($FLOW_HOME), checked before a run starts."""
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").is_file():
+        raise ToolError(f"{home / 'Makefile'}: OpenROAD-flow-scripts not found (set FLOW_HOME)")
+    return home
+
+
 def _make(target, work, cores=None, log="make.log", quiet=False):
+    flow_home()
     cmd = ["make", "-f", str(FLOW_DIR / "Makefile"), target, f"BLOCK_WORK={Path(work).resolve()}"]
     if cores:
         cmd.append(f"NUM_CORES={cores}")

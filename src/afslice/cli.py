@@ -27,6 +27,10 @@ def cmd_signoff(a):
         print(c.line())
     bad = [c for c in checks if not c.ok]
     print(f"{a.cell}: {len(checks) - len(bad)}/{len(checks)} checks pass")
+    errors = [c for c in checks if c.error]
+    if errors:
+        raise ToolError(f"{errors[0].figure.removeprefix('error: ')} "
+                        f"({so.paths(a.cell)['results']} left as it was)")
     return 1 if bad else 0
 
 

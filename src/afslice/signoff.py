@@ -16,6 +16,7 @@ from . import BUILD, ROOT, VIEWS
 from . import cells
 from .arrange import arrangements
 from .tools import ToolError, klayout_drc, magic, netgen
+from .views.lef import write_atomic
 
 CORNERS = ("tt", "ss")
 LIB = VIEWS / "lib" / "afslice__tt_025C_1v80.lib"
@@ -26,6 +27,7 @@ class Check:
     name: str
     ok: bool
     figure: str
+    error: bool = False      # the step could not run (a tool failed, an input was bad)
 
     def line(self):
         return f"{'PASS' if self.ok else 'FAIL'}  {self.name:<22} {self.figure}"
@@ -105,7 +107,7 @@ def _guard(name, fn):
     try:
         return fn()
     except ToolError as e:
-        return [Check(name, False, f"error: {e}")]
+        return [Check(name, False, f"error: {e}", error=True)]
 
 
 def check_drc(cell, gds):
@@ -201,9 +203,13 @@ def check_block(cell):
     from . import block
     if cell != block.CELL:
         return [Check("block", False, f"no block places {cell} yet")]
-    work = BUILD / "block"
-    shutil.rmtree(work, ignore_errors=True)     # a fresh flow: ORFS's make would keep stale results
-    r = block.run(work)
+    # a fresh flow (ORFS's make would keep stale results) in a folder of its own: the last
+    # complete run in build/block is replaced only once this one has finished
+    work, new = BUILD / "block", BUILD / "block.new"
+    shutil.rmtree(new, ignore_errors=True)
+    r = block.run(new)
+    shutil.rmtree(work, ignore_errors=True)
+    new.rename(work)
     sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
     return [
         Check("block.flow", r.af_cells == block.N_CELLS,
@@ -219,7 +225,20 @@ def check_block(cell):
 STEPS = ("drc", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
 
 
+def preflight(steps=STEPS):
+    """The kit (and for the block the flow) must be there before anything runs: a missing
+    one is one error line, not a failure on every check."""
+    from .tools import pdk_root
+    pdk_root()
+    if "block" in steps:
+        from . import block
+        block.flow_home()
+
+
 def signoff(cell, steps=STEPS):
+    """Run STEPS on CELL. The results file the report reads is replaced only when every
+    step ran: a tool error leaves the last complete sign-off's results as they were."""
+    preflight(steps)
     gds = build_gds(cell)
     fns = {"drc": check_drc, "lvs": check_lvs, "contacts": check_contacts, "sim": check_sim,
            "lef": check_lef, "liberty": check_liberty, "kit-copy": check_kit_copy}
@@ -229,8 +248,8 @@ def signoff(cell, steps=STEPS):
             checks += _guard("block", lambda: check_block(cell))
         else:
             checks += _guard(s, lambda s=s: fns[s](cell, gds))
-    res = paths(cell)["results"]
-    res.write_text(json.dumps([asdict(c) for c in checks], indent=1))
+    if not any(c.error for c in checks):
+        write_atomic(paths(cell)["results"], json.dumps([asdict(c) for c in checks], indent=1))
     return checks
 
 
