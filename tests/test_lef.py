@@ -28,10 +28,10 @@ def test_lef_geometry_equals_kit(xor2, tmp_path):
     out = lef.write_lef(xor2, CELL, tmp_path / "xor2.lef")
     diffs = lef.compare_lef(out.read_text(), (KIT / "lef" / "sky130_fd_sc_hd.lef").read_text(), CELL)
     # Pins, directions, rails, nwell and every li1/met1 rectangle must agree with the kit.
-    # What we do not write: antenna areas, R90 symmetry; the VNB pwell stub is the pin
+    # What we do not write: R90 symmetry; the VNB pwell stub is the pin
     # square only (the kit's reaches 20 nm further up to meet the pwell).
     for d in diffs:
-        assert ("ANTENNA" in d or "SYMMETRY" in d or "pin VNB pwell" in d), d
+        assert ("SYMMETRY" in d or "pin VNB pwell" in d), d
     assert any("SYMMETRY" in d for d in diffs)  # the comparison does see differences
     text = out.read_text()
     assert "RECT 0.840 1.075 1.390 1.275 ;" in text  # pin A as the kit writes it
@@ -185,3 +185,34 @@ def test_two_pins_joined_through_met1_is_an_error(tmp_path):
     ly.write(str(gds))
     with pytest.raises(ToolError, match="carries pins 'A' and 'B'"):
         lef.write_lef(gds, "shorted", tmp_path / "shorted.lef")
+
+
+def test_antenna_areas_equal_the_kits_on_every_kit_cell():
+    """ANTENNAGATEAREA / ANTENNADIFFAREA from our connectivity against every pin of the kit
+    LEF that carries one. Two pins differ, both explained: diode_2's DIODE, whose junction
+    the kit books as gate area too (its ANTENNAGATEAREA equals its ANTENNADIFFAREA, 0.4347,
+    and that diff area is ours); and macro_sparecell's LO, a macro of placed kit cells whose
+    flattened LO net also carries its children's A/B labels and, through conb_1's poly tie,
+    VGND's, so no net is named LO alone (that net's gate area, 1.98, is the kit's)."""
+    if not KIT.is_dir():
+        pytest.skip("nokit")
+    from afslice.views.nets import antenna_areas
+    ly = db.Layout()
+    ly.read(str(KIT / "gds" / "sky130_fd_sc_hd.gds"))
+    want, macro, pin = {}, None, None
+    for line in (KIT / "lef" / "sky130_fd_sc_hd.lef").read_text().splitlines():
+        w = line.split()
+        if w[:1] == ["MACRO"]:
+            macro = w[1]
+        elif w[:1] == ["PIN"]:
+            pin = w[1]
+        elif w[:1] and w[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            want.setdefault((macro, pin), {})[w[0]] = float(w[1])
+    bad = []
+    for (macro, pin), d in sorted(want.items()):
+        gate, sd = antenna_areas(ly, ly.cell(macro)).get(pin, (0.0, 0.0))
+        if (abs(d.get("ANTENNAGATEAREA", 0) - gate) > 1e-6
+                or abs(d.get("ANTENNADIFFAREA", 0) - sd) > 1e-6):
+            bad.append(f"{macro}/{pin}")
+    assert len(want) > 1500
+    assert bad == ["sky130_fd_sc_hd__diode_2/DIODE", "sky130_fd_sc_hd__macro_sparecell/LO"]

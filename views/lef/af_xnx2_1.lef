@@ -11,6 +11,8 @@ MACRO af_xnx2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.436500 ;
+    ANTENNADIFFAREA 0.681150 ;
     PORT
       LAYER li1 ;
         RECT 3.960 1.335 4.130 2.445 ;
@@ -30,6 +32,8 @@ MACRO af_xnx2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.436500 ;
+    ANTENNADIFFAREA 0.451050 ;
     PORT
       LAYER li1 ;
         RECT 5.140 2.275 5.310 2.445 ;
@@ -90,6 +94,8 @@ MACRO af_xnx2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.123750 ;
+    ANTENNADIFFAREA 0.753600 ;
     PORT
       LAYER li1 ;
         RECT 4.680 1.335 4.850 2.445 ;
@@ -105,6 +111,8 @@ MACRO af_xnx2_1
   PIN XN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.094500 ;
+    ANTENNADIFFAREA 1.072200 ;
     PORT
       LAYER li1 ;
         RECT 0.665 1.335 0.835 2.445 ;

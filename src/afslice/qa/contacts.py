@@ -7,64 +7,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from afslice.tech import layers as L
 from afslice.views.lef import load_cell, write_atomic
-
-# cut layer name -> (cut, lower conductors, upper conductor). Diffusion is split by poly into
-# source/drain pieces: one merged diff shape holds several nodes, so it cannot be one side.
-CUTS = [
-    ("licon", L.LICON1, ("poly", "sd", "tap"), "li1"),
-    ("mcon", L.MCON, ("li1",), "met1"),
-    ("via", L.VIA, ("met1",), "met2"),
-]
-LABELS = {"li1": (L.LI1_LABEL, L.LI1_PIN), "met1": (L.MET1_LABEL, L.MET1_PIN),
-          "met2": (L.MET2_LABEL, L.MET2_PIN)}
-
-
-def _flat_copy(ly, c):
-    """A flat copy of the cell, so every shape and label is probed in one circuit."""
-    flat = db.Layout()
-    flat.dbu = ly.dbu
-    top = flat.create_cell(c.name)
-    top.copy_tree(c)
-    top.flatten(-1, True)
-    return flat, top
-
-
-def _conductors(l2n, flat):
-    def layer(spec, name):
-        li = flat.find_layer(*spec)
-        return l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
-    poly, diff = layer(L.POLY, "poly"), layer(L.DIFF, "diff")
-    sd = diff - poly
-    l2n.register(sd, "sd")
-    cond = {"poly": poly, "sd": sd, "tap": layer(L.TAP, "tap"), "li1": layer(L.LI1, "li1"),
-            "met1": layer(L.MET1, "met1"), "met2": layer(L.MET2, "met2")}
-    cuts = {name: layer(spec, name) for name, spec, _, _ in CUTS}
-    for r in cond.values():
-        l2n.connect(r)
-    for name, _, lowers, upper in CUTS:
-        l2n.connect(cuts[name])
-        for lo in lowers:
-            l2n.connect(cond[lo], cuts[name])
-        l2n.connect(cuts[name], cond[upper])
-    for metal, specs in LABELS.items():
-        for spec in specs:
-            li = flat.find_layer(*spec)
-            if li is not None:
-                l2n.connect(cond[metal], l2n.make_text_layer(li, f"{metal}_{spec[1]}"))
-    return cond, cuts
-
+from afslice.views.nets import CUTS, connectivity
 
 def single_contacts(gds, cell):
     """[(node, layer, x_um, y_um)] for each pair of conductor shapes joined by exactly one cut.
     node is the net's label name where the net carries one, else 'layer@(x,y)' of the upper
     shape's lower-left corner. Sorted by layer, then position."""
     ly, c = load_cell(gds, cell)
-    flat, top = _flat_copy(ly, c)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
-    cond, cuts = _conductors(l2n, flat)
-    l2n.extract_netlist()
+    l2n, flat, cond, cuts = connectivity(ly, c)
     dbu = flat.dbu
     shapes = {k: list(r.merged().each()) for k, r in cond.items()}
     found = []

@@ -12,6 +12,7 @@ import klayout.db as db
 
 from afslice.tech import layers as L
 from afslice.tools import ToolError
+from afslice.views.nets import antenna_areas
 
 # Routing layers that carry pins and obstructions, in LEF order, with their LEF names.
 ROUTING = [(L.LI1, "li1"), (L.MET1, "met1"), (L.MET2, "met2")]
@@ -188,6 +189,7 @@ def lef_text(ly, c, directions=None):
     pins, used = pin_shapes(ly, c)
     if not pins:
         raise ToolError(f"{c.name}: no pin labels found")
+    antenna = antenna_areas(ly, c)
     # no NOWIREEXTENSIONATPIN: obsolete since LEF 5.6, OpenROAD warns on it (LEFPARS-2008)
     out = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;',
            '  BUSBITCHARS "[]" ;', f"MACRO {c.name}", "  CLASS CORE ;",
@@ -203,6 +205,12 @@ def lef_text(ly, c, directions=None):
                 raise ToolError(f"{c.name}: pin {name} has unknown direction {direction!r}")
             use = "SIGNAL"
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use == "SIGNAL":
+            # as the kit writes them: gate area where the pin drives a gate, diffusion
+            # area where it reaches a source/drain (our pass-transistor inputs have both)
+            gate, sd = antenna.get(name, (0.0, 0.0))
+            out += [f"    ANTENNAGATEAREA {gate:.6f} ;"] if gate > 0 else []
+            out += [f"    ANTENNADIFFAREA {sd:.6f} ;"] if sd > 0 else []
         if name in SUPPLY:
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
