@@ -47,12 +47,14 @@ def write_report(cell, corner="tt"):
     mod = cells.get(cell)
     rows = [_row(f"**{cell}** (X and XN)", mod.area(), transistors(so.extracted(cell, gds)), ours)]
     total_area = total_n = 0
+    kit_runs = []
     for kc in KIT_COMPARE.get(cell, ()):
         spice = kitcells.extract_kit_cell(kc, b / kc)
         r = run_bench(spice, kc, corner, b / f"bench_{kc}", kitcells.KIT_OUTPUTS[kc], buf=buf)
         a, n = kit_area(kc), transistors(spice)
         total_area += a
         total_n += n
+        kit_runs.append(r)
         rows.append(_row(kc.replace("sky130_fd_sc_hd__", "kit "), a, n, r))
     drc = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split()[0]}"
                     for k in results if k.startswith("drc."))
@@ -80,9 +82,16 @@ def write_report(cell, corner="tt"):
         *rows,
     ]
     if total_area:
+        # the pair switches together on the same inputs: its delay is the slower cell's,
+        # its power the sum of both
+        delay = max(r.worst_delay for r in kit_runs)
+        power = sum(r.power for r in kit_runs)
         lines += ["", f"The kit needs both cells for both outputs: {total_area:.2f} um², "
-                      f"{total_n} transistors, against {mod.area():.2f} um² and "
-                      f"{transistors(so.extracted(cell, gds))} here."]
+                      f"{total_n} transistors, worst delay {delay * 1e12:.1f} ps, "
+                      f"{power * 1e6:.2f} uW, PDP {delay * power * 1e15:.3f} fJ. "
+                      f"{cell} against that pair: area x{mod.area() / total_area:.2f}, "
+                      f"worst delay x{ours.worst_delay / delay:.2f}, "
+                      f"power x{ours.power / power:.2f}, PDP x{ours.pdp / (delay * power):.2f}."]
     out = ROOT / "reports" / f"{cell}.md"
     write_atomic(out, "\n".join(lines) + "\n")
     return out

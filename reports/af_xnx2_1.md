@@ -23,4 +23,4 @@ pin); average power of the cell's own supply over the whole sequence; PDP = prod
 | kit xor2_1 | 8.76 | 10 | 154.5 | 6.05 | 0.935 |
 | kit xnor2_1 | 8.76 | 10 | 129.5 | 5.84 | 0.756 |
 
-The kit needs both cells for both outputs: 17.52 um², 20 transistors, against 16.27 um² and 10 here.
+The kit needs both cells for both outputs: 17.52 um², 20 transistors, worst delay 154.5 ps, 11.88 uW, PDP 1.837 fJ. af_xnx2_1 against that pair: area x0.93, worst delay x1.96, power x0.76, PDP x1.48.
