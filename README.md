@@ -45,7 +45,7 @@ Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL
 | `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
-| `src/afslice/views/` | LEF writer, Liberty characterisation (own ngspice benches) |
+| `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), Liberty characterisation (own ngspice benches) |
 | `src/afslice/bench/`, `qa/` | the 12-transition bench, kit-cell extraction, single-contact QA, kit-copy XOR, fault injection |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
 | `flow/parity/` | the OpenROAD block |
