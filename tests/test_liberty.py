@@ -1,13 +1,12 @@
 """The committed Liberty view: OpenSTA reads it, one re-simulated point matches it, a
 damaged copy is caught, and a full regeneration reproduces it."""
-import os
 import re
 import time
 from pathlib import Path
 
 import pytest
 
-from afslice.tools import ToolError
+from afslice.tools import ToolError, cores
 from afslice.views import liberty
 
 REPO = Path(__file__).resolve().parents[1]
@@ -77,6 +76,6 @@ def test_full_regeneration_matches(tmp_path):
     t0 = time.monotonic()
     new = liberty.characterise(liberty.source_netlist(LIB), CELL, area, tmp_path / "run",
                                tmp_path / "regen.lib")
-    print(f"regeneration took {time.monotonic() - t0:.1f} s on {os.cpu_count()} cores")
+    print(f"regeneration took {time.monotonic() - t0:.1f} s on {cores()} cores")
     diffs = liberty.compare_libs(new, LIB)
     assert not diffs, "\n".join(diffs[:20])

@@ -133,7 +133,7 @@ def lvs(layout_spice, netlist_v, af_spice, rundir):
 def signoff(p, rundir, threads=None):
     """Magic DRC (full), the kit's KLayout deck and LVS of the flow's merged 6_final.gds."""
     rundir = Path(rundir).resolve()
-    threads = threads or os.cpu_count() or 1
+    threads = threads or tools.cores()
     res, gds = BlockResult(), p["results"] / "6_final.gds"
     routed_v = p["results"] / "6_final.v"
     if not routed_v.is_file():

@@ -9,6 +9,12 @@ class ToolError(RuntimeError):
     """A tool failed or its input was bad: the message is one line naming the file and cause."""
 
 
+def cores():
+    """Cores this process may use, as `nproc` counts them (CPU affinity, not the machine's
+    total): parallel runs share these, one ngspice thread each."""
+    return len(os.sched_getaffinity(0))
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = os.environ.get("PDK", "sky130A")

@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..bench.transitions import subckt_pins as bench_pins
-from ..tools import ToolError, run
+from ..tools import ToolError, cores, run
 from ..tools.ngspice import CORNERS, model_lib, simulate
 
 CORNER = "tt"
@@ -185,7 +185,7 @@ def _jobs(netlist, cell, rundir):
 def simulate_all(netlist, cell, rundir, jobs=None):
     """Run every bench in parallel (one folder and one ngspice thread per job)."""
     work = _jobs(netlist, cell, rundir)
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
         return list(pool.map(_run, work))
 
 
