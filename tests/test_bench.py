@@ -1,6 +1,5 @@
 """The 12-transition bench: our schematic passes, a broken netlist fails, bad input is refused,
 and the bench reproduces the reference figures for the kit's xor2_1 (TOOLCHAIN.md)."""
-import os
 from pathlib import Path
 
 import pytest
@@ -13,12 +12,6 @@ SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
 BROKEN = ROOT / "tests/cases/af_xnx2_1_nofeedback.spice"
 XNX = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
 SWING = 0.1          # swing limit, fraction of VDD
-
-
-@pytest.fixture
-def kit():
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir():
-        pytest.skip("nokit")
 
 
 def test_sequence_covers_every_ordered_pair():

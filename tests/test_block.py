@@ -4,7 +4,6 @@ to show each check can fail."""
 import os
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
@@ -16,10 +15,10 @@ WORK = block.REPO / "build" / "test_block" / os.environ.get("PYTEST_XDIST_WORKER
 
 def _kit():
     try:
-        block.kit_ref()
+        block.kit_ref(), block.flow_home()
     except ToolError:
         return False
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "Makefile").is_file()
+    return True
 
 
 @pytest.fixture(scope="module")

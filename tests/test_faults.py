@@ -1,7 +1,6 @@
 """Faults CI must catch: each test damages a copy of af_xnx2_1's GDS in one way and shows the
 real check failing on it, while the same check passes on the intact cell (the control, one
 run per check shared by the module)."""
-import os
 from pathlib import Path
 
 import pytest
@@ -26,9 +25,7 @@ HALF = d("licon_size") / 2
 
 
 @pytest.fixture(scope="module")
-def work(tmp_path_factory):
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir():
-        pytest.skip("nokit")
+def work(kit, tmp_path_factory):
     return tmp_path_factory.mktemp("faults")
 
 

@@ -85,7 +85,7 @@ def test_bad_input_one_line_and_old_output_kept(xor2, tmp_path):
         lef.write_lef(tmp_path / "missing.gds", CELL, out)
     bad = tmp_path / "corrupt.gds"
     bad.write_bytes(b"\x00\x06\x00\x02garbage" * 3)
-    with pytest.raises(ToolError, match=r"corrupt\.gds: cannot read GDS") as err:
+    with pytest.raises(ToolError, match=r"corrupt\.gds: unreadable GDS") as err:
         lef.write_lef(bad, CELL, out)
     assert "\n" not in str(err.value)
     with pytest.raises(ToolError, match=r"xor2\.gds: no cell 'nosuchcell'"):

@@ -9,51 +9,24 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tools import ToolError, kit_view
+from .cells.row import HEIGHT
+from .layout import cell_box, load_cell
+from .tools import kit_view
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-ROW = 2.72
-
-
-def kit_gds():
-    return kit_view("gds")
-
-
-def _load(gds, cell):
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise ToolError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
-    if not ly.has_cell(cell):
-        raise ToolError(f"{gds}: no cell {cell}")
-    return ly
-
-
-def _box_width(ly, cell):
-    c = ly.cell(cell)
-    # prBoundary (235/4) is the abutment box; the kit's cells carry it on 236/0 or, as the
-    # tap cell, only as areaid.standardc (81/4), which equals it on every kit cell
-    for lay, dt in ((235, 4), (236, 0), (81, 4)):
-        li = ly.find_layer(lay, dt)
-        if li is not None and not c.bbox_per_layer(li).empty():
-            return c.bbox_per_layer(li).width()
-    raise ToolError(f"{cell}: no prBoundary")
 
 
 def arrangements(gds, cell, outdir):
     """Write OUTDIR/<cell>_tapped.gds and OUTDIR/<cell>_array.gds (flat); return both paths."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    ly = _load(gds, cell)
-    kit = _load(kit_gds(), TAP)
-    tap = ly.create_cell(TAP)
-    tap.copy_tree(kit.cell(TAP))
-    dbu = ly.dbu
-    w = _box_width(ly, cell)
-    wt = _box_width(ly, TAP)
-    h = round(ROW / dbu)
-    c, t = ly.cell(cell), ly.cell(TAP)
+    ly, c = load_cell(gds, cell)
+    _, kit_tap = load_cell(kit_view("gds"), TAP)
+    t = ly.create_cell(TAP)
+    t.copy_tree(kit_tap)
+    # the abutment box (prBoundary; the kit tap carries it as areaid.standardc)
+    w, wt = cell_box(ly, c).width(), cell_box(ly, t).width()
+    h = round(HEIGHT / ly.dbu)
 
     def place(top, child, x, mirror_x=False, flip_row=False, row=0):
         # mirror_x: the cell's mirror image (M90), shifted back onto its box

@@ -125,9 +125,8 @@ def lvs_netlist(odb, rundir):
 def lvs(layout_spice, netlist_v, af_spice, rundir):
     """netgen LVS of the extracted block against the Verilog netlist, read after the kit's
     SPICE and af_xnx2_1's transistor SPICE into the same circuit."""
-    kit_spice = kit_ref() / "spice" / f"{KIT}.spice"
     return netgen.lvs(layout_spice, TOP, netlist_v, TOP, rundir,
-                      schematic_libs=(kit_spice, af_spice))
+                      schematic_libs=(tools.kit_view("spice"), af_spice))
 
 
 def signoff(p, rundir, threads=None):

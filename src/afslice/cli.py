@@ -9,7 +9,6 @@
 """
 import argparse
 import sys
-from pathlib import Path
 
 from . import cells, signoff as so
 from .tools import ToolError

@@ -15,8 +15,7 @@ from pathlib import Path
 from . import BUILD, ROOT, VIEWS
 from . import cells
 from .arrange import arrangements
-from .tools import ToolError, klayout_drc, magic, netgen
-from .views.lef import write_atomic
+from .tools import ToolError, klayout_drc, magic, netgen, write_atomic
 
 CORNERS = ("tt", "ss")
 LIB = VIEWS / "lib" / "afslice__tt_025C_1v80.lib"

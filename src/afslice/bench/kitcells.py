@@ -6,7 +6,8 @@ GDS exactly as ours are. Everything lands in a build folder, never in git.
 """
 from pathlib import Path
 
-from ..tools import ToolError, magic, kit_view
+from ..layout import load_cell
+from ..tools import kit_view, magic
 
 # kit cell -> its outputs as Verilog-model functions of (A, B)
 KIT_OUTPUTS = {
@@ -15,25 +16,12 @@ KIT_OUTPUTS = {
 }
 
 
-def kit_gds():
-    return kit_view("gds")
-
-
 def extract_kit_cell(cell, rundir):
     """Write CELL alone from the kit GDS to RUNDIR/CELL.gds and extract it with
     parasitic C (magic.extract(..., parasitics=True)); return the SPICE path."""
-    import klayout.db as kdb
-
-    src = kit_gds()
-    if not src.is_file():
-        raise ToolError(f"{src}: kit GDS not found")
+    _, top = load_cell(kit_view("gds"), cell)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    layout = kdb.Layout()
-    layout.read(str(src))
-    top = layout.cell(cell)
-    if top is None:
-        raise ToolError(f"{src}: no cell {cell}")
     gds = rundir / f"{cell}.gds"
     # Cell.write keeps the cell and its children only: a small file Magic reads quickly
     top.write(str(gds))

@@ -40,7 +40,7 @@ def _up(v):
 
 
 def _geometry():
-    lic, h = d("licon_size"), d("licon_size") / 2
+    h = d("licon_size") / 2
     gl = d("gate_length")
     li_sp, li_w = d("li_space"), d("li_width")
     sd_gate = gl / 2 + d("licon_to_gate") + h             # s/d strip centre to gate centre
@@ -107,7 +107,7 @@ def build():
     x, W = _geometry()
     dr = Drawing(NAME)
     g = dr.rect
-    lic, h = d("licon_size"), d("licon_size") / 2
+    h = d("licon_size") / 2
     gl = d("gate_length")
     diff_end = h + d("diff_encl_licon_2side")
     endcap = d("poly_endcap")

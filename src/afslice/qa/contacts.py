@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from afslice.views.lef import load_cell, write_atomic
+from afslice.layout import load_cell
+from afslice.tools import write_atomic
 from afslice.views.nets import CUTS, connectivity
 
 def single_contacts(gds, cell):

@@ -6,7 +6,7 @@ ValueError: a "damaged" copy identical to the original would make a fault test m
 """
 import klayout.db as db
 
-from afslice.views.lef import load_cell
+from afslice.layout import load_cell
 
 
 def _edit(src, dst, cell, change):

@@ -8,13 +8,9 @@ import klayout.db as db
 
 from afslice.tech import layers as L
 from afslice.tools import ToolError, kit_view
-from afslice.views.lef import cell_box, load_cell, region
+from afslice.layout import cell_box, load_cell, region
 
 COMPARED = ("diff", "poly", "li1", "met1")
-
-
-def kit_gds():
-    return kit_view("gds")
 
 
 def _signature(ly, c, orient=db.Trans()):
@@ -42,7 +38,7 @@ def equal_kit_cells(gds, cell, kit=None):
     """Names of the kit cells whose diff, poly, li1 and met1 all XOR to nothing against CELL,
     each with ' (ORIENT)' appended when it matches only turned or mirrored."""
     ly, c = load_cell(gds, cell)
-    kit_cells = _kit_signatures(str(kit or kit_gds()))
+    kit_cells = _kit_signatures(str(kit or kit_view("gds")))
     equal = []
     for orient, tag in ORIENTS.items():
         ours = _signature(ly, c, orient)

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 
@@ -54,3 +55,17 @@ def run(cmd, cwd, log, env=None, stdin=None):
         why = (errs or lines[-1:] or ["no output"])[0].strip()
         raise ToolError(f"{cwd / log}: {cmd[0]} exited {p.returncode}: {why[:200]}")
     return p.stdout
+
+
+def write_atomic(out, text):
+    """Write TEXT to a temp file beside OUT, then rename: a failed run leaves OUT as it was."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, out)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise

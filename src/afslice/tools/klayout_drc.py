@@ -1,6 +1,5 @@
 """The kit's KLayout deck sky130A_mr.drc, with feol, beol and offgrid on (off by default,
 when the deck checks nothing: TOOLCHAIN.md)."""
-import os
 import xml.etree.ElementTree as ET
 from pathlib import Path
 

@@ -4,14 +4,13 @@ The LEF is derived, never hand-edited: write_lef() reads the GDS, lef_matches() 
 and compares, pin_on_shape() proves every pin rectangle sits on the li1/met shapes of the
 pin's net (the labelled shape and what mcon joins to it).
 """
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from afslice.tech import layers as L
-from afslice.tools import ToolError
+from afslice.layout import cell_box, load_cell, region
+from afslice.tools import ToolError, write_atomic
 from afslice.views.nets import antenna_areas
 
 # Routing layers that carry pins and obstructions, in LEF order, with their LEF names.
@@ -24,43 +23,6 @@ OUTPUTS = {"X", "XN", "Y", "Q", "Q_N", "SUM", "COUT", "CO"}
 # The kit draws the VNB pwell as each nmos diffusion island grown by 0.13 um (measured on
 # 221 of the kit's LEFs); the GDS carries no pwell layer, so we rebuild it the same way.
 PWELL_MARGIN_UM = 0.13
-
-
-def load_cell(gds, cell):
-    """Read GDS and return (layout, cell); one-line ToolError on a missing/corrupt file or cell."""
-    path = Path(gds)
-    if not path.is_file():
-        raise ToolError(f"{path}: GDS not found")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        raise ToolError(f"{path}: cannot read GDS ({str(e).splitlines()[0][:120]})") from None
-    c = ly.cell(cell)
-    if c is None:
-        raise ToolError(f"{path}: no cell {cell!r}")
-    return ly, c
-
-
-def region(ly, c, layer):
-    """Merged flat region of one (layer, datatype) of the cell and its children."""
-    li = ly.find_layer(*layer)
-    if li is None:
-        return db.Region()
-    return db.Region(c.begin_shapes_rec(li)).merged()
-
-
-def cell_box(ly, c, fallback_bbox=False):
-    """The cell's placement box: prBoundary, else areaid.standardc (kit cells carry their
-    boundary on a layer our map does not use, but always an areaid.standardc box of the same
-    size on single-height cells), else (only if asked) the bounding box of everything."""
-    for layer in (L.PR_BOUNDARY, L.AREAID_SC):
-        r = region(ly, c, layer)
-        if not r.is_empty():
-            return r.bbox()
-    if fallback_bbox and not c.bbox().empty():
-        return c.bbox()
-    raise ToolError(f"{c.name}: no prBoundary {L.PR_BOUNDARY} box to size the cell")
 
 
 def top_texts(ly, c, layers):
@@ -229,16 +191,6 @@ def lef_text(ly, c, directions=None):
         out += ["  OBS"] + obs + ["  END"]
     out += [f"END {c.name}", "END LIBRARY", ""]
     return "\n".join(out)
-
-
-def write_atomic(out, text):
-    """Write text to a temp file beside OUT, then rename: a failed run leaves OUT as it was."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, out)
 
 
 def write_lef(gds, cell, out, directions=None):

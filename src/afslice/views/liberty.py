@@ -13,16 +13,14 @@ walks all eight input events, so every arc of that point comes from one run.
 Note: A and B drive the outputs through pass transistors, so an ideal source flatters the
 delays and the input charge depends on the output load (see pin_capacitance below).
 """
-import os
 import re
 import shutil
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..bench.transitions import subckt_pins as bench_pins
-from ..tools import ToolError, cores, run
+from ..tools import ToolError, cores, run, write_atomic
 from ..tools.ngspice import CORNERS, model_lib, simulate
 
 CORNER = "tt"
@@ -357,17 +355,7 @@ def liberty_text(cell, area, data, netlist):
 
 def write_liberty(path, cell, area, data, netlist):
     """Write atomically: a failed run leaves the previous file as it was."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = liberty_text(cell, area, data, netlist)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
+    write_atomic(path, liberty_text(cell, area, data, netlist))
 
 
 def source_netlist(lib_path):
