@@ -1,9 +1,11 @@
 """The paper's bench (Sec. III.A): every ordered pair of distinct input states, 12 transitions.
 
 Each DUT input is driven by a kit sky130_fd_sc_hd__buf_1 fed by a PWL source with 50 ps
-edges; each DUT output drives one kit buf_1 input. The DUT has its own supply source so
-its average power is measured alone; drivers and loads share another. Delays are 50%-50%
-from the DUT's input pin (the driver's output) to each output that switches.
+edges; each DUT output drives one kit buf_1 input. The DUT, its drivers and its loads each
+have their own supply source: the DUT's average power is measured alone (the paper's
+figure), and the drivers' supply, less that of the same drivers with nothing on them, is
+the power the DUT draws through its input pins. Delays are 50%-50% from the DUT's input
+pin (the driver's output) to each output that switches.
 """
 import re
 from dataclasses import dataclass, field
@@ -81,6 +83,8 @@ class BenchResult:
     transitions: list
     states: list
     power: float             # W, DUT supply, averaged over the 12-transition window
+    input_power: float       # W, drawn from the drivers through the DUT's input pins: driver
+                             # supply with the DUT minus the same drivers with nothing on them
 
     @property
     def worst_delay(self):
@@ -90,6 +94,13 @@ class BenchResult:
     @property
     def pdp(self):
         return None if self.worst_delay is None else self.worst_delay * self.power
+
+    @property
+    def pdp_total(self):
+        """PDP counting the DUT's own supply and what it draws through its inputs. The
+        paper's PDP (own supply only) flatters pass-transistor cells, whose inputs carry
+        part of the output charge."""
+        return None if self.worst_delay is None else self.worst_delay * (self.power + self.input_power)
 
     @property
     def swing_margin(self):
@@ -118,69 +129,59 @@ def _inst(name, pins, nets, sub):
     return f"{name} {' '.join(nets[p.upper()] for p in pins)} {sub}"
 
 
-def build_deck(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None):
-    """Write the DUT copy into RUNDIR and return (deck text, sequence, vdd).
-    BUF: a netlist holding sky130_fd_sc_hd__buf_1 for drivers and loads (e.g. the kit
-    cell extracted by kitcells.extract_kit_cell); default the kit's SPICE netlist."""
+def _check_dut(netlist, cell, corner, outputs, inputs):
     if len(inputs) != 2:
         raise ToolError(f"{netlist}: the bench drives two inputs, got {', '.join(inputs)}")
     if corner not in CORNERS:
         raise ToolError(f"{netlist}: unknown corner {corner!r} (have {', '.join(CORNERS)})")
-    section, temp, vdd = CORNERS[corner]
     pins = subckt_pins(netlist, cell)
     want = set(inputs) | set(outputs) | set(SUPPLY_PINS)
-    by_upper = {p.upper(): p for p in pins}
-    if set(by_upper) != want:
+    if {p.upper() for p in pins} != want:
         raise ToolError(f"{netlist}: .subckt {cell} pins {' '.join(pins)} are not {' '.join(sorted(want))}")
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    _renamed_copy(netlist, cell, rundir / "dut.spice", DUT)
-    if buf is None:
-        buf_inc, buf_sub = kit_spice(), BUF
-    else:
-        buf_inc, buf_sub = "buf.spice", "afbuf"
-        _renamed_copy(buf, BUF, rundir / buf_inc, buf_sub)
-    # connect the buffers by pin name too: an extracted buf_1 has another pin order
-    buf_pins = subckt_pins(buf or kit_spice(), BUF)
+    return pins
 
-    # top-level nets are named in_*/pin_*/load_*: none can collide (ngspice ignores case)
-    # with a pin or an internal node name of the DUT, which live inside its subckt
-    nets = dict(SUPPLY_PINS)
-    nets.update({p: f"pin_{p.lower()}" for p in list(inputs) + list(outputs)})
-    seq = SEQUENCE
-    T = STATE_TIME
+
+def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
+    """Deck lines of bench copy K: its own sources, kit buf_1 drivers (supply vdrv_K), the
+    DUT SUB (supply vdut_K; None for the reference copy, whose drivers drive nothing) and
+    kit buf_1 loads (supply vload_K), and its measurements, every name suffixed _K.
+
+    Top-level nets are named in_*/pin_*/load_*/vdd_*: none can collide (ngspice ignores
+    case) with a pin or an internal node of the DUT, which live inside its subckt."""
+    s = f"_{k}"
+    seq, T = SEQUENCE, STATE_TIME
     stop = T * len(seq)
-    lines = [f"* 12-transition bench for {cell} at {corner}",
-             f'.lib "{model_lib()}" {section}',
-             f'.include "{buf_inc}"',
-             '.include "dut.spice"',
-             f".temp {temp}",
-             f"vdut vdd_dut 0 {vdd}",
-             f"vbench vdd_bench 0 {vdd}"]
-    drv = {"VPWR": "vdd_bench", "VPB": "vdd_bench", "VGND": "0", "VNB": "0"}
+    nets = {p: f"pin_{p.lower()}{s}" for p in list(inputs) + list(outputs)}
+    lines = [f"vdrv{s} vdd_drv{s} 0 {vdd}"]
+    drv = {"VPWR": f"vdd_drv{s}", "VPB": f"vdd_drv{s}", "VGND": "0", "VNB": "0"}
     for p in inputs:
         pts = [f"0 {vdd * _bits(seq[0], inputs)[p]}"]
-        for k in range(1, len(seq)):
-            a, b = _bits(seq[k - 1], inputs)[p], _bits(seq[k], inputs)[p]
+        for j in range(1, len(seq)):
+            a, b = _bits(seq[j - 1], inputs)[p], _bits(seq[j], inputs)[p]
             if a != b:
-                pts += [f"{k * T:.4g} {vdd * a}", f"{k * T + EDGE:.4g} {vdd * b}"]
-        lines.append(f"v_in_{p.lower()} in_{p.lower()} 0 PWL({' '.join(pts)})")
-        lines.append(_inst(f"xdrv_{p.lower()}", buf_pins,
-                           dict(drv, A=f"in_{p.lower()}", X=nets[p]), buf_sub))
-    lines.append(_inst("xdut", pins, nets, DUT))
+                pts += [f"{j * T:.4g} {vdd * a}", f"{j * T + EDGE:.4g} {vdd * b}"]
+        lines.append(f"v_in_{p.lower()}{s} in_{p.lower()}{s} 0 PWL({' '.join(pts)})")
+        lines.append(_inst(f"xdrv_{p.lower()}{s}", buf_pins,
+                           dict(drv, A=f"in_{p.lower()}{s}", X=nets[p]), buf_sub))
+    # the driver supply over the window that holds the 12 transitions (first edge to end)
+    lines.append(f".meas tran i_drv{s} AVG i(vdrv{s}) FROM={T:.4g} TO={stop:.4g}")
+    if sub is None:
+        return lines
+    own = {"VPWR": f"vdd_dut{s}", "VPB": f"vdd_dut{s}", "VGND": "0", "VNB": "0"}
+    load = {"VPWR": f"vdd_load{s}", "VPB": f"vdd_load{s}", "VGND": "0", "VNB": "0"}
+    lines += [f"vdut{s} vdd_dut{s} 0 {vdd}", f"vload{s} vdd_load{s} 0 {vdd}",
+              _inst(f"xdut{s}", pins, dict(own, **nets), sub)]
     for o in outputs:
-        lines.append(_inst(f"xload_{o.lower()}", buf_pins,
-                           dict(drv, A=nets[o], X=f"load_{o.lower()}"), buf_sub))
-    lines.append(f".tran 5p {stop:.4g}")
-    # DUT power over the window that holds the 12 transitions (first edge to the end)
-    lines.append(f".meas tran i_dut AVG i(vdut) FROM={T:.4g} TO={stop:.4g}")
+        lines.append(_inst(f"xload_{o.lower()}{s}", buf_pins,
+                           dict(load, A=nets[o], X=f"load_{o.lower()}{s}"), buf_sub))
+    lines.append(f".meas tran i_dut{s} AVG i(vdut{s}) FROM={T:.4g} TO={stop:.4g}")
     half = vdd / 2
-    for k in range(len(seq)):
-        t = (k + 1) * T - SAMPLE_BEFORE
+    for j in range(len(seq)):
+        t = (j + 1) * T - SAMPLE_BEFORE
         for o in outputs:
-            lines.append(f".meas tran v_{k}_{o.lower()} FIND v({nets[o]}) AT={t:.6g}")
-    for k in range(1, len(seq)):
-        a, b = _bits(seq[k - 1], inputs), _bits(seq[k], inputs)
+            lines.append(f".meas tran v_{j}_{o.lower()}{s} FIND v({nets[o]}) AT={t:.6g}")
+    for j in range(1, len(seq)):
+        a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
         for p in inputs:
             if a[p] == b[p]:
                 continue
@@ -189,55 +190,105 @@ def build_deck(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=No
                 if ya == yb:
                     continue
                 lines.append(
-                    f".meas tran d_{k}_{p.lower()}_{o.lower()} "
-                    f"TRIG v({nets[p]}) VAL={half} {'RISE' if b[p] else 'FALL'}=1 TD={k * T:.4g} "
-                    f"TARG v({nets[o]}) VAL={half} {'RISE' if yb else 'FALL'}=1 TD={k * T:.4g}")
+                    f".meas tran d_{j}_{p.lower()}_{o.lower()}{s} "
+                    f"TRIG v({nets[p]}) VAL={half} {'RISE' if b[p] else 'FALL'}=1 TD={j * T:.4g} "
+                    f"TARG v({nets[o]}) VAL={half} {'RISE' if yb else 'FALL'}=1 TD={j * T:.4g}")
+    return lines
+
+
+def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
+    """Write the DUT copies into RUNDIR and return (deck text, sequence, vdd).
+
+    DUTS: [(netlist, cell), ...], each benched as its own copy in one deck, so the models
+    load once for all of them (loading is most of a small bench's time). Copy 0 is the
+    reference: the same drivers with no DUT, whose supply is subtracted from each copy's
+    driver supply to give the energy the DUT draws through its input pins.
+    BUF: a netlist holding sky130_fd_sc_hd__buf_1 for drivers and loads (e.g. the kit
+    cell extracted by kitcells.extract_kit_cell); default the kit's SPICE netlist."""
+    pins = [_check_dut(n, c, corner, outputs, inputs) for n, c in duts]
+    section, temp, vdd = CORNERS[corner]
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    if buf is None:
+        buf_inc, buf_sub = kit_spice(), BUF
+    else:
+        buf_inc, buf_sub = "buf.spice", "afbuf"
+        _renamed_copy(buf, BUF, rundir / buf_inc, buf_sub)
+    # connect the buffers by pin name too: an extracted buf_1 has another pin order
+    buf_pins = subckt_pins(buf or kit_spice(), BUF)
+    names = (duts[0][1],) if len(duts) == 1 else (f"{len(duts)} netlists",)
+    lines = [f"* 12-transition bench for {names[0]} at {corner}",
+             f'.lib "{model_lib()}" {section}',
+             f'.include "{buf_inc}"',
+             f".temp {temp}"]
+    lines += _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)
+    for k, ((netlist, cell), p) in enumerate(zip(duts, pins), start=1):
+        sub = f"{DUT}{k}"
+        _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
+        lines.insert(3, f'.include "dut{k}.spice"')
+        lines += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
+    lines.append(f".tran 5p {STATE_TIME * len(SEQUENCE):.4g}")
     lines.append(".end")
-    return "\n".join(lines) + "\n", seq, vdd
+    return "\n".join(lines) + "\n", SEQUENCE, vdd
 
 
-def run_bench(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None):
-    """Run the 12-transition bench on CELL from NETLIST at CORNER in RUNDIR.
-
-    OUTPUTS maps each output pin to its Verilog-model function of the inputs, e.g.
-    {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}. The DUT is connected by
-    pin name, so the pin order of the .subckt line does not matter."""
-    netlist = Path(netlist).resolve()
-    deck, seq, vdd = build_deck(netlist, cell, corner, rundir, outputs, inputs, buf)
-    meas = simulate(deck, rundir, "bench")
-    if "i_dut" not in meas:
-        raise ToolError(f"{Path(rundir) / 'bench.log'}: ngspice measured no DUT supply current")
+def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
+    s = f"_{k}"
+    for key in (f"i_dut{s}", f"i_drv{s}", "i_drv_0"):
+        if key not in meas:
+            raise ToolError(f"{log}: ngspice did not measure {key}")
     states = []
-    for k, s in enumerate(seq):
-        bits = _bits(s, inputs)
+    for j, st in enumerate(SEQUENCE):
+        bits = _bits(st, inputs)
         volts, expect, margin, ok = {}, {}, 0.0, True
         for o, f in outputs.items():
-            key = f"v_{k}_{o.lower()}"
+            key = f"v_{j}_{o.lower()}{s}"
             if key not in meas:
-                raise ToolError(f"{Path(rundir) / 'bench.log'}: ngspice did not sample {o} in state {k}")
+                raise ToolError(f"{log}: ngspice did not sample {o} in state {j}")
             v, e = meas[key], f(*[bits[q] for q in inputs])
             volts[o], expect[o] = v, e
             ok &= (v > vdd / 2) == bool(e)
             # distance from the ideal rail either way: a floating output coupled below
             # ground (or above VDD) is no cleaner than one that stopped short of the rail
             margin = max(margin, abs((vdd if e else 0.0) - v))
-        states.append(State((k + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, ok, margin))
+        states.append(State((j + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, ok, margin))
     transitions = []
-    for k in range(1, len(seq)):
-        a, b = _bits(seq[k - 1], inputs), _bits(seq[k], inputs)
+    for j in range(1, len(SEQUENCE)):
+        a, b = _bits(SEQUENCE[j - 1], inputs), _bits(SEQUENCE[j], inputs)
         tr = Transition(a, b, {})
         for p in inputs:
             for o, f in outputs.items():
                 if a[p] == b[p] or f(*[a[q] for q in inputs]) == f(*[b[q] for q in inputs]):
                     continue
-                key = f"d_{k}_{p.lower()}_{o.lower()}"
+                key = f"d_{j}_{p.lower()}_{o.lower()}{s}"
                 if key in meas and meas[key] > 0:
                     tr.delays[(p, o)] = meas[key]
                 else:
                     tr.missing.append((p, o))
         transitions.append(tr)
-    # the supply source's current flows into its + node: drawn current is negative
-    return BenchResult(cell, corner, vdd, transitions, states, -meas["i_dut"] * vdd)
+    # a supply source's current flows into its + node: drawn current is negative
+    return BenchResult(cell, corner, vdd, transitions, states, -meas[f"i_dut{s}"] * vdd,
+                       -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd)
+
+
+def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench"):
+    """Run the 12-transition bench on every (netlist, cell) of DUTS in one ngspice run at
+    CORNER in RUNDIR; return one BenchResult each, in order.
+
+    OUTPUTS maps each output pin to its Verilog-model function of the inputs, e.g.
+    {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}. A DUT is connected by pin
+    name, so the pin order of its .subckt line does not matter."""
+    duts = [(Path(n).resolve(), c) for n, c in duts]
+    deck, _, vdd = build_deck(duts, corner, rundir, outputs, inputs, buf)
+    meas = simulate(deck, rundir, name)
+    log = Path(rundir) / f"{name}.log"
+    return [_result(meas, k, c, corner, vdd, inputs, outputs, log)
+            for k, (_, c) in enumerate(duts, start=1)]
+
+
+def run_bench(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None):
+    """The bench on one DUT: run_benches with one copy."""
+    return run_benches([(netlist, cell)], corner, rundir, outputs, inputs, buf)[0]
 
 
 def check_function(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), swing_limit=0.1,
