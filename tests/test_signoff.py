@@ -2,11 +2,12 @@
 command line's handling of bad input. (The parity block is tests/test_block.py; damaged
 copies that each check must catch are tests/test_faults.py.)"""
 import re
+import threading
 
 import pytest
 
 from afslice import arrange, cli, signoff as so
-from afslice.tools import ToolError, magic
+from afslice.tools import ToolError, magic, ngspice
 
 CELL = "af_xnx2_1"
 
@@ -32,9 +33,9 @@ def test_single_contacts_match_committed_report(cell_gds):
     _all_pass(so.check_contacts(CELL, cell_gds))
 
 
-def test_extracted_cell_works_at_tt_and_ss(cell_gds):
-    checks = so.check_sim(CELL, cell_gds, corners=("tt", "ss"))
-    assert [c.name for c in checks] == ["sim.tt", "sim.ss"]
+def test_extracted_cell_works_at_every_datasheet_corner(cell_gds):
+    checks = so.check_sim(CELL, cell_gds)
+    assert [c.name for c in checks] == ["sim.tt", "sim.ss", "sim.ff", "sim.sf", "sim.fs"]
     _all_pass(checks)
 
 
@@ -55,6 +56,90 @@ def test_expectations_come_from_the_verilog_model(kit):
 
 def test_datasheet_states_the_swing_margin():
     assert 0 < so.swing_margin_mv(CELL) <= 90   # a margin of 0.05 VDD or tighter
+
+
+def test_datasheet_lists_the_five_corners():
+    assert so.datasheet_corners(CELL) == ("tt", "ss", "ff", "sf", "fs")
+    assert set(so.datasheet_corners(CELL)) == set(ngspice.CORNERS)
+
+
+def _datasheet(monkeypatch, tmp_path, row):
+    """A copy of the datasheet with its corners row replaced by ROW (None: no row), the
+    sign-off's results redirected to tmp_path."""
+    real = so.paths
+    ds = tmp_path / f"{CELL}.md"
+    text = real(CELL)["datasheet"].read_text()
+    text = re.sub(r"^\| Corners signed off \|.*\n", "" if row is None else f"| Corners signed off | {row} |\n",
+                  text, flags=re.M)
+    ds.write_text(text)
+    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds,
+                                                       results=tmp_path / "signoff.json"))
+    return ds
+
+
+def test_sign_off_runs_the_corners_the_datasheet_lists(monkeypatch, tmp_path):
+    _datasheet(monkeypatch, tmp_path, "fs 25 C 1.80 V, ss 100 C 1.60 V")
+    assert so.datasheet_corners(CELL) == ("fs", "ss")
+
+
+@pytest.mark.parametrize("row,why", [
+    ("tt 25 C 1.80 V, xx 25 C 1.80 V", "corner 'xx' unknown to ngspice"),
+    ("tt 25 C 1.80 V, tt_mm 25 C 1.80 V", "corner 'tt_mm' unknown to ngspice"),
+    ("tt 26 C 1.80 V", "corner tt says 26 C 1.80 V, the bench runs it at 25 C 1.80 V"),
+    ("tt 24 C 1.80 V", "corner tt says 24 C 1.80 V"),
+    ("ss 100 C 1.61 V", "corner ss says 100 C 1.61 V, the bench runs it at 100 C 1.60 V"),
+    ("ss 100 C 1.59 V", "corner ss says 100 C 1.59 V"),
+    ("ff 40 C 1.95 V", "corner ff says 40 C 1.95 V"),
+    ("tt 25 C 1.80 V, tt 25 C 1.80 V", "corner tt listed twice"),
+    ("tt, ss", "corner 'tt' is not 'NAME T C V V'"),
+    ("tt 2.5.0 C 1.80 V", "corner 'tt 2.5.0 C 1.80 V' is not 'NAME T C V V'"),
+    ("", "corner '' is not 'NAME T C V V'"),
+    (None, "no '| Corners signed off |"),
+])
+def test_bad_datasheet_corners_are_one_line_errors(monkeypatch, tmp_path, row, why):
+    ds = _datasheet(monkeypatch, tmp_path, row)
+    with pytest.raises(ToolError) as e:
+        so.datasheet_corners(CELL)
+    msg = str(e.value)
+    assert msg.startswith(f"{ds}: ") and why in msg and "\n" not in msg
+
+
+def test_unknown_datasheet_corner_stops_signoff(kit, monkeypatch, capsys, tmp_path):
+    """The command names the datasheet in its one error line, exits 2 and writes no results."""
+    ds = _datasheet(monkeypatch, tmp_path, "tt 25 C 1.80 V, xx 25 C 1.80 V")
+    rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "sim" for a in ("--skip", s)])
+    out, err = capsys.readouterr()
+    assert rc == 2 and "FAIL  sim " in out
+    assert err.count("\n") == 1 and f"{ds}: corner 'xx' unknown to ngspice" in err
+    assert not (tmp_path / "signoff.json").exists()
+
+
+def test_checks_run_in_parallel_report_as_they_finish_and_keep_step_order(cell_gds, monkeypatch,
+                                                                         tmp_path):
+    """The Magic DRC runs wait until LVS has been reported: that finishes only when the runs
+    are parallel and each check is reported as it finishes. The results stay in STEPS order."""
+    real = so.paths
+    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    lvs_reported = threading.Event()
+    real_drc = magic.drc
+
+    def after_lvs(gds, top, rundir):
+        # a guard against hanging if the runs were serial, not a limit of the sign-off
+        assert lvs_reported.wait(300), "LVS was not reported while the DRC ran"
+        return real_drc(gds, top, rundir)
+    monkeypatch.setattr(magic, "drc", after_lvs)
+    order = []
+
+    def report(c):
+        order.append(c.name)
+        if c.name == "lvs":
+            lvs_reported.set()
+    checks = so.signoff(CELL, ["drc", "lvs"], report=report, jobs=6)
+    names = ["drc.magic.tapped", "drc.magic.array", "drc.klayout.tapped", "drc.klayout.array", "lvs"]
+    assert order.index("lvs") < order.index("drc.magic.tapped") and sorted(order) == sorted(names)
+    assert [c.name for c in checks] == names
+    assert [c.name for c in so.load_results(CELL)] == names
+    _all_pass(checks)
 
 
 def test_unknown_cell_is_one_line_error(capsys):

@@ -4,20 +4,25 @@
 
 Build products go to build/<cell>/ (never committed); the committed views the checks
 compare against live under views/ and reports/.
+
+The checks' tool runs are independent subprocesses: signoff() runs them in a pool of
+threads, one per core this process may use, and reports each check as it finishes.
 """
+import functools
 import json
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT, VIEWS
 from . import cells
 from .arrange import arrangements
-from .tools import ToolError, klayout_drc, magic, netgen, write_atomic
+from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
+from .tools.ngspice import CORNERS
 
-CORNERS = ("tt", "ss")
 LIB = VIEWS / "lib" / "afslice__tt_025C_1v80.lib"
 
 
@@ -102,24 +107,72 @@ def swing_margin_mv(cell):
     return float(m.group(1))
 
 
+_CORNER = re.compile(r"(\w+)\s+(-?\d+(?:\.\d+)?)\s*C\s+(\d+(?:\.\d+)?)\s*V")
+
+
+def datasheet_corners(cell):
+    """The corners the cell's datasheet lists as signed off, in its order: the sign-off
+    simulates exactly these. Each one's temperature and supply must be the bench's own
+    (ngspice.CORNERS), so the datasheet cannot promise a corner the check did not run."""
+    ds = paths(cell)["datasheet"]
+    if not ds.is_file():
+        raise ToolError(f"{ds}: datasheet not found")
+    m = re.search(r"^\|\s*Corners signed off\s*\|([^|\n]*)\|", ds.read_text(), re.M)
+    if not m:
+        raise ToolError(f"{ds}: no '| Corners signed off | tt 25 C 1.80 V, ... |' row")
+    names = []
+    for entry in (e.strip() for e in m.group(1).split(",")):
+        e = _CORNER.fullmatch(entry)
+        if not e:
+            raise ToolError(f"{ds}: corner {entry!r} is not 'NAME T C V V'")
+        name, temp, vdd = e.group(1), float(e.group(2)), float(e.group(3))
+        if name not in CORNERS:
+            raise ToolError(f"{ds}: corner {name!r} unknown to ngspice (have {', '.join(CORNERS)})")
+        _, t, v = CORNERS[name]
+        if (temp, vdd) != (t, v):
+            raise ToolError(f"{ds}: corner {name} says {temp:g} C {vdd:.2f} V, "
+                            f"the bench runs it at {t:g} C {v:.2f} V")
+        if name in names:
+            raise ToolError(f"{ds}: corner {name} listed twice")
+        names.append(name)
+    return tuple(names)
+
+
+def _error(name, e):
+    return [Check(name, False, f"error: {e}", error=True)]
+
+
 def _guard(name, fn):
     try:
         return fn()
     except ToolError as e:
-        return [Check(name, False, f"error: {e}", error=True)]
+        return _error(name, e)
+
+
+def _run_parts(parts):
+    """Run PARTS (callables returning Checks) on the pool; their Checks in PARTS' order."""
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        return [c for checks in pool.map(lambda part: part(), parts) for c in checks]
+
+
+def _drc_parts(cell, gds):
+    """One part per tool and arrangement. The arrangements are drawn here, in the calling
+    thread (KLayout in this process); the parts only run the tools."""
+    b = paths(cell)["build"]
+    tapped, array = arrangements(gds, cell, b / "arrange")
+
+    def one(tool, run, arr):
+        kind = arr.stem.rsplit("_", 1)[1]
+        r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
+        worst = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())[:3])
+        return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors" + (f" ({worst})" if worst else ""))]
+    return [functools.partial(one, tool, run, arr)
+            for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc))
+            for arr in (tapped, array)]
 
 
 def check_drc(cell, gds):
-    b = paths(cell)["build"]
-    tapped, array = arrangements(gds, cell, b / "arrange")
-    out = []
-    for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc)):
-        for arr in (tapped, array):
-            kind = arr.stem.rsplit("_", 1)[1]
-            r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
-            worst = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())[:3])
-            out.append(Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors" + (f" ({worst})" if worst else "")))
-    return out
+    return _run_parts(_drc_parts(cell, gds))
 
 
 def extracted(cell, gds, parasitics=False):
@@ -151,22 +204,44 @@ def bench_outputs(cell):
     return ins, verilog_truth(cell, ins, outs)
 
 
-def check_sim(cell, gds, corners=CORNERS):
+def judge_sim(r, limit):
+    """The verdict on one corner's bench result R, from its sampled states alone: every
+    output on the side of VDD/2 the Verilog model expects, every delay measured, and every
+    output within LIMIT volts of its ideal rail, either way (an output pushed past a rail is
+    no cleaner than one short of it)."""
+    functional = bool(r.states) and not r.missing
+    margin = 0.0
+    for s in r.states:
+        for o, e in s.expect.items():
+            v = s.volts.get(o)
+            if v is None:
+                functional = False
+                continue
+            functional &= (v > r.vdd / 2) == bool(e)
+            margin = max(margin, abs((r.vdd if e else 0.0) - v))
+    worst = "none" if r.worst_delay is None else f"{r.worst_delay * 1e12:.1f} ps"
+    return Check(f"sim.{r.corner}", functional and margin <= limit,
+                 f"{'functional' if functional else 'WRONG LOGIC'}, swing margin "
+                 f"{margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}")
+
+
+def _sim_parts(cell, pex, corners=None):
+    """One bench run per corner (default: the datasheet's), judged against the datasheet's
+    swing margin; the datasheet is read before anything is simulated."""
     from .bench.transitions import run_bench
-    p = paths(cell)
+    corners = corners or datasheet_corners(cell)
     limit = swing_margin_mv(cell) / 1000
     ins, outs = bench_outputs(cell)
-    pex = extracted(cell, gds, parasitics=True)
-    checks = []
-    for c in corners:
-        r = run_bench(pex, cell, c, p["build"] / f"sim_{c}", outs, inputs=tuple(ins))
-        bad = r.swing_failures(limit)
-        ok = r.functional and not bad and not r.missing
-        checks.append(Check(f"sim.{c}", ok,
-                            f"{'functional' if r.functional else 'WRONG LOGIC'}, swing margin "
-                            f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), "
-                            f"worst delay {r.worst_delay * 1e12:.1f} ps"))
-    return checks
+    pex = pex()
+    build = paths(cell)["build"]
+
+    def one(c):
+        return [judge_sim(run_bench(pex, cell, c, build / f"sim_{c}", outs, inputs=tuple(ins)), limit)]
+    return [functools.partial(one, c) for c in corners]
+
+
+def check_sim(cell, gds, corners=None):
+    return _run_parts(_sim_parts(cell, lambda: extracted(cell, gds, parasitics=True), corners))
 
 
 def check_lef(cell, gds):
@@ -180,11 +255,11 @@ def check_lef(cell, gds):
     return [Check("lef", ok, "matches the layout" if ok else "; ".join(diff + off)[:200])]
 
 
-def check_liberty(cell, gds):
+def check_liberty(cell, gds, pex=None):
     from .views.liberty import check_point, read_with_sta
     b = paths(cell)["build"]
     ok_sta = read_with_sta(LIB, b / "sta")
-    pc = check_point(LIB, extracted(cell, gds, parasitics=True), cell, b / "lib_point")
+    pc = check_point(LIB, pex or extracted(cell, gds, parasitics=True), cell, b / "lib_point")
     return [Check("liberty.sta", ok_sta, "OpenSTA reads it" if ok_sta else f"OpenSTA rejects {LIB.name}"),
             Check("liberty.arc", pc.ok, f"{pc.what}: table {pc.table * 1000:.1f} ps, "
                   f"re-simulated {pc.simulated * 1000:.1f} ps")]
@@ -234,19 +309,69 @@ def preflight(steps=STEPS):
         block.flow_home()
 
 
-def signoff(cell, steps=STEPS):
-    """Run STEPS on CELL. The results file the report reads is replaced only when every
-    step ran: a tool error leaves the last complete sign-off's results as they were."""
+# Steps that are KLayout work inside this process run in the calling thread, one after
+# another, so no KLayout object is used by two threads; the pool runs the other steps'
+# parts, which only start tools and read their reports.
+IN_THREAD = ("contacts", "lef", "kit-copy")
+
+
+def _in_thread(step, cell, gds):
+    return {"contacts": check_contacts, "lef": check_lef, "kit-copy": check_kit_copy}[step](cell, gds)
+
+
+def _parts(step, cell, gds, pex):
+    """STEP's independent runs, each a callable returning its Checks. What they share is
+    made here, in the calling thread, once: the DRC arrangements, the Magic extraction
+    with parasitic C (PEX(), cached) and the Verilog truth table."""
+    if step == "drc":
+        return _drc_parts(cell, gds)
+    if step == "sim":
+        return _sim_parts(cell, pex)
+    if step == "liberty":
+        return [functools.partial(check_liberty, cell, gds, pex())]
+    return [functools.partial(check_lvs, cell, gds)]          # lvs
+
+
+# the longest runs first (each ngspice run spends seconds loading models; the KLayout
+# deck takes ~3 s), so the short ones fill in around them
+SUBMIT_ORDER = ("sim", "liberty", "drc", "lvs")
+
+
+def signoff(cell, steps=STEPS, report=None, jobs=None):
+    """Run STEPS on CELL, the independent tool runs in parallel on JOBS threads (default:
+    the cores this process may use); REPORT(check) is called, in this thread, as each
+    check finishes. Returns the checks in STEPS order.
+    The results file the report reads is replaced only when every step ran: a tool error
+    leaves the last complete sign-off's results as they were."""
     preflight(steps)
     gds = build_gds(cell)
-    fns = {"drc": check_drc, "lvs": check_lvs, "contacts": check_contacts, "sim": check_sim,
-           "lef": check_lef, "liberty": check_liberty, "kit-copy": check_kit_copy}
-    checks = []
-    for s in steps:
-        if s == "block":
-            checks += _guard("block", lambda: check_block(cell))
-        else:
-            checks += _guard(s, lambda s=s: fns[s](cell, gds))
+    report = report or (lambda check: None)
+    pex = functools.cache(lambda: extracted(cell, gds, parasitics=True))
+    done = {}                       # (step's place in STEPS, part) -> its Checks
+
+    def finish(key, checks):
+        done[key] = checks
+        for c in checks:
+            report(c)
+    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+        running = {}
+        for s in sorted((s for s in steps if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
+            try:
+                parts = _parts(s, cell, gds, pex)
+            except ToolError as e:
+                finish((steps.index(s), 0), _error(s, e))
+                continue
+            for i, part in enumerate(parts):
+                running[pool.submit(_guard, s, part)] = (steps.index(s), i)
+        for s in steps:
+            if s in IN_THREAD:
+                finish((steps.index(s), 0), _guard(s, lambda s=s: _in_thread(s, cell, gds)))
+        for f in as_completed(running):
+            finish(running[f], f.result())
+    if "block" in steps:
+        # the block's flow spreads over every core itself: it runs once the pool is done
+        finish((steps.index("block"), 0), _guard("block", lambda: check_block(cell)))
+    checks = [c for key in sorted(done) for c in done[key]]
     if not any(c.error for c in checks):
         write_atomic(paths(cell)["results"], json.dumps([asdict(c) for c in checks], indent=1))
     return checks

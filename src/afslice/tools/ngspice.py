@@ -9,10 +9,14 @@ from pathlib import Path
 from . import ToolError, kit_view, pdk_root, run
 
 CORNERS = {
-    # name: (model section, temperature C, supply V) -- the kit's Liberty corner names
+    # name: (model section of the combined model lib, temperature C, supply V). tt/ss/ff
+    # are the kit's Liberty corners; sf and fs (one device type slow, the other fast) skew
+    # the NMOS/PMOS balance a pass-transistor cell depends on, at the typical point.
     "tt": ("tt", 25.0, 1.80),
     "ss": ("ss", 100.0, 1.60),
     "ff": ("ff", -40.0, 1.95),
+    "sf": ("sf", 25.0, 1.80),
+    "fs": ("fs", 25.0, 1.80),
 }
 
 

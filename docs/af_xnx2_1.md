@@ -36,7 +36,7 @@ so drive A and B from a real gate, not a weak net.
 | Size | 13 sites x 1 row: 5.98 x 2.72 um = 16.2656 um² |
 | Transistors | 10 (5 nfet_01v8 W=0.63, 5 pfet_01v8_hvt W=0.825, L=0.15) |
 | Swing margin | 50 mV |
-| Corners signed off | tt 25 C 1.80 V, ss 100 C 1.60 V |
+| Corners signed off | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
 
 Swing margin: at every settled state of the 12-transition bench, at every signed-off
 corner, each output sits within this many millivolts of its rail (extracted netlist with
