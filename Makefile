@@ -7,7 +7,7 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS  ?= af_xnx2_1
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports block test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size block test fixtures clean
 all: signoff reports
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -36,6 +36,11 @@ lib: venv
 	$(AFSLICE) lib $(CELLS)
 contacts: venv
 	for c in $(CELLS); do $(AFSLICE) contacts $$c || exit 1; done
+
+# Transistor sizing for minimum PDP over the cell's SIZING grid, checked at the datasheet's
+# corners (reports/CELL_sizing.md); not part of `all`: it benches hundreds of points.
+size: venv
+	for c in $(CELLS); do $(AFSLICE) size $$c || exit 1; done
 
 # the parity block alone: flow, merged-GDS sign-off, simulation
 block: venv

@@ -6,6 +6,7 @@
   afslice lef CELL                 write views/lef/CELL.lef from the layout
   afslice lib [CELL ...]           characterise views/lib/afslice__tt_025C_1v80.lib
   afslice contacts CELL            write reports/CELL_contacts.md (single contacts)
+  afslice size CELL                transistor sizing for minimum PDP -> reports/CELL_sizing.md
 """
 import argparse
 import sys
@@ -21,9 +22,8 @@ def cmd_gds(a):
 
 def cmd_signoff(a):
     steps = [s for s in so.STEPS if s not in (a.skip or [])]
-    checks = so.signoff(a.cell, steps)
-    for c in checks:
-        print(c.line())
+    # each line as its check finishes (the order may vary); the results file keeps STEPS order
+    checks = so.signoff(a.cell, steps, report=lambda c: print(c.line(), flush=True))
     bad = [c for c in checks if not c.ok]
     print(f"{a.cell}: {len(checks) - len(bad)}/{len(checks)} checks pass")
     errors = [c for c in checks if c.error]
@@ -67,6 +67,14 @@ def cmd_contacts(a):
     print(f"{a.cell}: {out} ({len(rows)} single contacts)")
 
 
+def cmd_size(a):
+    from . import sizing
+    chosen = sizing.size(a.cell)
+    print(f"{a.cell}: chosen widths (um) "
+          + ", ".join(f"{k} {v:g}" for k, v in chosen.widths.items()))
+    print(f"{a.cell}: {sizing.report_path(a.cell)}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="afslice", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -76,7 +84,8 @@ def main(argv=None):
     p = sub.add_parser("signoff"); p.add_argument("cell")
     p.add_argument("--skip", action="append", choices=so.STEPS, help="leave out a step (repeatable)")
     p.set_defaults(fn=cmd_signoff)
-    for name, fn in (("report", cmd_report), ("lef", cmd_lef), ("contacts", cmd_contacts)):
+    for name, fn in (("report", cmd_report), ("lef", cmd_lef), ("contacts", cmd_contacts),
+                     ("size", cmd_size)):
         p = sub.add_parser(name); p.add_argument("cell"); p.set_defaults(fn=fn)
     p = sub.add_parser("lib"); p.add_argument("cells", nargs="*"); p.set_defaults(fn=cmd_lib)
     a = ap.parse_args(argv)

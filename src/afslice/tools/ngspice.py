@@ -41,7 +41,12 @@ def simulate(deck, rundir, name="deck"):
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
     out = run(["ngspice", "-b", sp.name], rundir, f"{name}.log")
-    if re.search(r"^\s*(Error|error):", out, re.M) or "Simulation interrupted" in out:
-        line = next(l for l in out.splitlines() if "rror" in l or "interrupted" in l)
-        raise ToolError(f"{rundir / (name + '.log')}: ngspice: {line.strip()[:200]}")
+    # A .meas that finds no crossing prints "Error: measure NAME ...: out of interval" and
+    # ngspice goes on: that measurement is left out of the result (the caller sees it
+    # missing). Any other error stops the deck and is one.
+    bad = [l for l in out.splitlines()
+           if (re.match(r"\s*(Error|error):", l) and not re.match(r"\s*Error: measure\b", l))
+           or "Simulation interrupted" in l]
+    if bad:
+        raise ToolError(f"{rundir / (name + '.log')}: ngspice: {bad[0].strip()[:200]}")
     return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}

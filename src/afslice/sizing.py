@@ -1,0 +1,471 @@
+"""Transistor sizing for minimum PDP: the paper's bench on the hand schematic over a
+committed grid of widths, then a local refinement around the best points.
+
+    afslice size CELL    -> reports/CELL_sizing.md
+
+The cell registers its sizing groups and grid (SIZING in its module): each group names
+devices of the hand schematic (views/spice/CELL.spice) and lists the widths it tries, one
+per device, from the kit's minimum width up. Widths above a device's largest single
+finger (FINGER_MAX, what fits a device row of the row template) are drawn as two equal
+fingers.
+
+So that the ranking holds after layout, each variant netlist carries an estimate of the
+layout's parasitics: diffusion areas and perimeters from the row template (a source/drain
+strip shared with a neighbouring device of the same type gets half a contacted strip, an
+end strip a whole one), and on every signal net the wiring capacitance taken from a
+Magic extraction of the drawn cell (every C line that touches the net, lumped to ground).
+
+Points are benched at tt (the kit's extracted buf_1 drive and load, as the report does),
+many copies to an ngspice run and one run per core. A point that loses function or full
+swing (the datasheet's margin) at any of the datasheet's corners is rejected, not ranked:
+candidates are checked at every corner in rank order before they are listed or chosen.
+"""
+import itertools
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, ROOT, cells
+from . import signoff as so
+from .bench import kitcells
+from .bench.transitions import run_benches
+from .cells.row import SITE
+from .tech.rules import d
+from .tools import ToolError, cores, write_atomic
+
+BATCH = 16            # bench copies per ngspice run: the models load once for all of them
+REFINE_ROUNDS = 3     # local refinement: rounds of one-step moves, a fixed count
+REFINE_STEP = 0.05    # um, the refinement's width step (10 grid steps)
+REFINE_FROM = 3       # refinement starts from this many best grid points
+LIST = 8              # best points listed in the report, by PDP and by delay
+SUPPLY = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    nets: tuple          # (d, g, s, b)
+    line: str            # the schematic's line, with w= to be replaced
+
+
+def schematic_devices(spice, cell):
+    """Devices of CELL's .subckt in the hand schematic SPICE: name, type, nets."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    m = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ToolError(f"{spice}: no .subckt {cell}")
+    devs = []
+    for line in m.group(1).splitlines():
+        tok = line.split()
+        if not tok or not tok[0].upper().startswith("X") or "sky130_fd_pr__" not in line:
+            continue
+        kind = "n" if "nfet" in tok[5] else "p"
+        devs.append(Device(tok[0], kind, tuple(tok[1:5]), line))
+    return devs
+
+
+def wiring_caps(pex, devices):
+    """Wiring capacitance (F) per signal net of the schematic, from a Magic extraction with
+    parasitic C: each C line adds its value to both of its nets. Internal nets, which Magic
+    names by position (a_211_317#), are matched to the schematic's by the devices on them
+    (type and terminal role), and must match one to one."""
+    text = re.sub(r"\n\+", " ", Path(pex).read_text())
+    caps, ext_devs = {}, []
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].upper().startswith("C") and len(tok) >= 4:
+            v = _farads(tok[3])
+            for n in tok[1:3]:
+                caps[n] = caps.get(n, 0.0) + v
+        elif tok[0].upper().startswith("X") and "sky130_fd_pr__" in line:
+            ext_devs.append(("n" if "nfet" in tok[5] else "p", tuple(tok[1:5])))
+
+    def signature(devs, net):
+        sig = []
+        for kind, (dn, g, s, _) in devs:
+            sig += [(kind, "g")] * (g == net) + [(kind, "sd")] * ((dn == net) + (s == net))
+        return tuple(sorted(sig))
+    sch_devs = [(x.kind, x.nets) for x in devices]
+    sch_nets = {n for x in devices for n in x.nets[:3]} - SUPPLY
+    ext_nets = {n for _, nets in ext_devs for n in nets[:3]} - SUPPLY
+    out = {}
+    for net in sorted(sch_nets):
+        if net in ext_nets:
+            out[net] = caps.get(net, 0.0)
+            continue
+        want = signature(sch_devs, net)
+        cand = [e for e in ext_nets - sch_nets if signature(ext_devs, e) == want]
+        if len(cand) != 1:
+            raise ToolError(f"{pex}: cannot match internal net {net} ({len(cand)} candidates)")
+        out[net] = caps.get(cand[0], 0.0)
+    return out
+
+
+def _farads(v):
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    if not m:
+        raise ToolError(f"capacitor value {v!r} unreadable")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}[m.group(2).lower()[:1]]
+    return float(m.group(1)) * scale
+
+
+def diffusion(devices, widths, fingers):
+    """Estimated (ad, as, pd, ps) per finger of each device, from the row template. A
+    contacted strip between two gates is licon.11a + licon + licon.11a long (x); a device
+    takes half of it where another device of its type shares that net, else a whole end
+    strip (licon.11a + licon + licon.5c). A two-finger device shares its drain strip
+    between its fingers. Perimeters are the strip's whole outline, gate edge included, as
+    Magic extracts them and as the kit's models read them (BSIM4 permod = 1 subtracts the
+    gate edge itself); a shared strip's outline is halved like its area."""
+    shared_len = (2 * d("licon_to_gate") + d("licon_size")) / 2
+    end_len = d("licon_to_gate") + d("licon_size") + d("diff_encl_licon_2side")
+    out = {}
+    for x in devices:
+        w = widths[x.name] / fingers[x.name]
+        res = []
+        for i, term in enumerate((x.nets[0], x.nets[2])):
+            shared = (i == 0 and fingers[x.name] > 1) or any(
+                y is not x and y.kind == x.kind and term in (y.nets[0], y.nets[2]) for y in devices)
+            length = shared_len if shared else end_len
+            res.append((w * length, 2 * length + (1 if shared else 2) * w))
+        out[x.name] = (res[0][0], res[1][0], res[0][1], res[1][1])
+    return out
+
+
+def n_fingers(kind, w):
+    """Fingers a width W (um) is drawn with: one from the kit's minimum up to the row's
+    finger_max, two equal fingers up to twice that; None if neither fits (a two-finger
+    width under twice the minimum would give fingers the models do not cover)."""
+    for n in (1, 2):
+        if n * min_width(kind) - 1e-9 <= w <= n * finger_max(kind) + 1e-9:
+            return n
+    return None
+
+
+def _drawable(devices, widths, where):
+    for x in devices:
+        if n_fingers(x.kind, widths[x.name]) is None:
+            raise ToolError(f"{where}: {x.name} width {widths[x.name]:g} um cannot be drawn "
+                            f"(one finger {min_width(x.kind):g}-{finger_max(x.kind):g} um, "
+                            f"two {2 * min_width(x.kind):g}-{2 * finger_max(x.kind):g} um)")
+
+
+def variant(cell, devices, widths, caps, path):
+    """Write the hand schematic of CELL at WIDTHS (um per device), with the estimated
+    diffusion and wiring parasitics, to PATH."""
+    _drawable(devices, widths, path)
+    fingers = {x.name: n_fingers(x.kind, widths[x.name]) for x in devices}
+    diff = diffusion(devices, widths, fingers)
+    src = Path(so.paths(cell)["schematic"]).read_text()
+    lines = []
+    for x in devices:
+        ad, as_, pd, ps = diff[x.name]
+        nf = fingers[x.name]
+        base = re.sub(r"\bw=[0-9.]+", f"w={widths[x.name] / nf:.3f}", x.line)
+        base += f" ad={ad:.4f} as={as_:.4f} pd={pd:.3f} ps={ps:.3f}"
+        if nf == 1:
+            lines.append(base)
+        else:
+            lines += [base.replace(x.name, f"{x.name}_f{i}", 1) for i in range(nf)]
+    m = re.search(rf"^(\.subckt\s+{cell}\b[^\n]*)$", src, re.M | re.I)
+    body = [m.group(1), *lines]
+    body += [f"C{net.lower()}_w {net} VGND {c * 1e15:.4f}f" for net, c in sorted(caps.items())]
+    body.append(f".ends {cell}")
+    Path(path).write_text(f"* {cell} sizing variant (afslice size)\n" + "\n".join(body) + "\n")
+    return path
+
+
+def finger_max(kind):
+    """Largest single-finger width (um) a device row of the row template holds."""
+    from .cells.row import finger_max as fm
+    return fm(kind)
+
+
+@dataclass
+class Point:
+    widths: dict                      # device -> um
+    delay: float = None               # s, worst at tt
+    power: float = None               # W, own supply at tt
+    input_power: float = None         # W, drawn from the drivers at tt
+    ok_tt: bool = False
+    corners: dict = field(default_factory=dict)   # corner -> (ok, swing margin V)
+    checked: bool = False             # benched at every corner besides tt
+    source: str = "grid"
+
+    @property
+    def pdp(self):
+        return self.delay * self.power
+
+    @property
+    def pdp_total(self):
+        return self.delay * (self.power + self.input_power)
+
+    @property
+    def key(self):
+        return tuple(sorted((k, round(v, 3)) for k, v in self.widths.items()))
+
+    @property
+    def valid(self):
+        return self.ok_tt and self.checked and all(ok for ok, _ in self.corners.values())
+
+
+def grid_points(sizing, devices):
+    """Every combination of the groups' grid values: {device: width}."""
+    names = {x.name for x in devices}
+    groups = list(sizing.items())
+    for devs, _ in sizing.values():
+        if set(devs) - names:
+            raise ToolError(f"sizing group names devices {sorted(set(devs) - names)} not in the schematic")
+    covered = {n for devs, _ in sizing.values() for n in devs}
+    if covered != names:
+        raise ToolError(f"sizing groups leave out devices {sorted(names - covered)}")
+    for combo in itertools.product(*(vals for _, (_, vals) in groups)):
+        w = {}
+        for (_, (devs, _)), val in zip(groups, combo):
+            val = val if isinstance(val, tuple) else (val,) * len(devs)
+            w.update(dict(zip(devs, val)))
+        _drawable(devices, w, "sizing grid")
+        yield w
+
+
+class Sizer:
+    def __init__(self, cell, work, progress=print):
+        self.cell, self.work, self.say = cell, Path(work), progress
+        self.mod = cells.get(cell)
+        if not hasattr(self.mod, "SIZING"):
+            raise ToolError(f"{cell}: the cell registers no SIZING grid")
+        p = so.paths(cell)
+        self.devices = schematic_devices(p["schematic"], cell)
+        self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
+        self.caps = wiring_caps(self.pex, self.devices)
+        self.ins, self.outs = so.bench_outputs(cell)
+        self.limit = so.swing_margin_mv(cell) / 1000
+        self.corners = [c for c in so.datasheet_corners(cell) if c != "tt"]
+        self.buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", self.work / "buf_1")
+        self.seen = {}
+        self.n_runs = 0
+        self.n_checks = 0
+
+    def _bench(self, points, corners, tag):
+        """Bench POINTS at each of CORNERS, up to BATCH copies to an ngspice run. Every
+        corner's runs share one pool of one run per core: a few points checked at four
+        corners make one wave of fuller runs, not four waves of single-copy runs (a run
+        is 4.5 s with one copy, 7.3 s with four: most of it is loading the models)."""
+        n = len(points)
+        batch = max(1, min(BATCH, math.ceil(n * len(corners) / cores())))
+        chunks = [points[i:i + batch] for i in range(0, n, batch)]
+        jobs = [(c, j, pts) for c in corners for j, pts in enumerate(chunks)]
+
+        def one(corner, j, pts):
+            rundir = self.work / f"{tag}_{corner}_{j:04d}"
+            rundir.mkdir(parents=True, exist_ok=True)
+            duts = []
+            for i, pt in enumerate(pts):
+                net = variant(self.cell, self.devices, pt.widths, self.caps, rundir / f"v{i}.spice")
+                duts.append((net, self.cell))
+            return corner, pts, run_benches(duts, corner, rundir, self.outs, tuple(self.ins),
+                                            self.buf)
+        with ThreadPoolExecutor(max_workers=cores()) as ex:
+            for k, (corner, pts, results) in enumerate(ex.map(lambda a: one(*a), jobs), start=1):
+                for pt, r in zip(pts, results):
+                    ok = r.functional and not r.swing_failures(self.limit)
+                    if corner == "tt":
+                        pt.ok_tt = ok
+                        pt.delay, pt.power, pt.input_power = r.worst_delay, r.power, r.input_power
+                    else:
+                        pt.corners[corner] = (ok, r.swing_margin)
+                self.n_runs += 1
+                self.say(f"  {tag} {corner}: run {k}/{len(jobs)}, {len(pts)} points")
+
+    def evaluate(self, widths_list, source):
+        new = []
+        for w in widths_list:
+            pt = Point(dict(w), source=source)
+            if pt.key not in self.seen:
+                self.seen[pt.key] = pt
+                new.append(pt)
+        if new:
+            self._bench(new, ["tt"], source)
+        return [self.seen[Point(dict(w)).key] for w in widths_list]
+
+    def check_corners(self, pts):
+        todo = [p for p in pts if p.ok_tt and not p.checked]
+        if todo and self.corners:
+            # each check its own run folders: a later check does not overwrite an earlier one's
+            self.n_checks += 1
+            self._bench(todo, self.corners, f"corners{self.n_checks}")
+        for p in todo:
+            p.checked = True
+
+    def ranked(self, key, n):
+        """The N best points by KEY that hold at every corner, checking corners lazily in
+        rank order (a rejected point is never ranked)."""
+        out = []
+        pool = sorted((p for p in self.seen.values() if p.ok_tt), key=key)
+        i = 0
+        while len(out) < n and i < len(pool):
+            chunk = pool[i:i + max(n - len(out), cores())]
+            self.check_corners(chunk)
+            out += [p for p in chunk if p.valid][: n - len(out)]
+            i += len(chunk)
+        return out
+
+    def refine(self, starts, objective):
+        """One-step moves of each device's width around each start point, REFINE_ROUNDS
+        rounds; the best points by OBJECTIVE that hold at every corner start the next."""
+        best = list(starts)
+        for rnd in range(REFINE_ROUNDS):
+            moves = []
+            for pt in best:
+                for x in self.devices:
+                    for s in (-REFINE_STEP, REFINE_STEP):
+                        w = dict(pt.widths)
+                        w[x.name] = round(w[x.name] + s, 3)
+                        # local: a move keeps the device's finger count (and stays drawable)
+                        if n_fingers(x.kind, w[x.name]) == n_fingers(x.kind, pt.widths[x.name]):
+                            moves.append(w)
+            self.evaluate(moves, f"refine{rnd + 1}")
+            best = self.ranked(objective, len(starts))
+        return best
+
+
+def min_width(kind):
+    from .cells.row import MIN_WIDTH
+    return MIN_WIDTH[kind]
+
+
+def _fmt_w(pt, devices):
+    return ", ".join(f"{x.name[1:]} {pt.widths[x.name]:.2f}" for x in devices)
+
+
+def size(cell, work=None, progress=print):
+    """Run the sweep and the refinement; write reports/CELL_sizing.md; return the chosen point."""
+    work = Path(work or BUILD / cell / "size")
+    sz = Sizer(cell, work, progress)
+    grid = list(grid_points(sz.mod.SIZING, sz.devices))
+    progress(f"{cell}: grid of {len(grid)} points, {len(sz.corners) + 1} corners, "
+             f"{cores()} parallel ngspice runs of up to {BATCH} copies")
+    kit = kit_reference(cell, sz)
+    cap = kit["delay"] * DELAY_CAP
+    sz.evaluate(grid, "grid")
+    n_grid_ok = sum(p.ok_tt for p in sz.seen.values())
+    limits = getattr(sz.mod, "WIDTH_MAX", {})
+
+    def fits(p):
+        """The cell's drawing holds these widths (its WIDTH_MAX)."""
+        return all(v <= limits.get(k, float("inf")) + 1e-9 for k, v in p.widths.items())
+    sz.fits = fits
+    # chosen: drawable first, then within the delay cap, then least PDP
+    objective = lambda p: (not fits(p), p.delay > cap, p.pdp)      # noqa: E731
+    starts = sz.ranked(objective, REFINE_FROM)
+    if not starts:
+        raise ToolError(f"{cell}: no grid point works at every corner")
+    sz.refine(starts, objective)
+    by_pdp = sz.ranked(lambda p: p.pdp, LIST)
+    by_delay = sz.ranked(lambda p: p.delay, LIST)
+    chosen = sz.ranked(objective, 1)[0]
+    write_report(cell, sz, len(grid), n_grid_ok, by_pdp, by_delay, chosen, kit)
+    return chosen
+
+
+# The chosen point: least PDP among the points that hold at every corner and whose
+# estimated worst delay is within DELAY_CAP of the kit pair's (extracted, same bench). The
+# issue's target is 1.10x after layout; the estimate leaves 10 % for what it misses.
+DELAY_CAP = 1.0
+
+
+def kit_reference(cell, sz):
+    """The kit cells the report compares CELL with, Magic-extracted, on the same bench at tt:
+    as one pair (their delay the slower one's, their power the sum)."""
+    from .report import KIT_COMPARE
+    rs = []
+    for kc in KIT_COMPARE.get(cell, ()):
+        spice = kitcells.extract_kit_cell(kc, sz.work / kc)
+        rs += run_benches([(spice, kc)], "tt", sz.work / f"bench_{kc}", kitcells.KIT_OUTPUTS[kc],
+                          buf=sz.buf)
+    if not rs:
+        raise ToolError(f"{cell}: no kit cells registered to compare with")
+    return {"delay": max(r.worst_delay for r in rs), "power": sum(r.power for r in rs),
+            "input_power": sum(r.input_power for r in rs), "cells": KIT_COMPARE[cell]}
+
+
+def report_path(cell):
+    return ROOT / "reports" / f"{cell}_sizing.md"
+
+
+def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
+    mod = sz.mod
+    devs = sz.devices
+    head = "| " + " | ".join(x.name[1:] for x in devs) + " | delay (ps) | own power (uW) | " \
+        "from drivers (uW) | PDP (fJ) | PDP both (fJ) | from | drawable |"
+    rule = "|" + "---|" * (len(devs) + 7)
+
+    def row(p):
+        return ("| " + " | ".join(f"{p.widths[x.name]:.3g}" for x in devs)
+                + f" | {p.delay * 1e12:.1f} | {p.power * 1e6:.2f} | {p.input_power * 1e6:.2f}"
+                f" | {p.pdp * 1e15:.3f} | {p.pdp_total * 1e15:.3f} | {p.source}"
+                f" | {'yes' if sz.fits(p) else 'no'} |")
+    kpdp = kit["delay"] * kit["power"]
+    n_valid = sum(p.valid for p in sz.seen.values())
+    n_rejected = sum(1 for p in sz.seen.values() if p.corners and not p.valid) + \
+        sum(1 for p in sz.seen.values() if not p.ok_tt)
+    groups = "\n".join(f"| {g} | {', '.join(x[1:] for x in d)} | "
+                       f"{'; '.join('/'.join(f'{v:.3g}' for v in (w if isinstance(w, tuple) else (w,))) for w in ws)} |"
+                       for g, (d, ws) in mod.SIZING.items())
+    fingers = ", ".join(f"{k} {finger_max(k)} um" for k in ("n", "p"))
+    cap_ps = kit["delay"] * DELAY_CAP * 1e12
+    lines = [
+        f"# {cell}: sizing for minimum PDP",
+        "",
+        f"Generated by `afslice size {cell}` (src/afslice/sizing.py). The paper's bench (the one",
+        "the report uses: every ordered pair of distinct input states, 2 ns each, extracted kit",
+        "buf_1 drive and load) on the hand schematic at tt 25 C 1.80 V, each variant carrying an",
+        "estimate of the layout's parasitics: diffusion areas and perimeters from the row",
+        "template, and per signal net the wiring capacitance of the drawn cell's Magic extraction",
+        f"({', '.join(f'{k} {v * 1e15:.2f} fF' for k, v in sorted(sz.caps.items()))}).",
+        f"Single-finger maxima: {fingers}; wider devices are two fingers.",
+        "",
+        "## Grid",
+        "",
+        "| Group | Devices | Widths tried (um) |", "|---|---|---|", groups,
+        "",
+        f"{n_grid} grid points ({n_grid_ok} functional with full swing at tt), then "
+        f"{REFINE_ROUNDS} rounds of {REFINE_STEP} um moves of each device around the "
+        f"{REFINE_FROM} best: {len(sz.seen)} points benched in all, in {sz.n_runs} ngspice runs. "
+        f"A point that loses function or swing (datasheet margin {sz.limit * 1000:.0f} mV) at any of "
+        f"{', '.join(['tt'] + sz.corners)} is rejected, not ranked ({n_rejected} rejected; corners "
+        f"are checked in rank order, {n_valid} points checked and held at all).",
+        "",
+        f"Kit pair on the same bench (extracted {', '.join(k.replace('sky130_fd_sc_hd__', '') for k in kit['cells'])}, "
+        f"as one pair): worst delay {kit['delay'] * 1e12:.1f} ps, own power {kit['power'] * 1e6:.2f} uW, "
+        f"from drivers {kit['input_power'] * 1e6:.2f} uW, PDP {kpdp * 1e15:.3f} fJ.",
+        "",
+        "## Best points by PDP (own supply)", "", head, rule, *map(row, by_pdp),
+        "", "## Best points by delay", "", head, rule, *map(row, by_delay),
+        "", "## Chosen", "", head, rule, row(chosen), "",
+        "Chosen: among the points that hold at every corner and that the cell's drawing holds",
+        f"(WIDTH_MAX: {', '.join(f'{k[1:]} {v:g}' for k, v in getattr(mod, 'WIDTH_MAX', {}).items())} um),",
+        f"the least PDP of those whose estimated worst delay is within {DELAY_CAP:.2f}x the kit",
+        f"pair's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
+        "10 % for what it misses."
+        # the objective falls back to the least PDP when no point meets the cap: say so
+        + ("" if chosen.delay <= kit["delay"] * DELAY_CAP else
+           " No point that holds at every corner meets that delay, so this is the least PDP"
+           " of all that hold.")
+        + f" Estimated: delay {chosen.delay / kit['delay']:.2f}x, PDP {chosen.pdp / kpdp:.2f}x"
+        " the kit pair.",
+        "",
+        ("The drawing (WIDTHS in the cell's module, and the hand schematic, which LVS holds to"
+         " it) is at this point; reports/" + cell + ".md gives its extracted figures."
+         if {k: round(v, 3) for k, v in getattr(mod, "WIDTHS", {}).items()}
+         == {k: round(v, 3) for k, v in chosen.widths.items()}
+         else "The drawing is NOT at this point yet (WIDTHS in the cell's module differ)."),
+    ]
+    out = report_path(cell)
+    write_atomic(out, "\n".join(lines) + "\n")
+    return out

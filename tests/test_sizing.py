@@ -1,0 +1,371 @@
+"""Transistor sizing (afslice.sizing, `afslice size`): the schematic and extraction readers,
+the variant netlists and their parasitic estimate, the grid, and one small real run in
+which a point that works at tt but not at fs is rejected, never ranked or chosen."""
+import contextlib
+import io
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from afslice import cells, cli, sizing
+from afslice.cells import row
+from afslice.tech.rules import RULES
+from afslice.tools import ToolError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+CELL = "af_xnx2_1"
+SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
+SIGNALS = {"A", "B", "BN", "X", "XN"}
+GRID = 0.005    # um, the manufacturing grid: the step just past each width limit
+
+
+def _devices():
+    return sizing.schematic_devices(SCHEMATIC, CELL)
+
+
+def _parse(path):
+    """{device: (nets, model, {param: value})} and [(cap nets, farads)] of a netlist's
+    .subckt, read here independently of the code under test."""
+    devs, caps = {}, []
+    for line in re.sub(r"\n\+", " ", Path(path).read_text()).splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*") or tok[0].startswith("."):
+            continue
+        if tok[0][0] in "Xx":
+            params = dict(t.split("=") for t in tok[6:])
+            devs[tok[0]] = (tuple(tok[1:5]), tok[5], {k: float(v) for k, v in params.items()})
+        elif tok[0][0] in "Cc":
+            m = re.fullmatch(r"([0-9.eE+-]+)f", tok[3])
+            caps.append(((tok[1], tok[2]), float(m.group(1)) * 1e-15))
+    return devs, caps
+
+
+def _widths():
+    """The hand schematic's own widths."""
+    return {n: p["w"] for n, (_, _, p) in _parse(SCHEMATIC)[0].items()}
+
+
+# --- the readers --------------------------------------------------------------------------
+
+def test_schematic_devices():
+    devs = _devices()
+    assert [x.name for x in devs] == ["XPI", "XNI", "XP1", "XP2", "XN0", "XN1", "XN2", "XP0",
+                                      "XPF", "XNF"]
+    kinds = {x.name: x.kind for x in devs}
+    assert {n for n, k in kinds.items() if k == "p"} == {"XPI", "XP1", "XP2", "XP0", "XPF"}
+    assert {n for n, k in kinds.items() if k == "n"} == {"XNI", "XN0", "XN1", "XN2", "XNF"}
+    nets = {x.name: x.nets for x in devs}
+    assert nets["XPI"] == ("BN", "B", "VPWR", "VPB")
+    assert nets["XNF"] == ("X", "XN", "VGND", "VNB")
+
+
+def test_schematic_without_the_cell_is_refused():
+    with pytest.raises(ToolError, match=r"af_xnx2_1\.spice: no \.subckt nope"):
+        sizing.schematic_devices(SCHEMATIC, "nope")
+
+
+def test_wiring_caps_sum_every_c_line_of_each_net(cell_pex):
+    caps = sizing.wiring_caps(cell_pex, _devices())
+    assert set(caps) == SIGNALS
+    devs, clines = _parse(cell_pex)
+    # BN is unnamed in the layout: find it here as the drain of the inverter's nfet (gate B,
+    # the other side on VGND)
+    inv = [n for n, (nets, model, _) in devs.items()
+           if "nfet" in model and nets[1] == "B" and "VGND" in (nets[0], nets[2])]
+    assert len(inv) == 1
+    d, _, s, _ = devs[inv[0]][0]
+    bn = s if d == "VGND" else d
+    assert bn.startswith("a_") and bn.endswith("#")
+    for net, ext in (("X", "X"), ("A", "A"), ("BN", bn)):
+        want = sum(v for pair, v in clines if ext in pair)
+        assert want > 0
+        # abs=0: approx's default absolute tolerance (1e-12) would swallow femtofarads
+        assert caps[net] == pytest.approx(want, rel=1e-9, abs=0), net
+
+
+@pytest.mark.parametrize("case, n", [("none", 0), ("twice", 2)])
+def test_wiring_caps_refuse_an_unmatched_internal_net(case, n):
+    pex = CASES / f"af_xnx2_1_pex_bn_{case}.spice"
+    with pytest.raises(ToolError) as e:
+        sizing.wiring_caps(pex, _devices())
+    msg = str(e.value)
+    assert "\n" not in msg
+    assert msg == f"{pex}: cannot match internal net BN ({n} candidates)"
+
+
+# --- the variant netlists -----------------------------------------------------------------
+
+# rules.csv, drawn values: licon.11a (licon to gate) 0.070, licon.1 0.170, licon.5c 0.070
+SHARED_LEN = (0.070 + 0.170 + 0.070) / 2    # half a contacted strip between two gates
+END_LEN = 0.070 + 0.170 + 0.070             # an end strip: to gate, licon, diff enclosure
+
+
+def test_rule_values_behind_the_hand_numbers():
+    assert (RULES["licon_to_gate"].drawn, RULES["licon_size"].drawn,
+            RULES["diff_encl_licon_2side"].drawn) == (0.070, 0.170, 0.070)
+
+
+def test_variant_at_the_schematic_widths(tmp_path):
+    devices = _devices()
+    caps = {"A": 1e-15, "B": 2e-15, "BN": 0.5e-15, "X": 1.5e-15, "XN": 2.5e-15}
+    out = sizing.variant(CELL, devices, _widths(), caps, tmp_path / "v.spice")
+    got, clines = _parse(out)
+    want, _ = _parse(SCHEMATIC)
+    assert set(got) == set(want)
+    for name, (nets, model, p) in want.items():
+        gnets, gmodel, gp = got[name]
+        assert (gnets, gmodel) == (nets, model)
+        assert (gp["w"], gp["l"]) == (p["w"], p["l"])
+        assert {"ad", "as", "pd", "ps"} <= set(gp), name
+    # one C per signal net, to ground, of the value given
+    assert sorted(a for (a, _), _ in clines) == sorted(SIGNALS)
+    assert all(b == "VGND" for (_, b), _ in clines)
+    assert {a: v for (a, _), v in clines} == pytest.approx(caps, rel=1e-3, abs=0)
+    assert re.search(r"^\.subckt af_xnx2_1 A B VGND VNB VPB VPWR X XN$", out.read_text(), re.M)
+
+    # XP1 (X A B, a pfet): its drain X is shared with XP2's drain, its source B with no
+    # pfet -> half a shared strip and a whole end strip; perimeters with the gate edge.
+    # The numbers in the comments are for w = 0.825.
+    w = want["XP1"][2]["w"]
+    p = got["XP1"][2]
+    assert p["ad"] == pytest.approx(w * SHARED_LEN, abs=1e-4)       # 0.1279
+    assert p["pd"] == pytest.approx(2 * SHARED_LEN + w, abs=1e-3)   # 1.135
+    assert p["as"] == pytest.approx(w * END_LEN, abs=1e-4)          # 0.2558
+    assert p["ps"] == pytest.approx(2 * END_LEN + 2 * w, abs=1e-3)  # 2.270
+    # (Magic's extraction of the drawn cell gave this B strip the same ad=0.25575 pd=2.27)
+
+
+def test_wide_device_becomes_two_half_fingers(tmp_path):
+    devices = _devices()
+    w = dict(_widths(), XNF=2 * row.finger_max("n"))
+    out = sizing.variant(CELL, devices, w, {}, tmp_path / "v.spice")
+    got, _ = _parse(out)
+    assert "XNF" not in got
+    half = row.finger_max("n")
+    for f in ("XNF_f0", "XNF_f1"):
+        nets, model, p = got[f]
+        assert nets == ("X", "XN", "VGND", "VNB") and model == "sky130_fd_pr__nfet_01v8"
+        assert p["w"] == pytest.approx(half, abs=1e-3)
+        # both strips shared: the drain between the two fingers, VGND with the inverter's nfet
+        for a, per in (("ad", "pd"), ("as", "ps")):
+            assert p[a] == pytest.approx(half * SHARED_LEN, abs=1e-4)
+            assert p[per] == pytest.approx(2 * SHARED_LEN + half, abs=1e-3)
+    # a width at the single-finger limit stays one finger
+    w = dict(_widths(), XNF=row.finger_max("n"))
+    got, _ = _parse(sizing.variant(CELL, devices, w, {}, tmp_path / "v1.spice"))
+    assert got["XNF"][2]["w"] == pytest.approx(row.finger_max("n"), abs=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_drawable_width_limits(kind):
+    lo, hi = row.MIN_WIDTH[kind], row.finger_max(kind)
+    assert 2 * lo > hi + GRID, "the gap between one and two fingers is gone: rethink the cases"
+    for w, n in ((lo, 1), (hi, 1), (2 * lo, 2), (2 * hi, 2)):
+        assert sizing.n_fingers(kind, round(w, 3)) == n, w
+    for w in (lo - GRID, hi + GRID, 2 * lo - GRID, 2 * hi + GRID):
+        assert sizing.n_fingers(kind, round(w, 3)) is None, w
+
+
+def test_undrawable_width_is_refused(tmp_path):
+    w = dict(_widths(), XNF=round(row.finger_max("n") + GRID, 3))
+    with pytest.raises(ToolError, match=r"v\.spice: XNF width [0-9.]+ um cannot be drawn"):
+        sizing.variant(CELL, _devices(), w, {}, tmp_path / "v.spice")
+    assert not (tmp_path / "v.spice").exists()
+
+
+# --- the grid -----------------------------------------------------------------------------
+
+def test_grid_is_every_combination_of_the_groups():
+    grid = cells.get(CELL).SIZING
+    pts = list(sizing.grid_points(grid, _devices()))
+    assert len(pts) == math.prod(len(vals) for _, vals in grid.values())
+    assert len({tuple(sorted(p.items())) for p in pts}) == len(pts)
+    names = {x.name for x in _devices()}
+    assert all(set(p) == names for p in pts)
+
+
+def _one_point_grid():
+    return {"inv": (("XPI", "XNI"), ((0.825, 0.63),)),
+            "pass": (("XP1", "XP2", "XN0", "XN1", "XN2", "XP0"), (0.42,)),
+            "fb": (("XPF", "XNF"), ((0.42, 0.42),))}
+
+
+def test_grid_groups_must_name_every_device_once_known():
+    devices = _devices()
+    assert len(list(sizing.grid_points(_one_point_grid(), devices))) == 1
+    bad = dict(_one_point_grid(), fb=(("XPF", "XNF", "XQQ"), ((0.42, 0.42, 0.42),)))
+    with pytest.raises(ToolError, match=r"not in the schematic"):
+        list(sizing.grid_points(bad, devices))
+    bad = dict(_one_point_grid(), fb=(("XPF",), (0.42,)))
+    with pytest.raises(ToolError, match=r"leave out devices \['XNF'\]"):
+        list(sizing.grid_points(bad, devices))
+    bad = dict(_one_point_grid(), fb=(("XPF", "XNF"), ((0.42, row.finger_max("n") + GRID),)))
+    with pytest.raises(ToolError, match=r"sizing grid: XNF width .* cannot be drawn"):
+        list(sizing.grid_points(bad, devices))
+
+
+# --- the verdict on each benched point --------------------------------------------------------
+
+def _result(corner, margin, ok=True):
+    """A bench result whose one settled state sits MARGIN volts from its rail."""
+    from afslice.bench.transitions import BenchResult, State, Transition
+    return BenchResult(CELL, corner, 1.8, [Transition({}, {}, {("A", "X"): 100e-12})],
+                       [State(0.0, {}, {}, {}, ok, margin)], 1e-6, 2e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs"])
+def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
+    """The swing gate of Sizer._bench, at the datasheet's margin: a point 1 mV inside it
+    holds, one at it holds, one 1 mV past it or on the wrong side of VDD/2 does not."""
+    from afslice import signoff as so
+    limit = so.swing_margin_mv(CELL) / 1000
+    cases = [(limit - 1e-3, True, True), (limit, True, True), (limit + 1e-3, True, False),
+             (0.0, False, False)]
+    sz = object.__new__(sizing.Sizer)        # the verdict alone: no kit, no extraction
+    sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
+    sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
+    results = [_result(corner, m, ok) for m, ok, _ in cases]
+
+    def bench(duts, *a, **k):
+        # runs go in parallel: find each copy's case by its XNF width (0.42 + 5 nm * case)
+        return [results[round((_parse(net)[0]["XNF"][2]["w"] - 0.42) / 0.005)] for net, _ in duts]
+    monkeypatch.setattr(sizing, "run_benches", bench)
+    pts = [sizing.Point(dict(_widths(), XNF=0.42 + 0.005 * i)) for i in range(len(cases))]
+    sz._bench(pts, [corner], "t")
+    for pt, (_, _, want) in zip(pts, cases):
+        got = pt.ok_tt if corner == "tt" else pt.corners[corner][0]
+        assert got == want, pt.widths["XNF"]
+
+
+# --- the command line ---------------------------------------------------------------------
+
+def test_size_unknown_cell_is_a_one_line_error(capsys):
+    assert cli.main(["size", "nosuchcell"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "nosuchcell: unknown cell" in err
+
+
+# --- one small real run ---------------------------------------------------------------------
+
+# Two points, the same but for the feedback pair (inverter 0.825/0.63, pass devices 0.42).
+# GOOD (XPF 0.42, XNF 0.42) holds at every corner (tt about 267 ps, 5.8 uW). BROKEN (XPF
+# 0.825, XNF 0.9 = two 0.45 fingers) is functional with full swing at tt (about 446 ps),
+# ss (about 1.1 ns, 14 mV off the rail), ff and sf; at fs (fast nfet, slow pfet) the strong
+# NF holds X low against the weak pass pfets and the cell latches: outputs settle on the
+# wrong rail (swing margin about 1.7 V). Found by benching a few feedback widths at every
+# corner; neighbours such as XPF 0.7 / XNF 1.26 and XPF 1.0 / XNF 0.52 fail at fs alone too.
+GOOD = (0.42, 0.42)
+BROKEN = (0.825, 0.9)
+TWO_POINTS = dict(_one_point_grid(), fb=(("XPF", "XNF"), (GOOD, BROKEN)))
+
+
+@pytest.fixture(scope="module")
+def run(kit, tmp_path_factory):
+    """`afslice size af_xnx2_1` on TWO_POINTS with one refinement round from the best point,
+    in a scratch folder, writing its report there (the committed report stays as it is)."""
+    tmp = tmp_path_factory.mktemp("size")
+    committed = sizing.report_path(CELL)
+    before = committed.read_bytes() if committed.exists() else None
+    made = []
+
+    class Recorded(sizing.Sizer):
+        def __init__(self, *a, **k):
+            super().__init__(*a, **k)
+            made.append(self)
+    out = io.StringIO()
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(cells.get(CELL), "SIZING", TWO_POINTS)
+        mp.setattr(sizing, "REFINE_ROUNDS", 1)
+        mp.setattr(sizing, "REFINE_FROM", 1)
+        # list more points than the run benches: every point's corners get checked, so
+        # BROKEN's rejection does not depend on how many cores rank at a time
+        mp.setattr(sizing, "LIST", 32)
+        mp.setattr(sizing, "BUILD", tmp / "build")
+        mp.setattr(sizing, "report_path", lambda cell: tmp / f"{cell}_sizing.md")
+        mp.setattr(sizing, "Sizer", Recorded)
+        with contextlib.redirect_stdout(out):
+            rc = cli.main(["size", CELL])
+    after = committed.read_bytes() if committed.exists() else None
+    assert after == before, "the test run touched the committed report"
+    assert len(made) == 1
+    path, work, sz = tmp / f"{CELL}_sizing.md", tmp / "build" / CELL / "size", made[0]
+    # as the run left them: a test may rank further and bench more corners afterwards
+    return {"rc": rc, "out": out.getvalue(), "sz": sz, "path": path, "report": path.read_text(),
+            "n_runs": sz.n_runs, "n_seen": len(sz.seen),
+            "rejected": {p.key for p in sz.seen.values()
+                         if not p.ok_tt or (p.corners and not p.valid)},
+            "tt_variants": len(list(work.glob("*_tt_*/v*.spice"))),
+            "run_dirs": len([d for d in work.iterdir() if re.fullmatch(
+                r"(grid|refine\d+|corners\d+)_(tt|ss|ff|sf|fs)_\d{4}", d.name)])}
+
+
+def _point(sz, fb):
+    return next(p for p in sz.seen.values() if (p.widths["XPF"], p.widths["XNF"]) == fb
+                and p.source == "grid")
+
+
+def test_point_failing_one_corner_is_never_ranked(run):
+    sz = run["sz"]
+    good, broken = _point(sz, GOOD), _point(sz, BROKEN)
+    assert "fs" in sz.corners
+    # ranked by "strongest feedback first", BROKEN leads at tt ...
+    strongest = lambda p: -p.widths["XNF"]      # noqa: E731
+    assert broken.ok_tt and good.ok_tt
+    assert sorted((p for p in sz.seen.values() if p.ok_tt), key=strongest)[0] is broken
+    ranked = sz.ranked(strongest, len(sz.seen))
+    # ... yet it is never returned, by that key or by PDP: it fails at fs alone
+    assert broken.corners and not broken.valid
+    assert {c for c, (ok, _) in broken.corners.items() if not ok} == {"fs"}
+    assert broken.corners["fs"][1] > sz.limit
+    assert broken not in ranked and good in ranked
+    assert broken not in sz.ranked(lambda p: p.pdp, len(sz.seen))
+    assert good.valid and all(ok for ok, _ in good.corners.values())
+    # nor listed in the report, and counted there as rejected
+    for title in ("Best points by PDP (own supply)", "Best points by delay", "Chosen"):
+        rows = _table(run["report"], title)
+        assert rows and all((float(r["PF"]), float(r["NF"])) != BROKEN for r in rows), title
+    assert broken.key in run["rejected"]
+    assert f"({len(run['rejected'])} rejected;" in run["report"]
+
+
+def _table(report, title):
+    """Rows of the table under '## TITLE' as [{column: text}]."""
+    block = report.split(f"## {title}\n", 1)[1].strip().split("\n\n")[0]
+    head, _, *rows = block.strip().splitlines()
+    cols = [c.strip() for c in head.strip("|").split("|")]
+    return [dict(zip(cols, (c.strip() for c in r.strip("|").split("|")))) for r in rows]
+
+
+def test_size_report_and_command_line(run):
+    sz, report = run["sz"], run["report"]
+    assert run["rc"] == 0
+    chosen_rows = _table(report, "Chosen")
+    assert len(chosen_rows) == 1
+    row_ = chosen_rows[0]
+    names = [x.name for x in sz.devices]
+    match = [p for p in sz.seen.values()
+             if all(float(row_[n[1:]]) == pytest.approx(p.widths[n], abs=1e-9) for n in names)]
+    assert len(match) == 1
+    chosen = match[0]
+    # the chosen point holds at every corner and is the first one listed by PDP
+    assert chosen.valid
+    assert _table(report, "Best points by PDP (own supply)")[0] == row_
+    assert float(row_["delay (ps)"]) == pytest.approx(chosen.delay * 1e12, abs=0.05)
+    assert float(row_["own power (uW)"]) == pytest.approx(chosen.power * 1e6, abs=0.005)
+    assert float(row_["PDP (fJ)"]) == pytest.approx(chosen.pdp * 1e15, abs=0.0005)
+    # the count line: points benched (one tt variant file each) and ngspice runs (one folder
+    # each) as found on disk
+    m = re.search(r"(\d+) points benched in all, in (\d+) ngspice runs", report)
+    assert m and int(m.group(1)) == run["n_seen"] == run["tt_variants"]
+    assert int(m.group(2)) == run["n_runs"] == run["run_dirs"]
+    assert re.search(r"^2 grid points \(2 functional with full swing at tt\)", report, re.M)
+    # the command line: one progress line per ngspice run, the chosen widths, the report
+    lines = run["out"].splitlines()
+    progress = [x for x in lines if re.fullmatch(r"  \S+ \w+: run \d+/\d+, \d+ points", x)]
+    assert len(progress) == run["n_runs"]
+    printed = re.fullmatch(r"af_xnx2_1: chosen widths \(um\) (.*)", lines[-2]).group(1)
+    assert {k: float(v) for k, v in (kv.split() for kv in printed.split(", "))} == chosen.widths
+    assert lines[-1] == f"af_xnx2_1: {run['path']}"
