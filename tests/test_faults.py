@@ -20,8 +20,9 @@ SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
 CELL = xnx.NAME
 XNX = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
 SWING = 0.1          # swing limit, fraction of VDD, as test_bench.py
-X, _ = xnx._geometry()
+X, _, _ = xnx._geometry()
 HALF = d("licon_size") / 2
+BAND_Y = sum(R.pad_licon) / 2
 
 
 @pytest.fixture(scope="module")
@@ -60,10 +61,11 @@ def intact_lvs(work, intact):
 
 
 def test_feedback_gate_cut_fails_swing_at_00(work, intact):
-    # MNF's gate (g4, net XN) runs up from the n row through the band to its contact in the
-    # p break: remove 0.3 um of it in the band, leaving the n-row gate on its own
+    # MNF's gate (G1, net XN) runs up from the n row to its pad in the band and to its arm:
+    # cut the poly just above its diffusion, leaving the n-row gate on its own
+    top = R.n_diff[0] + xnx.WIDTHS["XNF"]
     damaged = damage.erase(intact, work / "f_mnf.gds", CELL, L.POLY,
-                           (X["g4"] - 0.1, 1.10, X["g4"] + 0.1, 1.40))
+                           (X["G1"] - 0.1, top + 0.01, X["G1"] + 0.1, top + 0.09))
     good = bench(intact, work / "mnf_intact")
     limit = SWING * good.vdd
     assert good.functional and not good.swing_failures(limit)
@@ -77,11 +79,11 @@ def test_feedback_gate_cut_fails_swing_at_00(work, intact):
 
 
 def test_li1_spacing_fault_fails_both_drcs(work, intact):
-    # widen BN's n strip N5 to the right until it is 0.10 um from X's strip N6 (li.3: 0.17)
+    # widen XN's n strip on S5 to the right until it is 0.10 um from A's strip S6 (li.3: 0.17)
     gap = 0.10
     assert gap < d("li_space")
     damaged = damage.add(intact, work / "f_space.gds", CELL, L.LI1,
-                         (X["N5"] + HALF, R.n_li0, X["N6"] - HALF - gap, R.n_li1))
+                         (X["S5"] + HALF, R.n_li0, X["S6"] - HALF - gap, R.n_licon[0][1] + d("li_encl_licon")))
     results = {}
     for name, gds in (("intact", intact), ("damaged", damaged)):
         tapped, _ = arrange.arrangements(gds, CELL, work / f"space_{name}")
@@ -98,11 +100,11 @@ def test_li1_spacing_fault_fails_both_drcs(work, intact):
 
 
 def test_only_contact_removed_fails_lvs(work, intact, intact_lvs):
-    # g2's poly contact (net B, MP2 and MN2's gate) is a single licon in the band
-    cy = sum(R.pad_licon) / 2
-    assert ("B", "licon", X["g2"], round(cy, 3)) in single_contacts(intact, CELL)
+    # G5's poly contact (net B, MP2 and MN2's gate) is a single licon in the band
+    cy = BAND_Y
+    assert ("B", "licon", X["G5"], round(cy, 3)) in single_contacts(intact, CELL)
     damaged = damage.erase(intact, work / "f_licon.gds", CELL, L.LICON1,
-                           (X["g2"] - 0.1, cy - 0.1, X["g2"] + 0.1, cy + 0.1))
+                           (X["G5"] - 0.1, cy - 0.1, X["G5"] + 0.1, cy + 0.1))
     assert intact_lvs.match, intact_lvs.problems
     r = lvs(damaged, work / "licon_lvs")
     # the gate piece left without its contact is one net more than the schematic has
@@ -110,9 +112,9 @@ def test_only_contact_removed_fails_lvs(work, intact, intact_lvs):
 
 
 def test_pin_on_inner_node_fails_lvs(work, intact, intact_lvs):
-    # put the A pin (label and pin square) on BN's n strip N5
+    # put the A pin (label and pin square) on BN's n strip S2
     damaged = damage.move_pin(intact, work / "f_pin.gds", CELL, "A", L.LI1_PIN, L.LI1_LABEL,
-                              X["N5"], sum(R.n_licon[0]) / 2)
+                              X["S2"], sum(R.n_licon[0]) / 2)
     assert intact_lvs.match, intact_lvs.problems
     r = lvs(damaged, work / "pin_lvs")
     # the devices still match; the ports do not
@@ -120,30 +122,30 @@ def test_pin_on_inner_node_fails_lvs(work, intact, intact_lvs):
 
 
 def test_inner_net_cut_fails_lvs(work, intact, intact_lvs):
-    # BN crosses the band in met1 (lane LM, from P1 to N5): cut it halfway
-    (y0, y1), _ = R.lanes["LM"]
-    mid = (X["P1"] + X["N5"]) / 2
-    damaged = damage.erase(intact, work / "f_bn.gds", CELL, L.MET1,
-                           (mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
+    # BN crosses between the rows in li1 on S2: cut it in the pad band
+    damaged = damage.erase(intact, work / "f_bn.gds", CELL, L.LI1,
+                           (X["S2"] - 0.1, BAND_Y - 0.1, X["S2"] + 0.1, BAND_Y + 0.1))
     assert intact_lvs.match, intact_lvs.problems
     r = lvs(damaged, work / "bn_lvs")
     assert not r.match and any("badnets" in p for p in r.problems), r.problems
 
 
 def test_lef_pin_moved_off_its_shape_fails(work, intact):
-    """A copy of the committed LEF with X's li1 strip on N6 moved 0.3 um left, onto the gap
-    beside it: the regeneration compare and the pin-on-shape check both fail; the committed
-    LEF itself passes both (the control)."""
+    """A copy of the committed LEF with the first li1 rectangle of pin X moved 0.3 um left,
+    onto the gap beside it: the regeneration compare and the pin-on-shape check both fail;
+    the committed LEF itself passes both (the control)."""
     from afslice.views import lef
     committed = ROOT / "views/lef/af_xnx2_1.lef"
     assert lef.lef_matches(intact, CELL, committed, directions=xnx.PINS) == []
     assert lef.pin_on_shape(committed, intact) == []
     text = committed.read_text()
     pin_x = text.index("  PIN X\n")
-    old = "        RECT 5.140 0.275 5.310 1.165 ;\n"
-    at = text.index(old, pin_x)
+    at = text.index("        RECT ", text.index("LAYER li1", pin_x))
+    old = text[at:text.index("\n", at) + 1]
+    x0, y0, x1, y1 = (float(v) for v in old.split()[1:5])
+    new = f"        RECT {x0 - 0.3:.3f} {y0:.3f} {x1 - 0.3:.3f} {y1:.3f} ;\n"
     bad = work / "moved.lef"
-    bad.write_text(text[:at] + "        RECT 4.840 0.275 5.010 1.165 ;\n" + text[at + len(old):])
+    bad.write_text(text[:at] + new + text[at + len(old):])
     diffs = lef.lef_matches(intact, CELL, bad, directions=xnx.PINS)
     assert any("pin X li1 geometry differs" in m for m in diffs), diffs
     off = lef.pin_on_shape(bad, intact)

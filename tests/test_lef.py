@@ -149,7 +149,7 @@ def test_our_pins_carry_their_net(xnx2, tmp_path):
         for p, pin in m["pins"].items():
             if layer in pin["layers"]:
                 assert (obs & pin["layers"][layer]).is_empty(), (p, layer)
-    assert "met1" in m["obs"]  # the internal net (BN) is still an obstruction
+    assert "li1" in m["obs"]  # the internal net (BN) is still an obstruction
 
 
 def test_our_pin_on_shape_passes_then_fails_when_moved(xnx2, tmp_path):

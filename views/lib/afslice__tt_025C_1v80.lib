@@ -47,24 +47,24 @@ library ("afslice__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("af_xnx2_1") {
         leakage_power () {
-            value : 0.0007954018;
+            value : 0.0003139837;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.1192596516;
+            value : 0.0574308180;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0437768100;
+            value : -0.0102850596;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0023128416;
+            value : 0.0251702388;
             when : "A&B";
         }
-        area : 16.2656000000;
+        area : 13.7632000000;
         cell_footprint : "af_xnx2";
-        cell_leakage_power : 0.0415361762;
+        cell_leakage_power : 0.0181574952;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -86,22 +86,22 @@ library ("afslice__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0143952222;
+            capacitance : 0.0099989444;
             direction : "input";
-            fall_capacitance : 0.0143952222;
+            fall_capacitance : 0.0099989444;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0106328333;
+            rise_capacitance : 0.0083716111;
         }
         pin ("B") {
-            capacitance : 0.0149400000;
+            capacitance : 0.0104097222;
             direction : "input";
-            fall_capacitance : 0.0149400000;
+            fall_capacitance : 0.0104097222;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0127706667;
+            rise_capacitance : 0.0096356667;
         }
         pin ("X") {
             direction : "output";
@@ -114,30 +114,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1406625000, 0.1620696000, 0.2410363000", \
-                           "0.1698140000, 0.1936523000, 0.2718812000", \
-                           "0.5012104000, 0.5476703000, 0.6503888000");
+                    values("0.1297584000, 0.1544123000, 0.2535330000", \
+                           "0.1630596000, 0.1893426000, 0.2864623000", \
+                           "0.4968581000, 0.5388550000, 0.6499269000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0421748300, 0.0668172500, 0.2058508000", \
-                           "0.0992270400, 0.1229862000, 0.2558757000", \
-                           "0.5817780000, 0.6919192000, 0.9788379000");
+                    values("0.0413958200, 0.0711664100, 0.2294925000", \
+                           "0.0972959000, 0.1259994000, 0.2798933000", \
+                           "0.5351847000, 0.6732720000, 1.0013840000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1708138000, 0.1908568000, 0.2540900000", \
-                           "0.2397782000, 0.2439893000, 0.2740387000", \
-                           "1.2895020000, 1.3039490000, 1.2585660000");
+                    values("0.1608717000, 0.1902808000, 0.3023413000", \
+                           "0.2359639000, 0.2472827000, 0.3229350000", \
+                           "1.2890490000, 1.3054760000, 1.2825470000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0573024800, 0.1141462000, 0.4089062000", \
-                           "0.0619880800, 0.1171849000, 0.4081949000", \
-                           "0.3565630000, 0.4461844000, 0.7293541000");
+                    values("0.0547516000, 0.1155050000, 0.4338979000", \
+                           "0.0581107300, 0.1176575000, 0.4335695000", \
+                           "0.4055868000, 0.4713789000, 0.7464015000");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -147,30 +147,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0366610500, 0.0650976300, 0.1876103000", \
-                           "0.0628481200, 0.0973117800, 0.2178120000", \
-                           "0.0101490900, 0.1206437000, 0.4212388000");
+                    values("0.0457905800, 0.0897591100, 0.2788176000", \
+                           "0.0738255400, 0.1212923000, 0.3094329000", \
+                           "0.0560577600, 0.2015240000, 0.5892271000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0619300700, 0.1142002000, 0.3581797000", \
-                           "0.1238434000, 0.1718367000, 0.4088971000", \
-                           "0.6946896000, 0.7894773000, 1.1121950000");
+                    values("0.0518977900, 0.1047176000, 0.3474680000", \
+                           "0.1116935000, 0.1599330000, 0.3983514000", \
+                           "0.5976259000, 0.7095207000, 1.0646860000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0324575200, 0.0672266800, 0.2121765000", \
-                           "0.0472854500, 0.0735391900, 0.2100977000", \
-                           "0.1797942000, 0.2409641000, 0.4238750000");
+                    values("0.0400368300, 0.0945178800, 0.3204602000", \
+                           "0.0533379900, 0.0967484800, 0.3193203000", \
+                           "0.1984364000, 0.2897607000, 0.5411991000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0588880100, 0.1298805000, 0.4715063000", \
-                           "0.0594923400, 0.1299649000, 0.4715063000", \
-                           "0.1269124000, 0.2364598000, 0.5649817000");
+                    values("0.0478912500, 0.1177218000, 0.4592001000", \
+                           "0.0502520700, 0.1179422000, 0.4592001000", \
+                           "0.1258016000, 0.2498004000, 0.5816330000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -180,30 +180,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1859779000, 0.2057585000, 0.2806172000", \
-                           "0.2236295000, 0.2439979000, 0.3173513000", \
-                           "0.6251959000, 0.6519079000, 0.7308795000");
+                    values("0.1558109000, 0.1788427000, 0.2744444000", \
+                           "0.1954937000, 0.2191072000, 0.3116577000", \
+                           "0.5494323000, 0.5773535000, 0.6673523000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0670145400, 0.1151973000, 0.3513365000", \
-                           "0.1207251000, 0.1705030000, 0.4096126000", \
-                           "0.6521744000, 0.7814178000, 1.1406500000");
+                    values("0.0547445600, 0.1029933000, 0.3400875000", \
+                           "0.1097122000, 0.1595466000, 0.3986939000", \
+                           "0.5735087000, 0.7308310000, 1.1200010000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.2153819000, 0.2328234000, 0.2912246000", \
-                           "0.2913713000, 0.2932502000, 0.3165737000", \
-                           "1.3920860000, 1.3923540000, 1.3335110000");
+                    values("0.1851986000, 0.2130534000, 0.3218353000", \
+                           "0.2670727000, 0.2776974000, 0.3498116000", \
+                           "1.3232700000, 1.3321150000, 1.3100880000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0588302200, 0.1299211000, 0.4715063000", \
-                           "0.0592324800, 0.1298764000, 0.4715060000", \
-                           "0.2628195000, 0.3390337000, 0.5816286000");
+                    values("0.0486527900, 0.1180600000, 0.4592006000", \
+                           "0.0495455600, 0.1177042000, 0.4592000000", \
+                           "0.3230594000, 0.3624733000, 0.5833741000");
                 }
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -213,30 +213,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0533590800, 0.0812699900, 0.2032247000", \
-                           "0.0834423400, 0.1139780000, 0.2368202000", \
-                           "0.0883534300, 0.1784999000, 0.4421075000");
+                    values("0.0595497100, 0.1027016000, 0.2910089000", \
+                           "0.0878622100, 0.1335888000, 0.3231373000", \
+                           "0.1164991000, 0.2397629000, 0.5813351000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0561611000, 0.0881529300, 0.2374722000", \
-                           "0.1152130000, 0.1452814000, 0.2909605000", \
-                           "0.6380930000, 0.7005011000, 0.9302096000");
+                    values("0.0461590300, 0.0813768200, 0.2477086000", \
+                           "0.1034084000, 0.1368764000, 0.3007141000", \
+                           "0.5453454000, 0.6242099000, 0.8990736000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0320236400, 0.0667140600, 0.2118065000", \
-                           "0.0377594400, 0.0687972700, 0.2117924000", \
-                           "0.1755832000, 0.2051943000, 0.3720911000");
+                    values("0.0395502600, 0.0940722600, 0.3201675000", \
+                           "0.0443374300, 0.0951942400, 0.3201759000", \
+                           "0.1682763000, 0.2475289000, 0.4770903000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0552068500, 0.1160711000, 0.4087481000", \
-                           "0.0573736500, 0.1167437000, 0.4087659000", \
-                           "0.1331029000, 0.2351140000, 0.5557379000");
+                    values("0.0486753200, 0.1140326000, 0.4338963000", \
+                           "0.0532991000, 0.1157496000, 0.4339050000", \
+                           "0.1399875000, 0.2623847000, 0.6124569000");
                 }
                 related_pin : "B";
                 timing_sense : "negative_unate";
@@ -254,30 +254,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0249712800, 0.0441685600, 0.1305660000", \
-                           "0.0845987600, 0.1045719000, 0.1866336000", \
-                           "0.6123399000, 0.6695560000, 0.8504356000");
+                    values("0.0228687000, 0.0478192200, 0.1575402000", \
+                           "0.0791837300, 0.1063000000, 0.2138851000", \
+                           "0.5208850000, 0.6042486000, 0.8459245000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0520921600, 0.0684427700, 0.1479983000", \
-                           "0.0785369600, 0.0985901800, 0.1721724000", \
-                           "0.0492253200, 0.0834860600, 0.1913675000");
+                    values("0.0683586400, 0.0915215800, 0.2234791000", \
+                           "0.0979491600, 0.1230447000, 0.2436971000", \
+                           "0.1078220000, 0.1555075000, 0.3037040000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0327133500, 0.0573149600, 0.1749576000", \
-                           "0.0511414600, 0.0688438000, 0.1754260000", \
-                           "0.3655157000, 0.3633192000, 0.4608736000");
+                    values("0.0304323700, 0.0638595500, 0.2215529000", \
+                           "0.0499652000, 0.0738299000, 0.2220112000", \
+                           "0.4303930000, 0.4036780000, 0.4978622000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1010758000, 0.1460745000, 0.3877721000", \
-                           "0.1828397000, 0.2253665000, 0.4357400000", \
-                           "0.8637475000, 0.9186058000, 1.1409280000");
+                    values("0.1353539000, 0.2227838000, 0.6924087000", \
+                           "0.2189589000, 0.3000964000, 0.7258364000", \
+                           "0.9423277000, 1.0384950000, 1.4641350000");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -287,30 +287,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0291969700, 0.0499833200, 0.1438026000", \
-                           "0.0744218200, 0.0983329200, 0.1893389000", \
-                           "0.4174510000, 0.4820171000, 0.6869539000");
+                    values("0.0301458600, 0.0580425200, 0.1841335000", \
+                           "0.0712939800, 0.1039007000, 0.2282904000", \
+                           "0.3303810000, 0.4244246000, 0.7003856000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1246112000, 0.2304045000, 0.7000421000", \
-                           "0.1568404000, 0.2618264000, 0.7336101000", \
-                           "0.5142419000, 0.7178801000, 1.2795670000");
+                    values("0.1083529000, 0.2302044000, 0.7792559000", \
+                           "0.1440371000, 0.2661775000, 0.8194855000", \
+                           "0.4948184000, 0.7457824000, 1.3909300000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0253579100, 0.0511533800, 0.1706292000", \
-                           "0.0469811400, 0.0635562200, 0.1710531000", \
-                           "0.2666688000, 0.3143109000, 0.4471991000");
+                    values("0.0253713800, 0.0604262600, 0.2234306000", \
+                           "0.0464453400, 0.0704539600, 0.2236038000", \
+                           "0.2713868000, 0.3310141000, 0.4973590000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1184649000, 0.2159737000, 0.6229767000", \
-                           "0.1157467000, 0.2142959000, 0.6213248000", \
-                           "0.2641321000, 0.3709094000, 0.6868106000");
+                    values("0.1137810000, 0.2394274000, 0.7750514000", \
+                           "0.1124897000, 0.2384151000, 0.7742057000", \
+                           "0.2769496000, 0.4136914000, 0.8269526000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -320,30 +320,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0271056200, 0.0484834600, 0.1416191000", \
-                           "0.0847571500, 0.1061436000, 0.1964814000", \
-                           "0.5755140000, 0.6326813000, 0.8166147000");
+                    values("0.0263609400, 0.0541246300, 0.1765110000", \
+                           "0.0803361600, 0.1095589000, 0.2316044000", \
+                           "0.4918305000, 0.5759907000, 0.8289648000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0673951100, 0.0819082400, 0.1565087000", \
-                           "0.0997757500, 0.1147748000, 0.1820573000", \
-                           "0.1229959000, 0.1542408000, 0.2565065000");
+                    values("0.0813296700, 0.1027051000, 0.2293662000", \
+                           "0.1119501000, 0.1339179000, 0.2498482000", \
+                           "0.1648519000, 0.2082312000, 0.3483884000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0323194300, 0.0568299600, 0.1727554000", \
-                           "0.0474828100, 0.0646968500, 0.1735118000", \
-                           "0.3662765000, 0.3519493000, 0.4240535000");
+                    values("0.0287891000, 0.0624701300, 0.2236018000", \
+                           "0.0455310000, 0.0689717400, 0.2237776000", \
+                           "0.4310278000, 0.3943420000, 0.4656678000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1174347000, 0.1605748000, 0.3951644000", \
-                           "0.2027348000, 0.2417369000, 0.4456545000", \
-                           "0.9449692000, 0.9966120000, 1.2084920000");
+                    values("0.1475425000, 0.2334957000, 0.6976287000", \
+                           "0.2311395000, 0.3104367000, 0.7308471000", \
+                           "1.0013170000, 1.0939460000, 1.5102470000");
                 }
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -353,30 +353,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0291821700, 0.0494684300, 0.1371717000", \
-                           "0.0739992300, 0.0965151100, 0.1787926000", \
-                           "0.4672667000, 0.5116644000, 0.6721288000");
+                    values("0.0288944500, 0.0543150200, 0.1659853000", \
+                           "0.0694610800, 0.0987088700, 0.2070994000", \
+                           "0.3430846000, 0.4117947000, 0.6443382000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1713336000, 0.2767814000, 0.7455560000", \
-                           "0.2096247000, 0.3151374000, 0.7877408000", \
-                           "0.6179576000, 0.7794488000, 1.3115960000");
+                    values("0.1352294000, 0.2557635000, 0.8039272000", \
+                           "0.1759366000, 0.2974100000, 0.8492726000", \
+                           "0.5338307000, 0.7264653000, 1.3419970000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0298902800, 0.0562268800, 0.1750004000", \
-                           "0.0569415500, 0.0739485300, 0.1765696000", \
-                           "0.4515164000, 0.4853104000, 0.5891924000");
+                    values("0.0283511500, 0.0628866800, 0.2214333000", \
+                           "0.0534635800, 0.0779478800, 0.2223981000", \
+                           "0.3928227000, 0.4375688000, 0.5888230000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1177054000, 0.2152222000, 0.6222839000", \
-                           "0.1175266000, 0.2149131000, 0.6218905000", \
-                           "0.1941592000, 0.2969026000, 0.6608651000");
+                    values("0.1132589000, 0.2390810000, 0.7748061000", \
+                           "0.1127459000, 0.2386537000, 0.7744257000", \
+                           "0.2012660000, 0.3294134000, 0.8098787000");
                 }
                 related_pin : "B";
                 timing_sense : "negative_unate";

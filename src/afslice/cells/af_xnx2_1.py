@@ -1,299 +1,326 @@
 """af_xnx2_1: the full-swing dual-output XOR-XNOR cell (Amini Valashani & Mirzakuchaki 2016,
-Fig. 3), ten transistors: input inverter B->BN, 5T XOR (MP1 MP2 MN0), 5T XNOR (MN1 MN2 MP0)
-and the feedback pair MPF (gate X) / MNF (gate XN).
+Fig. 3), ten transistors: input inverter B->BN (PI, NI), 5T XOR (P1 P2 N0), 5T XNOR
+(N1 N2 P0) and the feedback pair PF (gate X) / NF (gate XN). Drawn at the minimum-PDP
+sizing of reports/af_xnx2_1_sizing.md.
 
-Placement. The p row holds the cycle VDD-BN-XN (MPI, MP0, MPF) on the left and the path
-B-X-A (MP1, MP2) on the right; the n row holds the path B-XN-A (MN1, MN2) on the left and
-the cycle VSS-BN-X (MNI, MN0, MNF) on the right. Gates that both rows share (A, B) line up;
-MPF (p only) and MNF (n only) sit where the other row has its diffusion break, and their
-poly contacts sit in that break next to their own output (X below MPF, XN above MNF). So
-all X nodes are on the right and all XN nodes on the left: the outputs never cross.
+Two diffusion chains, every shared gate column one poly from the n row to the p row:
 
-Columns, left to right (gate g, p s/d P, n s/d N):
-    P0 XN | g1 A | P1 BN  | g2 B | P2 VDD | g3 X(p) | P3 XN  [g4 pad] | P4 A | g5 B | P5 X  | g6 A | P6 B
-    N0 B  | g1 A | N1 XN  | g2 B | N2 A   [g3 pad]  N3 X | g4 XN(n) | N4 VSS | g5 B | N5 BN | g6 A | N6 X
+    chain 1 (cycle, broken at the supply):  VDD |PF X| XN |P0 A| BN |PI B| VDD
+                                            VSS |NF XN| X |N0 A| BN |NI B| VSS
+    chain 2 (path):                          B |P1 A| X  |P2 B| A
+                                             B |N1 A| XN |N2 B| A
 
-Wiring, by layer (met1 lanes are fixed heights from row.R.lanes):
-  li1   L: XN strips P0 and N1 joined through the poly band; Z: A strips N2 and P4 joined
-        through the band; R: X strips P5 and N6 joined through the band. g2's and g5's
-        contacts rise (and for g2 also fall) over their own gates as li1 columns.
-        The g1 and g6 contacts are moved out to the cell ends so L and R are free.
-  met1  LN1: B (N0 - g2), X (N3 - N6). LN2: A (g1 contact - N2). LM: BN (P1 - N5), the only
-        net that crosses the band in met1. LP1: BN landing on P1, XN (- P3), A (P4 - g6
-        contact). LP2: XN (P0 - down to LP1 between P1 and g2), B (g2 - g5 - P6).
-Every source/drain strip carries two licons. Poly contacts are single: the band between
-the device rows holds one licon height (the QA report lists them).
+Columns, left to right: [pads] S0 | G1 | S1 | G2 | S2 | G3 | S3 || S4 | G4 | S5 | G5 | S6.
+G1 is split: PF's gate (X) above, NF's gate (XN) below.
+
+X is an n strip in chain 1 (S1) and a p strip in chain 2 (S5); XN the other way round. The
+two outputs must cross, and they do it in poly: PF's gate poly runs left under S0 to a pad
+in the p row at the cell's left end, NF's gate poly to a pad in the n row below it. From
+those two pads X and XN leave on met1 (one lane each, at a met1 track height) to land on
+chain 2's S5, which is closed in between the input strips S4 (B) and S6 (A).
+
+li1 does the rest: BN crosses between the rows at S2; XN joins S1's p strip to NF's gate
+pad in the pad band; X joins S1's n strip along the lower lane (above the narrow n
+strips) to the riser that carries it to PF's pad; the inverter's gate (B) is contacted in
+the break, on S4's B strip; in chain 2, B runs along the lower lane from S4 to G5's pad.
+A's three pieces (G2 between BN and S1, G4 and S6 in chain 2) are joined by one met1
+lane. So three met1 lanes cross the cell (A, X, XN), each centred on a met1 track.
+
+Every device sits against the rail side of its row (n from the bottom, p from the top):
+narrow devices leave the lower lane free. Source/drain strips carry two licons where the
+diffusion is 0.63 um or more (licon.1, licon.2, licon.5a), one otherwise.
 """
 from ..tech import layers as L
 from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
-from .row import HEIGHT, KIT_LI_TO_EDGE, R, SITE, frame
+from .row import HEIGHT, R, SITE, frame
 
 NAME = "af_xnx2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
 
+# Device widths (um), the chosen point of reports/af_xnx2_1_sizing.md. The hand schematic
+# (views/spice/af_xnx2_1.spice) states the same widths on its own; LVS compares the two.
+WIDTHS = {"XPI": 0.825, "XNI": 0.42, "XP1": 0.825, "XP2": 0.775, "XN0": 0.42,
+          "XN1": 0.47, "XN2": 0.47, "XP0": 0.63, "XPF": 0.42, "XNF": 0.42}
+
+# What this drawing can hold in one finger (um): the row plan's device rows (n 0.63,
+# p 0.825); narrower where a lane or a pad needs the room (see the module text):
+# PF's poly passes under S0's p diffusion (poly.4) and NF's below its pad lane; the lower
+# lane runs over the n strips of N0, NF, N1, N2 (single-licon strips only, < 0.63); G2's
+# pad stands between P0's strips (p li from 1.61 up, P0 <= 0.765).
+WIDTH_MAX = {"XPI": 0.825, "XNI": 0.63, "XP1": 0.825, "XP2": 0.825, "XN0": 0.58,
+             "XN1": 0.58, "XN2": 0.58, "XP0": 0.765, "XPF": 0.495, "XNF": 0.58}
+
+# Sizing (afslice size, sizing.py): groups of the hand schematic's devices whose widths move
+# together, and the widths (um) each group tries, one per device, from the kit's minimum
+# (0.42) up. 1.05 for the XOR pass PMOS pair is two fingers: benched to show what fingers
+# would buy, but not drawable in this plan (WIDTH_MAX), so never chosen.
+SIZING = {
+    "input inverter (P, N)": (("XPI", "XNI"), ((0.63, 0.42), (0.825, 0.42), (0.825, 0.63))),
+    "XOR pass PMOS pair": (("XP1", "XP2"), (0.42, 0.63, 0.825, 1.05)),
+    "XNOR pass NMOS pair": (("XN1", "XN2"), (0.42, 0.52)),
+    "MN0, MP0": (("XN0", "XP0"), ((0.42, 0.42), (0.42, 0.63), (0.52, 0.63), (0.42, 0.765))),
+    "feedback pair (P, N)": (("XPF", "XNF"), ((0.42, 0.42), (0.42, 0.52))),
+}
+
+# chain membership: gate column -> (p device, n device); strips either side
+GATES = {"G1": ("XPF", "XNF"), "G2": ("XP0", "XN0"), "G3": ("XPI", "XNI"),
+         "G4": ("XP1", "XN1"), "G5": ("XP2", "XN2")}
+STRIPS = {"S0": ("G1",), "S1": ("G1", "G2"), "S2": ("G2", "G3"), "S3": ("G3",),
+          "S4": ("G4",), "S5": ("G4", "G5"), "S6": ("G5",)}
+
+H = d("licon_size") / 2                 # licon half size
+GL = d("gate_length")
+SD_GATE = GL / 2 + d("licon_to_gate") + H          # strip centre to gate centre (licon.11a)
+DIFF_END = H + d("diff_encl_licon_2side")          # licon centre to a chain's diffusion end
+ENDCAP = d("poly_endcap")
+LI_W, LI_S = d("li_width"), d("li_space")
+LI_ENC = d("li_encl_licon")
+PAD_X = H + d("poly_encl_licon")        # poly pad half width across its long sides (licon.8)
+PAD_Y = H + d("poly_encl_licon_2side")  # ... and along them (licon.8a)
+MC = d("mcon_size")
+M1_E, M1_E2 = d("m1_encl_mcon"), d("m1_encl_mcon_2side")
+LAND_X = MC / 2 + M1_E2                 # met1 landing: long enclosure along its lane (m1.5)
+LAND_Y = MC / 2 + M1_E
+ND0, PD1 = R.n_diff[0], R.p_diff[1]     # n devices stand on ND0, p devices hang from PD1
+BAND = R.pad_licon                      # the poly-contact band (one licon tall)
+BAND_Y = sum(BAND) / 2
+TWO = 2 * (d("licon_size") + d("diff_encl_licon")) + d("licon_space")   # 0.63: two licons fit
+
+
+def _r(v):
+    return round(v, 3)
+
 
 def _up(v):
-    """Round up to the manufacturing grid."""
     return -(-round(v / GRID, 6) // 1) * GRID
 
 
-def _geometry():
-    h = d("licon_size") / 2
-    gl = d("gate_length")
-    li_sp, li_w = d("li_space"), d("li_width")
-    sd_gate = gl / 2 + d("licon_to_gate") + h             # s/d strip centre to gate centre
-    gate_li = h + li_sp + li_w / 2                         # ... when the gate carries a li1 column
-    diff_end = h + d("diff_encl_licon_2side")              # licon centre to diffusion end
-    pad_li = h + d("li_encl_licon")                        # half length of a poly-contact li1 pad
-    pad_poly = h + d("poly_encl_licon")                    # half width of the poly pad
-    mc_half = d("mcon_size") / 2
-    land_long = mc_half + d("m1_encl_mcon_2side")          # landing half length along its lane
-    land_short = mc_half + d("m1_encl_mcon")
-    m1w, m1s = d("m1_width"), d("m1_space")
-    to_diff = d("polylicon_to_diff")                       # licon.14
-    p2f = d("poly_field_to_diff")                          # poly.4
+def n_licons(w):
+    """Licon rows (y0, y1) of an n strip whose diffusion is W tall, counted from ND0."""
+    return list(R.n_licon) if w >= TWO - 1e-9 else [R.n_licon[0]]
 
-    x = {"g1": 0.0}
-    x["P0"] = x["N0"] = -sd_gate
-    x["P1"] = x["N1"] = sd_gate
-    x["g1pad"] = x["P0"] - (li_w / 2 + li_sp + pad_li)    # L passes where g1's contact would be
-    # XN drops from LP2 to LP1 between BN's LP1 landing on P1 and B's LP2 landing on g2
-    x["xd"] = x["P1"] + land_long + m1s + m1w / 2
-    x["g2"] = x["xd"] + m1w / 2 + m1s + land_long
-    # N2's LN2 landing (A) sits diagonally above g2's LN1 landing (B): keep m1.2 between
-    dy = (R.lanes["LN2"][0][0]) - (R.lanes["LN1"][0][1])
-    dx = max(0.0, (m1s ** 2 - dy ** 2) ** 0.5) if dy < m1s else 0.0
-    x["N2"] = x["P2"] = x["g2"] + max(gate_li, 2 * land_long + _up(dx))
-    # g3 (MPF, p only) runs down into the n break to its contact
-    x["g3"] = max(x["P2"] + sd_gate, x["N2"] + diff_end + p2f + gl / 2)
-    x["g3pad"] = max(x["N2"] + diff_end + to_diff + h, x["g3"])
-    x["N3"] = x["g3pad"] + h + to_diff + diff_end
-    x["g4"] = x["N3"] + sd_gate
-    x["P3"] = x["g3"] + sd_gate
-    # g4 (MNF, n only) runs up into the p break; psdm is notched around its contact
-    # (licon.9) and must still enclose both p islands (psd.5a)
-    notch = h + d("polylicon_to_psdm")
-    enc = d("impl_encl_diff")
-    x["g4pad"] = max(x["P3"] + diff_end + to_diff + h, x["P3"] + diff_end + enc + notch,
-                     x["g4"])
-    assert x["g4pad"] - x["g4"] <= gl / 2 + pad_poly, "g4 contact must touch its gate"
-    x["P4"] = max(x["g4pad"] + notch + enc + diff_end, x["g4"] + gl / 2 + p2f + diff_end,
-                  x["g4pad"] + h + to_diff + diff_end)
-    x["g5"] = x["P4"] + gate_li
-    x["N4"] = (x["g4"] + x["g5"]) / 2
-    x["P5"] = x["N5"] = x["g5"] + gate_li
-    x["g6"] = x["P5"] + sd_gate
-    x["P6"] = x["N6"] = x["g6"] + sd_gate
-    x["g6pad"] = x["N6"] + li_w / 2 + li_sp + pad_li
-    assert x["g4"] - x["N4"] <= -sd_gate + 1e-9 and x["g5"] - x["N4"] >= sd_gate - 1e-9
 
-    # cell edges: keep diffusion, li1 and met1 half a spacing from the boundary, as the kit
-    # cells do (their li1 comes to KIT_LI_TO_EDGE of the edge, diffusion to 0.175 um)
-    left = min(x["P0"] - diff_end - d("diff_space") / 2,
-               x["g1pad"] - pad_li - (li_sp - KIT_LI_TO_EDGE),
-               x["g1pad"] - land_short - m1s / 2)
-    right = max(x["P6"] + diff_end + d("diff_space") / 2,
-                x["g6pad"] + pad_li + (li_sp - KIT_LI_TO_EDGE),
-                x["g6pad"] + land_short + m1s / 2)
-    sites = -(-(right - left) // SITE)
+def p_licons(w):
+    top = R.p_licon[1]
+    if w < TWO - 1e-9:
+        return [top]
+    y0 = PD1 - w + d("diff_encl_licon")
+    return [(_r(y0), _r(y0 + d("licon_size"))), top]
+
+
+def strip_width(k, row, w):
+    """Diffusion height at strip K in ROW: the widest device beside it."""
+    return max(w[GATES[g][0 if row == "p" else 1]] for g in STRIPS[k])
+
+
+def n_li_top(k, w):
+    return n_licons(strip_width(k, "n", w))[-1][1] + LI_ENC
+
+
+def p_li_bottom(k, w):
+    return p_licons(strip_width(k, "p", w))[0][0] - LI_ENC
+
+
+# met1 lanes, each centred on a sky130hd met1 track (offset 0.17, pitch 0.34) so it takes
+# one track: the A lane rides the band, X the p row, XN the n row.
+TRACK = 0.34
+LANE_A = 3.5 * TRACK                    # 1.19
+LANE_X = 5.5 * TRACK                    # 1.87
+# XN: the lowest centre that keeps its landings m1.2 from the VGND rail
+LANE_XN = _up(0.24 + d("m1_space") + LAND_Y)
+# the lower li1 lane: li.3 above the single-licon n strips
+LOW = (_r(R.n_licon[0][1] + LI_ENC + LI_S), _r(R.n_licon[0][1] + LI_ENC + LI_S + LI_W))
+
+
+def _geometry(w=None):
+    """x of every strip, gate and pad (um), and the cell width."""
+    w = dict(WIDTHS if w is None else w)
+    for k, v in w.items():
+        if v > WIDTH_MAX[k] + 1e-9:
+            raise ValueError(f"{k} = {v} um does not fit this drawing (max {WIDTH_MAX[k]})")
+    def sd(gk, sk):
+        """Strip SK's centre to gate GK's: licon.11a, or, where the other device on the
+        strip is wider in either row, room for that device's diffusion to stop poly.4 short
+        of GK's poly beyond GK's own diffusion while still holding the strip's licons."""
+        p, n = GATES[gk]
+        other = [o for o in STRIPS[sk] if o != gk]
+        if other and (w[GATES[other[0]][0]] > w[p] + 1e-9 or w[GATES[other[0]][1]] > w[n] + 1e-9):
+            return max(SD_GATE, GL / 2 + d("poly_field_to_diff") + DIFF_END)
+        return SD_GATE
+    stand = H + LI_S + H                # a standing pad beside a strip's li1 crossing (li.3)
+    x = {"S0": 0.0}
+    x["G1"] = sd("G1", "S0")
+    x["S1"] = x["G1"] + sd("G1", "S1")
+    # G2's pad stands up between S1's XN stub and S2's BN crossing: li.3 either side
+    x["G2"] = x["S1"] + max(stand, sd("G2", "S1"))
+    x["S2"] = x["G2"] + max(stand, sd("G2", "S2"))
+    x["G3"] = x["S2"] + sd("G3", "S2")
+    x["S3"] = x["G3"] + sd("G3", "S3")
+    x["S4"] = x["S3"] + 2 * DIFF_END + d("diff_space")
+    # G4's and G5's pads lie along the band (li 0.34 wide): li.3 from S4's and S6's
+    # crossings, and 0.24 (poly.2) / 0.19 (li.3) between the two pads
+    pad_h = H + LI_ENC
+    x["G4"] = x["S4"] + max(H + LI_S + pad_h, sd("G4", "S4"))
+    x["G5"] = x["G4"] + max(2 * pad_h + LI_S, 2 * PAD_X + d("poly_space"),
+                            sd("G4", "S5") + sd("G5", "S5"))
+    x["S5"] = x["G4"] + sd("G4", "S5")
+    x["S6"] = x["G5"] + max(pad_h + LI_S + H, sd("G5", "S6"))
+    # the inverter's gate pad, in the break on S4's B crossing; poly.2 from G4's pad
+    x["BP"] = x["G4"] - 2 * PAD_X - d("poly_space")
+    # PF's and NF's pads at the left end: licon.14 from S0's diffusion, and the psdm notch
+    # round PF's pad (licon.9) must leave psd.5a round S0's p diffusion
+    x["LP"] = min(-DIFF_END - d("polylicon_to_diff") - H,
+                  -DIFF_END - d("impl_encl_diff") - d("polylicon_to_psdm") - H)
+    assert x["S5"] - x["G4"] >= SD_GATE - 1e-9
+    # cell edges: poly half of poly.2, li1 li.3 less the kit's 0.085, met1 half of m1.2,
+    # diffusion half of difftap.3 from the boundary
+    left = min(x["LP"] - PAD_X - d("poly_space") / 2,
+               x["LP"] - LAND_X - d("m1_space") / 2)
+    right = max(x["S6"] + DIFF_END + d("diff_space") / 2,
+                x["S6"] + LAND_X + d("m1_space") / 2)
+    sites = -(-round((right - left) / SITE, 6) // 1)
     width = round(sites * SITE, 3)
     shift = round(((width - (right - left)) / 2 - left) / GRID) * GRID
-    return {k: round(v + shift, 3) for k, v in x.items()}, width
+    return {k: _r(v + shift) for k, v in x.items()}, width, w
 
 
-def build():
-    x, W = _geometry()
+def build(w=None):
+    x, W, w = _geometry(w)
     dr = Drawing(NAME)
     g = dr.rect
-    h = d("licon_size") / 2
-    gl = d("gate_length")
-    diff_end = h + d("diff_encl_licon_2side")
-    endcap = d("poly_endcap")
-    pad_li = h + d("li_encl_licon")
-    enc_li = d("li_encl_licon")
-    px = h + d("poly_encl_licon")               # half width of a poly pad
-    py = d("poly_encl_licon_2side")             # poly past the licon along the gate
-    lanes = R.lanes
-    notch_half = h + d("polylicon_to_psdm")
-    # g3's and g4's contacts sit in the diffusion breaks, a device row tall: two licons
-    # stacked as on the source/drain strips
-    g3pad_ys = R.n_licon
-    g4pad_ys = R.p_licon
-    g3pad_y = (g3pad_ys[0][0], g3pad_ys[1][1])
-    g4pad_y = (g4pad_ys[0][0], g4pad_ys[1][1])
-    n_islands = [(x["N0"] - diff_end, x["N2"] + diff_end), (x["N3"] - diff_end, x["N6"] + diff_end)]
-    frame(dr, W, n_islands=n_islands, psdm_notches=[(x["g4pad"] - notch_half, x["g4pad"] + notch_half,
-                                g4pad_y[1] + d("polylicon_to_psdm"))])
 
-    # --- diffusion: two islands per row
-    for a, b, (y0, y1) in (("P0", "P3", R.p_diff), ("P4", "P6", R.p_diff),
-                           ("N0", "N2", R.n_diff), ("N3", "N6", R.n_diff)):
-        g(L.DIFF, x[a] - diff_end, y0, x[b] + diff_end, y1)
+    def ngate(k):
+        return w[GATES[k][1]]
 
-    # --- gates
-    n_lo, p_hi = R.n_diff[0] - endcap, R.p_diff[1] + endcap
-    for k in ("g1", "g2", "g5", "g6"):
-        g(L.POLY, x[k] - gl / 2, n_lo, x[k] + gl / 2, p_hi)
-    # g3: MPF, p only; down through the band into the n break to its contact
-    g(L.POLY, x["g3"] - gl / 2, g3pad_y[0] - py, x["g3"] + gl / 2, p_hi)
-    # g4: MNF, n only; up through the band into the p break to its contact
-    g(L.POLY, x["g4"] - gl / 2, n_lo, x["g4"] + gl / 2, g4pad_y[1] + py)
+    def pgate(k):
+        return w[GATES[k][0]]
 
-    # --- poly contacts: single in the band (it holds one licon height), doubled in the breaks
-    band = R.pad_licon
-    pads = {"g1": (x["g1pad"], band), "g2": (x["g2"], band), "g5": (x["g5"], band),
-            "g6": (x["g6pad"], band), "g3": (x["g3pad"], g3pad_y), "g4": (x["g4pad"], g4pad_y)}
-    cuts = {k: [band] for k in ("g1", "g2", "g5", "g6")}
-    cuts["g3"], cuts["g4"] = g3pad_ys, g4pad_ys
-    for k, (cx, (y0, y1)) in pads.items():
-        g(L.POLY, cx - px, y0 - py, cx + px, y1 + py)
-        for c0, c1 in cuts[k]:
-            dr.cut(L.LICON1, cx, (c0 + c1) / 2)
-    # g1 and g6 contacts sit at the cell ends: poly straps across the band to them
-    g(L.POLY, x["g1pad"], band[0] - py, x["g1"], band[1] + py)
-    g(L.POLY, x["g6"], band[0] - py, x["g6pad"], band[1] + py)
-    # npc over the off-band contacts (the band's npc is in the frame); g4's merges with it
-    npc = d("npc_encl_polylicon")
-    cx, (y0, y1) = pads["g3"]
-    g(L.NPC, cx - h - npc, y0 - npc, cx + h + npc, R.npc[0] + GRID)
-    cx, (y0, y1) = pads["g4"]
-    g(L.NPC, cx - h - npc, R.npc[1] - GRID, cx + h + npc, y1 + npc)
+    # --- diffusion: one rectangle per device, strip to strip, licon.5c beyond the strips'
+    # licons; where two devices of different widths share a strip the wider one's rectangle
+    # covers the strip, and sd() has kept it poly.4 from the narrower one's gate
+    def span(gk):
+        a, b = sorted((s for s, gs in STRIPS.items() if gk in gs), key=lambda s: x[s])
+        return x[a] - DIFF_END, x[b] + DIFF_END
+    n_islands = []
+    for gk in GATES:
+        x0, x1 = span(gk)
+        g(L.DIFF, x0, ND0, x1, ND0 + ngate(gk))
+        g(L.DIFF, x0, PD1 - pgate(gk), x1, PD1)
+        if ND0 + ngate(gk) + d("impl_encl_diff") > 1.015 + 1e-9:
+            n_islands.append((x0, x1))
+    notch_x = x["LP"] + H + d("polylicon_to_psdm")
+    # PF's pad: licon.14 below the lowest p diffusion it is near (S0's, PF's own width)
+    hp1 = _r(PD1 - w["XPF"] - d("polylicon_to_diff"))
+    hp = (_r(hp1 - d("licon_size")), hp1)
+    frame(dr, W, n_islands=n_islands,
+          psdm_notches=[(0.0, notch_x, hp[1] + d("polylicon_to_psdm"))])
 
-    # --- source/drain strips, two licons each
-    for k in ("P0", "P1", "P2", "P3", "P4", "P5", "P6"):
-        g(L.LI1, x[k] - h, R.p_li0, x[k] + h, R.p_li1)
-        for y0, y1 in R.p_licon:
-            dr.cut(L.LICON1, x[k], (y0 + y1) / 2)
-    for k in ("N0", "N1", "N2", "N3", "N4", "N5", "N6"):
-        g(L.LI1, x[k] - h, R.n_li0, x[k] + h, R.n_li1)
-        for y0, y1 in R.n_licon:
-            dr.cut(L.LICON1, x[k], (y0 + y1) / 2)
-    g(L.LI1, x["P2"] - h, R.p_li1 - GRID, x["P2"] + h, HEIGHT)      # VDD to the li1 rail
-    g(L.LI1, x["N4"] - h, 0.0, x["N4"] + h, R.n_li0 + GRID)         # VSS to the li1 rail
+    # --- gate poly
+    n_lo, p_hi = ND0 - ENDCAP, PD1 + ENDCAP
+    for k in ("G2", "G3", "G4", "G5"):
+        g(L.POLY, x[k] - GL / 2, n_lo, x[k] + GL / 2, p_hi)
+    band0, band1 = BAND
+    # NF (G1, n): up to its pad in the band; an arm over S0's n diffusion (poly.4) to the
+    # left end and down to its pad in the n row
+    g(L.POLY, x["G1"] - GL / 2, n_lo, x["G1"] + GL / 2, band1 + d("poly_encl_licon_2side"))
+    arm0 = _up(ND0 + w["XNF"] + d("poly_field_to_diff"))
+    # (up to the band pad's poly: a gap under it would be a poly.2 notch)
+    g(L.POLY, x["LP"] - GL / 2, arm0, x["G1"] + GL / 2, band0 - d("poly_encl_licon_2side"))
+    lp_n = R.n_licon[0]
+    g(L.POLY, x["LP"] - GL / 2, lp_n[1], x["LP"] + GL / 2, arm0 + GL)
+    arm1 = band0 - d("poly_encl_licon_2side")
+    # PF (G1, p): down under its own diffusion, then left under S0's to its pad; poly.2
+    # from NF's band pad below
+    jog0 = _up(band1 + d("poly_encl_licon_2side") + d("poly_space"))
+    assert jog0 + GL <= PD1 - w["XPF"] - d("poly_field_to_diff") + 1e-9, "PF too wide for its jog"
+    g(L.POLY, x["G1"] - GL / 2, jog0, x["G1"] + GL / 2, p_hi)
+    g(L.POLY, x["LP"] - GL / 2, jog0, x["G1"] + GL / 2, jog0 + GL)
+    assert hp[0] - d("poly_encl_licon_2side") >= arm1 + d("poly_space") - 1e-9
+    g(L.POLY, x["LP"] - GL / 2, hp[0], x["LP"] + GL / 2, jog0 + GL)
+    # G3 (inverter, B): along the band to its pad in the break
+    g(L.POLY, x["G3"] - GL / 2, band0 - d("poly_encl_licon_2side"), x["BP"] + PAD_X,
+      band1 + d("poly_encl_licon_2side"))
 
-    # --- li1 routing: li1 wires (tech/xsections.py) along the band, which is one licon
-    # tall, so a minimum-width wire fills it; each dips one grid step into the strips it joins
-    b0, b1 = band
-    bm = (b0 + b1) / 2
-    assert abs((b1 - b0) - XS.LI1.width) < 1e-9
-    p_in, n_in = R.p_li0 + GRID, R.n_li1 - GRID
-    # L (XN): P0 down into the band, across, up into N1
-    dr.wire(XS.LI1, [(x["P0"], p_in), (x["P0"], bm), (x["N1"], bm), (x["N1"], n_in)])
-    # Z (A): N2 up into the band, across under g3/g4, down into P4
-    dr.wire(XS.LI1, [(x["N2"], n_in), (x["N2"], bm), (x["P4"], bm), (x["P4"], p_in)])
-    # R (X): P5 down into the band, across, up into N6
-    dr.wire(XS.LI1, [(x["P5"], p_in), (x["P5"], bm), (x["N6"], bm), (x["N6"], n_in)])
-    # g1 and g6 contact pads (li.5 enclosure along the band)
-    for k in ("g1pad", "g6pad"):
-        g(L.LI1, x[k] - pad_li, b0, x[k] + pad_li, b1)
-    # g2's column: from its LN1 landing to its LP2 landing, over its own gate
-    m = d("mcon_size")
-    ln1, lp2 = lanes["LN1"][0], lanes["LP2"][0]
-    g(L.LI1, x["g2"] - h, ln1[0] + d("m1_encl_mcon"), x["g2"] + h, lp2[1] - d("m1_encl_mcon"))
-    # g5's column: from below its contact up to its LP2 landing
-    g(L.LI1, x["g5"] - h, b0 - enc_li, x["g5"] + h, lp2[1] - d("m1_encl_mcon"))
-    # g3's contact joins N3 (X); g4's contact joins P3 (XN)
-    cx, (y0, y1) = pads["g3"]
-    g(L.LI1, cx - h, y0 - enc_li, x["N3"] + h, y1 + enc_li)
-    cx, (y0, y1) = pads["g4"]
-    g(L.LI1, x["P3"] - h, y0 - enc_li, cx + h, y1 + enc_li)
+    # --- poly contacts: pads with npc (the band's npc is in the frame)
+    def pad(cx, y0, y1, npc=False):
+        g(L.POLY, cx - PAD_X, y0 - d("poly_encl_licon_2side"), cx + PAD_X, y1 + d("poly_encl_licon_2side"))
+        dr.cut(L.LICON1, cx, (y0 + y1) / 2)
+    for k in ("G1", "G2", "G4", "G5", "BP"):
+        pad(x[k], *BAND)
+    pad(x["LP"], *lp_n)
+    pad(x["LP"], *hp)
+    # npc round the two left-end pads, out to the cell edge so it merges with a mirrored
+    # neighbour's (npc.2); PF's joins the band's npc above it
+    e = d("npc_encl_polylicon")
+    g(L.NPC, 0.0, lp_n[0] - e, x["LP"] + H + e, lp_n[1] + e)
+    g(L.NPC, 0.0, R.npc[1] - GRID, x["LP"] + H + e, hp[1] + e)
 
-    # --- met1
-    e1 = d("m1_encl_mcon")
+    # --- source/drain strips
+    for k in STRIPS:
+        for row, lic in (("n", n_licons(strip_width(k, "n", w))), ("p", p_licons(strip_width(k, "p", w)))):
+            for y0, y1 in lic:
+                dr.cut(L.LICON1, x[k], (y0 + y1) / 2)
+            if row == "n":
+                lo = 0.0 if k in ("S0", "S3") else R.n_li0          # VSS strips to the rail
+                g(L.LI1, x[k] - H, lo, x[k] + H, lic[-1][1] + LI_ENC)
+            else:
+                hi = HEIGHT if k in ("S0", "S3") else R.p_li1       # VDD strips to the rail
+                g(L.LI1, x[k] - H, lic[0][0] - LI_ENC, x[k] + H, hi)
 
-    def land(cx, lane, along=True):
-        """An mcon with its met1 landing on LANE at x=cx. m1.5 wants the longer enclosure
-        on two opposite sides: along the lane (along=True), or across it where a vertical
-        strap leaves the landing (along=False)."""
-        (y0, y1), _ = lanes[lane]
-        cy = (y0 + y1) / 2
-        e2 = d("m1_encl_mcon_2side")
-        if along:
-            g(L.MET1, cx - m / 2 - e2, cy - m / 2 - e1, cx + m / 2 + e2, cy + m / 2 + e1)
-        else:
-            g(L.MET1, cx - m / 2 - e1, cy - m / 2 - e2, cx + m / 2 + e1, cy + m / 2 + e2)
+    # --- li1: pads, crossings, lanes
+    def hpad(cx, y0, y1):                 # pad li1 lying along the band (li.5 on its ends)
+        g(L.LI1, cx - H - LI_ENC, y0, cx + H + LI_ENC, y1)
+
+    def vpad(cx, y0, y1):                 # pad li1 standing up (li.5 above and below)
+        g(L.LI1, cx - H, y0 - LI_ENC, cx + H, y1 + LI_ENC)
+    for k in ("G1", "G4", "G5"):
+        hpad(x[k], *BAND)
+    vpad(x["G2"], *BAND)
+    vpad(x["BP"], *BAND)                  # stands inside S4's crossing
+    vpad(x["LP"], *lp_n)
+    # BN, B (S4) and A (S6) cross between the rows on their strips
+    for k in ("S2", "S4", "S6"):
+        g(L.LI1, x[k] - H, n_li_top(k, w) - GRID, x[k] + H, p_li_bottom(k, w) + GRID)
+    # XN: S1's p strip down to the band and along it to NF's pad
+    g(L.LI1, x["S1"] - H, band0, x["S1"] + H, p_li_bottom("S1", w) + GRID)
+    dr.wire(XS.LI1, [(x["G1"], BAND_Y), (x["S1"], BAND_Y)])
+    # X: S1's n strip up to the lower lane, along it to the left end, up to PF's pad
+    low_y = sum(LOW) / 2
+    g(L.LI1, x["S1"] - H, n_li_top("S1", w) - GRID, x["S1"] + H, LOW[1])
+    dr.wire(XS.LI1, [(x["S1"], low_y), (x["LP"], low_y), (x["LP"], hp[1] + LI_ENC)])
+    land_top = LANE_X + MC / 2                 # the X landing's mcon on the riser
+    g(L.LI1, x["LP"] - H, hp[0] - LI_ENC, x["LP"] + H, max(land_top, hp[1] + LI_ENC))
+    # B in chain 2: S4 down to the lower lane, along it to G5, up to its pad
+    dr.wire(XS.LI1, [(x["S4"], low_y), (x["G5"], low_y), (x["G5"], BAND_Y)])
+
+    # --- met1: three lanes, each landing on its mcons
+    def land(cx, cy):
+        g(L.MET1, cx - LAND_X, cy - LAND_Y, cx + LAND_X, cy + LAND_Y)
         dr.cut(L.MCON, cx, cy)
 
-    def land_pair(cx0, cx1, lane):
-        """Two mcons side by side on LANE (doubled contact), centres cx0 < cx1."""
-        (y0, y1), _ = lanes[lane]
-        cy = (y0 + y1) / 2
-        e2 = d("m1_encl_mcon_2side")
-        assert cx1 - cx0 >= m + d("mcon_space") - 1e-9
-        g(L.MET1, cx0 - m / 2 - e2, cy - m / 2 - e1, cx1 + m / 2 + e2, cy + m / 2 + e1)
-        dr.cut(L.MCON, cx0, cy)
-        dr.cut(L.MCON, cx1, cy)
-        return cy
-
-    def land_stack(cx, cy0, cy1):
-        """Two mcons stacked on a vertical li1 strip (doubled contact)."""
-        e2 = d("m1_encl_mcon_2side")
-        assert cy1 - cy0 >= m + d("mcon_space") - 1e-9
-        g(L.MET1, cx - m / 2 - e1, cy0 - m / 2 - e2, cx + m / 2 + e1, cy1 + m / 2 + e2)
-        dr.cut(L.MCON, cx, cy0)
-        dr.cut(L.MCON, cx, cy1)
-
-    def lane(lane_name, xa, xb):
-        # a thin lane is a minimum met1 wire
-        _, (y0, y1) = lanes[lane_name]
-        assert abs((y1 - y0) - XS.MET1.width) < 1e-9
-        dr.wire(XS.MET1, [(xa, (y0 + y1) / 2), (xb, (y0 + y1) / 2)])
-
-    def vertical(cx, y0, y1, wide=None):
-        # a strap between lanes: a met1 wire, or as wide as the landings it joins so it
-        # leaves no notch
-        if wide is None:
-            dr.wire(XS.MET1, [(cx, y0), (cx, y1)])
-        else:
-            g(L.MET1, cx - wide / 2, y0, cx + wide / 2, y1)
-
-    mp = m + d("mcon_space")                     # mcon pitch in a doubled contact
-    ln1_y = (lanes["LN1"][0][0] + lanes["LN1"][0][1]) / 2
-    # B: LN1 from N0 to g2's column; LP2 from g2's column over g5's to P6. Doubled where a
-    # li1 tab fits beside the strip: left of N0, left of g2's column, right of P6.
-    land_pair(x["N0"] - mp, x["N0"], "LN1")
-    g(L.LI1, x["N0"] - mp - h, ln1_y - h, x["N0"], ln1_y + h)
-    land_pair(x["g2"] - mp, x["g2"], "LN1")
-    g(L.LI1, x["g2"] - mp - h, ln1_y - h, x["g2"], ln1_y + h)
-    lane("LN1", x["N0"], x["g2"])
-    lp2_y = (lanes["LP2"][0][0] + lanes["LP2"][0][1]) / 2
-    land(x["g2"], "LP2"); land(x["g5"], "LP2")
-    land_pair(x["P6"], x["P6"] + mp, "LP2")
-    g(L.LI1, x["P6"], lp2_y - h, x["P6"] + mp + h, lp2_y + h)
-    lane("LP2", x["g2"], x["P6"])
-    # X: LN1 from N3 (doubled on g3's contact block) to N6 (doubled up the strip into R)
-    land_pair(x["g3pad"], x["g3pad"] + mp, "LN1")
-    e2 = d("m1_encl_mcon_2side")
-    y0 = lanes["LN1"][0][0] + e2 + m / 2
-    land_stack(x["N6"], y0, y0 + mp)
-    lane("LN1", x["g3pad"], x["N6"])
-    # A: g1's contact down to LN2, along to N2 (Z); P4 (Z) along LP1 to g6's contact
-    land(x["g1pad"], "LM"); land(x["N2"], "LN2")
-    vertical(x["g1pad"], lanes["LN2"][1][0], lanes["LM"][0][1], wide=m + 2 * d("m1_encl_mcon_2side"))
-    lane("LN2", x["g1pad"], x["N2"])
-    land(x["g6pad"], "LM"); land(x["P4"], "LP1")
-    vertical(x["g6pad"], lanes["LM"][0][0], lanes["LP1"][1][1], wide=m + 2 * d("m1_encl_mcon_2side"))
-    lane("LP1", x["P4"], x["g6pad"])
-    # BN: P1 down to LM, along the band, down to N5
-    land(x["P1"], "LP1", along=False); land(x["N5"], "LN2", along=False)
-    vertical(x["P1"], lanes["LM"][1][0], lanes["LP1"][0][1], wide=m + 2 * e1)
-    vertical(x["N5"], lanes["LN2"][0][0], lanes["LM"][1][1], wide=m + 2 * e1)
-    lane("LM", x["P1"], x["N5"])
-    # XN: P0 along LP2, down between P1 and g2, along LP1 to P3 (with g4's contact)
-    y1 = lanes["LP2"][0][1] - e2 - m / 2
-    land_stack(x["P0"], y1 - mp, y1)
-    lane("LP2", x["P0"], x["xd"])
-    vertical(x["xd"], lanes["LP1"][1][0], lanes["LP2"][1][1])
-    land_pair(x["P3"], x["P3"] + mp, "LP1")
-    lane("LP1", x["xd"], x["P3"])
+    def lane(y, xa, xb):
+        dr.wire(XS.MET1, [(xa, y), (xb, y)])
+    # A: G2's pad, G4's pad (its mcon on the pad's licon, the lane steps up to it), S6
+    land(x["G2"], LANE_A)
+    land(x["G4"], BAND_Y)
+    land(x["S6"], LANE_A)
+    lane(LANE_A, x["G2"], x["S6"])
+    # X: PF's pad riser to S5's p strip
+    land(x["LP"], LANE_X)
+    land(x["S5"], LANE_X)
+    lane(LANE_X, x["LP"], x["S5"])
+    # XN: NF's n-row pad to S5's n strip
+    land(x["LP"], LANE_XN)
+    land(x["S5"], LANE_XN)
+    lane(LANE_XN, x["LP"], x["S5"])
 
     # --- pins: li1 pin squares with labels, on shapes the router can reach
-    dr.pin("A", L.LI1, x["N2"], (R.n_licon[0][0] + R.n_licon[0][1]) / 2)
-    dr.pin("B", L.LI1, x["N0"], (R.n_licon[1][0] + R.n_licon[1][1]) / 2)
-    dr.pin("X", L.LI1, x["N6"], (R.n_licon[1][0] + R.n_licon[1][1]) / 2)
-    dr.pin("XN", L.LI1, x["P0"], (R.p_licon[0][0] + R.p_licon[0][1]) / 2)
+    dr.pin("A", L.LI1, x["S6"], low_y)
+    dr.pin("B", L.LI1, x["S4"], BAND_Y)
+    dr.pin("X", L.LI1, x["LP"], BAND_Y)
+    dr.pin("XN", L.LI1, x["S1"], _r(_up((BAND_Y + p_li_bottom("S1", w)) / 2)))
     return dr
 
 

@@ -110,7 +110,8 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
 
     n_islands: (x0, x1) of each n diffusion island; nsdm rises over them to enclose them.
     psdm_notches: (x0, x1, y_top) openings cut up from the bottom edge of psdm, for poly
-    contacts drawn inside the p row (licon.9 keeps poly licons 0.11 um from psdm).
+    contacts drawn inside the p row (licon.9 keeps poly licons 0.11 um from psdm); one that
+    starts at the cell edge (x0 = 0) leaves psdm.2 to the neighbour's psdm across it.
     """
     if abs(width / SITE - round(width / SITE)) > 1e-6:
         raise ValueError(f"cell width {width} is not a multiple of the {SITE} um site")
@@ -135,7 +136,8 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
         dr.rect(L.NSDM, x0, NSDM_EDGE_TOP - GRID, x1, R.nsdm1)   # overlaps by a grid step
     x = 0.0
     for x0, x1, ytop in sorted(psdm_notches):
-        dr.rect(L.PSDM, x, R.psdm0, x0, H + WELL_OVERHANG)
+        if x0 > x:                      # a notch may start at the cell edge
+            dr.rect(L.PSDM, x, R.psdm0, x0, H + WELL_OVERHANG)
         dr.rect(L.PSDM, x0, ytop, x1, H + WELL_OVERHANG)
         x = x1
     dr.rect(L.PSDM, x, R.psdm0, W, H + WELL_OVERHANG)
@@ -150,3 +152,17 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
     dr.label("VNB", L.PWELL_LABEL, SITE / 2, 0.0)
     dr.box(L.NWELL_PIN, SITE / 2, H, s, s)
     dr.label("VPB", L.NWELL_LABEL, SITE / 2, H)
+
+
+# The kit's smallest width in its combinational cells (nfet_01v8 and pfet_01v8_hvt 0.42 um,
+# e.g. mux2_1): the sizing grid starts here.
+MIN_WIDTH = {"n": 0.42, "p": 0.42}
+
+
+def finger_max(kind):
+    """Widest single finger (um): the diffusion height the row plan gives a device row
+    (n from above the VGND rail's li1 to below the poly-contact band, p from above the band
+    to below the VPWR rail's li1). A narrower device sits against the rail side of its row,
+    which leaves li1 room beside the band."""
+    y0, y1 = R.n_diff if kind == "n" else R.p_diff
+    return round(y1 - y0, 3)
