@@ -30,11 +30,12 @@ def kit_area(cell):
 
 
 def _row(name, area, n, r):
-    return (f"| {name} | {area:.2f} | {n} | {r.worst_delay * 1e12:.1f} | "
-            f"{r.power * 1e6:.2f} | {r.pdp * 1e15:.3f} |")
+    return (f"| {name} | {area:.2f} | {n} | {r.worst_delay * 1e12:.1f} | {r.power * 1e6:.2f} | "
+            f"{r.input_power * 1e6:.2f} | {r.pdp * 1e15:.3f} | {r.pdp_total * 1e15:.3f} |")
 
 
 def write_report(cell, corner="tt"):
+    from .qa.tracks import met1_tracks
     results = {c.name: c for c in so.load_results(cell)}
     p = so.paths(cell)
     b = p["build"] / "report"
@@ -44,7 +45,8 @@ def write_report(cell, corner="tt"):
     ours = run_bench(so.extracted(cell, gds, parasitics=True), cell, corner, b / "ours", outs,
                      inputs=tuple(ins), buf=buf)
     mod = cells.get(cell)
-    rows = [_row(f"**{cell}** (X and XN)", mod.area(), transistors(so.extracted(cell, gds)), ours)]
+    n_ours = transistors(so.extracted(cell, gds))
+    rows = [_row(f"**{cell}** ({' and '.join(outs)})", mod.area(), n_ours, ours)]
     total_area = total_n = 0
     kit_runs = []
     for kc in KIT_COMPARE.get(cell, ()):
@@ -57,6 +59,12 @@ def write_report(cell, corner="tt"):
         rows.append(_row(kc.replace("sky130_fd_sc_hd__", "kit "), a, n, r))
     drc = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split()[0]}"
                     for k in results if k.startswith("drc."))
+    sims = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split('swing margin ')[1].split(' (')[0]}"
+                     for k in results if k.startswith("sim.") and "swing margin" in results[k].figure)
+    tracks, width = met1_tracks(gds, cell)
+    free = [t for t in tracks if t.free()]
+    track_txt = ", ".join(f"{t.y:.2f} {'free' if t.free() else f'blocked over {t.blocked:.2f} um'}"
+                          for t in tracks)
     lines = [
         f"# {cell}: sign-off and comparison",
         "",
@@ -64,33 +72,50 @@ def write_report(cell, corner="tt"):
         "",
         "| Check | Result |", "|---|---|",
         f"| Area | {mod.area():.2f} um² ({mod.width() / SITE:.0f} sites x 1 row) |",
-        f"| Transistors | {transistors(so.extracted(cell, gds))} |",
+        f"| Transistors | {n_ours} |",
         f"| DRC errors (Magic full / KLayout deck; tapped, array) | {drc} |",
         f"| LVS (netgen vs hand schematic) | {results['lvs'].figure if 'lvs' in results else 'not run'} |",
         f"| Single contacts | {results['contacts'].figure if 'contacts' in results else 'not run'} |",
+        f"| Swing margin, extracted (worst state, per corner) | {sims or 'not run'} |",
+        f"| met1 tracks free over the cell | {len(free)} of {len(tracks)} inner tracks "
+        f"(y in um: {track_txt}) |",
+        "",
+        "met1 tracks: the router's met1 wires (the kit tech LEF's met1 pitch, offset and width)",
+        f"along the cell's {width:.2f} um; a track is blocked where such a wire would come nearer",
+        "than the kit's met1 spacing to the cell's own met1 (rails excepted). The kit's xor2_1",
+        "blocks none.",
         "",
         f"## 12-transition bench, {corner} 25 C 1.80 V",
         "",
         "Paper's bench (Sec. III.A): every ordered pair of distinct input states, 2 ns each,",
         "50 ps source edges into extracted kit buf_1 drivers, each output loaded by an extracted",
         "kit buf_1. Worst delay over all transitions and outputs (50%-50%, from the cell's input",
-        "pin); average power of the cell's own supply over the whole sequence; PDP = product.",
+        "pin). Own power: the cell's own supply averaged over the sequence (the paper's figure).",
+        "From drivers: what the drivers' supply delivers with the cell on their outputs less what",
+        "the same drivers draw driving nothing, i.e. the energy the cell takes through its input",
+        "pins, as a power. A pass-transistor cell charges part of its outputs from its inputs, so",
+        "the paper's PDP (own power) flatters it; PDP both counts the two.",
         "",
-        "| Cell | Area (um²) | Transistors | Worst delay (ps) | Avg power (uW) | PDP (fJ) |",
-        "|---|---|---|---|---|---|",
+        "| Cell | Area (um²) | Transistors | Worst delay (ps) | Own power (uW) | From drivers (uW) "
+        "| PDP (fJ) | PDP both (fJ) |",
+        "|---|---|---|---|---|---|---|---|",
         *rows,
     ]
     if total_area:
         # the pair switches together on the same inputs: its delay is the slower cell's,
-        # its power the sum of both
+        # its powers the sums of both
         delay = max(r.worst_delay for r in kit_runs)
         power = sum(r.power for r in kit_runs)
+        inp = sum(r.input_power for r in kit_runs)
         lines += ["", f"The kit needs both cells for both outputs: {total_area:.2f} um², "
-                      f"{total_n} transistors, worst delay {delay * 1e12:.1f} ps, "
-                      f"{power * 1e6:.2f} uW, PDP {delay * power * 1e15:.3f} fJ. "
-                      f"{cell} against that pair: area x{mod.area() / total_area:.2f}, "
-                      f"worst delay x{ours.worst_delay / delay:.2f}, "
-                      f"power x{ours.power / power:.2f}, PDP x{ours.pdp / (delay * power):.2f}."]
+                      f"{total_n} transistors, worst delay {delay * 1e12:.1f} ps, own power "
+                      f"{power * 1e6:.2f} uW, from drivers {inp * 1e6:.2f} uW, PDP "
+                      f"{delay * power * 1e15:.3f} fJ, PDP both {delay * (power + inp) * 1e15:.3f} fJ.",
+                  "",
+                  f"{cell} against that pair: area x{mod.area() / total_area:.2f}, "
+                  f"worst delay x{ours.worst_delay / delay:.2f}, own power x{ours.power / power:.2f}, "
+                  f"from drivers x{ours.input_power / inp:.2f}, PDP x{ours.pdp / (delay * power):.2f}, "
+                  f"PDP both x{ours.pdp_total / (delay * (power + inp)):.2f}."]
     out = ROOT / "reports" / f"{cell}.md"
     write_atomic(out, "\n".join(lines) + "\n")
     return out

@@ -28,15 +28,20 @@ transitive one.
     afslice signoff CELL           every check, one line each with its figure; exit 1 on a failure
     afslice report CELL            reports/CELL.md beside the kit's cells
     afslice lef CELL | lib | contacts CELL    regenerate the committed views
+    afslice size CELL              transistor sizing for minimum PDP -> reports/CELL_sizing.md
 
 `afslice signoff af_xnx2_1` runs: Magic DRC (drc(full)) and the kit's KLayout deck
 (feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
 (mirrored neighbours, a flipped second row); netgen LVS against the hand-written schematic;
 the single-contact list against `reports/af_xnx2_1_contacts.md`; the paper's 12-transition
-bench on the Magic-extracted netlist with parasitic C at tt and ss, against the Verilog
-model and the datasheet's swing margin; LEF and Liberty against regenerations; a KLayout
-XOR against every kit cell; and the parity block (`flow/parity`): OpenROAD on sky130hd,
-Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL.
+bench on the Magic-extracted netlist with parasitic C at the corners the datasheet lists
+(tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing margin; LEF and
+Liberty against regenerations; a KLayout XOR against every kit cell; and the parity block
+(`flow/parity`): OpenROAD on sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged
+GDS, Icarus against the RTL. The tool runs go in parallel, one per core, and each check's
+line is printed as it finishes. The cell-level sign-off (`afslice signoff af_xnx2_1 --skip
+block`, 15 checks) took about 10 s of wall time on this 8-core machine and about 24 s when
+limited to 2 cores with `taskset -c 0,1`.
 
 ## Layout of the project
 

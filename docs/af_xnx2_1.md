@@ -19,10 +19,10 @@ selects want.
 
 | Pin | Direction | Layer | Note |
 |---|---|---|---|
-| A | input | li1 (+ met1 strap) | drives gates and, through pass transistors, X/XN |
-| B | input | li1 (+ met1 strap) | drives the inverter, gates and pass transistors |
-| X | output | li1 | XOR |
-| XN | output | li1 | XNOR |
+| A | input | li1 (+ one met1 lane) | drives gates and, through pass transistors, X/XN |
+| B | input | li1 | drives the inverter, gates and pass transistors |
+| X | output | li1 (+ one met1 lane) | XOR |
+| XN | output | li1 (+ one met1 lane) | XNOR |
 | VPWR, VGND | power | met1 rails | 0.48 um, kit-compatible |
 | VPB, VNB | body | nwell / pwell | |
 
@@ -33,8 +33,8 @@ so drive A and B from a real gate, not a weak net.
 
 | Figure | Value |
 |---|---|
-| Size | 13 sites x 1 row: 5.98 x 2.72 um = 16.2656 um² |
-| Transistors | 10 (5 nfet_01v8 W=0.63, 5 pfet_01v8_hvt W=0.825, L=0.15) |
+| Size | 11 sites x 1 row: 5.06 x 2.72 um = 13.7632 um² |
+| Transistors | 10, L = 0.15: nfet_01v8 NI 0.42, N0 0.42, N1 0.47, N2 0.47, NF 0.42; pfet_01v8_hvt PI 0.825, P0 0.63, P1 0.825, P2 0.775, PF 0.42 (W in um) |
 | Swing margin | 50 mV |
 | Corners signed off | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
 
@@ -43,3 +43,29 @@ corner, each output sits within this many millivolts of its rail (extracted netl
 parasitic capacitance, kit buf_1 drive and load). `afslice signoff af_xnx2_1` checks it.
 
 Delay, power and PDP beside the kit's xor2_1 and xnor2_1: reports/af_xnx2_1.md.
+
+## Sizing
+
+`afslice size af_xnx2_1` (reports/af_xnx2_1_sizing.md) benches the hand schematic, with the
+drawn cell's wiring capacitance and diffusion estimated from the row template, over a grid
+of widths and a local refinement, and keeps only points that hold function and swing at all
+five corners. The chosen point has the least PDP among those this drawing holds: a strong
+input inverter (BN must rise fast, since it finishes X's fall through MP0 and MNF when B
+falls with A low), wide XOR pass PMOS (they carry B and A onto X), and narrow XNOR pass
+NMOS, MN0 and feedback pair. The feedback pair is kept at the kit's minimum width: it
+fights every B edge that flips X, and a strong pair latches the outputs at the fs corner.
+A two-finger XOR pass pair (1.05 um) would buy about 2 % of delay; it does not fit this
+11-site plan.
+
+## Layout
+
+Two diffusion chains: the inverter, MP0/MN0 and the feedback pair in one (broken at the
+supply), MP1/MP2 over MN1/MN2 in the other. X is an n strip in the first and a p strip in the
+second, XN the other way round, so the outputs cross: they do it in poly (MPF's and MNF's
+gates run to pads at the cell's left end) and reach the second chain on one met1 lane each.
+A's three pieces share a third met1 lane; everything else is li1. reports/af_xnx2_1.md lists
+the met1 tracks the router keeps over the cell. The single contacts
+(reports/af_xnx2_1_contacts.md) are where the shape holds one: narrow (0.42-0.47 um)
+diffusion strips, poly contacts in the one-licon-tall pad band, and the mcons of the met1
+lanes, which a second mcon would widen onto a neighbouring met1 track.
+
