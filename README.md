@@ -5,8 +5,10 @@ off with the kit's own decks and measured beside the kit's cells on the same ben
 teams building multiplier reduction trees can see whether hand-tiled slices pay.
 
 First cell: **af_xnx2_1**, the full-swing dual-output XOR-XNOR cell of Amini Valashani &
-Mirzakuchaki (2016, Fig. 3). Datasheet: `docs/af_xnx2_1.md`; sign-off and comparison with
-the kit's xor2_1/xnor2_1: `reports/af_xnx2_1.md`.
+Mirzakuchaki (2016, Fig. 3), drawn at its minimum-PDP sizing (`reports/af_xnx2_1_sizing.md`,
+`make size`). Datasheet: `docs/af_xnx2_1.md`; sign-off and comparison with the kit's
+xor2_1/xnor2_1 (delay, own power, power drawn from the drivers, met1 tracks left free):
+`reports/af_xnx2_1.md`.
 
 ## Set-up and use (a fresh machine of this kind)
 
@@ -40,7 +42,7 @@ Liberty against regenerations; a KLayout XOR against every kit cell; and the par
 (`flow/parity`): OpenROAD on sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged
 GDS, Icarus against the RTL. The tool runs go in parallel, one per core, and each check's
 line is printed as it finishes. The cell-level sign-off (`afslice signoff af_xnx2_1 --skip
-block`, 15 checks) took about 10 s of wall time on this 8-core machine and about 24 s when
+block`, 15 checks) took about 9 s of wall time on this 8-core machine and about 23 s when
 limited to 2 cores with `taskset -c 0,1`.
 
 ## Layout of the project
@@ -51,7 +53,8 @@ limited to 2 cores with `taskset -c 0,1`.
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
 | `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), Liberty characterisation (own ngspice benches) |
-| `src/afslice/bench/`, `qa/` | the 12-transition bench, kit-cell extraction, single-contact QA, kit-copy XOR, fault injection |
+| `src/afslice/bench/`, `qa/` | the 12-transition bench (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection |
+| `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
 | `flow/parity/` | the OpenROAD block |
 | `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |
