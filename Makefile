@@ -7,7 +7,7 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS  ?= af_xnx2_1
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size block test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff block test fixtures clean
 all: signoff reports
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -41,6 +41,12 @@ contacts: venv
 # corners (reports/CELL_sizing.md); not part of `all`: it benches hundreds of points.
 size: venv
 	for c in $(CELLS); do $(AFSLICE) size $$c || exit 1; done
+
+# Benchmark (not a test): wall time of the cell-level sign-off (no block) on the cores this
+# machine gives; README states the figure. Target: 15 s on 8 cores.
+bench-signoff: venv
+	@for c in $(CELLS); do t0=$$(date +%s.%N); $(AFSLICE) signoff $$c --skip block > /dev/null || exit 1; \
+	  t1=$$(date +%s.%N); $(PYTHON) -c "print(f'$$c: cell-level sign-off {$$t1 - $$t0:.1f} s wall on $$(nproc) cores')"; done
 
 # the parity block alone: flow, merged-GDS sign-off, simulation
 block: venv

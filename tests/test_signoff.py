@@ -205,3 +205,26 @@ def test_tool_failure_keeps_earlier_results(cell_gds, monkeypatch, capsys):
     assert "FAIL  drc " in out and "PASS  lef" in out
     assert err.count("\n") == 1 and "magic_drc.log: magic exited 1: segmentation fault" in err
     assert (res.read_bytes() if res.is_file() else None) == before
+
+
+def test_datasheet_states_the_drawn_size_and_widths():
+    """The datasheet's Size and Transistors rows say what is drawn: the cell's width in sites
+    and its area, and each device's width as the hand schematic (which LVS holds to the
+    layout) gives it."""
+    from afslice.cells import af_xnx2_1 as xnx
+    from afslice.cells.row import HEIGHT, SITE
+    from afslice.sizing import schematic_devices
+    text = so.paths(CELL)["datasheet"].read_text()
+    m = re.search(r"^\| Size \| (\d+) sites x 1 row: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
+                  text, re.M)
+    assert m, "no Size row"
+    assert int(m.group(1)) == round(xnx.width() / SITE)
+    assert float(m.group(2)) == pytest.approx(xnx.width(), abs=1e-9)
+    assert float(m.group(3)) == pytest.approx(HEIGHT, abs=1e-9)
+    assert float(m.group(4)) == pytest.approx(xnx.area(), abs=1e-9)
+    row = re.search(r"^\| Transistors \| (.*) \|$", text, re.M).group(1)
+    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][I0-9F]) ([0-9.]+)", row)}
+    sch = schematic_devices(so.paths(CELL)["schematic"], CELL)
+    drawn = {x.name: float(re.search(r"\bw=([0-9.]+)", x.line).group(1)) for x in sch}
+    assert stated == drawn
+    assert drawn == xnx.WIDTHS

@@ -43,7 +43,7 @@ Liberty against regenerations; a KLayout XOR against every kit cell; and the par
 GDS, Icarus against the RTL. The tool runs go in parallel, one per core, and each check's
 line is printed as it finishes. The cell-level sign-off (`afslice signoff af_xnx2_1 --skip
 block`, 15 checks) took about 9 s of wall time on this 8-core machine and about 23 s when
-limited to 2 cores with `taskset -c 0,1`.
+limited to 2 cores with `taskset -c 0,1` (`make bench-signoff` measures it).
 
 ## Layout of the project
 

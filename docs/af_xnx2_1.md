@@ -53,9 +53,16 @@ five corners. The chosen point has the least PDP among those this drawing holds:
 input inverter (BN must rise fast, since it finishes X's fall through MP0 and MNF when B
 falls with A low), wide XOR pass PMOS (they carry B and A onto X), and narrow XNOR pass
 NMOS, MN0 and feedback pair. The feedback pair is kept at the kit's minimum width: it
-fights every B edge that flips X, and a strong pair latches the outputs at the fs corner.
-A two-finger XOR pass pair (1.05 um) would buy about 2 % of delay; it does not fit this
-11-site plan.
+fights every B edge that flips X, and a strong pair breaks the cell at the skewed corners
+(PF 0.825 / NF 0.9 um against minimum pass devices works at tt but latches the outputs at
+fs; tests/test_sizing.py holds that case). A two-finger XOR pass pair (1.05 um) would buy
+about 3 % of delay and PDP in the estimate; it does not fit this 11-site plan.
+
+The estimate (197.7 ps, 4.78 uW at the chosen point) is 8 % faster than the extracted cell
+(215.8 ps, 5.26 uW, reports/af_xnx2_1.md). It lumps each net's wiring to ground: moving the
+extraction's signal-to-signal capacitors to ground (X to XN among them, which switch in
+opposite directions) takes the extracted delay to 204.9 ps. The rest is diffusion: the
+estimate gives every strip its minimum length, where the drawing widens some for its pads.
 
 ## Layout
 
