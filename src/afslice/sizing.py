@@ -6,8 +6,10 @@ committed grid of widths, then a local refinement around the best points.
 The cell registers its sizing groups and grid (SIZING in its module): each group names
 devices of the hand schematic (views/spice/CELL.spice) and lists the widths it tries, one
 per device, from the kit's minimum width up. Widths above a device's largest single
-finger (FINGER_MAX, what fits a device row of the row template) are drawn as two equal
-fingers.
+finger (finger_max, what fits a device row of the row template) are benched as two equal
+fingers. The chosen point must also be one the cell's drawing holds (WIDTH_MAX in its
+module): points beyond it are benched and listed, to show what they would buy, but not
+chosen.
 
 So that the ranking holds after layout, each variant netlist carries an estimate of the
 layout's parasitics: diffusion areas and perimeters from the row template (a source/drain
@@ -31,7 +33,6 @@ from . import BUILD, ROOT, cells
 from . import signoff as so
 from .bench import kitcells
 from .bench.transitions import run_benches
-from .cells.row import SITE
 from .tech.rules import d
 from .tools import ToolError, cores, write_atomic
 
@@ -337,10 +338,6 @@ class Sizer:
 def min_width(kind):
     from .cells.row import MIN_WIDTH
     return MIN_WIDTH[kind]
-
-
-def _fmt_w(pt, devices):
-    return ", ".join(f"{x.name[1:]} {pt.widths[x.name]:.2f}" for x in devices)
 
 
 def size(cell, work=None, progress=print):

@@ -24,7 +24,7 @@ MACRO af_xnx2_1
         RECT 4.505 1.275 4.805 1.310 ;
         RECT 1.625 1.105 4.805 1.275 ;
         RECT 1.625 1.070 1.925 1.105 ;
-        RECT 4.505 1.070 4.805 1.105 ;
+        RECT 4.505 0.700 4.805 1.105 ;
     END
   END A
   PIN B
@@ -94,7 +94,7 @@ MACRO af_xnx2_1
         RECT 0.215 1.955 0.515 1.990 ;
         RECT 3.730 1.955 4.030 1.990 ;
         RECT 0.215 1.785 4.030 1.955 ;
-        RECT 0.215 1.750 0.515 1.785 ;
+        RECT 0.215 1.380 0.515 1.785 ;
         RECT 3.730 1.750 4.030 1.785 ;
     END
   END X

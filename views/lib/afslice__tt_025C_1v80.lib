@@ -47,24 +47,24 @@ library ("afslice__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("af_xnx2_1") {
         leakage_power () {
-            value : 0.0003139837;
+            value : 0.0003141308;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0574308180;
+            value : 0.0593938980;
             when : "!A&B";
         }
         leakage_power () {
-            value : -0.0102850596;
+            value : -0.0093193686;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0251702388;
+            value : 0.0265229910;
             when : "A&B";
         }
         area : 13.7632000000;
         cell_footprint : "af_xnx2";
-        cell_leakage_power : 0.0181574952;
+        cell_leakage_power : 0.0192279128;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -86,22 +86,22 @@ library ("afslice__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0099989444;
+            capacitance : 0.0100526667;
             direction : "input";
-            fall_capacitance : 0.0099989444;
+            fall_capacitance : 0.0100526667;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0083716111;
+            rise_capacitance : 0.0084379444;
         }
         pin ("B") {
-            capacitance : 0.0104097222;
+            capacitance : 0.0104320556;
             direction : "input";
-            fall_capacitance : 0.0104097222;
+            fall_capacitance : 0.0104320556;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0096356667;
+            rise_capacitance : 0.0096802222;
         }
         pin ("X") {
             direction : "output";
@@ -114,30 +114,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1297584000, 0.1544123000, 0.2535330000", \
-                           "0.1630596000, 0.1893426000, 0.2864623000", \
-                           "0.4968581000, 0.5388550000, 0.6499269000");
+                    values("0.1301543000, 0.1547764000, 0.2538639000", \
+                           "0.1634423000, 0.1896745000, 0.2867785000", \
+                           "0.4976229000, 0.5394391000, 0.6504231000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0413958200, 0.0711664100, 0.2294925000", \
-                           "0.0972959000, 0.1259994000, 0.2798933000", \
-                           "0.5351847000, 0.6732720000, 1.0013840000");
+                    values("0.0416245100, 0.0713989600, 0.2297228000", \
+                           "0.0975146900, 0.1262092000, 0.2801197000", \
+                           "0.5363896000, 0.6739986000, 1.0016800000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1608717000, 0.1902808000, 0.3023413000", \
-                           "0.2359639000, 0.2472827000, 0.3229350000", \
-                           "1.2890490000, 1.3054760000, 1.2825470000");
+                    values("0.1613927000, 0.1907247000, 0.3027267000", \
+                           "0.2362985000, 0.2475981000, 0.3233228000", \
+                           "1.2897250000, 1.3059510000, 1.2829770000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0547516000, 0.1155050000, 0.4338979000", \
-                           "0.0581107300, 0.1176575000, 0.4335695000", \
-                           "0.4055868000, 0.4713789000, 0.7464015000");
+                    values("0.0551383700, 0.1159143000, 0.4342906000", \
+                           "0.0584608300, 0.1180271000, 0.4339643000", \
+                           "0.4055006000, 0.4717232000, 0.7466182000");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -147,30 +147,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0457905800, 0.0897591100, 0.2788176000", \
-                           "0.0738255400, 0.1212923000, 0.3094329000", \
-                           "0.0560577600, 0.2015240000, 0.5892271000");
+                    values("0.0461172500, 0.0900716100, 0.2791536000", \
+                           "0.0742333700, 0.1215976000, 0.3097717000", \
+                           "0.0572881000, 0.2023889000, 0.5898310000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0518977900, 0.1047176000, 0.3474680000", \
-                           "0.1116935000, 0.1599330000, 0.3983514000", \
-                           "0.5976259000, 0.7095207000, 1.0646860000");
+                    values("0.0522742900, 0.1050930000, 0.3478481000", \
+                           "0.1120358000, 0.1602871000, 0.3987224000", \
+                           "0.5985188000, 0.7102316000, 1.0651200000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0400368300, 0.0945178800, 0.3204602000", \
-                           "0.0533379900, 0.0967484800, 0.3193203000", \
-                           "0.1984364000, 0.2897607000, 0.5411991000");
+                    values("0.0403819700, 0.0948594900, 0.3208626000", \
+                           "0.0536183300, 0.0970554500, 0.3197292000", \
+                           "0.1992442000, 0.2903869000, 0.5416903000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0478912500, 0.1177218000, 0.4592001000", \
-                           "0.0502520700, 0.1179422000, 0.4592001000", \
-                           "0.1258016000, 0.2498004000, 0.5816330000");
+                    values("0.0483113700, 0.1181443000, 0.4596215000", \
+                           "0.0506358900, 0.1183617000, 0.4596215000", \
+                           "0.1266787000, 0.2503865000, 0.5819349000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -180,30 +180,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1558109000, 0.1788427000, 0.2744444000", \
-                           "0.1954937000, 0.2191072000, 0.3116577000", \
-                           "0.5494323000, 0.5773535000, 0.6673523000");
+                    values("0.1561927000, 0.1791946000, 0.2747715000", \
+                           "0.1958509000, 0.2194400000, 0.3119791000", \
+                           "0.5499848000, 0.5778220000, 0.6677708000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0547445600, 0.1029933000, 0.3400875000", \
-                           "0.1097122000, 0.1595466000, 0.3986939000", \
-                           "0.5735087000, 0.7308310000, 1.1200010000");
+                    values("0.0550962000, 0.1033491000, 0.3404447000", \
+                           "0.1100531000, 0.1598967000, 0.3990498000", \
+                           "0.5748548000, 0.7316699000, 1.1203970000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1851986000, 0.2130534000, 0.3218353000", \
-                           "0.2670727000, 0.2776974000, 0.3498116000", \
-                           "1.3232700000, 1.3321150000, 1.3100880000");
+                    values("0.1857057000, 0.2134816000, 0.3222147000", \
+                           "0.2674005000, 0.2780084000, 0.3502046000", \
+                           "1.3237620000, 1.3324850000, 1.3104390000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0486527900, 0.1180600000, 0.4592006000", \
-                           "0.0495455600, 0.1177042000, 0.4592000000", \
-                           "0.3230594000, 0.3624733000, 0.5833741000");
+                    values("0.0490775700, 0.1184809000, 0.4596228000", \
+                           "0.0499092200, 0.1181278000, 0.4596218000", \
+                           "0.3226242000, 0.3627081000, 0.5836123000");
                 }
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -213,30 +213,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0595497100, 0.1027016000, 0.2910089000", \
-                           "0.0878622100, 0.1335888000, 0.3231373000", \
-                           "0.1164991000, 0.2397629000, 0.5813351000");
+                    values("0.0598616500, 0.1030075000, 0.2913407000", \
+                           "0.0882047400, 0.1338953000, 0.3234726000", \
+                           "0.1175007000, 0.2405122000, 0.5818568000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0461590300, 0.0813768200, 0.2477086000", \
-                           "0.1034084000, 0.1368764000, 0.3007141000", \
-                           "0.5453454000, 0.6242099000, 0.8990736000");
+                    values("0.0464126000, 0.0816220200, 0.2479527000", \
+                           "0.1036492000, 0.1371167000, 0.3009556000", \
+                           "0.5459823000, 0.6247373000, 0.8994218000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0395502600, 0.0940722600, 0.3201675000", \
-                           "0.0443374300, 0.0951942400, 0.3201759000", \
-                           "0.1682763000, 0.2475289000, 0.4770903000");
+                    values("0.0398985400, 0.0944173900, 0.3205719000", \
+                           "0.0446406700, 0.0955258300, 0.3205806000", \
+                           "0.1688130000, 0.2480633000, 0.4775192000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0486753200, 0.1140326000, 0.4338963000", \
-                           "0.0532991000, 0.1157496000, 0.4339050000", \
-                           "0.1399875000, 0.2623847000, 0.6124569000");
+                    values("0.0490712300, 0.1144298000, 0.4342888000", \
+                           "0.0536605400, 0.1161314000, 0.4342976000", \
+                           "0.1408295000, 0.2629819000, 0.6127619000");
                 }
                 related_pin : "B";
                 timing_sense : "negative_unate";
@@ -254,30 +254,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0228687000, 0.0478192200, 0.1575402000", \
-                           "0.0791837300, 0.1063000000, 0.2138851000", \
-                           "0.5208850000, 0.6042486000, 0.8459245000");
+                    values("0.0228908000, 0.0478595700, 0.1576025000", \
+                           "0.0792215800, 0.1063351000, 0.2139483000", \
+                           "0.5210840000, 0.6044266000, 0.8460773000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0683586400, 0.0915215800, 0.2234791000", \
-                           "0.0979491600, 0.1230447000, 0.2436971000", \
-                           "0.1078220000, 0.1555075000, 0.3037040000");
+                    values("0.0687802700, 0.0919302900, 0.2237251000", \
+                           "0.0983581200, 0.1234719000, 0.2439887000", \
+                           "0.1091491000, 0.1568778000, 0.3051966000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0304323700, 0.0638595500, 0.2215529000", \
-                           "0.0499652000, 0.0738299000, 0.2220112000", \
-                           "0.4303930000, 0.4036780000, 0.4978622000");
+                    values("0.0304989600, 0.0639417600, 0.2216418000", \
+                           "0.0500147700, 0.0738966100, 0.2221019000", \
+                           "0.4304399000, 0.4038451000, 0.4979907000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1353539000, 0.2227838000, 0.6924087000", \
-                           "0.2189589000, 0.3000964000, 0.7258364000", \
-                           "0.9423277000, 1.0384950000, 1.4641350000");
+                    values("0.1359812000, 0.2233544000, 0.6927284000", \
+                           "0.2196115000, 0.3006793000, 0.7261974000", \
+                           "0.9439895000, 1.0401510000, 1.4657020000");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -287,30 +287,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0301458600, 0.0580425200, 0.1841335000", \
-                           "0.0712939800, 0.1039007000, 0.2282904000", \
-                           "0.3303810000, 0.4244246000, 0.7003856000");
+                    values("0.0301872500, 0.0580922900, 0.1841955000", \
+                           "0.0713505900, 0.1039488000, 0.2283534000", \
+                           "0.3305468000, 0.4245592000, 0.7004979000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1083529000, 0.2302044000, 0.7792559000", \
-                           "0.1440371000, 0.2661775000, 0.8194855000", \
-                           "0.4948184000, 0.7457824000, 1.3909300000");
+                    values("0.1085451000, 0.2304164000, 0.7796234000", \
+                           "0.1441912000, 0.2663671000, 0.8198651000", \
+                           "0.4952019000, 0.7461243000, 1.3913860000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0253713800, 0.0604262600, 0.2234306000", \
-                           "0.0464453400, 0.0704539600, 0.2236038000", \
-                           "0.2713868000, 0.3310141000, 0.4973590000");
+                    values("0.0254182000, 0.0604798600, 0.2234900000", \
+                           "0.0464937500, 0.0705013700, 0.2236664000", \
+                           "0.2716244000, 0.3312337000, 0.4974816000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1137810000, 0.2394274000, 0.7750514000", \
-                           "0.1124897000, 0.2384151000, 0.7742057000", \
-                           "0.2769496000, 0.4136914000, 0.8269526000");
+                    values("0.1140664000, 0.2398468000, 0.7757662000", \
+                           "0.1127663000, 0.2388405000, 0.7749301000", \
+                           "0.2775148000, 0.4142459000, 0.8276578000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -320,30 +320,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0263609400, 0.0541246300, 0.1765110000", \
-                           "0.0803361600, 0.1095589000, 0.2316044000", \
-                           "0.4918305000, 0.5759907000, 0.8289648000");
+                    values("0.0263938400, 0.0541726400, 0.1765680000", \
+                           "0.0803845000, 0.1096048000, 0.2316631000", \
+                           "0.4920561000, 0.5761896000, 0.8290917000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0813296700, 0.1027051000, 0.2293662000", \
-                           "0.1119501000, 0.1339179000, 0.2498482000", \
-                           "0.1648519000, 0.2082312000, 0.3483884000");
+                    values("0.0817487700, 0.1031213000, 0.2296335000", \
+                           "0.1123572000, 0.1343340000, 0.2501517000", \
+                           "0.1660294000, 0.2093935000, 0.3495699000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0287891000, 0.0624701300, 0.2236018000", \
-                           "0.0455310000, 0.0689717400, 0.2237776000", \
-                           "0.4310278000, 0.3943420000, 0.4656678000");
+                    values("0.0288506800, 0.0625353500, 0.2236649000", \
+                           "0.0455736300, 0.0690273200, 0.2238422000", \
+                           "0.4310038000, 0.3943996000, 0.4657502000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1475425000, 0.2334957000, 0.6976287000", \
-                           "0.2311395000, 0.3104367000, 0.7308471000", \
-                           "1.0013170000, 1.0939460000, 1.5102470000");
+                    values("0.1481564000, 0.2340723000, 0.6979644000", \
+                           "0.2317386000, 0.3110079000, 0.7312148000", \
+                           "1.0026910000, 1.0952930000, 1.5115100000");
                 }
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -353,30 +353,30 @@ library ("afslice__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0288944500, 0.0543150200, 0.1659853000", \
-                           "0.0694610800, 0.0987088700, 0.2070994000", \
-                           "0.3430846000, 0.4117947000, 0.6443382000");
+                    values("0.0289223800, 0.0543575200, 0.1660489000", \
+                           "0.0694998800, 0.0987477900, 0.2071686000", \
+                           "0.3432040000, 0.4119055000, 0.6444764000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1352294000, 0.2557635000, 0.8039272000", \
-                           "0.1759366000, 0.2974100000, 0.8492726000", \
-                           "0.5338307000, 0.7264653000, 1.3419970000");
+                    values("0.1354108000, 0.2559621000, 0.8042809000", \
+                           "0.1760911000, 0.2975914000, 0.8496256000", \
+                           "0.5341019000, 0.7267018000, 1.3423470000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.0283511500, 0.0628866800, 0.2214333000", \
-                           "0.0534635800, 0.0779478800, 0.2223981000", \
-                           "0.3928227000, 0.4375688000, 0.5888230000");
+                    values("0.0284116600, 0.0629590400, 0.2215191000", \
+                           "0.0535241500, 0.0780151200, 0.2224902000", \
+                           "0.3931729000, 0.4379298000, 0.5890417000");
                 }
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1224745000, 1.5000000000");
                     index_2("0.0005000000, 0.0062013820, 0.0332277400");
-                    values("0.1132589000, 0.2390810000, 0.7748061000", \
-                           "0.1127459000, 0.2386537000, 0.7744257000", \
-                           "0.2012660000, 0.3294134000, 0.8098787000");
+                    values("0.1135403000, 0.2394997000, 0.7755208000", \
+                           "0.1130255000, 0.2390716000, 0.7751419000", \
+                           "0.2016854000, 0.3298775000, 0.8105747000");
                 }
                 related_pin : "B";
                 timing_sense : "negative_unate";

@@ -300,15 +300,29 @@ def build(w=None):
         g(L.MET1, cx - LAND_X, cy - LAND_Y, cx + LAND_X, cy + LAND_Y)
         dr.cut(L.MCON, cx, cy)
 
+    def land_stack(cx, cy):
+        """Two mcons one above the other (a doubled contact): the lane's at CY and one
+        mcon pitch (ct.2) below it. m1.5 on the sides, m1.4 above and below, so the stack
+        reaches no nearer the track above than the lane's own landing."""
+        pitch = MC + d("mcon_space")
+        y0, y1 = cy - pitch, cy
+        g(L.MET1, cx - LAND_X, y0 - LAND_Y, cx + LAND_X, y1 + LAND_Y)
+        dr.cut(L.MCON, cx, y0)
+        dr.cut(L.MCON, cx, y1)
+
     def lane(y, xa, xb):
         dr.wire(XS.MET1, [(xa, y), (xb, y)])
     # A: G2's pad, G4's pad (its mcon on the pad's licon, the lane steps up to it), S6
     land(x["G2"], LANE_A)
     land(x["G4"], BAND_Y)
-    land(x["S6"], LANE_A)
+    # doubled down S6's crossing: the landing reaches toward the 0.85 track, which the XN
+    # lane's landings already clip, so no free track is lost
+    land_stack(x["S6"], LANE_A)
     lane(LANE_A, x["G2"], x["S6"])
     # X: PF's pad riser to S5's p strip
-    land(x["LP"], LANE_X)
+    # doubled down the riser: the landing reaches toward the 1.53 and 1.19 tracks at the cell
+    # end only, tracks G4's landing and the A lane already take
+    land_stack(x["LP"], LANE_X)
     land(x["S5"], LANE_X)
     lane(LANE_X, x["LP"], x["S5"])
     # XN: NF's n-row pad to S5's n strip

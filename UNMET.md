@@ -5,5 +5,5 @@ it; no release is cut while it holds a row.
 
 | Figure | Target | Now | Issue |
 |---|---|---|---|
-| af_xnx2_1 worst delay, extracted, tt 1.80 V, paper's bench (extracted kit buf_1 drive and load), against the kit xor2_1 + xnor2_1 pair extracted the same way | <= 1.10x the pair | 1.40x (215.8 ps against 154.5 ps; the hand schematic without parasitics gives 135.4 ps, 0.88x) | 5 |
-| af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.135 fJ against 1.837 fJ) | 5 |
+| af_xnx2_1 worst delay, extracted, tt 1.80 V, paper's bench (extracted kit buf_1 drive and load), against the kit xor2_1 + xnor2_1 pair extracted the same way | <= 1.10x the pair | 1.40x (216.3 ps against 154.5 ps; the hand schematic without parasitics gives 135.4 ps, 0.88x) | 5 |
+| af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.140 fJ against 1.837 fJ) | 5 |

@@ -58,10 +58,10 @@ fights every B edge that flips X, and a strong pair breaks the cell at the skewe
 fs; tests/test_sizing.py holds that case). A two-finger XOR pass pair (1.05 um) would buy
 about 3 % of delay and PDP in the estimate; it does not fit this 11-site plan.
 
-The estimate (197.7 ps, 4.78 uW at the chosen point) is 8 % faster than the extracted cell
-(215.8 ps, 5.26 uW, reports/af_xnx2_1.md). It lumps each net's wiring to ground: moving the
+The estimate (198.5 ps, 4.79 uW at the chosen point) is 8 % faster than the extracted cell
+(216.3 ps, 5.27 uW, reports/af_xnx2_1.md). It lumps each net's wiring to ground: moving the
 extraction's signal-to-signal capacitors to ground (X to XN among them, which switch in
-opposite directions) takes the extracted delay to 204.9 ps. The rest is diffusion: the
+opposite directions) takes the extracted delay to 205.7 ps. The rest is diffusion: the
 estimate gives every strip its minimum length, where the drawing widens some for its pads.
 
 ## Layout

@@ -1,6 +1,6 @@
 # Single contacts in af_xnx2_1
 
-22 single contact(s).
+20 single contact(s).
 
 | node | layer | location (um) |
 |---|---|---|
@@ -22,7 +22,5 @@
 | XN | mcon | (0.365, 0.530) |
 | XN | mcon | (3.880, 0.530) |
 | A | mcon | (1.775, 1.190) |
-| A | mcon | (4.655, 1.190) |
 | A | mcon | (3.650, 1.250) |
-| X | mcon | (0.365, 1.870) |
 | X | mcon | (3.880, 1.870) |

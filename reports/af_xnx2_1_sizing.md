@@ -5,7 +5,7 @@ the report uses: every ordered pair of distinct input states, 2 ns each, extract
 buf_1 drive and load) on the hand schematic at tt 25 C 1.80 V, each variant carrying an
 estimate of the layout's parasitics: diffusion areas and perimeters from the row
 template, and per signal net the wiring capacitance of the drawn cell's Magic extraction
-(A 1.48 fF, B 1.23 fF, BN 0.40 fF, X 1.38 fF, XN 1.58 fF).
+(A 1.52 fF, B 1.24 fF, BN 0.40 fF, X 1.41 fF, XN 1.58 fF).
 Single-finger maxima: n 0.63 um, p 0.825 um; wider devices are two fingers.
 
 ## Grid
@@ -18,7 +18,7 @@ Single-finger maxima: n 0.63 um, p 0.825 um; wider devices are two fingers.
 | MN0, MP0 | N0, P0 | 0.42/0.42; 0.42/0.63; 0.52/0.63; 0.42/0.765 |
 | feedback pair (P, N) | PF, NF | 0.42/0.42; 0.42/0.52 |
 
-192 grid points (192 functional with full swing at tt), then 3 rounds of 0.05 um moves of each device around the 3 best: 280 points benched in all, in 79 ngspice runs. A point that loses function or swing (datasheet margin 50 mV) at any of tt, ss, ff, sf, fs is rejected, not ranked (0 rejected; corners are checked in rank order, 31 points checked and held at all).
+192 grid points (192 functional with full swing at tt), then 3 rounds of 0.05 um moves of each device around the 3 best: 289 points benched in all, in 79 ngspice runs. A point that loses function or swing (datasheet margin 50 mV) at any of tt, ss, ff, sf, fs is rejected, not ranked (0 rejected; corners are checked in rank order, 32 points checked and held at all).
 
 Kit pair on the same bench (extracted xor2_1, xnor2_1, as one pair): worst delay 154.5 ps, own power 11.88 uW, from drivers 10.12 uW, PDP 1.837 fJ.
 
@@ -26,36 +26,38 @@ Kit pair on the same bench (extracted xor2_1, xnor2_1, as one pair): worst delay
 
 | PI | NI | P1 | P2 | N0 | N1 | N2 | P0 | PF | NF | delay (ps) | own power (uW) | from drivers (uW) | PDP (fJ) | PDP both (fJ) | from | drawable |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 193.9 | 4.70 | 10.19 | 0.912 | 2.888 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 190.7 | 4.79 | 10.41 | 0.914 | 2.900 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 193.6 | 4.78 | 10.25 | 0.925 | 2.910 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.63 | 0.42 | 0.42 | 197.4 | 4.72 | 10.35 | 0.932 | 2.975 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.52 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 195.0 | 4.78 | 10.25 | 0.932 | 2.931 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 192.1 | 4.88 | 10.58 | 0.938 | 2.969 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 196.3 | 4.79 | 10.36 | 0.941 | 2.974 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 194.4 | 4.86 | 10.42 | 0.946 | 2.971 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 194.6 | 4.71 | 10.24 | 0.917 | 2.909 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 191.4 | 4.80 | 10.46 | 0.919 | 2.920 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 194.3 | 4.78 | 10.30 | 0.929 | 2.930 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.63 | 0.42 | 0.42 | 197.8 | 4.73 | 10.39 | 0.935 | 2.990 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.52 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 195.7 | 4.79 | 10.30 | 0.937 | 2.952 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 192.6 | 4.89 | 10.62 | 0.942 | 2.987 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 196.6 | 4.80 | 10.40 | 0.944 | 2.990 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 195.1 | 4.87 | 10.46 | 0.951 | 2.992 | grid | no |
 
 ## Best points by delay
 
 | PI | NI | P1 | P2 | N0 | N1 | N2 | P0 | PF | NF | delay (ps) | own power (uW) | from drivers (uW) | PDP (fJ) | PDP both (fJ) | from | drawable |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 190.7 | 4.79 | 10.41 | 0.914 | 2.900 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 192.1 | 4.88 | 10.58 | 0.938 | 2.969 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 193.6 | 4.78 | 10.25 | 0.925 | 2.910 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 193.9 | 4.70 | 10.19 | 0.912 | 2.888 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 194.4 | 4.86 | 10.42 | 0.946 | 2.971 | grid | no |
-| 0.825 | 0.42 | 1.05 | 1.05 | 0.52 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 195.0 | 4.78 | 10.25 | 0.932 | 2.931 | grid | no |
-| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 196.3 | 4.79 | 10.36 | 0.941 | 2.974 | grid | no |
-| 0.825 | 0.42 | 0.825 | 0.825 | 0.42 | 0.52 | 0.57 | 0.765 | 0.42 | 0.42 | 196.3 | 4.88 | 9.77 | 0.958 | 2.876 | refine1 | yes |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 191.4 | 4.80 | 10.46 | 0.919 | 2.920 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.52 | 0.52 | 0.765 | 0.42 | 0.42 | 192.6 | 4.89 | 10.62 | 0.942 | 2.987 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 194.3 | 4.78 | 10.30 | 0.929 | 2.930 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 194.6 | 4.71 | 10.24 | 0.917 | 2.909 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.765 | 0.42 | 0.42 | 195.1 | 4.87 | 10.46 | 0.951 | 2.992 | grid | no |
+| 0.825 | 0.42 | 1.05 | 1.05 | 0.52 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 195.7 | 4.79 | 10.30 | 0.937 | 2.952 | grid | no |
+| 0.825 | 0.63 | 1.05 | 1.05 | 0.42 | 0.42 | 0.42 | 0.63 | 0.42 | 0.42 | 196.6 | 4.80 | 10.40 | 0.944 | 2.990 | grid | no |
+| 0.825 | 0.42 | 0.825 | 0.825 | 0.42 | 0.52 | 0.57 | 0.765 | 0.42 | 0.42 | 197.1 | 4.89 | 9.81 | 0.963 | 2.897 | refine1 | yes |
 
 ## Chosen
 
 | PI | NI | P1 | P2 | N0 | N1 | N2 | P0 | PF | NF | delay (ps) | own power (uW) | from drivers (uW) | PDP (fJ) | PDP both (fJ) | from | drawable |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.825 | 0.42 | 0.825 | 0.775 | 0.42 | 0.47 | 0.47 | 0.63 | 0.42 | 0.42 | 197.7 | 4.78 | 9.49 | 0.946 | 2.823 | refine3 | yes |
+| 0.825 | 0.42 | 0.825 | 0.775 | 0.42 | 0.47 | 0.47 | 0.63 | 0.42 | 0.42 | 198.5 | 4.79 | 9.54 | 0.951 | 2.844 | refine3 | yes |
 
 Chosen: among the points that hold at every corner and that the cell's drawing holds
 (WIDTH_MAX: PI 0.825, NI 0.63, P1 0.825, P2 0.825, N0 0.58, N1 0.58, N2 0.58, P0 0.765, PF 0.495, NF 0.58 um),
 the least PDP of those whose estimated worst delay is within 1.00x the kit
 pair's (154.5 ps): the target after layout is 1.10x, and the estimate leaves
 10 % for what it misses. No point that holds at every corner meets that delay, so this is the least PDP of all that hold. Estimated: delay 1.28x, PDP 0.52x the kit pair.
+
+The drawing (WIDTHS in the cell's module, and the hand schematic, which LVS holds to it) is at this point; reports/af_xnx2_1.md gives its extracted figures.
