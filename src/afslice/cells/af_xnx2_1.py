@@ -24,7 +24,7 @@ pad in the pad band; X joins S1's n strip along the lower lane (above the narrow
 strips) to the riser that carries it to PF's pad; the inverter's gate (B) is contacted in
 the break, on S4's B strip; in chain 2, B runs along the lower lane from S4 to G5's pad.
 A's three pieces (G2 between BN and S1, G4 and S6 in chain 2) are joined by one met1
-lane. So three met1 lanes cross the cell (A, X, XN), each centred on a met1 track.
+lane. So three met1 lanes cross the cell (A, X, XN): see lanes() for where they sit.
 
 Every device sits against the rail side of its row (n from the bottom, p from the top):
 narrow devices leave the lower lane free. Source/drain strips carry two licons where the
@@ -34,7 +34,7 @@ from ..tech import layers as L
 from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
-from .row import HEIGHT, R, SITE, frame
+from .row import HEIGHT, R, RAIL_HALF, SITE, frame
 
 NAME = "af_xnx2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
@@ -78,7 +78,6 @@ ENDCAP = d("poly_endcap")
 LI_W, LI_S = d("li_width"), d("li_space")
 LI_ENC = d("li_encl_licon")
 PAD_X = H + d("poly_encl_licon")        # poly pad half width across its long sides (licon.8)
-PAD_Y = H + d("poly_encl_licon_2side")  # ... and along them (licon.8a)
 MC = d("mcon_size")
 M1_E, M1_E2 = d("m1_encl_mcon"), d("m1_encl_mcon_2side")
 LAND_X = MC / 2 + M1_E2                 # met1 landing: long enclosure along its lane (m1.5)
@@ -123,13 +122,18 @@ def p_li_bottom(k, w):
     return p_licons(strip_width(k, "p", w))[0][0] - LI_ENC
 
 
-# met1 lanes, each centred on a sky130hd met1 track (offset 0.17, pitch 0.34) so it takes
-# one track: the A lane rides the band, X the p row, XN the n row.
-TRACK = 0.34
-LANE_A = 3.5 * TRACK                    # 1.19
-LANE_X = 5.5 * TRACK                    # 1.87
-# XN: the lowest centre that keeps its landings m1.2 from the VGND rail
-LANE_XN = _up(0.24 + d("m1_space") + LAND_Y)
+
+
+def lanes():
+    """y of the met1 lanes (A, X, XN). A and X are centred on met1 tracks of the kit's tech
+    LEF (the router's wires), so each takes one track: A the track through the pad band
+    (1.19), X the one through the p row (1.87). XN sits as low as m1.2 from the VGND rail
+    lets its landings (0.53): its landings clip the 0.85 track, its wire the 0.51."""
+    from ..qa.tracks import kit_met1
+    pitch, offset, _, _ = kit_met1()
+    return (_r(offset + 3 * pitch), _r(offset + 5 * pitch),
+            _up(RAIL_HALF + d("m1_space") + LAND_Y))
+
 # the lower li1 lane: li.3 above the single-licon n strips
 LOW = (_r(R.n_licon[0][1] + LI_ENC + LI_S), _r(R.n_licon[0][1] + LI_ENC + LI_S + LI_W))
 
@@ -188,6 +192,7 @@ def _geometry(w=None):
 
 def build(w=None):
     x, W, w = _geometry(w)
+    lane_a, lane_x, lane_xn = lanes()
     dr = Drawing(NAME)
     g = dr.rect
 
@@ -290,7 +295,7 @@ def build(w=None):
     low_y = sum(LOW) / 2
     g(L.LI1, x["S1"] - H, n_li_top("S1", w) - GRID, x["S1"] + H, LOW[1])
     dr.wire(XS.LI1, [(x["S1"], low_y), (x["LP"], low_y), (x["LP"], hp[1] + LI_ENC)])
-    land_top = LANE_X + MC / 2                 # the X landing's mcon on the riser
+    land_top = lane_x + MC / 2                 # the X landing's mcon on the riser
     g(L.LI1, x["LP"] - H, hp[0] - LI_ENC, x["LP"] + H, max(land_top, hp[1] + LI_ENC))
     # B in chain 2: S4 down to the lower lane, along it to G5, up to its pad
     dr.wire(XS.LI1, [(x["S4"], low_y), (x["G5"], low_y), (x["G5"], BAND_Y)])
@@ -313,22 +318,22 @@ def build(w=None):
     def lane(y, xa, xb):
         dr.wire(XS.MET1, [(xa, y), (xb, y)])
     # A: G2's pad, G4's pad (its mcon on the pad's licon, the lane steps up to it), S6
-    land(x["G2"], LANE_A)
+    land(x["G2"], lane_a)
     land(x["G4"], BAND_Y)
     # doubled down S6's crossing: the landing reaches toward the 0.85 track, which the XN
     # lane's landings already clip, so no free track is lost
-    land_stack(x["S6"], LANE_A)
-    lane(LANE_A, x["G2"], x["S6"])
+    land_stack(x["S6"], lane_a)
+    lane(lane_a, x["G2"], x["S6"])
     # X: PF's pad riser to S5's p strip
     # doubled down the riser: the landing reaches toward the 1.53 and 1.19 tracks at the cell
     # end only, tracks G4's landing and the A lane already take
-    land_stack(x["LP"], LANE_X)
-    land(x["S5"], LANE_X)
-    lane(LANE_X, x["LP"], x["S5"])
+    land_stack(x["LP"], lane_x)
+    land(x["S5"], lane_x)
+    lane(lane_x, x["LP"], x["S5"])
     # XN: NF's n-row pad to S5's n strip
-    land(x["LP"], LANE_XN)
-    land(x["S5"], LANE_XN)
-    lane(LANE_XN, x["LP"], x["S5"])
+    land(x["LP"], lane_xn)
+    land(x["S5"], lane_xn)
+    lane(lane_xn, x["LP"], x["S5"])
 
     # --- pins: li1 pin squares with labels, on shapes the router can reach
     dr.pin("A", L.LI1, x["S6"], low_y)
