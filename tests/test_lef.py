@@ -113,7 +113,7 @@ OURS = "af_xnx2_1"
 
 
 @pytest.fixture(scope="module")
-def xnx2(tmp_path_factory):
+def xnx2(kit, tmp_path_factory):
     """af_xnx2_1 built from the drawing code at test time (never a committed GDS)."""
     from afslice.cells import af_xnx2_1
     out = tmp_path_factory.mktemp("xnx2") / "af_xnx2_1.gds"
