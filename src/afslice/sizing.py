@@ -7,9 +7,9 @@ The cell registers its sizing groups and grid (SIZING in its module): each group
 devices of the hand schematic (views/spice/CELL.spice) and lists the widths it tries, one
 per device, from the kit's minimum width up. Widths above a device's largest single
 finger (finger_max, what fits a device row of the row template) are benched as two equal
-fingers. The chosen point must also be one the cell's drawing holds (WIDTH_MAX in its
-module): points beyond it are benched and listed, to show what they would buy, but not
-chosen.
+fingers. The chosen point must also be one the cell's drawing holds (misfit() in its
+module finds nothing): other points are benched and listed, to show what they would buy,
+but not chosen.
 
 So that the ranking holds after layout, each variant netlist carries an estimate of the
 layout's parasitics: diffusion areas and perimeters from the row template (a source/drain
@@ -351,11 +351,11 @@ def size(cell, work=None, progress=print):
     cap = kit["delay"] * DELAY_CAP
     sz.evaluate(grid, "grid")
     n_grid_ok = sum(p.ok_tt for p in sz.seen.values())
-    limits = getattr(sz.mod, "WIDTH_MAX", {})
+    misfit = getattr(sz.mod, "misfit", lambda w: None)
 
     def fits(p):
-        """The cell's drawing holds these widths (its WIDTH_MAX)."""
-        return all(v <= limits.get(k, float("inf")) + 1e-9 for k, v in p.widths.items())
+        """The cell's drawing holds these widths (its misfit() finds nothing)."""
+        return misfit(p.widths) is None
     sz.fits = fits
     # chosen: drawable first, then within the delay cap, then least PDP
     objective = lambda p: (not fits(p), p.delay > cap, p.pdp)      # noqa: E731
@@ -446,7 +446,8 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         "", "## Best points by delay", "", head, rule, *map(row, by_delay),
         "", "## Chosen", "", head, rule, row(chosen), "",
         "Chosen: among the points that hold at every corner and that the cell's drawing holds",
-        f"(WIDTH_MAX: {', '.join(f'{k[1:]} {v:g}' for k, v in getattr(mod, 'WIDTH_MAX', {}).items())} um),",
+        f"(WIDTH_MAX: {', '.join(f'{k[1:]} {v:g}' for k, v in getattr(mod, 'WIDTH_MAX', {}).items())} um;"
+        f" and the drawing's own rules, misfit() in src/afslice/cells/{cell}.py),",
         f"the least PDP of those whose estimated worst delay is within {DELAY_CAP:.2f}x the kit",
         f"pair's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
         "10 % for what it misses."

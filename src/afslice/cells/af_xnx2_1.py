@@ -44,13 +44,15 @@ PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
 WIDTHS = {"XPI": 0.825, "XNI": 0.42, "XP1": 0.825, "XP2": 0.775, "XN0": 0.42,
           "XN1": 0.47, "XN2": 0.47, "XP0": 0.63, "XPF": 0.42, "XNF": 0.42}
 
-# What this drawing can hold in one finger (um): the row plan's device rows (n 0.63,
-# p 0.825); narrower where a lane or a pad needs the room (see the module text):
-# PF's poly passes under S0's p diffusion (poly.4) and NF's below its pad lane; the lower
-# lane runs over the n strips of N0, NF, N1, N2 (single-licon strips only, < 0.63); G2's
-# pad stands between P0's strips (p li from 1.61 up, P0 <= 0.765).
+# What this drawing can hold in one finger (um), each drawn and DRC-clean at these values
+# (tests/test_drawing.py): the row plan's device rows (n 0.63, p 0.825), narrower where a
+# lane or a pad needs the room: PF's poly passes under S0's p diffusion (poly.4); NF's arm
+# runs above its own diffusion (poly.4) and below its band pad, at least a gate length
+# tall (poly.1a); the lower lane runs over the n strips of N0, NF, N1, N2 (single-licon
+# strips, < 0.63); chain 2's n diffusion stays under the kit's nsdm step at the cell's
+# right edge (nsd.5a); G2's pad stands between P0's strips (p li1 from 1.61 up).
 WIDTH_MAX = {"XPI": 0.825, "XNI": 0.63, "XP1": 0.825, "XP2": 0.825, "XN0": 0.58,
-             "XN1": 0.58, "XN2": 0.58, "XP0": 0.765, "XPF": 0.495, "XNF": 0.58}
+             "XN1": 0.575, "XN2": 0.575, "XP0": 0.765, "XPF": 0.495, "XNF": 0.515}
 
 # Sizing (afslice size, sizing.py): groups of the hand schematic's devices whose widths move
 # together, and the widths (um) each group tries, one per device, from the kit's minimum
@@ -138,12 +140,25 @@ def lanes():
 LOW = (_r(R.n_licon[0][1] + LI_ENC + LI_S), _r(R.n_licon[0][1] + LI_ENC + LI_S + LI_W))
 
 
+def misfit(w):
+    """Why this drawing cannot hold the widths W (um per device), or None if it can: each
+    at most its WIDTH_MAX, and S5's p strip (MP1's and MP2's drain) wide enough for two
+    licons, since the X lane lands on it at its track (tests/test_drawing.py draws the
+    extremes)."""
+    for k, v in w.items():
+        if v > WIDTH_MAX[k] + 1e-9:
+            return f"{k} {v:g} um is wider than this drawing holds ({WIDTH_MAX[k]:g})"
+    if max(w["XP1"], w["XP2"]) < TWO - 1e-9:
+        return f"XP1 or XP2 must be {TWO:g} um or more: the X lane lands on their shared strip"
+    return None
+
+
 def _geometry(w=None):
     """x of every strip, gate and pad (um), and the cell width."""
     w = dict(WIDTHS if w is None else w)
-    for k, v in w.items():
-        if v > WIDTH_MAX[k] + 1e-9:
-            raise ValueError(f"{k} = {v} um does not fit this drawing (max {WIDTH_MAX[k]})")
+    why = misfit(w)
+    if why:
+        raise ValueError(f"{NAME}: {why}")
     def sd(gk, sk):
         """Strip SK's centre to gate GK's: licon.11a, or, where the other device on the
         strip is wider in either row, room for that device's diffusion to stop poly.4 short

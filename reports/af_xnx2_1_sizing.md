@@ -55,7 +55,7 @@ Kit pair on the same bench (extracted xor2_1, xnor2_1, as one pair): worst delay
 | 0.825 | 0.42 | 0.825 | 0.775 | 0.42 | 0.47 | 0.47 | 0.63 | 0.42 | 0.42 | 198.5 | 4.79 | 9.54 | 0.951 | 2.844 | refine3 | yes |
 
 Chosen: among the points that hold at every corner and that the cell's drawing holds
-(WIDTH_MAX: PI 0.825, NI 0.63, P1 0.825, P2 0.825, N0 0.58, N1 0.58, N2 0.58, P0 0.765, PF 0.495, NF 0.58 um),
+(WIDTH_MAX: PI 0.825, NI 0.63, P1 0.825, P2 0.825, N0 0.58, N1 0.575, N2 0.575, P0 0.765, PF 0.495, NF 0.515 um; and the drawing's own rules, misfit() in src/afslice/cells/af_xnx2_1.py),
 the least PDP of those whose estimated worst delay is within 1.00x the kit
 pair's (154.5 ps): the target after layout is 1.10x, and the estimate leaves
 10 % for what it misses. No point that holds at every corner meets that delay, so this is the least PDP of all that hold. Estimated: delay 1.28x, PDP 0.52x the kit pair.
