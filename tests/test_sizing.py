@@ -210,10 +210,13 @@ def test_grid_groups_must_name_every_device_once_known():
 # --- the verdict on each benched point --------------------------------------------------------
 
 def _result(corner, margin, ok=True):
-    """A bench result whose one settled state sits MARGIN volts from its rail."""
+    """A bench result whose one settled state has X (expected low) MARGIN volts above
+    ground (exactly: no rounding from a subtraction), or, if not OK, at VDD."""
     from afslice.bench.transitions import BenchResult, State, Transition
-    return BenchResult(CELL, corner, 1.8, [Transition({}, {}, {("A", "X"): 100e-12})],
-                       [State(0.0, {}, {}, {}, ok, margin)], 1e-6, 2e-6)
+    vdd = 1.8
+    x = margin if ok else vdd
+    return BenchResult(CELL, corner, vdd, [Transition({}, {}, {("A", "X"): 100e-12})],
+                       [State(0.0, {}, {"X": x}, {"X": 0}, vdd)], 1e-6, 2e-6)
 
 
 @pytest.mark.parametrize("corner", ["tt", "fs"])

@@ -47,16 +47,11 @@ def write_report(cell, corner="tt"):
     mod = cells.get(cell)
     n_ours = transistors(so.extracted(cell, gds))
     rows = [_row(f"**{cell}** ({' and '.join(outs)})", mod.area(), n_ours, ours)]
-    total_area = total_n = 0
-    kit_runs = []
-    for kc in KIT_COMPARE.get(cell, ()):
-        spice = kitcells.extract_kit_cell(kc, b / kc)
-        r = run_bench(spice, kc, corner, b / f"bench_{kc}", kitcells.KIT_OUTPUTS[kc], buf=buf)
-        a, n = kit_area(kc), transistors(spice)
-        total_area += a
-        total_n += n
-        kit_runs.append(r)
-        rows.append(_row(kc.replace("sky130_fd_sc_hd__", "kit "), a, n, r))
+    kit = kitcells.bench_kit_cells(KIT_COMPARE.get(cell, ()), corner, b, buf)
+    total_area = sum(kit_area(kc) for kc, _, _ in kit)
+    total_n = sum(transistors(spice) for _, spice, _ in kit)
+    rows += [_row(kc.replace("sky130_fd_sc_hd__", "kit "), kit_area(kc), transistors(spice), r)
+             for kc, spice, r in kit]
     drc = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split()[0]}"
                     for k in results if k.startswith("drc."))
     sims = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split('swing margin ')[1].split(' (')[0]}"
@@ -101,21 +96,18 @@ def write_report(cell, corner="tt"):
         "|---|---|---|---|---|---|---|---|",
         *rows,
     ]
-    if total_area:
-        # the pair switches together on the same inputs: its delay is the slower cell's,
-        # its powers the sums of both
-        delay = max(r.worst_delay for r in kit_runs)
-        power = sum(r.power for r in kit_runs)
-        inp = sum(r.input_power for r in kit_runs)
+    if kit:
+        pair = kitcells.Pair.of(kit)
         lines += ["", f"The kit needs both cells for both outputs: {total_area:.2f} um², "
-                      f"{total_n} transistors, worst delay {delay * 1e12:.1f} ps, own power "
-                      f"{power * 1e6:.2f} uW, from drivers {inp * 1e6:.2f} uW, PDP "
-                      f"{delay * power * 1e15:.3f} fJ, PDP both {delay * (power + inp) * 1e15:.3f} fJ.",
+                      f"{total_n} transistors, worst delay {pair.delay * 1e12:.1f} ps, own power "
+                      f"{pair.power * 1e6:.2f} uW, from drivers {pair.input_power * 1e6:.2f} uW, PDP "
+                      f"{pair.pdp * 1e15:.3f} fJ, PDP both {pair.pdp_total * 1e15:.3f} fJ.",
                   "",
                   f"{cell} against that pair: area x{mod.area() / total_area:.2f}, "
-                  f"worst delay x{ours.worst_delay / delay:.2f}, own power x{ours.power / power:.2f}, "
-                  f"from drivers x{ours.input_power / inp:.2f}, PDP x{ours.pdp / (delay * power):.2f}, "
-                  f"PDP both x{ours.pdp_total / (delay * (power + inp)):.2f}."]
+                  f"worst delay x{ours.worst_delay / pair.delay:.2f}, "
+                  f"own power x{ours.power / pair.power:.2f}, "
+                  f"from drivers x{ours.input_power / pair.input_power:.2f}, "
+                  f"PDP x{ours.pdp / pair.pdp:.2f}, PDP both x{ours.pdp_total / pair.pdp_total:.2f}."]
     out = ROOT / "reports" / f"{cell}.md"
     write_atomic(out, "\n".join(lines) + "\n")
     return out

@@ -96,12 +96,22 @@ def verilog_truth(cell, inputs, outputs):
     return {o: fn(o) for o in outputs}
 
 
-def swing_margin_mv(cell):
-    """The swing margin the cell's datasheet promises, in mV."""
+def _datasheet_row(cell, name, example):
+    """The text of the datasheet's '| NAME | ... |' row; a one-line error naming the
+    datasheet if it or the row is missing (EXAMPLE shows the row the error asks for)."""
     ds = paths(cell)["datasheet"]
     if not ds.is_file():
         raise ToolError(f"{ds}: datasheet not found")
-    m = re.search(r"^\|\s*Swing margin\s*\|\s*([0-9.]+)\s*mV", ds.read_text(), re.M)
+    m = re.search(rf"^\|\s*{name}\s*\|([^|\n]*)\|", ds.read_text(), re.M)
+    if not m:
+        raise ToolError(f"{ds}: no '| {name} | {example} |' row")
+    return ds, m.group(1).strip()
+
+
+def swing_margin_mv(cell):
+    """The swing margin the cell's datasheet promises, in mV."""
+    ds, text = _datasheet_row(cell, "Swing margin", "N mV")
+    m = re.fullmatch(r"([0-9.]+)\s*mV", text)
     if not m:
         raise ToolError(f"{ds}: no '| Swing margin | N mV' row")
     return float(m.group(1))
@@ -114,14 +124,9 @@ def datasheet_corners(cell):
     """The corners the cell's datasheet lists as signed off, in its order: the sign-off
     simulates exactly these. Each one's temperature and supply must be the bench's own
     (ngspice.CORNERS), so the datasheet cannot promise a corner the check did not run."""
-    ds = paths(cell)["datasheet"]
-    if not ds.is_file():
-        raise ToolError(f"{ds}: datasheet not found")
-    m = re.search(r"^\|\s*Corners signed off\s*\|([^|\n]*)\|", ds.read_text(), re.M)
-    if not m:
-        raise ToolError(f"{ds}: no '| Corners signed off | tt 25 C 1.80 V, ... |' row")
+    ds, text = _datasheet_row(cell, "Corners signed off", "tt 25 C 1.80 V, ...")
     names = []
-    for entry in (e.strip() for e in m.group(1).split(",")):
+    for entry in (e.strip() for e in text.split(",")):
         e = _CORNER.fullmatch(entry)
         if not e:
             raise ToolError(f"{ds}: corner {entry!r} is not 'NAME T C V V'")
@@ -205,24 +210,13 @@ def bench_outputs(cell):
 
 
 def judge_sim(r, limit):
-    """The verdict on one corner's bench result R, from its sampled states alone: every
-    output on the side of VDD/2 the Verilog model expects, every delay measured, and every
-    output within LIMIT volts of its ideal rail, either way (an output pushed past a rail is
-    no cleaner than one short of it)."""
-    functional = bool(r.states) and not r.missing
-    margin = 0.0
-    for s in r.states:
-        for o, e in s.expect.items():
-            v = s.volts.get(o)
-            if v is None:
-                functional = False
-                continue
-            functional &= (v > r.vdd / 2) == bool(e)
-            margin = max(margin, abs((r.vdd if e else 0.0) - v))
+    """The verdict on one corner's bench result R (BenchResult.passes): every output on the
+    side of VDD/2 the Verilog model expects, every delay measured, and every output within
+    LIMIT volts of its ideal rail, either way."""
     worst = "none" if r.worst_delay is None else f"{r.worst_delay * 1e12:.1f} ps"
-    return Check(f"sim.{r.corner}", functional and margin <= limit,
-                 f"{'functional' if functional else 'WRONG LOGIC'}, swing margin "
-                 f"{margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}")
+    return Check(f"sim.{r.corner}", r.passes(limit),
+                 f"{'functional' if r.functional else 'WRONG LOGIC'}, swing margin "
+                 f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}")
 
 
 def _sim_parts(cell, pex, corners=None):

@@ -32,7 +32,8 @@ from pathlib import Path
 from . import BUILD, ROOT, cells
 from . import signoff as so
 from .bench import kitcells
-from .bench.transitions import run_benches
+from .bench.transitions import Energy, run_benches
+from .cells.row import MIN_WIDTH, finger_max
 from .tech.rules import d
 from .tools import ToolError, cores, write_atomic
 
@@ -143,7 +144,7 @@ def n_fingers(kind, w):
     finger_max, two equal fingers up to twice that; None if neither fits (a two-finger
     width under twice the minimum would give fingers the models do not cover)."""
     for n in (1, 2):
-        if n * min_width(kind) - 1e-9 <= w <= n * finger_max(kind) + 1e-9:
+        if n * MIN_WIDTH[kind] - 1e-9 <= w <= n * finger_max(kind) + 1e-9:
             return n
     return None
 
@@ -152,8 +153,8 @@ def _drawable(devices, widths, where):
     for x in devices:
         if n_fingers(x.kind, widths[x.name]) is None:
             raise ToolError(f"{where}: {x.name} width {widths[x.name]:g} um cannot be drawn "
-                            f"(one finger {min_width(x.kind):g}-{finger_max(x.kind):g} um, "
-                            f"two {2 * min_width(x.kind):g}-{2 * finger_max(x.kind):g} um)")
+                            f"(one finger {MIN_WIDTH[x.kind]:g}-{finger_max(x.kind):g} um, "
+                            f"two {2 * MIN_WIDTH[x.kind]:g}-{2 * finger_max(x.kind):g} um)")
 
 
 def variant(cell, devices, widths, caps, path):
@@ -181,14 +182,8 @@ def variant(cell, devices, widths, caps, path):
     return path
 
 
-def finger_max(kind):
-    """Largest single-finger width (um) a device row of the row template holds."""
-    from .cells.row import finger_max as fm
-    return fm(kind)
-
-
 @dataclass
-class Point:
+class Point(Energy):
     widths: dict                      # device -> um
     delay: float = None               # s, worst at tt
     power: float = None               # W, own supply at tt
@@ -197,14 +192,6 @@ class Point:
     corners: dict = field(default_factory=dict)   # corner -> (ok, swing margin V)
     checked: bool = False             # benched at every corner besides tt
     source: str = "grid"
-
-    @property
-    def pdp(self):
-        return self.delay * self.power
-
-    @property
-    def pdp_total(self):
-        return self.delay * (self.power + self.input_power)
 
     @property
     def key(self):
@@ -274,7 +261,7 @@ class Sizer:
         with ThreadPoolExecutor(max_workers=cores()) as ex:
             for k, (corner, pts, results) in enumerate(ex.map(lambda a: one(*a), jobs), start=1):
                 for pt, r in zip(pts, results):
-                    ok = r.functional and not r.swing_failures(self.limit)
+                    ok = r.passes(self.limit)
                     if corner == "tt":
                         pt.ok_tt = ok
                         pt.delay, pt.power, pt.input_power = r.worst_delay, r.power, r.input_power
@@ -335,11 +322,6 @@ class Sizer:
         return best
 
 
-def min_width(kind):
-    from .cells.row import MIN_WIDTH
-    return MIN_WIDTH[kind]
-
-
 def size(cell, work=None, progress=print):
     """Run the sweep and the refinement; write reports/CELL_sizing.md; return the chosen point."""
     work = Path(work or BUILD / cell / "size")
@@ -348,7 +330,7 @@ def size(cell, work=None, progress=print):
     progress(f"{cell}: grid of {len(grid)} points, {len(sz.corners) + 1} corners, "
              f"{cores()} parallel ngspice runs of up to {BATCH} copies")
     kit = kit_reference(cell, sz)
-    cap = kit["delay"] * DELAY_CAP
+    cap = kit.delay * DELAY_CAP
     sz.evaluate(grid, "grid")
     n_grid_ok = sum(p.ok_tt for p in sz.seen.values())
     misfit = getattr(sz.mod, "misfit", lambda w: None)
@@ -377,18 +359,13 @@ DELAY_CAP = 1.0
 
 
 def kit_reference(cell, sz):
-    """The kit cells the report compares CELL with, Magic-extracted, on the same bench at tt:
-    as one pair (their delay the slower one's, their power the sum)."""
+    """The kit cells the report compares CELL with, Magic-extracted, on the same bench at tt,
+    as one pair (kitcells.Pair)."""
     from .report import KIT_COMPARE
-    rs = []
-    for kc in KIT_COMPARE.get(cell, ()):
-        spice = kitcells.extract_kit_cell(kc, sz.work / kc)
-        rs += run_benches([(spice, kc)], "tt", sz.work / f"bench_{kc}", kitcells.KIT_OUTPUTS[kc],
-                          buf=sz.buf)
-    if not rs:
+    benched = kitcells.bench_kit_cells(KIT_COMPARE.get(cell, ()), "tt", sz.work, sz.buf)
+    if not benched:
         raise ToolError(f"{cell}: no kit cells registered to compare with")
-    return {"delay": max(r.worst_delay for r in rs), "power": sum(r.power for r in rs),
-            "input_power": sum(r.input_power for r in rs), "cells": KIT_COMPARE[cell]}
+    return kitcells.Pair.of(benched)
 
 
 def report_path(cell):
@@ -407,7 +384,7 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
                 + f" | {p.delay * 1e12:.1f} | {p.power * 1e6:.2f} | {p.input_power * 1e6:.2f}"
                 f" | {p.pdp * 1e15:.3f} | {p.pdp_total * 1e15:.3f} | {p.source}"
                 f" | {'yes' if sz.fits(p) else 'no'} |")
-    kpdp = kit["delay"] * kit["power"]
+    kpdp = kit.pdp
     n_valid = sum(p.valid for p in sz.seen.values())
     n_rejected = sum(1 for p in sz.seen.values() if p.corners and not p.valid) + \
         sum(1 for p in sz.seen.values() if not p.ok_tt)
@@ -415,7 +392,7 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
                        f"{'; '.join('/'.join(f'{v:.3g}' for v in (w if isinstance(w, tuple) else (w,))) for w in ws)} |"
                        for g, (d, ws) in mod.SIZING.items())
     fingers = ", ".join(f"{k} {finger_max(k)} um" for k in ("n", "p"))
-    cap_ps = kit["delay"] * DELAY_CAP * 1e12
+    cap_ps = kit.delay * DELAY_CAP * 1e12
     lines = [
         f"# {cell}: sizing for minimum PDP",
         "",
@@ -438,9 +415,9 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         f"{', '.join(['tt'] + sz.corners)} is rejected, not ranked ({n_rejected} rejected; corners "
         f"are checked in rank order, {n_valid} points checked and held at all).",
         "",
-        f"Kit pair on the same bench (extracted {', '.join(k.replace('sky130_fd_sc_hd__', '') for k in kit['cells'])}, "
-        f"as one pair): worst delay {kit['delay'] * 1e12:.1f} ps, own power {kit['power'] * 1e6:.2f} uW, "
-        f"from drivers {kit['input_power'] * 1e6:.2f} uW, PDP {kpdp * 1e15:.3f} fJ.",
+        f"Kit pair on the same bench (extracted {', '.join(k.replace('sky130_fd_sc_hd__', '') for k in kit.cells)}, "
+        f"as one pair): worst delay {kit.delay * 1e12:.1f} ps, own power {kit.power * 1e6:.2f} uW, "
+        f"from drivers {kit.input_power * 1e6:.2f} uW, PDP {kpdp * 1e15:.3f} fJ.",
         "",
         "## Best points by PDP (own supply)", "", head, rule, *map(row, by_pdp),
         "", "## Best points by delay", "", head, rule, *map(row, by_delay),
@@ -452,10 +429,10 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         f"pair's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
         "10 % for what it misses."
         # the objective falls back to the least PDP when no point meets the cap: say so
-        + ("" if chosen.delay <= kit["delay"] * DELAY_CAP else
+        + ("" if chosen.delay <= kit.delay * DELAY_CAP else
            " No point that holds at every corner meets that delay, so this is the least PDP"
            " of all that hold.")
-        + f" Estimated: delay {chosen.delay / kit['delay']:.2f}x, PDP {chosen.pdp / kpdp:.2f}x"
+        + f" Estimated: delay {chosen.delay / kit.delay:.2f}x, PDP {chosen.pdp / kpdp:.2f}x"
         " the kit pair.",
         "",
         ("The drawing (WIDTHS in the cell's module, and the hand schematic, which LVS holds to"

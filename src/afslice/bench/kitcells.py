@@ -4,10 +4,12 @@ The kit's SPICE netlists carry no wiring or diffusion parasitics (TOOLCHAIN.md: 
 faster than the Liberty), so the cells we compare against are extracted from the kit
 GDS exactly as ours are. Everything lands in a build folder, never in git.
 """
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..layout import load_cell
 from ..tools import kit_view, magic
+from .transitions import Energy, run_bench
 
 # kit cell -> its outputs as Verilog-model functions of (A, B)
 KIT_OUTPUTS = {
@@ -26,3 +28,31 @@ def extract_kit_cell(cell, rundir):
     # Cell.write keeps the cell and its children only: a small file Magic reads quickly
     top.write(str(gds))
     return magic.extract(gds, cell, rundir, parasitics=True)
+
+
+def bench_kit_cells(names, corner, work, buf):
+    """Each kit cell of NAMES extracted as above and benched at CORNER on the paper's bench
+    with BUF as driver and load: [(cell, extracted spice, BenchResult)]."""
+    work = Path(work)
+    out = []
+    for kc in names:
+        spice = extract_kit_cell(kc, work / kc)
+        out.append((kc, spice, run_bench(spice, kc, corner, work / f"bench_{kc}",
+                                         KIT_OUTPUTS[kc], buf=buf)))
+    return out
+
+
+@dataclass
+class Pair(Energy):
+    """Kit cells that switch together on the same inputs (xor2_1 and xnor2_1 give what one
+    af_xnx2_1 gives), as one: the slower cell's delay, the sum of their powers."""
+    cells: tuple
+    delay: float
+    power: float
+    input_power: float
+
+    @classmethod
+    def of(cls, benched):
+        rs = [r for _, _, r in benched]
+        return cls(tuple(c for c, _, _ in benched), max(r.worst_delay for r in rs),
+                   sum(r.power for r in rs), sum(r.input_power for r in rs))

@@ -63,8 +63,21 @@ class State:
     inputs: dict             # {"A": 0, "B": 1}
     volts: dict              # {"X": 1.79, ...}
     expect: dict             # Verilog-model value per output
-    ok: bool                 # every output on the expected side of VDD/2
-    margin: float            # worst |V - ideal rail| over the outputs, V
+    vdd: float               # V, the corner's supply
+
+    @property
+    def ok(self):
+        """Every output sampled, on the side of VDD/2 the Verilog model expects."""
+        return all(o in self.volts and (self.volts[o] > self.vdd / 2) == bool(e)
+                   for o, e in self.expect.items())
+
+    @property
+    def margin(self):
+        """Worst distance of a sampled output from its ideal rail, either way (V): a
+        floating output coupled below ground (or above VDD) is no cleaner than one that
+        stopped short of the rail."""
+        return max((abs((self.vdd if e else 0.0) - self.volts[o])
+                    for o, e in self.expect.items() if o in self.volts), default=0.0)
 
 
 @dataclass
@@ -75,8 +88,23 @@ class Transition:
     missing: list = field(default_factory=list)   # (input, output) ngspice could not measure
 
 
+class Energy:
+    """The two PDPs of anything with a worst DELAY (s), its own supply POWER and the power
+    it draws through its input pins INPUT_POWER (W): the paper's, from its own supply, and
+    one counting both. The paper's PDP flatters pass-transistor cells, whose inputs carry
+    part of the output charge."""
+
+    @property
+    def pdp(self):
+        return None if self.delay is None else self.delay * self.power
+
+    @property
+    def pdp_total(self):
+        return None if self.delay is None else self.delay * (self.power + self.input_power)
+
+
 @dataclass
-class BenchResult:
+class BenchResult(Energy):
     cell: str
     corner: str
     vdd: float
@@ -92,19 +120,12 @@ class BenchResult:
         return max(d) if d else None
 
     @property
-    def pdp(self):
-        return None if self.worst_delay is None else self.worst_delay * self.power
-
-    @property
-    def pdp_total(self):
-        """PDP counting the DUT's own supply and what it draws through its inputs. The
-        paper's PDP (own supply only) flatters pass-transistor cells, whose inputs carry
-        part of the output charge."""
-        return None if self.worst_delay is None else self.worst_delay * (self.power + self.input_power)
+    def delay(self):
+        return self.worst_delay
 
     @property
     def swing_margin(self):
-        return max(s.margin for s in self.states)
+        return max((s.margin for s in self.states), default=0.0)
 
     @property
     def missing(self):
@@ -112,11 +133,17 @@ class BenchResult:
 
     @property
     def functional(self):
-        return all(s.ok for s in self.states) and not self.missing
+        """Every state sampled and right, every delay measured."""
+        return bool(self.states) and all(s.ok for s in self.states) and not self.missing
 
     def swing_failures(self, limit):
         """States whose outputs sit further than LIMIT volts from their rail."""
         return [s for s in self.states if s.margin > limit]
+
+    def passes(self, limit):
+        """The verdict sign-off and sizing give a result: functional, and every output
+        within LIMIT volts of its rail."""
+        return self.functional and not self.swing_failures(limit)
 
 
 def _bits(state, inputs):
@@ -197,7 +224,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
 
 
 def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
-    """Write the DUT copies into RUNDIR and return (deck text, sequence, vdd).
+    """Write the DUT copies into RUNDIR and return (deck text, vdd).
 
     DUTS: [(netlist, cell), ...], each benched as its own copy in one deck, so the models
     load once for all of them (loading is most of a small bench's time). Copy 0 is the
@@ -216,20 +243,19 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
         _renamed_copy(buf, BUF, rundir / buf_inc, buf_sub)
     # connect the buffers by pin name too: an extracted buf_1 has another pin order
     buf_pins = subckt_pins(buf or kit_spice(), BUF)
-    names = (duts[0][1],) if len(duts) == 1 else (f"{len(duts)} netlists",)
-    lines = [f"* 12-transition bench for {names[0]} at {corner}",
-             f'.lib "{model_lib()}" {section}',
-             f'.include "{buf_inc}"',
-             f".temp {temp}"]
-    lines += _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)
+    what = duts[0][1] if len(duts) == 1 else f"{len(duts)} netlists"
+    head = [f"* 12-transition bench for {what} at {corner}",
+            f'.lib "{model_lib()}" {section}',
+            f'.include "{buf_inc}"',
+            f".temp {temp}"]
+    body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)
     for k, ((netlist, cell), p) in enumerate(zip(duts, pins), start=1):
         sub = f"{DUT}{k}"
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
-        lines.insert(3, f'.include "dut{k}.spice"')
-        lines += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
-    lines.append(f".tran 5p {STATE_TIME * len(SEQUENCE):.4g}")
-    lines.append(".end")
-    return "\n".join(lines) + "\n", SEQUENCE, vdd
+        head.append(f'.include "dut{k}.spice"')
+        body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
+    body += [f".tran 5p {STATE_TIME * len(SEQUENCE):.4g}", ".end"]
+    return "\n".join(head + body) + "\n", vdd
 
 
 def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
@@ -240,18 +266,13 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
     states = []
     for j, st in enumerate(SEQUENCE):
         bits = _bits(st, inputs)
-        volts, expect, margin, ok = {}, {}, 0.0, True
+        volts, expect = {}, {}
         for o, f in outputs.items():
             key = f"v_{j}_{o.lower()}{s}"
             if key not in meas:
                 raise ToolError(f"{log}: ngspice did not sample {o} in state {j}")
-            v, e = meas[key], f(*[bits[q] for q in inputs])
-            volts[o], expect[o] = v, e
-            ok &= (v > vdd / 2) == bool(e)
-            # distance from the ideal rail either way: a floating output coupled below
-            # ground (or above VDD) is no cleaner than one that stopped short of the rail
-            margin = max(margin, abs((vdd if e else 0.0) - v))
-        states.append(State((j + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, ok, margin))
+            volts[o], expect[o] = meas[key], f(*[bits[q] for q in inputs])
+        states.append(State((j + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, vdd))
     transitions = []
     for j in range(1, len(SEQUENCE)):
         a, b = _bits(SEQUENCE[j - 1], inputs), _bits(SEQUENCE[j], inputs)
@@ -279,7 +300,7 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}. A DUT is connected by pin
     name, so the pin order of its .subckt line does not matter."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
-    deck, _, vdd = build_deck(duts, corner, rundir, outputs, inputs, buf)
+    deck, vdd = build_deck(duts, corner, rundir, outputs, inputs, buf)
     meas = simulate(deck, rundir, name)
     log = Path(rundir) / f"{name}.log"
     return [_result(meas, k, c, corner, vdd, inputs, outputs, log)
@@ -296,4 +317,4 @@ def check_function(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), sw
     """Functional and swing check alone: returns (passed, result). SWING_LIMIT is a fraction
     of VDD; a state fails when an output sits further than that from its ideal rail."""
     r = run_bench(netlist, cell, corner, rundir, outputs, inputs, buf)
-    return r.functional and not r.swing_failures(swing_limit * r.vdd), r
+    return r.passes(swing_limit * r.vdd), r

@@ -34,7 +34,7 @@ from ..tech import layers as L
 from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
-from .row import HEIGHT, R, RAIL_HALF, SITE, frame
+from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
 
 NAME = "af_xnx2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
@@ -228,7 +228,8 @@ def build(w=None):
         x0, x1 = span(gk)
         g(L.DIFF, x0, ND0, x1, ND0 + ngate(gk))
         g(L.DIFF, x0, PD1 - pgate(gk), x1, PD1)
-        if ND0 + ngate(gk) + d("impl_encl_diff") > 1.015 + 1e-9:
+        # nsdm must rise over this n diffusion where the kit's edge step is too low (psd.5a)
+        if ND0 + ngate(gk) + d("impl_encl_diff") > NSDM_EDGE_TOP + 1e-9:
             n_islands.append((x0, x1))
     notch_x = x["LP"] + H + d("polylicon_to_psdm")
     # PF's pad: licon.14 below the lowest p diffusion it is near (S0's, PF's own width)

@@ -13,11 +13,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ..cells.row import RAIL_HALF
 from ..layout import cell_box, load_cell, region
 from ..tech import layers as L
 from ..tools import ToolError, pdk_root
 
-RAIL_HALF = 0.24
 
 
 def kit_met1():
