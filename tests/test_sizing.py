@@ -372,3 +372,17 @@ def test_size_report_and_command_line(run):
     printed = re.fullmatch(r"af_xnx2_1: chosen widths \(um\) (.*)", lines[-2]).group(1)
     assert {k: float(v) for k, v in (kv.split() for kv in printed.split(", "))} == chosen.widths
     assert lines[-1] == f"af_xnx2_1: {run['path']}"
+
+
+def test_choice_prefers_drawable_then_the_delay_cap_then_pdp():
+    """The chosen point's rank at the delay cap: a point at the cap or 1 fs under it is
+    within (the least PDP of those wins), 1 fs over it ranks after them however low its
+    PDP; a point the drawing cannot hold ranks last however good."""
+    cap = 154.5e-12
+    pts = {"over": sizing.Point({}, cap + 1e-15, 1e-6, 0.0),       # least PDP, just over
+           "at": sizing.Point({}, cap, 5e-6, 0.0),
+           "under": sizing.Point({}, cap - 1e-15, 6e-6, 0.0),
+           "undrawable": sizing.Point({"undrawable": 1}, 100e-12, 1e-7, 0.0)}
+    key = sizing.choice_key(cap, lambda p: "undrawable" not in p.widths)
+    order = sorted(pts, key=lambda n: key(pts[n]))
+    assert order == ["at", "under", "over", "undrawable"]

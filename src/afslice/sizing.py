@@ -322,6 +322,12 @@ class Sizer:
         return best
 
 
+def choice_key(cap, fits):
+    """Rank for choosing: points the drawing holds (FITS) first, then those whose worst
+    delay is within CAP (s; at the cap counts as within), then the least PDP."""
+    return lambda p: (not fits(p), p.delay > cap, p.pdp)
+
+
 def size(cell, work=None, progress=print):
     """Run the sweep and the refinement; write reports/CELL_sizing.md; return the chosen point."""
     work = Path(work or BUILD / cell / "size")
@@ -339,8 +345,7 @@ def size(cell, work=None, progress=print):
         """The cell's drawing holds these widths (its misfit() finds nothing)."""
         return misfit(p.widths) is None
     sz.fits = fits
-    # chosen: drawable first, then within the delay cap, then least PDP
-    objective = lambda p: (not fits(p), p.delay > cap, p.pdp)      # noqa: E731
+    objective = choice_key(cap, fits)
     starts = sz.ranked(objective, REFINE_FROM)
     if not starts:
         raise ToolError(f"{cell}: no grid point works at every corner")
