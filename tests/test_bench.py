@@ -64,3 +64,18 @@ def test_bad_input_is_refused(kit, tmp_path):
     with pytest.raises(ToolError, match="unknown corner"):
         tb.run_bench(SCHEMATIC, "af_xnx2_1", "xx", tmp_path, XNX)
     assert not list(tmp_path.iterdir()), "a refused run wrote files"
+
+
+def test_kit_pair_takes_the_slower_delay_and_both_powers():
+    """The kit pair the report and the sizing compare with: the slower cell's worst delay
+    (a min given for a max would take the faster), the sums of both powers."""
+    from types import SimpleNamespace as R
+    from afslice.bench.kitcells import Pair
+    a = R(worst_delay=154.5e-12, power=6.05e-6, input_power=4.96e-6)
+    b = R(worst_delay=129.5e-12, power=5.84e-6, input_power=5.16e-6)
+    p = Pair.of([("xor", None, a), ("xnor", None, b)])
+    assert p.cells == ("xor", "xnor")
+    assert p.delay == a.worst_delay and p.delay != b.worst_delay
+    assert p.power == pytest.approx(11.89e-6) and p.input_power == pytest.approx(10.12e-6)
+    assert p.pdp == pytest.approx(154.5e-12 * 11.89e-6)
+    assert p.pdp_total == pytest.approx(154.5e-12 * (11.89e-6 + 10.12e-6))
