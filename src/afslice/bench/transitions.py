@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import ToolError
-from ..tools.ngspice import CORNERS, kit_spice, model_lib, simulate
+from ..tools.ngspice import CORNERS, fet_models, kit_spice, simulate
 
 STATE_TIME = 2e-9       # seconds per input state
 EDGE = 50e-12           # PWL source rise/fall time
@@ -233,7 +233,7 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
     BUF: a netlist holding sky130_fd_sc_hd__buf_1 for drivers and loads (e.g. the kit
     cell extracted by kitcells.extract_kit_cell); default the kit's SPICE netlist."""
     pins = [_check_dut(n, c, corner, outputs, inputs) for n, c in duts]
-    section, temp, vdd = CORNERS[corner]
+    _, temp, vdd = CORNERS[corner]
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     if buf is None:
@@ -244,8 +244,7 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
     # connect the buffers by pin name too: an extracted buf_1 has another pin order
     buf_pins = subckt_pins(buf or kit_spice(), BUF)
     what = duts[0][1] if len(duts) == 1 else f"{len(duts)} netlists"
-    head = [f"* 12-transition bench for {what} at {corner}",
-            f'.lib "{model_lib()}" {section}',
+    head = [f"* 12-transition bench for {what} at {corner}"] + fet_models(corner) + [
             f'.include "{buf_inc}"',
             f".temp {temp}"]
     body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)

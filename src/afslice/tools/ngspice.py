@@ -24,6 +24,38 @@ def model_lib():
     return pdk_root() / "libs.tech/combined/sky130.lib.spice"
 
 
+# The files of a corner section that the MOSFETs need: its .param lines, the FET, resistor
+# and capacitor parameter sets (models_global reads the latter two) and the FET models.
+# The section's legacy discrete models (corners/*, rescap/*: RF devices, vpp caps, SONOS)
+# take 5 s of the 5.2 s ngspice spends loading the whole section, and the standard cells
+# use none of them; the FET models and their results are the same files, bit for bit
+# (an inverter's delays and charge agree to every printed digit).
+_FET_FILES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+
+
+def fet_models(corner):
+    """Deck lines loading CORNER's MOSFET models from the kit's combined model lib: its
+    section for CORNER, keeping the .param lines and the FET files (see _FET_FILES)."""
+    lib = model_lib()
+    section = CORNERS[corner][0]
+    try:
+        text = lib.read_text()
+    except OSError as e:
+        raise ToolError(f"{lib}: cannot read the model lib ({e.strerror})") from None
+    m = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl {section}\s*$", text, re.M | re.S)
+    if not m:
+        raise ToolError(f"{lib}: no .lib {section} section")
+    out = []
+    for line in m.group(1).splitlines():
+        if line.startswith(".param"):
+            out.append(line)
+        elif line.startswith(".include") and _FET_FILES.search(line.split()[1]):
+            out.append(f".include {lib.parent / line.split()[1]}")
+    if not any("models_fet" in l for l in out):
+        raise ToolError(f"{lib}: section {section} includes no FET models")
+    return out
+
+
 def kit_spice():
     return kit_view("spice")
 
