@@ -7,7 +7,7 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS  ?= af_xnx2_1
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff block test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block test fixtures clean
 all: signoff reports
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -24,16 +24,21 @@ gds: venv
 signoff: venv
 	for c in $(CELLS); do $(AFSLICE) signoff $$c || exit 1; done
 
-# reports/CELL.md beside the kit's cells; needs a sign-off run first
-reports: signoff
+# reports/CELL.md beside the kit's cells (needs a sign-off run first), and the
+# characteriser run on kit cells against the kit's Liberty (reports/characteriser_vs_kit.md)
+reports: signoff kitchar
 	for c in $(CELLS); do $(AFSLICE) report $$c || exit 1; done
+kitchar: venv
+	$(AFSLICE) kitchar
 
 # Regenerate the committed views from the layout (the sign-off checks they still match).
 views: lef lib contacts
 lef: venv
 	for c in $(CELLS); do $(AFSLICE) lef $$c || exit 1; done
+# every cell at tt, ss and ff (views/lib/afslice__*.lib) and the Verilog views' specify
+# delays from tt; docs/liberty.md says how
 lib: venv
-	$(AFSLICE) lib $(CELLS)
+	$(AFSLICE) lib
 contacts: venv
 	for c in $(CELLS); do $(AFSLICE) contacts $$c || exit 1; done
 
@@ -47,6 +52,11 @@ size: venv
 bench-signoff: venv
 	@for c in $(CELLS); do t0=$$(date +%s.%N); $(AFSLICE) signoff $$c --skip block > /dev/null || exit 1; \
 	  t1=$$(date +%s.%N); $(PYTHON) -c "print(f'$$c: cell-level sign-off {$$t1 - $$t0:.1f} s wall on $$(nproc) cores')"; done
+
+# Benchmark (not a test): core-seconds of the characterisation per cell per corner (target
+# 60 for a 2-input cell at one corner, 7x7 tables and power); README states the figure.
+bench-char: venv
+	$(AFSLICE) bench-char $(CELLS)
 
 # the parity block alone: flow, merged-GDS sign-off, simulation
 block: venv

@@ -4,14 +4,18 @@
   afslice signoff CELL [--skip S]  every check, one line each; exit 1 on any failure
   afslice report CELL              reports/CELL.md beside the kit's xor2_1 and xnor2_1
   afslice lef CELL                 write views/lef/CELL.lef from the layout
-  afslice lib [CELL ...]           characterise views/lib/afslice__tt_025C_1v80.lib
+  afslice lib                      characterise every cell: views/lib/afslice__{tt,ss,ff}*.lib
+                                   and the Verilog views' specify delays (docs/liberty.md)
+  afslice bench-char [CELL ...]    core-seconds of the characterisation per cell per corner
+  afslice kitchar                  the characteriser on kit cells against the kit's Liberty
+                                   -> reports/characteriser_vs_kit.md
   afslice contacts CELL            write reports/CELL_contacts.md (single contacts)
   afslice size CELL                transistor sizing for minimum PDP -> reports/CELL_sizing.md
 """
 import argparse
 import sys
 
-from . import cells, signoff as so
+from . import BUILD, cells, signoff as so
 from .tools import ToolError
 
 
@@ -48,16 +52,26 @@ def cmd_lef(a):
 
 
 def cmd_lib(a):
-    from .views.liberty import characterise
-    names = a.cells or sorted(cells.CELLS)
-    if len(names) != 1:
-        raise ToolError("lib: one cell per library file for now")
-    cell = names[0]
-    gds = so.build_gds(cell)
-    pex = so.extracted(cell, gds, parasitics=True)
-    area = cells.get(cell).area()
-    out = characterise(pex, cell, area, so.paths(cell)["build"] / "lib", so.LIB)
-    print(f"{cell}: {out}")
+    from .views.char import write_libraries
+
+    def done(d):
+        print(f"{d.cell} {d.corner}: characterised", flush=True)
+    for out in write_libraries(BUILD / "lib", report=done):
+        print(out)
+
+
+def cmd_bench_char(a):
+    from .views.char import bench
+    bench(a.cells or sorted(cells.CELLS), BUILD / "bench-char",
+          out=lambda line: print(line, flush=True))
+
+
+def cmd_kitchar(a):
+    from .qa import charvskit
+    c = charvskit.run(BUILD / "kitchar", report=lambda d: print(f"{d.cell} {d.corner}: characterised", flush=True))
+    # a report, like `afslice report`: the tests gate it (tests/test_charvskit.py), and a
+    # gate it does not meet is listed in UNMET.md
+    print(f"{charvskit.REPORT} ({'PASS' if c.ok else 'FAIL'}, {len(c.failures)} failures)")
 
 
 def cmd_contacts(a):
@@ -87,11 +101,14 @@ def main(argv=None):
     for name, fn in (("report", cmd_report), ("lef", cmd_lef), ("contacts", cmd_contacts),
                      ("size", cmd_size)):
         p = sub.add_parser(name); p.add_argument("cell"); p.set_defaults(fn=fn)
-    p = sub.add_parser("lib"); p.add_argument("cells", nargs="*"); p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("lib"); p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("kitchar"); p.set_defaults(fn=cmd_kitchar)
+    p = sub.add_parser("bench-char"); p.add_argument("cells", nargs="*"); p.set_defaults(fn=cmd_bench_char)
     a = ap.parse_args(argv)
     try:
-        if getattr(a, "cell", None):
-            cells.get(a.cell)
+        for name in [getattr(a, "cell", None)] + (getattr(a, "cells", None) or []):
+            if name:
+                cells.get(name)
         return a.fn(a) or 0
     except ToolError as e:
         print(f"afslice: {e}", file=sys.stderr)

@@ -12,7 +12,6 @@ import functools
 import json
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -22,8 +21,6 @@ from . import cells
 from .arrange import arrangements
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS
-
-LIB = VIEWS / "lib" / "afslice__tt_025C_1v80.lib"
 
 
 @dataclass
@@ -60,40 +57,12 @@ def build_gds(cell, out=None):
     return out
 
 
-def verilog_truth(cell, inputs, outputs):
-    """Truth table of the cell's Verilog view, by simulating it in Icarus: the bench's
-    expectations come from the model users simulate, not from a second Python copy."""
+def model(cell):
+    """The cell's Verilog view, simulated in Icarus over every input state (views/logic.py):
+    the benches' expectations come from the model users simulate."""
+    from .views.logic import read_model
     p = paths(cell)
-    d = p["build"] / "verilog"
-    d.mkdir(parents=True, exist_ok=True)
-    n = len(inputs)
-    ports = ", ".join(f".{q}({q})" for q in inputs + outputs)
-    tb = d / "tb.v"
-    tb.write_text(
-        "module tb;\n"
-        f"  reg {', '.join(inputs)};\n  wire {', '.join(outputs)};\n"
-        f"  {cell} dut({ports});\n  integer k;\n  initial begin\n"
-        f"    for (k = 0; k < {2 ** n}; k = k + 1) begin\n"
-        f"      {{{', '.join(inputs)}}} = k; #1;\n"
-        f"      $display(\"T %0d {' '.join(['%b'] * len(outputs))}\", k, {', '.join(outputs)});\n"
-        "    end\n  end\nendmodule\n")
-    for cmd in (["iverilog", "-o", "tb.vvp", str(p["verilog"]), "tb.v"], ["vvp", "-n", "tb.vvp"]):
-        r = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
-        if r.returncode:
-            raise ToolError(f"{p['verilog']}: {cmd[0]} failed: {(r.stderr or r.stdout).strip()[:200]}")
-    table = {}
-    for m in re.finditer(r"^T (\d+) ([01x z]+)$", r.stdout, re.M):
-        vals = m.group(2).split()
-        if any(v not in "01" for v in vals):
-            raise ToolError(f"{p['verilog']}: output {vals} is not 0/1 for input {m.group(1)}")
-        table[int(m.group(1))] = [int(v) for v in vals]
-    if len(table) != 2 ** n:
-        raise ToolError(f"{p['verilog']}: the model gave {len(table)} of {2 ** n} input states")
-
-    def fn(o):
-        i = outputs.index(o)
-        return lambda *bits: table[int("".join(str(b) for b in bits), 2)][i]
-    return {o: fn(o) for o in outputs}
+    return read_model(p["verilog"], cell, p["build"] / "verilog")
 
 
 def _datasheet_row(cell, name, example):
@@ -203,10 +172,8 @@ def check_contacts(cell, gds):
 
 
 def bench_outputs(cell):
-    mod = cells.get(cell)
-    ins = [k for k, v in mod.PINS.items() if v == "input"]
-    outs = [k for k, v in mod.PINS.items() if v == "output"]
-    return ins, verilog_truth(cell, ins, outs)
+    m = model(cell)
+    return list(m.inputs), {o: (lambda *bits, o=o: m.value(o, bits)) for o in m.outputs}
 
 
 def judge_sim(r, limit):
@@ -249,14 +216,24 @@ def check_lef(cell, gds):
     return [Check("lef", ok, "matches the layout" if ok else "; ".join(diff + off)[:200])]
 
 
-def check_liberty(cell, gds, pex=None):
-    from .views.liberty import check_point, read_with_sta
+def _liberty_parts(cell, pex):
+    """Per corner file: OpenSTA reads it, and one bench re-run at the middle input
+    transition matches its tables (views/char.rebench)."""
+    from .views import char, liberty
+    target = char.cell_target(cell, pex)
     b = paths(cell)["build"]
-    ok_sta = read_with_sta(LIB, b / "sta")
-    pc = check_point(LIB, pex or extracted(cell, gds, parasitics=True), cell, b / "lib_point")
-    return [Check("liberty.sta", ok_sta, "OpenSTA reads it" if ok_sta else f"OpenSTA rejects {LIB.name}"),
-            Check("liberty.arc", pc.ok, f"{pc.what}: table {pc.table * 1000:.1f} ps, "
-                  f"re-simulated {pc.simulated * 1000:.1f} ps")]
+
+    def one(corner):
+        lib = liberty.lib_path(char.CORNER_NAMES[corner])
+        if not lib.is_file():
+            raise ToolError(f"{lib}: committed Liberty missing (afslice lib)")
+        ok_sta = liberty.read_with_sta(lib, b / f"sta_{corner}")
+        bad = char.row_mismatches(lib, char.rebench(target, corner, b / f"lib_{corner}"))
+        return [Check(f"liberty.{corner}", ok_sta and not bad,
+                      ("OpenSTA reads it" if ok_sta else f"OpenSTA rejects {lib.name}")
+                      + (", middle row re-simulated within 1 % or 0.5 ps" if not bad
+                         else f"; {len(bad)} entries differ: {bad[0]}"))]
+    return [functools.partial(one, c) for c in char.LIB_CORNERS]
 
 
 def check_kit_copy(cell, gds):
@@ -316,13 +293,13 @@ def _in_thread(step, cell, gds):
 def _parts(step, cell, gds, pex):
     """STEP's independent runs, each a callable returning its Checks. What they share is
     made here, in the calling thread, once: the DRC arrangements, the Magic extraction
-    with parasitic C (PEX(), cached) and the Verilog truth table."""
+    with parasitic C (PEX(), cached) and the Verilog model."""
     if step == "drc":
         return _drc_parts(cell, gds)
     if step == "sim":
         return _sim_parts(cell, pex)
     if step == "liberty":
-        return [functools.partial(check_liberty, cell, gds, pex())]
+        return _liberty_parts(cell, pex())
     return [functools.partial(check_lvs, cell, gds)]          # lvs
 
 

@@ -16,5 +16,14 @@ module af_xnx2_1 (
 );
     assign X  = A ^ B;
     assign XN = ~(A ^ B);
+    // specify: written by `afslice lib` from afslice__tt_025C_1v80.lib, input transition 0.122474 ns,
+    // load 0.00620138 pF (index 4 and 4 of 7); ns, worst over the arc's senses
+    specify
+        (A => X) = (0.160, 0.190);
+        (A => XN) = (0.266, 0.106);
+        (B => X) = (0.160, 0.219);
+        (B => XN) = (0.298, 0.110);
+    endspecify
+    // end specify
 endmodule
 `endcelldefine

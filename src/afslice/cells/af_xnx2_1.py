@@ -38,6 +38,8 @@ from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
 
 NAME = "af_xnx2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
+# The kit cell of the same function and drive: the Liberty tables use its indices.
+KIT_INDEX = "sky130_fd_sc_hd__xor2_1"
 
 # Device widths (um), the chosen point of reports/af_xnx2_1_sizing.md. The hand schematic
 # (views/spice/af_xnx2_1.spice) states the same widths on its own; LVS compares the two.

@@ -1,261 +1,153 @@
-"""Liberty view of af_xnx2_1: our own ngspice benches, a small NLDM table, an OpenSTA check.
-
-Conventions follow the kit's sky130_fd_sc_hd__tt_025C_1v80.lib: ns / pF / nW / V units,
-delay at 50 % in to 50 % out, slews 20-80 % with slew_derate_from_library 1.0 (the table
-holds the measured 20-80 % time and the input index is a 20-80 % time too), and an XOR
-output written as the kit writes xor2_1: per related pin one positive_unate and one
-negative_unate combinational group, no `when`.
-
-Bench: each input is an ideal linear ramp whose 20-80 % time is the table's transition
-(full swing takes transition / 0.6). The measured output carries the table load; the
-other output carries the smallest table load. One deck per (output, transition, load)
-walks all eight input events, so every arc of that point comes from one run.
-Note: A and B drive the outputs through pass transistors, so an ideal source flatters the
-delays and the input charge depends on the output load (see pin_capacitance below).
+"""Liberty files of the library: the writer (one file per corner, every cell), a parser,
+file-to-file comparison and an OpenSTA read. How the figures are made: docs/liberty.md and
+views/char.py.
 """
 import re
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..bench.transitions import subckt_pins as bench_pins
-from ..tools import ToolError, cores, run, write_atomic
-from ..tools.ngspice import CORNERS, model_lib, simulate
+from .. import ROOT, VIEWS
+from ..tools import ToolError, run, write_atomic
+from ..tools.ngspice import CORNERS
 
-CORNER = "tt"
 LIB_NAME = "afslice"
-CORNER_NAME = "tt_025C_1v80"
-# A 3 x 3 subset of the kit's own 7-point indices (ns, pF).
-SLEWS = (0.0100000000, 0.1224745000, 1.5000000000)
-LOADS = (0.0005000000, 0.0062013820, 0.0332277400)
-OUTPUTS = ("X", "XN")
-INPUTS = ("A", "B")
-FUNCTIONS = {"X": "(A&!B) | (!A&B)", "XN": "(!A&!B) | (A&B)"}  # the kit's xor2/xnor2 syntax
-
-# Input states (A, B) visited in order; every step flips one input, and the eight steps
-# cover each input rising and falling with the other input at 0 and at 1.
-STATES = ((0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0))
-
-# 5p moved 20-80 % slews of the 10 ps-input column by up to 1.2 % against 1p; 1p costs
-# little here because loading the models dominates each run.
-TRAN_STEP = "1p"
-SETTLE = 0.05     # an output must end each step within 5 % of its rail
+TIMING_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+SENSES = ("positive_unate", "negative_unate")
 
 
-def _vdd():
-    return CORNERS[CORNER][2]
-
-
-def subckt_pins(netlist, cell):
-    """Pin names of CELL in order, from its .subckt line; every pin the benches drive."""
-    pins = bench_pins(netlist, cell)
-    need = set(INPUTS) | set(OUTPUTS) | {"VGND", "VNB", "VPB", "VPWR"}
-    if need - set(pins):
-        raise ToolError(f"{netlist}: .subckt {cell} lacks pins {sorted(need - set(pins))}")
-    return pins
-
-
-# ---------------------------------------------------------------- benches
-
-def _events():
-    """[(index, pin, edge 'rise'/'fall', other input value, {output: edge})] for STATES."""
-    ev = []
-    for k, (s0, s1) in enumerate(zip(STATES, STATES[1:])):
-        pin = "A" if s0[0] != s1[0] else "B"
-        val = s1[INPUTS.index(pin)]
-        other = s1[1 - INPUTS.index(pin)]
-        x1 = s1[0] ^ s1[1]
-        ev.append((k, pin, "rise" if val else "fall", other,
-                   {"X": "rise" if x1 else "fall", "XN": "fall" if x1 else "rise"}))
-    return ev
-
-
-def _period(slew):
-    # long enough for the slowest output edge at the largest load to settle
-    return 2 * slew / 0.6 + 2.0
-
-
-def _pwl(values, ramp, period):
-    pts = [(0.0, values[0])]
-    for k, (v0, v1) in enumerate(zip(values, values[1:])):
-        if v0 != v1:
-            t0 = (k + 1) * period
-            pts += [(t0, v0), (t0 + ramp, v1)]
-    return " ".join(f"{t:.6g}n {v * _vdd():.4g}" for t, v in pts)
-
-
-def _header(netlist, cell):
-    model, temp, vdd = CORNERS[CORNER]
-    pins = subckt_pins(netlist, cell)
-    return [f"* afslice Liberty bench for {cell}",
-            f".lib {model_lib()} {model}",
-            f".include {Path(netlist).resolve()}",
-            f".temp {temp}",
-            ".option num_threads=1",
-            f"VVPWR VPWR 0 {vdd}", f"VVPB VPB 0 {vdd}", "VVGND VGND 0 0", "VVNB VNB 0 0",
-            f"XDUT {' '.join(pins)} {cell}"]
-
-
-def timing_deck(netlist, cell, output, slew, load):
-    """Deck measuring every event's delay and slew on OUTPUT, plus each input's charge."""
-    vdd = _vdd()
-    ramp = slew / 0.6  # 20-80 % time = slew
-    per = _period(slew)
-    other_out = OUTPUTS[1 - OUTPUTS.index(output)]
-    lines = _header(netlist, cell)
-    for i, pin in enumerate(INPUTS):
-        lines.append(f"V{pin} {pin} 0 PWL({_pwl([s[i] for s in STATES], ramp, per)})")
-    lines += [f"CL {output} 0 {load}p", f"CO {other_out} 0 {LOADS[0]}p"]
-    lines.append(f".tran {TRAN_STEP} {len(STATES) * per}n")
-    for k, pin, edge, _, outs in _events():
-        t0 = (k + 1) * per
-        oe = outs[output].upper()
-        td = f"TD={t0}n"
-        lines += [
-            f".meas tran d{k} TRIG v({pin}) VAL={vdd / 2} {td} {edge.upper()}=1 "
-            f"TARG v({output}) VAL={vdd / 2} {td} {oe}=1",
-            f".meas tran s{k} TRIG v({output}) VAL={vdd * (0.2 if oe == 'RISE' else 0.8)} {td} {oe}=1 "
-            f"TARG v({output}) VAL={vdd * (0.8 if oe == 'RISE' else 0.2)} {td} {oe}=1",
-            f".meas tran q{k} INTEG i(V{pin}) FROM={t0}n TO={t0 + per * 0.95}n",
-            f".meas tran e{k} FIND v({output}) AT={t0 + per * 0.98}n",
-        ]
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def leakage_deck(netlist, cell):
-    """Deck holding each input state and averaging every source's current."""
-    # ngspice's default gmin (1e-12 S across every junction) leaked 15x the devices' own
-    # current in state 00; 1e-15 and 1e-18 agree within 2 %.
-    lines = _header(netlist, cell) + [".option gmin=1e-15"]
-    per = 10.0
-    states = STATES[:4]
-    for i, pin in enumerate(INPUTS):
-        lines.append(f"V{pin} {pin} 0 PWL({_pwl([s[i] for s in states], 0.1, per)})")
-    lines.append(f".tran 50p {len(states) * per}n")
-    for k, _ in enumerate(states):
-        a, b = k * per + 0.7 * per, k * per + 0.95 * per
-        for src in ("VVPWR", "VVPB", "VA", "VB"):
-            lines.append(f".meas tran i{k}_{src.lower()} AVG i({src}) FROM={a}n TO={b}n")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def _run(job):
-    kind, netlist, cell, args, rundir = job
-    deck = timing_deck(netlist, cell, *args) if kind == "timing" else leakage_deck(netlist, cell)
-    return job, simulate(deck, rundir, "bench")
-
-
-def _need(meas, key, rundir):
-    if key not in meas:
-        raise ToolError(f"{Path(rundir) / 'bench.log'}: measurement {key} failed")
-    return meas[key]
-
-
-def _timing_point(meas, rundir, output):
-    """{(pin, sense, table): value ns} and {(pin, edge): charge C} from one timing run."""
-    vdd = _vdd()
-    tab, charge = {}, {}
-    for k, pin, edge, other, outs in _events():
-        end = _need(meas, f"e{k}", rundir)
-        rail = vdd if outs[output] == "rise" else 0.0
-        if abs(end - rail) > SETTLE * vdd:
-            raise ToolError(f"{Path(rundir) / 'bench.log'}: {output} did not settle after "
-                            f"{pin} {edge} ({end:.3f} V)")
-        sense = "positive_unate" if edge == outs[output] else "negative_unate"
-        oe = outs[output]
-        tab[(pin, sense, f"cell_{oe}")] = _need(meas, f"d{k}", rundir) * 1e9
-        tab[(pin, sense, f"{oe}_transition")] = _need(meas, f"s{k}", rundir) * 1e9
-        # charge the input source delivers, as capacitance in pF; sign-free
-        charge[(pin, edge, other)] = abs(_need(meas, f"q{k}", rundir)) / vdd * 1e12
-    return tab, charge
-
-
-def _jobs(netlist, cell, rundir):
-    jobs = [("timing", str(netlist), cell, (o, s, c), str(Path(rundir) / f"{o}_s{i}_c{j}"))
-            for o in OUTPUTS for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS)]
-    jobs.append(("leakage", str(netlist), cell, (), str(Path(rundir) / "leakage")))
-    return jobs
-
-
-def simulate_all(netlist, cell, rundir, jobs=None):
-    """Run every bench in parallel (one folder and one ngspice thread per job)."""
-    work = _jobs(netlist, cell, rundir)
-    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
-        return list(pool.map(_run, work))
-
-
-# ---------------------------------------------------------------- tables
-
-def build_tables(results):
-    """Turn the raw runs into the figures the Liberty file carries."""
-    vdd = _vdd()
-    timing = {}   # (output, pin, sense, table) -> 3x3 list
-    charges = {}  # (pin, edge) -> [C] over other-input states, smallest-load runs
-    leak = {}
-    for (kind, _, _, args, rundir), meas in results:
-        if kind == "leakage":
-            for k, (a, b) in enumerate(STATES[:4]):
-                # power each source delivers, nW (a source's current is positive inward)
-                p = sum(-_need(meas, f"i{k}_{s}", rundir) * v for s, v in
-                        (("vvpwr", vdd), ("vvpb", vdd), ("va", a * vdd), ("vb", b * vdd)))
-                leak[(a, b)] = p * 1e9
-            continue
-        output, slew, load = args
-        i, j = SLEWS.index(slew), LOADS.index(load)
-        tab, charge = _timing_point(meas, rundir, output)
-        for (pin, sense, name), v in tab.items():
-            t = timing.setdefault((output, pin, sense, name), [[None] * 3 for _ in range(3)])
-            t[i][j] = v
-        # Pin capacitance: the pass transistors let the input charge the outputs, so it
-        # depends on their load; take it with both outputs at the smallest table load and
-        # the middle transition, worst over the other input's state (as a characteriser
-        # measures with a nominal load).
-        if j == 0 and i == 1 and output == OUTPUTS[0]:
-            for (pin, edge, _), c in charge.items():
-                charges.setdefault((pin, edge), []).append(c)
-    caps = {pin: {e: max(charges[(pin, e)]) for e in ("rise", "fall")} for pin in INPUTS}
-    return {"timing": timing, "caps": caps, "leakage": leak}
-
-
-def characterise(netlist, cell, area, rundir, out, jobs=None):
-    """Characterise CELL from NETLIST at tt_025C_1v80 and write the Liberty file OUT
-    (only once every run succeeded); return OUT."""
-    data = build_tables(simulate_all(netlist, cell, rundir, jobs))
-    write_liberty(out, cell, area, data, netlist)
-    return Path(out)
+def lib_path(corner_name):
+    """views/lib/afslice__CORNER.lib, CORNER as the kit names it (tt_025C_1v80)."""
+    return VIEWS / "lib" / f"{LIB_NAME}__{corner_name}.lib"
 
 
 # ---------------------------------------------------------------- writer
+
+HEADER = """/* afslice standard cells, {corner_name}: characterised by afslice (docs/liberty.md) from
+   each cell's Magic extraction with parasitic C, ngspice, the kit's {models} FET models.
+   Delay 50 % in to 50 % out; transition 20-80 %, stored as measured; inputs are ideal
+   linear ramps (full swing in transition / 0.6). Tables on the indices of the kit cell
+   of the same drive. Timing: the worst over the side states of the arc's sense.
+   Internal power (pJ per event): the energy VPWR and VPB deliver during the event, less
+   1/2 C V^2 for the load C of each output that switched (the switching power a power
+   tool books on that net). An event that switches n outputs books on each an equal
+   share (1/n) of its energy at the smallest loads plus what its own load changes, so
+   adding the internal power of every output that toggled counts the event once.
+   Mean over side states. Energy a pass-transistor input carries from its driver to the
+   load is the driver's, outside these tables (such a rise_power can be negative).
+   Leakage: DC operating point per input state, power of every source above ground;
+   cell_leakage_power is the mean over the states. */"""
+
 
 def _f(v):
     return f"{v:.10f}"
 
 
-def _table(name, template, rows, ind):
-    body = ", \\\n".join(f'{ind}           "{", ".join(_f(v) for v in r)}"' for r in rows)
+def _values(rows, ind):
+    body = ", \\\n".join(f'{ind}    "{", ".join(_f(v) for v in r)}"' for r in rows)
+    return f"{ind}values({body.lstrip()});"
+
+
+def _table(name, template, idx, rows, ind):
     return [f'{ind}{name} ("{template}") {{',
-            f'{ind}    index_1("{", ".join(_f(s) for s in SLEWS)}");',
-            f'{ind}    index_2("{", ".join(_f(c) for c in LOADS)}");',
-            f"{ind}    values({body.lstrip()});",
-            f"{ind}}}"]
+            f'{ind}    index_1("{", ".join(_f(s) for s in idx.slews)}");',
+            f'{ind}    index_2("{", ".join(_f(c) for c in idx.loads)}");',
+            _values(rows, ind + "    "), f"{ind}}}"]
 
 
-def _shown(netlist):
-    """Repository-relative path when the netlist is inside the repository."""
-    p = Path(netlist).resolve()
-    root = Path(__file__).resolve().parents[3]
-    return str(p.relative_to(root)) if p.is_relative_to(root) else str(p)
+def _shown(path):
+    """Repository-relative path when the file is inside the repository."""
+    p = Path(path).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
-def liberty_text(cell, area, data, netlist):
-    _, temp, vdd = CORNERS[CORNER]
-    tpl = "del_1_3_3"
-    # provenance: the regeneration test re-characterises from this same netlist
-    L = [f"/* netlist: {_shown(netlist)} */",
-         f'library ("{LIB_NAME}__{CORNER_NAME}") {{',
+def _when(inputs, state):
+    return "&".join(("" if b else "!") + p for p, b in zip(inputs, state))
+
+
+def _cell(d):
+    m = d.model
+    I = " " * 8
+    L = [f"    /* netlist: {_shown(d.netlist)} */", f'    cell ("{d.cell}") {{']
+    for state in sorted(d.leakage):
+        L += [f"{I}leakage_power () {{", f"{I}    value : {_f(d.leakage[state])};",
+              f'{I}    when : "{_when(m.inputs, state)}";', f"{I}}}"]
+    L += [f"{I}area : {_f(d.area)};",
+          f'{I}cell_footprint : "{d.cell.rsplit("_", 1)[0]}";',
+          f"{I}cell_leakage_power : {_f(sum(d.leakage.values()) / len(d.leakage))};"]
+    for name, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                      ("VPWR", "primary_power")):
+        L += [f'{I}pg_pin ("{name}") {{', f'{I}    pg_type : "{typ}";']
+        if typ in ("pwell", "nwell"):
+            L.append(f'{I}    physical_connection : "device_layer";')
+        else:
+            L.append(f'{I}    related_bias_pin : "{"VNB" if name == "VGND" else "VPB"}";')
+        L += [f'{I}    voltage_name : "{name}";', f"{I}}}"]
+    first = d.idx[m.outputs[0]]     # input pins' power: by input transition, index_1
+    for pin in sorted(m.inputs + m.outputs):
+        J = I + "    "
+        L.append(f'{I}pin ("{pin}") {{')
+        if pin in m.inputs:
+            c = d.caps[pin]
+            L += [f"{J}capacitance : {_f((c['rise'] + c['fall']) / 2)};",
+                  f'{J}direction : "input";', f"{J}fall_capacitance : {_f(c['fall'])};"]
+            if pin in d.pin_power:
+                L.append(f"{J}internal_power () {{")
+                for name in ("fall_power", "rise_power"):
+                    vals = d.pin_power[pin].get(name)
+                    if vals is None:
+                        continue
+                    L += [f'{J}    {name} ("power_inputs_1") {{',
+                          f'{J}        index_1("{", ".join(_f(s) for s in first.slews)}");',
+                          _values([vals], J + "        "), f"{J}    }}"]
+                L.append(f"{J}}}")
+            L += [f"{J}max_transition : {_f(_limit([d]))};", f'{J}related_ground_pin : "VGND";',
+                  f'{J}related_power_pin : "VPWR";', f"{J}rise_capacitance : {_f(c['rise'])};"]
+        else:
+            L += [f'{J}direction : "output";', f'{J}function : "{m.function(pin)}";']
+            for rel in m.inputs:
+                if (pin, rel) not in d.power:
+                    continue
+                p = d.power[(pin, rel)]
+                L += [f"{J}internal_power () {{"]
+                L += _table("fall_power", "power_outputs_1", d.idx[pin], p["fall_power"], J + "    ")
+                L += [f'{J}    related_pin : "{rel}";']
+                L += _table("rise_power", "power_outputs_1", d.idx[pin], p["rise_power"], J + "    ")
+                L.append(f"{J}}}")
+            L += [f"{J}max_capacitance : {_f(d.max_capacitance(pin))};",
+                  f"{J}max_transition : {_f(_limit([d]))};",
+                  f'{J}power_down_function : "(!VPWR + VGND)";',
+                  f'{J}related_ground_pin : "VGND";', f'{J}related_power_pin : "VPWR";']
+            for rel in m.inputs:
+                for sense in SENSES:
+                    tabs = d.timing.get((pin, rel, sense))
+                    if tabs is None:
+                        continue
+                    L.append(f"{J}timing () {{")
+                    for name in TIMING_TABLES:
+                        L += _table(name, "del_1_7_7", d.idx[pin], tabs[name], J + "    ")
+                        if name == "fall_transition":
+                            L.append(f'{J}    related_pin : "{rel}";')
+                    L += [f'{J}    timing_sense : "{sense}";',
+                          f'{J}    timing_type : "combinational";', f"{J}}}"]
+        L.append(f"{I}}}")
+    L.append("    }")
+    return L
+
+
+def _limit(datas):
+    """The one max_transition every pin of the library carries (the kit's default)."""
+    limits = {i.max_transition for d in datas for i in d.idx.values()}
+    if len(limits) != 1:
+        raise ToolError(f"the cells' indices disagree on default_max_transition: {sorted(limits)}")
+    return limits.pop()
+
+
+def library_text(corner, corner_name, datas):
+    models, temp, vdd = CORNERS[corner]
+    name = f"{LIB_NAME}__{corner_name}"
+    L = [HEADER.format(corner_name=corner_name, models=models),
+         f'library ("{name}") {{',
          '    technology("cmos");',
          '    delay_model : "table_lookup";',
          '    bus_naming_style : "%s[%d]";',
@@ -270,20 +162,30 @@ def liberty_text(cell, area, data, netlist):
          '    default_fanout_load : 1.0000000000;',
          '    default_inout_pin_cap : 0.0000000000;',
          '    default_input_pin_cap : 0.0000000000;',
-         '    default_max_transition : 1.5000000000;',
+         f'    default_max_transition : {_f(_limit(datas))};',
          '    default_output_pin_cap : 0.0000000000;',
-         f'    default_operating_conditions : "{CORNER_NAME}";',
-         f'    operating_conditions ("{CORNER_NAME}") {{',
+         f'    default_operating_conditions : "{corner_name}";',
+         f'    operating_conditions ("{corner_name}") {{',
          f'        voltage : {_f(vdd)};',
          '        process : 1.0000000000;',
          f'        temperature : {_f(temp)};',
          '        tree_type : "balanced_tree";',
          '    }',
-         f'    lu_table_template ("{tpl}") {{',
+         '    power_lut_template ("power_inputs_1") {',
+         '        variable_1 : "input_transition_time";',
+         '        index_1("1, 2, 3, 4, 5, 6, 7");',
+         '    }',
+         '    power_lut_template ("power_outputs_1") {',
+         '        variable_1 : "input_transition_time";',
+         '        variable_2 : "total_output_net_capacitance";',
+         '        index_1("1, 2, 3, 4, 5, 6, 7");',
+         '        index_2("1, 2, 3, 4, 5, 6, 7");',
+         '    }',
+         '    lu_table_template ("del_1_7_7") {',
          '        variable_1 : "input_net_transition";',
          '        variable_2 : "total_output_net_capacitance";',
-         '        index_1("1, 2, 3");',
-         '        index_2("1, 2, 3");',
+         '        index_1("1, 2, 3, 4, 5, 6, 7");',
+         '        index_2("1, 2, 3, 4, 5, 6, 7");',
          '    }',
          '    voltage_map("VGND", 0.0000000000);',
          '    voltage_map("VNB", 0.0000000000);',
@@ -300,71 +202,27 @@ def liberty_text(cell, area, data, netlist):
          '    slew_lower_threshold_pct_fall : 20.000000000;',
          '    slew_lower_threshold_pct_rise : 20.000000000;',
          '    slew_upper_threshold_pct_fall : 80.000000000;',
-         '    slew_upper_threshold_pct_rise : 80.000000000;',
-         f'    cell ("{cell}") {{']
-    leak = data["leakage"]
-    for (a, b), p in sorted(leak.items()):
-        when = "&".join(("" if v else "!") + n for n, v in (("A", a), ("B", b)))
-        L += ["        leakage_power () {", f"            value : {_f(p)};",
-              f'            when : "{when}";', "        }"]
-    L += [f"        area : {_f(area)};",
-          f'        cell_footprint : "{cell.rsplit("_", 1)[0]}";',
-          # states are equally likely: the mean, as the kit's cell_leakage_power is
-          f"        cell_leakage_power : {_f(sum(leak.values()) / len(leak))};"]
-    for name, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                      ("VPWR", "primary_power")):
-        L += [f'        pg_pin ("{name}") {{', f'            pg_type : "{typ}";']
-        if typ in ("pwell", "nwell"):
-            L.append('            physical_connection : "device_layer";')
-        else:
-            L.append(f'            related_bias_pin : "{"VNB" if name == "VGND" else "VPB"}";')
-        L += [f'            voltage_name : "{name}";', "        }"]
-    for pin in INPUTS:
-        c = data["caps"][pin]
-        L += [f'        pin ("{pin}") {{',
-              f"            capacitance : {_f(max(c.values()))};",
-              '            direction : "input";',
-              f"            fall_capacitance : {_f(c['fall'])};",
-              "            max_transition : 1.5000000000;",
-              '            related_ground_pin : "VGND";',
-              '            related_power_pin : "VPWR";',
-              f"            rise_capacitance : {_f(c['rise'])};",
-              "        }"]
-    for out in OUTPUTS:
-        L += [f'        pin ("{out}") {{',
-              '            direction : "output";',
-              f'            function : "{FUNCTIONS[out]}";',
-              # only characterised up to the table's largest load
-              f"            max_capacitance : {_f(LOADS[-1])};",
-              '            power_down_function : "(!VPWR + VGND)";',
-              '            related_ground_pin : "VGND";',
-              '            related_power_pin : "VPWR";']
-        for pin in INPUTS:
-            for sense in ("positive_unate", "negative_unate"):
-                L.append("            timing () {")
-                for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
-                    L += _table(name, tpl, data["timing"][(out, pin, sense, name)], " " * 16)
-                L += [f'                related_pin : "{pin}";',
-                      f'                timing_sense : "{sense}";',
-                      '                timing_type : "combinational";',
-                      "            }"]
-        L.append("        }")
-    L += ["    }", "}"]
+         '    slew_upper_threshold_pct_rise : 80.000000000;']
+    for d in sorted(datas, key=lambda d: d.cell):
+        L += _cell(d)
+    L.append("}")
     return "\n".join(L) + "\n"
 
 
-def write_liberty(path, cell, area, data, netlist):
+def write_library(path, corner, corner_name, datas):
     """Write atomically: a failed run leaves the previous file as it was."""
-    write_atomic(path, liberty_text(cell, area, data, netlist))
+    write_atomic(path, library_text(corner, corner_name, datas))
+    return Path(path)
 
 
-def source_netlist(lib_path):
-    """The netlist a Liberty file written here was characterised from."""
-    m = re.match(r"/\* netlist: (.+?) \*/", Path(lib_path).read_text())
+def source_netlist(lib_path, cell):
+    """The netlist CELL of a Liberty file written here was characterised from."""
+    text = Path(lib_path).read_text()
+    m = re.search(rf'/\* netlist: (.+?) \*/\s*cell \("{re.escape(cell)}"\)', text)
     if not m:
-        raise ToolError(f"{lib_path}: no netlist provenance line")
+        raise ToolError(f"{lib_path}: no netlist provenance line for {cell}")
     p = Path(m.group(1))
-    return p if p.is_absolute() else Path(__file__).resolve().parents[3] / p
+    return p if p.is_absolute() else ROOT / p
 
 
 # ---------------------------------------------------------------- parser
@@ -402,11 +260,36 @@ def _tokens(text, path):
     return out
 
 
-def parse_liberty(path):
-    """Parse a Liberty file into nested Groups; ToolError naming PATH on corrupt input."""
+def _cell_blocks(text, path, cells):
+    """TEXT cut to the library header and the groups of CELLS only: the kit's Liberty is
+    13 MB, of which a comparison needs a few cells."""
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not first:
+        raise ToolError(f"{path}: corrupt Liberty: no cell group")
+    parts = [text[:first.start()]]
+    for cell in cells:
+        m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+        if not m:
+            raise ToolError(f"{path}: no cell {cell}")
+        depth, i = 1, m.end()
+        while depth and i < len(text):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        if depth:
+            raise ToolError(f"{path}: corrupt Liberty: cell {cell} is not closed")
+        parts.append(text[m.start():i])
+    return "\n".join(parts) + "\n}\n"
+
+
+def parse_liberty(path, cells=None):
+    """Parse a Liberty file into nested Groups (only the groups of CELLS, when given);
+    ToolError naming PATH on corrupt input."""
     path = Path(path)
     try:
-        toks = _tokens(path.read_text(), path)
+        text = path.read_text()
+        if cells is not None:
+            text = _cell_blocks(text, path, cells)
+        toks = _tokens(text, path)
     except (OSError, UnicodeDecodeError) as e:
         raise ToolError(f"{path}: cannot read Liberty ({e})") from None
     i = 0
@@ -521,47 +404,25 @@ def figures(lib_path):
     return out
 
 
-def compare_libs(new, ref, rel=0.01, abs_time=0.0005):
-    """Differences between two Liberty files: every figure within REL or ABS_TIME ns
-    (the absolute allowance only for timing tables). Returns a list of messages."""
+def compare_libs(new, ref, rel=0.01, abs_time=0.0005, abs_energy=0.00005):
+    """Differences between two Liberty files: every figure within REL, or ABS_TIME ns in a
+    timing table, or ABS_ENERGY pJ in an internal-power table (the 1/2 C V^2 taken off
+    leaves values through zero; 0.05 fJ is the characteriser's resolution at the smallest
+    load, 5 % of its 1/2 C V^2). Returns a list of messages."""
     a, b = figures(new), figures(ref)
     msgs = [f"missing in {new}: {k}" for k in b.keys() - a.keys()]
     msgs += [f"extra in {new}: {k}" for k in a.keys() - b.keys()]
-    timing = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    floor = {t: abs_time for t in TIMING_TABLES} | {"rise_power": abs_energy, "fall_power": abs_energy}
     for k in sorted(a.keys() & b.keys(), key=repr):
         x, y = a[k], b[k]
-        is_time = k[1] == "values" and k[0] and k[0][-1][0][0] in timing
-        tol = max(rel * abs(y), abs_time if is_time else 0.0)
+        table = k[0][-1][0][0] if k[1] == "values" and k[0] else None
+        tol = max(rel * abs(y), floor.get(table, 0.0))
         if abs(x - y) > tol:
             msgs.append(f"{k}: {x} vs {y}")
     return msgs
 
 
-# ---------------------------------------------------------------- checks
-
-@dataclass
-class PointCheck:
-    ok: bool
-    table: float
-    simulated: float
-    what: str
-
-
-def check_point(lib_path, netlist, cell, rundir, output="X", related="A",
-                sense="positive_unate", table="cell_rise", i=1, j=1):
-    """Re-simulate one table entry and compare: fails beyond max(5 %, 2 ps)."""
-    tabs = arc_tables(lib_path)
-    key = (cell, output, related, sense, table)
-    if key not in tabs:
-        raise ToolError(f"{lib_path}: no {table} table for {related}->{output} {sense}")
-    idx1, idx2, rows = tabs[key]
-    job = ("timing", str(netlist), cell, (output, idx1[i], idx2[j]), str(rundir))
-    (_, meas) = _run(job)
-    sim = _timing_point(meas, rundir, output)[0][(related, sense, table)]
-    want = rows[i][j]
-    ok = abs(sim - want) <= max(0.05 * abs(want), 0.002)
-    return PointCheck(ok, want, sim, f"{cell} {related}->{output} {sense} {table}[{i}][{j}]")
-
+# ---------------------------------------------------------------- OpenSTA
 
 def read_with_sta(lib_path, rundir):
     """OpenSTA reads the library and lists its cells; True when it finds one or more."""

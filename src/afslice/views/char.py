@@ -1,0 +1,501 @@
+"""Liberty characterisation of any combinational cell: the conventions are docs/liberty.md.
+
+The cell's Verilog model gives the pins, functions, arcs and the walk of input events
+(views/logic.py); the kit's Liberty of the same corner gives the 7 x 7 indices of the cell's
+drive reference. Each ngspice run loads the corner's FET models once and walks every
+event of one input transition on seven copies of the cell, one per table load, with the
+measured output at that load; the leakage is one .op over a copy per input state.
+"""
+import re
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..bench.transitions import subckt_pins
+from ..tools import ToolError, cores, pdk_root, KIT_LIB
+from ..tools.ngspice import CORNERS, fet_models, simulate
+from . import liberty
+
+# corner -> the kit's name for it (its Liberty file's suffix)
+CORNER_NAMES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+MID = 3              # index position of the tables' middle point (index 4 of 7)
+SETTLED = 0.01       # every output ends each event within 1 % of the supply of its rail
+# First settling time after each input ramp, doubled while an output has not settled. A
+# rerun costs a whole run and idling costs little (100 ps steps), so start long: af_xnx2_1
+# at ss needs 12-24 ns at the largest load (its minimum feedback PMOS restores XN's weak
+# level): starting at 3 ns cost 2.4x the core-seconds of starting at 8 (two reruns).
+SETTLE_NS = 8.0
+TRIES = 4
+# Step control, measured against a 1 ps fixed-step run of the same deck at 0.01, 0.12 and
+# 1.5 ns input transitions over the 7 loads: delays and transitions within 0.2 %, energies
+# within 0.012 x 1/2 C V^2 of the point's load, at a fifth of the 1 ps run's cost. The
+# energy needs the tight trtol: at 0.1 the same netlist with its capacitors listed in
+# another order (Magic writes them in no fixed order) moved energies by up to 0.48 x
+# 1/2 C V^2, at 0.02 by 0.003 (delays did not move); ngspice's defaults (trtol 7, reltol
+# 1e-3) with a 20 ps cap were 5 % off in delay.
+TRAN_OPTIONS = ".option reltol=1e-4 trtol=0.02"
+TMAX = "100p"
+# Leakage: ngspice's default gmin (1e-12 S across every junction) leaks 100x the devices'
+# own current in some states; 1e-15 and 1e-18 agree within 0.3 % but in the smallest state.
+GMIN = "1e-18"
+SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+
+
+def kit_lib_path(corner):
+    return pdk_root() / "libs.ref" / KIT_LIB / "lib" / f"{KIT_LIB}__{CORNER_NAMES[corner]}.lib"
+
+
+@dataclass
+class Indices:
+    slews: list          # index_1, ns
+    loads: list          # index_2, pF
+    max_transition: float  # the kit library's default_max_transition, ns
+
+
+def kit_indices(kit_cell, corner):
+    """{output pin: Indices} of KIT_CELL: each output's first cell_rise table's 7 x 7
+    indices (the kit sizes the loads per output: fa_1's SUM and COUT differ) and the
+    library's default_max_transition, from the kit's Liberty of CORNER."""
+    path = kit_lib_path(corner)
+    lib = liberty.parse_liberty(path, cells=[kit_cell])
+    out = {}
+    try:
+        for pin in lib.find("cell", kit_cell)[0].find("pin"):
+            for t in pin.find("timing")[:1]:
+                g = t.find("cell_rise")[0]
+                out[pin.args[0]] = Indices(liberty.numbers(g.attrs["index_1"][0]),
+                                           liberty.numbers(g.attrs["index_2"][0]),
+                                           float(lib.attrs["default_max_transition"]))
+    except (KeyError, IndexError, ValueError) as e:
+        raise ToolError(f"{path}: corrupt Liberty for {kit_cell} ({e!r})") from None
+    if not out:
+        raise ToolError(f"{path}: {kit_cell} has no timing table")
+    return out
+
+
+def indices_for(model, kit_cell, corner):
+    """{our output: Indices}: the kit cell's output of the same name, else its first."""
+    kit = kit_indices(kit_cell, corner)
+    return {o: kit.get(o, kit[sorted(kit)[0]]) for o in model.outputs}
+
+
+# ---------------------------------------------------------------- decks
+
+@dataclass
+class Job:
+    cell: str
+    netlist: Path
+    model: object        # views.logic.Model
+    corner: str
+    idx: dict            # output -> Indices
+    output: str = None   # timing jobs: the output whose load walks the table
+    slew: int = None     # timing jobs: index_1 position
+    rundir: Path = None
+
+
+def _header(job):
+    model, temp, vdd = CORNERS[job.corner]
+    return ([f"* afslice characterisation of {job.cell} at {job.corner}"] + fet_models(job.corner)
+            + [f".include {Path(job.netlist).resolve()}", f".temp {temp}",
+               ".option num_threads=1"]), vdd
+
+
+def _wire(job, c, pins, nodes):
+    """The instance line of copy C; NODES maps a logic pin to its node in this copy."""
+    supply = {"VPWR": f"n{c}_VPWR", "VPB": f"n{c}_VPB", "VGND": "0", "VNB": "0"}
+    return f"X{c} {' '.join(supply.get(p) or nodes[p] for p in pins)} {job.cell}"
+
+
+def _nodes(c, pins):
+    """Copy C's node for each logic pin (VPWR and VPB are never logic pins)."""
+    return {p: f"n{c}_{p}" for p in pins}
+
+
+def _supplies(c, vdd):
+    return [f"V{c}_VPWR n{c}_VPWR 0 {vdd}", f"V{c}_VPB n{c}_VPB 0 {vdd}"]
+
+
+def _check_pins(job, pins):
+    need = set(job.model.inputs) | set(job.model.outputs) | set(SUPPLIES)
+    if need - set(pins):
+        raise ToolError(f"{job.netlist}: .subckt {job.cell} lacks pins {sorted(need - set(pins))}")
+
+
+def timing_deck(job, settle):
+    """Seven copies, copy j with JOB.output at load index j and every other output at the
+    smallest load; every event of the model's walk at input transition index JOB.slew."""
+    lines, vdd = _header(job)
+    pins = subckt_pins(job.netlist, job.cell)
+    _check_pins(job, pins)
+    mine, loads = job.idx[job.output], {q: job.idx[q].loads[0] for q in job.model.outputs}
+    slew = mine.slews[job.slew]
+    ramp = slew / 0.6                       # 20-80 % = slew: full swing in slew / 0.6
+    per = ramp + settle
+    events = job.model.walk()
+    ins, outs = job.model.inputs, job.model.outputs
+    for c, load in enumerate(mine.loads):
+        nodes = _nodes(c, ins + outs)
+        lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
+        for n, p in enumerate(ins):
+            pts = [f"0 {vdd * events[0].before[n]:.4g}"]
+            for k, ev in enumerate(events):
+                if ev.pin == p:
+                    t0 = (k + 1) * per
+                    pts += [f"{t0:.6g}n {vdd * ev.before[n]:.4g}", f"{t0 + ramp:.6g}n {vdd * ev.after[n]:.4g}"]
+            lines.append(f"V{c}_{p} {nodes[p]} 0 PWL({' '.join(pts)})")
+        for o in outs:
+            lines.append(f"C{c}_{o} {nodes[o]} 0 {load if o == job.output else loads[o]}p")
+    lines.append(TRAN_OPTIONS)
+    lines.append(f".tran 1p {(len(events) + 1) * per:.6g}n 0 {TMAX}")
+    half = vdd / 2
+    for c in range(len(mine.loads)):
+        nodes = _nodes(c, ins + outs)
+        o = nodes[job.output]
+        for k, ev in enumerate(events):
+            t0 = (k + 1) * per
+            td = f"TD={t0:.6g}n"
+            oe = ev.outputs[job.output]
+            if oe:
+                lo, hi = (0.2, 0.8) if oe == "rise" else (0.8, 0.2)
+                lines += [
+                    f".meas tran d{c}_{k} TRIG v({nodes[ev.pin]}) VAL={half} {td} "
+                    f"{ev.edge.upper()}=1 TARG v({o}) VAL={half} {td} {oe.upper()}=1",
+                    f".meas tran s{c}_{k} TRIG v({o}) VAL={vdd * lo} {td} {oe.upper()}=1 "
+                    f"TARG v({o}) VAL={vdd * hi} {td} {oe.upper()}=1"]
+            win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
+            lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
+                      f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}",
+                      f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}"]
+            for q in outs:
+                lines.append(f".meas tran v{c}_{k}_{q.lower()} FIND v({nodes[q]}) "
+                             f"AT={t0 + per * 0.999:.6g}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(job):
+    """A copy per input state, inputs held; one DC operating point."""
+    lines, vdd = _header(job)
+    pins = subckt_pins(job.netlist, job.cell)
+    _check_pins(job, pins)
+    lines.append(f".option gmin={GMIN}")
+    states = sorted(job.model.table)
+    lets = []
+    for c, state in enumerate(states):
+        nodes = _nodes(c, job.model.inputs + job.model.outputs)
+        lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
+        lines += [f"V{c}_{p} {nodes[p]} 0 {vdd * b}" for p, b in zip(job.model.inputs, state)]
+        # power delivered by every source held above ground (a source's current is
+        # positive into its + node from the circuit, so delivered power is -V*I)
+        held = [f"V{c}_{p}" for p in ("VPWR", "VPB")]
+        held += [f"V{c}_{p}" for p, b in zip(job.model.inputs, state) if b]
+        lets.append(f"let leak{c} = -{vdd}*(" + " + ".join(f"i({s})" for s in held) + ")")
+    lines += [".control", "op"] + lets + [f"print leak{c}" for c in range(len(states))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", states
+
+
+# ---------------------------------------------------------------- runs
+
+def _need(meas, key, log):
+    if key not in meas:
+        raise ToolError(f"{log}: measurement {key} failed")
+    return meas[key]
+
+
+def run_timing(job):
+    """Simulate JOB's deck, doubling the settling time until every output settles; return
+    (settle ns, measurements)."""
+    vdd = CORNERS[job.corner][2]
+    settle = SETTLE_NS
+    for _ in range(TRIES):
+        meas = simulate(timing_deck(job, settle), job.rundir, "char")
+        log = Path(job.rundir) / "char.log"
+        late = []
+        for c in range(len(job.idx[job.output].loads)):
+            for k, ev in enumerate(job.model.walk()):
+                for n, q in enumerate(job.model.outputs):
+                    end = _need(meas, f"v{c}_{k}_{q.lower()}", log)
+                    rail = vdd * job.model.table[ev.after][n]
+                    if abs(end - rail) > SETTLED * vdd:
+                        late.append((q, c, k, end))
+        if not late:
+            return settle, meas
+        settle *= 2
+    q, c, k, end = late[0]
+    raise ToolError(f"{log}: {q} of copy {c} ends event {k} at {end:.3f} V after "
+                    f"{settle / 2:g} ns of settling")
+
+
+def run_leakage(job):
+    deck, states = leakage_deck(job)
+    meas = simulate(deck, job.rundir, "leak")
+    log = Path(job.rundir) / "leak.log"
+    return {s: _need(meas, f"leak{c}", log) * 1e9 for c, s in enumerate(states)}  # nW
+
+
+# ---------------------------------------------------------------- tables
+
+@dataclass
+class CellData:
+    """What one cell's Liberty group carries at one corner."""
+    cell: str
+    corner: str
+    netlist: Path
+    model: object
+    idx: dict            # output -> Indices
+    area: float
+    timing: dict = field(default_factory=dict)     # (out, pin, sense) -> {table: 7x7}
+    power: dict = field(default_factory=dict)      # (out, pin) -> {rise_power|fall_power: 7x7}
+    pin_power: dict = field(default_factory=dict)  # pin -> {rise_power|fall_power: [7]}
+    caps: dict = field(default_factory=dict)       # pin -> {"rise": pF, "fall": pF}
+    leakage: dict = field(default_factory=dict)    # input state -> nW
+    settle: dict = field(default_factory=dict)     # (out, slew index) -> settling ns used
+
+    def max_capacitance(self, out):
+        """The load at which OUT's worst transition, over its arcs and the input
+        transitions up to the table's middle one, reaches the kit's default_max_transition
+        (linear between table loads); the largest table load if it never does. Slower
+        inputs are left out: a pass-transistor output follows its input, so at ss with a
+        1.5 ns input it is past the limit at every load, and that is the input's
+        max_transition to police (STA checks each pin's transition), not the load's."""
+        limit, loads = self.idx[out].max_transition, self.idx[out].loads
+        best = loads[-1]
+        for (o, _, _), tabs in self.timing.items():
+            if o != out:
+                continue
+            for name in ("rise_transition", "fall_transition"):
+                for row in tabs[name][:MID + 1]:
+                    j = next((j for j, v in enumerate(row) if v >= limit), None)
+                    if j == 0:
+                        best = min(best, loads[0])
+                    elif j is not None:
+                        f = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                        best = min(best, loads[j - 1] + f * (loads[j] - loads[j - 1]))
+        return best
+
+
+def _grid(n):
+    return [[None] * n for _ in range(n)]
+
+
+def _share(e_int, e_int_min, n):
+    """Output's share of an event's internal energy E_INT (its load at this point, every
+    other output at the smallest load) when the event switched N outputs: an equal share of
+    the energy at the smallest loads E_INT_MIN, plus all that its own load changes. A
+    power tool adding every toggled output's share then gets the event's energy exactly
+    when one output is loaded and, to first order, when several are."""
+    return e_int - (1 - 1 / n) * e_int_min if n else e_int
+
+
+def absorb(data, job, meas):
+    """Fold one timing run into DATA (see docs/liberty.md, "Table entries")."""
+    vdd = CORNERS[job.corner][2]
+    log = Path(job.rundir) / "char.log"
+    m, n = job.model, len(data.idx[job.output].loads)
+    i = job.slew
+    sums = {}
+    for k, ev in enumerate(m.walk()):
+        switched = [q for q in m.outputs if ev.outputs[q]]
+        # energy the supply pins delivered (J): a delivering source's current is negative
+        e = [-vdd * (_need(meas, f"ep{j}_{k}", log) + _need(meas, f"eb{j}_{k}", log))
+             for j in range(n)]
+        # less 1/2 C V^2 for each output that switched, at its load in copy j
+        internal = [e[j] - 0.5 * vdd ** 2 * 1e-12 * sum(
+            data.idx[q].loads[j if q == job.output else 0] for q in switched) for j in range(n)]
+        for j in range(n):
+            oe = ev.outputs[job.output]
+            if oe:
+                sense = "positive_unate" if ev.edge == oe else "negative_unate"
+                tabs = data.timing.setdefault((job.output, ev.pin, sense), {
+                    t: _grid(n) for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+                for name, key in ((f"cell_{oe}", "d"), (f"{oe}_transition", "s")):
+                    v = _need(meas, f"{key}{j}_{k}", log) * 1e9
+                    old = tabs[name][i][j]
+                    tabs[name][i][j] = v if old is None else max(old, v)   # worst side state
+                sums.setdefault((ev.pin, f"{oe}_power", j), []).append(
+                    _share(internal[j], internal[0], len(switched)) * 1e12)   # pJ
+            elif not switched and j == 0 and job.output == m.outputs[0]:
+                sums.setdefault((ev.pin, f"{ev.edge}_power", None), []).append(e[j] * 1e12)
+            if i == MID and j == 0 and job.output == m.outputs[0]:
+                q = -_need(meas, f"q{j}_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
+                q = q if ev.edge == "rise" else -q
+                caps = data.caps.setdefault(ev.pin, {})
+                caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
+    for (pin, name, j), vals in sums.items():
+        mean = sum(vals) / len(vals)
+        if j is None:
+            data.pin_power.setdefault(pin, {}).setdefault(name, [None] * n)[i] = mean
+        else:
+            data.power.setdefault((job.output, pin), {
+                t: _grid(n) for t in ("rise_power", "fall_power")})[name][i][j] = mean
+
+
+def _check_complete(data):
+    m = data.model
+    for o in m.outputs:
+        for p in m.inputs:
+            want = set(m.senses(o, p))
+            have = {s for (oo, pp, s) in data.timing if (oo, pp) == (o, p)}
+            if want != have:
+                raise ToolError(f"{data.netlist}: {data.cell} {p}->{o}: the model has senses "
+                                f"{sorted(want)}, the benches found {sorted(have)}")
+    for key, tabs in list(data.timing.items()) + list(data.power.items()):
+        for name, rows in tabs.items():
+            if any(v is None for r in rows for v in r):
+                raise ToolError(f"{data.netlist}: {data.cell} {key} {name}: an event is missing")
+
+
+# ---------------------------------------------------------------- driver
+
+@dataclass
+class Target:
+    """A cell to characterise: its extracted netlist, Verilog model, area and the kit
+    cell whose indices its tables use."""
+    cell: str
+    netlist: Path
+    model: object
+    area: float
+    kit_index: str
+
+
+def characterise(targets, corners, rundir, report=None, jobs=None):
+    """Characterise every TARGET at every corner of CORNERS, all runs on one pool; REPORT
+    is called with each (cell, corner) as it completes. Returns {corner: [CellData]} in
+    TARGETS' order."""
+    rundir = Path(rundir)
+    datas, pending, work = {}, {}, []
+    for corner in corners:
+        for t in targets:
+            idx = indices_for(t.model, t.kit_index, corner)
+            d = CellData(t.cell, corner, Path(t.netlist), t.model, idx, t.area)
+            datas[(t.cell, corner)] = d
+            base = dict(cell=t.cell, netlist=Path(t.netlist), model=t.model, corner=corner, idx=idx)
+            mine = [Job(**base, rundir=rundir / corner / t.cell / "leakage")]
+            mine += [Job(**base, output=o, slew=i, rundir=rundir / corner / t.cell / f"{o}_s{i}")
+                     for o in t.model.outputs for i in range(len(idx[o].slews))]
+            pending[(t.cell, corner)] = len(mine)
+            work += mine
+
+    def one(job):
+        return job, (run_leakage(job) if job.output is None else run_timing(job))
+
+    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+        futs = [pool.submit(one, j) for j in work]
+        try:
+            for f in as_completed(futs):
+                job, res = f.result()
+                d = datas[(job.cell, job.corner)]
+                if job.output is None:
+                    d.leakage = res
+                else:
+                    d.settle[(job.output, job.slew)] = res[0]
+                    absorb(d, job, res[1])
+                pending[(job.cell, job.corner)] -= 1
+                if not pending[(job.cell, job.corner)]:
+                    _check_complete(d)
+                    if report:
+                        report(d)
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+    return {c: [datas[(t.cell, c)] for t in targets] for c in corners}
+
+
+# ---------------------------------------------------------------- the library
+
+LIB_CORNERS = ("tt", "ss", "ff")
+
+
+def cell_target(name, netlist):
+    """Cell NAME of the library as characterise() takes it, from NETLIST."""
+    from .. import cells, signoff as so
+    mod = cells.get(name)
+    return Target(name, Path(netlist), so.model(name), mod.area(), mod.KIT_INDEX)
+
+
+def library_targets(names):
+    """Each named cell of the library drawn, extracted with parasitic C, its Verilog view
+    read."""
+    from .. import signoff as so
+    return [cell_target(n, so.extracted(n, so.build_gds(n), parasitics=True)) for n in names]
+
+
+def write_libraries(rundir, report=None, corners=LIB_CORNERS):
+    """Characterise every cell of the library at CORNERS and write one Liberty file per
+    corner, then the Verilog views' specify blocks from tt; nothing is written unless
+    every run succeeded. Returns the files written."""
+    from .. import cells, signoff as so
+    from .verilog import write_specify
+    names = sorted(cells.CELLS)
+    datas = characterise(library_targets(names), corners, rundir, report)
+    out = [liberty.write_library(liberty.lib_path(CORNER_NAMES[c]), c, CORNER_NAMES[c], datas[c])
+           for c in corners]
+    if "tt" in corners:
+        tt = liberty.lib_path(CORNER_NAMES["tt"])
+        out += [write_specify(so.paths(n)["verilog"], tt, n) for n in names]
+    return out
+
+
+def bench(names, rundir, corners=LIB_CORNERS, out=print):
+    """Core-seconds (user + system time of the ngspice runs) per cell per corner, each
+    characterised on its own on every core this process may use."""
+    import resource
+    import time
+    targets = library_targets(names)
+    rows = []
+    for t in targets:
+        for c in corners:
+            r0, w0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+            characterise([t], [c], Path(rundir) / "bench")
+            r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+            rows.append((t.cell, c, cpu))
+            out(f"{t.cell} {c}: {cpu:.1f} core-s ({time.monotonic() - w0:.1f} s wall on {cores()} cores, "
+                f"{len(t.model.inputs)} inputs, {len(t.model.outputs)} outputs, 7x7 tables and power)")
+    return rows
+
+
+def kit_targets(names, rundir):
+    """Kit cells as references: each extracted from the kit GDS with our recipe, its model
+    from the kit's Verilog, its own tables' indices."""
+    from ..bench.kitcells import extract_kit_cell
+    from .logic import kit_model
+    lib = liberty.parse_liberty(kit_lib_path("tt"), cells=list(names))
+    out = []
+    for name in names:
+        area = float(lib.find("cell", name)[0].attrs["area"])
+        out.append(Target(name, extract_kit_cell(name, Path(rundir) / name),
+                          kit_model(name, Path(rundir) / name / "model"), area, name))
+    return out
+
+
+def rebench(target, corner, rundir):
+    """One bench of TARGET at CORNER, as characterise() runs it: its first output, the
+    middle input transition, all seven loads. Returns a CellData holding row MID."""
+    idx = indices_for(target.model, target.kit_index, corner)
+    job = Job(target.cell, Path(target.netlist), target.model, corner, idx,
+              output=target.model.outputs[0], slew=MID, rundir=Path(rundir))
+    d = CellData(target.cell, corner, job.netlist, target.model, idx, target.area)
+    absorb(d, job, run_timing(job)[1])
+    return d
+
+
+def row_mismatches(lib_path, d, rel=0.01, abs_ns=0.0005):
+    """Row MID of every delay and transition table of D against LIB_PATH's: one message
+    per entry that differs by more than REL or ABS_NS (the regeneration's allowance), and
+    per table the file lacks. Catches a Liberty file left behind by a change to the cell."""
+    tables = liberty.arc_tables(lib_path)
+    bad = []
+    for (o, pin, sense), tabs in d.timing.items():
+        for name, rows in tabs.items():
+            key = (d.cell, o, pin, sense, name)
+            if key not in tables:
+                bad.append(f"{lib_path}: no {name} for {pin}->{o} {sense}")
+                continue
+            for j, (new, old) in enumerate(zip(rows[MID], tables[key][2][MID])):
+                if abs(new - old) > max(rel * abs(old), abs_ns):
+                    bad.append(f"{pin}->{o} {sense} {name}[{MID}][{j}]: file {old:.4f} ns, "
+                               f"re-simulated {new:.4f} ns")
+    return bad

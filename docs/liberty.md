@@ -1,0 +1,99 @@
+# The library's Liberty views: how they are characterised
+
+`afslice lib` characterises every cell of the library (`src/afslice/cells/`) from its
+Magic extraction with parasitic capacitance and writes one file per corner, named as the
+kit names its corners:
+
+| File | Models | Temperature | Supply |
+|---|---|---|---|
+| `views/lib/afslice__tt_025C_1v80.lib` | tt | 25 C | 1.80 V |
+| `views/lib/afslice__ss_100C_1v60.lib` | ss | 100 C | 1.60 V |
+| `views/lib/afslice__ff_n40C_1v95.lib` | ff | -40 C | 1.95 V |
+
+The conventions are the kit's (`sky130_fd_sc_hd__tt_025C_1v80.lib`), so a tool mixing the
+two libraries sees the same thresholds, slews, units and arc structure. A test bench
+written separately from the characteriser (`tests/test_lib_independent.py`) re-simulates
+points of every table of every file against these rules.
+
+## Units and thresholds
+
+ns, pF, V, nW (leakage), pJ (internal energy: pF x V^2). Delay from the input's 50 % to the
+output's 50 %. Transition: the output's 20 %-80 % time, stored as measured
+(`slew_derate_from_library : 1.0`). The input is an ideal linear ramp between the rails
+whose 20 %-80 % time is the table's `input_net_transition` (full swing in transition /
+0.6, the kit's `normalized_driver_waveform` "ramp").
+
+## What the cell's Verilog model decides
+
+Pins, each output's `function`, the arcs and their senses come from the cell's Verilog
+model (`views/verilog/CELL.v`; for a kit cell, the kit's `sky130_fd_sc_hd.v`), simulated in
+Icarus over every input state. The function is written as a minimal sum of products in
+the kit's syntax (`(A&!B) | (!A&B)`). For an output O and an input I, each state of the
+other inputs (a *side state*) where flipping I flips O is an arc event; its sense is
+positive when O moves with I. One `timing` group is written per sense found: an output
+whose sense toward I depends on the side state gets a `positive_unate` and a
+`negative_unate` group, with no `when`, as the kit writes xor2, mux2 (S to X) and fa (SUM).
+
+## Bench
+
+Every input is driven by its own ideal source; VPWR = VPB = the corner's supply, VGND =
+VNB = 0. The output whose tables are measured carries the table's load; every other output
+carries the smallest load of the table's index. One input moves at a time; the sequence
+visits every (input, edge, side state) once (an Euler circuit of the input states). Each
+event lasts the input ramp plus a settling time, doubled until every output ends the event
+within 1 % of its rail. Each run of ngspice loads the corner's FET models once and walks
+all the events of one input transition on seven copies of the cell, one per table load.
+
+## Table entries
+
+- **Indices:** the 7 x 7 `index_1` (input transition) and `index_2` (load) of the kit cell
+  the cell's module names as its drive reference (`KIT_INDEX`, for af_xnx2_1
+  `sky130_fd_sc_hd__xor2_1`), read from the kit's Liberty of the same corner when the
+  library is characterised.
+- **cell_rise, rise_transition (cell_fall, fall_transition):** of the group's events that
+  make the output rise (fall), the worst (largest) over side states.
+- **internal_power** (one group per output and related pin, both senses, as the kit):
+  `rise_power` (`fall_power`) is the mean, over the related pin's events that make the
+  output rise (fall), of the event's internal energy. Input pins whose events can leave
+  every output still get a `power_inputs_1` group: the mean energy of those events, by
+  input transition.
+- **Internal energy of an event** = the energy the cell's supply pins deliver during it,
+  the integral of V x I over VPWR and VPB from the start of the input ramp to the end of
+  the event, minus 1/2 x C x V^2 for the load C of each output that switched (the share a
+  power tool books as that net's switching power: with it, one rise and one fall of an
+  output add up to what the supply delivered). This is the kit's convention for a single
+  output (its `fall_power` is about -1/2 C V^2 at large loads).
+- **An event that switches n outputs** (af_xnx2_1's X and XN always switch together)
+  books on each output an equal share, 1/n, of its internal energy with every output at
+  the smallest load, plus all the change its own load makes (its table load against the
+  smallest, the other outputs held at the smallest). A power tool adds the internal power
+  of every output that toggled: with one output loaded that sum is the event's energy
+  exactly, with several it is the first-order (additive) estimate, and the event is never
+  counted n times.
+- **Pass-transistor inputs.** The energy an input like af_xnx2_1's A or B passes from its
+  driver to the load is not the cell's: it comes from the driver's supply, which a power
+  tool books only as the input net's switching power, from the pin capacitance below.
+  Such an output's `rise_power` can be negative (about -1/2 C V^2 at large loads, as
+  every `fall_power`). The cell's report measures the power drawn from the drivers.
+- **rise_capacitance (fall_capacitance):** the charge the input's source delivers
+  (takes back) during its rising (falling) event, divided by the supply voltage, at the table's middle
+  input transition (index 4 of 7) with every output at the smallest load; the worst
+  (largest) over side states. `capacitance` is the mean of the two, as the kit's.
+- **leakage_power:** for each input state, the DC operating point (`.op`, gmin 1e-18 S)
+  with the inputs held: the power delivered by every source held above ground (VPWR, VPB
+  and each input at 1). `cell_leakage_power` is the mean over the states, as the kit's.
+- **max_capacitance:** the load at which the worst output transition of the pin, over
+  every arc and the input transitions up to the middle of the table (index 1 to 4:
+  0.01-0.1224745 ns), reaches the kit's `default_max_transition` (1.5 ns), interpolated
+  linearly in the table; the table's largest load if it never does. Slower inputs are
+  left out because a pass-transistor output follows its input: af_xnx2_1 at ss with a
+  1.5 ns input is past 1.5 ns at every load, which STA reports as that pin's transition,
+  not as a load limit.
+  `max_transition` of every pin is the kit's `default_max_transition`.
+
+## The Verilog view's delays
+
+`views/verilog/CELL.v` carries a `specify` block written from the tt Liberty at the
+table's middle point (index 4 of 7 on both axes: 0.1224745 ns input transition and the
+fourth load): `(I => O) = (rise, fall);` with the worst `cell_rise` and `cell_fall` over
+the arc's timing groups, in ns.
