@@ -1,0 +1,359 @@
+"""The library's Liberty files re-simulated by a bench written apart from the characteriser
+(tests/indep_lib.py: its own decks, .meas lines, event walk and Boolean evaluator).
+
+(a) every file, every cell: two points of every table of every arc (timing and internal
+    power), every pin capacitance, every leakage state and their mean, against the file;
+(b) damaged copies fail: a table point x2 and x0.5, cell_rise/cell_fall swapped in a group,
+    a pin's positive/negative_unate labels swapped, a rise/fall_capacitance given as the min
+    over side states, a leakage value x10;
+(c) the gate at its edges: just inside the tolerance passes, just outside fails, above and
+    below, for timing, power, capacitance and leakage.
+The simulation runs once per session; (b) and (c) judge edited copies of the parsed file.
+"""
+import copy
+import time
+from pathlib import Path
+
+import pytest
+
+import indep_lib as L
+
+LIBDIR = Path(__file__).resolve().parents[1] / "views" / "lib"
+EXPECTED = ["afslice__tt_025C_1v80.lib", "afslice__ss_100C_1v60.lib",
+            "afslice__ff_n40C_1v95.lib"]
+NAMES = EXPECTED + sorted(p.name for p in LIBDIR.glob("afslice__*.lib")
+                          if p.name not in EXPECTED)
+INSIDE, OUTSIDE = 0.99, 1.01     # fractions of the allowed difference in (c)
+
+
+@pytest.fixture(scope="session")
+def netlists(kit, tmp_path_factory):
+    """Every library cell drawn and extracted with parasitic C (the project's recipe) in a
+    folder of this session's own."""
+    from afslice import signoff
+    from afslice.cells import CELLS
+    from afslice.tools import magic
+    root = tmp_path_factory.mktemp("indep_pex")
+    out = {}
+    for cell in CELLS:
+        gds = signoff.build_gds(cell, out=root / cell / f"{cell}.gds")
+        out[cell] = magic.extract(gds, cell, root / cell, parasitics=True)
+    return out
+
+
+@pytest.fixture(scope="session")
+def benched(netlists, tmp_path_factory):
+    """{file name: (parsed lib, corner, cells, results, deck walls)} for every file present,
+    all corners' decks in one pool."""
+    root = tmp_path_factory.mktemp("indep_lib")
+    runs, parsed, out = {}, {}, {}
+    for name in NAMES:
+        path = LIBDIR / name
+        if not path.is_file():
+            continue
+        try:
+            corner = L.corner_of(path)
+            lib = L.parse_liberty(path)
+            cells, copies = L.plan(lib, corner, netlists)
+        except Exception as e:     # reported by this file's tests, the others go on
+            out[name] = e
+            continue
+        parsed[name] = (lib, corner, cells)
+        runs[name] = (corner, copies, root / name.removesuffix(".lib"))
+    t = time.monotonic()
+    sims = L.simulate(runs)
+    wall = time.monotonic() - t
+    for name, (lib, corner, cells) in parsed.items():
+        r = sims[name]
+        out[name] = r if isinstance(r, Exception) else (lib, corner, cells, r[0], r[1])
+    print(f"\nindependent bench: {wall:.1f} s wall for {len(parsed)} files; deck walls "
+          + "; ".join(f"{n}: {sum(v[4].values()):.1f} s" for n, v in out.items()
+                      if not isinstance(v, Exception)))
+    return out
+
+
+def _get(benched, name):
+    if name not in benched:
+        pytest.fail(f"{LIBDIR / name}: missing (afslice lib writes one file per corner)")
+    r = benched[name]
+    if isinstance(r, Exception):
+        pytest.fail(f"{name}: the independent bench failed: {type(r).__name__}: {r}")
+    return r
+
+
+def _check(lib, corner, cells, results, record=None):
+    return L.compare(lib, corner, cells, results, record)
+
+
+# ---------------------------------------------------------------- (a)
+
+@pytest.mark.parametrize("name", NAMES)
+def test_file_matches_independent_bench(benched, name):
+    lib, corner, cells, results, _ = _get(benched, name)
+    record = {}
+    bad = _check(lib, corner, cells, results, record)
+    assert not bad, f"{name}: {len(bad)} of {len(record)} checks disagree:\n" + \
+        "\n".join(map(str, bad))
+    # every kind of figure was checked for every cell (no vacuous pass)
+    assert cells
+    for cell in cells:
+        kinds = {k[0] for k in record if k[1] == cell}
+        assert {"timing", "power", "cap", "leak"} <= kinds, (cell, kinds)
+        tables = {k[5] for k in record if k[0] == "timing" and k[1] == cell} | \
+                 {k[4] for k in record if k[0] == "power" and k[1] == cell}
+        assert tables == set(L.TIMING_TABLES + L.POWER_TABLES), (cell, tables)
+
+
+# ---------------------------------------------------------------- (b)
+
+def _passing(benched, name):
+    """The file's checks that pass as written: key -> (kind, file, sim, scale)."""
+    lib, corner, cells, results, _ = _get(benched, name)
+    record = {}
+    bad = {m.key for m in _check(lib, corner, cells, results, record)}
+    return {k: v for k, v in record.items() if k not in bad}
+
+
+def _flagged(benched, name, edit):
+    """Keys the checker reports on a deep copy of the parsed file changed by EDIT(lib)."""
+    lib, corner, cells, results, _ = _get(benched, name)
+    lib = copy.deepcopy(lib)
+    edit(lib)
+    return {m.key for m in _check(lib, corner, cells, results)}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_factor_two_fails(benched, name):
+    """x2 and x0.5 of every checked table point, pin capacitance and leakage state whose
+    value is resolvable (for power: |value| above twice its floor, so that half of it is
+    more than the floor), each reported at that point."""
+    ok = _passing(benched, name)
+    done, missed = set(), []
+    for key, (kind, fv, sv, scale) in ok.items():
+        if key[0] == "leak" or (kind == "power" and abs(sv) <= 2 * L.POWER_FLOOR * scale):
+            continue
+        for f in (2.0, 0.5):
+            if key not in _flagged(benched, name, lambda lib: L.set_value(lib, key, fv * f)):
+                missed.append((key, f))
+        done.add(key[0] if key[0] != "timing" else key[5])
+        if key[0] == "power":
+            done.add(key[4])
+    assert not missed, f"x2 / x0.5 not caught: {missed}"
+    assert set(L.TIMING_TABLES + L.POWER_TABLES) | {"cap"} <= done, done
+
+
+SWAPS = [("timing", "cell_rise", "cell_fall"), ("timing", "rise_transition", "fall_transition"),
+         ("power", "rise_power", "fall_power")]
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("what,rise,fall", SWAPS)
+def test_rise_fall_swap_fails(benched, name, what, rise, fall):
+    """RISE and FALL tables swapped in one group (each timing or internal_power group in
+    turn): reported in that group."""
+    n = 5 if what == "timing" else 4            # key prefix naming the group
+    groups = sorted({k[:n] for k in _passing(benched, name) if k[0] == what})
+    assert groups
+    for grp in groups:
+        def swap(lib):
+            t = L.tables_of(lib, grp + (rise,))[0]
+            u = L.tables_of(lib, grp + (fall,))[0]
+            t.attrs["values"], u.attrs["values"] = u.attrs["values"], t.attrs["values"]
+        hit = {k for k in _flagged(benched, name, swap) if k[:n] == grp}
+        assert hit, f"{name}: {rise}/{fall} swap in {grp} passed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_flipped_sense_fails(benched, name):
+    """The positive_unate and negative_unate labels of a pin's two groups swapped (each
+    output and related pin that has both): reported."""
+    lib, _, cells, _, _ = _get(benched, name)
+    pairs = [(c, o, i) for c, cell in cells.items() if cell
+             for (o, i), s in cell.arcs().items() if len(s) == 2]
+    assert pairs, "no pin with both senses to flip"
+    for c, o, i in pairs:
+        def flip(lib):
+            for t in L.pin_groups(L._cellg(lib, c))[o].find("timing"):
+                if t.attrs.get("related_pin") == i:
+                    t.attrs["timing_sense"] = {"positive_unate": "negative_unate",
+                                               "negative_unate": "positive_unate"}[
+                        t.attrs["timing_sense"]]
+        hit = {k for k in _flagged(benched, name, flip) if k[0] == "timing" and k[1:4] == (c, o, i)}
+        assert hit, f"{name}: flipped senses of {c} {o}<-{i} passed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_min_capacitance_for_max_fails(benched, name):
+    """rise/fall_capacitance given as the min over side states instead of the max, on every
+    pin and edge where the two differ by more than the tolerance (at least one must)."""
+    lib, _, cells, results, _ = _get(benched, name)
+    ok = _passing(benched, name)
+    tried = 0
+    for c, cell in ((c, x) for c, x in cells.items() if x):
+        g = L._cellg(lib, c)
+        low = L.min_loads(lib, cell, g)
+        mid = L.mid_slew(lib, cell, g)
+        for pin in cell.inputs:
+            caps = L.sim_caps(results, cell, pin, mid, low)
+            for edge in ("rise", "fall"):
+                key = ("cap", c, pin, f"{edge}_capacitance")
+                lo, hi = min(caps[edge]), max(caps[edge])
+                if key not in ok or hi - lo <= L.allowed("cap", hi):
+                    continue
+                tried += 1
+                assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, lo)), \
+                    f"{name}: {key} = min {lo:.5g} (max {hi:.5g}) passed"
+    assert tried, f"{name}: no pin whose side states differ by more than the tolerance"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_leakage_x10_fails(benched, name):
+    ok = _passing(benched, name)
+    keys = [k for k in ok if k[0] == "leak"]
+    assert len(keys) >= 2
+    for key in keys:
+        fv = ok[key][1]
+        assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, fv * 10)), key
+
+
+# ---------------------------------------------------------------- (c)
+
+def _regime(kind, sv, scale):
+    """'rel' where the relative part of the tolerance decides, 'floor' where the floor does."""
+    rel = {"time": L.REL_TIME, "power": L.REL_POWER, "cap": L.REL_CAP, "leak": L.REL_LEAK}
+    return "rel" if L.allowed(kind, sv, scale) == rel[kind] * abs(sv) else "floor"
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("kind", ["time", "power", "cap", "leak"])
+def test_tolerance_edges(benched, name, kind):
+    """For the first checked figure of KIND in each regime of its tolerance (relative,
+    floor) that the file has: sim +- 0.99 x allowed passes, sim +- 1.01 x allowed fails."""
+    ok = _passing(benched, name)
+    first = {}
+    for k, (kd, _, sv, scale) in ok.items():
+        if kd == kind:
+            first.setdefault(_regime(kind, sv, scale), (k, sv, scale))
+    assert first
+    for key, sv, scale in first.values():
+        a = L.allowed(kind, sv, scale)
+        for sign in (1, -1):
+            for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                val = sv + sign * frac * a
+                flagged = key in _flagged(benched, name, lambda lib: L.set_value(lib, key, val))
+                assert flagged == fails, (key, sv, val, a)
+
+
+@pytest.mark.parametrize("kind,sim,scale,limit", [
+    # relative part
+    ("time", 0.2, 0, 0.2 * L.REL_TIME), ("cap", 0.01, 0, 0.01 * L.REL_CAP),
+    ("power", 0.04, 0.01, 0.04 * L.REL_POWER), ("leak", 0.01, 0, 0.01 * L.REL_LEAK),
+    # floors
+    ("time", 0.001, 0, L.ABS_TIME), ("power", -0.0001, 0.01, 0.01 * L.POWER_FLOOR),
+    ("leak", 1e-5, 0, L.ABS_LEAK),
+])
+def test_gate_edges(kind, sim, scale, limit):
+    """The gate itself in both regimes (relative and floor), each side, just in and out."""
+    for sign in (1, -1):
+        assert L.agree(kind, sim + sign * INSIDE * limit, sim, scale)
+        assert not L.agree(kind, sim + sign * OUTSIDE * limit, sim, scale)
+    assert not L.agree(kind, float("nan"), sim, scale)
+
+
+# ---------------------------------------------------------------- the file's frame
+
+@pytest.mark.parametrize("name", NAMES)
+def test_structure_damage_fails(benched, name):
+    """A cell, a timing group or an internal_power group removed, an extra one, a corner
+    whose voltage or temperature is not the file name's: each reported."""
+    lib, _, cells, _, _ = _get(benched, name)
+    c = next(c for c, x in cells.items() if x)
+    o = next(iter(cells[c].functions))
+
+    def drop(kind):
+        def edit(lib):
+            p = L.pin_groups(L._cellg(lib, c))[o]
+            p.groups.remove(p.find(kind)[0])
+        return edit
+
+    def extra(lib):
+        p = L.pin_groups(L._cellg(lib, c))[o]
+        p.groups.append(copy.deepcopy(p.find("internal_power")[0]))
+        p.groups[-1].attrs["related_pin"] = o          # an output is no related pin
+    assert ("cell", c) in _flagged(benched, name, lambda lib: lib.groups.remove(L._cellg(lib, c)))
+    assert any(k[0] == "arcs" for k in _flagged(benched, name, drop("timing")))
+    assert any(k[0] == "power" for k in _flagged(benched, name, drop("internal_power")))
+    assert any(k[0] == "power" for k in _flagged(benched, name, extra))
+
+    def corner(attr, delta, where="oc"):
+        def edit(lib):
+            g = lib.find("operating_conditions")[0] if where == "oc" else lib
+            g.attrs[attr] = repr(float(g.attrs[attr]) + delta)
+        return edit
+    for attr, where in (("voltage", "oc"), ("temperature", "oc"), ("nom_voltage", "lib"),
+                        ("nom_temperature", "lib")):
+        assert ("corner", attr) in _flagged(benched, name, corner(attr, 0.05, where)), attr
+
+
+@pytest.mark.parametrize("name,corner", [
+    ("afslice__tt_025C_1v80.lib", ("tt", 25.0, 1.80)),
+    ("afslice__ss_100C_1v60.lib", ("ss", 100.0, 1.60)),
+    ("afslice__ff_n40C_1v95.lib", ("ff", -40.0, 1.95)),
+])
+def test_corner_from_name(name, corner):
+    assert L.corner_of(name) == corner
+
+
+def test_corner_name_refused():
+    with pytest.raises(ValueError, match="nokit_025C_1v80"):
+        L.corner_of("afslice__nokit_025C_1v80.lib")
+
+
+@pytest.mark.parametrize("expr,truth", [
+    # truth: f over (A, B, S) = 000, 001, 010, ..., 111 (A the high bit)
+    ("(A&!B) | (!A&B)", "00111100"),
+    ("(!A&!B) | (A&B)", "11000011"),
+    ("(A&!S) | (B&S)", "00011011"),          # a mux2 as the kit writes it
+    ("A B' + S", "01011101"),                # implicit AND, postfix not, +
+    ("A^B", "00111100"),
+    ("!(A|B)*!S", "10000000"),
+    ("A&(B|0)|1&S&!1", "00000011"),
+])
+def test_boolean(expr, truth):
+    f, names = L.boolean(expr)
+    assert names <= {"A", "B", "S"}
+    got = "".join(str(f(dict(A=a, B=b, S=s))) for a in (0, 1) for b in (0, 1) for s in (0, 1))
+    assert got == truth
+
+
+@pytest.mark.parametrize("expr", ["A &", "(A | B", "A | | B", "A $ B"])
+def test_boolean_refuses(expr):
+    with pytest.raises(ValueError, match="bad Boolean"):
+        L.boolean(expr)
+
+
+def test_settle_gate():
+    """An event whose output ends within SETTLED of its rail is read; just past it, the
+    copy is reported unsettled (and simulate() doubles its settle time), on each rail."""
+    xor = L.boolean("(A&!B) | (!A&B)")[0]
+    cell = L.Cell("t", ["A", "B"], {"X": xor}, ports=["VGND", "VPWR", "A", "B", "X"],
+                  pg={"VGND": 0.0, "VPWR": 1.8})
+    c = L.Copy(cell, "A", 0.1, {"X": 0.001}, settle=1e-9)
+    _, want = L.copy_lines(0, c, 1.8)
+    slots, _ = c.timeline()
+    base = {}
+    for w in want:
+        j, what = int(w.split("_")[1]), w.split("_", 2)[2]
+        t0 = slots[j][0]
+        if what.startswith("end"):
+            _, kind, edge, side, _ = slots[j]
+            a = 1 if kind == "event" and edge == "rise" else 0
+            base[w] = 1.8 * xor(dict(side, A=a))
+        else:
+            base[w] = {"t20": t0 + 1e-10, "t50": t0 + 2e-10, "t80": t0 + 3e-10}.get(what, -1e-15)
+    assert L.read_copy(0, c, base, 1.8) is not None
+    for w in [w for w in want if "_end_" in w][:4]:
+        toward = -1 if base[w] > 0.9 else 1          # away from the rail it should reach
+        for frac, settled in ((INSIDE, True), (OUTSIDE, False)):
+            got = dict(base, **{w: base[w] + toward * frac * L.SETTLED * 1.8})
+            assert (L.read_copy(0, c, got, 1.8) is not None) == settled, (w, frac)
