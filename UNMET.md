@@ -7,3 +7,4 @@ it; no release is cut while it holds a row.
 |---|---|---|---|
 | af_xnx2_1 worst delay, extracted, tt 1.80 V, paper's bench (extracted kit buf_1 drive and load), against the kit xor2_1 + xnor2_1 pair extracted the same way | <= 1.10x the pair | 1.40x (216.3 ps against 154.5 ps; the hand schematic without parasitics gives 135.4 ps, 0.88x) | 5 |
 | af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.140 fJ against 1.837 fJ) | 5 |
+| Kit cells' internal power, characterised here against the kit's tt Liberty (single-output cells, load index 3..6, reports/characteriser_vs_kit.md) | every point within 30 % | 104 of 392 points outside: xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56, xnor2_1 fall_power 42/56, mux2_1 fall_power 21/84 (the rise_power tables of xor2_1 and of mux2_1 pass). Ours is the mean over side states, the kit's one side state's; near the middle load the net energy is close to zero | 6 |
