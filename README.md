@@ -31,18 +31,32 @@ transitive one.
     afslice report CELL            reports/CELL.md beside the kit's cells
     afslice lef CELL | lib | contacts CELL    regenerate the committed views
     afslice size CELL              transistor sizing for minimum PDP -> reports/CELL_sizing.md
+    afslice kitchar                the characteriser on kit cells against the kit's Liberty
+    afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
+
+`afslice lib` (`make lib`) characterises every cell from its Magic extraction at tt, ss and
+ff into `views/lib/afslice__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: 7 x 7 delay,
+transition and internal-power tables on the kit's own indices, pin capacitances, leakage
+per input state, and max_capacitance, with the kit's thresholds and arc conventions; the
+Verilog views' `specify` delays come from the tt file. How each figure is made, and how
+internal power is booked when one input event switches two outputs: `docs/liberty.md`.
+Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 19 core-seconds at
+tt, 29 at ss and 18 at ff on this machine (target 60 per 2-input cell per corner); all
+three corners take about 12 s of wall time on 8 cores. `afslice kitchar` (`make kitchar`)
+characterises the kit's xor2_1, xnor2_1, mux2_1 and fa_1 the same way and compares them
+with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
 `afslice signoff af_xnx2_1` runs: Magic DRC (drc(full)) and the kit's KLayout deck
 (feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
 (mirrored neighbours, a flipped second row); netgen LVS against the hand-written schematic;
 the single-contact list against `reports/af_xnx2_1_contacts.md`; the paper's 12-transition
 bench on the Magic-extracted netlist with parasitic C at the corners the datasheet lists
-(tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing margin; LEF and
-Liberty against regenerations; a KLayout XOR against every kit cell; and the parity block
+(tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing margin; LEF against a regeneration; each corner's Liberty read by OpenSTA and its middle row
+re-simulated; a KLayout XOR against every kit cell; and the parity block
 (`flow/parity`): OpenROAD on sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged
 GDS, Icarus against the RTL. The tool runs go in parallel, one per core, and each check's
 line is printed as it finishes. The cell-level sign-off (`afslice signoff af_xnx2_1 --skip
-block`, 15 checks) took about 9 s of wall time on this 8-core machine and about 23 s when
+block`, 16 checks) took about 13 s of wall time on this 8-core machine and about 23 s when
 limited to 2 cores with `taskset -c 0,1` (`make bench-signoff` measures it).
 
 ## Layout of the project
@@ -52,7 +66,7 @@ limited to 2 cores with `taskset -c 0,1` (`make bench-signoff` measures it).
 | `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
-| `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), Liberty characterisation (own ngspice benches) |
+| `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), the cells' logic from their Verilog models (`logic.py`), Liberty characterisation (`char.py`, own ngspice benches) and files (`liberty.py`), the Verilog views' delays (`verilog.py`) |
 | `src/afslice/bench/`, `qa/` | the 12-transition bench (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection |
 | `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |

@@ -44,6 +44,15 @@ parasitic capacitance, kit buf_1 drive and load). `afslice signoff af_xnx2_1` ch
 
 Delay, power and PDP beside the kit's xor2_1 and xnor2_1: reports/af_xnx2_1.md.
 
+Timing, power and leakage for STA and power tools: views/lib/afslice__tt_025C_1v80.lib,
+afslice__ss_100C_1v60.lib and afslice__ff_n40C_1v95.lib (7 x 7 tables on the kit xor2_1's
+indices; how they are made, docs/liberty.md). X and XN switch on every input event; each
+output's internal power carries its share of the event (docs/liberty.md). X rises through
+the XOR's pass PMOS from A or B, so its load's charge comes from the input drivers, not
+from VPWR, and X's rise_power is negative (about -1/2 C V^2 at large loads); XN's rising
+load draws mostly on VPWR (through the input inverter and MP0, and the feedback PMOS), so
+its rise_power is positive.
+
 ## Sizing
 
 `afslice size af_xnx2_1` (reports/af_xnx2_1_sizing.md) benches the hand schematic, with the
