@@ -40,9 +40,9 @@ transition and internal-power tables on the kit's own indices, pin capacitances,
 per input state, and max_capacitance, with the kit's thresholds and arc conventions; the
 Verilog views' `specify` delays come from the tt file. How each figure is made, and how
 internal power is booked when one input event switches two outputs: `docs/liberty.md`.
-Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 19 core-seconds at
-tt, 29 at ss and 18 at ff on this machine (target 60 per 2-input cell per corner); all
-three corners take about 12 s of wall time on 8 cores. `afslice kitchar` (`make kitchar`)
+Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 26 core-seconds at
+tt, 43 at ss and 30 at ff on this machine (target 60 per 2-input cell per corner); all
+three corners take about 16 s of wall time on 8 cores. `afslice kitchar` (`make kitchar`)
 characterises the kit's xor2_1, xnor2_1, mux2_1 and fa_1 the same way and compares them
 with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
