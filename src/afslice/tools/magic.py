@@ -87,4 +87,21 @@ ext2spice -o {name}
 """, rundir, "magic_ext_pex" if parasitics else "magic_ext")
     if not out_file.is_file() or ".subckt" not in out_file.read_text().lower():
         raise ToolError(f"{out_file}: Magic wrote no netlist for {top}")
+    if parasitics:
+        _sort_caps(out_file)
     return out_file
+
+
+def _sort_caps(path):
+    """Magic writes the parasitic capacitors in no fixed order from one run to the next
+    (and names them C0, C1, ... in that order). The same circuit listed in another order
+    gives ngspice another matrix order and results that differ in the last digits, which
+    the characteriser's adaptive steps carry into the tables: list them sorted by their
+    nodes and number them in that order."""
+    lines = path.read_text().splitlines()
+    caps = [i for i, l in enumerate(lines) if re.match(r"C\d+ ", l)]
+    if not caps or caps != list(range(caps[0], caps[-1] + 1)):
+        return          # not one block: leave the file as Magic wrote it
+    body = sorted(l.split(None, 1)[1] for l in (lines[i] for i in caps))
+    lines[caps[0]:caps[-1] + 1] = [f"C{k} {b}" for k, b in enumerate(body)]
+    path.write_text("\n".join(lines) + "\n")
