@@ -40,16 +40,19 @@ Every input is driven by its own ideal source; VPWR = VPB = the corner's supply,
 VNB = 0. The output whose tables are measured carries the table's load; every other output
 carries the smallest load of the table's index. One input moves at a time; the sequence
 visits every (input, edge, side state) once (an Euler circuit of the input states). Each
-event lasts the input ramp plus a settling time, doubled until every output ends the event
-within 1 % of its rail. Each run of ngspice loads the corner's FET models once and walks
-all the events of one input transition on seven copies of the cell, one per table load.
+event lasts the input ramp plus a settling time (8 ns, doubled until every output ends the
+event within 1 % of the supply of its rail). Each run of ngspice loads the corner's FET
+models once (the kit's combined model lib, its section for the corner without the legacy
+discrete devices no standard cell uses) and walks all the events of one input transition
+on seven copies of the cell, one per table load.
 
 ## Table entries
 
 - **Indices:** the 7 x 7 `index_1` (input transition) and `index_2` (load) of the kit cell
   the cell's module names as its drive reference (`KIT_INDEX`, for af_xnx2_1
   `sky130_fd_sc_hd__xor2_1`), read from the kit's Liberty of the same corner when the
-  library is characterised.
+  library is characterised: for each output, the kit cell's output of the same name, else
+  its first (the kit sizes the loads per output: fa_1's SUM and COUT differ).
 - **cell_rise, rise_transition (cell_fall, fall_transition):** of the group's events that
   make the output rise (fall), the worst (largest) over side states.
 - **internal_power** (one group per output and related pin, both senses, as the kit):
