@@ -13,7 +13,11 @@ What it re-simulates, for each file (corner from the file name):
     edges (side state change unmeasured, then the input rises, then falls), so all events
     of the input at that point come from one copy;
   * capacitance: the same walk at index_1's middle with every output at its smallest load;
-  * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources.
+  * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
+  * limits: each output's worst transition (every arc, both edges, index_1 up to the
+    middle) with that output at the file's max_capacitance and at the table loads either
+    side of it, in decks of their own at LIMIT_STEP; every max_transition against the
+    kit's default_max_transition, read from the kit's Liberty of the same corner.
 Every copy has its own sources and loads; many copies share one ngspice run (the model
 section takes ~5 s to load), at most JOBS runs at a time.
 """
@@ -26,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from afslice.tools import pdk_root
+from afslice.tools import KIT_LIB, pdk_root
 from afslice.views.liberty import numbers, parse_liberty
 
 # ---------------------------------------------------------------- tolerances
@@ -56,6 +60,27 @@ REL_LEAK = 0.01      # leakage: both are .op solutions of the same circuit at gm
 ABS_LEAK = 1e-5      # nW (10 fW), for states near zero: 70x the difference seen in ff's
 #                      smallest state (8.8e-6 nW), whose x10 is still 8x this floor
 
+# max_capacitance M (docs/liberty.md): the worst transition T this bench simulates at M
+# (over the output's arcs, both edges, index_1 positions 0..3) must be the limit L (the
+# kit's default_max_transition, 1.5 ns) within  allowed("time", L) + |curvature|:
+#   * allowed("time", L), 3 % = 45 ps: M is interpolated in the characteriser's own
+#     transition tables, which the table gate lets differ from this bench by that much;
+#   * curvature: the rule's own error. M lies where the straight line between two table
+#     loads reaches L; the real curve is not straight. The bench measures it on every
+#     pin: T at M against the line through T at the table loads either side, all three
+#     simulated here. Seen (50 ps steps): -25.5 ps (-1.7 %; -26.9 ps with 1 ps steps) at
+#     ss XN, whose interval is 0.0236-0.0617 pF (2.6x wide); +1.6 ps at tt XN; under
+#     1 ps at ss X and ff XN. So ss XN gets 71 ps, the others 45-47 ps.
+#   |T - L| seen: 14 ps at ss XN, 1 ps or less at the others.
+# At the table's largest load (the curve never reached L there) the rule asks only
+# T <= L + allowed("time", L). A wrong M moves T by about its share of the load (T ~ a + b C
+# at large loads): x0.5 leaves T at 0.53-0.93 ns, 8x to 22x the tolerance below; x2 is past
+# the table's largest load (5 of the 6 outputs) or at 2.72 ns, 17x above (ss XN).
+MAX_BEND = 0.03      # x L: a larger curvature is reported, not absorbed (the tolerance then
+#                      stays within 2 x allowed("time", L) = 90 ps, 6 %)
+SAME_LOAD = 1e-9     # pF: two loads written with 10 decimals are the same load
+SAME_LIMIT = 1e-9    # ns: max_transition is the kit's value as written (10 decimals)
+
 # ---------------------------------------------------------------- bench settings
 
 STEP = 1e-12         # max time step (s), ngspice's default tolerances otherwise
@@ -65,6 +90,12 @@ R_EST = 150e3        # ohm: first guess of the settle time constant (doubled if 
 SETTLE0 = 1e-9       # s: the cell's own nodes (feedback pair) at the least load, ss
 GMIN_LEAK = 1e-18
 JOBS = max(1, min(2, len(os.sched_getaffinity(0))))   # ngspice runs at a time (shared machine)
+LIMIT_STEP = 50e-12  # s, the max_capacitance walks: their outputs take 0.46-2.9 ns and the
+#                      walks run 60-130 ns (the settle grows with the load), which 1 ps steps
+#                      made 3x slower; against 1 ps (tt and ss) the worst transitions moved by
+#                      0.25 % or less, 0.04 % or less at max_capacitance itself
+LIMIT_COPIES_PER_DECK = 24   # a deck's cost grows faster than its size (48 copies: 1.5x
+#                              two decks of 24); 5 s of each deck is the model load
 COPIES_PER_DECK = 5  # two decks a corner for af_xnx2_1: the pool's two runs stay busy
 
 
@@ -186,6 +217,8 @@ class Cell:
     netlist: Path = None
     ports: list = None           # .subckt port order
     pg: dict = field(default_factory=dict)   # pg pin -> volts
+    limits: dict = field(default_factory=dict)   # output -> (pins, slews, loads) benched
+    #                                              for max_capacitance (plan())
 
     def side_states(self, pin):
         others = [p for p in self.inputs if p != pin]
@@ -271,6 +304,7 @@ class Copy:
     loads: dict = None
     state: dict = None
     settle: float = 0.0          # s, after the ramp
+    step: float = STEP           # max time step (s) of the deck it runs in
 
     def key(self):
         if self.pin is None:
@@ -370,8 +404,9 @@ def deck_text(copies, models, temp, vdd):
         if c.pin is None:
             leaks.append(k)
     # a little past the last event's end, where its levels are read
-    T = max([c.duration() for c in copies] + [1e-9]) + 20 * STEP
-    L.append(f".tran {STEP:.3g} {T:.9e} 0 {STEP:.3g}")
+    step = min(c.step for c in copies) if copies else STEP
+    T = max([c.duration() for c in copies] + [1e-9]) + 20 * step
+    L.append(f".tran {step:.3g} {T:.9e} 0 {step:.3g}")
     ctl = [".control", "set numdgt=12", "run"]
     if leaks:
         # the DC operating point with the inputs held, at gmin 1e-18 (the transient above
@@ -469,7 +504,8 @@ def leakage_of(k, c, got, vdd):
 def simulate(runs, jobs=JOBS):
     """RUNS {tag: (corner, copies, rundir)} -> {tag: ({copy key: [Event] or leakage nW},
     {deck: wall s}) or the BenchError that stopped it}. Each tag's copies are packed into
-    decks of similar duration (every copy of a deck is simulated for its longest timeline);
+    decks of similar duration (every copy of a deck is simulated for its longest timeline),
+    copies of another time step (the limit walks) in decks of their own;
     a deck in which a copy did not settle is re-run with that copy's settle time doubled.
     All decks of all tags share one pool of JOBS ngspice runs, longest first."""
     todo, out = [], {}
@@ -477,9 +513,18 @@ def simulate(runs, jobs=JOBS):
         for c in copies:
             if c.pin is not None:
                 c.settle = c.ramp() + SETTLE0 + R_EST * max(c.loads.values()) * 1e-12
-        walks = sorted([c for c in copies if c.pin is not None], key=lambda c: c.duration())
+        # decks of one time step each (the limit copies run at LIMIT_STEP), similar durations
+        walks = sorted([c for c in copies if c.pin is not None],
+                       key=lambda c: (c.step, c.duration()))
         leaks = [c for c in copies if c.pin is None]
-        decks = [walks[i:i + COPIES_PER_DECK] for i in range(0, len(walks), COPIES_PER_DECK)]
+        decks = []
+        for step in sorted({c.step for c in walks}):
+            w = [c for c in walks if c.step == step]
+            n = COPIES_PER_DECK if step == STEP else LIMIT_COPIES_PER_DECK
+            if step != STEP:                # the decks that many copies need, evened out
+                k = -(-len(w) // n)
+                n = -(-len(w) // k)
+            decks += [w[i:i + n] for i in range(0, len(w), n)]
         decks = decks or [[]]
         decks[0] = decks[0] + leaks
         out[tag] = ({}, {})
@@ -569,6 +614,128 @@ def mid_slew(lib, cell, g):
     raise ValueError(f"{cell.name}: no timing table")
 
 
+# ---------------------------------------------------------------- the limits
+
+def kit_lib_of(name):
+    """The kit's Liberty of the corner the file NAME names (afslice__tt_025C_1v80.lib ->
+    sky130_fd_sc_hd__tt_025C_1v80.lib)."""
+    return (pdk_root() / "libs.ref" / KIT_LIB / "lib" /
+            f"{KIT_LIB}__{Path(name).name.removeprefix('afslice__')}")
+
+
+def kit_max_transition(kit):
+    """default_max_transition (ns) of the Liberty file KIT, read from its header."""
+    with open(kit) as f:
+        return header_max_transition(f, kit)
+
+
+def header_max_transition(lines, where):
+    """default_max_transition of the library group among LINES before the first cell (a
+    cell's own would be no library default); ValueError naming WHERE if there is none."""
+    for line in lines:
+        if re.match(r"\s*cell\s*\(", line):
+            break
+        m = re.match(r"\s*default_max_transition\s*:\s*([-+0-9.eE]+)\s*;", line)
+        if m:
+            return float(m.group(1))
+    raise ValueError(f"{where}: no default_max_transition before the first cell")
+
+
+def out_index(lib, g, o):
+    """(index_1, index_2) of output O's first timing table in cell group G."""
+    for t in pin_groups(g)[o].find("timing"):
+        for tab in t.groups:
+            if tab.kind in TIMING_TABLES:
+                return table(lib, tab)[:2]
+    raise ValueError(f"{g.args[0]}: output {o} has no timing table")
+
+
+def at_largest(m, i2):
+    """max_capacitance M is the table's largest load (as written: 10 decimals)."""
+    return abs(m - i2[-1]) <= SAME_LOAD
+
+
+def limit_plan(lib, cell, g, o):
+    """(related pins, input transitions, loads) at which output O's worst transition is
+    benched for its max_capacitance: the pins with an arc to O, index_1 up to the middle
+    (positions 0..3 of 7) and the file's max_capacitance M with the table loads either
+    side of it (the interval it was interpolated in; at the largest load, the one below).
+    No loads if M is missing or not a load of the table (compare() reports it)."""
+    i1, i2 = out_index(lib, g, o)
+    pins = sorted({i for (oo, i) in cell.arcs() if oo == o})
+    slews = i1[:len(i1) // 2 + 1]
+    m = _num(pin_groups(g)[o].attrs.get("max_capacitance"))
+    if m is None or not 0 < m <= i2[-1] + SAME_LOAD:
+        return pins, slews, []
+    m = i2[-1] if at_largest(m, i2) else m
+    below = [x for x in i2 if x < m - SAME_LOAD][-1:]
+    above = [x for x in i2 if x > m + SAME_LOAD][:1]
+    return pins, slews, below + [m] + above
+
+
+def limit_curve(results, cell, o, low):
+    """[(load, worst transition of O over its arcs' events and the benched input
+    transitions)] at the loads limit_plan() chose, or None if a walk is missing."""
+    pins, slews, loads = cell.limits.get(o, ([], [], []))
+    pts = []
+    for load in loads:
+        worst = []
+        for pin, slew in itertools.product(pins, slews):
+            evs = results.get(("walk", cell.name, pin, slew,
+                               tuple(sorted(dict(low, **{o: load}).items()))))
+            if evs is None:
+                return None
+            worst += [e.trans[o] for e in evs if e.switched.get(o)]
+        if not worst:
+            return None
+        pts.append((load, max(worst)))
+    return pts or None
+
+
+def curve_at(pts, c):
+    """The simulated curve PTS [(load, value)] at load C: exact at a benched load, linear
+    between two, the end segment's line beyond them (used only for an edited file's
+    max_capacitance; the committed file's is a benched load)."""
+    for x, y in pts:
+        if abs(x - c) <= SAME_LOAD:
+            return y
+    if len(pts) < 2:
+        return float("nan")
+    k = 1
+    while k < len(pts) - 1 and pts[k][0] < c:
+        k += 1
+    (x0, y0), (x1, y1) = pts[k - 1], pts[k]
+    return y0 + (y1 - y0) * (c - x0) / (x1 - x0)
+
+
+def curvature(pts):
+    """T at max_capacitance less the line through T at the table loads either side of it
+    (ns), from limit_curve()'s three points; 0 with two (M at an end of the table, where
+    nothing was interpolated)."""
+    if len(pts) != 3:
+        return 0.0
+    (x0, y0), (x1, y1), (x2, y2) = pts
+    return y1 - (y0 + (y2 - y0) * (x1 - x0) / (x2 - x0))
+
+
+def limit_allowed(limit, pts):
+    """The max_capacitance gate's tolerance (ns) for a pin whose simulated curve is PTS."""
+    return allowed("time", limit) + abs(curvature(pts))
+
+
+def bend_ok(pts, limit):
+    """The curvature the tolerance absorbs is at most MAX_BEND x LIMIT."""
+    return abs(curvature(pts)) <= MAX_BEND * limit
+
+
+def limit_ok(t, limit, largest, tol):
+    """The max_capacitance gate: the worst transition T (ns) at the file's max_capacitance
+    is LIMIT within TOL, or, at the table's largest load (LARGEST), not above LIMIT + TOL."""
+    if largest:
+        return t <= limit + tol
+    return abs(t - limit) <= tol
+
+
 def plan(lib, corner, netlists):
     """(cells {name: Cell, or None if the file lacks it}, copies [Copy]) to simulate for
     the parsed Liberty LIB at CORNER, NETLISTS {cell: extracted netlist} (every cell of the
@@ -576,9 +743,10 @@ def plan(lib, corner, netlists):
     vdd = corner[2]
     cells, copies = {}, {}
 
-    def walk(cell, pin, slew, loads):
-        c = Copy(cell, pin, slew, dict(loads))
-        copies.setdefault(c.key(), c)
+    def walk(cell, pin, slew, loads, step=STEP):
+        c = Copy(cell, pin, slew, dict(loads), step=step)
+        c = copies.setdefault(c.key(), c)
+        c.step = min(c.step, step)          # a point wanted by both runs at the finer step
 
     for name, net in netlists.items():
         g = next((x for x in lib.find("cell") if x.args[0] == name), None)
@@ -610,6 +778,11 @@ def plan(lib, corner, netlists):
         mid = mid_slew(lib, cell, g)
         for pin in cell.inputs:
             walk(cell, pin, mid, low)
+        for o in cell.functions:
+            cell.limits[o] = limit_plan(lib, cell, g, o)
+            pins, slews, loads = cell.limits[o]
+            for pin, slew, load in itertools.product(pins, slews, loads):
+                walk(cell, pin, slew, dict(low, **{o: load}), LIMIT_STEP)
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             c = Copy(cell, state=dict(zip(cell.inputs, bits)))
             copies.setdefault(c.key(), c)
@@ -695,10 +868,12 @@ def _num(v):
         return None
 
 
-def compare(lib, corner, cells, results, record=None):
-    """Every check of the file LIB (parsed) against the simulated RESULTS: [Mismatch].
-    RECORD (a dict), when given, gets key -> (gate kind, file, sim, scale) of every figure
-    gated."""
+def compare(lib, corner, cells, results, limit, record=None):
+    """Every check of the file LIB (parsed) against the simulated RESULTS and the kit's
+    default_max_transition LIMIT (ns): [Mismatch]. RECORD (a dict), when given, gets
+    key -> (gate kind, file, sim, scale) of every figure gated: for max_capacitance
+    ('limit', file's load, simulated worst transition there, its tolerance), for
+    max_transition ('exact', file's value, LIMIT, 0)."""
     models, temp, vdd = corner
     bad = []
 
@@ -727,6 +902,15 @@ def compare(lib, corner, cells, results, record=None):
         got = _num(lib.attrs.get(attr))
         if got is None or abs(got - want) > 1e-6:
             bad.append(Mismatch(("corner", attr), f"{attr} {got} != {want} (file name)"))
+
+    def same_limit(key, fv, what):
+        if record is not None:
+            record[key] = ("exact", fv, limit, 0.0)
+        if fv is None or not abs(fv - limit) <= SAME_LIMIT:
+            bad.append(Mismatch(key, f"{what} {fv} is not the kit's default_max_transition "
+                                     f"{limit}", fv, limit))
+    same_limit(("maxtrans", "library"), _num(lib.attrs.get("default_max_transition")),
+               "default_max_transition")
 
     for name, cell in cells.items():
         g = next((x for x in lib.find("cell") if x.args[0] == name), None)
@@ -808,6 +992,39 @@ def compare(lib, corner, cells, results, record=None):
             for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
                 gate(("cap", name, pin, attr), "cap", _num(p.attrs.get(attr)), sims.get(attr),
                      what=f"{name} {pin} {attr}")
+        # limits: every pin's max_transition; each output's max_capacitance where its
+        # worst transition (arcs, index_1 up to the middle) reaches the limit
+        for pin in cell.inputs + list(cell.functions):
+            same_limit(("maxtrans", name, pin), _num(pins[pin].attrs.get("max_transition")),
+                       f"{name} {pin} max_transition")
+        for o in cell.functions:
+            key = ("maxcap", name, o)
+            m = _num(pins[o].attrs.get("max_capacitance"))
+            i2 = out_index(lib, g, o)[1]
+            pts = limit_curve(results, cell, o, low)
+            what = f"{name} {o} max_capacitance {m}"
+            if m is None or not 0 < m <= i2[-1] + SAME_LOAD:
+                if record is not None:
+                    record[key] = ("limit", m, None, None)
+                bad.append(Mismatch(key, f"{what}: not a load of the table (0, {i2[-1]}]", m))
+                continue
+            t = curve_at(pts, m) if pts else None
+            tol = limit_allowed(limit, pts) if pts else None
+            if record is not None:
+                record[key] = ("limit", m, t, tol)
+            top = at_largest(m, i2)
+            if t is None:
+                bad.append(Mismatch(key, f"{what}: no simulated value (point not benched)", m))
+            elif not bend_ok(pts, limit):
+                bad.append(Mismatch(key, f"{what}: the simulated transition bends by "
+                                         f"{curvature(pts):.4g} ns off the straight line "
+                                         f"between the table loads, more than "
+                                         f"{MAX_BEND * limit:.3g}", m, t))
+            elif not limit_ok(t, limit, top, tol):
+                rule = (f"<= {limit} + {tol:.4g} (the largest load)" if top else
+                        f"{limit} +- {tol:.4g} (below the largest load {i2[-1]})")
+                bad.append(Mismatch(key, f"{what}: worst simulated transition there "
+                                         f"{t:.4g} ns, wanted {rule}", m, t))
         # leakage
         states = [dict(zip(cell.inputs, b))
                   for b in itertools.product((0, 1), repeat=len(cell.inputs))]
@@ -876,8 +1093,15 @@ def set_value(lib, key, value):
         for tab in tables_of(lib, key):
             _row_set(tab, 0 if key[0] == "inpower" else key[-2], key[-1], value)
         return
+    if key == ("maxtrans", "library"):
+        lib.attrs["default_max_transition"] = repr(value)
+        return
     g = _cellg(lib, key[1])
-    if key[0] == "cap":
+    if key[0] == "maxtrans":
+        pin_groups(g)[key[2]].attrs["max_transition"] = repr(value)
+    elif key[0] == "maxcap":
+        pin_groups(g)[key[2]].attrs["max_capacitance"] = repr(value)
+    elif key[0] == "cap":
         pin_groups(g)[key[2]].attrs[key[3]] = repr(value)
     elif key[0] == "leak" and key[2] == "mean":
         g.attrs["cell_leakage_power"] = repr(value)

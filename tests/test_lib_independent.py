@@ -2,12 +2,16 @@
 (tests/indep_lib.py: its own decks, .meas lines, event walk and Boolean evaluator).
 
 (a) every file, every cell: two points of every table of every arc (timing and internal
-    power), every pin capacitance, every leakage state and their mean, against the file;
+    power), every pin capacitance, every leakage state and their mean, each output's
+    max_capacitance (its worst transition simulated there) and every max_transition (the
+    kit's default_max_transition), against the file;
 (b) damaged copies fail: a table point x2 and x0.5, cell_rise/cell_fall swapped in a group,
     a pin's positive/negative_unate labels swapped, a rise/fall_capacitance given as the min
-    over side states, a leakage value x10;
+    over side states, a leakage value x10, a max_capacitance x2 and x0.5, a max_transition
+    or default_max_transition changed;
 (c) the gate at its edges: just inside the tolerance passes, just outside fails, above and
-    below, for timing, power, capacitance and leakage.
+    below, for timing, power, capacitance, leakage, max_capacitance (both of its rules)
+    and max_transition.
 The simulation runs once per session; (b) and (c) judge edited copies of the parsed file.
 """
 import copy
@@ -43,8 +47,8 @@ def netlists(kit, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def benched(netlists, tmp_path_factory):
-    """{file name: (parsed lib, corner, cells, results, deck walls)} for every file present,
-    all corners' decks in one pool."""
+    """{file name: (parsed lib, corner, cells, results, deck walls, the kit's
+    default_max_transition)} for every file present, all corners' decks in one pool."""
     root = tmp_path_factory.mktemp("indep_lib")
     runs, parsed, out = {}, {}, {}
     for name in NAMES:
@@ -55,17 +59,18 @@ def benched(netlists, tmp_path_factory):
             corner = L.corner_of(path)
             lib = L.parse_liberty(path)
             cells, copies = L.plan(lib, corner, netlists)
+            limit = L.kit_max_transition(L.kit_lib_of(name))
         except Exception as e:     # reported by this file's tests, the others go on
             out[name] = e
             continue
-        parsed[name] = (lib, corner, cells)
+        parsed[name] = (lib, corner, cells, limit)
         runs[name] = (corner, copies, root / name.removesuffix(".lib"))
     t = time.monotonic()
     sims = L.simulate(runs)
     wall = time.monotonic() - t
-    for name, (lib, corner, cells) in parsed.items():
+    for name, (lib, corner, cells, limit) in parsed.items():
         r = sims[name]
-        out[name] = r if isinstance(r, Exception) else (lib, corner, cells, r[0], r[1])
+        out[name] = r if isinstance(r, Exception) else (lib, corner, cells, r[0], r[1], limit)
     print(f"\nindependent bench: {wall:.1f} s wall for {len(parsed)} files; deck walls "
           + "; ".join(f"{n}: {sum(v[4].values()):.1f} s" for n, v in out.items()
                       if not isinstance(v, Exception)))
@@ -81,24 +86,28 @@ def _get(benched, name):
     return r
 
 
-def _check(lib, corner, cells, results, record=None):
-    return L.compare(lib, corner, cells, results, record)
+def _check(lib, corner, cells, results, limit, record=None):
+    return L.compare(lib, corner, cells, results, limit, record)
 
 
 # ---------------------------------------------------------------- (a)
 
 @pytest.mark.parametrize("name", NAMES)
 def test_file_matches_independent_bench(benched, name):
-    lib, corner, cells, results, _ = _get(benched, name)
+    lib, corner, cells, results, _, limit = _get(benched, name)
     record = {}
-    bad = _check(lib, corner, cells, results, record)
+    bad = _check(lib, corner, cells, results, limit, record)
+    for key, (kind, m, t, tol) in record.items():
+        if key[0] == "maxcap" and t is not None:
+            print(f"\n{name} {key[1]} {key[2]}: max_capacitance {m:.6g} pF, worst simulated "
+                  f"transition there {t:.4f} ns, allowed +-{tol * 1e3:.1f} ps", end="")
     assert not bad, f"{name}: {len(bad)} of {len(record)} checks disagree:\n" + \
         "\n".join(map(str, bad))
     # every kind of figure was checked for every cell (no vacuous pass)
     assert cells
     for cell in cells:
         kinds = {k[0] for k in record if k[1] == cell}
-        assert {"timing", "power", "cap", "leak"} <= kinds, (cell, kinds)
+        assert {"timing", "power", "cap", "leak", "maxcap", "maxtrans"} <= kinds, (cell, kinds)
         tables = {k[5] for k in record if k[0] == "timing" and k[1] == cell} | \
                  {k[4] for k in record if k[0] == "power" and k[1] == cell}
         assert tables == set(L.TIMING_TABLES + L.POWER_TABLES), (cell, tables)
@@ -108,18 +117,18 @@ def test_file_matches_independent_bench(benched, name):
 
 def _passing(benched, name):
     """The file's checks that pass as written: key -> (kind, file, sim, scale)."""
-    lib, corner, cells, results, _ = _get(benched, name)
+    lib, corner, cells, results, _, limit = _get(benched, name)
     record = {}
-    bad = {m.key for m in _check(lib, corner, cells, results, record)}
+    bad = {m.key for m in _check(lib, corner, cells, results, limit, record)}
     return {k: v for k, v in record.items() if k not in bad}
 
 
 def _flagged(benched, name, edit):
     """Keys the checker reports on a deep copy of the parsed file changed by EDIT(lib)."""
-    lib, corner, cells, results, _ = _get(benched, name)
+    lib, corner, cells, results, _, limit = _get(benched, name)
     lib = copy.deepcopy(lib)
     edit(lib)
-    return {m.key for m in _check(lib, corner, cells, results)}
+    return {m.key for m in _check(lib, corner, cells, results, limit)}
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -130,8 +139,9 @@ def test_factor_two_fails(benched, name):
     ok = _passing(benched, name)
     done, missed = set(), []
     for key, (kind, fv, sv, scale) in ok.items():
-        if key[0] == "leak" or (kind == "power" and abs(sv) <= 2 * L.POWER_FLOOR * scale):
-            continue
+        if key[0] in ("leak", "maxcap", "maxtrans") or (
+                kind == "power" and abs(sv) <= 2 * L.POWER_FLOOR * scale):
+            continue                 # (the limits have their own tests below)
         for f in (2.0, 0.5):
             if key not in _flagged(benched, name, lambda lib: L.set_value(lib, key, fv * f)):
                 missed.append((key, f))
@@ -167,7 +177,7 @@ def test_rise_fall_swap_fails(benched, name, what, rise, fall):
 def test_flipped_sense_fails(benched, name):
     """The positive_unate and negative_unate labels of a pin's two groups swapped (each
     output and related pin that has both): reported."""
-    lib, _, cells, _, _ = _get(benched, name)
+    lib, _, cells, _, _, _ = _get(benched, name)
     pairs = [(c, o, i) for c, cell in cells.items() if cell
              for (o, i), s in cell.arcs().items() if len(s) == 2]
     assert pairs, "no pin with both senses to flip"
@@ -186,7 +196,7 @@ def test_flipped_sense_fails(benched, name):
 def test_min_capacitance_for_max_fails(benched, name):
     """rise/fall_capacitance given as the min over side states instead of the max, on every
     pin and edge where the two differ by more than the tolerance (at least one must)."""
-    lib, _, cells, results, _ = _get(benched, name)
+    lib, _, cells, results, _, _ = _get(benched, name)
     ok = _passing(benched, name)
     tried = 0
     for c, cell in ((c, x) for c, x in cells.items() if x):
@@ -214,6 +224,50 @@ def test_leakage_x10_fails(benched, name):
     for key in keys:
         fv = ok[key][1]
         assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, fv * 10)), key
+
+
+def _limit_pins(benched, name):
+    """[(cell, output, file's max_capacitance, simulated curve [(load, worst transition)],
+    tolerance, the table's loads)] of every output whose max_capacitance passes."""
+    lib, _, cells, results, _, _ = _get(benched, name)
+    out = []
+    for key, (_, m, _, tol) in _passing(benched, name).items():
+        if key[0] == "maxcap":
+            c, o = key[1:]
+            g = L._cellg(lib, c)
+            pts = L.limit_curve(results, cells[c], o, L.min_loads(lib, cells[c], g))
+            out.append((c, o, m, pts, tol, L.out_index(lib, g, o)[1]))
+    return out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_max_capacitance_x2_fails(benched, name):
+    """Each output's max_capacitance x2 and x0.5, or left out: reported. Judged on the curve
+    the bench simulated (no new run): x0.5 puts the worst transition far below the limit,
+    x2 far above it or past the table's largest load."""
+    pins = _limit_pins(benched, name)
+    assert pins
+    for c, o, m, pts, tol, i2 in pins:
+        key = ("maxcap", c, o)
+        for f in (2.0, 0.5):
+            assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, m * f)), \
+                f"{name}: {key} x{f} ({m * f:.5g} pF) passed"
+        assert key in _flagged(benched, name, lambda lib: L.pin_groups(L._cellg(lib, c))[o]
+                               .attrs.pop("max_capacitance")), f"{name}: {key} removed passed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_max_transition_changed_fails(benched, name):
+    """default_max_transition and every pin's max_transition, changed (x2, x0.5, +-0.1 ns):
+    reported."""
+    ok = _passing(benched, name)
+    keys = [k for k in ok if k[0] == "maxtrans"]
+    assert ("maxtrans", "library") in keys and len(keys) > 1, keys
+    for key in keys:
+        fv = ok[key][1]
+        for val in (fv * 2, fv * 0.5, fv + 0.1, fv - 0.1):
+            assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, val)), \
+                (key, val)
 
 
 # ---------------------------------------------------------------- (c)
@@ -244,6 +298,126 @@ def test_tolerance_edges(benched, name, kind):
                 assert flagged == fails, (key, sv, val, a)
 
 
+def _load_at(pts, t):
+    """The load at which the piecewise-linear curve PTS reaches transition T (the inverse of
+    L.curve_at on a rising curve)."""
+    k = 1
+    while k < len(pts) - 1 and pts[k][1] < t:
+        k += 1
+    (x0, y0), (x1, y1) = pts[k - 1], pts[k]
+    return x0 + (x1 - x0) * (t - y0) / (y1 - y0)
+
+
+def _end_table_at(lib, c, o, load):
+    """Every table of output O of cell C made to end at LOAD (its last index_2 entry)."""
+    p = L.pin_groups(L._cellg(lib, c))[o]
+    for grp in p.find("timing") + p.find("internal_power"):
+        for tab in grp.groups:
+            if "index_2" in tab.attrs:
+                i2 = L.numbers(tab.attrs["index_2"][0])
+                tab.attrs["index_2"] = [", ".join(repr(x) for x in i2[:-1] + [load])]
+
+
+def test_max_capacitance_edges(benched):
+    """The max_capacitance gate at its edges, on each file's outputs, at loads inside the
+    simulated curve (found on it, no new run). Below the table's largest load: where the
+    worst transition is the limit +- 0.99 x the tolerance passes, +- 1.01 x fails. At the
+    largest load (the output's tables edited to end at that max_capacitance): limit +
+    0.99 x tol passes, + 1.01 x fails, and limit - 1.01 x tol passes (the rule is one-sided
+    there). Each regime and side is met in some file."""
+    seen = set()
+    for name in NAMES:
+        lib, *_, limit = _get(benched, name)
+        for c, o, m, pts, tol, i2 in _limit_pins(benched, name):
+            assert all(a[1] < b[1] for a, b in zip(pts, pts[1:])), (name, o, pts)
+            key = ("maxcap", c, o)
+            for sign in (1, -1):
+                for frac, outside in ((INSIDE, False), (OUTSIDE, True)):
+                    m2 = _load_at(pts, limit + sign * frac * tol)
+                    if not pts[0][0] < m2 < pts[-1][0]:
+                        continue                 # off the simulated curve
+                    if m2 < i2[-1] - L.SAME_LOAD:
+                        hit = key in _flagged(benched, name,
+                                              lambda lib: L.set_value(lib, key, m2))
+                        assert hit == outside, (name, key, m2, sign, frac)
+                        seen.add(("below largest", sign))
+                    if m2 > i2[-2] + L.SAME_LOAD:   # the edited index still rises
+
+                        def edit(lib):
+                            _end_table_at(lib, c, o, m2)
+                            L.set_value(lib, key, m2)
+                        hit = key in _flagged(benched, name, edit)
+                        assert hit == (outside and sign > 0), (name, key, m2, sign, frac)
+                        seen.add(("largest", sign))
+    assert seen == {(r, s) for r in ("below largest", "largest") for s in (1, -1)}, seen
+
+
+def test_largest_load_edges(benched):
+    """'max_capacitance is the table's largest load' holds within SAME_LOAD (the files' 10
+    decimals): on an output whose curve stays below the limit there, largest +- 0.99 x
+    SAME_LOAD passes; largest + 1.01 x fails (past the table), largest - 1.01 x fails (now
+    it must be where the transition reaches the limit, which it is not)."""
+    tried = 0
+    for name in NAMES:
+        lib, *_, limit = _get(benched, name)
+        for c, o, m, pts, tol, i2 in _limit_pins(benched, name):
+            if not (L.at_largest(m, i2) and pts[-1][1] < limit - tol):
+                continue
+            key = ("maxcap", c, o)
+            for sign in (1, -1):
+                for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                    val = i2[-1] + sign * frac * L.SAME_LOAD
+                    hit = key in _flagged(benched, name, lambda lib: L.set_value(lib, key, val))
+                    assert hit == fails, (name, key, val)
+            tried += 1
+    assert tried, "no output whose max_capacitance is the table's largest load"
+
+
+@pytest.mark.parametrize("largest", [False, True])
+def test_limit_gate_edges(largest):
+    """L.limit_ok in both regimes: below the largest load, the limit +- 0.99 x tol passes and
+    +- 1.01 x fails; at it, only above the limit fails (1.01 x), anything below passes."""
+    lim, tol = 1.5, 0.05
+    for sign in (1, -1):
+        assert L.limit_ok(lim + sign * INSIDE * tol, lim, largest, tol)
+        assert L.limit_ok(lim + sign * OUTSIDE * tol, lim, largest, tol) == \
+            (largest and sign < 0)
+    assert L.limit_ok(0.2, lim, largest, tol) == largest
+    assert not L.limit_ok(float("nan"), lim, largest, tol)
+
+
+def test_bend_gate_edges():
+    """The curvature the tolerance absorbs (T at max_capacitance against the line through
+    its neighbours) is capped at MAX_BEND x limit: just inside passes, just outside fails,
+    bending either way; the tolerance is allowed('time', limit) + |curvature|; two points
+    (max_capacitance at the table's end) bend by nothing."""
+    lim = 1.5
+    cap = L.MAX_BEND * lim
+    for sign in (1, -1):
+        for frac, ok in ((INSIDE, True), (OUTSIDE, False)):
+            d = sign * frac * cap
+            pts = [(0.01, 1.0), (0.03, 1.5 + d), (0.04, 1.75)]    # the line gives 1.5 at 0.03
+            assert L.curvature(pts) == pytest.approx(d, abs=1e-12)
+            assert L.bend_ok(pts, lim) == ok
+            assert L.limit_allowed(lim, pts) == pytest.approx(L.allowed("time", lim) + abs(d))
+    assert L.curvature([(0.01, 1.0), (0.02, 1.6)]) == 0.0
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_max_transition_edges(benched, name):
+    """max_transition is the kit's value as written: +- 0.99 x SAME_LIMIT passes, +- 1.01 x
+    fails, on the library default and on each pin."""
+    ok = _passing(benched, name)
+    for key in [k for k in ok if k[0] == "maxtrans"]:
+        fv = ok[key][1]
+        for sign in (1, -1):
+            for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                val = fv + sign * frac * L.SAME_LIMIT
+                assert (key in _flagged(benched, name,
+                                        lambda lib: L.set_value(lib, key, val))) == fails, \
+                    (key, val)
+
+
 @pytest.mark.parametrize("kind,sim,scale,limit", [
     # relative part
     ("time", 0.2, 0, 0.2 * L.REL_TIME), ("cap", 0.01, 0, 0.01 * L.REL_CAP),
@@ -266,7 +440,7 @@ def test_gate_edges(kind, sim, scale, limit):
 def test_structure_damage_fails(benched, name):
     """A cell, a timing group or an internal_power group removed, an extra one, a corner
     whose voltage or temperature is not the file name's: each reported."""
-    lib, _, cells, _, _ = _get(benched, name)
+    lib, _, cells, _, _, _ = _get(benched, name)
     c = next(c for c, x in cells.items() if x)
     o = next(iter(cells[c].functions))
 
@@ -357,3 +531,25 @@ def test_settle_gate():
         for frac, settled in ((INSIDE, True), (OUTSIDE, False)):
             got = dict(base, **{w: base[w] + toward * frac * L.SETTLED * 1.8})
             assert (L.read_copy(0, c, got, 1.8) is not None) == settled, (w, frac)
+
+
+def test_kit_max_transition_header():
+    """The kit's default_max_transition is read from the library header: the first one
+    before any cell; one found only inside a cell is refused, naming the file."""
+    head = ['library ("k") {', "    default_max_transition : 1.2500000000;", '    cell ("c") {',
+            "        default_max_transition : 9.0;", "    }", "}"]
+    assert L.header_max_transition(head, "k.lib") == 1.25
+    late = [head[0]] + head[2:4] + ["    }", head[1], "}"]
+    with pytest.raises(ValueError, match="k.lib: no default_max_transition"):
+        L.header_max_transition(late, "k.lib")
+
+
+def test_kit_lib_of(kit):
+    """Each file's kit Liberty is the kit's file of the same corner name; a made-up corner
+    names no kit file, and reading it fails naming the file."""
+    for name in EXPECTED:
+        path = L.kit_lib_of(name)
+        assert path.is_file() and path.name.endswith(name.removeprefix("afslice_"))
+        assert L.kit_max_transition(path) > 0
+    with pytest.raises(FileNotFoundError, match="nokit_025C_1v80"):
+        L.kit_max_transition(L.kit_lib_of("afslice__nokit_025C_1v80.lib"))
