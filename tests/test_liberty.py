@@ -246,3 +246,69 @@ def test_failed_run_leaves_the_libraries(targets, tmp_path, monkeypatch):
     with pytest.raises(ToolError, match=re.escape(str(bad))):
         char.write_libraries(tmp_path / "run")
     assert {c: p.read_text() for c, p in LIBS.items()} == before
+
+
+def test_regeneration_allowance_limits(monkeypatch):
+    """compare_libs at its edges, each kind above and below: 1 % of the value, or 0.5 ps
+    in a timing table, or 0.05 fJ in an internal-power table; a missing figure fails."""
+    ref = liberty.figures(LIBS["tt"])
+    pick = {}
+    for k, v in ref.items():
+        kind = k[0][-1][0][0] if k[1] == "values" and k[0] else k[1]
+        if kind == "cell_rise" and v > 0.2 and "big_t" not in pick:
+            pick["big_t"] = (k, v)
+        if kind == "cell_rise" and v < 0.049 and "small_t" not in pick:
+            pick["small_t"] = (k, v)
+        if kind == "rise_power" and abs(v) > 0.02 and "big_e" not in pick:
+            pick["big_e"] = (k, v)
+        if kind == "rise_power" and abs(v) < 0.002 and "small_e" not in pick:
+            pick["small_e"] = (k, v)
+        if kind == "value" and "leak" not in pick:
+            pick["leak"] = (k, v)
+    assert set(pick) == {"big_t", "small_t", "big_e", "small_e", "leak"}
+
+    def verdict(key, new):
+        figs = dict(ref)
+        if new is None:
+            del figs[key]
+        else:
+            figs[key] = new
+        monkeypatch.setattr(liberty, "figures", lambda p: figs if p == "new" else ref)
+        return not liberty.compare_libs("new", "ref")
+
+    for name, (key, v) in pick.items():
+        if name in ("big_t", "big_e", "leak"):        # the relative allowance rules
+            steps = (0.0099 * abs(v), 0.0101 * abs(v))
+        elif name == "small_t":                        # 0.5 ps rules (1 % of < 49 ps is less)
+            steps = (0.00049, 0.00051)
+        else:                                          # 0.05 fJ rules
+            steps = (0.000049, 0.000051)
+        for sign in (1, -1):
+            assert verdict(key, v + sign * steps[0]), (name, sign)
+            assert not verdict(key, v + sign * steps[1]), (name, sign)
+    assert not verdict(pick["leak"][0], None)
+
+
+def test_settling_limit(targets, monkeypatch, tmp_path):
+    """An output that ends an event 0.99 % of the supply from its rail has settled and
+    1.01 % has not, above and below either rail; a run that never settles is a one-line
+    error naming its log."""
+    t = targets[0]
+    idx = char.indices_for(t.model, t.kit_index, "tt")
+    job = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0], slew=0,
+                   rundir=tmp_path)
+    vdd = CORNERS["tt"][2]
+    ideal = {f"v{c}_{k}_{q.lower()}": vdd * t.model.table[ev.after][n]
+             for c in range(7) for k, ev in enumerate(t.model.walk())
+             for n, q in enumerate(t.model.outputs)}
+    high = next(k for k, v in ideal.items() if v > 0)
+    low = next(k for k, v in ideal.items() if v == 0)
+    assert not char.late(job, ideal, "log")
+    for key, sign in ((high, -1), (high, 1), (low, 1), (low, -1)):
+        for f, is_late in ((0.0099, False), (0.0101, True)):
+            meas = dict(ideal, **{key: ideal[key] + sign * f * vdd})
+            assert bool(char.late(job, meas, "log")) == is_late, (key, sign, f)
+    stuck = dict(ideal, **{high: 0.5 * vdd})
+    monkeypatch.setattr(char, "simulate", lambda deck, rundir, name: stuck)
+    with pytest.raises(ToolError, match=re.escape(str(tmp_path / "char.log"))):
+        char.run_timing(job)

@@ -203,26 +203,32 @@ def _need(meas, key, log):
     return meas[key]
 
 
+def late(job, meas, log):
+    """[(output, copy, event, volts)] for every output that ends an event further than
+    SETTLED x the supply from the rail the model gives it."""
+    vdd = CORNERS[job.corner][2]
+    out = []
+    for c in range(len(job.idx[job.output].loads)):
+        for k, ev in enumerate(job.model.walk()):
+            for n, q in enumerate(job.model.outputs):
+                end = _need(meas, f"v{c}_{k}_{q.lower()}", log)
+                if abs(end - vdd * job.model.table[ev.after][n]) > SETTLED * vdd:
+                    out.append((q, c, k, end))
+    return out
+
+
 def run_timing(job):
     """Simulate JOB's deck, doubling the settling time until every output settles; return
     (settle ns, measurements)."""
-    vdd = CORNERS[job.corner][2]
     settle = SETTLE_NS
+    log = Path(job.rundir) / "char.log"
     for _ in range(TRIES):
         meas = simulate(timing_deck(job, settle), job.rundir, "char")
-        log = Path(job.rundir) / "char.log"
-        late = []
-        for c in range(len(job.idx[job.output].loads)):
-            for k, ev in enumerate(job.model.walk()):
-                for n, q in enumerate(job.model.outputs):
-                    end = _need(meas, f"v{c}_{k}_{q.lower()}", log)
-                    rail = vdd * job.model.table[ev.after][n]
-                    if abs(end - rail) > SETTLED * vdd:
-                        late.append((q, c, k, end))
-        if not late:
+        slow = late(job, meas, log)
+        if not slow:
             return settle, meas
         settle *= 2
-    q, c, k, end = late[0]
+    q, c, k, end = slow[0]
     raise ToolError(f"{log}: {q} of copy {c} ends event {k} at {end:.3f} V after "
                     f"{settle / 2:g} ns of settling")
 
