@@ -94,7 +94,7 @@ class Job:
 
 
 def _header(job):
-    model, temp, vdd = CORNERS[job.corner]
+    _, temp, vdd = CORNERS[job.corner]
     return ([f"* afslice characterisation of {job.cell} at {job.corner}"] + fet_models(job.corner)
             + [f".include {Path(job.netlist).resolve()}", f".temp {temp}",
                ".option num_threads=1"]), vdd

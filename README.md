@@ -67,7 +67,7 @@ limited to 2 cores with `taskset -c 0,1` (`make bench-signoff` measures it).
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
 | `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), the cells' logic from their Verilog models (`logic.py`), Liberty characterisation (`char.py`, own ngspice benches) and files (`liberty.py`), the Verilog views' delays (`verilog.py`) |
-| `src/afslice/bench/`, `qa/` | the 12-transition bench (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection |
+| `src/afslice/bench/`, `qa/` | the 12-transition bench (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`) |
 | `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
 | `flow/parity/` | the OpenROAD block |
