@@ -44,11 +44,13 @@ def test_broken_feedback_fails_swing_at_00(kit, tmp_path):
 def test_kit_xor2_1_reference(kit, tmp_path):
     # TOOLCHAIN.md: kit xor2_1 extracted, tt, this bench with buf_1 drive and load
     # (extracted the same way): 154.5 ps worst delay, 6.05 uW cell supply
-    from afslice.bench.kitcells import KIT_OUTPUTS, extract_kit_cell
+    from afslice.bench.kitcells import extract_kit_cell
+    from afslice.views.logic import kit_model
     cell = "sky130_fd_sc_hd__xor2_1"
     net = extract_kit_cell(cell, tmp_path / "xor")
     buf = extract_kit_cell("sky130_fd_sc_hd__buf_1", tmp_path / "buf")
-    r = tb.run_bench(net, cell, "tt", tmp_path / "run", KIT_OUTPUTS[cell], buf=buf)
+    r = tb.run_bench(net, cell, "tt", tmp_path / "run", kit_model(cell, tmp_path / "m").functions(),
+                     buf=buf)
     assert r.functional
     assert r.worst_delay == pytest.approx(154.5e-12, rel=0.03)
     assert r.power == pytest.approx(6.05e-6, rel=0.03)

@@ -33,7 +33,7 @@ BUF = "sky130_fd_sc_hd__buf_1"
 XOR, XNOR = "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"
 
 # The cells this file re-simulates: tag -> (cell, {output: value as a function of "AB"}).
-# Written out by hand, not taken from the project's KIT_OUTPUTS or the Verilog view.
+# Written out by hand, not taken from the Verilog models the benches use.
 CELLS = {
     "af": ("af_xnx2_1", {"X": lambda s: int(s[0] != s[1]), "XN": lambda s: int(s[0] == s[1])}),
     "xr": (XOR, {"X": lambda s: int(s[0] != s[1])}),
@@ -214,14 +214,16 @@ class Indep:
 def runs(kit, cell_pex, tmp_path_factory):
     """The code under test (run_bench, once per cell, as the report calls it) and the
     independent deck (one run, all three cells), side by side in parallel."""
-    from afslice.bench.kitcells import KIT_OUTPUTS, extract_kit_cell
+    from afslice.bench.kitcells import extract_kit_cell
+    from afslice.views.logic import kit_model
     from afslice.bench.transitions import run_bench
     w = tmp_path_factory.mktemp("indep")
     buf = extract_kit_cell(BUF, w / "buf_1")
     nets = {"af": cell_pex, "xr": extract_kit_cell(XOR, w / "xor2_1"),
             "xn": extract_kit_cell(XNOR, w / "xnor2_1")}
     xnx = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
-    bench_outs = {"af": xnx, "xr": KIT_OUTPUTS[XOR], "xn": KIT_OUTPUTS[XNOR]}
+    bench_outs = {"af": xnx, "xr": kit_model(XOR, w / "mx").functions(),
+                  "xn": kit_model(XNOR, w / "mn").functions()}
     with ThreadPoolExecutor(4) as ex:
         ind = ex.submit(simulate, deck(buf, nets), w / "indep")
         ours = {t: ex.submit(run_bench, nets[t], CELLS[t][0], "tt", w / f"bench_{t}",

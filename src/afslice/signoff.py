@@ -59,10 +59,16 @@ def build_gds(cell, out=None):
 
 def model(cell):
     """The cell's Verilog view, simulated in Icarus over every input state (views/logic.py):
-    the benches' expectations come from the model users simulate."""
+    the benches' expectations come from the model users simulate. Read once per content
+    of the file: the sign-off's bench and Liberty steps both ask for it."""
+    v = paths(cell)["verilog"]
+    return _model(cell, v, v.read_text() if v.is_file() else None)
+
+
+@functools.lru_cache(maxsize=16)
+def _model(cell, verilog, text):
     from .views.logic import read_model
-    p = paths(cell)
-    return read_model(p["verilog"], cell, p["build"] / "verilog")
+    return read_model(verilog, cell, paths(cell)["build"] / "verilog")
 
 
 def _datasheet_row(cell, name, example):
@@ -173,7 +179,7 @@ def check_contacts(cell, gds):
 
 def bench_outputs(cell):
     m = model(cell)
-    return list(m.inputs), {o: (lambda *bits, o=o: m.value(o, bits)) for o in m.outputs}
+    return list(m.inputs), m.functions()
 
 
 def judge_sim(r, limit):

@@ -9,13 +9,8 @@ from pathlib import Path
 
 from ..layout import load_cell
 from ..tools import kit_view, magic
+from ..views.logic import kit_model
 from .transitions import Energy, run_bench
-
-# kit cell -> its outputs as Verilog-model functions of (A, B)
-KIT_OUTPUTS = {
-    "sky130_fd_sc_hd__xor2_1": {"X": lambda a, b: a ^ b},
-    "sky130_fd_sc_hd__xnor2_1": {"Y": lambda a, b: 1 - (a ^ b)},
-}
 
 
 def extract_kit_cell(cell, rundir):
@@ -32,13 +27,15 @@ def extract_kit_cell(cell, rundir):
 
 def bench_kit_cells(names, corner, work, buf):
     """Each kit cell of NAMES extracted as above and benched at CORNER on the paper's bench
-    with BUF as driver and load: [(cell, extracted spice, BenchResult)]."""
+    with BUF as driver and load, against the kit's own Verilog model: [(cell, extracted
+    spice, BenchResult)]."""
     work = Path(work)
     out = []
     for kc in names:
         spice = extract_kit_cell(kc, work / kc)
+        outputs = kit_model(kc, work / kc / "model").functions()
         out.append((kc, spice, run_bench(spice, kc, corner, work / f"bench_{kc}",
-                                         KIT_OUTPUTS[kc], buf=buf)))
+                                         outputs, buf=buf)))
     return out
 
 

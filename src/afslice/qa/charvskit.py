@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tools import ToolError, write_atomic
-from ..views.liberty import numbers, parse_liberty
+from ..views.liberty import POWER_TABLES, cell_tables, parse_liberty, shown
 from ..views.logic import eval_function
 
 DELAY_TOL = 0.30   # every point of the four timing tables: |ours/kit - 1| <= 0.30
@@ -25,7 +25,7 @@ INDEX_TOL = 1e-5
 _ULP = 1e-12       # |1.3 - 1| is 0.30000000000000004 in binary: a ratio at a limit passes
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER = ("rise_power", "fall_power")
+POWER = POWER_TABLES
 CONVENTIONS = ("time_unit", "voltage_unit", "leakage_power_unit", "capacitive_load_unit",
                "slew_derate_from_library", "nom_voltage", "nom_temperature") + tuple(
     f"{a}_threshold_pct_{e}" for a in ("input", "output", "slew_lower", "slew_upper")
@@ -105,14 +105,6 @@ def truth(expr, inputs, path):
         raise ToolError(f"{path}: {e}") from None
 
 
-def _table(g, path):
-    i1, i2 = (numbers(g.attrs[k][0]) for k in ("index_1", "index_2"))
-    rows = [numbers(r) for r in g.attrs["values"]]
-    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
-        raise ToolError(f"{path}: {g.kind} values do not fit its indices")
-    return i1, i2, rows
-
-
 def _read(path, cells):
     """Library conventions and {cell: figures} of PATH; ToolError naming PATH if bad."""
     lib = parse_liberty(path, cells=cells)
@@ -129,15 +121,13 @@ def _read(path, cells):
                 if a["direction"] == "input":
                     d["inputs"][name] = (float(a["rise_capacitance"]),
                                          float(a["fall_capacitance"]))
-                    continue
-                d["outputs"][name] = a.get("function")
-                for g in p.find("timing") + p.find("internal_power"):
-                    where = "timing" if g.kind == "timing" else "power"
-                    key = (name, g.attrs["related_pin"]) + (
-                        (g.attrs["timing_sense"],) if where == "timing" else ())
-                    if key in d[where]:
-                        raise ToolError(f"{path}: cell {cell}: two {g.kind} groups {key}")
-                    d[where][key] = {t.kind: _table(t, path) for t in g.groups}
+                else:
+                    d["outputs"][name] = a.get("function")
+            for (o, rel, sense, t), table in cell_tables(c, path).items():
+                if t in POWER:
+                    d["power"].setdefault((o, rel), {})[t] = table
+                else:
+                    d["timing"].setdefault((o, rel, sense), {})[t] = table
     except (KeyError, IndexError, ValueError) as e:
         raise ToolError(f"{path}: corrupt Liberty ({e!r})") from None
     return {k: lib.attrs.get(k) for k in CONVENTIONS}, out
@@ -242,22 +232,11 @@ def compare(ours_lib, kit_lib, cells):
     return Comparison(ours_lib, kit_lib, cells, rows, fails)
 
 
-def _shown(path):
-    """A path as the report prints it: inside the project relative to it, in the kit
-    relative to $PDK_ROOT's sky130A (the report reads the same on every machine)."""
-    from ..tools import pdk_root
-    p = Path(path).resolve()
-    for base, name in ((ROOT, ""), (pdk_root(), "$PDK_ROOT/sky130A/")):
-        if p.is_relative_to(base):
-            return name + str(p.relative_to(base))
-    return p.name
-
-
 def write_report(comparison, path, header_lines):
     """reports/characteriser_vs_kit.md: the gates, one row per cell and table type."""
     c = comparison
     L = ["# Our characteriser against the kit's tt Liberty", "", *header_lines, "",
-         f"Ours: `{_shown(c.ours)}`; kit: `{_shown(c.kit)}`; cells: {', '.join(c.cells)}. Checked: library "
+         f"Ours: `{shown(c.ours)}`; kit: `{shown(c.kit)}`; cells: {', '.join(c.cells)}. Checked: library "
          "units and thresholds; pins; functions (truth tables); the (output, related_pin, "
          "timing_sense) arcs; index_1/index_2 of every compared table (relative "
          f"{INDEX_TOL:g}); every table point. Ratios are kit/ours.", "",

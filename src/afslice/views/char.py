@@ -164,8 +164,9 @@ def timing_deck(job, settle):
                     f"TARG v({o}) VAL={vdd * hi} {td} {oe.upper()}=1"]
             win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
             lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
-                      f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}",
-                      f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}"]
+                      f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}"]
+            if c == 0:      # input charge: pin capacitance, at the smallest load
+                lines.append(f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}")
             for q in outs:
                 lines.append(f".meas tran v{c}_{k}_{q.lower()} FIND v({nodes[q]}) "
                              f"AT={t0 + per * 0.999:.6g}n")
@@ -219,14 +220,14 @@ def late(job, meas, log):
 
 def run_timing(job):
     """Simulate JOB's deck, doubling the settling time until every output settles; return
-    (settle ns, measurements)."""
+    the measurements."""
     settle = SETTLE_NS
     log = Path(job.rundir) / "char.log"
     for _ in range(TRIES):
         meas = simulate(timing_deck(job, settle), job.rundir, "char")
         slow = late(job, meas, log)
         if not slow:
-            return settle, meas
+            return meas
         settle *= 2
     q, c, k, end = slow[0]
     raise ToolError(f"{log}: {q} of copy {c} ends event {k} at {end:.3f} V after "
@@ -256,7 +257,6 @@ class CellData:
     pin_power: dict = field(default_factory=dict)  # pin -> {rise_power|fall_power: [7]}
     caps: dict = field(default_factory=dict)       # pin -> {"rise": pF, "fall": pF}
     leakage: dict = field(default_factory=dict)    # input state -> nW
-    settle: dict = field(default_factory=dict)     # (out, slew index) -> settling ns used
 
     def max_capacitance(self, out):
         """The load at which OUT's worst transition, over its arcs and the input
@@ -291,7 +291,7 @@ def _share(e_int, e_int_min, n):
     the energy at the smallest loads E_INT_MIN, plus all that its own load changes. A
     power tool adding every toggled output's share then gets the event's energy exactly
     when one output is loaded and, to first order, when several are."""
-    return e_int - (1 - 1 / n) * e_int_min if n else e_int
+    return e_int - (1 - 1 / n) * e_int_min
 
 
 def absorb(data, job, meas):
@@ -313,8 +313,8 @@ def absorb(data, job, meas):
             oe = ev.outputs[job.output]
             if oe:
                 sense = "positive_unate" if ev.edge == oe else "negative_unate"
-                tabs = data.timing.setdefault((job.output, ev.pin, sense), {
-                    t: _grid(n) for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+                tabs = data.timing.setdefault((job.output, ev.pin, sense),
+                                              {t: _grid(n) for t in liberty.TIMING_TABLES})
                 for name, key in ((f"cell_{oe}", "d"), (f"{oe}_transition", "s")):
                     v = _need(meas, f"{key}{j}_{k}", log) * 1e9
                     old = tabs[name][i][j]
@@ -333,8 +333,8 @@ def absorb(data, job, meas):
         if j is None:
             data.pin_power.setdefault(pin, {}).setdefault(name, [None] * n)[i] = mean
         else:
-            data.power.setdefault((job.output, pin), {
-                t: _grid(n) for t in ("rise_power", "fall_power")})[name][i][j] = mean
+            data.power.setdefault((job.output, pin),
+                                  {t: _grid(n) for t in liberty.POWER_TABLES})[name][i][j] = mean
 
 
 def _check_complete(data):
@@ -395,8 +395,7 @@ def characterise(targets, corners, rundir, report=None, jobs=None):
                 if job.output is None:
                     d.leakage = res
                 else:
-                    d.settle[(job.output, job.slew)] = res[0]
-                    absorb(d, job, res[1])
+                    absorb(d, job, res)
                 pending[(job.cell, job.corner)] -= 1
                 if not pending[(job.cell, job.corner)]:
                     _check_complete(d)
@@ -484,7 +483,7 @@ def rebench(target, corner, rundir):
     job = Job(target.cell, Path(target.netlist), target.model, corner, idx,
               output=target.model.outputs[0], slew=MID, rundir=Path(rundir))
     d = CellData(target.cell, corner, job.netlist, target.model, idx, target.area)
-    absorb(d, job, run_timing(job)[1])
+    absorb(d, job, run_timing(job))
     return d
 
 

@@ -13,6 +13,7 @@ from ..tools.ngspice import CORNERS
 
 LIB_NAME = "afslice"
 TIMING_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate")
 
 
@@ -55,10 +56,15 @@ def _table(name, template, idx, rows, ind):
             _values(rows, ind + "    "), f"{ind}}}"]
 
 
-def _shown(path):
-    """Repository-relative path when the file is inside the repository."""
+def shown(path):
+    """PATH as a committed file prints it, the same on every machine: inside the project
+    relative to it, in the kit as $PDK_ROOT/sky130A/..., else as it is."""
+    from ..tools import pdk_root
     p = Path(path).resolve()
-    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+    for base, name in ((ROOT, ""), (pdk_root(), "$PDK_ROOT/sky130A/")):
+        if p.is_relative_to(base):
+            return name + str(p.relative_to(base))
+    return str(p)
 
 
 def _when(inputs, state):
@@ -68,7 +74,7 @@ def _when(inputs, state):
 def _cell(d):
     m = d.model
     I = " " * 8
-    L = [f"    /* netlist: {_shown(d.netlist)} */", f'    cell ("{d.cell}") {{']
+    L = [f"    /* netlist: {shown(d.netlist)} */", f'    cell ("{d.cell}") {{']
     for state in sorted(d.leakage):
         L += [f"{I}leakage_power () {{", f"{I}    value : {_f(d.leakage[state])};",
               f'{I}    when : "{_when(m.inputs, state)}";', f"{I}}}"]
@@ -360,23 +366,36 @@ def numbers(s):
     return [float(x) for x in s.replace(",", " ").split()]
 
 
-def arc_tables(lib_path):
-    """{(cell, output, related_pin, sense, table): (index_1, index_2, values rows)}."""
-    lib = parse_liberty(lib_path)
+def cell_tables(cell, path):
+    """{(output, related_pin, sense, table): (index_1, index_2, values rows)} of the
+    timing and internal_power groups of a parsed CELL group's output pins (sense None for
+    power; an input pin's internal power has no related pin and one index); ToolError
+    naming PATH for a table that does not fit its indices or a group twice."""
     out = {}
     try:
-        for cell in lib.find("cell"):
-            for pin in cell.find("pin"):
-                for t in pin.find("timing"):
-                    for g in t.groups:
-                        rows = [numbers(r) for r in g.attrs["values"]]
-                        key = (cell.args[0], pin.args[0], t.attrs["related_pin"],
-                               t.attrs.get("timing_sense"), g.kind)
-                        out[key] = (numbers(g.attrs["index_1"][0]),
-                                    numbers(g.attrs["index_2"][0]), rows)
+        for pin in cell.find("pin"):
+            if pin.attrs.get("direction") != "output":
+                continue
+            for t in pin.find("timing") + pin.find("internal_power"):
+                for g in t.groups:
+                    key = (pin.args[0], t.attrs["related_pin"], t.attrs.get("timing_sense"), g.kind)
+                    i1, i2 = (numbers(g.attrs[k][0]) for k in ("index_1", "index_2"))
+                    rows = [numbers(r) for r in g.attrs["values"]]
+                    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+                        raise ToolError(f"{path}: cell {cell.args[0]}: {key} values do not fit its indices")
+                    if key in out:
+                        raise ToolError(f"{path}: cell {cell.args[0]}: two {t.kind} groups with {key}")
+                    out[key] = (i1, i2, rows)
     except (KeyError, IndexError, ValueError) as e:
-        raise ToolError(f"{lib_path}: corrupt Liberty table ({e!r})") from None
+        raise ToolError(f"{path}: corrupt Liberty table ({e!r})") from None
     return out
+
+
+def arc_tables(lib_path):
+    """{(cell, output, related_pin, sense, table): (index_1, index_2, values rows)} of every
+    cell's timing and internal_power tables (cell_tables)."""
+    return {(cell.args[0],) + k: v for cell in parse_liberty(lib_path).find("cell")
+            for k, v in cell_tables(cell, lib_path).items()}
 
 
 def figures(lib_path):
@@ -407,12 +426,12 @@ def figures(lib_path):
 def compare_libs(new, ref, rel=0.01, abs_time=0.0005, abs_energy=0.00005):
     """Differences between two Liberty files: every figure within REL, or ABS_TIME ns in a
     timing table, or ABS_ENERGY pJ in an internal-power table (the 1/2 C V^2 taken off
-    leaves values through zero; 0.05 fJ is the characteriser's resolution at the smallest
-    load, 5 % of its 1/2 C V^2). Returns a list of messages."""
+    leaves values through zero; 0.05 fJ is 6 % of the smallest load's 1/2 C V^2, five
+    times the characteriser's resolution there). Returns a list of messages."""
     a, b = figures(new), figures(ref)
     msgs = [f"missing in {new}: {k}" for k in b.keys() - a.keys()]
     msgs += [f"extra in {new}: {k}" for k in a.keys() - b.keys()]
-    floor = {t: abs_time for t in TIMING_TABLES} | {"rise_power": abs_energy, "fall_power": abs_energy}
+    floor = {t: abs_time for t in TIMING_TABLES} | {t: abs_energy for t in POWER_TABLES}
     for k in sorted(a.keys() & b.keys(), key=repr):
         x, y = a[k], b[k]
         table = k[0][-1][0][0] if k[1] == "values" and k[0] else None

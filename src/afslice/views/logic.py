@@ -41,6 +41,10 @@ class Model:
     def value(self, output, state):
         return self.table[tuple(state)][self.outputs.index(output)]
 
+    def functions(self):
+        """{output: f(*input bits)}: what the benches expect of each output."""
+        return {o: (lambda *bits, o=o: self.value(o, bits)) for o in self.outputs}
+
     def function(self, output):
         """Minimal sum of products in the kit's syntax: "(A&!B) | (!A&B)", "(A)", "1"."""
         ones = [s for s in self.table if self.value(output, s)]

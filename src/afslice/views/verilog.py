@@ -16,11 +16,12 @@ END = "    // end specify"
 POINT = (3, 3)        # index positions: the 4th input transition and the 4th load of 7
 
 
-def delays(lib_path, cell, point=POINT):
-    """{(input, output): (rise ns, fall ns)} from LIB_PATH's tables of CELL at POINT."""
+def delays(lib_path, cell, point=POINT, tables=None):
+    """{(input, output): (rise ns, fall ns)} from LIB_PATH's tables of CELL at POINT
+    (TABLES: LIB_PATH already read by liberty.arc_tables)."""
     i, j = point
     out = {}
-    for (c, o, rel, _, table), (_, _, rows) in liberty.arc_tables(lib_path).items():
+    for (c, o, rel, _, table), (_, _, rows) in (tables or liberty.arc_tables(lib_path)).items():
         if c != cell or table not in ("cell_rise", "cell_fall"):
             continue
         r, f = out.get((rel, o), (0.0, 0.0))
@@ -32,12 +33,14 @@ def delays(lib_path, cell, point=POINT):
 
 
 def block(lib_path, cell, point=POINT):
-    idx1, idx2, _ = next(v for k, v in liberty.arc_tables(lib_path).items() if k[0] == cell)
+    tables = liberty.arc_tables(lib_path)
+    found = delays(lib_path, cell, point, tables)
+    idx1, idx2, _ = next(v for k, v in tables.items() if k[0] == cell and k[4] == "cell_rise")
     i, j = point
     lines = [BEGIN + f" from {Path(lib_path).name}, input transition {idx1[i]:g} ns,",
              f"    // load {idx2[j]:g} pF (index {i + 1} and {j + 1} of {len(idx1)}); ns, worst over the arc's senses",
              "    specify"]
-    for (rel, o), (r, f) in sorted(delays(lib_path, cell, point).items()):
+    for (rel, o), (r, f) in sorted(found.items()):
         lines.append(f"        ({rel} => {o}) = ({r:.3f}, {f:.3f});")
     return lines + ["    endspecify", END]
 
