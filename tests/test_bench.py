@@ -20,6 +20,24 @@ def test_sequence_covers_every_ordered_pair():
     assert tb.SEQUENCE[:6] == (0, 1, 0, 2, 0, 3)     # 00->01->00->10->00->11 as in the paper
 
 
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_sequence_of_n_inputs_takes_every_ordered_pair_once(n):
+    """2^n (2^n - 1) transitions (56 for a 2:1 mux's three inputs), each ordered pair of
+    distinct states once, from all-zero back to all-zero."""
+    s = tb.sequence(n)
+    pairs = list(zip(s, s[1:]))
+    assert len(pairs) == 2 ** n * (2 ** n - 1)
+    assert sorted(pairs) == [(a, b) for a in range(2 ** n) for b in range(2 ** n) if a != b]
+    assert s[0] == s[-1] == 0
+
+
+def test_sequence_of_three_inputs_starts_as_the_papers():
+    # Fleury's rule, smallest state first: out to each state and back, as the paper's
+    assert tb.sequence(3)[:8] == (0, 1, 0, 2, 0, 3, 0, 4)
+    with pytest.raises(ValueError):
+        tb.sequence(0)
+
+
 def test_schematic_tt(kit, tmp_path):
     ok, r = tb.check_function(SCHEMATIC, "af_xnx2_1", "tt", tmp_path, XNX, swing_limit=SWING)
     assert ok and r.functional
@@ -65,6 +83,8 @@ def test_bad_input_is_refused(kit, tmp_path):
         tb.run_bench(SCHEMATIC, "af_xnx2_1", "tt", tmp_path, {"X": XNX["X"]})
     with pytest.raises(ToolError, match="unknown corner"):
         tb.run_bench(SCHEMATIC, "af_xnx2_1", "xx", tmp_path, XNX)
+    with pytest.raises(ToolError, match="distinct inputs"):
+        tb.run_bench(SCHEMATIC, "af_xnx2_1", "tt", tmp_path, XNX, inputs=("A", "A"))
     assert not list(tmp_path.iterdir()), "a refused run wrote files"
 
 

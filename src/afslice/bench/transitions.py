@@ -1,4 +1,5 @@
-"""The paper's bench (Sec. III.A): every ordered pair of distinct input states, 12 transitions.
+"""The paper's bench (Sec. III.A): every ordered pair of distinct input states, once each:
+12 transitions for two inputs, 56 for three (n inputs: 2^n (2^n - 1)).
 
 Each DUT input is driven by a kit sky130_fd_sc_hd__buf_1 fed by a PWL source with 50 ps
 edges; each DUT output drives one kit buf_1 input. The DUT, its drivers and its loads each
@@ -7,6 +8,7 @@ figure), and the drivers' supply, less that of the same drivers with nothing on 
 the power the DUT draws through its input pins. Delays are 50%-50% from the DUT's input
 pin (the driver's output) to each output that switches.
 """
+import functools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,11 +24,47 @@ SUPPLY_PINS = {"VPWR": "vdd_dut", "VPB": "vdd_dut", "VGND": "0", "VNB": "0"}
 BUF = "sky130_fd_sc_hd__buf_1"
 
 
-# AB as a 2-bit number (A is the high bit). The paper: start at 00, go to 01 and back,
-# to 10 and back, to 11 ... then the remaining ordered pairs, ending back at 00.
-# 13 states, 12 transitions, every ordered pair of distinct states exactly once.
-SEQUENCE = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)
-assert len(set(zip(SEQUENCE, SEQUENCE[1:]))) == 12 and all(a != b for a, b in zip(SEQUENCE, SEQUENCE[1:]))
+def sequence(n):
+    """The input states (the first input the most significant bit) of a walk that starts
+    and ends at all-zero and takes every ordered pair of distinct states exactly once: an
+    Euler circuit of the complete directed graph on the 2^n states, by Fleury's rule with
+    the smallest next state first (never an edge that would leave unused edges out of
+    reach). For two inputs it is the paper's order: 00, 01, 00, 10, 00, 11, 01, 10, 01, 11,
+    10, 11, 00 (13 states, 12 transitions)."""
+    return _sequence(n)
+
+
+@functools.lru_cache(maxsize=None)
+def _sequence(n):
+    if n < 1:
+        raise ValueError("the bench needs at least one input")
+    states = range(2 ** n)
+    unused = {(a, b) for a in states for b in states if a != b}
+
+    def reaches_all(start, edges):
+        """Every unused edge lies on a path from START."""
+        seen, todo = {start}, [start]
+        while todo:
+            u = todo.pop()
+            for a, b in edges:
+                if a == u and b not in seen:
+                    seen.add(b)
+                    todo.append(b)
+        return all(a in seen for a, _ in edges)
+    walk = [0]
+    while unused:
+        u = walk[-1]
+        for v in sorted(b for a, b in unused if a == u):
+            rest = unused - {(u, v)}
+            if not rest or reaches_all(v, rest):
+                break
+        unused.remove((u, v))
+        walk.append(v)
+    return tuple(walk)
+
+
+SEQUENCE = sequence(2)
+assert SEQUENCE == (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)
 
 
 def subckt_pins(netlist, cell):
@@ -110,7 +148,7 @@ class BenchResult(Energy):
     vdd: float
     transitions: list
     states: list
-    power: float             # W, DUT supply, averaged over the 12-transition window
+    power: float             # W, DUT supply, averaged over the transitions' window
     input_power: float       # W, drawn from the drivers through the DUT's input pins: driver
                              # supply with the DUT minus the same drivers with nothing on them
 
@@ -157,8 +195,8 @@ def _inst(name, pins, nets, sub):
 
 
 def _check_dut(netlist, cell, corner, outputs, inputs):
-    if len(inputs) != 2:
-        raise ToolError(f"{netlist}: the bench drives two inputs, got {', '.join(inputs)}")
+    if not inputs or len(set(inputs)) != len(inputs):
+        raise ToolError(f"{netlist}: the bench needs distinct inputs, got {', '.join(inputs) or 'none'}")
     if corner not in CORNERS:
         raise ToolError(f"{netlist}: unknown corner {corner!r} (have {', '.join(CORNERS)})")
     pins = subckt_pins(netlist, cell)
@@ -176,7 +214,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
     Top-level nets are named in_*/pin_*/load_*/vdd_*: none can collide (ngspice ignores
     case) with a pin or an internal node of the DUT, which live inside its subckt."""
     s = f"_{k}"
-    seq, T = SEQUENCE, STATE_TIME
+    seq, T = sequence(len(inputs)), STATE_TIME
     stop = T * len(seq)
     nets = {p: f"pin_{p.lower()}{s}" for p in list(inputs) + list(outputs)}
     lines = [f"vdrv{s} vdd_drv{s} 0 {vdd}"]
@@ -190,7 +228,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
         lines.append(f"v_in_{p.lower()}{s} in_{p.lower()}{s} 0 PWL({' '.join(pts)})")
         lines.append(_inst(f"xdrv_{p.lower()}{s}", buf_pins,
                            dict(drv, A=f"in_{p.lower()}{s}", X=nets[p]), buf_sub))
-    # the driver supply over the window that holds the 12 transitions (first edge to end)
+    # the driver supply over the window that holds the transitions (first edge to end)
     lines.append(f".meas tran i_drv{s} AVG i(vdrv{s}) FROM={T:.4g} TO={stop:.4g}")
     if sub is None:
         return lines
@@ -244,7 +282,8 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
     # connect the buffers by pin name too: an extracted buf_1 has another pin order
     buf_pins = subckt_pins(buf or kit_spice(), BUF)
     what = duts[0][1] if len(duts) == 1 else f"{len(duts)} netlists"
-    head = [f"* 12-transition bench for {what} at {corner}"] + fet_models(corner) + [
+    seq = sequence(len(inputs))
+    head = [f"* {len(seq) - 1}-transition bench for {what} at {corner}"] + fet_models(corner) + [
             f'.include "{buf_inc}"',
             f".temp {temp}"]
     body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)
@@ -253,7 +292,7 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
         head.append(f'.include "dut{k}.spice"')
         body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
-    body += [f".tran 5p {STATE_TIME * len(SEQUENCE):.4g}", ".end"]
+    body += [f".tran 5p {STATE_TIME * len(seq):.4g}", ".end"]
     return "\n".join(head + body) + "\n", vdd
 
 
@@ -262,8 +301,9 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
     for key in (f"i_dut{s}", f"i_drv{s}", "i_drv_0"):
         if key not in meas:
             raise ToolError(f"{log}: ngspice did not measure {key}")
+    seq = sequence(len(inputs))
     states = []
-    for j, st in enumerate(SEQUENCE):
+    for j, st in enumerate(seq):
         bits = _bits(st, inputs)
         volts, expect = {}, {}
         for o, f in outputs.items():
@@ -273,8 +313,8 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
             volts[o], expect[o] = meas[key], f(*[bits[q] for q in inputs])
         states.append(State((j + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, vdd))
     transitions = []
-    for j in range(1, len(SEQUENCE)):
-        a, b = _bits(SEQUENCE[j - 1], inputs), _bits(SEQUENCE[j], inputs)
+    for j in range(1, len(seq)):
+        a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
         tr = Transition(a, b, {})
         for p in inputs:
             for o, f in outputs.items():
@@ -292,7 +332,7 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench"):
-    """Run the 12-transition bench on every (netlist, cell) of DUTS in one ngspice run at
+    """Run the bench on every (netlist, cell) of DUTS in one ngspice run at
     CORNER in RUNDIR; return one BenchResult each, in order.
 
     OUTPUTS maps each output pin to its Verilog-model function of the inputs, e.g.
