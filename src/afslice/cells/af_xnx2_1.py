@@ -34,12 +34,17 @@ from ..tech import layers as L
 from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
-from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
+from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LAND_X, LAND_Y, LI_ENC, LI_S, LOW, MC,
+                    N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, hpad, land, land_stack,
+                    lane, n_licons, p_licons, pad, strip, vpad)
+from .parts import r as _r, up as _up
+from .row import NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
 
 NAME = "af_xnx2_1"
-PINS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
 # The kit cell of the same function and drive: the Liberty tables use its indices.
 KIT_INDEX = "sky130_fd_sc_hd__xor2_1"
+# The kit needs both xor2_1 and xnor2_1 for what this cell gives: benched as one pair.
+KIT_COMPARE = (("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"),)
 
 # Device widths (um), the chosen point of reports/af_xnx2_1_sizing.md. The hand schematic
 # (views/spice/af_xnx2_1.spice) states the same widths on its own; LVS compares the two.
@@ -74,45 +79,6 @@ GATES = {"G1": ("XPF", "XNF"), "G2": ("XP0", "XN0"), "G3": ("XPI", "XNI"),
 STRIPS = {"S0": ("G1",), "S1": ("G1", "G2"), "S2": ("G2", "G3"), "S3": ("G3",),
           "S4": ("G4",), "S5": ("G4", "G5"), "S6": ("G5",)}
 
-H = d("licon_size") / 2                 # licon half size
-GL = d("gate_length")
-SD_GATE = GL / 2 + d("licon_to_gate") + H          # strip centre to gate centre (licon.11a)
-DIFF_END = H + d("diff_encl_licon_2side")          # licon centre to a chain's diffusion end
-ENDCAP = d("poly_endcap")
-LI_W, LI_S = d("li_width"), d("li_space")
-LI_ENC = d("li_encl_licon")
-PAD_X = H + d("poly_encl_licon")        # poly pad half width across its long sides (licon.8)
-MC = d("mcon_size")
-M1_E, M1_E2 = d("m1_encl_mcon"), d("m1_encl_mcon_2side")
-LAND_X = MC / 2 + M1_E2                 # met1 landing: long enclosure along its lane (m1.5)
-LAND_Y = MC / 2 + M1_E
-ND0, PD1 = R.n_diff[0], R.p_diff[1]     # n devices stand on ND0, p devices hang from PD1
-BAND = R.pad_licon                      # the poly-contact band (one licon tall)
-BAND_Y = sum(BAND) / 2
-TWO = 2 * (d("licon_size") + d("diff_encl_licon")) + d("licon_space")   # 0.63: two licons fit
-
-
-def _r(v):
-    return round(v, 3)
-
-
-def _up(v):
-    return -(-round(v / GRID, 6) // 1) * GRID
-
-
-def n_licons(w):
-    """Licon rows (y0, y1) of an n strip whose diffusion is W tall, counted from ND0."""
-    return list(R.n_licon) if w >= TWO - 1e-9 else [R.n_licon[0]]
-
-
-def p_licons(w):
-    top = R.p_licon[1]
-    if w < TWO - 1e-9:
-        return [top]
-    y0 = PD1 - w + d("diff_encl_licon")
-    return [(_r(y0), _r(y0 + d("licon_size"))), top]
-
-
 def strip_width(k, row, w):
     """Diffusion height at strip K in ROW: the widest device beside it."""
     return max(w[GATES[g][0 if row == "p" else 1]] for g in STRIPS[k])
@@ -137,10 +103,6 @@ def lanes():
     pitch, offset, _, _ = kit_met1()
     return (_r(offset + 3 * pitch), _r(offset + 5 * pitch),
             _up(RAIL_HALF + d("m1_space") + LAND_Y))
-
-# the lower li1 lane: li.3 above the single-licon n strips
-LOW = (_r(R.n_licon[0][1] + LI_ENC + LI_S), _r(R.n_licon[0][1] + LI_ENC + LI_S + LI_W))
-
 
 def misfit(w):
     """Why this drawing cannot hold the widths W (um per device), or None if it can: each
@@ -170,7 +132,7 @@ def _geometry(w=None):
         if other and (w[GATES[other[0]][0]] > w[p] + 1e-9 or w[GATES[other[0]][1]] > w[n] + 1e-9):
             return max(SD_GATE, GL / 2 + d("poly_field_to_diff") + DIFF_END)
         return SD_GATE
-    stand = H + LI_S + H                # a standing pad beside a strip's li1 crossing (li.3)
+    stand = STAND                       # a standing pad beside a strip's li1 crossing (li.3)
     x = {"S0": 0.0}
     x["G1"] = sd("G1", "S0")
     x["S1"] = x["G1"] + sd("G1", "S1")
@@ -241,7 +203,7 @@ def build(w=None):
           psdm_notches=[(0.0, notch_x, hp[1] + d("polylicon_to_psdm"))])
 
     # --- gate poly
-    n_lo, p_hi = ND0 - ENDCAP, PD1 + ENDCAP
+    n_lo, p_hi = N_LO, P_HI
     for k in ("G2", "G3", "G4", "G5"):
         g(L.POLY, x[k] - GL / 2, n_lo, x[k] + GL / 2, p_hi)
     band0, band1 = BAND
@@ -267,42 +229,27 @@ def build(w=None):
       band1 + d("poly_encl_licon_2side"))
 
     # --- poly contacts: pads with npc (the band's npc is in the frame)
-    def pad(cx, y0, y1, npc=False):
-        g(L.POLY, cx - PAD_X, y0 - d("poly_encl_licon_2side"), cx + PAD_X, y1 + d("poly_encl_licon_2side"))
-        dr.cut(L.LICON1, cx, (y0 + y1) / 2)
     for k in ("G1", "G2", "G4", "G5", "BP"):
-        pad(x[k], *BAND)
-    pad(x["LP"], *lp_n)
-    pad(x["LP"], *hp)
+        pad(dr, x[k], *BAND)
+    pad(dr, x["LP"], *lp_n)
+    pad(dr, x["LP"], *hp)
     # npc round the two left-end pads, out to the cell edge so it merges with a mirrored
     # neighbour's (npc.2); PF's joins the band's npc above it
     e = d("npc_encl_polylicon")
     g(L.NPC, 0.0, lp_n[0] - e, x["LP"] + H + e, lp_n[1] + e)
     g(L.NPC, 0.0, R.npc[1] - GRID, x["LP"] + H + e, hp[1] + e)
 
-    # --- source/drain strips
+    # --- source/drain strips: VSS/VDD strips (S0, S3) to their rails
     for k in STRIPS:
-        for row, lic in (("n", n_licons(strip_width(k, "n", w))), ("p", p_licons(strip_width(k, "p", w)))):
-            for y0, y1 in lic:
-                dr.cut(L.LICON1, x[k], (y0 + y1) / 2)
-            if row == "n":
-                lo = 0.0 if k in ("S0", "S3") else R.n_li0          # VSS strips to the rail
-                g(L.LI1, x[k] - H, lo, x[k] + H, lic[-1][1] + LI_ENC)
-            else:
-                hi = HEIGHT if k in ("S0", "S3") else R.p_li1       # VDD strips to the rail
-                g(L.LI1, x[k] - H, lic[0][0] - LI_ENC, x[k] + H, hi)
+        strip(dr, x[k], "n", n_licons(strip_width(k, "n", w)), rail=k in ("S0", "S3"))
+        strip(dr, x[k], "p", p_licons(strip_width(k, "p", w)), rail=k in ("S0", "S3"))
 
     # --- li1: pads, crossings, lanes
-    def hpad(cx, y0, y1):                 # pad li1 lying along the band (li.5 on its ends)
-        g(L.LI1, cx - H - LI_ENC, y0, cx + H + LI_ENC, y1)
-
-    def vpad(cx, y0, y1):                 # pad li1 standing up (li.5 above and below)
-        g(L.LI1, cx - H, y0 - LI_ENC, cx + H, y1 + LI_ENC)
     for k in ("G1", "G4", "G5"):
-        hpad(x[k], *BAND)
-    vpad(x["G2"], *BAND)
-    vpad(x["BP"], *BAND)                  # stands inside S4's crossing
-    vpad(x["LP"], *lp_n)
+        hpad(dr, x[k], *BAND)
+    vpad(dr, x["G2"], *BAND)
+    vpad(dr, x["BP"], *BAND)              # stands inside S4's crossing
+    vpad(dr, x["LP"], *lp_n)
     # BN, B (S4) and A (S6) cross between the rows on their strips
     for k in ("S2", "S4", "S6"):
         g(L.LI1, x[k] - H, n_li_top(k, w) - GRID, x[k] + H, p_li_bottom(k, w) + GRID)
@@ -319,39 +266,23 @@ def build(w=None):
     dr.wire(XS.LI1, [(x["S4"], low_y), (x["G5"], low_y), (x["G5"], BAND_Y)])
 
     # --- met1: three lanes, each landing on its mcons
-    def land(cx, cy):
-        g(L.MET1, cx - LAND_X, cy - LAND_Y, cx + LAND_X, cy + LAND_Y)
-        dr.cut(L.MCON, cx, cy)
-
-    def land_stack(cx, cy):
-        """Two mcons one above the other (a doubled contact): the lane's at CY and one
-        mcon pitch (ct.2) below it. m1.5 on the sides, m1.4 above and below, so the stack
-        reaches no nearer the track above than the lane's own landing."""
-        pitch = MC + d("mcon_space")
-        y0, y1 = cy - pitch, cy
-        g(L.MET1, cx - LAND_X, y0 - LAND_Y, cx + LAND_X, y1 + LAND_Y)
-        dr.cut(L.MCON, cx, y0)
-        dr.cut(L.MCON, cx, y1)
-
-    def lane(y, xa, xb):
-        dr.wire(XS.MET1, [(xa, y), (xb, y)])
     # A: G2's pad, G4's pad (its mcon on the pad's licon, the lane steps up to it), S6
-    land(x["G2"], lane_a)
-    land(x["G4"], BAND_Y)
+    land(dr, x["G2"], lane_a)
+    land(dr, x["G4"], BAND_Y)
     # doubled down S6's crossing: the landing reaches toward the 0.85 track, which the XN
     # lane's landings already clip, so no free track is lost
-    land_stack(x["S6"], lane_a)
-    lane(lane_a, x["G2"], x["S6"])
+    land_stack(dr, x["S6"], lane_a)
+    lane(dr, lane_a, x["G2"], x["S6"])
     # X: PF's pad riser to S5's p strip
     # doubled down the riser: the landing reaches toward the 1.53 and 1.19 tracks at the cell
     # end only, tracks G4's landing and the A lane already take
-    land_stack(x["LP"], lane_x)
-    land(x["S5"], lane_x)
-    lane(lane_x, x["LP"], x["S5"])
+    land_stack(dr, x["LP"], lane_x)
+    land(dr, x["S5"], lane_x)
+    lane(dr, lane_x, x["LP"], x["S5"])
     # XN: NF's n-row pad to S5's n strip
-    land(x["LP"], lane_xn)
-    land(x["S5"], lane_xn)
-    lane(lane_xn, x["LP"], x["S5"])
+    land(dr, x["LP"], lane_xn)
+    land(dr, x["S5"], lane_xn)
+    lane(dr, lane_xn, x["LP"], x["S5"])
 
     # --- pins: li1 pin squares with labels, on shapes the router can reach
     dr.pin("A", L.LI1, x["S6"], low_y)
