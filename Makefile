@@ -33,8 +33,9 @@ kitchar: venv
 
 # Regenerate the committed views from the layout (the sign-off checks they still match).
 views: lef lib contacts
+# the library LEF, every cell's MACRO in one file (views/lef/afslice.lef)
 lef: venv
-	for c in $(CELLS); do $(AFSLICE) lef $$c || exit 1; done
+	$(AFSLICE) lef
 # every cell at tt, ss and ff (views/lib/afslice__*.lib) and the Verilog views' specify
 # delays from tt; docs/liberty.md says how
 lib: venv

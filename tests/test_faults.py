@@ -135,9 +135,11 @@ def test_lef_pin_moved_off_its_shape_fails(work, intact):
     onto the gap beside it: the regeneration compare and the pin-on-shape check both fail;
     the committed LEF itself passes both (the control)."""
     from afslice.views import lef
-    committed = ROOT / "views/lef/af_xnx2_1.lef"
-    assert lef.lef_matches(intact, CELL, committed, directions=xnx.PINS) == []
-    assert lef.pin_on_shape(committed, intact) == []
+    from afslice import signoff
+    committed = signoff.LIBRARY_LEF
+    dirs = signoff.directions(CELL)
+    assert lef.lef_matches(intact, CELL, committed, dirs) == []
+    assert lef.pin_on_shape(committed, intact, macros=[CELL]) == []
     text = committed.read_text()
     pin_x = text.index("  PIN X\n")
     at = text.index("        RECT ", text.index("LAYER li1", pin_x))
@@ -146,7 +148,7 @@ def test_lef_pin_moved_off_its_shape_fails(work, intact):
     new = f"        RECT {x0 - 0.3:.3f} {y0:.3f} {x1 - 0.3:.3f} {y1:.3f} ;\n"
     bad = work / "moved.lef"
     bad.write_text(text[:at] + new + text[at + len(old):])
-    diffs = lef.lef_matches(intact, CELL, bad, directions=xnx.PINS)
+    diffs = lef.lef_matches(intact, CELL, bad, dirs)
     assert any("pin X li1 geometry differs" in m for m in diffs), diffs
-    off = lef.pin_on_shape(bad, intact)
+    off = lef.pin_on_shape(bad, intact, macros=[CELL])
     assert len(off) == 1 and "pin X li1 leaves its net's shapes" in off[0], off

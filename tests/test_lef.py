@@ -10,6 +10,7 @@ from afslice.views import lef
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 CELL = "sky130_fd_sc_hd__xor2_1"
+DIRS = {"A": "input", "B": "input", "X": "output"}     # xor2_1's, as its Verilog view says
 
 
 @pytest.fixture
@@ -25,7 +26,7 @@ def xor2(tmp_path):
 
 
 def test_lef_geometry_equals_kit(xor2, tmp_path):
-    out = lef.write_lef(xor2, CELL, tmp_path / "xor2.lef")
+    out = lef.write_lef(xor2, CELL, tmp_path / "xor2.lef", DIRS)
     diffs = lef.compare_lef(out.read_text(), (KIT / "lef" / "sky130_fd_sc_hd.lef").read_text(), CELL)
     # Pins, directions, rails, nwell and every li1/met1 rectangle must agree with the kit.
     # What we do not write: R90 symmetry; the VNB pwell stub is the pin
@@ -39,21 +40,24 @@ def test_lef_geometry_equals_kit(xor2, tmp_path):
 
 
 def test_deterministic(xor2, tmp_path):
-    a = lef.write_lef(xor2, CELL, tmp_path / "a.lef").read_bytes()
-    b = lef.write_lef(xor2, CELL, tmp_path / "b.lef").read_bytes()
+    a = lef.write_lef(xor2, CELL, tmp_path / "a.lef", DIRS).read_bytes()
+    b = lef.write_lef(xor2, CELL, tmp_path / "b.lef", DIRS).read_bytes()
     assert a == b
 
 
 def test_directions_table(xor2, tmp_path):
-    text = lef.write_lef(xor2, CELL, tmp_path / "x.lef", {"A": "inout"}).read_text()
+    text = lef.write_lef(xor2, CELL, tmp_path / "x.lef", dict(DIRS, A="inout")).read_text()
     pin_a = text.split("PIN A\n")[1].split("END A")[0]
     assert "DIRECTION INOUT ;" in pin_a
     pin_x = text.split("PIN X\n")[1].split("END X")[0]
     assert "DIRECTION OUTPUT ;" in pin_x
+    # a labelled pin the model does not name is an error, not a guess
+    with pytest.raises(ToolError, match="pin X has no direction"):
+        lef.write_lef(xor2, CELL, tmp_path / "y.lef", {"A": "input", "B": "input"})
 
 
 def test_pin_on_shape_passes_then_fails_when_moved(xor2, tmp_path):
-    good = lef.write_lef(xor2, CELL, tmp_path / "good.lef")
+    good = lef.write_lef(xor2, CELL, tmp_path / "good.lef", DIRS)
     assert lef.pin_on_shape(good, xor2) == []
     # Move pin A's rectangle 0.5 um up, off its li1 shape.
     moved = tmp_path / "moved.lef"
@@ -64,32 +68,32 @@ def test_pin_on_shape_passes_then_fails_when_moved(xor2, tmp_path):
 
 
 def test_lef_matches_detects_change(xor2, tmp_path):
-    good = lef.write_lef(xor2, CELL, tmp_path / "c.lef")
-    assert lef.lef_matches(xor2, CELL, good) == []
+    good = lef.write_lef(xor2, CELL, tmp_path / "c.lef", DIRS)
+    assert lef.lef_matches(xor2, CELL, good, DIRS) == []
     text = good.read_text()
     edited = tmp_path / "edited.lef"
     edited.write_text(text.replace("RECT 2.845 0.085 3.135 0.920 ;", "RECT 2.845 0.085 3.135 0.900 ;"))
-    diffs = lef.lef_matches(xor2, CELL, edited)
+    diffs = lef.lef_matches(xor2, CELL, edited, DIRS)
     assert diffs and "OBS li1" in diffs[0]
     edited.write_text(text.replace("SIZE 3.220 BY 2.720", "SIZE 3.680 BY 2.720"))
-    assert any("SIZE" in d for d in lef.lef_matches(xor2, CELL, edited))
+    assert any("SIZE" in d for d in lef.lef_matches(xor2, CELL, edited, DIRS))
     edited.write_text(text.replace("  CLASS CORE ;", "  CLASS CORE ;   "))  # formatting only
-    assert lef.lef_matches(xor2, CELL, edited) == [
+    assert lef.lef_matches(xor2, CELL, edited, DIRS) == [
         f"{edited}: same content as regenerated but formatting differs"]
 
 
 def test_bad_input_one_line_and_old_output_kept(xor2, tmp_path):
-    out = lef.write_lef(xor2, CELL, tmp_path / "keep.lef")
+    out = lef.write_lef(xor2, CELL, tmp_path / "keep.lef", DIRS)
     before = out.read_bytes()
     with pytest.raises(ToolError, match=r"missing\.gds: GDS not found"):
-        lef.write_lef(tmp_path / "missing.gds", CELL, out)
+        lef.write_lef(tmp_path / "missing.gds", CELL, out, DIRS)
     bad = tmp_path / "corrupt.gds"
     bad.write_bytes(b"\x00\x06\x00\x02garbage" * 3)
     with pytest.raises(ToolError, match=r"corrupt\.gds: unreadable GDS") as err:
-        lef.write_lef(bad, CELL, out)
+        lef.write_lef(bad, CELL, out, DIRS)
     assert "\n" not in str(err.value)
     with pytest.raises(ToolError, match=r"xor2\.gds: no cell 'nosuchcell'"):
-        lef.write_lef(xor2, "nosuchcell", out)
+        lef.write_lef(xor2, "nosuchcell", out, DIRS)
     assert out.read_bytes() == before
     assert [p.name for p in tmp_path.iterdir() if p.suffix == ".tmp"] == []
 
@@ -104,12 +108,13 @@ def test_label_off_shape_is_an_error(tmp_path):
     gds = tmp_path / "lonely.gds"
     ly.write(str(gds))
     with pytest.raises(ToolError, match="label 'A' on li1 .* touches no li1 shape"):
-        lef.write_lef(gds, "lonely", tmp_path / "lonely.lef")
+        lef.write_lef(gds, "lonely", tmp_path / "lonely.lef", {"A": "input"})
 
 
 # ---- our cell: pins carry the li1 and met1 joined to the labelled li1 through mcon ----
 
 OURS = "af_xnx2_1"
+OURS_DIRS = {"A": "input", "B": "input", "X": "output", "XN": "output"}
 
 
 @pytest.fixture(scope="module")
@@ -138,7 +143,7 @@ def _layer_rects(block, layer):
 
 
 def test_our_pins_carry_their_net(xnx2, tmp_path):
-    text = lef.write_lef(xnx2, OURS, tmp_path / "x.lef").read_text()
+    text = lef.write_lef(xnx2, OURS, tmp_path / "x.lef", OURS_DIRS).read_text()
     for pin in ("A", "B", "X", "XN"):
         assert _layer_rects(_pin_block(text, pin), "li1"), pin
     assert _layer_rects(_pin_block(text, "A"), "met1")
@@ -153,7 +158,7 @@ def test_our_pins_carry_their_net(xnx2, tmp_path):
 
 
 def test_our_pin_on_shape_passes_then_fails_when_moved(xnx2, tmp_path):
-    good = lef.write_lef(xnx2, OURS, tmp_path / "good.lef")
+    good = lef.write_lef(xnx2, OURS, tmp_path / "good.lef", OURS_DIRS)
     assert lef.pin_on_shape(good, xnx2) == []
     text = good.read_text()
     first = _layer_rects(_pin_block(text, "A"), "li1")[0]
@@ -167,8 +172,8 @@ def test_our_pin_on_shape_passes_then_fails_when_moved(xnx2, tmp_path):
 
 
 def test_our_lef_matches_fresh(xnx2, tmp_path):
-    out = lef.write_lef(xnx2, OURS, tmp_path / "c.lef")
-    assert lef.lef_matches(xnx2, OURS, out) == []
+    out = lef.write_lef(xnx2, OURS, tmp_path / "c.lef", OURS_DIRS)
+    assert lef.lef_matches(xnx2, OURS, out, OURS_DIRS) == []
 
 
 def test_two_pins_joined_through_met1_is_an_error(tmp_path):
@@ -184,7 +189,7 @@ def test_two_pins_joined_through_met1_is_an_error(tmp_path):
     gds = tmp_path / "shorted.gds"
     ly.write(str(gds))
     with pytest.raises(ToolError, match="carries pins 'A' and 'B'"):
-        lef.write_lef(gds, "shorted", tmp_path / "shorted.lef")
+        lef.write_lef(gds, "shorted", tmp_path / "shorted.lef", {"A": "input", "B": "input"})
 
 
 def test_antenna_areas_equal_the_kits_on_every_kit_cell():
@@ -216,3 +221,31 @@ def test_antenna_areas_equal_the_kits_on_every_kit_cell():
             bad.append(f"{macro}/{pin}")
     assert len(want) > 1500
     assert bad == ["sky130_fd_sc_hd__diode_2/DIODE", "sky130_fd_sc_hd__macro_sparecell/LO"]
+
+
+def test_library_lef_holds_every_cell_once():
+    """views/lef/afslice.lef is the library's LEF (one file, as the kit's): a MACRO for every
+    registered cell, no other, each once."""
+    from afslice import signoff
+    from afslice.cells import CELLS
+    text = signoff.LIBRARY_LEF.read_text()
+    assert sorted(lef.parse_lef(text)) == sorted(CELLS)
+    assert [l.split()[1] for l in text.splitlines() if l.startswith("MACRO ")] == list(CELLS)
+    assert text.startswith("VERSION 5.7 ;") and text.count("END LIBRARY") == 1
+
+
+def test_library_macro_compared_alone(xnx2, tmp_path):
+    """A cell's MACRO is found and compared inside a library file holding other cells; a
+    file without it says so; pin_on_shape checks only the macros asked for."""
+    one = lef.write_lef(xnx2, OURS, tmp_path / "one.lef", OURS_DIRS).read_text()
+    block = lef.macro_block(one, OURS)
+    other = block.replace(f"MACRO {OURS}\n", "MACRO af_other_1\n").replace(f"END {OURS}", "END af_other_1")
+    lib = tmp_path / "lib.lef"
+    lib.write_text("\n".join(lef.HEADER) + "\n" + other + "\n" + block + "\nEND LIBRARY\n")
+    assert lef.lef_matches(xnx2, OURS, lib, OURS_DIRS) == []
+    assert lef.pin_on_shape(lib, xnx2, macros=[OURS]) == []
+    only_other = tmp_path / "other.lef"
+    only_other.write_text("\n".join(lef.HEADER) + "\n" + other + "\nEND LIBRARY\n")
+    assert lef.lef_matches(xnx2, OURS, only_other, OURS_DIRS) == [f"{only_other}: no MACRO {OURS}"]
+    with pytest.raises(ToolError, match=f"no MACRO {OURS}"):
+        lef.pin_on_shape(only_other, xnx2, macros=[OURS])

@@ -229,6 +229,7 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
              (0.0, False, False)]
     sz = object.__new__(sizing.Sizer)        # the verdict alone: no kit, no extraction
     sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
+    sz.schematic = so.paths(CELL)["schematic"]
     sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
     results = [_result(corner, m, ok) for m, ok, _ in cases]
 

@@ -1,9 +1,10 @@
 """afslice command line: one subcommand per step.
 
+  afslice cells                    the registered cells, one name a line
   afslice gds CELL -o FILE.gds     draw the cell
   afslice signoff CELL [--skip S]  every check, one line each; exit 1 on any failure
   afslice report CELL              reports/CELL.md beside the kit's xor2_1 and xnor2_1
-  afslice lef CELL                 write views/lef/CELL.lef from the layout
+  afslice lef                      write views/lef/afslice.lef (every cell) from the layout
   afslice lib                      characterise every cell: views/lib/afslice__{tt,ss,ff}*.lib
                                    and the Verilog views' specify delays (docs/liberty.md)
   afslice bench-char [CELL ...]    core-seconds of the characterisation per cell per corner
@@ -17,6 +18,11 @@ import sys
 
 from . import BUILD, cells, signoff as so
 from .tools import ToolError
+
+
+def cmd_cells(a):
+    for name in cells.CELLS:
+        print(name)
 
 
 def cmd_gds(a):
@@ -44,11 +50,9 @@ def cmd_report(a):
 
 
 def cmd_lef(a):
-    from .views.lef import write_lef
-    p = so.paths(a.cell)
-    gds = so.build_gds(a.cell)
-    out = write_lef(gds, a.cell, p["lef"], directions=cells.get(a.cell).PINS)
-    print(f"{a.cell}: {out}")
+    from .views.lef import write_library
+    items = [(so.build_gds(c), c, so.directions(c)) for c in cells.CELLS]
+    print(write_library(items, so.LIBRARY_LEF))
 
 
 def cmd_lib(a):
@@ -93,15 +97,16 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="afslice", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("cells"); p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)
     p = sub.add_parser("signoff"); p.add_argument("cell")
     p.add_argument("--skip", action="append", choices=so.STEPS, help="leave out a step (repeatable)")
     p.set_defaults(fn=cmd_signoff)
-    for name, fn in (("report", cmd_report), ("lef", cmd_lef), ("contacts", cmd_contacts),
-                     ("size", cmd_size)):
+    for name, fn in (("report", cmd_report), ("contacts", cmd_contacts), ("size", cmd_size)):
         p = sub.add_parser(name); p.add_argument("cell"); p.set_defaults(fn=fn)
     p = sub.add_parser("lib"); p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("lef"); p.set_defaults(fn=cmd_lef)
     p = sub.add_parser("kitchar"); p.set_defaults(fn=cmd_kitchar)
     p = sub.add_parser("bench-char"); p.add_argument("cells", nargs="*"); p.set_defaults(fn=cmd_bench_char)
     a = ap.parse_args(argv)

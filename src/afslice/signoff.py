@@ -23,6 +23,10 @@ from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS
 
 
+# The library's LEF: one file, every cell's MACRO (as the kit's lef/sky130_fd_sc_hd.lef)
+LIBRARY_LEF = VIEWS / "lef" / "afslice.lef"
+
+
 @dataclass
 class Check:
     name: str
@@ -40,7 +44,7 @@ def paths(cell):
         "build": b, "gds": b / f"{cell}.gds",
         "schematic": VIEWS / "spice" / f"{cell}.spice",
         "verilog": VIEWS / "verilog" / f"{cell}.v",
-        "lef": VIEWS / "lef" / f"{cell}.lef",
+        "lef": LIBRARY_LEF,
         "contacts": ROOT / "reports" / f"{cell}_contacts.md",
         "datasheet": ROOT / "docs" / f"{cell}.md",
         "results": b / "signoff.json",
@@ -69,6 +73,12 @@ def model(cell):
 def _model(cell, verilog, text):
     from .views.logic import read_model
     return read_model(verilog, cell, paths(cell)["build"] / "verilog")
+
+
+def directions(cell):
+    """{signal pin: "input"/"output"} as the cell's Verilog model declares them."""
+    m = model(cell)
+    return {**{p: "input" for p in m.inputs}, **{p: "output" for p in m.outputs}}
 
 
 def _datasheet_row(cell, name, example):
@@ -215,9 +225,9 @@ def check_lef(cell, gds):
     from .views.lef import lef_matches, pin_on_shape
     p = paths(cell)
     if not p["lef"].is_file():
-        raise ToolError(f"{p['lef']}: committed LEF missing (afslice lef {cell})")
-    diff = lef_matches(gds, cell, p["lef"], directions=cells.get(cell).PINS)
-    off = pin_on_shape(p["lef"], gds)
+        raise ToolError(f"{p['lef']}: committed LEF missing (afslice lef)")
+    diff = lef_matches(gds, cell, p["lef"], directions(cell))
+    off = pin_on_shape(p["lef"], gds, macros=[cell])
     ok = not diff and not off
     return [Check("lef", ok, "matches the layout" if ok else "; ".join(diff + off)[:200])]
 

@@ -157,13 +157,13 @@ def _drawable(devices, widths, where):
                             f"two {2 * MIN_WIDTH[x.kind]:g}-{2 * finger_max(x.kind):g} um)")
 
 
-def variant(cell, devices, widths, caps, path):
-    """Write the hand schematic of CELL at WIDTHS (um per device), with the estimated
-    diffusion and wiring parasitics, to PATH."""
+def variant(cell, devices, widths, caps, path, schematic=None):
+    """Write the hand schematic of CELL (SCHEMATIC, default the cell's own) at WIDTHS (um per
+    device), with the estimated diffusion and wiring parasitics, to PATH."""
     _drawable(devices, widths, path)
     fingers = {x.name: n_fingers(x.kind, widths[x.name]) for x in devices}
     diff = diffusion(devices, widths, fingers)
-    src = Path(so.paths(cell)["schematic"]).read_text()
+    src = Path(schematic or so.paths(cell)["schematic"]).read_text()
     lines = []
     for x in devices:
         ad, as_, pd, ps = diff[x.name]
@@ -222,19 +222,32 @@ def grid_points(sizing, devices):
 
 
 class Sizer:
-    def __init__(self, cell, work, progress=print):
+    """Benches points of one form of CELL: its own hand schematic and SIZING grid, with the
+    drawn cell's wiring (the default), or a FORM of the cell's FORMS (another schematic
+    and grid), without wiring, for the comparison of forms."""
+
+    def __init__(self, cell, work, progress=print, form=None, buf=None):
         self.cell, self.work, self.say = cell, Path(work), progress
         self.mod = cells.get(cell)
         if not hasattr(self.mod, "SIZING"):
             raise ToolError(f"{cell}: the cell registers no SIZING grid")
         p = so.paths(cell)
-        self.devices = schematic_devices(p["schematic"], cell)
-        self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
-        self.caps = wiring_caps(self.pex, self.devices)
+        if form is None:
+            self.schematic, self.sizing = p["schematic"], self.mod.SIZING
+            self.devices = schematic_devices(self.schematic, cell)
+            self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
+            self.caps = wiring_caps(self.pex, self.devices)
+        else:
+            path, self.sizing = self.mod.FORMS[form]
+            self.schematic = ROOT / path if path else p["schematic"]
+            self.devices = schematic_devices(self.schematic, cell)
+            self.pex, self.caps = None, {}
+        # devices the sweep keeps at their grid value (the refinement does not move them)
+        self.fixed = set(getattr(self.mod, "FIXED", ()))
         self.ins, self.outs = so.bench_outputs(cell)
         self.limit = so.swing_margin_mv(cell) / 1000
         self.corners = [c for c in so.datasheet_corners(cell) if c != "tt"]
-        self.buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", self.work / "buf_1")
+        self.buf = buf or kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", self.work / "buf_1")
         self.seen = {}
         self.n_runs = 0
         self.n_checks = 0
@@ -254,7 +267,8 @@ class Sizer:
             rundir.mkdir(parents=True, exist_ok=True)
             duts = []
             for i, pt in enumerate(pts):
-                net = variant(self.cell, self.devices, pt.widths, self.caps, rundir / f"v{i}.spice")
+                net = variant(self.cell, self.devices, pt.widths, self.caps, rundir / f"v{i}.spice",
+                              self.schematic)
                 duts.append((net, self.cell))
             return corner, pts, run_benches(duts, corner, rundir, self.outs, tuple(self.ins),
                                             self.buf)
@@ -311,6 +325,8 @@ class Sizer:
             moves = []
             for pt in best:
                 for x in self.devices:
+                    if x.name in self.fixed:
+                        continue
                     for s in (-REFINE_STEP, REFINE_STEP):
                         w = dict(pt.widths)
                         w[x.name] = round(w[x.name] + s, 3)
@@ -328,10 +344,42 @@ def choice_key(cap, fits):
     return lambda p: (not fits(p), p.delay > cap, p.pdp)
 
 
+@dataclass
+class Form:
+    """One form of the cell (FORMS in its module) swept without wiring: its best point."""
+    name: str
+    schematic: Path
+    n_devices: int
+    n_grid: int
+    best: Point                       # least PDP of the points that hold at every corner
+    best_total: Point                 # least PDP counting the drivers' power too
+
+
+def compare_forms(cell, work, buf, progress=print):
+    """Every form the cell registers (FORMS: name -> (schematic, grid)), each swept over its
+    grid on the same bench, with diffusion estimated from the row template and no wiring
+    (only the drawn form has a drawing to take wiring from, so none gets it here): the
+    best point of each, by PDP and by PDP counting the drivers. {} if the cell has none."""
+    mod = cells.get(cell)
+    out = {}
+    for name in getattr(mod, "FORMS", {}):
+        sz = Sizer(cell, Path(work) / re.sub(r"\W+", "_", name), progress, form=name, buf=buf)
+        grid = list(grid_points(sz.sizing, sz.devices))
+        progress(f"{cell}: form {name!r}, grid of {len(grid)} points")
+        sz.evaluate(grid, "grid")
+        best, total = sz.ranked(lambda p: p.pdp, 1), sz.ranked(lambda p: p.pdp_total, 1)
+        if not best:
+            raise ToolError(f"{sz.schematic}: no point of form {name!r} works at every corner")
+        out[name] = Form(name, sz.schematic, len(sz.devices), len(grid), best[0], total[0])
+    return out
+
+
 def size(cell, work=None, progress=print):
-    """Run the sweep and the refinement; write reports/CELL_sizing.md; return the chosen point."""
+    """Compare the cell's forms (if it registers several), then run the sweep and the
+    refinement of its drawn form; write reports/CELL_sizing.md; return the chosen point."""
     work = Path(work or BUILD / cell / "size")
     sz = Sizer(cell, work, progress)
+    forms = compare_forms(cell, work / "forms", sz.buf, progress)
     grid = list(grid_points(sz.mod.SIZING, sz.devices))
     progress(f"{cell}: grid of {len(grid)} points, {len(sz.corners) + 1} corners, "
              f"{cores()} parallel ngspice runs of up to {BATCH} copies")
@@ -353,21 +401,21 @@ def size(cell, work=None, progress=print):
     by_pdp = sz.ranked(lambda p: p.pdp, LIST)
     by_delay = sz.ranked(lambda p: p.delay, LIST)
     chosen = sz.ranked(objective, 1)[0]
-    write_report(cell, sz, len(grid), n_grid_ok, by_pdp, by_delay, chosen, kit)
+    write_report(cell, sz, len(grid), n_grid_ok, by_pdp, by_delay, chosen, kit, forms)
     return chosen
 
 
 # The chosen point: least PDP among the points that hold at every corner and whose
-# estimated worst delay is within DELAY_CAP of the kit pair's (extracted, same bench). The
+# estimated worst delay is within DELAY_CAP of the kit reference's (extracted, same bench). The
 # issue's target is 1.10x after layout; the estimate leaves 10 % for what it misses.
 DELAY_CAP = 1.0
 
 
 def kit_reference(cell, sz):
-    """The kit cells the report compares CELL with, Magic-extracted, on the same bench at tt,
-    as one pair (kitcells.Pair)."""
-    from .report import KIT_COMPARE
-    benched = kitcells.bench_kit_cells(KIT_COMPARE.get(cell, ()), "tt", sz.work, sz.buf)
+    """The reference group of the kit cells the cell registers (KIT_COMPARE[0]),
+    Magic-extracted, on the same bench at tt, as one (kitcells.Pair)."""
+    groups = getattr(sz.mod, "KIT_COMPARE", ())
+    benched = kitcells.bench_kit_cells(groups[0] if groups else (), "tt", sz.work, sz.buf)
     if not benched:
         raise ToolError(f"{cell}: no kit cells registered to compare with")
     return kitcells.Pair.of(benched)
@@ -377,7 +425,43 @@ def report_path(cell):
     return ROOT / "reports" / f"{cell}_sizing.md"
 
 
-def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
+def forms_section(cell, forms, kit):
+    """The comparison of forms: each form's best points and which has the least PDP."""
+    if not forms:
+        return []
+
+    def widths(p):
+        return ", ".join(f"{k[1:]} {v:.3g}" for k, v in p.widths.items())
+
+    def row(f, p, what):
+        return (f"| {f.name} | {what} | {f.n_devices} | {f.n_grid} | {widths(p)} | "
+                f"{p.delay * 1e12:.1f} | {p.power * 1e6:.2f} | {p.input_power * 1e6:.2f} | "
+                f"{p.pdp * 1e15:.3f} ({p.pdp / kit.pdp:.2f}x) | "
+                f"{p.pdp_total * 1e15:.3f} ({p.pdp_total / kit.pdp_total:.2f}x) |")
+    own = min(forms.values(), key=lambda f: f.best.pdp)
+    total = min(forms.values(), key=lambda f: f.best_total.pdp_total)
+    drawn = next(f.name for f in forms.values() if f.schematic == so.paths(cell)["schematic"])
+    lines = [
+        "## Forms", "",
+        "Each form the cell registers (FORMS in its module), swept over its own grid on the",
+        "same bench, with diffusion estimated from the row template and no wiring (only the",
+        "drawn form has a drawing to take wiring from, so here none gets it); its best point",
+        "that holds at every corner, by PDP and by PDP counting the drivers (ratios to the",
+        "kit reference below).", "",
+        "| Form | Best by | Transistors | Grid points | Widths (um) | delay (ps) | own power (uW) "
+        "| from drivers (uW) | PDP (fJ) | PDP both (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for f in forms.values():
+        lines += [row(f, f.best, "PDP"), row(f, f.best_total, "PDP both")]
+    lines += ["", f"Least PDP: {own.name} ({own.best.pdp * 1e15:.3f} fJ); least PDP counting the "
+              f"drivers: {total.name} ({total.best_total.pdp_total * 1e15:.3f} fJ). The drawn "
+              f"form is {drawn}" + ("." if drawn == own.name == total.name else
+                                    ", NOT the least on both counts."), ""]
+    return lines
+
+
+def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit, forms=None):
     mod = sz.mod
     devs = sz.devices
     head = "| " + " | ".join(x.name[1:] for x in devs) + " | delay (ps) | own power (uW) | " \
@@ -407,8 +491,11 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         "estimate of the layout's parasitics: diffusion areas and perimeters from the row",
         "template, and per signal net the wiring capacitance of the drawn cell's Magic extraction",
         f"({', '.join(f'{k} {v * 1e15:.2f} fF' for k, v in sorted(sz.caps.items()))}).",
-        f"Single-finger maxima: {fingers}; wider devices are two fingers.",
+        f"Single-finger maxima: {fingers}; wider devices are two fingers."
+        + (f" Kept at their grid value: {', '.join(x[1:] for x in sorted(sz.fixed))}"
+           " (FIXED in the cell's module)." if sz.fixed else ""),
         "",
+        *forms_section(cell, forms, kit),
         "## Grid",
         "",
         "| Group | Devices | Widths tried (um) |", "|---|---|---|", groups,
@@ -420,8 +507,9 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         f"{', '.join(['tt'] + sz.corners)} is rejected, not ranked ({n_rejected} rejected; corners "
         f"are checked in rank order, {n_valid} points checked and held at all).",
         "",
-        f"Kit pair on the same bench (extracted {', '.join(k.replace('sky130_fd_sc_hd__', '') for k in kit.cells)}, "
-        f"as one pair): worst delay {kit.delay * 1e12:.1f} ps, own power {kit.power * 1e6:.2f} uW, "
+        f"Kit reference on the same bench (extracted {', '.join(k.replace('sky130_fd_sc_hd__', '') for k in kit.cells)}"
+        + (", as one pair" if len(kit.cells) > 1 else "")
+        + f"): worst delay {kit.delay * 1e12:.1f} ps, own power {kit.power * 1e6:.2f} uW, "
         f"from drivers {kit.input_power * 1e6:.2f} uW, PDP {kpdp * 1e15:.3f} fJ.",
         "",
         "## Best points by PDP (own supply)", "", head, rule, *map(row, by_pdp),
@@ -431,14 +519,14 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit):
         f"(WIDTH_MAX: {', '.join(f'{k[1:]} {v:g}' for k, v in getattr(mod, 'WIDTH_MAX', {}).items())} um;"
         f" and the drawing's own rules, misfit() in src/afslice/cells/{cell}.py),",
         f"the least PDP of those whose estimated worst delay is within {DELAY_CAP:.2f}x the kit",
-        f"pair's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
+        f"reference's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
         "10 % for what it misses."
         # the objective falls back to the least PDP when no point meets the cap: say so
         + ("" if chosen.delay <= kit.delay * DELAY_CAP else
            " No point that holds at every corner meets that delay, so this is the least PDP"
            " of all that hold.")
         + f" Estimated: delay {chosen.delay / kit.delay:.2f}x, PDP {chosen.pdp / kpdp:.2f}x"
-        " the kit pair.",
+        " the kit reference.",
         "",
         ("The drawing (WIDTHS in the cell's module, and the hand schematic, which LVS holds to"
          " it) is at this point; reports/" + cell + ".md gives its extracted figures."

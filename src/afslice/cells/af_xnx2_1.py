@@ -38,7 +38,7 @@ from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LAND_X, LAND_Y, LI_ENC, LI_S,
                     N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, hpad, land, land_stack,
                     lane, n_licons, p_licons, pad, strip, vpad)
 from .parts import r as _r, up as _up
-from .row import NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
+from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
 
 NAME = "af_xnx2_1"
 # The kit cell of the same function and drive: the Liberty tables use its indices.

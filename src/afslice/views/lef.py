@@ -1,9 +1,13 @@
 """LEF view generated from the layout, and the checks that keep a committed LEF honest.
 
-The LEF is derived, never hand-edited: write_lef() reads the GDS, lef_matches() regenerates
-and compares, pin_on_shape() proves every pin rectangle sits on the li1/met shapes of the
-pin's net (the labelled shape and what mcon joins to it).
+The LEF is derived, never hand-edited: write_library() writes one library LEF of every
+cell (as the kit ships lef/sky130_fd_sc_hd.lef), write_lef() one cell's; lef_matches()
+regenerates a cell's MACRO and compares it with the one in a committed file,
+pin_on_shape() proves every pin rectangle sits on the li1/met shapes of the pin's net (the
+labelled shape and what mcon joins to it). Signal pin directions come from the caller
+(the cell's Verilog model): a labelled pin without one is an error, not a guess.
 """
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -17,9 +21,7 @@ from afslice.views.nets import antenna_areas
 ROUTING = [(L.LI1, "li1"), (L.MET1, "met1"), (L.MET2, "met2")]
 SUPPLY = {"VPWR": "POWER", "VGND": "GROUND"}
 BODY = {"VPB": ("nwell", "POWER"), "VNB": ("pwell", "GROUND")}
-# Output names of the kit and of our cells (af_xnx2_1: X, XN); anything else is an input
-# unless the caller's directions say so (kit inputs include C and S, so they are not here).
-OUTPUTS = {"X", "XN", "Y", "Q", "Q_N", "SUM", "COUT", "CO"}
+HEADER = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
 # The kit draws the VNB pwell as each nmos diffusion island grown by 0.13 um (measured on
 # 221 of the kit's LEFs); the GDS carries no pwell layer, so we rebuild it the same way.
 PWELL_MARGIN_UM = 0.13
@@ -142,9 +144,9 @@ def pin_shapes(ly, c):
     return pins, used_regions
 
 
-def lef_text(ly, c, directions=None):
-    """The MACRO text for cell c (a full LEF file with header), deterministic."""
-    directions = directions or {}
+def macro_lines(ly, c, directions):
+    """The MACRO block of cell C, from 'MACRO' to 'END name', deterministic. DIRECTIONS maps
+    each signal pin to input/output/inout."""
     box = cell_box(ly, c)
     move = db.Trans(-box.left, -box.bottom)  # LEF ORIGIN 0 0 is the box's lower left
     dbu = ly.dbu
@@ -153,8 +155,7 @@ def lef_text(ly, c, directions=None):
         raise ToolError(f"{c.name}: no pin labels found")
     antenna = antenna_areas(ly, c)
     # no NOWIREEXTENSIONATPIN: obsolete since LEF 5.6, OpenROAD warns on it (LEFPARS-2008)
-    out = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;',
-           '  BUSBITCHARS "[]" ;', f"MACRO {c.name}", "  CLASS CORE ;",
+    out = [f"MACRO {c.name}", "  CLASS CORE ;",
            f"  FOREIGN {c.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
            "  SYMMETRY X Y ;", "  SITE unithd ;"]
@@ -162,7 +163,9 @@ def lef_text(ly, c, directions=None):
         if name in SUPPLY or name in BODY:
             direction, use = "INOUT", SUPPLY.get(name) or BODY[name][1]
         else:
-            direction = directions.get(name, "OUTPUT" if name in OUTPUTS else "INPUT").upper()
+            if name not in directions:
+                raise ToolError(f"{c.name}: pin {name} has no direction (not a pin of the cell's model)")
+            direction = directions[name].upper()
             if direction not in ("INPUT", "OUTPUT", "INOUT"):
                 raise ToolError(f"{c.name}: pin {name} has unknown direction {direction!r}")
             use = "SIGNAL"
@@ -189,17 +192,39 @@ def lef_text(ly, c, directions=None):
             obs += _geometry(rest.transformed(move), dbu, "        ")
     if obs:
         out += ["  OBS"] + obs + ["  END"]
-    out += [f"END {c.name}", "END LIBRARY", ""]
-    return "\n".join(out)
+    out += [f"END {c.name}"]
+    return out
 
 
-def write_lef(gds, cell, out, directions=None):
-    """Write the LEF of CELL from GDS to OUT (temp file then rename). directions maps pin
-    name to INPUT/OUTPUT/INOUT for signal pins not covered by the OUTPUTS table."""
+def lef_text(ly, c, directions):
+    """A LEF file holding cell C alone."""
+    return "\n".join(HEADER + macro_lines(ly, c, directions) + ["END LIBRARY", ""])
+
+
+def write_lef(gds, cell, out, directions):
+    """Write the LEF of CELL alone from GDS to OUT (temp file then rename)."""
     ly, c = load_cell(gds, cell)
     text = lef_text(ly, c, directions)
     write_atomic(out, text)
     return Path(out)
+
+
+def write_library(items, out):
+    """One LEF of every cell of ITEMS [(gds, cell, directions)], in that order, to OUT:
+    the library's LEF, as the kit ships one for all its cells. Written only once every
+    macro has been made."""
+    lines = list(HEADER)
+    for gds, cell, directions in items:
+        ly, c = load_cell(gds, cell)
+        lines += macro_lines(ly, c, directions)
+    write_atomic(out, "\n".join(lines + ["END LIBRARY", ""]))
+    return Path(out)
+
+
+def macro_block(text, macro):
+    """The lines of MACRO in a LEF TEXT, 'MACRO name' to 'END name', or None."""
+    m = re.search(rf"^MACRO {re.escape(macro)}\n.*?^END {re.escape(macro)}$", text, re.M | re.S)
+    return m.group(0) if m else None
 
 
 # ---- reading LEF back (only what we write: macros, pins, ports, obs, rect/polygon) ----
@@ -280,32 +305,42 @@ def compare_lef(text_a, text_b, macro):
     return _compare(macro, a, b)
 
 
-def lef_matches(gds, cell, committed_lef, directions=None):
-    """Regenerate CELL's LEF from GDS and compare with the committed file. [] means equal;
-    else one line per difference (attributes, pins, geometry, or text formatting)."""
+def lef_matches(gds, cell, committed_lef, directions):
+    """Regenerate CELL's MACRO from GDS and compare it with the one in the committed LEF
+    (a cell's own or the library's). [] means equal; else one line per difference
+    (attributes, pins, geometry, or text formatting)."""
     path = Path(committed_lef)
     if not path.is_file():
         raise ToolError(f"{path}: LEF not found")
     ly, c = load_cell(gds, cell)
-    fresh, old = lef_text(ly, c, directions), path.read_text()
+    fresh, text = "\n".join(macro_lines(ly, c, directions)), path.read_text()
+    old = macro_block(text, cell)
+    if old is None:
+        return [f"{path}: no MACRO {cell}"]
     if fresh == old:
         return []
-    diffs = compare_lef(fresh, old, cell)
+    diffs = compare_lef(fresh, text, cell)
     return diffs or [f"{path}: same content as regenerated but formatting differs"]
 
 
-def pin_on_shape(lef, gds):
-    """Check each pin rectangle of every macro in LEF lies inside the GDS shapes of that pin's
-    net on the same layer (labelled shape plus what mcon joins to it; routing layers only,
-    wells are derived). Returns a list of problems."""
+def pin_on_shape(lef, gds, macros=None):
+    """Check each pin rectangle of every macro in LEF (or of MACROS only: a library LEF
+    holds cells that GDS does not) lies inside the GDS shapes of that pin's net on the same
+    layer (labelled shape plus what mcon joins to it; routing layers only, wells are
+    derived). Returns a list of problems."""
     path = Path(lef)
     if not path.is_file():
         raise ToolError(f"{path}: LEF not found")
-    macros = parse_lef(path.read_text())
-    if not macros:
+    found = parse_lef(path.read_text())
+    if not found:
         raise ToolError(f"{path}: no MACRO in LEF")
+    for name in macros or ():
+        if name not in found:
+            raise ToolError(f"{path}: no MACRO {name}")
     problems = []
-    for name, m in sorted(macros.items()):
+    for name, m in sorted(found.items()):
+        if macros is not None and name not in macros:
+            continue
         ly, c = load_cell(gds, name)
         box = cell_box(ly, c)
         move = db.Trans(-box.left, -box.bottom)
