@@ -1,5 +1,6 @@
-"""The 12-transition bench: our schematic passes, a broken netlist fails, bad input is refused,
+"""The paper's bench (every ordered pair of input states): our schematic passes, a broken netlist fails, bad input is refused,
 and the bench reproduces the reference figures for the kit's xor2_1 (TOOLCHAIN.md)."""
+import re
 from pathlib import Path
 
 import pytest
@@ -101,3 +102,22 @@ def test_kit_pair_takes_the_slower_delay_and_both_powers():
     assert p.power == pytest.approx(11.89e-6) and p.input_power == pytest.approx(10.12e-6)
     assert p.pdp == pytest.approx(154.5e-12 * 11.89e-6)
     assert p.pdp_total == pytest.approx(154.5e-12 * (11.89e-6 + 10.12e-6))
+
+
+def test_every_source_edge_is_50_ps_in_a_long_deck(kit, tmp_path):
+    """The 56-transition deck runs past 100 ns: every PWL ramp must still be EDGE long and
+    start on its state boundary (times written with too few digits once made 7 of them
+    100 ps long)."""
+    mux = ROOT / "views/spice/af_mux2_1.spice"
+    fn = {"X": lambda a0, a1, s: a1 if s else a0}
+    deck, _ = tb.build_deck([(mux, "af_mux2_1")], "tt", tmp_path, fn, ("A0", "A1", "S"))
+    ramps = 0
+    for pwl in re.findall(r"PWL\(([^)]*)\)", deck):
+        pts = [tuple(map(float, p.split())) for p in re.findall(r"\S+ \S+", pwl)]
+        for (t0, v0), (t1, v1) in zip(pts[1::2], pts[2::2]):
+            assert t1 - t0 == pytest.approx(tb.EDGE, abs=1e-15), (t0, t1)
+            assert t0 / tb.STATE_TIME == pytest.approx(round(t0 / tb.STATE_TIME), abs=1e-9)
+            ramps += 1
+    # each of the 56 transitions moves one to three inputs: every input's ramps counted
+    seq = tb.sequence(3)
+    assert ramps == sum(bin(a ^ b).count("1") for a, b in zip(seq, seq[1:])) * 2

@@ -224,12 +224,12 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
         for j in range(1, len(seq)):
             a, b = _bits(seq[j - 1], inputs)[p], _bits(seq[j], inputs)[p]
             if a != b:
-                pts += [f"{j * T:.4g} {vdd * a}", f"{j * T + EDGE:.4g} {vdd * b}"]
+                pts += [f"{j * T:.6g} {vdd * a}", f"{j * T + EDGE:.6g} {vdd * b}"]
         lines.append(f"v_in_{p.lower()}{s} in_{p.lower()}{s} 0 PWL({' '.join(pts)})")
         lines.append(_inst(f"xdrv_{p.lower()}{s}", buf_pins,
                            dict(drv, A=f"in_{p.lower()}{s}", X=nets[p]), buf_sub))
     # the driver supply over the window that holds the transitions (first edge to end)
-    lines.append(f".meas tran i_drv{s} AVG i(vdrv{s}) FROM={T:.4g} TO={stop:.4g}")
+    lines.append(f".meas tran i_drv{s} AVG i(vdrv{s}) FROM={T:.6g} TO={stop:.6g}")
     if sub is None:
         return lines
     own = {"VPWR": f"vdd_dut{s}", "VPB": f"vdd_dut{s}", "VGND": "0", "VNB": "0"}
@@ -239,7 +239,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
     for o in outputs:
         lines.append(_inst(f"xload_{o.lower()}{s}", buf_pins,
                            dict(load, A=nets[o], X=f"load_{o.lower()}{s}"), buf_sub))
-    lines.append(f".meas tran i_dut{s} AVG i(vdut{s}) FROM={T:.4g} TO={stop:.4g}")
+    lines.append(f".meas tran i_dut{s} AVG i(vdut{s}) FROM={T:.6g} TO={stop:.6g}")
     half = vdd / 2
     for j in range(len(seq)):
         t = (j + 1) * T - SAMPLE_BEFORE
@@ -256,8 +256,8 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
                     continue
                 lines.append(
                     f".meas tran d_{j}_{p.lower()}_{o.lower()}{s} "
-                    f"TRIG v({nets[p]}) VAL={half} {'RISE' if b[p] else 'FALL'}=1 TD={j * T:.4g} "
-                    f"TARG v({nets[o]}) VAL={half} {'RISE' if yb else 'FALL'}=1 TD={j * T:.4g}")
+                    f"TRIG v({nets[p]}) VAL={half} {'RISE' if b[p] else 'FALL'}=1 TD={j * T:.6g} "
+                    f"TARG v({nets[o]}) VAL={half} {'RISE' if yb else 'FALL'}=1 TD={j * T:.6g}")
     return lines
 
 
@@ -292,7 +292,7 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
         head.append(f'.include "dut{k}.spice"')
         body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
-    body += [f".tran 5p {STATE_TIME * len(seq):.4g}", ".end"]
+    body += [f".tran 5p {STATE_TIME * len(seq):.6g}", ".end"]
     return "\n".join(head + body) + "\n", vdd
 
 
