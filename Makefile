@@ -4,7 +4,8 @@ PY312  ?= $(shell pyenv root 2>/dev/null || echo /root/.pyenv)/versions/3.12.1/b
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
 AFSLICE := $(VENV)/bin/afslice
-CELLS  ?= af_xnx2_1
+# every registered cell (`afslice cells`), read when a recipe needs it (the venv exists then)
+CELLS   = $(shell $(AFSLICE) cells)
 BUILD  ?= build
 
 .PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block test fixtures clean
@@ -20,9 +21,10 @@ venv: $(VENV)/.done
 gds: venv
 	for c in $(CELLS); do $(AFSLICE) gds $$c -o $(BUILD)/$$c/$$c.gds || exit 1; done
 
-# every check on every cell, including the parity block; one line per check
+# every check on every cell, then the block (every cell placed and routed) once; one line
+# per check as it finishes
 signoff: venv
-	for c in $(CELLS); do $(AFSLICE) signoff $$c || exit 1; done
+	$(AFSLICE) signoff $(CELLS)
 
 # reports/CELL.md beside the kit's cells (needs a sign-off run first), and the
 # characteriser run on kit cells against the kit's Liberty (reports/characteriser_vs_kit.md)
@@ -59,7 +61,7 @@ bench-signoff: venv
 bench-char: venv
 	$(AFSLICE) bench-char $(CELLS)
 
-# the parity block alone: flow, merged-GDS sign-off, simulation
+# the block alone: flow, merged-GDS sign-off, simulation
 block: venv
 	$(PYTHON) -m afslice.block run --work $(BUILD)/block
 

@@ -1,19 +1,21 @@
-"""What af_xnx2_1's drawing holds: the widths it claims to draw (misfit(): WIDTH_MAX and its
+"""What each cell's drawing holds: the widths it claims to draw (misfit(): WIDTH_MAX and its
 own rules) are drawn at their extremes and signed off in both DRC tools, and one grid step
 past each limit is refused. The sizing chooses only among widths the drawing holds."""
 import pytest
 
 from afslice import arrange
+from afslice.cells import CELLS
+from afslice.cells import af_mux2_1 as mux
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.tools import klayout_drc, magic
 
-CELL = xnx.NAME
 STEP = 0.005        # the manufacturing grid
 
 
-def _drc_clean(widths, work):
-    gds = xnx.build(widths).write(work / f"{CELL}.gds")
-    tapped, array = arrange.arrangements(gds, CELL, work / "arrange")
+def _drc_clean(mod, widths, work):
+    cell = mod.NAME
+    gds = mod.build(widths).write(work / f"{cell}.gds")
+    tapped, array = arrange.arrangements(gds, cell, work / "arrange")
     found = []
     for arr in (tapped, array):
         for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc)):
@@ -22,30 +24,39 @@ def _drc_clean(widths, work):
     return [f for f in found if f[2]]
 
 
-def test_drawn_clean_at_every_maximum(kit, tmp_path):
-    assert xnx.misfit(xnx.WIDTH_MAX) is None
-    assert _drc_clean(dict(xnx.WIDTH_MAX), tmp_path) == []
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_drawn_clean_at_every_maximum(kit, tmp_path, cell):
+    mod = CELLS[cell]
+    assert mod.misfit(mod.WIDTH_MAX) is None
+    assert _drc_clean(mod, dict(mod.WIDTH_MAX), tmp_path) == []
 
 
-def test_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
+def test_xnx_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
     # every device at the kit's minimum but the one rule: MP1/MP2's shared strip takes two
     # licons (0.63 um), since the X lane lands on it
     w = {k: 0.42 for k in xnx.WIDTHS}
     assert xnx.misfit(w) is not None
     w["XP1"] = 0.63
     assert xnx.misfit(w) is None
-    assert _drc_clean(w, tmp_path) == []
+    assert _drc_clean(xnx, w, tmp_path) == []
 
 
-@pytest.mark.parametrize("dev", sorted(xnx.WIDTH_MAX))
-def test_one_step_past_a_maximum_is_refused(dev):
-    w = dict(xnx.WIDTHS)
-    w[dev] = xnx.WIDTH_MAX[dev]
-    assert xnx.misfit(w) is None
-    w[dev] = round(xnx.WIDTH_MAX[dev] + STEP, 3)
-    assert dev in xnx.misfit(w)
+def test_mux_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
+    w = {k: 0.42 for k in mux.WIDTHS}
+    assert mux.misfit(w) is None
+    assert _drc_clean(mux, w, tmp_path) == []
+
+
+@pytest.mark.parametrize("cell,dev", [(c, d) for c in CELLS for d in sorted(CELLS[c].WIDTH_MAX)])
+def test_one_step_past_a_maximum_is_refused(cell, dev):
+    mod = CELLS[cell]
+    w = dict(mod.WIDTHS)
+    w[dev] = mod.WIDTH_MAX[dev]
+    assert mod.misfit(w) is None
+    w[dev] = round(mod.WIDTH_MAX[dev] + STEP, 3)
+    assert dev in mod.misfit(w)
     with pytest.raises(ValueError, match=dev):
-        xnx._geometry(w)
+        mod._geometry(w)
 
 
 def test_one_step_under_the_x_strip_rule_is_refused():
@@ -57,5 +68,7 @@ def test_one_step_under_the_x_strip_rule_is_refused():
     assert "XP1 or XP2" in xnx.misfit(w)
 
 
-def test_chosen_sizing_is_drawn():
-    assert xnx.misfit(xnx.WIDTHS) is None
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_chosen_sizing_is_drawn(cell):
+    mod = CELLS[cell]
+    assert mod.misfit(mod.WIDTHS) is None

@@ -152,3 +152,73 @@ def test_lef_pin_moved_off_its_shape_fails(work, intact):
     assert any("pin X li1 geometry differs" in m for m in diffs), diffs
     off = lef.pin_on_shape(bad, intact, macros=[CELL])
     assert len(off) == 1 and "pin X li1 leaves its net's shapes" in off[0], off
+
+
+# --- af_mux2_1: select and a data input swapped (the mission's fault) --------------------
+
+MUX_SCHEMATIC = ROOT / "views/spice/af_mux2_1.spice"
+
+
+def _mux_model(work):
+    from afslice import signoff as so
+    ins, outs = so.bench_outputs("af_mux2_1")
+    return tuple(ins), outs
+
+
+@pytest.fixture(scope="module")
+def mux_intact(work):
+    from afslice.cells import af_mux2_1
+    gds = work / "mux_intact.gds"
+    af_mux2_1.build().write(gds)
+    return gds
+
+
+def _swap_nets(text, a, b):
+    """The schematic with nets A and B exchanged on every device line (the port list kept):
+    the select wired where the data input belongs and back."""
+    out = []
+    for line in text.splitlines():
+        t = line.split()
+        if t and t[0].upper().startswith("X"):
+            line = " ".join({a: b, b: a}.get(w, w) for w in t)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_mux_select_and_data_swapped_in_layout_fails_lvs_and_bench(work, mux_intact):
+    """The S and A0 pin labels exchanged on a copy of the drawn cell: LVS against the hand
+    schematic and the bench against the Verilog model both fail; the intact cell passes
+    both (the control)."""
+    cell = "af_mux2_1"
+    ins, outs = _mux_model(work)
+    damaged = damage.swap_labels(mux_intact, work / "f_mux_swap.gds", cell, "S", "A0", L.LI1_LABEL)
+    for gds, good in ((mux_intact, True), (damaged, False)):
+        tag = "intact" if good else "swapped"
+        net = magic.extract(gds, cell, work / f"mux_{tag}_ext")
+        r = netgen.lvs(net, cell, MUX_SCHEMATIC, cell, work / f"mux_{tag}_lvs")
+        assert r.match == good, r.problems
+        pex = magic.extract(gds, cell, work / f"mux_{tag}_pex", parasitics=True)
+        b = run_bench(pex, cell, "tt", work / f"mux_{tag}_bench", outs, inputs=ins)
+        assert b.functional == good
+    # the damaged cell is wrong in the states where S and A0 differ, not only in one
+    wrong = {tuple(s.inputs.values()) for s in b.states if not s.ok}
+    assert len(wrong) >= 2
+
+
+def test_mux_select_and_data_swapped_in_schematic_fails_lvs_and_bench(work, mux_intact):
+    """A copy of the hand schematic with S and A0 exchanged on its devices: LVS of the
+    drawn cell against it fails, and the bench of that schematic against the Verilog model
+    fails where the intact schematic passes."""
+    cell = "af_mux2_1"
+    ins, outs = _mux_model(work)
+    bad = work / "mux_swapped.spice"
+    bad.write_text(_swap_nets(MUX_SCHEMATIC.read_text(), "S", "A0"))
+    assert bad.read_text() != MUX_SCHEMATIC.read_text()
+    net = magic.extract(mux_intact, cell, work / "mux_sch_ext")
+    assert netgen.lvs(net, cell, MUX_SCHEMATIC, cell, work / "mux_sch_lvs_good").match
+    r = netgen.lvs(net, cell, bad, cell, work / "mux_sch_lvs_bad")
+    assert not r.match and r.problems
+    good = run_bench(MUX_SCHEMATIC, cell, "tt", work / "mux_sch_bench_good", outs, inputs=ins)
+    assert good.functional
+    swapped = run_bench(bad, cell, "tt", work / "mux_sch_bench_bad", outs, inputs=ins)
+    assert not swapped.functional

@@ -1,15 +1,17 @@
-"""af_xnx2_1 through every cell-level sign-off step, as `afslice signoff` runs them, and the
-command line's handling of bad input. (The parity block is tests/test_block.py; damaged
-copies that each check must catch are tests/test_faults.py.)"""
+"""Every registered cell through every cell-level sign-off step, as `afslice signoff` runs
+them, and the command line's handling of bad input (on af_xnx2_1). (The block is
+tests/test_block.py; damaged copies that each check must catch are tests/test_faults.py.)"""
 import re
 import threading
 
 import pytest
 
 from afslice import arrange, cli, signoff as so
+from afslice.cells import CELLS
 from afslice.tools import ToolError, magic, ngspice
 
 CELL = "af_xnx2_1"
+ALL = list(CELLS)
 
 
 def _all_pass(checks):
@@ -18,33 +20,39 @@ def _all_pass(checks):
     assert not bad, bad
 
 
-def test_drc_zero_between_taps_and_in_array(cell_gds):
-    checks = so.check_drc(CELL, cell_gds)
+@pytest.mark.parametrize("cell", ALL)
+def test_drc_zero_between_taps_and_in_array(drawn, cell):
+    checks = so.check_drc(cell, drawn(cell))
     assert {c.name for c in checks} == {"drc.magic.tapped", "drc.magic.array",
                                         "drc.klayout.tapped", "drc.klayout.array"}
     _all_pass(checks)
 
 
-def test_lvs_matches_hand_schematic(cell_gds):
-    _all_pass(so.check_lvs(CELL, cell_gds))
+@pytest.mark.parametrize("cell", ALL)
+def test_lvs_matches_hand_schematic(drawn, cell):
+    _all_pass(so.check_lvs(cell, drawn(cell)))
 
 
-def test_single_contacts_match_committed_report(cell_gds):
-    _all_pass(so.check_contacts(CELL, cell_gds))
+@pytest.mark.parametrize("cell", ALL)
+def test_single_contacts_match_committed_report(drawn, cell):
+    _all_pass(so.check_contacts(cell, drawn(cell)))
 
 
-def test_extracted_cell_works_at_every_datasheet_corner(cell_gds):
-    checks = so.check_sim(CELL, cell_gds)
+@pytest.mark.parametrize("cell", ALL)
+def test_extracted_cell_works_at_every_datasheet_corner(drawn, cell):
+    checks = so.check_sim(cell, drawn(cell))
     assert [c.name for c in checks] == ["sim.tt", "sim.ss", "sim.ff", "sim.sf", "sim.fs"]
     _all_pass(checks)
 
 
-def test_committed_lef_matches_layout(cell_gds):
-    _all_pass(so.check_lef(CELL, cell_gds))
+@pytest.mark.parametrize("cell", ALL)
+def test_committed_lef_matches_layout(drawn, cell):
+    _all_pass(so.check_lef(cell, drawn(cell)))
 
 
-def test_no_kit_cell_equal(cell_gds):
-    _all_pass(so.check_kit_copy(CELL, cell_gds))
+@pytest.mark.parametrize("cell", ALL)
+def test_no_kit_cell_equal(drawn, cell):
+    _all_pass(so.check_kit_copy(cell, drawn(cell)))
 
 
 def test_expectations_come_from_the_verilog_model(kit):
@@ -52,15 +60,21 @@ def test_expectations_come_from_the_verilog_model(kit):
     assert ins == ["A", "B"]
     assert [(outs["X"](a, b), outs["XN"](a, b)) for a in (0, 1) for b in (0, 1)] == \
         [(0, 1), (1, 0), (1, 0), (0, 1)]
+    ins, outs = so.bench_outputs("af_mux2_1")
+    assert ins == ["A0", "A1", "S"] and list(outs) == ["X"]
+    assert [outs["X"](a0, a1, s) for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1)] == \
+        [0, 0, 0, 1, 1, 0, 1, 1]
 
 
-def test_datasheet_states_the_swing_margin():
-    assert 0 < so.swing_margin_mv(CELL) <= 90   # a margin of 0.05 VDD or tighter
+@pytest.mark.parametrize("cell", ALL)
+def test_datasheet_states_the_swing_margin(cell):
+    assert 0 < so.swing_margin_mv(cell) <= 90   # a margin of 0.05 VDD or tighter
 
 
-def test_datasheet_lists_the_five_corners():
-    assert so.datasheet_corners(CELL) == ("tt", "ss", "ff", "sf", "fs")
-    assert set(so.datasheet_corners(CELL)) == set(ngspice.CORNERS)
+@pytest.mark.parametrize("cell", ALL)
+def test_datasheet_lists_the_five_corners(cell):
+    assert so.datasheet_corners(cell) == ("tt", "ss", "ff", "sf", "fs")
+    assert set(so.datasheet_corners(cell)) == set(ngspice.CORNERS)
 
 
 def _datasheet(monkeypatch, tmp_path, row):
@@ -207,24 +221,25 @@ def test_tool_failure_keeps_earlier_results(cell_gds, monkeypatch, capsys):
     assert (res.read_bytes() if res.is_file() else None) == before
 
 
-def test_datasheet_states_the_drawn_size_and_widths():
+@pytest.mark.parametrize("cell", ALL)
+def test_datasheet_states_the_drawn_size_and_widths(cell):
     """The datasheet's Size and Transistors rows say what is drawn: the cell's width in sites
     and its area, and each device's width as the hand schematic (which LVS holds to the
     layout) gives it."""
-    from afslice.cells import af_xnx2_1 as xnx
     from afslice.cells.row import HEIGHT, SITE
     from afslice.sizing import schematic_devices
-    text = so.paths(CELL)["datasheet"].read_text()
+    mod = CELLS[cell]
+    text = so.paths(cell)["datasheet"].read_text()
     m = re.search(r"^\| Size \| (\d+) sites x 1 row: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
                   text, re.M)
     assert m, "no Size row"
-    assert int(m.group(1)) == round(xnx.width() / SITE)
-    assert float(m.group(2)) == pytest.approx(xnx.width(), abs=1e-9)
+    assert int(m.group(1)) == round(mod.width() / SITE)
+    assert float(m.group(2)) == pytest.approx(mod.width(), abs=1e-9)
     assert float(m.group(3)) == pytest.approx(HEIGHT, abs=1e-9)
-    assert float(m.group(4)) == pytest.approx(xnx.area(), abs=1e-9)
+    assert float(m.group(4)) == pytest.approx(mod.area(), abs=1e-9)
     row = re.search(r"^\| Transistors \| (.*) \|$", text, re.M).group(1)
-    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][I0-9F]) ([0-9.]+)", row)}
-    sch = schematic_devices(so.paths(CELL)["schematic"], CELL)
+    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][A-Z0-9]*) ([0-9.]+)\b", row)}
+    sch = schematic_devices(so.paths(cell)["schematic"], cell)
     drawn = {x.name: float(re.search(r"\bw=([0-9.]+)", x.line).group(1)) for x in sch}
     assert stated == drawn
-    assert drawn == xnx.WIDTHS
+    assert drawn == mod.WIDTHS

@@ -303,7 +303,7 @@ def run(kit, tmp_path_factory):
                          if not p.ok_tt or (p.corners and not p.valid)},
             "tt_variants": len(list(work.glob("*_tt_*/v*.spice"))),
             "run_dirs": len([d for d in work.iterdir() if re.fullmatch(
-                r"(grid|refine\d+|corners\d+)_(tt|ss|ff|sf|fs)_\d{4}", d.name)])}
+                r"(grid|refine\d+|corners\d+|drawn)_(tt|ss|ff|sf|fs)_\d{4}", d.name)])}
 
 
 def _point(sz, fb):
@@ -354,9 +354,13 @@ def test_size_report_and_command_line(run):
              if all(float(row_[n[1:]]) == pytest.approx(p.widths[n], abs=1e-9) for n in names)]
     assert len(match) == 1
     chosen = match[0]
-    # the chosen point holds at every corner and is the first one listed by PDP
+    # the chosen point holds at every corner and is the first one listed by PDP, or the
+    # point the cell is drawn at if that is within TIE of it (settle)
     assert chosen.valid
-    assert _table(report, "Best points by PDP (own supply)")[0] == row_
+    first = _table(report, "Best points by PDP (own supply)")[0]
+    if first != row_:
+        assert chosen.widths == cells.get(CELL).WIDTHS
+        assert chosen.pdp <= float(first["PDP (fJ)"]) * 1e-15 * (1 + sizing.TIE) + 5e-19
     assert float(row_["delay (ps)"]) == pytest.approx(chosen.delay * 1e12, abs=0.05)
     assert float(row_["own power (uW)"]) == pytest.approx(chosen.power * 1e6, abs=0.005)
     assert float(row_["PDP (fJ)"]) == pytest.approx(chosen.pdp * 1e15, abs=0.0005)
@@ -387,3 +391,23 @@ def test_choice_prefers_drawable_then_the_delay_cap_then_pdp():
     key = sizing.choice_key(cap, lambda p: "undrawable" not in p.widths)
     order = sorted(pts, key=lambda n: key(pts[n]))
     assert order == ["at", "under", "over", "undrawable"]
+
+
+def test_settle_keeps_the_drawn_point_within_the_tie_only():
+    """The point already drawn stays chosen when its PDP is within TIE of the least (just
+    inside), not just past it, not when it fails a corner, and not when it ranks worse on
+    the drawing's or the delay cap's terms."""
+    def pt(pdp_scale, delay=200e-12, ok=True):
+        p = sizing.Point({"XA": 0.42}, delay=delay, power=5e-6 * pdp_scale, input_power=1e-6,
+                         ok_tt=True, corners={"ss": (ok, 0.0)}, checked=True)
+        return p
+    cap = 250e-12
+    objective = sizing.choice_key(cap, lambda p: True)
+    best = pt(1.0)
+    inside, past = pt(1 + 0.99 * sizing.TIE), pt(1 + 1.01 * sizing.TIE)
+    assert sizing.settle(best, inside, objective) is inside
+    assert sizing.settle(best, past, objective) is best
+    assert sizing.settle(best, pt(1.0, ok=False), objective) is best
+    assert sizing.settle(best, pt(1.0, delay=cap + 1e-15), objective) is best
+    assert sizing.settle(best, None, objective) is best
+    assert sizing.settle(best, best, objective) is best

@@ -1,5 +1,5 @@
 """met1 tracks over a cell (afslice.qa.tracks): the kit's met1 numbers, synthetic cells with
-boxes on each side of the spacing limit, the kit's xor2_1, and af_xnx2_1 against its report."""
+boxes on each side of the spacing limit, the kit's xor2_1, and every cell against its report."""
 import os
 import re
 from pathlib import Path
@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from afslice.cells import CELLS
 from afslice.qa import tracks
 from afslice.qa.tracks import Track, kit_met1, met1_tracks
 from afslice.tech import layers as L
@@ -308,9 +309,10 @@ def test_report_tracks_parser():
         report_tracks("| Area | 13.76 um² |\n")
 
 
-def test_af_xnx2_1_tracks_match_report(cell_gds):
-    found, _ = met1_tracks(cell_gds, "af_xnx2_1")
-    free, total, items = report_tracks(REPORT.read_text())
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_cell_tracks_match_report(drawn, cell):
+    found, _ = met1_tracks(drawn(cell), cell)
+    free, total, items = report_tracks((REPORT.parent / f"{cell}.md").read_text())
     assert total == len(found) and free == sum(t.free() for t in found)
     assert [y for y, _ in items] == [round(t.y, 2) for t in found]
     for (y, blocked), t in zip(items, found):

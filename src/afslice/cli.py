@@ -2,8 +2,9 @@
 
   afslice cells                    the registered cells, one name a line
   afslice gds CELL -o FILE.gds     draw the cell
-  afslice signoff CELL [--skip S]  every check, one line each; exit 1 on any failure
-  afslice report CELL              reports/CELL.md beside the kit's xor2_1 and xnor2_1
+  afslice signoff [CELL ...] [--skip S]  every check of each cell (default: every
+                                   registered cell) and the block once; exit 1 on a failure
+  afslice report CELL              reports/CELL.md beside the kit cells it registers
   afslice lef                      write views/lef/afslice.lef (every cell) from the layout
   afslice lib                      characterise every cell: views/lib/afslice__{tt,ss,ff}*.lib
                                    and the Verilog views' specify delays (docs/liberty.md)
@@ -32,15 +33,21 @@ def cmd_gds(a):
 
 def cmd_signoff(a):
     steps = [s for s in so.STEPS if s not in (a.skip or [])]
-    # each line as its check finishes (the order may vary); the results file keeps STEPS order
-    checks = so.signoff(a.cell, steps, report=lambda c: print(c.line(), flush=True))
-    bad = [c for c in checks if not c.ok]
-    print(f"{a.cell}: {len(checks) - len(bad)}/{len(checks)} checks pass")
-    errors = [c for c in checks if c.error]
+    names = a.cells or list(cells.CELLS)
+    # each line as its check finishes (the order may vary); the results files keep STEPS order
+    results = so.signoff_cells(names, steps, report=lambda cell, c: print(
+        (f"{cell:<10} " if len(names) > 1 else "") + c.line(), flush=True))
+    rc = 0
+    for cell, checks in results.items():
+        bad = [c for c in checks if not c.ok]
+        print(f"{cell}: {len(checks) - len(bad)}/{len(checks)} checks pass")
+        rc = rc or (1 if bad else 0)
+    errors = [(cell, c) for cell, checks in results.items() for c in checks if c.error]
     if errors:
-        raise ToolError(f"{errors[0].figure.removeprefix('error: ')} "
-                        f"({so.paths(a.cell)['results']} left as it was)")
-    return 1 if bad else 0
+        cell, c = errors[0]
+        raise ToolError(f"{c.figure.removeprefix('error: ')} "
+                        f"({so.paths(cell)['results']} left as it was)")
+    return rc
 
 
 def cmd_report(a):
@@ -100,7 +107,7 @@ def main(argv=None):
     p = sub.add_parser("cells"); p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)
-    p = sub.add_parser("signoff"); p.add_argument("cell")
+    p = sub.add_parser("signoff"); p.add_argument("cells", nargs="*")
     p.add_argument("--skip", action="append", choices=so.STEPS, help="leave out a step (repeatable)")
     p.set_defaults(fn=cmd_signoff)
     for name, fn in (("report", cmd_report), ("contacts", cmd_contacts), ("size", cmd_size)):

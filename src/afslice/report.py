@@ -10,12 +10,10 @@ from pathlib import Path
 from . import ROOT, cells
 from . import signoff as so
 from .bench import kitcells
-from .bench.transitions import run_bench
+from .bench.transitions import run_bench, sequence
 from .cells.row import SITE
+from .qa.tracks import met1_tracks
 from .tools import ToolError, kit_view, write_atomic
-
-KIT_COMPARE = {"af_xnx2_1": ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1")}
-
 
 def transistors(spice):
     return sum(1 for line in Path(spice).read_text().splitlines()
@@ -34,8 +32,18 @@ def _row(name, area, n, r):
             f"{r.input_power * 1e6:.2f} | {r.pdp * 1e15:.3f} | {r.pdp_total * 1e15:.3f} |")
 
 
+def _short(kc):
+    return kc.replace("sky130_fd_sc_hd__", "kit ")
+
+
+def _free(gds, cell):
+    tracks, _ = met1_tracks(gds, cell)
+    return sum(t.free() for t in tracks), len(tracks)
+
+
 def write_report(cell, corner="tt"):
-    from .qa.tracks import met1_tracks
+    """reports/CELL.md from the last sign-off's results, the cell benched at CORNER beside
+    each group of kit cells it registers (KIT_COMPARE), all on the same bench."""
     results = {c.name: c for c in so.load_results(cell)}
     p = so.paths(cell)
     b = p["build"] / "report"
@@ -47,11 +55,11 @@ def write_report(cell, corner="tt"):
     mod = cells.get(cell)
     n_ours = transistors(so.extracted(cell, gds))
     rows = [_row(f"**{cell}** ({' and '.join(outs)})", mod.area(), n_ours, ours)]
-    kit = kitcells.bench_kit_cells(KIT_COMPARE.get(cell, ()), corner, b, buf)
-    total_area = sum(kit_area(kc) for kc, _, _ in kit)
-    total_n = sum(transistors(spice) for _, spice, _ in kit)
-    rows += [_row(kc.replace("sky130_fd_sc_hd__", "kit "), kit_area(kc), transistors(spice), r)
-             for kc, spice, r in kit]
+    groups = []
+    for group in getattr(mod, "KIT_COMPARE", ()):
+        kit = kitcells.bench_kit_cells(group, corner, b, buf)
+        rows += [_row(_short(kc), kit_area(kc), transistors(spice), r) for kc, spice, r in kit]
+        groups.append((group, kit))
     drc = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split()[0]}"
                     for k in results if k.startswith("drc."))
     sims = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split('swing margin ')[1].split(' (')[0]}"
@@ -60,6 +68,9 @@ def write_report(cell, corner="tt"):
     free = [t for t in tracks if t.free()]
     track_txt = ", ".join(f"{t.y:.2f} {'free' if t.free() else f'blocked over {t.blocked:.2f} um'}"
                           for t in tracks)
+    kit_free = "; ".join(f"{_short(kc)} leaves {'{} of {}'.format(*_free(b / kc / f'{kc}.gds', kc))} free"
+                         for group, _ in groups for kc in group)
+    n_tr = len(sequence(len(ins))) - 1
     lines = [
         f"# {cell}: sign-off and comparison",
         "",
@@ -77,37 +88,41 @@ def write_report(cell, corner="tt"):
         "",
         "met1 tracks: the router's met1 wires (the kit tech LEF's met1 pitch, offset and width)",
         f"along the cell's {width:.2f} um; a track is blocked where such a wire would come nearer",
-        "than the kit's met1 spacing to the cell's own met1 (rails excepted). The kit's xor2_1",
-        "blocks none.",
+        "than the kit's met1 spacing to the cell's own met1 (rails excepted)."
+        + (f" Measured the same way: {kit_free}." if kit_free else ""),
         "",
-        f"## 12-transition bench, {corner} 25 C 1.80 V",
+        f"## {n_tr}-transition bench, {corner} 25 C 1.80 V",
         "",
-        "Paper's bench (Sec. III.A): every ordered pair of distinct input states, 2 ns each,",
-        "50 ps source edges into extracted kit buf_1 drivers, each output loaded by an extracted",
-        "kit buf_1. Worst delay over all transitions and outputs (50%-50%, from the cell's input",
-        "pin). Own power: the cell's own supply averaged over the sequence (the paper's figure).",
-        "From drivers: what the drivers' supply delivers with the cell on their outputs less what",
-        "the same drivers draw driving nothing, i.e. the energy the cell takes through its input",
-        "pins, as a power. A pass-transistor cell charges part of its outputs from its inputs, so",
-        "the paper's PDP (own power) flatters it; PDP both counts the two.",
+        f"Paper's bench (Sec. III.A): every ordered pair of distinct input states ({n_tr} for",
+        f"{len(ins)} inputs), 2 ns each, 50 ps source edges into extracted kit buf_1 drivers, each",
+        "output loaded by an extracted kit buf_1. Worst delay over all transitions and outputs",
+        "(50%-50%, from the cell's input pin). Own power: the cell's own supply averaged over the",
+        "sequence (the paper's figure). From drivers: what the drivers' supply delivers with the",
+        "cell on their outputs less what the same drivers draw driving nothing, i.e. the energy",
+        "the cell takes through its input pins, as a power. A pass-transistor cell charges part",
+        "of its outputs from its inputs, so the paper's PDP (own power) flatters it; PDP both",
+        "counts the two.",
         "",
         "| Cell | Area (um²) | Transistors | Worst delay (ps) | Own power (uW) | From drivers (uW) "
         "| PDP (fJ) | PDP both (fJ) |",
         "|---|---|---|---|---|---|---|---|",
         *rows,
     ]
-    if kit:
-        pair = kitcells.Pair.of(kit)
-        lines += ["", f"The kit needs both cells for both outputs: {total_area:.2f} um², "
-                      f"{total_n} transistors, worst delay {pair.delay * 1e12:.1f} ps, own power "
-                      f"{pair.power * 1e6:.2f} uW, from drivers {pair.input_power * 1e6:.2f} uW, PDP "
-                      f"{pair.pdp * 1e15:.3f} fJ, PDP both {pair.pdp_total * 1e15:.3f} fJ.",
-                  "",
-                  f"{cell} against that pair: area x{mod.area() / total_area:.2f}, "
-                  f"worst delay x{ours.worst_delay / pair.delay:.2f}, "
-                  f"own power x{ours.power / pair.power:.2f}, "
-                  f"from drivers x{ours.input_power / pair.input_power:.2f}, "
-                  f"PDP x{ours.pdp / pair.pdp:.2f}, PDP both x{ours.pdp_total / pair.pdp_total:.2f}."]
+    for group, kit in groups:
+        ref = kitcells.Pair.of(kit)
+        area = sum(kit_area(kc) for kc in group)
+        if len(group) > 1:
+            lines += ["", f"The kit needs {' and '.join(kc.replace('sky130_fd_sc_hd__', '') for kc in group)} for what "
+                      f"{cell} gives: {area:.2f} um², {sum(transistors(s) for _, s, _ in kit)} "
+                      f"transistors, worst delay {ref.delay * 1e12:.1f} ps, own power "
+                      f"{ref.power * 1e6:.2f} uW, from drivers {ref.input_power * 1e6:.2f} uW, PDP "
+                      f"{ref.pdp * 1e15:.3f} fJ, PDP both {ref.pdp_total * 1e15:.3f} fJ."]
+        what = " + ".join(_short(kc) for kc in group)
+        lines += ["", f"{cell} against {what}: area x{mod.area() / area:.2f}, "
+                  f"worst delay x{ours.worst_delay / ref.delay:.2f}, "
+                  f"own power x{ours.power / ref.power:.2f}, "
+                  f"from drivers x{ours.input_power / ref.input_power:.2f}, "
+                  f"PDP x{ours.pdp / ref.pdp:.2f}, PDP both x{ours.pdp_total / ref.pdp_total:.2f}."]
     out = ROOT / "reports" / f"{cell}.md"
     write_atomic(out, "\n".join(lines) + "\n")
     return out

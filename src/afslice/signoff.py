@@ -258,23 +258,29 @@ def check_kit_copy(cell, gds):
     return [Check("kit-copy", not same, "no kit cell equal" if not same else f"equal to {', '.join(same)}")]
 
 
-def check_block(cell):
-    """The parity block (flow/parity) built from this library: routed by OpenROAD, its
-    merged GDS signed off, its netlists simulated against the RTL."""
+def run_block():
+    """The library's block (block.py) built from every registered cell: routed by OpenROAD,
+    its merged GDS signed off, its netlists simulated against the RTL. A fresh flow (ORFS's
+    make would keep stale results) in a folder of its own: the last complete run in
+    build/block is replaced only once this one has finished."""
     from . import block
-    if cell != block.CELL:
-        return [Check("block", False, f"no block places {cell} yet")]
-    # a fresh flow (ORFS's make would keep stale results) in a folder of its own: the last
-    # complete run in build/block is replaced only once this one has finished
     work, new = BUILD / "block", BUILD / "block.new"
     shutil.rmtree(new, ignore_errors=True)
     r = block.run(new)
     shutil.rmtree(work, ignore_errors=True)
     new.rename(work)
+    return r
+
+
+def block_checks(cell, r):
+    """CELL's checks from the block result R: its instances kept from synthesis to the
+    routed netlist, and the block's DRC, LVS and simulation."""
+    from . import block
+    synth, routed = r.af_cells.get(cell, (0, 0))
     sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
     return [
-        Check("block.flow", r.af_cells == block.N_CELLS,
-              f"{r.af_cells}/{block.N_CELLS} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
+        Check("block.flow", synth > 0 and synth == routed,
+              f"{routed}/{synth} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
         Check("block.drc.magic", r.magic_drc == 0, f"{r.magic_drc} errors on the merged GDS"),
         Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
         Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
@@ -324,15 +330,10 @@ def _parts(step, cell, gds, pex):
 SUBMIT_ORDER = ("sim", "liberty", "drc", "lvs")
 
 
-def signoff(cell, steps=STEPS, report=None, jobs=None):
-    """Run STEPS on CELL, the independent tool runs in parallel on JOBS threads (default:
-    the cores this process may use); REPORT(check) is called, in this thread, as each
-    check finishes. Returns the checks in STEPS order.
-    The results file the report reads is replaced only when every step ran: a tool error
-    leaves the last complete sign-off's results as they were."""
-    preflight(steps)
+def _cell_checks(cell, steps, report, jobs):
+    """CELL's cell-level STEPS (all but the block), the independent tool runs in parallel
+    on JOBS threads; REPORT(check) as each finishes. Returns {(step's place, part): checks}."""
     gds = build_gds(cell)
-    report = report or (lambda check: None)
     pex = functools.cache(lambda: extracted(cell, gds, parasitics=True))
     done = {}                       # (step's place in STEPS, part) -> its Checks
 
@@ -355,13 +356,45 @@ def signoff(cell, steps=STEPS, report=None, jobs=None):
                 finish((steps.index(s), 0), _guard(s, lambda s=s: _in_thread(s, cell, gds)))
         for f in as_completed(running):
             finish(running[f], f.result())
-    if "block" in steps:
-        # the block's flow spreads over every core itself: it runs once the pool is done
-        finish((steps.index("block"), 0), _guard("block", lambda: check_block(cell)))
+    return done
+
+
+def _write(cell, done):
+    """The checks in STEPS order; the results file the report reads is replaced only when
+    every step ran: a tool error leaves the last complete sign-off's results as they were."""
     checks = [c for key in sorted(done) for c in done[key]]
     if not any(c.error for c in checks):
         write_atomic(paths(cell)["results"], json.dumps([asdict(c) for c in checks], indent=1))
     return checks
+
+
+def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
+    """Run STEPS on each of CELLS_: the cell-level steps cell by cell (their tool runs in
+    parallel), then, if asked, the block once for all of them (its flow spreads over every
+    core itself), each cell's share of it added to its checks. REPORT(cell, check) is called
+    as each check finishes. Returns {cell: checks in STEPS order}."""
+    preflight(steps)
+    report = report or (lambda cell, check: None)
+    done = {c: _cell_checks(c, steps, lambda ch, c=c: report(c, ch), jobs) for c in cells_}
+    if "block" in steps:
+        key = (steps.index("block"), 0)
+        try:
+            r = run_block()
+            for c in cells_:
+                done[c][key] = block_checks(c, r)
+        except ToolError as e:
+            for c in cells_:
+                done[c][key] = _error("block", e)
+        for c in cells_:
+            for ch in done[c][key]:
+                report(c, ch)
+    return {c: _write(c, done[c]) for c in cells_}
+
+
+def signoff(cell, steps=STEPS, report=None, jobs=None):
+    """STEPS on CELL alone (signoff_cells with one cell); REPORT(check) as each finishes."""
+    report = report or (lambda check: None)
+    return signoff_cells([cell], steps, lambda _, check: report(check), jobs)[cell]
 
 
 def load_results(cell):

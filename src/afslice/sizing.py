@@ -73,7 +73,7 @@ def wiring_caps(pex, devices):
     """Wiring capacitance (F) per signal net of the schematic, from a Magic extraction with
     parasitic C: each C line adds its value to both of its nets. Internal nets, which Magic
     names by position (a_211_317#), are matched to the schematic's by the devices on them
-    (type and terminal role), and must match one to one."""
+    (type, terminal role and their other terminals' pin names), and must match one to one."""
     text = re.sub(r"\n\+", " ", Path(pex).read_text())
     caps, ext_devs = {}, []
     for line in text.splitlines():
@@ -87,21 +87,28 @@ def wiring_caps(pex, devices):
         elif tok[0].upper().startswith("X") and "sky130_fd_pr__" in line:
             ext_devs.append(("n" if "nfet" in tok[5] else "p", tuple(tok[1:5])))
 
-    def signature(devs, net):
+    def signature(devs, net, known):
+        """The devices on NET: type, role (gate or source/drain) and the device's other
+        terminals where both netlists name them (pins, supplies), so that two nets on the
+        same kinds of devices (af_mux2_1's SN and MN) still differ."""
         sig = []
-        for kind, (dn, g, s, _) in devs:
-            sig += [(kind, "g")] * (g == net) + [(kind, "sd")] * ((dn == net) + (s == net))
+        for kind, (dn, g, s, b) in devs:
+            for role, on, others in (("g", g == net, (dn, s)), ("sd", dn == net, (g, s)),
+                                     ("sd", s == net, (g, dn))):
+                if on:
+                    sig.append((kind, role, tuple(sorted(o if o in known else "*" for o in others))))
         return tuple(sorted(sig))
     sch_devs = [(x.kind, x.nets) for x in devices]
     sch_nets = {n for x in devices for n in x.nets[:3]} - SUPPLY
     ext_nets = {n for _, nets in ext_devs for n in nets[:3]} - SUPPLY
+    known = (sch_nets & ext_nets) | SUPPLY
     out = {}
     for net in sorted(sch_nets):
         if net in ext_nets:
             out[net] = caps.get(net, 0.0)
             continue
-        want = signature(sch_devs, net)
-        cand = [e for e in ext_nets - sch_nets if signature(ext_devs, e) == want]
+        want = signature(sch_devs, net, known)
+        cand = [e for e in ext_nets - sch_nets if signature(ext_devs, e, known) == want]
         if len(cand) != 1:
             raise ToolError(f"{pex}: cannot match internal net {net} ({len(cand)} candidates)")
         out[net] = caps.get(cand[0], 0.0)
@@ -344,6 +351,24 @@ def choice_key(cap, fits):
     return lambda p: (not fits(p), p.delay > cap, p.pdp)
 
 
+# The estimate misses what the layout adds by about 8 % (docs/af_xnx2_1.md): a point whose
+# PDP is within TIE of the least is as good, and the point already drawn is then kept.
+# Without this, two near-equal points trade places as the drawn wiring changes with each
+# redraw, and the sizing never settles.
+TIE = 0.01
+
+
+def settle(chosen, drawn, objective):
+    """The point to draw: CHOSEN (the best by OBJECTIVE), or DRAWN (the point the cell is
+    drawn at, None if unknown) if it holds at every corner, ranks with CHOSEN but for its
+    PDP, and its PDP is within TIE of CHOSEN's."""
+    if drawn is None or drawn is chosen or not drawn.valid:
+        return chosen
+    if objective(drawn)[:-1] == objective(chosen)[:-1] and drawn.pdp <= chosen.pdp * (1 + TIE):
+        return drawn
+    return chosen
+
+
 @dataclass
 class Form:
     """One form of the cell (FORMS in its module) swept without wiring: its best point."""
@@ -400,7 +425,11 @@ def size(cell, work=None, progress=print):
     sz.refine(starts, objective)
     by_pdp = sz.ranked(lambda p: p.pdp, LIST)
     by_delay = sz.ranked(lambda p: p.delay, LIST)
-    chosen = sz.ranked(objective, 1)[0]
+    drawn = None
+    if hasattr(sz.mod, "WIDTHS") and set(sz.mod.WIDTHS) == {x.name for x in sz.devices}:
+        drawn = sz.evaluate([sz.mod.WIDTHS], "drawn")[0]
+        sz.check_corners([drawn])
+    chosen = settle(sz.ranked(objective, 1)[0], drawn, objective)
     write_report(cell, sz, len(grid), n_grid_ok, by_pdp, by_delay, chosen, kit, forms)
     return chosen
 
@@ -520,7 +549,8 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit, for
         f" and the drawing's own rules, misfit() in src/afslice/cells/{cell}.py),",
         f"the least PDP of those whose estimated worst delay is within {DELAY_CAP:.2f}x the kit",
         f"reference's ({cap_ps:.1f} ps): the target after layout is 1.10x, and the estimate leaves",
-        "10 % for what it misses."
+        "10 % for what it misses. The point already drawn is kept if its PDP is within "
+        f"{TIE * 100:.0f} % of that least (the estimate's own error is larger)."
         # the objective falls back to the least PDP when no point meets the cap: say so
         + ("" if chosen.delay <= kit.delay * DELAY_CAP else
            " No point that holds at every corner meets that delay, so this is the least PDP"

@@ -27,22 +27,23 @@ def extract_kit_cell(cell, rundir):
 
 def bench_kit_cells(names, corner, work, buf):
     """Each kit cell of NAMES extracted as above and benched at CORNER on the paper's bench
-    with BUF as driver and load, against the kit's own Verilog model: [(cell, extracted
-    spice, BenchResult)]."""
+    with BUF as driver and load, its pins and functions from the kit's own Verilog model:
+    [(cell, extracted spice, BenchResult)]."""
     work = Path(work)
     out = []
     for kc in names:
         spice = extract_kit_cell(kc, work / kc)
-        outputs = kit_model(kc, work / kc / "model").functions()
+        model = kit_model(kc, work / kc / "model")
         out.append((kc, spice, run_bench(spice, kc, corner, work / f"bench_{kc}",
-                                         outputs, buf=buf)))
+                                         model.functions(), inputs=tuple(model.inputs), buf=buf)))
     return out
 
 
 @dataclass
 class Pair(Energy):
     """Kit cells that switch together on the same inputs (xor2_1 and xnor2_1 give what one
-    af_xnx2_1 gives), as one: the slower cell's delay, the sum of their powers."""
+    af_xnx2_1 gives), as one: the slower cell's delay, the sum of their powers (one cell:
+    its own figures)."""
     cells: tuple
     delay: float
     power: float

@@ -9,14 +9,16 @@ rest of the project asks of it:
                   the kit cells that together give what this cell gives (xor2_1 + xnor2_1
                   for a dual-output XOR-XNOR); the first group is the reference of the
                   cell's targets
+    TARGETS       {figure: largest ratio} against that first group on the report's bench
+                  (area, worst delay, PDP ...); UNMET.md lists each one not met
 
 Pins, directions and functions come from the cell's Verilog model (views/verilog/NAME.v,
 read by views/logic.py); its hand schematic is views/spice/NAME.spice and its datasheet
 docs/NAME.md. Adding a cell is writing those and its module, and listing it here.
 """
-from . import af_xnx2_1
+from . import af_mux2_1, af_xnx2_1
 
-CELLS = {m.NAME: m for m in (af_xnx2_1,)}
+CELLS = {m.NAME: m for m in (af_xnx2_1, af_mux2_1)}
 
 
 def get(name):

@@ -35,16 +35,19 @@ from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
 from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LAND_X, LAND_Y, LI_ENC, LI_S, LOW, MC,
-                    N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, hpad, land, land_stack,
-                    lane, n_licons, p_licons, pad, strip, vpad)
+                    N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, fit_sites, hpad, land,
+                    land_stack, lane, n_licons, p_licons, pad, strip, too_wide, vpad)
 from .parts import r as _r, up as _up
-from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, SITE, frame
+from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, frame
 
 NAME = "af_xnx2_1"
 # The kit cell of the same function and drive: the Liberty tables use its indices.
 KIT_INDEX = "sky130_fd_sc_hd__xor2_1"
 # The kit needs both xor2_1 and xnor2_1 for what this cell gives: benched as one pair.
 KIT_COMPARE = (("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"),)
+# Issue 5's targets against that pair on the report's bench (ratio at most); one not met is
+# a row of UNMET.md (tests/test_targets.py holds the two together)
+TARGETS = {"worst delay": 1.10, "PDP": 0.45}
 
 # Device widths (um), the chosen point of reports/af_xnx2_1_sizing.md. The hand schematic
 # (views/spice/af_xnx2_1.spice) states the same widths on its own; LVS compares the two.
@@ -109,9 +112,9 @@ def misfit(w):
     at most its WIDTH_MAX, and S5's p strip (MP1's and MP2's drain) wide enough for two
     licons, since the X lane lands on it at its track (tests/test_drawing.py draws the
     extremes)."""
-    for k, v in w.items():
-        if v > WIDTH_MAX[k] + 1e-9:
-            return f"{k} {v:g} um is wider than this drawing holds ({WIDTH_MAX[k]:g})"
+    why = too_wide(w, WIDTH_MAX)
+    if why:
+        return why
     if max(w["XP1"], w["XP2"]) < TWO - 1e-9:
         return f"XP1 or XP2 must be {TWO:g} um or more: the X lane lands on their shared strip"
     return None
@@ -163,9 +166,7 @@ def _geometry(w=None):
                x["LP"] - LAND_X - d("m1_space") / 2)
     right = max(x["S6"] + DIFF_END + d("diff_space") / 2,
                 x["S6"] + LAND_X + d("m1_space") / 2)
-    sites = -(-round((right - left) / SITE, 6) // 1)
-    width = round(sites * SITE, 3)
-    shift = round(((width - (right - left)) / 2 - left) / GRID) * GRID
+    width, shift = fit_sites(left, right)
     return {k: _r(v + shift) for k, v in x.items()}, width, w
 
 

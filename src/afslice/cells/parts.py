@@ -10,7 +10,7 @@ hang from the p row's top (PD1) unless a cell says otherwise.
 from ..tech import layers as L
 from ..tech import xsections as XS
 from ..tech.rules import GRID, d
-from .row import HEIGHT, R
+from .row import HEIGHT, R, SITE
 
 H = d("licon_size") / 2                 # licon half size
 GL = d("gate_length")
@@ -42,6 +42,22 @@ def r(v):
 def up(v):
     """V rounded up to the grid."""
     return -(-round(v / GRID, 6) // 1) * GRID
+
+
+def too_wide(w, width_max):
+    """Why widths W (um per device) exceed what a drawing holds (WIDTH_MAX), or None."""
+    for k, v in w.items():
+        if v > width_max[k] + 1e-9:
+            return f"{k} {v:g} um is wider than this drawing holds ({width_max[k]:g})"
+    return None
+
+
+def fit_sites(left, right):
+    """(cell width, shift): the whole sites that hold a drawing reaching from LEFT to RIGHT
+    (um, each edge's own margin included), and the grid-step shift that centres it."""
+    sites = -(-round((right - left) / SITE, 6) // 1)
+    width = round(sites * SITE, 3)
+    return width, round(((width - (right - left)) / 2 - left) / GRID) * GRID
 
 
 def n_licons(w):

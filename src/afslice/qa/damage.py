@@ -67,3 +67,19 @@ def move_pin(src, dst, cell, text, pin_layer, label_layer, x, y):
         for s in under + [t]:
             s.transform(db.DTrans(d))
     return _edit(src, dst, cell, change)
+
+
+def swap_labels(src, dst, cell, a, b, label_layer):
+    """Exchange the names of pin labels A and B (each exactly once on LABEL_LAYER): the two
+    nets keep their shapes and swap their pin names, as a pin wired to the wrong net."""
+    def change(ly, c):
+        lab = ly.layer(*label_layer)
+        found = {t: [s for s in c.shapes(lab).each() if s.is_text() and s.text_string == t]
+                 for t in (a, b)}
+        for t, shapes in found.items():
+            if len(shapes) != 1:
+                raise ValueError(f"{len(shapes)} labels {t!r} on {label_layer}")
+        for t, other in ((a, b), (b, a)):
+            s = found[t][0]
+            s.text = db.Text(other, s.text.trans)
+    return _edit(src, dst, cell, change)

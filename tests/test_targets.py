@@ -1,0 +1,79 @@
+"""Each cell's targets (TARGETS in its module, ratios against its first group of kit cells
+on the report's bench) against its committed report, and UNMET.md against both: a target
+not met has its row in UNMET.md with the report's ratio, a target met has none."""
+import re
+from pathlib import Path
+
+import pytest
+
+from afslice.cells import CELLS
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def report_ratios(text, group):
+    """{figure: ratio} from a report's line '<cell> against <group>: area x1.22, ...'."""
+    what = " + ".join(kc.replace("sky130_fd_sc_hd__", "kit ") for kc in group)
+    m = re.search(rf"^\S+ against {re.escape(what)}: (.*)\.$", text, re.M)
+    assert m, f"no line against {what}"
+    return {k: float(v) for k, v in re.findall(r"([A-Za-z ]+?) x([0-9.]+)", m.group(1).replace(", ", ","))}
+
+
+def unmet_ratio(text, cell, figure):
+    """The 'now' ratio of UNMET.md's row for CELL's FIGURE, or None if there is no row."""
+    for line in text.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 4 and cols[0].startswith(f"{cell} {figure}"):
+            m = re.match(r"([0-9.]+)x", cols[2])
+            assert m, f"UNMET.md row for {cell} {figure} gives no ratio: {cols[2]!r}"
+            return float(m.group(1))
+    return None
+
+
+def verdict(ratio, target, listed):
+    """The gate: a figure past its target must be listed with its ratio, one within it must
+    not be listed. Returns the problem, or None."""
+    if ratio > target:
+        if listed is None:
+            return f"x{ratio:.2f} is past the target x{target:.2f} and UNMET.md has no row"
+        if abs(listed - ratio) > 0.005:
+            return f"UNMET.md says {listed:.2f}x, the report x{ratio:.2f}"
+        return None
+    return None if listed is None else f"x{ratio:.2f} meets x{target:.2f} but UNMET.md lists it"
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)])
+def test_targets_met_or_listed(cell):
+    mod = CELLS[cell]
+    ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), mod.KIT_COMPARE[0])
+    unmet = (ROOT / "UNMET.md").read_text()
+    problems = []
+    for figure, target in mod.TARGETS.items():
+        assert figure in ratios, f"{cell}: the report gives no {figure} ratio ({sorted(ratios)})"
+        why = verdict(ratios[figure], target, unmet_ratio(unmet, cell, figure))
+        if why:
+            problems.append(f"{cell} {figure}: {why}")
+    assert not problems, problems
+
+
+def test_gate_at_its_limits():
+    """Just inside a target and unlisted passes, just past and unlisted fails (above and at
+    the target's other side), listed with another ratio fails, listed within fails."""
+    t = 0.80
+    assert verdict(t, t, None) is None                     # at the target: met
+    assert verdict(t - 0.001, t, None) is None
+    assert verdict(t + 0.001, t, None)                     # just past, not listed
+    assert verdict(t + 0.001, t, t + 0.001) is None        # just past, listed as it is
+    assert verdict(t + 0.1, t, t + 0.11)                   # listed with another ratio
+    assert verdict(t - 0.001, t, t - 0.001)                # met but still listed
+
+
+def test_report_and_unmet_parsers():
+    line = ("af_mux2_1 against kit mux2_1: area x1.22, worst delay x0.78, own power x0.81, "
+            "from drivers x1.46, PDP x0.63, PDP both x0.82.")
+    r = report_ratios(line + "\n", ("sky130_fd_sc_hd__mux2_1",))
+    assert r == {"area": 1.22, "worst delay": 0.78, "own power": 0.81, "from drivers": 1.46,
+                 "PDP": 0.63, "PDP both": 0.82}
+    table = "| af_mux2_1 area against the kit | <= 1.00x | 1.22x (13.76) | 7 |\n"
+    assert unmet_ratio(table, "af_mux2_1", "area") == 1.22
+    assert unmet_ratio(table, "af_mux2_1", "PDP") is None
