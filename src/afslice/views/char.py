@@ -32,8 +32,11 @@ TRIES = 4
 # energy needs the tight trtol: at 0.1 the same netlist with its capacitors listed in
 # another order (Magic writes them in no fixed order) moved energies by up to 0.48 x
 # 1/2 C V^2, at 0.02 by 0.003 (delays did not move); ngspice's defaults (trtol 7, reltol
-# 1e-3) with a 20 ps cap were 5 % off in delay.
-TRAN_OPTIONS = ".option reltol=1e-4 trtol=0.02"
+# 1e-3) with a 20 ps cap were 5 % off in delay. Input-pin energies of events that switch no
+# output are near zero and need more: af_mux2_1's S rise_power at trtol 0.02 was up to
+# 0.05 fJ (0.06 x 1/2 C V^2 of the smallest load) off a reltol 1e-5 / trtol 0.005 / 5 ps
+# run, which the independent bench saw; at trtol 0.005 within 0.013 fJ, for 30 % more time.
+TRAN_OPTIONS = ".option reltol=1e-4 trtol=0.005"
 TMAX = "100p"
 # Leakage: ngspice's default gmin (1e-12 S across every junction) leaks 100x the devices'
 # own current in some states; 1e-15 and 1e-18 agree within 0.3 % but in the smallest state.

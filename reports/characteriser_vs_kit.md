@@ -13,37 +13,37 @@ Gates, on ours/kit: every timing point |ours/kit - 1| <= 0.3; every timing table
 | cell | table | points | median kit/ours | worst kit/ours (where) | worst table median kit/ours | gates | verdict |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__xor2_1 | cell_rise | 196 | 0.916 | 0.852 (A->X positive_unate [6][0]) | 0.902 (A->X positive_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__xor2_1 | cell_fall | 196 | 0.932 | 0.786 (B->X negative_unate [6][0]) | 0.910 (B->X negative_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__xor2_1 | cell_fall | 196 | 0.932 | 0.785 (B->X negative_unate [6][0]) | 0.910 (B->X negative_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__xor2_1 | rise_transition | 196 | 0.896 | 0.886 (B->X positive_unate [1][6]) | 0.892 (B->X positive_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__xor2_1 | fall_transition | 196 | 0.950 | 0.885 (B->X negative_unate [1][0]) | 0.900 (A->X negative_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__xor2_1 | rise_power | 56 | 1.088 | 1.257 (A->X [5][3]) | - | power pass | pass |
-| sky130_fd_sc_hd__xor2_1 | fall_power | 56 | 1.171 | -5.928 (B->X [6][3]) | - | power FAIL | FAIL |
+| sky130_fd_sc_hd__xor2_1 | fall_power | 56 | 1.171 | -5.973 (B->X [6][3]) | - | power FAIL | FAIL |
 | sky130_fd_sc_hd__xnor2_1 | cell_rise | 196 | 0.985 | 0.932 (A->Y positive_unate [6][0]) | 0.978 (B->Y negative_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__xnor2_1 | cell_fall | 196 | 1.006 | 1.325 (B->Y negative_unate [6][0]) | 1.025 (B->Y negative_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__xnor2_1 | rise_transition | 196 | 0.977 | 0.933 (A->Y negative_unate [3][0]) | 0.966 (A->Y negative_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__xnor2_1 | fall_transition | 196 | 0.996 | 0.938 (B->Y negative_unate [0][0]) | 0.968 (B->Y negative_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__xnor2_1 | cell_fall | 196 | 1.006 | 1.323 (B->Y negative_unate [6][0]) | 1.024 (B->Y negative_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__xnor2_1 | rise_transition | 196 | 0.978 | 0.933 (A->Y negative_unate [3][0]) | 0.966 (A->Y negative_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__xnor2_1 | fall_transition | 196 | 0.996 | 0.938 (B->Y negative_unate [0][0]) | 0.969 (B->Y negative_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__xnor2_1 | rise_power | 56 | 0.877 | 0.671 (A->Y [4][3]) | - | power FAIL | FAIL |
 | sky130_fd_sc_hd__xnor2_1 | fall_power | 56 | 0.731 | 0.016 (B->Y [6][4]) | - | power FAIL | FAIL |
-| sky130_fd_sc_hd__mux2_1 | cell_rise | 196 | 0.879 | 0.820 (A1->X positive_unate [1][6]) | 0.871 (A0->X positive_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__mux2_1 | cell_rise | 196 | 0.879 | 0.820 (S->X positive_unate [1][6]) | 0.871 (A0->X positive_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__mux2_1 | cell_fall | 196 | 0.979 | 0.942 (A0->X positive_unate [0][0]) | 0.969 (A0->X positive_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__mux2_1 | rise_transition | 196 | 0.819 | 0.810 (S->X negative_unate [0][3]) | 0.815 (S->X negative_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__mux2_1 | fall_transition | 196 | 0.951 | 0.875 (A0->X positive_unate [6][3]) | 0.928 (A0->X positive_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__mux2_1 | rise_transition | 196 | 0.819 | 0.811 (S->X negative_unate [0][3]) | 0.816 (S->X negative_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__mux2_1 | fall_transition | 196 | 0.952 | 0.875 (A0->X positive_unate [6][3]) | 0.929 (A0->X positive_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__mux2_1 | rise_power | 84 | 0.999 | 0.811 (S->X [6][3]) | - | power pass | pass |
 | sky130_fd_sc_hd__mux2_1 | fall_power | 84 | 1.029 | -0.117 (S->X [6][3]) | - | power FAIL | FAIL |
 | sky130_fd_sc_hd__fa_1 | cell_rise | 441 | 0.902 | 0.845 (CIN->SUM positive_unate [6][0]) | 0.886 (CIN->SUM positive_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__fa_1 | cell_fall | 441 | 0.960 | 0.911 (B->SUM positive_unate [0][0]) | 0.938 (B->COUT positive_unate) | point pass, median pass | pass |
-| sky130_fd_sc_hd__fa_1 | rise_transition | 441 | 0.902 | 0.848 (CIN->SUM positive_unate [0][0]) | 0.893 (A->COUT positive_unate) | point pass, median pass | pass |
+| sky130_fd_sc_hd__fa_1 | rise_transition | 441 | 0.902 | 0.850 (CIN->SUM positive_unate [0][0]) | 0.894 (A->COUT positive_unate) | point pass, median pass | pass |
 | sky130_fd_sc_hd__fa_1 | fall_transition | 441 | 0.937 | 0.853 (A->SUM positive_unate [5][0]) | 0.906 (CIN->COUT positive_unate) | point pass, median pass | pass |
 
 Reported, not gated (the kit's leakage disagrees with simulation by factors of 3 to 10):
 
 | cell | quantity | points | median kit/ours | worst kit/ours (where) | note |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__xor2_1 | capacitance | 4 | 0.992 | 0.952 (A fall) | - |
+| sky130_fd_sc_hd__xor2_1 | capacitance | 4 | 0.989 | 0.951 (B fall) | - |
 | sky130_fd_sc_hd__xor2_1 | leakage | 4 | 2.068 | 3.057 (!A&!B) | cell_leakage_power kit/ours 1.77 |
-| sky130_fd_sc_hd__xnor2_1 | capacitance | 4 | 0.999 | 0.957 (A fall) | - |
+| sky130_fd_sc_hd__xnor2_1 | capacitance | 4 | 0.998 | 0.957 (A fall) | - |
 | sky130_fd_sc_hd__xnor2_1 | leakage | 4 | 0.634 | 0.459 (!A&B) | cell_leakage_power kit/ours 0.568 |
-| sky130_fd_sc_hd__mux2_1 | capacitance | 6 | 0.847 | 0.799 (S fall) | - |
+| sky130_fd_sc_hd__mux2_1 | capacitance | 6 | 0.846 | 0.799 (S fall) | - |
 | sky130_fd_sc_hd__mux2_1 | leakage | 8 | 0.628 | 0.102 (A0&A1&S) | cell_leakage_power kit/ours 0.608 |
 | sky130_fd_sc_hd__fa_1 | rise_power | 168 | 0.824 | 0.320 (B->COUT [5][3]) | 2 outputs: not gated |
 | sky130_fd_sc_hd__fa_1 | fall_power | 168 | 0.778 | 0.121 (CIN->SUM [1][4]) | 2 outputs: not gated |
@@ -52,44 +52,44 @@ Reported, not gated (the kit's leakage disagrees with simulation by factors of 3
 
 ## Failures (104)
 
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [0][3]: ours/kit -0.0767 beyond 1 +- 0.3 (ours 0.000858409, kit -0.0111889)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [0][4]: ours/kit 0.5070 beyond 1 +- 0.3 (ours -0.0123127, kit -0.0242864)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [1][3]: ours/kit -0.0550 beyond 1 +- 0.3 (ours 0.00062661, kit -0.0114026)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [1][4]: ours/kit 0.5120 beyond 1 +- 0.3 (ours -0.0125434, kit -0.0244974)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [2][3]: ours/kit -0.0399 beyond 1 +- 0.3 (ours 0.000462208, kit -0.0115757)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [2][4]: ours/kit 0.5151 beyond 1 +- 0.3 (ours -0.0127167, kit -0.0246865)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [3][3]: ours/kit -0.0253 beyond 1 +- 0.3 (ours 0.000297094, kit -0.0117203)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [3][4]: ours/kit 0.5183 beyond 1 +- 0.3 (ours -0.0128521, kit -0.0247961)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [4][3]: ours/kit -0.0113 beyond 1 +- 0.3 (ours 0.000133996, kit -0.0118212)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [4][4]: ours/kit 0.5211 beyond 1 +- 0.3 (ours -0.012946, kit -0.0248442)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [5][3]: ours/kit -0.0042 beyond 1 +- 0.3 (ours 4.89348e-05, kit -0.0116805)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [5][4]: ours/kit 0.5209 beyond 1 +- 0.3 (ours -0.0130111, kit -0.0249758)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [6][3]: ours/kit -0.0421 beyond 1 +- 0.3 (ours 0.000462362, kit -0.0109934)
-- sky130_fd_sc_hd__xor2_1 fall_power A->X [6][4]: ours/kit 0.5199 beyond 1 +- 0.3 (ours -0.012669, kit -0.024367)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [0][3]: ours/kit -0.1081 beyond 1 +- 0.3 (ours 0.00104564, kit -0.009674)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [0][4]: ours/kit 0.5352 beyond 1 +- 0.3 (ours -0.0121963, kit -0.0227899)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [1][3]: ours/kit -0.0851 beyond 1 +- 0.3 (ours 0.000832313, kit -0.0097795)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [1][4]: ours/kit 0.5425 beyond 1 +- 0.3 (ours -0.0124028, kit -0.0228634)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [2][3]: ours/kit -0.0642 beyond 1 +- 0.3 (ours 0.000636753, kit -0.0099259)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [2][4]: ours/kit 0.5467 beyond 1 +- 0.3 (ours -0.0125794, kit -0.023008)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [3][3]: ours/kit -0.0463 beyond 1 +- 0.3 (ours 0.000465361, kit -0.0100603)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [3][4]: ours/kit 0.5488 beyond 1 +- 0.3 (ours -0.0126939, kit -0.0231291)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [4][3]: ours/kit -0.0369 beyond 1 +- 0.3 (ours 0.000375254, kit -0.0101648)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [4][4]: ours/kit 0.5483 beyond 1 +- 0.3 (ours -0.0127231, kit -0.0232061)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [5][3]: ours/kit -0.0539 beyond 1 +- 0.3 (ours 0.000512767, kit -0.009522)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [5][4]: ours/kit 0.5481 beyond 1 +- 0.3 (ours -0.0125777, kit -0.0229492)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [6][3]: ours/kit -0.1687 beyond 1 +- 0.3 (ours 0.0014025, kit -0.0083136)
-- sky130_fd_sc_hd__xor2_1 fall_power B->X [6][4]: ours/kit 0.5449 beyond 1 +- 0.3 (ours -0.0118009, kit -0.0216575)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [0][3]: ours/kit 1.4325 beyond 1 +- 0.3 (ours 0.0196081, kit 0.0136885)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [1][3]: ours/kit 1.4428 beyond 1 +- 0.3 (ours 0.0194672, kit 0.0134927)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [2][3]: ours/kit 1.4602 beyond 1 +- 0.3 (ours 0.0192799, kit 0.0132036)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [3][3]: ours/kit 1.4766 beyond 1 +- 0.3 (ours 0.0190169, kit 0.0128788)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [4][3]: ours/kit 1.4910 beyond 1 +- 0.3 (ours 0.0188078, kit 0.0126143)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [5][3]: ours/kit 1.4521 beyond 1 +- 0.3 (ours 0.0187475, kit 0.0129104)
-- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [6][3]: ours/kit 1.3935 beyond 1 +- 0.3 (ours 0.0192812, kit 0.0138364)
-- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [0][3]: ours/kit 1.3282 beyond 1 +- 0.3 (ours 0.0202298, kit 0.015231)
-- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [1][3]: ours/kit 1.3379 beyond 1 +- 0.3 (ours 0.0200501, kit 0.0149857)
-- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [2][3]: ours/kit 1.3551 beyond 1 +- 0.3 (ours 0.0197427, kit 0.014569)
-- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [3][3]: ours/kit 1.3784 beyond 1 +- 0.3 (ours 0.0194531, kit 0.0141126)
-- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [4][3]: ours/kit 1.3783 beyond 1 +- 0.3 (ours 0.0192574, kit 0.0139722)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [0][3]: ours/kit -0.0762 beyond 1 +- 0.3 (ours 0.00085273, kit -0.0111889)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [0][4]: ours/kit 0.5069 beyond 1 +- 0.3 (ours -0.012311, kit -0.0242864)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [1][3]: ours/kit -0.0552 beyond 1 +- 0.3 (ours 0.000629229, kit -0.0114026)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [1][4]: ours/kit 0.5121 beyond 1 +- 0.3 (ours -0.0125446, kit -0.0244974)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [2][3]: ours/kit -0.0378 beyond 1 +- 0.3 (ours 0.000437343, kit -0.0115757)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [2][4]: ours/kit 0.5154 beyond 1 +- 0.3 (ours -0.0127243, kit -0.0246865)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [3][3]: ours/kit -0.0237 beyond 1 +- 0.3 (ours 0.000277969, kit -0.0117203)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [3][4]: ours/kit 0.5184 beyond 1 +- 0.3 (ours -0.0128533, kit -0.0247961)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [4][3]: ours/kit -0.0113 beyond 1 +- 0.3 (ours 0.000133391, kit -0.0118212)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [4][4]: ours/kit 0.5211 beyond 1 +- 0.3 (ours -0.0129464, kit -0.0248442)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [5][3]: ours/kit -0.0041 beyond 1 +- 0.3 (ours 4.80438e-05, kit -0.0116805)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [5][4]: ours/kit 0.5210 beyond 1 +- 0.3 (ours -0.0130117, kit -0.0249758)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [6][3]: ours/kit -0.0422 beyond 1 +- 0.3 (ours 0.000463769, kit -0.0109934)
+- sky130_fd_sc_hd__xor2_1 fall_power A->X [6][4]: ours/kit 0.5198 beyond 1 +- 0.3 (ours -0.0126669, kit -0.024367)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [0][3]: ours/kit -0.1073 beyond 1 +- 0.3 (ours 0.00103789, kit -0.009674)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [0][4]: ours/kit 0.5352 beyond 1 +- 0.3 (ours -0.0121968, kit -0.0227899)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [1][3]: ours/kit -0.0851 beyond 1 +- 0.3 (ours 0.000832393, kit -0.0097795)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [1][4]: ours/kit 0.5425 beyond 1 +- 0.3 (ours -0.0124027, kit -0.0228634)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [2][3]: ours/kit -0.0641 beyond 1 +- 0.3 (ours 0.000636355, kit -0.0099259)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [2][4]: ours/kit 0.5468 beyond 1 +- 0.3 (ours -0.0125798, kit -0.023008)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [3][3]: ours/kit -0.0473 beyond 1 +- 0.3 (ours 0.000475461, kit -0.0100603)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [3][4]: ours/kit 0.5488 beyond 1 +- 0.3 (ours -0.0126926, kit -0.0231291)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [4][3]: ours/kit -0.0368 beyond 1 +- 0.3 (ours 0.000373619, kit -0.0101648)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [4][4]: ours/kit 0.5483 beyond 1 +- 0.3 (ours -0.0127244, kit -0.0232061)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [5][3]: ours/kit -0.0536 beyond 1 +- 0.3 (ours 0.000510476, kit -0.009522)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [5][4]: ours/kit 0.5481 beyond 1 +- 0.3 (ours -0.0125793, kit -0.0229492)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [6][3]: ours/kit -0.1674 beyond 1 +- 0.3 (ours 0.00139188, kit -0.0083136)
+- sky130_fd_sc_hd__xor2_1 fall_power B->X [6][4]: ours/kit 0.5453 beyond 1 +- 0.3 (ours -0.0118109, kit -0.0216575)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [0][3]: ours/kit 1.4324 beyond 1 +- 0.3 (ours 0.0196071, kit 0.0136885)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [1][3]: ours/kit 1.4425 beyond 1 +- 0.3 (ours 0.0194629, kit 0.0134927)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [2][3]: ours/kit 1.4580 beyond 1 +- 0.3 (ours 0.0192509, kit 0.0132036)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [3][3]: ours/kit 1.4767 beyond 1 +- 0.3 (ours 0.0190182, kit 0.0128788)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [4][3]: ours/kit 1.4913 beyond 1 +- 0.3 (ours 0.018812, kit 0.0126143)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [5][3]: ours/kit 1.4516 beyond 1 +- 0.3 (ours 0.0187404, kit 0.0129104)
+- sky130_fd_sc_hd__xnor2_1 rise_power A->Y [6][3]: ours/kit 1.3931 beyond 1 +- 0.3 (ours 0.019276, kit 0.0138364)
+- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [0][3]: ours/kit 1.3282 beyond 1 +- 0.3 (ours 0.0202305, kit 0.015231)
+- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [1][3]: ours/kit 1.3373 beyond 1 +- 0.3 (ours 0.0200407, kit 0.0149857)
+- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [2][3]: ours/kit 1.3556 beyond 1 +- 0.3 (ours 0.0197497, kit 0.014569)
+- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [3][3]: ours/kit 1.3774 beyond 1 +- 0.3 (ours 0.0194388, kit 0.0141126)
+- sky130_fd_sc_hd__xnor2_1 rise_power B->Y [4][3]: ours/kit 1.3785 beyond 1 +- 0.3 (ours 0.01926, kit 0.0139722)
 - ... and 64 more
