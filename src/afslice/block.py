@@ -1,17 +1,22 @@
-"""The parity block (flow/parity): af_xnx2_1 in a real OpenROAD block on sky130hd.
+"""The routed block (flow/cmp16): every registered cell of the library in a real OpenROAD
+block on sky130hd.
 
-flow() runs OpenROAD-flow-scripts through flow/parity/Makefile to a routed, merged
-6_final.gds; signoff() checks that GDS with Magic DRC (full), the kit's KLayout deck and
-Magic extraction + netgen LVS against a netlist openroad writes from 6_final.odb;
-simulate() runs the RTL and the synthesised and routed netlists side by side in Icarus on
-seeded random vectors. The block uses the library's committed views of af_xnx2_1
-(flow/parity/views.mk) and a GDS drawn by `afslice gds`.
+flow() runs OpenROAD-flow-scripts through the block's Makefile to a routed, merged
+6_final.gds; signoff() counts the library's instances in the synthesised and routed
+netlists and checks the GDS with Magic DRC (full), the kit's KLayout deck and Magic
+extraction + netgen LVS against a netlist openroad writes from 6_final.odb; simulate()
+runs the RTL and a gate-level netlist side by side in Icarus on seeded random vectors,
+both also against a reference the bench computes. The block's views (views.mk) are the
+library's committed views of every cell `afslice cells` lists and a GDS per cell drawn by
+`afslice gds`: no code here names a cell.
 """
 import argparse
+import json
 import os
 import re
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,13 +24,18 @@ from . import tools
 from .tools import ToolError, magic, netgen, klayout_drc
 
 REPO = Path(__file__).resolve().parents[2]
-FLOW_DIR = REPO / "flow" / "parity"
-TOP = "parity"
-CELL = "af_xnx2_1"
+FLOW_DIR = REPO / "flow" / "cmp16"
+TOP = FLOW_DIR.name            # the block's top module is its folder's name (views.mk)
 KIT = "sky130_fd_sc_hd"
-N_CELLS = 15                   # af_xnx2_1 instances the RTL places (8 + 4 + 2 + 1)
 SIM_SEED = 20240611            # fixed: the vectors repeat run to run
 SIM_CYCLES = 2000              # limit by count, not by seconds
+_LISTS = ("cells", "gds", "spice", "verilog")   # print-views keys holding lists
+
+
+def registered():
+    """The library's cells, as `afslice cells` lists them."""
+    from .cells import CELLS
+    return list(CELLS)
 
 
 def kit_ref():
@@ -51,18 +61,41 @@ def _make(target, work, cores=None, log="make.log", quiet=False):
 
 
 def paths(work):
-    """View files and the flow's result folder, as flow/parity/views.mk resolves them."""
+    """The block's files as its views.mk resolves them: top (name), cells (names), rtl, tb,
+    lef, lib, gds, spice, verilog (one file each or, for gds/spice/verilog, one per cell),
+    dir, and the flow's results and logs folders."""
     Path(work).mkdir(parents=True, exist_ok=True)
     out = _make("print-views", work, log="print-views.log", quiet=True)
-    return {k: Path(v) for k, v in (l.split("=", 1) for l in out.splitlines() if "=" in l)}
+    p = {}
+    for line in out.splitlines():
+        if "=" in line:
+            k, v = line.split("=", 1)
+            p[k] = v.split() if k in _LISTS else (v if k == "top" else Path(v))
+    p["cells"] = list(p.get("cells", []))
+    for k in ("gds", "spice", "verilog"):
+        p[k] = [Path(f) for f in p.get(k, [])]
+    return p
+
+
+def check_views(p):
+    """Every registered cell is in the library LEF (MACRO) and the Liberty file (cell):
+    a missing one is one error naming the file, before the flow starts."""
+    for f, pattern in ((p["lef"], r"^\s*MACRO\s+{}\s*$"), (p["lib"], r'^\s*cell\s*\(\s*"?{}"?\s*\)')):
+        if not Path(f).is_file():
+            raise ToolError(f"{f}: view not found")
+        text = Path(f).read_text()
+        missing = [c for c in registered() if not re.search(pattern.format(c), text, re.M)]
+        if missing:
+            raise ToolError(f"{f}: no {', '.join(missing)} in it")
 
 
 def flow(work, cores=None):
-    """Run ORFS (flow/parity/Makefile `flow`) into WORK; return paths() with 6_final.gds."""
+    """Run ORFS (the block's Makefile `flow`) into WORK; return paths() with 6_final.gds."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    _make("flow", work, cores, log="flow.log")
     p = paths(work)
+    check_views(p)
+    _make("flow", work, cores, log="flow.log")
     final = p["results"] / "6_final.gds"
     if not final.is_file():
         raise ToolError(f"{final}: the flow ended without a final GDS")
@@ -71,9 +104,19 @@ def flow(work, cores=None):
 
 # ---------------------------------------------------------------- sign-off
 
+def count_af(netlist):
+    """Instances of each af_* master in a flat Verilog netlist (yosys's or openroad's)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ToolError(f"{netlist}: netlist not found")
+    return Counter(re.findall(r"^\s*(af_\w+)\s+\S+\s*\(", netlist.read_text(), re.M))
+
+
 @dataclass
 class BlockResult:
-    af_cells: int = 0                 # af_xnx2_1 instances in the routed netlist
+    # cell -> (instances in the synthesised netlist, in the routed one), every registered
+    # cell and any other af_* master found
+    af_cells: dict = field(default_factory=dict)
     magic_drc: int = -1
     klayout_drc: int = -1
     lvs_match: bool = False
@@ -81,12 +124,39 @@ class BlockResult:
     sim: dict = field(default_factory=dict)   # netlist -> (cycles, mismatches)
     by_rule: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    metrics: dict = field(default_factory=dict)   # setup_ws (ns), utilisation (0..1), at tt
+
+    @property
+    def cells_placed(self):
+        """Every registered cell is in the block, and the flow kept each instance
+        synthesis made (none removed, swapped or added)."""
+        names = registered()
+        return (bool(names) and all(c in self.af_cells for c in names)
+                and all(s > 0 and s == r for s, r in self.af_cells.values()))
 
     @property
     def clean(self):
-        return (self.af_cells == N_CELLS and self.magic_drc == 0 and self.klayout_drc == 0
+        return (self.cells_placed and self.magic_drc == 0 and self.klayout_drc == 0
                 and self.lvs_match and bool(self.sim)
                 and all(m == 0 and c == SIM_CYCLES for c, m in self.sim.values()))
+
+
+def cell_counts(p):
+    """{cell: (synthesised, routed)} from 1_2_yosys.v and 6_final.v."""
+    synth = count_af(p["results"] / "1_2_yosys.v")
+    routed = count_af(p["results"] / "6_final.v")
+    names = dict.fromkeys([*registered(), *sorted(synth), *sorted(routed)])
+    return {c: (synth[c], routed[c]) for c in names}
+
+
+def flow_metrics(p):
+    """Worst setup slack and utilisation from the flow's final report (ORFS metrics)."""
+    f = p["logs"] / "6_report.json"
+    if not f.is_file():
+        return {}
+    d = json.loads(f.read_text())
+    return {"setup_ws": d.get("finish__timing__setup__ws"),
+            "utilisation": d.get("finish__design__instance__utilization")}
 
 
 def pins_to_drawing(gds, out):
@@ -107,7 +177,7 @@ def pins_to_drawing(gds, out):
 
 def lvs_netlist(odb, rundir):
     """Verilog with power pins written by openroad from ODB, escaped names renamed: netgen
-    merges them (\\d_q[0] and a bus bit d_q[0] would be one net)."""
+    merges them (\\a_q[0] and a bus bit a_q[0] would be one net)."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     raw = rundir / f"{TOP}_pwr.v"
@@ -122,22 +192,21 @@ def lvs_netlist(odb, rundir):
     return out
 
 
-def lvs(layout_spice, netlist_v, af_spice, rundir):
+def lvs(layout_spice, netlist_v, cell_spice, rundir):
     """netgen LVS of the extracted block against the Verilog netlist, read after the kit's
-    SPICE and af_xnx2_1's transistor SPICE into the same circuit."""
+    SPICE and every cell's transistor SPICE (CELL_SPICE) into the same circuit."""
     return netgen.lvs(layout_spice, TOP, netlist_v, TOP, rundir,
-                      schematic_libs=(tools.kit_view("spice"), af_spice))
+                      schematic_libs=(tools.kit_view("spice"), *cell_spice))
 
 
 def signoff(p, rundir, threads=None):
-    """Magic DRC (full), the kit's KLayout deck and LVS of the flow's merged 6_final.gds."""
+    """Cell counts, Magic DRC (full), the kit's KLayout deck and LVS of the flow's merged
+    6_final.gds."""
     rundir = Path(rundir).resolve()
     threads = threads or tools.cores()
     res, gds = BlockResult(), p["results"] / "6_final.gds"
-    routed_v = p["results"] / "6_final.v"
-    if not routed_v.is_file():
-        raise ToolError(f"{routed_v}: no routed netlist")
-    res.af_cells = len(re.findall(rf"^\s*{CELL}\s", routed_v.read_text(), re.M))
+    res.af_cells = cell_counts(p)
+    res.metrics = flow_metrics(p)
 
     t = time.monotonic()
     d = magic.drc(gds, TOP, rundir / "magic_drc")
@@ -162,8 +231,9 @@ def signoff(p, rundir, threads=None):
 # ---------------------------------------------------------------- simulation
 
 def simulate(p, rundir, netlist, cycles=SIM_CYCLES, seed=SIM_SEED):
-    """Icarus: RTL against NETLIST (gate level, the kit's functional models with zero
-    delay, our views/verilog model) on seeded random vectors. Returns (cycles, mismatches)."""
+    """Icarus: RTL against NETLIST (gate level: the kit's functional models with zero
+    delay, every cell's views/verilog model), both against the bench's own reference, on
+    seeded random vectors. Returns (cycles, mismatches)."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist)
@@ -176,9 +246,10 @@ def simulate(p, rundir, netlist, cycles=SIM_CYCLES, seed=SIM_SEED):
         raise ToolError(f"{netlist}: no module {TOP}")
     gl.write_text(text)
     ref = kit_ref() / "verilog"
+    tb = f"tb_{TOP}"
     tools.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "sim.vvp",
-               "-s", "tb_parity", f"-Ptb_parity.CYCLES={cycles}", f"-Ptb_parity.SEED={seed}",
-               str(FLOW_DIR / "tb_parity.v"), str(p["rtl"]), str(p["verilog"]), str(gl),
+               "-s", tb, f"-P{tb}.CYCLES={cycles}", f"-P{tb}.SEED={seed}",
+               str(p["tb"]), str(p["rtl"]), *map(str, p["verilog"]), str(gl),
                str(ref / "primitives.v"), str(ref / f"{KIT}.v")], rundir, "iverilog.log")
     out = tools.run(["vvp", "-n", "sim.vvp"], rundir, "vvp.log")
     m = re.search(r"^AFSIM DONE cycles=(\d+) mismatches=(\d+)", out, re.M)
@@ -205,7 +276,7 @@ def run(work, cores=None, threads=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m afslice.block")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("run", help="flow, sign-off and simulation of the parity block")
+    r = sub.add_parser("run", help=f"flow, sign-off and simulation of the {TOP} block")
     r.add_argument("--work", default=str(REPO / "build" / "block"))
     r.add_argument("--cores", type=int)
     a = ap.parse_args(argv)
@@ -214,9 +285,11 @@ def main(argv=None):
     except ToolError as e:
         print(f"afslice block: {e}", file=sys.stderr)
         return 1
-    print(f"af_xnx2_1 cells {res.af_cells}/{N_CELLS}; Magic DRC {res.magic_drc}; "
+    cells = ", ".join(f"{c} {s}/{r}" for c, (s, r) in res.af_cells.items())
+    print(f"{TOP}: cells synthesised/routed {cells}; Magic DRC {res.magic_drc}; "
           f"KLayout DRC {res.klayout_drc}; LVS {'match' if res.lvs_match else res.lvs_problems}; "
-          f"sim {res.sim}; seconds " + ", ".join(f"{k} {v:.1f}" for k, v in res.seconds.items()))
+          f"sim {res.sim}; {res.metrics}; seconds "
+          + ", ".join(f"{k} {v:.1f}" for k, v in res.seconds.items()))
     return 0 if res.clean else 1
 
 
