@@ -1,23 +1,26 @@
-"""Every figure the bench reports for af_xnx2_1 and its kit pair, re-simulated by a deck
-written here by hand.
+"""Every figure the bench reports for af_xnx2_1 and its kit pair, and for af_mux2_1 and the
+kit's mux2_1 and mux2i_1, re-simulated by a deck written here by hand.
 
 The deck below shares no code with afslice.bench.transitions: its own netlist text, its own
-PWL sources, its own .meas lines (edge times by WHEN, supply charge by INTEG, not the
-bench's TRIG/TARG and AVG) and its own parsing of ngspice's output. From the project it takes
-only the model library path, the Magic-extracted kit cells (extract_kit_cell) and the
-extracted af_xnx2_1 (fixture cell_pex): the same netlists the report benches.
+state walks (written out below, not sequence()), its own PWL sources, its own .meas lines
+(edge times by WHEN, supply charge by INTEG, not the bench's TRIG/TARG and AVG) and its own
+parsing of ngspice's output. From the project it takes only the model library path, the
+Magic-extracted kit cells (extract_kit_cell) and the extracted af_xnx2_1 and af_mux2_1
+(fixtures cell_pex, mux_pex): the same netlists the report benches.
 
-The definition re-simulated (the paper's bench, tt 25 C 1.80 V): states AB (A the high bit)
-00,01,00,10,00,11,01,10,01,11,10,11,00, 2 ns each, 50 ps PWL source edges into extracted kit
-buf_1 drivers, each output loaded by one extracted kit buf_1;
-  * delay: 50 %-50 % from the switching input pin (the driver's output) to each output that
-    switches, worst over the sequence;
-  * own power: the cell's supply averaged from the first edge (2 ns) to the end (26 ns);
-  * input power: the supply of the cell's drivers minus that of a second pair of drivers
+The definition re-simulated (the paper's bench, tt 25 C 1.80 V): the inputs walk through
+every ordered pair of distinct input states once each, starting and ending at all-zero, the
+first input the most significant bit (STATES, STATES3), 2 ns each, 50 ps PWL source edges
+into extracted kit buf_1 drivers, each output loaded by one extracted kit buf_1;
+  * delay: 50 %-50 % from each switching input pin (the driver's output) to each output that
+    switches, worst over the walk;
+  * own power: the cell's supply averaged from the first edge (2 ns) to the end;
+  * input power: the supply of the cell's drivers minus that of a second set of drivers
     driven by the same sources with nothing on them, same window.
 """
 import re
 import subprocess
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,29 +30,80 @@ VDD = 1.8
 TEMP = 25
 STATE = 2e-9
 EDGE = 50e-12
-STATES = ["00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00"]
-T0, T1 = STATE, STATE * len(STATES)          # power window: first edge to the end
+T0 = STATE                                   # power window: first edge to the end of the walk
+JOBS = 3                                     # ngspice runs at a time (RULES.md: at most 3)
 BUF = "sky130_fd_sc_hd__buf_1"
 XOR, XNOR = "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"
+MUX, MUXI = "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__mux2i_1"
 
-# The cells this file re-simulates: tag -> (cell, {output: value as a function of "AB"}).
-# Written out by hand, not taken from the Verilog models the benches use.
+# Two inputs, AB (A the high bit): the paper's order.
+STATES = ["00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00"]
+# Three inputs, A0 A1 S (A0 the high bit), by the same definition: an Euler circuit of the
+# 56 ordered pairs, from 000 back to 000, Fleury's rule with the smallest next state first.
+# From each state i in turn it visits every j > i and comes back (i j i j' ...), except that
+# from 7 it may not go back to a state whose way out is used up, so it leaves for i + 1
+# instead; the edges down left over (7->0 at last) close the walk.
+STATES3 = """
+000 001 000 010 000 011 000 100 000 101 000 110 000 111
+001 010 001 011 001 100 001 101 001 110 001 111
+010 011 010 100 010 101 010 110 010 111
+011 100 011 101 011 110 011 111
+100 101 100 110 100 111
+101 110 101 111
+110 111
+000
+""".split()
+
+# A walk: its input pins in state-bit order, its states, and how many arcs (transition,
+# switching input, output that switches) one output has on it, counted by hand:
+#   XOR/XNOR: 8 (the four one-input changes each way; 00<->11 and 01<->10 leave it alone);
+#   MUX: X is 1 in 011, 100, 110, 111 and 0 in 000, 001, 010, 101; summed over the 16 pairs
+#   one from each set, the inputs that differ are 6 + 6 + 8 + 8 = 28, each pair both ways.
+Walk = namedtuple("Walk", "inputs states arcs")
+W2 = Walk(("A", "B"), STATES, 8)
+W3 = Walk(("A0", "A1", "S"), STATES3, 2 * 28)
+
+
+def mux(s):
+    """X = S ? A1 : A0 of a state 'A0 A1 S'."""
+    return int(s[1] if s[2] == "1" else s[0])
+
+
+# The cells this file re-simulates: tag -> (cell, walk, {output: value as a function of the
+# state string}). Written out by hand, not taken from the Verilog models the benches use.
 CELLS = {
-    "af": ("af_xnx2_1", {"X": lambda s: int(s[0] != s[1]), "XN": lambda s: int(s[0] == s[1])}),
-    "xr": (XOR, {"X": lambda s: int(s[0] != s[1])}),
-    "xn": (XNOR, {"Y": lambda s: int(s[0] == s[1])}),
+    "af": ("af_xnx2_1", W2, {"X": lambda s: int(s[0] != s[1]), "XN": lambda s: int(s[0] == s[1])}),
+    "xr": (XOR, W2, {"X": lambda s: int(s[0] != s[1])}),
+    "xn": (XNOR, W2, {"Y": lambda s: int(s[0] == s[1])}),
+    "am": ("af_mux2_1", W3, {"X": mux}),
+    "mx": (MUX, W3, {"X": mux}),
+    "mi": (MUXI, W3, {"Y": lambda s: 1 - mux(s)}),
 }
 
 # Tolerances of the comparison gate, relative to the independent figure. Agreement measured
-# (bench vs this deck, tt, extracted af_xnx2_1 / kit xor2_1 / kit xnor2_1):
-#   delays: worst delay within 0.001 % (215.849 ps, 154.535 ps, 129.513 ps both ways), every
-#     one of the 32 arcs within 0.002 %: both decks step 5 ps on the same edge times. The
-#     tolerance leaves room for the time-step error itself (5 ps against 1 ps moved the worst
-#     delays 0.03 % and the shortest arcs up to 0.1 %), and still tells apart af_xnx2_1's
-#     worst X rise and worst X fall (214.97 / 215.85 ps, 0.41 % apart).
-#   own power: within 0.09 % / 0.12 % / 0.11 %; input power: 0.08 % / 0.15 % / 0.15 %. The
-#     gap is ngspice's INTEG (used here) against AVG (the bench's) at a 5 ps step: INTEG at
-#     0.5 ps and AVG at 1 ps agree within 0.01 % on af_xnx2_1's supply.
+# (bench vs this deck, tt; both step 5 ps on the same edge times):
+#   two inputs, extracted af_xnx2_1 / kit xor2_1 / kit xnor2_1:
+#     delays: worst delay within 0.001 % (216.327 ps, 154.535 ps, 129.513 ps both ways),
+#     every one of the 32 arcs within 0.002 %; own power within 0.08 % / 0.12 % / 0.11 %,
+#     input power 0.08 % / 0.15 % / 0.15 %.
+#   three inputs, extracted af_mux2_1 / kit mux2_1 / kit mux2i_1:
+#     delays: worst delay within 0.001 % (266.826 ps, 317.499 ps, 174.461 ps), every one of
+#     the 168 arcs within 0.016 % (the largest on mux2i_1's 21 ps arcs: 3 fs; af_mux2_1's
+#     within 0.003 %); own power within 0.07 % / 0.10 % / 0.12 %, input power 0.19 % / 0.21 %
+#     / 0.21 %. That is with the bench's PWL edges at 50 ps. The bench of 885858f (the first
+#     for three inputs) rounded its edge times to 4 digits, so the edges past 100 ns took
+#     100 ps: its arcs of 101 <-> 110 were 0.7-2.5 % off and mux2i_1's worst delay 1.9 %,
+#     and failed here.
+# The power gaps are this deck's INTEG against the bench's AVG at a 5 ps step: at 1 ps the two
+# agree within 0.005 % on both powers of mux2_1 and mux2i_1 (this deck's reference drivers'
+# charge moved 0.26 % from 5 ps to 1 ps, the largest share of the input-power gap).
+# TOL_DELAY leaves room for the two-input arcs' time-step error (5 ps against 1 ps moved the
+# worst delays 0.03 % and the shortest arcs up to 0.1 %) but not for the three-input ones'
+# (worst delays 0.1 %, mux2i_1's 21 ps arc 0.48 %): a bench that changed its step would show
+# here. It still tells apart each output's worst rise and worst fall (af_xnx2_1's X: 215.85 /
+# 216.33 ps, 0.22 % apart; the muxes' 7 % to 44 %). TOL_POWER and TOL_INPUT are over twice
+# the largest gap seen. All are far inside the faults they must catch (factor 2, swaps: tested
+# below).
 TOL_DELAY = 0.002
 TOL_POWER = 0.005
 TOL_INPUT = 0.005
@@ -60,6 +114,56 @@ def agree(ours, indep, tol):
     if ours is None or indep is None or not indep:
         return False
     return abs(ours - indep) <= tol * abs(indep)
+
+
+# ---------------------------------------------------------------- the state walks
+
+
+def every_pair(n):
+    s = [format(i, f"0{n}b") for i in range(2 ** n)]
+    return {(a, b) for a in s for b in s if a != b}
+
+
+@pytest.mark.parametrize("walk", [W2, W3], ids=["2in", "3in"])
+def test_walk_takes_every_ordered_pair_once(walk):
+    n, st = len(walk.inputs), walk.states
+    pairs = list(zip(st, st[1:]))
+    assert st[0] == st[-1] == "0" * n
+    assert len(pairs) == len(set(pairs)) == 2 ** n * (2 ** n - 1)
+    assert set(pairs) == every_pair(n)
+
+
+@pytest.mark.parametrize("walk", [W2, W3], ids=["2in", "3in"])
+def test_walk_is_fleury_smallest_first(walk):
+    """At every step each smaller unused next state would have stranded unused pairs (none
+    of them reachable from it), so the walk had to pass it over; the one taken does not."""
+    st = walk.states
+    unused = every_pair(len(walk.inputs))
+
+    def strands(v, rest):
+        seen, todo = {v}, [v]
+        while todo:
+            u = todo.pop()
+            for a, b in rest:
+                if a == u and b not in seen:
+                    seen.add(b)
+                    todo.append(b)
+        return any(a not in seen for a, _ in rest)
+    for u, v in zip(st, st[1:]):
+        assert (u, v) in unused
+        assert not strands(v, unused - {(u, v)}), (u, v)
+        for w in sorted(b for a, b in unused if a == u and b < v):
+            assert strands(w, unused - {(u, w)}), f"{u}->{w} was free before {u}->{v}"
+        unused.remove((u, v))
+    assert not unused
+
+
+@pytest.mark.parametrize("walk", [W2, W3], ids=["2in", "3in"])
+def test_walk_is_the_projects(walk):
+    """The definition is shared with the bench, the code is not: the same states result."""
+    from afslice.bench.transitions import sequence
+    n = len(walk.inputs)
+    assert [format(s, f"0{n}b") for s in sequence(n)] == list(walk.states)
 
 
 # ---------------------------------------------------------------- the independent deck
@@ -81,54 +185,58 @@ def instance(name, netlist, cell, conn):
     return f"{name} {' '.join(conn[p.upper()] for p in pins)} {cell}"
 
 
-def pwl(bit):
-    """PWL text for input BIT (0 = A, 1 = B): the level of each state, each state change a
-    50 ps ramp starting on the state boundary."""
-    lv = [VDD * int(s[bit]) for s in STATES]
+def pwl(walk, bit):
+    """PWL text for input BIT of WALK (0 = the first input): the level of each state, each
+    state change a 50 ps ramp starting on the state boundary."""
+    st = walk.states
+    lv = [VDD * int(s[bit]) for s in st]
     pts = [(0.0, lv[0])]
-    for k in range(1, len(STATES)):
+    for k in range(1, len(st)):
         pts += [(k * STATE, lv[k - 1]), (k * STATE + EDGE, lv[k])]
     return "PWL(" + " ".join(f"{t * 1e9:.3f}n {v:g}" for t, v in pts) + ")"
 
 
-def edges():
-    """(k, input, input rises, output, output rises, tag) for every state change k and every
-    output that changes at it, measured from the one input that changes."""
+def edges(tags):
+    """(k, input, input rises, output, output rises, tag) for every state change k, every
+    output of TAGS' cells that changes at it and every input that changes at it."""
     out = []
-    for k in range(1, len(STATES)):
-        a, b = STATES[k - 1], STATES[k]
-        moved = [i for i in (0, 1) if a[i] != b[i]]
-        for tag, (_, outs) in CELLS.items():
+    for tag in tags:
+        _, walk, outs = CELLS[tag]
+        st = walk.states
+        for k in range(1, len(st)):
+            a, b = st[k - 1], st[k]
             for o, f in outs.items():
                 if f(a) != f(b):
-                    assert len(moved) == 1, "an output of an XOR/XNOR changed with both inputs"
-                    i = moved[0]
-                    out.append((k, "AB"[i], b[i] == "1", o, f(b) == 1, tag))
+                    out += [(k, p, b[i] == "1", o, f(b) == 1, tag)
+                            for i, p in enumerate(walk.inputs) if a[i] != b[i]]
     return out
 
 
 def deck(buf, duts):
-    """DUTS: {tag: netlist}. Every DUT gets its own driver pair, its own supply and its own
-    load supply; one more pair of drivers (supply vref) drives nothing."""
+    """DUTS: {tag: netlist}, all on one walk. Every DUT gets its own drivers, its own supply
+    and its own load supply; one more set of drivers (supply vref) drives nothing."""
+    walk = CELLS[next(iter(duts))][1]
+    assert all(CELLS[t][1] is walk for t in duts), "one deck, one walk"
+    t1 = STATE * len(walk.states)
     half = VDD / 2
-    L = ["* independent re-simulation of the 12-transition bench",
+    ins = [p.lower() for p in walk.inputs]
+    L = [f"* independent re-simulation of the {len(walk.states) - 1}-transition bench",
          f'.lib "{model_lib()}" tt',
          f'.include "{buf}"']
     L += [f'.include "{n}"' for n in duts.values()]
-    L += [f".temp {TEMP}",
-          f"va src_a 0 {pwl(0)}",
-          f"vb src_b 0 {pwl(1)}",
-          f"vref nref 0 {VDD}"]
+    L += [f".temp {TEMP}"]
+    L += [f"vsrc_{p} src_{p} 0 {pwl(walk, i)}" for i, p in enumerate(ins)]
+    L += [f"vref nref 0 {VDD}"]
     rail = lambda n: {"VPWR": n, "VPB": n, "VGND": "0", "VNB": "0"}
-    for p in "ab":
+    for p in ins:
         L.append(instance(f"xref_{p}", buf, BUF, dict(rail("nref"), A=f"src_{p}", X=f"refo_{p}")))
-    L.append(f".meas tran qref INTEG i(vref) FROM={T0} TO={T1}")
+    L.append(f".meas tran qref INTEG i(vref) FROM={T0} TO={t1}")
     for tag, net in duts.items():
-        cell, outs = CELLS[tag]
+        cell, _, outs = CELLS[tag]
         L += [f"vdrv_{tag} ndrv_{tag} 0 {VDD}", f"vcell_{tag} ncell_{tag} 0 {VDD}",
               f"vload_{tag} nload_{tag} 0 {VDD}"]
         conn = rail(f"ncell_{tag}")
-        for p in "ab":
+        for p in ins:
             L.append(instance(f"xdrv_{p}_{tag}", buf, BUF,
                               dict(rail(f"ndrv_{tag}"), A=f"src_{p}", X=f"{p}_{tag}")))
             conn[p.upper()] = f"{p}_{tag}"
@@ -137,25 +245,25 @@ def deck(buf, duts):
             load = dict(rail(f"nload_{tag}"), A=f"{o.lower()}_{tag}", X=f"lo_{o.lower()}_{tag}")
             L.append(instance(f"xload_{o.lower()}_{tag}", buf, BUF, load))
         L.append(instance(f"xcell_{tag}", net, cell, conn))
-        L += [f".meas tran qdrv_{tag} INTEG i(vdrv_{tag}) FROM={T0} TO={T1}",
-              f".meas tran qcell_{tag} INTEG i(vcell_{tag}) FROM={T0} TO={T1}"]
+        L += [f".meas tran qdrv_{tag} INTEG i(vdrv_{tag}) FROM={T0} TO={t1}",
+              f".meas tran qcell_{tag} INTEG i(vcell_{tag}) FROM={T0} TO={t1}"]
         # settled levels, 100 ps before each state ends
-        for k in range(len(STATES)):
+        for k in range(len(walk.states)):
             for o in outs:
                 L.append(f".meas tran lvl_{k}_{o.lower()}_{tag} FIND v({o.lower()}_{tag}) "
                          f"AT={(k + 1) * STATE - 100e-12}")
-    for k, i, irise, o, orise, tag in edges():
-        if tag not in duts:
-            continue
-        td = k * STATE
-        L.append(f".meas tran tin_{k}_{o.lower()}_{tag} WHEN v({i.lower()}_{tag})={half} "
-                 f"{'RISE' if irise else 'FALL'}=1 TD={td}")
-        L.append(f".meas tran tout_{k}_{o.lower()}_{tag} WHEN v({o.lower()}_{tag})={half} "
-                 f"{'RISE' if orise else 'FALL'}=1 TD={td}")
+    done = set()
+    for k, i, irise, o, orise, tag in edges(duts):
+        td, i, o = k * STATE, i.lower(), o.lower()
+        for name, node, rise in ((f"tin_{k}_{i}_{tag}", f"{i}_{tag}", irise),
+                                 (f"tout_{k}_{o}_{tag}", f"{o}_{tag}", orise)):
+            if name not in done:
+                done.add(name)
+                L.append(f".meas tran {name} WHEN v({node})={half} "
+                         f"{'RISE' if rise else 'FALL'}=1 TD={td}")
         # the difference inside ngspice: its printout keeps 6 digits, 0.1 ps at 20 ns
-        L.append(f".meas tran dly_{k}_{o.lower()}_{tag} PARAM='tout_{k}_{o.lower()}_{tag}"
-                 f" - tin_{k}_{o.lower()}_{tag}'")
-    L += [".tran 5p 26n", ".end"]
+        L.append(f".meas tran dly_{k}_{i}_{o}_{tag} PARAM='tout_{k}_{o}_{tag} - tin_{k}_{i}_{tag}'")
+    L += [f".tran 5p {t1 * 1e9:g}n", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -184,19 +292,18 @@ class Indep:
 
     def __init__(self, meas, tag):
         self.tag = tag
-        cell, outs = CELLS[tag]
-        win = T1 - T0
+        cell, walk, outs = CELLS[tag]
+        win = STATE * len(walk.states) - T0
         need = lambda key: meas[key] if key in meas else pytest.fail(f"{tag}: {key} not measured")
         # a source's current flows into its + node: drawn current is negative
         self.power = -need(f"qcell_{tag}") * VDD / win
         self.input_power = -(need(f"qdrv_{tag}") - need("qref")) * VDD / win
         self.levels = {(k, o): need(f"lvl_{k}_{o.lower()}_{tag}")
-                       for k in range(len(STATES)) for o in outs}
+                       for k in range(len(walk.states)) for o in outs}
         # (k, input, output, output rises) -> delay
         self.delays = {}
-        for k, i, irise, o, orise, t in edges():
-            if t == tag:
-                self.delays[(k, i, o, orise)] = need(f"dly_{k}_{o.lower()}_{tag}")
+        for k, i, irise, o, orise, t in edges([tag]):
+            self.delays[(k, i, o, orise)] = need(f"dly_{k}_{i.lower()}_{o.lower()}_{tag}")
 
     @property
     def worst_delay(self):
@@ -210,37 +317,69 @@ class Indep:
 # ---------------------------------------------------------------- fixtures
 
 
+def side_by_side(w, buf, nets, bench_outs):
+    """The code under test (run_bench, once per cell, as the report calls it) and the
+    independent deck (one run, all of NETS), side by side in parallel.
+    BENCH_OUTS: {tag: (inputs, {output: function})} as the project hands them to run_bench."""
+    from afslice.bench.transitions import run_bench
+    with ThreadPoolExecutor(JOBS) as ex:
+        ind = ex.submit(simulate, deck(buf, nets), w / "indep")
+        ours = {t: ex.submit(run_bench, nets[t], CELLS[t][0], "tt", w / f"bench_{t}",
+                             bench_outs[t][1], inputs=bench_outs[t][0], buf=buf) for t in nets}
+        meas = ind.result()
+        ours = {t: f.result() for t, f in ours.items()}
+    return ours, {t: Indep(meas, t) for t in nets}
+
+
 @pytest.fixture(scope="module")
 def runs(kit, cell_pex, tmp_path_factory):
-    """The code under test (run_bench, once per cell, as the report calls it) and the
-    independent deck (one run, all three cells), side by side in parallel."""
+    """The two-input cells: af_xnx2_1, kit xor2_1 and xnor2_1."""
     from afslice.bench.kitcells import extract_kit_cell
     from afslice.views.logic import kit_model
-    from afslice.bench.transitions import run_bench
     w = tmp_path_factory.mktemp("indep")
     buf = extract_kit_cell(BUF, w / "buf_1")
     nets = {"af": cell_pex, "xr": extract_kit_cell(XOR, w / "xor2_1"),
             "xn": extract_kit_cell(XNOR, w / "xnor2_1")}
     xnx = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
-    bench_outs = {"af": xnx, "xr": kit_model(XOR, w / "mx").functions(),
-                  "xn": kit_model(XNOR, w / "mn").functions()}
-    with ThreadPoolExecutor(4) as ex:
-        ind = ex.submit(simulate, deck(buf, nets), w / "indep")
-        ours = {t: ex.submit(run_bench, nets[t], CELLS[t][0], "tt", w / f"bench_{t}",
-                             bench_outs[t], buf=buf) for t in nets}
-        meas = ind.result()
-        ours = {t: f.result() for t, f in ours.items()}
-    return ours, {t: Indep(meas, t) for t in nets}
+    mx, mn = kit_model(XOR, w / "mx"), kit_model(XNOR, w / "mn")
+    bench_outs = {"af": (("A", "B"), xnx), "xr": (mx.inputs, mx.functions()),
+                  "xn": (mn.inputs, mn.functions())}
+    return side_by_side(w, buf, nets, bench_outs)
+
+
+@pytest.fixture(scope="module")
+def mux_runs(kit, mux_pex, tmp_path_factory):
+    """The three-input cells: af_mux2_1 (its pins and functions from its Verilog model, as
+    the sign-off benches it), kit mux2_1 and mux2i_1."""
+    from afslice import signoff
+    from afslice.bench.kitcells import extract_kit_cell
+    from afslice.views.logic import kit_model
+    w = tmp_path_factory.mktemp("indep_mux")
+    buf = extract_kit_cell(BUF, w / "buf_1")
+    nets = {"am": mux_pex, "mx": extract_kit_cell(MUX, w / "mux2_1"),
+            "mi": extract_kit_cell(MUXI, w / "mux2i_1")}
+    mm, mi = kit_model(MUX, w / "mm"), kit_model(MUXI, w / "mi")
+    ins, outs = signoff.bench_outputs("af_mux2_1")
+    bench_outs = {"am": (tuple(ins), outs), "mx": (mm.inputs, mm.functions()),
+                  "mi": (mi.inputs, mi.functions())}
+    return side_by_side(w, buf, nets, bench_outs)
+
+
+@pytest.fixture
+def pair(request, tag):
+    """(the bench's BenchResult, the independent Indep) of TAG's cell."""
+    ours, ind = request.getfixturevalue("runs" if CELLS[tag][1] is W2 else "mux_runs")
+    return ours[tag], ind[tag]
 
 
 # ---------------------------------------------------------------- the project's figures
 
 def bench_arcs(r, tag):
     """The bench's delays keyed like ours: (k, input, output, output rises) -> s."""
-    outs = CELLS[tag][1]
+    _, walk, outs = CELLS[tag]
     arcs = {}
     for k, t in enumerate(r.transitions, start=1):
-        end = f"{t.end['A']}{t.end['B']}"
+        end = "".join(str(t.end[p]) for p in walk.inputs)
         for (i, o), d in t.delays.items():
             arcs[(k, i, o, outs[o](end) == 1)] = d
     return arcs
@@ -252,10 +391,11 @@ def edge_worst(arcs, outs):
             for o in outs for r in (True, False)}
 
 
-def reverse(k):
-    """The transition index of STATES[k] -> STATES[k-1] (the sequence holds every ordered pair)."""
-    a, b = STATES[k - 1], STATES[k]
-    return next(j for j in range(1, len(STATES)) if (STATES[j - 1], STATES[j]) == (b, a))
+def reverse(walk, k):
+    """The transition index of states[k] -> states[k-1] (the walk holds every ordered pair)."""
+    st = walk.states
+    a, b = st[k - 1], st[k]
+    return next(j for j in range(1, len(st)) if (st[j - 1], st[j]) == (b, a))
 
 
 TAGS = list(CELLS)
@@ -280,49 +420,54 @@ def test_gate_limits(tol):
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_both_decks_are_functional(runs, tag):
+def test_both_decks_are_functional(pair, tag):
     """Each output settles on the side of VDD/2 its function gives, in every state, in both
-    decks; and both decks measured the same arcs (16 for the two-output cell, 8 each kit)."""
-    ours, ind = runs[0][tag], runs[1][tag]
-    outs = CELLS[tag][1]
+    decks; and both decks measured the same arcs (walk.arcs for each output: 8 on the two-input
+    walk, 56 on the three-input one)."""
+    ours, ind = pair
+    _, walk, outs = CELLS[tag]
     for (k, o), v in ind.levels.items():
-        assert (v > VDD / 2) == bool(outs[o](STATES[k])), \
-            f"{tag}: {o} = {v:.3f} V in state {STATES[k]}"
+        assert (v > VDD / 2) == bool(outs[o](walk.states[k])), \
+            f"{tag}: {o} = {v:.3f} V in state {walk.states[k]}"
     assert ours.functional and not ours.missing
-    assert len(ind.delays) == 8 * len(outs)
+    assert len(ind.delays) == walk.arcs * len(outs)
+    if walk is W3:   # 000 -> 111 (k = 13) switches the output: an arc from each input
+        assert walk.states[12:14] == ["000", "111"]
+        assert {i for (k, i, _, _) in ind.delays if k == 13} == set(walk.inputs)
     assert set(bench_arcs(ours, tag)) == set(ind.delays)
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_worst_delay(runs, tag):
-    ours, ind = runs[0][tag], runs[1][tag]
+def test_worst_delay(pair, tag):
+    ours, ind = pair
     assert agree(ours.worst_delay, ind.worst_delay, TOL_DELAY), \
         f"{tag}: bench {ours.worst_delay * 1e12:.3f} ps, " \
         f"independent {ind.worst_delay * 1e12:.3f} ps"
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_every_arc_and_edge(runs, tag):
+def test_every_arc_and_edge(pair, tag):
     """Every arc (transition, input, output) and the worst rise and worst fall of each output."""
-    ours, ind = runs[0][tag], runs[1][tag]
+    ours, ind = pair
     arcs = bench_arcs(ours, tag)
-    bad = [(a, arcs[a], d) for a, d in ind.delays.items() if not agree(arcs.get(a), d, TOL_DELAY)]
+    bad = [(a, arcs.get(a), d) for a, d in ind.delays.items()
+           if not agree(arcs.get(a), d, TOL_DELAY)]
     assert not bad, f"{tag}: arcs differ (arc, bench, independent): {bad}"
-    outs = CELLS[tag][1]
+    outs = CELLS[tag][2]
     ow, iw = edge_worst(arcs, outs), edge_worst(ind.delays, outs)
     assert all(agree(ow[e], iw[e], TOL_DELAY) for e in iw), f"{tag}: {ow} vs {iw}"
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_own_power(runs, tag):
-    ours, ind = runs[0][tag], runs[1][tag]
+def test_own_power(pair, tag):
+    ours, ind = pair
     assert agree(ours.power, ind.power, TOL_POWER), \
         f"{tag}: bench {ours.power * 1e6:.4f} uW, independent {ind.power * 1e6:.4f} uW"
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_input_power(runs, tag):
-    ours, ind = runs[0][tag], runs[1][tag]
+def test_input_power(pair, tag):
+    ours, ind = pair
     assert agree(ours.input_power, ind.input_power, TOL_INPUT), \
         f"{tag}: bench {ours.input_power * 1e6:.4f} uW, independent {ind.input_power * 1e6:.4f} uW"
 
@@ -332,18 +477,19 @@ def test_input_power(runs, tag):
 
 @pytest.mark.parametrize("tag", TAGS)
 @pytest.mark.parametrize("figure", list(FIGURES))
-def test_gate_just_past_the_limit(runs, tag, figure):
+def test_gate_just_past_the_limit(pair, tag, figure):
     """Around each simulated figure: just inside the tolerance passes, just outside fails,
     above and below."""
-    tol, v = FIGURES[figure], getattr(runs[1][tag], figure)
+    tol, v = FIGURES[figure], getattr(pair[1], figure)
     assert agree(v * (1 + 0.98 * tol), v, tol) and agree(v * (1 - 0.98 * tol), v, tol)
     assert not agree(v * (1 + 1.02 * tol), v, tol)
     assert not agree(v * (1 - 1.02 * tol), v, tol)
 
 
 @pytest.mark.parametrize("tag", TAGS)
-def test_gross_faults_fail(runs, tag):
-    ours, ind = runs[0][tag], runs[1][tag]
+def test_gross_faults_fail(pair, tag):
+    ours, ind = pair
+    _, walk, outs = CELLS[tag]
     # a factor of 2 either way, on each figure
     for f in FIGURES:
         for k in (2.0, 0.5):
@@ -356,20 +502,30 @@ def test_gross_faults_fail(runs, tag):
     assert not agree(min(arcs.values()), ind.worst_delay, TOL_DELAY)
     assert not agree(ours.worst_delay, ind.best_delay, TOL_DELAY)
     # a swapped edge: each output's worst rise reported for its worst fall and back
-    outs = CELLS[tag][1]
     ow, iw = edge_worst(arcs, outs), edge_worst(ind.delays, outs)
     swapped = {(o, r): ow[(o, not r)] for (o, r) in ow}
     assert not all(agree(swapped[e], iw[e], TOL_DELAY) for e in iw)
     # each arc given the delay of the reverse transition on the same pins (opposite input
     # edge, opposite output edge)
-    back = {(k, i, o, r): arcs[(reverse(k), i, o, not r)] for (k, i, o, r) in arcs}
+    back = {(k, i, o, r): arcs[(reverse(walk, k), i, o, not r)] for (k, i, o, r) in arcs}
     assert not all(agree(back[a], d, TOL_DELAY) for a, d in ind.delays.items())
     # a swapped sense: each arc given the delay of the same input edge making the opposite
-    # output edge (the other input at its other level)
+    # output edge (the other inputs at other levels). Every arc has one, a mux's A0 and A1
+    # arcs too: with S = 1, A0 rising while A1 falls makes X fall (011 -> 101)
+    rises = lambda k, i: walk.states[k][walk.inputs.index(i)] == "1"
     sense = {}
     for (k, i, o, r) in arcs:
-        rise_in = STATES[k]["AB".index(i)] == "1"
         sense[(k, i, o, r)] = next(d for (kk, ii, oo, rr), d in arcs.items()
                                    if (ii, oo, rr) == (i, o, not r)
-                                   and (STATES[kk]["AB".index(ii)] == "1") == rise_in)
+                                   and rises(kk, ii) == rises(k, i))
     assert not all(agree(sense[a], d, TOL_DELAY) for a, d in ind.delays.items())
+    # where several inputs switch at once (three-input walk only), every arc given the delay
+    # from the first of them: a bench that measured from one input only
+    first = {}
+    for (k, i, o, r) in arcs:
+        j = min((ii for (kk, ii, oo, rr) in arcs if (kk, oo, rr) == (k, o, r)),
+                key=walk.inputs.index)
+        if j != i:
+            first[(k, i, o, r)] = arcs[(k, j, o, r)]
+    assert bool(first) == (walk is W3)
+    assert not first or not all(agree(d, ind.delays[a], TOL_DELAY) for a, d in first.items())
