@@ -87,10 +87,10 @@ CELLS = {
 #     every one of the 32 arcs within 0.002 %; own power within 0.08 % / 0.12 % / 0.11 %,
 #     input power 0.08 % / 0.15 % / 0.15 %.
 #   three inputs, extracted af_mux2_1 / kit mux2_1 / kit mux2i_1:
-#     delays: worst delay within 0.001 % (266.826 ps, 317.499 ps, 174.461 ps), every one of
-#     the 168 arcs within 0.016 % (the largest on mux2i_1's 21 ps arcs: 3 fs; af_mux2_1's
-#     within 0.003 %); own power within 0.07 % / 0.10 % / 0.12 %, input power 0.19 % / 0.21 %
-#     / 0.21 %. That is with the bench's PWL edges at 50 ps. The bench of 885858f (the first
+#     delays: worst delay within 0.0011 % (246.743 ps, 317.499 ps, 174.462 ps), every one
+#     of the 168 arcs within 0.016 % (the largest on mux2i_1's 21 ps arcs: 3 fs; af_mux2_1's
+#     within 0.003 %); own power within 0.07 % / 0.10 % / 0.12 %, input power 0.16 % / 0.21 %
+#     / 0.21 % (af_mux2_1 as drawn in 80f1ee1). That is with the bench's PWL edges at 50 ps. The bench of 885858f (the first
 #     for three inputs) rounded its edge times to 4 digits, so the edges past 100 ns took
 #     100 ps: its arcs of 101 <-> 110 were 0.7-2.5 % off and mux2i_1's worst delay 1.9 %,
 #     and failed here.
