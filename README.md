@@ -4,15 +4,19 @@ Hand-drawn, pitch-matched arithmetic cells for SKY130, abutting `sky130_fd_sc_hd
 off with the kit's own decks and measured beside the kit's cells on the same bench, so
 teams building multiplier reduction trees can see whether hand-tiled slices pay.
 
-First cell: **af_xnx2_1**, the full-swing dual-output XOR-XNOR cell of Amini Valashani &
-Mirzakuchaki (2016, Fig. 3), drawn at its minimum-PDP sizing (`reports/af_xnx2_1_sizing.md`,
-`make size`). Datasheet: `docs/af_xnx2_1.md`; sign-off and comparison with the kit's
-xor2_1/xnor2_1 (delay, own power, power drawn from the drivers, met1 tracks left free):
-`reports/af_xnx2_1.md`.
+The cells, each drawn at its minimum-PDP sizing (`reports/CELL_sizing.md`, `make size`),
+with a datasheet (`docs/CELL.md`) and its sign-off and comparison beside the kit's cells
+(delay, own power, power drawn from the drivers, met1 tracks left free: `reports/CELL.md`):
+
+| Cell | What | Beside the kit's |
+|---|---|---|
+| **af_xnx2_1** | the full-swing dual-output XOR-XNOR cell of Amini Valashani & Mirzakuchaki (2016, Fig. 3) | xor2_1 + xnor2_1 |
+| **af_mux2_1** | the 2:1 mux of the paper's 4:2 compressor (Fig. 8(b)): transmission-gate stage and output inverter, the least-PDP form of the two the sweep benches | mux2_1, mux2i_1 |
 
 ## Set-up and use (a fresh machine of this kind)
 
-    make          # creates .venv/ if missing, draws, signs off and reports every cell (tt)
+    make          # creates .venv/ if missing, draws, signs off and reports every cell (tt),
+                  # and routes the block that places them all
     make test     # the test suite (what .ci/run calls)
 
 Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of `../shared/TOOLCHAIN.md`
@@ -26,10 +30,12 @@ transitive one.
 
 ## Commands
 
+    afslice cells                  the registered cells
     afslice gds CELL -o FILE.gds   draw a cell
-    afslice signoff CELL           every check, one line each with its figure; exit 1 on a failure
-    afslice report CELL            reports/CELL.md beside the kit's cells
-    afslice lef CELL | lib | contacts CELL    regenerate the committed views
+    afslice signoff [CELL ...]     every check of each cell (default all) and the block once,
+                                   one line each with its figure; exit 1 on a failure
+    afslice report CELL            reports/CELL.md beside the kit's cells the cell registers
+    afslice lef | lib | contacts CELL    regenerate the committed views (lef and lib: every cell)
     afslice size CELL              transistor sizing for minimum PDP -> reports/CELL_sizing.md
     afslice kitchar                the characteriser on kit cells against the kit's Liberty
     afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
@@ -40,37 +46,67 @@ transition and internal-power tables on the kit's own indices, pin capacitances,
 per input state, and max_capacitance, with the kit's thresholds and arc conventions; the
 Verilog views' `specify` delays come from the tt file. How each figure is made, and how
 internal power is booked when one input event switches two outputs: `docs/liberty.md`.
-Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 26 core-seconds at
-tt, 43 at ss and 30 at ff on this machine (target 60 per 2-input cell per corner); all
-three corners take about 16 s of wall time on 8 cores. `afslice kitchar` (`make kitchar`)
+Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 36 core-seconds at
+tt, 57 at ss and 38 at ff on this machine (target 60 per 2-input cell per corner), af_mux2_1
+(3 inputs) 37, 116 and 40; both cells' three corners take about 50 s of wall time on 8
+cores. `afslice kitchar` (`make kitchar`)
 characterises the kit's xor2_1, xnor2_1, mux2_1 and fa_1 the same way and compares them
 with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
-`afslice signoff af_xnx2_1` runs: Magic DRC (drc(full)) and the kit's KLayout deck
+`afslice signoff CELL` runs on each cell: Magic DRC (drc(full)) and the kit's KLayout deck
 (feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
 (mirrored neighbours, a flipped second row); netgen LVS against the hand-written schematic;
-the single-contact list against `reports/af_xnx2_1_contacts.md`; the paper's 12-transition
-bench on the Magic-extracted netlist with parasitic C at the corners the datasheet lists
-(tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing margin; LEF against a regeneration; each corner's Liberty read by OpenSTA and its middle row
-re-simulated; a KLayout XOR against every kit cell; and the parity block
-(`flow/parity`): OpenROAD on sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged
-GDS, Icarus against the RTL. The tool runs go in parallel, one per core, and each check's
-line is printed as it finishes. The cell-level sign-off (`afslice signoff af_xnx2_1 --skip
-block`, 16 checks) took about 13 s of wall time on this 8-core machine and about 23 s when
-limited to 2 cores with `taskset -c 0,1` (`make bench-signoff` measures it).
+the single-contact list against `reports/CELL_contacts.md`; the paper's bench (every
+ordered pair of distinct input states: 12 transitions for two inputs, 56 for three) on the
+Magic-extracted netlist with parasitic C at the corners the datasheet lists (tt, ss, ff,
+sf, fs), against the Verilog model and the datasheet's swing margin; its MACRO in the
+library LEF against a regeneration; each corner's Liberty read by OpenSTA and the cell's
+middle row re-simulated; a KLayout XOR against every kit cell. Then, once for all the
+cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on sky130hd,
+Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL; each
+cell's instances must survive synthesis to the routed netlist. The tool runs go in
+parallel, one per core, and each check's line is printed as it finishes. The cell-level
+sign-off (`afslice signoff af_xnx2_1 --skip block`, 16 checks) took about 13 s of wall time
+on this 8-core machine and about 23 s when limited to 2 cores with `taskset -c 0,1`
+(`make bench-signoff` measures it).
+
+## The block
+
+`flow/cmp16` (`make block`, `python -m afslice.block run`) is a registered 16-bit unsigned
+comparator built on every row cell: per bit an af_xnx2_1 gives a^b and its complement, an
+af_mux2_1 ripples "greater" from the LSB, eq is the AND of the complements in kit cells.
+OpenROAD-flow-scripts takes it to a routed, merged GDS on sky130hd (8 ns clock, fixed
+OR_SEED): 16 af_xnx2_1 and 16 af_mux2_1 placed and routed, 58 % utilisation, setup slack
++3.9 ns at tt, 0 Magic and 0 KLayout DRC errors, LVS match (Magic extraction + netgen
+against openroad's netlist), and the RTL, the synthesised and the routed netlists agree
+with each other and with the bench's own comparison on 2000 seeded random cycles. The flow
+takes about 1.5 minutes on 8 cores.
+
+## Adding a cell
+
+Write its layout (`src/afslice/cells/CELL.py`: `build()`, `width()`, `area()`, the widths
+it draws and holds, its sizing grid, its kit index and comparison cells, its targets),
+its hand schematic (`views/spice/CELL.spice`), its Verilog model (`views/verilog/CELL.v`)
+and its datasheet (`docs/CELL.md`), and register it in `src/afslice/cells/__init__.py`.
+Then `make size` (reports/CELL_sizing.md), `afslice contacts CELL`, `make lef lib` (the
+library LEF and Liberty files gain its MACRO and cell) and `make` (sign-off, block,
+reports/CELL.md). Sign-off, views, reports, the tests run over every cell and the block's
+machinery pick it up; the block's RTL (`flow/cmp16/cmp16.v`) must place it, since the block
+checks that every registered cell is in it.
 
 ## Layout of the project
 
 | Path | What |
 |---|---|
 | `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
-| `src/afslice/cells/` | row template (`row.py`, every height from the rule table) and the cells |
+| `src/afslice/cells/` | row template (`row.py`, every height from the rule table), the drawing parts every cell uses (`parts.py`: strips, gates, poly contacts, li1 pads, met1 landings and lanes) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
 | `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), the cells' logic from their Verilog models (`logic.py`), Liberty characterisation (`char.py`, own ngspice benches) and files (`liberty.py`), the Verilog views' delays (`verilog.py`) |
-| `src/afslice/bench/`, `qa/` | the 12-transition bench (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`) |
-| `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement |
+| `src/afslice/bench/`, `qa/` | the paper's bench for any number of inputs (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`) |
+| `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement; the cell's alternative forms (its `FORMS`) compared first |
+| `studies/` | schematics of forms benched but not drawn (af_mux2_1's complementary stage) |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
-| `flow/parity/` | the OpenROAD block |
+| `flow/cmp16/` | the OpenROAD block: a registered 16-bit comparator placing every cell |
 | `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |
 
 Build products (GDS, extraction, DEF, logs) go to `build/` and are never committed.
