@@ -72,3 +72,34 @@ def test_one_step_under_the_x_strip_rule_is_refused():
 def test_chosen_sizing_is_drawn(cell):
     mod = CELLS[cell]
     assert mod.misfit(mod.WIDTHS) is None
+
+
+def test_mux_select_inverter_comes_away_whole(kit, tmp_path):
+    """af_mux2_1 without its select inverter (as the compressor slice will use it, S and SN
+    both driven from outside): still clean in both DRC tools between taps and in the
+    array, and LVS-equal to the hand schematic less PS and NS with SN made a pin."""
+    from afslice import signoff as so
+    from afslice.tools import netgen
+    cell = f"{mux.NAME}_core"
+    gds = mux.build(select=False).write(tmp_path / f"{cell}.gds")
+    tapped, array = arrange.arrangements(gds, cell, tmp_path / "arrange")
+    for arr in (tapped, array):
+        for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc)):
+            r = run(arr, arr.stem, tmp_path / f"{tool}_{arr.stem}")
+            assert r.count == 0, (tool, arr.stem, r.by_rule)
+    lines = []
+    for line in so.paths(mux.NAME)["schematic"].read_text().splitlines():
+        w = line.split()
+        if w[:1] in (["XPS"], ["XNS"]):
+            continue
+        if w[:2] == [".subckt", mux.NAME]:
+            line = " ".join([".subckt", cell, *w[2:], "SN"])
+        elif w[:2] == [".ends", mux.NAME]:
+            line = f".ends {cell}"
+        lines.append(line)
+    sch = tmp_path / f"{cell}.spice"
+    sch.write_text("\n".join(lines) + "\n")
+    assert sch.read_text().count(" sky130_fd_pr__") == 8
+    net = magic.extract(gds, cell, tmp_path / "ext")
+    r = netgen.lvs(net, cell, sch, cell, tmp_path / "lvs")
+    assert r.match, r.problems

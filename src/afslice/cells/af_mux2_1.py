@@ -172,16 +172,22 @@ def _geometry(w=None):
     return {k: r(v + shift) for k, v in x.items()}, width, w, _rows(w)
 
 
-def build(w=None):
+def build(w=None, select=True):
+    """The cell at widths W (default WIDTHS). SELECT=False draws it without its select
+    inverter, as the compressor slice uses it (S and SN both inputs): the select chain's
+    devices and strips are left out, GS's poly only joins the two S arms, a li1 stripe
+    joins the two SN pads, and SN gets a pin. Named af_mux2_1_core, it exists to show the
+    select inverter comes away whole (tests/test_drawing.py)."""
     x, W, w, y = _geometry(w)
-    dr = Drawing(NAME)
+    sides = {k: v for k, v in SIDES.items() if select or k != "GS"}
+    dr = Drawing(NAME if select else f"{NAME}_core")
     g = dr.rect
 
     # --- diffusion: one rectangle per device, strip to strip, licon.5c beyond the strips'
     # licons. The output devices are wider than the inverter M -> MN beside them on R1:
     # their rectangles start poly.4 past GM's poly, R1's licon stays in the narrow one's.
     n_islands = []
-    for gk, (a, b) in SIDES.items():
+    for gk, (a, b) in sides.items():
         pw, nw = w[GATES[gk][0]], w[GATES[gk][1]]
         x0, x1 = x[a] - DIFF_END, x[b] + DIFF_END
         if gk == "GO":
@@ -197,7 +203,11 @@ def build(w=None):
     frame(dr, W, n_islands=n_islands, psdm_notches=[notch])
 
     # --- gate poly: whole columns, and the split columns' halves with their arms
-    for k in ("GS", "GM", "GO"):
+    if select:
+        gate(dr, x["GS"])
+    else:                                                       # the two S arms joined
+        gate(dr, x["GS"], y["s_arm_lo"][0], y["s_arm_hi"][1])
+    for k in ("GM", "GO"):
         gate(dr, x[k])
     gate(dr, x["GA"], N_LO, y["sn_arm_l"][1])                  # NA0, SN
     gate(dr, x["GA"], y["s_arm_hi"][0], P_HI)                  # PA0, S
@@ -221,10 +231,10 @@ def build(w=None):
         npc_round(dr, x[k], *yy)
 
     # --- source/drain strips: stripes between the rows where both halves are one net
-    for gk, (a, b) in SIDES.items():
+    for gk, (a, b) in sides.items():
         for k in (a, b):
-            nw = max(w[GATES[o][1]] for o, s in SIDES.items() if k in s)
-            pw = max(w[GATES[o][0]] for o, s in SIDES.items() if k in s)
+            nw = max(w[GATES[o][1]] for o, s in sides.items() if k in s)
+            pw = max(w[GATES[o][0]] for o, s in sides.items() if k in s)
             if k == "R1":           # the narrow device's licon (see the diffusion above)
                 nw, pw = w["XNM"], w["XPM"]
             nl, pl = n_licons(nw), p_licons(pw)
@@ -236,6 +246,8 @@ def build(w=None):
     g(L.LI1, x["SNL"], y["snl"][0], x["SN"], y["snl"][1])
     vpad(dr, x["SNR"], *y["snr"])
     g(L.LI1, x["SN"], y["snr"][0] - LI_ENC, x["SNR"], y["snr"][1] + LI_ENC)
+    if not select:                  # SN's stripe between its two pads, without its strips
+        g(L.LI1, x["SN"] - H, y["snl"][0], x["SN"] + H, y["snr"][1] + LI_ENC)
     vpad(dr, x["R0"], *y["s_pad"])
     vpad(dr, x["GMP"], *BAND)
     vpad(dr, x["GO"], *BAND)
@@ -253,6 +265,8 @@ def build(w=None):
     dr.pin("A1", L.LI1, x["A1"], BAND_Y)
     dr.pin("S", L.LI1, x["R0"], r(sum(y["s_pad"]) / 2))
     dr.pin("X", L.LI1, x["X"], BAND_Y)
+    if not select:
+        dr.pin("SN", L.LI1, x["SN"], r(sum(y["snr"]) / 2))
     return dr
 
 
