@@ -31,14 +31,6 @@ def cell_pex(cell_gds):
 
 
 @pytest.fixture(scope="session")
-def mux_pex(kit):
-    """Magic extraction of af_mux2_1 with parasitic capacitance, drawn into build/ as the
-    sign-off draws it."""
-    from afslice import signoff
-    return signoff.extracted("af_mux2_1", signoff.build_gds("af_mux2_1"), parasitics=True)
-
-
-@pytest.fixture(scope="session")
 def drawn(kit):
     """CELL -> its GDS, drawn into build/ once a session (the place the sign-off and the
     views refer to), for tests run over every registered cell."""
@@ -50,3 +42,11 @@ def drawn(kit):
             made[cell] = signoff.build_gds(cell)
         return made[cell]
     return get
+
+
+@pytest.fixture(scope="session")
+def mux_pex(drawn):
+    """Magic extraction of af_mux2_1 with parasitic capacitance, drawn into build/ as the
+    sign-off draws it."""
+    from afslice import signoff
+    return signoff.extracted("af_mux2_1", drawn("af_mux2_1"), parasitics=True)

@@ -159,7 +159,8 @@ def test_lef_pin_moved_off_its_shape_fails(work, intact):
 MUX_SCHEMATIC = ROOT / "views/spice/af_mux2_1.spice"
 
 
-def _mux_model(work):
+def _mux_model():
+    """af_mux2_1's inputs and output functions from its Verilog model."""
     from afslice import signoff as so
     ins, outs = so.bench_outputs("af_mux2_1")
     return tuple(ins), outs
@@ -190,7 +191,7 @@ def test_mux_select_and_data_swapped_in_layout_fails_lvs_and_bench(work, mux_int
     schematic and the bench against the Verilog model both fail; the intact cell passes
     both (the control)."""
     cell = "af_mux2_1"
-    ins, outs = _mux_model(work)
+    ins, outs = _mux_model()
     damaged = damage.swap_labels(mux_intact, work / "f_mux_swap.gds", cell, "S", "A0", L.LI1_LABEL)
     for gds, good in ((mux_intact, True), (damaged, False)):
         tag = "intact" if good else "swapped"
@@ -210,7 +211,7 @@ def test_mux_select_and_data_swapped_in_schematic_fails_lvs_and_bench(work, mux_
     drawn cell against it fails, and the bench of that schematic against the Verilog model
     fails where the intact schematic passes."""
     cell = "af_mux2_1"
-    ins, outs = _mux_model(work)
+    ins, outs = _mux_model()
     bad = work / "mux_swapped.spice"
     bad.write_text(_swap_nets(MUX_SCHEMATIC.read_text(), "S", "A0"))
     assert bad.read_text() != MUX_SCHEMATIC.read_text()

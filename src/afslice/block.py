@@ -126,19 +126,27 @@ class BlockResult:
     seconds: dict = field(default_factory=dict)
     metrics: dict = field(default_factory=dict)   # setup_ws (ns), utilisation (0..1), at tt
 
+    def placed(self, cell):
+        """CELL is in the block and the flow kept each of its instances synthesis made
+        (none removed, swapped or added)."""
+        synth, routed = self.af_cells.get(cell, (0, 0))
+        return synth > 0 and synth == routed
+
     @property
     def cells_placed(self):
-        """Every registered cell is in the block, and the flow kept each instance
-        synthesis made (none removed, swapped or added)."""
+        """Every registered cell placed, and so is every other af_* master found."""
         names = registered()
-        return (bool(names) and all(c in self.af_cells for c in names)
-                and all(s > 0 and s == r for s, r in self.af_cells.values()))
+        return bool(names) and all(self.placed(c) for c in [*names, *self.af_cells])
+
+    @property
+    def sims_ok(self):
+        """Every netlist simulated for SIM_CYCLES cycles without a mismatch."""
+        return bool(self.sim) and all(m == 0 and c == SIM_CYCLES for c, m in self.sim.values())
 
     @property
     def clean(self):
         return (self.cells_placed and self.magic_drc == 0 and self.klayout_drc == 0
-                and self.lvs_match and bool(self.sim)
-                and all(m == 0 and c == SIM_CYCLES for c, m in self.sim.values()))
+                and self.lvs_match and self.sims_ok)
 
 
 def cell_counts(p):

@@ -112,8 +112,9 @@ def write_report(cell, corner="tt"):
         ref = kitcells.Pair.of(kit)
         area = sum(kit_area(kc) for kc in group)
         if len(group) > 1:
-            lines += ["", f"The kit needs {' and '.join(kc.replace('sky130_fd_sc_hd__', '') for kc in group)} for what "
-                      f"{cell} gives: {area:.2f} um², {sum(transistors(s) for _, s, _ in kit)} "
+            names = " and ".join(kc.replace("sky130_fd_sc_hd__", "") for kc in group)
+            n_kit = sum(transistors(s) for _, s, _ in kit)
+            lines += ["", f"The kit needs {names} for what {cell} gives: {area:.2f} um², {n_kit} "
                       f"transistors, worst delay {ref.delay * 1e12:.1f} ps, own power "
                       f"{ref.power * 1e6:.2f} uW, from drivers {ref.input_power * 1e6:.2f} uW, PDP "
                       f"{ref.pdp * 1e15:.3f} fJ, PDP both {ref.pdp_total * 1e15:.3f} fJ."]

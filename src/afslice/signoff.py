@@ -275,17 +275,15 @@ def run_block():
 def block_checks(cell, r):
     """CELL's checks from the block result R: its instances kept from synthesis to the
     routed netlist, and the block's DRC, LVS and simulation."""
-    from . import block
     synth, routed = r.af_cells.get(cell, (0, 0))
     sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
     return [
-        Check("block.flow", synth > 0 and synth == routed,
+        Check("block.flow", r.placed(cell),
               f"{routed}/{synth} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
         Check("block.drc.magic", r.magic_drc == 0, f"{r.magic_drc} errors on the merged GDS"),
         Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
         Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
-        Check("block.sim", bool(r.sim) and all(c == block.SIM_CYCLES and m == 0
-                                               for c, m in r.sim.values()), sims),
+        Check("block.sim", r.sims_ok, sims),
     ]
 
 

@@ -39,7 +39,7 @@ from ..tech import layers as L
 from ..tech.rules import d
 from .draw import Drawing
 from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LI_ENC, N_LO, ND0, P_HI, PAD_X, PAD_Y,
-                    PD1, SD_GATE, STAND, fit_sites, gate, kit_tracks, land, lane, n_licons,
+                    PD1, SD_GATE, STAND, checked, fit_sites, gate, land, lane, n_licons,
                     npc_round, p_licons, pad, r, strip, too_wide, up, vpad)
 from .row import HEIGHT, NSDM_EDGE_TOP, frame
 
@@ -137,10 +137,7 @@ def _rows(w):
 
 def _geometry(w=None):
     """x of every strip, gate and pad (um), the cell width, the widths and the arm heights."""
-    w = dict(WIDTHS if w is None else w)
-    why = misfit(w)
-    if why:
-        raise ValueError(f"{NAME}: {why}")
+    w = checked(NAME, w, WIDTHS, misfit)
     x = {"A0": 0.0}
     x["GA"] = x["A0"] + SD_GATE
     x["M0"] = x["GA"] + SD_GATE
@@ -254,7 +251,8 @@ def build(w=None, select=True):
     g(L.LI1, x["MN"], BAND[0], x["GO"], BAND[1])
 
     # --- met1: M0, M1 and GM's pad on one lane at a kit met1 track
-    lane_m = next(t for t in kit_tracks() if BAND[0] - LI_ENC - 1e-9 <= t - d("mcon_size") / 2
+    from ..qa.tracks import track_ys
+    lane_m = next(t for t in track_ys(HEIGHT) if BAND[0] - LI_ENC - 1e-9 <= t - d("mcon_size") / 2
                   and t + d("mcon_size") / 2 <= BAND[1] + LI_ENC + 1e-9)
     for k in ("M0", "M1", "GMP"):
         land(dr, x[k], lane_m)

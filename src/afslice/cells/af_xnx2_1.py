@@ -35,8 +35,8 @@ from ..tech import xsections as XS
 from ..tech.rules import GRID, d
 from .draw import Drawing
 from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LAND_X, LAND_Y, LI_ENC, LI_S, LOW, MC,
-                    N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, fit_sites, hpad, land,
-                    land_stack, lane, n_licons, p_licons, pad, strip, too_wide, vpad)
+                    N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, checked, fit_sites, hpad,
+                    land, land_stack, lane, n_licons, p_licons, pad, strip, too_wide, vpad)
 from .parts import r as _r, up as _up
 from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, frame
 
@@ -102,10 +102,9 @@ def lanes():
     LEF (the router's wires), so each takes one track: A the track through the pad band
     (1.19), X the one through the p row (1.87). XN sits as low as m1.2 from the VGND rail
     lets its landings (0.53): its landings clip the 0.85 track, its wire the 0.51."""
-    from ..qa.tracks import kit_met1
-    pitch, offset, _, _ = kit_met1()
-    return (_r(offset + 3 * pitch), _r(offset + 5 * pitch),
-            _up(RAIL_HALF + d("m1_space") + LAND_Y))
+    from ..qa.tracks import track_ys
+    tracks = track_ys(HEIGHT)
+    return tracks[3], tracks[5], _up(RAIL_HALF + d("m1_space") + LAND_Y)
 
 def misfit(w):
     """Why this drawing cannot hold the widths W (um per device), or None if it can: each
@@ -122,10 +121,7 @@ def misfit(w):
 
 def _geometry(w=None):
     """x of every strip, gate and pad (um), and the cell width."""
-    w = dict(WIDTHS if w is None else w)
-    why = misfit(w)
-    if why:
-        raise ValueError(f"{NAME}: {why}")
+    w = checked(NAME, w, WIDTHS, misfit)
     def sd(gk, sk):
         """Strip SK's centre to gate GK's: licon.11a, or, where the other device on the
         strip is wider in either row, room for that device's diffusion to stop poly.4 short

@@ -52,6 +52,16 @@ def too_wide(w, width_max):
     return None
 
 
+def checked(name, w, widths, misfit):
+    """The widths to draw cell NAME at: W, or its WIDTHS if None; a ValueError naming the
+    device if its MISFIT() says the drawing cannot hold them."""
+    w = dict(widths if w is None else w)
+    why = misfit(w)
+    if why:
+        raise ValueError(f"{name}: {why}")
+    return w
+
+
 def fit_sites(left, right):
     """(cell width, shift): the whole sites that hold a drawing reaching from LEFT to RIGHT
     (um, each edge's own margin included), and the grid-step shift that centres it."""
@@ -138,11 +148,3 @@ def land_stack(dr, cx, cy, down=True):
 def lane(dr, y, xa, xb):
     """A met1 lane (m1.1 wide) along Y from XA to XB."""
     dr.wire(XS.MET1, [(xa, y), (xb, y)])
-
-
-def kit_tracks():
-    """y of the kit tech LEF's met1 tracks inside a row (the router's wires)."""
-    from ..qa.tracks import kit_met1
-    pitch, offset, _, _ = kit_met1()
-    n = int((HEIGHT - offset) / pitch) + 1
-    return [r(offset + i * pitch) for i in range(n) if 0 < offset + i * pitch < HEIGHT]

@@ -65,6 +65,14 @@ class Track:
         return self.blocked <= 0
 
 
+def track_ys(height):
+    """y (um above a row's bottom edge) of every met1 track of the kit's tech LEF up to
+    HEIGHT: the router's wires, offset + k x pitch."""
+    pitch, offset, _, _ = kit_met1()
+    n = int((height - offset) / pitch + 1e-9) + 1
+    return [round(offset + k * pitch, 3) for k in range(max(n, 0))]
+
+
 def met1_tracks(gds, cell):
     """Every inner met1 track over CELL (the rails' tracks left out), with its blocked length.
 
@@ -91,12 +99,7 @@ def met1_tracks(gds, cell):
     near_inner = inner.sized(grow)
     near_rails = rails.sized(grow)
     tracks = []
-    k = 0
-    while True:
-        y = offset + k * pitch                   # um above the cell's bottom edge
-        k += 1
-        if du(y) > box.height():
-            break
+    for y in track_ys(box.height() * dbu):      # um above the cell's bottom edge
         wire = db.Region(db.Box(box.left, box.bottom + du(y - width / 2),
                                 box.right, box.bottom + du(y + width / 2)))
         if not (wire & near_rails).is_empty():
