@@ -243,3 +243,33 @@ def test_datasheet_states_the_drawn_size_and_widths(cell):
     drawn = {x.name: float(re.search(r"\bw=([0-9.]+)", x.line).group(1)) for x in sch}
     assert stated == drawn
     assert drawn == mod.WIDTHS
+
+
+def test_block_checks_at_their_limits(monkeypatch):
+    """Each cell's block checks from a block result: all pass on a clean one; one instance
+    lost, added or absent, one DRC error in either tool, LVS not matched, one mismatch or
+    one cycle short in either netlist, or no simulation, each fails its own check."""
+    from afslice import block
+    monkeypatch.setattr(block, "registered", lambda: ["af_a", "af_b"])
+    n = block.SIM_CYCLES
+
+    def result(**k):
+        base = dict(af_cells={"af_a": (16, 16), "af_b": (16, 16)}, magic_drc=0, klayout_drc=0,
+                    lvs_match=True, sim={"synth": (n, 0), "routed": (n, 0)})
+        return block.BlockResult(**{**base, **k})
+
+    def failing(r, cell="af_a"):
+        return [c.name for c in so.block_checks(cell, r) if not c.ok]
+    assert failing(result()) == [] and failing(result(), "af_b") == []
+    for counts in ((16, 15), (16, 17), (0, 0)):
+        r = result(af_cells={"af_a": counts, "af_b": (16, 16)})
+        assert failing(r) == ["block.flow"] and failing(r, "af_b") == []
+    assert failing(result(af_cells={"af_b": (16, 16)})) == ["block.flow"]
+    assert failing(result(magic_drc=1)) == ["block.drc.magic"]
+    assert failing(result(klayout_drc=1)) == ["block.drc.klayout"]
+    assert failing(result(lvs_match=False)) == ["block.lvs"]
+    for name in ("synth", "routed"):
+        for bad in ((n, 1), (n - 1, 0)):
+            r = result(sim={"synth": (n, 0), "routed": (n, 0), name: bad})
+            assert failing(r) == ["block.sim"], (name, bad)
+    assert failing(result(sim={})) == ["block.sim"]

@@ -38,8 +38,9 @@ def _parse(path):
             params = dict(t.split("=") for t in tok[6:])
             devs[tok[0]] = (tuple(tok[1:5]), tok[5], {k: float(v) for k, v in params.items()})
         elif tok[0][0] in "Cc":
-            m = re.fullmatch(r"([0-9.eE+-]+)f", tok[3])
-            caps.append(((tok[1], tok[2]), float(m.group(1)) * 1e-15))
+            # femtofarads, or a bare 0 (Magic writes a vanished capacitor so)
+            m = re.fullmatch(r"([0-9.eE+-]+)(f?)", tok[3])
+            caps.append(((tok[1], tok[2]), float(m.group(1)) * (1e-15 if m.group(2) else 1)))
     return devs, caps
 
 
@@ -94,6 +95,48 @@ def test_wiring_caps_refuse_an_unmatched_internal_net(case, n):
     msg = str(e.value)
     assert "\n" not in msg
     assert msg == f"{pex}: cannot match internal net BN ({n} candidates)"
+
+
+def test_wiring_caps_tell_apart_nets_on_the_same_kinds_of_devices(mux_pex):
+    """af_mux2_1's SN and MN each sit on a p and an n drain and a p and an n gate: only the
+    pins beside them (S and the supplies for SN, the supplies and X for MN) tell them apart.
+    Each gets the C lines of its own extracted net: SN's is the select inverter's drain
+    (gate S), MN's the M inverter's (its gate neither S nor a pin)."""
+    devs = sizing.schematic_devices(ROOT / "views/spice/af_mux2_1.spice", "af_mux2_1")
+    caps = sizing.wiring_caps(mux_pex, devs)
+    ext, clines = _parse(mux_pex)
+
+    def drain_of_nfet(gate_is_pin):
+        found = {d if s == "VGND" else s for nets, model, _ in ext.values()
+                 for d, g, s, _ in [nets]
+                 if "nfet" in model and "VGND" in (d, s) and (g == "S") == gate_is_pin
+                 and not {d, s} & {"X"}}
+        assert len(found) == 1, found
+        return found.pop()
+    for net, ext_net in (("SN", drain_of_nfet(True)), ("MN", drain_of_nfet(False))):
+        want = sum(v for pair, v in clines if ext_net in pair)
+        assert want > 0 and caps[net] == pytest.approx(want, rel=1e-9, abs=0), net
+    assert caps["SN"] != caps["MN"]
+
+
+def test_wiring_caps_refuse_nets_their_pins_cannot_tell_apart(tmp_path):
+    """Two internal nets on the same kinds of devices whose other terminals are pins alike
+    (here both inverters' gates on S) cannot be matched: a one-line error, not a guess."""
+    text = "\n".join([
+        ".subckt twin S VGND VNB VPB VPWR Y",
+        "X1 a_1# S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "X2 a_1# S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "X3 a_2# S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "X4 a_2# S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "X5 Y a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "X6 Y a_2# VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "C1 a_1# VGND 1f", ".ends", ""])
+    pex = tmp_path / "twin.spice"
+    pex.write_text(text)
+    sch = tmp_path / "twin_sch.spice"
+    sch.write_text(text.replace("a_1#", "N1").replace("a_2#", "N2"))
+    with pytest.raises(ToolError, match=r"cannot match internal net N1 \(2 candidates\)"):
+        sizing.wiring_caps(pex, sizing.schematic_devices(sch, "twin"))
 
 
 # --- the variant netlists -----------------------------------------------------------------
@@ -409,5 +452,40 @@ def test_settle_keeps_the_drawn_point_within_the_tie_only():
     assert sizing.settle(best, past, objective) is best
     assert sizing.settle(best, pt(1.0, ok=False), objective) is best
     assert sizing.settle(best, pt(1.0, delay=cap + 1e-15), objective) is best
+    # a drawn point the drawing would not hold any more (its WIDTH_MAX changed) ranks below
+    holds = sizing.choice_key(cap, lambda p: p is not inside)
+    assert sizing.settle(best, inside, holds) is best
     assert sizing.settle(best, None, objective) is best
     assert sizing.settle(best, best, objective) is best
+
+
+def test_forms_section_names_the_least_and_the_drawn_form():
+    """The comparison of forms: the least PDP by each count is named, and the drawn form is
+    said to be it only when it is on both counts."""
+    from types import SimpleNamespace as NS
+    drawn = ROOT / "views/spice/af_mux2_1.spice"
+
+    def pt(pdp, total):
+        return sizing.Point({"XA": 0.42}, delay=1e-10, power=pdp * 1e-5, input_power=(total - pdp) * 1e-5)
+
+    def form(name, schematic, pdp, total):
+        p = pt(pdp, total)
+        return sizing.Form(name, schematic, 10, 4, p, p)
+    kit = NS(pdp=1e-15, pdp_total=2e-15)
+    for mine, other, verdict in (((1.0, 2.0), (1.1, 2.1), "The drawn form is tg."),
+                                 ((1.0, 2.2), (1.1, 2.1), "NOT the least on both counts"),
+                                 ((1.2, 2.2), (1.1, 2.1), "NOT the least on both counts")):
+        forms = {"tg": form("tg", drawn, *mine), "cmos": form("cmos", ROOT / "x.spice", *other)}
+        text = "\n".join(sizing.forms_section("af_mux2_1", forms, kit))
+        assert verdict in text, (mine, other)
+    assert sizing.forms_section("af_mux2_1", {}, kit) == []
+
+
+def test_committed_mux_sizing_draws_the_least_pdp_form():
+    """What the datasheet says: the transmission-gate form, drawn, is the least PDP by both
+    counts in the committed sweep."""
+    text = (ROOT / "reports/af_mux2_1_sizing.md").read_text()
+    assert re.search(r"^Least PDP: transmission gate \([0-9.]+ fJ\); least PDP counting the "
+                     r"drivers: transmission gate \([0-9.]+ fJ\)\. The drawn form is "
+                     r"transmission gate\.$", text, re.M)
+    assert "The drawing (WIDTHS in the cell's module" in text

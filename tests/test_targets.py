@@ -65,6 +65,10 @@ def test_gate_at_its_limits():
     assert verdict(t + 0.001, t, None)                     # just past, not listed
     assert verdict(t + 0.001, t, t + 0.001) is None        # just past, listed as it is
     assert verdict(t + 0.1, t, t + 0.11)                   # listed with another ratio
+    # the listed ratio must be the report's to its two printed decimals (0.005)
+    r = t + 0.1
+    assert verdict(r, t, r + 0.004) is None and verdict(r, t, r - 0.004) is None
+    assert verdict(r, t, r + 0.006) and verdict(r, t, r - 0.006)
     assert verdict(t - 0.001, t, t - 0.001)                # met but still listed
 
 
