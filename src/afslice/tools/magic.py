@@ -105,3 +105,36 @@ def _sort_caps(path):
     body = sorted(l.split(None, 1)[1] for l in (lines[i] for i in caps))
     lines[caps[0]:caps[-1] + 1] = [f"C{k} {b}" for k, b in enumerate(body)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def extract_block(gds, top, rundir):
+    """A routed block TOP extracted once with parasitic C and written twice: flat (every
+    device and capacitor at the top level: what ngspice simulates; Magic's hierarchical
+    parasitic netlist names the subcells' inner nodes from the top, which ngspice cannot
+    resolve) and hierarchical (one line per placed instance, whose pins carry the flat
+    netlist's top-level net names). Returns (flat, hierarchical, top's .ext file)."""
+    gds = _check_gds(gds)
+    rundir = Path(rundir)
+    flat, hier = rundir / f"{top}.flat.spice", rundir / f"{top}.hier.spice"
+    for f in (flat, hier):
+        if f.exists():
+            f.unlink()
+    _magic(f"""
+gds read {gds}
+load {top}
+select top cell
+extract style ngspice()
+extract do all
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice hierarchy off
+ext2spice -o {flat.name}
+ext2spice hierarchy on
+ext2spice -o {hier.name}
+""", rundir, "magic_ext_block")
+    for f in (flat, hier):
+        if not f.is_file() or not f.stat().st_size:
+            raise ToolError(f"{f}: Magic wrote no netlist for {top}")
+    return flat, hier, rundir / f"{top}.ext"

@@ -33,9 +33,17 @@ def model_lib():
 _FET_FILES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
 
 
-def fet_models(corner):
+# What a block of kit cells needs beyond the FETs: the flip-flops (dfrtp, dfstp, ...) use
+# sky130_fd_pr__special_nfet_01v8 and special_pfet_01v8_hvt keepers, whose models a corner
+# section loads only through its legacy discrete file (corners/CORNER.spice, its first
+# lines), and conb_1 ties through a sky130_fd_pr__res_generic_po (continuous resistors).
+_SPECIAL = re.compile(r'^\.include "?(\S*sky130_fd_pr__special_[np]fet_01v8[\w.]*\.spice)"?\s*$')
+
+
+def fet_models(corner, kit_cells=False):
     """Deck lines loading CORNER's MOSFET models from the kit's combined model lib: its
-    section for CORNER, keeping the .param lines and the FET files (see _FET_FILES)."""
+    section for CORNER, keeping the .param lines and the FET files (see _FET_FILES); with
+    KIT_CELLS also the special FETs and the resistors the kit's cells use (see _SPECIAL)."""
     lib = model_lib()
     section = CORNERS[corner][0]
     try:
@@ -51,6 +59,14 @@ def fet_models(corner):
             out.append(line)
         elif line.startswith(".include") and _FET_FILES.search(line.split()[1]):
             out.append(f".include {lib.parent / line.split()[1]}")
+        elif kit_cells and line.startswith(".include") and line.split()[1].endswith("models_resistors.spice"):
+            out.append(f".include {lib.parent / line.split()[1]}")
+        elif kit_cells and line.startswith(".include") and re.search(r"corners/\w+\.spice$", line.split()[1]):
+            legacy = lib.parent / line.split()[1]
+            for inc in legacy.read_text().splitlines():
+                m = _SPECIAL.match(inc)
+                if m:
+                    out.append(f".include {(legacy.parent / m.group(1)).resolve()}")
     if not any("models_fet" in l for l in out):
         raise ToolError(f"{lib}: section {section} includes no FET models")
     return out
