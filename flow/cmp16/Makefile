@@ -13,7 +13,7 @@ ORFS = TMPDIR=/tmp TERM=$${TERM:-xterm} PDK_ROOT=$(PDK_ROOT) \
        $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(AF_BLOCK_DIR)/config.mk \
        WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(NUM_CORES) AF_CELLS="$(AF_CELLS)"
 
-.PHONY: flow views print-views clean
+.PHONY: flow views print-views flow-var clean
 flow: views
 	$(ORFS) gds
 
@@ -33,6 +33,10 @@ print-views:
 	@echo verilog=$(AF_VERILOG); echo dir=$(AF_BLOCK_DIR)
 	@echo results=$(abspath $(BLOCK_WORK))/results/sky130hd/$(AF_TOP)/base
 	@echo logs=$(abspath $(BLOCK_WORK))/logs/sky130hd/$(AF_TOP)/base
+
+# variables as the flow sees them (ORFS's print-VAR), for the specification's check
+flow-var:
+	@$(ORFS) $(addprefix print-,$(VARS))
 
 clean:
 	rm -rf $(BLOCK_WORK)

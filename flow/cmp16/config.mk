@@ -17,6 +17,13 @@ export ADDITIONAL_GDS  = $(AF_GDS)
 override GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(AF_GDS)
 export GDS_FILES
 
+# The flow's own extraction (its final report's STA and SPEF) at the specification's
+# first corner, tt with nominal RC: the kit's OpenRCX rules, not the platform's.
+# `override`: the platform config sets RCX_RULES after this file is read.
+AF_PDK := $(or $(PDK),sky130A)
+override RCX_RULES = $(PDK_ROOT)/$(AF_PDK)/libs.tech/openlane/rules.openrcx.$(AF_PDK).nom.calibre
+export RCX_RULES
+
 # Keep synthesis from mapping other logic onto our cells: the only af_* instances are
 # the ones the RTL places.
 export DONT_USE_CELLS += af_*
