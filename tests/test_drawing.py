@@ -7,6 +7,8 @@ from afslice import arrange
 from afslice.cells import CELLS
 from afslice.cells import af_mux2_1 as mux
 from afslice.cells import af_xnx2_1 as xnx
+from afslice.cells.parts import TWO
+from afslice.tech.rules import RULES
 from afslice.tools import klayout_drc, magic
 
 STEP = 0.005        # the manufacturing grid
@@ -55,6 +57,24 @@ def test_one_step_past_a_maximum_is_refused(cell, dev):
     assert mod.misfit(w) is None
     w[dev] = round(mod.WIDTH_MAX[dev] + STEP, 3)
     assert dev in mod.misfit(w)
+    with pytest.raises(ValueError, match=dev):
+        mod._geometry(w)
+
+
+@pytest.mark.parametrize("cell,dev", [(c, d) for c in CELLS for d in sorted(CELLS[c].WIDTH_MAX)])
+def test_one_step_under_the_minimum_is_refused(cell, dev):
+    """The kit's minimum channel width (difftap.2, from the rule table) is held, one grid
+    step under it is refused, for each device alone (af_xnx2_1's X strip keeps its two
+    licons through the other device of the pair)."""
+    mod = CELLS[cell]
+    low = RULES["channel_width"].min
+    w = dict(mod.WIDTHS)
+    if cell == xnx.NAME and dev in ("XP1", "XP2"):
+        w["XP2" if dev == "XP1" else "XP1"] = TWO
+    w[dev] = low
+    assert mod.misfit(w) is None
+    w[dev] = round(low - STEP, 3)
+    assert dev in mod.misfit(w) and "difftap.2" in mod.misfit(w)
     with pytest.raises(ValueError, match=dev):
         mod._geometry(w)
 

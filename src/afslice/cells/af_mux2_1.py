@@ -40,7 +40,7 @@ from ..tech.rules import d
 from .draw import Drawing
 from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LI_ENC, N_LO, ND0, P_HI, PAD_X, PAD_Y,
                     PD1, SD_GATE, STAND, checked, fit_sites, gate, land, lane, n_licons,
-                    npc_round, p_licons, pad, r, strip, too_wide, up, vpad)
+                    npc_round, p_licons, pad, r, strip, width_misfit, up, vpad)
 from .row import HEIGHT, NSDM_EDGE_TOP, frame
 
 NAME = "af_mux2_1"
@@ -106,8 +106,9 @@ LIC = d("licon_size")
 
 
 def misfit(w):
-    """Why this drawing cannot hold the widths W (um per device), or None if it can."""
-    return too_wide(w, WIDTH_MAX)
+    """Why this drawing cannot hold the widths W (um per device), or None if it can: each
+    from the kit's minimum channel width up to its WIDTH_MAX."""
+    return width_misfit(w, WIDTH_MAX)
 
 
 def _rows(w):

@@ -36,7 +36,7 @@ from ..tech.rules import GRID, d
 from .draw import Drawing
 from .parts import (BAND, BAND_Y, DIFF_END, GL, H, LAND_X, LAND_Y, LI_ENC, LI_S, LOW, MC,
                     N_LO, ND0, P_HI, PAD_X, PD1, SD_GATE, STAND, TWO, checked, fit_sites, hpad,
-                    land, land_stack, lane, n_licons, p_licons, pad, strip, too_wide, vpad)
+                    land, land_stack, lane, n_licons, p_licons, pad, strip, width_misfit, vpad)
 from .parts import r as _r, up as _up
 from .row import HEIGHT, NSDM_EDGE_TOP, R, RAIL_HALF, frame
 
@@ -108,10 +108,10 @@ def lanes():
 
 def misfit(w):
     """Why this drawing cannot hold the widths W (um per device), or None if it can: each
-    at most its WIDTH_MAX, and S5's p strip (MP1's and MP2's drain) wide enough for two
-    licons, since the X lane lands on it at its track (tests/test_drawing.py draws the
-    extremes)."""
-    why = too_wide(w, WIDTH_MAX)
+    from the kit's minimum channel width up to its WIDTH_MAX, and S5's p strip (MP1's and
+    MP2's drain) wide enough for two licons, since the X lane lands on it at its track
+    (tests/test_drawing.py draws the extremes)."""
+    why = width_misfit(w, WIDTH_MAX)
     if why:
         return why
     if max(w["XP1"], w["XP2"]) < TWO - 1e-9:

@@ -44,11 +44,16 @@ def up(v):
     return -(-round(v / GRID, 6) // 1) * GRID
 
 
-def too_wide(w, width_max):
-    """Why widths W (um per device) exceed what a drawing holds (WIDTH_MAX), or None."""
+def width_misfit(w, width_max):
+    """Why widths W (um per device) fall outside what a drawing holds, or None: each at
+    most its WIDTH_MAX and at least the kit's minimum channel width (difftap.2; the
+    smallest each cell is drawn and signed off at, tests/test_drawing.py)."""
+    low = d("channel_width")
     for k, v in w.items():
         if v > width_max[k] + 1e-9:
             return f"{k} {v:g} um is wider than this drawing holds ({width_max[k]:g})"
+        if v < low - 1e-9:
+            return f"{k} {v:g} um is narrower than the kit's minimum channel width ({low:g}, difftap.2)"
     return None
 
 

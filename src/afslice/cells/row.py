@@ -154,9 +154,9 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
     dr.label("VPB", L.NWELL_LABEL, SITE / 2, H)
 
 
-# The kit's smallest width in its combinational cells (nfet_01v8 and pfet_01v8_hvt 0.42 um,
-# e.g. mux2_1): the sizing grid starts here.
-MIN_WIDTH = {"n": 0.42, "p": 0.42}
+# The kit's minimum channel width (difftap.2, the rule table's; the kit's combinational
+# cells draw none narrower, e.g. mux2_1): the sizing grid starts here.
+MIN_WIDTH = {"n": d("channel_width"), "p": d("channel_width")}
 
 
 def finger_max(kind):
