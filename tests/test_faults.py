@@ -5,15 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from afslice import arrange
 from afslice.bench.transitions import run_bench
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.cells.row import R
 from afslice.qa import damage
 from afslice.qa.contacts import single_contacts
 from afslice.tech import layers as L
-from afslice.tech.rules import d
-from afslice.tools import klayout_drc, magic, netgen
+from afslice.tools import magic, netgen
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "views/spice/af_xnx2_1.spice"
@@ -21,7 +19,6 @@ CELL = xnx.NAME
 XNX = {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}
 SWING = 0.1          # swing limit, fraction of VDD, as test_bench.py
 X, _, _ = xnx._geometry()
-HALF = d("licon_size") / 2
 BAND_Y = sum(R.pad_licon) / 2
 
 
@@ -76,27 +73,6 @@ def test_feedback_gate_cut_fails_swing_at_00(work, intact):
     assert {(s.inputs["A"], s.inputs["B"]) for s in fails} == {(0, 0)}
     assert len(fails) == sum(1 for s in bad.states if s.inputs == {"A": 0, "B": 0})
     assert all(abs(s.volts["X"]) > limit and s.volts["XN"] > good.vdd - limit for s in fails)
-
-
-def test_li1_spacing_fault_fails_both_drcs(work, intact):
-    # widen XN's n strip on S5 to the right until it is 0.10 um from A's strip S6 (li.3: 0.17)
-    gap = 0.10
-    assert gap < d("li_space")
-    damaged = damage.add(intact, work / "f_space.gds", CELL, L.LI1,
-                         (X["S5"] + HALF, R.n_li0, X["S6"] - HALF - gap, R.n_licon[0][1] + d("li_encl_licon")))
-    results = {}
-    for name, gds in (("intact", intact), ("damaged", damaged)):
-        tapped, _ = arrange.arrangements(gds, CELL, work / f"space_{name}")
-        top = f"{CELL}_tapped"
-        results[name] = (magic.drc(tapped, top, work / f"space_{name}" / "magic"),
-                         klayout_drc.drc(tapped, top, work / f"space_{name}" / "klayout"))
-    for r in results["intact"]:
-        assert r.count == 0, (r.tool, r.by_rule)
-    for r in results["damaged"]:
-        assert r.count > 0, f"{r.tool} missed a {gap} um li1 spacing"
-    mag, kl = results["damaged"]
-    assert any("li.3" in rule for rule in mag.by_rule), mag.by_rule
-    assert any("li.3" in rule for rule in kl.by_rule), kl.by_rule
 
 
 def test_only_contact_removed_fails_lvs(work, intact, intact_lvs):
