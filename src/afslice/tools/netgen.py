@@ -47,7 +47,10 @@ def verdict(rundir):
     if not js.is_file() or not report.is_file():
         raise ToolError(f"{js}: netgen wrote no report")
     problems = []
-    data = json.loads(js.read_text())
+    try:
+        data = json.loads(js.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise ToolError(f"{js}: unreadable netgen report ({type(e).__name__})") from None
     for circuit in data if isinstance(data, list) else [data]:
         name = circuit.get("name", ["?", "?"])
         for key in ("badnets", "badelements"):
