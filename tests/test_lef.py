@@ -249,3 +249,71 @@ def test_library_macro_compared_alone(xnx2, tmp_path):
     assert lef.lef_matches(xnx2, OURS, only_other, OURS_DIRS) == [f"{only_other}: no MACRO {OURS}"]
     with pytest.raises(ToolError, match=f"no MACRO {OURS}"):
         lef.pin_on_shape(only_other, xnx2, macros=[OURS])
+
+
+# ---- the sign-off's LEF check one grid step past: a pin or the size moved by 5 nm ---------
+
+STEP = 0.005        # the manufacturing grid
+MOVES = {"left": (-STEP, 0), "right": (STEP, 0), "down": (0, -STEP), "up": (0, STEP)}
+
+
+def _lef_check(monkeypatch, tmp_path, text):
+    """signoff.check_lef of af_xnx2_1 against a library LEF holding TEXT."""
+    from afslice import signoff
+    lib = tmp_path / "afslice.lef"
+    lib.write_text(text)
+    real = signoff.paths
+    monkeypatch.setattr(signoff, "paths", lambda cell: dict(real(cell), lef=lib))
+    return signoff
+
+
+@pytest.mark.parametrize("move", sorted(MOVES))
+@pytest.mark.parametrize("pin,layer", [("A", "li1"), ("B", "li1"), ("X", "li1"), ("XN", "li1"),
+                                       ("A", "met1")])
+def test_a_pin_moved_one_grid_step_fails_the_lef_check(drawn, monkeypatch, tmp_path, pin, layer, move):
+    """The first RECT of one pin on one layer in a copy of the committed library LEF, moved
+    5 nm: the sign-off's LEF check fails and names that pin alone (the other pins, the
+    other macro and the unmoved LEF pass: the last is test_signoff's)."""
+    from afslice import signoff
+    committed = signoff.LIBRARY_LEF.read_text()
+    block = lef.macro_block(committed, OURS)
+    rect = _layer_rects(_pin_block(block + "\n", pin), layer)[0]
+    x0, y0, x1, y1 = (float(v) for v in rect.split()[1:5])
+    dx, dy = MOVES[move]
+    moved = rect.replace(rect.strip(), f"RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;")
+    pin_at = block.index(f"  PIN {pin}\n")
+    at = block.index(rect + "\n", pin_at)
+    text = committed.replace(block, block[:at] + moved + block[at + len(rect):])
+    assert text != committed
+    so = _lef_check(monkeypatch, tmp_path, text)
+    gds = drawn(OURS)
+    (check,) = so.check_lef(OURS, gds)
+    assert not check.ok
+    diffs = lef.lef_matches(gds, OURS, so.paths(OURS)["lef"], so.directions(OURS))
+    assert diffs and all(f"pin {pin} {layer} geometry differs" in d for d in diffs), diffs
+    # pin_on_shape sees the move where the rectangle leaves its net's shapes (the pin's
+    # committed geometry); one moved along the shape it is part of stays on it, and only
+    # the regeneration compare above catches it: the check needs both
+    net = lef.parse_lef(committed)[OURS]["pins"][pin]["layers"][layer]
+    box = db.Box(*(round(v * 1000) for v in (x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+    leaves = not (db.Region(box) - net).is_empty()
+    off = lef.pin_on_shape(so.paths(OURS)["lef"], gds, macros=[OURS])
+    assert len(off) == leaves and all(f"pin {pin} {layer} leaves its net's shapes" in o for o in off), off
+
+
+@pytest.mark.parametrize("size", ["wider", "narrower", "taller", "shorter"])
+def test_the_size_one_grid_step_off_fails_the_lef_check(drawn, monkeypatch, tmp_path, size):
+    """The macro's SIZE one grid step wider, narrower, taller or shorter than the cell: the
+    LEF check fails on SIZE alone."""
+    from afslice import signoff
+    from afslice.cells import af_xnx2_1
+    from afslice.cells.row import HEIGHT
+    committed = signoff.LIBRARY_LEF.read_text()
+    block = lef.macro_block(committed, OURS)
+    w, h = af_xnx2_1.width(), HEIGHT
+    dw, dh = {"wider": (STEP, 0), "narrower": (-STEP, 0), "taller": (0, STEP), "shorter": (0, -STEP)}[size]
+    now, bad = f"{w:.3f} BY {h:.3f}", f"{w + dw:.3f} BY {h + dh:.3f}"
+    assert f"  SIZE {now} ;" in block
+    so = _lef_check(monkeypatch, tmp_path, committed.replace(block, block.replace(f"SIZE {now}", f"SIZE {bad}")))
+    (check,) = so.check_lef(OURS, drawn(OURS))
+    assert not check.ok and check.figure == f"{OURS}: SIZE '{now}' vs '{bad}'", check.figure
