@@ -21,7 +21,7 @@ def pdk_root():
     pdk = os.environ.get("PDK", "sky130A")
     tech = Path(root) / pdk
     if not (tech / "libs.tech").is_dir():
-        raise ToolError(f"{tech}: process kit not found (set PDK_ROOT)")
+        raise ToolError(f"{tech}: process kit not found (set PDK_ROOT and PDK)")
     return tech
 
 

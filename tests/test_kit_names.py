@@ -1,0 +1,145 @@
+"""Only the processes on this machine: an unknown kit (`nokit`) is one error line from the
+command, and no file of the project names a process or kit that is not here.
+
+A process or kit name has a shape: letters followed by a technology node's number (the
+node numbers are a set below), as the kits under $PDK_ROOT and the flow's platforms are
+named. Every such token in the project's files must be one whose letters-and-number stem is
+present on this machine: a folder under $PDK_ROOT, a library under $PDK_ROOT/*/libs.ref, a
+platform under $FLOW_HOME/platforms, or one of the project's own flow designs (flow/*).
+tests/fixtures/ is left out: those files are the kit's own documents, copied by command."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "af_xnx2_1"
+
+# technology nodes (nm) a kit or platform name carries after its letters
+NODES = frozenset({7, 10, 12, 13, 14, 16, 18, 22, 28, 32, 40, 45, 55, 65, 90, 110, 130, 150,
+                   180, 250, 350, 500, 600, 800})
+SHAPE = re.compile(r"(?<![A-Za-z0-9])([A-Za-z]{2,})(\d+)(?!\d)")
+
+
+def stems(text):
+    """The process-name stems (letters + node number, lower case) in TEXT."""
+    return {(m.group(1) + m.group(2)).lower() for m in SHAPE.finditer(text)
+            if int(m.group(2)) in NODES}
+
+
+def _dirs(folder):
+    return [p.name for p in Path(folder).iterdir() if p.is_dir()] if Path(folder).is_dir() else []
+
+
+def present_names():
+    """Names of the processes, libraries and platforms on this machine, and the project's
+    flow designs."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    names = _dirs(root)
+    for kit in names[:]:
+        names += _dirs(root / kit / "libs.ref")
+    flow = os.environ.get("FLOW_HOME")
+    if flow:
+        names += _dirs(Path(flow) / "platforms")
+    return names + _dirs(ROOT / "flow")
+
+
+def present_stems():
+    return set().union(*(stems(n) for n in present_names()))
+
+
+def foreign(text, known):
+    """Stems in TEXT that are not KNOWN."""
+    return sorted(stems(text) - known)
+
+
+def project_files():
+    """Every file of the project git tracks or would track (tests/fixtures/ left out), else
+    src/ and tests/."""
+    try:
+        out = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT, capture_output=True,
+                             check=True).stdout.decode()
+        files = [ROOT / f for f in out.split("\0") if f]
+    except (OSError, subprocess.CalledProcessError):
+        files = [p for d in ("src", "tests") for p in (ROOT / d).rglob("*") if p.is_file()]
+    fixtures = ROOT / "tests" / "fixtures"
+    return [f for f in files if f.is_file() and fixtures not in f.parents]
+
+
+def test_the_shape_finds_a_made_up_kit_and_passes_the_kits_here(kit):
+    known = present_stems()
+    made_up = "nokit" + "130"                     # built here, so this file names none
+    assert foreign(f"read the {made_up}A kit", known) == [made_up]
+    assert foreign(f"platform {made_up.upper()}_hd, library {made_up}_fd_sc", known) == [made_up]
+    # a kit of the machine's letters with another node is not the machine's
+    other = sorted(known)[0]
+    letters = re.match(r"[a-z]+", other).group(0)
+    node = next(n for n in sorted(NODES) if letters + str(n) not in known)
+    assert foreign(f"{letters}{node}", known) == [f"{letters}{node}"]
+    # every name on this machine passes, and the machine has some
+    assert known and all(foreign(n, known) == [] for n in present_names())
+    # a number that is no node is no process name
+    assert foreign("nokit" + "3 met1 li1 x2", known) == []
+
+
+def test_no_file_names_a_kit_that_is_not_here(kit):
+    known = present_stems()
+    files = project_files()
+    assert any(f.name == "test_kit_names.py" for f in files)
+    bad = {}
+    for f in files:
+        data = f.read_bytes()
+        if b"\0" in data:
+            continue                                # binary
+        found = foreign(data.decode("utf-8", "replace"), known)
+        if found:
+            bad[str(f.relative_to(ROOT))] = found
+    assert not bad, bad
+
+
+# ---- the command with an unknown kit ---------------------------------------------------
+
+def _afslice():
+    exe = Path(sys.executable).with_name("afslice")
+    if not exe.is_file():
+        pytest.skip(f"{exe}: the afslice command is not installed beside {sys.executable}")
+    return exe
+
+
+def _tree(folder):
+    """(path, size, mtime) of every file under FOLDER: what a run wrote there."""
+    return sorted((str(p), p.stat().st_size, p.stat().st_mtime_ns)
+                  for p in Path(folder).rglob("*") if p.is_file()) if Path(folder).is_dir() else []
+
+
+@pytest.mark.parametrize("env", ["PDK", "PDK_ROOT"])
+def test_unknown_kit_is_one_line_exit_2_and_writes_nothing(tmp_path, env):
+    """`afslice signoff af_xnx2_1` with PDK=nokit, or with PDK_ROOT at a folder holding no
+    kit: exit 2, nothing on stdout, one line on stderr naming the kit folder it looked for
+    and why, and no file written (the cell's build folder and the working folder as they
+    were)."""
+    from afslice import signoff as so
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    empty = tmp_path / "empty_root"
+    empty.mkdir()
+    run_env = dict(os.environ)
+    if env == "PDK":
+        run_env["PDK"] = "nokit"
+        missing = root / "nokit"
+    else:
+        run_env["PDK_ROOT"] = str(empty)
+        missing = empty / run_env.get("PDK", "sky130A")
+    cwd = tmp_path / "cwd"
+    cwd.mkdir()
+    build = so.paths(CELL)["build"]
+    before = _tree(build)
+    p = subprocess.run([str(_afslice()), "signoff", CELL], cwd=cwd, env=run_env,
+                       capture_output=True, text=True)
+    assert p.returncode == 2
+    assert p.stdout == ""
+    assert p.stderr == f"afslice: {missing}: process kit not found (set PDK_ROOT and PDK)\n"
+    assert _tree(build) == before
+    assert list(cwd.iterdir()) == [] and list(empty.iterdir()) == []
