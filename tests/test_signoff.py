@@ -77,13 +77,14 @@ def test_datasheet_lists_the_five_corners(cell):
     assert set(so.datasheet_corners(cell)) == set(ngspice.CORNERS)
 
 
-def _datasheet(monkeypatch, tmp_path, row):
-    """A copy of the datasheet with its corners row replaced by ROW (None: no row), the
-    sign-off's results redirected to tmp_path."""
+def _datasheet(monkeypatch, tmp_path, row, name="Corners signed off"):
+    """A copy of the datasheet with its NAME row (default: the corners) replaced by ROW
+    (None: no row), the sign-off's results redirected to tmp_path."""
     real = so.paths
     ds = tmp_path / f"{CELL}.md"
     text = real(CELL)["datasheet"].read_text()
-    text = re.sub(r"^\| Corners signed off \|.*\n", "" if row is None else f"| Corners signed off | {row} |\n",
+    assert re.search(rf"^\| {name} \|", text, re.M)
+    text = re.sub(rf"^\| {name} \|.*\n", "" if row is None else f"| {name} | {row} |\n",
                   text, flags=re.M)
     ds.write_text(text)
     monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds,
@@ -116,6 +117,33 @@ def test_bad_datasheet_corners_are_one_line_errors(monkeypatch, tmp_path, row, w
         so.datasheet_corners(CELL)
     msg = str(e.value)
     assert msg.startswith(f"{ds}: ") and why in msg and "\n" not in msg
+
+
+@pytest.mark.parametrize("row,want", [("90 mV", 90.0), ("45.5 mV", 45.5), ("0.5mV", 0.5)])
+def test_swing_margin_row_read(monkeypatch, tmp_path, row, want):
+    _datasheet(monkeypatch, tmp_path, row, "Swing margin")
+    assert so.swing_margin_mv(CELL) == want
+
+
+@pytest.mark.parametrize("row", ["1.2.3 mV", "90 V", "-5 mV", "90", "mV", "", None])
+def test_bad_swing_margin_row_is_a_one_line_error(monkeypatch, tmp_path, row):
+    """A number that is none (1.2.3 was a traceback), another unit, a sign, no unit, no
+    number, an empty or missing row: one line naming the datasheet."""
+    ds = _datasheet(monkeypatch, tmp_path, row, "Swing margin")
+    with pytest.raises(ToolError) as e:
+        so.swing_margin_mv(CELL)
+    assert str(e.value) == (f"{ds}: no '| Swing margin | N mV |' row" if row is None
+                            else f"{ds}: swing margin {row!r} is not 'N mV'")
+
+
+def test_missing_datasheet_is_a_one_line_error(monkeypatch, tmp_path):
+    real = so.paths
+    ds = tmp_path / "none.md"
+    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds))
+    for read in (so.swing_margin_mv, so.datasheet_corners):
+        with pytest.raises(ToolError) as e:
+            read(CELL)
+        assert str(e.value) == f"{ds}: datasheet not found"
 
 
 def test_unknown_datasheet_corner_stops_signoff(kit, monkeypatch, capsys, tmp_path):

@@ -96,9 +96,9 @@ def _datasheet_row(cell, name, example):
 def swing_margin_mv(cell):
     """The swing margin the cell's datasheet promises, in mV."""
     ds, text = _datasheet_row(cell, "Swing margin", "N mV")
-    m = re.fullmatch(r"([0-9.]+)\s*mV", text)
+    m = re.fullmatch(r"(\d+(?:\.\d+)?)\s*mV", text)
     if not m:
-        raise ToolError(f"{ds}: no '| Swing margin | N mV' row")
+        raise ToolError(f"{ds}: swing margin {text!r} is not 'N mV'")
     return float(m.group(1))
 
 
