@@ -123,3 +123,56 @@ def test_mux_select_inverter_comes_away_whole(kit, tmp_path):
     net = magic.extract(gds, cell, tmp_path / "ext")
     r = netgen.lvs(net, cell, sch, cell, tmp_path / "lvs")
     assert r.match, r.problems
+
+
+# ---- the drawing's own limits: whole sites, the nsdm step at the edge, licons per strip ---
+
+def test_cell_width_whole_sites_one_step_off_refused():
+    from afslice.cells.draw import Drawing
+    from afslice.cells.row import SITE, frame
+    frame(Drawing("af_frame_case"), 10 * SITE)
+    for w in (10 * SITE + STEP, 10 * SITE - STEP):
+        with pytest.raises(ValueError, match=f"cell width {w:g} is not a multiple of the {SITE} um site"):
+            frame(Drawing("af_frame_case"), round(w, 3))
+
+
+def test_fit_sites_rounds_up_one_step_past_a_site():
+    from afslice.cells.parts import fit_sites
+    from afslice.cells.row import SITE
+    assert fit_sites(0.0, 4 * SITE)[0] == pytest.approx(4 * SITE)
+    assert fit_sites(0.0, round(4 * SITE + STEP, 3))[0] == pytest.approx(5 * SITE)
+    assert fit_sites(0.1, round(0.1 + 4 * SITE - STEP, 3))[0] == pytest.approx(4 * SITE)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_n_diffusion_at_the_edge_limit_and_one_step_past(side):
+    """The raised nsdm over n diffusion keeps psd.2 (impl_space) from the cell's edge: an
+    island whose implant reaches exactly that near is drawn, one grid step nearer refused."""
+    from afslice.cells.draw import Drawing
+    from afslice.cells.row import SITE, frame
+    from afslice.tech.rules import d
+    W = 10 * SITE
+    near = round(d("impl_space") + d("impl_encl_diff"), 3)        # island edge to cell edge
+
+    def island(gap):
+        return (gap, 2.0) if side == "left" else (2.0, round(W - gap, 3))
+    frame(Drawing("af_frame_case"), W, n_islands=[island(near)])
+    with pytest.raises(ValueError, match="n diffusion too close to the cell edge"):
+        frame(Drawing("af_frame_case"), W, n_islands=[island(round(near - STEP, 3))])
+
+
+def test_two_licons_from_the_two_licon_width_one_step_under_one():
+    from afslice.cells.parts import n_licons, p_licons
+    assert len(n_licons(TWO)) == len(p_licons(TWO)) == 2
+    assert len(n_licons(round(TWO - STEP, 3))) == len(p_licons(round(TWO - STEP, 3))) == 1
+
+
+def test_rectangle_one_grid_step_drawn_empty_refused():
+    from afslice.cells.draw import Drawing
+    from afslice.tech import layers as L
+    dr = Drawing("af_rect_case")
+    dr.rect(L.LI1, 0.0, 0.0, 1.0, STEP)
+    dr.rect(L.LI1, 0.0, 0.0, STEP, 1.0)
+    for box in ((0.0, 0.0, 1.0, 0.0), (0.5, 0.0, 0.5, 1.0)):
+        with pytest.raises(ValueError, match="empty rectangle"):
+            dr.rect(L.LI1, *box)
