@@ -249,28 +249,73 @@ def test_tool_failure_keeps_earlier_results(cell_gds, monkeypatch, capsys):
     assert (res.read_bytes() if res.is_file() else None) == before
 
 
-@pytest.mark.parametrize("cell", ALL)
-def test_datasheet_states_the_drawn_size_and_widths(cell):
-    """The datasheet's Size and Transistors rows say what is drawn: the cell's width in sites
-    and its area, and each device's width as the hand schematic (which LVS holds to the
-    layout) gives it."""
+def size_row_problems(cell, text):
+    """What the datasheet TEXT's Size and Transistors rows say that is not drawn: the cell's
+    width in sites, its width, height and area; the count of devices, their L and each
+    device's width as the hand schematic (which LVS holds to the layout) gives it."""
     from afslice.cells.row import HEIGHT, SITE
     from afslice.sizing import schematic_devices
     mod = CELLS[cell]
-    text = so.paths(cell)["datasheet"].read_text()
     m = re.search(r"^\| Size \| (\d+) sites x 1 row: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
                   text, re.M)
-    assert m, "no Size row"
-    assert int(m.group(1)) == round(mod.width() / SITE)
-    assert float(m.group(2)) == pytest.approx(mod.width(), abs=1e-9)
-    assert float(m.group(3)) == pytest.approx(HEIGHT, abs=1e-9)
-    assert float(m.group(4)) == pytest.approx(mod.area(), abs=1e-9)
-    row = re.search(r"^\| Transistors \| (.*) \|$", text, re.M).group(1)
-    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][A-Z0-9]*) ([0-9.]+)\b", row)}
+    t = re.search(r"^\| Transistors \| (\d+), L = ([0-9.]+): (.*) \|$", text, re.M)
+    if not m or not t:
+        return ["no Size row" if not m else "no Transistors row"]
     sch = schematic_devices(so.paths(cell)["schematic"], cell)
-    drawn = {x.name: float(re.search(r"\bw=([0-9.]+)", x.line).group(1)) for x in sch}
-    assert stated == drawn
-    assert drawn == mod.WIDTHS
+
+    def prop(x, p):
+        return float(re.search(rf"\b{p}=([0-9.]+)", x.line).group(1))
+    widths = {x.name: prop(x, "w") for x in sch}
+    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][A-Z0-9]*) ([0-9.]+)\b", t.group(3))}
+    checks = {
+        "sites": int(m.group(1)) == round(mod.width() / SITE),
+        "width": abs(float(m.group(2)) - mod.width()) < 1e-9,
+        "height": abs(float(m.group(3)) - HEIGHT) < 1e-9,
+        "area": abs(float(m.group(4)) - mod.area()) < 1e-9,
+        "count": int(t.group(1)) == len(sch),
+        "L": all(abs(prop(x, "l") - float(t.group(2))) < 1e-9 for x in sch),
+        "W": stated == widths,
+        "W drawn": widths == mod.WIDTHS,
+    }
+    return [k for k, ok in checks.items() if not ok]
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_datasheet_states_the_drawn_size_and_widths(cell):
+    assert size_row_problems(cell, so.paths(cell)["datasheet"].read_text()) == []
+
+
+def _one_step(m, sign=1):
+    """The number matched by M one grid step (or, for a count, one) off."""
+    v = m.group(1)
+    if "." not in v:
+        return str(int(v) + sign)
+    return f"{float(v) + sign * 0.005:.{max(3, len(v.split('.')[1]))}f}"
+
+
+SIZE_EDITS = {        # (a regex whose group 1 is the number changed, the problem named)
+    "sites": (r"\| Size \| (\d+) sites", "sites"),
+    "width": (r"1 row: ([0-9.]+) x", "width"),
+    "height": (r" x ([0-9.]+) um =", "height"),
+    "area": (r"= ([0-9.]+) um²", "area"),
+    "count": (r"\| Transistors \| (\d+),", "count"),
+    "L": (r", L = ([0-9.]+):", "L"),
+    "one W": (r"nfet_01v8 \w+ ([0-9.]+)", "W"),
+}
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("edit", sorted(SIZE_EDITS))
+def test_datasheet_size_row_one_step_off_is_caught(edit, sign):
+    """One number of the Size or Transistors row one grid step (a count: one) up or down,
+    the rest as drawn: that one alone is named."""
+    cell = CELL
+    text = so.paths(cell)["datasheet"].read_text()
+    pattern, name = SIZE_EDITS[edit]
+    m = re.search(pattern, text)
+    bad = text[:m.start(1)] + _one_step(m, sign) + text[m.end(1):]
+    assert bad != text
+    assert size_row_problems(cell, bad) == [name]
 
 
 def test_block_checks_at_their_limits(monkeypatch):
