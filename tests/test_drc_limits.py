@@ -264,3 +264,15 @@ def test_one_error_in_one_check_fails_that_check_alone(monkeypatch, tmp_path, ba
     assert [c.name for c in checks if not c.ok] == ([bad] if bad else [])
     for c in checks:
         assert c.figure == ("1 errors (li.3: 1)" if c.name == bad else "0 errors")
+
+
+def test_a_cell_without_its_placement_box_is_an_error(kit, tmp_path):
+    """The arrangements abut cells by their prBoundary: a cell without one is one error."""
+    from afslice.arrange import arrangements
+    ly = db.Layout()
+    c = ly.create_cell("af_nobox")
+    c.shapes(ly.layer(*L.LI1)).insert(db.Box(0, 0, 460, 170))
+    gds = tmp_path / "nobox.gds"
+    ly.write(str(gds))
+    with pytest.raises(ToolError, match=re.escape("af_nobox: no prBoundary (235, 4) box to size the cell")):
+        arrangements(gds, "af_nobox", tmp_path / "arr")

@@ -143,3 +143,32 @@ def test_unknown_kit_is_one_line_exit_2_and_writes_nothing(tmp_path, env):
     assert p.stderr == f"afslice: {missing}: process kit not found (set PDK_ROOT and PDK)\n"
     assert _tree(build) == before
     assert list(cwd.iterdir()) == [] and list(empty.iterdir()) == []
+
+
+# ---- a missing tool is its own error, not a kit's --------------------------------------
+
+def test_a_missing_tool_is_its_own_one_line_error(kit, monkeypatch, tmp_path):
+    """Magic not on PATH, the kit in place: the wrapper says the tool is not installed and
+    names no kit."""
+    from afslice.tools import ToolError, magic
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ToolError) as e:
+        magic.drc(gds, "x", tmp_path / "run")
+    assert str(e.value) == "magic: not installed (No such file or directory)"
+
+
+@pytest.mark.parametrize("rc", [0, 1, 3])
+def test_a_tool_exit_code_other_than_0_fails_naming_its_log(tmp_path, rc):
+    """Exit 0 returns the output and keeps the log; any other code is one line naming the
+    log, the code and the first line that says error."""
+    from afslice.tools import ToolError, run
+    cmd = ["sh", "-c", f"echo starting; echo 'Error: no such layer'; echo done; exit {rc}"]
+    if rc == 0:
+        assert run(cmd, tmp_path, "t.log").splitlines()[1] == "Error: no such layer"
+    else:
+        with pytest.raises(ToolError) as e:
+            run(cmd, tmp_path, "t.log")
+        assert str(e.value) == f"{tmp_path / 't.log'}: sh exited {rc}: Error: no such layer"
+    assert (tmp_path / "t.log").read_text().startswith("starting\n")

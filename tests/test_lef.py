@@ -317,3 +317,27 @@ def test_the_size_one_grid_step_off_fails_the_lef_check(drawn, monkeypatch, tmp_
     so = _lef_check(monkeypatch, tmp_path, committed.replace(block, block.replace(f"SIZE {now}", f"SIZE {bad}")))
     (check,) = so.check_lef(OURS, drawn(OURS))
     assert not check.ok and check.figure == f"{OURS}: SIZE '{now}' vs '{bad}'", check.figure
+
+
+@pytest.mark.parametrize("dx,ok", [(0, True), (5, False)])
+def test_label_on_a_shapes_edge_is_its_pin_one_step_off_is_an_error(tmp_path, dx, ok):
+    """A label exactly on its li1 shape's edge names that shape; 5 nm beyond it, none."""
+    from afslice.tech import layers as L
+    ly = db.Layout()
+    c = ly.create_cell("edge")
+    c.shapes(ly.layer(*L.PR_BOUNDARY)).insert(db.Box(0, 0, 460, 2720))
+    c.shapes(ly.layer(*L.LI1)).insert(db.Box(100, 1000, 300, 1200))
+    c.shapes(ly.layer(*L.LI1_LABEL)).insert(db.Text("A", db.Trans(300 + dx, 1100)))
+    gds = tmp_path / "edge.gds"
+    ly.write(str(gds))
+    if ok:
+        text = lef.write_lef(gds, "edge", tmp_path / "edge.lef", {"A": "input"}).read_text()
+        assert "RECT 0.100 1.000 0.300 1.200 ;" in _pin_block(text, "A")
+    else:
+        with pytest.raises(ToolError, match="label 'A' on li1 .* touches no li1 shape"):
+            lef.write_lef(gds, "edge", tmp_path / "edge.lef", {"A": "input"})
+
+
+def test_a_direction_lef_does_not_know_is_an_error(xor2, tmp_path):
+    with pytest.raises(ToolError, match="pin X has unknown direction 'BIDIR'"):
+        lef.write_lef(xor2, CELL, tmp_path / "x.lef", dict(DIRS, X="bidir"))
