@@ -309,12 +309,50 @@ def test_report_tracks_parser():
         report_tracks("| Area | 13.76 um² |\n")
 
 
+def report_problems(found, text):
+    """Where the report TEXT's met1 tracks row disagrees with the tracks FOUND over the cell:
+    the count, the free count, a track's height or blocked length (beyond the report's
+    rounding to 0.01 um) or whether it is free."""
+    free, total, items = report_tracks(text)
+    bad = []
+    if total != len(found):
+        bad.append("total")
+    if free != sum(t.free() for t in found):
+        bad.append("free")
+    for (y, blocked), t in zip(items, found):
+        if y != round(t.y, 2):
+            bad.append(f"{y} height")
+        elif (blocked == 0) != t.free():
+            bad.append(f"{y} free")
+        elif abs(blocked - t.blocked) > 0.005 + 1e-9:
+            bad.append(f"{y} blocked")
+    return bad
+
+
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_cell_tracks_match_report(drawn, cell):
     found, _ = met1_tracks(drawn(cell), cell)
-    free, total, items = report_tracks((REPORT.parent / f"{cell}.md").read_text())
-    assert total == len(found) and free == sum(t.free() for t in found)
-    assert [y for y, _ in items] == [round(t.y, 2) for t in found]
-    for (y, blocked), t in zip(items, found):
-        assert (blocked == 0) == t.free(), y
-        assert blocked == pytest.approx(t.blocked, abs=0.005 + 1e-9), y
+    assert report_problems(found, (REPORT.parent / f"{cell}.md").read_text()) == []
+
+
+def _row(items, free=None):
+    listed = ", ".join(f"{y:.2f} free" if b == 0 else f"{y:.2f} blocked over {b:.2f} um" for y, b in items)
+    free = sum(b == 0 for _, b in items) if free is None else free
+    return f"| met1 tracks free over the cell | {free} of {len(items)} inner tracks (y in um: {listed}) |\n"
+
+
+def test_report_row_one_track_off_is_caught():
+    """A report row (lengths printed to 0.01 um) against tracks found: each length within
+    half a printed digit passes, 4.665 printed either way being the limit itself; the next
+    printed value out, a height 0.01 off, a free track listed blocked, or the free count
+    one off is caught, that one alone named."""
+    found = [Track(0.51, 4.665), Track(0.85, 0.0), Track(1.19, 1.744)]
+
+    def problems(b051=4.67, y085=0.85, b085=0.0, b119=1.74, free=None):
+        return report_problems(found, _row([(0.51, b051), (y085, b085), (1.19, b119)], free))
+    assert problems() == [] and problems(b051=4.66) == []
+    assert problems(b051=4.68) == ["0.51 blocked"] and problems(b051=4.65) == ["0.51 blocked"]
+    assert problems(b119=1.75) == ["1.19 blocked"] and problems(b119=1.73) == ["1.19 blocked"]
+    assert problems(y085=0.86) == ["0.86 height"]
+    assert problems(b085=0.01) == ["free", "0.85 free"]
+    assert problems(free=2) == ["free"]
