@@ -1,0 +1,38 @@
+# Gates
+
+Every gate of the project: what it checks, its limit, and the tests that hold it on each
+side. Each gate has a case just inside its limit that passes and cases just past it, on
+each side and of each kind, that fail; a check over several items (corners, ports, pins,
+layers, arrangements, tools) also has planted cases in which one item fails just past the
+limit while all the others pass. Tests are named `file::function` under `tests/`; a
+`[...]` after a name is one of its parameter sets. Lengths are in um; one grid step is the
+kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery rules).
+
+## Layout and views
+
+| Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
+|---|---|---|---|---|---|
+| Cell DRC (`signoff.check_drc`) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): four checks | 0 errors in each of the four | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes; one error planted in one of the four checks fails that check alone | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole |
+| DRC counts (`tools/magic.drc`, `tools/klayout_drc.count_lyrdb`) | Magic's error boxes from `drc listall why`, summed per reason; the deck's `<item>` entries per category | 0 is clean | Magic's real output with every reason removed; the deck's real report with every item removed | one box of one reason, or one item of one category, is 1 error and not clean; a reason listed twice is summed; Magic stopping before its end marker, a missing cell or an unreadable report is a one-line error | test_drc_limits.py::test_magic_count_one_box_fails_none_passes, test_drc_limits.py::test_magic_stopped_early_or_no_cell_is_an_error, test_drc_limits.py::test_klayout_count_one_item_fails_none_passes, test_drc_limits.py::test_klayout_unreadable_report_is_an_error |
+| DRC arrangements (`arrange.arrangements`) | cells abut by their prBoundary box; the kit tap is placed, not copied | a prBoundary (or areaid.standardc) box; a readable GDS | every cell arranged (above) | a cell without the box, a corrupt GDS: one-line errors | test_drc_limits.py::test_a_cell_without_its_placement_box_is_an_error, test_signoff.py::test_corrupt_or_missing_gds_names_the_file |
+| LVS device properties (netgen with the kit's setup) | W and L of each device, extracted against the hand schematic | the kit's netgen setup: within 1 % (relative) | one device of ten with W (0.825) or L (0.15) 0.9 % above or below | the same device 1.1 % above or below, for W and for L: property errors alone | test_lvs_limits.py::test_one_device_just_inside_or_past_the_tolerance |
+| LVS verdict (`tools/netgen.verdict`) | from netgen's JSON: no bad nets, no bad devices, no property errors, equal pin sets, equal device and net counts, in every circuit; from its text: none of "Netlists do not match", "Property errors were found", "failed pin matching", and "Circuits match uniquely" present | each term clean | netgen's real report on each cell; the same with one side's pins in another order | each term alone on a planted copy of the real report: one bad net, one bad device, one property error, one pin renamed or missing, one device or net more or fewer, each failure line, the unique match line gone, one subcircuit's pins; a missing or unreadable report is a one-line error; real faults: a contact removed, a net cut, a pin on an inner node, select and data swapped in layout or schematic, a schematic without the feedback pair | test_signoff.py::test_lvs_matches_hand_schematic, test_lvs_limits.py::test_real_report_has_several_circuits, test_lvs_limits.py::test_the_good_report_and_its_pins_reordered_match, test_lvs_limits.py::test_each_term_alone_fails, test_lvs_limits.py::test_a_missing_report_is_an_error, test_lvs_limits.py::test_an_unreadable_json_report_is_a_one_line_error, test_lvs_limits.py::test_a_missing_netlist_is_an_error, test_faults.py::test_only_contact_removed_fails_lvs, test_faults.py::test_inner_net_cut_fails_lvs, test_faults.py::test_pin_on_inner_node_fails_lvs, test_faults.py::test_mux_select_and_data_swapped_in_layout_fails_lvs_and_bench, test_faults.py::test_mux_select_and_data_swapped_in_schematic_fails_lvs_and_bench, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check |
+| Single contacts (`qa/contacts.py`, `signoff.check_contacts`) | conductor pairs joined by exactly one cut, against the committed report | equal to the report, row for row | each cell as drawn; a pair with two cuts is not listed, with one it is | one row of the report moved 5 nm; one cut of a doubled landing removed (one single contact more, the new row named); a pair with no cut is not listed; a missing report is an error | test_signoff.py::test_single_contacts_match_committed_report, test_qa.py::test_single_contacts_synthetic, test_qa.py::test_single_contacts_one_cut_listed_none_not, test_qa.py::test_single_contacts_kit_xor2, test_qa.py::test_report_written_atomically, test_qa.py::test_contacts_report_one_location_one_step_off_fails, test_qa.py::test_one_cut_of_a_doubled_contact_removed_fails |
+| LEF regeneration (`views/lef.lef_matches`) | each cell's MACRO regenerated from the layout against the committed library LEF: attributes, pins, directions, merged geometry per layer, text | equal (geometry by XOR of merged areas; text byte for byte) | the committed LEF; the macro inside a library holding other macros | one pin's rectangle (A, B, X, XN on li1; A on met1) moved 5 nm left, right, down or up: that pin alone named; SIZE 5 nm wider, narrower, taller or shorter; an OBS rectangle 0.02 shorter; a formatting difference; a library without the macro | test_signoff.py::test_committed_lef_matches_layout, test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_the_size_one_grid_step_off_fails_the_lef_check, test_lef.py::test_lef_matches_detects_change, test_lef.py::test_our_lef_matches_fresh, test_lef.py::test_library_macro_compared_alone, test_faults.py::test_lef_pin_moved_off_its_shape_fails |
+| LEF pins on their net (`views/lef.pin_on_shape`) | every pin rectangle lies on the li1/met1 shapes of its own net (the labelled shape and what mcon joins to it) | inside or on the edge | the committed LEF; a pin rectangle moved 5 nm along the shape it is part of (the regeneration compare above catches that one) | a pin rectangle moved 5 nm off its net's shapes: that pin alone; moved 0.3 to 1 um | test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_pin_on_shape_passes_then_fails_when_moved, test_lef.py::test_our_pin_on_shape_passes_then_fails_when_moved |
+| LEF writer inputs (`views/lef.pin_shapes`, `macro_lines`) | each label sits on a shape; one shape carries one pin; each signal pin has a direction from the cell's Verilog model, one LEF knows | as stated | a label exactly on its shape's edge; directions input, output, inout | a label 5 nm beyond its shape; two pins joined through met1; a pin the model does not name; a direction LEF does not know; a missing or corrupt GDS or cell (the old LEF kept) | test_lef.py::test_label_on_a_shapes_edge_is_its_pin_one_step_off_is_an_error, test_lef.py::test_label_off_shape_is_an_error, test_lef.py::test_two_pins_joined_through_met1_is_an_error, test_lef.py::test_directions_table, test_lef.py::test_a_direction_lef_does_not_know_is_an_error, test_lef.py::test_bad_input_one_line_and_old_output_kept |
+| LEF antenna areas (`views/nets.antenna_areas`) | gate and diffusion area of each pin's net, as the kit's LEF states them | within 1e-6 um² of the kit's, on every kit pin that carries one | over 1,500 kit pins equal | only the two pins the kit books otherwise (diode_2 DIODE, macro_sparecell LO) differ: any other is a failure | test_lef.py::test_antenna_areas_equal_the_kits_on_every_kit_cell, test_lef.py::test_lef_geometry_equals_kit |
+| Kit copy (`qa/kitxor.py`, `signoff.check_kit_copy`) | a cell's diff, poly, li1 and met1, in all eight orientations, XOR against every kit cell | any difference on any compared layer: no copy | the kit's xor2_1 itself and mirrored are found (a copy), as is one whose nwell (not compared) moved: the check fails on the kit cell under our name | diff, poly, li1 or met1 alone 5 nm off, the other three equal: no copy, the check passes; each cell as drawn is no copy | test_signoff.py::test_no_kit_cell_equal, test_qa.py::test_kitxor_finds_a_copy, test_qa.py::test_kitxor_finds_a_mirrored_copy, test_qa.py::test_kitxor_misses_a_modified_copy, test_qa.py::test_kitxor_one_compared_layer_one_step_off_is_no_copy, test_qa.py::test_kitxor_other_layers_do_not_hide_a_copy, test_qa.py::test_kit_copy_check_fails_on_a_renamed_kit_cell, test_qa.py::test_kitxor_unknown_cell |
+| met1 tracks (`qa/tracks.py`) | an inner met1 track of the kit's tech LEF is blocked where the cell's met1 (rails aside) comes nearer than the kit's met1 spacing | at exactly the spacing the track is free | a box 5 nm farther or exactly the spacing from the track, above or below; boxes at the cell's ends, a cell away from the origin | 1 nm and 5 nm nearer, above and below; above and below over the same x counted once; a tech LEF without met1, PITCH, SPACINGTABLE, or with PITCH 0 or garbled is a one-line error | test_tracks.py::test_box_above_a_track, test_tracks.py::test_box_below_a_track, test_tracks.py::test_boxes_above_and_below_over_the_same_x, test_tracks.py::test_boxes_above_and_below_apart, test_tracks.py::test_boxes_at_the_cell_ends, test_tracks.py::test_box_blocking_two_tracks, test_tracks.py::test_cell_away_from_the_origin, test_tracks.py::test_empty_cell_all_inner_tracks_free, test_tracks.py::test_kit_xor2_1_all_tracks_free, test_tracks.py::test_kit_met1_read_from_tech_lef, test_tracks.py::test_kit_met1_garbled_tech_lef, test_tracks.py::test_kit_met1_missing_tech_lef, test_tracks.py::test_kit_met1_fake_good_lef_passes, test_tracks.py::test_met1_tracks_broken_tech_lef, test_tracks.py::test_met1_tracks_bad_gds |
+| met1 tracks in the report | each cell's report row against the tracks found: count, free count, each height and blocked length | lengths within half a printed digit (0.005) | each cell's report; a length exactly 0.005 off either way | the next printed value either way, a height 0.01 off, a free track listed blocked, the free count one off: that one named | test_tracks.py::test_cell_tracks_match_report, test_tracks.py::test_report_row_one_track_off_is_caught, test_tracks.py::test_report_tracks_parser |
+| Device widths a drawing holds (`misfit`, `parts.checked`) | each device from the kit's minimum channel width (difftap.2, 0.42) to the cell's WIDTH_MAX; af_xnx2_1's X strip two licons wide | both ends held | every WIDTH_MAX and the smallest widths drawn and DRC-clean; each device alone at 0.42; XP1 or XP2 at 0.63 | each device alone one grid step over its WIDTH_MAX or under 0.42 is refused by misfit() and by the drawing; XP1 and XP2 both 0.625 | test_drawing.py::test_one_step_past_a_maximum_is_refused, test_drawing.py::test_one_step_under_the_minimum_is_refused, test_drawing.py::test_one_step_under_the_x_strip_rule_is_refused, test_drawing.py::test_chosen_sizing_is_drawn, test_drawing.py::test_drawn_clean_at_every_maximum |
+| Drawing geometry (`cells/draw.py`, `cells/row.py`, `cells/parts.py`) | coordinates on the 5 nm grid, Manhattan wires, no empty rectangle; a cell whole sites wide; the raised nsdm over n diffusion psd.2 from the edge; two licons on a strip from 0.63 | as stated | 0.500 on the grid; a rectangle one grid step wide; 10 sites; an implant exactly psd.2 from either edge; 0.63 takes two licons | 0.501 off the grid; a diagonal wire; an empty rectangle; a width 5 nm off whole sites; an island one step nearer the edge; 0.625 takes one licon; fit_sites takes one more site 5 nm past one | test_tech.py::test_wire_is_manhattan_on_grid, test_drawing.py::test_rectangle_one_grid_step_drawn_empty_refused, test_drawing.py::test_cell_width_whole_sites_one_step_off_refused, test_drawing.py::test_fit_sites_rounds_up_one_step_past_a_site, test_drawing.py::test_n_diffusion_at_the_edge_limit_and_one_step_past, test_drawing.py::test_two_licons_from_the_two_licon_width_one_step_under_one |
+| Rule table (`tech/rules.csv`, `tech/rules.py`) | every minimum is the kit's (read by rule name from the kit's periphery rules); drawn = minimum + margin, margin at least 0 | equal; margin >= 0 | the table; a rule drawn at its minimum (margin 0) | poly.2 one grid step under or over the kit's, named alone; li.3 drawn one step under its minimum; m1.1 drawn one step off min + margin either way | test_tech.py::test_minima_are_the_kits, test_tech.py::test_a_minimum_one_step_off_the_kits_is_caught, test_tech.py::test_drawn_is_minimum_plus_margin, test_tech.py::test_drawn_at_the_minimum_passes_one_step_under_fails, test_tech.py::test_drawn_one_step_off_min_plus_margin_is_caught, test_tech.py::test_cross_sections_follow_the_tables |
+| Layer map (`tech/layers.py`) | each drawing layer's layer/datatype is one the kit's layer table gives that name | equal | the 15 drawing layers | li1 one layer number or one datatype off either way: li1 alone named | test_tech.py::test_layer_numbers_are_the_kits, test_tech.py::test_a_layer_one_number_off_is_caught |
+| Verilog model (`views/logic.read_model`) | Icarus compiles the model; every input state simulated; every output 0 or 1 at every state; single-bit inputs and outputs; functions and senses equal the kit Liberty's on the kit's own cells | as stated | both cells' models; the kit's xor2_1, xnor2_1, mux2_1, fa_1, buf_1, inv_1, conb_1 | a syntax error; a missing submodule or module; an output z, or x at one state of four; a one-bit bus; an inout; a bench that ends after one state of four; a missing file; a Liberty function naming an unknown pin or unbalanced | test_logic.py::test_bad_model, test_logic.py::test_xnx2_model, test_logic.py::test_xnx2_against_kit, test_logic.py::test_kit_cell, test_logic.py::test_kit_style_constant_and_one_literal, test_logic.py::test_kit_unknown_cell, test_logic.py::test_eval_function, test_logic.py::test_eval_function_bad, test_signoff.py::test_expectations_come_from_the_verilog_model |
+| Datasheet corners row (`signoff.datasheet_corners`) | each corner listed is one ngspice runs, at the bench's own temperature and supply, listed once | equal | the five corners; a row of two | 26 C or 24 C for 25; 1.61 V or 1.59 V for 1.60; an unknown or misspelt corner; one listed twice; a malformed or missing row: one line naming the datasheet, the sign-off exits 2 and writes no results | test_signoff.py::test_datasheet_lists_the_five_corners, test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists, test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, test_signoff.py::test_unknown_datasheet_corner_stops_signoff |
+| Datasheet swing-margin row (`signoff.swing_margin_mv`) | a number of mV | a number followed by mV | 90 mV, 45.5 mV, 0.5mV | 1.2.3 mV, 90 V, -5 mV, no unit, no number, an empty or missing row, a missing datasheet: one line naming the datasheet | test_signoff.py::test_swing_margin_row_read, test_signoff.py::test_bad_swing_margin_row_is_a_one_line_error, test_signoff.py::test_missing_datasheet_is_a_one_line_error, test_signoff.py::test_datasheet_states_the_swing_margin |
+| Datasheet Size and Transistors rows | sites, width, height and area as drawn; the device count, L and each W as the hand schematic (held to the layout by LVS) and the cell's widths | equal | each cell's datasheet | each of sites, width, height, area, count, L and one W one grid step (a count: one) up or down: that one alone named | test_signoff.py::test_datasheet_states_the_drawn_size_and_widths, test_signoff.py::test_datasheet_size_row_one_step_off_is_caught |
+| Kit present (`tools.pdk_root`, `signoff.preflight`) | $PDK_ROOT/$PDK holds the kit before any check runs | present | the kit on this machine | PDK=nokit, or PDK_ROOT at a folder without the kit: `afslice signoff` exits 2, one stderr line naming the kit folder and cause, nothing written | test_kit_names.py::test_unknown_kit_is_one_line_exit_2_and_writes_nothing, test_signoff.py::test_missing_kit_is_one_line_and_touches_nothing |
+| Kits named in the project | every token shaped as a process name (letters and a technology node number) in the project's files has a stem present on this machine (a kit under $PDK_ROOT, a library, a flow platform) or is one of the project's flow designs; the kit's own copied documents aside | none foreign | every file of the project; every name on the machine | a name built at run time from nokit and a node; the machine's letters with another node | test_kit_names.py::test_the_shape_finds_a_made_up_kit_and_passes_the_kits_here, test_kit_names.py::test_no_file_names_a_kit_that_is_not_here |
+| Tool runs (`tools.run`) and the sign-off's exit | a tool's exit code; the command's exit code and results file | exit 0; a failing check exits 1, a tool error 2 | a tool exiting 0 | exit 1 or 3: one line naming the log, code and first error line; a tool missing from PATH is its own error naming no kit; a failing check exits 1 and is recorded; a tool error exits 2 and keeps the last results; an unknown cell is one line | test_kit_names.py::test_a_tool_exit_code_other_than_0_fails_naming_its_log, test_kit_names.py::test_a_missing_tool_is_its_own_one_line_error, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check, test_signoff.py::test_tool_failure_keeps_earlier_results, test_signoff.py::test_unknown_cell_is_one_line_error |
