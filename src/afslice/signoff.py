@@ -171,9 +171,13 @@ def extracted(cell, gds, parasitics=False):
 
 
 def check_lvs(cell, gds):
+    """netgen's verdict, and every device drawn at exactly the schematic's W and L (netgen
+    lets them differ by 1 %)."""
     p = paths(cell)
-    r = netgen.lvs(extracted(cell, gds), cell, p["schematic"], cell, p["build"] / "lvs")
-    return [Check("lvs", r.match, "match" if r.match else "; ".join(r.problems)[:200])]
+    ext = extracted(cell, gds)
+    r = netgen.lvs(ext, cell, p["schematic"], cell, p["build"] / "lvs")
+    problems = r.problems + netgen.size_differences(ext, p["schematic"], cell)
+    return [Check("lvs", not problems, "match" if not problems else "; ".join(problems)[:200])]
 
 
 def check_contacts(cell, gds):

@@ -16,6 +16,7 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 | DRC counts (`tools/magic.drc`, `tools/klayout_drc.count_lyrdb`) | Magic's error boxes from `drc listall why`, summed per reason; the deck's `<item>` entries per category | 0 is clean | Magic's real output with every reason removed; the deck's real report with every item removed | one box of one reason, or one item of one category, is 1 error and not clean; a reason listed twice is summed; Magic stopping before its end marker, a missing cell or an unreadable report is a one-line error | test_drc_limits.py::test_magic_count_one_box_fails_none_passes, test_drc_limits.py::test_magic_stopped_early_or_no_cell_is_an_error, test_drc_limits.py::test_klayout_count_one_item_fails_none_passes, test_drc_limits.py::test_klayout_unreadable_report_is_an_error |
 | DRC arrangements (`arrange.arrangements`) | cells abut by their prBoundary box; the kit tap is placed, not copied | a prBoundary (or areaid.standardc) box; a readable GDS | every cell arranged (above) | a cell without the box, a corrupt GDS: one-line errors | test_drc_limits.py::test_a_cell_without_its_placement_box_is_an_error, test_signoff.py::test_corrupt_or_missing_gds_names_the_file |
 | LVS device properties (netgen with the kit's setup) | W and L of each device, extracted against the hand schematic | the kit's netgen setup: within 1 % (relative) | one device of ten with W (0.825) or L (0.15) 0.9 % above or below | the same device 1.1 % above or below, for W and for L: property errors alone | test_lvs_limits.py::test_one_device_just_inside_or_past_the_tolerance |
+| LVS device sizes (`tools/netgen.size_differences`, in `signoff.check_lvs`) | the multiset of (model, W, L) of the extracted cell against the hand schematic's, W and L in um (a number in um after its SPICE suffix, the models' scale being 1u; m=K is K devices, nf=N N fingers of W/N): what netgen's 1 % lets through | equal, exactly | each cell as drawn; the schematic written in the kit's form (825000u); the kit's xor2_1 netlist against its own extraction; nf=2 and m=2 against the fingers and copies Magic extracts | each device of each cell alone with W or L one grid step (0.005) up or down, the others as drawn: that device's sizes alone named on each side; through the sign-off on af_xnx2_1, XPI's W 0.830 or 0.820 (netgen alone matches it) and XNF's L 0.155 or 0.145 fail naming the sizes; one copy or finger fewer, one finger 0.005 wider; an expression, no w= or l=, a subcircuit instance, nf=1.5, no such .subckt or a missing file is a one-line error | test_signoff.py::test_lvs_matches_hand_schematic, test_lvs_limits.py::test_one_device_of_many_one_step_off_is_named_alone, test_lvs_limits.py::test_signoff_lvs_fails_on_one_device_one_step_off, test_lvs_limits.py::test_the_same_sizes_in_the_kits_form_are_equal, test_lvs_limits.py::test_a_kit_cells_netlist_equals_its_extraction, test_lvs_limits.py::test_netlist_forms_read_as_their_devices, test_lvs_limits.py::test_unreadable_device_sizes_are_one_line_errors |
 | LVS verdict (`tools/netgen.verdict`) | from netgen's JSON: no bad nets, no bad devices, no property errors, equal pin sets, equal device and net counts, in every circuit; from its text: none of "Netlists do not match", "Property errors were found", "failed pin matching", and "Circuits match uniquely" present | each term clean | netgen's real report on each cell; the same with one side's pins in another order | each term alone on a planted copy of the real report: one bad net, one bad device, one property error, one pin renamed or missing, one device or net more or fewer, each failure line, the unique match line gone, one subcircuit's pins; a missing or unreadable report is a one-line error; real faults: a contact removed, a net cut, a pin on an inner node, select and data swapped in layout or schematic, a schematic without the feedback pair | test_signoff.py::test_lvs_matches_hand_schematic, test_lvs_limits.py::test_real_report_has_several_circuits, test_lvs_limits.py::test_the_good_report_and_its_pins_reordered_match, test_lvs_limits.py::test_each_term_alone_fails, test_lvs_limits.py::test_a_missing_report_is_an_error, test_lvs_limits.py::test_an_unreadable_json_report_is_a_one_line_error, test_lvs_limits.py::test_a_missing_netlist_is_an_error, test_faults.py::test_only_contact_removed_fails_lvs, test_faults.py::test_inner_net_cut_fails_lvs, test_faults.py::test_pin_on_inner_node_fails_lvs, test_faults.py::test_mux_select_and_data_swapped_in_layout_fails_lvs_and_bench, test_faults.py::test_mux_select_and_data_swapped_in_schematic_fails_lvs_and_bench, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check |
 | Single contacts (`qa/contacts.py`, `signoff.check_contacts`) | conductor pairs joined by exactly one cut, against the committed report | equal to the report, row for row | each cell as drawn; a pair with two cuts is not listed, with one it is | one row of the report moved 5 nm; one cut of a doubled landing removed (one single contact more, the new row named); a pair with no cut is not listed; a missing report is an error | test_signoff.py::test_single_contacts_match_committed_report, test_qa.py::test_single_contacts_synthetic, test_qa.py::test_single_contacts_one_cut_listed_none_not, test_qa.py::test_single_contacts_kit_xor2, test_qa.py::test_report_written_atomically, test_qa.py::test_contacts_report_one_location_one_step_off_fails, test_qa.py::test_one_cut_of_a_doubled_contact_removed_fails |
 | LEF regeneration (`views/lef.lef_matches`) | each cell's MACRO regenerated from the layout against the committed library LEF: attributes, pins, directions, merged geometry per layer, text | equal (geometry by XOR of merged areas; text byte for byte) | the committed LEF; the macro inside a library holding other macros | one pin's rectangle (A, B, X, XN on li1; A on met1) moved 5 nm left, right, down or up: that pin alone named; SIZE 5 nm wider, narrower, taller or shorter; an OBS rectangle 0.02 shorter; a formatting difference; a library without the macro | test_signoff.py::test_committed_lef_matches_layout, test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_the_size_one_grid_step_off_fails_the_lef_check, test_lef.py::test_lef_matches_detects_change, test_lef.py::test_our_lef_matches_fresh, test_lef.py::test_library_macro_compared_alone, test_faults.py::test_lef_pin_moved_off_its_shape_fails |
