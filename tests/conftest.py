@@ -1,12 +1,16 @@
 """Shared fixtures. A test that finds no process kit skips as `nokit`, the only skip."""
-import os
-from pathlib import Path
-
 import pytest
 
 
 def have_kit():
-    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech").is_dir()
+    """The kit the project's tools would use ($PDK_ROOT/$PDK, as afslice.tools.pdk_root
+    finds it) is there: with PDK=nokit the suite skips as `nokit`, not errors."""
+    from afslice.tools import ToolError, pdk_root
+    try:
+        pdk_root()
+    except ToolError:
+        return False
+    return True
 
 
 @pytest.fixture(scope="session")

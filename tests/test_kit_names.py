@@ -1,5 +1,6 @@
 """Only the processes on this machine: an unknown kit (`nokit`) is one error line from the
-command, and no file of the project names a process or kit that is not here.
+command and a skip (`nokit`) in the suite, and no file of the project names a process or kit
+that is not here.
 
 A process or kit name has a shape: letters followed by a technology node's number (the
 node numbers are a set below), as the kits under $PDK_ROOT and the flow's platforms are
@@ -143,6 +144,45 @@ def test_unknown_kit_is_one_line_exit_2_and_writes_nothing(tmp_path, env):
     assert p.stderr == f"afslice: {missing}: process kit not found (set PDK_ROOT and PDK)\n"
     assert _tree(build) == before
     assert list(cwd.iterdir()) == [] and list(empty.iterdir()) == []
+
+
+# ---- the suite's own test for the kit: the tools' ------------------------------------
+
+def _without_kit(monkeypatch, tmp_path, env):
+    if env == "PDK":
+        monkeypatch.setenv("PDK", "nokit")
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+@pytest.mark.parametrize("env", ["PDK", "PDK_ROOT"])
+def test_have_kit_agrees_with_the_tools(monkeypatch, tmp_path, env):
+    """conftest's have_kit() is False exactly where the tools' pdk_root() finds no kit:
+    PDK=nokit, or PDK_ROOT at a folder holding none."""
+    from conftest import have_kit
+    from afslice.tools import ToolError, pdk_root
+    _without_kit(monkeypatch, tmp_path, env)
+    assert have_kit() is False
+    with pytest.raises(ToolError, match="process kit not found"):
+        pdk_root()
+
+
+def test_have_kit_finds_the_kit_here(kit):
+    from conftest import have_kit
+    from afslice.tools import pdk_root
+    assert have_kit() is True and (pdk_root() / "libs.tech").is_dir()
+
+
+@pytest.mark.parametrize("env", ["PDK", "PDK_ROOT"])
+def test_a_test_needing_the_kit_skips_as_nokit_without_it(kit, tmp_path, env):
+    """pytest run on the test above, which takes the kit fixture and passes here, with
+    PDK=nokit or PDK_ROOT at an empty folder: it is skipped as `nokit`, no error."""
+    run_env = dict(os.environ, **({"PDK": "nokit"} if env == "PDK" else {"PDK_ROOT": str(tmp_path)}))
+    test = "tests/test_kit_names.py::test_have_kit_finds_the_kit_here"
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rs", "-p", "no:cacheprovider", test],
+                       cwd=ROOT, env=run_env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:]
+    assert re.search(r"SKIPPED \[1\] .*: nokit$", p.stdout, re.M) and "1 skipped" in p.stdout, p.stdout
 
 
 # ---- a missing tool is its own error, not a kit's --------------------------------------

@@ -34,6 +34,6 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 | Datasheet corners row (`signoff.datasheet_corners`) | each corner listed is one ngspice runs, at the bench's own temperature and supply, listed once | equal | the five corners; a row of two | 26 C or 24 C for 25; 1.61 V or 1.59 V for 1.60; an unknown or misspelt corner; one listed twice; a malformed or missing row: one line naming the datasheet, the sign-off exits 2 and writes no results | test_signoff.py::test_datasheet_lists_the_five_corners, test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists, test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, test_signoff.py::test_unknown_datasheet_corner_stops_signoff |
 | Datasheet swing-margin row (`signoff.swing_margin_mv`) | a number of mV | a number followed by mV | 90 mV, 45.5 mV, 0.5mV | 1.2.3 mV, 90 V, -5 mV, no unit, no number, an empty or missing row, a missing datasheet: one line naming the datasheet | test_signoff.py::test_swing_margin_row_read, test_signoff.py::test_bad_swing_margin_row_is_a_one_line_error, test_signoff.py::test_missing_datasheet_is_a_one_line_error, test_signoff.py::test_datasheet_states_the_swing_margin |
 | Datasheet Size and Transistors rows | sites, width, height and area as drawn; the device count, L and each W as the hand schematic (held to the layout by LVS) and the cell's widths | equal | each cell's datasheet | each of sites, width, height, area, count, L and one W one grid step (a count: one) up or down: that one alone named | test_signoff.py::test_datasheet_states_the_drawn_size_and_widths, test_signoff.py::test_datasheet_size_row_one_step_off_is_caught |
-| Kit present (`tools.pdk_root`, `signoff.preflight`) | $PDK_ROOT/$PDK holds the kit before any check runs | present | the kit on this machine | PDK=nokit, or PDK_ROOT at a folder without the kit: `afslice signoff` exits 2, one stderr line naming the kit folder and cause, nothing written | test_kit_names.py::test_unknown_kit_is_one_line_exit_2_and_writes_nothing, test_signoff.py::test_missing_kit_is_one_line_and_touches_nothing |
+| Kit present (`tools.pdk_root`, `signoff.preflight`, the tests' `have_kit`) | $PDK_ROOT/$PDK holds the kit before any check runs; the tests ask the same question | present | the kit on this machine: `have_kit()` is true | PDK=nokit, or PDK_ROOT at a folder without the kit: `afslice signoff` exits 2, one stderr line naming the kit folder and cause, nothing written; `have_kit()` is false and a test taking the kit skips as `nokit` | test_kit_names.py::test_unknown_kit_is_one_line_exit_2_and_writes_nothing, test_signoff.py::test_missing_kit_is_one_line_and_touches_nothing, test_kit_names.py::test_have_kit_agrees_with_the_tools, test_kit_names.py::test_have_kit_finds_the_kit_here, test_kit_names.py::test_a_test_needing_the_kit_skips_as_nokit_without_it |
 | Kits named in the project | every token shaped as a process name (letters and a technology node number) in the project's files has a stem present on this machine (a kit under $PDK_ROOT, a library, a flow platform) or is one of the project's flow designs; the kit's own copied documents aside | none foreign | every file of the project; every name on the machine | a name built at run time from nokit and a node; the machine's letters with another node | test_kit_names.py::test_the_shape_finds_a_made_up_kit_and_passes_the_kits_here, test_kit_names.py::test_no_file_names_a_kit_that_is_not_here |
 | Tool runs (`tools.run`) and the sign-off's exit | a tool's exit code; the command's exit code and results file | exit 0; a failing check exits 1, a tool error 2 | a tool exiting 0 | exit 1 or 3: one line naming the log, code and first error line; a tool missing from PATH is its own error naming no kit; a failing check exits 1 and is recorded; a tool error exits 2 and keeps the last results; an unknown cell is one line | test_kit_names.py::test_a_tool_exit_code_other_than_0_fails_naming_its_log, test_kit_names.py::test_a_missing_tool_is_its_own_one_line_error, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check, test_signoff.py::test_tool_failure_keeps_earlier_results, test_signoff.py::test_unknown_cell_is_one_line_error |
