@@ -244,26 +244,55 @@ def test_klayout_unreadable_report_is_an_error(tmp_path):
 
 # ---- the verdict over the four checks: one item of four one error past ------------------
 
-@pytest.mark.parametrize("bad", [None] + CHECKS)
-def test_one_error_in_one_check_fails_that_check_alone(monkeypatch, tmp_path, bad):
-    """Tool results planted per (tool, arrangement): all 0 passes every check; 1 error in
-    one of the four fails that check alone, with its count and rule in its line."""
+def planted_checks(monkeypatch, tmp_path, errors):
+    """signoff.check_drc with each tool's result planted: ERRORS(check name) gives the
+    errors per rule of that check (tool and arrangement); no tool runs."""
     monkeypatch.setattr(so, "paths", lambda cell: {"build": tmp_path})
     monkeypatch.setattr(so, "arrangements", lambda gds, cell, out: (
         tmp_path / f"{cell}_tapped.gds", tmp_path / f"{cell}_array.gds"))
 
     def fake(tool):
         def run(gds, top, rundir):
-            one = bad == f"drc.{tool}.{top.rsplit('_', 1)[1]}"
-            return DrcResult(tool, 1 if one else 0, {"li.3": 1} if one else {})
+            by_rule = errors(f"drc.{tool}.{top.rsplit('_', 1)[1]}")
+            return DrcResult(tool, sum(by_rule.values()), by_rule)
         return run
     monkeypatch.setattr(magic, "drc", fake("magic"))
     monkeypatch.setattr(klayout_drc, "drc", fake("klayout"))
-    checks = so.check_drc(CELL, tmp_path / "cell.gds")
+    return so.check_drc(CELL, tmp_path / "cell.gds")
+
+
+@pytest.mark.parametrize("bad", [None] + CHECKS)
+def test_one_error_in_one_check_fails_that_check_alone(monkeypatch, tmp_path, bad):
+    """Tool results planted per (tool, arrangement): all 0 passes every check; 1 error in
+    one of the four fails that check alone, with its count and rule in its line."""
+    checks = planted_checks(monkeypatch, tmp_path, lambda check: {"li.3": 1} if check == bad else {})
     assert sorted(c.name for c in checks) == sorted(CHECKS)
     assert [c.name for c in checks if not c.ok] == ([bad] if bad else [])
     for c in checks:
         assert c.figure == ("1 errors (li.3: 1)" if c.name == bad else "0 errors")
+
+
+# (errors per rule in one check, the line's rules): the three with the most errors, ties by
+# name. The line listed the first three by name before: the first three cases differ from that
+WORST = {
+    "most first": ({"a.1": 1, "z.9": 7, "m.5": 3, "b.2": 2}, "z.9: 7, m.5: 3, b.2: 2"),
+    "a fourth one error fewer": ({"x.1": 3, "y.2": 3, "z.3": 3, "a.0": 2}, "x.1: 3, y.2: 3, z.3: 3"),
+    "ties by name": ({"d.4": 4, "b.2": 4, "c.3": 2, "a.1": 2}, "b.2: 4, d.4: 4, a.1: 2"),
+    "a fourth as many, first by name": ({"x.1": 3, "y.2": 3, "z.3": 3, "a.0": 3}, "a.0: 3, x.1: 3, y.2: 3"),
+    "one rule": ({"li.3": 1}, "li.3: 1"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WORST))
+def test_the_line_lists_the_rules_with_the_most_errors(monkeypatch, tmp_path, case):
+    """The errors of one check of four planted per rule, the others clean: its line gives the
+    total and the three rules with the most errors, ties by name; the others say 0 errors."""
+    by_rule, listed = WORST[case]
+    checks = planted_checks(monkeypatch, tmp_path,
+                            lambda check: dict(by_rule) if check == "drc.klayout.array" else {})
+    figures = {c.name: c.figure for c in checks}
+    assert figures == {**{c: "0 errors" for c in CHECKS},
+                       "drc.klayout.array": f"{sum(by_rule.values())} errors ({listed})"}
 
 
 def test_a_cell_without_its_placement_box_is_an_error(kit, tmp_path):

@@ -154,7 +154,9 @@ def _drc_parts(cell, gds):
     def one(tool, run, arr):
         kind = arr.stem.rsplit("_", 1)[1]
         r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
-        worst = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())[:3])
+        # the three rules with the most errors (ties by name): what the fix should start with
+        most = sorted(r.by_rule.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
+        worst = ", ".join(f"{k}: {v}" for k, v in most)
         return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors" + (f" ({worst})" if worst else ""))]
     return [functools.partial(one, tool, run, arr)
             for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc))
