@@ -96,9 +96,9 @@ def _datasheet_row(cell, name, example):
 def swing_margin_mv(cell):
     """The swing margin the cell's datasheet promises, in mV."""
     ds, text = _datasheet_row(cell, "Swing margin", "N mV")
-    m = re.fullmatch(r"([0-9.]+)\s*mV", text)
+    m = re.fullmatch(r"(\d+(?:\.\d+)?)\s*mV", text)
     if not m:
-        raise ToolError(f"{ds}: no '| Swing margin | N mV' row")
+        raise ToolError(f"{ds}: swing margin {text!r} is not 'N mV'")
     return float(m.group(1))
 
 
@@ -154,7 +154,9 @@ def _drc_parts(cell, gds):
     def one(tool, run, arr):
         kind = arr.stem.rsplit("_", 1)[1]
         r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
-        worst = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())[:3])
+        # the three rules with the most errors (ties by name): what the fix should start with
+        most = sorted(r.by_rule.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
+        worst = ", ".join(f"{k}: {v}" for k, v in most)
         return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors" + (f" ({worst})" if worst else ""))]
     return [functools.partial(one, tool, run, arr)
             for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc))
@@ -171,9 +173,13 @@ def extracted(cell, gds, parasitics=False):
 
 
 def check_lvs(cell, gds):
+    """netgen's verdict, and every device drawn at exactly the schematic's W and L (netgen
+    lets them differ by 1 %)."""
     p = paths(cell)
-    r = netgen.lvs(extracted(cell, gds), cell, p["schematic"], cell, p["build"] / "lvs")
-    return [Check("lvs", r.match, "match" if r.match else "; ".join(r.problems)[:200])]
+    ext = extracted(cell, gds)
+    r = netgen.lvs(ext, cell, p["schematic"], cell, p["build"] / "lvs")
+    problems = r.problems + netgen.size_differences(ext, p["schematic"], cell)
+    return [Check("lvs", not problems, "match" if not problems else "; ".join(problems)[:200])]
 
 
 def check_contacts(cell, gds):
