@@ -72,13 +72,28 @@ def simulate(deck, rundir, name="deck"):
     (rundir / ".spiceinit").write_text("set num_threads=1\n")
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
-    out = run(["ngspice", "-b", sp.name], rundir, f"{name}.log")
-    # A .meas that finds no crossing prints "Error: measure NAME ...: out of interval" and
-    # ngspice goes on: that measurement is left out of the result (the caller sees it
-    # missing). Any other error stops the deck and is one.
-    bad = [l for l in out.splitlines()
-           if (re.match(r"\s*(Error|error):", l) and not re.match(r"\s*Error: measure\b", l))
-           or "Simulation interrupted" in l]
+    log = rundir / f"{name}.log"
+    log.unlink(missing_ok=True)          # an earlier run's log must not speak for this one
+    try:
+        out = run(["ngspice", "-b", sp.name], rundir, log.name)
+    except ToolError:
+        # A transient that cannot go on ("Timestep too small", then "run simulation(s)
+        # aborted") exits 1 with memory statistics last: name ngspice's own cause
+        bad = _errors(log.read_text()) if log.is_file() else []
+        if not bad:
+            raise
+    else:
+        bad = _errors(out)
     if bad:
-        raise ToolError(f"{rundir / (name + '.log')}: ngspice: {bad[0].strip()[:200]}")
+        raise ToolError(f"{log}: ngspice: {bad[0]}") from None
     return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+
+
+def _errors(out):
+    """ngspice's error lines in OUT. A .meas that finds no crossing prints "Error: measure
+    NAME ...: out of interval" and ngspice goes on: that measurement is left out of the
+    result (the caller sees it missing), not an error. Any other error stops the deck."""
+    return [l.strip()[:200] for l in out.splitlines()
+            if (re.match(r"\s*(Error|error):", l) and not re.match(r"\s*Error: measure\b", l))
+            or "Simulation interrupted" in l or "Timestep too small" in l
+            or "simulation(s) aborted" in l]
