@@ -121,3 +121,66 @@ def test_every_source_edge_is_50_ps_in_a_long_deck(kit, tmp_path):
     # each of the 56 transitions moves one to three inputs: every input's ramps counted
     seq = tb.sequence(3)
     assert ramps == sum(bin(a ^ b).count("1") for a, b in zip(seq, seq[1:])) * 2
+
+
+def test_kit_pair_takes_the_slower_delay_whichever_cell_comes_first():
+    """The slower cell listed second (a pair that took its first cell's delay would pass
+    the case above); one cell alone is its own figures."""
+    from types import SimpleNamespace as R
+    from afslice.bench.kitcells import Pair
+    fast = R(worst_delay=129.5e-12, power=5.84e-6, input_power=5.16e-6)
+    slow = R(worst_delay=154.5e-12, power=6.05e-6, input_power=4.96e-6)
+    p = Pair.of([("xnor", None, fast), ("xor", None, slow)])
+    assert p.delay == slow.worst_delay
+    one = Pair.of([("xor", None, slow)])
+    assert (one.delay, one.power, one.input_power) == (slow.worst_delay, slow.power, slow.input_power)
+
+
+def _meas(delay=100e-12):
+    """Measurements of bench copy 1 as ngspice would print them for af_xnx2_1: every
+    output at its rail, every delay DELAY."""
+    seq, ins = tb.sequence(2), ("A", "B")
+    m = {"i_dut_1": -1e-6, "i_drv_1": -3e-6, "i_drv_0": -2e-6}
+    for j, st in enumerate(seq):
+        bits = tb._bits(st, ins)
+        for o, f in XNX.items():
+            m[f"v_{j}_{o.lower()}_1"] = 1.8 * f(bits["A"], bits["B"])
+    for j in range(1, len(seq)):
+        a, b = tb._bits(seq[j - 1], ins), tb._bits(seq[j], ins)
+        for p in ins:
+            for o, f in XNX.items():
+                if a[p] != b[p] and f(a["A"], a["B"]) != f(b["A"], b["B"]):
+                    m[f"d_{j}_{p.lower()}_{o.lower()}_1"] = delay
+    return m
+
+
+def test_a_delay_must_be_measured_and_positive():
+    """A delay ngspice measured at 1 fs is a delay; at 0 or -1 fs (the output crossed before
+    its input: a measurement of the wrong edge) or not measured, the arc is missing and
+    the result not functional, whichever one arc of the 16 it is, the others intact."""
+    meas = _meas()
+    r = tb._result(meas, 1, "af_xnx2_1", "tt", 1.8, ("A", "B"), XNX, "log")
+    assert r.functional and r.passes(0.05) and not r.missing
+    keys = [k for k in meas if k.startswith("d_")]
+    assert len(keys) == 16
+    for key in keys:
+        for value, measured in ((1e-15, True), (0.0, False), (-1e-15, False), (None, False)):
+            m = dict(meas)
+            if value is None:
+                del m[key]
+            else:
+                m[key] = value
+            r = tb._result(m, 1, "af_xnx2_1", "tt", 1.8, ("A", "B"), XNX, "log")
+            assert r.functional is measured and r.passes(0.05) is measured, (key, value)
+            j, p, o = key.split("_")[1:4]
+            want = [] if measured else [(p.upper(), o.upper())]
+            assert [arc for _, _, arc in r.missing] == want, key
+            assert r.transitions[int(j) - 1].missing == want, key
+
+
+@pytest.mark.parametrize("key", ["i_dut_1", "i_drv_1", "i_drv_0", "v_0_x_1", "v_12_xn_1"])
+def test_a_missing_supply_or_sample_is_an_error_naming_the_log(key):
+    m = _meas()
+    del m[key]
+    with pytest.raises(ToolError, match=r"^bench\.log: ngspice did not (measure|sample) "):
+        tb._result(m, 1, "af_xnx2_1", "tt", 1.8, ("A", "B"), XNX, "bench.log")
