@@ -10,8 +10,9 @@
     over side states, a leakage value x10, a max_capacitance x2 and x0.5, a max_transition
     or default_max_transition changed;
 (c) the gate at its edges: just inside the tolerance passes, just outside fails, above and
-    below, for timing, power, capacitance, leakage, max_capacitance (both of its rules)
-    and max_transition.
+    below, for every entry type (each timing and power table, the input pins' power, each
+    capacitance, leakage and its mean, max_capacitance by both of its rules, max_transition),
+    the entry at fault the only one reported.
 The simulation runs once per session; (b) and (c) judge edited copies of the parsed file.
 """
 import copy
@@ -129,6 +130,17 @@ def _flagged(benched, name, edit):
     lib = copy.deepcopy(lib)
     edit(lib)
     return {m.key for m in _check(lib, corner, cells, results, limit)}
+
+
+_CLEAN = {}
+
+
+def _reported(benched, name, edit):
+    """Keys the checker reports on a copy of the file changed by EDIT beyond those it
+    reports on the file as written (none, test_file_matches_independent_bench holds)."""
+    if name not in _CLEAN:
+        _CLEAN[name] = _flagged(benched, name, lambda lib: None)
+    return _flagged(benched, name, edit) - _CLEAN[name]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -278,24 +290,58 @@ def _regime(kind, sv, scale):
     return "rel" if L.allowed(kind, sv, scale) == rel[kind] * abs(sv) else "floor"
 
 
-@pytest.mark.parametrize("name", NAMES)
-@pytest.mark.parametrize("kind", ["time", "power", "cap", "leak"])
-def test_tolerance_edges(benched, name, kind):
-    """For the first checked figure of KIND in each regime of its tolerance (relative,
-    floor) that the file has: sim +- 0.99 x allowed passes, sim +- 1.01 x allowed fails."""
-    ok = _passing(benched, name)
-    first = {}
-    for k, (kd, _, sv, scale) in ok.items():
-        if kd == kind:
-            first.setdefault(_regime(kind, sv, scale), (k, sv, scale))
-    assert first
-    for key, sv, scale in first.values():
-        a = L.allowed(kind, sv, scale)
-        for sign in (1, -1):
-            for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
-                val = sv + sign * frac * a
-                flagged = key in _flagged(benched, name, lambda lib: L.set_value(lib, key, val))
-                assert flagged == fails, (key, sv, val, a)
+# Every entry type the files carry: the gate (its kind's tolerance) is the same for the
+# types of a kind, the figures are not (a checker that skipped fall tables, or took the
+# input pins' power for the outputs', would pass a test of one type per kind).
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+           "fall_power", "input rise_power", "input fall_power", "rise_capacitance",
+           "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power")
+
+
+def _entry(key):
+    """The Liberty entry type a checked figure's KEY names."""
+    kind = key[0]
+    if kind == "timing":
+        return key[5]
+    if kind == "power":
+        return key[4]
+    if kind == "inpower":
+        return f"input {key[3]}"
+    if kind == "cap":
+        return key[3]
+    if kind == "leak":
+        return "cell_leakage_power" if key[2] == "mean" else "leakage_power"
+    if kind == "maxtrans":
+        return "default_max_transition" if key[1] == "library" else "max_transition"
+    return "max_capacitance"
+
+
+@pytest.mark.parametrize("entry", ENTRIES)
+def test_tolerance_edges(benched, entry):
+    """Each entry type, in every corner file and every cell that has it, in each regime
+    of its tolerance (relative, floor) that the cell has: its first checked figure moved
+    from the re-simulated value by 0.99 x the allowed difference passes, by 1.01 x fails
+    (power, 5 %: 4.95 % passes, 5.05 % fails), above and below. Each file is judged on its
+    own, so a fault in one figure of one cell of one corner is reported as that figure
+    alone: the cell's other figures, the file's other cells and the other corners stay
+    clean."""
+    seen = set()
+    for name in NAMES:
+        first = {}
+        for k, (kind, _, sv, scale) in _passing(benched, name).items():
+            if _entry(k) == entry:
+                first.setdefault((k[1], _regime(kind, sv, scale)), (k, kind, sv, scale))
+        for (cell, regime), (key, kind, sv, scale) in first.items():
+            a = L.allowed(kind, sv, scale)
+            for sign in (1, -1):
+                for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                    val = sv + sign * frac * a
+                    got = _reported(benched, name, lambda lib: L.set_value(lib, key, val))
+                    assert got == ({key} if fails else set()), (key, sv, val, a)
+            seen.add((name, cell))
+    # every file has the type (the input pins' power: the cells with an input event that
+    # moves no output)
+    assert {n for n, _ in seen} == set(NAMES), (entry, seen)
 
 
 def _load_at(pts, t):
@@ -324,7 +370,8 @@ def test_max_capacitance_edges(benched):
     worst transition is the limit +- 0.99 x the tolerance passes, +- 1.01 x fails. At the
     largest load (the output's tables edited to end at that max_capacitance): limit +
     0.99 x tol passes, + 1.01 x fails, and limit - 1.01 x tol passes (the rule is one-sided
-    there). Each regime and side is met in some file."""
+    there). Each regime and side is met in some file; the output at fault is the only
+    figure reported (the cell's other output, the other cell, the other corners clean)."""
     seen = set()
     for name in NAMES:
         lib, *_, limit = _get(benched, name)
@@ -337,17 +384,17 @@ def test_max_capacitance_edges(benched):
                     if not pts[0][0] < m2 < pts[-1][0]:
                         continue                 # off the simulated curve
                     if m2 < i2[-1] - L.SAME_LOAD:
-                        hit = key in _flagged(benched, name,
-                                              lambda lib: L.set_value(lib, key, m2))
-                        assert hit == outside, (name, key, m2, sign, frac)
+                        got = _reported(benched, name, lambda lib: L.set_value(lib, key, m2))
+                        assert got == ({key} if outside else set()), (name, key, m2, sign, frac)
                         seen.add(("below largest", sign))
                     if m2 > i2[-2] + L.SAME_LOAD:   # the edited index still rises
 
                         def edit(lib):
                             _end_table_at(lib, c, o, m2)
                             L.set_value(lib, key, m2)
-                        hit = key in _flagged(benched, name, edit)
-                        assert hit == (outside and sign > 0), (name, key, m2, sign, frac)
+                        got = _reported(benched, name, edit)
+                        assert got == ({key} if outside and sign > 0 else set()), \
+                            (name, key, m2, sign, frac)
                         seen.add(("largest", sign))
     assert seen == {(r, s) for r in ("below largest", "largest") for s in (1, -1)}, seen
 
@@ -356,7 +403,8 @@ def test_largest_load_edges(benched):
     """'max_capacitance is the table's largest load' holds within SAME_LOAD (the files' 10
     decimals): on an output whose curve stays below the limit there, largest +- 0.99 x
     SAME_LOAD passes; largest + 1.01 x fails (past the table), largest - 1.01 x fails (now
-    it must be where the transition reaches the limit, which it is not)."""
+    it must be where the transition reaches the limit, which it is not); that output
+    alone is reported."""
     tried = 0
     for name in NAMES:
         lib, *_, limit = _get(benched, name)
@@ -367,8 +415,8 @@ def test_largest_load_edges(benched):
             for sign in (1, -1):
                 for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
                     val = i2[-1] + sign * frac * L.SAME_LOAD
-                    hit = key in _flagged(benched, name, lambda lib: L.set_value(lib, key, val))
-                    assert hit == fails, (name, key, val)
+                    got = _reported(benched, name, lambda lib: L.set_value(lib, key, val))
+                    assert got == ({key} if fails else set()), (name, key, val)
             tried += 1
     assert tried, "no output whose max_capacitance is the table's largest load"
 
@@ -406,16 +454,15 @@ def test_bend_gate_edges():
 @pytest.mark.parametrize("name", NAMES)
 def test_max_transition_edges(benched, name):
     """max_transition is the kit's value as written: +- 0.99 x SAME_LIMIT passes, +- 1.01 x
-    fails, on the library default and on each pin."""
+    fails, on the library default and on each pin, that one alone reported."""
     ok = _passing(benched, name)
     for key in [k for k in ok if k[0] == "maxtrans"]:
         fv = ok[key][1]
         for sign in (1, -1):
             for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
                 val = fv + sign * frac * L.SAME_LIMIT
-                assert (key in _flagged(benched, name,
-                                        lambda lib: L.set_value(lib, key, val))) == fails, \
-                    (key, val)
+                got = _reported(benched, name, lambda lib: L.set_value(lib, key, val))
+                assert got == ({key} if fails else set()), (key, val)
 
 
 @pytest.mark.parametrize("kind,sim,scale,limit", [
