@@ -4,10 +4,13 @@ regeneration that reproduces them, the Verilog view's delays taken from tt, and 
 characteriser's own rules (max_capacitance, the internal-energy split, the re-run check)
 tested at their limits. The figures themselves are re-simulated by a separate bench in
 test_lib_independent.py."""
+import copy
+import dataclasses
 import os
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -120,7 +123,8 @@ def test_verilog_delays_come_from_tt(cell):
 
 def test_verilog_delay_check_limits(tmp_path):
     """A delay 0.4 ps off the file passes and 0.6 ps off fails, above and below, rise and
-    fall; a missing path fails."""
+    fall, on one path while the others are as written; a missing path fails, and so does
+    one the file has no arc for."""
     cell = NAMES[0]
     src = signoff.paths(cell)["verilog"]
     want = verilog.delays(LIBS["tt"], cell)
@@ -135,6 +139,10 @@ def test_verilog_delay_check_limits(tmp_path):
     v = tmp_path / "missing.v"
     v.write_text(re.sub(rf"\s*\({rel} => {o}\) = \([^)]*\);", "", src.read_text()))
     assert _specify_mismatches(v, LIBS["tt"], cell)
+    v = tmp_path / "extra.v"
+    v.write_text(re.sub(rf"(\({rel} => {o}\) = \([^)]*\);)", rf"\1\n        ({rel} => Q) = (0.1, 0.1);",
+                        src.read_text()))
+    assert _specify_mismatches(v, LIBS["tt"], cell) == [f"{(rel, 'Q')}: extra"]
 
 
 def test_verilog_view_compiles_with_its_delays(tmp_path):
@@ -182,6 +190,39 @@ def test_max_capacitance_rule():
     assert _data(at).max_capacitance("X") == pytest.approx(3.0)
 
 
+def test_max_capacitance_rule_takes_the_worst_edge_and_arc():
+    """The rule's one-of-many: every other transition table well inside the limit, one
+    entry of one table just past 1.5 ns at the last load (a hair under it) or just inside
+    it (the last load): the fall_transition of the first arc, and either table of a second
+    arc of the same output; an arc of another output moves nothing."""
+    flat = [[1.0] * 7 for _ in range(7)]
+    for arc in (("X", "A", "positive_unate"), ("X", "B", "negative_unate")):
+        for name in ("rise_transition", "fall_transition"):
+            for value, inside in ((1.5 - 1e-9, True), (1.5 + 1e-6, False)):
+                d = _data([r[:] for r in flat])
+                d.timing.setdefault(("X", "B", "negative_unate"), copy.deepcopy(
+                    d.timing[("X", "A", "positive_unate")]))
+                d.timing[arc][name][char.MID][6] = value
+                got = d.max_capacitance("X")
+                assert (got == 7.0) if inside else (6.999 < got < 7.0), (arc, name, value)
+    d = _data([r[:] for r in flat])
+    d.idx["Y"] = d.idx["X"]
+    d.timing[("Y", "A", "positive_unate")] = copy.deepcopy(d.timing[("X", "A", "positive_unate")])
+    d.timing[("Y", "A", "positive_unate")]["fall_transition"][0][0] = 2.0
+    assert d.max_capacitance("X") == 7.0 and d.max_capacitance("Y") == 1.0
+
+
+def test_one_max_transition_for_the_library():
+    """Every pin carries the kit's one default_max_transition: cells whose indices disagree
+    (by 1 ps) are refused, agreeing ones give it."""
+    def data(limit):
+        return char.CellData("c", "tt", Path("n"), None,
+                             {"X": char.Indices([0.01], [0.001], limit)}, 1.0)
+    assert liberty._limit([data(1.5), data(1.5)]) == 1.5
+    with pytest.raises(ToolError, match="disagree on default_max_transition"):
+        liberty._limit([data(1.5), data(1.501)])
+
+
 def test_internal_energy_split():
     """One output: all of it. n outputs: with only one loaded, the shares of the outputs
     that toggled add up to the event's internal energy exactly."""
@@ -203,22 +244,104 @@ def test_rebench_matches_committed_row(rebenched):
     assert not char.row_mismatches(LIBS["tt"], rebenched)
 
 
-def test_row_check_limits(rebenched, tmp_path):
-    """An entry of the committed row moved 0.9 % passes and 1.1 % fails, up and down; the
-    entry is one where 1 % is more than the 0.5 ps floor."""
-    text = LIBS["tt"].read_text()
-    key = next(k for k, v in rebenched.timing.items())
-    pin, o, sense, name = key[1], key[0], key[2], "cell_rise"
-    old = rebenched.timing[key][name][char.MID][6]
-    assert old * 0.01 > 0.0005
+def _row_moved(d, key, name, j, value):
+    """A copy of the re-simulation D with entry [MID][J] of KEY's table NAME at VALUE."""
+    timing = copy.deepcopy(d.timing)
+    timing[key][name][char.MID][j] = value
+    return dataclasses.replace(d, timing=timing)
+
+
+def test_row_check_limits(rebenched):
+    """row_mismatches, the sign-off's liberty check, at its edges: one entry of the
+    re-simulated middle row off the file's by 0.99 % passes and 1.01 % fails where 1 % is
+    more than 0.5 ps, by 0.49 ps passes and 0.51 ps fails where it is less, above and
+    below, for each of the four timing tables; the entry is the only one reported, with
+    its arc, table and place."""
     tables = liberty.arc_tables(LIBS["tt"])
-    filed = tables[(rebenched.cell, o, pin, sense, name)][2][char.MID][6]
-    for k, f in enumerate((1.009, 0.991, 1.011, 0.989)):
-        d = tmp_path / f"{k}.lib"
-        d.write_text(text.replace(f"{filed:.10f}", f"{filed * f:.10f}"))
-        changed = liberty.arc_tables(d)[(rebenched.cell, o, pin, sense, name)][2][char.MID][6]
-        assert changed == pytest.approx(filed * f)
-        assert bool(char.row_mismatches(d, rebenched)) == (k >= 2), f
+    assert not char.row_mismatches(LIBS["tt"], rebenched)
+    seen = set()
+    for (o, pin, sense), tabs in rebenched.timing.items():
+        for name in liberty.TIMING_TABLES:
+            for j, old in enumerate(tables[(rebenched.cell, o, pin, sense, name)][2][char.MID]):
+                regime = "rel" if 0.01 * abs(old) > 0.0005 else "floor"
+                if (name, regime) in seen:
+                    continue
+                seen.add((name, regime))
+                steps = (0.0099 * abs(old), 0.0101 * abs(old)) if regime == "rel" else (0.00049, 0.00051)
+                for sign in (1, -1):
+                    for step, fails in zip(steps, (False, True)):
+                        d = _row_moved(rebenched, (o, pin, sense), name, j, old + sign * step)
+                        bad = char.row_mismatches(LIBS["tt"], d)
+                        assert len(bad) == fails, (o, pin, sense, name, j, sign, step, bad)
+                        assert all(m.startswith(f"{pin}->{o} {sense} {name}[{char.MID}][{j}]:")
+                                   for m in bad), bad
+    assert {(n, "rel") for n in liberty.TIMING_TABLES} <= seen, seen
+    assert any(r == "floor" for _, r in seen), seen
+
+
+def test_row_check_names_a_table_the_file_lacks(rebenched):
+    """An arc the re-simulation finds and the file has not: one message per table."""
+    (o, pin, sense), tabs = next(iter(rebenched.timing.items()))
+    other = next(x for x in liberty.SENSES if (o, pin, x) not in rebenched.timing)
+    d = dataclasses.replace(rebenched, timing={**rebenched.timing, (o, pin, other): tabs})
+    bad = char.row_mismatches(LIBS["tt"], d)
+    assert sorted(bad) == sorted(f"{LIBS['tt']}: no {n} for {pin}->{o} {other}"
+                                 for n in liberty.TIMING_TABLES)
+
+
+def test_characterisation_must_be_complete(rebenched):
+    """A cell's data is written only when every sense the model has was found and every
+    table entry filled: the re-simulation (row MID alone) is refused for the rows it
+    lacks, with every row filled it is complete, without one sense it is refused."""
+    with pytest.raises(ToolError, match="an event is missing"):
+        char._check_complete(rebenched)
+    full = {k: {n: [list(rows[char.MID]) for _ in rows] for n, rows in tabs.items()}
+            for k, tabs in rebenched.timing.items()}
+    power = {k: {n: [list(rows[char.MID]) for _ in rows] for n, rows in tabs.items()}
+             for k, tabs in rebenched.power.items()}
+    char._check_complete(dataclasses.replace(rebenched, timing=full, power=power))
+    (o, pin, sense) = next(iter(full))
+    less = {k: v for k, v in full.items() if k != (o, pin, sense)}
+    with pytest.raises(ToolError, match=rf"{pin}->{o}: the model has senses .*{sense}"):
+        char._check_complete(dataclasses.replace(rebenched, timing=less, power=power))
+
+
+@pytest.mark.parametrize("term", ["rows", "sta"])
+@pytest.mark.parametrize("bad", char.LIB_CORNERS)
+def test_signoff_liberty_one_corner_failing(kit, monkeypatch, tmp_path, bad, term):
+    """The sign-off's liberty step, one check per corner file, each of two terms: OpenSTA
+    reads the file, and the re-simulated middle row matches it. Planted: every corner's
+    re-simulation as its file has it, but in corner BAD one entry 1.01 % off (rows), or
+    BAD's file naming a port the cell lacks in a function (OpenSTA warns; the tables read
+    as before). That corner's check alone fails, saying which term."""
+    cell = "af_xnx2_1"
+
+    def filed(target, corner, rundir):
+        timing = {}
+        for (c, o, pin, sense, name), (_, _, rows) in liberty.arc_tables(LIBS[corner]).items():
+            if c == cell and name in liberty.TIMING_TABLES:
+                timing.setdefault((o, pin, sense), {})[name] = [list(r) for r in rows]
+        if term == "rows" and corner == bad:
+            row = next(iter(timing.values()))["cell_rise"][char.MID]
+            assert 0.01 * row[6] > 0.0005
+            row[6] *= 1.0101
+        return SimpleNamespace(cell=cell, timing=timing)
+    monkeypatch.setattr(char, "rebench", filed)
+    if term == "sta":
+        name = char.CORNER_NAMES[bad]
+        damaged = tmp_path / LIBS[bad].name
+        text = LIBS[bad].read_text()
+        assert text.count('function : "(A&!B) | (!A&B)";') == 1
+        damaged.write_text(text.replace('function : "(A&!B) | (!A&B)";', 'function : "(A&!B) | (!A&Q)";'))
+        real = liberty.lib_path
+        monkeypatch.setattr(liberty, "lib_path", lambda n: damaged if n == name else real(n))
+    checks = [c for part in signoff._liberty_parts(cell, tmp_path / "unused.spice") for c in part()]
+    assert {c.name: c.ok for c in checks} == {f"liberty.{c}": c != bad for c in char.LIB_CORNERS}
+    (failed,) = [c for c in checks if not c.ok]
+    if term == "rows":
+        assert failed.figure.startswith("OpenSTA reads it; 1 entries differ: ")
+    else:
+        assert failed.figure == f"OpenSTA rejects {LIBS[bad].name}, middle row re-simulated within 1 % or 0.5 ps"
 
 
 # ---------------------------------------------------------------- bad input
@@ -248,45 +371,121 @@ def test_failed_run_leaves_the_libraries(targets, tmp_path, monkeypatch):
     assert {c: p.read_text() for c, p in LIBS.items()} == before
 
 
-def test_regeneration_allowance_limits(monkeypatch):
-    """compare_libs at its edges, each kind above and below: 1 % of the value, or 0.5 ps
-    in a timing table, or 0.05 fJ in an internal-power table; a missing figure fails."""
-    ref = liberty.figures(LIBS["tt"])
-    pick = {}
-    for k, v in ref.items():
-        kind = k[0][-1][0][0] if k[1] == "values" and k[0] else k[1]
-        if kind == "cell_rise" and v > 0.2 and "big_t" not in pick:
-            pick["big_t"] = (k, v)
-        if kind == "cell_rise" and v < 0.049 and "small_t" not in pick:
-            pick["small_t"] = (k, v)
-        if kind == "rise_power" and abs(v) > 0.02 and "big_e" not in pick:
-            pick["big_e"] = (k, v)
-        if kind == "rise_power" and abs(v) < 0.002 and "small_e" not in pick:
-            pick["small_e"] = (k, v)
-        if kind == "value" and "leak" not in pick:
-            pick["leak"] = (k, v)
-    assert set(pick) == {"big_t", "small_t", "big_e", "small_e", "leak"}
+# The regeneration's allowance (liberty.compare_libs: 1 % of the figure, or 0.5 ps in a
+# timing table, 0.05 fJ in an internal-power table) on damaged copies of committed files.
+REGEN_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REGEN_POWER = ("rise_power", "fall_power", "input rise_power", "input fall_power")
+REGEN_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance", "value",
+               "cell_leakage_power", "max_capacitance", "max_transition",
+               "default_max_transition")
+ABS_T, ABS_E = 0.0005, 0.00005          # ns, pJ
 
-    def verdict(key, new):
-        figs = dict(ref)
-        if new is None:
-            del figs[key]
-        else:
-            figs[key] = new
-        monkeypatch.setattr(liberty, "figures", lambda p: figs if p == "new" else ref)
-        return not liberty.compare_libs("new", "ref")
 
-    for name, (key, v) in pick.items():
-        if name in ("big_t", "big_e", "leak"):        # the relative allowance rules
-            steps = (0.0099 * abs(v), 0.0101 * abs(v))
-        elif name == "small_t":                        # 0.5 ps rules (1 % of < 49 ps is less)
-            steps = (0.00049, 0.00051)
-        else:                                          # 0.05 fJ rules
-            steps = (0.000049, 0.000051)
+def _table_entry(key):
+    """The table type of a figure of a table's values ('input rise_power': an input
+    pin's, on one index); None for any other figure."""
+    if key[1] != "values" or not key[0]:
+        return None
+    kind, args = key[0][-1][0][:2]
+    return f"input {kind}" if args == ("power_inputs_1",) else kind
+
+
+def _regen_cases(path):
+    """[(entry type, regime, text to replace, its replacement for a value, value, the
+    allowance)] of the Liberty file PATH: per table type and regime ('rel' where 1 % of
+    the figure is more than its table's floor, else 'floor') the first figure whose text
+    is unique in the file; per other entry type its first line (1 %, no floor)."""
+    text = path.read_text()
+    cases, done = [], set()
+    for key, v in liberty.figures(path).items():
+        entry = _table_entry(key)
+        if entry is None:
+            continue
+        floor = ABS_E if entry in REGEN_POWER else ABS_T
+        regime = "rel" if 0.01 * abs(v) > floor else "floor"
+        old = f"{v:.10f}"
+        if (entry, regime) in done or text.count(old) != 1:
+            continue
+        done.add((entry, regime))
+        cases.append((entry, regime, old, lambda x: f"{x:.10f}", v, max(0.01 * abs(v), floor)))
+    for attr in REGEN_ATTRS:
+        m = re.search(rf"^\s*{attr} : (-?[0-9.]+);", text, re.M)
+        assert m, f"{path}: no {attr}"
+        line, num = m.group(0), m.group(1)
+        cases.append((attr, "rel", line, lambda x, line=line, num=num:
+                      line.replace(num, f"{x:.10f}"), float(num), 0.01 * abs(float(num))))
+    return cases
+
+
+def _damaged(tmp_path, path, old, new):
+    out = tmp_path / path.name
+    text = path.read_text()
+    assert old in text
+    out.write_text(text.replace(old, new, 1))
+    return out
+
+
+def test_regeneration_allowance_limits(tmp_path):
+    """compare_libs, the full regeneration's check (test_full_regeneration_matches), on
+    damaged copies of the committed tt file, one figure changed: every table type (the
+    four timing tables, the outputs' and the input pins' rise_power and fall_power) in
+    each regime of its allowance that the file has, and capacitance, rise/fall_capacitance,
+    a leakage state's value, cell_leakage_power, max_capacitance, max_transition and
+    default_max_transition: 0.99 x the allowance passes, 1.01 x fails, up and down, and
+    that figure alone is reported."""
+    ref = LIBS["tt"]
+    cases = _regen_cases(ref)
+    assert {c[0] for c in cases} == set(REGEN_TABLES + REGEN_POWER + REGEN_ATTRS)
+    regimes = {(e, r) for e, r, *_ in cases}
+    assert {(t, "rel") for t in REGEN_TABLES + REGEN_POWER[:2]} <= regimes
+    assert {r for e, r in regimes if e in REGEN_TABLES} == {"rel", "floor"}
+    assert {r for e, r in regimes if e in REGEN_POWER} == {"rel", "floor"}
+    for entry, regime, old, fmt, v, allowed in cases:
         for sign in (1, -1):
-            assert verdict(key, v + sign * steps[0]), (name, sign)
-            assert not verdict(key, v + sign * steps[1]), (name, sign)
-    assert not verdict(pick["leak"][0], None)
+            for frac, fails in ((0.99, False), (1.01, True)):
+                msgs = liberty.compare_libs(
+                    _damaged(tmp_path, ref, old, fmt(v + sign * frac * allowed)), ref)
+                assert len(msgs) == fails, (entry, regime, sign, frac, msgs)
+                name = entry.split()[-1]
+                assert all(f"'{name}'" in m for m in msgs), (entry, msgs)
+
+
+def test_regeneration_floors_belong_to_their_tables(tmp_path):
+    """0.5 ps is a timing table's floor alone: a power-table figure, a capacitance or a
+    leakage figure moved by 0.49 ps' worth (0.00049 of its unit), where that is more than
+    its own allowance, fails; so does a figure outside the power tables moved by 0.049 fJ'
+    worth where that is more than its 1 %."""
+    ref = LIBS["tt"]
+    tried = set()
+    for entry, regime, old, fmt, v, allowed in _regen_cases(ref):
+        for step, floor_of in ((0.00049, REGEN_TABLES), (0.000049, REGEN_POWER)):
+            if entry in floor_of or step <= allowed:
+                continue
+            msgs = liberty.compare_libs(_damaged(tmp_path, ref, old, fmt(v + step)), ref)
+            assert len(msgs) == 1, (entry, step, msgs)
+            tried.add((entry, step))
+    assert {e for e, s in tried if s == 0.00049} >= {"rise_power", "capacitance", "value"}, tried
+
+
+def test_regeneration_missing_or_extra_figure_fails(tmp_path):
+    ref = LIBS["tt"]
+    line = re.search(r"^\s*max_capacitance : [0-9.]+;\n", ref.read_text(), re.M).group(0)
+    msgs = liberty.compare_libs(_damaged(tmp_path, ref, line, ""), ref)
+    assert len(msgs) == 1 and msgs[0].startswith("missing in") and "'max_capacitance'" in msgs[0]
+    out = 'direction : "output";'
+    msgs = liberty.compare_libs(_damaged(tmp_path, ref, out, out + " max_fanout : 4.0;"), ref)
+    assert len(msgs) == 1 and msgs[0].startswith("extra in") and "'max_fanout'" in msgs[0]
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_regeneration_one_corner_damaged(corner, tmp_path):
+    """Each corner file with one cell_rise figure 1.01 x its allowance off: that file
+    reports it alone, the other corners' files (as committed) report nothing."""
+    entry, _, old, fmt, v, allowed = next(c for c in _regen_cases(LIBS[corner])
+                                          if c[:2] == ("cell_rise", "rel"))
+    bad = _damaged(tmp_path, LIBS[corner], old, fmt(v + 1.01 * allowed))
+    msgs = {c: liberty.compare_libs(bad if c == corner else p, p) for c, p in LIBS.items()}
+    assert {c: len(m) for c, m in msgs.items()} == {c: int(c == corner) for c in LIBS}
 
 
 def test_settling_limit(targets, monkeypatch, tmp_path):
