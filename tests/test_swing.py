@@ -34,11 +34,13 @@ def benches(cell_pex, tmp_path_factory):
         return dict(zip(CORNERS, runs))
 
 
-def _moved(r, expect, volts):
-    """A copy of R with one output that the model expects at EXPECT, in one settled
-    state, set to VOLTS(vdd); the rest stays as simulated."""
+def _moved(r, expect, volts, output=None):
+    """A copy of R with one output (OUTPUT, or the first) that the model expects at
+    EXPECT, in the first settled state where it does, set to VOLTS(vdd); the rest stays
+    as simulated."""
     r = copy.deepcopy(r)
-    s, o = next((s, o) for s in r.states for o, e in s.expect.items() if e == expect)
+    s, o = next((s, o) for s in r.states for o, e in s.expect.items()
+                if e == expect and output in (None, o))
     s.volts[o] = volts(r.vdd)
     return r
 
@@ -81,10 +83,14 @@ CASES = [
 ]
 
 
+@pytest.mark.parametrize("output", ["X", "XN"])
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("what,expect,volts,passes,functional", CASES, ids=[c[0] for c in CASES])
-def test_swing_and_function_gates(benches, limit, corner, what, expect, volts, passes, functional):
-    r = _moved(benches[corner], expect, lambda vdd: volts(vdd, limit))
+def test_swing_and_function_gates(benches, limit, corner, what, expect, volts, passes, functional,
+                                  output):
+    """One output in one state moved, each output at each of its levels, the other output
+    and states as simulated."""
+    r = _moved(benches[corner], expect, lambda vdd: volts(vdd, limit), output)
     c = so.judge_sim(r, limit)
     assert c.ok is passes, f"{what}: {c.line()}"
     m = LINE.fullmatch(c.figure)
@@ -117,3 +123,55 @@ def test_no_states_is_not_functional(benches, limit):
     r.states = []
     c = so.judge_sim(r, limit)
     assert not c.ok and c.figure.startswith("WRONG LOGIC"), c.line()
+
+
+@pytest.fixture
+def signoff_sim(benches, cell_gds, cell_pex, monkeypatch, tmp_path, capsys):
+    """`afslice signoff af_xnx2_1` with only its sim step, on the stored bench results:
+    run(planted) gives the corners' results PLANTED {corner: BenchResult} (the others as
+    simulated) and returns (exit code, {check: PASS/FAIL}, the summary line)."""
+    import afslice.bench.transitions as tb
+    from afslice import cli
+    real = so.paths
+    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    monkeypatch.setattr(so, "build_gds", lambda cell, out=None: cell_gds)
+    monkeypatch.setattr(so, "extracted", lambda cell, gds, parasitics=False: cell_pex)
+
+    def run(planted):
+        monkeypatch.setattr(tb, "run_bench", lambda net, cell, corner, *a, **k:
+                            planted.get(corner, benches[corner]))
+        capsys.readouterr()
+        rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "sim" for a in ("--skip", s)])
+        out = capsys.readouterr().out.splitlines()
+        return rc, {l.split()[1]: l.split()[0] for l in out[:-1]}, out[-1]
+    return run
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("what,expect,volts,passes,functional", CASES, ids=[c[0] for c in CASES])
+def test_one_corner_past_the_margin_fails_the_cell(signoff_sim, benches, limit, corner, what,
+                                                   expect, volts, passes, functional):
+    """The cell's sim verdict over its five corners: one corner with one output moved (1 mV
+    past or inside the margin from either rail, or onto the wrong side of VDD/2), the
+    other four as simulated. Past: that corner alone fails, the command exits 1; inside:
+    all five pass, exit 0."""
+    rc, lines, summary = signoff_sim({corner: _moved(benches[corner], expect,
+                                                     lambda vdd: volts(vdd, limit))})
+    assert lines == {f"sim.{c}": "PASS" if passes or c != corner else "FAIL" for c in CORNERS}, what
+    assert rc == (0 if passes else 1), what
+    assert summary == f"{CELL}: {5 if passes else 4}/5 checks pass"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_corner_missing_a_delay_fails_the_cell(signoff_sim, benches, corner):
+    """The verdict's other term: one delay not measured at one corner."""
+    r = copy.deepcopy(benches[corner])
+    t = next(t for t in r.transitions if t.delays)
+    t.missing.append(t.delays.popitem()[0])
+    rc, lines, _ = signoff_sim({corner: r})
+    assert rc == 1 and lines == {f"sim.{c}": "PASS" if c != corner else "FAIL" for c in CORNERS}
+
+
+def test_all_corners_as_simulated_pass(signoff_sim):
+    rc, lines, summary = signoff_sim({})
+    assert rc == 0 and set(lines.values()) == {"PASS"} and len(lines) == 5
