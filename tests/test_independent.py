@@ -445,13 +445,18 @@ def test_worst_delay(pair, tag):
         f"independent {ind.worst_delay * 1e12:.3f} ps"
 
 
+def arc_mismatches(arcs, ind):
+    """[(arc, bench, independent)] of every arc of the independent deck IND that the
+    bench's ARCS lack or give more than TOL_DELAY off."""
+    return [(a, arcs.get(a), d) for a, d in ind.delays.items() if not agree(arcs.get(a), d, TOL_DELAY)]
+
+
 @pytest.mark.parametrize("tag", TAGS)
 def test_every_arc_and_edge(pair, tag):
     """Every arc (transition, input, output) and the worst rise and worst fall of each output."""
     ours, ind = pair
     arcs = bench_arcs(ours, tag)
-    bad = [(a, arcs.get(a), d) for a, d in ind.delays.items()
-           if not agree(arcs.get(a), d, TOL_DELAY)]
+    bad = arc_mismatches(arcs, ind)
     assert not bad, f"{tag}: arcs differ (arc, bench, independent): {bad}"
     outs = CELLS[tag][2]
     ow, iw = edge_worst(arcs, outs), edge_worst(ind.delays, outs)
@@ -484,6 +489,26 @@ def test_gate_just_past_the_limit(pair, tag, figure):
     assert agree(v * (1 + 0.98 * tol), v, tol) and agree(v * (1 - 0.98 * tol), v, tol)
     assert not agree(v * (1 + 1.02 * tol), v, tol)
     assert not agree(v * (1 - 1.02 * tol), v, tol)
+
+
+@pytest.mark.parametrize("tag", TAGS)
+def test_one_arc_just_past_the_limit_fails_alone(pair, tag):
+    """The arcs' check over 8 to 56 arcs an output: one arc of the bench's, the first whose
+    output rises and then the first whose output falls, of each output, moved from the
+    independent figure by 0.98 x TOL_DELAY passes and 1.02 x fails, above and below, and
+    that arc alone is reported; the other arcs stay as the bench measured them."""
+    ours, ind = pair
+    arcs = bench_arcs(ours, tag)
+    assert not arc_mismatches(arcs, ind)
+    for o in CELLS[tag][2]:
+        for rises in (True, False):
+            a = next(a for a in ind.delays if a[2:] == (o, rises))
+            for sign in (1, -1):
+                for frac, fails in ((0.98, False), (1.02, True)):
+                    moved = {**arcs, a: ind.delays[a] * (1 + sign * frac * TOL_DELAY)}
+                    got = [m[0] for m in arc_mismatches(moved, ind)]
+                    assert got == ([a] if fails else []), (a, sign, frac)
+            assert [m[0] for m in arc_mismatches({k: v for k, v in arcs.items() if k != a}, ind)] == [a]
 
 
 @pytest.mark.parametrize("tag", TAGS)
