@@ -252,39 +252,70 @@ def test_grid_groups_must_name_every_device_once_known():
 
 # --- the verdict on each benched point --------------------------------------------------------
 
-def _result(corner, margin, ok=True):
-    """A bench result whose one settled state has X (expected low) MARGIN volts above
-    ground (exactly: no rounding from a subtraction), or, if not OK, at VDD."""
+def _result(corner, expect, volts, measured=True):
+    """A bench result at CORNER whose one settled state has X (the model expects EXPECT)
+    at VOLTS(vdd) and whose one delay is measured, or (not MEASURED) missing."""
     from afslice.bench.transitions import BenchResult, State, Transition
-    vdd = 1.8
-    x = margin if ok else vdd
-    return BenchResult(CELL, corner, vdd, [Transition({}, {}, {("A", "X"): 100e-12})],
-                       [State(0.0, {}, {"X": x}, {"X": 0}, vdd)], 1e-6, 2e-6)
+    from afslice.tools.ngspice import CORNERS
+    vdd = CORNERS[corner][2]
+    t = Transition({}, {}, {("A", "X"): 100e-12} if measured else {}, [] if measured else [("A", "X")])
+    return BenchResult(CELL, corner, vdd, [t], [State(0.0, {}, {"X": volts(vdd)}, {"X": expect}, vdd)],
+                       1e-6, 2e-6)
 
 
-@pytest.mark.parametrize("corner", ["tt", "fs"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
 def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
-    """The swing gate of Sizer._bench, at the datasheet's margin: a point 1 mV inside it
-    holds, one at it holds, one 1 mV past it or on the wrong side of VDD/2 does not."""
+    """The verdict of Sizer._bench on each point at the datasheet's margin (exactly: no
+    rounding from a subtraction at the low rail): 1 mV inside it or at it holds, 1 mV past
+    it fails, from either rail and beyond either rail; on the wrong side of VDD/2 or with
+    a delay missing it fails. The points share runs: each gets its own verdict."""
     from afslice import signoff as so
     limit = so.swing_margin_mv(CELL) / 1000
-    cases = [(limit - 1e-3, True, True), (limit, True, True), (limit + 1e-3, True, False),
-             (0.0, False, False)]
+    mv = 1e-3
+    cases = [(0, lambda v: limit - mv, True), (0, lambda v: limit, True),
+             (0, lambda v: limit + mv, False), (0, lambda v: -(limit - mv), True),
+             (0, lambda v: -(limit + mv), False), (1, lambda v: v - (limit - mv), True),
+             (1, lambda v: v - (limit + mv), False), (1, lambda v: v + limit - mv, True),
+             (1, lambda v: v + limit + mv, False), (0, lambda v: v, False),
+             (1, lambda v: 0.0, False)]
+    results = [_result(corner, e, f) for e, f, _ in cases] + [_result(corner, 0, lambda v: 0.0, False)]
+    want = [ok for _, _, ok in cases] + [False]
     sz = object.__new__(sizing.Sizer)        # the verdict alone: no kit, no extraction
     sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
     sz.schematic = so.paths(CELL)["schematic"]
     sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
-    results = [_result(corner, m, ok) for m, ok, _ in cases]
 
     def bench(duts, *a, **k):
         # runs go in parallel: find each copy's case by its XNF width (0.42 + 5 nm * case)
         return [results[round((_parse(net)[0]["XNF"][2]["w"] - 0.42) / 0.005)] for net, _ in duts]
     monkeypatch.setattr(sizing, "run_benches", bench)
-    pts = [sizing.Point(dict(_widths(), XNF=0.42 + 0.005 * i)) for i in range(len(cases))]
+    pts = [sizing.Point(dict(_widths(), XNF=0.42 + 0.005 * i)) for i in range(len(results))]
     sz._bench(pts, [corner], "t")
-    for pt, (_, _, want) in zip(pts, cases):
+    for pt, ok in zip(pts, want):
         got = pt.ok_tt if corner == "tt" else pt.corners[corner][0]
-        assert got == want, pt.widths["XNF"]
+        assert got == ok, pt.widths["XNF"]
+
+
+def test_a_point_failing_one_corner_is_not_ranked():
+    """A point is valid only if it held at tt and at every other corner it was checked at:
+    each of the four corners failing alone (the others holding) takes it out of the
+    ranking, however good its PDP; one not yet checked is not ranked either."""
+    corners = ("ss", "ff", "sf", "fs")
+    sz = object.__new__(sizing.Sizer)
+    sz.corners, sz.n_checks = list(corners), 0
+
+    def pt(xnf, pdp, failing=None, checked=True):
+        return sizing.Point(dict(_widths(), XNF=xnf), delay=1e-10, power=pdp * 1e-5,
+                            input_power=0.0, ok_tt=True, checked=checked,
+                            corners={c: (c != failing, 0.0) for c in corners})
+    good = pt(0.42, 2.0)
+    for bad in corners:
+        worse = pt(0.47, 1.0, failing=bad)
+        sz.seen = {p.key: p for p in (good, worse)}
+        assert not worse.valid and good.valid
+        assert sz.ranked(lambda p: p.pdp, 2) == [good], bad
+    unchecked = pt(0.47, 1.0, checked=False)
+    assert not unchecked.valid
 
 
 # --- the command line ---------------------------------------------------------------------
