@@ -152,18 +152,52 @@ def test_point_of_opposite_sign_fails(tmp_path, small_kit, kit_tree):
 # ---------------------------------------------------------------- the median gate
 
 # The whole 7x7 table moves: every point stays inside the point gate, the median decides.
+# One table of one cell, each timing table type in turn, all four cells compared.
 @pytest.mark.parametrize("factor,passes", [(1.25 - EPS, True), (1.25 + EPS, False),
                                            (0.75 + EPS, True), (0.75 - EPS, False)])
-def test_median_gate(tmp_path, small_kit, kit_tree, factor, passes):
+@pytest.mark.parametrize("table", cv.TIMING)
+def test_median_gate(tmp_path, small_kit, kit_tree, table, factor, passes):
     tree = damaged(kit_tree, lambda t: scale(
-        group(t, XOR, "X", "timing", "B", "negative_unate").find("rise_transition")[0], factor))
-    c = run(tmp_path, small_kit, tree, [XOR])
-    row = c.row(XOR, "rise_transition")
+        group(t, XOR, "X", "timing", "B", "negative_unate").find(table)[0], factor))
+    c = run(tmp_path, small_kit, tree)
+    row = c.row(XOR, table)
     assert row.gates["point"]
     assert row.gates["median"] is passes and c.ok is passes
     if not passes:
         (msg,) = c.failures
-        assert "median" in msg and "B->X negative_unate" in msg
+        assert msg.startswith(f"{XOR} {table} B->X negative_unate: median")
+
+
+def _first_group(tree, cell, table):
+    """(output, related pin, sense or None) of CELL's first output group holding TABLE."""
+    for pin in cell_of(tree, cell).find("pin"):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for kind in ("timing", "internal_power"):
+            for g in pin.find(kind):
+                if g.find(table):
+                    return pin.args[0], g.attrs["related_pin"], g.attrs.get("timing_sense")
+    raise AssertionError((cell, table))
+
+
+@pytest.mark.parametrize("table", cv.TIMING + cv.POWER)
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_point_past_its_gate_among_all_cells(tmp_path, small_kit, kit_tree, cell, table):
+    """All four cells compared, one point ([2][5]: gated for power too) of one table of one
+    cell just past its gate, 1.30 + 1e-6 and 0.70 - 1e-6 x the kit's: that point alone
+    fails, every other point of every cell passes; fa_1's internal power (two outputs) is
+    reported, not gated."""
+    o, rel, sense = _first_group(kit_tree, cell, table)
+    kind = "timing" if table in cv.TIMING else "internal_power"
+    for factor in (1.30 + EPS, 0.70 - EPS):
+        tree = damaged(kit_tree, lambda t: scale(group(t, cell, o, kind, rel, sense).find(table)[0],
+                                                 factor, [(2, 5)]))
+        c = run(tmp_path, small_kit, tree)
+        if table in cv.POWER and cell == FA:
+            assert c.ok, c.failures
+            continue
+        (msg,) = c.failures
+        assert msg.startswith(f"{cell} {table} {rel}->{o}") and "[2][5]" in msg, msg
 
 
 # ---------------------------------------------------------------- the power gate
@@ -414,15 +448,30 @@ def test_kit_cells_same_arcs_senses_conventions_and_timing(kit_run):
     assert not bad, [f for r in bad for f in r.failures][:10]
 
 
-def _unmet_power():
-    """{(cell, table): (failing, points)} as UNMET.md's kit-power row states them, and its
-    total (failing, points)."""
-    row = next((l for l in (ROOT / "UNMET.md").read_text().splitlines()
-                if "characteriser_vs_kit" in l), "")
+def _unmet_power(text):
+    """{(cell, table): (failing, points)} as the kit-power row of UNMET.md's TEXT states
+    them, and its total (failing, points)."""
+    row = next((l for l in text.splitlines() if "characteriser_vs_kit" in l), "")
     tables = {(c, t): (int(a), int(b)) for c, t, a, b in
               re.findall(r"(\w+_\d) (rise_power|fall_power) (\d+)/(\d+)", row)}
     total = re.search(r"(\d+) of (\d+) points outside", row)
     return tables, tuple(map(int, total.groups())) if total else None
+
+
+def kit_power_listing(rows, unmet):
+    """What UNMET.md's text UNMET states otherwise than the comparison's ROWS: each gated
+    internal-power table that fails, with its count of failing points of all (none that
+    passes), and the total."""
+    gated = [r for r in rows if r.kind in cv.POWER and r.gated]
+    failing = {(r.cell.removeprefix("sky130_fd_sc_hd__"), r.kind): (len(r.failures), len(r.points))
+               for r in gated if not r.ok}
+    tables, total = _unmet_power(unmet)
+    out = [f"{k}: the run {failing.get(k)}, UNMET.md {tables.get(k)}"
+           for k in sorted(failing.keys() | tables.keys()) if failing.get(k) != tables.get(k)]
+    want = (sum(len(r.failures) for r in gated), sum(len(r.points) for r in gated))
+    if failing and total != want:
+        out.append(f"total: the run {want}, UNMET.md {total}")
+    return out
 
 
 def test_kit_internal_power_gate_or_listed_unmet(kit_run):
@@ -430,28 +479,91 @@ def test_kit_internal_power_gate_or_listed_unmet(kit_run):
     in UNMET.md's row for it with its count of failing points, UNMET.md names no table
     that passes, and its total is the run's."""
     c, _ = kit_run
-    gated = [r for r in c.rows if r.kind in cv.POWER and r.gated]
-    failing = {(r.cell.removeprefix("sky130_fd_sc_hd__"), r.kind): (len(r.failures), len(r.points))
-               for r in gated if not r.ok}
-    tables, total = _unmet_power()
-    assert failing == tables
-    if failing:
-        assert total == (sum(len(r.failures) for r in gated), sum(len(r.points) for r in gated))
+    assert not kit_power_listing(c.rows, (ROOT / "UNMET.md").read_text())
+
+
+def test_kit_power_listing_one_table_off():
+    """The listing's one-of-many: three gated tables, two failing and listed as they are;
+    one count one off, a failing table left out, a passing one listed or the total one
+    off is that one problem."""
+    def row(cell, kind, failing, points=56):
+        return cv.Row(f"sky130_fd_sc_hd__{cell}", kind, True, points=[None] * points,
+                      failures=["f"] * failing)
+    rows = [row("xor2_1", "fall_power", 28), row("xnor2_1", "rise_power", 13),
+            row("mux2_1", "rise_power", 0, 84), row("fa_1", "rise_power", 0)]
+    rows[-1].gated = False
+    line = ("| Kit cells' internal power (reports/characteriser_vs_kit.md) | 30 % | {} of 196 "
+            "points outside: {} | 6 |")
+    ok = line.format(41, "xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56")
+    assert kit_power_listing(rows, ok) == []
+    for bad in (line.format(41, "xor2_1 fall_power 27/56, xnor2_1 rise_power 13/56"),
+                line.format(41, "xor2_1 fall_power 28/56"),
+                line.format(41, "xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56, "
+                                "mux2_1 rise_power 0/84"),
+                line.format(42, "xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56")):
+        assert len(kit_power_listing(rows, bad)) == 1, bad
 
 
 def _rows(path):
     return [l.split("|")[1:-1] for l in path.read_text().splitlines() if l.startswith("| sky130")]
 
 
-def test_committed_report_regenerates(kit_run):
-    """Every ratio of reports/characteriser_vs_kit.md within 1 % of the run's (where the
-    worst point sits may move between points of equal ratio: its place is not compared)."""
-    _, new = kit_run
-    a, b = _rows(new), _rows(cv.REPORT)
-    assert len(a) == len(b) and a
-    num, where = re.compile(r"-?\d+\.\d+"), re.compile(r"\([^)]*\)")
+NUM, WHERE = re.compile(r"-?\d+\.\d+"), re.compile(r"\([^)]*\)")
+
+
+def report_differences(a, b):
+    """What the report rows A (a new run's) do not share with B (the committed ones):
+    every word, every verdict and the shape of each row the same, every ratio within 1 %
+    or 0.001 (where the worst point sits may move between points of equal ratio: its
+    place is not compared)."""
+    if len(a) != len(b) or not a:
+        return [f"{len(a)} rows against {len(b)}"]
+    out = []
     for ra, rb in zip(a, b):
-        ra, rb = [where.sub("", x) for x in ra], [where.sub("", x) for x in rb]
-        assert re.sub(num, "#", "|".join(ra)) == re.sub(num, "#", "|".join(rb)), (ra, rb)
-        for x, y in zip(num.findall("|".join(ra)), num.findall("|".join(rb))):
-            assert float(x) == pytest.approx(float(y), rel=0.01, abs=0.001), (ra, rb)
+        ra, rb = "|".join(WHERE.sub("", x) for x in ra), "|".join(WHERE.sub("", x) for x in rb)
+        if NUM.sub("#", ra) != NUM.sub("#", rb):
+            out.append(f"{ra} against {rb}")
+            continue
+        out += [f"{x} against {y} in {rb}" for x, y in zip(NUM.findall(ra), NUM.findall(rb))
+                if abs(float(x) - float(y)) > max(0.01 * abs(float(y)), 0.001)]
+    return out
+
+
+def test_committed_report_regenerates(kit_run):
+    """Every ratio of reports/characteriser_vs_kit.md within 1 % (or 0.001) of the run's,
+    every word the same."""
+    _, new = kit_run
+    bad = report_differences(_rows(new), _rows(cv.REPORT))
+    assert not bad, bad[:10]
+
+
+def test_report_comparison_limits():
+    """report_differences at its edges on the committed report: one ratio of one row off by
+    0.99 % passes and 1.01 % fails, up and down; one under 0.1 (where 0.001 is more than
+    1 %) off by 0.00099 passes and 0.00101 fails; a verdict turned, a row lost, and a
+    worst point that moved (only its place) are what they are. That ratio alone is named."""
+    rows = _rows(cv.REPORT)
+
+    def moved(base, new):
+        """BASE with its first ratio column's first number set to NEW(its value)."""
+        out = [list(r) for r in base]
+        k, c = next((k, c) for k, r in enumerate(out) for c, x in enumerate(r)
+                    if NUM.fullmatch(x.strip()))
+        out[k][c] = f" {new(float(out[k][c])):.6f} "
+        return out, out[k][c].strip()
+    assert report_differences(rows, rows) == []
+    # the report's ratios are all over 0.1: the 0.001 regime on a row made to hold 0.05
+    small, _ = moved(rows, lambda v: 0.05)
+    for base, steps in ((rows, lambda v: (0.0099 * abs(v), 0.0101 * abs(v))),
+                        (small, lambda v: (0.00099, 0.00101))):
+        for sign in (1, -1):
+            for n, fails in ((0, False), (1, True)):
+                new, text = moved(base, lambda v: v + sign * steps(v)[n])
+                bad = report_differences(new, base)
+                assert len(bad) == fails and all(b.startswith(text) for b in bad), (text, bad)
+    turned = [[x.replace(" pass ", " FAIL ") if c == len(r) - 1 else x for c, x in enumerate(r)]
+              if k == 0 else r for k, r in enumerate(rows)]
+    assert len(report_differences(turned, rows)) == 1
+    assert report_differences(rows[:-1], rows)
+    where = [[re.sub(r"\[\d\]\[\d\]", "[0][0]", x) for x in r] for r in rows]
+    assert report_differences(where, rows) == []
