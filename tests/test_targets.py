@@ -19,11 +19,18 @@ def report_ratios(text, group):
     return {k: float(v) for k, v in re.findall(r"([A-Za-z ]+?) x([0-9.]+)", m.group(1).replace(", ", ","))}
 
 
+# The figures a report's comparison line gives: a row of UNMET.md is the longest of them
+# its text starts with ("PDP both" is not "PDP").
+FIGURES = ("area", "worst delay", "own power", "from drivers", "PDP", "PDP both")
+
+
 def unmet_ratio(text, cell, figure):
     """The 'now' ratio of UNMET.md's row for CELL's FIGURE, or None if there is no row."""
     for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) == 4 and cols[0].startswith(f"{cell} {figure}"):
+        named = max((f for f in FIGURES if len(cols) == 4
+                     and re.match(rf"{re.escape(cell)} {re.escape(f)}\b", cols[0])), key=len, default=None)
+        if named == figure:
             m = re.match(r"([0-9.]+)x", cols[2])
             assert m, f"UNMET.md row for {cell} {figure} gives no ratio: {cols[2]!r}"
             return float(m.group(1))
@@ -42,18 +49,49 @@ def verdict(ratio, target, listed):
     return None if listed is None else f"x{ratio:.2f} meets x{target:.2f} but UNMET.md lists it"
 
 
+def problems(cell, targets, ratios, unmet):
+    """Every target of CELL (TARGETS: figure -> ratio) its report's RATIOS do not meet and
+    UNMET.md's text UNMET does not list as it is, or meet and UNMET.md lists."""
+    out = []
+    for figure, target in targets.items():
+        assert figure in ratios, f"{cell}: the report gives no {figure} ratio ({sorted(ratios)})"
+        why = verdict(ratios[figure], target, unmet_ratio(unmet, cell, figure))
+        if why:
+            out.append(f"{cell} {figure}: {why}")
+    return out
+
+
 @pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)])
 def test_targets_met_or_listed(cell):
     mod = CELLS[cell]
     ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), mod.KIT_COMPARE[0])
-    unmet = (ROOT / "UNMET.md").read_text()
-    problems = []
-    for figure, target in mod.TARGETS.items():
-        assert figure in ratios, f"{cell}: the report gives no {figure} ratio ({sorted(ratios)})"
-        why = verdict(ratios[figure], target, unmet_ratio(unmet, cell, figure))
-        if why:
-            problems.append(f"{cell} {figure}: {why}")
-    assert not problems, problems
+    assert set(ratios) == set(FIGURES)
+    bad = problems(cell, mod.TARGETS, ratios, (ROOT / "UNMET.md").read_text())
+    assert not bad, bad
+
+
+def test_one_target_of_several_past_it():
+    """Three targets of a cell, two met and unlisted; the third 0.001 past its target and
+    unlisted, or listed with a ratio 0.006 off: that figure alone is a problem; listed as it
+    is, none. Each figure in turn. Another cell's row, or the row of a figure whose name
+    starts the same ('PDP both' for 'PDP'), lists nothing."""
+    targets = {"area": 1.00, "worst delay": 1.10, "PDP": 0.80}
+    met = {"area": 0.99, "worst delay": 1.09, "PDP": 0.79, "own power": 2.0,
+           "from drivers": 2.0, "PDP both": 0.95}
+    row = "| {cell} {figure} against the kit | <= x | {ratio:.2f}x | 7 |\n"
+    for figure, t in targets.items():
+        ratios = dict(met, **{figure: t + 0.001})
+        assert problems("af_c", targets, ratios, "") == [
+            f"af_c {figure}: x{t + 0.001:.2f} is past the target x{t:.2f} and UNMET.md has no row"]
+        listed = row.format(cell="af_c", figure=figure, ratio=t + 0.001)
+        assert problems("af_c", targets, ratios, listed) == []
+        off = row.format(cell="af_c", figure=figure, ratio=t + 0.007)
+        assert [p.split(":")[0] for p in problems("af_c", targets, ratios, off)] == [f"af_c {figure}"]
+        other = row.format(cell="af_d", figure=figure, ratio=t + 0.001)
+        assert len(problems("af_c", targets, ratios, other)) == 1
+    both = row.format(cell="af_c", figure="PDP both", ratio=0.801)
+    assert unmet_ratio(both, "af_c", "PDP") is None and unmet_ratio(both, "af_c", "PDP both") == 0.80
+    assert len(problems("af_c", targets, dict(met, PDP=0.801), both)) == 1
 
 
 def test_gate_at_its_limits():
