@@ -465,6 +465,17 @@ def test_regeneration_floors_belong_to_their_tables(tmp_path):
             assert len(msgs) == 1, (entry, step, msgs)
             tried.add((entry, step))
     assert {e for e, s in tried if s == 0.00049} >= {"rise_power", "capacitance", "value"}, tried
+    # the 0.05 fJ floor: no figure of the tt file outside the power tables is small
+    # enough (1 % under 0.049 fJ' worth), the smallest leakage states of the corners are
+    for path in LIBS.values():
+        for m in re.finditer(r"^\s*value : ([0-9.]+);", path.read_text(), re.M):
+            v = float(m.group(1))
+            if 0.01 * v < 0.000049:
+                msgs = liberty.compare_libs(_damaged(tmp_path, path, m.group(0), m.group(0).replace(
+                    m.group(1), f"{v + 0.000049:.10f}")), path)
+                assert len(msgs) == 1 and "'value'" in msgs[0], (path, v, msgs)
+                tried.add(("value", 0.000049))
+    assert ("value", 0.000049) in tried
 
 
 def test_regeneration_missing_or_extra_figure_fails(tmp_path):

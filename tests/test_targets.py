@@ -72,7 +72,7 @@ def test_targets_met_or_listed(cell):
 
 def test_one_target_of_several_past_it():
     """Three targets of a cell, two met and unlisted; the third 0.001 past its target and
-    unlisted, or listed with a ratio 0.006 off: that figure alone is a problem; listed as it
+    unlisted, or listed with another ratio (0.01 off): that figure alone is a problem; listed as it
     is, none. Each figure in turn. Another cell's row, or the row of a figure whose name
     starts the same ('PDP both' for 'PDP'), lists nothing."""
     targets = {"area": 1.00, "worst delay": 1.10, "PDP": 0.80}
