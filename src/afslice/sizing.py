@@ -436,7 +436,7 @@ def size(cell, work=None, progress=print):
 
 # The chosen point: least PDP among the points that hold at every corner and whose
 # estimated worst delay is within DELAY_CAP of the kit reference's (extracted, same bench). The
-# issue's target is 1.10x after layout; the estimate leaves 10 % for what it misses.
+# target (Figures not yet met) is 1.10x after layout; the estimate leaves 10 % for what it misses.
 DELAY_CAP = 1.0
 
 

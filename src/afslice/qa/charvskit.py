@@ -1,4 +1,4 @@
-"""Our characteriser's Liberty against the kit's own tt Liberty, point by point (issue 6).
+"""Our characteriser's Liberty against the kit's own tt Liberty, point by point.
 
 The kit's figures are a reference, not the truth: this shows that our conventions (units,
 thresholds, arcs, senses, indices, power bookkeeping) match a real library's, within
@@ -33,7 +33,7 @@ CONVENTIONS = ("time_unit", "voltage_unit", "leakage_power_unit", "capacitive_lo
 
 
 # The one place the two orientations are defined. Reported ratios are kit/ours, as the
-# issue's orientation figures (kit/simulated) are; the gates are stated on ours/kit, and
+# specification's orientation figures (kit/simulated) are; the gates are stated on ours/kit, and
 # the "worst" point is the one farthest out as the gates measure it. A zero or a sign
 # change gives a ratio that fails every gate, never an exception.
 def _ratio(num, den):
