@@ -419,6 +419,30 @@ def test_gate_limits(tol):
 # ---------------------------------------------------------------- the comparisons
 
 
+def wrong_levels(levels, tag):
+    """[(state index, output, volts)] of LEVELS on the other side of VDD/2 from the one
+    TAG's function gives."""
+    _, walk, outs = CELLS[tag]
+    return [(k, o, v) for (k, o), v in levels.items()
+            if (v > VDD / 2) != bool(outs[o](walk.states[k]))]
+
+
+@pytest.mark.parametrize("tag", TAGS)
+def test_one_level_on_the_wrong_side_alone(pair, tag):
+    """The independent deck's own function check over every output in every state: one
+    level moved to 1 mV on the wrong side of VDD/2 is reported alone, 1 mV on the right
+    side is not; a high and a low level of each output."""
+    _, ind = pair
+    _, walk, outs = CELLS[tag]
+    for o, f in outs.items():
+        for high in (1, 0):
+            k = next(k for k, s in enumerate(walk.states) if f(s) == high)
+            for mv, wrong in ((1e-3, False), (-1e-3, True)):
+                v = VDD / 2 + (mv if high else -mv)
+                got = wrong_levels({**ind.levels, (k, o): v}, tag)
+                assert got == ([(k, o, v)] if wrong else []), (o, high, mv)
+
+
 @pytest.mark.parametrize("tag", TAGS)
 def test_both_decks_are_functional(pair, tag):
     """Each output settles on the side of VDD/2 its function gives, in every state, in both
@@ -426,9 +450,7 @@ def test_both_decks_are_functional(pair, tag):
     walk, 56 on the three-input one)."""
     ours, ind = pair
     _, walk, outs = CELLS[tag]
-    for (k, o), v in ind.levels.items():
-        assert (v > VDD / 2) == bool(outs[o](walk.states[k])), \
-            f"{tag}: {o} = {v:.3f} V in state {walk.states[k]}"
+    assert not wrong_levels(ind.levels, tag)
     assert ours.functional and not ours.missing
     assert len(ind.delays) == walk.arcs * len(outs)
     if walk is W3:   # 000 -> 111 (k = 13) switches the output: an arc from each input
