@@ -419,6 +419,30 @@ def test_gate_limits(tol):
 # ---------------------------------------------------------------- the comparisons
 
 
+def wrong_levels(levels, tag):
+    """[(state index, output, volts)] of LEVELS on the other side of VDD/2 from the one
+    TAG's function gives."""
+    _, walk, outs = CELLS[tag]
+    return [(k, o, v) for (k, o), v in levels.items()
+            if (v > VDD / 2) != bool(outs[o](walk.states[k]))]
+
+
+@pytest.mark.parametrize("tag", TAGS)
+def test_one_level_on_the_wrong_side_alone(pair, tag):
+    """The independent deck's own function check over every output in every state: one
+    level moved to 1 mV on the wrong side of VDD/2 is reported alone, 1 mV on the right
+    side is not; a high and a low level of each output."""
+    _, ind = pair
+    _, walk, outs = CELLS[tag]
+    for o, f in outs.items():
+        for high in (1, 0):
+            k = next(k for k, s in enumerate(walk.states) if f(s) == high)
+            for mv, wrong in ((1e-3, False), (-1e-3, True)):
+                v = VDD / 2 + (mv if high else -mv)
+                got = wrong_levels({**ind.levels, (k, o): v}, tag)
+                assert got == ([(k, o, v)] if wrong else []), (o, high, mv)
+
+
 @pytest.mark.parametrize("tag", TAGS)
 def test_both_decks_are_functional(pair, tag):
     """Each output settles on the side of VDD/2 its function gives, in every state, in both
@@ -426,9 +450,7 @@ def test_both_decks_are_functional(pair, tag):
     walk, 56 on the three-input one)."""
     ours, ind = pair
     _, walk, outs = CELLS[tag]
-    for (k, o), v in ind.levels.items():
-        assert (v > VDD / 2) == bool(outs[o](walk.states[k])), \
-            f"{tag}: {o} = {v:.3f} V in state {walk.states[k]}"
+    assert not wrong_levels(ind.levels, tag)
     assert ours.functional and not ours.missing
     assert len(ind.delays) == walk.arcs * len(outs)
     if walk is W3:   # 000 -> 111 (k = 13) switches the output: an arc from each input
@@ -445,13 +467,18 @@ def test_worst_delay(pair, tag):
         f"independent {ind.worst_delay * 1e12:.3f} ps"
 
 
+def arc_mismatches(arcs, ind):
+    """[(arc, bench, independent)] of every arc of the independent deck IND that the
+    bench's ARCS lack or give more than TOL_DELAY off."""
+    return [(a, arcs.get(a), d) for a, d in ind.delays.items() if not agree(arcs.get(a), d, TOL_DELAY)]
+
+
 @pytest.mark.parametrize("tag", TAGS)
 def test_every_arc_and_edge(pair, tag):
     """Every arc (transition, input, output) and the worst rise and worst fall of each output."""
     ours, ind = pair
     arcs = bench_arcs(ours, tag)
-    bad = [(a, arcs.get(a), d) for a, d in ind.delays.items()
-           if not agree(arcs.get(a), d, TOL_DELAY)]
+    bad = arc_mismatches(arcs, ind)
     assert not bad, f"{tag}: arcs differ (arc, bench, independent): {bad}"
     outs = CELLS[tag][2]
     ow, iw = edge_worst(arcs, outs), edge_worst(ind.delays, outs)
@@ -484,6 +511,26 @@ def test_gate_just_past_the_limit(pair, tag, figure):
     assert agree(v * (1 + 0.98 * tol), v, tol) and agree(v * (1 - 0.98 * tol), v, tol)
     assert not agree(v * (1 + 1.02 * tol), v, tol)
     assert not agree(v * (1 - 1.02 * tol), v, tol)
+
+
+@pytest.mark.parametrize("tag", TAGS)
+def test_one_arc_just_past_the_limit_fails_alone(pair, tag):
+    """The arcs' check over 8 to 56 arcs an output: one arc of the bench's, the first whose
+    output rises and then the first whose output falls, of each output, moved from the
+    independent figure by 0.98 x TOL_DELAY passes and 1.02 x fails, above and below, and
+    that arc alone is reported; the other arcs stay as the bench measured them."""
+    ours, ind = pair
+    arcs = bench_arcs(ours, tag)
+    assert not arc_mismatches(arcs, ind)
+    for o in CELLS[tag][2]:
+        for rises in (True, False):
+            a = next(a for a in ind.delays if a[2:] == (o, rises))
+            for sign in (1, -1):
+                for frac, fails in ((0.98, False), (1.02, True)):
+                    moved = {**arcs, a: ind.delays[a] * (1 + sign * frac * TOL_DELAY)}
+                    got = [m[0] for m in arc_mismatches(moved, ind)]
+                    assert got == ([a] if fails else []), (a, sign, frac)
+            assert [m[0] for m in arc_mismatches({k: v for k, v in arcs.items() if k != a}, ind)] == [a]
 
 
 @pytest.mark.parametrize("tag", TAGS)
