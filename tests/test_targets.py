@@ -28,7 +28,7 @@ def unmet_ratio(text, cell, figure):
     """The 'now' ratio of UNMET.md's row for CELL's FIGURE, or None if there is no row."""
     for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        named = max((f for f in FIGURES if len(cols) == 4
+        named = max((f for f in FIGURES if len(cols) == 3
                      and re.match(rf"{re.escape(cell)} {re.escape(f)}\b", cols[0])), key=len, default=None)
         if named == figure:
             m = re.match(r"([0-9.]+)x", cols[2])
@@ -78,7 +78,7 @@ def test_one_target_of_several_past_it():
     targets = {"area": 1.00, "worst delay": 1.10, "PDP": 0.80}
     met = {"area": 0.99, "worst delay": 1.09, "PDP": 0.79, "own power": 2.0,
            "from drivers": 2.0, "PDP both": 0.95}
-    row = "| {cell} {figure} against the kit | <= x | {ratio:.2f}x | 7 |\n"
+    row = "| {cell} {figure} against the kit | <= x | {ratio:.2f}x |\n"
     for figure, t in targets.items():
         ratios = dict(met, **{figure: t + 0.001})
         assert problems("af_c", targets, ratios, "") == [
@@ -116,6 +116,6 @@ def test_report_and_unmet_parsers():
     r = report_ratios(line + "\n", ("sky130_fd_sc_hd__mux2_1",))
     assert r == {"area": 1.22, "worst delay": 0.78, "own power": 0.81, "from drivers": 1.46,
                  "PDP": 0.63, "PDP both": 0.82}
-    table = "| af_mux2_1 area against the kit | <= 1.00x | 1.22x (13.76) | 7 |\n"
+    table = "| af_mux2_1 area against the kit | <= 1.00x | 1.22x (13.76) |\n"
     assert unmet_ratio(table, "af_mux2_1", "area") == 1.22
     assert unmet_ratio(table, "af_mux2_1", "PDP") is None

@@ -49,8 +49,8 @@ KIT_INDEX = "sky130_fd_sc_hd__mux2_1"
 # Beside the kit's mux2_1 (same function) and mux2i_1 (its inverting stage alone); the
 # first is the reference of the cell's targets.
 KIT_COMPARE = (("sky130_fd_sc_hd__mux2_1",), ("sky130_fd_sc_hd__mux2i_1",))
-# Issue 7's targets against the first group on the report's bench (ratio at most); one not
-# met is a row of UNMET.md (tests/test_targets.py holds the two together)
+# The specification's targets against the first group on the report's bench (ratio at
+# most); one not met is a row of UNMET.md (tests/test_targets.py holds the two together)
 TARGETS = {"area": 1.00, "worst delay": 1.10, "PDP": 0.80}
 
 # Device widths (um), the chosen point of reports/af_mux2_1_sizing.md. The hand schematic

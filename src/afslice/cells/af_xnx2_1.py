@@ -45,8 +45,8 @@ NAME = "af_xnx2_1"
 KIT_INDEX = "sky130_fd_sc_hd__xor2_1"
 # The kit needs both xor2_1 and xnor2_1 for what this cell gives: benched as one pair.
 KIT_COMPARE = (("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"),)
-# Issue 5's targets against that pair on the report's bench (ratio at most); one not met is
-# a row of UNMET.md (tests/test_targets.py holds the two together)
+# The specification's targets against that pair on the report's bench (ratio at most); one
+# not met is a row of UNMET.md (tests/test_targets.py holds the two together)
 TARGETS = {"worst delay": 1.10, "PDP": 0.45}
 
 # Device widths (um), the chosen point of reports/af_xnx2_1_sizing.md. The hand schematic

@@ -3,9 +3,24 @@
 The one list of figures the project has set itself and does not meet yet. `.ci/run` prints
 it; no release is cut while it holds a row.
 
-| Figure | Target | Now | Issue |
-|---|---|---|---|
-| af_xnx2_1 worst delay, extracted, tt 1.80 V, paper's bench (extracted kit buf_1 drive and load), against the kit xor2_1 + xnor2_1 pair extracted the same way | <= 1.10x the pair | 1.40x (216.3 ps against 154.5 ps; the hand schematic without parasitics gives 135.4 ps, 0.88x) | 5 |
-| af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.140 fJ against 1.837 fJ) | 5 |
-| Kit cells' internal power, characterised here against the kit's tt Liberty (single-output cells, load index 3..6, reports/characteriser_vs_kit.md) | every point within 30 % | 104 of 392 points outside: xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56, xnor2_1 fall_power 42/56, mux2_1 fall_power 21/84 (the rise_power tables of xor2_1 and of mux2_1 pass). Ours is the mean over side states, the kit's one side state's; near the middle load the net energy is close to zero | 6 |
-| af_mux2_1 area against the kit mux2_1 | <= 1.00x (11.26 um², 9 sites) | 1.22x (13.76 um², 11 sites). The transmission-gate form the sweep chose (least PDP) needs its select inverter between the two gates so S and SN reach their split poly without met1 (4 diffusion chains, 3 breaks), and the relaxed rules (li.3 0.19, poly.2 0.24) set its pad columns: the output gate's pad +0.13 um, the inverter's +0.11, R1 +0.07 | 7 |
+| Figure | Target | Now |
+|---|---|---|
+| af_xnx2_1 worst delay, extracted, tt 1.80 V, paper's bench (extracted kit buf_1 drive and load), against the kit xor2_1 + xnor2_1 pair extracted the same way | <= 1.10x the pair | 1.40x (216.3 ps against 154.5 ps; the hand schematic without parasitics gives 135.4 ps, 0.88x) |
+| af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.140 fJ against 1.837 fJ) |
+| Kit cells' internal power, characterised here against the kit's tt Liberty (single-output cells, load index 3..6, reports/characteriser_vs_kit.md) | every point within 30 % | 104 of 392 points outside: xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56, xnor2_1 fall_power 42/56, mux2_1 fall_power 21/84 (the rise_power tables of xor2_1 and of mux2_1 pass). Ours is the mean over side states, the kit's one side state's; near the middle load the net energy is close to zero |
+| af_mux2_1 area against the kit mux2_1 | <= 1.00x (11.26 um², 9 sites) | 1.22x (13.76 um², 11 sites). The transmission-gate form the sweep chose (least PDP) needs its select inverter between the two gates so S and SN reach their split poly without met1 (4 diffusion chains, 3 breaks), and the relaxed rules (li.3 0.19, poly.2 0.24) set its pad columns: the output gate's pad +0.13 um, the inverter's +0.11, R1 +0.07 |
+
+## The mission not built yet
+
+| Cell, row or fault | What it is |
+|---|---|
+| af_cmp42_1 | the double-height 4:2 compressor slice (two XOR-XNOR cells, four muxes, cin/cout by abutment): its circuit sized and benched against the same logic synthesised from sky130_fd_sc_hd, its layout signed off, its Liberty and its place in a routed block |
+| 8-slice macro | af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD build of the same RTL |
+| af_xnx2_2 | the XOR-XNOR cell at the second drive |
+| af_xor2_1, af_xor2_2, af_xnor2_1, af_xnor2_2 | single-output XOR and XNOR cells at two drives |
+| af_mux2_2, af_mux2i_1 | the mux at the second drive, and the inverting mux |
+| af_ha_1, af_fa_1, af_fa_2 | half and full adders |
+| af_cmp42_2 | the slice at the second drive |
+| Study cells | the paper's three rival XOR-XNOR topologies, drawn and benched beside af_xnx2_1 |
+| Supply sweep | every cell from 0.6 to 1.2 V |
+| More corners | the kit's other Liberty corners beyond tt, ss and ff |
