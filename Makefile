@@ -8,8 +8,8 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS   = $(shell $(AFSLICE) cells)
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block test fixtures clean
-all: signoff reports
+.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block e2e test fixtures clean
+all: signoff reports e2e
 
 # The venv is made once; requirements.lock pins every transitive package.
 $(VENV)/.done: pyproject.toml requirements.lock
@@ -64,6 +64,11 @@ bench-char: venv
 # the block alone: flow, merged-GDS sign-off, simulation
 block: venv
 	$(PYTHON) -m afslice.block run --work $(BUILD)/block
+
+# The block's STA against ngspice on its extraction (paths at tt and ss, power at tt) on the
+# last complete block run (the sign-off's or `make block`'s): reports/cmp16_e2e.md
+e2e: venv
+	$(PYTHON) -m afslice.e2e run --work $(BUILD)/block
 
 # Copy the kit's rule and layer tables into the tests by command (never retyped).
 fixtures:

@@ -1,4 +1,6 @@
 """Shared fixtures. A test that finds no process kit skips as `nokit`, the only skip."""
+import os
+
 import pytest
 
 
@@ -54,3 +56,22 @@ def mux_pex(drawn):
     sign-off draws it."""
     from afslice import signoff
     return signoff.extracted("af_mux2_1", drawn("af_mux2_1"), parasitics=True)
+
+
+@pytest.fixture(scope="session")
+def block_run(kit):
+    """The block (flow/cmp16) through the flow, signed off, simulated and timed at its
+    corners, once a session (about 2 min on 3 cores): (BlockResult, its paths). The
+    block's tests and the end-to-end comparison share it."""
+    import shutil
+    from afslice import block, tools
+    from afslice.tools import ToolError
+    try:
+        block.flow_home()
+    except ToolError:
+        pytest.skip("nokit")
+    work = block.REPO / "build" / "test_block" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+    cores = min(3, tools.cores())
+    shutil.rmtree(work, ignore_errors=True)
+    res = block.run(work, cores=cores, threads=cores)
+    return res, block.paths(work / "flow")

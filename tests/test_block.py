@@ -17,21 +17,9 @@ CORES = min(3, tools.cores())   # share the machine: at most 3 parallel tool run
 SWAPS = [("af_xnx2_1", "X", "XN"), ("af_mux2_1", "S", "A0")]
 
 
-def _kit():
-    try:
-        block.kit_ref(), block.flow_home()
-    except ToolError:
-        return False
-    return True
-
-
 @pytest.fixture(scope="module")
-def run():
-    if not _kit():
-        pytest.skip("nokit")
-    shutil.rmtree(WORK, ignore_errors=True)
-    res = block.run(WORK, cores=CORES, threads=CORES)
-    return res, block.paths(WORK / "flow")
+def run(block_run):
+    return block_run
 
 
 def _swap(text, cell, p, q):

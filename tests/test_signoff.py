@@ -321,14 +321,16 @@ def test_datasheet_size_row_one_step_off_is_caught(edit, sign):
 def test_block_checks_at_their_limits(monkeypatch):
     """Each cell's block checks from a block result: all pass on a clean one; one instance
     lost, added or absent, one DRC error in either tool, LVS not matched, one mismatch or
-    one cycle short in either netlist, or no simulation, each fails its own check."""
-    from afslice import block
+    one cycle short in either netlist, no simulation, a corner's slack -1 ps or a difference
+    from the flow specification, each fails its own check."""
+    from afslice import block, sta
     monkeypatch.setattr(block, "registered", lambda: ["af_a", "af_b"])
     n = block.SIM_CYCLES
+    met = {c: sta.CornerTiming(0.0, 0.0) for c in ("tt", "ss", "ff")}
 
     def result(**k):
         base = dict(af_cells={"af_a": (16, 16), "af_b": (16, 16)}, magic_drc=0, klayout_drc=0,
-                    lvs_match=True, sim={"synth": (n, 0), "routed": (n, 0)})
+                    lvs_match=True, sim={"synth": (n, 0), "routed": (n, 0)}, timing=met)
         return block.BlockResult(**{**base, **k})
 
     def failing(r, cell="af_a"):
@@ -346,3 +348,9 @@ def test_block_checks_at_their_limits(monkeypatch):
             r = result(sim={"synth": (n, 0), "routed": (n, 0), name: bad})
             assert failing(r) == ["block.sim"], (name, bad)
     assert failing(result(sim={})) == ["block.sim"]
+    for c in met:
+        for kind in ("setup", "hold"):
+            late = {**met, c: sta.CornerTiming(**{"setup": 0.0, "hold": 0.0, kind: -0.001})}
+            assert failing(result(timing=late)) == ["block.sta"], (c, kind)
+    assert failing(result(timing={})) == ["block.sta"]
+    assert failing(result(spec=["SDC: clock period 8.001 ns"])) == ["block.sta"]

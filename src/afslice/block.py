@@ -20,7 +20,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import tools
+from . import sta, tools
 from .tools import ToolError, magic, netgen, klayout_drc
 
 REPO = Path(__file__).resolve().parents[2]
@@ -125,6 +125,8 @@ class BlockResult:
     by_rule: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     metrics: dict = field(default_factory=dict)   # setup_ws (ns), utilisation (0..1), at tt
+    timing: dict = field(default_factory=dict)    # corner -> sta.CornerTiming
+    spec: list = field(default_factory=list)      # differences from the flow specification
 
     def placed(self, cell):
         """CELL is in the block and the flow kept each of its instances synthesis made
@@ -144,9 +146,15 @@ class BlockResult:
         return bool(self.sim) and all(m == 0 and c == SIM_CYCLES for c, m in self.sim.values())
 
     @property
+    def timing_met(self):
+        """STA ran at every corner of the specification and met setup and hold at each,
+        and the flow and STA used what the specification says."""
+        return bool(self.timing) and all(t.met for t in self.timing.values()) and not self.spec
+
+    @property
     def clean(self):
         return (self.cells_placed and self.magic_drc == 0 and self.klayout_drc == 0
-                and self.lvs_match and self.sims_ok)
+                and self.lvs_match and self.sims_ok and self.timing_met)
 
 
 def cell_counts(p):
@@ -266,8 +274,38 @@ def simulate(p, rundir, netlist, cycles=SIM_CYCLES, seed=SIM_SEED):
     return int(m.group(1)), int(m.group(2))
 
 
+# ---------------------------------------------------------------- timing at the corners
+
+def spec():
+    """The block's rows of the flow specification (flow/spec.csv)."""
+    return sta.spec(TOP)
+
+
+def timing(p, rundir):
+    """STA of the routed block at every corner of the specification ({corner:
+    sta.CornerTiming}), and every difference between what the flow and STA used and the
+    specification: the block's SDC, the SDC the flow ended with (every port named), the
+    flow's configuration and the corner/RC pairs STA read."""
+    from .e2e import read_netlist
+    rundir = Path(rundir)
+    s = spec()
+    res = p["results"]
+    netlist = read_netlist(res / "6_final.v")
+    problems = [f"{FLOW_DIR / 'constraint.sdc'}: {m}" for m in
+                sta.sdc_mismatches(s, sta.sdc_facts(sta.read_sdc(FLOW_DIR / "constraint.sdc", rundir / "sdc")))]
+    problems += [f"{res / '6_1_fill.sdc'}: {m}" for m in sta.sdc_mismatches(
+        s, sta.sdc_facts(sta.read_sdc(res / "6_1_fill.sdc", rundir / "sdc_flow")),
+        netlist.inputs, netlist.outputs)]
+    problems += [f"flow configuration: {m}" for m in sta.config_mismatches(
+        s, sta.flow_config(FLOW_DIR / "Makefile", rundir / "config"), FLOW_DIR / "constraint.sdc")]
+    t = sta.sta(res / "6_final.odb", res / "6_1_fill.sdc", s, rundir / "sta")
+    problems += [f"STA: {m}" for m in sta.sta_mismatches(s, t)]
+    return t, problems
+
+
 def run(work, cores=None, threads=None):
-    """The whole block: flow, sign-off, simulation of the synthesised and routed netlists."""
+    """The whole block: flow, sign-off, simulation of the synthesised and routed netlists,
+    STA at the specification's corners."""
     work = Path(work).resolve()
     t = time.monotonic()
     p = flow(work / "flow", cores)
@@ -278,6 +316,9 @@ def run(work, cores=None, threads=None):
     for name, v in (("synth", p["results"] / "1_2_yosys.v"), ("routed", p["results"] / "6_final.v")):
         res.sim[name] = simulate(p, work / f"sim_{name}", v)
     res.seconds["sim"] = time.monotonic() - t
+    t = time.monotonic()
+    res.timing, res.spec = timing(p, work / "timing")
+    res.seconds["sta"] = time.monotonic() - t
     return res
 
 
@@ -296,7 +337,9 @@ def main(argv=None):
     cells = ", ".join(f"{c} {s}/{r}" for c, (s, r) in res.af_cells.items())
     print(f"{TOP}: cells synthesised/routed {cells}; Magic DRC {res.magic_drc}; "
           f"KLayout DRC {res.klayout_drc}; LVS {'match' if res.lvs_match else res.lvs_problems}; "
-          f"sim {res.sim}; {res.metrics}; seconds "
+          f"sim {res.sim}; slack " + ", ".join(f"{c} setup {t.setup:+.3f} hold {t.hold:+.3f} ns"
+                                                for c, t in res.timing.items())
+          + (f"; specification: {res.spec}" if res.spec else "") + f"; {res.metrics}; seconds "
           + ", ".join(f"{k} {v:.1f}" for k, v in res.seconds.items()))
     return 0 if res.clean else 1
 

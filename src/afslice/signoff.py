@@ -290,6 +290,10 @@ def block_checks(cell, r):
         Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
         Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
         Check("block.sim", r.sims_ok, sims),
+        Check("block.sta", r.timing_met,
+              ("slack " + ", ".join(f"{c} {t.setup:+.3f}/{t.hold:+.3f} ns" for c, t in r.timing.items())
+               + " (setup/hold)" if r.timing else "no STA")
+              + ("; " + "; ".join(r.spec)[:160] if r.spec else "; as the flow specification says")),
     ]
 
 

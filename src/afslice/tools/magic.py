@@ -137,4 +137,5 @@ ext2spice -o {hier.name}
     for f in (flat, hier):
         if not f.is_file() or not f.stat().st_size:
             raise ToolError(f"{f}: Magic wrote no netlist for {top}")
+    _sort_caps(flat)            # the same deck, so the same last digits, run to run
     return flat, hier, rundir / f"{top}.ext"

@@ -238,9 +238,11 @@ _FTOK = re.compile(r"\s*(?:([A-Za-z_][\w\[\]\.]*|[01])|([!'&*|+^()]))")
 _OPS = {"|": 1, "+": 1, "&": 2, "*": 2, "^": 3}     # Liberty: ! ' first, then ^, &, |
 
 
-def eval_function(expr, inputs, state):
-    """Value of the Liberty function EXPR for input bits STATE (in INPUTS order): operators
-    ! ' ^ & * | +, parentheses, and a space between operands as AND."""
+def compile_function(expr):
+    """The Liberty function EXPR (operators ! ' ^ & * | +, parentheses, a space between
+    operands as AND) as a Python expression over v['PIN'] bit masks, where M is the
+    all-ones mask (NOT x is M ^ x), so every lane of the masks is one input pattern; and
+    the pins it reads."""
     toks, pos = [], 0
     while expr[pos:].strip():
         m = _FTOK.match(expr, pos)
@@ -249,25 +251,27 @@ def eval_function(expr, inputs, state):
         toks.append(m.group(1) or m.group(2))
         pos = m.end()
     toks.append(None)
-    vals, i = dict(zip(inputs, state)), 0
+    names, i = set(), 0
 
     def operand():
         nonlocal i
         t, i = toks[i], i + 1
         if t == "!":
-            return 1 - operand()
+            return f"(M ^ {operand()})"
         if t == "(":
             v = climb(1)
             if toks[i] != ")":
                 raise ToolError(f"function {expr!r}: missing ')'")
             i += 1
-        elif t in ("0", "1") or t in vals:
-            v = int(vals.get(t, t))
+        elif t in ("0", "1"):
+            v = "M" if t == "1" else "0"
+        elif t and _FTOK.match(t)[1]:
+            names.add(t)
+            v = f"v[{t!r}]"
         else:
-            raise ToolError(f"function {expr!r}: " + (f"unknown pin {t}" if t and _FTOK.match(t)[1]
-                                                      else f"unexpected {t or 'end'}"))
+            raise ToolError(f"function {expr!r}: unexpected {t or 'end'}")
         while toks[i] == "'":
-            v, i = 1 - v, i + 1
+            v, i = f"(M ^ {v})", i + 1
         return v
 
     def climb(level):
@@ -281,9 +285,24 @@ def eval_function(expr, inputs, state):
                 return v
             i += t in _OPS
             w = climb(op + 1)
-            v = v | w if op == 1 else v & w if op == 2 else v ^ w
+            v = f"({v} {'|&^'[op - 1]} {w})"
 
     v = climb(1)
     if toks[i] is not None:
         raise ToolError(f"function {expr!r}: unexpected {toks[i]}")
-    return v
+    return v, names
+
+
+def function_of(expr):
+    """(f(v, M), pins read) for the Liberty function EXPR (compile_function)."""
+    code, names = compile_function(expr)
+    return eval(f"lambda v, M: {code}"), names      # noqa: S307 -- text compile_function wrote
+
+
+def eval_function(expr, inputs, state):
+    """Value of the Liberty function EXPR for input bits STATE (in INPUTS order)."""
+    fn, names = function_of(expr)
+    unknown = sorted(names - set(inputs))
+    if unknown:
+        raise ToolError(f"function {expr!r}: unknown pin {unknown[0]}")
+    return fn(dict(zip(inputs, state)), 1)

@@ -1,0 +1,351 @@
+"""The library's timing and power end to end (afslice.e2e): the parts on small planted
+netlists and results (the logic, the path search's conditions, the node map's open/short
+checks, the gates at their limits), then the comparison itself on the block's flow run."""
+import re
+from pathlib import Path
+
+import pytest
+
+from afslice import e2e, sta
+from afslice.tools import ToolError
+from afslice.views.logic import compile_function, function_of
+
+K = "sky130_fd_sc_hd__"
+
+
+# ---------------------------------------------------------------- Liberty functions
+
+@pytest.mark.parametrize("expr,table", [
+    ("A&B", {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    ("A B", {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    ("A|B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
+    ("A+B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
+    ("A^B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("!A&B", {(0, 0): 0, (0, 1): 1, (1, 0): 0, (1, 1): 0}),
+    ("A'&B", {(0, 0): 0, (0, 1): 1, (1, 0): 0, (1, 1): 0}),
+    ("!(A&B)", {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("A|B&!A", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),      # & before |
+    ("A^B&B", {(0, 0): 0, (0, 1): 1, (1, 0): 0, (1, 1): 0}),      # ^ before &: (A^B)&B
+    ("(A&!B) | (!A&B)", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("1", {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
+])
+def test_functions_on_every_lane(expr, table):
+    fn, names = function_of(expr)
+    assert names <= {"A", "B"}
+    # four lanes at once: lane k holds input pattern k
+    pats = sorted(table)
+    v = {"A": sum(a << k for k, (a, _) in enumerate(pats)),
+         "B": sum(b << k for k, (_, b) in enumerate(pats))}
+    got = fn(v, 0b1111)
+    assert [(got >> k) & 1 for k in range(4)] == [table[p] for p in pats]
+
+
+@pytest.mark.parametrize("expr", ["A&", "(A", "A)", "A#B", ""])
+def test_unreadable_functions_are_errors(expr):
+    with pytest.raises(ToolError, match="function"):
+        compile_function(expr)
+
+
+# ---------------------------------------------------------------- netlist reading
+
+def test_netlist_reader(tmp_path):
+    f = tmp_path / "n.v"
+    f.write_text("module top (clk, a, y);\n input clk;\n input [1:0] a;\n output y;\n"
+                 " wire \\q[0] ;\n"
+                 f" {K}dfrtp_1 \\q[0]$_DFF_ (.CLK(clk), .D(a[1]), .RESET_B(a[0]), .Q(\\q[0] ));\n"
+                 f" {K}inv_1 u1 (.A(\\q[0] ), .Y(y));\n"
+                 f" {K}conb_1 t (.HI(), .LO(lo));\nendmodule\n")
+    n = e2e.read_netlist(f)
+    assert n.top == "top" and n.inputs == ["clk", "a[1]", "a[0]"] and n.outputs == ["y"]
+    assert n.insts["q[0]$_DFF_"] == (f"{K}dfrtp_1", {"CLK": "clk", "D": "a[1]", "RESET_B": "a[0]",
+                                                      "Q": "q[0]"})
+    assert n.insts["u1"][1] == {"A": "q[0]", "Y": "y"} and n.insts["t"][1] == {"LO": "lo"}
+    f.write_text("module top (a);\n input a;\n assign b = a;\nendmodule\n")
+    with pytest.raises(ToolError, match=f"{f}: assign"):
+        e2e.read_netlist(f)
+    f.write_text("nothing\n")
+    with pytest.raises(ToolError, match=f"{f}: no module"):
+        e2e.read_netlist(f)
+
+
+# ---------------------------------------------------------------- the path search
+
+def tiny(kit_cells, a1="qa"):
+    """Flops fa, fb, fz (D from ports da, db, dz) and fg; xor u1 (qa, qb) -> x; an
+    inverter u3 qz -> nqz; two muxes: u2 (A0 qz... ) as the cases need."""
+    n = e2e.Netlist("tiny", ["clk", "rst_n", "da", "db", "dz"], [], {
+        "fa": (f"{K}dfrtp_1", {"CLK": "clk", "D": "da", "RESET_B": "rst_n", "Q": "qa"}),
+        "fb": (f"{K}dfrtp_1", {"CLK": "clk", "D": "db", "RESET_B": "rst_n", "Q": "qb"}),
+        "fz": (f"{K}dfrtp_1", {"CLK": "clk", "D": "dz", "RESET_B": "rst_n", "Q": "qz"}),
+        "u1": (f"{K}xor2_1", {"A": "qa", "B": "qb", "X": "x"}),
+        "u2": (f"{K}mux2_1", {"A0": "qz", "A1": "qa", "S": "x", "X": "g"}),
+        "u3": (f"{K}inv_1", {"A": "qz", "Y": "nqz"}),
+        "u4": (f"{K}mux2_1", {"A0": "qz", "A1": a1, "S": "nqz", "X": "h"}),
+        "fg": (f"{K}dfrtp_1", {"CLK": "clk", "D": "g", "RESET_B": "rst_n", "Q": "qg"}),
+        "fh": (f"{K}dfrtp_1", {"CLK": "clk", "D": "h", "RESET_B": "rst_n", "Q": "qh"}),
+    })
+    return e2e.Logic(n, kit_cells, "clk")
+
+
+@pytest.fixture(scope="module")
+def kit_cells(kit):
+    c = sta.corners(sta.spec("cmp16"))[0]
+    return e2e.cell_logic(sta.liberty_files(c)[:1], [f"{K}{x}" for x in
+                                                      ("dfrtp_1", "xor2_1", "mux2_1", "inv_1")])
+
+
+def path(start, end, pins):
+    """TimingPath: the clock port, START's clock pin, then PINS [(pin, edge, time)]."""
+    return e2e.TimingPath(start, end, [e2e.PathPin("clk", "r", 0.0), e2e.PathPin(f"{start}/CLK", "r", 0.1)]
+                          + [e2e.PathPin(p, e, t) for p, e, t in pins], 1.0)
+
+
+XOR_PATH = [("fa/Q", "r", 0.4), ("u1/A", "r", 0.4), ("u1/X", "r", 0.5), ("u2/S", "r", 0.5),
+            ("u2/X", "r", 0.7), ("fg/D", "r", 0.7)]
+
+
+def test_logic_reset_and_edges(kit_cells):
+    lg = tiny(kit_cells)
+    assert lg.resets() == {"rst_n": 1}
+    s = {f: 0 for f in lg.flops}
+    v = lg.nets(s, {"da": 1, "db": 0, "dz": 0, "rst_n": 1})
+    assert v["x"] == 0 and v["nqz"] == 1
+    s = lg.edge(s, v)
+    assert s["fa"] == 1 and s["fb"] == 0
+    v = lg.nets(s, {"da": 1, "db": 0, "dz": 0, "rst_n": 1})
+    assert v["x"] == 1 and v["g"] == 1          # S=1 selects A1 = qa = 1
+    held = lg.nets(s, {"da": 1, "db": 0, "dz": 0, "rst_n": 0})
+    assert lg.edge(s, held)["fa"] == 0           # clear wins over D
+
+
+def test_a_path_exercised_with_its_side_input_settled_early(kit_cells):
+    # qa rises: x rises (qb 0), S rises, and u2's A1 (qa itself) arrives before S
+    lg = tiny(kit_cells)
+    arrivals = {"u2/A1": (0.41, 0.41), "u2/A0": (0.3, 0.3), "u1/B": (0.4, 0.4)}
+    st = e2e.exercise(lg, path("fa", "fg", XOR_PATH), arrivals)
+    assert st is not None
+    assert (st.p1["da"], st.p2["da"], st.p2["db"]) == (0, 1, 0) and st.p1["db"] == 0
+    assert st.p2["dz"] == 0          # A0 low: g low before, as the path needs
+
+
+def test_a_side_input_that_may_arrive_after_the_path_is_refused(kit_cells):
+    # the same path, but A1 may arrive after S: g could switch at A1, not at S
+    lg = tiny(kit_cells)
+    arrivals = {"u2/A1": (0.5, 0.5), "u2/A0": (0.3, 0.3), "u1/B": (0.4, 0.4)}
+    assert e2e.exercise(lg, path("fa", "fg", XOR_PATH), arrivals, restarts=4) is None
+
+
+def test_a_path_whose_edges_no_vector_makes_is_refused(kit_cells):
+    # qa falls and x rises (qb 1): S rises while A1 = qa falls, so g cannot rise
+    lg = tiny(kit_cells)
+    pins = [("fa/Q", "f", 0.4), ("u1/A", "f", 0.4), ("u1/X", "r", 0.5), ("u2/S", "r", 0.5),
+            ("u2/X", "r", 0.7), ("fg/D", "r", 0.7)]
+    arrivals = {"u2/A1": (0.41, 0.41), "u2/A0": (0.3, 0.3), "u1/B": (0.4, 0.4)}
+    assert e2e.exercise(lg, path("fa", "fg", pins), arrivals, restarts=4) is None
+
+
+A0_PATH = [("fz/Q", "r", 0.4), ("u4/A0", "r", 0.5), ("u4/X", "r", 0.7), ("fh/D", "r", 0.7)]
+A0_ARRIVALS = {"u4/A1": (0.1, 0.1), "u4/S": (0.3, 0.3)}     # both settle before A0 (0.5)
+
+
+def test_a_side_input_that_cannot_switch_the_output_early_passes(kit_cells):
+    # u4: A0 = qz rises, S = !qz falls first; A1 from another flop can hold still
+    st = e2e.exercise(tiny(kit_cells, a1="qa"), path("fz", "fh", A0_PATH), A0_ARRIVALS)
+    assert st is not None and st.p1["da"] == st.p2["da"] == 0
+    # S may fall after A0 rises: h would rise at S, not at A0
+    late_s = dict(A0_ARRIVALS, **{"u4/S": (0.5, 0.5)})
+    assert e2e.exercise(tiny(kit_cells, a1="qa"), path("fz", "fh", A0_PATH), late_s, restarts=4) is None
+
+
+def test_a_side_input_that_switches_the_output_early_is_refused(kit_cells):
+    # u4's A1 is qz too: it rises while S still selects it, so h rises early, at A1
+    assert e2e.exercise(tiny(kit_cells, a1="qz"), path("fz", "fh", A0_PATH), A0_ARRIVALS,
+                        restarts=4) is None
+
+
+# ---------------------------------------------------------------- reading a path run
+
+CHAIN = [e2e.Stage("fa", "", "Q", "", "qa", "", "r", 0.4),
+         e2e.Stage("u1", "A", "X", "qa", "x", "r", "r", 0.4)]
+PATH = path("fa", "fg", [("fa/Q", "r", 0.4), ("u1/A", "r", 0.4), ("u1/X", "r", 0.5),
+                         ("fg/D", "r", 0.52)])
+
+
+def meas(**over):
+    m = {"tclk": 16e-9, "t0": 16.4e-9, "b0": 0.0, "a0": 1.8, "t1": 16.52e-9, "b1": 0.01, "a1": 1.79}
+    m.update(over)
+    return m
+
+
+def test_read_path():
+    r = e2e.read_path(meas(), CHAIN, PATH, "tt", 1.8, "log")
+    assert r.sta == 0.52 and r.spice == pytest.approx(0.52) and r.ratio == pytest.approx(1.0)
+    assert [(n, a) for n, a, _ in r.stages] == [("qa", 0.4), ("x", 0.5)]
+
+
+@pytest.mark.parametrize("over,net", [({"b1": 1.0}, "x"), ({"a1": 0.8}, "x"), ({"b0": 0.91}, "qa"),
+                                      ({"t1": None}, "x")])
+def test_a_net_that_did_not_switch_is_an_error(over, net):
+    m = {k: v for k, v in meas(**over).items() if v is not None}
+    with pytest.raises(ToolError, match=rf"^log: .* \({net}\) did not rise"):
+        e2e.read_path(m, CHAIN, PATH, "tt", 1.8, "log")
+    with pytest.raises(ToolError, match="no launch clock edge"):
+        e2e.read_path({k: v for k, v in meas().items() if k != "tclk"}, CHAIN, PATH, "tt", 1.8, "log")
+
+
+# ---------------------------------------------------------------- the gates
+
+def result(ratios=(1.0,) * 6, power=1.0, n=None):
+    rows = []
+    for k, r in enumerate(ratios[:n] if n is not None else ratios):
+        p = path("fa", "fg", [("fa/Q", "r", 0.4), ("fg/D", "r", 1.0)])
+        rows.append(e2e.PathTiming(p, e2e.TIMING_CORNERS[k % 2], 1.0, 1.0 / r, []))
+    return e2e.Result(rows, 0, e2e.PowerResult(power * 1e-4, 1e-5, 1e-4, 1e-5, 16))
+
+
+@pytest.mark.parametrize("k", range(6))
+@pytest.mark.parametrize("ratio,ok", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_timing_gate_one_path_at_one_corner(k, ratio, ok):
+    assert result().ok
+    r = result(tuple(ratio if j == k else 1.0 for j in range(6)))
+    assert r.ok == ok
+    assert [t.ratio for t in r.timing_bad()] == ([] if ok else [pytest.approx(ratio)])
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_power_gate(ratio, ok):
+    assert result(power=ratio).ok == ok and result(power=ratio).power_ok() == ok
+
+
+def test_every_path_at_every_corner_is_needed():
+    assert not result(n=5).ok
+    assert not result(n=0).ok
+
+
+def test_chunks_put_end_to_end_are_the_window():
+    vec = e2e.Vectors({"r": 1}, [{"a": k % 2} for k in range(2 + 16 + 1)], 2)
+    parts = e2e.chunks(vec, 2)
+    period = 8e-9
+    assert sum(p.window(period)[1] - p.window(period)[0] for p in parts) == \
+        pytest.approx(vec.window(period)[1] - vec.window(period)[0])
+    assert parts[0].sets == vec.sets[:11] and parts[1].sets == vec.sets[8:]
+    with pytest.raises(ToolError, match="do not split"):
+        e2e.chunks(vec, 3)
+
+
+# ---------------------------------------------------------------- the node map
+
+def hier(tmp_path, x2="n2"):
+    f = tmp_path / "h.spice"
+    f.write_text(f".subckt {K}inv_1 VNB VPB VGND VPWR A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                 f".ends\n.subckt tiny VDD VSS a\nXi1 VSS VDD VSS VDD a n1 {K}inv_1\n"
+                 f"Xi2 VSS VDD VSS VDD n1 {x2} {K}inv_1\n.ends\n")
+    return f
+
+
+NET = e2e.Netlist("tiny", ["a"], [], {"u1": (f"{K}inv_1", {"A": "a", "Y": "m"}),
+                                       "u2": (f"{K}inv_1", {"A": "m", "Y": "y"})})
+PLACES = {"u1": (f"{K}inv_1", (1, 0, 0, 1), 0, 0), "u2": (f"{K}inv_1", (1, 0, 0, -1), 460, 5440)}
+USES = {"i1": (f"{K}inv_1", (1, 0, 0, 1), 0, 0), "i2": (f"{K}inv_1", (1, 0, 0, -1), 460, 5440)}
+
+
+def test_node_map(tmp_path):
+    m = e2e.node_map(NET, PLACES, USES, hier(tmp_path))
+    assert m == {("u1", "A"): "a", ("u1", "Y"): "n1", ("u2", "A"): "n1", ("u2", "Y"): "n2"}
+    # an instance not where the extraction has one (one grid step off)
+    moved = dict(PLACES, u2=(f"{K}inv_1", (1, 0, 0, -1), 465, 5440))
+    with pytest.raises(ToolError, match="no extracted .*inv_1 at u2's place"):
+        e2e.node_map(NET, moved, USES, hier(tmp_path))
+    # or flipped the other way
+    flipped = dict(PLACES, u2=(f"{K}inv_1", (1, 0, 0, 1), 460, 5440))
+    with pytest.raises(ToolError, match="at u2's place"):
+        e2e.node_map(NET, flipped, USES, hier(tmp_path))
+
+
+def test_node_map_open_and_short(tmp_path):
+    opened = e2e.Netlist("tiny", ["a"], [], {"u1": (f"{K}inv_1", {"A": "a", "Y": "m"}),
+                                             "u2": (f"{K}inv_1", {"A": "m", "Y": "y"})})
+    with pytest.raises(ToolError, match="net m is open in the extraction"):
+        e2e.node_map(opened, PLACES, USES, _hier_open(tmp_path))
+    with pytest.raises(ToolError, match="nets m and y are one node|nets y and m are one node"):
+        e2e.node_map(NET, PLACES, USES, hier(tmp_path, x2="n1"))
+
+
+def _hier_open(tmp_path):
+    f = tmp_path / "open.spice"
+    f.write_text(f".subckt {K}inv_1 VNB VPB VGND VPWR A Y\n.ends\n.subckt tiny VDD VSS a\n"
+                 f"Xi1 VSS VDD VSS VDD a n1 {K}inv_1\nXi2 VSS VDD VSS VDD n9 n2 {K}inv_1\n.ends\n")
+    return f
+
+
+def test_device_owners(tmp_path):
+    h = hier(tmp_path)
+    flat = tmp_path / "f.spice"
+    flat.write_text("X0 n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 i2/a_1_2# n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 n1 VSS 1f\n")
+    assert e2e.device_owners(flat, h, "tiny") == ["i1", "i2"]
+    flat.write_text("X0 i2/a_1_2# a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    with pytest.raises(ToolError, match="device X0 touches \\['i2'\\], its place says i1"):
+        e2e.device_owners(flat, h, "tiny")
+    flat.write_text("X0 n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    with pytest.raises(ToolError, match="1 devices, the hierarchy holds 2"):
+        e2e.device_owners(flat, h, "tiny")
+
+
+# ---------------------------------------------------------------- OpenSTA's report
+
+def test_parse_paths():
+    text = (Path(__file__).parent / "cases" / "sta_path.txt").read_text()
+    (p,) = e2e.parse_paths(text)
+    assert p.start == "a_q[0]$_DFF_PN0_" and p.end == "gt$_DFF_PN0_" and p.slack == 3.9251
+    assert p.pins[0] == e2e.PathPin("clk", "r", 0.0)
+    assert p.launch_index() == 3 and p.data_pins()[0] == e2e.PathPin("a_q[0]$_DFF_PN0_/Q", "f", 0.7626)
+    assert p.arrival == 1.1422 and p.pins[-1].pin == "gt$_DFF_PN0_/D"
+
+
+# ---------------------------------------------------------------- the block itself
+
+@pytest.fixture(scope="module")
+def compared(block_run):
+    """The comparison on the session's block run (its STA at the corners, its SPEFs)."""
+    from afslice import block
+    res, p = block_run
+    assert res.timing_met, (res.timing, res.spec)
+    work = Path(p["results"]).parents[4] / "e2e"
+    return e2e.run(p["results"], block.spec(), res.timing, p["verilog"], work), res
+
+
+def test_sta_predicts_the_extracted_block(compared):
+    r, _ = compared
+    assert len(r.timing) == e2e.PATHS * len(e2e.TIMING_CORNERS)
+    assert not r.timing_bad(), [(t.path.start, t.corner, t.ratio) for t in r.timing_bad()]
+    assert r.power_ok(), r.power
+    assert r.ok
+    # three different paths, each through the library's cells, timed at each corner
+    assert len({t.path.key() for t in r.timing if t.corner == "tt"}) == e2e.PATHS
+    for t in r.timing:
+        assert any("/" in p.pin and re.match(r"sl\[\d+\]\.u[xm]/", p.pin) for p in t.path.pins)
+    assert 0 < r.power.spice_part < r.power.spice and 0 < r.power.sta_part < r.power.sta
+
+
+def _report_rows(text):
+    rows = re.findall(r"^\| (\d) \| (\S+) \| (\S+) \| (\w+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|$",
+                      text, re.M)
+    power = re.search(r"^\| block \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|$", text, re.M)
+    return rows, power
+
+
+def test_the_committed_report_is_this_run(compared):
+    # the routed block repeats (fixed seed; the same DEF on 2 and 8 cores): the committed
+    # report's paths are this run's, its figures within the simulations' last digits
+    from afslice import block
+    r, res = compared
+    rows, power = _report_rows(e2e.report_path(block.TOP).read_text())
+    assert len(rows) == len(r.timing)
+    for row, t in zip(rows, r.timing):
+        assert (row[1], row[2], row[3]) == (t.path.start, t.path.end, t.corner)
+        assert float(row[4]) == pytest.approx(t.sta, abs=0.0005)
+        assert float(row[5]) == pytest.approx(t.spice, rel=0.005)
+    assert float(power.group(1)) == pytest.approx(r.power.sta * 1e6, rel=0.005)
+    assert float(power.group(2)) == pytest.approx(r.power.spice * 1e6, rel=0.01)

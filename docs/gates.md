@@ -97,3 +97,22 @@ What the project's own sign-off liberty step does not re-simulate: it re-runs th
 of each cell at the middle input transition, timing tables only. The second output (af_xnx2_1's
 XN), the internal power, capacitance and leakage are held by the independent Liberty bench and
 the full regeneration instead.
+
+## Block and flows
+
+| Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
+|---|---|---|---|---|---|
+| Block cells placed (`BlockResult.placed`) | every registered cell is in the block, every instance synthesis made is in the routed netlist (none lost, swapped or added) | routed = synthesised > 0, for each cell | 16 of 16 for each cell | one lost (16/15), one added (16/17), absent (0/0), a cell missing from the counts, an unregistered af_* master | test_block.py::test_cell_count_gate, test_block.py::test_block_signs_off, test_signoff.py::test_block_checks_at_their_limits |
+| Block DRC and LVS | Magic drc(full) and the kit's KLayout deck on the merged GDS; Magic extraction against openroad's netlist in netgen | 0 errors; a unique match | the routed block | a 0.05 um met2 sliver inside each cell (both tools); each cell's two pins exchanged in the netlist (LVS) | test_block.py::test_block_signs_off, test_block.py::test_drc_finds_a_fault_inside_each_cell, test_block.py::test_lvs_finds_swapped_pins |
+| Block simulation | Icarus: RTL, synthesised and routed netlists against each other and the bench's own reference | 0 mismatches in 2000 seeded cycles | the block | each cell's two pins exchanged; an RTL that is wrong | test_block.py::test_sim_finds_swapped_pins, test_block.py::test_sim_finds_a_wrong_rtl, test_block.py::test_the_bench_sees_every_outcome |
+| Slack at every corner (`BlockResult.timing_met`) | OpenSTA on the routed block at each corner of the flow specification, with that corner's Liberty, its RC (OpenRCX, the kit's rules) and the SDC's derates: worst setup and worst hold slack | >= 0 ns at every corner, both kinds; STA ran; nothing differs from the specification | 0 ps at one corner and kind, every other met by 1 ps; the block as routed | -1 ps at one corner and kind (each of tt, ss, ff; setup and hold) while the others are met; no STA; one difference from the specification | test_spec.py::test_slack_gate_one_corner, test_spec.py::test_slack_gate_needs_sta_and_the_specification, test_signoff.py::test_block_checks_at_their_limits, test_block.py::test_block_signs_off |
+| The block's SDC (`sta.sdc_mismatches`) | every value the SDC sets (as tclsh runs it, each SDC command recorded) against the flow specification: clock port and period, input and output delay, input transition, max transition / capacitance / fanout on the design, early and late derate on every delay | equal (to 1e-9 relative); one clock | the committed SDC; the flow's own SDC naming every port | each value one step off either way (1 ps, 0.001, one fanout) fails alone and is named; a derate, or the fanout limit, left out; a derate on cell delays only; a second clock; the clock on another port; one port of 33 one step off either way, or without its input delay, named alone; a command the specification does not cover is an error | test_spec.py::test_the_block_sdc_is_the_specification, test_spec.py::test_one_item_one_step_off_fails_alone, test_spec.py::test_a_missing_line_fails, test_spec.py::test_a_derate_on_cell_delays_only_fails, test_spec.py::test_clock_on_another_port_or_a_second_clock_fails, test_spec.py::test_a_flow_sdc_naming_every_port, test_spec.py::test_an_sdc_command_the_specification_does_not_cover_is_an_error |
+| The flow's configuration (`sta.config_mismatches`) | PLATFORM, OR_SEED, RCX_RULES (the first corner's RC) and SDC_FILE as ORFS's make prints them | equal | the committed configuration | each one changed alone (another platform, seed 8, the maximum RC rules, another SDC) is named | test_spec.py::test_the_flow_uses_the_specification |
+| Corner/RC pairs STA read (`sta.sta_mismatches`) | the Liberty libraries (their names, from the files read) and the OpenRCX rule file openroad loaded at each corner | the specification's pair at every corner, every corner there | every pair as specified | ss and ff RC swapped (both named); one corner with the nominal RC; one corner with another corner's kit Liberty; a corner missing | test_spec.py::test_sta_pairs_as_the_specification |
+| The specification file | flow/spec.csv has the block, every item once, the kit has the RC rules it names | present, once | the committed file | a missing file, block, item; an item twice; another file's columns; an RC set the kit lacks: one-line errors naming the file | test_spec.py::test_a_bad_specification_is_one_line, test_spec.py::test_the_specification_has_every_item_and_the_kits_corners |
+| Path delay end to end (`e2e.Result`) | OpenSTA's arrival at the capture pin (derates off, the corner's SPEF) against ngspice on Magic's flat extraction of the routed block, for the 3 worst paths through the library's cells that a vector exercises, at tt and ss | STA / ngspice within 1 +- 0.10 on every path at every corner; all 6 present | 1.099 and 0.901 on one path at one corner, the others at 1; the block | 1.101 and 0.899 on one path at one corner (each of the six) while the others are at 1, that one alone reported; five of six results, none | test_e2e.py::test_timing_gate_one_path_at_one_corner, test_e2e.py::test_every_path_at_every_corner_is_needed, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_the_committed_report_is_this_run |
+| Power end to end (`e2e.Result.power_ok`) | OpenSTA's report_power with the routed netlist's activity on seeded vectors (Icarus VCD) against the energy ngspice's supply delivers over the same cycles | total STA / ngspice within 1 +- 0.15 | 1.149, 0.851; the block | 1.151, 0.849 | test_e2e.py::test_power_gate, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_chunks_put_end_to_end_are_the_window |
+| A path exercised as STA times it (`e2e.exercise`) | port vectors under which every gate of the path switches with STA's edges, its output held until the path input switches whatever the order of its other inputs, and final once it has for every input that may still arrive later | every gate of the path | a mux select switched by an XOR while the mux's data input, from the same flop, settles earlier; a mux data path whose select settles first | the same data input arriving after the select; the select arriving after the data path; edges no vector makes (select up while the data falls); a data input that switches the output early while the select still holds it | test_e2e.py::test_a_path_exercised_with_its_side_input_settled_early, test_e2e.py::test_a_side_input_that_may_arrive_after_the_path_is_refused, test_e2e.py::test_a_path_whose_edges_no_vector_makes_is_refused, test_e2e.py::test_a_side_input_that_cannot_switch_the_output_early_passes, test_e2e.py::test_a_side_input_that_switches_the_output_early_is_refused |
+| A path simulated as exercised (`e2e.read_path`) | every path net on the far side of VDD/2 just before the launch edge and on its final side at the end, and its last crossing measured | each net, each side | every net switched | one net on the wrong side before, or after, or never crossing; no launch edge | test_e2e.py::test_read_path, test_e2e.py::test_a_net_that_did_not_switch_is_an_error |
+| Nets on the extraction's nodes (`e2e.node_map`, `e2e.device_owners`) | each placed instance found in Magic's extraction by master, orientation and origin; each net on one node and no two nets on one; each flat device inside the instance whose inner nodes it touches | exact | the block; a planted two-inverter netlist | an instance one grid step off or flipped; a net on two nodes (open); two nets on one node (short); a device touching another instance's inner node; a device count that differs | test_e2e.py::test_node_map, test_e2e.py::test_node_map_open_and_short, test_e2e.py::test_device_owners |
+| Liberty functions and netlists read for the logic (`logic.compile_function`, `e2e.read_netlist`) | every operator and precedence of Liberty's function syntax on every lane; escaped names and buses | exact | each operator | unreadable functions; assign statements; no module | test_e2e.py::test_functions_on_every_lane, test_e2e.py::test_unreadable_functions_are_errors, test_e2e.py::test_netlist_reader, test_e2e.py::test_logic_reset_and_edges, test_e2e.py::test_parse_paths |
