@@ -12,7 +12,8 @@ What it re-simulates, for each file (corner from the file name):
     per (input, input transition, loads) walks that input through every side state, both
     edges (side state change unmeasured, then the input rises, then falls), so all events
     of the input at that point come from one copy;
-  * capacitance: the same walk at index_1's middle with every output at its smallest load;
+  * capacitance: the same walk at index_1's middle with every output at the middle load of
+    its own index_2 (a pass-transistor input charges part of the output loads);
   * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
   * limits: each output's worst transition (every arc, both edges, index_1 up to the
     middle) with that output at the file's max_capacitance and at the table loads either
@@ -41,9 +42,10 @@ from afslice.views.liberty import numbers, parse_liberty
 # 1 ps at ngspice's defaults, within 0.1 % of a 0.25 ps run) and far below the damage it
 # must catch: a factor 2 (x2 = +100 %, x0.5 = -50 %), a rise/fall swap and a flipped
 # sense (af_xnx2_1's swapped tables differ by 8x to 190x the tolerance at the checked
-# points), a min given for a max (its pin capacitance: 6x to 13x).
+# points), a min given for a max (its pin capacitance: 9x to 17x), a capacitance taken
+# with the outputs at the smallest load (af_xnx2_1's: 12x to 16x below).
 # Seen against the three files of af_xnx2_1: timing within 0.91 % (1.02 % in an earlier
-# write), power 0.76 %, capacitance 0.42 %, leakage 0.06 % (but ff's 8.8e-6 nW state:
+# write), power 0.76 %, capacitance 0.04 %, leakage 0.06 % (but ff's 8.8e-6 nW state:
 # 1.6 %, 1.4e-7 nW).
 REL_TIME = 0.03      # delay and transition
 ABS_TIME = 0.0005    # ns: half a 1 ps time step, for delays near zero (large input slews)
@@ -603,6 +605,16 @@ def min_loads(lib, cell, g):
     return out
 
 
+def mid_loads(lib, cell, g):
+    """Every output's middle table load (index 4 of 7 of its own index_2), where the pin
+    capacitance is taken."""
+    out = {}
+    for o in cell.functions:
+        i2 = out_index(lib, g, o)[1]
+        out[o] = i2[len(i2) // 2]
+    return out
+
+
 def mid_slew(lib, cell, g):
     """index_1 of the cell's timing tables at its middle (index 4 of 7)."""
     for p in pin_groups(g).values():
@@ -775,9 +787,9 @@ def plan(lib, corner, netlists):
                         if pin in cell.inputs and o in cell.functions:
                             walk(cell, pin, i1[i], dict(low, **{o: i2[j]}))
                             walk(cell, pin, i1[i], low)     # power's base: all outputs least
-        mid = mid_slew(lib, cell, g)
+        mid, mids = mid_slew(lib, cell, g), mid_loads(lib, cell, g)
         for pin in cell.inputs:
-            walk(cell, pin, mid, low)
+            walk(cell, pin, mid, mids)          # capacitance
         for o in cell.functions:
             cell.limits[o] = limit_plan(lib, cell, g, o)
             pins, slews, loads = cell.limits[o]
@@ -983,7 +995,7 @@ def compare(lib, corner, cells, results, limit, record=None):
                         gate(("inpower", name, pin, tab.kind, i), "power", vals[i], sv,
                              0.5 * min(low.values()) * vdd ** 2,
                              f"{name} {pin} input {tab.kind}[{i}]")
-            caps = sim_caps(results, cell, pin, mid, low)
+            caps = sim_caps(results, cell, pin, mid, mid_loads(lib, cell, g))
             sims = {}
             if caps:
                 sims = {"rise_capacitance": max(caps["rise"]),

@@ -2,7 +2,7 @@
 (tests/indep_lib.py: its own decks, .meas lines, event walk and Boolean evaluator).
 
 (a) every file, every cell: two points of every table of every arc (timing and internal
-    power), every pin capacitance, every leakage state and their mean, each output's
+    power), every pin capacitance (every output at its middle load), every leakage state and their mean, each output's
     max_capacitance (its worst transition simulated there) and every max_transition (the
     kit's default_max_transition), against the file;
 (b) damaged copies fail: a table point x2 and x0.5, cell_rise/cell_fall swapped in a group,
@@ -213,10 +213,10 @@ def test_min_capacitance_for_max_fails(benched, name):
     tried = 0
     for c, cell in ((c, x) for c, x in cells.items() if x):
         g = L._cellg(lib, c)
-        low = L.min_loads(lib, cell, g)
+        mids = L.mid_loads(lib, cell, g)
         mid = L.mid_slew(lib, cell, g)
         for pin in cell.inputs:
-            caps = L.sim_caps(results, cell, pin, mid, low)
+            caps = L.sim_caps(results, cell, pin, mid, mids)
             for edge in ("rise", "fall"):
                 key = ("cap", c, pin, f"{edge}_capacitance")
                 lo, hi = min(caps[edge]), max(caps[edge])
@@ -226,6 +226,32 @@ def test_min_capacitance_for_max_fails(benched, name):
                 assert key in _flagged(benched, name, lambda lib: L.set_value(lib, key, lo)), \
                     f"{name}: {key} = min {lo:.5g} (max {hi:.5g}) passed"
     assert tried, f"{name}: no pin whose side states differ by more than the tolerance"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_capacitance_benched_at_the_middle_loads(benched, name):
+    """Pin capacitance is judged on the walk at the middle input transition with every
+    output at the middle load of its own index_2 (docs/liberty.md), and on no other: each
+    output's load there is the fourth of its table's seven, and with that walk of one pin
+    left out of the results, that pin's three capacitance figures alone have no simulated
+    value (the other pins, cells and figures still judged)."""
+    lib, corner, cells, results, _, limit = _get(benched, name)
+    tried = 0
+    for c, cell in ((c, x) for c, x in cells.items() if x):
+        g = L._cellg(lib, c)
+        mids, mid = L.mid_loads(lib, cell, g), L.mid_slew(lib, cell, g)
+        for o in cell.functions:
+            i2 = L.out_index(lib, g, o)[1]
+            assert len(i2) == 7 and mids[o] == i2[3] > L.min_loads(lib, cell, g)[o], (c, o)
+        for pin in cell.inputs:
+            walk = ("walk", c, pin, mid, tuple(sorted(mids.items())))
+            assert walk in results, walk
+            less = {k: v for k, v in results.items() if k != walk}
+            got = {m.key for m in L.compare(lib, corner, cells, less, limit)}
+            assert got == {("cap", c, pin, a) for a in
+                           ("rise_capacitance", "fall_capacitance", "capacitance")}, (c, pin, got)
+            tried += 1
+    assert tried
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -234,6 +234,47 @@ def test_internal_energy_split():
     assert char._share(e_min, e_min, 2) * 2 == pytest.approx(e_min)
 
 
+def test_pin_capacitance_run(targets, tmp_path):
+    """The pin capacitances come from a run of their own (docs/liberty.md): one copy at the
+    middle input transition with every output at its own table's middle load (X and XN on
+    indices of their own here), measuring each event's input charge and nothing else; a
+    table run keeps its seven copies and measures no charge. The charge run gives each
+    pin and edge the worst side state: one side state's charge 1 % above the others' is
+    taken, rise and fall, on each pin."""
+    t = next(t for t in targets if len(t.model.outputs) > 1)
+    slews = char.indices_for(t.model, t.kit_index, "tt")[t.model.outputs[0]].slews
+    idx = {o: char.Indices(slews, [0.001 * (n + 1) * (k + 1) for k in range(7)], 1.5)
+           for n, o in enumerate(t.model.outputs)}
+    job = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0],
+                   slew=char.MID, rundir=tmp_path, charge=True)
+    mids = {o: idx[o].loads[char.MID] for o in t.model.outputs}
+    assert char.copy_loads(job) == [mids] and len(set(mids.values())) == len(mids)
+    deck = char.timing_deck(job, 8.0)
+    events = t.model.walk()
+    assert re.findall(r"^X\d+ ", deck, re.M) == ["X0 "]
+    assert sorted(re.findall(r"^C0_\S+ \S+ 0 (\S+)p$", deck, re.M)) == \
+        sorted(str(v) for v in mids.values())
+    assert re.findall(r"^\.meas tran (q0_\d+) INTEG i\(V0_(\w+)\)", deck, re.M) == \
+        [(f"q0_{k}", ev.pin) for k, ev in enumerate(events)]
+    assert not re.search(r"^\.meas tran [dse]", deck, re.M)
+    table = dataclasses.replace(job, charge=False)
+    low = {o: idx[o].loads[0] for o in t.model.outputs}
+    assert char.copy_loads(table) == [dict(low, **{job.output: x}) for x in idx[job.output].loads]
+    assert not re.search(r"^\.meas tran q", char.timing_deck(table, 8.0), re.M)
+    vdd = CORNERS["tt"][2]
+    for k0, ev0 in enumerate(events):
+        # every event 10 fF, event K0 1 % more: it alone sets its pin's edge
+        pf = {k: 0.0101 if k == k0 else 0.010 for k in range(len(events))}
+        meas = {f"q0_{k}": (-1 if ev.edge == "rise" else 1) * pf[k] * vdd * 1e-12
+                for k, ev in enumerate(events)}
+        d = char.CellData(t.cell, "tt", t.netlist, t.model, idx, t.area)
+        char.absorb(d, job, meas)
+        assert not d.timing and not d.power
+        want = {p: {e: pytest.approx(0.0101 if (p, e) == (ev0.pin, ev0.edge) else 0.010)
+                    for e in ("rise", "fall")} for p in t.model.inputs}
+        assert d.caps == want, (ev0.pin, ev0.edge, d.caps)
+
+
 @pytest.fixture(scope="module")
 def rebenched(targets, tmp_path_factory):
     t = targets[0]

@@ -4,7 +4,9 @@ The cell's Verilog model gives the pins, functions, arcs and the walk of input e
 (views/logic.py); the kit's Liberty of the same corner gives the 7 x 7 indices of the cell's
 drive reference. Each ngspice run loads the corner's FET models once and walks every
 event of one input transition on seven copies of the cell, one per table load, with the
-measured output at that load; the leakage is one .op over a copy per input state.
+measured output at that load; one more run per cell walks the middle input transition on a
+copy with every output at its middle load, for the pin capacitances alone; the leakage is
+one .op over a copy per input state.
 """
 import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -94,6 +96,7 @@ class Job:
     output: str = None   # timing jobs: the output whose load walks the table
     slew: int = None     # timing jobs: index_1 position
     rundir: Path = None
+    charge: bool = False  # the pin-capacitance run (copy_loads)
 
 
 def _header(job):
@@ -124,19 +127,34 @@ def _check_pins(job, pins):
         raise ToolError(f"{job.netlist}: .subckt {job.cell} lacks pins {sorted(need - set(pins))}")
 
 
+def copy_loads(job):
+    """[{output: pF}] of the copies in JOB's deck. A table run: seven, copy j with
+    JOB.output at load index j and every other output at the smallest load. The charge
+    run: one, every output at its own middle load (index_2 position MID). A pass-transistor
+    input (af_xnx2_1's A and B) charges part of the output loads through the cell, so its
+    charge grows with them, and in a block an output carries about the middle load. It is
+    a run of its own: a copy added to a table run would move that run's time steps, and
+    its tables, in their last digits."""
+    if job.charge:
+        return [{q: job.idx[q].loads[MID] for q in job.model.outputs}]
+    low = {q: job.idx[q].loads[0] for q in job.model.outputs}
+    return [dict(low, **{job.output: x}) for x in job.idx[job.output].loads]
+
+
 def timing_deck(job, settle):
-    """Seven copies, copy j with JOB.output at load index j and every other output at the
-    smallest load; every event of the model's walk at input transition index JOB.slew."""
+    """A copy per copy_loads(JOB); every event of the model's walk at input transition
+    index JOB.slew. The table copies measure the delay, transition and supply energy of
+    JOB.output, the charge copy the charge each event's input source delivers."""
     lines, vdd = _header(job)
     pins = subckt_pins(job.netlist, job.cell)
     _check_pins(job, pins)
-    mine, loads = job.idx[job.output], {q: job.idx[q].loads[0] for q in job.model.outputs}
+    mine, copies = job.idx[job.output], copy_loads(job)
     slew = mine.slews[job.slew]
     ramp = slew / 0.6                       # 20-80 % = slew: full swing in slew / 0.6
     per = ramp + settle
     events = job.model.walk()
     ins, outs = job.model.inputs, job.model.outputs
-    for c, load in enumerate(mine.loads):
+    for c, loads in enumerate(copies):
         nodes = _nodes(c, ins + outs)
         lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
         for n, p in enumerate(ins):
@@ -147,29 +165,30 @@ def timing_deck(job, settle):
                     pts += [f"{t0:.6g}n {vdd * ev.before[n]:.4g}", f"{t0 + ramp:.6g}n {vdd * ev.after[n]:.4g}"]
             lines.append(f"V{c}_{p} {nodes[p]} 0 PWL({' '.join(pts)})")
         for o in outs:
-            lines.append(f"C{c}_{o} {nodes[o]} 0 {load if o == job.output else loads[o]}p")
+            lines.append(f"C{c}_{o} {nodes[o]} 0 {loads[o]}p")
     lines.append(TRAN_OPTIONS)
     lines.append(f".tran 1p {(len(events) + 1) * per:.6g}n 0 {TMAX}")
     half = vdd / 2
-    for c in range(len(mine.loads)):
+    for c in range(len(copies)):
         nodes = _nodes(c, ins + outs)
         o = nodes[job.output]
         for k, ev in enumerate(events):
             t0 = (k + 1) * per
             td = f"TD={t0:.6g}n"
+            win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
             oe = ev.outputs[job.output]
-            if oe:
+            if job.charge:      # the input source's charge: pin capacitance
+                lines.append(f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}")
+            elif oe:
                 lo, hi = (0.2, 0.8) if oe == "rise" else (0.8, 0.2)
                 lines += [
                     f".meas tran d{c}_{k} TRIG v({nodes[ev.pin]}) VAL={half} {td} "
                     f"{ev.edge.upper()}=1 TARG v({o}) VAL={half} {td} {oe.upper()}=1",
                     f".meas tran s{c}_{k} TRIG v({o}) VAL={vdd * lo} {td} {oe.upper()}=1 "
                     f"TARG v({o}) VAL={vdd * hi} {td} {oe.upper()}=1"]
-            win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
-            lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
-                      f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}"]
-            if c == 0:      # input charge: pin capacitance, at the smallest load
-                lines.append(f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}")
+            if not job.charge:
+                lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
+                          f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}"]
             for q in outs:
                 lines.append(f".meas tran v{c}_{k}_{q.lower()} FIND v({nodes[q]}) "
                              f"AT={t0 + per * 0.999:.6g}n")
@@ -212,7 +231,7 @@ def late(job, meas, log):
     SETTLED x the supply from the rail the model gives it."""
     vdd = CORNERS[job.corner][2]
     out = []
-    for c in range(len(job.idx[job.output].loads)):
+    for c in range(len(copy_loads(job))):
         for k, ev in enumerate(job.model.walk()):
             for n, q in enumerate(job.model.outputs):
                 end = _need(meas, f"v{c}_{k}_{q.lower()}", log)
@@ -301,6 +320,13 @@ def absorb(data, job, meas):
     """Fold one timing run into DATA (see docs/liberty.md, "Table entries")."""
     vdd = CORNERS[job.corner][2]
     log = Path(job.rundir) / "char.log"
+    if job.charge:
+        for k, ev in enumerate(job.model.walk()):
+            q = -_need(meas, f"q0_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
+            q = q if ev.edge == "rise" else -q
+            caps = data.caps.setdefault(ev.pin, {})
+            caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
+        return
     m, n = job.model, len(data.idx[job.output].loads)
     i = job.slew
     sums = {}
@@ -326,11 +352,6 @@ def absorb(data, job, meas):
                     _share(internal[j], internal[0], len(switched)) * 1e12)   # pJ
             elif not switched and j == 0 and job.output == m.outputs[0]:
                 sums.setdefault((ev.pin, f"{ev.edge}_power", None), []).append(e[j] * 1e12)
-            if i == MID and j == 0 and job.output == m.outputs[0]:
-                q = -_need(meas, f"q{j}_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
-                q = q if ev.edge == "rise" else -q
-                caps = data.caps.setdefault(ev.pin, {})
-                caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
     for (pin, name, j), vals in sums.items():
         mean = sum(vals) / len(vals)
         if j is None:
@@ -383,6 +404,8 @@ def characterise(targets, corners, rundir, report=None, jobs=None):
             mine = [Job(**base, rundir=rundir / corner / t.cell / "leakage")]
             mine += [Job(**base, output=o, slew=i, rundir=rundir / corner / t.cell / f"{o}_s{i}")
                      for o in t.model.outputs for i in range(len(idx[o].slews))]
+            mine.append(Job(**base, output=t.model.outputs[0], slew=MID, charge=True,
+                            rundir=rundir / corner / t.cell / "pincap"))
             pending[(t.cell, corner)] = len(mine)
             work += mine
 

@@ -62,6 +62,7 @@ default_max_transition of the same corner (1.5 ns).
 | ngspice errors | A .meas that finds no crossing is a missing figure; any other ngspice error, at exit 0 or 1, or a transient that stops early, is a one-line error naming the log and ngspice's cause | no error line | a deck whose one measure misses: the others returned | an unknown subckt (exit 1), a bad expression (exit 0), "Timestep too small" (exit 1, memory statistics last); an older log in the folder does not speak for a later run | tests/test_ngspice.py::test_measure_without_crossing_is_missing_not_fatal, tests/test_ngspice.py::test_other_ngspice_error_is_one_line, tests/test_ngspice.py::test_transient_stopped_early_names_its_cause |
 | Characteriser: settling | Every output ends every event within 1 % of the supply of its rail, else the run is redone with twice the settling time, four times at most | 1 % of VDD | 0.99 % from either rail, toward or past it | 1.01 %, above and below either rail; never settling: a one-line error naming the log | tests/test_liberty.py::test_settling_limit |
 | Characteriser: complete | Every sense the model gives found, every table entry filled before a cell is written | all | every row filled | a row missing ("an event is missing"), one sense missing | tests/test_liberty.py::test_characterisation_must_be_complete, tests/test_liberty.py::test_failed_run_leaves_the_libraries |
+| Characteriser: pin capacitance | rise/fall_capacitance from a run of its own per cell and corner: one copy at the middle input transition with every output at its own table's middle load, each event's input charge / VDD, the worst over side states; the table runs keep their seven copies and measure no charge | the worst side state | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall: that one taken | a second copy, a load other than the middle, a charge measured in a table run, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test | tests/test_liberty.py::test_pin_capacitance_run |
 | max_capacitance rule | The load where the output's worst transition, over its arcs and both edges, for input transitions up to the middle, reaches the kit's limit (linear between loads); the largest load if never | the kit's limit | 1.5 ns - 1e-9 at the last load (the largest load); a slower input past it at every load (not a load limit) | 1.5 ns + 1e-6 at the last load (a hair under it), in the rise or the fall table of either arc of the output, the others inside; another output's arc moves nothing | tests/test_liberty.py::test_max_capacitance_rule, tests/test_liberty.py::test_max_capacitance_rule_takes_the_worst_edge_and_arc |
 | One max_transition | Every pin and the library carry the one default_max_transition of the kit cells whose indices are used | equal | 1.5 and 1.5 | 1.5 and 1.501: refused | tests/test_liberty.py::test_one_max_transition_for_the_library |
 | Sign-off liberty, rows | Per corner file: the middle row (index 4 of 7) of every timing table of the cell's first output re-simulated, against the file | 1 %, or 0.5 ps where 1 % is less | 0.99 % and 0.49 ps off, up and down, each of cell_rise, cell_fall, rise_transition, fall_transition | 1.01 % and 0.51 ps off, up and down, each table: that entry alone reported with its place; an arc the file lacks; one corner failing, the other two pass | tests/test_liberty.py::test_row_check_limits, tests/test_liberty.py::test_row_check_names_a_table_the_file_lacks, tests/test_liberty.py::test_rebench_matches_committed_row, tests/test_liberty.py::test_signoff_liberty_one_corner_failing |
@@ -71,7 +72,7 @@ default_max_transition of the same corner (1.5 ns).
 | Liberty tables read | Every table's values fit its indices, one timing group per (output, related pin, sense), the file reads to its end; a bad file is a one-line error naming it | exact | the committed files; the kit's four cells cut out of its Liberty | a row one value long, two groups with one key, a timing group left open, a truncated file, an unreadable number or function, a 3 x 3 table against the kit's 7 x 7 | tests/test_charvskit.py::test_corrupt_ours_names_file, tests/test_charvskit.py::test_three_point_table_fails, tests/test_liberty.py::test_parser_names_file_on_corrupt_input, tests/test_liberty.py::test_sta_rejects_truncated_lib |
 | Independent Liberty bench: timing | Two points of every cell_rise, cell_fall, rise_transition and fall_transition table of every arc, every cell, every corner file, against a bench written apart | 3 %, or 0.5 ps | 0.99 x the allowance off, up and down, each table type in each regime, in every file and cell | 1.01 x off, up and down, each table type and regime, file and cell: that entry alone reported; x2, x0.5, rise/fall swapped, senses flipped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails, tests/test_lib_independent.py::test_flipped_sense_fails, tests/test_lib_independent.py::test_file_matches_independent_bench |
 | Independent Liberty bench: internal power | Two points of every rise_power and fall_power table of every output, and of every input pin's internal power | 5 %, or 0.05 x 1/2 C V^2 of the point's load | 0.99 x (4.95 %) off, up and down, each of the four types in each regime | 1.01 x (5.05 %) off, each type and regime, that entry alone; x2, x0.5, rise/fall swapped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails |
-| Independent Liberty bench: pin capacitance | rise_capacitance, fall_capacitance (the worst side state) and capacitance of every input pin | 3 % | 0.99 x off, up and down, each of the three | 1.01 x off, each of the three, that one alone; the min over side states given for the max | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_min_capacitance_for_max_fails, tests/test_lib_independent.py::test_factor_two_fails |
+| Independent Liberty bench: pin capacitance | rise_capacitance, fall_capacitance (the worst side state) and capacitance of every input pin, simulated with every output at its middle table load | 3 % | 0.99 x off, up and down, each of the three | 1.01 x off, each of the three, that one alone; the min over side states given for the max; the walk at the middle loads left out: that pin's three alone | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_min_capacitance_for_max_fails, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_capacitance_benched_at_the_middle_loads |
 | Independent Liberty bench: leakage | Every input state's leakage_power and cell_leakage_power, by .op | 1 %, or 1e-5 nW | 0.99 x off, up and down, a state and the mean | 1.01 x off, each, that one alone; x10 | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_leakage_x10_fails |
 | Independent Liberty bench: max_capacitance | The worst transition simulated at the file's max_capacitance is the kit's limit, within 3 % of it plus the curve's bend between the table loads (at the largest load: not above) | the kit's limit +- (45 ps + bend) | limit +- 0.99 x the tolerance below the largest load; + 0.99 x and any amount under at the largest load; the largest load +- 0.99e-9 pF | +- 1.01 x below the largest load, + 1.01 x at it, the largest load +- 1.01e-9 pF: that output alone; x2, x0.5, missing | tests/test_lib_independent.py::test_max_capacitance_edges, tests/test_lib_independent.py::test_largest_load_edges, tests/test_lib_independent.py::test_limit_gate_edges, tests/test_lib_independent.py::test_max_capacitance_x2_fails |
 | Independent Liberty bench: bend | The bend absorbed into the max_capacitance tolerance | 3 % of the kit's limit | 0.99 x, bending either way | 1.01 x, either way | tests/test_lib_independent.py::test_bend_gate_edges |

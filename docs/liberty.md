@@ -44,7 +44,10 @@ event lasts the input ramp plus a settling time (8 ns, doubled until every outpu
 event within 1 % of the supply of its rail). Each run of ngspice loads the corner's FET
 models once (the kit's combined model lib, its section for the corner without the legacy
 discrete devices no standard cell uses) and walks all the events of one input transition
-on seven copies of the cell, one per table load.
+on seven copies of the cell, one per table load. The pin capacitances come from one more
+run per cell and corner: the same walk at the middle input transition on a single copy
+with every output at its middle load (a copy of its own, so that the tables' runs stay as
+they are).
 
 ## Table entries
 
@@ -79,9 +82,17 @@ on seven copies of the cell, one per table load.
   Such an output's `rise_power` can be negative (about -1/2 C V^2 at large loads, as
   every `fall_power`). The cell's report measures the power drawn from the drivers.
 - **rise_capacitance (fall_capacitance):** the charge the input's source delivers
-  (takes back) during its rising (falling) event, divided by the supply voltage, at the table's middle
-  input transition (index 4 of 7) with every output at the smallest load; the worst
-  (largest) over side states. `capacitance` is the mean of the two, as the kit's.
+  (takes back) during its rising (falling) event, divided by the supply voltage, at the
+  table's middle input transition (index 4 of 7) with every output at its own table's
+  middle load (index_2 position 4 of 7); the worst (largest) over side states.
+  `capacitance` is the mean of the two, as the kit's. The middle load, not the smallest,
+  because a pass-transistor input's driver charges part of the output load through the
+  cell: af_xnx2_1's A and B draw 58 % (tt) to 86 % (ss) more charge at the middle load
+  than at the smallest, and in a routed block its outputs carry loads of that order (the
+  middle load stands for a loaded output). Taken at the smallest load, the pin
+  capacitance left that charge out of the driving gate's load (its delay) and out of the
+  input net's switching power. For an input that only drives gates (af_mux2_1's, the
+  kit's cells) the load moves the figure by 0.1 % or less.
 - **leakage_power:** for each input state, the DC operating point (`.op`, gmin 1e-18 S)
   with the inputs held: the power delivered by every source held above ground (VPWR, VPB
   and each input at 1). `cell_leakage_power` is the mean over the states, as the kit's.
