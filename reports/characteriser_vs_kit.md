@@ -39,15 +39,15 @@ Reported, not gated (the kit's leakage disagrees with simulation by factors of 3
 
 | cell | quantity | points | median kit/ours | worst kit/ours (where) | note |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__xor2_1 | capacitance | 4 | 0.989 | 0.951 (B fall) | - |
+| sky130_fd_sc_hd__xor2_1 | capacitance | 4 | 0.990 | 0.951 (B fall) | - |
 | sky130_fd_sc_hd__xor2_1 | leakage | 4 | 2.068 | 3.057 (!A&!B) | cell_leakage_power kit/ours 1.77 |
-| sky130_fd_sc_hd__xnor2_1 | capacitance | 4 | 0.998 | 0.957 (A fall) | - |
+| sky130_fd_sc_hd__xnor2_1 | capacitance | 4 | 0.997 | 0.957 (A fall) | - |
 | sky130_fd_sc_hd__xnor2_1 | leakage | 4 | 0.634 | 0.459 (!A&B) | cell_leakage_power kit/ours 0.568 |
 | sky130_fd_sc_hd__mux2_1 | capacitance | 6 | 0.846 | 0.799 (S fall) | - |
 | sky130_fd_sc_hd__mux2_1 | leakage | 8 | 0.628 | 0.102 (A0&A1&S) | cell_leakage_power kit/ours 0.608 |
 | sky130_fd_sc_hd__fa_1 | rise_power | 168 | 0.824 | 0.320 (B->COUT [5][3]) | 2 outputs: not gated |
 | sky130_fd_sc_hd__fa_1 | fall_power | 168 | 0.778 | 0.121 (CIN->SUM [1][4]) | 2 outputs: not gated |
-| sky130_fd_sc_hd__fa_1 | capacitance | 6 | 0.908 | 0.868 (A fall) | - |
+| sky130_fd_sc_hd__fa_1 | capacitance | 6 | 0.907 | 0.868 (A fall) | - |
 | sky130_fd_sc_hd__fa_1 | leakage | 8 | 1.018 | 0.125 (A&B&CIN) | cell_leakage_power kit/ours 0.839 |
 
 ## Failures (104)
