@@ -801,6 +801,54 @@ def plan(lib, corner, netlists):
     return cells, list(copies.values())
 
 
+# ---------------------------------------------------------------- a datasheet's figures
+
+_DS_PIN = re.compile(r"^(\w+) capacitance \(rise / fall\)$")
+_DS_CAP = re.compile(r"^([0-9.]+) fF \(([0-9.]+) / ([0-9.]+)\)$")
+_DS_LOAD = re.compile(r"^([0-9.]+) fF$")
+DS_ROUND = 0.005e-3  # pF: the datasheet prints fF with 2 decimals
+
+
+def datasheet_caps(text, where):
+    """A datasheet's pin-capacitance table: header '| Corner | Middle load ... | A
+    capacitance (rise / fall) | ...', rows '| tt 25 C 1.80 V | 6.20 fF | 14.57 fF (13.36 /
+    15.79) | ...' -> {(corner, 'load'): pF, (corner, pin, attr): pF}. ValueError naming
+    WHERE when the table is missing or a figure unreadable."""
+    rows = [[c.strip() for c in line.strip().strip("|").split("|")]
+            for line in text.splitlines() if line.startswith("|")]
+    head = next((r for r in rows if len(r) > 2 and all(_DS_PIN.match(c) for c in r[2:])), None)
+    if head is None:
+        raise ValueError(f"{where}: no pin capacitance table")
+    pins = [_DS_PIN.match(c).group(1) for c in head[2:]]
+    out = {}
+    for r in rows[rows.index(head) + 2:]:
+        if len(r) != len(head):
+            break
+        load = _DS_LOAD.match(r[1])
+        caps = [_DS_CAP.match(c) for c in r[2:]]
+        if not load or not all(caps):
+            raise ValueError(f"{where}: unreadable pin capacitance row {r}")
+        corner = r[0].split()[0]
+        out[(corner, "load")] = float(load.group(1)) * 1e-3
+        for pin, m in zip(pins, caps):
+            for attr, v in zip(("capacitance", "rise_capacitance", "fall_capacitance"),
+                               m.groups()):
+                out[(corner, pin, attr)] = float(v) * 1e-3
+    return out
+
+
+def datasheet_mismatches(figs, want):
+    """Keys of WANT ({key: simulated pin capacitance, or the file's middle load, pF}) whose
+    datasheet figure in FIGS is missing or off (a capacitance beyond the capacitance gate,
+    the load beyond the printed rounding), then the keys FIGS has and WANT lacks."""
+    bad = []
+    for k, sv in want.items():
+        fv = figs.get(k)
+        if fv is None or not (abs(fv - sv) <= DS_ROUND if k[1] == "load" else agree("cap", fv, sv)):
+            bad.append(k)
+    return bad + [k for k in figs if k not in want]
+
+
 # ---------------------------------------------------------------- the gate
 
 def allowed(kind, sim, scale=0.0):

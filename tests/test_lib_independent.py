@@ -2,9 +2,9 @@
 (tests/indep_lib.py: its own decks, .meas lines, event walk and Boolean evaluator).
 
 (a) every file, every cell: two points of every table of every arc (timing and internal
-    power), every pin capacitance (every output at its middle load), every leakage state and their mean, each output's
-    max_capacitance (its worst transition simulated there) and every max_transition (the
-    kit's default_max_transition), against the file;
+    power), every pin capacitance (every output at its middle load), every leakage state
+    and their mean, each output's max_capacitance (its worst transition simulated there)
+    and every max_transition (the kit's default_max_transition), against the file;
 (b) damaged copies fail: a table point x2 and x0.5, cell_rise/cell_fall swapped in a group,
     a pin's positive/negative_unate labels swapped, a rise/fall_capacitance given as the min
     over side states, a leakage value x10, a max_capacitance x2 and x0.5, a max_transition
@@ -12,7 +12,8 @@
 (c) the gate at its edges: just inside the tolerance passes, just outside fails, above and
     below, for every entry type (each timing and power table, the input pins' power, each
     capacitance, leakage and its mean, max_capacitance by both of its rules, max_transition),
-    the entry at fault the only one reported.
+    the entry at fault the only one reported;
+(d) af_xnx2_1's datasheet table of its pins' capacitance against the same simulation.
 The simulation runs once per session; (b) and (c) judge edited copies of the parsed file.
 """
 import copy
@@ -252,6 +253,61 @@ def test_capacitance_benched_at_the_middle_loads(benched, name):
                            ("rise_capacitance", "fall_capacitance", "capacitance")}, (c, pin, got)
             tried += 1
     assert tried
+
+
+DATASHEET = Path(__file__).resolve().parents[1] / "docs" / "af_xnx2_1.md"
+
+
+def _datasheet_want(benched):
+    """What af_xnx2_1's datasheet table must show, per corner file: the middle load of X and
+    XN (the file's) and each pin's capacitance as this bench simulates it."""
+    want = {}
+    for name in NAMES:
+        lib, corner, cells, results, _, _ = _get(benched, name)
+        cell, g = cells["af_xnx2_1"], L._cellg(lib, "af_xnx2_1")
+        mids = L.mid_loads(lib, cell, g)
+        (load,) = set(mids.values())
+        want[(corner[0], "load")] = load
+        for pin in cell.inputs:
+            caps = L.sim_caps(results, cell, pin, L.mid_slew(lib, cell, g), mids)
+            r, f = max(caps["rise"]), max(caps["fall"])
+            want.update({(corner[0], pin, "rise_capacitance"): r,
+                         (corner[0], pin, "fall_capacitance"): f,
+                         (corner[0], pin, "capacitance"): (r + f) / 2})
+    return want
+
+
+def test_datasheet_pin_capacitance(benched):
+    """af_xnx2_1's datasheet table of A and B's capacitance: every figure of every corner
+    within the capacitance gate (3 %) of this bench, each corner's middle load the file's
+    within the printed 0.005 fF. Planted on the read table: each kind of figure
+    (capacitance, rise, fall, the load) moved from the simulated value by 0.99 x its
+    allowance, up and down, passes, by 1.01 x fails, that figure alone reported; a
+    corner's row left out fails on each of its figures and only those."""
+    want = _datasheet_want(benched)
+    figs = L.datasheet_caps(DATASHEET.read_text(), DATASHEET)
+    assert L.datasheet_mismatches(figs, want) == []
+    assert len(figs) == len(want) == len(NAMES) * 7
+    for attr in ("capacitance", "rise_capacitance", "fall_capacitance", "load"):
+        key = next(k for k in want if k[-1] == attr)
+        a = L.DS_ROUND if attr == "load" else L.allowed("cap", want[key])
+        for sign in (1, -1):
+            for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                got = L.datasheet_mismatches({**figs, key: want[key] + sign * frac * a}, want)
+                assert got == ([key] if fails else []), (key, sign, frac, got)
+    less = {k: v for k, v in figs.items() if k[0] != "ss"}
+    assert L.datasheet_mismatches(less, want) == [k for k in want if k[0] == "ss"]
+
+
+def test_datasheet_caps_refuses(tmp_path):
+    """A datasheet without the table, or with a figure that does not read, is a one-line
+    error naming it."""
+    text = DATASHEET.read_text()
+    with pytest.raises(ValueError, match="nowhere.md: no pin capacitance table"):
+        L.datasheet_caps(text.replace("capacitance (rise / fall)", "C"), "nowhere.md")
+    row = next(l for l in text.splitlines() if l.startswith("| tt ") and "fF (" in l)
+    with pytest.raises(ValueError, match="nowhere.md: unreadable pin capacitance row"):
+        L.datasheet_caps(text.replace(row, row.replace(" fF (", " pF (", 1)), "nowhere.md")
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -29,6 +29,22 @@ selects want.
 A and B feed pass transistors: the charge an input delivers grows with the load on X/XN,
 so drive A and B from a real gate, not a weak net.
 
+Their pin capacitance in the Liberty files is therefore the charge the input's driver
+delivers (rise) or takes back (fall) over an input event, divided by the supply, with both
+X and XN at the table's middle load, the worst over the other input's state. That load
+stands for an output wired in a block, with routing and fanout of a few femtofarads:
+
+| Corner | Middle load on X and XN | A capacitance (rise / fall) | B capacitance (rise / fall) |
+|---|---|---|---|
+| tt 25 C 1.80 V | 6.20 fF | 14.57 fF (13.36 / 15.79) | 16.00 fF (15.76 / 16.25) |
+| ss 100 C 1.60 V | 8.99 fF | 17.35 fF (16.43 / 18.28) | 18.91 fF (18.80 / 19.02) |
+| ff -40 C 1.95 V | 7.29 fF | 15.62 fF (13.67 / 17.58) | 17.19 fF (16.66 / 17.72) |
+
+Taken with the outputs at the smallest table load (0.5 fF), the figure would leave out
+most of the output charge the input's driver passes through the cell, and a tool given it
+would undercount the driver's load (its delay) and the energy it delivers into A and B.
+The independent Liberty bench re-simulates every figure of this table.
+
 ## Figures
 
 | Figure | Value |

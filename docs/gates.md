@@ -73,6 +73,7 @@ default_max_transition of the same corner (1.5 ns).
 | Independent Liberty bench: timing | Two points of every cell_rise, cell_fall, rise_transition and fall_transition table of every arc, every cell, every corner file, against a bench written apart | 3 %, or 0.5 ps | 0.99 x the allowance off, up and down, each table type in each regime, in every file and cell | 1.01 x off, up and down, each table type and regime, file and cell: that entry alone reported; x2, x0.5, rise/fall swapped, senses flipped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails, tests/test_lib_independent.py::test_flipped_sense_fails, tests/test_lib_independent.py::test_file_matches_independent_bench |
 | Independent Liberty bench: internal power | Two points of every rise_power and fall_power table of every output, and of every input pin's internal power | 5 %, or 0.05 x 1/2 C V^2 of the point's load | 0.99 x (4.95 %) off, up and down, each of the four types in each regime | 1.01 x (5.05 %) off, each type and regime, that entry alone; x2, x0.5, rise/fall swapped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails |
 | Independent Liberty bench: pin capacitance | rise_capacitance, fall_capacitance (the worst side state) and capacitance of every input pin, simulated with every output at its middle table load | 3 % | 0.99 x off, up and down, each of the three | 1.01 x off, each of the three, that one alone; the min over side states given for the max; the walk at the middle loads left out: that pin's three alone | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_min_capacitance_for_max_fails, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_capacitance_benched_at_the_middle_loads |
+| Datasheet pin capacitance | af_xnx2_1's table of A's and B's capacitance, rise and fall, at each corner, against the independent Liberty bench's simulation (every output at its middle load), and the middle load it names against the corner file's | 3 %; the load 0.005 fF (its printed rounding) | 0.99 x off, up and down, a capacitance, a rise, a fall figure and the load | 1.01 x off, up and down, each of them: that one alone; a corner's row missing: its figures alone; no table, or a figure that does not read: a one-line error naming the datasheet | tests/test_lib_independent.py::test_datasheet_pin_capacitance, tests/test_lib_independent.py::test_datasheet_caps_refuses |
 | Independent Liberty bench: leakage | Every input state's leakage_power and cell_leakage_power, by .op | 1 %, or 1e-5 nW | 0.99 x off, up and down, a state and the mean | 1.01 x off, each, that one alone; x10 | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_leakage_x10_fails |
 | Independent Liberty bench: max_capacitance | The worst transition simulated at the file's max_capacitance is the kit's limit, within 3 % of it plus the curve's bend between the table loads (at the largest load: not above) | the kit's limit +- (45 ps + bend) | limit +- 0.99 x the tolerance below the largest load; + 0.99 x and any amount under at the largest load; the largest load +- 0.99e-9 pF | +- 1.01 x below the largest load, + 1.01 x at it, the largest load +- 1.01e-9 pF: that output alone; x2, x0.5, missing | tests/test_lib_independent.py::test_max_capacitance_edges, tests/test_lib_independent.py::test_largest_load_edges, tests/test_lib_independent.py::test_limit_gate_edges, tests/test_lib_independent.py::test_max_capacitance_x2_fails |
 | Independent Liberty bench: bend | The bend absorbed into the max_capacitance tolerance | 3 % of the kit's limit | 0.99 x, bending either way | 1.01 x, either way | tests/test_lib_independent.py::test_bend_gate_edges |
