@@ -12,7 +12,8 @@ What it re-simulates, for each file (corner from the file name):
     per (input, input transition, loads) walks that input through every side state, both
     edges (side state change unmeasured, then the input rises, then falls), so all events
     of the input at that point come from one copy;
-  * capacitance: the same walk at index_1's middle with every output at its smallest load;
+  * capacitance: the same walk at index_1's middle with every output at the middle load of
+    its own index_2 (a pass-transistor input charges part of the output loads);
   * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
   * limits: each output's worst transition (every arc, both edges, index_1 up to the
     middle) with that output at the file's max_capacitance and at the table loads either
@@ -41,9 +42,10 @@ from afslice.views.liberty import numbers, parse_liberty
 # 1 ps at ngspice's defaults, within 0.1 % of a 0.25 ps run) and far below the damage it
 # must catch: a factor 2 (x2 = +100 %, x0.5 = -50 %), a rise/fall swap and a flipped
 # sense (af_xnx2_1's swapped tables differ by 8x to 190x the tolerance at the checked
-# points), a min given for a max (its pin capacitance: 6x to 13x).
+# points), a min given for a max (its pin capacitance: 9x to 17x), a capacitance taken
+# with the outputs at the smallest load (af_xnx2_1's: 12x to 16x below).
 # Seen against the three files of af_xnx2_1: timing within 0.91 % (1.02 % in an earlier
-# write), power 0.76 %, capacitance 0.42 %, leakage 0.06 % (but ff's 8.8e-6 nW state:
+# write), power 0.76 %, capacitance 0.04 %, leakage 0.06 % (but ff's 8.8e-6 nW state:
 # 1.6 %, 1.4e-7 nW).
 REL_TIME = 0.03      # delay and transition
 ABS_TIME = 0.0005    # ns: half a 1 ps time step, for delays near zero (large input slews)
@@ -603,6 +605,16 @@ def min_loads(lib, cell, g):
     return out
 
 
+def mid_loads(lib, cell, g):
+    """Every output's middle table load (index 4 of 7 of its own index_2), where the pin
+    capacitance is taken."""
+    out = {}
+    for o in cell.functions:
+        i2 = out_index(lib, g, o)[1]
+        out[o] = i2[len(i2) // 2]
+    return out
+
+
 def mid_slew(lib, cell, g):
     """index_1 of the cell's timing tables at its middle (index 4 of 7)."""
     for p in pin_groups(g).values():
@@ -775,9 +787,9 @@ def plan(lib, corner, netlists):
                         if pin in cell.inputs and o in cell.functions:
                             walk(cell, pin, i1[i], dict(low, **{o: i2[j]}))
                             walk(cell, pin, i1[i], low)     # power's base: all outputs least
-        mid = mid_slew(lib, cell, g)
+        mid, mids = mid_slew(lib, cell, g), mid_loads(lib, cell, g)
         for pin in cell.inputs:
-            walk(cell, pin, mid, low)
+            walk(cell, pin, mid, mids)          # capacitance
         for o in cell.functions:
             cell.limits[o] = limit_plan(lib, cell, g, o)
             pins, slews, loads = cell.limits[o]
@@ -787,6 +799,54 @@ def plan(lib, corner, netlists):
             c = Copy(cell, state=dict(zip(cell.inputs, bits)))
             copies.setdefault(c.key(), c)
     return cells, list(copies.values())
+
+
+# ---------------------------------------------------------------- a datasheet's figures
+
+_DS_PIN = re.compile(r"^(\w+) capacitance \(rise / fall\)$")
+_DS_CAP = re.compile(r"^([0-9.]+) fF \(([0-9.]+) / ([0-9.]+)\)$")
+_DS_LOAD = re.compile(r"^([0-9.]+) fF$")
+DS_ROUND = 0.005e-3  # pF: the datasheet prints fF with 2 decimals
+
+
+def datasheet_caps(text, where):
+    """A datasheet's pin-capacitance table: header '| Corner | Middle load ... | A
+    capacitance (rise / fall) | ...', rows '| tt 25 C 1.80 V | 6.20 fF | 14.57 fF (13.36 /
+    15.79) | ...' -> {(corner, 'load'): pF, (corner, pin, attr): pF}. ValueError naming
+    WHERE when the table is missing or a figure unreadable."""
+    rows = [[c.strip() for c in line.strip().strip("|").split("|")]
+            for line in text.splitlines() if line.startswith("|")]
+    head = next((r for r in rows if len(r) > 2 and all(_DS_PIN.match(c) for c in r[2:])), None)
+    if head is None:
+        raise ValueError(f"{where}: no pin capacitance table")
+    pins = [_DS_PIN.match(c).group(1) for c in head[2:]]
+    out = {}
+    for r in rows[rows.index(head) + 2:]:
+        if len(r) != len(head):
+            break
+        load = _DS_LOAD.match(r[1])
+        caps = [_DS_CAP.match(c) for c in r[2:]]
+        if not load or not all(caps):
+            raise ValueError(f"{where}: unreadable pin capacitance row {r}")
+        corner = r[0].split()[0]
+        out[(corner, "load")] = float(load.group(1)) * 1e-3
+        for pin, m in zip(pins, caps):
+            for attr, v in zip(("capacitance", "rise_capacitance", "fall_capacitance"),
+                               m.groups()):
+                out[(corner, pin, attr)] = float(v) * 1e-3
+    return out
+
+
+def datasheet_mismatches(figs, want):
+    """Keys of WANT ({key: simulated pin capacitance, or the file's middle load, pF}) whose
+    datasheet figure in FIGS is missing or off (a capacitance beyond the capacitance gate,
+    the load beyond the printed rounding), then the keys FIGS has and WANT lacks."""
+    bad = []
+    for k, sv in want.items():
+        fv = figs.get(k)
+        if fv is None or not (abs(fv - sv) <= DS_ROUND if k[1] == "load" else agree("cap", fv, sv)):
+            bad.append(k)
+    return bad + [k for k in figs if k not in want]
 
 
 # ---------------------------------------------------------------- the gate
@@ -983,7 +1043,7 @@ def compare(lib, corner, cells, results, limit, record=None):
                         gate(("inpower", name, pin, tab.kind, i), "power", vals[i], sv,
                              0.5 * min(low.values()) * vdd ** 2,
                              f"{name} {pin} input {tab.kind}[{i}]")
-            caps = sim_caps(results, cell, pin, mid, low)
+            caps = sim_caps(results, cell, pin, mid, mid_loads(lib, cell, g))
             sims = {}
             if caps:
                 sims = {"rise_capacitance": max(caps["rise"]),
