@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT, VIEWS
 from . import cells
-from .arrange import arrangements
+from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS
 
@@ -167,6 +167,45 @@ def check_drc(cell, gds):
     return _run_parts(_drc_parts(cell, gds))
 
 
+def kit_faults(beside, alone):
+    """{rule: count} of the faults the kit's KLayout deck finds with the cell beside every
+    kit cell (BESIDE) beyond those of the kit cells alone (ALONE, each kit cell met
+    KIT_SIDES times beside it): the cell's own and its abutment's."""
+    return {k: n - KIT_SIDES * alone.get(k, 0) for k, n in beside.items()
+            if n > KIT_SIDES * alone.get(k, 0)}
+
+
+def _abut_parts(cell, gds):
+    """The cell beside every kit cell of one row, in the kit's KLayout deck (arrange.py)."""
+    b = paths(cell)["build"]
+    beside, alone = kit_neighbours(gds, cell, b / "arrange_kit")
+
+    def one():
+        r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", cores())
+        new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
+        worst = ", ".join(f"{rule}: {n}" for rule, n in sorted(new.items(), key=lambda kv: (-kv[1], kv[0]))[:3])
+        return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
+                      + (f" ({worst})" if worst else ""))]
+    return [one]
+
+
+_KIT_ALONE = {}
+
+
+def _kit_alone(gds, rundir):
+    """{rule: count} of the kit cells alone: the same file for every cell (its bytes the
+    key), so the deck runs on it once a process."""
+    import hashlib
+    key = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+    if key not in _KIT_ALONE:
+        _KIT_ALONE[key] = klayout_drc.drc(gds, Path(gds).stem, rundir, cores()).by_rule
+    return _KIT_ALONE[key]
+
+
+def check_abut(cell, gds):
+    return _run_parts(_abut_parts(cell, gds))
+
+
 def extracted(cell, gds, parasitics=False):
     b = paths(cell)["build"]
     return magic.extract(gds, cell, b / ("pex" if parasitics else "ext"), parasitics=parasitics)
@@ -297,7 +336,7 @@ def block_checks(cell, r):
     ]
 
 
-STEPS = ("drc", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
+STEPS = ("drc", "abut", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
 
 
 def preflight(steps=STEPS):
@@ -326,6 +365,8 @@ def _parts(step, cell, gds, pex):
     with parasitic C (PEX(), cached) and the Verilog model."""
     if step == "drc":
         return _drc_parts(cell, gds)
+    if step == "abut":
+        return _abut_parts(cell, gds)
     if step == "sim":
         return _sim_parts(cell, pex)
     if step == "liberty":
@@ -335,7 +376,7 @@ def _parts(step, cell, gds, pex):
 
 # the longest runs first (each ngspice run spends seconds loading models; the KLayout
 # deck takes ~3 s), so the short ones fill in around them
-SUBMIT_ORDER = ("sim", "liberty", "drc", "lvs")
+SUBMIT_ORDER = ("sim", "liberty", "abut", "drc", "lvs")
 
 
 def _cell_checks(cell, steps, report, jobs):

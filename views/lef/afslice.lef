@@ -15,16 +15,16 @@ MACRO af_xnx2_1
     ANTENNADIFFAREA 0.653625 ;
     PORT
       LAYER li1 ;
-        RECT 4.570 0.275 4.740 2.445 ;
-        RECT 1.690 1.080 1.860 1.420 ;
-        RECT 3.480 1.165 3.820 1.335 ;
+        RECT 4.665 0.275 4.835 2.445 ;
+        RECT 1.785 1.080 1.955 1.420 ;
+        RECT 3.575 1.165 3.915 1.335 ;
       LAYER met1 ;
-        RECT 3.500 1.275 3.800 1.370 ;
-        RECT 1.625 1.275 1.925 1.310 ;
-        RECT 4.505 1.275 4.805 1.310 ;
-        RECT 1.625 1.105 4.805 1.275 ;
-        RECT 1.625 1.070 1.925 1.105 ;
-        RECT 4.505 0.700 4.805 1.105 ;
+        RECT 3.595 1.275 3.895 1.370 ;
+        RECT 1.720 1.275 2.020 1.310 ;
+        RECT 4.600 1.275 4.900 1.310 ;
+        RECT 1.720 1.105 4.900 1.275 ;
+        RECT 1.720 1.070 2.020 1.105 ;
+        RECT 4.600 0.700 4.900 1.105 ;
     END
   END A
   PIN B
@@ -34,13 +34,13 @@ MACRO af_xnx2_1
     ANTENNADIFFAREA 0.679875 ;
     PORT
       LAYER li1 ;
-        RECT 3.120 1.420 3.290 2.445 ;
-        RECT 3.035 1.080 3.290 1.420 ;
-        RECT 4.040 1.165 4.380 1.335 ;
-        RECT 4.125 0.975 4.295 1.165 ;
-        RECT 3.120 0.975 3.290 1.080 ;
-        RECT 3.120 0.805 4.295 0.975 ;
-        RECT 3.120 0.275 3.290 0.805 ;
+        RECT 3.215 1.420 3.385 2.445 ;
+        RECT 3.130 1.080 3.385 1.420 ;
+        RECT 4.135 1.165 4.475 1.335 ;
+        RECT 4.220 0.975 4.390 1.165 ;
+        RECT 3.215 0.975 3.385 1.080 ;
+        RECT 3.215 0.805 4.390 0.975 ;
+        RECT 3.215 0.275 3.385 0.805 ;
     END
   END B
   PIN VGND
@@ -57,8 +57,8 @@ MACRO af_xnx2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 2.920 0.180 4.940 0.910 ;
-        RECT 0.570 0.180 2.880 0.860 ;
+        RECT 3.015 0.180 5.035 0.910 ;
+        RECT 0.665 0.180 2.975 0.860 ;
         RECT 0.145 -0.085 0.315 0.085 ;
     END
   END VNB
@@ -86,16 +86,16 @@ MACRO af_xnx2_1
     ANTENNADIFFAREA 0.560050 ;
     PORT
       LAYER li1 ;
-        RECT 3.795 1.550 3.965 2.445 ;
-        RECT 0.280 0.975 0.450 1.955 ;
-        RECT 0.280 0.805 1.500 0.975 ;
-        RECT 1.330 0.275 1.500 0.805 ;
+        RECT 3.890 1.550 4.060 2.445 ;
+        RECT 0.375 0.975 0.545 1.955 ;
+        RECT 0.375 0.805 1.595 0.975 ;
+        RECT 1.425 0.275 1.595 0.805 ;
       LAYER met1 ;
-        RECT 0.215 1.955 0.515 1.990 ;
-        RECT 3.730 1.955 4.030 1.990 ;
-        RECT 0.215 1.785 4.030 1.955 ;
-        RECT 0.215 1.380 0.515 1.785 ;
-        RECT 3.730 1.750 4.030 1.785 ;
+        RECT 0.310 1.955 0.610 1.990 ;
+        RECT 3.825 1.955 4.125 1.990 ;
+        RECT 0.310 1.785 4.125 1.955 ;
+        RECT 0.310 1.380 0.610 1.785 ;
+        RECT 3.825 1.750 4.125 1.785 ;
     END
   END X
   PIN XN
@@ -105,27 +105,27 @@ MACRO af_xnx2_1
     ANTENNADIFFAREA 0.511900 ;
     PORT
       LAYER li1 ;
-        RECT 1.330 1.335 1.500 2.445 ;
-        RECT 0.915 1.165 1.500 1.335 ;
+        RECT 1.425 1.335 1.595 2.445 ;
+        RECT 1.010 1.165 1.595 1.335 ;
     END
   END XN
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 5.060 2.805 ;
-        RECT 0.770 2.105 0.940 2.635 ;
-        RECT 2.510 1.550 2.680 2.635 ;
-        RECT 2.050 0.275 2.220 2.445 ;
-        RECT 0.280 0.275 0.450 0.615 ;
-        RECT 0.770 0.085 0.940 0.615 ;
-        RECT 2.510 0.085 2.680 0.615 ;
-        RECT 3.795 0.275 3.965 0.615 ;
+        RECT 0.865 2.105 1.035 2.635 ;
+        RECT 2.605 1.550 2.775 2.635 ;
+        RECT 2.145 0.275 2.315 2.445 ;
+        RECT 0.375 0.275 0.545 0.615 ;
+        RECT 0.865 0.085 1.035 0.615 ;
+        RECT 2.605 0.085 2.775 0.615 ;
+        RECT 3.890 0.275 4.060 0.615 ;
         RECT 0.000 -0.085 5.060 0.085 ;
       LAYER met1 ;
-        RECT 0.215 0.615 0.515 0.650 ;
-        RECT 3.730 0.615 4.030 0.650 ;
-        RECT 0.215 0.445 4.030 0.615 ;
-        RECT 0.215 0.410 0.515 0.445 ;
-        RECT 3.730 0.410 4.030 0.445 ;
+        RECT 0.310 0.615 0.610 0.650 ;
+        RECT 3.825 0.615 4.125 0.650 ;
+        RECT 0.310 0.445 4.125 0.615 ;
+        RECT 0.310 0.410 0.610 0.445 ;
+        RECT 3.825 0.410 4.125 0.445 ;
   END
 END af_xnx2_1
 MACRO af_mux2_1

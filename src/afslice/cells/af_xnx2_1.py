@@ -158,8 +158,11 @@ def _geometry(w=None):
     assert x["S5"] - x["G4"] >= SD_GATE - 1e-9
     # cell edges: poly half of poly.2, li1 li.3 less the kit's 0.085, met1 half of m1.2,
     # diffusion half of difftap.3 from the boundary
+    # and the npc round the left-end pads npc.2 from the edge: a kit neighbour's edge npc
+    # (frame()) may reach the cell edge beside them
     left = min(x["LP"] - PAD_X - d("poly_space") / 2,
-               x["LP"] - LAND_X - d("m1_space") / 2)
+               x["LP"] - LAND_X - d("m1_space") / 2,
+               x["LP"] - H - d("npc_encl_polylicon") - d("npc_space"))
     right = max(x["S6"] + DIFF_END + d("diff_space") / 2,
                 x["S6"] + LAND_X + d("m1_space") / 2)
     width, shift = fit_sites(left, right)
@@ -230,11 +233,11 @@ def build(w=None):
         pad(dr, x[k], *BAND)
     pad(dr, x["LP"], *lp_n)
     pad(dr, x["LP"], *hp)
-    # npc round the two left-end pads, out to the cell edge so it merges with a mirrored
-    # neighbour's (npc.2); PF's joins the band's npc above it
+    # npc round the two left-end pads, npc.2 clear of the cell edge (_geometry); PF's
+    # joins the band's npc above it
     e = d("npc_encl_polylicon")
-    g(L.NPC, 0.0, lp_n[0] - e, x["LP"] + H + e, lp_n[1] + e)
-    g(L.NPC, 0.0, R.npc[1] - GRID, x["LP"] + H + e, hp[1] + e)
+    g(L.NPC, x["LP"] - H - e, lp_n[0] - e, x["LP"] + H + e, lp_n[1] + e)
+    g(L.NPC, x["LP"] - H - e, R.npc[1] - GRID, x["LP"] + H + e, hp[1] + e)
 
     # --- source/drain strips: VSS/VDD strips (S0, S3) to their rails
     for k in STRIPS:

@@ -105,6 +105,11 @@ def rows():
 R = rows()
 
 
+# The top of the npc band most of the kit's cells carry to their left and right edges
+# (their poly-contact band, npc 0.975-1.345; tests/test_abut.py reads it from the kit).
+KIT_EDGE_NPC_TOP = 1.345
+
+
 def frame(dr, width, n_islands=(), psdm_notches=()):
     """Boundary, rails, wells and implants of a one-row cell WIDTH um wide.
 
@@ -141,7 +146,14 @@ def frame(dr, width, n_islands=(), psdm_notches=()):
         dr.rect(L.PSDM, x0, ytop, x1, H + WELL_OVERHANG)
         x = x1
     dr.rect(L.PSDM, x, R.psdm0, W, H + WELL_OVERHANG)
-    dr.rect(L.NPC, 0, R.npc[0], W, R.npc[1])
+    # The band's npc reaches the cell edges only up to the top of the kit's edge band: some
+    # kit cells step their npc in from the edge just above it (and2_0 0.16, conb_1 0.255),
+    # where an npc of ours at the edge would come within npc.2 of theirs, and others carry
+    # theirs on along the edge, which the band's full height, npc.2 in from each edge,
+    # leaves npc.2 away. The sign-off places the cell beside every kit cell (arrange.py).
+    s = d("npc_space")
+    dr.rect(L.NPC, 0, R.npc[0], W, min(R.npc[1], KIT_EDGE_NPC_TOP))
+    dr.rect(L.NPC, s, R.npc[0], W - s, R.npc[1])
     # power pins and body labels as the kit's cells carry them: without the VNB label the
     # nfet bulk extracts as VSUBS and LVS fails on pins (TOOLCHAIN.md)
     s = d("licon_size")

@@ -13,6 +13,7 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 | Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
 |---|---|---|---|---|---|
 | Cell DRC (`signoff.check_drc`) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): four checks; each line gives the count and the three rules with the most errors, ties by name | 0 errors in each of the four | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes; one error planted in one of the four checks fails that check alone; a rule with the fewest errors but first by name is left out of the line, one with as many as the third listed by name | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drc_limits.py::test_the_line_lists_the_rules_with_the_most_errors, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole |
+| Beside every kit cell (`signoff.check_abut`, `arrange.kit_neighbours`) | the kit's KLayout deck on the cell abutted by every single-row kit cell on both sides, the cell as drawn and mirrored (each kit cell meeting each of its edges with each of its sides), flat; against the kit cells alone | no fault beyond 4 x the kit cells' own, per rule | both cells as drawn (0 new) | af_xnx2_1 with npc carried to its left edge above the kit's edge band (as it was once drawn): clean between taps and in its array, npc.2 here; one fault more than the kit's own of a rule, or of a rule the kit has none of | test_abut.py::test_clean_beside_every_kit_cell, test_abut.py::test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells, test_abut.py::test_kit_faults_are_the_cells_beyond_the_kits_own, test_abut.py::test_every_kit_cell_of_one_row_is_a_neighbour, test_abut.py::test_the_kit_band_top_is_the_kits |
 | DRC counts (`tools/magic.drc`, `tools/klayout_drc.count_lyrdb`) | Magic's error boxes from `drc listall why`, summed per reason; the deck's `<item>` entries per category | 0 is clean | Magic's real output with every reason removed; the deck's real report with every item removed | one box of one reason, or one item of one category, is 1 error and not clean; a reason listed twice is summed; Magic stopping before its end marker, a missing cell or an unreadable report is a one-line error | test_drc_limits.py::test_magic_count_one_box_fails_none_passes, test_drc_limits.py::test_magic_stopped_early_or_no_cell_is_an_error, test_drc_limits.py::test_klayout_count_one_item_fails_none_passes, test_drc_limits.py::test_klayout_unreadable_report_is_an_error |
 | DRC arrangements (`arrange.arrangements`) | cells abut by their prBoundary box; the kit tap is placed, not copied | a prBoundary (or areaid.standardc) box; a readable GDS | every cell arranged (above) | a cell without the box, a corrupt GDS: one-line errors | test_drc_limits.py::test_a_cell_without_its_placement_box_is_an_error, test_signoff.py::test_corrupt_or_missing_gds_names_the_file |
 | LVS device properties (netgen with the kit's setup) | W and L of each device, extracted against the hand schematic | the kit's netgen setup: within 1 % (relative) | one device of ten with W (0.825) or L (0.15) 0.9 % above or below | the same device 1.1 % above or below, for W and for L: property errors alone | test_lvs_limits.py::test_one_device_just_inside_or_past_the_tolerance |

@@ -34,6 +34,6 @@ counts the two.
 | kit xor2_1 | 8.76 | 10 | 154.5 | 6.05 | 4.96 | 0.935 | 1.701 |
 | kit xnor2_1 | 8.76 | 10 | 129.5 | 5.84 | 5.16 | 0.756 | 1.424 |
 
-The kit needs kit xor2_1 and kit xnor2_1 for what af_xnx2_1 gives: 17.52 um², 20 transistors, worst delay 154.5 ps, own power 11.88 uW, from drivers 10.12 uW, PDP 1.837 fJ, PDP both 3.400 fJ.
+The kit needs xor2_1 and xnor2_1 for what af_xnx2_1 gives: 17.52 um², 20 transistors, worst delay 154.5 ps, own power 11.88 uW, from drivers 10.12 uW, PDP 1.837 fJ, PDP both 3.400 fJ.
 
 af_xnx2_1 against kit xor2_1 + kit xnor2_1: area x0.79, worst delay x1.40, own power x0.44, from drivers x0.99, PDP x0.62, PDP both x0.98.
