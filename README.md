@@ -16,7 +16,8 @@ with a datasheet (`docs/CELL.md`) and its sign-off and comparison beside the kit
 ## Set-up and use (a fresh machine of this kind)
 
     make          # creates .venv/ if missing, draws, signs off and reports every cell (tt),
-                  # and routes the block that places them all
+                  # routes the block that places them all, times it at its corners and
+                  # compares its STA with ngspice on its extraction (reports/cmp16_e2e.md)
     make test     # the test suite (what .ci/run calls)
 
 Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of `../shared/TOOLCHAIN.md`
@@ -39,6 +40,8 @@ transitive one.
     afslice size CELL              transistor sizing for minimum PDP -> reports/CELL_sizing.md
     afslice kitchar                the characteriser on kit cells against the kit's Liberty
     afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
+    python -m afslice.block run    the block alone: flow, sign-off, simulation, STA (make block)
+    python -m afslice.e2e run      the block's STA against ngspice on its extraction (make e2e)
 
 `afslice lib` (`make lib`) characterises every cell from its Magic extraction at tt, ss and
 ff into `views/lib/afslice__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: 7 x 7 delay,
@@ -55,32 +58,67 @@ with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
 `afslice signoff CELL` runs on each cell: Magic DRC (drc(full)) and the kit's KLayout deck
 (feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
-(mirrored neighbours, a flipped second row); netgen LVS against the hand-written schematic;
-the single-contact list against `reports/CELL_contacts.md`; the paper's bench (every
-ordered pair of distinct input states: 12 transitions for two inputs, 56 for three) on the
-Magic-extracted netlist with parasitic C at the corners the datasheet lists (tt, ss, ff,
-sf, fs), against the Verilog model and the datasheet's swing margin; its MACRO in the
-library LEF against a regeneration; each corner's Liberty read by OpenSTA and the cell's
-middle row re-simulated; a KLayout XOR against every kit cell. Then, once for all the
-cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on sky130hd,
-Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the RTL; each
-cell's instances must survive synthesis to the routed netlist. The tool runs go in
-parallel, one per core, and each check's line is printed as it finishes. The cell-level
-sign-off (`afslice signoff af_xnx2_1 --skip block`, 16 checks) took about 13 s of wall time
-on this 8-core machine and about 23 s when limited to 2 cores with `taskset -c 0,1`
-(`make bench-signoff` measures it).
+(mirrored neighbours, a flipped second row); the kit's KLayout deck on the cell beside every
+single-row kit cell (each kit cell against each edge with each of its sides; the kit cells'
+own faults subtracted), which caught af_xnx2_1 carrying npc to its edge where the kit's
+conb_1 and and2_0 step theirs in; netgen LVS against the hand-written schematic, with
+every device's W and L equal; the single-contact list against `reports/CELL_contacts.md`;
+the paper's bench (every ordered pair of distinct input states: 12 transitions for two
+inputs, 56 for three) on the Magic-extracted netlist with parasitic C at the corners the
+datasheet lists (tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing
+margin; its MACRO in the library LEF against a regeneration; each corner's Liberty read by
+OpenSTA and the cell's middle row re-simulated; a KLayout XOR against every kit cell. Then,
+once for all the cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on
+sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the
+RTL, STA at every corner of the flow specification; each cell's instances must survive
+synthesis to the routed netlist. The tool runs go in parallel, one per core, and each
+check's line is printed as it finishes. The cell-level sign-off (`afslice signoff
+af_xnx2_1 --skip block`, 17 checks) took about 41 s of wall time on this 8-core machine and
+about 44 s when limited to 2 cores with `taskset -c 0,1`, most of it the kit-neighbour
+deck, which runs on one core (`make bench-signoff` measures it).
+
+Every gate of the project (each check's limit, and the tests holding it just inside and
+just past on each side) is listed in `docs/gates.md`.
 
 ## The block
 
 `flow/cmp16` (`make block`, `python -m afslice.block run`) is a registered 16-bit unsigned
 comparator built on every row cell: per bit an af_xnx2_1 gives a^b and its complement, an
 af_mux2_1 ripples "greater" from the LSB, eq is the AND of the complements in kit cells.
-OpenROAD-flow-scripts takes it to a routed, merged GDS on sky130hd (8 ns clock, fixed
-OR_SEED): 16 af_xnx2_1 and 16 af_mux2_1 placed and routed, 58 % utilisation, setup slack
-+3.9 ns at tt, 0 Magic and 0 KLayout DRC errors, LVS match (Magic extraction + netgen
+OpenROAD-flow-scripts takes it to a routed, merged GDS on sky130hd (fixed OR_SEED; the
+routed DEF is the same on 2 and 8 cores): 16 af_xnx2_1 and 16 af_mux2_1 placed and routed,
+56 % utilisation, 0 Magic and 0 KLayout DRC errors, LVS match (Magic extraction + netgen
 against openroad's netlist), and the RTL, the synthesised and the routed netlists agree
 with each other and with the bench's own comparison on 2000 seeded random cycles. The flow
 takes about 1.5 minutes on 8 cores.
+
+**The flow specification** (`flow/spec.csv`) gives per block the clock (8 ns), input and
+output delays (1.6 ns), input transition (0.1 ns), max transition (1.5 ns), capacitance
+(0.1 pF) and fanout (10), the derates (0.95 early, 1.05 late) and the corner/RC pairs: tt
+with the kit's nominal OpenRCX rules, ss with maximum, ff with minimum (the kit's
+`*.calibre` rule files). The block's SDC carries them; the block's sign-off reads the SDC
+(and the one the flow ended with) in tclsh with every SDC command recorded, asks the flow's
+make for its platform, seed, RC rules and SDC file, and times the routed block in OpenSTA
+at each corner with its RC, checking that the libraries and rule files openroad read are
+the specification's. Slack (`reports/cmp16_e2e.md`): tt setup +3.700 ns, hold +0.607; ss
++0.603, +1.179; ff +5.044, +0.409.
+
+**The Liberty end to end** (`make e2e`, `python -m afslice.e2e run`, about 5 minutes on
+8 cores): OpenSTA with the library's Liberty and the block's routed parasitics against
+ngspice on Magic's flat extraction of the same routed GDS with parasitic C (kit cells from
+their layout, every side load in place). The three worst register-to-register paths
+through the library's cells that a vector can exercise (OpenSTA lists three worse ones
+first: a mux select and its data input switching from the one flop, which no vector makes
+switch as timed) are found by a seeded search over the block's logic (the Liberty
+functions) and simulated at tt and ss: STA / ngspice is 0.945, 0.936, 0.929 at tt and
+0.964, 0.960, 0.957 at ss (limit 1 +- 0.10). STA is early where af_xnx2_1 passes its input
+flop's drive to its outputs: the next mux's select-to-output delay is 0.24 ns in STA and
+0.34 ns simulated (`docs/af_xnx2_1.md`). Power at tt over 16 seeded cycles (Icarus VCD of
+the routed netlist in OpenSTA's `report_power`, against the energy ngspice's supply
+delivers): 477.8 uW against 546.0 uW, 0.875 (limit 1 +- 0.15); the library's cells draw
+8 % of it. af_xnx2_1's A and B capacitance is characterised with its outputs at the
+table's middle load for this (it was 15 % short of the simulated power with the outputs at
+the smallest load): `docs/liberty.md`.
 
 ## Adding a cell
 
@@ -106,7 +144,10 @@ checks that every registered cell is in it.
 | `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement; the cell's alternative forms (its `FORMS`) compared first |
 | `studies/` | schematics of forms benched but not drawn (af_mux2_1's complementary stage) |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
+| `flow/spec.csv` | the flow specification: per block its clock, delays, limits, derates and corner/RC pairs |
 | `flow/cmp16/` | the OpenROAD block: a registered 16-bit comparator placing every cell |
+| `src/afslice/block.py`, `sta.py`, `e2e.py` | the block's flow, sign-off and simulation; the specification and STA at its corners; the Liberty end to end (paths and power against ngspice) |
+| `docs/gates.md` | every gate of the project, its limit and the tests holding it on each side |
 | `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |
 
 Build products (GDS, extraction, DEF, logs) go to `build/` and are never committed.

@@ -45,6 +45,18 @@ most of the output charge the input's driver passes through the cell, and a tool
 would undercount the driver's load (its delay) and the energy it delivers into A and B.
 The independent Liberty bench re-simulates every figure of this table.
 
+In a routed block (the comparator of the project's flow, reports/cmp16_e2e.md) OpenSTA with
+these figures stays within 10 % of ngspice on the extracted block, but early: 5-7 % at tt
+on the paths through this cell. The timing arcs are characterised from ideal input ramps,
+while in a block the input's driver (there a kit dfrtp_1) also drives X and XN through the
+pass transistors, so they switch slower than the tables say, and the next stage's delay
+carries it: an af_mux2_1's S-to-X delay after this cell is 0.24 ns in STA and 0.34 ns
+simulated. Until the arcs are characterised with a real driver, time paths through this
+cell with that margin. With the capacitance above, the block's power in OpenSTA came to
+0.875 of the simulated (0.84 with the smallest-load capacitance); the rest is mostly the
+kit's own cells: with the data held and only the clock switching, the kit's flip-flops and
+clock buffers came to 0.91 and 0.87 of their simulated power.
+
 ## Figures
 
 | Figure | Value |
