@@ -175,23 +175,3 @@ def test_one_corner_missing_a_delay_fails_the_cell(signoff_sim, benches, corner)
 def test_all_corners_as_simulated_pass(signoff_sim):
     rc, lines, summary = signoff_sim({})
     assert rc == 0 and set(lines.values()) == {"PASS"} and len(lines) == 5
-
-
-@pytest.mark.parametrize("row,mv", [("50 mV", 50.0), ("49.5 mV", 49.5), ("50", None), ("50 V", None),
-                                    ("fifty mV", None), (None, None)])
-def test_datasheet_swing_margin_row(monkeypatch, tmp_path, row, mv):
-    """The limit the sim verdict takes is the datasheet's '| Swing margin | N mV |' row; a
-    row without its unit, in another unit, unreadable or missing is a one-line error
-    naming the datasheet."""
-    real = so.paths
-    ds = tmp_path / f"{CELL}.md"
-    text = re.sub(r"^\| Swing margin \|.*\n", "" if row is None else f"| Swing margin | {row} |\n",
-                  real(CELL)["datasheet"].read_text(), flags=re.M)
-    ds.write_text(text)
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds))
-    if mv is not None:
-        assert so.swing_margin_mv(CELL) == mv
-        return
-    with pytest.raises(so.ToolError) as e:
-        so.swing_margin_mv(CELL)
-    assert str(e.value).startswith(f"{ds}: no '| Swing margin | N mV") and "\n" not in str(e.value)

@@ -44,7 +44,6 @@ def arrangements(gds, cell, outdir):
     def _w(child):
         return w if child.cell_index() == c.cell_index() else wt
 
-    out = []
     tapped = ly.create_cell(f"{cell}_tapped")
     place(tapped, t, 0)
     place(tapped, c, wt)
@@ -55,7 +54,13 @@ def arrangements(gds, cell, outdir):
         for child, mir in ((t, False), (c, False), (c, False), (c, True), (t, False)):
             place(array, child, xs, mirror_x=mir, flip_row=flip, row=row)
             xs += _w(child)
-    for top in (tapped, array):
+    return _write_flat(ly, (tapped, array), outdir)
+
+
+def _write_flat(ly, tops, outdir):
+    """Each of TOPS flattened and written alone to OUTDIR/<its name>.gds; their paths."""
+    out = []
+    for top in tops:
         top.flatten(-1, True)
         path = outdir / f"{top.name}.gds"
         opt = db.SaveLayoutOptions()
@@ -106,12 +111,4 @@ def kit_neighbours(gds, cell, outdir):
             both.insert(db.CellInstArray(kc.cell_index(), db.Trans(db.Vector(wk + w, yy))))
         alone.insert(db.CellInstArray(kc.cell_index(), db.Trans(db.Vector(0, y))))
         y += 8 * h
-    out = []
-    for top in (both, alone):
-        top.flatten(-1, True)
-        path = outdir / f"{top.name}.gds"
-        opt = db.SaveLayoutOptions()
-        opt.select_cell(top.cell_index())
-        ly.write(str(path), opt)
-        out.append(path)
-    return tuple(out)
+    return _write_flat(ly, (both, alone), outdir)

@@ -497,9 +497,8 @@ def exercise(logic, path, arrivals, seed=1, restarts=20, steps=200):
 
 # ---------------------------------------------------------------- the extraction's nodes
 
-_ORIENT = {"R0": (1, 0, 0, 1), "MX": (1, 0, 0, -1), "MY": (-1, 0, 0, 1), "R180": (-1, 0, 0, -1),
-           "R90": (0, -1, 1, 0), "R270": (0, 1, -1, 0), "MXR90": (0, 1, 1, 0),
-           "MYR90": (0, -1, -1, 0)}
+# odb's orientations of a cell in a row (a rotated one is an error: rows hold none)
+_ORIENT = {"R0": (1, 0, 0, 1), "MX": (1, 0, 0, -1), "MY": (-1, 0, 0, 1), "R180": (-1, 0, 0, -1)}
 
 
 def placements(odb, rundir):

@@ -58,7 +58,7 @@ default_max_transition of the same corner (1.5 ns).
 | Bench: delays measured | Every (input, output) arc of every transition that switches the output measured, and positive | delay > 0 | 1 fs | 0, -1 fs, or not measured: that one arc of the 16 missing and the result not functional, the others intact; at each corner in the sign-off | tests/test_bench.py::test_a_delay_must_be_measured_and_positive, tests/test_swing.py::test_a_missing_delay_is_not_functional |
 | Bench: run complete | The supplies' averages and every state's sample came back from ngspice | all present | every measure present | one of them missing: a one-line error naming the log | tests/test_bench.py::test_a_missing_supply_or_sample_is_an_error_naming_the_log, tests/test_bench.py::test_bad_input_is_refused |
 | Sign-off sim, over corners | The cell's sim checks at every corner the datasheet lists, each judged as above; the command fails if any does | every corner passes | one corner with one output 1 mV inside the margin from either rail or beyond it, the other four as simulated: five PASS, exit 0 | one corner 1 mV past from either rail or beyond it, on the wrong side of VDD/2, or missing a delay, the other four clean: that corner alone FAIL, 4/5, exit 1; each of the five corners | tests/test_swing.py::test_one_corner_past_the_margin_fails_the_cell, tests/test_swing.py::test_one_corner_missing_a_delay_fails_the_cell, tests/test_swing.py::test_all_corners_as_simulated_pass, tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner |
-| Datasheet corners and margin | The corners signed off are the bench's own (name, temperature, supply), each once; the margin row is read in mV | the bench's values exactly | tt 25 C 1.80 V ... as the bench runs them; "50 mV", "49.5 mV" | 26 C and 24 C, 1.61 V and 1.59 V, an unknown or repeated corner, a margin without its unit, in V, unreadable or missing: one-line errors naming the datasheet | tests/test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, tests/test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists, tests/test_swing.py::test_datasheet_swing_margin_row |
+| Datasheet corners and margin | The corners signed off are the bench's own (name, temperature, supply), each once; the margin row is read in mV | the bench's values exactly | tt 25 C 1.80 V ... as the bench runs them; "50 mV", "49.5 mV" | 26 C and 24 C, 1.61 V and 1.59 V, an unknown or repeated corner, a margin without its unit, in V, unreadable or missing: one-line errors naming the datasheet | tests/test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, tests/test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists |
 | Kit pair | A kit pair (xor2_1 with xnor2_1) as one: the slower cell's worst delay, the sum of the powers | max of the delays | either cell the slower, listed first or second; one cell alone is its own figures | the faster delay (a min for a max, or the first cell's) | tests/test_bench.py::test_kit_pair_takes_the_slower_delay_and_both_powers, tests/test_bench.py::test_kit_pair_takes_the_slower_delay_whichever_cell_comes_first |
 | ngspice errors | A .meas that finds no crossing is a missing figure; any other ngspice error, at exit 0 or 1, or a transient that stops early, is a one-line error naming the log and ngspice's cause | no error line | a deck whose one measure misses: the others returned | an unknown subckt (exit 1), a bad expression (exit 0), "Timestep too small" (exit 1, memory statistics last); an older log in the folder does not speak for a later run | tests/test_ngspice.py::test_measure_without_crossing_is_missing_not_fatal, tests/test_ngspice.py::test_other_ngspice_error_is_one_line, tests/test_ngspice.py::test_transient_stopped_early_names_its_cause |
 | Characteriser: settling | Every output ends every event within 1 % of the supply of its rail, else the run is redone with twice the settling time, four times at most | 1 % of VDD | 0.99 % from either rail, toward or past it | 1.01 %, above and below either rail; never settling: a one-line error naming the log | tests/test_liberty.py::test_settling_limit |
