@@ -71,8 +71,8 @@ def test_netlist_reader(tmp_path):
 # ---------------------------------------------------------------- the path search
 
 def tiny(kit_cells, a1="qa"):
-    """Flops fa, fb, fz (D from ports da, db, dz) and fg; xor u1 (qa, qb) -> x; an
-    inverter u3 qz -> nqz; two muxes: u2 (A0 qz... ) as the cases need."""
+    """Flops fa, fb, fz (D from ports da, db, dz), fg and fh; xor u1 (qa, qb) -> x; mux u2
+    (A0 qz, A1 qa, S x) -> g; inverter u3 qz -> nqz; mux u4 (A0 qz, A1 A1, S nqz) -> h."""
     n = e2e.Netlist("tiny", ["clk", "rst_n", "da", "db", "dz"], [], {
         "fa": (f"{K}dfrtp_1", {"CLK": "clk", "D": "da", "RESET_B": "rst_n", "Q": "qa"}),
         "fb": (f"{K}dfrtp_1", {"CLK": "clk", "D": "db", "RESET_B": "rst_n", "Q": "qb"}),

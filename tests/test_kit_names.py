@@ -104,9 +104,9 @@ def test_no_file_names_a_kit_that_is_not_here(kit):
 # ---- the command with an unknown kit ---------------------------------------------------
 
 def _afslice():
+    # the venv's console script (make venv installs it): a missing one is a failure
     exe = Path(sys.executable).with_name("afslice")
-    if not exe.is_file():
-        pytest.skip(f"{exe}: the afslice command is not installed beside {sys.executable}")
+    assert exe.is_file(), f"{exe}: the afslice command is not installed beside {sys.executable}"
     return exe
 
 

@@ -19,7 +19,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import ToolError
+from . import ROOT, sta, tools
+from .tools import ToolError, cores, kit_view, magic, write_atomic
+from .tools.ngspice import CORNERS, fet_models, simulate
 from .views.logic import function_of
 
 # ---------------------------------------------------------------- the routed netlist
@@ -285,12 +287,7 @@ def parse_paths(text):
 def _sta_session(odb, sdc, corner, spef):
     """openroad lines loading the routed block at CORNER with its SPEF; the SDC's derates
     reset (a prediction is compared, not a margin)."""
-    from .sta import liberty_files
-    lines = [f"read_db {Path(odb).resolve()}"]
-    lines += [f"read_liberty {l}" for l in liberty_files(corner)]
-    lines += [f"read_sdc {Path(sdc).resolve()}", "set_propagated_clock [all_clocks]",
-              "unset_timing_derate", f"read_spef {Path(spef).resolve()}"]
-    return lines
+    return sta.session(odb, sdc, corner) + ["unset_timing_derate", f"read_spef {Path(spef).resolve()}"]
 
 
 _REPORT = "-format full_clock_expanded -fields {input_pins} -digits 4"
@@ -323,8 +320,7 @@ def candidate_paths(odb, sdc, corner, spef, rundir, count=100):
         '  puts "AFARR [get_full_name $pin] $r"',
         "}"]
     (rundir / "paths.tcl").write_text("\n".join(lines) + "\n")
-    from .tools import run
-    out = run(["openroad", "-exit", "-no_init", "paths.tcl"], rundir, "paths.log")
+    out = tools.run(["openroad", "-exit", "-no_init", "paths.tcl"], rundir, "paths.log")
     paths = parse_paths(out)
     if not paths:
         raise ToolError(f"{rundir / 'paths.log'}: OpenSTA reported no path through the library's cells")
@@ -347,8 +343,7 @@ def exact_path(odb, sdc, corner, spef, path, rundir):
         f"[get_pins {{{launch.pin}}}] {through} "
         f"-{'rise' if end.edge == 'r' else 'fall'}_to [get_pins {{{end.pin}}}] {_REPORT}"]
     (rundir / "path.tcl").write_text("\n".join(lines) + "\n")
-    from .tools import run
-    out = run(["openroad", "-exit", "-no_init", "path.tcl"], rundir, "path.log")
+    out = tools.run(["openroad", "-exit", "-no_init", "path.tcl"], rundir, "path.log")
     got = parse_paths(out)
     if len(got) != 1 or [(p.pin, p.edge) for p in got[0].pins[-len(data) - 2:]] != \
             [(p.pin, p.edge) for p in path.pins[-len(data) - 2:]]:
@@ -505,7 +500,6 @@ def placements(odb, rundir):
     """{instance: (master, (a, b, d, e), x_nm, y_nm)} of every instance of the routed ODB
     (its orientation as a matrix and its origin, as openroad holds them), and its supply
     nets {name: POWER or GROUND}."""
-    from .tools import run
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "placements.tcl").write_text("\n".join([
@@ -518,7 +512,7 @@ def placements(odb, rundir):
         "foreach n [[ord::get_db_block] getNets] {",
         '  if {[$n getSigType] in {POWER GROUND}} { puts "AFSUPPLY [$n getName] [$n getSigType]" }',
         "}", ""]))
-    out = run(["openroad", "-exit", "-no_init", "placements.tcl"], rundir, "placements.log")
+    out = tools.run(["openroad", "-exit", "-no_init", "placements.tcl"], rundir, "placements.log")
     dbu = float(re.search(r"^AFDBU (\S+)", out, re.M).group(1))
     got = {}
     for m in re.finditer(r"^AFPLACE (\S+) (\S+) (-?\d+) (-?\d+) (\S+)$", out, re.M):
@@ -635,7 +629,6 @@ class Block:
 def prepare(results, top, rundir):
     """Extract the routed block (RESULTS: the flow's 6_final.gds/.odb/.v) and map its
     nets onto the extraction's nodes."""
-    from .tools import magic
     rundir = Path(rundir)
     netlist = read_netlist(Path(results) / "6_final.v")
     flat, hier, ext = magic.extract_block(Path(results) / "6_final.gds", top, rundir / "extract")
@@ -718,22 +711,22 @@ def _pwl(events, v0, ramp):
     return "PWL(" + " ".join(f"{t:.6g} {x:.6g}" for t, x in pts) + ")"
 
 
-def stimulus_sources(block, stim, period, ramp, vdd, clock, edges=3):
+def sources(block, resets, sets, period, ramp, vdd, clock, edges):
     """Voltage sources of the supplies and every input port: the clock rising at PERIOD,
     2 PERIOD, ... (EDGES edges, each a ramp of RAMP), the resets released at PERIOD / 4,
-    P1 from the start and P2 from 1.5 PERIOD."""
+    the data ports at SETS[0] from the start and at SETS[k] from (k + 0.5) PERIOD."""
     n = block.node
     lines = [f"Vsupply {n[block.power]} 0 {vdd}", f"Vground {n[block.ground]} 0 0"]
     clk = []
     for k in range(1, edges + 1):
         clk += [(k * period, vdd), ((k + 0.5) * period, 0.0)]
     lines.append(f"Vclk {n[clock]} 0 {_pwl(clk, 0.0, ramp)}")
-    for i, (port, inactive) in enumerate(sorted(stim.resets.items())):
+    for i, (port, inactive) in enumerate(sorted(resets.items())):
         lines.append(f"Vrst{i} {n[port]} 0 "
                      + _pwl([(period / 4, vdd * inactive)], vdd * (1 - inactive), ramp))
-    for i, port in enumerate(sorted(stim.p1)):
-        lines.append(f"Vin{i} {n[port]} 0 "
-                     + _pwl([(1.5 * period, vdd * stim.p2[port])], vdd * stim.p1[port], ramp))
+    for i, port in enumerate(sorted(sets[0])):
+        ev = [((k + 0.5) * period, vdd * v[port]) for k, v in enumerate(sets) if k]
+        lines.append(f"Vin{i} {n[port]} 0 {_pwl(ev, vdd * sets[0][port], ramp)}")
     return lines
 
 
@@ -741,12 +734,11 @@ def path_deck(block, stim, chain, corner, period, ramp, clock):
     """The deck timing one path: launch at the second clock edge (2 PERIOD), the last
     crossing of every path net before the third, and each net's level just before the
     launch and at the end (the path must have switched, and switched the way STA says)."""
-    from .tools.ngspice import CORNERS, fet_models
     _, temp, vdd = CORNERS[corner]
     half = vdd / 2
     lines = [f"* one path of {block.netlist.top} at {corner}"] + fet_models(corner, kit_cells=True)
     lines += [f".temp {temp}", f".include {block.deck.resolve()}"]
-    lines += stimulus_sources(block, stim, period, ramp, vdd, clock)
+    lines += sources(block, stim.resets, [stim.p1, stim.p2], period, ramp, vdd, clock, edges=3)
     lines.append(f".meas tran tclk WHEN v({block.node[clock]})={half} RISE=2")
     for k, st in enumerate(chain):
         v = f"v({block.node[st.net_out]})"
@@ -839,27 +831,10 @@ def power_vectors(logic, seed, cycles, warm=2):
     return Vectors(resets, sets, warm)
 
 
-def power_sources(block, vec, period, ramp, vdd, clock):
-    n = block.node
-    lines = [f"Vsupply {n[block.power]} 0 {vdd}", f"Vground {n[block.ground]} 0 0"]
-    clk = []
-    for k in range(1, len(vec.sets)):
-        clk += [(k * period, vdd), ((k + 0.5) * period, 0.0)]
-    lines.append(f"Vclk {n[clock]} 0 {_pwl(clk, 0.0, ramp)}")
-    for i, (port, inactive) in enumerate(sorted(vec.resets.items())):
-        lines.append(f"Vrst{i} {n[port]} 0 "
-                     + _pwl([(period / 4, vdd * inactive)], vdd * (1 - inactive), ramp))
-    for i, port in enumerate(sorted(vec.sets[0])):
-        ev = [((k + 0.5) * period, vdd * s[port]) for k, s in enumerate(vec.sets) if k]
-        lines.append(f"Vin{i} {n[port]} 0 {_pwl(ev, vdd * vec.sets[0][port], ramp)}")
-    return lines
-
-
 def power_deck(block, vec, corner, period, ramp, clock, rundir, part=lambda inst: False):
     """The deck of the power run: the supply's energy over the window, and the share of
     the devices of the instances PART selects, whose source and drain connections to the
     supply go through their own 0 V source (their wells stay on the supply)."""
-    from .tools.ngspice import CORNERS, fet_models
     _, temp, vdd = CORNERS[corner]
     supply = block.node[block.power]
     body, k = [], 0
@@ -877,7 +852,7 @@ def power_deck(block, vec, corner, period, ramp, clock, rundir, part=lambda inst
     t0, t1 = vec.window(period)
     lines = [f"* {block.netlist.top} power at {corner}"] + fet_models(corner, kit_cells=True)
     lines += [f".temp {temp}", f".include {net.resolve()}"]
-    lines += power_sources(block, vec, period, ramp, vdd, clock)
+    lines += sources(block, vec.resets, vec.sets, period, ramp, vdd, clock, edges=len(vec.sets) - 1)
     lines += [f"Vpart npart {supply} 0",
               f".meas tran qall INTEG i(Vsupply) FROM={t0:.6g} TO={t1:.6g}",
               f".meas tran qpart INTEG i(Vpart) FROM={t0:.6g} TO={t1:.6g}",
@@ -930,17 +905,16 @@ def vcd_bench(netlist, vec, period, clock, vcd):
 def activity(results, verilog, vec, period, clock, rundir):
     """Icarus on the routed netlist (6_final.v; the kit's functional models, the library's
     Verilog views) driven by VEC: the window's VCD."""
-    from .tools import kit_view, run
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     netlist = read_netlist(Path(results) / "6_final.v")
     vcd = rundir / "power.vcd"
     (rundir / "tb_power.v").write_text(vcd_bench(netlist, vec, period, clock, vcd.name))
     kit = kit_view("verilog")
-    run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "power.vvp", "-s", "tb_power",
+    tools.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "power.vvp", "-s", "tb_power",
          "tb_power.v", str(Path(results) / "6_final.v"), *map(str, verilog),
          str(kit.parent / "primitives.v"), str(kit)], rundir, "iverilog.log")
-    run(["vvp", "-n", "power.vvp"], rundir, "vvp.log")
+    tools.run(["vvp", "-n", "power.vvp"], rundir, "vvp.log")
     if not vcd.is_file():
         raise ToolError(f"{rundir / 'vvp.log'}: the bench wrote no VCD")
     return vcd
@@ -955,7 +929,6 @@ class StaPower:
 def sta_power(odb, sdc, corner, spef, vcd, rundir):
     """OpenSTA's report_power of the block with the VCD's activity (scope tb_power/dut):
     the total, and the total of the instances of the library (af_* masters)."""
-    from .tools import run
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     lines = _sta_session(odb, sdc, corner, spef) + [
@@ -964,7 +937,7 @@ def sta_power(odb, sdc, corner, spef, vcd, rundir):
         'puts "AFPART"',
         'report_power -digits 6 -instances [get_cells -filter "ref_name =~ af_*" *]']
     (rundir / "sta_power.tcl").write_text("\n".join(lines) + "\n")
-    out = run(["openroad", "-exit", "-no_init", "sta_power.tcl"], rundir, "sta_power.log")
+    out = tools.run(["openroad", "-exit", "-no_init", "sta_power.tcl"], rundir, "sta_power.log")
     whole, _, part = out.partition("AFPART")
     m = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", whole, re.M)
     if not m:
@@ -1033,12 +1006,9 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     block's STA at its corners (TIMING: sta.sta, whose SPEFs it reads); VERILOG: the
     library's Verilog views for the activity run. Prints a line per step as it ends."""
     from concurrent.futures import ThreadPoolExecutor, as_completed
-    from .sta import corners as spec_corners, liberty_files
-    from .tools import cores
-    from .tools.ngspice import CORNERS, simulate
     results, rundir = Path(results), Path(rundir)
     odb, sdc = results / "6_final.odb", results / "6_1_fill.sdc"
-    corner = {c.name: c for c in spec_corners(s)}
+    corner = {c.name: c for c in sta.corners(s)}
     for c in (*TIMING_CORNERS, POWER_CORNER):
         if c not in corner or c not in timing:
             raise ToolError(f"no STA at corner {c} to compare with")
@@ -1046,7 +1016,7 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     ramp = float(s["input_transition"]) * 1e-9 / 0.6      # 20-80 % transition: full swing / 0.6
     clock = s["clock_port"]
     netlist = read_netlist(results / "6_final.v")
-    cells = cell_logic(liberty_files(corner["tt"]), sorted({c for c, _ in netlist.insts.values()}))
+    cells = cell_logic(sta.liberty_files(corner["tt"]), sorted({c for c, _ in netlist.insts.values()}))
     logic = Logic(netlist, cells, clock)
     paths, arrivals = candidate_paths(odb, sdc, corner["tt"], timing["tt"].spef, rundir / "paths")
     chosen, skipped = worst_exercised(logic, paths, arrivals, PATHS, SEED)
@@ -1107,7 +1077,6 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
 
 def report_text(top, s, timing, res):
     """reports/TOP_e2e.md from the block's STA at its corners (TIMING) and RES."""
-    from .sta import corners as spec_corners
     L = [f"# {top}: the library's timing and power end to end", "",
          "OpenSTA with the Liberty files and the routed block's parasitics (OpenRCX with the kit's "
          "rules for the corner) against ngspice on Magic's flat extraction of the same routed GDS "
@@ -1116,7 +1085,7 @@ def report_text(top, s, timing, res):
          "docs/gates.md.", "",
          "## Slack at the specification's corners (derates on)", "",
          "| Corner | Liberty | RC | Setup slack (ns) | Hold slack (ns) |", "|---|---|---|---|---|"]
-    for c in spec_corners(s):
+    for c in sta.corners(s):
         t = timing[c.name]
         L.append(f"| {c.name} | {c.lib} | {c.rc} | {t.setup:+.3f} | {t.hold:+.3f} |")
     L += ["", f"## Register-to-register paths through the library's cells (derates off)", "",
@@ -1150,7 +1119,6 @@ def report_text(top, s, timing, res):
 
 
 def report_path(top):
-    from . import ROOT
     return ROOT / "reports" / f"{top}_e2e.md"
 
 
@@ -1158,7 +1126,6 @@ def main(argv=None):
     import argparse
     import sys
     from . import block
-    from .tools import write_atomic
     ap = argparse.ArgumentParser(prog="python -m afslice.e2e")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="the block's STA against ngspice; writes its report")

@@ -145,6 +145,13 @@ def _run_parts(parts):
         return [c for checks in pool.map(lambda part: part(), parts) for c in checks]
 
 
+def _worst(by_rule):
+    """' (rule: n, ...)' of the three rules with the most errors (ties by name): what a
+    fix should start with; '' when there are none."""
+    most = sorted(by_rule.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
+    return f" ({', '.join(f'{k}: {v}' for k, v in most)})" if most else ""
+
+
 def _drc_parts(cell, gds):
     """One part per tool and arrangement. The arrangements are drawn here, in the calling
     thread (KLayout in this process); the parts only run the tools."""
@@ -154,10 +161,7 @@ def _drc_parts(cell, gds):
     def one(tool, run, arr):
         kind = arr.stem.rsplit("_", 1)[1]
         r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
-        # the three rules with the most errors (ties by name): what the fix should start with
-        most = sorted(r.by_rule.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
-        worst = ", ".join(f"{k}: {v}" for k, v in most)
-        return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors" + (f" ({worst})" if worst else ""))]
+        return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors{_worst(r.by_rule)}")]
     return [functools.partial(one, tool, run, arr)
             for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc))
             for arr in (tapped, array)]
@@ -183,9 +187,8 @@ def _abut_parts(cell, gds):
     def one():
         r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", cores())
         new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
-        worst = ", ".join(f"{rule}: {n}" for rule, n in sorted(new.items(), key=lambda kv: (-kv[1], kv[0]))[:3])
         return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
-                      + (f" ({worst})" if worst else ""))]
+                      + _worst(new))]
     return [one]
 
 

@@ -300,6 +300,14 @@ class CornerTiming:
         return self.setup >= 0 and self.hold >= 0
 
 
+def session(odb, sdc, corner):
+    """openroad lines loading the routed block (ODB) at CORNER: its Liberty files and the
+    SDC, with the clock propagated through its tree."""
+    lines = [f"read_db {Path(odb).resolve()}"]
+    lines += [f"read_liberty {l}" for l in liberty_files(corner)]
+    return lines + [f"read_sdc {Path(sdc).resolve()}", "set_propagated_clock [all_clocks]"]
+
+
 def sta_corner(odb, sdc, corner, rundir):
     """openroad on the routed ODB at CORNER: its Liberty files, the SDC, OpenRCX with the
     corner's rules (written as RUNDIR/CORNER.spef); worst setup and hold slack."""
@@ -310,10 +318,7 @@ def sta_corner(odb, sdc, corner, rundir):
             raise ToolError(f"{f}: not found")
     libs, rules = liberty_files(corner), rc_rules(corner.rc)
     spef = rundir / f"{corner.name}.spef"
-    script = [f"read_db {Path(odb).resolve()}"]
-    script += [f"read_liberty {l}" for l in libs]
-    script += [f"read_sdc {Path(sdc).resolve()}",
-               "set_propagated_clock [all_clocks]",
+    script = session(odb, sdc, corner) + [
                "define_process_corner -ext_model_index 0 X",
                f"extract_parasitics -ext_model_file {rules}",
                f"write_spef {spef.name}",
