@@ -2,6 +2,7 @@
 netlists and results (the logic, the path search's conditions, the node map's open/short
 checks, the gates at their limits), then the comparison itself on the block's flow run."""
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -349,3 +350,101 @@ def test_the_committed_report_is_this_run(compared):
         assert float(row[5]) == pytest.approx(t.spice, rel=0.005)
     assert float(power.group(1)) == pytest.approx(r.power.sta * 1e6, rel=0.005)
     assert float(power.group(2)) == pytest.approx(r.power.spice * 1e6, rel=0.01)
+
+
+# ---------------------------------------------------------------- a deck written apart
+
+def _own_deck(block, corner, stop, sources, probes, rundir):
+    """ngspice on the block's extraction with this test's own deck: the kit's whole model
+    section for CORNER, SOURCES as given, PROBES written out by wrdata (no .meas)."""
+    import subprocess
+    from afslice.tools import pdk_root
+    temp, vdd = {"tt": (25.0, 1.8)}[corner]
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = ["* written apart from afslice.e2e", f".lib {lib} {corner}", f".temp {temp}",
+            f".include {block.deck}", *sources, ".option klu",
+            ".control", "set wr_singlescale", f"tran 1p {stop:.6g} 0 20p",
+            f"wrdata probes.txt {' '.join(probes)}", ".endc", ".end"]
+    (rundir / "own.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "own.sp"], cwd=rundir, check=True,
+                   stdout=(rundir / "own.log").open("w"), stderr=subprocess.STDOUT)
+    rows = [[float(x) for x in l.split()] for l in (rundir / "probes.txt").read_text().splitlines()
+            if l.strip() and not l.lstrip().startswith(("t", "T"))]
+    assert rows and rows[-1][0] >= stop * 0.999, "the run stopped early"
+    return rows, vdd
+
+
+def _ramp(t_v, ramp):
+    """PWL text from [(time, volts)] steps, each a linear ramp of RAMP centred on its time."""
+    pts, v = ["0", f"{t_v[0][1]:.6g}"], t_v[0][1]
+    for t, x in t_v[1:]:
+        if x != v:
+            pts += [f"{t - ramp / 2:.6g}", f"{v:.6g}", f"{t + ramp / 2:.6g}", f"{x:.6g}"]
+            v = x
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def _sources(block, resets, sets, period, ramp, vdd, edges):
+    """Supplies, a clock rising at k PERIOD, the resets released at PERIOD / 4 and port set
+    k applied at (k + 0.5) PERIOD (set 0 from the start)."""
+    n = block.node
+    out = [f"VDDX {n[block.power]} 0 {vdd}", f"VSSX {n[block.ground]} 0 0"]
+    clock = [(0, 0.0)]
+    for k in range(1, edges + 1):
+        clock += [(k * period, vdd), ((k + 0.5) * period, 0.0)]
+    out.append(f"VCLKX {n['clk']} 0 {_ramp(clock, ramp)}")
+    for port, off in resets.items():
+        out.append(f"VR_{len(out)} {n[port]} 0 {_ramp([(0, vdd * (1 - off)), (period / 4, vdd * off)], ramp)}")
+    for port in sets[0]:
+        steps = [(0, vdd * sets[0][port])] + [((k + 0.5) * period, vdd * s[port]) for k, s in enumerate(sets) if k]
+        out.append(f"VP_{len(out)} {n[port]} 0 {_ramp(steps, ramp)}")
+    return out
+
+
+def _crossings(rows, col, level):
+    """(time, rising) of every crossing of LEVEL in column COL, linearly interpolated."""
+    out = []
+    for a, b in zip(rows, rows[1:]):
+        if (a[col] - level) * (b[col] - level) < 0:
+            t = a[0] + (level - a[col]) * (b[0] - a[0]) / (b[col] - a[col])
+            out.append((t, b[col] > a[col]))
+    return out
+
+
+def test_a_deck_written_apart_gives_the_same_path_delay_and_energy(compared, tmp_path):
+    """Path 1 at tt and the first power run, in a deck this test writes itself (the kit's
+    whole model section, its own sources, waveforms written out and read here): the
+    arrival at the capture pin within 1 % of the comparison's ngspice figure, the supply's
+    energy over the window within 1 %."""
+    from afslice import block as blk
+    r, _ = compared
+    s = blk.spec()
+    period = float(s["clock_period"]) * 1e-9
+    ramp = float(s["input_transition"]) * 1e-9 / 0.6
+    path, stim = r.stimuli[0]
+    mine = next(t for t in r.timing if t.corner == "tt" and t.path.key() == path.key())
+    d_net = e2e.stages(r.block.netlist, path)[-1].net_out
+    vec, energy = r.runs[0]
+    t0 = (vec.warm + 1) * period - period / 4
+    t1 = t0 + (len(vec.sets) - vec.warm - 1) * period
+    decks = [(3 * period - ramp / 2, _sources(r.block, stim.resets, [stim.p1, stim.p2], period, ramp, 1.8, 3),
+              [f"v({r.block.node['clk']})", f"v({r.block.node[d_net]})"], tmp_path / "path"),
+             (t1, _sources(r.block, vec.resets, vec.sets, period, ramp, 1.8, len(vec.sets) - 1),
+              ["i(VDDX)"], tmp_path / "power")]
+    with ThreadPoolExecutor(2) as pool:           # one ngspice thread each
+        (rows, vdd), (prow, _) = pool.map(lambda d: _own_deck(r.block, "tt", *d), decks)
+    launch = [t for t, up in _crossings(rows, 1, vdd / 2) if up][1]       # the second rising edge
+    d_cross = _crossings(rows, 2, vdd / 2)          # wr_singlescale: time, then each probe
+    assert d_cross
+    delay = (d_cross[-1][0] - launch) * 1e9
+    assert delay == pytest.approx(mine.spice, rel=0.01), (delay, mine.spice)
+    e = 0.0
+    for a, b in zip(prow, prow[1:]):
+        lo, hi = max(a[0], t0), min(b[0], t1)
+        if hi > lo:       # trapezoid over the part of the step inside the window
+            fa = a[1] + (b[1] - a[1]) * (lo - a[0]) / (b[0] - a[0])
+            fb = a[1] + (b[1] - a[1]) * (hi - a[0]) / (b[0] - a[0])
+            e += -vdd * (fa + fb) / 2 * (hi - lo)
+    assert e == pytest.approx(energy, rel=0.01), (e, energy)

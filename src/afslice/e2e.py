@@ -977,6 +977,10 @@ class Result:
     timing: list            # PathTiming per path and corner
     skipped: int            # worse paths no vector could exercise
     power: PowerResult
+    # what the decks were made from, for a check written apart from them
+    block: Block = None
+    stimuli: list = field(default_factory=list)     # (path, Stimulus) per path
+    runs: list = field(default_factory=list)        # (Vectors, supply energy J) per power run
 
     def timing_bad(self, limit=TIMING_LIMIT):
         return [t for t in self.timing if not abs(t.ratio - 1) <= limit]
@@ -1070,7 +1074,8 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     report(f"power: OpenSTA {pw.sta * 1e6:.1f} uW, ngspice {pw.spice * 1e6:.1f} uW, ratio "
            f"{pw.ratio:.3f}; the library's cells {pw.sta_part * 1e6:.1f} / {pw.spice_part * 1e6:.1f} uW")
     timing_rows = [out[d[0]] for d in decks if d[3] is not None]
-    return Result(timing_rows, skipped, pw)
+    return Result(timing_rows, skipped, pw, block, chosen,
+                  list(zip(chunks(vec, POWER_CHUNKS), (e for e, _ in energy))))
 
 
 # ---------------------------------------------------------------- report and command

@@ -113,8 +113,8 @@ the full regeneration instead.
 | The flow's configuration (`sta.config_mismatches`) | PLATFORM, OR_SEED, RCX_RULES (the first corner's RC) and SDC_FILE as ORFS's make prints them | equal | the committed configuration | each one changed alone (another platform, seed 8, the maximum RC rules, another SDC) is named | test_spec.py::test_the_flow_uses_the_specification |
 | Corner/RC pairs STA read (`sta.sta_mismatches`) | the Liberty libraries (their names, from the files read) and the OpenRCX rule file openroad loaded at each corner | the specification's pair at every corner, every corner there | every pair as specified | ss and ff RC swapped (both named); one corner with the nominal RC; one corner with another corner's kit Liberty; a corner missing | test_spec.py::test_sta_pairs_as_the_specification |
 | The specification file | flow/spec.csv has the block, every item once, the kit has the RC rules it names | present, once | the committed file | a missing file, block, item; an item twice; another file's columns; an RC set the kit lacks: one-line errors naming the file | test_spec.py::test_a_bad_specification_is_one_line, test_spec.py::test_the_specification_has_every_item_and_the_kits_corners |
-| Path delay end to end (`e2e.Result`) | OpenSTA's arrival at the capture pin (derates off, the corner's SPEF) against ngspice on Magic's flat extraction of the routed block, for the 3 worst paths through the library's cells that a vector exercises, at tt and ss | STA / ngspice within 1 +- 0.10 on every path at every corner; all 6 present | 1.099 and 0.901 on one path at one corner, the others at 1; the block | 1.101 and 0.899 on one path at one corner (each of the six) while the others are at 1, that one alone reported; five of six results, none | test_e2e.py::test_timing_gate_one_path_at_one_corner, test_e2e.py::test_every_path_at_every_corner_is_needed, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_the_committed_report_is_this_run |
-| Power end to end (`e2e.Result.power_ok`) | OpenSTA's report_power with the routed netlist's activity on seeded vectors (Icarus VCD) against the energy ngspice's supply delivers over the same cycles | total STA / ngspice within 1 +- 0.15 | 1.149, 0.851; the block | 1.151, 0.849 | test_e2e.py::test_power_gate, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_chunks_put_end_to_end_are_the_window |
+| Path delay end to end (`e2e.Result`) | OpenSTA's arrival at the capture pin (derates off, the corner's SPEF) against ngspice on Magic's flat extraction of the routed block, for the 3 worst paths through the library's cells that a vector exercises, at tt and ss | STA / ngspice within 1 +- 0.10 on every path at every corner; all 6 present | 1.099 and 0.901 on one path at one corner, the others at 1; the block | 1.101 and 0.899 on one path at one corner (each of the six) while the others are at 1, that one alone reported; five of six results, none | test_e2e.py::test_timing_gate_one_path_at_one_corner, test_e2e.py::test_every_path_at_every_corner_is_needed, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_the_committed_report_is_this_run, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy |
+| Power end to end (`e2e.Result.power_ok`) | OpenSTA's report_power with the routed netlist's activity on seeded vectors (Icarus VCD) against the energy ngspice's supply delivers over the same cycles | total STA / ngspice within 1 +- 0.15 | 1.149, 0.851; the block | 1.151, 0.849 | test_e2e.py::test_power_gate, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_chunks_put_end_to_end_are_the_window, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy |
 | A path exercised as STA times it (`e2e.exercise`) | port vectors under which every gate of the path switches with STA's edges, its output held until the path input switches whatever the order of its other inputs, and final once it has for every input that may still arrive later | every gate of the path | a mux select switched by an XOR while the mux's data input, from the same flop, settles earlier; a mux data path whose select settles first | the same data input arriving after the select; the select arriving after the data path; edges no vector makes (select up while the data falls); a data input that switches the output early while the select still holds it | test_e2e.py::test_a_path_exercised_with_its_side_input_settled_early, test_e2e.py::test_a_side_input_that_may_arrive_after_the_path_is_refused, test_e2e.py::test_a_path_whose_edges_no_vector_makes_is_refused, test_e2e.py::test_a_side_input_that_cannot_switch_the_output_early_passes, test_e2e.py::test_a_side_input_that_switches_the_output_early_is_refused |
 | A path simulated as exercised (`e2e.read_path`) | every path net on the far side of VDD/2 just before the launch edge and on its final side at the end, and its last crossing measured | each net, each side | every net switched | one net on the wrong side before, or after, or never crossing; no launch edge | test_e2e.py::test_read_path, test_e2e.py::test_a_net_that_did_not_switch_is_an_error |
 | Nets on the extraction's nodes (`e2e.node_map`, `e2e.device_owners`) | each placed instance found in Magic's extraction by master, orientation and origin; each net on one node and no two nets on one; each flat device inside the instance whose inner nodes it touches | exact | the block; a planted two-inverter netlist | an instance one grid step off or flipped; a net on two nodes (open); two nets on one node (short); a device touching another instance's inner node; a device count that differs | test_e2e.py::test_node_map, test_e2e.py::test_node_map_open_and_short, test_e2e.py::test_device_owners |
