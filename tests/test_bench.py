@@ -144,7 +144,7 @@ def _meas(delay=100e-12):
     for j, st in enumerate(seq):
         bits = tb._bits(st, ins)
         for o, f in XNX.items():
-            m[f"v_{j}_{o.lower()}_1"] = 1.8 * f(bits["A"], bits["B"])
+            m[f"v_{j}_{o.lower()}_1"] = m[f"e_{j}_{o.lower()}_1"] = 1.8 * f(bits["A"], bits["B"])
     for j in range(1, len(seq)):
         a, b = tb._bits(seq[j - 1], ins), tb._bits(seq[j], ins)
         for p in ins:
@@ -178,7 +178,8 @@ def test_a_delay_must_be_measured_and_positive():
             assert r.transitions[int(j) - 1].missing == want, key
 
 
-@pytest.mark.parametrize("key", ["i_dut_1", "i_drv_1", "i_drv_0", "v_0_x_1", "v_12_xn_1"])
+@pytest.mark.parametrize("key", ["i_dut_1", "i_drv_1", "i_drv_0", "v_0_x_1", "v_12_xn_1", "e_0_x_1",
+                                 "e_12_xn_1"])
 def test_a_missing_supply_or_sample_is_an_error_naming_the_log(key):
     m = _meas()
     del m[key]

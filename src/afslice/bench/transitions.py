@@ -6,19 +6,34 @@ edges; each DUT output drives one kit buf_1 input. The DUT, its drivers and its 
 have their own supply source: the DUT's average power is measured alone (the paper's
 figure), and the drivers' supply, less that of the same drivers with nothing on them, is
 the power the DUT draws through its input pins. Delays are 50%-50% from the DUT's input
-pin (the driver's output) to each output that switches.
+pin (the driver's output) to each output that switches, to the output's last crossing in
+the state: an output that glitches (crosses, returns, crosses again) has settled only at
+its last crossing.
+
+A long walk (five inputs: 992 transitions) runs in chunks of at most CHUNK transitions, one
+ngspice run each, every chunk starting from the DC point of its first state: one transient
+of about 2 us stops near 480 ns with "Timestep too small", runs of 40 transitions do not,
+and give the same figures where one run works (TOOLCHAIN.md, "Five-input benches").
+
+A state must be long enough for the slowest netlist at the corner: every output is sampled
+twice, SETTLE before the state's end and at its end; an output that moved more than the
+swing limit between the two is still settling, and the result says the state was too short
+for that netlist (BenchResult.unsettled) instead of passing it.
 """
 import functools
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import ToolError
 from ..tools.ngspice import CORNERS, fet_models, kit_spice, simulate
 
-STATE_TIME = 2e-9       # seconds per input state
+STATE_TIME = 2e-9       # seconds per input state (the paper's bench)
 EDGE = 50e-12           # PWL source rise/fall time
 SAMPLE_BEFORE = 10e-12  # settled voltages are sampled this long before the next edge
+SETTLE = 0.25           # the early sample: this fraction of the state before the settled one
+CHUNK = 56              # most transitions in one ngspice run (the 3-input walk's 56 in one)
 DUT = "afdut"           # the DUT subckt is renamed so a kit cell can be benched against the kit netlist
 SUPPLY_PINS = {"VPWR": "vdd_dut", "VPB": "vdd_dut", "VGND": "0", "VNB": "0"}
 BUF = "sky130_fd_sc_hd__buf_1"
@@ -39,19 +54,36 @@ def _sequence(n):
     if n < 1:
         raise ValueError("the bench needs at least one input")
     states = range(2 ** n)
-    unused = {(a, b) for a in states for b in states if a != b}
+    return euler_walk(frozenset((a, b) for a in states for b in states if a != b))
+
+
+def euler_walk(pairs, start=0):
+    """A walk from START back to START that takes each ordered pair (a, b) of PAIRS exactly
+    once, by Fleury's rule with the smallest next state first. PAIRS must be balanced
+    (each state left as often as entered) and reachable from START."""
+    unused = set(pairs)
+    if any(a == b for a, b in unused):
+        raise ValueError("a transition must change the state")
+    ins = [b for _, b in unused]
+    if any(ins.count(v) != sum(1 for a, _ in unused if a == v) for v in set(ins)) \
+            or {a for a, _ in unused} != set(ins):
+        raise ValueError("every state must be left as often as it is entered")
 
     def reaches_all(start, edges):
         """Every unused edge lies on a path from START."""
+        adj = {}
+        for a, b in edges:
+            adj.setdefault(a, []).append(b)
         seen, todo = {start}, [start]
         while todo:
-            u = todo.pop()
-            for a, b in edges:
-                if a == u and b not in seen:
+            for b in adj.get(todo.pop(), ()):
+                if b not in seen:
                     seen.add(b)
                     todo.append(b)
-        return all(a in seen for a, _ in edges)
-    walk = [0]
+        return all(a in seen for a in adj)
+    if unused and not reaches_all(start, unused):
+        raise ValueError(f"not every transition is reachable from state {start}")
+    walk = [start]
     while unused:
         u = walk[-1]
         for v in sorted(b for a, b in unused if a == u):
@@ -61,6 +93,15 @@ def _sequence(n):
         unused.remove((u, v))
         walk.append(v)
     return tuple(walk)
+
+
+def chunks(walk, size=CHUNK):
+    """WALK cut into pieces of at most SIZE transitions, as even as the count allows; each
+    piece starts at the state where the one before ended."""
+    n = len(walk) - 1
+    k = max(1, -(-n // size))
+    cuts = [round(i * n / k) for i in range(k + 1)]
+    return [tuple(walk[a:b + 1]) for a, b in zip(cuts, cuts[1:])]
 
 
 SEQUENCE = sequence(2)
@@ -102,6 +143,12 @@ class State:
     volts: dict              # {"X": 1.79, ...}
     expect: dict             # Verilog-model value per output
     vdd: float               # V, the corner's supply
+    early: dict = field(default_factory=dict)   # {"X": V} sampled SETTLE of a state earlier
+
+    def settled(self, limit):
+        """No output moved more than LIMIT volts between the early sample and the settled
+        one: the state was long enough for it."""
+        return all(abs(v - self.volts[o]) <= limit for o, v in self.early.items() if o in self.volts)
 
     @property
     def ok(self):
@@ -151,6 +198,22 @@ class BenchResult(Energy):
     power: float             # W, DUT supply, averaged over the transitions' window
     input_power: float       # W, drawn from the drivers through the DUT's input pins: driver
                              # supply with the DUT minus the same drivers with nothing on them
+    state_time: float = STATE_TIME   # s per input state
+
+    @property
+    def energy(self):
+        """J per transition from the DUT's own supply."""
+        return self.power * self.state_time
+
+    @property
+    def input_energy(self):
+        """J per transition drawn from the drivers through the DUT's input pins."""
+        return self.input_power * self.state_time
+
+    def worst(self, output):
+        """(delay s, Transition, input) of OUTPUT's slowest arc, None if it never switched."""
+        arcs = [(d, t, p) for t in self.transitions for (p, o), d in t.delays.items() if o == output]
+        return max(arcs, key=lambda a: a[0]) if arcs else None
 
     @property
     def worst_delay(self):
@@ -178,10 +241,15 @@ class BenchResult(Energy):
         """States whose outputs sit further than LIMIT volts from their rail."""
         return [s for s in self.states if s.margin > limit]
 
+    def unsettled(self, limit):
+        """States too short for this netlist: an output still moving by more than LIMIT
+        volts over the last SETTLE of the state."""
+        return [s for s in self.states if not s.settled(limit)]
+
     def passes(self, limit):
-        """The verdict sign-off and sizing give a result: functional, and every output
-        within LIMIT volts of its rail."""
-        return self.functional and not self.swing_failures(limit)
+        """The verdict sign-off and sizing give a result: functional, every output within
+        LIMIT volts of its rail, and settled there before the state ended."""
+        return self.functional and not self.swing_failures(limit) and not self.unsettled(limit)
 
 
 def _bits(state, inputs):
@@ -206,7 +274,7 @@ def _check_dut(netlist, cell, corner, outputs, inputs):
     return pins
 
 
-def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
+def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T):
     """Deck lines of bench copy K: its own sources, kit buf_1 drivers (supply vdrv_K), the
     DUT SUB (supply vdut_K; None for the reference copy, whose drivers drive nothing) and
     kit buf_1 loads (supply vload_K), and its measurements, every name suffixed _K.
@@ -214,7 +282,6 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
     Top-level nets are named in_*/pin_*/load_*/vdd_*: none can collide (ngspice ignores
     case) with a pin or an internal node of the DUT, which live inside its subckt."""
     s = f"_{k}"
-    seq, T = sequence(len(inputs)), STATE_TIME
     stop = T * len(seq)
     nets = {p: f"pin_{p.lower()}{s}" for p in list(inputs) + list(outputs)}
     lines = [f"vdrv{s} vdd_drv{s} 0 {vdd}"]
@@ -245,6 +312,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
         t = (j + 1) * T - SAMPLE_BEFORE
         for o in outputs:
             lines.append(f".meas tran v_{j}_{o.lower()}{s} FIND v({nets[o]}) AT={t:.6g}")
+            lines.append(f".meas tran e_{j}_{o.lower()}{s} FIND v({nets[o]}) AT={t - SETTLE * T:.6g}")
     for j in range(1, len(seq)):
         a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
         for p in inputs:
@@ -254,15 +322,19 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub):
                 ya, yb = f(*[a[q] for q in inputs]), f(*[b[q] for q in inputs])
                 if ya == yb:
                     continue
+                # the output's last crossing in the state: a glitch settles only there
                 lines.append(
                     f".meas tran d_{j}_{p.lower()}_{o.lower()}{s} "
                     f"TRIG v({nets[p]}) VAL={half} {'RISE' if b[p] else 'FALL'}=1 TD={j * T:.6g} "
-                    f"TARG v({nets[o]}) VAL={half} {'RISE' if yb else 'FALL'}=1 TD={j * T:.6g}")
+                    f"TARG v({nets[o]}) VAL={half} FROM={j * T:.6g} TO={(j + 1) * T:.6g} "
+                    f"{'RISE' if yb else 'FALL'}=LAST")
     return lines
 
 
-def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
-    """Write the DUT copies into RUNDIR and return (deck text, vdd).
+def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=None,
+               state_time=STATE_TIME):
+    """Write the DUT copies into RUNDIR and return (deck text, vdd): the walk SEQ (input
+    states, default every ordered pair: sequence()), STATE_TIME seconds a state.
 
     DUTS: [(netlist, cell), ...], each benched as its own copy in one deck, so the models
     load once for all of them (loading is most of a small bench's time). Copy 0 is the
@@ -282,36 +354,38 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None):
     # connect the buffers by pin name too: an extracted buf_1 has another pin order
     buf_pins = subckt_pins(buf or kit_spice(), BUF)
     what = duts[0][1] if len(duts) == 1 else f"{len(duts)} netlists"
-    seq = sequence(len(inputs))
+    seq = seq or sequence(len(inputs))
+    T = state_time
     head = [f"* {len(seq) - 1}-transition bench for {what} at {corner}"] + fet_models(corner) + [
             f'.include "{buf_inc}"',
             f".temp {temp}"]
-    body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub)
+    body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub, seq, T)
     for k, ((netlist, cell), p) in enumerate(zip(duts, pins), start=1):
         sub = f"{DUT}{k}"
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
         head.append(f'.include "dut{k}.spice"')
-        body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub)
-    body += [f".tran 5p {STATE_TIME * len(seq):.6g}", ".end"]
+        body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T)
+    body += [f".tran 5p {T * len(seq):.6g}", ".end"]
     return "\n".join(head + body) + "\n", vdd
 
 
-def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
+def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_time=STATE_TIME):
     s = f"_{k}"
     for key in (f"i_dut{s}", f"i_drv{s}", "i_drv_0"):
         if key not in meas:
             raise ToolError(f"{log}: ngspice did not measure {key}")
-    seq = sequence(len(inputs))
+    seq = seq or sequence(len(inputs))
     states = []
     for j, st in enumerate(seq):
         bits = _bits(st, inputs)
-        volts, expect = {}, {}
+        volts, expect, early = {}, {}, {}
         for o, f in outputs.items():
-            key = f"v_{j}_{o.lower()}{s}"
-            if key not in meas:
+            key, ekey = f"v_{j}_{o.lower()}{s}", f"e_{j}_{o.lower()}{s}"
+            if key not in meas or ekey not in meas:
                 raise ToolError(f"{log}: ngspice did not sample {o} in state {j}")
             volts[o], expect[o] = meas[key], f(*[bits[q] for q in inputs])
-        states.append(State((j + 1) * STATE_TIME - SAMPLE_BEFORE, bits, volts, expect, vdd))
+            early[o] = meas[ekey]
+        states.append(State((j + 1) * state_time - SAMPLE_BEFORE, bits, volts, expect, vdd, early))
     transitions = []
     for j in range(1, len(seq)):
         a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
@@ -328,27 +402,54 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log):
         transitions.append(tr)
     # a supply source's current flows into its + node: drawn current is negative
     return BenchResult(cell, corner, vdd, transitions, states, -meas[f"i_dut{s}"] * vdd,
-                       -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd)
+                       -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd, state_time)
 
 
-def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench"):
-    """Run the bench on every (netlist, cell) of DUTS in one ngspice run at
-    CORNER in RUNDIR; return one BenchResult each, in order.
+def merge(parts):
+    """One BenchResult from the chunks' results of the same DUT, in walk order: every
+    transition and state, and the powers weighted by each chunk's number of transitions
+    (its window), so that energy per transition is total energy over all transitions."""
+    first = parts[0]
+    n = [len(p.transitions) for p in parts]
+    return BenchResult(first.cell, first.corner, first.vdd,
+                       [t for p in parts for t in p.transitions],
+                       [st for p in parts for st in p.states],
+                       sum(p.power * k for p, k in zip(parts, n)) / sum(n),
+                       sum(p.input_power * k for p, k in zip(parts, n)) / sum(n),
+                       first.state_time)
+
+
+def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
+                walk=None, state_time=STATE_TIME, workers=1):
+    """Run the bench on every (netlist, cell) of DUTS at CORNER in RUNDIR; return one
+    BenchResult each, in order. All DUTs share each ngspice run (the models load once).
 
     OUTPUTS maps each output pin to its Verilog-model function of the inputs, e.g.
     {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}. A DUT is connected by pin
-    name, so the pin order of its .subckt line does not matter."""
+    name, so the pin order of its .subckt line does not matter. WALK: the input states in
+    order (default sequence(): every ordered pair once); a walk of more than CHUNK
+    transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
-    deck, vdd = build_deck(duts, corner, rundir, outputs, inputs, buf)
-    meas = simulate(deck, rundir, name)
-    log = Path(rundir) / f"{name}.log"
-    return [_result(meas, k, c, corner, vdd, inputs, outputs, log)
-            for k, (_, c) in enumerate(duts, start=1)]
+    walk = tuple(walk or sequence(len(inputs)))
+    parts = chunks(walk) if len(walk) - 1 > CHUNK else [walk]
+
+    def one(i, seq):
+        d = Path(rundir) if len(parts) == 1 else Path(rundir) / f"chunk_{i:03d}"
+        deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time)
+        meas = simulate(deck, d, name)
+        return [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time)
+                for k, (_, c) in enumerate(duts, start=1)]
+    if workers > 1 and len(parts) > 1:
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            runs = list(ex.map(one, range(len(parts)), parts))
+    else:
+        runs = [one(i, seq) for i, seq in enumerate(parts)]
+    return [runs[0][k] if len(runs) == 1 else merge([r[k] for r in runs]) for k in range(len(duts))]
 
 
-def run_bench(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None):
+def run_bench(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None, **kw):
     """The bench on one DUT: run_benches with one copy."""
-    return run_benches([(netlist, cell)], corner, rundir, outputs, inputs, buf)[0]
+    return run_benches([(netlist, cell)], corner, rundir, outputs, inputs, buf, **kw)[0]
 
 
 def check_function(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), swing_limit=0.1,

@@ -15,14 +15,29 @@ rest of the project asks of it:
 Pins, directions and functions come from the cell's Verilog model (views/verilog/NAME.v,
 read by views/logic.py); its hand schematic is views/spice/NAME.spice and its datasheet
 docs/NAME.md. Adding a cell is writing those and its module, and listing it here.
+
+Circuits (CIRCUITS) are cells whose circuit is sized and benched but not drawn yet: they
+have a hand schematic, a Verilog model and a datasheet, and `afslice size` takes them;
+sign-off, views and blocks take the drawn cells (CELLS) only.
 """
-from . import af_mux2_1, af_xnx2_1
+from . import af_cmp42_1, af_mux2_1, af_xnx2_1
 
 CELLS = {m.NAME: m for m in (af_xnx2_1, af_mux2_1)}
+CIRCUITS = {m.NAME: m for m in (af_cmp42_1,)}
 
 
 def get(name):
     from ..tools import ToolError
     if name not in CELLS:
-        raise ToolError(f"{name}: unknown cell (known: {', '.join(sorted(CELLS))})")
+        what = f"{name}: not drawn yet (a circuit)" if name in CIRCUITS else f"{name}: unknown cell"
+        raise ToolError(f"{what} (drawn cells: {', '.join(sorted(CELLS))})")
     return CELLS[name]
+
+
+def circuit(name):
+    """A drawn cell or a circuit: what `afslice size` and the benches take."""
+    from ..tools import ToolError
+    mod = CELLS.get(name) or CIRCUITS.get(name)
+    if mod is None:
+        raise ToolError(f"{name}: unknown cell (known: {', '.join(sorted({**CELLS, **CIRCUITS}))})")
+    return mod
