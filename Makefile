@@ -6,6 +6,8 @@ PYTHON := $(VENV)/bin/python
 AFSLICE := $(VENV)/bin/afslice
 # every registered cell (`afslice cells`), read when a recipe needs it (the venv exists then)
 CELLS   = $(shell $(AFSLICE) cells)
+# the circuits sized and benched but not drawn yet (`afslice cells --circuits`)
+CIRCUITS = $(shell $(AFSLICE) cells --circuits)
 BUILD  ?= build
 
 .PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block e2e test fixtures clean
@@ -27,9 +29,11 @@ signoff: venv
 	$(AFSLICE) signoff $(CELLS)
 
 # reports/CELL.md beside the kit's cells (needs a sign-off run first), and the
-# characteriser run on kit cells against the kit's Liberty (reports/characteriser_vs_kit.md)
+# characteriser run on kit cells against the kit's Liberty (reports/characteriser_vs_kit.md);
+# each circuit beside its references (reports/CIRCUIT.md and .json: the whole five-input
+# bench at tt and ss, about 15 minutes on 8 cores)
 reports: signoff kitchar
-	for c in $(CELLS); do $(AFSLICE) report $$c || exit 1; done
+	for c in $(CELLS) $(CIRCUITS); do $(AFSLICE) report $$c || exit 1; done
 kitchar: venv
 	$(AFSLICE) kitchar
 
@@ -48,7 +52,7 @@ contacts: venv
 # Transistor sizing for minimum PDP over the cell's SIZING grid, checked at the datasheet's
 # corners (reports/CELL_sizing.md); not part of `all`: it benches hundreds of points.
 size: venv
-	for c in $(CELLS); do $(AFSLICE) size $$c || exit 1; done
+	for c in $(CELLS) $(CIRCUITS); do $(AFSLICE) size $$c || exit 1; done
 
 # Benchmark (not a test): wall time of the cell-level sign-off (no block) on the cores this
 # machine gives; README states the figure. Target: 15 s on 8 cores.

@@ -185,3 +185,137 @@ def test_a_missing_supply_or_sample_is_an_error_naming_the_log(key):
     del m[key]
     with pytest.raises(ToolError, match=r"^bench\.log: ngspice did not (measure|sample) "):
         tb._result(m, 1, "af_xnx2_1", "tt", 1.8, ("A", "B"), XNX, "bench.log")
+
+
+# ---------------------------------------------------------------- walks, chunks, five inputs
+
+def test_euler_walk_takes_each_pair_once_and_refuses_an_unbalanced_set():
+    pairs = {(0, 1), (1, 0), (0, 3), (3, 1), (1, 3), (3, 0)}
+    w = tb.euler_walk(frozenset(pairs))
+    assert w[0] == w[-1] == 0 and sorted(zip(w, w[1:])) == sorted(pairs)
+    with pytest.raises(ValueError, match="left as often"):
+        tb.euler_walk(frozenset({(0, 1), (1, 2)}))
+    with pytest.raises(ValueError, match="change the state"):
+        tb.euler_walk(frozenset({(0, 0)}))
+    with pytest.raises(ValueError, match="reachable"):
+        tb.euler_walk(frozenset({(1, 2), (2, 1)}))
+
+
+def test_the_ranking_subset_of_five_inputs():
+    """Every single-input toggle from every state of the other inputs (160) and 32 seeded
+    pairs of states that differ in two or more inputs, each way (64): 224 transitions, each
+    once, the same walk for the same seed and another for another."""
+    w = tb.toggles_and_pairs(5, 20261217, 32)
+    steps = list(zip(w, w[1:]))
+    assert len(steps) == len(set(steps)) == 224
+    toggles = {(s, s ^ (1 << b)) for s in range(32) for b in range(5)}
+    assert toggles <= set(steps)
+    multi = [p for p in steps if bin(p[0] ^ p[1]).count("1") >= 2]
+    assert len(multi) == 64 and all((b, a) in multi for a, b in multi)
+    assert w == tb.toggles_and_pairs(5, 20261217, 32)
+    assert w != tb.toggles_and_pairs(5, 20261218, 32)
+
+
+@pytest.mark.parametrize("n, size", [(992, 56), (56, 56), (57, 56), (224, 56), (12, 5)])
+def test_chunks_cover_the_walk_in_order(n, size):
+    """Pieces of at most SIZE transitions, each starting where the one before ended,
+    together the walk's transitions in order; 992 transitions make 18 runs."""
+    walk = tuple(range(n + 1))
+    parts = tb.chunks(walk, size)
+    assert all(1 <= len(p) - 1 <= size for p in parts)
+    assert all(a[-1] == b[0] for a, b in zip(parts, parts[1:]))
+    assert [s for p in parts for s in zip(p, p[1:])] == list(zip(walk, walk[1:]))
+    assert len(parts) == -(-n // size)
+    assert len(tb.chunks(tb.sequence(5))) == 18
+
+
+def _part(n, power, input_power, delay, state_time=2e-9):
+    t = tb.Transition({}, {}, {("A", "X"): delay})
+    return tb.BenchResult("c", "tt", 1.8, [t] * n, [], power, input_power, state_time,
+                          core_seconds=1.0, chunks=[(n, power * state_time * n,
+                                                     input_power * state_time * n)])
+
+
+def test_merge_weights_each_chunk_by_its_transitions():
+    """10 transitions at 1 uW and 30 at 3 uW are 2.5 uW (an unweighted mean gives 2.0, the
+    last chunk's 3.0, a sum 4.0); the worst delay is the worst of all chunks, wherever it is."""
+    for order in ((0, 1), (1, 0)):
+        parts = [_part(10, 1e-6, 2e-6, 300e-12), _part(30, 3e-6, 4e-6, 100e-12)]
+        m = tb.merge([parts[i] for i in order])
+        assert m.power == pytest.approx(2.5e-6) and m.input_power == pytest.approx(3.5e-6)
+        assert m.energy == pytest.approx(2.5e-6 * 2e-9)
+        assert m.worst_delay == 300e-12 and len(m.transitions) == 40
+        assert m.core_seconds == 2.0 and len(m.chunks) == 2
+        assert sum(e for _, e, _ in m.chunks) / 40 == pytest.approx(m.energy)
+
+
+def _state(final, early, expect=1, vdd=1.8):
+    return tb.State(1e-9, {"A": expect}, {"X": final, "Y": 0.0, "Z": 1.8},
+                    {"X": expect, "Y": 0, "Z": 1}, vdd, {"X": early, "Y": 0.0, "Z": 1.8})
+
+
+@pytest.mark.parametrize("expect, final", [(1, 1.8), (0, 0.0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_gate_at_its_limit(expect, final, sign):
+    """An output (one of three) that moved 1 mV less than the limit, or exactly it, between
+    the early sample and the settled one is settled; 1 mV more is not, toward either rail,
+    for a high and a low output. The verdict says the state was too short, with the
+    function and swing intact."""
+    limit, mv = 0.05, 1e-3
+    for moved, ok in ((limit - mv, True), (limit, True), (limit + mv, False)):
+        s = _state(final, final + sign * moved, expect)
+        assert s.settled(limit) is ok, (moved, sign)
+        t = tb.Transition({}, {}, {("A", "X"): 1e-10})
+        r = tb.BenchResult("c", "tt", 1.8, [t], [s], 1e-6, 1e-6)
+        assert r.functional and not r.swing_failures(limit)
+        assert r.passes(limit) is ok and (r.unsettled(limit) == []) is ok
+
+
+def test_a_state_too_short_is_reported_not_passed(kit, tmp_path):
+    """The schematic of af_xnx2_1 at tt with 0.25 ns a state: its outputs are still moving
+    a quarter state before the state ends, and the result says so; with the bench's 2 ns
+    they are settled."""
+    limit = 0.05
+    short = tb.run_bench(SCHEMATIC, "af_xnx2_1", "tt", tmp_path / "short", XNX, state_time=0.25e-9)
+    assert short.unsettled(limit) and not short.passes(limit)
+    assert short.state_time == 0.25e-9
+    ok = tb.run_bench(SCHEMATIC, "af_xnx2_1", "tt", tmp_path / "ok", XNX)
+    assert not ok.unsettled(limit) and ok.passes(limit)
+
+
+GLITCH = ROOT / "tests/cases/af_glitch.spice"
+
+
+def test_delay_runs_to_the_last_crossing(kit, tmp_path):
+    """The planted DUT's X follows A but, when A and B move together, crosses within 20 ps,
+    returns and crosses again about 360 ps later: the delay is the last crossing's. When A
+    moves alone X crosses once, within 20 ps."""
+    fn = {"X": lambda a, b: a, "XN": lambda a, b: 1 - a}
+    r = tb.run_bench(GLITCH, "af_glitch", "tt", tmp_path, fn)
+    assert r.functional, r.missing
+    for t in r.transitions:
+        if t.start["A"] == t.end["A"]:
+            continue
+        both = t.start["B"] != t.end["B"]
+        for o in fn:
+            d = t.delays[("A", o)]
+            assert (300e-12 < d < 500e-12) if both else (d < 30e-12), (t.start, t.end, o, d)
+
+
+def test_chunked_runs_give_the_one_runs_figures(kit, tmp_path, monkeypatch):
+    """af_mux2_1's 56 transitions in one run and in three runs of at most 20, each from
+    its first state's DC point: every delay within 0.5 %, the powers within 1 %."""
+    mux = ROOT / "views/spice/af_mux2_1.spice"
+    fn = {"X": lambda a0, a1, s: a1 if s else a0}
+    one = tb.run_bench(mux, "af_mux2_1", "tt", tmp_path / "one", fn, ("A0", "A1", "S"))
+    monkeypatch.setattr(tb, "CHUNK", 20)
+    three = tb.run_bench(mux, "af_mux2_1", "tt", tmp_path / "three", fn, ("A0", "A1", "S"),
+                         workers=2)
+    assert len(three.chunks) == 3 and len(one.chunks) == 1
+    assert [(t.start, t.end) for t in three.transitions] == [(t.start, t.end) for t in one.transitions]
+    for a, b in zip(one.transitions, three.transitions):
+        assert a.delays.keys() == b.delays.keys()
+        for k in a.delays:
+            assert b.delays[k] == pytest.approx(a.delays[k], rel=0.005)
+    assert three.power == pytest.approx(one.power, rel=0.01)
+    assert three.input_power == pytest.approx(one.input_power, rel=0.01)

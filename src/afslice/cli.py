@@ -1,10 +1,11 @@
 """afslice command line: one subcommand per step.
 
-  afslice cells                    the registered cells, one name a line
+  afslice cells [--circuits]       the registered cells (or circuits not drawn yet), one a line
   afslice gds CELL -o FILE.gds     draw the cell
   afslice signoff [CELL ...] [--skip S]  every check of each cell (default: every
                                    registered cell) and the block once; exit 1 on a failure
-  afslice report CELL              reports/CELL.md beside the kit cells it registers
+  afslice report CELL              reports/CELL.md beside the kit cells it registers (a
+                                   circuit: beside its references, src/afslice/circuit.py)
   afslice lef                      write views/lef/afslice.lef (every cell) from the layout
   afslice lib                      characterise every cell: views/lib/afslice__{tt,ss,ff}*.lib
                                    and the Verilog views' specify delays (docs/liberty.md)
@@ -12,7 +13,8 @@
   afslice kitchar                  the characteriser on kit cells against the kit's Liberty
                                    -> reports/characteriser_vs_kit.md
   afslice contacts CELL            write reports/CELL_contacts.md (single contacts)
-  afslice size CELL                transistor sizing for minimum PDP -> reports/CELL_sizing.md
+  afslice size CELL                transistor sizing for minimum PDP (a circuit: least energy x
+                                   delay) -> reports/CELL_sizing.md
 """
 import argparse
 import sys
@@ -22,7 +24,7 @@ from .tools import ToolError
 
 
 def cmd_cells(a):
-    for name in cells.CELLS:
+    for name in (cells.CIRCUITS if a.circuits else cells.CELLS):
         print(name)
 
 
@@ -51,8 +53,12 @@ def cmd_signoff(a):
 
 
 def cmd_report(a):
-    from .report import write_report
-    out = write_report(a.cell)
+    if a.cell in cells.CIRCUITS:
+        from . import circuit
+        out = circuit.write_report(circuit.run(a.cell, progress=lambda s: print(s, flush=True)))
+    else:
+        from .report import write_report
+        out = write_report(a.cell)
     print(f"{a.cell}: {out}")
 
 
@@ -94,7 +100,8 @@ def cmd_contacts(a):
 
 def cmd_size(a):
     from . import sizing
-    chosen = sizing.size(a.cell)
+    mod = cells.circuit(a.cell)
+    chosen = (sizing.size_circuit if hasattr(mod, "STAGES") else sizing.size)(a.cell)
     print(f"{a.cell}: chosen widths (um) "
           + ", ".join(f"{k} {v:g}" for k, v in chosen.widths.items()))
     print(f"{a.cell}: {sizing.report_path(a.cell)}")
@@ -104,7 +111,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="afslice", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    p = sub.add_parser("cells"); p.set_defaults(fn=cmd_cells)
+    p = sub.add_parser("cells")
+    p.add_argument("--circuits", action="store_true", help="the circuits not drawn yet")
+    p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)
     p = sub.add_parser("signoff"); p.add_argument("cells", nargs="*")
@@ -120,7 +129,8 @@ def main(argv=None):
     try:
         for name in [getattr(a, "cell", None)] + (getattr(a, "cells", None) or []):
             if name:
-                cells.get(name)
+                # `size` and `report` take circuits not drawn yet too; every other step drawn cells
+                (cells.circuit if a.cmd in ("size", "report") else cells.get)(name)
         return a.fn(a) or 0
     except ToolError as e:
         print(f"afslice: {e}", file=sys.stderr)

@@ -32,6 +32,7 @@ from pathlib import Path
 from . import BUILD, ROOT, cells
 from . import signoff as so
 from .bench import kitcells
+from .bench import transitions as tb
 from .bench.transitions import Energy, run_benches
 from .cells.row import MIN_WIDTH, finger_max
 from .tech.rules import d
@@ -113,6 +114,29 @@ def wiring_caps(pex, devices):
             raise ToolError(f"{pex}: cannot match internal net {net} ({len(cand)} candidates)")
         out[net] = caps.get(cand[0], 0.0)
     return out
+
+
+def stage_wiring(mod, devices, where):
+    """Wiring capacitance (F) per signal net of a circuit built of stages (STAGES in its
+    module: each stage the drawn cell it is cut from and that cell's nets mapped onto the
+    circuit's): each net carries the wiring its stages' drawn cells have on the mapped nets
+    (wiring_caps of each cell's Magic extraction), and a net joining two or more stages
+    also the module's ROUTE_C. Every signal net of the schematic must be covered."""
+    per_cell, total, users = {}, {}, {}
+    for stage, (cell, nets) in mod.STAGES.items():
+        if cell not in per_cell:
+            devs = schematic_devices(so.paths(cell)["schematic"], cell)
+            per_cell[cell] = wiring_caps(so.extracted(cell, so.build_gds(cell), parasitics=True), devs)
+        for cnet, net in nets.items():
+            if cnet not in per_cell[cell]:
+                raise ToolError(f"{where}: stage {stage!r} maps {cell}'s net {cnet}, which it has not")
+            total[net] = total.get(net, 0.0) + per_cell[cell][cnet]
+            users.setdefault(net, set()).add(stage)
+    sch = {n for x in devices for n in x.nets[:3]} - SUPPLY
+    if sch - set(total) or set(total) - sch:
+        raise ToolError(f"{where}: the stages leave out nets {sorted(sch - set(total))} "
+                        f"and name nets not in the schematic {sorted(set(total) - sch)}")
+    return {n: c + (mod.ROUTE_C if len(users[n]) > 1 else 0.0) for n, c in sorted(total.items())}
 
 
 def _farads(v):
@@ -235,15 +259,20 @@ class Sizer:
 
     def __init__(self, cell, work, progress=print, form=None, buf=None):
         self.cell, self.work, self.say = cell, Path(work), progress
-        self.mod = cells.get(cell)
+        self.mod = cells.circuit(cell)
         if not hasattr(self.mod, "SIZING"):
             raise ToolError(f"{cell}: the cell registers no SIZING grid")
         p = so.paths(cell)
         if form is None:
             self.schematic, self.sizing = p["schematic"], self.mod.SIZING
             self.devices = schematic_devices(self.schematic, cell)
-            self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
-            self.caps = wiring_caps(self.pex, self.devices)
+            if hasattr(self.mod, "STAGES"):
+                # not drawn (or drawn as one): wiring estimated from its stages' cells
+                self.pex = None
+                self.caps = stage_wiring(self.mod, self.devices, self.schematic)
+            else:
+                self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
+                self.caps = wiring_caps(self.pex, self.devices)
         else:
             path, self.sizing = self.mod.FORMS[form]
             self.schematic = ROOT / path if path else p["schematic"]
@@ -255,41 +284,59 @@ class Sizer:
         self.limit = so.swing_margin_mv(cell) / 1000
         self.corners = [c for c in so.datasheet_corners(cell) if c != "tt"]
         self.buf = buf or kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", self.work / "buf_1")
+        # the walk points are ranked on (the cell's SUBSET, default every ordered pair of
+        # states) and each corner's state time (the cell's STATE_TIME, default the bench's)
+        self.walk = self.mod.subset() if hasattr(self.mod, "subset") else None
+        self.state_time = getattr(self.mod, "STATE_TIME", {})
         self.seen = {}
         self.n_runs = 0
         self.n_checks = 0
 
-    def _bench(self, points, corners, tag):
-        """Bench POINTS at each of CORNERS, up to BATCH copies to an ngspice run. Every
-        corner's runs share one pool of one run per core: a few points checked at four
-        corners make one wave of fuller runs, not four waves of single-copy runs (a run
-        is 4.5 s with one copy, 7.3 s with four: most of it is loading the models)."""
+    def runs(self, points, corners, tag, walk=None):
+        """Bench POINTS at each of CORNERS over WALK (default the ranking walk): {(corner,
+        index of the point): BenchResult}. A walk over tb.CHUNK transitions is cut into
+        chunks, each its own run. Every corner's and chunk's runs share one pool of one run
+        per core, up to BATCH copies a run: a few points checked at four corners make one
+        wave of fuller runs, not four waves of single-copy runs (a run is 4.5 s with one
+        copy, 7.3 s with four: most of it is loading the models)."""
+        walk = walk or self.walk
+        parts = tb.chunks(walk) if walk and len(walk) - 1 > tb.CHUNK else [walk]
         n = len(points)
-        batch = max(1, min(BATCH, math.ceil(n * len(corners) / cores())))
-        chunks = [points[i:i + batch] for i in range(0, n, batch)]
-        jobs = [(c, j, pts) for c in corners for j, pts in enumerate(chunks)]
+        batch = max(1, min(BATCH, math.ceil(n * len(corners) * len(parts) / cores())))
+        groups = [list(range(i, min(i + batch, n))) for i in range(0, n, batch)]
+        jobs = [(c, j, idx, k, seq) for c in corners for j, idx in enumerate(groups)
+                for k, seq in enumerate(parts)]
 
-        def one(corner, j, pts):
-            rundir = self.work / f"{tag}_{corner}_{j:04d}"
+        def one(corner, j, idx, k, seq):
+            rundir = self.work / (f"{tag}_{corner}_{j:04d}" + (f"_{k:03d}" if len(parts) > 1 else ""))
             rundir.mkdir(parents=True, exist_ok=True)
             duts = []
-            for i, pt in enumerate(pts):
-                net = variant(self.cell, self.devices, pt.widths, self.caps, rundir / f"v{i}.spice",
-                              self.schematic)
+            for i in idx:
+                net = variant(self.cell, self.devices, points[i].widths, self.caps,
+                              rundir / f"v{i}.spice", self.schematic)
                 duts.append((net, self.cell))
-            return corner, pts, run_benches(duts, corner, rundir, self.outs, tuple(self.ins),
-                                            self.buf)
+            return run_benches(duts, corner, rundir, self.outs, tuple(self.ins), self.buf,
+                               walk=seq, state_time=self.state_time.get(corner, tb.STATE_TIME))
+        got = {}
         with ThreadPoolExecutor(max_workers=cores()) as ex:
-            for k, (corner, pts, results) in enumerate(ex.map(lambda a: one(*a), jobs), start=1):
-                for pt, r in zip(pts, results):
-                    ok = r.passes(self.limit)
-                    if corner == "tt":
-                        pt.ok_tt = ok
-                        pt.delay, pt.power, pt.input_power = r.worst_delay, r.power, r.input_power
-                    else:
-                        pt.corners[corner] = (ok, r.swing_margin)
+            for done, ((corner, _, idx, _, _), results) in enumerate(
+                    zip(jobs, ex.map(lambda a: one(*a), jobs)), start=1):
+                for i, r in zip(idx, results):
+                    got.setdefault((corner, i), []).append(r)
                 self.n_runs += 1
-                self.say(f"  {tag} {corner}: run {k}/{len(jobs)}, {len(pts)} points")
+                self.say(f"  {tag} {corner}: run {done}/{len(jobs)}, {len(idx)} points")
+        return {key: tb.merge(rs) if len(rs) > 1 else rs[0] for key, rs in got.items()}
+
+    def _bench(self, points, corners, tag):
+        """Bench POINTS at each of CORNERS on the ranking walk and record each one's verdict
+        (and at tt its figures)."""
+        for (corner, i), r in self.runs(points, corners, tag).items():
+            pt, ok = points[i], r.passes(self.limit)
+            if corner == "tt":
+                pt.ok_tt = ok
+                pt.delay, pt.power, pt.input_power = r.worst_delay, r.power, r.input_power
+            else:
+                pt.corners[corner] = (ok, r.swing_margin)
 
     def evaluate(self, widths_list, source):
         new = []
@@ -324,21 +371,31 @@ class Sizer:
             i += len(chunk)
         return out
 
+    def units(self):
+        """What a refinement move changes: each device not FIXED, or, for a cell that
+        refines by group (REFINE_BY = "group": a circuit of many stages), the devices of
+        a SIZING group not FIXED, together."""
+        if getattr(self.mod, "REFINE_BY", "device") == "group":
+            units = [tuple(x for x in devs if x not in self.fixed) for devs, _ in self.sizing.values()]
+            return [u for u in units if u]
+        return [(x.name,) for x in self.devices if x.name not in self.fixed]
+
     def refine(self, starts, objective):
         """One-step moves of each device's width around each start point, REFINE_ROUNDS
         rounds; the best points by OBJECTIVE that hold at every corner start the next."""
         best = list(starts)
-        for rnd in range(REFINE_ROUNDS):
+        kinds = {x.name: x.kind for x in self.devices}
+        for rnd in range(getattr(self.mod, "REFINE_ROUNDS", REFINE_ROUNDS)):
             moves = []
             for pt in best:
-                for x in self.devices:
-                    if x.name in self.fixed:
-                        continue
+                for unit in self.units():
                     for s in (-REFINE_STEP, REFINE_STEP):
                         w = dict(pt.widths)
-                        w[x.name] = round(w[x.name] + s, 3)
-                        # local: a move keeps the device's finger count (and stays drawable)
-                        if n_fingers(x.kind, w[x.name]) == n_fingers(x.kind, pt.widths[x.name]):
+                        for name in unit:
+                            w[name] = round(w[name] + s, 3)
+                        # local: a move keeps each device's finger count (and stays drawable)
+                        if all(n_fingers(kinds[x], w[x]) == n_fingers(kinds[x], pt.widths[x])
+                               for x in unit):
                             moves.append(w)
             self.evaluate(moves, f"refine{rnd + 1}")
             best = self.ranked(objective, len(starts))
@@ -563,6 +620,138 @@ def write_report(cell, sz, n_grid, n_grid_ok, by_pdp, by_delay, chosen, kit, for
          if {k: round(v, 3) for k, v in getattr(mod, "WIDTHS", {}).items()}
          == {k: round(v, 3) for k, v in chosen.widths.items()}
          else "The drawing is NOT at this point yet (WIDTHS in the cell's module differ)."),
+    ]
+    out = report_path(cell)
+    write_atomic(out, "\n".join(lines) + "\n")
+    return out
+
+
+# --- circuits of many stages (cells.CIRCUITS, or any cell with STAGES) ---------------------
+
+def schematic_widths(devices):
+    """The widths (um) the hand schematic states, per device."""
+    out = {}
+    for x in devices:
+        m = re.search(r"\bw=([0-9.]+)", x.line)
+        if not m:
+            raise ToolError(f"{x.name}: no w= in the schematic's line")
+        out[x.name] = float(m.group(1))
+    return out
+
+
+@dataclass
+class Confirmed:
+    """The chosen point on the whole bench (every ordered pair of states) at a corner."""
+    corner: str
+    result: object                    # BenchResult over the whole walk
+    subset_delay: float               # the ranking walk's worst delay at that corner, s
+
+
+def size_circuit(cell, work=None, progress=print):
+    """Sizing of a circuit of many stages: its grid and a refinement by group on the
+    ranking walk (the cell's subset()) at tt, each point checked at every corner of the
+    datasheet, ranked by the least (energy per transition, own + drawn from the drivers) x
+    (worst delay), i.e. PDP counting the drivers; the chosen point confirmed on the whole
+    bench at tt and ss. Writes reports/CELL_sizing.md; returns the chosen Point."""
+    work = Path(work or BUILD / cell / "size")
+    sz = Sizer(cell, work, progress)
+    sz.fits = lambda p: True              # not drawn: every drawable width is a candidate
+    grid = list(grid_points(sz.sizing, sz.devices))
+    progress(f"{cell}: grid of {len(grid)} points on a walk of {len(sz.walk) - 1} transitions, "
+             f"{len(sz.corners) + 1} corners, {cores()} parallel ngspice runs")
+    sz.evaluate(grid, "grid")
+    n_grid_ok = sum(p.ok_tt for p in sz.seen.values())
+
+    def objective(p):
+        return p.pdp_total
+    starts = sz.ranked(objective, getattr(sz.mod, "REFINE_FROM", REFINE_FROM))
+    if not starts:
+        raise ToolError(f"{cell}: no grid point works at every corner")
+    sz.refine(starts, objective)
+    best = sz.ranked(objective, LIST)
+    stated = sz.evaluate([schematic_widths(sz.devices)], "schematic")[0]
+    sz.check_corners([stated])
+    # the schematic's point is kept when it is as good as the best within the estimate's TIE
+    chosen = stated if stated.valid and stated.pdp_total <= best[0].pdp_total * (1 + TIE) else best[0]
+    full = sz.runs([chosen], ["tt", "ss"], "full", walk=tb.sequence(len(sz.ins)))
+    subset_ss = sz.runs([chosen], ["ss"], "subset")[("ss", 0)]
+    confirmed = [Confirmed(c, full[(c, 0)], chosen.delay if c == "tt" else subset_ss.worst_delay)
+                 for c in ("tt", "ss")]
+    bad = [c.corner for c in confirmed if not c.result.passes(sz.limit)]
+    if bad:
+        raise ToolError(f"{cell}: the chosen point fails the whole bench at {', '.join(bad)}")
+    write_circuit_report(cell, sz, len(grid), n_grid_ok, best, chosen, stated, confirmed)
+    return chosen
+
+
+def write_circuit_report(cell, sz, n_grid, n_grid_ok, best, chosen, stated, confirmed):
+    mod = sz.mod
+    groups = list(sz.sizing.items())
+    tt = sz.state_time.get("tt", tb.STATE_TIME)
+
+    def widths(p, devs):
+        return "/".join(f"{p.widths[x]:.3g}" for x in devs)
+    head = ("| # | " + " | ".join(str(i + 1) for i in range(len(groups)))
+            + " | worst delay (ps) | own (fJ) | from drivers (fJ) | E x D (fJ ns) | from |")
+    rule = "|" + "---|" * (len(groups) + 6)
+
+    def row(i, p):
+        e, ei = p.power * tt, p.input_power * tt
+        return (f"| {i} | " + " | ".join(widths(p, devs) for _, (devs, _) in groups)
+                + f" | {p.delay * 1e12:.1f} | {e * 1e15:.2f} | {ei * 1e15:.2f} | "
+                f"{(e + ei) * p.delay * 1e24:.2f} | {p.source} |")
+    n_valid = sum(p.valid for p in sz.seen.values())
+    n_rejected = sum(1 for p in sz.seen.values() if (p.corners and not p.valid) or not p.ok_tt)
+    walk = sz.walk
+    n_multi = sum(1 for a, b in zip(walk, walk[1:]) if bin(a ^ b).count("1") > 1)
+    caps = ", ".join(f"{k} {v * 1e15:.2f}" for k, v in sz.caps.items())
+    lines = [
+        f"# {cell}: sizing", "",
+        f"Generated by `afslice size {cell}` (src/afslice/sizing.py, size_circuit). The paper's",
+        "bench widened to the cell's inputs (extracted kit buf_1 drive and load, 50 ps source",
+        f"edges, {tt * 1e9:g} ns per state at tt) on the hand schematic, each point carrying an",
+        "estimate of the layout's parasitics: diffusion areas and perimeters from the row",
+        "template, and per signal net a wiring capacitance: the wiring the drawn cell each stage",
+        "is cut from has on that net (their Magic extractions), plus "
+        f"{mod.ROUTE_C * 1e15:.1f} fF for a net that joins two or more stages (STAGES and",
+        f"ROUTE_C in src/afslice/cells/{cell}.py). Per net, fF: {caps}.", "",
+        "## Ranking walk", "",
+        f"Points are ranked on a fixed subset of the transitions: {len(walk) - 1} transitions,",
+        f"every single-input toggle from every state of the other inputs ({len(walk) - 1 - n_multi})",
+        f"and {n_multi} seeded transitions that move two or more inputs ({mod.SUBSET_PAIRS} pairs "
+        f"of states, seed {mod.SUBSET_SEED}, each way), in one walk from state 0. The objective: the",
+        "least (energy per transition, own supply + drawn from the drivers) x (worst delay).",
+        "A point that loses function or swing (datasheet margin "
+        f"{sz.limit * 1000:.0f} mV) or does not settle within its state at any of",
+        f"{', '.join(['tt'] + sz.corners)} is rejected, not ranked.", "",
+        "## Grid", "",
+        "| # | Group | Devices | Widths tried (um) |", "|---|---|---|---|",
+        *[f"| {i + 1} | {g} | {', '.join(x[1:] for x in devs)} | "
+          + "; ".join("/".join(f"{v:.3g}" for v in (w if isinstance(w, tuple) else (w,) * len(devs)))
+                      for w in ws) + " |"
+          for i, (g, (devs, ws)) in enumerate(groups)],
+        "",
+        f"{n_grid} grid points ({n_grid_ok} functional with full swing at tt), then "
+        f"{getattr(mod, 'REFINE_ROUNDS', REFINE_ROUNDS)} rounds of {REFINE_STEP} um moves of each "
+        f"group's devices (those not kept: {', '.join(x[1:] for x in sorted(sz.fixed))} are kept) "
+        f"around the {getattr(mod, 'REFINE_FROM', REFINE_FROM)} best: {len(sz.seen)} points benched, "
+        f"in {sz.n_runs} ngspice runs; {n_rejected} rejected, {n_valid} checked at every corner "
+        "and held (corners are checked in rank order).", "",
+        "## Best points (E x D, the ranking walk at tt)", "",
+        "Columns 1.. are the groups above, widths in um in the group's device order.", "",
+        head, rule, *[row(i + 1, p) for i, p in enumerate(best)], "",
+        "## Chosen", "", head, rule, row("chosen", chosen), "",
+        ("The hand schematic states this point." if chosen is stated else
+         f"The hand schematic states another point (E x D {stated.pdp_total * tt * 1e24:.2f}): "
+         "it is NOT at the chosen point yet."), "",
+        "The chosen point on the whole bench (every ordered pair of the "
+        f"{2 ** len(sz.ins)} states, {2 ** len(sz.ins) * (2 ** len(sz.ins) - 1)} transitions) "
+        "against the ranking walk:", "",
+        "| Corner | State (ns) | Ranking walk worst delay (ps) | Whole bench worst delay (ps) | "
+        "Whole bench energy own + drivers (fJ) |", "|---|---|---|---|---|",
+        *[f"| {c.corner} | {c.result.state_time * 1e9:g} | {c.subset_delay * 1e12:.1f} | "
+          f"{c.result.worst_delay * 1e12:.1f} | {c.result.energy * 1e15:.2f} + "
+          f"{c.result.input_energy * 1e15:.2f} |" for c in confirmed],
     ]
     out = report_path(cell)
     write_atomic(out, "\n".join(lines) + "\n")

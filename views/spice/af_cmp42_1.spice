@@ -8,26 +8,26 @@
 * taken from their mux's inner inverted node, !CIN is one minimum inverter.
 * Units: the kit models set .option scale=1.0u, so w/l are microns.
 .subckt af_cmp42_1 X1 X2 X3 X4 CIN SUM CARRY COUT VGND VNB VPB VPWR
-* XOR-XNOR stage A (Fig. 3): A = X1, B = X2 -> X12 = X1 ^ X2, X12N; BN12 = !X2
-XAPI BN12 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XANI BN12 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XOR-XNOR stage A (Fig. 3): A = X1, B = X2 -> X12 = X1 ^ X2, X12N; NX2 = !X2
+XAPI NX2 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XANI NX2 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XAP1 X12 X1 X2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
 XAP2 X12 X2 X1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XAN0 X12 X1 BN12 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XAN0 X12 X1 NX2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XAN1 X12N X1 X2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XAN2 X12N X2 X1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XAP0 X12N X1 BN12 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XAP0 X12N X1 NX2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 XAPF X12N X12 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XANF X12 X12N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XOR-XNOR stage B (Fig. 3): A = X3, B = X4 -> X34 = X3 ^ X4, X34N; BN34 = !X4 (CARRY's data)
-XBPI BN34 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XBNI BN34 X4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XOR-XNOR stage B (Fig. 3): A = X3, B = X4 -> X34 = X3 ^ X4, X34N; NX4 = !X4 (CARRY's data)
+XBPI NX4 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XBNI NX4 X4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBP1 X34 X3 X4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
 XBP2 X34 X4 X3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XBN0 X34 X3 BN34 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XBN0 X34 X3 NX4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBN1 X34N X3 X4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBN2 X34N X4 X3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XBP0 X34N X3 BN34 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XBP0 X34N X3 NX4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 XBPF X34N X34 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XBNF X34 X34N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * COUT mux: select X12 / X12N (no select inverter); MO = X12 ? X3 : X1 = COUT; two inverters
@@ -60,9 +60,9 @@ XSPA1 MS CINN XOR4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XSNA1 MS CIN XOR4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSPM SUM MS VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
 XSNM SUM MS VGND VNB sky130_fd_pr__nfet_01v8 w=0.575 l=0.15
-* CARRY mux: select XOR4 / XNOR4; MC = XOR4 ? CINN : BN34 = !CARRY; CARRY from the inner inverter
-XCPA0 MC XOR4 BN34 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XCNA0 MC XNOR4 BN34 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* CARRY mux: select XOR4 / XNOR4; MC = XOR4 ? CINN : NX4 = !CARRY; CARRY from the inner inverter
+XCPA0 MC XOR4 NX4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XCNA0 MC XNOR4 NX4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCPA1 MC XNOR4 CINN VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XCNA1 MC XOR4 CINN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCPM CARRY MC VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15

@@ -20,9 +20,9 @@ module af_cmp42_1 (
     output CARRY,
     output COUT
 );
-    wire xor12 = X1 ^ X2;
-    wire xor4  = xor12 ^ X3 ^ X4;
-    assign COUT  = xor12 ? X3 : X1;
+    wire x12 = X1 ^ X2;
+    wire xor4  = x12 ^ X3 ^ X4;
+    assign COUT  = x12 ? X3 : X1;
     assign CARRY = xor4 ? CIN : X4;
     assign SUM   = xor4 ^ CIN;
 endmodule

@@ -21,7 +21,9 @@ swing limit between the two is still settling, and the result says the state was
 for that netlist (BenchResult.unsettled) instead of passing it.
 """
 import functools
+import random
 import re
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -95,9 +97,24 @@ def euler_walk(pairs, start=0):
     return tuple(walk)
 
 
-def chunks(walk, size=CHUNK):
-    """WALK cut into pieces of at most SIZE transitions, as even as the count allows; each
-    piece starts at the state where the one before ended."""
+def toggles_and_pairs(n, seed, pairs):
+    """A walk from state 0 over every single-input toggle from every state of the other
+    inputs (n 2^n transitions) and PAIRS seeded pairs of states that differ in two or more
+    inputs, each pair both ways (so every state is left as often as entered)."""
+    rng = random.Random(seed)
+    edges = {(s, s ^ (1 << b)) for s in range(2 ** n) for b in range(n)}
+    extra = []
+    while len(extra) < pairs:
+        a, b = rng.randrange(2 ** n), rng.randrange(2 ** n)
+        if bin(a ^ b).count("1") >= 2 and (a, b) not in extra and (b, a) not in extra:
+            extra.append((a, b))
+    return euler_walk(frozenset(edges | set(extra) | {(b, a) for a, b in extra}))
+
+
+def chunks(walk, size=None):
+    """WALK cut into pieces of at most SIZE (default CHUNK) transitions, as even as the
+    count allows; each piece starts at the state where the one before ended."""
+    size = size or CHUNK
     n = len(walk) - 1
     k = max(1, -(-n // size))
     cuts = [round(i * n / k) for i in range(k + 1)]
@@ -147,8 +164,10 @@ class State:
 
     def settled(self, limit):
         """No output moved more than LIMIT volts between the early sample and the settled
-        one: the state was long enough for it."""
-        return all(abs(v - self.volts[o]) <= limit for o, v in self.early.items() if o in self.volts)
+        one: the state was long enough for it. (1 nV absorbs the rounding of the difference
+        of two samples: a move of exactly LIMIT is within it.)"""
+        return all(abs(v - self.volts[o]) <= limit + 1e-9
+                   for o, v in self.early.items() if o in self.volts)
 
     @property
     def ok(self):
@@ -199,6 +218,9 @@ class BenchResult(Energy):
     input_power: float       # W, drawn from the drivers through the DUT's input pins: driver
                              # supply with the DUT minus the same drivers with nothing on them
     state_time: float = STATE_TIME   # s per input state
+    core_seconds: float = 0.0        # ngspice's wall time on its one thread, shared equally
+                                     # among the DUTs of each run
+    chunks: list = field(default_factory=list)   # per run: (transitions, own J, drivers J)
 
     @property
     def energy(self):
@@ -401,8 +423,10 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
                     tr.missing.append((p, o))
         transitions.append(tr)
     # a supply source's current flows into its + node: drawn current is negative
-    return BenchResult(cell, corner, vdd, transitions, states, -meas[f"i_dut{s}"] * vdd,
-                       -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd, state_time)
+    power, input_power = -meas[f"i_dut{s}"] * vdd, -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd
+    n = len(seq) - 1
+    return BenchResult(cell, corner, vdd, transitions, states, power, input_power, state_time,
+                       chunks=[(n, power * state_time * n, input_power * state_time * n)])
 
 
 def merge(parts):
@@ -416,7 +440,8 @@ def merge(parts):
                        [st for p in parts for st in p.states],
                        sum(p.power * k for p, k in zip(parts, n)) / sum(n),
                        sum(p.input_power * k for p, k in zip(parts, n)) / sum(n),
-                       first.state_time)
+                       first.state_time, sum(p.core_seconds for p in parts),
+                       [c for p in parts for c in p.chunks])
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
@@ -436,9 +461,14 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     def one(i, seq):
         d = Path(rundir) if len(parts) == 1 else Path(rundir) / f"chunk_{i:03d}"
         deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time)
+        t0 = time.monotonic()
         meas = simulate(deck, d, name)
-        return [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time)
-                for k, (_, c) in enumerate(duts, start=1)]
+        share = (time.monotonic() - t0) / len(duts)
+        out = [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time)
+               for k, (_, c) in enumerate(duts, start=1)]
+        for r in out:
+            r.core_seconds = share
+        return out
     if workers > 1 and len(parts) > 1:
         with ThreadPoolExecutor(max_workers=workers) as ex:
             runs = list(ex.map(one, range(len(parts)), parts))

@@ -1,0 +1,113 @@
+"""The mission's cells, rows and faults, each with what shows it built. UNMET.md's table
+"The mission not built yet" lists exactly the items not built (tests/test_mission.py
+holds the two together), so the list cannot keep an item that is done or miss one that
+is not.
+"""
+from dataclasses import dataclass
+from typing import Callable
+
+from . import ROOT, VIEWS, cells
+
+UNMET = ROOT / "UNMET.md"
+SECTION = "## The mission not built yet"
+
+
+@dataclass(frozen=True)
+class Item:
+    name: str                        # UNMET.md's first column
+    what: str                        # its second column
+    built: Callable[[], bool]        # what shows it done
+
+
+def drawn(cell):
+    """A cell is built when it is registered as drawn: its sign-off runs on it."""
+    return lambda: cell in cells.CELLS
+
+
+def in_liberty(cell):
+    """Every Liberty file of the library has the cell."""
+    libs = sorted((VIEWS / "lib").glob("afslice__*.lib"))
+    return bool(libs) and all(f"cell ({cell})" in p.read_text() for p in libs)
+
+
+def in_block(cell):
+    """A block's RTL places the cell."""
+    return any(cell in p.read_text() for p in (ROOT / "flow").glob("*/*.v"))
+
+
+def all_kit_corners():
+    """A Liberty file of the library for each of the kit's sky130_fd_sc_hd corners (its
+    ccsnoise files are corners it has already)."""
+    from .tools import pdk_root
+    kit = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    corners = {p.stem.split("__", 1)[1].removesuffix("_ccsnoise")
+               for p in kit.glob("sky130_fd_sc_hd__*.lib")}
+    return bool(corners) and all((VIEWS / "lib" / f"afslice__{c}.lib").is_file() for c in corners)
+
+
+ITEMS = (
+    Item("af_cmp42_1 drawn", "the double-height 4:2 compressor slice (two XOR-XNOR stages, four "
+         "muxes, cin/cout by abutment) drawn and signed off; its circuit is sized and benched "
+         "(reports/af_cmp42_1.md)", drawn("af_cmp42_1")),
+    Item("af_cmp42_1 views and block", "its Liberty at every corner and its place in a routed block",
+         lambda: in_liberty("af_cmp42_1") and in_block("af_cmp42_1")),
+    Item("8-slice macro", "af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD "
+         "build of the same RTL",
+         lambda: (ROOT / "flow" / "cmp42x8" / "config.mk").is_file()
+         and (VIEWS / "lef" / "af_cmp42x8.lef").is_file()),
+    Item("af_xnx2_2", "the XOR-XNOR cell at the second drive", drawn("af_xnx2_2")),
+    Item("af_xor2_1", "single-output XOR, drive 1", drawn("af_xor2_1")),
+    Item("af_xor2_2", "single-output XOR, drive 2", drawn("af_xor2_2")),
+    Item("af_xnor2_1", "single-output XNOR, drive 1", drawn("af_xnor2_1")),
+    Item("af_xnor2_2", "single-output XNOR, drive 2", drawn("af_xnor2_2")),
+    Item("af_mux2_2", "the mux at the second drive", drawn("af_mux2_2")),
+    Item("af_mux2i_1", "the inverting mux", drawn("af_mux2i_1")),
+    Item("af_ha_1", "half adder", drawn("af_ha_1")),
+    Item("af_fa_1", "full adder, drive 1", drawn("af_fa_1")),
+    Item("af_fa_2", "full adder, drive 2", drawn("af_fa_2")),
+    Item("af_cmp42_2", "the slice at the second drive", drawn("af_cmp42_2")),
+    Item("Study cell af_xnxs_tg", "the paper's rival XOR-XNOR of two transmission gates and three "
+         "inverters, drawn and benched beside af_xnx2_1", drawn("af_xnxs_tg")),
+    Item("Study cell af_xnxs_cc", "the paper's rival ten-transistor XOR-XNOR with cross-coupled "
+         "PMOS, drawn and benched beside af_xnx2_1", drawn("af_xnxs_cc")),
+    Item("Study cell af_xnxs_8t", "the paper's rival eight-transistor XOR-XNOR with a single "
+         "inverter, drawn and benched beside af_xnx2_1", drawn("af_xnxs_8t")),
+    Item("Supply sweep", "every cell from 0.6 to 1.2 V (reports/supply_sweep.md)",
+         lambda: (ROOT / "reports" / "supply_sweep.md").is_file()),
+    Item("Remaining corners", "the library's Liberty at every corner of the kit's sky130_fd_sc_hd "
+         "beyond tt, ss and ff", all_kit_corners),
+    Item("Broken cout-to-cin abutment fault", "a damaged slice pair whose COUT no longer reaches "
+         "the next slice's CIN, caught by the sign-off (qa/damage.py)",
+         lambda: (ROOT / "src" / "afslice" / "qa" / "damage.py").read_text().count("def break_cout_cin") == 1),
+)
+
+
+def listed(text):
+    """{first column: second column} of the rows of UNMET.md's SECTION in TEXT."""
+    if SECTION not in text:
+        return {}
+    body = text.split(SECTION, 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in body.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.strip().startswith("|") and len(cols) == 2 and not set(cols[0]) <= {"-"} \
+                and cols[0] != "Cell, row or fault":
+            rows[cols[0]] = cols[1]
+    return rows
+
+
+def problems(items, text):
+    """Items built but still listed, not built and not listed, and rows naming no item."""
+    rows = listed(text)
+    names = {i.name for i in items}
+    out = [f"{i.name}: built, still listed" for i in items if i.built() and i.name in rows]
+    out += [f"{i.name}: not built, not listed" for i in items if not i.built() and i.name not in rows]
+    out += [f"{r}: listed, no such item of the mission" for r in rows if r not in names]
+    return out
+
+
+def section(items=ITEMS):
+    """The table as UNMET.md holds it: one row per item not built."""
+    lines = [SECTION, "", "| Cell, row or fault | What it is |", "|---|---|"]
+    lines += [f"| {i.name} | {i.what} |" for i in items if not i.built()]
+    return "\n".join(lines) + "\n"

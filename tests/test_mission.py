@@ -1,0 +1,59 @@
+"""UNMET.md's table of the mission not built yet against the mission's items
+(afslice.mission): every item not built is a row, no built item and no registered cell is,
+and no row names something the mission does not hold."""
+import pytest
+
+from afslice import cells, mission
+from afslice.mission import Item
+
+
+def test_unmet_lists_exactly_what_is_not_built():
+    text = mission.UNMET.read_text()
+    assert mission.problems(mission.ITEMS, text) == []
+    assert mission.listed(text), "UNMET.md has no table of the mission not built yet"
+
+
+def test_no_registered_cell_is_listed():
+    rows = mission.listed(mission.UNMET.read_text())
+    for cell in cells.CELLS:
+        assert not [r for r in rows if r.split()[0] == cell], cell
+
+
+ITEMS = (Item("built", "x", lambda: True), Item("open1", "y", lambda: False),
+         Item("open2", "z", lambda: False))
+
+
+def _table(*names):
+    return mission.SECTION + "\n\n| Cell, row or fault | What it is |\n|---|---|\n" + "".join(
+        f"| {n} | what |\n" for n in names) + "\n## Next section\n\n| other | row |\n"
+
+
+@pytest.mark.parametrize("names, want", [
+    (("open1", "open2"), []),
+    (("built", "open1", "open2"), ["built: built, still listed"]),
+    (("open1",), ["open2: not built, not listed"]),
+    (("open2",), ["open1: not built, not listed"]),
+    (("open1", "open2", "extra"), ["extra: listed, no such item of the mission"]),
+    ((), ["open1: not built, not listed", "open2: not built, not listed"]),
+])
+def test_one_item_wrong_each_way(names, want):
+    """One item built and listed, or not built and missing, or a row of no item: that one
+    alone is reported; rows of another section are not the table's."""
+    assert mission.problems(ITEMS, _table(*names)) == want
+
+
+def test_a_cell_registered_as_drawn_must_leave_the_table(monkeypatch):
+    """Registering af_xnx2_2 (drawn) makes its row wrong; the section written for the
+    new state has none."""
+    text = mission.UNMET.read_text()
+    monkeypatch.setitem(cells.CELLS, "af_xnx2_2", object())
+    assert mission.problems(mission.ITEMS, text) == ["af_xnx2_2: built, still listed"]
+    assert mission.problems(mission.ITEMS, mission.section()) == []
+    assert "| af_xnx2_2 |" not in mission.section()
+
+
+def test_a_missing_row_fails():
+    text = mission.UNMET.read_text()
+    cut = text.replace("| af_mux2i_1 | the inverting mux |\n", "")
+    assert cut != text
+    assert mission.problems(mission.ITEMS, cut) == ["af_mux2i_1: not built, not listed"]

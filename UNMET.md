@@ -14,13 +14,23 @@ it; no release is cut while it holds a row.
 
 | Cell, row or fault | What it is |
 |---|---|
-| af_cmp42_1 | the double-height 4:2 compressor slice (two XOR-XNOR cells, four muxes, cin/cout by abutment): its circuit sized and benched against the same logic synthesised from sky130_fd_sc_hd, its layout signed off, its Liberty and its place in a routed block |
+| af_cmp42_1 drawn | the double-height 4:2 compressor slice (two XOR-XNOR stages, four muxes, cin/cout by abutment) drawn and signed off; its circuit is sized and benched (reports/af_cmp42_1.md) |
+| af_cmp42_1 views and block | its Liberty at every corner and its place in a routed block |
 | 8-slice macro | af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD build of the same RTL |
 | af_xnx2_2 | the XOR-XNOR cell at the second drive |
-| af_xor2_1, af_xor2_2, af_xnor2_1, af_xnor2_2 | single-output XOR and XNOR cells at two drives |
-| af_mux2_2, af_mux2i_1 | the mux at the second drive, and the inverting mux |
-| af_ha_1, af_fa_1, af_fa_2 | half and full adders |
+| af_xor2_1 | single-output XOR, drive 1 |
+| af_xor2_2 | single-output XOR, drive 2 |
+| af_xnor2_1 | single-output XNOR, drive 1 |
+| af_xnor2_2 | single-output XNOR, drive 2 |
+| af_mux2_2 | the mux at the second drive |
+| af_mux2i_1 | the inverting mux |
+| af_ha_1 | half adder |
+| af_fa_1 | full adder, drive 1 |
+| af_fa_2 | full adder, drive 2 |
 | af_cmp42_2 | the slice at the second drive |
-| Study cells | the paper's three rival XOR-XNOR topologies, drawn and benched beside af_xnx2_1 |
-| Supply sweep | every cell from 0.6 to 1.2 V |
-| More corners | the kit's other Liberty corners beyond tt, ss and ff |
+| Study cell af_xnxs_tg | the paper's rival XOR-XNOR of two transmission gates and three inverters, drawn and benched beside af_xnx2_1 |
+| Study cell af_xnxs_cc | the paper's rival ten-transistor XOR-XNOR with cross-coupled PMOS, drawn and benched beside af_xnx2_1 |
+| Study cell af_xnxs_8t | the paper's rival eight-transistor XOR-XNOR with a single inverter, drawn and benched beside af_xnx2_1 |
+| Supply sweep | every cell from 0.6 to 1.2 V (reports/supply_sweep.md) |
+| Remaining corners | the library's Liberty at every corner of the kit's sky130_fd_sc_hd beyond tt, ss and ff |
+| Broken cout-to-cin abutment fault | a damaged slice pair whose COUT no longer reaches the next slice's CIN, caught by the sign-off (qa/damage.py) |

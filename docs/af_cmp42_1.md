@@ -1,0 +1,104 @@
+# af_cmp42_1 — 4:2 compressor slice, drive 1
+
+The 4:2 compressor of Amini Valashani & Mirzakuchaki, "A Novel Fast, Low-Power and
+High-Performance XOR-XNOR Cell" (2016), Sec. III.C and Fig. 8(a): two XOR-XNOR stages of
+the paper's Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), sized as one cell.
+Its circuit is sized and benched; it is not drawn yet (UNMET.md).
+
+## Function
+
+X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), with
+
+| Output | Function |
+|---|---|
+| COUT | (X1 ^ X2) ? X3 : X1 (the majority of X1, X2, X3: it does not depend on CIN) |
+| CARRY | XOR4 ? CIN : X4, where XOR4 = X1 ^ X2 ^ X3 ^ X4 |
+| SUM | XOR4 ^ CIN |
+
+A column of slices passes each slice's COUT to the next slice's CIN; since COUT does not
+depend on CIN, nothing ripples further than one slice.
+
+## Pins
+
+| Pin | Direction | Note |
+|---|---|---|
+| X1, X2, X3, X4 | input | X1 and X3 also feed the COUT mux's transmission gates: drive them from a real gate |
+| CIN | input | the !CIN inverter, the SUM mux's select pair |
+| SUM, CARRY | output | each driven by its mux's inner inverter |
+| COUT | output | driven by the COUT mux's output inverter |
+| VPWR, VGND | power | |
+| VPB, VNB | body | |
+
+## Polarity plan
+
+Each mux stage of Fig. 8(b) is a pair of transmission gates onto a node M, driven by a
+select S and its complement, an inverter M -> MN, and an output inverter MN -> X. The slice
+keeps only the inverters it needs:
+
+| Stage | Select (S, complement) | Data (S = 0, S = 1) | M | Output |
+|---|---|---|---|---|
+| XOR-XNOR X1 X2 | | X1, X2 | | X12 = X1 ^ X2 and X12N; NX2 = !X2 inside |
+| XOR-XNOR X3 X4 | | X3, X4 | | X34 = X3 ^ X4 and X34N; NX4 = !X4 inside |
+| COUT mux | X12, X12N | X1, X3 | COUT | two inverters: COUT |
+| XOR4 mux | X12, X12N | X34, X34N | XOR4 | inner XNOR4, output XOR4: both are selects or data downstream |
+| SUM mux | CIN, CINN | XNOR4, XOR4 | !SUM | SUM from the inner inverter |
+| CARRY mux | XOR4, XNOR4 | NX4, CINN | !CARRY | CARRY from the inner inverter |
+
+Why:
+
+- **No select inverters.** The XOR-XNOR stages give X12 and X12N together, and the XOR4
+  mux gives XNOR4 (its inner node) and XOR4 (its output): the COUT, XOR4 and CARRY muxes
+  take both polarities of their select from these, and the paper asks that a mux's two
+  selects arrive together (Sec. III.C), which two outputs of one stage do.
+- **SUM and CARRY from the inner node.** Feeding the SUM mux XNOR4 / XOR4 (rather than
+  XOR4 / XNOR4) and the CARRY mux !X4 / !CIN (rather than X4 / CIN) puts the complement of
+  each output on M, so the one inner inverter gives SUM and CARRY: one stage less on the
+  two slowest paths (XOR-XNOR, XOR4 mux, then the SUM or CARRY mux).
+- **!X4 for free.** The X3 X4 stage takes X4 on its B input, whose inverter it already has
+  (Fig. 3's input inverter): that inverter's output NX4 = !X4 is the CARRY mux's data.
+- **The late signal on data.** XOR4 arrives last. In the SUM mux it is data, not select:
+  a transmission gate already on passes a data edge faster than a select edge turns the
+  gate on. CIN, a primary input (or the previous slice's COUT, which does not wait for its
+  own CIN), is the SUM mux's select.
+- **!CIN the cheapest way.** One inverter of the kit's minimum widths (0.42 / 0.42 um): it
+  drives two transmission-gate gates in the SUM mux and one data input of the CARRY mux.
+- **COUT keeps two inverters.** Its data X1 and X3 come in true polarity only (the X1 X2
+  stage's NX2 is !X2, which equals !X1 only when X12 = 0), and COUT is one stage deep,
+  off the slow paths.
+
+## Figures
+
+| Figure | Value |
+|---|---|
+| Transistors | 50 (L = 0.15; nfet_01v8 and pfet_01v8_hvt) |
+| Swing margin | 50 mV |
+| Corners benched | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
+
+Swing margin: at every settled state of the bench, at every benched corner, each output
+sits within this many millivolts of its rail, and moved no more than that over the last
+quarter of the state.
+
+## Bench and references
+
+The paper's bench widened to five inputs: every ordered pair of the 32 states of X1 X2 X3
+X4 CIN (992 transitions), each input driven by an extracted kit buf_1, each output loaded
+by one; 2 ns a state at tt, ff, sf and fs, 4 ns at ss (two chained kit fa_1 need about
+1.8 ns there). It runs in chunks of at most 56 transitions, each from the DC point of its
+first state. Delays run from an input pin's 50 % crossing to the output's last 50 %
+crossing in the state.
+
+The slice is compared (reports/af_cmp42_1.md) with:
+
+- (A) the slice's RTL (flow/cmp42) synthesised by the flow's own synthesis for sky130hd,
+  instantiated from the kit's extracted cells;
+- (B) two chained kit fa_1, extracted;
+- (C) today's drawn cells composed: two af_xnx2_1, four af_mux2_1 and a kit inv_1 for
+  !CIN, each extracted.
+
+Every net joining two or more cells in (A), (B) and (C), and every net joining two or
+more stages of the slice, carries the same route capacitance (ROUTE_C in
+src/afslice/cells/af_cmp42_1.py).
+
+## Sizing
+
+`afslice size af_cmp42_1` (reports/af_cmp42_1_sizing.md).
