@@ -20,10 +20,12 @@ def transistors(spice):
                if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
 
 
-def kit_area(cell):
-    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", kit_view("lef").read_text(), re.S)
+def kit_area(cell, lef=None):
+    """Area (um2) of CELL's MACRO SIZE in LEF (default the kit's)."""
+    lef = Path(lef or kit_view("lef"))
+    m = re.search(rf"^MACRO {cell}\s.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(), re.S | re.M)
     if not m:
-        raise ToolError(f"{kit_view('lef')}: no SIZE for {cell}")
+        raise ToolError(f"{lef}: no SIZE for {cell}")
     return float(m.group(1)) * float(m.group(2))
 
 
