@@ -8,7 +8,7 @@ AFSLICE := $(VENV)/bin/afslice
 CELLS   = $(shell $(AFSLICE) cells)
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size bench-signoff bench-char kitchar block e2e test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size refs bench-signoff bench-char kitchar block e2e test fixtures clean
 all: signoff reports e2e
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -49,6 +49,12 @@ contacts: venv
 # corners (reports/CELL_sizing.md); not part of `all`: it benches hundreds of points.
 size: venv
 	for c in $(CELLS); do $(AFSLICE) size $$c || exit 1; done
+
+# The 4:2 slice's three reference netlists for its bench, extracted: (A) the flow's own
+# synthesis of its RTL (flow/cmp42), (B) two kit fa_1, (C) the library's cells composed;
+# one line per reference as it finishes
+refs: venv
+	$(PYTHON) -m afslice.bench.references --work $(BUILD)/af_cmp42_1/refs
 
 # Benchmark (not a test): wall time of the cell-level sign-off (no block) on the cores this
 # machine gives; README states the figure. Target: 15 s on 8 cores.

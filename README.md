@@ -42,6 +42,7 @@ transitive one.
     afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
     python -m afslice.block run    the block alone: flow, sign-off, simulation, STA (make block)
     python -m afslice.e2e run      the block's STA against ngspice on its extraction (make e2e)
+    python -m afslice.bench.references   af_cmp42_1's three reference netlists (make refs)
 
 `afslice lib` (`make lib`) characterises every cell from its Magic extraction at tt, ss and
 ff into `views/lib/afslice__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: 7 x 7 delay,
