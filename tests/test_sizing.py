@@ -284,6 +284,7 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
     sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
     sz.schematic = so.paths(CELL)["schematic"]
     sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
+    sz.walk, sz.state_time = None, {}
 
     def bench(duts, *a, **k):
         # runs go in parallel: find each copy's case by its XNF width (0.42 + 5 nm * case)
@@ -331,7 +332,9 @@ def test_size_unknown_cell_is_a_one_line_error(capsys):
 # Two points, the same but for the feedback pair (inverter 0.825/0.63, pass devices 0.42).
 # GOOD (XPF 0.42, XNF 0.42) holds at every corner (tt about 267 ps, 5.8 uW). BROKEN (XPF
 # 0.825, XNF 0.9 = two 0.45 fingers) is functional with full swing at tt (about 446 ps),
-# ss (about 1.1 ns, 14 mV off the rail), ff and sf; at fs (fast nfet, slow pfet) the strong
+# ff and sf; at ss (about 1.1 ns) it ends its 2 ns states 14 mV off the rail but still
+# moving more than the margin over their last quarter (the state is too short for it); at
+# fs (fast nfet, slow pfet) the strong
 # NF holds X low against the weak pass pfets and the cell latches: outputs settle on the
 # wrong rail (swing margin about 1.7 V). Found by benching a few feedback widths at every
 # corner; neighbours such as XPF 0.7 / XNF 1.26 and XPF 1.0 / XNF 0.52 fail at fs alone too.
@@ -394,9 +397,11 @@ def test_point_failing_one_corner_is_never_ranked(run):
     assert broken.ok_tt and good.ok_tt
     assert sorted((p for p in sz.seen.values() if p.ok_tt), key=strongest)[0] is broken
     ranked = sz.ranked(strongest, len(sz.seen))
-    # ... yet it is never returned, by that key or by PDP: it fails at fs alone
+    # ... yet it is never returned, by that key or by PDP: it latches at fs and does not
+    # settle within its state at ss
     assert broken.corners and not broken.valid
-    assert {c for c, (ok, _) in broken.corners.items() if not ok} == {"fs"}
+    assert {c for c, (ok, _) in broken.corners.items() if not ok} == {"ss", "fs"}
+    assert broken.corners["ss"][1] <= sz.limit          # at ss not the swing: the settling
     assert broken.corners["fs"][1] > sz.limit
     assert broken not in ranked and good in ranked
     assert broken not in sz.ranked(lambda p: p.pdp, len(sz.seen))

@@ -360,12 +360,14 @@ class Sizer:
 
     def ranked(self, key, n):
         """The N best points by KEY that hold at every corner, checking corners lazily in
-        rank order (a rejected point is never ranked)."""
+        rank order (a rejected point is never ranked), self.wave points a check (default
+        at least one per core)."""
+        wave = getattr(self, "wave", None)
         out = []
         pool = sorted((p for p in self.seen.values() if p.ok_tt), key=key)
         i = 0
         while len(out) < n and i < len(pool):
-            chunk = pool[i:i + max(n - len(out), cores())]
+            chunk = pool[i:i + (wave or max(n - len(out), cores()))]
             self.check_corners(chunk)
             out += [p for p in chunk if p.valid][: n - len(out)]
             i += len(chunk)
@@ -639,6 +641,9 @@ def schematic_widths(devices):
     return out
 
 
+CIRCUIT_LIST = 4      # best points listed for a circuit (each checked at every corner)
+
+
 @dataclass
 class Confirmed:
     """The chosen point on the whole bench (every ordered pair of states) at a corner."""
@@ -664,11 +669,14 @@ def size_circuit(cell, work=None, progress=print):
 
     def objective(p):
         return p.pdp_total
+    # a point's corner check is already 4 corners x the walk's chunks of runs: check as few
+    # points as the ranking needs
+    sz.wave = 1
     starts = sz.ranked(objective, getattr(sz.mod, "REFINE_FROM", REFINE_FROM))
     if not starts:
         raise ToolError(f"{cell}: no grid point works at every corner")
     sz.refine(starts, objective)
-    best = sz.ranked(objective, LIST)
+    best = sz.ranked(objective, CIRCUIT_LIST)
     stated = sz.evaluate([schematic_widths(sz.devices)], "schematic")[0]
     sz.check_corners([stated])
     # the schematic's point is kept when it is as good as the best within the estimate's TIE
