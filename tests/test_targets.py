@@ -6,14 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from afslice.cells import CELLS
+from afslice.cells import CELLS, CIRCUITS
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def report_ratios(text, group):
-    """{figure: ratio} from a report's line '<cell> against <group>: area x1.22, ...'."""
-    what = " + ".join(kc.replace("sky130_fd_sc_hd__", "kit ") for kc in group)
+    """{figure: ratio} from a report's line '<cell> against <group>: area x1.22, ...'; GROUP
+    the kit cells, or a circuit's reference as its report names it ('(A) ... at tt')."""
+    what = group if isinstance(group, str) else \
+        " + ".join(kc.replace("sky130_fd_sc_hd__", "kit ") for kc in group)
     m = re.search(rf"^\S+ against {re.escape(what)}: (.*)\.$", text, re.M)
     assert m, f"no line against {what}"
     return {k: float(v) for k, v in re.findall(r"([A-Za-z ]+?) x([0-9.]+)", m.group(1).replace(", ", ","))}
@@ -22,13 +24,15 @@ def report_ratios(text, group):
 # The figures a report's comparison line gives: a row of UNMET.md is the longest of them
 # its text starts with ("PDP both" is not "PDP").
 FIGURES = ("area", "worst delay", "own power", "from drivers", "PDP", "PDP both")
+# a circuit's report (energy per transition: own supply, and own + drivers)
+CIRCUIT_FIGURES = ("area", "worst delay", "energy own", "energy", "PDP", "PDP both")
 
 
 def unmet_ratio(text, cell, figure):
     """The 'now' ratio of UNMET.md's row for CELL's FIGURE, or None if there is no row."""
     for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        named = max((f for f in FIGURES if len(cols) == 3
+        named = max((f for f in FIGURES + CIRCUIT_FIGURES if len(cols) == 3
                      and re.match(rf"{re.escape(cell)} {re.escape(f)}\b", cols[0])), key=len, default=None)
         if named == figure:
             m = re.match(r"([0-9.]+)x", cols[2])
@@ -68,6 +72,34 @@ def test_targets_met_or_listed(cell):
     assert set(ratios) == set(FIGURES)
     bad = problems(cell, mod.TARGETS, ratios, (ROOT / "UNMET.md").read_text())
     assert not bad, bad
+
+
+@pytest.mark.parametrize("cell", [c for c in CIRCUITS if getattr(CIRCUITS[c], "TARGETS", None)])
+def test_circuit_targets_met_or_listed(cell):
+    """A circuit's targets are against its reference (A), the flow's synthesis, at tt."""
+    from afslice.circuit import REFS
+    mod = CIRCUITS[cell]
+    ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), f"{REFS['A']} at tt")
+    assert set(ratios) == set(CIRCUIT_FIGURES)
+    bad = problems(cell, mod.TARGETS, ratios, (ROOT / "UNMET.md").read_text())
+    assert not bad, bad
+
+
+def test_energy_own_row_is_not_the_energy_row():
+    """'energy own' and 'energy' are two figures: a row of one lists not the other."""
+    own = "| af_c energy own against (A) | <= x | 0.80x |\n"
+    assert unmet_ratio(own, "af_c", "energy") is None and unmet_ratio(own, "af_c", "energy own") == 0.80
+    line = ("af_c against (A) the flow's synthesis at tt: area x1.00, worst delay x0.64, "
+            "energy own x0.70, energy x0.76, PDP x0.50, PDP both x0.55.")
+    r = report_ratios(line + "\n", "(A) the flow's synthesis at tt")
+    assert r["energy"] == 0.76 and r["energy own"] == 0.70
+    assert problems("af_c", {"worst delay": 0.65, "energy": 0.75}, r, "") == [
+        "af_c energy: x0.76 is past the target x0.75 and UNMET.md has no row"]
+    listed = "| af_c energy against (A) | <= 0.75x | 0.76x |\n"
+    assert problems("af_c", {"worst delay": 0.65, "energy": 0.75}, r, listed) == []
+    r["worst delay"] = 0.651
+    assert [p.split(":")[0] for p in problems("af_c", {"worst delay": 0.65, "energy": 0.75}, r,
+                                              listed)] == ["af_c worst delay"]
 
 
 def test_one_target_of_several_past_it():

@@ -107,7 +107,8 @@ def run(cell, work=None, progress=print):
     for corner in CORNERS:
         got = tb.run_benches([(n.spice, n.cell) for n in nets], corner, work / corner, outs,
                              tuple(ins), buf, walk=tb.sequence(len(ins)),
-                             state_time=mod.STATE_TIME[corner], workers=cores())
+                             state_time=mod.STATE_TIME[corner], workers=cores(),
+                             progress=lambda line: progress(f"{cell}: {line}"))
         for n, r in zip(nets, got):
             if not r.passes(limit):
                 why = ("state too short" if r.unsettled(limit) else

@@ -445,7 +445,7 @@ def merge(parts):
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
-                walk=None, state_time=STATE_TIME, workers=1):
+                walk=None, state_time=STATE_TIME, workers=1, progress=None):
     """Run the bench on every (netlist, cell) of DUTS at CORNER in RUNDIR; return one
     BenchResult each, in order. All DUTs share each ngspice run (the models load once).
 
@@ -453,7 +453,8 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}. A DUT is connected by pin
     name, so the pin order of its .subckt line does not matter. WALK: the input states in
     order (default sequence(): every ordered pair once); a walk of more than CHUNK
-    transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each."""
+    transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each,
+    PROGRESS (if given) told of each chunk as it finishes."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
     walk = tuple(walk or sequence(len(inputs)))
     parts = chunks(walk) if len(walk) - 1 > CHUNK else [walk]
@@ -468,6 +469,9 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
                for k, (_, c) in enumerate(duts, start=1)]
         for r in out:
             r.core_seconds = share
+        if progress:
+            progress(f"{corner}: chunk {i + 1} of {len(parts)} done ({len(seq) - 1} transitions, "
+                     f"{share * len(duts):.0f} s)")
         return out
     if workers > 1 and len(parts) > 1:
         with ThreadPoolExecutor(max_workers=workers) as ex:

@@ -32,12 +32,15 @@ transitive one.
 ## Commands
 
     afslice cells                  the registered cells
+    afslice cells --circuits       the circuits sized and benched but not drawn yet
     afslice gds CELL -o FILE.gds   draw a cell
     afslice signoff [CELL ...]     every check of each cell (default all) and the block once,
                                    one line each with its figure; exit 1 on a failure
     afslice report CELL            reports/CELL.md beside the kit's cells the cell registers
+                                   (a circuit: beside its references, reports/CELL.md, .json)
     afslice lef | lib | contacts CELL    regenerate the committed views (lef and lib: every cell)
-    afslice size CELL              transistor sizing for minimum PDP -> reports/CELL_sizing.md
+    afslice size CELL              transistor sizing for minimum PDP (a circuit: the least
+                                   energy x delay) -> reports/CELL_sizing.md
     afslice kitchar                the characteriser on kit cells against the kit's Liberty
     afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
     python -m afslice.block run    the block alone: flow, sign-off, simulation, STA (make block)

@@ -95,6 +95,15 @@ default_max_transition of the same corner (1.5 ns).
 | Sizing: settle | The point already drawn is kept when its PDP is within the tie of the least and it ranks with it otherwise | 1 % of the least PDP | 0.99 % | 1.01 %; failing a corner; over the delay cap; one the drawing no longer holds | tests/test_sizing.py::test_settle_keeps_the_drawn_point_within_the_tie_only |
 | Sizing: drawable widths | A width is one finger from the kit's minimum to the row's largest finger, or two equal fingers up to twice that | MIN_WIDTH, finger_max, and twice each | each limit exactly | one 5 nm grid step past each; refused before a netlist is written | tests/test_sizing.py::test_drawable_width_limits, tests/test_sizing.py::test_undrawable_width_is_refused, tests/test_sizing.py::test_grid_groups_must_name_every_device_once_known |
 | Sizing: wiring capacitance | Each internal net of the schematic matched to exactly one extracted net by its devices and their pins | one candidate | af_xnx2_1's BN; af_mux2_1's SN and MN told apart | no candidate, two candidates, two nets the pins cannot tell apart | tests/test_sizing.py::test_wiring_caps_refuse_an_unmatched_internal_net, tests/test_sizing.py::test_wiring_caps_refuse_nets_their_pins_cannot_tell_apart, tests/test_sizing.py::test_wiring_caps_tell_apart_nets_on_the_same_kinds_of_devices |
+| A state long enough (`transitions.State.settled`, in `BenchResult.passes`) | every output sampled a quarter state before the settled sample too: it must not have moved more than the swing margin in between (the state was long enough for the netlist) | the datasheet's swing margin (50 mV), each output, toward either rail | an output of three that moved 1 mV less than the margin or exactly it, high and low; af_xnx2_1's schematic in 2 ns states | 1 mV more, up or down, for a high and a low output: the result is functional with full swing but fails, naming the state; af_xnx2_1's schematic in 0.25 ns states; af_xnx2_1 with a strong feedback pair at ss (1.1 ns in 2 ns states) rejected by the sizing | test_bench.py::test_settle_gate_at_its_limit, test_bench.py::test_a_state_too_short_is_reported_not_passed, test_sizing.py::test_point_failing_one_corner_is_never_ranked |
+| Delay to the last crossing (`transitions._copy_lines`) | an output's delay runs to its last 50 % crossing in the state, not its first | the state's window | a planted DUT whose output crosses once when one input moves (under 30 ps) | the same DUT crossing, returning and crossing again about 360 ps later when both inputs move: the later crossing is the delay (the first would be under 30 ps) | test_bench.py::test_delay_runs_to_the_last_crossing |
+| Chunked runs (`transitions.chunks`, `merge`) | a long walk cut into runs of at most 56 transitions, each from its first state's DC point, gives the one run's figures; energies weighted by each chunk's transitions | each delay within 0.5 %, powers within 1 % | af_mux2_1's 56 transitions in one run and in three; 10 transitions at 1 uW and 30 at 3 uW merge to 2.5 uW | an unweighted mean (2.0), the last chunk's (3.0) or a sum (4.0); a piece longer than the limit, a gap or an overlap between pieces | test_bench.py::test_chunked_runs_give_the_one_runs_figures, test_bench.py::test_merge_weights_each_chunk_by_its_transitions, test_bench.py::test_chunks_cover_the_walk_in_order |
+| Walks (`transitions.euler_walk`, `toggles_and_pairs`) | each transition once, from state 0 back to it; the sizing's subset holds every single-input toggle from every state and its seeded multi-input pairs both ways | exact | 992 of five inputs; the subset's 224 | an unbalanced set, a transition that does not change the state, one out of reach: errors; another seed gives another walk | test_bench.py::test_euler_walk_takes_each_pair_once_and_refuses_an_unbalanced_set, test_bench.py::test_the_ranking_subset_of_five_inputs, test_bench.py::test_sequence_of_n_inputs_takes_every_ordered_pair_once |
+| The slice's model (`views/verilog/af_cmp42_1.v`) | X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN, the paper's Fig. 8(a) outputs, over all 32 states | exact | the model | a model with CARRY's data swapped fails the identity and Fig. 8(a) | test_circuit.py::test_model_is_the_compressor, test_circuit.py::test_a_wrong_model_is_refused |
+| The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells | exact | the three references | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell |
+| The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
+| A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
+| The mission not built yet (`mission.problems`) | UNMET.md's table lists exactly the mission's items not built | exact | the table as it is | one item built and still listed; one not built and missing (each in turn); a row of no item; a cell registered as drawn | test_mission.py::test_unmet_lists_exactly_what_is_not_built, test_mission.py::test_no_registered_cell_is_listed, test_mission.py::test_one_item_wrong_each_way, test_mission.py::test_a_cell_registered_as_drawn_must_leave_the_table, test_mission.py::test_a_missing_row_fails |
 
 What the project's own sign-off liberty step does not re-simulate: it re-runs the first output
 of each cell at the middle input transition, timing tables only. The second output (af_xnx2_1's
