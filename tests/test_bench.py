@@ -319,3 +319,54 @@ def test_chunked_runs_give_the_one_runs_figures(kit, tmp_path, monkeypatch):
             assert b.delays[k] == pytest.approx(a.delays[k], rel=0.005)
     assert three.power == pytest.approx(one.power, rel=0.01)
     assert three.input_power == pytest.approx(one.input_power, rel=0.01)
+
+
+AND = {"X": lambda a, b: a & b}
+
+
+def _and_meas(d_a, d_b):
+    """Copy 1's measurements for a 2-input AND on the paper's walk: every sample right;
+    on 00 -> 11 (X rises as A and B both move) the arcs A->X D_A and B->X D_B (None: not
+    measured); every other arc 100 ps."""
+    seq, ins = tb.sequence(2), ("A", "B")
+    m = {"i_dut_1": -1e-6, "i_drv_1": -3e-6, "i_drv_0": -2e-6}
+    for j, st in enumerate(seq):
+        bits = tb._bits(st, ins)
+        m[f"v_{j}_x_1"] = m[f"e_{j}_x_1"] = 1.8 * (bits["A"] & bits["B"])
+    both = None
+    for j in range(1, len(seq)):
+        a, b = tb._bits(seq[j - 1], ins), tb._bits(seq[j], ins)
+        if (a["A"] & a["B"]) == (b["A"] & b["B"]):
+            continue
+        for p in ins:
+            if a[p] != b[p]:
+                m[f"d_{j}_{p.lower()}_x_1"] = 100e-12
+        if a == {"A": 0, "B": 0} and b == {"A": 1, "B": 1}:
+            both = j
+    for p, d in (("a", d_a), ("b", d_b)):
+        m.pop(f"d_{both}_{p}_x_1")
+        if d is not None:
+            m[f"d_{both}_{p}_x_1"] = d
+    return m, both
+
+
+@pytest.mark.parametrize("d_a, d_b, kept", [
+    (100e-12, 90e-12, {"A": 100e-12, "B": 90e-12}),
+    (100e-12, 0.0, {"A": 100e-12}),              # X settled as B crossed: B owes nothing
+    (-1e-15, 1e-15, {"B": 1e-15}),
+    (0.0, -5e-12, None),                         # X settled before either input: wrong
+    (100e-12, None, None),                       # B's arc not measured
+    (None, None, None)])
+def test_an_input_crossing_after_the_output_settled_owes_it_nothing(d_a, d_b, kept):
+    """Two inputs switch and the output moves: an arc of 0 or less (the output's last
+    crossing came before that input's) is left out while the other is measured after its
+    input; if neither is, or one is not measured, the output's arcs are missing."""
+    m, j = _and_meas(d_a, d_b)
+    r = tb._result(m, 1, "and", "tt", 1.8, ("A", "B"), AND, "log")
+    t = r.transitions[j - 1]
+    if kept is None:
+        assert not r.functional and sorted(t.missing) == [("A", "X"), ("B", "X")]
+        assert not any(o == "X" for _, o in t.delays)
+    else:
+        assert r.functional and not r.missing
+        assert t.delays == {(p, "X"): d for p, d in kept.items()}

@@ -302,7 +302,8 @@ class Sizer:
         walk = walk or self.walk
         parts = tb.chunks(walk) if walk and len(walk) - 1 > tb.CHUNK else [walk]
         n = len(points)
-        batch = max(1, min(BATCH, math.ceil(n * len(corners) * len(parts) / cores())))
+        most = getattr(self.mod, "BATCH", BATCH)
+        batch = max(1, min(most, math.ceil(n * len(corners) * len(parts) / cores())))
         groups = [list(range(i, min(i + batch, n))) for i in range(0, n, batch)]
         jobs = [(c, j, idx, k, seq) for c in corners for j, idx in enumerate(groups)
                 for k, seq in enumerate(parts)]

@@ -188,7 +188,8 @@ class State:
 class Transition:
     start: dict              # input values before
     end: dict                # input values after
-    delays: dict             # {(input, output): s} for each switching input and output
+    delays: dict             # {(input, output): s} for each switching input and output (an
+                             # input that crossed after the output settled has none)
     missing: list = field(default_factory=list)   # (input, output) ngspice could not measure
 
 
@@ -412,15 +413,19 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
     for j in range(1, len(seq)):
         a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
         tr = Transition(a, b, {})
-        for p in inputs:
-            for o, f in outputs.items():
-                if a[p] == b[p] or f(*[a[q] for q in inputs]) == f(*[b[q] for q in inputs]):
-                    continue
-                key = f"d_{j}_{p.lower()}_{o.lower()}{s}"
-                if key in meas and meas[key] > 0:
-                    tr.delays[(p, o)] = meas[key]
-                else:
-                    tr.missing.append((p, o))
+        for o, f in outputs.items():
+            if f(*[a[q] for q in inputs]) == f(*[b[q] for q in inputs]):
+                continue
+            arcs = [p for p in inputs if a[p] != b[p]]
+            keys = {p: f"d_{j}_{p.lower()}_{o.lower()}{s}" for p in arcs}
+            # An output that settled before one of several switching inputs crossed (a
+            # delay of 0 or less) owes that input nothing: the arc is left out. Each output
+            # needs its last crossing measured and after at least one input's crossing.
+            late = [p for p in arcs if keys[p] in meas and meas[keys[p]] > 0]
+            if len(late) and all(keys[p] in meas for p in arcs):
+                tr.delays.update({(p, o): meas[keys[p]] for p in late})
+            else:
+                tr.missing += [(p, o) for p in arcs]
         transitions.append(tr)
     # a supply source's current flows into its + node: drawn current is negative
     power, input_power = -meas[f"i_dut{s}"] * vdd, -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd

@@ -95,6 +95,10 @@ SIZING = {
 # af_mux2_1's), the feedback pairs (kept weak, as af_xnx2_1's) and !CIN at the minimum.
 FIXED = ("XAPF", "XANF", "XBPF", "XBNF", "XOPO", "XONO", "XSPM", "XSNM", "XCPM", "XCNM",
          "XIP", "XIN")
+# Copies of the slice in one ngspice run: a run of 16 took over 14 minutes for 56
+# transitions, about 50 s a copy against 19 s for one alone (every copy's edges set the
+# time step of all): a few copies a run, one run a core.
+BATCH = 4
 # 50 devices: the refinement moves whole groups, two rounds from the best point
 REFINE_BY = "group"
 REFINE_ROUNDS = 2
