@@ -370,3 +370,20 @@ def test_an_input_crossing_after_the_output_settled_owes_it_nothing(d_a, d_b, ke
     else:
         assert r.functional and not r.missing
         assert t.delays == {(p, "X"): d for p, d in kept.items()}
+
+
+def test_an_output_is_timed_only_from_inputs_it_depends_on():
+    """COUT of the slice ignores CIN: no arc CIN -> COUT is measured even when CIN switches
+    with X inputs; SUM depends on all five. An output of a two-input XOR depends on both."""
+    cmp = {"COUT": lambda x1, x2, x3, x4, cin: x3 if x1 ^ x2 else x1,
+           "SUM": lambda x1, x2, x3, x4, cin: x1 ^ x2 ^ x3 ^ x4 ^ cin}
+    ins = ("X1", "X2", "X3", "X4", "CIN")
+    dep = tb.support(cmp, ins)
+    assert dep == {"COUT": {"X1", "X2", "X3"}, "SUM": set(ins)}
+    assert tb.support(XNX, ("A", "B")) == {"X": {"A", "B"}, "XN": {"A", "B"}}
+    walk = (0b00000, 0b01101, 0b00000)
+    lines = tb._copy_lines(1, ins + ("SUM", "COUT", "VPWR", "VGND", "VPB", "VNB"), "dut", ins,
+                           cmp, 1.8, ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "buf", walk, 2e-9)
+    arcs = {m.group(1) for m in re.finditer(r"\.meas tran (d_\w+) TRIG", "\n".join(lines))}
+    assert arcs == {f"d_{j}_{p}_{o}_1" for j in (1, 2) for p, o in
+                    (("x2", "cout"), ("x3", "cout"), ("x2", "sum"), ("x3", "sum"), ("cin", "sum"))}

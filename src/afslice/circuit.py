@@ -6,11 +6,12 @@ bench: reports/CELL.md and, for the independent re-simulation, reports/CELL.json
 The circuit is its hand schematic at the widths it states, with the sizing's estimate of
 the layout's parasitics (sizing.variant, sizing.stage_wiring). The references are built by
 command (bench/references.py): (A) the flow's synthesis of the slice's RTL from the kit's
-extracted cells, (B) two chained kit fa_1, (C) today's drawn cells composed. All four share
-each ngspice run, at tt and at ss, over every ordered pair of the input states.
+extracted cells, (B) two chained kit fa_1, (C) today's drawn cells composed. All four are
+benched at tt and at ss over every ordered pair of the input states, one netlist a run.
 """
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -105,10 +106,16 @@ def run(cell, work=None, progress=print):
     buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", work / "buf_1")
     results = {}
     for corner in CORNERS:
-        got = tb.run_benches([(n.spice, n.cell) for n in nets], corner, work / corner, outs,
-                             tuple(ins), buf, walk=tb.sequence(len(ins)),
-                             state_time=mod.STATE_TIME[corner], workers=cores(),
-                             progress=lambda line: progress(f"{cell}: {line}"))
+        # one netlist a run: a run's time step follows every copy's edges, so four copies
+        # in one run take longer than four runs of one (BATCH in the cell module)
+        def one(n):
+            return tb.run_benches([(n.spice, n.cell)], corner, work / corner / n.key, outs,
+                                  tuple(ins), buf, walk=tb.sequence(len(ins)),
+                                  state_time=mod.STATE_TIME[corner],
+                                  workers=max(1, cores() // len(nets)),
+                                  progress=lambda line: progress(f"{cell}: {n.key} {line}"))[0]
+        with ThreadPoolExecutor(max_workers=len(nets)) as ex:
+            got = list(ex.map(one, nets))
         for n, r in zip(nets, got):
             if not r.passes(limit):
                 why = ("state too short" if r.unsettled(limit) else
@@ -209,8 +216,8 @@ def write_report(c):
                 cols.append(f"{_bits(t.start)} -> {_bits(t.end)} from {p}: {d * 1e12:.1f} ps")
             lines.append(f"| {corner} | {n.key} | " + " | ".join(cols) + " |")
     lines += ["", "## The bench's cost", "",
-              "ngspice's core-seconds per netlist and corner over the whole walk (one thread a run; "
-              "a run's time shared equally among the four netlists it holds):", "",
+              "ngspice's core-seconds per netlist and corner over the whole walk (one thread and "
+              "one netlist a run, 18 runs):", "",
               "| Netlist | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for n in c.netlists:
         lines.append(f"| {n.key} | " + " | ".join(

@@ -5,10 +5,10 @@ Each DUT input is driven by a kit sky130_fd_sc_hd__buf_1 fed by a PWL source wit
 edges; each DUT output drives one kit buf_1 input. The DUT, its drivers and its loads each
 have their own supply source: the DUT's average power is measured alone (the paper's
 figure), and the drivers' supply, less that of the same drivers with nothing on them, is
-the power the DUT draws through its input pins. Delays are 50%-50% from the DUT's input
-pin (the driver's output) to each output that switches, to the output's last crossing in
-the state: an output that glitches (crosses, returns, crosses again) has settled only at
-its last crossing.
+the power the DUT draws through its input pins. Delays are 50%-50% from each switching
+input pin (the driver's output) that the output depends on, to each output that switches,
+to the output's last crossing in the state: an output that glitches (crosses, returns,
+crosses again) has settled only at its last crossing.
 
 A long walk (five inputs: 992 transitions) runs in chunks of at most CHUNK transitions, one
 ngspice run each, every chunk starting from the DC point of its first state: one transient
@@ -188,8 +188,9 @@ class State:
 class Transition:
     start: dict              # input values before
     end: dict                # input values after
-    delays: dict             # {(input, output): s} for each switching input and output (an
-                             # input that crossed after the output settled has none)
+    delays: dict             # {(input, output): s} for each switching input the output
+                             # depends on and each output that switches (an input that
+                             # crossed after the output settled has none)
     missing: list = field(default_factory=list)   # (input, output) ngspice could not measure
 
 
@@ -281,6 +282,18 @@ def _bits(state, inputs):
     return {p: (state >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)}
 
 
+def support(outputs, inputs):
+    """{output: the inputs it depends on}: those whose flip, from some state of the others,
+    flips it. An output is timed only from these (af_cmp42_1's COUT never from CIN): an
+    input it ignores that switches in the same transition would only add its driver's skew."""
+    n = len(inputs)
+    out = {}
+    for o, f in outputs.items():
+        out[o] = {p for i, p in enumerate(inputs) for st in range(2 ** n)
+                  if f(*_bits(st, inputs).values()) != f(*_bits(st ^ (1 << (n - 1 - i)), inputs).values())}
+    return out
+
+
 def _inst(name, pins, nets, sub):
     return f"{name} {' '.join(nets[p.upper()] for p in pins)} {sub}"
 
@@ -336,6 +349,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T):
         for o in outputs:
             lines.append(f".meas tran v_{j}_{o.lower()}{s} FIND v({nets[o]}) AT={t:.6g}")
             lines.append(f".meas tran e_{j}_{o.lower()}{s} FIND v({nets[o]}) AT={t - SETTLE * T:.6g}")
+    deps = support(outputs, inputs)
     for j in range(1, len(seq)):
         a, b = _bits(seq[j - 1], inputs), _bits(seq[j], inputs)
         for p in inputs:
@@ -343,7 +357,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T):
                 continue
             for o, f in outputs.items():
                 ya, yb = f(*[a[q] for q in inputs]), f(*[b[q] for q in inputs])
-                if ya == yb:
+                if ya == yb or p not in deps[o]:
                     continue
                 # the output's last crossing in the state: a glitch settles only there
                 lines.append(
@@ -398,6 +412,7 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
         if key not in meas:
             raise ToolError(f"{log}: ngspice did not measure {key}")
     seq = seq or sequence(len(inputs))
+    deps = support(outputs, inputs)
     states = []
     for j, st in enumerate(seq):
         bits = _bits(st, inputs)
@@ -416,7 +431,7 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
         for o, f in outputs.items():
             if f(*[a[q] for q in inputs]) == f(*[b[q] for q in inputs]):
                 continue
-            arcs = [p for p in inputs if a[p] != b[p]]
+            arcs = [p for p in inputs if a[p] != b[p] and p in deps[o]]
             keys = {p: f"d_{j}_{p.lower()}_{o.lower()}{s}" for p in arcs}
             # An output that settled before one of several switching inputs crossed (a
             # delay of 0 or less) owes that input nothing: the arc is left out. Each output
