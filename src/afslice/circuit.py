@@ -100,7 +100,7 @@ def run(cell, work=None, progress=print):
     nets = [Netlist("slice", f"**{cell}** (schematic, estimated parasitics)", spice, cell, est,
                     {cell: 1})]
     from .bench import references
-    for key, ref in references.references(work / "refs", progress).items():
+    for key, ref in references.references(work / "refs").items():
         nets.append(Netlist(key, REFS[key], ref.spice, ref.cell, ref.area, ref.cells))
     buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", work / "buf_1")
     results = {}
