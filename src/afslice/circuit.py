@@ -176,7 +176,7 @@ def write_report(c):
         lines += [f"## {corner} ({r0.vdd:.2f} V, {r0.state_time * 1e9:g} ns a state)", "",
                   "| Netlist | Area (um²) | " + " | ".join(f"{o} worst (ps)" for o in outs)
                   + " | Worst delay (ps) | Energy own (fJ) | From drivers (fJ) | PDP (fJ) | "
-                  "PDP both (fJ) |", "|---|" + "---|" * (len(outs) + 7)]
+                  "PDP both (fJ) |", "|---|" + "---|" * (len(outs) + 6)]
         for n in c.netlists:
             r = c.results[(corner, n.key)]
             lines.append(
