@@ -59,6 +59,19 @@ def mux_pex(drawn):
 
 
 @pytest.fixture(scope="session")
+def refs(kit):
+    """af_cmp42_1's three references (afslice.bench.references) built once a session into
+    build/ (the flow's synthesis takes seconds): (work folder, {"A": Reference, ...}). The
+    references' tests and the report's independent re-simulation share them."""
+    import shutil
+    from afslice import ROOT
+    from afslice.bench import references as R
+    work = ROOT / "build" / "test_refs" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+    shutil.rmtree(work, ignore_errors=True)
+    return work, R.references(work)
+
+
+@pytest.fixture(scope="session")
 def block_run(kit):
     """The block (flow/cmp16) through the flow, signed off, simulated and timed at its
     corners, once a session (about 2 min on 3 cores): (BlockResult, its paths). The

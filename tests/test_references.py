@@ -4,7 +4,6 @@ in all 32 states (read back from its SPICE here, the cells' functions from their
 models, apart from the module's Liberty-based check) and a planted wrong connection does
 not; the SPICE holds what the bench needs and a route capacitor on exactly the shared nets;
 the three work on a short bench walk; bad input is one error line."""
-import os
 import re
 import shutil
 from pathlib import Path
@@ -18,17 +17,6 @@ OUTPUTS = ("SUM", "CARRY", "COUT")
 PINS = {*INPUTS, *OUTPUTS, "VGND", "VNB", "VPB", "VPWR"}
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 FA, INV = "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__inv_1"
-
-
-@pytest.fixture(scope="session")
-def refs(kit):
-    """The three references built once a session into build/ (the flow's synthesis takes
-    seconds): (work folder, {"A": Reference, ...})."""
-    from afslice import ROOT
-    from afslice.bench import references as R
-    work = ROOT / "build" / "test_refs" / os.environ.get("PYTEST_XDIST_WORKER", "main")
-    shutil.rmtree(work, ignore_errors=True)
-    return work, R.references(work)
 
 
 @pytest.fixture(scope="session")
