@@ -1,0 +1,826 @@
+"""af_cmp42_1's report (reports/af_cmp42_1.json and .md) against a simulation written here.
+
+The report benches four netlists (the slice's schematic with estimated parasitics and the
+three references) over every ordered pair of the 32 input states at tt and ss. This file
+re-simulates what it can afford of that and checks the rest against the report's own sums:
+
+  * delays: each output's worst arc of each netlist at each corner (the JSON's `from`
+    state, `to` state and `input`), re-simulated in a deck of its own: from the DC point
+    of the state the walk passes just before `from` (of `from` itself where it opens one of
+    the bench's runs), each state held one state time, then the edge to `to`; 50 % of the
+    input pin to the output's last 50 % crossing before that state ends. Each arc's reverse
+    (`to` back to `from`, same input) is simulated too, so that a swapped edge and a faster
+    arc given for the worst are seen by value;
+  * energy: the first chunk of the walk at tt (55 transitions from the DC point of state
+    0), each netlist's own supply and its drivers' supply less that of drivers driving
+    nothing, first edge to the end; the energy per transition at both corners as the sum of
+    the chunks' energies over the sum of their transitions;
+  * the md's figures are the JSON's, as printed.
+
+Nothing is shared with afslice.bench.transitions or afslice.circuit: the walk (Fleury's
+rule, smallest next state first) and its cut into chunks, the outputs' functions, the deck
+text (PWL sources, drivers, loads, supplies), the waveforms (ngspice's binary raw file, read
+here), the crossings and the supply integrals are this file's (the .subckt pin reader is
+the independent benches' own, tests/indep_lib.py). From the project it takes
+only the model lines (fet_models), the extracted kit buf_1 (extract_kit_cell) and the four
+netlists (circuit.netlist, references.references).
+
+The bench's definition re-simulated (the report's header): X1 the most significant input
+bit; each input driven by an extracted kit buf_1 from a PWL source with 50 ps edges at the
+state boundaries, each output loaded by one extracted kit buf_1; the netlist, its drivers,
+its loads and the reference drivers each on their own supply source.
+"""
+import json
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from indep_lib import subckt_ports   # the independent benches' own .subckt reader
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "af_cmp42_1"
+JSON = ROOT / "reports" / f"{CELL}.json"
+MD = ROOT / "reports" / f"{CELL}.md"
+BUF = "sky130_fd_sc_hd__buf_1"
+INPUTS = ("X1", "X2", "X3", "X4", "CIN")
+OUTPUTS = ("SUM", "CARRY", "COUT")
+KEYS = ("slice", "A", "B", "C")
+# corner: (temperature C, supply V, seconds a state): the kit's Liberty corners tt_025C_1v80
+# and ss_100C_1v60; 2 ns a state at tt (the paper's bench), 4 ns at ss, where two chained
+# kit fa_1 need about 2 ns from an input to SUM
+CORNERS = {"tt": (25.0, 1.80, 2e-9), "ss": (100.0, 1.60, 4e-9)}
+EDGE = 50e-12
+STEP = 5e-12          # .tran step (and so ngspice's largest time step)
+MOST = 56             # most transitions in one bench run
+LEAD = 1              # states of the walk simulated before an arc's `from` state
+JOBS = min(2, len(os.sched_getaffinity(0)))   # ngspice runs at a time, one thread each
+
+# Tolerances, relative to this file's figure. Seen against a report of the walk's first
+# two runs (the same code as the whole report's): all 24 worst arcs within 0.009 %, own
+# energies within 0.0004 % and the drivers' within 0.004 % (the bench averages a supply
+# current, this file integrates it over the time points). From the DC point of `from`
+# alone (LEAD = 0) the arcs of the references built of kit fa_1 came out up to 2.1 %
+# slower: their inner nodes keep what the walk's previous state left there; one state
+# before (LEAD = 1) brings them to 0.009 %, two to 0.009 % too.
+# TOL_DELAY sits far above that and below the closest an arc and its reverse came (two kit
+# fa_1's COUT: 1.5 % apart at tt, 1.0 % at ss), so a swapped edge fails there too; a factor
+# of 2 is 200 times it. TOL_ENERGY: a chunk halved is 50 times it. TOL_SUM is float
+# rounding: the JSON keeps every digit.
+TOL_DELAY = 0.005
+TOL_ENERGY = 0.01
+TOL_SUM = 1e-9
+
+
+def agree(ours, indep, tol):
+    """The gate: OURS (the report's figure) within TOL (relative) of INDEP."""
+    if ours is None or indep is None or not indep:
+        return False
+    return abs(ours - indep) <= tol * abs(indep)
+
+
+def function(bits):
+    """{output: 0/1} of a state 'x1x2x3x4cin', written from the compressor's definition:
+    COUT the majority of X1 X2 X3, SUM the parity of all five, CARRY what is left."""
+    x = [int(c) for c in bits]
+    cout = int(x[0] + x[1] + x[2] >= 2)
+    total = sum(x)
+    s = total % 2
+    return {"SUM": s, "CARRY": (total - s) // 2 - cout, "COUT": cout}
+
+
+def fmt(state):
+    return format(state, f"0{len(INPUTS)}b")
+
+
+# ---------------------------------------------------------------- the walk
+
+
+def fleury(n):
+    """Every ordered pair of the 2^n states once, from 0 back to 0: at each state the
+    smallest next state whose edge does not leave an unused edge out of reach."""
+    succ = {s: sorted(set(range(2 ** n)) - {s}) for s in range(2 ** n)}
+
+    def all_reachable(frm):
+        seen, stack = {frm}, [frm]
+        while stack:
+            for t in succ[stack.pop()]:
+                if t not in seen:
+                    seen.add(t)
+                    stack.append(t)
+        return all(s in seen for s, out in succ.items() if out)
+    walk = [0]
+    while succ[walk[-1]]:
+        here = walk[-1]
+        for nxt in list(succ[here]):
+            succ[here].remove(nxt)
+            if all_reachable(nxt):
+                break
+            succ[here].insert(0, nxt)
+            succ[here].sort()
+        else:
+            raise AssertionError(f"no way on from state {here}")
+        walk.append(nxt)
+    assert not any(succ.values()), "the walk stopped with edges unused"
+    return walk
+
+
+def cut(walk, most=MOST):
+    """The walk in the fewest runs of at most MOST transitions, as even as the count
+    allows: run i ends at transition round(i n / k), halves rounded up."""
+    n = len(walk) - 1
+    k = (n + most - 1) // most
+    ends = [(2 * i * n + k) // (2 * k) for i in range(k + 1)]
+    return [walk[a:b + 1] for a, b in zip(ends, ends[1:])]
+
+
+WALK = fleury(len(INPUTS))
+RUNS = cut(WALK)
+
+
+def test_walk_and_its_runs():
+    """992 transitions, every ordered pair of distinct states once, from 0 back to 0; 18
+    runs of 55 or 56 transitions, each starting where the one before ended."""
+    pairs = list(zip(WALK, WALK[1:]))
+    assert len(pairs) == 992 and len(set(pairs)) == 992 and all(a != b for a, b in pairs)
+    assert WALK[0] == WALK[-1] == 0
+    runs = cut(WALK)
+    assert len(runs) == 18 and {len(r) - 1 for r in runs} == {55, 56}
+    assert sum(len(r) - 1 for r in runs) == 992
+    assert all(a[-1] == b[0] for a, b in zip(runs, runs[1:]))
+    assert runs[0][0] == 0 and runs[-1][-1] == 0
+
+
+# ---------------------------------------------------------------- decks and waveforms
+
+
+def place(name, netlist, cell, conn):
+    """An instance of CELL of NETLIST connected by pin name (an extracted cell has its own
+    pin order)."""
+    pins = subckt_ports(netlist, cell)
+    assert {p.upper() for p in pins} == set(conn), f"{netlist}: {cell} pins {pins}, want {sorted(conn)}"
+    return f"{name} {' '.join(conn[p.upper()] for p in pins)} {cell}"
+
+
+def rails(node):
+    return {"VPWR": node, "VPB": node, "VGND": "0", "VNB": "0"}
+
+
+def source(name, node, states, bit, vdd, T):
+    """A PWL source at input BIT's level in each of STATES, T a state, 50 ps ramps starting
+    on the state boundaries."""
+    lv = [vdd * ((s >> (len(INPUTS) - 1 - bit)) & 1) for s in states]
+    pts = [f"0 {lv[0]:g}"]
+    for j in range(1, len(states)):
+        if lv[j] != lv[j - 1]:
+            pts += [f"{j * T * 1e12:.3f}p {lv[j - 1]:g}", f"{(j * T + EDGE) * 1e12:.3f}p {lv[j]:g}"]
+    return f"{name} {node} 0 PWL({' '.join(pts)})"
+
+
+def dut_copy(tag, net, srcs, supplies, buf):
+    """Lines of one netlist NET = (spice, cell) with its own drivers (fed from SRCS, one
+    node per input) and loads: DUT pins in_TAG_*/out_TAG_*, supplies {'own','drv','load'}."""
+    spice, cell = net
+    conn = rails(supplies["own"])
+    L = []
+    for p in INPUTS:
+        conn[p] = f"in_{tag}_{p.lower()}"
+        L.append(place(f"xd_{tag}_{p.lower()}", buf, BUF,
+                       dict(rails(supplies["drv"]), A=srcs[p], X=conn[p])))
+    for o in OUTPUTS:
+        conn[o] = f"out_{tag}_{o.lower()}"
+        L.append(place(f"xl_{tag}_{o.lower()}", buf, BUF,
+                       dict(rails(supplies["load"]), A=conn[o], X=f"lo_{tag}_{o.lower()}")))
+    L.append(place(f"xu_{tag}", spice, cell, conn))
+    return L
+
+
+def head(corner, title, buf, spices):
+    from afslice.tools.ngspice import fet_models
+    temp = CORNERS[corner][0]
+    for f in [buf, *spices]:
+        assert not re.search(r"^\s*\.end\s*$", Path(f).read_text(), re.M | re.I), \
+            f"{f}: a .end would end the deck"
+    return ([f"* {title}"] + fet_models(corner) + [f'.include "{buf}"']
+            + [f'.include "{s}"' for s in sorted(set(map(str, spices)))] + [f".temp {temp}"])
+
+
+def delay_deck(corner, key, states, nets, buf):
+    """One netlist KEY on the few STATES of one arc (the last transition), from the DC point
+    of the first; its own sources, drivers and loads, one supply (nothing is integrated)."""
+    _, vdd, T = CORNERS[corner]
+    L = head(corner, f"{CELL}: {key} on {' '.join(map(fmt, states))} at {corner}", buf, [nets[key][0]])
+    srcs = {p: f"s_{p.lower()}" for p in INPUTS}
+    L.append(f"vdd vdd 0 {vdd}")
+    L += [source(f"v{srcs[p]}", srcs[p], states, i, vdd, T) for i, p in enumerate(INPUTS)]
+    L += dut_copy("c", nets[key], srcs, {"own": "vdd", "drv": "vdd", "load": "vdd"}, buf)
+    save = [f"v(in_c_{p.lower()})" for p in INPUTS] + [f"v(out_c_{o.lower()})" for o in OUTPUTS]
+    stop = T * len(states)
+    L += [".save " + " ".join(save), f".tran {STEP * 1e12:g}p {stop * 1e9:g}n", ".end"]
+    return "\n".join(L) + "\n", stop
+
+
+def energy_deck(corner, states, nets, buf):
+    """Every netlist of NETS on the walk STATES, each with its own drivers (supply
+    vdrv_KEY), netlist supply (vown_KEY) and loads (vload_KEY); one more set of drivers
+    (vref) on the same sources drives nothing."""
+    _, vdd, T = CORNERS[corner]
+    L = head(corner, f"{CELL}: {len(states) - 1} transitions at {corner}", buf, [n[0] for n in nets.values()])
+    srcs = {p: f"src_{p.lower()}" for p in INPUTS}
+    L += [source(f"v{srcs[p]}", srcs[p], states, i, vdd, T) for i, p in enumerate(INPUTS)]
+    L.append(f"vref nref 0 {vdd}")
+    L += [place(f"xr_{p.lower()}", buf, BUF, dict(rails("nref"), A=srcs[p], X=f"ref_{p.lower()}"))
+          for p in INPUTS]
+    save = ["i(vref)"]
+    for key in nets:
+        k = key.lower()
+        L += [f"vown_{k} nown_{k} 0 {vdd}", f"vdrv_{k} ndrv_{k} 0 {vdd}", f"vload_{k} nload_{k} 0 {vdd}"]
+        L += dut_copy(k, nets[key], srcs, {"own": f"nown_{k}", "drv": f"ndrv_{k}", "load": f"nload_{k}"}, buf)
+        save += [f"i(vown_{k})", f"i(vdrv_{k})"] + [f"v(out_{k}_{o.lower()})" for o in OUTPUTS]
+    stop = T * len(states)
+    L += [".save " + " ".join(save), f".tran {STEP * 1e12:g}p {stop * 1e9:g}n", ".end"]
+    return "\n".join(L) + "\n", stop
+
+
+def read_raw(path):
+    """{vector name: array} of an ngspice binary raw file of one real analysis."""
+    data = Path(path).read_bytes()
+    text, sep, body = data.partition(b"Binary:\n")
+    assert sep, f"{path}: not a binary raw file"
+    lines = text.decode().splitlines()
+    assert any(l.strip() == "Flags: real" for l in lines), f"{path}: not a real analysis"
+    nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    at = next(i for i, l in enumerate(lines) if l.startswith("Variables:"))
+    names = [lines[at + 1 + i].split()[1].lower() for i in range(nvar)]
+    vals = np.frombuffer(body, dtype="<f8")
+    assert vals.size % nvar == 0, f"{path}: {vals.size} numbers for {nvar} vectors"
+    return dict(zip(names, vals.reshape(-1, nvar).T))
+
+
+def run_deck(text, stop, rundir, name):
+    """Run TEXT in RUNDIR (one thread) and return its waveforms; the run must reach STOP
+    (ngspice writes its raw file even when it stops early)."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    (rundir / f"{name}.sp").write_text(text)
+    raw = rundir / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    p = subprocess.run(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=rundir, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = rundir / f"{name}.log"
+    log.write_text(p.stdout)
+    assert p.returncode == 0 and raw.is_file(), f"{log}: ngspice exited {p.returncode}"
+    assert "timestep too small" not in p.stdout.lower(), f"{log}: timestep too small"
+    w = read_raw(raw)
+    assert w["time"][-1] >= stop * (1 - 1e-9), f"{log}: stopped at {w['time'][-1]:.4g} s of {stop:.4g} s"
+    return w
+
+
+def crossings(t, v, level):
+    """[(time, rises)] of V crossing LEVEL, linear between the time points."""
+    above = v > level
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return list(zip(tc.tolist(), above[i + 1].tolist()))
+
+
+def charge(t, i, t0, t1):
+    """The integral of I over [T0, T1] (trapezoids over the time points, the ends
+    interpolated)."""
+    ts = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    return float(np.trapezoid(np.interp(ts, t, i), ts))
+
+
+# ---------------------------------------------------------------- the report
+
+
+def read_report(json_path, md_path):
+    missing = [p for p in (json_path, md_path) if not p.is_file()]
+    if missing:
+        pytest.fail(f"{missing[0]}: no report to check (`afslice report {CELL}` writes it)",
+                    pytrace=False)
+    try:
+        figures = json.loads(json_path.read_text())
+    except json.JSONDecodeError as e:
+        pytest.fail(f"{json_path}: not JSON ({e})", pytrace=False)
+    for corner in CORNERS:
+        for key in KEYS:
+            if key not in figures.get(corner, {}):
+                pytest.fail(f"{json_path}: no figures for {key} at {corner}", pytrace=False)
+    return figures, md_path.read_text()
+
+
+@pytest.fixture(scope="session")
+def report():
+    """(the JSON's figures, the md's text); session-scoped so that a missing report fails
+    before any netlist is built (pytest sets up wider scopes first)."""
+    return read_report(JSON, MD)
+
+
+@pytest.fixture(scope="session")
+def cmp42_nets(kit, refs, tmp_path_factory):
+    """{key: (spice, top subckt)} of the four netlists the report benches, and the
+    extracted kit buf_1."""
+    from afslice import circuit
+    from afslice.bench.kitcells import extract_kit_cell
+    work = tmp_path_factory.mktemp("cmp42_nets")
+    nets = {"slice": (circuit.netlist(CELL, work)[0], CELL)}
+    nets.update({k: (r.spice, r.cell) for k, r in refs[1].items()})
+    return nets, extract_kit_cell(BUF, work / "buf_1")
+
+
+def arcs_of(figures, corner):
+    """The transitions to simulate at CORNER: each netlist's worst arcs and their
+    reverses, [(key, from, to)], one copy each (an arc that is no arc of its output is
+    not simulated: delay_faults names it)."""
+    out = []
+    for key in KEYS:
+        for o, arc in figures[corner][key]["worst"].items():
+            if o not in OUTPUTS or arc_error(arc, o):
+                continue
+            for a, b in ((arc["from"], arc["to"]), (arc["to"], arc["from"])):
+                if (key, a, b) not in out:
+                    out.append((key, a, b))
+    return out
+
+
+def lead_in(a, b, lead):
+    """The states a copy simulates for the transition A -> B: up to LEAD states the walk
+    passes before A (none before the first state of A's run: the bench starts each run
+    from its DC point), A and B."""
+    j = next(j for j in range(1, len(WALK)) if (fmt(WALK[j - 1]), fmt(WALK[j])) == (a, b))
+    start = 0
+    for r in RUNS:
+        if start + len(r) - 1 >= j:
+            break
+        start += len(r) - 1
+    return tuple(WALK[max(start, j - 1 - lead):j + 1])
+
+
+def arc_delays(w, key, states, corner):
+    """{(key, output, from, to, input): s} of the last transition of STATES, from every
+    input to every output that switch, and [why] where an output is on the wrong side of
+    VDD/2 at the end of a state or does not cross to its new side in the last state."""
+    _, vdd, T = CORNERS[corner]
+    t = w["time"]
+    a, b = fmt(states[-2]), fmt(states[-1])
+    t0, t1 = T * (len(states) - 1), T * len(states)
+    delays, wrong = {}, []
+    for o in OUTPUTS:
+        v = w[f"v(out_c_{o.lower()})"]
+        ends = [float(np.interp((j + 1) * T - 20e-12, t, v)) > vdd / 2 for j in range(len(states))]
+        if ends != [bool(function(fmt(s))[o]) for s in states]:
+            wrong.append((key, a, b, o, "wrong level"))
+            continue
+        if function(a)[o] == function(b)[o]:
+            continue
+        last = [(tc, r) for tc, r in crossings(t, v, vdd / 2) if t0 <= tc <= t1]
+        if not last or last[-1][1] != bool(function(b)[o]):
+            wrong.append((key, a, b, o, "no crossing to its new level"))
+            continue
+        for i, p in enumerate(INPUTS):
+            if a[i] == b[i]:
+                continue
+            tin = [tc for tc, r in crossings(t, w[f"v(in_c_{p.lower()})"], vdd / 2)
+                   if tc >= t0 and r == (b[i] == "1")]
+            if not tin:
+                wrong.append((key, a, b, o, f"{p} does not cross"))
+                continue
+            delays[(key, o, a, b, p)] = last[-1][0] - tin[0]
+    return delays, wrong
+
+
+def energies(w, states, nets, corner):
+    """{key: (own J, drivers J)} over the first edge to the end, and [(key, state, output)]
+    of outputs on the wrong side of VDD/2 at the end of a state."""
+    _, vdd, T = CORNERS[corner]
+    t, stop = w["time"], T * len(states)
+    q = lambda name: charge(t, w[f"i({name})"], T, stop)
+    ref = q("vref")
+    # a source's current flows into its + node: drawn current is negative
+    out = {key: (-q(f"vown_{key.lower()}") * vdd, -(q(f"vdrv_{key.lower()}") - ref) * vdd) for key in nets}
+    wrong = []
+    for j, s in enumerate(states):
+        at = (j + 1) * T - 20e-12
+        for key in nets:
+            for o, want in function(fmt(s)).items():
+                v = float(np.interp(at, t, w[f"v(out_{key.lower()}_{o.lower()})"]))
+                if (v > vdd / 2) != bool(want):
+                    wrong.append((key, j, o))
+    return out, wrong
+
+
+@pytest.fixture(scope="module")
+def sims(report, cmp42_nets, tmp_path_factory):
+    """The re-simulations, JOBS at a time: the first run of the walk at tt (all four
+    netlists in one deck) and every arc of arcs_of, one deck each.
+    {"delays": {corner: ({arc: s}, [why])}, "energy": ({key: (own, drivers)}, [why])}."""
+    figures, _ = report
+    nets, buf = cmp42_nets
+    w = tmp_path_factory.mktemp("cmp42_indep")
+    with ThreadPoolExecutor(JOBS) as ex:
+        en = ex.submit(run_deck, *energy_deck("tt", RUNS[0], nets, buf), w / "energy", "energy")
+        runs = {}
+        for c in CORNERS:
+            for n, (key, a, b) in enumerate(arcs_of(figures, c)):
+                states = lead_in(a, b, LEAD)
+                runs[(c, key, states)] = ex.submit(run_deck, *delay_deck(c, key, states, nets, buf),
+                                                   w / f"arc_{c}_{n:02d}", "arc")
+        delays = {c: ({}, []) for c in CORNERS}
+        for (c, key, states), f in runs.items():
+            d, wrong = arc_delays(f.result(), key, states, c)
+            delays[c][0].update(d)
+            delays[c][1].extend(wrong)
+        energy = energies(en.result(), RUNS[0], nets, "tt")
+    return {"delays": delays, "energy": energy}
+
+
+# ---------------------------------------------------------------- the comparisons
+
+
+def arc_error(arc, output):
+    """Why ARC ({from, to, input, delay}) cannot be OUTPUT's arc, or None."""
+    a, b, p = arc.get("from", ""), arc.get("to", ""), arc.get("input")
+    if not (re.fullmatch("[01]{5}", a) and re.fullmatch("[01]{5}", b)):
+        return f"states {a!r} -> {b!r}"
+    if p not in INPUTS:
+        return f"input {p!r}"
+    if a[INPUTS.index(p)] == b[INPUTS.index(p)]:
+        return f"{p} does not switch"
+    if function(a)[output] == function(b)[output]:
+        return f"{output} does not switch"
+    return None
+
+
+def delay_faults(fig, measured, tol=TOL_DELAY):
+    """[(key, output, why)] of one corner's figures FIG ({key: {"worst": ...}}) against
+    MEASURED ({(key, output, from, to, input): s}): each worst arc must be an arc of its
+    output, simulated, within TOL of the simulation, and no simulated arc of the same
+    netlist and output may be slower than it by more than TOL."""
+    faults = []
+    for key in KEYS:
+        for o in OUTPUTS:
+            arc = fig[key]["worst"].get(o)
+            why = "no arc" if arc is None else arc_error(arc, o)
+            if why:
+                faults.append((key, o, why))
+                continue
+            d = arc["delay"]
+            got = measured.get((key, o, arc["from"], arc["to"], arc["input"]))
+            if got is None:
+                faults.append((key, o, "not simulated"))
+            elif not agree(d, got, tol):
+                faults.append((key, o, f"{d * 1e12:.2f} ps, simulated {got * 1e12:.2f} ps"))
+            else:
+                # a min given for a max: a simulated arc of this output slower than the worst
+                slower = max((m for (k, oo, *_), m in measured.items() if (k, oo) == (key, o)), default=0)
+                if slower > d * (1 + tol):
+                    faults.append((key, o, f"{d * 1e12:.2f} ps, an arc simulated at {slower * 1e12:.2f} ps"))
+    return faults
+
+
+def energy_faults(fig, sim, tol=TOL_ENERGY):
+    """[(key, which, report, simulated)] of the first run's energies: FIG's chunks[0]
+    against SIM ({key: (own J, drivers J)}), and its transitions against the cut's."""
+    faults = []
+    for key in KEYS:
+        n, own, drv = fig[key]["chunks"][0]
+        if n != len(RUNS[0]) - 1:
+            faults.append((key, "transitions", n, len(RUNS[0]) - 1))
+        for which, ours, ind in (("own", own, sim[key][0]), ("drivers", drv, sim[key][1])):
+            if not agree(ours, ind, tol):
+                faults.append((key, which, ours, ind))
+    return faults
+
+
+def sum_faults(fig, corner, tol=TOL_SUM):
+    """[(key, why)]: the chunks must be the cut's (18 runs, their transitions in walk
+    order), the energy per transition the chunks' energy over their transitions, the
+    state time this file's."""
+    faults = []
+    for key in KEYS:
+        f = fig[key]
+        ch = f["chunks"]
+        if [c[0] for c in ch] != [len(r) - 1 for r in RUNS]:
+            faults.append((key, "chunks not the walk's runs"))
+            continue
+        n = sum(c[0] for c in ch)
+        for name, col in (("energy", 1), ("input_energy", 2)):
+            if not agree(f[name], sum(c[col] for c in ch) / n, tol):
+                faults.append((key, f"{name} is not the chunks' sum over {n}"))
+        if not agree(f["state_time"], CORNERS[corner][2], tol):
+            faults.append((key, f"state time {f['state_time']}"))
+    return faults
+
+
+def printed(text, value, decimals):
+    """TEXT is VALUE printed with DECIMALS decimals (half a unit of the last digit)."""
+    try:
+        return abs(float(text) - value) <= 0.5 * 10 ** -decimals * (1 + 1e-6) + 1e-12
+    except ValueError:
+        return False
+
+
+def sections(md):
+    """{heading: body} of the md's '## ' sections."""
+    return {m.group(1): m.group(2) for m in re.finditer(r"^## ([^\n]+)\n(.*?)(?=^## |\Z)", md, re.M | re.S)}
+
+
+def table(body):
+    """(header, rows, delimiter's cell count) of the first table in BODY."""
+    cells = lambda l: [c.strip() for c in l.strip().strip("|").split("|")]
+    lines = [l for l in body.splitlines() if l.startswith("|")]
+    if len(lines) < 2:
+        return [], [], 0
+    return cells(lines[0]), [cells(l) for l in lines[2:]], len(cells(lines[1]))
+
+
+def md_row_key(label):
+    if label.startswith(f"**{CELL}**"):
+        return "slice"
+    m = re.match(r"\(([ABC])\) ", label)
+    return m.group(1) if m else None
+
+
+def worst(f):
+    return max(f["worst"][o]["delay"] for o in OUTPUTS)
+
+
+def corner_faults(corner, body, figures):
+    """[why] of CORNER's section BODY (its netlist table and ratio lines) against FIGURES."""
+    faults = []
+    cols, rows, ndelim = table(body)
+    if ndelim != len(cols) or not cols:
+        faults.append(f"{corner}: table of {len(cols)} columns, delimiter row of {ndelim}")
+    seen = []
+    for r in rows:
+        key = md_row_key(r[0])
+        if key is None or len(r) != len(cols):
+            faults.append(f"{corner}: row {r[0]!r}")
+            continue
+        seen.append(key)
+        f = figures[corner][key]
+        want = {f"{o} worst (ps)": (f["worst"][o]["delay"] * 1e12, 1) for o in OUTPUTS}
+        want.update({
+            "Worst delay (ps)": (worst(f) * 1e12, 1),
+            "Energy own (fJ)": (f["energy"] * 1e15, 2),
+            "From drivers (fJ)": (f["input_energy"] * 1e15, 2),
+            "PDP (fJ)": (worst(f) * f["energy"] / f["state_time"] * 1e15, 3),
+            "PDP both (fJ)": (worst(f) * (f["energy"] + f["input_energy"]) / f["state_time"] * 1e15, 3)})
+        for col, (v, dec) in want.items():
+            got = r[cols.index(col)] if col in cols else "missing"
+            if not printed(got, v, dec):
+                faults.append(f"{corner} {key} {col}: {got}, JSON {v:.{dec + 2}f}")
+    if sorted(seen) != sorted(KEYS):
+        faults.append(f"{corner}: rows {seen}")
+    for ref in ("A", "B"):
+        m = re.search(rf"^{CELL} against \({ref}\) .* at {corner}: (.*)\.$", body, re.M)
+        got = {k.strip(): v for k, v in re.findall(r"([a-zA-Z ]+) x([-0-9.]+)", m.group(1))} if m else {}
+        s, b = figures[corner]["slice"], figures[corner][ref]
+        both = lambda f: f["energy"] + f["input_energy"]
+        ratios = {"worst delay": worst(s) / worst(b), "energy own": s["energy"] / b["energy"],
+                  "energy": both(s) / both(b),
+                  "PDP": worst(s) * s["energy"] / (worst(b) * b["energy"]),
+                  "PDP both": worst(s) * both(s) / (worst(b) * both(b))}
+        for k, v in ratios.items():
+            if not printed(got.get(k, "missing"), v, 2):
+                faults.append(f"{corner}: {k} against ({ref}) x{got.get(k, ' missing')}, JSON x{v:.4f}")
+    return faults
+
+
+def md_faults(md, figures):
+    """[why] of every figure of the md that is not the JSON's as printed: per corner its
+    heading (supply, state time), each netlist's worst delay per output and over all
+    outputs, its energies and PDPs, the slice's ratios to (A) and (B) (all but area: the
+    JSON holds no area), and the worst-arcs table; and each table's delimiter row."""
+    faults = []
+    secs = sections(md)
+    for corner, (_, vdd, T) in CORNERS.items():
+        heading = f"{corner} ({vdd:.2f} V, {T * 1e9:g} ns a state)"
+        if heading not in secs:
+            faults.append(f"no section '## {heading}'")
+        else:
+            faults += corner_faults(corner, secs[heading], figures)
+    cols, rows, ndelim = table(secs.get("Worst arcs", ""))
+    if ndelim != len(cols) or cols[:2] != ["Corner", "Netlist"]:
+        faults.append(f"worst arcs: table {cols}, delimiter row of {ndelim}")
+    seen = []
+    for r in rows:
+        if len(r) != len(cols) or r[0] not in CORNERS or r[1] not in KEYS:
+            faults.append(f"worst arcs: row {r[:2]}")
+            continue
+        seen.append((r[0], r[1]))
+        for o in OUTPUTS:
+            a = figures[r[0]][r[1]]["worst"][o]
+            got = r[cols.index(o)] if o in cols else "missing"
+            m = re.fullmatch(r"([01]{5}) -> ([01]{5}) from (\w+): ([-0-9.]+) ps", got)
+            if not m or m.groups()[:3] != (a["from"], a["to"], a["input"]) \
+                    or not printed(m.group(4), a["delay"] * 1e12, 1):
+                faults.append(f"worst arcs {r[0]} {r[1]} {o}: {got}")
+    if sorted(seen) != sorted((c, k) for c in CORNERS for k in KEYS):
+        faults.append(f"worst arcs: rows {seen}")
+    return faults
+
+
+# ---------------------------------------------------------------- the report against them
+
+
+def test_netlists_are_the_reports(report, cmp42_nets):
+    """The JSON names the top subckt of each netlist simulated here."""
+    figures, _ = report
+    nets, _ = cmp42_nets
+    for corner in CORNERS:
+        assert {k: figures[corner][k]["spice_cell"] for k in KEYS} == {k: nets[k][1] for k in KEYS}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_worst_arcs(sims, report, corner):
+    """Each output's worst arc of each netlist within TOL_DELAY of this file's simulation,
+    and no reverse arc slower than it; every simulated output on its function's side."""
+    figures, _ = report
+    measured, wrong = sims["delays"][corner]
+    assert not wrong, f"{corner}: outputs not on their function's side (copy, output, why): {wrong}"
+    assert not delay_faults(figures[corner], measured), delay_faults(figures[corner], measured)
+
+
+def test_first_run_energy(sims, report):
+    """tt, the first run of the walk: each netlist's own energy and its drivers' within
+    TOL_ENERGY; every output right at the end of every state."""
+    figures, _ = report
+    sim, wrong = sims["energy"]
+    assert not wrong, f"outputs on the wrong side (netlist, state, output): {wrong}"
+    assert not energy_faults(figures["tt"], sim), energy_faults(figures["tt"], sim)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_energy_is_the_chunks_sum(report, corner):
+    figures, _ = report
+    assert not sum_faults(figures[corner], corner)
+
+
+def test_md_is_the_json(report):
+    figures, md = report
+    assert not md_faults(md, figures), md_faults(md, figures)
+
+
+# ---------------------------------------------------------------- the comparisons can fail
+
+
+def test_gates_at_their_limits():
+    """Each gate just inside its limit passes and just past it fails, above and below; no
+    figure, or a zero one, never agrees; a printed figure is within half its last digit."""
+    x = 731.34e-12
+    for tol in (TOL_DELAY, TOL_ENERGY, TOL_SUM):
+        assert agree(x, x, tol)
+        assert agree(x * (1 + 0.98 * tol), x, tol) and agree(x * (1 - 0.98 * tol), x, tol)
+        assert not agree(x * (1 + 1.02 * tol), x, tol) and not agree(x * (1 - 1.02 * tol), x, tol)
+        assert not agree(None, x, tol) and not agree(x, None, tol) and not agree(x, 0.0, tol)
+        assert not agree(-x, x, tol)
+    assert printed("731.3", 731.3, 1) and printed("731.3", 731.3499, 1) and printed("731.3", 731.2501, 1)
+    assert not printed("731.3", 731.3502, 1) and not printed("731.3", 731.2498, 1)
+    assert not printed("731.3", 1462.6, 1) and not printed("x", 731.3, 1)
+
+
+def planted(figures, corner, key, change):
+    """A copy of FIGURES with CHANGE(fig of CORNER, KEY) applied to it."""
+    out = json.loads(json.dumps(figures))
+    change(out[corner][key])
+    return out
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_delay_gate_alone(sims, report, corner):
+    """One arc at a time moved from its simulated delay: 0.98 x TOL_DELAY above or below
+    passes, 1.02 x fails, and only that arc is named; x2 and x0.5 fail."""
+    figures, _ = report
+    measured, _ = sims["delays"][corner]
+    for key in KEYS:
+        for o in OUTPUTS:
+            a = figures[corner][key]["worst"][o]
+            sim = measured[(key, o, a["from"], a["to"], a["input"])]
+            for k, fails in ((1 + 0.98 * TOL_DELAY, False), (1 - 0.98 * TOL_DELAY, False),
+                             (1 + 1.02 * TOL_DELAY, True), (1 - 1.02 * TOL_DELAY, True),
+                             (2.0, True), (0.5, True)):
+                fig = planted(figures, corner, key, lambda f: f["worst"][o].update(delay=sim * k))
+                got = [(kk, oo) for kk, oo, _ in delay_faults(fig[corner], measured)]
+                assert got == ([(key, o)] if fails else []), (key, o, k, got)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_swapped_edge_and_wrong_input_fail(sims, report, corner):
+    """One arc at a time: its from and to swapped (the reverse edge, its delay kept), and
+    the reverse arc given with its own simulated delay for the worst (a faster arc for the
+    slowest) fail alone wherever the two directions' simulated delays differ by more than
+    TOL_DELAY (where they do not, the figure is right either way); its input named as one
+    that does not switch fails alone always."""
+    figures, _ = report
+    measured, _ = sims["delays"][corner]
+    differ = 0
+    for key in KEYS:
+        for o in OUTPUTS:
+            a = figures[corner][key]["worst"][o]
+            fwd = measured[(key, o, a["from"], a["to"], a["input"])]
+            back = measured[(key, o, a["to"], a["from"], a["input"])]
+            fails = not agree(back, fwd, TOL_DELAY)
+            differ += fails
+            changes = [({"from": a["to"], "to": a["from"]}, fails),
+                       ({"from": a["to"], "to": a["from"], "delay": back}, fails)]
+            # an input that does not switch (there is none when all five do)
+            changes += [({"input": p}, True) for i, p in enumerate(INPUTS) if a["from"][i] == a["to"][i]][:1]
+            for change, caught in changes:
+                fig = planted(figures, corner, key, lambda f: f["worst"][o].update(change))
+                got = [(kk, oo) for kk, oo, _ in delay_faults(fig[corner], measured)]
+                assert got == ([(key, o)] if caught else []), (key, o, change, got)
+    assert differ, f"{corner}: no arc whose reverse differs by more than TOL_DELAY"
+
+
+def test_energy_gate_alone(sims, report):
+    """One figure of one netlist's first run at a time, own or drivers: 0.98 x TOL_ENERGY
+    off passes, 1.02 x fails, above and below; halved fails."""
+    figures, _ = report
+    sim, _ = sims["energy"]
+    for key in KEYS:
+        for col, which in ((1, "own"), (2, "drivers")):
+            for k, fails in ((1 + 0.98 * TOL_ENERGY, False), (1 - 0.98 * TOL_ENERGY, False),
+                             (1 + 1.02 * TOL_ENERGY, True), (1 - 1.02 * TOL_ENERGY, True),
+                             (0.5, True)):
+                fig = planted(figures, "tt", key,
+                              lambda f: f["chunks"][0].__setitem__(col, sim[key][col - 1] * k))
+                got = [(kk, w) for kk, w, *_ in energy_faults(fig["tt"], sim)]
+                assert got == ([(key, which)] if fails else []), (key, which, k, got)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_energy_sum_fails(report, corner):
+    """One netlist at a time: the last chunk's energy halved (the total left as it was),
+    the energy per transition taken from the smallest chunk rather than the sum, a chunk
+    dropped: each fails, and only for that netlist."""
+    figures, _ = report
+
+    def smallest(f):
+        f["energy"] = min(c[1] / c[0] for c in f["chunks"])
+
+    def halve_last(f):
+        f["chunks"][-1][1] /= 2
+
+    def drop(f):
+        f["chunks"].pop()
+    for key in KEYS:
+        for change in (smallest, halve_last, drop):
+            fig = planted(figures, corner, key, change)
+            assert [k for k, _ in sum_faults(fig[corner], corner)] == [key], (key, change.__name__)
+
+
+def md_edit(md, heading, row, col, change):
+    """MD with one cell changed: in the table of section HEADING, the cell in column COL of
+    the first row for which ROW(cells) holds, given CHANGE(text)."""
+    lines = md.split("\n")
+    at = lines.index(f"## {heading}")
+    cols = None
+    for i in range(at + 1, len(lines)):
+        if not lines[i].startswith("|"):
+            continue
+        cells = [c.strip() for c in lines[i].strip().strip("|").split("|")]
+        if cols is None:
+            cols = cells
+        elif not lines[i].startswith("|---") and row(cells):
+            cells[cols.index(col)] = change(cells[cols.index(col)])
+            lines[i] = "| " + " | ".join(cells) + " |"
+            return "\n".join(lines)
+    raise AssertionError(f"no such row under {heading}")
+
+
+def test_md_faults_alone(report):
+    """One printed figure at a time: each output's worst delay doubled, the worst delay
+    given as the smallest of the three, an energy halved, a worst arc's edge swapped, a
+    ratio doubled: each is named, and only it."""
+    figures, md = report
+    assert not md_faults(md, figures)
+    x2 = lambda s: f"{2 * float(s):.1f}"
+    for corner, (_, vdd, T) in CORNERS.items():
+        heading = f"{corner} ({vdd:.2f} V, {T * 1e9:g} ns a state)"
+        for key in KEYS:
+            f = figures[corner][key]
+            mine = lambda cells: md_row_key(cells[0]) == key
+            edits = [(heading, mine, f"{o} worst (ps)", x2) for o in OUTPUTS]
+            edits.append((heading, mine, "Worst delay (ps)",
+                          lambda s: f"{min(f['worst'][o]['delay'] for o in OUTPUTS) * 1e12:.1f}"))
+            edits.append((heading, mine, "Energy own (fJ)", lambda s: f"{float(s) / 2:.2f}"))
+            arc_row = lambda cells: cells[:2] == [corner, key]
+            edits += [("Worst arcs", arc_row, o, lambda s: re.sub(r"(\d+) -> (\d+)", r"\2 -> \1", s))
+                      for o in OUTPUTS]
+            for e in edits:
+                got = md_faults(md_edit(md, *e), figures)
+                assert len(got) == 1, (corner, key, e[2], got)
+        line = next(l for l in md.splitlines()
+                    if l.startswith(f"{CELL} against (A)") and f" at {corner}: " in l)
+        ratio = lambda m: f"worst delay x{2 * float(m.group(1)):.2f}"
+        assert len(md_faults(md.replace(line, re.sub(r"worst delay x([0-9.]+)", ratio, line)), figures)) == 1
+    # a delimiter row one cell longer than its header (Markdown shows no table then)
+    delim = "|---" * 10 + "|\n"
+    assert len(md_faults(md.replace(delim, "|---" + delim, 1), figures)) == 1
