@@ -101,7 +101,7 @@ def run(cell, work=None, progress=print):
     nets = [Netlist("slice", f"**{cell}** (schematic, estimated parasitics)", spice, cell, est,
                     {cell: 1})]
     from .bench import references
-    for key, ref in references.references(work / "refs", progress).items():
+    for key, ref in references.references(work / "refs").items():
         nets.append(Netlist(key, REFS[key], ref.spice, ref.cell, ref.area, ref.cells))
     buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", work / "buf_1")
     results = {}
@@ -184,7 +184,7 @@ def write_report(c):
         lines += [f"## {corner} ({r0.vdd:.2f} V, {r0.state_time * 1e9:g} ns a state)", "",
                   "| Netlist | Area (um²) | " + " | ".join(f"{o} worst (ps)" for o in outs)
                   + " | Worst delay (ps) | Energy own (fJ) | From drivers (fJ) | PDP (fJ) | "
-                  "PDP both (fJ) |", "|---|" + "---|" * (len(outs) + 7)]
+                  "PDP both (fJ) |", "|---|" + "---|" * (len(outs) + 6)]
         for n in c.netlists:
             r = c.results[(corner, n.key)]
             lines.append(
