@@ -1,6 +1,7 @@
 """af_cmp42_1's circuit: its Verilog model against the compressor's identity, the hand
 schematic's parasitic estimate (the stages' wiring and the route between stages), the
 sizing's group moves, the area estimate, and the schematic on the bench."""
+import json
 from itertools import product
 from pathlib import Path
 
@@ -147,3 +148,40 @@ def test_schematic_on_the_bench(kit, tmp_path):
     limit = so.swing_margin_mv(CELL) / 1000
     assert r.functional and r.passes(limit), (r.missing, r.swing_margin)
     assert len(r.transitions) == 55
+
+
+def _fake(delays, power, input_power, state_time, outs=("SUM", "CARRY", "COUT")):
+    """A bench result whose output O's one arc is DELAYS[O] (from X1, 00000 -> 11111)."""
+    t = tb.Transition({p: 0 for p in ("X1", "X2", "X3", "X4", "CIN")},
+                      {p: 1 for p in ("X1", "X2", "X3", "X4", "CIN")},
+                      {("X1", o): d for o, d in zip(outs, delays)})
+    return tb.BenchResult(CELL, "tt", 1.8, [t] * 992, [], power, input_power, state_time,
+                          core_seconds=10.0, chunks=[(496, power * state_time * 496,
+                                                      input_power * state_time * 496)] * 2)
+
+
+def test_report_and_figures_from_planted_results(tmp_path):
+    """write_report and figures on planted results: the slice at half (A)'s worst delay and
+    0.6 of its energy gives 'worst delay x0.50' and 'energy x0.60' against (A); the JSON
+    holds each netlist's area, supply, energies, chunks and worst arcs as planted."""
+    nets = [circuit.Netlist(k, lab, Path(f"{k}.spice"), f"top_{k}", area, {})
+            for k, lab, area in (("slice", "s", 76.6), ("A", circuit.REFS["A"], 70.07),
+                                 ("B", circuit.REFS["B"], 40.04), ("C", circuit.REFS["C"], 86.33))]
+    res = {}
+    for corner, st in (("tt", 2e-9), ("ss", 4e-9)):
+        res[(corner, "slice")] = _fake((500e-12, 400e-12, 300e-12), 30e-6, 6e-6, st)
+        res[(corner, "A")] = _fake((1000e-12, 900e-12, 800e-12), 50e-6, 10e-6, st)
+        res[(corner, "B")] = _fake((900e-12, 900e-12, 700e-12), 40e-6, 10e-6, st)
+        res[(corner, "C")] = _fake((950e-12, 900e-12, 700e-12), 60e-6, 10e-6, st)
+    c = circuit.Comparison(CELL, nets, res, "estimated")
+    out = circuit.write_report(c, tmp_path / "r.md")
+    text = out.read_text()
+    assert (f"{CELL} against {circuit.REFS['A']} at tt: area x1.09, worst delay x0.50, "
+            "energy own x0.60, energy x0.60, PDP x0.30, PDP both x0.30.") in text
+    assert "| 00000 -> 11111 from X1: 500.0 ps |" in text
+    fig = json.loads((tmp_path / "r.json").read_text())
+    a = fig["tt"]["A"]
+    assert (a["area"], a["vdd"], a["spice_cell"]) == (70.07, 1.8, "top_A")
+    assert a["energy"] == pytest.approx(100e-15) and a["input_energy"] == pytest.approx(20e-15)
+    assert a["worst"]["SUM"] == {"from": "00000", "to": "11111", "input": "X1", "delay": 1000e-12}
+    assert fig["ss"]["slice"]["state_time"] == 4e-9 and len(fig["ss"]["slice"]["chunks"]) == 2

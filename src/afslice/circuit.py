@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT, cells, sizing
 from . import signoff as so
-from .bench import kitcells
+from .bench import kitcells, references
 from .bench import transitions as tb
 from .cells.row import HEIGHT, SITE
 from .tools import ToolError, cores, write_atomic
@@ -100,7 +100,6 @@ def run(cell, work=None, progress=print):
     est, how = area_estimate(cell, n_dev)
     nets = [Netlist("slice", f"**{cell}** (schematic, estimated parasitics)", spice, cell, est,
                     {cell: 1})]
-    from .bench import references
     for key, ref in references.references(work / "refs").items():
         nets.append(Netlist(key, REFS[key], ref.spice, ref.cell, ref.area, ref.cells))
     buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", work / "buf_1")
@@ -133,8 +132,9 @@ def _bits(state):
 
 
 def figures(c):
-    """What reports/CELL.json holds per corner and netlist: the state time, each chunk's
-    transitions and energies, and each output's worst arc (from, to, input, delay)."""
+    """What reports/CELL.json holds per corner and netlist: its top subckt, area and supply,
+    the state time, energy per transition (own, drivers), each chunk's transitions and
+    energies, and each output's worst arc (from, to, input, delay)."""
     out = {}
     for (corner, key), r in c.results.items():
         worst = {}
@@ -142,7 +142,8 @@ def figures(c):
             d, t, p = r.worst(o)
             worst[o] = {"from": _bits(t.start), "to": _bits(t.end), "input": p, "delay": d}
         out.setdefault(corner, {})[key] = {
-            "spice_cell": c.netlist(key).cell, "state_time": r.state_time,
+            "spice_cell": c.netlist(key).cell, "area": c.netlist(key).area, "vdd": r.vdd,
+            "state_time": r.state_time,
             "energy": r.energy, "input_energy": r.input_energy,
             "chunks": [list(ch) for ch in r.chunks], "worst": worst}
     return out
@@ -152,7 +153,7 @@ def report_path(cell):
     return ROOT / "reports" / f"{cell}.md"
 
 
-def write_report(c):
+def write_report(c, out=None):
     mod = cells.circuit(c.cell)
     outs = list(so.bench_outputs(c.cell)[1])
     ins = so.bench_outputs(c.cell)[0]
@@ -222,7 +223,7 @@ def write_report(c):
     for n in c.netlists:
         lines.append(f"| {n.key} | " + " | ".join(
             f"{c.results[(corner, n.key)].core_seconds:.0f}" for corner in CORNERS) + " |")
-    out = report_path(c.cell)
+    out = Path(out or report_path(c.cell))
     write_atomic(out, "\n".join(lines) + "\n")
     write_atomic(out.with_suffix(".json"), json.dumps(figures(c), indent=1, sort_keys=True) + "\n")
     return out
