@@ -93,6 +93,14 @@ def function(bits):
     return {"SUM": s, "CARRY": (total - s) // 2 - cout, "COUT": cout}
 
 
+def depends(output):
+    """The inputs OUTPUT depends on: those whose flip, from some state of the others, flips
+    it (COUT, the majority of X1 X2 X3, never on X4 or CIN). An output is timed only from
+    these: an input it ignores that switches with them would only add its driver's skew."""
+    return {p for i, p in enumerate(INPUTS) for s in range(32)
+            if function(fmt(s))[output] != function(fmt(s ^ (1 << (len(INPUTS) - 1 - i))))[output]}
+
+
 def fmt(state):
     return format(state, f"0{len(INPUTS)}b")
 
@@ -384,7 +392,7 @@ def arc_delays(w, key, states, corner):
             wrong.append((key, a, b, o, "no crossing to its new level"))
             continue
         for i, p in enumerate(INPUTS):
-            if a[i] == b[i]:
+            if a[i] == b[i] or p not in depends(o):
                 continue
             tin = [tc for tc, r in crossings(t, w[f"v(in_c_{p.lower()})"], vdd / 2)
                    if tc >= t0 and r == (b[i] == "1")]
@@ -452,6 +460,8 @@ def arc_error(arc, output):
         return f"input {p!r}"
     if a[INPUTS.index(p)] == b[INPUTS.index(p)]:
         return f"{p} does not switch"
+    if p not in depends(output):
+        return f"{output} does not depend on {p}"
     if function(a)[output] == function(b)[output]:
         return f"{output} does not switch"
     return None
@@ -824,3 +834,12 @@ def test_md_faults_alone(report):
     # a delimiter row one cell longer than its header (Markdown shows no table then)
     delim = "|---" * 10 + "|\n"
     assert len(md_faults(md.replace(delim, "|---" + delim, 1), figures)) == 1
+
+
+def test_an_arc_from_an_input_the_output_ignores_is_refused():
+    """COUT ignores CIN (and X4): a worst arc timed from either is no arc of COUT, even when
+    it switches with X inputs that move COUT; SUM depends on all five."""
+    arc = {"from": "00000", "to": "01101", "delay": 464e-12}
+    assert arc_error(dict(arc, input="X2"), "COUT") is None
+    assert arc_error(dict(arc, input="CIN"), "COUT") == "COUT does not depend on CIN"
+    assert depends("COUT") == {"X1", "X2", "X3"} and depends("SUM") == set(INPUTS)

@@ -124,6 +124,50 @@ delivers): 477.8 uW against 546.0 uW, 0.875 (limit 1 +- 0.15); the library's cel
 table's middle load for this (it was 15 % short of the simulated power with the outputs at
 the smallest load): `docs/liberty.md`.
 
+## The 4:2 slice's circuit
+
+af_cmp42_1, the paper's 4:2 compressor (Fig. 8(a): two XOR-XNOR stages, four 2:1 muxes;
+X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN) is sized and benched as
+one cell; it is not drawn yet (UNMET.md). Its Verilog model, hand schematic (50
+transistors) and datasheet (`docs/af_cmp42_1.md`: the polarity plan, which drops every
+select inverter and takes SUM and CARRY from their mux's inner node) are in the usual
+places; `src/afslice/cells/af_cmp42_1.py` registers it in `cells.CIRCUITS`.
+
+**The five-input bench**: every ordered pair of the 32 states (992 transitions), extracted
+kit buf_1 drive and load, 2 ns a state (4 ns at ss), in chunks of at most 56 transitions
+each from its first state's DC point, one ngspice thread a chunk, the chunks of a netlist
+in parallel on the cores there are. Delays run to an output's last crossing in the state
+(a glitch settles there) and only from the inputs the output depends on; every output is
+sampled a quarter state early too, and a state too short for a netlist fails the verdict.
+
+**The references** (`make refs`, `src/afslice/bench/references.py`): (A) the slice's RTL
+(`flow/cmp42`) through the flow's own synthesis for sky130hd, which maps it to two kit fa_1
+and eight inv_1 (one on each input and output); (B) two chained kit fa_1; (C) today's drawn
+cells composed (2 af_xnx2_1, 4 af_mux2_1, a kit inv_1), all extracted, every net joining two
+cells with the same 1.0 fF route the slice's estimate gives its nets between stages.
+
+**Sizing** (`afslice size af_cmp42_1`, `reports/af_cmp42_1_sizing.md`): 32 grid points and
+two rounds of group moves on a seeded walk of 224 transitions (every single-input toggle
+from every state, and 32 multi-input pairs each way), parasitics estimated from the row
+template and the drawn cells' wiring; each candidate checked at tt, ss, ff, sf and fs; the
+least energy x delay chosen and confirmed on the whole bench (ranking walk 782.1 ps, whole
+bench 785.9 ps at tt). About 25 minutes on 8 cores.
+
+**Against the synthesised slice** (`afslice report af_cmp42_1`, `reports/af_cmp42_1.md`,
+about 12 minutes on 8 cores), at tt:
+
+| Netlist | Area (um²) | Worst delay (ps) | Energy own + drivers (fJ) |
+|---|---|---|---|
+| af_cmp42_1, schematic with estimated parasitics | 70.07 (estimated) | 785.9 | 65.1 + 43.3 |
+| (A) the flow's synthesis | 70.07 | 1160.5 | 109.1 + 11.0 |
+| (B) two kit fa_1 | 40.04 | 1130.4 | 54.0 + 26.2 |
+| (C) today's cells composed | 86.33 | 948.6 | 80.7 + 63.4 |
+
+Against (A): worst delay 0.68x, energy 0.90x (own 0.60x), at ss 0.67x and 0.90x; the
+targets (0.65x, 0.75x) are not met (UNMET.md). Against (B): 0.70x the delay, 1.35x the
+energy. A test re-simulates every output's worst arc of each netlist at tt and ss, and the
+first chunk's energies, in a deck of its own (`tests/test_cmp42_independent.py`).
+
 ## Adding a cell
 
 Write its layout (`src/afslice/cells/CELL.py`: `build()`, `width()`, `area()`, the widths
@@ -150,6 +194,8 @@ checks that every registered cell is in it.
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
 | `flow/spec.csv` | the flow specification: per block its clock, delays, limits, derates and corner/RC pairs |
 | `flow/cmp16/` | the OpenROAD block: a registered 16-bit comparator placing every cell |
+| `src/afslice/circuit.py`, `bench/references.py`, `flow/cmp42/` | a circuit of many stages beside its references: the slice's comparison, (A) (B) (C) built by command |
+| `src/afslice/mission.py` | the mission's items and what shows each built: UNMET.md's table of what is not |
 | `src/afslice/block.py`, `sta.py`, `e2e.py` | the block's flow, sign-off and simulation; the specification and STA at its corners; the Liberty end to end (paths and power against ngspice) |
 | `docs/gates.md` | every gate of the project, its limit and the tests holding it on each side |
 | `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |

@@ -70,13 +70,28 @@ Why:
 
 | Figure | Value |
 |---|---|
-| Transistors | 50 (L = 0.15; nfet_01v8 and pfet_01v8_hvt) |
+| Transistors | 50, L = 0.15, nfet_01v8 and pfet_01v8_hvt (widths below) |
 | Swing margin | 50 mV |
 | Corners benched | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
 
 Swing margin: at every settled state of the bench, at every benched corner, each output
 sits within this many millivolts of its rail, and moved no more than that over the last
 quarter of the state.
+
+## Stages and widths
+
+The sizing's choice (reports/af_cmp42_1_sizing.md), W in um, P / N:
+
+| Stage | Devices |
+|---|---|
+| XOR-XNOR X1 X2, XOR-XNOR X3 X4 (each) | input inverter 0.825 / 0.42; XOR pass PMOS P1 0.825, P2 0.825, NMOS N0 0.42; XNOR pass NMOS N1 0.42, N2 0.42, PMOS P0 0.63; feedback pair 0.42 / 0.42 |
+| COUT mux | transmission gates 0.42 / 0.42; inner inverter 0.42 / 0.42; output inverter 0.825 / 0.575 |
+| XOR4 mux | transmission gates 0.42 / 0.42; inner inverter (XNOR4) 0.63 / 0.42; output inverter (XOR4) 0.63 / 0.42 |
+| SUM mux, CARRY mux (each) | transmission gates 0.42 / 0.42; inner inverter (the output) 0.825 / 0.575 |
+| !CIN inverter | 0.42 / 0.42 |
+
+The outputs keep the kit's drive-1 output devices (as af_mux2_1's), the feedback pairs stay
+weak (as af_xnx2_1's) and !CIN minimum: the sizing holds these and moves the rest.
 
 ## Bench and references
 
@@ -90,7 +105,9 @@ crossing in the state.
 The slice is compared (reports/af_cmp42_1.md) with:
 
 - (A) the slice's RTL (flow/cmp42) synthesised by the flow's own synthesis for sky130hd,
-  instantiated from the kit's extracted cells;
+  instantiated from the kit's extracted cells. The flow maps the RTL's sum through its own
+  adder map (not ABC): two kit fa_1 chained as in (B), and eight kit inv_1, one on each
+  input and output (a full adder is self-dual, so they cancel), 70.07 um²;
 - (B) two chained kit fa_1, extracted;
 - (C) today's drawn cells composed: two af_xnx2_1, four af_mux2_1 and a kit inv_1 for
   !CIN, each extracted.
