@@ -42,7 +42,12 @@ def test_model_is_the_compressor(tmp_path):
 
 
 def test_a_wrong_model_is_refused(tmp_path):
-    m = read_model(ROOT / "tests/cases/af_cmp42_1_wrong.v", CELL, tmp_path)
+    """The model with CARRY's data swapped (a damaged copy made here) fails the identity."""
+    good = (ROOT / "views/verilog/af_cmp42_1.v").read_text()
+    bad = good.replace("assign CARRY = xor4 ? CIN : X4;", "assign CARRY = xor4 ? X4 : CIN;")
+    assert bad != good
+    (tmp_path / "wrong.v").write_text(bad)
+    m = read_model(tmp_path / "wrong.v", CELL, tmp_path)
     bad = identity_faults(m)
     assert bad and {why for _, why in bad} == {"sum", "not Fig. 8(a)"}
 

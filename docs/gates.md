@@ -99,7 +99,7 @@ default_max_transition of the same corner (1.5 ns).
 | Delay to the last crossing (`transitions._copy_lines`) | an output's delay runs to its last 50 % crossing in the state, not its first | the state's window | a planted DUT whose output crosses once when one input moves (under 30 ps) | the same DUT crossing, returning and crossing again about 360 ps later when both inputs move: the later crossing is the delay (the first would be under 30 ps) | test_bench.py::test_delay_runs_to_the_last_crossing |
 | Chunked runs (`transitions.chunks`, `merge`) | a long walk cut into runs of at most 56 transitions, each from its first state's DC point, gives the one run's figures; energies weighted by each chunk's transitions | each delay within 0.5 %, powers within 1 % | af_mux2_1's 56 transitions in one run and in three; 10 transitions at 1 uW and 30 at 3 uW merge to 2.5 uW | an unweighted mean (2.0), the last chunk's (3.0) or a sum (4.0); a piece longer than the limit, a gap or an overlap between pieces | test_bench.py::test_chunked_runs_give_the_one_runs_figures, test_bench.py::test_merge_weights_each_chunk_by_its_transitions, test_bench.py::test_chunks_cover_the_walk_in_order |
 | Walks (`transitions.euler_walk`, `toggles_and_pairs`) | each transition once, from state 0 back to it; the sizing's subset holds every single-input toggle from every state and its seeded multi-input pairs both ways | exact | 992 of five inputs; the subset's 224 | an unbalanced set, a transition that does not change the state, one out of reach: errors; another seed gives another walk | test_bench.py::test_euler_walk_takes_each_pair_once_and_refuses_an_unbalanced_set, test_bench.py::test_the_ranking_subset_of_five_inputs, test_bench.py::test_sequence_of_n_inputs_takes_every_ordered_pair_once |
-| The slice's model (`views/verilog/af_cmp42_1.v`) | X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN, the paper's Fig. 8(a) outputs, over all 32 states | exact | the model | a model with CARRY's data swapped fails the identity and Fig. 8(a) | test_circuit.py::test_model_is_the_compressor, test_circuit.py::test_a_wrong_model_is_refused |
+| The slice's model (`views/verilog/af_cmp42_1.v`) | X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN, the paper's Fig. 8(a) outputs, over all 32 states | exact | the model | a damaged copy with CARRY's data swapped fails the identity and Fig. 8(a) | test_circuit.py::test_model_is_the_compressor, test_circuit.py::test_a_wrong_model_is_refused |
 | The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells | exact | the three references | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell |
 | The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
 | A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
