@@ -1,5 +1,6 @@
 """The paper's bench (every ordered pair of input states): our schematic passes, a broken netlist fails, bad input is refused,
-and the bench reproduces the reference figures for the kit's xor2_1 (TOOLCHAIN.md)."""
+and the bench reproduces the reference figures for the kit's xor2_1 ("Toolchain facts
+for SKY130 cell work on these machines", "ngspice")."""
 import re
 from pathlib import Path
 
@@ -61,7 +62,8 @@ def test_broken_feedback_fails_swing_at_00(kit, tmp_path):
 
 
 def test_kit_xor2_1_reference(kit, tmp_path):
-    # TOOLCHAIN.md: kit xor2_1 extracted, tt, this bench with buf_1 drive and load
+    # "Toolchain facts for SKY130 cell work on these machines", "ngspice": kit xor2_1
+    # extracted, tt, this bench with buf_1 drive and load
     # (extracted the same way): 154.5 ps worst delay, 6.05 uW cell supply
     from afslice.bench.kitcells import extract_kit_cell
     from afslice.views.logic import kit_model

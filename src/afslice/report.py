@@ -2,7 +2,8 @@
 
 Both sides are Magic-extracted with the same recipe (parasitic C), driven and loaded by
 kit buf_1 cells that are themselves extracted from the kit GDS: the kit's SPICE netlists
-carry no wiring, so comparing against them would flatter the kit (TOOLCHAIN.md).
+carry no wiring, so comparing against them would flatter the kit ("Toolchain facts for
+SKY130 cell work on these machines", "ngspice").
 """
 import re
 from pathlib import Path

@@ -290,7 +290,8 @@ def synth(work, cores=None):
     home = flow_home()
     flow = Path(work).resolve() / "flow"
     shutil.rmtree(flow, ignore_errors=True)
-    # yosys-abc hangs where TERM is unset and TMPDIR is long (TOOLCHAIN.md)
+    # yosys-abc hangs where TERM is unset and TMPDIR is long ("Toolchain facts for SKY130
+    # cell work on these machines", "OpenROAD flow with the project's cells")
     env = {"TMPDIR": "/tmp", "TERM": os.environ.get("TERM") or "xterm"}
     tools.run(["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
                f"WORK_HOME={flow}", f"NUM_CORES={cores or min(3, tools.cores())}", "synth"],

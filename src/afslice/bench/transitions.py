@@ -13,7 +13,8 @@ crosses again) has settled only at its last crossing.
 A long walk (five inputs: 992 transitions) runs in chunks of at most CHUNK transitions, one
 ngspice run each, every chunk starting from the DC point of its first state: one transient
 of about 2 us stops near 480 ns with "Timestep too small", runs of 40 transitions do not,
-and give the same figures where one run works (TOOLCHAIN.md, "Five-input benches").
+and give the same figures where one run works ("Toolchain facts for SKY130 cell work on
+these machines", "Five-input benches and synthesis references").
 
 A state must be long enough for the slowest netlist at the corner: every output is sampled
 twice, SETTLE before the state's end and at its end; an output that moved more than the

@@ -42,11 +42,11 @@ ROUTE_C = 1.0e-15
 # synthesis of the slice (reference A) at tt: ratio at most. They leave room for layout:
 # the drawn slice is to keep <= 0.75x and <= 0.85x.
 TARGETS = {"worst delay": 0.65, "energy": 0.75}
-TARGETS_DRAWN = {"worst delay": 0.75, "energy": 0.85}
 
 # Seconds per input state at each corner: long enough for every benched netlist (two kit
-# fa_1 in a chain need about 1.8 ns from an input to SUM at ss, TOOLCHAIN.md); the bench
-# reports a state too short for a netlist (BenchResult.unsettled) instead of passing it.
+# fa_1 in a chain need about 1.8 ns from an input to SUM at ss: "Toolchain facts for
+# SKY130 cell work on these machines", "Five-input benches and synthesis references"); the
+# bench reports a state too short for a netlist (BenchResult.unsettled) instead of passing.
 STATE_TIME = {"tt": 2e-9, "ss": 4e-9, "ff": 2e-9, "sf": 2e-9, "fs": 2e-9}
 
 # The sizing's ranking subset: every single-input toggle from every state of the other

@@ -20,8 +20,9 @@ with a datasheet (`docs/CELL.md`) and its sign-off and comparison beside the kit
                   # compares its STA with ngspice on its extraction (reports/cmp16_e2e.md)
     make test     # the test suite (what .ci/run calls)
 
-Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of `../shared/TOOLCHAIN.md`
-(Magic, netgen, KLayout, ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus, OpenSTA).
+Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of the shared toolchain
+notes, "Toolchain facts for SKY130 cell work on these machines" (Magic, netgen, KLayout,
+ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus, OpenSTA).
 Without the kit the tests that need it report `nokit`.
 
 Python: gdsfactory **9.51.0** on CPython 3.12 (pyenv's 3.12.1). gdsfactory 9.46 and later
