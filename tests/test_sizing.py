@@ -284,7 +284,7 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
     sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
     sz.schematic = so.paths(CELL)["schematic"]
     sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
-    sz.walk, sz.state_time = None, {}
+    sz.walk, sz.state_time, sz.mod = None, {}, cells.get(CELL)
 
     def bench(duts, *a, **k):
         # runs go in parallel: find each copy's case by its XNF width (0.42 + 5 nm * case)
