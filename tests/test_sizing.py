@@ -292,9 +292,11 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
     monkeypatch.setattr(sizing, "run_benches", bench)
     pts = [sizing.Point(dict(_widths(), XNF=0.42 + 0.005 * i)) for i in range(len(results))]
     sz._bench(pts, [corner], "t")
-    for pt, ok in zip(pts, want):
+    for pt, ok, r in zip(pts, want, results):
         got = pt.ok_tt if corner == "tt" else pt.corners[corner][0]
         assert got == ok, pt.widths["XNF"]
+        # each point keeps its worst delay at each corner (the report's ranking-walk figure)
+        assert pt.delays[corner] == r.worst_delay
 
 
 def test_a_point_failing_one_corner_is_not_ranked():

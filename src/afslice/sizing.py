@@ -221,6 +221,7 @@ class Point(Energy):
     input_power: float = None         # W, drawn from the drivers at tt
     ok_tt: bool = False
     corners: dict = field(default_factory=dict)   # corner -> (ok, swing margin V)
+    delays: dict = field(default_factory=dict)    # corner -> worst delay s on the ranking walk
     checked: bool = False             # benched at every corner besides tt
     source: str = "grid"
 
@@ -326,13 +327,14 @@ class Sizer:
                     got.setdefault((corner, i), []).append(r)
                 self.n_runs += 1
                 self.say(f"  {tag} {corner}: run {done}/{len(jobs)}, {len(idx)} points")
-        return {key: tb.merge(rs) if len(rs) > 1 else rs[0] for key, rs in got.items()}
+        return {key: tb.merge(rs) for key, rs in got.items()}
 
     def _bench(self, points, corners, tag):
         """Bench POINTS at each of CORNERS on the ranking walk and record each one's verdict
         (and at tt its figures)."""
         for (corner, i), r in self.runs(points, corners, tag).items():
             pt, ok = points[i], r.passes(self.limit)
+            pt.delays[corner] = r.worst_delay
             if corner == "tt":
                 pt.ok_tt = ok
                 pt.delay, pt.power, pt.input_power = r.worst_delay, r.power, r.input_power
@@ -359,11 +361,12 @@ class Sizer:
         for p in todo:
             p.checked = True
 
+    wave = None    # points a corner check takes at a time (None: at least one per core)
+
     def ranked(self, key, n):
         """The N best points by KEY that hold at every corner, checking corners lazily in
-        rank order (a rejected point is never ranked), self.wave points a check (default
-        at least one per core)."""
-        wave = getattr(self, "wave", None)
+        rank order (a rejected point is never ranked), `wave` points a check."""
+        wave = self.wave
         out = []
         pool = sorted((p for p in self.seen.values() if p.ok_tt), key=key)
         i = 0
@@ -683,9 +686,7 @@ def size_circuit(cell, work=None, progress=print):
     # the schematic's point is kept when it is as good as the best within the estimate's TIE
     chosen = stated if stated.valid and stated.pdp_total <= best[0].pdp_total * (1 + TIE) else best[0]
     full = sz.runs([chosen], ["tt", "ss"], "full", walk=tb.sequence(len(sz.ins)))
-    subset_ss = sz.runs([chosen], ["ss"], "subset")[("ss", 0)]
-    confirmed = [Confirmed(c, full[(c, 0)], chosen.delay if c == "tt" else subset_ss.worst_delay)
-                 for c in ("tt", "ss")]
+    confirmed = [Confirmed(c, full[(c, 0)], chosen.delays[c]) for c in ("tt", "ss")]
     bad = [c.corner for c in confirmed if not c.result.passes(sz.limit)]
     if bad:
         raise ToolError(f"{cell}: the chosen point fails the whole bench at {', '.join(bad)}")

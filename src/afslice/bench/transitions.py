@@ -438,7 +438,7 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
             # delay of 0 or less) owes that input nothing: the arc is left out. Each output
             # needs its last crossing measured and after at least one input's crossing.
             late = [p for p in arcs if keys[p] in meas and meas[keys[p]] > 0]
-            if len(late) and all(keys[p] in meas for p in arcs):
+            if late and all(keys[p] in meas for p in arcs):
                 tr.delays.update({(p, o): meas[keys[p]] for p in late})
             else:
                 tr.missing += [(p, o) for p in arcs]
@@ -499,7 +499,7 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
             runs = list(ex.map(one, range(len(parts)), parts))
     else:
         runs = [one(i, seq) for i, seq in enumerate(parts)]
-    return [runs[0][k] if len(runs) == 1 else merge([r[k] for r in runs]) for k in range(len(duts))]
+    return [merge([r[k] for r in runs]) for k in range(len(duts))]
 
 
 def run_bench(netlist, cell, corner, rundir, outputs, inputs=("A", "B"), buf=None, **kw):
