@@ -57,3 +57,18 @@ def test_a_missing_row_fails():
     cut = text.replace("| af_mux2i_1 | the inverting mux |\n", "")
     assert cut != text
     assert mission.problems(mission.ITEMS, cut) == ["af_mux2i_1: not built, not listed"]
+
+
+def test_a_block_places_a_cell_by_instance_not_by_mention():
+    """cmp16 instantiates af_xnx2_1; flow/cmp42's RTL names af_cmp42_1 only in a comment."""
+    assert mission.in_block("af_xnx2_1") and mission.in_block("af_mux2_1")
+    assert "af_cmp42_1" in (mission.ROOT / "flow/cmp42/cmp42.v").read_text()
+    assert not mission.in_block("af_cmp42_1")
+
+
+def test_the_fault_probe_reads_the_damage_module(monkeypatch):
+    from afslice.qa import damage
+    item = next(i for i in mission.ITEMS if i.name == "Broken cout-to-cin abutment fault")
+    assert not item.built()
+    monkeypatch.setattr(damage, "break_cout_cin", lambda *a: None, raising=False)
+    assert item.built()

@@ -3,10 +3,12 @@
 holds the two together), so the list cannot keep an item that is done or miss one that
 is not.
 """
+import re
 from dataclasses import dataclass
 from typing import Callable
 
 from . import ROOT, VIEWS, cells
+from .qa import damage
 
 UNMET = ROOT / "UNMET.md"
 SECTION = "## The mission not built yet"
@@ -31,8 +33,10 @@ def in_liberty(cell):
 
 
 def in_block(cell):
-    """A block's RTL places the cell."""
-    return any(cell in p.read_text() for p in (ROOT / "flow").glob("*/*.v"))
+    """A block's RTL places the cell: an instance of it, attributes before it allowed (a
+    mention in a comment is none)."""
+    inst = re.compile(rf"^\s*(\(\*.*?\*\)\s*)?{re.escape(cell)}\s+[\w\\$]+\s*\(", re.M)
+    return any(inst.search(p.read_text()) for p in (ROOT / "flow").glob("*/*.v"))
 
 
 def all_kit_corners():
@@ -78,7 +82,7 @@ ITEMS = (
          "beyond tt, ss and ff", all_kit_corners),
     Item("Broken cout-to-cin abutment fault", "a damaged slice pair whose COUT no longer reaches "
          "the next slice's CIN, caught by the sign-off (qa/damage.py)",
-         lambda: (ROOT / "src" / "afslice" / "qa" / "damage.py").read_text().count("def break_cout_cin") == 1),
+         lambda: hasattr(damage, "break_cout_cin")),
 )
 
 
