@@ -10,7 +10,7 @@ The hand schematic (views/spice/af_cmp42_1.spice) is two XOR-XNOR stages of the 
 Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), with the polarity plan of
 docs/af_cmp42_1.md. STAGES names each stage after the drawn cell it is cut from and maps
 that cell's nets onto the slice's: the sizing estimates each slice net's wiring from those
-cells' extractions (wiring()).
+cells' extractions (sizing.stage_wiring).
 """
 from ..bench.transitions import toggles_and_pairs
 
@@ -33,9 +33,10 @@ STAGES = {
 }
 
 # A net that joins two or more stages (or cells, in the references) also carries a route
-# between them: about 12 um of met1 across the double-height slice, at the 0.08 fF/um of a
-# minimum-width met1 wire over field (area and fringe, Magic's sky130A extraction). The
-# references' nets between kit cells carry the same, so the comparison is like for like.
+# between them: about 12 um of met1 across the double-height slice, at the 0.085 fF/um of a
+# minimum-width (0.14 um) met1 wire over field (25.78 aF/um2 of area, 40.57 aF/um of each
+# edge in the kit's Magic tech file). The references' nets between kit cells carry the
+# same, so the comparison is like for like.
 ROUTE_C = 1.0e-15
 
 # The specification's targets, the schematic with estimated parasitics against the flow's
