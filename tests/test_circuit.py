@@ -190,3 +190,40 @@ def test_report_and_figures_from_planted_results(tmp_path):
     assert a["energy"] == pytest.approx(100e-15) and a["input_energy"] == pytest.approx(20e-15)
     assert a["worst"]["SUM"] == {"from": "00000", "to": "11111", "input": "X1", "delay": 1000e-12}
     assert fig["ss"]["slice"]["state_time"] == 4e-9 and len(fig["ss"]["slice"]["chunks"]) == 2
+
+
+@pytest.mark.parametrize("fault, why", [(None, None), ("unsettled", "state too short"),
+                                        ("wrong", "wrong logic"), ("swing", "swing")])
+@pytest.mark.parametrize("bad_key", ["slice", "B"])
+def test_every_netlist_must_hold_the_bench(monkeypatch, tmp_path, fault, why, bad_key):
+    """The comparison stops, naming the netlist, the corner and the cause, when one netlist
+    of four fails one term of the bench's verdict (a state too short, wrong logic, swing),
+    the others passing; with none failing it returns every result."""
+    from types import SimpleNamespace as NS
+    limit = so.swing_margin_mv(CELL) / 1000
+    monkeypatch.setattr(circuit, "netlist", lambda cell, work: (tmp_path / "s.spice", 50))
+    monkeypatch.setattr(circuit.references, "references", lambda work: {
+        k: NS(spice=tmp_path / f"{k}.spice", cell=f"top_{k}", area=1.0, cells={}) for k in "ABC"})
+    monkeypatch.setattr(circuit.kitcells, "extract_kit_cell", lambda *a: tmp_path / "buf.spice")
+
+    def bench(duts, corner, rundir, *a, **k):
+        key = Path(rundir).name
+        r = _fake((500e-12, 400e-12, 300e-12), 30e-6, 6e-6, 2e-9)
+        r.states = [tb.State(1e-9, {}, {"SUM": 0.0}, {"SUM": 0}, 1.8, {"SUM": 0.0})]
+        if key == bad_key and corner == "ss":
+            s = r.states[0]
+            if fault == "unsettled":
+                s.early["SUM"] = limit + 1e-3
+            elif fault == "wrong":
+                s.volts["SUM"] = s.early["SUM"] = 1.8
+            elif fault == "swing":
+                s.volts["SUM"] = s.early["SUM"] = limit + 1e-3
+        return [r]
+    monkeypatch.setattr(circuit.tb, "run_benches", bench)
+    if fault is None:
+        c = circuit.run(CELL, tmp_path, progress=lambda s: None)
+        assert len(c.results) == 8
+        return
+    with pytest.raises(ToolError, match=rf"fails the bench at ss \({why}\)") as e:
+        circuit.run(CELL, tmp_path, progress=lambda s: None)
+    assert (f"{bad_key}.spice" if bad_key != "slice" else "s.spice") in str(e.value)
