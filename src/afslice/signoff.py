@@ -107,8 +107,9 @@ _CORNER = re.compile(r"(\w+)\s+(-?\d+(?:\.\d+)?)\s*C\s+(\d+(?:\.\d+)?)\s*V")
 
 def datasheet_corners(cell):
     """The corners the cell's datasheet lists as signed off (a circuit's: as benched), in
-    its order: the sign-off simulates exactly these. Each one's temperature and supply must be the bench's own
-    (ngspice.CORNERS), so the datasheet cannot promise a corner the check did not run."""
+    its order: the sign-off simulates exactly these. Each one's temperature and supply must
+    be the bench's own (ngspice.CORNERS), so the datasheet cannot promise a corner the check
+    did not run."""
     # a circuit not drawn yet (cells.CIRCUITS) is benched at its corners, not signed off
     row = "Corners signed off" if cell in cells.CELLS else "Corners benched"
     ds, text = _datasheet_row(cell, row, "tt 25 C 1.80 V, ...")
