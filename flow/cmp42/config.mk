@@ -6,5 +6,6 @@ AF_CMP42_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = cmp42
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(AF_CMP42_DIR)/cmp42.v
+# the top and the model whose function it is (flattened by synthesis)
+export VERILOG_FILES = $(AF_CMP42_DIR)/cmp42.v $(abspath $(AF_CMP42_DIR)/../../views/verilog/af_cmp42_1.v)
 export SDC_FILE      = $(AF_CMP42_DIR)/constraint.sdc
