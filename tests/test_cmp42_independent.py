@@ -15,7 +15,10 @@ re-simulates what it can afford of that and checks the rest against the report's
     0), each netlist's own supply and its drivers' supply less that of drivers driving
     nothing, first edge to the end; the energy per transition at both corners as the sum of
     the chunks' energies over the sum of their transitions;
-  * the md's figures are the JSON's, as printed.
+  * the md's figures are the JSON's, as printed;
+  * the sizing report's chosen point (the schematic the report benches) on the sizing's
+    ranking walk, rebuilt from the seed and count the sizing report states: its worst
+    delay at tt and ss and its energies at tt.
 
 Nothing is shared with afslice.bench.transitions or afslice.circuit: the walk (Fleury's
 rule, smallest next state first) and its cut into chunks, the outputs' functions, the deck
@@ -108,10 +111,12 @@ def fmt(state):
 # ---------------------------------------------------------------- the walk
 
 
-def fleury(n):
-    """Every ordered pair of the 2^n states once, from 0 back to 0: at each state the
-    smallest next state whose edge does not leave an unused edge out of reach."""
-    succ = {s: sorted(set(range(2 ** n)) - {s}) for s in range(2 ** n)}
+def fleury(n, edges=None):
+    """A walk from 0 back to 0 over EDGES (default every ordered pair of the 2^n states),
+    each once: at each state the smallest next state whose edge does not leave an unused
+    edge out of reach."""
+    succ = {s: sorted(b for a, b in edges if a == s) if edges is not None
+            else sorted(set(range(2 ** n)) - {s}) for s in range(2 ** n)}
 
     def all_reachable(frm):
         seen, stack = {frm}, [frm]
@@ -232,7 +237,7 @@ def delay_deck(corner, key, states, nets, buf):
     return "\n".join(L) + "\n", stop
 
 
-def energy_deck(corner, states, nets, buf):
+def energy_deck(corner, states, nets, buf, inputs=False):
     """Every netlist of NETS on the walk STATES, each with its own drivers (supply
     vdrv_KEY), netlist supply (vown_KEY) and loads (vload_KEY); one more set of drivers
     (vref) on the same sources drives nothing."""
@@ -249,6 +254,7 @@ def energy_deck(corner, states, nets, buf):
         L += [f"vown_{k} nown_{k} 0 {vdd}", f"vdrv_{k} ndrv_{k} 0 {vdd}", f"vload_{k} nload_{k} 0 {vdd}"]
         L += dut_copy(k, nets[key], srcs, {"own": f"nown_{k}", "drv": f"ndrv_{k}", "load": f"nload_{k}"}, buf)
         save += [f"i(vown_{k})", f"i(vdrv_{k})"] + [f"v(out_{k}_{o.lower()})" for o in OUTPUTS]
+        save += [f"v(in_{k}_{p.lower()})" for p in INPUTS] if inputs else []
     stop = T * len(states)
     L += [".save " + " ".join(save), f".tran {STEP * 1e12:g}p {stop * 1e9:g}n", ".end"]
     return "\n".join(L) + "\n", stop
@@ -843,3 +849,111 @@ def test_an_arc_from_an_input_the_output_ignores_is_refused():
     assert arc_error(dict(arc, input="X2"), "COUT") is None
     assert arc_error(dict(arc, input="CIN"), "COUT") == "COUT does not depend on CIN"
     assert depends("COUT") == {"X1", "X2", "X3"} and depends("SUM") == set(INPUTS)
+
+
+# ---------------------------------------------------------------- the sizing's chosen point
+
+SIZING = ROOT / "reports" / f"{CELL}_sizing.md"
+
+
+def ranking_walk(text):
+    """The sizing's ranking walk as its report states it: every single-input toggle from
+    every state, and the stated number of seeded pairs of states that differ in two or more
+    inputs (drawn in turn, a state each, by Python's random with the stated seed; a pair
+    met before either way drawn again), each pair both ways; Fleury's walk over them."""
+    m = re.search(r"\((\d+) pairs of states, seed (\d+), each way\)", text)
+    assert m, f"{SIZING}: no pairs and seed stated"
+    import random
+    pairs, rng = [], random.Random(int(m.group(2)))
+    while len(pairs) < int(m.group(1)):
+        a, b = rng.randrange(32), rng.randrange(32)
+        if bin(a ^ b).count("1") >= 2 and (a, b) not in pairs and (b, a) not in pairs:
+            pairs.append((a, b))
+    edges = {(s, s ^ (1 << k)) for s in range(32) for k in range(5)}
+    edges |= set(pairs) | {(b, a) for a, b in pairs}
+    return fleury(5, edges)
+
+
+def walk_figures(w, states, corner, tag="slice"):
+    """(worst delay s, own J, drivers J) of one netlist TAG over STATES: every transition's
+    arcs, each switching input the output depends on to the output's last crossing in the
+    state (an input crossing after it is no arc); energies first edge to end; and
+    [(state, output)] on the wrong side of VDD/2 at the end of a state."""
+    _, vdd, T = CORNERS[corner]
+    t, k = w["time"], tag.lower()
+    worst, wrong = 0.0, []
+    for j in range(len(states)):
+        for o, want in function(fmt(states[j])).items():
+            v = w[f"v(out_{k}_{o.lower()})"]
+            if (float(np.interp((j + 1) * T - 20e-12, t, v)) > vdd / 2) != bool(want):
+                wrong.append((j, o))
+            if j == 0 or function(fmt(states[j - 1]))[o] == want:
+                continue
+            last = [tc for tc, r in crossings(t, v, vdd / 2) if j * T <= tc <= (j + 1) * T]
+            for i, p in enumerate(INPUTS):
+                a, b = fmt(states[j - 1])[i], fmt(states[j])[i]
+                if a == b or p not in depends(o):
+                    continue
+                tin = [tc for tc, r in crossings(t, w[f"v(in_{k}_{p.lower()})"], vdd / 2)
+                       if tc >= j * T and r == (b == "1")]
+                if last and tin and last[-1] > tin[0]:
+                    worst = max(worst, last[-1] - tin[0])
+    e, _ = energies(w, states, {tag: None}, corner)
+    return (worst, *e[tag], wrong)
+
+
+def sizing_figures(text):
+    """From the sizing report: the chosen point's ranking-walk worst delay at tt and ss
+    (s) and its own and drivers' energy per transition on the walk at tt (J)."""
+    rows = dict(re.findall(r"^\| (tt|ss) \| [\d.]+ \| ([\d.]+) \|", text, re.M))
+    chosen = re.search(r"^\| chosen \|.*?\| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| [\d.]+ \| \w+ \|$",
+                       text, re.M)
+    assert chosen and set(rows) == {"tt", "ss"}, f"{SIZING}: no chosen row or no confirmation"
+    return ({c: float(v) * 1e-12 for c, v in rows.items()},
+            float(chosen.group(2)) * 1e-15, float(chosen.group(3)) * 1e-15)
+
+
+def test_the_sizings_chosen_point_on_its_ranking_walk(cmp42_nets, tmp_path):
+    """The sizing report's figures of its chosen point (the schematic the comparison
+    benches) on its ranking walk, re-simulated here: the walk cut as the bench cuts it,
+    each run from the DC point of its first state; the worst delay at tt and at ss within
+    TOL_DELAY, the energies per transition at tt (own, drivers) within TOL_ENERGY, every
+    output right at the end of every state."""
+    text = SIZING.read_text()
+    walk = ranking_walk(text)
+    assert len(walk) - 1 == 224
+    delays, own, drv = sizing_figures(text)
+    nets, buf = cmp42_nets
+    one = {"slice": nets["slice"]}
+    runs = cut(walk)
+    with ThreadPoolExecutor(JOBS) as ex:
+        futs = {(c, n): ex.submit(run_deck, *energy_deck(c, r, one, buf, inputs=True),
+                                  tmp_path / f"{c}_{n}", "walk")
+                for c in CORNERS for n, r in enumerate(runs)}
+        got = {key: walk_figures(f.result(), runs[key[1]], key[0]) for key, f in futs.items()}
+    assert not [w for g in got.values() for w in g[3]]
+    for c in CORNERS:
+        worst = max(got[(c, n)][0] for n in range(len(runs)))
+        assert agree(delays[c], worst, TOL_DELAY), (c, delays[c], worst)
+    trans = [len(r) - 1 for r in runs]
+    e_own = sum(got[("tt", n)][1] for n in range(len(runs))) / sum(trans)
+    e_drv = sum(got[("tt", n)][2] for n in range(len(runs))) / sum(trans)
+    assert agree(own, e_own, TOL_ENERGY), (own, e_own)
+    assert agree(drv, e_drv, TOL_ENERGY), (drv, e_drv)
+
+
+def test_sizing_figures_parser_fails_a_changed_report():
+    """The figures read are the report's: one printed figure changed by 2 % or doubled is
+    no longer within the tolerances of the figure read from the committed report."""
+    text = SIZING.read_text()
+    delays, own, drv = sizing_figures(text)
+    for change in (1.02, 0.98, 2.0):
+        d = f"{delays['tt'] * 1e12:.1f}"
+        bent = text.replace(f"| tt | 2 | {d} |", f"| tt | 2 | {float(d) * change:.1f} |")
+        assert bent != text
+        assert not agree(sizing_figures(bent)[0]["tt"], delays["tt"], TOL_DELAY)
+        e = f"{own * 1e15:.2f}"
+        bent = re.sub(rf"^(\| chosen \|.*?\| ){re.escape(e)} \|", lambda m: f"{m.group(1)}{float(e) * change:.2f} |",
+                      text, flags=re.M)
+        assert bent != text
+        assert not agree(sizing_figures(bent)[1], own, TOL_ENERGY)

@@ -102,6 +102,7 @@ default_max_transition of the same corner (1.5 ns).
 | The slice's model (`views/verilog/af_cmp42_1.v`) | X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN, the paper's Fig. 8(a) outputs, over all 32 states | exact | the model | a damaged copy with CARRY's data swapped fails the identity and Fig. 8(a) | test_circuit.py::test_model_is_the_compressor, test_circuit.py::test_a_wrong_model_is_refused |
 | The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells | exact | the three references | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell |
 | The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
+| The slice's comparison and sizing against a deck of their own (`tests/test_cmp42_independent.py`) | reports/af_cmp42_1.json and .md re-simulated apart from the bench: each output's worst arc of each netlist at tt and ss (and its reverse), the first run's energies at tt, energy per transition as the chunks' sum, the md as the JSON; the sizing report's chosen point on its ranking walk (worst delay at tt and ss, energies at tt) | delays 0.5 %, energies 1 %, sums 1e-9, printed figures half their last digit | each figure at 0.98 of its tolerance, either way; the committed reports (within 0.01 %) | each at 1.02 of its tolerance either way, doubled or halved; an arc with its states swapped, from an input that does not switch or one the output ignores; a faster arc given for the worst; a chunk halved, the energy from the smallest chunk, a chunk dropped; one md figure edited; the sizing report's delay or energy 2 % off or doubled: each alone | test_cmp42_independent.py::test_worst_arcs, test_cmp42_independent.py::test_first_run_energy, test_cmp42_independent.py::test_energy_is_the_chunks_sum, test_cmp42_independent.py::test_md_is_the_json, test_cmp42_independent.py::test_gates_at_their_limits, test_cmp42_independent.py::test_delay_gate_alone, test_cmp42_independent.py::test_swapped_edge_and_wrong_input_fail, test_cmp42_independent.py::test_energy_gate_alone, test_cmp42_independent.py::test_energy_sum_fails, test_cmp42_independent.py::test_md_faults_alone, test_cmp42_independent.py::test_an_arc_from_an_input_the_output_ignores_is_refused, test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk, test_cmp42_independent.py::test_sizing_figures_parser_fails_a_changed_report |
 | The comparison's netlists hold the bench (`circuit.run`) | every netlist of the slice's comparison (the slice and its three references) at tt and ss holds the bench's verdict: settled in its state, right at every state, full swing | each term, each netlist | all four passing | one netlist of four (the slice, or reference B) failing one term at ss, the others passing: a one-line error naming its netlist, the corner and the cause | test_circuit.py::test_every_netlist_must_hold_the_bench |
 | A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
 | The mission not built yet (`mission.problems`) | UNMET.md's table lists exactly the mission's items not built | exact | the table as it is | one item built and still listed; one not built and missing (each in turn); a row of no item; a cell registered as drawn | test_mission.py::test_unmet_lists_exactly_what_is_not_built, test_mission.py::test_no_registered_cell_is_listed, test_mission.py::test_one_item_wrong_each_way, test_mission.py::test_a_cell_registered_as_drawn_must_leave_the_table, test_mission.py::test_a_missing_row_fails |
