@@ -59,10 +59,21 @@ def test_a_missing_row_fails():
     assert mission.problems(mission.ITEMS, cut) == ["af_mux2i_1: not built, not listed"]
 
 
-def test_a_block_places_a_cell_by_instance_not_by_mention():
-    """cmp16 instantiates af_xnx2_1; flow/cmp42's RTL names af_cmp42_1 only in a comment."""
+def test_a_block_places_a_cell_by_instance_not_by_mention(tmp_path, monkeypatch):
+    """The routed block (cmp16) instantiates af_xnx2_1 and af_mux2_1, with an attribute
+    before each; af_cmp42_1 is instantiated only by flow/cmp42, the slice's synthesis-only
+    reference, which is no routed block. A comment naming a cell is no instance; a planted
+    block RTL with one instance places that cell alone."""
+    from afslice import block
     assert mission.in_block("af_xnx2_1") and mission.in_block("af_mux2_1")
-    assert "af_cmp42_1" in (mission.ROOT / "flow/cmp42/cmp42.v").read_text()
+    assert "af_cmp42_1 slice (" in (mission.ROOT / "flow/cmp42/cmp42.v").read_text()
+    assert not mission.in_block("af_cmp42_1")
+    (tmp_path / "blk.v").write_text("// af_cmp42_1 is not here\nmodule blk;\n"
+                                    "  (* keep *) af_cmp42_1 u0 (.X1(a));\nendmodule\n")
+    monkeypatch.setattr(block, "FLOW_DIR", tmp_path)
+    monkeypatch.setattr(block, "TOP", "blk")
+    assert mission.in_block("af_cmp42_1") and not mission.in_block("af_xnx2_1")
+    (tmp_path / "blk.v").write_text("// af_cmp42_1 u0 (.X1(a)); in a comment\nmodule blk;\nendmodule\n")
     assert not mission.in_block("af_cmp42_1")
 
 

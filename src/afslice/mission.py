@@ -33,10 +33,12 @@ def in_liberty(cell):
 
 
 def in_block(cell):
-    """A block's RTL places the cell: an instance of it, attributes before it allowed (a
-    mention in a comment is none)."""
+    """The routed block (afslice.block's flow) places the cell: its RTL has an instance of
+    it, attributes before it allowed. A mention in a comment is none, and a synthesis-only
+    design (flow/cmp42, reference A of the slice's comparison) is no routed block."""
+    from .block import FLOW_DIR, TOP
     inst = re.compile(rf"^\s*(\(\*.*?\*\)\s*)?{re.escape(cell)}\s+[\w\\$]+\s*\(", re.M)
-    return any(inst.search(p.read_text()) for p in (ROOT / "flow").glob("*/*.v"))
+    return bool(inst.search((FLOW_DIR / f"{TOP}.v").read_text()))
 
 
 def all_kit_corners():
