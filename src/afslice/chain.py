@@ -1,0 +1,414 @@
+"""The abutment chain of a cell that declares ABUT = (OUT, IN) in its module: OUT reaches the
+cell's right edge and IN its left edge at the same height, so two copies abutted in a row
+join the first's OUT to the second's IN with no routing (af_cmp42_1's COUT and CIN).
+
+The check builds that pair and signs it off as one circuit:
+
+- the layout: two copies, the second at x = the cell's width (prBoundary), flattened; each
+  copy's labels renamed PIN_0 / PIN_1, the first's OUT and the second's IN left unlabelled
+  (the joined net is internal), the power and body labels kept on the first copy only;
+- LVS (netgen) of its Magic extraction against a pair schematic written here as text: two
+  instances of the hand schematic's subcircuit, OUT of the first on IN of the second (built
+  from the hand schematic, never from the layout), and the pair's devices at exactly the
+  hand schematic's sizes, twice;
+- a simulation of its extraction with parasitic C over every input state (a Gray-code walk)
+  against the pair's Verilog function: two instances of the cell's model, OUT of the first
+  on IN of the second, simulated in Icarus (views/logic.py).
+
+Power labels: Magic joins unconnected shapes that carry one label into one net by name
+(two copies of a cell placed apart, each rail labelled VGND, extract as one VGND net and
+`extract unique` leaves VGND and VPWR joined). The pair's rails would then match whether or
+not they meet across the abutment. So only the first copy's rails carry labels: the
+second's rails are named only through the metal that joins them to the first's, and a rail
+that does not meet its neighbour leaves the second copy's devices on an unnamed net, which
+LVS does not match. The first copy's own separate rails of one name (a double-height cell's
+two VGND rails) are joined by name as in the cell's own LVS: in a row the power grid joins
+them, not the cell.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .layout import cell_box, load_cell
+from .tech import layers as L
+from .tools import ToolError, write_atomic
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+SUFFIX = "_pair"
+# A node cut off every DC path by a broken abutment (a floating input gate, a copy whose
+# rails do not meet) leaves ngspice's operating point singular: 1 Tohm from every node to
+# ground gives it one, at 0 V. Against 2 ns states its RC (0.1 fF: 100 us) and its current
+# (1.8 pA at 1.8 V, far below the devices' leakage) change nothing else; the intact pair
+# runs with it too.
+RSHUNT = ".option rshunt=1e12"
+
+
+def abut_pins(abut, inputs, outputs, where):
+    """(OUT, IN) of ABUT, checked against the cell's model: OUT an output, IN an input."""
+    if not (isinstance(abut, tuple) and len(abut) == 2):
+        raise ToolError(f"{where}: ABUT must be (output pin, input pin), not {abut!r}")
+    out, inp = abut
+    if out not in outputs:
+        raise ToolError(f"{where}: ABUT's {out} is not an output of the model ({', '.join(outputs)})")
+    if inp not in inputs:
+        raise ToolError(f"{where}: ABUT's {inp} is not an input of the model ({', '.join(inputs)})")
+    return out, inp
+
+
+def pair_ports(inputs, outputs, abut):
+    """The pair's (inputs, outputs): each copy's, suffixed _0 and _1, without the joined
+    OUT_0 and IN_1. Inputs in that order are the bench's bits, the first the most significant."""
+    out, inp = abut
+    ins = [f"{p}_0" for p in inputs] + [f"{p}_1" for p in inputs if p != inp]
+    outs = [f"{o}_0" for o in outputs if o != out] + [f"{o}_1" for o in outputs]
+    return ins, outs
+
+
+def _net(k, pin, abut, joined):
+    """Copy K's name for its pin PIN in the pair."""
+    if pin in SUPPLIES:
+        return pin
+    if (k, pin) in ((0, abut[0]), (1, abut[1])):
+        return joined
+    return f"{pin}_{k}"
+
+
+# ---------------------------------------------------------------- layout
+
+def _relabel(ly, c, k, abut):
+    """Copy K's labels as the pair names them (module docstring): PIN_K, the joined pins
+    and the second copy's supplies deleted. Every text of every layer is renamed: a label
+    left with its own name would join the two copies' nets by name."""
+    for li in ly.layer_indexes():
+        doomed = []
+        for s in c.shapes(li).each():
+            if not s.is_text():
+                continue
+            name = s.text_string
+            if name in SUPPLIES:
+                if k:
+                    doomed.append(s)
+            elif (k, name) in ((0, abut[0]), (1, abut[1])):
+                doomed.append(s)
+            else:
+                s.text = db.Text(f"{name}_{k}", s.text.trans)
+        for s in doomed:
+            c.shapes(li).erase(s)
+
+
+def pair_layout(gds, cell, out, abut, gap=0.0):
+    """Write OUT: the flat pair CELL_pair of CELL from GDS, the second copy at x = the
+    cell's width + GAP um, labels as the module docstring says. Returns OUT."""
+    ly, c = load_cell(gds, cell)
+    w = cell_box(ly, c).width()
+    if cell_box(ly, c).left != 0:
+        raise ToolError(f"{gds}: {cell}'s placement box does not start at x = 0")
+    top = ly.create_cell(cell + SUFFIX)
+    for k in (0, 1):
+        ck = ly.create_cell(f"{cell}_copy{k}")
+        ck.copy_tree(c)
+        ck.flatten(-1, True)
+        _relabel(ly, ck, k, abut)
+        x = k * (w + round(gap / ly.dbu))
+        top.insert(db.CellInstArray(ck.cell_index(), db.Trans(db.Vector(x, 0))))
+    top.flatten(-1, True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def edge_stub(gds, cell, pin, side):
+    """The met1 of PIN's net that reaches the cell's SIDE ("left"/"right") edge: a Region
+    (dbu) of the net's met1 within 5 nm of that edge, in the cell's coordinates, and the
+    layout's dbu. PIN's net is followed from its label through li1, mcon and met1. A one-line
+    error if PIN has no label on li1 or met1, or its met1 does not reach the edge."""
+    ly, c = load_cell(gds, cell)
+    box = cell_box(ly, c)
+
+    def reg(*layers):
+        r = db.Region()
+        for lay in layers:
+            li = ly.find_layer(*lay)
+            if li is not None:
+                r += db.Region(c.begin_shapes_rec(li))
+        return r.merged()
+    li1, mcon, met1 = reg(L.LI1, L.LI1_PIN), reg(L.MCON), reg(L.MET1, L.MET1_PIN)
+    seeds = {"li1": db.Region(), "met1": db.Region()}
+    for lay, key in ((L.LI1_LABEL, "li1"), (L.MET1_LABEL, "met1"), (L.LI1_PIN, "li1"),
+                     (L.MET1_PIN, "met1")):
+        li = ly.find_layer(*lay)
+        if li is None:
+            continue
+        for it in c.begin_shapes_rec(li):
+            s = it.shape()
+            if s.is_text() and s.text_string == pin:
+                p = it.trans() * s.text.trans.disp
+                seeds[key].insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+    if seeds["li1"].is_empty() and seeds["met1"].is_empty():
+        raise ToolError(f"{gds}: {cell} has no li1 or met1 label {pin}")
+    net_li, net_m1 = li1.interacting(seeds["li1"]), met1.interacting(seeds["met1"])
+    while True:
+        cuts = mcon.interacting(net_li) + mcon.interacting(net_m1)
+        li_, m1_ = li1.interacting(cuts) + net_li, met1.interacting(cuts) + net_m1
+        if li_.merged().area() == net_li.merged().area() and m1_.merged().area() == net_m1.merged().area():
+            break
+        net_li, net_m1 = li_.merged(), m1_.merged()
+    x = box.right if side == "right" else box.left
+    step = round(0.005 / ly.dbu)
+    strip = db.Box(x - step, box.bottom, x, box.top) if side == "right" else \
+        db.Box(x, box.bottom, x + step, box.top)
+    at_edge = net_m1 & db.Region(strip)
+    if at_edge.is_empty() or at_edge.bbox().right != strip.right or at_edge.bbox().left != strip.left:
+        raise ToolError(f"{gds}: {cell}'s {pin} has no met1 reaching its {side} edge")
+    return at_edge, ly.dbu
+
+
+def cut_joint(pair_gds, cell, gds, abut, out, width=0.005):
+    """Write OUT: the pair PAIR_GDS (CELL_pair of CELL from GDS) with the second copy's IN
+    stub cut away over its first WIDTH um from the boundary: a gap of WIDTH in the metal
+    that joins the copies, the rest as it was."""
+    stub, dbu = edge_stub(gds, cell, abut[1], "left")
+    ly, top = load_cell(pair_gds, cell + SUFFIX)
+    ly0, c0 = load_cell(gds, cell)
+    w = cell_box(ly0, c0).width()
+    strip = stub.bbox()
+    gap = db.Region(db.Box(0, strip.bottom, round(width / dbu), strip.top)) & stub.sized(0)
+    gap.move(w, 0)
+    for lay in (L.MET1, L.MET1_PIN):
+        li = ly.find_layer(*lay)
+        if li is None:
+            continue
+        before = db.Region(top.shapes(li))
+        after = (before - gap).merged()
+        kept = list(after.each())
+        top.shapes(li).clear()
+        for p in kept:
+            top.shapes(li).insert(p)
+    top.write(str(out))
+    return out
+
+
+# ---------------------------------------------------------------- schematic
+
+def pair_schematic(schematic, cell, abut, ports, out):
+    """Write OUT: .subckt CELL_pair of two instances of the hand schematic's CELL (read
+    from SCHEMATIC by netgen first), OUT of the first on IN of the second. PORTS: the
+    pair's (inputs, outputs). Returns OUT."""
+    from .bench.transitions import subckt_pins
+    pins = subckt_pins(schematic, cell)
+    missing = [p for p in abut if p not in pins]
+    if missing:
+        raise ToolError(f"{schematic}: .subckt {cell} has no pin {missing[0]}")
+    joined = f"{abut[0]}_0"
+    supplies = [p for p in pins if p in SUPPLIES]
+    lines = [f"* {cell}{SUFFIX}: two {cell} abutted, {abut[0]} of the first on {abut[1]} of "
+             f"the second (net {joined}); written from {Path(schematic).name}'s pin list",
+             f".subckt {cell}{SUFFIX} {' '.join([*ports[0], *ports[1], *supplies])}"]
+    for k in (0, 1):
+        lines.append(f"X{k} {' '.join(_net(k, p, abut, joined) for p in pins)} {cell}")
+    lines += [f".ends {cell}{SUFFIX}", ""]
+    write_atomic(out, "\n".join(lines))
+    return Path(out)
+
+
+def pair_lvs(layout, schematic, cell, abut, ports, rundir):
+    """netgen's verdict on the extracted pair LAYOUT against the pair schematic, and the
+    pair's devices against twice the hand schematic's, exactly: a list of problems, empty
+    when they match."""
+    from collections import Counter
+    from .tools import netgen
+    rundir = Path(rundir)
+    sch = pair_schematic(schematic, cell, abut, ports, rundir / f"{cell}{SUFFIX}.spice")
+    r = netgen.lvs(layout, cell + SUFFIX, sch, cell + SUFFIX, rundir / "lvs",
+                   schematic_libs=(schematic,))
+    lay = netgen.device_sizes(layout, cell + SUFFIX)
+    want = Counter({k: 2 * v for k, v in netgen.device_sizes(schematic, cell).items()})
+    sizes = []
+    for side, a, b in (("pair schematic", want, lay), ("pair layout", lay, want)):
+        extra = sorted((a - b).elements())
+        if extra:
+            model, w, l = extra[0]
+            sizes.append(f"{side} {model} W={w:g} L={l:g} not in the other"
+                         + (f" (and {len(extra) - 1} more)" if len(extra) > 1 else ""))
+    return r.problems + sizes
+
+
+# ---------------------------------------------------------------- function
+
+def pair_verilog(verilog, cell, inputs, outputs, abut, out):
+    """Write OUT: module CELL_pair, two instances of CELL's model (VERILOG), OUT of the
+    first on IN of the second; its ports the pair's (pair_ports). Returns OUT."""
+    ins, outs = pair_ports(inputs, outputs, abut)
+    joined = f"{abut[0]}_0"
+    ports = [f"    input  {p}" for p in ins] + [f"    output {p}" for p in outs]
+    lines = [f"// {cell}{SUFFIX}: two {cell} abutted, {abut[0]} of the first on {abut[1]} of "
+             "the second", "`timescale 1ns / 1ps", f"module {cell}{SUFFIX} (",
+             ",\n".join(ports), ");", f"    wire {joined};"]
+    for k in (0, 1):
+        conn = ", ".join(f".{p}({_net(k, p, abut, joined)})" for p in (*inputs, *outputs))
+        lines.append(f"    {cell} s{k} ({conn});")
+    lines += ["endmodule", ""]
+    write_atomic(out, "\n".join(lines))
+    return Path(out)
+
+
+def pair_model(verilog, cell, model, abut, rundir):
+    """The pair's Model (views/logic.py): pair_verilog simulated in Icarus with CELL's model
+    over all its input states."""
+    from .views.logic import read_model
+    rundir = Path(rundir)
+    v = pair_verilog(verilog, cell, model.inputs, model.outputs, abut, rundir / f"{cell}{SUFFIX}.v")
+    return read_model(v, cell + SUFFIX, rundir / "icarus", extra=(verilog,))
+
+
+def gray_walk(n):
+    """The reflected binary Gray code over N inputs: every one of the 2^N states once, each
+    step moving one input. Every state is reached, held a full state time and compared
+    settled, which is what a function is checked on (the cell's own bench takes every
+    ordered pair of states, its delays and glitches); one walk of 2^N - 1 steps is the
+    fewest transitions that visit them all."""
+    return tuple(i ^ (i >> 1) for i in range(2 ** n))
+
+
+# ---------------------------------------------------------------- verdict
+
+@dataclass
+class SimVerdict:
+    states: int
+    outputs: int
+    wrong: list          # (state bits, output) on the wrong side of VDD/2 or not sampled
+    far: list            # (state bits, output) further than the limit from its rail
+    moving: list         # (state bits, output) still moving over the state's last quarter
+    missing: int         # delays ngspice could not measure
+    margin: float        # V, the worst distance from a rail
+    limit: float         # V
+    worst_delay: float   # s or None
+    core_seconds: float
+
+    @property
+    def ok(self):
+        return not (self.wrong or self.far or self.moving or self.missing) and self.states > 0
+
+    def figure(self):
+        worst = "none" if self.worst_delay is None else f"{self.worst_delay * 1e12:.1f} ps"
+        first = (self.wrong or self.far or self.moving or [None])[0]
+        where = "" if first is None else \
+            f"; first {first[1]} at {''.join(str(b) for b in first[0])}"
+        return (f"{self.states} states x {self.outputs} outputs: {len(self.wrong)} wrong, "
+                f"{len(self.far)} past the swing margin, {len(self.moving)} unsettled, "
+                f"{self.missing} delays missing{where}; swing margin "
+                f"{self.margin * 1000:.1f} mV (limit {self.limit * 1000:.0f}), worst delay "
+                f"{worst}, {self.core_seconds:.0f} core-s")
+
+
+def judge(r, limit, n_states):
+    """The pair's verdict on the bench result R, per output per state: each of N_STATES
+    walk states sampled on the side of VDD/2 the model expects, within LIMIT volts of its
+    rail either way and settled (BenchResult's own terms, counted)."""
+    wrong, far, moving = {}, {}, {}          # ordered sets: a chunk's first state repeats
+    for s in r.states:
+        bits = tuple(s.inputs.values())
+        for o, e in s.expect.items():
+            v = s.volts.get(o)
+            if v is None or (v > s.vdd / 2) != bool(e):
+                wrong[bits, o] = 1
+            elif abs((s.vdd if e else 0.0) - v) > limit:
+                far[bits, o] = 1
+            if v is not None and o in s.early and abs(s.early[o] - v) > limit + 1e-9:
+                moving[bits, o] = 1
+    seen = {tuple(s.inputs.values()) for s in r.states}
+    if len(seen) != n_states:
+        raise ToolError(f"{r.cell}: the bench sampled {len(seen)} distinct states, not {n_states}")
+    outs = len(r.states[0].expect)
+    return SimVerdict(len(seen), outs, list(wrong), list(far), list(moving), len(r.missing),
+                      r.swing_margin, limit, r.worst_delay, r.core_seconds)
+
+
+# ---------------------------------------------------------------- the check
+
+@dataclass
+class Target:
+    """What the chain check needs of a cell: its name, GDS, hand schematic, Verilog model
+    (file and Model), ABUT pins, the datasheet's swing margin (V) and its tt state time."""
+    cell: str
+    gds: Path
+    schematic: Path
+    verilog: Path
+    model: object
+    abut: tuple
+    limit: float
+    state_time: float
+    build: Path
+
+    @property
+    def ports(self):
+        return pair_ports(self.model.inputs, self.model.outputs, self.abut)
+
+
+def target(cell, gds):
+    """The chain Target of a registered cell with ABUT, from its module and views, or None
+    for a cell without ABUT."""
+    from . import cells, signoff as so
+    from .bench.transitions import STATE_TIME
+    mod = cells.circuit(cell)
+    if not hasattr(mod, "ABUT"):
+        return None
+    p = so.paths(cell)
+    m = so.model(cell)
+    abut = abut_pins(mod.ABUT, m.inputs, m.outputs, f"{cell}.ABUT")
+    st = getattr(mod, "STATE_TIME", {}).get("tt", STATE_TIME)
+    return Target(cell, Path(gds), p["schematic"], p["verilog"], m, abut,
+                  so.swing_margin_mv(cell) / 1000, st, p["build"] / "chain")
+
+
+def run_lvs(t, pair_gds, rundir):
+    """Extract the pair (LVS form) and compare: (ok, figure)."""
+    from .tools import magic
+    rundir = Path(rundir)
+    ext = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "ext")
+    problems = pair_lvs(ext, t.schematic, t.cell, t.abut, t.ports, rundir)
+    return (not problems, "match: two copies, " + f"{t.abut[0]}_0 on {t.abut[1]}_1"
+            if not problems else "; ".join(problems)[:200])
+
+
+def run_sim(t, pair_gds, rundir, pair_mod=None, workers=1, progress=None):
+    """Extract the pair with parasitic C and bench it at tt over the Gray walk of its
+    inputs against the pair's model: (SimVerdict, BenchResult)."""
+    from .bench.transitions import run_bench
+    from .tools import magic
+    rundir = Path(rundir)
+    pair_mod = pair_mod or pair_model(t.verilog, t.cell, t.model, t.abut, rundir / "model")
+    pex = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "pex", parasitics=True)
+    deck = rundir / "pex" / f"{t.cell}{SUFFIX}.rshunt.spice"
+    deck.write_text(RSHUNT + "\n" + pex.read_text())
+    walk = gray_walk(len(pair_mod.inputs))
+    r = run_bench(deck, t.cell + SUFFIX, "tt", rundir / "bench", pair_mod.functions(),
+                  inputs=pair_mod.inputs, walk=walk, state_time=t.state_time,
+                  workers=workers, progress=progress)
+    return judge(r, t.limit, len(walk)), r
+
+
+def signoff_parts(cell, gds, check):
+    """The abut step's chain parts for CELL (none without ABUT): `abut.chain.lvs` and
+    `abut.chain.sim`, each a callable returning [CHECK(name, ok, figure)]. The pair's layout
+    and model are made here, in the calling thread (KLayout and Icarus); the parts run the
+    tools."""
+    t = target(cell, gds)
+    if t is None:
+        return []
+    pair = pair_layout(gds, cell, t.build / f"{cell}{SUFFIX}.gds", t.abut)
+    pm = pair_model(t.verilog, cell, t.model, t.abut, t.build / "model")
+
+    def lvs():
+        ok, fig = run_lvs(t, pair, t.build / "lvs")
+        return [check("abut.chain.lvs", ok, fig)]
+
+    def sim():
+        from .tools import cores
+        v, _ = run_sim(t, pair, t.build / "sim", pm, workers=max(1, cores() // 2))
+        return [check("abut.chain.sim", v.ok, v.figure())]
+    return [lvs, sim]
