@@ -22,8 +22,8 @@ sign-off, views and blocks take the drawn cells (CELLS) only.
 """
 from . import af_cmp42_1, af_mux2_1, af_xnx2_1
 
-CELLS = {m.NAME: m for m in (af_xnx2_1, af_mux2_1)}
-CIRCUITS = {m.NAME: m for m in (af_cmp42_1,)}
+CELLS = {m.NAME: m for m in (af_xnx2_1, af_mux2_1, af_cmp42_1)}
+CIRCUITS = {}
 
 
 def get(name):

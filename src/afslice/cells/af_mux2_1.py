@@ -66,6 +66,12 @@ WIDTHS = {"XPS": 0.42, "XNS": 0.42, "XPA0": 0.68, "XNA0": 0.42, "XPA1": 0.53, "X
 # GO's pad than li.3; NO: the kit's nsdm step at the cell's edge (nsd.5a).
 WIDTH_MAX = {"XPS": 0.47, "XNS": 0.42, "XPA0": 0.73, "XNA0": 0.42, "XPA1": 0.73,
              "XNA1": 0.42, "XPM": 0.63, "XNM": 0.575, "XPO": 0.825, "XNO": 0.575}
+# Drawn without its output inverter (build(output=False), as the compressor slice's SUM and
+# CARRY muxes, whose output is the inner inverter): PM's strip R1 is then the cell's edge
+# strip and may take two licons, so PM reaches the p row's full finger (0.825); NM stays
+# under the kit's nsdm step at the edge (nsd.5a).
+WIDTH_MAX_BARE = {**{k: v for k, v in WIDTH_MAX.items() if k not in ("XPO", "XNO")},
+                  "XPM": 0.825}
 
 # The output inverter gives the cell its drive: the widest the plan holds (PO 0.825, one
 # finger; NO 0.575 at the cell's edge), next to the kit mux2_1's 1.0 / 0.65. The sweep
@@ -105,16 +111,17 @@ ARM_UP = d("poly_field_to_diff")        # a poly arm above/below a diffusion (po
 LIC = d("licon_size")
 
 
-def misfit(w):
+def misfit(w, output=True):
     """Why this drawing cannot hold the widths W (um per device), or None if it can: each
-    from the kit's minimum channel width up to its WIDTH_MAX."""
-    return width_misfit(w, WIDTH_MAX)
+    from the kit's minimum channel width up to its WIDTH_MAX (WIDTH_MAX_BARE without the
+    output inverter)."""
+    return width_misfit(w, WIDTH_MAX if output else WIDTH_MAX_BARE)
 
 
 def _rows(w):
     """Heights (um) of the arms and pads between the rows, for widths W: bottom up, each
     rule the one that sets it."""
-    n_top = ND0 + max(w["XNA0"], w["XNS"], w["XNA1"])      # the select and TG n rows' top
+    n_top = ND0 + max(w["XNA0"], w.get("XNS", 0), w["XNA1"])   # the select and TG n rows' top
     p_bot = PD1 - max(w["XPA0"], w["XPA1"])                 # the TG p rows' bottom
     y = {}
     # SN's left pad (GA's lower half): licon.14 above the n diffusion; its arm runs through it
@@ -132,13 +139,18 @@ def _rows(w):
     y["snr"] = (snr, r(snr + LIC))
     y["sn_arm_r"] = (r(snr - PAD_Y + H), r(snr - PAD_Y + H + GL))
     assert y["s_arm_hi"][1] + ARM_UP <= p_bot + 1e-9, "TG p devices too wide for GA's S arm"
-    assert y["s_pad"][1] + d("polylicon_to_diff") <= PD1 - w["XPS"] + 1e-9
+    assert y["s_pad"][1] + d("polylicon_to_diff") <= PD1 - w.get("XPS", 0) + 1e-9
     return y
 
 
-def _geometry(w=None):
-    """x of every strip, gate and pad (um), the cell width, the widths and the arm heights."""
-    w = checked(NAME, w, WIDTHS, misfit)
+def _geometry(w=None, output=True):
+    """x of every strip, gate and pad (um), the cell width, the widths and the arm heights;
+    without the output inverter (OUTPUT False) the cell ends at R1, the inverter's source."""
+    if output:
+        w = checked(NAME, w, WIDTHS, misfit)
+    else:
+        bare = {k: v for k, v in WIDTHS.items() if k not in ("XPO", "XNO")}
+        w = checked(NAME, w, bare, lambda w: misfit(w, output=False))
     x = {"A0": 0.0}
     x["GA"] = x["A0"] + SD_GATE
     x["M0"] = x["GA"] + SD_GATE
@@ -159,26 +171,29 @@ def _geometry(w=None):
     x["GM"] = x["MN"] + SD_GATE
     # R1 is shared with the output devices, wider than PM/NM: their diffusion reaches
     # poly.7 back from GO and must stay poly.4 from GM's poly
-    x["GO"] = max(x["GM"] + 2 * SD_GATE, x["GM"] + GL + ARM_UP + d("diff_ext_poly"))
-    x["R1"] = (x["GM"] + x["GO"]) / 2
-    # GO's pad stands in its column: li.3 from X's stripe (and poly.2 from GM, 0.46 off)
-    x["X"] = x["GO"] + max(SD_GATE, STAND)
-    assert x["GO"] - x["GM"] >= POLY_PAD - 1e-9
+    if output:
+        x["GO"] = max(x["GM"] + 2 * SD_GATE, x["GM"] + GL + ARM_UP + d("diff_ext_poly"))
+        x["R1"] = (x["GM"] + x["GO"]) / 2
+        # GO's pad stands in its column: li.3 from X's stripe (and poly.2 from GM, 0.46 off)
+        x["X"] = x["GO"] + max(SD_GATE, STAND)
+        assert x["GO"] - x["GM"] >= POLY_PAD - 1e-9
+    else:
+        x["R1"] = x["GM"] + SD_GATE
     # cell edges: diffusion half of difftap.3 from the boundary
-    left, right = x["A0"] - BREAK / 2, x["X"] + BREAK / 2
+    left, right = x["A0"] - BREAK / 2, x["X" if output else "R1"] + BREAK / 2
     width, shift = fit_sites(left, right)
     return {k: r(v + shift) for k, v in x.items()}, width, w, _rows(w)
 
 
-def build(w=None, select=True):
+def build(w=None, select=True, output=True):
     """The cell at widths W (default WIDTHS). SELECT=False draws it without its select
     inverter, as the compressor slice uses it (S and SN both inputs): the select chain's
     devices and strips are left out, GS's poly only joins the two S arms, a li1 stripe
     joins the two SN pads, and SN gets a pin. Named af_mux2_1_core, it exists to show the
     select inverter comes away whole (tests/test_drawing.py)."""
-    x, W, w, y = _geometry(w)
-    sides = {k: v for k, v in SIDES.items() if select or k != "GS"}
-    dr = Drawing(NAME if select else f"{NAME}_core")
+    x, W, w, y = _geometry(w, output)
+    sides = {k: v for k, v in SIDES.items() if (select or k != "GS") and (output or k != "GO")}
+    dr = Drawing(NAME + ("" if select else "_core") + ("" if output else "_bare"))
     g = dr.rect
 
     # --- diffusion: one rectangle per device, strip to strip, licon.5c beyond the strips'
@@ -205,7 +220,7 @@ def build(w=None, select=True):
         gate(dr, x["GS"])
     else:                                                       # the two S arms joined
         gate(dr, x["GS"], y["s_arm_lo"][0], y["s_arm_hi"][1])
-    for k in ("GM", "GO"):
+    for k in ("GM", "GO") if output else ("GM",):
         gate(dr, x[k])
     gate(dr, x["GA"], N_LO, y["sn_arm_l"][1])                  # NA0, SN
     gate(dr, x["GA"], y["s_arm_hi"][0], P_HI)                  # PA0, S
@@ -224,7 +239,8 @@ def build(w=None, select=True):
     g(L.POLY, x["R0"], y["s_pad"][0] - PAD_Y + H, x["GS"], y["s_pad"][1] + PAD_Y - H)  # pad to GS
     pad(dr, x["SNR"], *y["snr"])
     pad(dr, x["GMP"], *BAND)
-    pad(dr, x["GO"], *BAND)
+    if output:
+        pad(dr, x["GO"], *BAND)
     for k, yy in (("SNL", y["snl"]), ("R0", y["s_pad"]), ("SNR", y["snr"])):
         npc_round(dr, x[k], *yy)
 
@@ -233,7 +249,7 @@ def build(w=None, select=True):
         for k in (a, b):
             nw = max(w[GATES[o][1]] for o, s in sides.items() if k in s)
             pw = max(w[GATES[o][0]] for o, s in sides.items() if k in s)
-            if k == "R1":           # the narrow device's licon (see the diffusion above)
+            if k == "R1" and output:    # the narrow device's licon (see the diffusion above)
                 nw, pw = w["XNM"], w["XPM"]
             nl, pl = n_licons(nw), p_licons(pw)
             strip(dr, x[k], "n", nl, rail=k in RAILS, reach=None if k in RAILS else pl[0][0] - LI_ENC)
@@ -248,8 +264,9 @@ def build(w=None, select=True):
         g(L.LI1, x["SN"] - H, y["snl"][0], x["SN"] + H, y["snr"][1] + LI_ENC)
     vpad(dr, x["R0"], *y["s_pad"])
     vpad(dr, x["GMP"], *BAND)
-    vpad(dr, x["GO"], *BAND)
-    g(L.LI1, x["MN"], BAND[0], x["GO"], BAND[1])
+    if output:
+        vpad(dr, x["GO"], *BAND)
+        g(L.LI1, x["MN"], BAND[0], x["GO"], BAND[1])
 
     # --- met1: M0, M1 and GM's pad on one lane at a kit met1 track
     from ..qa.tracks import track_ys
@@ -263,7 +280,8 @@ def build(w=None, select=True):
     dr.pin("A0", L.LI1, x["A0"], BAND_Y)
     dr.pin("A1", L.LI1, x["A1"], BAND_Y)
     dr.pin("S", L.LI1, x["R0"], r(sum(y["s_pad"]) / 2))
-    dr.pin("X", L.LI1, x["X"], BAND_Y)
+    # without the output inverter the inner inverter's output MN is the cell's output
+    dr.pin("X", L.LI1, x["X" if output else "MN"], BAND_Y)
     if not select:
         dr.pin("SN", L.LI1, x["SN"], r(sum(y["snr"]) / 2))
     return dr
