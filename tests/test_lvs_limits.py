@@ -299,6 +299,10 @@ XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.2E-1 l=.15 m=2
 .subckt other A Y
 XO Y A VGND VNB sky130_fd_pr__nfet_01v8 w=9 l=9
 .ends
+""",    "pins named as devices are (X1 on the .subckt line)": """.subckt c X1 Y VGND VPWR VNB VPB
+XN Y X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+XP Y X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=2
+.ends
 """,
 }
 

@@ -102,7 +102,9 @@ def device_sizes(spice, cell):
     if not spice.is_file():
         raise ToolError(f"{spice}: netlist not found")
     text = re.sub(r"\n\+", " ", spice.read_text())
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    # the body starts on the line after the .subckt line: its pins (X1 of af_cmp42_1) are
+    # no devices
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise ToolError(f"{spice}: no .subckt {cell}")
     sizes = Counter()
