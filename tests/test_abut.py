@@ -15,8 +15,11 @@ from afslice.tools import kit_view
 
 @pytest.mark.parametrize("cell", list(cells.CELLS))
 def test_clean_beside_every_kit_cell(drawn, cell):
-    (c,) = so.check_abut(cell, drawn(cell))
-    assert c.ok, c.figure
+    # a cell with ABUT has its abutment pair's checks in the step too (tests/test_chain.py)
+    c, *pair = so.check_abut(cell, drawn(cell))
+    assert c.name == "abut.kit" and c.ok, c.figure
+    assert [p.name for p in pair] == (["abut.chain.lvs", "abut.chain.sim"]
+                                      if hasattr(cells.get(cell), "ABUT") else [])
 
 
 def test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells(drawn, tmp_path):

@@ -58,9 +58,11 @@ def abut_pins(abut, inputs, outputs, where):
 
 def pair_ports(inputs, outputs, abut):
     """The pair's (inputs, outputs): each copy's, suffixed _0 and _1, without the joined
-    OUT_0 and IN_1. Inputs in that order are the bench's bits, the first the most significant."""
+    OUT_0 and IN_1. In that order the inputs are the bench's bits, the first the most
+    significant: the second copy's come first, so that the Gray walk moves the first
+    copy's inputs, and with them the joined net, from its first steps."""
     out, inp = abut
-    ins = [f"{p}_0" for p in inputs] + [f"{p}_1" for p in inputs if p != inp]
+    ins = [f"{p}_1" for p in inputs if p != inp] + [f"{p}_0" for p in inputs]
     outs = [f"{o}_0" for o in outputs if o != out] + [f"{o}_1" for o in outputs]
     return ins, outs
 
@@ -116,19 +118,16 @@ def pair_layout(gds, cell, out, abut, gap=0.0):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False       # the same pair, the same bytes (run_sim's cache)
     opt.select_cell(top.cell_index())
     ly.write(str(out), opt)
     return out
 
 
-def edge_stub(gds, cell, pin, side):
-    """The met1 of PIN's net that reaches the cell's SIDE ("left"/"right") edge: a Region
-    (dbu) of the net's met1 within 5 nm of that edge, in the cell's coordinates, and the
-    layout's dbu. PIN's net is followed from its label through li1, mcon and met1. A one-line
-    error if PIN has no label on li1 or met1, or its met1 does not reach the edge."""
-    ly, c = load_cell(gds, cell)
-    box = cell_box(ly, c)
-
+def net_met1(ly, c, pin):
+    """The met1 (merged Region, dbu) of PIN's net in cell C: followed from its label (on
+    li1 or met1, label or pin purpose) through li1, mcon and met1. A one-line error if PIN
+    has no such label."""
     def reg(*layers):
         r = db.Region()
         for lay in layers:
@@ -149,47 +148,35 @@ def edge_stub(gds, cell, pin, side):
                 p = it.trans() * s.text.trans.disp
                 seeds[key].insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
     if seeds["li1"].is_empty() and seeds["met1"].is_empty():
-        raise ToolError(f"{gds}: {cell} has no li1 or met1 label {pin}")
+        raise ToolError(f"{c.name} has no li1 or met1 label {pin}")
     net_li, net_m1 = li1.interacting(seeds["li1"]), met1.interacting(seeds["met1"])
     while True:
         cuts = mcon.interacting(net_li) + mcon.interacting(net_m1)
-        li_, m1_ = li1.interacting(cuts) + net_li, met1.interacting(cuts) + net_m1
-        if li_.merged().area() == net_li.merged().area() and m1_.merged().area() == net_m1.merged().area():
-            break
-        net_li, net_m1 = li_.merged(), m1_.merged()
+        li_ = (li1.interacting(cuts) + net_li).merged()
+        m1_ = (met1.interacting(cuts) + net_m1).merged()
+        if li_.area() == net_li.area() and m1_.area() == net_m1.area():
+            return m1_
+        net_li, net_m1 = li_, m1_
+
+
+def edge_stub(gds, cell, pin, side, depth=0.005):
+    """The met1 of PIN's net (net_met1) that reaches the cell's SIDE ("left"/"right")
+    edge: a Region (dbu) of it within DEPTH um of that edge, in the cell's coordinates, and
+    the layout's dbu. A one-line error if it does not reach the edge."""
+    ly, c = load_cell(gds, cell)
+    box = cell_box(ly, c)
+    try:
+        net = net_met1(ly, c, pin)
+    except ToolError as e:
+        raise ToolError(f"{gds}: {e}") from None
     x = box.right if side == "right" else box.left
-    step = round(0.005 / ly.dbu)
+    step = round(depth / ly.dbu)
     strip = db.Box(x - step, box.bottom, x, box.top) if side == "right" else \
         db.Box(x, box.bottom, x + step, box.top)
-    at_edge = net_m1 & db.Region(strip)
-    if at_edge.is_empty() or at_edge.bbox().right != strip.right or at_edge.bbox().left != strip.left:
+    at_edge = net & db.Region(strip)
+    if at_edge.is_empty() or at_edge.bbox().left != strip.left or at_edge.bbox().right != strip.right:
         raise ToolError(f"{gds}: {cell}'s {pin} has no met1 reaching its {side} edge")
     return at_edge, ly.dbu
-
-
-def cut_joint(pair_gds, cell, gds, abut, out, width=0.005):
-    """Write OUT: the pair PAIR_GDS (CELL_pair of CELL from GDS) with the second copy's IN
-    stub cut away over its first WIDTH um from the boundary: a gap of WIDTH in the metal
-    that joins the copies, the rest as it was."""
-    stub, dbu = edge_stub(gds, cell, abut[1], "left")
-    ly, top = load_cell(pair_gds, cell + SUFFIX)
-    ly0, c0 = load_cell(gds, cell)
-    w = cell_box(ly0, c0).width()
-    strip = stub.bbox()
-    gap = db.Region(db.Box(0, strip.bottom, round(width / dbu), strip.top)) & stub.sized(0)
-    gap.move(w, 0)
-    for lay in (L.MET1, L.MET1_PIN):
-        li = ly.find_layer(*lay)
-        if li is None:
-            continue
-        before = db.Region(top.shapes(li))
-        after = (before - gap).merged()
-        kept = list(after.each())
-        top.shapes(li).clear()
-        for p in kept:
-            top.shapes(li).insert(p)
-    top.write(str(out))
-    return out
 
 
 # ---------------------------------------------------------------- schematic
@@ -278,40 +265,46 @@ def gray_walk(n):
 
 @dataclass
 class SimVerdict:
-    states: int
+    states: int          # distinct input states sampled
+    of: int              # input states the walk holds
     outputs: int
-    wrong: list          # (state bits, output) on the wrong side of VDD/2 or not sampled
-    far: list            # (state bits, output) further than the limit from its rail
-    moving: list         # (state bits, output) still moving over the state's last quarter
+    wrong: list          # (state, output) on the wrong side of VDD/2 or not sampled; a
+                         # state named by its inputs that are high ("all inputs low")
+    far: list            # (state, output) further than the limit from its rail
+    moving: list         # (state, output) still moving over the state's last quarter
     missing: int         # delays ngspice could not measure
     margin: float        # V, the worst distance from a rail
     limit: float         # V
     worst_delay: float   # s or None
     core_seconds: float
+    runs: tuple = (1, 1)  # (runs done, runs of the walk): fewer when a failing run stopped it
 
     @property
     def ok(self):
-        return not (self.wrong or self.far or self.moving or self.missing) and self.states > 0
+        return (not (self.wrong or self.far or self.moving or self.missing)
+                and self.states == self.of > 0 and self.runs[0] == self.runs[1])
 
     def figure(self):
         worst = "none" if self.worst_delay is None else f"{self.worst_delay * 1e12:.1f} ps"
         first = (self.wrong or self.far or self.moving or [None])[0]
-        where = "" if first is None else \
-            f"; first {first[1]} at {''.join(str(b) for b in first[0])}"
-        return (f"{self.states} states x {self.outputs} outputs: {len(self.wrong)} wrong, "
-                f"{len(self.far)} past the swing margin, {len(self.moving)} unsettled, "
-                f"{self.missing} delays missing{where}; swing margin "
-                f"{self.margin * 1000:.1f} mV (limit {self.limit * 1000:.0f}), worst delay "
-                f"{worst}, {self.core_seconds:.0f} core-s")
+        where = "" if first is None else f"; first {first[1]} at {first[0]}"
+        done = "" if self.runs[0] == self.runs[1] else \
+            f" (stopped after {self.runs[0]} of {self.runs[1]} runs)"
+        return (f"{self.states} of {self.of} states x {self.outputs} outputs{done}: "
+                f"{len(self.wrong)} wrong, {len(self.far)} past the swing margin, "
+                f"{len(self.moving)} unsettled, {self.missing} delays missing{where}; swing "
+                f"margin {self.margin * 1000:.1f} mV (limit {self.limit * 1000:.0f}), worst "
+                f"delay {worst}, {self.core_seconds:.0f} core-s")
 
 
-def judge(r, limit, n_states):
-    """The pair's verdict on the bench result R, per output per state: each of N_STATES
-    walk states sampled on the side of VDD/2 the model expects, within LIMIT volts of its
-    rail either way and settled (BenchResult's own terms, counted)."""
-    wrong, far, moving = {}, {}, {}          # ordered sets: a chunk's first state repeats
+def judge(r, limit, n_states, runs=(1, 1)):
+    """The pair's verdict on the bench result R, per output per state: each of the walk's
+    N_STATES states sampled on the side of VDD/2 the model expects, within LIMIT volts of
+    its rail either way, settled (BenchResult's own terms, counted), and every delay
+    measured; RUNS (done, of the walk) says whether the walk was run to its end."""
+    wrong, far, moving = {}, {}, {}          # ordered sets: a run's first state repeats
     for s in r.states:
-        bits = tuple(s.inputs.values())
+        bits = " ".join(p for p, b in s.inputs.items() if b) or "all inputs low"
         for o, e in s.expect.items():
             v = s.volts.get(o)
             if v is None or (v > s.vdd / 2) != bool(e):
@@ -320,12 +313,11 @@ def judge(r, limit, n_states):
                 far[bits, o] = 1
             if v is not None and o in s.early and abs(s.early[o] - v) > limit + 1e-9:
                 moving[bits, o] = 1
-    seen = {tuple(s.inputs.values()) for s in r.states}
-    if len(seen) != n_states:
-        raise ToolError(f"{r.cell}: the bench sampled {len(seen)} distinct states, not {n_states}")
-    outs = len(r.states[0].expect)
-    return SimVerdict(len(seen), outs, list(wrong), list(far), list(moving), len(r.missing),
-                      r.swing_margin, limit, r.worst_delay, r.core_seconds)
+    seen = {tuple(s.inputs.items()) for s in r.states}
+    outs = len(r.states[0].expect) if r.states else 0
+    return SimVerdict(len(seen), n_states, outs, list(wrong), list(far), list(moving),
+                      len(r.missing), r.swing_margin, limit, r.worst_delay, r.core_seconds,
+                      runs)
 
 
 # ---------------------------------------------------------------- the check
@@ -375,40 +367,92 @@ def run_lvs(t, pair_gds, rundir):
             if not problems else "; ".join(problems)[:200])
 
 
+def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir, workers=1,
+               progress=None):
+    """WALK benched at tt in runs of at most CHUNK transitions (transitions.chunks), WORKERS
+    at a time, one ngspice thread each. A run whose result fails (BenchResult.passes at
+    LIMIT) fails the walk: the runs not started yet are cancelled. Returns (the runs done,
+    merged in walk order; (runs done, runs))."""
+    from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+    from .bench.transitions import chunks, merge, run_bench
+    parts = chunks(walk)
+    rundir = Path(rundir)
+
+    def one(i):
+        return run_bench(netlist, cell, "tt", rundir / f"run_{i:03d}", functions,
+                         inputs=tuple(inputs), walk=parts[i], state_time=state_time)
+    done = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        todo = {ex.submit(one, i): i for i in range(len(parts))}
+        while todo:
+            finished, _ = wait(todo, return_when=FIRST_COMPLETED)
+            failed = False
+            for f in finished:
+                i = todo.pop(f)
+                done[i] = f.result()
+                failed |= not done[i].passes(limit)
+                if progress:
+                    progress(f"run {i + 1} of {len(parts)}: {len(parts[i]) - 1} transitions, "
+                             f"{done[i].core_seconds:.0f} s, {'pass' if done[i].passes(limit) else 'FAIL'}")
+            if failed:
+                for f in todo:
+                    f.cancel()
+                todo = {f: i for f, i in todo.items() if not f.cancelled()}
+    return merge([done[i] for i in sorted(done)]), (len(done), len(parts))
+
+
+_SIMS = {}
+
+
 def run_sim(t, pair_gds, rundir, pair_mod=None, workers=1, progress=None):
     """Extract the pair with parasitic C and bench it at tt over the Gray walk of its
-    inputs against the pair's model: (SimVerdict, BenchResult)."""
-    from .bench.transitions import run_bench
+    inputs against the pair's model (bench_walk): (SimVerdict, BenchResult). The bench of
+    one pair layout, model, state time and limit runs once a process (the sign-off's abut
+    step and the tests share it)."""
+    import hashlib
     from .tools import magic
     rundir = Path(rundir)
     pair_mod = pair_mod or pair_model(t.verilog, t.cell, t.model, t.abut, rundir / "model")
-    pex = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "pex", parasitics=True)
-    deck = rundir / "pex" / f"{t.cell}{SUFFIX}.rshunt.spice"
-    deck.write_text(RSHUNT + "\n" + pex.read_text())
     walk = gray_walk(len(pair_mod.inputs))
-    r = run_bench(deck, t.cell + SUFFIX, "tt", rundir / "bench", pair_mod.functions(),
-                  inputs=pair_mod.inputs, walk=walk, state_time=t.state_time,
-                  workers=workers, progress=progress)
-    return judge(r, t.limit, len(walk)), r
+    key = (hashlib.sha256(Path(pair_gds).read_bytes()).hexdigest(), t.cell,
+           tuple(sorted(pair_mod.table.items())), pair_mod.inputs, t.state_time, t.limit)
+    if key not in _SIMS:
+        pex = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "pex", parasitics=True)
+        deck = rundir / "pex" / f"{t.cell}{SUFFIX}.rshunt.spice"
+        deck.write_text(RSHUNT + "\n" + pex.read_text())
+        _SIMS[key] = bench_walk(deck, t.cell + SUFFIX, pair_mod.functions(), pair_mod.inputs,
+                                walk, t.state_time, t.limit, rundir / "bench", workers, progress)
+    r, runs = _SIMS[key]
+    return judge(r, t.limit, len(walk), runs), r
 
 
 def signoff_parts(cell, gds, check):
     """The abut step's chain parts for CELL (none without ABUT): `abut.chain.lvs` and
-    `abut.chain.sim`, each a callable returning [CHECK(name, ok, figure)]. The pair's layout
-    and model are made here, in the calling thread (KLayout and Icarus); the parts run the
-    tools."""
-    t = target(cell, gds)
-    if t is None:
-        return []
-    pair = pair_layout(gds, cell, t.build / f"{cell}{SUFFIX}.gds", t.abut)
-    pm = pair_model(t.verilog, cell, t.model, t.abut, t.build / "model")
+    `abut.chain.sim`, each a callable returning [CHECK(name, ok, figure, error)]. The pair's
+    layout and model are made here, in the calling thread (KLayout and Icarus); the parts
+    run the tools. A pair that cannot be made is an error line for each."""
+    from .tools import cores
+    names = ("abut.chain.lvs", "abut.chain.sim")
+    try:
+        t = target(cell, gds)
+        if t is None:
+            return []
+        pair = pair_layout(gds, cell, t.build / f"{cell}{SUFFIX}.gds", t.abut)
+        pm = pair_model(t.verilog, cell, t.model, t.abut, t.build / "model")
+    except ToolError as e:
+        return [lambda n=n, e=e: [check(n, False, f"error: {e}", True)] for n in names]
 
     def lvs():
         ok, fig = run_lvs(t, pair, t.build / "lvs")
-        return [check("abut.chain.lvs", ok, fig)]
+        return [check(names[0], ok, fig)]
 
     def sim():
-        from .tools import cores
-        v, _ = run_sim(t, pair, t.build / "sim", pm, workers=max(1, cores() // 2))
-        return [check("abut.chain.sim", v.ok, v.figure())]
-    return [lvs, sim]
+        v, _ = run_sim(t, pair, t.build / "sim", pm, workers=cores())
+        return [check(names[1], v.ok, v.figure())]
+
+    def guarded(name, part):
+        try:
+            return part()
+        except ToolError as e:
+            return [check(name, False, f"error: {e}", True)]
+    return [lambda: guarded(names[0], lvs), lambda: guarded(names[1], sim)]

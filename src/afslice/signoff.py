@@ -183,7 +183,10 @@ def kit_faults(beside, alone):
 
 
 def _abut_parts(cell, gds):
-    """The cell beside every kit cell of one row, in the kit's KLayout deck (arrange.py)."""
+    """The cell beside every kit cell of one row, in the kit's KLayout deck (arrange.py);
+    for a cell whose module declares ABUT, its abutment pair too: LVS and a simulation of
+    two copies abutted (afslice.chain, `abut.chain.lvs` and `abut.chain.sim`)."""
+    from . import chain
     b = paths(cell)["build"]
     beside, alone = kit_neighbours(gds, cell, b / "arrange_kit")
 
@@ -192,7 +195,7 @@ def _abut_parts(cell, gds):
         new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
         return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
                       + _worst(new))]
-    return [one]
+    return [one] + chain.signoff_parts(cell, gds, Check)
 
 
 _KIT_ALONE = {}

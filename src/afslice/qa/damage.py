@@ -83,3 +83,40 @@ def swap_labels(src, dst, cell, a, b, label_layer):
             s = found[t][0]
             s.text = db.Text(other, s.text.trans)
     return _edit(src, dst, cell, change)
+
+
+def break_cout_cin(src, dst, cell, how, abut=None, gap=0.005):
+    """Write DST: the abutment pair of CELL from SRC (afslice.chain: two copies abutted, the
+    first's OUT meeting the second's IN, ABUT = (OUT, IN), by default the cell module's)
+    with that join broken, HOW:
+
+    "apart": the second copy one site (0.46 um) further right, as a placement off by a site:
+             neither the stub nor the rails meet;
+    "cut":   the joining metal cut by GAP um at the boundary: the second copy's IN met1 within
+             GAP of its left edge removed, the rest of the pair as abutted.
+    """
+    from afslice import cells, chain
+    from afslice.cells.row import SITE
+    from afslice.layout import cell_box
+    from afslice.tech import layers as L
+    abut = abut or cells.circuit(cell).ABUT
+    if how == "apart":
+        return chain.pair_layout(src, cell, dst, abut, gap=SITE)
+    if how != "cut":
+        raise ValueError(f"break_cout_cin: {how!r} is neither 'apart' nor 'cut'")
+    stub, dbu = chain.edge_stub(src, cell, abut[1], "left", gap)
+    chain.pair_layout(src, cell, dst, abut)
+    ly, c = load_cell(src, cell)
+    cut = stub.moved(cell_box(ly, c).width(), 0)
+
+    def change(ly, top):
+        for layer in (L.MET1, L.MET1_PIN):
+            li = ly.find_layer(*layer)
+            if li is None:
+                continue
+            after = (db.Region(top.shapes(li)) - cut).merged()
+            kept = list(after.each())
+            top.shapes(li).clear()
+            for p in kept:
+                top.shapes(li).insert(p)
+    return _edit(dst, dst, cell + chain.SUFFIX, change)
