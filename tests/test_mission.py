@@ -80,6 +80,6 @@ def test_a_block_places_a_cell_by_instance_not_by_mention(tmp_path, monkeypatch)
 def test_the_fault_probe_reads_the_damage_module(monkeypatch):
     from afslice.qa import damage
     item = next(i for i in mission.ITEMS if i.name == "Broken cout-to-cin abutment fault")
-    assert not item.built()
-    monkeypatch.setattr(damage, "break_cout_cin", lambda *a: None, raising=False)
     assert item.built()
+    monkeypatch.delattr(damage, "break_cout_cin")
+    assert not item.built()
