@@ -337,3 +337,21 @@ def test_broken_slice_join_fails_lvs_and_sim(slice_target, work, how):
     from afslice.tools import cores
     v, _ = chain.run_sim(t, bad, work / f"slice_{how}_sim", workers=cores())
     assert not v.ok and v.wrong and {o for _, o in v.wrong} & {"SUM_1", "CARRY_1"}, v.figure()
+
+
+def test_the_pair_bench_runs_without_reference_drivers(stand_in, stand_sim, work):
+    """A check of function needs no input energy: the pair's runs carry no copy 0 (a third
+    of a run's drivers); the same walk with them samples the same volts within 0.1 mV."""
+    t = stand_in[1]
+    v, r = stand_sim
+    deck = (work / "stand_sim" / "bench" / "run_000" / "bench.sp").read_text()
+    assert "vdrv_1 " in deck and "vdrv_0 " not in deck and r.input_power != r.input_power
+    from afslice.bench.transitions import run_bench
+    pex = work / "stand_sim" / "pex" / f"{XNX}{chain.SUFFIX}.rshunt.spice"
+    m = chain.pair_model(t.verilog, XNX, t.model, t.abut, work / "ref_model")
+    ref = run_bench(pex, XNX + chain.SUFFIX, "tt", work / "stand_ref", m.functions(),
+                    inputs=m.inputs, walk=chain.gray_walk(3), state_time=t.state_time)
+    assert ref.input_power == ref.input_power
+    assert [s.inputs for s in ref.states] == [s.inputs for s in r.states]
+    assert max(abs(a.volts[o] - b.volts[o]) for a, b in zip(ref.states, r.states)
+               for o in a.volts) < 1e-4

@@ -371,7 +371,8 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
                progress=None):
     """WALK benched at tt in runs of at most CHUNK transitions (transitions.chunks), WORKERS
     at a time, one ngspice thread each. A run whose result fails (BenchResult.passes at
-    LIMIT) fails the walk: the runs not started yet are cancelled. Returns (the runs done,
+    LIMIT) fails the walk: the runs not started yet are cancelled. The bench runs without its
+    reference drivers (a check of function: no input energy). Returns (the runs done,
     merged in walk order; (runs done, runs))."""
     from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
     from .bench.transitions import chunks, merge, run_bench
@@ -380,7 +381,8 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
 
     def one(i):
         return run_bench(netlist, cell, "tt", rundir / f"run_{i:03d}", functions,
-                         inputs=tuple(inputs), walk=parts[i], state_time=state_time)
+                         inputs=tuple(inputs), walk=parts[i], state_time=state_time,
+                         reference=False)
     done = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         todo = {ex.submit(one, i): i for i in range(len(parts))}

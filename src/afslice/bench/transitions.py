@@ -370,7 +370,7 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T):
 
 
 def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=None,
-               state_time=STATE_TIME):
+               state_time=STATE_TIME, reference=True):
     """Write the DUT copies into RUNDIR and return (deck text, vdd): the walk SEQ (input
     states, default every ordered pair: sequence()), STATE_TIME seconds a state.
 
@@ -397,7 +397,10 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=N
     head = [f"* {len(seq) - 1}-transition bench for {what} at {corner}"] + fet_models(corner) + [
             f'.include "{buf_inc}"',
             f".temp {temp}"]
-    body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub, seq, T)
+    # without REFERENCE (a bench of function alone) no copy 0: its drivers cost a third of
+    # a run and give only the energy drawn through the input pins
+    body = _copy_lines(0, None, None, inputs, outputs, vdd, buf_pins, buf_sub, seq, T) \
+        if reference else []
     for k, ((netlist, cell), p) in enumerate(zip(duts, pins), start=1):
         sub = f"{DUT}{k}"
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
@@ -407,9 +410,10 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=N
     return "\n".join(head + body) + "\n", vdd
 
 
-def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_time=STATE_TIME):
+def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_time=STATE_TIME,
+            reference=True):
     s = f"_{k}"
-    for key in (f"i_dut{s}", f"i_drv{s}", "i_drv_0"):
+    for key in (f"i_dut{s}", f"i_drv{s}") + (("i_drv_0",) if reference else ()):
         if key not in meas:
             raise ToolError(f"{log}: ngspice did not measure {key}")
     seq = seq or sequence(len(inputs))
@@ -444,7 +448,8 @@ def _result(meas, k, cell, corner, vdd, inputs, outputs, log, seq=None, state_ti
                 tr.missing += [(p, o) for p in arcs]
         transitions.append(tr)
     # a supply source's current flows into its + node: drawn current is negative
-    power, input_power = -meas[f"i_dut{s}"] * vdd, -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd
+    power = -meas[f"i_dut{s}"] * vdd
+    input_power = -(meas[f"i_drv{s}"] - meas["i_drv_0"]) * vdd if reference else float("nan")
     n = len(seq) - 1
     return BenchResult(cell, corner, vdd, transitions, states, power, input_power, state_time,
                        chunks=[(n, power * state_time * n, input_power * state_time * n)])
@@ -466,7 +471,7 @@ def merge(parts):
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
-                walk=None, state_time=STATE_TIME, workers=1, progress=None):
+                walk=None, state_time=STATE_TIME, workers=1, progress=None, reference=True):
     """Run the bench on every (netlist, cell) of DUTS at CORNER in RUNDIR; return one
     BenchResult each, in order. All DUTs share each ngspice run (the models load once).
 
@@ -475,19 +480,20 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     name, so the pin order of its .subckt line does not matter. WALK: the input states in
     order (default sequence(): every ordered pair once); a walk of more than CHUNK
     transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each,
-    PROGRESS (if given) told of each chunk as it finishes."""
+    PROGRESS (if given) told of each chunk as it finishes. REFERENCE=False leaves out the
+    reference drivers (build_deck): input_power is then NaN."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
     walk = tuple(walk or sequence(len(inputs)))
     parts = chunks(walk) if len(walk) - 1 > CHUNK else [walk]
 
     def one(i, seq):
         d = Path(rundir) if len(parts) == 1 else Path(rundir) / f"chunk_{i:03d}"
-        deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time)
+        deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time, reference)
         t0 = time.monotonic()
         meas = simulate(deck, d, name)
         share = (time.monotonic() - t0) / len(duts)
-        out = [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time)
-               for k, (_, c) in enumerate(duts, start=1)]
+        out = [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time,
+                       reference) for k, (_, c) in enumerate(duts, start=1)]
         for r in out:
             r.core_seconds = share
         if progress:
