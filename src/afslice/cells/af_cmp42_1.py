@@ -157,11 +157,11 @@ WIDTHS = {
 # stage's X*; the SUM mux's select inverter (XPS, XNS) is the slice's !CIN (XIP, XIN).
 PLACED = {
     "SUM mux": (_mux, dict(select=True, output=False), "XS", 0, 0, False),
-    "X1 X2 stage": (_xnx, {}, "XA", 0, 10, False),
+    "X1 X2 stage": (_xnx, dict(a_stack=False), "XA", 0, 10, False),
     "COUT mux": (_mux, dict(select=False), "XO", 0, 21, False),
     "CARRY mux": (_mux, dict(select=False, output=False), "XC", 1, 0, False),
     "XOR4 mux": (_mux, dict(select=False), "XX", 1, 10, True),
-    "X3 X4 stage": (_xnx, {}, "XB", 1, 21, False),
+    "X3 X4 stage": (_xnx, dict(x_lane=1.80), "XB", 1, 21, False),
 }
 SITES = 32
 EXTRA = {"SUM mux": {"XIP": "XPS", "XIN": "XNS"}}
@@ -317,6 +317,144 @@ def _pins(dr, P):
         dr.pin(name, L.LI1, *P[stage].at(key, y))
 
 
+# Inside wiring. Each net names its stage terminals; heights are the row's own (the upper
+# row's are mirrored about the middle rail by Y()). Met1 keeps m1.2 from everything else; a
+# cross-row net rises from a met1 landing through a via to a met2 column and lands the same
+# way in the other row (met2 runs only across, never along, the cell).
+def _m1(dr, x0, y0, x1, y1):
+    dr.rect(L.MET1, x0, y0, x1, y1)
+
+
+def _pad(dr, layer, cx, cy, hx, hy):
+    dr.rect(layer, cx - hx, cy - hy, cx + hx, cy + hy)
+
+
+def _dims():
+    from ..tech.rules import d
+    mc, v = d("mcon_size") / 2, d("via_size") / 2
+    # met1 round an mcon and a via on one spot, the long side along TALL (m1.4/m1.5, via.4a/5a)
+    long1 = max(mc + d("m1_encl_mcon_2side"), v + d("m1_encl_via_2side"))
+    short1 = max(mc + d("m1_encl_mcon"), v + d("m1_encl_via"))
+    long2, short2 = v + d("m2_encl_via_2side"), v + d("m2_encl_via")
+    return long1, short1, long2, short2
+
+
+def _via(dr, cx, cy, tall, mcon):
+    """A via (and under it an mcon if MCON) at CX, CY: met1 round both, met2 round the via,
+    both pads long across the row if TALL, else along it."""
+    from .parts import LAND_X  # noqa: F401  (same enclosure rules as the landings)
+    long1, short1, long2, short2 = _dims()
+    hx, hy = (short1, long1) if tall else (long1, short1)
+    _pad(dr, L.MET1, cx, cy, hx, hy)
+    _pad(dr, L.MET2, cx, cy, short2, long2)
+    dr.cut(L.VIA, cx, cy)
+    if mcon:
+        dr.cut(L.MCON, cx, cy)
+
+
+def _column(dr, x, y0, y1):
+    """A met2 column (m2.1 wide) from Y0 to Y1 at X."""
+    from ..tech.rules import d
+    w = d("m2_width") / 2
+    dr.rect(L.MET2, x - w, min(y0, y1), x + w, max(y0, y1))
+
+
+def _vland(dr, cx, cy):
+    """A met1 landing round one mcon, its long enclosure across the row (m1.5 up and down)."""
+    from .parts import LAND_X, LAND_Y
+    _pad(dr, L.MET1, cx, cy, LAND_Y, LAND_X)
+    dr.cut(L.MCON, cx, cy)
+
+
 def _wire(dr, P, W):
+    from .parts import H, LAND_X, land, land_stack, lane
     _power(dr, W)
+    S, A, O = P["SUM mux"], P["X1 X2 stage"], P["COUT mux"]
+    C, X, B = P["CARRY mux"], P["XOR4 mux"], P["X3 X4 stage"]
+    H2 = ROW_HEIGHT * ROWS
+
+    def Y(y):                       # an upper-row height (the row's own) in the slice
+        return round(H2 - y, 3)
+
+    def sx(p, k):                   # a stage terminal's x in the slice
+        return p.at(k, 0)[0]
+
+    s_pad = round(sum(S.y["s_pad"]) / 2, 3)          # the S pad's centre (1.605)
+    stub = s_pad                                    # CIN and COUT meet at this height
+    low, mid, hi, top = 0.53, 1.19, 1.87, 2.19     # lane heights used below (um)
+
+    # CIN: the left edge to the SUM mux's S pad (its select inverter's input)
+    lane(dr, stub, 0.0, sx(S, "R0"))
+    land(dr, sx(S, "R0"), s_pad)
+    # COUT: the COUT mux's output strip to the right edge, where the next slice's CIN starts
+    land_stack(dr, sx(O, "X"), stub)
+    lane(dr, stub, sx(O, "X"), W)
+
+    # X1: the X1 X2 stage's A lane on to the COUT mux's A0 strip
+    lane(dr, mid, sx(A, "S6"), sx(O, "A0"))
+    _vland(dr, sx(O, "A0"), mid)
+    # X12: the stage's X lane on to the COUT mux's S pad (down to it), and up a met2 column
+    # to the XOR4 mux's S pad
+    lane(dr, hi, sx(A, "S5"), sx(O, "R0"))
+    _m1(dr, sx(O, "R0") - LAND_X, s_pad, sx(O, "R0") + LAND_X, hi + H)
+    land(dr, sx(O, "R0"), s_pad)
+    x12 = sx(X, "R0")
+    _via(dr, x12, hi, tall=False, mcon=False)
+    _column(dr, x12, hi, Y(1.61))
+    _via(dr, x12, Y(1.61), tall=True, mcon=True)
+    # X12N: the stage's XN lane on to the COUT mux's SN stripe (grown down to it), and up a
+    # met2 column to the XOR4 mux's SN stripe (grown up to it)
+    lane(dr, low, sx(A, "S5"), sx(O, "SN"))
+    land(dr, sx(O, "SN"), low)
+    dr.rect(L.LI1, sx(O, "SN") - H, low - H, sx(O, "SN") + H, O.y["snl"][0])
+    x12n = sx(X, "SN")
+    _via(dr, x12n, 0.545, tall=False, mcon=False)
+    _column(dr, x12n, 0.545, Y(1.61))
+    _via(dr, x12n, Y(1.61), tall=True, mcon=True)
+    dr.rect(L.LI1, x12n - H, Y(1.61 + H), x12n + H, Y(X.y["snr"][1]))
+    # X3: the X3 X4 stage's A lane down a met2 column to the COUT mux's A1 strip
+    x3 = sx(O, "A1")
+    _via(dr, x3, Y(mid), tall=False, mcon=False)
+    _column(dr, x3, Y(mid), hi)
+    _via(dr, x3, hi, tall=False, mcon=True)
+
+    # X34, X34N: the X3 X4 stage's X and XN lanes on to the XOR4 mux's A0 and A1 strips
+    xl = 1.80                                       # the stage's X lane (PLACED)
+    lane(dr, Y(xl), sx(B, "LP"), sx(X, "A0"))
+    land(dr, sx(X, "A0"), Y(xl))
+    lane(dr, Y(low), sx(B, "LP"), sx(X, "A1"))
+    land(dr, sx(X, "A1"), Y(low))
+    # NX4: the X3 X4 stage's BN strip over the XOR4 mux to the CARRY mux's A1 strip
+    land(dr, sx(B, "S2"), Y(top))
+    lane(dr, Y(top), sx(B, "S2"), sx(C, "A1"))
+    land(dr, sx(C, "A1"), Y(top))
+    # XOR4: the XOR4 mux's output strip to the CARRY mux's SN stripe (grown down to it), and
+    # down a met2 column to the SUM mux's A1 strip
+    land(dr, sx(X, "X"), Y(low))
+    lane(dr, Y(low), sx(X, "X"), sx(C, "SN"))
+    land(dr, sx(C, "SN"), Y(low))
+    dr.rect(L.LI1, sx(C, "SN") - H, Y(C.y["snl"][0]), sx(C, "SN") + H, Y(low - H))
+    xo = sx(S, "A1")
+    _via(dr, xo, Y(0.545), tall=False, mcon=False)
+    _column(dr, xo, Y(0.545), hi)
+    _via(dr, xo, hi, tall=False, mcon=True)
+    # XNOR4: the XOR4 mux's MN strip to the CARRY mux's S pad, on to a met2 column down to
+    # the SUM mux's A0 strip
+    land(dr, sx(X, "MN"), Y(s_pad))
+    lane(dr, Y(s_pad), sx(X, "MN"), sx(C, "A0"))
+    land(dr, sx(C, "R0"), Y(s_pad))
+    xn = sx(S, "A0")
+    _via(dr, xn, Y(s_pad), tall=True, mcon=False)
+    _column(dr, xn, Y(s_pad), 2.175)
+    _via(dr, xn, 2.175, tall=False, mcon=True)
+    # CINN: the SUM mux's SN strip (its select inverter's output) up a met2 column to the
+    # CARRY mux's A0 strip
+    xc = 1.2
+    land(dr, sx(S, "SN"), low)
+    lane(dr, low, sx(S, "SN"), xc)
+    _via(dr, xc, 0.545, tall=False, mcon=False)
+    _column(dr, xc, 0.545, Y(0.545))
+    _via(dr, xc, Y(0.545), tall=False, mcon=False)
+    lane(dr, Y(low), xc, sx(C, "A0"))
+    land(dr, sx(C, "A0"), Y(low))
     _pins(dr, P)

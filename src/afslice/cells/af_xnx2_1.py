@@ -169,9 +169,14 @@ def _geometry(w=None):
     return {k: _r(v + shift) for k, v in x.items()}, width, w
 
 
-def build(w=None):
+def build(w=None, x_lane=None, a_stack=True):
+    """The cell at widths W (default WIDTHS). The compressor slice places it with two
+    changes: X_LANE, the X lane lower than its track (1.80 um) so that a met1 landing at
+    2.19 um fits over the BN strip above it, and A_STACK False, the A lane's landing on S6
+    single, so that a lane at 0.53 um can pass under it."""
     x, W, w = _geometry(w)
     lane_a, lane_x, lane_xn = lanes()
+    lane_x = lane_x if x_lane is None else x_lane
     dr = Drawing(NAME)
     g = dr.rect
 
@@ -271,7 +276,10 @@ def build(w=None):
     land(dr, x["G4"], BAND_Y)
     # doubled down S6's crossing: the landing reaches toward the 0.85 track, which the XN
     # lane's landings already clip, so no free track is lost
-    land_stack(dr, x["S6"], lane_a)
+    if a_stack:
+        land_stack(dr, x["S6"], lane_a)
+    else:
+        land(dr, x["S6"], lane_a)
     lane(dr, lane_a, x["G2"], x["S6"])
     # X: PF's pad riser to S5's p strip
     # doubled down the riser: the landing reaches toward the 1.53 and 1.19 tracks at the cell

@@ -102,7 +102,8 @@ def device_sizes(spice, cell):
     if not spice.is_file():
         raise ToolError(f"{spice}: netlist not found")
     text = re.sub(r"\n\+", " ", spice.read_text())
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    # the body starts after the header line: a port named like a device (X1) is no device
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise ToolError(f"{spice}: no .subckt {cell}")
     sizes = Counter()
