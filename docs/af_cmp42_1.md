@@ -2,8 +2,8 @@
 
 The 4:2 compressor of Amini Valashani & Mirzakuchaki, "A Novel Fast, Low-Power and
 High-Performance XOR-XNOR Cell" (2016), Sec. III.C and Fig. 8(a): two XOR-XNOR stages of
-the paper's Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), sized as one cell.
-Its circuit is sized and benched; it is not drawn yet (UNMET.md).
+the paper's Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), sized and drawn as one double-height cell (5.44 um, two of the kit's rows). Its Liberty
+view and its place in a routed block are not built yet (UNMET.md).
 
 ## Function
 
@@ -20,14 +20,15 @@ depend on CIN, nothing ripples further than one slice.
 
 ## Pins
 
-| Pin | Direction | Note |
-|---|---|---|
-| X1, X2, X3, X4 | input | X1 and X3 also feed the COUT mux's transmission gates: drive them from a real gate |
-| CIN | input | the !CIN inverter, the SUM mux's select pair |
-| SUM, CARRY | output | each driven by its mux's inner inverter |
-| COUT | output | driven by the COUT mux's output inverter |
-| VPWR, VGND | power | |
-| VPB, VNB | body | |
+| Pin | Direction | Layer | Note |
+|---|---|---|---|
+| X1, X2, X3, X4 | input | li1 | X1 and X3 also feed the COUT mux's transmission gates: drive them from a real gate |
+| CIN | input | li1 | the !CIN inverter, the SUM mux's select pair; its met1 stub reaches the left edge at 1.605 um |
+| SUM, CARRY | output | li1 | each driven by its mux's inner inverter |
+| COUT | output | li1 | driven by the COUT mux's output inverter; its met1 stub reaches the right edge at 1.605 um, where an abutted slice's CIN starts |
+| VPWR | power | met1 rail | the middle rail (2.72 um), 0.48 um wide |
+| VGND | power | met1 rails | both outer rails (0 and 5.44 um), 0.48 um wide: two ports of one pin, joined by the power grid, not inside the cell (as the kit's double-height cells) |
+| VPB, VNB | body | nwell / pwell | one nwell shared by the two rows |
 
 ## Polarity plan
 
@@ -70,13 +71,16 @@ Why:
 
 | Figure | Value |
 |---|---|
-| Transistors | 50, L = 0.15, nfet_01v8 and pfet_01v8_hvt (widths below) |
+| Size | 32 sites x 2 rows: 14.72 x 5.44 um = 80.0768 um² |
+| Site | afslice_dbl, 0.46 x 5.44 um (the size of the kit's unithddbl), declared in the library LEF |
+| Transistors | 50, L = 0.15: nfet_01v8 ANI 0.42, AN0 0.42, AN1 0.42, AN2 0.42, ANF 0.42, BNI 0.42, BN0 0.42, BN1 0.42, BN2 0.42, BNF 0.42, ONA0 0.42, ONA1 0.42, ONM 0.42, ONO 0.575, XNA0 0.42, XNA1 0.42, XNM 0.42, XNO 0.42, IN 0.42, SNA0 0.42, SNA1 0.42, SNM 0.575, CNA0 0.42, CNA1 0.42, CNM 0.575; pfet_01v8_hvt API 0.825, AP1 0.825, AP2 0.825, AP0 0.63, APF 0.42, BPI 0.825, BP1 0.825, BP2 0.825, BP0 0.63, BPF 0.42, OPA0 0.42, OPA1 0.42, OPM 0.42, OPO 0.825, XPA0 0.42, XPA1 0.42, XPM 0.63, XPO 0.63, IP 0.42, SPA0 0.42, SPA1 0.42, SPM 0.825, CPA0 0.42, CPA1 0.42, CPM 0.825 (W in um) |
 | Swing margin | 50 mV |
-| Corners benched | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
+| Corners signed off | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
 
-Swing margin: at every settled state of the bench, at every benched corner, each output
+Swing margin: at every settled state of the bench, at every signed-off corner, each output
 sits within this many millivolts of its rail, and moved no more than that over the last
-quarter of the state.
+quarter of the state. `afslice signoff af_cmp42_1` checks it on the extracted cell (with
+parasitic capacitance) over all 32 input states.
 
 ## Stages and widths
 
@@ -119,3 +123,26 @@ src/afslice/cells/af_cmp42_1.py).
 ## Sizing
 
 `afslice size af_cmp42_1` (reports/af_cmp42_1_sizing.md).
+
+## Layout
+
+One cell two rows tall: the kit's row template in the lower row and the same template
+flipped in the upper row, so VGND runs on both outer rails, VPWR is shared in the middle
+and kit cells abut above and below. The six stages are the library's own drawn stages,
+placed edge to edge with the inverters the polarity plan has no use for left out:
+
+| Row | Stages, left to right |
+|---|---|
+| upper (flipped) | CARRY mux (no output inverter) · XOR4 mux (mirrored) · XOR-XNOR X3 X4 |
+| lower | SUM mux (its select inverter is !CIN) · XOR-XNOR X1 X2 · COUT mux |
+
+The XOR4 mux sits over the X1 X2 stage that selects it and beside the X3 X4 stage that
+feeds it, and its outputs face the CARRY mux; the COUT mux sits under the X3 X4 stage that
+gives it X3 and ends at the right edge. Inside a row the stages are joined on met1 lanes;
+six nets cross between the rows (X12, X12N, X3, XOR4, XNOR4, CINN), each on one met2
+column through a via at each end, since li1 and met1 cannot pass the middle VPWR rail.
+The met2 columns are obstructions in the LEF.
+
+CIN and COUT meet by abutment: CIN's met1 stub reaches the cell's left edge and COUT's its
+right edge, both at 1.605 um, so two slices abutted in a row join the first's COUT to the
+second's CIN with no routing.
