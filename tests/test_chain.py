@@ -11,6 +11,8 @@ itself, ABUT = ("COUT", "CIN"): 9 inputs, 512 states, one intact run a session s
 with the sign-off's abut step (chain.run_sim keeps it), the faults stopping at their first
 failing run."""
 import copy
+import re
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -309,14 +311,17 @@ def slice_sim(slice_target, work):
     return chain.run_sim(t, pair, t.build / "sim", pm, workers=cores())
 
 
-def test_slice_abut_step_prints_the_chain_checks(drawn, slice_sim):
-    """`afslice signoff`'s abut step on af_cmp42_1: the kit's neighbours and the two chain
-    lines, all passing."""
-    checks = so.check_abut(SLICE, drawn(SLICE))
-    assert [c.name for c in checks] == ["abut.kit", "abut.chain.lvs", "abut.chain.sim"]
+def test_slice_chain_checks_pass(drawn, slice_sim):
+    """The abut step's chain parts on af_cmp42_1, as `afslice signoff` runs them (the step's
+    kit-neighbour part is tests/test_abut.py's): both lines pass."""
+    parts = chain.signoff_parts(SLICE, drawn(SLICE), so.Check)
+    checks = [c for part in parts for c in part()]
+    assert [c.name for c in checks] == ["abut.chain.lvs", "abut.chain.sim"]
     bad = [c.line() for c in checks if not c.ok]
     assert not bad, bad
-    assert checks[2].figure.startswith("512 of 512 states x 5 outputs: 0 wrong, ")
+    assert checks[0].figure == "match: two copies, COUT_0 on CIN_1"
+    assert checks[1].figure.startswith("512 of 512 states x 5 outputs: 0 wrong, 0 past the "
+                                       "swing margin, 0 unsettled, 0 delays missing; swing margin ")
 
 
 def test_slice_pair_one_output_wrong_in_one_state_of_512_fails(slice_target, slice_sim):
@@ -355,3 +360,74 @@ def test_the_pair_bench_runs_without_reference_drivers(stand_in, stand_sim, work
     assert [s.inputs for s in ref.states] == [s.inputs for s in r.states]
     assert max(abs(a.volts[o] - b.volts[o]) for a, b in zip(ref.states, r.states)
                for o in a.volts) < 1e-4
+
+
+def _dc_states(pex, cell, inputs, outputs, rundir):
+    """{input bits: {output: V}} of netlist PEX (.subckt CELL) held by ideal DC sources in
+    every input state, one `op` each: a deck of its own (no bench code), read here."""
+    from afslice.bench.transitions import subckt_pins
+    from afslice.tools.ngspice import fet_models
+    vdd = 1.8
+    node = {p: f"n_{p.lower()}" for p in (*inputs, *outputs)}
+    node.update(VPWR="vdd", VPB="vdd", VGND="0", VNB="0")
+    L = [f"* {cell}: every input state by .op"] + fet_models("tt") + [
+        f'.include "{pex}"', ".temp 25", f"vdd vdd 0 {vdd}"]
+    L += [f"v_{p.lower()} {node[p]} 0 0" for p in inputs]
+    L.append(f"xp {' '.join(node[p.upper()] for p in subckt_pins(pex, cell))} {cell}")
+    L += [".control"]
+    n = len(inputs)
+    for k in range(2 ** n):
+        bits = [(k >> (n - 1 - i)) & 1 for i in range(n)]
+        L += [f"alter v_{p.lower()} dc = {vdd * b}" for p, b in zip(inputs, bits)]
+        # each op's plot destroyed once printed: 512 plots kept slow ngspice down 12x
+        L += ["op", f"echo STATE {k}", "print " + " ".join(f"v({node[o]})" for o in outputs),
+              "destroy all"]
+    L += [".endc", ".end"]
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    (rundir / "dc.sp").write_text("\n".join(L) + "\n")
+    out = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=rundir, text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT).stdout
+    (rundir / "dc.log").write_text(out)
+    got, k = {}, None
+    for line in out.splitlines():
+        m = re.match(r"STATE (\d+)$", line.strip())
+        if m:
+            k = int(m.group(1))
+            got[tuple((k >> (n - 1 - i)) & 1 for i in range(n))] = {}
+            continue
+        m = re.match(r"v\((\S+)\) = ([-+0-9.eE]+)$", line.strip())
+        if m and k is not None:
+            o = next(o for o in outputs if node[o] == m.group(1))
+            got[tuple((k >> (n - 1 - i)) & 1 for i in range(n))][o] = float(m.group(2))
+    return got
+
+
+def test_slice_pair_states_against_an_independent_dc_deck(slice_target, slice_sim, work):
+    """Every output of every one of the 512 states, by an .op deck written here (ideal
+    sources, no drivers or loads): on the side of VDD/2 that the slice's truth table,
+    composed here (COUT of the first on CIN of the second), gives, within the swing margin
+    of its rail, and within 1 mV of the state's settled sample on the sign-off's run; the
+    swing margin the line reports within 1 mV of the deck's worst."""
+    t = slice_target
+    v, r = slice_sim
+    pex = t.build / "sim" / "pex" / f"{SLICE}{chain.SUFFIX}.pex.spice"
+    ins, outs = chain.pair_ports(t.model.inputs, t.model.outputs, t.abut)
+    dc = _dc_states(pex, SLICE + chain.SUFFIX, ins, outs, work / "dc")
+    assert len(dc) == 512 and all(len(x) == 5 for x in dc.values())
+    one = t.model.table
+    worst = 0.0
+    for bits, volts in dc.items():
+        s1, s0 = bits[:4], bits[4:]
+        sum0, carry0, cout0 = one[s0]
+        sum1, carry1, cout1 = one[s1 + (cout0,)]
+        want = dict(zip(outs, (sum0, carry0, sum1, carry1, cout1)))
+        for o, e in want.items():
+            assert (volts[o] > 0.9) == bool(e), (bits, o, volts[o])
+            worst = max(worst, abs(1.8 * e - volts[o]))
+    assert worst <= t.limit
+    for s in r.states:
+        bits = tuple(s.inputs[p] for p in ins)
+        for o in outs:
+            assert abs(s.volts[o] - dc[bits][o]) < 1e-3, (bits, o, s.volts[o], dc[bits][o])
+    assert abs(v.margin - worst) < 1e-3

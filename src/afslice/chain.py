@@ -42,6 +42,13 @@ SUFFIX = "_pair"
 # (1.8 pA at 1.8 V, far below the devices' leakage) change nothing else; the intact pair
 # runs with it too.
 RSHUNT = ".option rshunt=1e12"
+# The pair's transient step (ngspice's largest step too): 20 ps, not the cell bench's 5 ps.
+# On af_cmp42_1's pair, the Gray walk's 512 states at tt in ten runs, every settled and
+# early sample (6,085 figures with the delays) came out within 5 uV of the 5 ps runs' and
+# every delay within 0.7 %, in 0.4x the time (one run of 51 transitions: 19.5 s on one
+# core against 52 s); at 50 ps the samples moved by up to 0.9 mV. The check judges the
+# samples, against a 50 mV swing margin.
+TSTEP = "20p"
 
 
 def abut_pins(abut, inputs, outputs, where):
@@ -275,7 +282,6 @@ class SimVerdict:
     missing: int         # delays ngspice could not measure
     margin: float        # V, the worst distance from a rail
     limit: float         # V
-    worst_delay: float   # s or None
     core_seconds: float
     runs: tuple = (1, 1)  # (runs done, runs of the walk): fewer when a failing run stopped it
 
@@ -285,7 +291,6 @@ class SimVerdict:
                 and self.states == self.of > 0 and self.runs[0] == self.runs[1])
 
     def figure(self):
-        worst = "none" if self.worst_delay is None else f"{self.worst_delay * 1e12:.1f} ps"
         first = (self.wrong or self.far or self.moving or [None])[0]
         where = "" if first is None else f"; first {first[1]} at {first[0]}"
         done = "" if self.runs[0] == self.runs[1] else \
@@ -293,8 +298,8 @@ class SimVerdict:
         return (f"{self.states} of {self.of} states x {self.outputs} outputs{done}: "
                 f"{len(self.wrong)} wrong, {len(self.far)} past the swing margin, "
                 f"{len(self.moving)} unsettled, {self.missing} delays missing{where}; swing "
-                f"margin {self.margin * 1000:.1f} mV (limit {self.limit * 1000:.0f}), worst "
-                f"delay {worst}, {self.core_seconds:.0f} core-s")
+                f"margin {self.margin * 1000:.1f} mV (limit {self.limit * 1000:.0f}), "
+                f"{self.core_seconds:.0f} core-s")
 
 
 def judge(r, limit, n_states, runs=(1, 1)):
@@ -316,7 +321,7 @@ def judge(r, limit, n_states, runs=(1, 1)):
     seen = {tuple(s.inputs.items()) for s in r.states}
     outs = len(r.states[0].expect) if r.states else 0
     return SimVerdict(len(seen), n_states, outs, list(wrong), list(far), list(moving),
-                      len(r.missing), r.swing_margin, limit, r.worst_delay, r.core_seconds,
+                      len(r.missing), r.swing_margin, limit, r.core_seconds,
                       runs)
 
 
@@ -382,7 +387,7 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
     def one(i):
         return run_bench(netlist, cell, "tt", rundir / f"run_{i:03d}", functions,
                          inputs=tuple(inputs), walk=parts[i], state_time=state_time,
-                         reference=False)
+                         reference=False, tstep=TSTEP)
     done = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         todo = {ex.submit(one, i): i for i in range(len(parts))}

@@ -370,9 +370,10 @@ def _copy_lines(k, pins, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T):
 
 
 def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=None,
-               state_time=STATE_TIME, reference=True):
+               state_time=STATE_TIME, reference=True, tstep="5p"):
     """Write the DUT copies into RUNDIR and return (deck text, vdd): the walk SEQ (input
-    states, default every ordered pair: sequence()), STATE_TIME seconds a state.
+    states, default every ordered pair: sequence()), STATE_TIME seconds a state, the
+    transient's step (and largest step) TSTEP.
 
     DUTS: [(netlist, cell), ...], each benched as its own copy in one deck, so the models
     load once for all of them (loading is most of a small bench's time). Copy 0 is the
@@ -406,7 +407,7 @@ def build_deck(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, seq=N
         _renamed_copy(netlist, cell, rundir / f"dut{k}.spice", sub)
         head.append(f'.include "dut{k}.spice"')
         body += _copy_lines(k, p, sub, inputs, outputs, vdd, buf_pins, buf_sub, seq, T)
-    body += [f".tran 5p {T * len(seq):.6g}", ".end"]
+    body += [f".tran {tstep} {T * len(seq):.6g}", ".end"]
     return "\n".join(head + body) + "\n", vdd
 
 
@@ -471,7 +472,8 @@ def merge(parts):
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
-                walk=None, state_time=STATE_TIME, workers=1, progress=None, reference=True):
+                walk=None, state_time=STATE_TIME, workers=1, progress=None, reference=True,
+                tstep="5p"):
     """Run the bench on every (netlist, cell) of DUTS at CORNER in RUNDIR; return one
     BenchResult each, in order. All DUTs share each ngspice run (the models load once).
 
@@ -481,14 +483,15 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     order (default sequence(): every ordered pair once); a walk of more than CHUNK
     transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each,
     PROGRESS (if given) told of each chunk as it finishes. REFERENCE=False leaves out the
-    reference drivers (build_deck): input_power is then NaN."""
+    reference drivers (build_deck): input_power is then NaN. TSTEP: build_deck's."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
     walk = tuple(walk or sequence(len(inputs)))
     parts = chunks(walk) if len(walk) - 1 > CHUNK else [walk]
 
     def one(i, seq):
         d = Path(rundir) if len(parts) == 1 else Path(rundir) / f"chunk_{i:03d}"
-        deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time, reference)
+        deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time, reference,
+                               tstep)
         t0 = time.monotonic()
         meas = simulate(deck, d, name)
         share = (time.monotonic() - t0) / len(duts)
