@@ -256,7 +256,7 @@ def size_row_problems(cell, text):
     from afslice.cells.row import HEIGHT, SITE
     from afslice.sizing import schematic_devices
     mod = CELLS[cell]
-    m = re.search(r"^\| Size \| (\d+) sites x 1 row: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
+    m = re.search(r"^\| Size \| (\d+) sites x (\d+) rows?: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
                   text, re.M)
     t = re.search(r"^\| Transistors \| (\d+), L = ([0-9.]+): (.*) \|$", text, re.M)
     if not m or not t:
@@ -266,12 +266,14 @@ def size_row_problems(cell, text):
     def prop(x, p):
         return float(re.search(rf"\b{p}=([0-9.]+)", x.line).group(1))
     widths = {x.name: prop(x, "w") for x in sch}
-    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][A-Z0-9]*) ([0-9.]+)\b", t.group(3))}
+    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([A-Z][A-Z0-9]*) ([0-9.]+)\b", t.group(3))}
+    rows = getattr(mod, "ROWS", 1)
     checks = {
         "sites": int(m.group(1)) == round(mod.width() / SITE),
-        "width": abs(float(m.group(2)) - mod.width()) < 1e-9,
-        "height": abs(float(m.group(3)) - HEIGHT) < 1e-9,
-        "area": abs(float(m.group(4)) - mod.area()) < 1e-9,
+        "rows": int(m.group(2)) == rows,
+        "width": abs(float(m.group(3)) - mod.width()) < 1e-9,
+        "height": abs(float(m.group(4)) - rows * HEIGHT) < 1e-9,
+        "area": abs(float(m.group(5)) - mod.area()) < 1e-9,
         "count": int(t.group(1)) == len(sch),
         "L": all(abs(prop(x, "l") - float(t.group(2))) < 1e-9 for x in sch),
         "W": stated == widths,
@@ -295,7 +297,8 @@ def _one_step(m, sign=1):
 
 SIZE_EDITS = {        # (a regex whose group 1 is the number changed, the problem named)
     "sites": (r"\| Size \| (\d+) sites", "sites"),
-    "width": (r"1 row: ([0-9.]+) x", "width"),
+    "rows": (r"sites x (\d+) row", "rows"),
+    "width": (r"rows?: ([0-9.]+) x", "width"),
     "height": (r" x ([0-9.]+) um =", "height"),
     "area": (r"= ([0-9.]+) um²", "area"),
     "count": (r"\| Transistors \| (\d+),", "count"),
