@@ -341,8 +341,8 @@ def _dims():
 
 def _via(dr, cx, cy, tall, mcon):
     """A via (and under it an mcon if MCON) at CX, CY: met1 round both, met2 round the via,
-    both pads long across the row if TALL, else along it."""
-    from .parts import LAND_X  # noqa: F401  (same enclosure rules as the landings)
+    both pads long across the row if TALL, else along it. Single: used where the shape
+    holds one only (reports/af_cmp42_1_contacts.md)."""
     long1, short1, long2, short2 = _dims()
     hx, hy = (short1, long1) if tall else (long1, short1)
     _pad(dr, L.MET1, cx, cy, hx, hy)
@@ -350,6 +350,41 @@ def _via(dr, cx, cy, tall, mcon):
     dr.cut(L.VIA, cx, cy)
     if mcon:
         dr.cut(L.MCON, cx, cy)
+
+
+def _vias(dr, x0, x1, cy):
+    """Two vias side by side along a met1 lane, at X0 and X1 one via pitch apart (via.2):
+    met1 and met2 round both."""
+    from ..tech.rules import d
+    long1, short1, long2, short2 = _dims()
+    assert abs(abs(x1 - x0) - (d("via_size") + d("via_space"))) < 1e-9
+    a, b = sorted((x0, x1))
+    dr.rect(L.MET1, a - long1, cy - short1, b + long1, cy + short1)
+    dr.rect(L.MET2, a - long2, cy - short2, b + long2, cy + short2)
+    for x in (x0, x1):
+        dr.cut(L.VIA, x, cy)
+
+
+def _stack2(dr, cx, y0, y1, mcon=True):
+    """Two vias one above the other at CX (Y0, Y1 one via pitch apart) and, if MCON, two
+    mcons one mcon pitch apart centred on them: met1 round all (m1.5 across, since the vias'
+    and the mcons' pitches differ), met2 round the vias."""
+    from ..tech.rules import d
+    long1, short1, long2, short2 = _dims()
+    a, b = sorted((y0, y1))
+    assert abs(b - a - (d("via_size") + d("via_space"))) < 1e-9
+    cut = []
+    if mcon:
+        mid, half = (a + b) / 2, (d("mcon_size") + d("mcon_space")) / 2
+        cut = [round(mid - half, 3), round(mid + half, 3)]
+    lo = min([a - short1] + [c - d("mcon_size") / 2 - d("m1_encl_mcon") for c in cut])
+    hi = max([b + short1] + [c + d("mcon_size") / 2 + d("m1_encl_mcon") for c in cut])
+    dr.rect(L.MET1, cx - long1, lo, cx + long1, hi)
+    dr.rect(L.MET2, cx - short2, a - long2, cx + short2, b + long2)
+    for y in (a, b):
+        dr.cut(L.VIA, cx, y)
+    for y in cut:
+        dr.cut(L.MCON, cx, y)
 
 
 def _column(dr, x, y0, y1):
@@ -367,7 +402,9 @@ def _vland(dr, cx, cy):
 
 
 def _wire(dr, P, W):
+    from ..tech.rules import d
     from .parts import H, LAND_X, land, land_stack, lane
+    VP = round(d("via_size") + d("via_space"), 3)     # via pitch (via.1a, via.2)
     _power(dr, W)
     S, A, O = P["SUM mux"], P["X1 X2 stage"], P["COUT mux"]
     C, X, B = P["CARRY mux"], P["XOR4 mux"], P["X3 X4 stage"]
@@ -399,7 +436,7 @@ def _wire(dr, P, W):
     _m1(dr, sx(O, "R0") - LAND_X, s_pad, sx(O, "R0") + LAND_X, hi + H)
     land(dr, sx(O, "R0"), s_pad)
     x12 = sx(X, "R0")
-    _via(dr, x12, hi, tall=False, mcon=False)
+    _vias(dr, x12, x12 + VP, hi)
     _column(dr, x12, hi, Y(1.61))
     _via(dr, x12, Y(1.61), tall=True, mcon=True)
     # X12N: the stage's XN lane on to the COUT mux's SN stripe (grown down to it), and up a
@@ -408,15 +445,15 @@ def _wire(dr, P, W):
     land(dr, sx(O, "SN"), low)
     dr.rect(L.LI1, sx(O, "SN") - H, low - H, sx(O, "SN") + H, O.y["snl"][0])
     x12n = sx(X, "SN")
-    _via(dr, x12n, 0.545, tall=False, mcon=False)
+    _vias(dr, x12n - VP, x12n, 0.545)
     _column(dr, x12n, 0.545, Y(1.61))
     _via(dr, x12n, Y(1.61), tall=True, mcon=True)
     dr.rect(L.LI1, x12n - H, Y(1.61 + H), x12n + H, Y(X.y["snr"][1]))
     # X3: the X3 X4 stage's A lane down a met2 column to the COUT mux's A1 strip
     x3 = sx(O, "A1")
-    _via(dr, x3, Y(mid), tall=False, mcon=False)
+    _vias(dr, x3 - VP, x3, Y(mid))
     _column(dr, x3, Y(mid), hi)
-    _via(dr, x3, hi, tall=False, mcon=True)
+    _stack2(dr, x3, 1.80, 1.80 + VP)
 
     # X34, X34N: the X3 X4 stage's X and XN lanes on to the XOR4 mux's A0 and A1 strips
     xl = 1.80                                       # the stage's X lane (PLACED)
@@ -435,16 +472,16 @@ def _wire(dr, P, W):
     land(dr, sx(C, "SN"), Y(low))
     dr.rect(L.LI1, sx(C, "SN") - H, Y(C.y["snl"][0]), sx(C, "SN") + H, Y(low - H))
     xo = sx(S, "A1")
-    _via(dr, xo, Y(0.545), tall=False, mcon=False)
-    _column(dr, xo, Y(0.545), hi)
-    _via(dr, xo, hi, tall=False, mcon=True)
+    _vias(dr, xo, xo + VP, Y(0.545))
+    _column(dr, xo, Y(0.545), 1.80)
+    _stack2(dr, xo, 1.80, 1.80 + VP)
     # XNOR4: the XOR4 mux's MN strip to the CARRY mux's S pad, on to a met2 column down to
     # the SUM mux's A0 strip
     land(dr, sx(X, "MN"), Y(s_pad))
     lane(dr, Y(s_pad), sx(X, "MN"), sx(C, "A0"))
     land(dr, sx(C, "R0"), Y(s_pad))
     xn = sx(S, "A0")
-    _via(dr, xn, Y(s_pad), tall=True, mcon=False)
+    _stack2(dr, xn, Y(s_pad), Y(s_pad + VP), mcon=False)
     _column(dr, xn, Y(s_pad), 2.175)
     _via(dr, xn, 2.175, tall=False, mcon=True)
     # CINN: the SUM mux's SN strip (its select inverter's output) up a met2 column to the
@@ -452,9 +489,9 @@ def _wire(dr, P, W):
     xc = 1.2
     land(dr, sx(S, "SN"), low)
     lane(dr, low, sx(S, "SN"), xc)
-    _via(dr, xc, 0.545, tall=False, mcon=False)
+    _vias(dr, xc - VP, xc, 0.545)
     _column(dr, xc, 0.545, Y(0.545))
-    _via(dr, xc, Y(0.545), tall=False, mcon=False)
+    _vias(dr, xc - VP, xc, Y(0.545))
     lane(dr, Y(low), xc, sx(C, "A0"))
     land(dr, sx(C, "A0"), Y(low))
     _pins(dr, P)
