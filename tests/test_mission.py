@@ -14,9 +14,12 @@ def test_unmet_lists_exactly_what_is_not_built():
 
 
 def test_no_registered_cell_is_listed():
+    """A registered cell has no row but, while its module names views not built yet
+    (NOT_YET), the row of those views."""
     rows = mission.listed(mission.UNMET.read_text())
-    for cell in cells.CELLS:
-        assert not [r for r in rows if r.split()[0] == cell], cell
+    for cell, mod in cells.CELLS.items():
+        want = [f"{cell} views and block"] if getattr(mod, "NOT_YET", ()) else []
+        assert [r for r in rows if r.split()[0] == cell] == want, cell
 
 
 ITEMS = (Item("built", "x", lambda: True), Item("open1", "y", lambda: False),

@@ -16,7 +16,6 @@ it; no release is cut while it holds a row.
 
 | Cell, row or fault | What it is |
 |---|---|
-| af_cmp42_1 drawn | the double-height 4:2 compressor slice (two XOR-XNOR stages, four muxes, cin/cout by abutment) drawn and signed off; its circuit is sized and benched (reports/af_cmp42_1.md) |
 | af_cmp42_1 views and block | its Liberty at every corner and its place in a routed block |
 | 8-slice macro | af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD build of the same RTL |
 | af_xnx2_2 | the XOR-XNOR cell at the second drive |
