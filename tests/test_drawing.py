@@ -5,6 +5,7 @@ import pytest
 
 from afslice import arrange
 from afslice.cells import CELLS
+from afslice.cells import af_cmp42_1 as cmp42
 from afslice.cells import af_mux2_1 as mux
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.cells.parts import TWO
@@ -47,6 +48,36 @@ def test_mux_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
     w = {k: 0.42 for k in mux.WIDTHS}
     assert mux.misfit(w) is None
     assert _drc_clean(mux, w, tmp_path) == []
+
+
+def test_slice_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
+    """af_cmp42_1 with every device at the kit's minimum but its two strip rules: the X1 X2
+    stage's MP1/MP2 strip takes two licons (its X lane), the X3 X4 stage's holds its
+    lowered X lane's mcon."""
+    w = {k: 0.42 for k in cmp42.WIDTHS}
+    w["XAP1"], w["XBP1"] = TWO, cmp42._x_lane_min()
+    assert cmp42.misfit(w) is None
+    assert _drc_clean(cmp42, w, tmp_path) == []
+
+
+def test_one_step_under_the_slice_x_lane_rule_is_refused():
+    low = cmp42._x_lane_min()
+    for dev, other in (("XBP1", "XBP2"), ("XBP2", "XBP1")):
+        w = dict(cmp42.WIDTHS, **{dev: low, other: 0.42})
+        assert cmp42.misfit(w) is None
+        w[dev] = round(low - STEP, 3)
+        assert "XBP1 or XBP2" in cmp42.misfit(w)
+
+
+def test_a_slice_stage_wider_than_its_sites_is_refused(monkeypatch):
+    """Each stage must fill exactly the sites the slice gives it: one site less for the
+    COUT mux (the X1 X2 stage's last site) is refused, naming the stage."""
+    placed = dict(cmp42.PLACED)
+    mod, opts, prefix, row, site, mirror = placed["COUT mux"]
+    placed["COUT mux"] = (mod, opts, prefix, row, site + 1, mirror)
+    monkeypatch.setattr(cmp42, "PLACED", placed)
+    with pytest.raises(ValueError, match="X1 X2 stage drawn 11 sites wide, placed in 12"):
+        cmp42._geometry()
 
 
 @pytest.mark.parametrize("cell,dev", [(c, d) for c in CELLS for d in sorted(CELLS[c].WIDTH_MAX)])

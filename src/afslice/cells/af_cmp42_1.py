@@ -192,8 +192,22 @@ for _stage, (_m, _o, _p, *_r) in PLACED.items():
             WIDTH_MAX[_k] = _v
 
 
+def _x_lane_min():
+    """The narrowest MP1/MP2 strip of the X3 X4 stage that holds its X lane's mcon at the
+    lowered height (li.5 of the strip's lower licon, ct.4 round the mcon)."""
+    from ..tech.rules import d
+    from .parts import LI_ENC, PD1
+    lane = PLACED["X3 X4 stage"][1]["x_lane"]
+    return round(PD1 + d("diff_encl_licon") - (lane - d("mcon_size") / 2 + LI_ENC), 3)
+
+
 def misfit(w):
-    """Why the drawing cannot hold the slice's widths W, or None: each stage's own limits."""
+    """Why the drawing cannot hold the slice's widths W, or None: each stage's own limits,
+    the X3 X4 stage's lowered X lane, and each stage within its sites."""
+    low = _x_lane_min()
+    if max(w["XBP1"], w["XBP2"]) < low - 1e-9:
+        return (f"XBP1 or XBP2 must be {low:g} um or more: the X3 X4 stage's X lane lands "
+                f"lower on their shared strip")
     for stage in PLACED:
         why = _stage_misfit(stage, _stage_widths(stage, w))
         if why:
@@ -205,8 +219,16 @@ def misfit(w):
 
 
 def _geometry(w=None):
+    """The widths (checked) and the cell width; a stage drawn wider than its sites (the
+    next stage's first site, or the cell's edge) is refused."""
     from .parts import checked
     w = checked(NAME, w, WIDTHS, misfit)
+    for stage, (_, _, _, row, site, _) in PLACED.items():
+        ends = [s for (_, _, _, r, s, _) in PLACED.values() if r == row and s > site]
+        room = round((min(ends) if ends else SITES) - site, 3)
+        sites = round(_Place(stage, _stage_widths(stage, w)).w / _SITE, 3)
+        if sites != room:
+            raise ValueError(f"{NAME}: {stage} drawn {sites:g} sites wide, placed in {room:g}")
     return w, round(SITES * _SITE, 3)
 
 
