@@ -43,3 +43,17 @@ def cell_box(ly, c, fallback_bbox=False):
     if fallback_bbox and not c.bbox().empty():
         return c.bbox()
     raise ToolError(f"{c.name}: no prBoundary {L.PR_BOUNDARY} box to size the cell")
+
+
+def rows_of(ly, c):
+    """How many rows tall cell C is: its boundary's height in the kit's 2.72 um rows, a whole
+    number (a double-height cell: 2). Read from the drawing, so that every view and check
+    takes a cell of any height without knowing which cell it is."""
+    from afslice.cells.row import HEIGHT
+    h = round(HEIGHT / ly.dbu)
+    box = cell_box(ly, c)
+    n, rest = divmod(box.height(), h)
+    if rest or not n:
+        raise ToolError(f"{c.name}: boundary {box.height() * ly.dbu:.3f} um tall is not a "
+                        f"whole number of {HEIGHT} um rows")
+    return n
