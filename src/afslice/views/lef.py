@@ -13,8 +13,8 @@ from pathlib import Path
 import klayout.db as db
 
 from afslice.tech import layers as L
-from afslice.layout import cell_box, load_cell, region
-from afslice.tools import ToolError, write_atomic
+from afslice.layout import cell_box, load_cell, region, rows_of
+from afslice.tools import ToolError, pdk_root, write_atomic
 from afslice.views.nets import antenna_areas
 
 # Routing layers that carry pins and obstructions, in LEF order, with their LEF names.
@@ -22,6 +22,15 @@ ROUTING = [(L.LI1, "li1"), (L.MET1, "met1"), (L.MET2, "met2")]
 SUPPLY = {"VPWR": "POWER", "VGND": "GROUND"}
 BODY = {"VPB": ("nwell", "POWER"), "VNB": ("pwell", "GROUND")}
 HEADER = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
+# The site of a cell N rows tall. One row is the kit's unithd (its tech LEF declares it); a
+# double-height cell sits on the library's own site, declared in the library's LEF, of the
+# size of the kit's unithddbl (0.46 x 5.44): a cell LEF may declare its own SITE, and the
+# flow takes it as an additional site ("Toolchain facts for SKY130 cell work on these
+# machines", "OpenROAD flow with the project's cells").
+SITES = {1: "unithd", 2: "afslice_dbl"}
+OWN_SITES = {"afslice_dbl": 2}          # our own sites and their rows
+# The kit's tech LEF: where the kit's sites (unithd, unithddbl) are declared.
+KIT_TLEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 # The kit draws the VNB pwell as each nmos diffusion island grown by 0.13 um (measured on
 # 221 of the kit's LEFs); the GDS carries no pwell layer, so we rebuild it the same way.
 PWELL_MARGIN_UM = 0.13
@@ -144,9 +153,46 @@ def pin_shapes(ly, c):
     return pins, used_regions
 
 
+def site_of(ly, c):
+    """The name of the site cell C stands on, from its rows (SITES)."""
+    n = rows_of(ly, c)
+    if n not in SITES:
+        raise ToolError(f"{c.name}: {n} rows tall, the library has sites for "
+                        f"{' or '.join(map(str, SITES))} rows")
+    return SITES[n]
+
+
+def site_lines(name):
+    """The SITE block of one of the library's own sites: 0.46 um wide (the kit's site) and
+    its rows tall, CLASS CORE, SYMMETRY Y as the kit's unithddbl."""
+    from afslice.cells.row import HEIGHT, SITE
+    return [f"SITE {name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {SITE:.3f} BY {OWN_SITES[name] * HEIGHT:.3f} ;", f"END {name}"]
+
+
+def _own_sites(macros):
+    """The SITE blocks a LEF of MACROS (their lines) must declare, in SITES' order."""
+    used = {l.split()[1] for m in macros for l in m if l.startswith("  SITE ")}
+    return [l for name in SITES.values() if name in used and name in OWN_SITES
+            for l in site_lines(name)]
+
+
+def _ports(name, layers):
+    """A pin's PORTs: a supply pin one per rail (a double-height cell's VGND has two, not
+    joined inside the cell, as the kit writes its double-height cells); any other pin one,
+    holding all its shapes."""
+    order = ("li1", "met1", "met2", "nwell", "pwell")
+    if name not in SUPPLY:
+        return [{l: layers[l] for l in order if l in layers}]
+    pieces = [(l, p) for l in order if l in layers for p in layers[l].merged().each()]
+    pieces.sort(key=lambda lp: (-lp[1].bbox().top, lp[1].bbox().left))
+    return [{l: db.Region(p)} for l, p in pieces]
+
+
 def macro_lines(ly, c, directions):
     """The MACRO block of cell C, from 'MACRO' to 'END name', deterministic. DIRECTIONS maps
     each signal pin to input/output/inout."""
+    site = site_of(ly, c)
     box = cell_box(ly, c)
     move = db.Trans(-box.left, -box.bottom)  # LEF ORIGIN 0 0 is the box's lower left
     dbu = ly.dbu
@@ -158,7 +204,7 @@ def macro_lines(ly, c, directions):
     out = [f"MACRO {c.name}", "  CLASS CORE ;",
            f"  FOREIGN {c.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
-           "  SYMMETRY X Y ;", "  SITE unithd ;"]
+           "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for name in sorted(pins):
         if name in SUPPLY or name in BODY:
             direction, use = "INOUT", SUPPLY.get(name) or BODY[name][1]
@@ -178,12 +224,13 @@ def macro_lines(ly, c, directions):
             out += [f"    ANTENNADIFFAREA {sd:.6f} ;"] if sd > 0 else []
         if name in SUPPLY:
             out.append("    SHAPE ABUTMENT ;")
-        out.append("    PORT")
-        for lname in ("li1", "met1", "met2", "nwell", "pwell"):
-            if lname in pins[name]:
+        for port in _ports(name, pins[name]):
+            out.append("    PORT")
+            for lname, reg in port.items():
                 out.append(f"      LAYER {lname} ;")
-                out += _geometry(pins[name][lname].transformed(move), dbu, "        ")
-        out += ["    END", f"  END {name}"]
+                out += _geometry(reg.transformed(move), dbu, "        ")
+            out.append("    END")
+        out.append(f"  END {name}")
     obs = []
     for layer, lname in ROUTING:
         rest = region(ly, c, layer) - used.get(layer, db.Region())
@@ -197,8 +244,9 @@ def macro_lines(ly, c, directions):
 
 
 def lef_text(ly, c, directions):
-    """A LEF file holding cell C alone."""
-    return "\n".join(HEADER + macro_lines(ly, c, directions) + ["END LIBRARY", ""])
+    """A LEF file holding cell C alone (and the site it stands on, if it is the library's)."""
+    macro = macro_lines(ly, c, directions)
+    return "\n".join(HEADER + _own_sites([macro]) + macro + ["END LIBRARY", ""])
 
 
 def write_lef(gds, cell, out, directions):
@@ -211,12 +259,13 @@ def write_lef(gds, cell, out, directions):
 
 def write_library(items, out):
     """One LEF of every cell of ITEMS [(gds, cell, directions)], in that order, to OUT:
-    the library's LEF, as the kit ships one for all its cells. Written only once every
-    macro has been made."""
-    lines = list(HEADER)
+    the library's LEF, as the kit ships one for all its cells, after the library's own sites
+    its cells stand on. Written only once every macro has been made."""
+    macros = []
     for gds, cell, directions in items:
         ly, c = load_cell(gds, cell)
-        lines += macro_lines(ly, c, directions)
+        macros.append(macro_lines(ly, c, directions))
+    lines = HEADER + _own_sites(macros) + [l for m in macros for l in m]
     write_atomic(out, "\n".join(lines + ["END LIBRARY", ""]))
     return Path(out)
 
@@ -232,8 +281,8 @@ def macro_block(text, macro):
 
 
 def parse_lef(text, dbu=0.001):
-    """{macro: {"attrs": {KEY: value}, "pins": {name: {"attrs":{}, "layers":{layer: Region}}},
-    "obs": {layer: Region}}}, coordinates in dbu."""
+    """{macro: {"attrs": {KEY: value}, "pins": {name: {"attrs":{}, "layers":{layer: Region},
+    "ports": count}}, "obs": {layer: Region}}}, coordinates in dbu."""
     macros, m, pin, layers, layer = {}, None, None, None, None
     to = lambda s: round(float(s) / dbu)
     for raw in text.splitlines():
@@ -246,7 +295,7 @@ def parse_lef(text, dbu=0.001):
         elif m is None:
             continue
         elif k == "PIN":
-            pin = m["pins"][words[1]] = {"attrs": {}, "layers": {}}
+            pin = m["pins"][words[1]] = {"attrs": {}, "layers": {}, "ports": 0}
             layers = pin["layers"]
         elif k == "OBS":
             pin, layers = None, m["obs"]
@@ -260,12 +309,76 @@ def parse_lef(text, dbu=0.001):
             v = [to(x) for x in words[1:]]
             layers[layer].insert(db.Polygon([db.Point(v[i], v[i + 1]) for i in range(0, len(v), 2)]))
         elif k in ("PORT", "END"):
+            if k == "PORT" and pin is not None:
+                pin["ports"] += 1
             if k == "END" and len(words) > 1 and words[1] in macros:
                 m = pin = None
             continue
         else:
             (pin["attrs"] if pin is not None else m["attrs"])[k] = " ".join(words[1:])
     return macros
+
+
+def parse_sites(text):
+    """{site: {"CLASS": str, "SYMMETRY": str, "SIZE": (w, h) in um}} of the SITE blocks of a
+    LEF TEXT ('SITE name' to 'END name' outside any MACRO; a MACRO's 'SITE name ;' names the
+    site it stands on and is not one). A SIZE that is not 'W BY H' is kept as its text."""
+    sites, site, in_macro = {}, None, None
+    for raw in re.sub(r"#[^\n]*", "", text).splitlines():
+        words = raw.replace(";", " ").split()
+        if not words:
+            continue
+        if in_macro:
+            in_macro = None if words[:2] == ["END", in_macro] else in_macro
+        elif words[0] == "MACRO" and len(words) > 1:
+            in_macro = words[1]
+        elif site is None and words[0] == "SITE" and len(words) == 2 and ";" not in raw:
+            site = words[1]
+            sites[site] = {}
+        elif site is not None and words[:2] == ["END", site]:
+            site = None
+        elif site is not None:
+            value = " ".join(words[1:])
+            if words[0] == "SIZE":
+                m = re.fullmatch(r"(\d+(?:\.\d*)?) BY (\d+(?:\.\d*)?)", value)
+                value = (float(m.group(1)), float(m.group(2))) if m else value
+            sites[site][words[0]] = value
+    return sites
+
+
+def site_block(text, site):
+    """The lines of SITE in a LEF TEXT, 'SITE name' to 'END name', or None."""
+    m = re.search(rf"^SITE {re.escape(site)}\n.*?^END {re.escape(site)}$", text, re.M | re.S)
+    return m.group(0) if m else None
+
+
+def site_problems(text, site, where):
+    """Where the declaration of the library's own SITE in a LEF TEXT (file WHERE) differs
+    from what the library declares (site_lines): missing, any attribute, or its text. [] for
+    the kit's sites, which the kit's tech LEF declares."""
+    if site not in OWN_SITES:
+        return []
+    want = "\n".join(site_lines(site))
+    got = parse_sites(text).get(site)
+    if got is None:
+        return [f"{where}: no SITE {site} declared"]
+    expected = parse_sites(want)[site]
+    diffs = [f"SITE {site}: {k} {expected.get(k)!r} vs {got.get(k)!r}"
+             for k in sorted(set(expected) | set(got)) if expected.get(k) != got.get(k)]
+    if not diffs and site_block(text, site) != want:
+        diffs = [f"{where}: SITE {site} same content as the library's but formatting differs"]
+    return diffs
+
+
+def kit_sites():
+    """The SITE blocks of the kit's tech LEF (unithd, unithddbl), parsed."""
+    tlef = pdk_root() / KIT_TLEF
+    if not tlef.is_file():
+        raise ToolError(f"{tlef}: kit tech LEF not found")
+    try:
+        return parse_sites(tlef.read_text())
+    except (OSError, UnicodeDecodeError) as e:
+        raise ToolError(f"{tlef}: unreadable kit tech LEF ({type(e).__name__})") from None
 
 
 def _compare(name, a, b):
@@ -279,6 +392,8 @@ def _compare(name, a, b):
             diffs.append(f"{name}: pin {p} only in {'first' if p in a['pins'] else 'second'}")
             continue
         pa, pb = a["pins"][p], b["pins"][p]
+        if pa["ports"] != pb["ports"]:
+            diffs.append(f"{name}: pin {p} PORTs {pa['ports']} vs {pb['ports']}")
         for k in sorted(set(pa["attrs"]) | set(pb["attrs"])):
             if pa["attrs"].get(k) != pb["attrs"].get(k):
                 diffs.append(f"{name}: pin {p} {k} {pa['attrs'].get(k)!r} vs {pb['attrs'].get(k)!r}")
@@ -317,17 +432,40 @@ def lef_matches(gds, cell, committed_lef, directions):
     old = macro_block(text, cell)
     if old is None:
         return [f"{path}: no MACRO {cell}"]
+    # the site the cell stands on, if the library declares it, declared there as it should be
+    sites = site_problems(text, site_of(ly, c), path)
     if fresh == old:
-        return []
+        return sites
     diffs = compare_lef(fresh, text, cell)
-    return diffs or [f"{path}: same content as regenerated but formatting differs"]
+    return (diffs or [f"{path}: same content as regenerated but formatting differs"]) + sites
+
+
+def _on_site(name, attrs, sites, path):
+    """A macro stands on a site declared in its LEF or the kit's tech LEF, as tall as the
+    site and a whole number of sites wide. Problems, one line each."""
+    site = attrs.get("SITE")
+    if site not in sites:
+        return [f"{name}: SITE {site} is declared neither in {path} nor in the kit's tech LEF"]
+    size = attrs.get("SIZE", "")
+    m = re.fullmatch(r"(\d+(?:\.\d*)?) BY (\d+(?:\.\d*)?)", size)
+    ss = sites[site].get("SIZE")
+    if not m or not isinstance(ss, tuple):
+        return [f"{name}: SIZE {size!r} or SITE {site}'s SIZE {ss!r} is not 'W BY H'"]
+    w, h = float(m.group(1)), float(m.group(2))
+    out = []
+    if abs(h - ss[1]) > 1e-6:
+        out.append(f"{name}: SIZE height {h:.3f} is not SITE {site}'s {ss[1]:.3f}")
+    if abs(w / ss[0] - round(w / ss[0])) > 1e-6 or round(w / ss[0]) < 1:
+        out.append(f"{name}: SIZE width {w:.3f} is not a whole number of SITE {site}'s {ss[0]:.3f}")
+    return out
 
 
 def pin_on_shape(lef, gds, macros=None):
     """Check each pin rectangle of every macro in LEF (or of MACROS only: a library LEF
     holds cells that GDS does not) lies inside the GDS shapes of that pin's net on the same
     layer (labelled shape plus what mcon joins to it; routing layers only, wells are
-    derived). Returns a list of problems."""
+    derived), and that each macro stands on a declared site it fits (_on_site). Returns a
+    list of problems."""
     path = Path(lef)
     if not path.is_file():
         raise ToolError(f"{path}: LEF not found")
@@ -338,9 +476,13 @@ def pin_on_shape(lef, gds, macros=None):
         if name not in found:
             raise ToolError(f"{path}: no MACRO {name}")
     problems = []
+    sites = None
     for name, m in sorted(found.items()):
         if macros is not None and name not in macros:
             continue
+        if sites is None:
+            sites = {**kit_sites(), **parse_sites(path.read_text())}
+        problems += _on_site(name, m["attrs"], sites, path)
         ly, c = load_cell(gds, name)
         box = cell_box(ly, c)
         move = db.Trans(-box.left, -box.bottom)
