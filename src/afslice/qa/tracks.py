@@ -5,8 +5,10 @@ inner track, where kit cells cover none).
 A track is the router's met1 wire along the cell at the kit's track height (PITCH, OFFSET and
 WIDTH of met1 in the kit's tech LEF, read from the file, never retyped). It is blocked over
 the stretch of x where that wire would come nearer than the kit's met1 spacing to any met1
-of the cell other than its power rails. The rails' own tracks (at the cell edges) are not
-counted: every cell has them.
+of the cell other than its power rails. The rails' own tracks are not counted: every cell
+has them. A cell several rows tall (read from its boundary) has a rail on every row edge,
+its inner ones too (a double-height cell's VPWR in its middle): the tracks of each row
+between its rails are counted, measured from the cell's bottom edge.
 """
 import re
 from dataclasses import dataclass
@@ -14,7 +16,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..cells.row import RAIL_HALF
-from ..layout import cell_box, load_cell, region
+from ..layout import cell_box, load_cell, region, rows_of
 from ..tech import layers as L
 from ..tools import ToolError, pdk_root
 
@@ -74,7 +76,8 @@ def track_ys(height):
 
 
 def met1_tracks(gds, cell):
-    """Every inner met1 track over CELL (the rails' tracks left out), with its blocked length.
+    """Every inner met1 track over CELL (the tracks of its rails, on each row edge, left out),
+    with its blocked length.
 
     Distances are taken square (the cell's met1 grown by the spacing in x and y): a box
     blocks a track it comes nearer to than the spacing over its own width plus the spacing
@@ -88,10 +91,13 @@ def met1_tracks(gds, cell):
         return int(round(v / dbu))
     grow = du(space)
     met1 = region(ly, c, L.MET1)
-    # the rails: full-width met1 on both cell edges
+    # the rails: full-width met1 on every row edge, the cell's top and bottom and, in a cell
+    # of several rows, between its rows
     rails = db.Region()
     half = du(RAIL_HALF)
-    for y in (box.bottom, box.top):
+    n = rows_of(ly, c)
+    for k in range(n + 1):
+        y = box.bottom + k * box.height() // n
         rails.insert(db.Box(box.left, y - half, box.right, y + half))
     inner = met1 - rails
     # grown by the spacing: a wire that only touches the grown shapes is exactly the spacing
