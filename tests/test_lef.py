@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from afslice.cells import CELLS
 from afslice.tools import ToolError
 from afslice.views import lef
 
@@ -302,21 +303,28 @@ def test_a_pin_moved_one_grid_step_fails_the_lef_check(drawn, monkeypatch, tmp_p
 
 
 @pytest.mark.parametrize("size", ["wider", "narrower", "taller", "shorter"])
-def test_the_size_one_grid_step_off_fails_the_lef_check(drawn, monkeypatch, tmp_path, size):
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_the_size_one_grid_step_off_fails_the_lef_check(drawn, monkeypatch, tmp_path, cell, size):
     """The macro's SIZE one grid step wider, narrower, taller or shorter than the cell: the
-    LEF check fails on SIZE alone."""
+    LEF check fails on SIZE and on the macro no longer fitting its site (a whole number of
+    sites wide, as tall as the site: one row's unithd, or the library's double-height site),
+    naming nothing else."""
     from afslice import signoff
-    from afslice.cells import af_xnx2_1
-    from afslice.cells.row import HEIGHT
+    from afslice.cells.row import HEIGHT, SITE
     committed = signoff.LIBRARY_LEF.read_text()
-    block = lef.macro_block(committed, OURS)
-    w, h = af_xnx2_1.width(), HEIGHT
+    block = lef.macro_block(committed, cell)
+    mod = CELLS[cell]
+    rows = getattr(mod, "ROWS", 1)
+    site = lef.SITES[rows]
+    w, h = mod.width(), rows * HEIGHT
     dw, dh = {"wider": (STEP, 0), "narrower": (-STEP, 0), "taller": (0, STEP), "shorter": (0, -STEP)}[size]
     now, bad = f"{w:.3f} BY {h:.3f}", f"{w + dw:.3f} BY {h + dh:.3f}"
-    assert f"  SIZE {now} ;" in block
+    assert f"  SIZE {now} ;" in block and f"  SITE {site} ;" in block
     so = _lef_check(monkeypatch, tmp_path, committed.replace(block, block.replace(f"SIZE {now}", f"SIZE {bad}")))
-    (check,) = so.check_lef(OURS, drawn(OURS))
-    assert not check.ok and check.figure == f"{OURS}: SIZE '{now}' vs '{bad}'", check.figure
+    (check,) = so.check_lef(cell, drawn(cell))
+    fit = (f"{cell}: SIZE width {w + dw:.3f} is not a whole number of SITE {site}'s {SITE:.3f}" if dw
+           else f"{cell}: SIZE height {h + dh:.3f} is not SITE {site}'s {h:.3f}")
+    assert not check.ok and check.figure == f"{cell}: SIZE '{now}' vs '{bad}'; {fit}", check.figure
 
 
 @pytest.mark.parametrize("dx,ok", [(0, True), (5, False)])
@@ -341,3 +349,174 @@ def test_label_on_a_shapes_edge_is_its_pin_one_step_off_is_an_error(tmp_path, dx
 def test_a_direction_lef_does_not_know_is_an_error(xor2, tmp_path):
     with pytest.raises(ToolError, match="pin X has unknown direction 'BIDIR'"):
         lef.write_lef(xor2, CELL, tmp_path / "x.lef", dict(DIRS, X="bidir"))
+
+
+# ---- a double-height cell: the library's own site, and a VGND port per rail ---------------
+
+DBL = [c for c, m in CELLS.items() if getattr(m, "ROWS", 1) == 2]
+SITE_TEXT = "\n".join(lef.site_lines("afslice_dbl"))
+
+
+def test_the_double_height_site_is_the_size_of_the_kits():
+    """afslice_dbl: 0.46 x 5.44, CLASS CORE, SYMMETRY Y: the kit tech LEF's unithddbl (read
+    from the kit's file here, by the tests' own reading)."""
+    if not KIT.is_dir():
+        pytest.skip("nokit")
+    tlef = (KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef").read_text()
+    kit_block = tlef.split("SITE unithddbl\n")[1].split("END unithddbl")[0]
+    kit = {l.split()[0]: " ".join(l.replace(";", "").split()[1:]) for l in kit_block.strip().splitlines()}
+    assert kit == {"SYMMETRY": "Y", "CLASS": "CORE", "SIZE": "0.46 BY 5.44"}
+    assert SITE_TEXT == ("SITE afslice_dbl\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+                         "  SIZE 0.460 BY 5.440 ;\nEND afslice_dbl")
+
+
+@pytest.mark.parametrize("cell", DBL)
+def test_double_height_macro_stands_on_the_librarys_site(cell):
+    """The committed library LEF declares the site once, before the macros, and the
+    double-height macro stands on it, 5.44 tall; VGND is one PORT per outer rail, VPWR one on
+    the middle rail; the single-height macros stay on the kit's unithd."""
+    from afslice import signoff
+    text = signoff.LIBRARY_LEF.read_text()
+    assert text.count("\nSITE ") == 1 and text.index(SITE_TEXT) < text.index("\nMACRO ")
+    block = lef.macro_block(text, cell)
+    w = CELLS[cell].width()
+    assert "  SITE afslice_dbl ;" in block and f"  SIZE {w:.3f} BY 5.440 ;" in block
+    vgnd = _pin_block(block + "\n", "VGND")
+    ports = vgnd.split("    PORT\n")[1:]
+    assert [_layer_rects(p, "met1") for p in ports] == [
+        [f"        RECT 0.000 5.200 {w:.3f} 5.680 ;"], [f"        RECT 0.000 -0.240 {w:.3f} 0.240 ;"]]
+    assert _layer_rects(_pin_block(block + "\n", "VPWR"), "met1") == [
+        f"        RECT 0.000 2.480 {w:.3f} 2.960 ;"]
+    for other in CELLS:
+        if other not in DBL:
+            assert "  SITE unithd ;" in lef.macro_block(text, other)
+
+
+# the committed LEF's site declaration changed one way at a time: each is caught
+SITE_EDITS = {
+    "missing": ("", "no SITE afslice_dbl declared"),
+    "taller": (SITE_TEXT.replace("BY 5.440", "BY 5.445"),
+               "SITE afslice_dbl: SIZE (0.46, 5.44) vs (0.46, 5.445)"),
+    "shorter": (SITE_TEXT.replace("BY 5.440", "BY 5.435"),
+                "SITE afslice_dbl: SIZE (0.46, 5.44) vs (0.46, 5.435)"),
+    "wider": (SITE_TEXT.replace("0.460 BY", "0.465 BY"),
+              "SITE afslice_dbl: SIZE (0.46, 5.44) vs (0.465, 5.44)"),
+    "narrower": (SITE_TEXT.replace("0.460 BY", "0.455 BY"),
+                 "SITE afslice_dbl: SIZE (0.46, 5.44) vs (0.455, 5.44)"),
+    "one row": (SITE_TEXT.replace("BY 5.440", "BY 2.720"),
+                "SITE afslice_dbl: SIZE (0.46, 5.44) vs (0.46, 2.72)"),
+    "symmetry": (SITE_TEXT.replace("SYMMETRY Y", "SYMMETRY X Y"),
+                 "SITE afslice_dbl: SYMMETRY 'Y' vs 'X Y'"),
+    "formatting": (SITE_TEXT.replace("  CLASS CORE ;", "  CLASS CORE  ;"),
+                   "SITE afslice_dbl same content as the library's but formatting differs"),
+}
+
+
+@pytest.mark.parametrize("edit", sorted(SITE_EDITS))
+@pytest.mark.parametrize("cell", DBL)
+def test_a_site_missing_or_off_fails_lef_matches(drawn, tmp_path, cell, edit):
+    """The committed library LEF with its afslice_dbl declaration removed, one grid step
+    taller, shorter, wider or narrower, one row tall, of another symmetry or only formatted
+    otherwise: lef_matches fails the double-height macro on the site alone; the single-height
+    macros, on the kit's site, still match."""
+    from afslice import signoff
+    text = signoff.LIBRARY_LEF.read_text()
+    new, said = SITE_EDITS[edit]
+    bad = tmp_path / "afslice.lef"
+    bad.write_text(text.replace(SITE_TEXT + ("\n" if not new else ""), new))
+    assert bad.read_text() != text
+    diffs = lef.lef_matches(drawn(cell), cell, bad, signoff.directions(cell))
+    assert len(diffs) == 1 and said in diffs[0], diffs
+    assert lef.lef_matches(drawn(cell), cell, signoff.LIBRARY_LEF, signoff.directions(cell)) == []
+    for other in CELLS:
+        if other not in DBL:
+            assert lef.lef_matches(drawn(other), other, bad, signoff.directions(other)) == [], other
+
+
+PIN_SITE_EDITS = {       # the site as the LEF declares it -> pin_on_shape's problem
+    "missing": ("", "SITE afslice_dbl is declared neither in"),
+    "one row": (SITE_TEXT.replace("BY 5.440", "BY 2.720"),
+                "SIZE height 5.440 is not SITE afslice_dbl's 2.720"),
+    "taller": (SITE_TEXT.replace("BY 5.440", "BY 5.445"),
+               "SIZE height 5.440 is not SITE afslice_dbl's 5.445"),
+    "wider": (SITE_TEXT.replace("0.460 BY", "0.465 BY"),
+              "is not a whole number of SITE afslice_dbl's 0.465"),
+}
+
+
+@pytest.mark.parametrize("edit", sorted(PIN_SITE_EDITS))
+@pytest.mark.parametrize("cell", DBL)
+def test_pin_on_shape_needs_the_macros_site_declared_and_fitting(drawn, tmp_path, cell, edit):
+    """pin_on_shape on the committed LEF with afslice_dbl undeclared, one row tall, one grid
+    step taller or wider: the double-height macro is named, its pins still on their shapes;
+    the committed LEF passes."""
+    from afslice import signoff
+    text = signoff.LIBRARY_LEF.read_text()
+    assert lef.pin_on_shape(signoff.LIBRARY_LEF, drawn(cell), macros=[cell]) == []
+    new, said = PIN_SITE_EDITS[edit]
+    bad = tmp_path / "afslice.lef"
+    bad.write_text(text.replace(SITE_TEXT + ("\n" if not new else ""), new))
+    problems = lef.pin_on_shape(bad, drawn(cell), macros=[cell])
+    assert len(problems) == 1 and problems[0].startswith(f"{cell}: ") and said in problems[0], problems
+
+
+@pytest.mark.parametrize("cell", DBL)
+def test_vgnd_in_one_port_fails_lef_matches(drawn, tmp_path, cell):
+    """The two VGND rails written as one PORT (the same rectangles): lef_matches names the
+    PORT count."""
+    from afslice import signoff
+    text = signoff.LIBRARY_LEF.read_text()
+    block = lef.macro_block(text, cell)
+    vgnd = _pin_block(block + "\n", "VGND")
+    one = vgnd.replace("    END\n    PORT\n      LAYER met1 ;\n", "")
+    assert one.count("PORT") == 1 and one != vgnd
+    bad = tmp_path / "afslice.lef"
+    bad.write_text(text.replace(block, block.replace(vgnd, one)))
+    diffs = lef.lef_matches(drawn(cell), cell, bad, signoff.directions(cell))
+    assert diffs == [f"{cell}: pin VGND PORTs 2 vs 1"], diffs
+
+
+def _openroad_reads(lef_path, rundir):
+    """What OpenROAD makes of the kit tech LEF then LEF_PATH: (its log, {macro: (site, width,
+    height in dbu, VGND's pins)})."""
+    from afslice import tools
+    tlef = KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "read.tcl").write_text(f"""read_lef {tlef}
+read_lef {lef_path}
+foreach lib [[ord::get_db] getLibs] {{
+  foreach m [$lib getMasters] {{
+    set s [$m getSite]
+    set site [expr {{$s eq "NULL" ? "none" : [$s getName]}}]
+    puts "AFM [$m getName] $site [$m getWidth] [$m getHeight] [llength [[$m findMTerm VGND] getMPins]]"
+  }}
+}}
+""")
+    log = tools.run(["openroad", "-exit", "-no_init", "read.tcl"], rundir, "read.log")
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("AFM "):
+            name, site, w, h, ports = line.split()[1:]
+            found[name] = (site, int(w), int(h), int(ports))
+    return log, found
+
+
+def test_openroad_reads_the_library_lef_on_its_sites(kit, tmp_path):
+    """OpenROAD reads the kit tech LEF and the committed library LEF without a warning: every
+    macro on the site the LEF gives it at its SIZE, a double-height one's VGND two pins. The
+    same LEF without the site's declaration makes OpenROAD warn that the macro's site is
+    unknown (ODB-0186)."""
+    from afslice import signoff
+    log, found = _openroad_reads(signoff.LIBRARY_LEF, tmp_path / "good")
+    assert "WARNING" not in log and "ERROR" not in log, log
+    assert sorted(found) == sorted(CELLS)
+    for cell, mod in CELLS.items():
+        rows = getattr(mod, "ROWS", 1)
+        assert found[cell] == (lef.SITES[rows], round(mod.width() * 1000), rows * 2720,
+                               2 if rows == 2 else 1), cell
+    bad = tmp_path / "nosite.lef"
+    bad.write_text(signoff.LIBRARY_LEF.read_text().replace(SITE_TEXT + "\n", ""))
+    log, found = _openroad_reads(bad, tmp_path / "bad")
+    for cell in DBL:
+        assert f"ODB-0186] macro {cell} references unknown site afslice_dbl" in log
+        assert found[cell][0] == "none"

@@ -54,15 +54,17 @@ def track_y(m1, k):
     return offset + k * pitch
 
 
-def synth(tmp_path, boxes, dx=0.0, dy=0.0, name="t"):
-    """A synthetic cell: prBoundary 0..W x 0..HEIGHT, 0.48 um met1 rails on both edges and
-    the met1 BOXES (x1, y1, x2, y2 in um, cell coordinates), all moved by (dx, dy)."""
+def synth(tmp_path, boxes, dx=0.0, dy=0.0, name="t", rows=1, height=None):
+    """A synthetic cell: prBoundary 0..W x 0..ROWS x HEIGHT (or 0..HEIGHT um given), 0.48 um
+    met1 rails on every row edge and the met1 BOXES (x1, y1, x2, y2 in um, cell
+    coordinates), all moved by (dx, dy)."""
     ly = db.Layout()
     ly.dbu = NM
     c = ly.create_cell(name)
     met1 = ly.layer(*L.MET1)
-    c.shapes(ly.layer(*L.PR_BOUNDARY)).insert(db.DBox(dx, dy, dx + W, dy + HEIGHT))
-    for y in (0, HEIGHT):
+    top = rows * HEIGHT if height is None else height
+    c.shapes(ly.layer(*L.PR_BOUNDARY)).insert(db.DBox(dx, dy, dx + W, dy + top))
+    for y in (k * HEIGHT for k in range(rows + 1)):
         c.shapes(met1).insert(db.DBox(dx, dy + y - RAIL / 2, dx + W, dy + y + RAIL / 2))
     for x1, y1, x2, y2 in boxes:
         c.shapes(met1).insert(db.DBox(dx + x1, dy + y1, dx + x2, dy + y2))
@@ -77,10 +79,13 @@ def blocked_by_track(gds, name="t"):
     return {round(t.y, 3): t.blocked for t in found}
 
 
-def expect(m1, **blocked):
-    """Inner tracks 1..6 all free but those given as t<k>=length."""
+INNER = {1: range(1, 7), 2: [*range(1, 7), *range(9, 15)]}   # inner tracks of 1 and 2 rows
+
+
+def expect(m1, rows=1, **blocked):
+    """Inner tracks (1..6, and 9..14 on two rows) all free but those given as t<k>=length."""
     return {round(track_y(m1, k), 3): pytest.approx(blocked.get(f"t{k}", 0.0), abs=1e-6)
-            for k in range(1, 7)}
+            for k in INNER[rows]}
 
 
 # ---- the kit's met1 numbers --------------------------------------------------------------
@@ -275,6 +280,55 @@ def test_cell_away_from_the_origin(tmp_path, m1):
         assert got == want, (dx, dy)
 
 
+# ---- a double-height cell: a rail on every row edge, the middle VPWR too -----------------
+
+def test_double_height_empty_cell_twelve_inner_tracks(tmp_path, m1):
+    """Two rows (rails at 0, 2.72 and 5.44): each row's six inner tracks, the top row's
+    measured from the cell's bottom edge; the tracks of the outer rails (k = 0, 15) and
+    both of the middle rail's (k = 7 and 8, each 0.17 from it) are not listed."""
+    found, _ = met1_tracks(synth(tmp_path, [], rows=2), "t")
+    ys = [t.y for t in found]
+    assert ys == [pytest.approx(track_y(m1, k), abs=1e-9) for k in INNER[2]]
+    assert all(t.free() for t in found)
+    assert (ys[5], ys[6]) == (pytest.approx(2.21), pytest.approx(3.23))
+    assert track_y(m1, 7) < HEIGHT < track_y(m1, 8) and track_y(m1, 15) < 2 * HEIGHT < track_y(m1, 16)
+
+
+@pytest.mark.parametrize("delta,blocks", GAPS)
+def test_double_height_box_above_a_top_row_track(tmp_path, m1, delta, blocks):
+    """Track 9 (3.23, the top row's first) with a box above it at the spacing, 5 nm farther,
+    1 or 5 nm nearer: blocked only when nearer; the box runs over track 10; the bottom row's
+    tracks and the rest of the top row's stay free."""
+    _, _, width, space = m1
+    bottom = track_y(m1, 9) + width / 2 + space + delta * NM
+    got = blocked_by_track(synth(tmp_path, [(1.0, bottom, 1.5, bottom + 0.1)], rows=2))
+    length = 0.5 + 2 * space
+    assert got == expect(m1, rows=2, t9=length if blocks else 0, t10=length)
+
+
+@pytest.mark.parametrize("delta,blocks", GAPS)
+def test_double_height_box_next_to_the_middle_rail(tmp_path, m1, delta, blocks):
+    """A box standing on the middle VPWR rail, reaching up towards track 9 (3.23) from below:
+    at the spacing or 5 nm farther, every inner track is free (the rail and what stands on
+    it are counted only as near as they come); 1 or 5 nm nearer, track 9 alone is blocked."""
+    _, _, width, space = m1
+    top = track_y(m1, 9) - width / 2 - space - delta * NM
+    got = blocked_by_track(synth(tmp_path, [(2.0, HEIGHT, 2.7, top)], rows=2))
+    assert got == expect(m1, rows=2, t9=0.7 + 2 * space if blocks else 0)
+
+
+@pytest.mark.parametrize("height", [2 * HEIGHT + 0.005, 2 * HEIGHT - 0.005])
+def test_a_boundary_off_whole_rows_is_an_error(tmp_path, height):
+    """A boundary one grid step off two rows: which rails it has is not known, so no tracks,
+    a one-line error naming the cell."""
+    gds = synth(tmp_path, [], rows=2, height=height)
+    with pytest.raises(ToolError) as err:
+        met1_tracks(gds, "t")
+    msg = str(err.value)
+    assert "\n" not in msg and msg.startswith(f"t: boundary {height:.3f} um tall is not a whole "
+                                               "number of 2.72 um rows"), msg
+
+
 # ---- real cells --------------------------------------------------------------------------
 
 def test_kit_xor2_1_all_tracks_free(kit, m1):
@@ -329,10 +383,42 @@ def report_problems(found, text):
     return bad
 
 
+def track_rows(cell, root=REPORT.parents[1]):
+    """[(path, text)] of the cell's report (reports/CELL.md, written by `afslice report`) and
+    datasheet (docs/CELL.md) that state its met1 tracks row: a cell whose report is its
+    circuit's comparison states them in its datasheet."""
+    found = []
+    for path in (root / "reports" / f"{cell}.md", root / "docs" / f"{cell}.md"):
+        if path.is_file() and "| met1 tracks free over the cell |" in path.read_text():
+            found.append((path, path.read_text()))
+    return found
+
+
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_cell_tracks_match_report(drawn, cell):
+    """Every place that states the cell's free met1 tracks (at least one) states them as
+    found over its drawing, both rows of a double-height cell included."""
     found, _ = met1_tracks(drawn(cell), cell)
-    assert report_problems(found, (REPORT.parent / f"{cell}.md").read_text()) == []
+    rows = track_rows(cell)
+    assert rows, f"{cell}: neither its report nor its datasheet states its met1 tracks"
+    for path, text in rows:
+        assert report_problems(found, text) == [], path
+
+
+def test_track_rows_are_read_from_report_and_datasheet(tmp_path):
+    """The row is looked for in the report and in the datasheet; a file without it is not
+    a place that states it, and a cell stating it nowhere has none."""
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "docs").mkdir()
+    row = _row([(0.51, 0.0)])
+    (tmp_path / "reports" / "af_a_1.md").write_text("# report\n" + row)
+    (tmp_path / "docs" / "af_a_1.md").write_text("# datasheet\n")
+    (tmp_path / "reports" / "af_b_1.md").write_text("# a circuit's comparison\n")
+    (tmp_path / "docs" / "af_b_1.md").write_text("# datasheet\n" + row)
+    assert [p.parent.name for p, _ in track_rows("af_a_1", tmp_path)] == ["reports"]
+    assert [p.parent.name for p, _ in track_rows("af_b_1", tmp_path)] == ["docs"]
+    (tmp_path / "docs" / "af_b_1.md").write_text("# datasheet\n")
+    assert track_rows("af_b_1", tmp_path) == []
 
 
 def _row(items, free=None):

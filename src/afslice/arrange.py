@@ -154,6 +154,9 @@ def _write_flat(ly, tops, outdir):
         path = outdir / f"{top.name}.gds"
         opt = db.SaveLayoutOptions()
         opt.select_cell(top.cell_index())
+        # no time stamps: the same arrangement is the same bytes (signoff keys the kit
+        # cells' own faults by them)
+        opt.gds2_write_timestamps = False
         ly.write(str(path), opt)
         out.append(path)
     return tuple(out)

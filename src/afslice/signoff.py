@@ -176,14 +176,16 @@ def check_drc(cell, gds):
 
 def kit_faults(beside, alone):
     """{rule: count} of the faults the kit's KLayout deck finds with the cell beside every
-    kit cell (BESIDE) beyond those of the kit cells alone (ALONE, each kit cell met
-    KIT_SIDES times beside it): the cell's own and its abutment's."""
+    kit cell (BESIDE) beyond those of the kit cells alone (ALONE, each kit cell stacked in
+    the cell's rows as beside it, each stack met KIT_SIDES times beside it: kit_neighbours
+    checks that count on its placements): the cell's own and its abutment's."""
     return {k: n - KIT_SIDES * alone.get(k, 0) for k, n in beside.items()
             if n > KIT_SIDES * alone.get(k, 0)}
 
 
 def _abut_parts(cell, gds):
-    """The cell beside every kit cell of one row, in the kit's KLayout deck (arrange.py)."""
+    """The cell beside every kit cell of one row, in each of the cell's rows, in the kit's
+    KLayout deck (arrange.py)."""
     b = paths(cell)["build"]
     beside, alone = kit_neighbours(gds, cell, b / "arrange_kit")
 
