@@ -13,20 +13,22 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 | Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
 |---|---|---|---|---|---|
 | Cell DRC (`signoff.check_drc`) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): four checks; each line gives the count and the three rules with the most errors, ties by name | 0 errors in each of the four | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes; one error planted in one of the four checks fails that check alone; a rule with the fewest errors but first by name is left out of the line, one with as many as the third listed by name | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drc_limits.py::test_the_line_lists_the_rules_with_the_most_errors, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole |
-| Beside every kit cell (`signoff.check_abut`, `arrange.kit_neighbours`) | the kit's KLayout deck on the cell abutted by every single-row kit cell on both sides, the cell as drawn and mirrored (each kit cell meeting each of its edges with each of its sides), flat; against the kit cells alone | no fault beyond 4 x the kit cells' own, per rule | both cells as drawn (0 new) | af_xnx2_1 with npc carried to its left edge above the kit's edge band (as it was once drawn): clean between taps and in its array, npc.2 here; one fault more than the kit's own of a rule, or of a rule the kit has none of | test_abut.py::test_clean_beside_every_kit_cell, test_abut.py::test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells, test_abut.py::test_kit_faults_are_the_cells_beyond_the_kits_own, test_abut.py::test_every_kit_cell_of_one_row_is_a_neighbour, test_abut.py::test_the_kit_band_top_is_the_kits |
+| Beside every kit cell (`signoff.check_abut`, `arrange.kit_neighbours`) | the kit's KLayout deck on the cell abutted by every single-row kit cell on both sides, the cell as drawn and mirrored (each kit cell meeting each of its edges with each of its sides), flat; against the kit cells alone | no fault beyond 4 x the kit cells' own, per rule (a cell of several rows: each kit cell stacked in its rows, flipped in odd ones, alone as beside it; the four stacks counted from the placements) | every cell as drawn (0 new); a double-height stand-in beside kit cells with faults of their own (tapvgnd_1's m1.6 in both rows): 0 new | af_xnx2_1 with npc carried to its left edge above the kit's edge band (as it was once drawn): clean between taps and in its array, npc.2 here; the double-height stand-in with that npc in its top row or in its bottom row: npc.2; one fault more than the kit's own of a rule, or of a rule the kit has none of; a kit cell placed once more than the others is an error | test_abut.py::test_clean_beside_every_kit_cell, test_abut.py::test_double_height_beside_the_kit_subtracts_exactly_the_kits_own, test_abut.py::test_double_height_edge_npc_in_either_row_fails_beside_kit_cells, test_abut.py::test_kit_stacks_stand_in_every_row_and_are_counted, test_abut.py::test_an_uneven_kit_placement_is_an_error, test_abut.py::test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells, test_abut.py::test_kit_faults_are_the_cells_beyond_the_kits_own, test_abut.py::test_every_kit_cell_of_one_row_is_a_neighbour, test_abut.py::test_the_kit_band_top_is_the_kits |
 | DRC counts (`tools/magic.drc`, `tools/klayout_drc.count_lyrdb`) | Magic's error boxes from `drc listall why`, summed per reason; the deck's `<item>` entries per category | 0 is clean | Magic's real output with every reason removed; the deck's real report with every item removed | one box of one reason, or one item of one category, is 1 error and not clean; a reason listed twice is summed; Magic stopping before its end marker, a missing cell or an unreadable report is a one-line error | test_drc_limits.py::test_magic_count_one_box_fails_none_passes, test_drc_limits.py::test_magic_stopped_early_or_no_cell_is_an_error, test_drc_limits.py::test_klayout_count_one_item_fails_none_passes, test_drc_limits.py::test_klayout_unreadable_report_is_an_error |
-| DRC arrangements (`arrange.arrangements`) | cells abut by their prBoundary box; the kit tap is placed, not copied | a prBoundary (or areaid.standardc) box; a readable GDS | every cell arranged (above) | a cell without the box, a corrupt GDS: one-line errors | test_drc_limits.py::test_a_cell_without_its_placement_box_is_an_error, test_signoff.py::test_corrupt_or_missing_gds_names_the_file |
+| DRC arrangements (`arrange.arrangements`, `layout.rows_of`) | cells abut by their prBoundary box; the kit tap is placed, not copied; a cell's rows are its boundary's height in 2.72 um rows, equal to its ROWS (1 without); a cell of several rows has a tap in each row (flipped in odd ones), its array two bands of its chain and kit rows below (flipped) and above across the whole width | a prBoundary (or areaid.standardc) box a whole number of rows tall; a readable GDS | every cell arranged (above); boundaries of one and two rows | a cell without the box, a corrupt GDS, a boundary one grid step taller or shorter than two rows: one-line errors | test_drc_limits.py::test_a_cell_without_its_placement_box_is_an_error, test_signoff.py::test_corrupt_or_missing_gds_names_the_file, test_abut.py::test_rows_are_read_from_the_boundary, test_abut.py::test_each_cells_rows_are_its_boundarys, test_abut.py::test_double_height_arrangements_tap_every_row_and_close_with_kit_rows |
+| DRC across a shared rail (a double-height cell's arrangements) | the kit's deck on the array of a double-height stand-in (the row template's frame, no devices) with npc near its outer rails: against conb_1's npc in the kit rows below and above (0.135 from its rail) and against its own top or bottom across the VGND between the array's bands | npc.2 (0.270) across the rail | every planted npc exactly 0.270 from what it meets: all four checks pass | one of the three a grid step nearer (0.265), the other two at the limit: the array fails in the deck on npc.2 alone; the cell between taps passes (Magic makes its own npc and reads none from GDS) | test_abut.py::test_npc_at_the_limit_across_every_shared_rail_passes, test_abut.py::test_npc_one_step_nearer_across_one_rail_fails_the_array |
 | LVS device properties (netgen with the kit's setup) | W and L of each device, extracted against the hand schematic | the kit's netgen setup: within 1 % (relative) | one device of ten with W (0.825) or L (0.15) 0.9 % above or below | the same device 1.1 % above or below, for W and for L: property errors alone | test_lvs_limits.py::test_one_device_just_inside_or_past_the_tolerance |
 | LVS device sizes (`tools/netgen.size_differences`, in `signoff.check_lvs`) | the multiset of (model, W, L) of the extracted cell against the hand schematic's, W and L in um (a number in um after its SPICE suffix, the models' scale being 1u; m=K is K devices, nf=N N fingers of W/N): what netgen's 1 % lets through | equal, exactly | each cell as drawn; the schematic written in the kit's form (825000u); the kit's xor2_1 netlist against its own extraction; nf=2 and m=2 against the fingers and copies Magic extracts | each device of each cell alone with W or L one grid step (0.005) up or down, the others as drawn: that device's sizes alone named on each side; through the sign-off on af_xnx2_1, XPI's W 0.830 or 0.820 (netgen alone matches it) and XNF's L 0.155 or 0.145 fail naming the sizes; one copy or finger fewer, one finger 0.005 wider; an expression, no w= or l=, a subcircuit instance, nf=1.5, no such .subckt or a missing file is a one-line error | test_signoff.py::test_lvs_matches_hand_schematic, test_lvs_limits.py::test_one_device_of_many_one_step_off_is_named_alone, test_lvs_limits.py::test_signoff_lvs_fails_on_one_device_one_step_off, test_lvs_limits.py::test_the_same_sizes_in_the_kits_form_are_equal, test_lvs_limits.py::test_a_kit_cells_netlist_equals_its_extraction, test_lvs_limits.py::test_netlist_forms_read_as_their_devices, test_lvs_limits.py::test_unreadable_device_sizes_are_one_line_errors |
 | LVS verdict (`tools/netgen.verdict`) | from netgen's JSON: no bad nets, no bad devices, no property errors, equal pin sets, equal device and net counts, in every circuit; from its text: none of "Netlists do not match", "Property errors were found", "failed pin matching", and "Circuits match uniquely" present | each term clean | netgen's real report on each cell; the same with one side's pins in another order | each term alone on a planted copy of the real report: one bad net, one bad device, one property error, one pin renamed or missing, one device or net more or fewer, each failure line, the unique match line gone, one subcircuit's pins; a missing or unreadable report is a one-line error; real faults: a contact removed, a net cut, a pin on an inner node, select and data swapped in layout or schematic, a schematic without the feedback pair | test_signoff.py::test_lvs_matches_hand_schematic, test_lvs_limits.py::test_real_report_has_several_circuits, test_lvs_limits.py::test_the_good_report_and_its_pins_reordered_match, test_lvs_limits.py::test_each_term_alone_fails, test_lvs_limits.py::test_a_missing_report_is_an_error, test_lvs_limits.py::test_an_unreadable_json_report_is_a_one_line_error, test_lvs_limits.py::test_a_missing_netlist_is_an_error, test_faults.py::test_only_contact_removed_fails_lvs, test_faults.py::test_inner_net_cut_fails_lvs, test_faults.py::test_pin_on_inner_node_fails_lvs, test_faults.py::test_mux_select_and_data_swapped_in_layout_fails_lvs_and_bench, test_faults.py::test_mux_select_and_data_swapped_in_schematic_fails_lvs_and_bench, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check |
 | Single contacts (`qa/contacts.py`, `signoff.check_contacts`) | conductor pairs joined by exactly one cut, against the committed report | equal to the report, row for row | each cell as drawn; a pair with two cuts is not listed, with one it is | one row of the report moved 5 nm; one cut of a doubled landing removed (one single contact more, the new row named); a pair with no cut is not listed; a missing report is an error | test_signoff.py::test_single_contacts_match_committed_report, test_qa.py::test_single_contacts_synthetic, test_qa.py::test_single_contacts_one_cut_listed_none_not, test_qa.py::test_single_contacts_kit_xor2, test_qa.py::test_report_written_atomically, test_qa.py::test_contacts_report_one_location_one_step_off_fails, test_qa.py::test_one_cut_of_a_doubled_contact_removed_fails |
-| LEF regeneration (`views/lef.lef_matches`) | each cell's MACRO regenerated from the layout against the committed library LEF: attributes, pins, directions, merged geometry per layer, text | equal (geometry by XOR of merged areas; text byte for byte) | the committed LEF; the macro inside a library holding other macros | one pin's rectangle (A, B, X, XN on li1; A on met1) moved 5 nm left, right, down or up: that pin alone named; SIZE 5 nm wider, narrower, taller or shorter; an OBS rectangle 0.02 shorter; a formatting difference; a library without the macro | test_signoff.py::test_committed_lef_matches_layout, test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_the_size_one_grid_step_off_fails_the_lef_check, test_lef.py::test_lef_matches_detects_change, test_lef.py::test_our_lef_matches_fresh, test_lef.py::test_library_macro_compared_alone, test_faults.py::test_lef_pin_moved_off_its_shape_fails |
-| LEF pins on their net (`views/lef.pin_on_shape`) | every pin rectangle lies on the li1/met1 shapes of its own net (the labelled shape and what mcon joins to it) | inside or on the edge | the committed LEF; a pin rectangle moved 5 nm along the shape it is part of (the regeneration compare above catches that one) | a pin rectangle moved 5 nm off its net's shapes: that pin alone; moved 0.3 to 1 um | test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_pin_on_shape_passes_then_fails_when_moved, test_lef.py::test_our_pin_on_shape_passes_then_fails_when_moved |
+| LEF regeneration (`views/lef.lef_matches`) | each cell's MACRO regenerated from the layout against the committed library LEF: attributes, pins, directions, PORT counts, merged geometry per layer, text; a double-height macro's SITE afslice_dbl declared in that file as the library declares it (0.46 x 5.44, the size of the kit's unithddbl) | equal (geometry by XOR of merged areas; text byte for byte) | the committed LEF; the macro inside a library holding other macros | one pin's rectangle (A, B, X, XN on li1; A on met1) moved 5 nm left, right, down or up: that pin alone named; SIZE 5 nm wider, narrower, taller or shorter (each cell: also off its site); an OBS rectangle 0.02 shorter; a formatting difference; a library without the macro; the afslice_dbl declaration missing, 5 nm taller, shorter, wider or narrower, one row tall, of symmetry X Y or formatted otherwise: the double-height macro fails on the site alone, the single-height ones still match; VGND's two rails in one PORT | test_signoff.py::test_committed_lef_matches_layout, test_lef.py::test_the_double_height_site_is_the_size_of_the_kits, test_lef.py::test_double_height_macro_stands_on_the_librarys_site, test_lef.py::test_a_site_missing_or_off_fails_lef_matches, test_lef.py::test_vgnd_in_one_port_fails_lef_matches, test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_the_size_one_grid_step_off_fails_the_lef_check, test_lef.py::test_lef_matches_detects_change, test_lef.py::test_our_lef_matches_fresh, test_lef.py::test_library_macro_compared_alone, test_faults.py::test_lef_pin_moved_off_its_shape_fails |
+| LEF pins on their net (`views/lef.pin_on_shape`) | every pin rectangle lies on the li1/met1 shapes of its own net (the labelled shape and what mcon joins to it); each macro stands on a site declared in the LEF or the kit's tech LEF, as tall as the site and a whole number of its width | inside or on the edge; heights equal, width / site width whole (1e-6) | the committed LEF; a pin rectangle moved 5 nm along the shape it is part of (the regeneration compare above catches that one) | a pin rectangle moved 5 nm off its net's shapes: that pin alone; moved 0.3 to 1 um; the macro's SIZE 5 nm off; afslice_dbl undeclared, one row tall, 5 nm taller or wider: the double-height macro alone | test_lef.py::test_a_pin_moved_one_grid_step_fails_the_lef_check, test_lef.py::test_pin_on_shape_needs_the_macros_site_declared_and_fitting, test_lef.py::test_the_size_one_grid_step_off_fails_the_lef_check, test_lef.py::test_pin_on_shape_passes_then_fails_when_moved, test_lef.py::test_our_pin_on_shape_passes_then_fails_when_moved |
 | LEF writer inputs (`views/lef.pin_shapes`, `macro_lines`) | each label sits on a shape; one shape carries one pin; each signal pin has a direction from the cell's Verilog model, one LEF knows | as stated | a label exactly on its shape's edge; directions input, output, inout | a label 5 nm beyond its shape; two pins joined through met1; a pin the model does not name; a direction LEF does not know; a missing or corrupt GDS or cell (the old LEF kept) | test_lef.py::test_label_on_a_shapes_edge_is_its_pin_one_step_off_is_an_error, test_lef.py::test_label_off_shape_is_an_error, test_lef.py::test_two_pins_joined_through_met1_is_an_error, test_lef.py::test_directions_table, test_lef.py::test_a_direction_lef_does_not_know_is_an_error, test_lef.py::test_bad_input_one_line_and_old_output_kept |
 | LEF antenna areas (`views/nets.antenna_areas`) | gate and diffusion area of each pin's net, as the kit's LEF states them | within 1e-6 um² of the kit's, on every kit pin that carries one | over 1,500 kit pins equal | only the two pins the kit books otherwise (diode_2 DIODE, macro_sparecell LO) differ: any other is a failure | test_lef.py::test_antenna_areas_equal_the_kits_on_every_kit_cell, test_lef.py::test_lef_geometry_equals_kit |
+| LEF read by OpenROAD | the kit tech LEF then the committed library LEF in OpenROAD: no warning, each macro on its site at its SIZE, a double-height VGND's two pins | no WARNING or ERROR line | the committed LEF | the same LEF without afslice_dbl's declaration: ODB-0186 names the double-height macro, which has no site | test_lef.py::test_openroad_reads_the_library_lef_on_its_sites |
 | Kit copy (`qa/kitxor.py`, `signoff.check_kit_copy`) | a cell's diff, poly, li1 and met1, in all eight orientations, XOR against every kit cell | any difference on any compared layer: no copy | the kit's xor2_1 itself and mirrored are found (a copy), as is one whose nwell (not compared) moved: the check fails on the kit cell under our name | diff, poly, li1 or met1 alone 5 nm off, the other three equal: no copy, the check passes; each cell as drawn is no copy | test_signoff.py::test_no_kit_cell_equal, test_qa.py::test_kitxor_finds_a_copy, test_qa.py::test_kitxor_finds_a_mirrored_copy, test_qa.py::test_kitxor_misses_a_modified_copy, test_qa.py::test_kitxor_one_compared_layer_one_step_off_is_no_copy, test_qa.py::test_kitxor_other_layers_do_not_hide_a_copy, test_qa.py::test_kit_copy_check_fails_on_a_renamed_kit_cell, test_qa.py::test_kitxor_unknown_cell |
-| met1 tracks (`qa/tracks.py`) | an inner met1 track of the kit's tech LEF is blocked where the cell's met1 (rails aside) comes nearer than the kit's met1 spacing | at exactly the spacing the track is free | a box 5 nm farther or exactly the spacing from the track, above or below; boxes at the cell's ends, a cell away from the origin | 1 nm and 5 nm nearer, above and below; above and below over the same x counted once; a tech LEF without met1, PITCH, SPACINGTABLE, or with PITCH 0 or garbled is a one-line error | test_tracks.py::test_box_above_a_track, test_tracks.py::test_box_below_a_track, test_tracks.py::test_boxes_above_and_below_over_the_same_x, test_tracks.py::test_boxes_above_and_below_apart, test_tracks.py::test_boxes_at_the_cell_ends, test_tracks.py::test_box_blocking_two_tracks, test_tracks.py::test_cell_away_from_the_origin, test_tracks.py::test_empty_cell_all_inner_tracks_free, test_tracks.py::test_kit_xor2_1_all_tracks_free, test_tracks.py::test_kit_met1_read_from_tech_lef, test_tracks.py::test_kit_met1_garbled_tech_lef, test_tracks.py::test_kit_met1_missing_tech_lef, test_tracks.py::test_kit_met1_fake_good_lef_passes, test_tracks.py::test_met1_tracks_broken_tech_lef, test_tracks.py::test_met1_tracks_bad_gds |
-| met1 tracks in the report | each cell's report row against the tracks found: count, free count, each height and blocked length | lengths within half a printed digit (0.005) | each cell's report; a length exactly 0.005 off either way | the next printed value either way, a height 0.01 off, a free track listed blocked, the free count one off: that one named | test_tracks.py::test_cell_tracks_match_report, test_tracks.py::test_report_row_one_track_off_is_caught, test_tracks.py::test_report_tracks_parser |
+| met1 tracks (`qa/tracks.py`) | an inner met1 track of the kit's tech LEF is blocked where the cell's met1 (rails aside) comes nearer than the kit's met1 spacing; a cell of several rows has a rail on every row edge, its middle VPWR's two tracks left out like the outer rails' | at exactly the spacing the track is free | a box 5 nm farther or exactly the spacing from the track, above or below; boxes at the cell's ends, a cell away from the origin; on two rows, the top row's first track (3.23) with a box above it or one standing on the middle rail at the spacing or 5 nm farther | 1 nm and 5 nm nearer, above and below; above and below over the same x counted once; on two rows the same nearer boxes block that track alone; a boundary 5 nm off two rows is a one-line error; a tech LEF without met1, PITCH, SPACINGTABLE, or with PITCH 0 or garbled is a one-line error | test_tracks.py::test_box_above_a_track, test_tracks.py::test_box_below_a_track, test_tracks.py::test_boxes_above_and_below_over_the_same_x, test_tracks.py::test_boxes_above_and_below_apart, test_tracks.py::test_boxes_at_the_cell_ends, test_tracks.py::test_box_blocking_two_tracks, test_tracks.py::test_cell_away_from_the_origin, test_tracks.py::test_empty_cell_all_inner_tracks_free, test_tracks.py::test_kit_xor2_1_all_tracks_free, test_tracks.py::test_kit_met1_read_from_tech_lef, test_tracks.py::test_kit_met1_garbled_tech_lef, test_tracks.py::test_kit_met1_missing_tech_lef, test_tracks.py::test_kit_met1_fake_good_lef_passes, test_tracks.py::test_met1_tracks_broken_tech_lef, test_tracks.py::test_met1_tracks_bad_gds, test_tracks.py::test_double_height_empty_cell_twelve_inner_tracks, test_tracks.py::test_double_height_box_above_a_top_row_track, test_tracks.py::test_double_height_box_next_to_the_middle_rail, test_tracks.py::test_a_boundary_off_whole_rows_is_an_error |
+| met1 tracks in the report | each cell's row (in its report, its datasheet, or both: every one that states it, at least one) against the tracks found: count, free count, each height and blocked length | lengths within half a printed digit (0.005) | each cell's report or datasheet; a length exactly 0.005 off either way | the next printed value either way, a height 0.01 off, a free track listed blocked, the free count one off: that one named; a cell stating it nowhere | test_tracks.py::test_cell_tracks_match_report, test_tracks.py::test_track_rows_are_read_from_report_and_datasheet, test_tracks.py::test_report_row_one_track_off_is_caught, test_tracks.py::test_report_tracks_parser |
 | Device widths a drawing holds (`misfit`, `parts.checked`) | each device from the kit's minimum channel width (difftap.2, 0.42) to the cell's WIDTH_MAX; af_xnx2_1's X strip two licons wide | both ends held | every WIDTH_MAX and the smallest widths drawn and DRC-clean; each device alone at 0.42; XP1 or XP2 at 0.63 | each device alone one grid step over its WIDTH_MAX or under 0.42 is refused by misfit() and by the drawing; XP1 and XP2 both 0.625 | test_drawing.py::test_one_step_past_a_maximum_is_refused, test_drawing.py::test_one_step_under_the_minimum_is_refused, test_drawing.py::test_one_step_under_the_x_strip_rule_is_refused, test_drawing.py::test_chosen_sizing_is_drawn, test_drawing.py::test_drawn_clean_at_every_maximum |
 | Drawing geometry (`cells/draw.py`, `cells/row.py`, `cells/parts.py`) | coordinates on the 5 nm grid, Manhattan wires, no empty rectangle; a cell whole sites wide; the raised nsdm over n diffusion psd.2 from the edge; two licons on a strip from 0.63 | as stated | 0.500 on the grid; a rectangle one grid step wide; 10 sites; an implant exactly psd.2 from either edge; 0.63 takes two licons | 0.501 off the grid; a diagonal wire; an empty rectangle; a width 5 nm off whole sites; an island one step nearer the edge; 0.625 takes one licon; fit_sites takes one more site 5 nm past one | test_tech.py::test_wire_is_manhattan_on_grid, test_drawing.py::test_rectangle_one_grid_step_drawn_empty_refused, test_drawing.py::test_cell_width_whole_sites_one_step_off_refused, test_drawing.py::test_fit_sites_rounds_up_one_step_past_a_site, test_drawing.py::test_n_diffusion_at_the_edge_limit_and_one_step_past, test_drawing.py::test_two_licons_from_the_two_licon_width_one_step_under_one |
 | Rule table (`tech/rules.csv`, `tech/rules.py`) | every minimum is the kit's (read by rule name from the kit's periphery rules); drawn = minimum + margin, margin at least 0 | equal; margin >= 0 | the table; a rule drawn at its minimum (margin 0) | poly.2 one grid step under or over the kit's, named alone; li.3 drawn one step under its minimum; m1.1 drawn one step off min + margin either way | test_tech.py::test_minima_are_the_kits, test_tech.py::test_a_minimum_one_step_off_the_kits_is_caught, test_tech.py::test_drawn_is_minimum_plus_margin, test_tech.py::test_drawn_at_the_minimum_passes_one_step_under_fails, test_tech.py::test_drawn_one_step_off_min_plus_margin_is_caught, test_tech.py::test_cross_sections_follow_the_tables |
