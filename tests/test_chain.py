@@ -325,12 +325,16 @@ def test_slice_chain_checks_pass(drawn, slice_sim):
 
 
 def test_slice_pair_one_output_wrong_in_one_state_of_512_fails(slice_target, slice_sim):
+    """Each output of af_cmp42_1's pair, high and low, 1 mV across VDD/2 in one state of the
+    512, every other sample as simulated: that one alone is named and the check fails."""
     v, r = slice_sim
     assert v.ok, v.figure()
     for o in r.states[0].expect:
-        p = _plant(r, o, 1, lambda vdd: vdd / 2 - MV)
-        w = chain.judge(p, slice_target.limit, 512)
-        assert not w.ok and w.wrong == [(w.wrong[0][0], o)] and not w.far, w.figure()
+        for e in (0, 1):
+            p = _plant(r, o, e, lambda vdd: vdd / 2 + (MV if e == 0 else -MV))
+            w = chain.judge(p, slice_target.limit, 512)
+            assert not w.ok and len(w.wrong) == 1 and w.wrong[0][1] == o and not w.far, w.figure()
+            assert w.figure().startswith("512 of 512 states x 5 outputs: 1 wrong, ")
 
 
 @pytest.mark.parametrize("how", ["apart", "cut"])
@@ -346,17 +350,20 @@ def test_broken_slice_join_fails_lvs_and_sim(slice_target, work, how):
 
 def test_the_pair_bench_runs_without_reference_drivers(stand_in, stand_sim, work):
     """A check of function needs no input energy: the pair's runs carry no copy 0 (a third
-    of a run's drivers); the same walk with them samples the same volts within 0.1 mV."""
+    of a run's drivers) and step at 20 ps; the same walk on the cell bench's own terms (with
+    them, at 5 ps) samples the same volts within 0.1 mV."""
     t = stand_in[1]
     v, r = stand_sim
     deck = (work / "stand_sim" / "bench" / "run_000" / "bench.sp").read_text()
     assert "vdrv_1 " in deck and "vdrv_0 " not in deck and r.input_power != r.input_power
+    assert "\n.tran 20p " in deck
     from afslice.bench.transitions import run_bench
     pex = work / "stand_sim" / "pex" / f"{XNX}{chain.SUFFIX}.rshunt.spice"
     m = chain.pair_model(t.verilog, XNX, t.model, t.abut, work / "ref_model")
     ref = run_bench(pex, XNX + chain.SUFFIX, "tt", work / "stand_ref", m.functions(),
                     inputs=m.inputs, walk=chain.gray_walk(3), state_time=t.state_time)
     assert ref.input_power == ref.input_power
+    assert "\n.tran 5p " in (work / "stand_ref" / "bench.sp").read_text()
     assert [s.inputs for s in ref.states] == [s.inputs for s in r.states]
     assert max(abs(a.volts[o] - b.volts[o]) for a, b in zip(ref.states, r.states)
                for o in a.volts) < 1e-4

@@ -66,7 +66,12 @@ with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 (mirrored neighbours, a flipped second row); the kit's KLayout deck on the cell beside every
 single-row kit cell (each kit cell against each edge with each of its sides; the kit cells'
 own faults subtracted), which caught af_xnx2_1 carrying npc to its edge where the kit's
-conb_1 and and2_0 step theirs in; netgen LVS against the hand-written schematic, with
+conb_1 and and2_0 step theirs in; for a cell whose module declares ABUT (af_cmp42_1: COUT at
+its right edge meets the next slice's CIN at its left edge), two copies abutted
+(`afslice.chain`): netgen LVS of their extraction against two instances of the hand
+schematic chained, and their extraction with parasitic C simulated at tt over every input
+state of the pair (a Gray-code walk: 512 states, about 100 core-seconds) against two
+instances of the Verilog model chained; netgen LVS against the hand-written schematic, with
 every device's W and L equal; the single-contact list against `reports/CELL_contacts.md`;
 the paper's bench (every ordered pair of distinct input states: 12 transitions for two
 inputs, 56 for three) on the Magic-extracted netlist with parasitic C at the corners the
