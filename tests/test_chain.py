@@ -438,3 +438,11 @@ def test_slice_pair_states_against_an_independent_dc_deck(slice_target, slice_si
         for o in outs:
             assert abs(s.volts[o] - dc[bits][o]) < 1e-3, (bits, o, s.volts[o], dc[bits][o])
     assert abs(v.margin - worst) < 1e-3
+
+
+def test_a_wrong_abut_names_the_cells_module(kit, monkeypatch):
+    monkeypatch.setattr(af_cmp42_1, "ABUT", ("CIN", "COUT"))
+    with pytest.raises(ToolError) as e:
+        chain.target(SLICE, "unused.gds")
+    assert str(e.value) == f"{af_cmp42_1.__file__}: ABUT's CIN is not an output of the model " \
+                           "(SUM, CARRY, COUT)"

@@ -356,7 +356,7 @@ def target(cell, gds):
         return None
     p = so.paths(cell)
     m = so.model(cell)
-    abut = abut_pins(mod.ABUT, m.inputs, m.outputs, f"{cell}.ABUT")
+    abut = abut_pins(mod.ABUT, m.inputs, m.outputs, mod.__file__)
     st = getattr(mod, "STATE_TIME", {}).get("tt", STATE_TIME)
     return Target(cell, Path(gds), p["schematic"], p["verilog"], m, abut,
                   so.swing_margin_mv(cell) / 1000, st, p["build"] / "chain")
