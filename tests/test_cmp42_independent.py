@@ -175,7 +175,9 @@ def place(name, netlist, cell, conn):
     """An instance of CELL of NETLIST connected by pin name (an extracted cell has its own
     pin order)."""
     pins = subckt_ports(netlist, cell)
-    assert {p.upper() for p in pins} == set(conn), f"{netlist}: {cell} pins {pins}, want {sorted(conn)}"
+    # the slice has its own well taps: no VPB / VNB pins, its bodies on the rails
+    assert {p.upper() for p in pins} in (set(conn), set(conn) - {"VPB", "VNB"}), \
+        f"{netlist}: {cell} pins {pins}, want {sorted(conn)}"
     return f"{name} {' '.join(conn[p.upper()] for p in pins)} {cell}"
 
 

@@ -251,7 +251,7 @@ MACRO af_cmp42_1
   CLASS CORE ;
   FOREIGN af_cmp42_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 14.720 BY 5.440 ;
+  SIZE 15.640 BY 5.440 ;
   SYMMETRY X Y ;
   SITE afslice_dbl ;
   PIN CARRY
@@ -272,8 +272,10 @@ MACRO af_cmp42_1
         RECT 1.395 1.435 1.565 1.775 ;
       LAYER met1 ;
         RECT 1.330 1.690 1.630 1.725 ;
-        RECT 0.000 1.520 1.630 1.690 ;
+        RECT 0.175 1.520 1.630 1.690 ;
+        RECT 0.175 0.935 0.345 1.520 ;
         RECT 1.330 1.485 1.630 1.520 ;
+        RECT 0.000 0.765 0.345 0.935 ;
     END
   END CIN
   PIN COUT
@@ -284,9 +286,9 @@ MACRO af_cmp42_1
       LAYER li1 ;
         RECT 14.325 0.275 14.495 2.445 ;
       LAYER met1 ;
-        RECT 14.260 1.690 14.560 1.725 ;
-        RECT 14.260 1.520 14.720 1.690 ;
-        RECT 14.260 1.115 14.560 1.520 ;
+        RECT 14.260 0.935 14.560 1.340 ;
+        RECT 14.260 0.765 15.640 0.935 ;
+        RECT 14.260 0.730 14.560 0.765 ;
     END
   END COUT
   PIN SUM
@@ -304,53 +306,20 @@ MACRO af_cmp42_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 14.720 5.680 ;
+        RECT 0.000 5.200 15.640 5.680 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 14.720 0.240 ;
+        RECT 0.000 -0.240 15.640 0.240 ;
     END
   END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.125 4.580 1.155 5.260 ;
-        RECT 2.265 4.580 3.295 5.260 ;
-        RECT 3.445 4.425 4.475 5.260 ;
-        RECT 4.625 4.580 6.315 5.260 ;
-        RECT 6.465 4.580 7.495 5.260 ;
-        RECT 8.605 4.580 9.635 5.260 ;
-        RECT 10.340 4.580 12.650 5.260 ;
-        RECT 12.690 4.580 14.680 5.260 ;
-        RECT 3.445 0.180 4.475 1.015 ;
-        RECT 13.005 0.180 14.695 1.015 ;
-        RECT 0.125 0.180 1.155 0.860 ;
-        RECT 1.195 0.180 2.225 0.860 ;
-        RECT 2.265 0.180 3.295 0.860 ;
-        RECT 5.280 0.180 7.590 0.860 ;
-        RECT 7.630 0.180 9.620 0.860 ;
-        RECT 9.685 0.180 10.715 0.860 ;
-        RECT 11.825 0.180 12.855 0.860 ;
-        RECT 0.145 -0.085 0.315 0.085 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.310 14.910 4.130 ;
-    END
-  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 14.720 2.960 ;
+        RECT 0.000 2.480 15.640 2.960 ;
     END
   END VPWR
   PIN X1
@@ -403,11 +372,11 @@ MACRO af_cmp42_1
         RECT 13.250 4.105 13.590 4.275 ;
       LAYER met1 ;
         RECT 14.245 4.335 14.545 4.740 ;
-        RECT 12.405 4.335 12.735 4.385 ;
+        RECT 12.075 4.335 12.735 4.385 ;
         RECT 11.395 4.335 11.695 4.370 ;
         RECT 11.395 4.165 14.545 4.335 ;
         RECT 11.395 4.130 11.695 4.165 ;
-        RECT 12.405 4.115 12.735 4.165 ;
+        RECT 12.075 4.115 12.735 4.165 ;
         RECT 13.270 4.070 13.570 4.165 ;
         RECT 14.245 4.130 14.545 4.165 ;
     END
@@ -430,11 +399,12 @@ MACRO af_cmp42_1
   END X4
   OBS
       LAYER li1 ;
-        RECT 0.000 5.355 14.720 5.525 ;
+        RECT 0.000 5.355 15.640 5.525 ;
         RECT 4.105 4.825 4.275 5.355 ;
         RECT 5.450 4.825 5.620 5.355 ;
         RECT 10.540 4.825 10.710 5.355 ;
         RECT 12.280 4.825 12.450 5.355 ;
+        RECT 15.095 4.725 15.265 5.355 ;
         RECT 0.325 2.995 0.495 5.165 ;
         RECT 0.785 2.995 0.955 5.165 ;
         RECT 2.465 2.995 2.635 5.165 ;
@@ -476,14 +446,16 @@ MACRO af_cmp42_1
         RECT 12.280 2.805 12.450 3.890 ;
         RECT 13.565 2.995 13.735 3.890 ;
         RECT 7.735 3.745 7.905 3.875 ;
+        RECT 15.095 2.805 15.265 3.820 ;
         RECT 5.450 2.805 5.620 3.695 ;
         RECT 10.540 2.805 10.710 3.335 ;
-        RECT 0.000 2.635 14.720 2.805 ;
+        RECT 0.000 2.635 15.640 2.805 ;
         RECT 1.395 2.105 1.565 2.635 ;
         RECT 4.105 1.550 4.275 2.635 ;
         RECT 5.480 2.105 5.650 2.635 ;
         RECT 7.220 1.550 7.390 2.635 ;
         RECT 13.700 2.105 13.870 2.635 ;
+        RECT 15.095 1.620 15.265 2.635 ;
         RECT 0.325 0.275 0.495 2.445 ;
         RECT 0.785 0.275 0.955 2.445 ;
         RECT 1.855 1.565 2.025 2.445 ;
@@ -519,6 +491,7 @@ MACRO af_cmp42_1
         RECT 10.705 0.845 10.875 0.930 ;
         RECT 11.415 0.445 11.585 0.930 ;
         RECT 6.040 0.275 6.210 0.805 ;
+        RECT 15.095 0.085 15.265 0.715 ;
         RECT 1.395 0.085 1.565 0.615 ;
         RECT 4.105 0.085 4.275 0.615 ;
         RECT 4.990 0.275 5.160 0.615 ;
@@ -526,12 +499,12 @@ MACRO af_cmp42_1
         RECT 7.220 0.085 7.390 0.615 ;
         RECT 8.505 0.275 8.675 0.615 ;
         RECT 13.700 0.085 13.870 0.615 ;
-        RECT 0.000 -0.085 14.720 0.085 ;
+        RECT 0.000 -0.085 15.640 0.085 ;
       LAYER met1 ;
         RECT 0.260 4.995 0.560 5.030 ;
-        RECT 1.035 4.995 1.365 5.030 ;
+        RECT 0.705 4.995 1.365 5.030 ;
         RECT 1.790 4.995 2.090 5.030 ;
-        RECT 2.845 4.995 3.175 5.030 ;
+        RECT 2.845 4.995 3.505 5.030 ;
         RECT 4.760 4.995 5.060 5.030 ;
         RECT 6.600 4.995 6.900 5.030 ;
         RECT 9.985 4.995 10.285 5.030 ;
@@ -540,9 +513,9 @@ MACRO af_cmp42_1
         RECT 1.790 4.825 5.060 4.995 ;
         RECT 6.600 4.825 13.800 4.995 ;
         RECT 0.260 4.790 0.560 4.825 ;
-        RECT 1.035 4.760 1.365 4.825 ;
+        RECT 0.705 4.760 1.365 4.825 ;
         RECT 1.790 4.790 2.090 4.825 ;
-        RECT 2.845 4.760 3.175 4.825 ;
+        RECT 2.845 4.760 3.505 4.825 ;
         RECT 4.760 4.790 5.060 4.825 ;
         RECT 6.600 4.790 6.900 4.825 ;
         RECT 9.985 4.790 10.285 4.825 ;
@@ -562,15 +535,15 @@ MACRO af_cmp42_1
         RECT 7.060 4.130 7.360 4.165 ;
         RECT 8.740 4.130 9.040 4.165 ;
         RECT 9.985 3.725 10.285 4.130 ;
-        RECT 0.275 3.920 0.545 4.000 ;
         RECT 7.685 3.665 7.955 3.995 ;
         RECT 8.145 3.665 8.415 3.995 ;
+        RECT 0.245 3.920 0.575 3.970 ;
         RECT 1.330 3.920 1.630 3.955 ;
         RECT 5.880 3.920 6.180 3.955 ;
-        RECT 0.275 3.750 6.180 3.920 ;
+        RECT 0.245 3.750 6.180 3.920 ;
         RECT 9.200 3.725 9.500 3.760 ;
         RECT 13.500 3.725 13.800 3.760 ;
-        RECT 0.275 3.670 0.545 3.750 ;
+        RECT 0.245 3.370 0.575 3.750 ;
         RECT 1.330 3.715 1.630 3.750 ;
         RECT 5.880 3.715 6.180 3.750 ;
         RECT 9.200 3.555 13.800 3.725 ;
@@ -583,16 +556,14 @@ MACRO af_cmp42_1
         RECT 2.860 3.130 3.160 3.165 ;
         RECT 11.755 3.130 12.055 3.165 ;
         RECT 0.245 2.040 0.575 2.310 ;
-        RECT 2.845 1.735 3.175 2.005 ;
-        RECT 8.115 1.990 8.445 2.005 ;
-        RECT 12.405 1.735 12.735 2.005 ;
+        RECT 2.845 1.660 3.175 2.270 ;
+        RECT 12.405 1.660 12.735 2.270 ;
+        RECT 8.115 1.955 8.775 2.005 ;
         RECT 4.925 1.955 5.225 1.990 ;
-        RECT 8.115 1.955 8.740 1.990 ;
         RECT 4.925 1.785 11.190 1.955 ;
         RECT 4.925 1.380 5.225 1.785 ;
-        RECT 8.115 1.750 8.740 1.785 ;
+        RECT 8.115 1.735 8.775 1.785 ;
         RECT 10.890 1.485 11.190 1.785 ;
-        RECT 8.115 1.735 8.445 1.750 ;
         RECT 0.720 1.275 1.020 1.310 ;
         RECT 2.400 1.275 2.700 1.310 ;
         RECT 3.220 1.275 3.520 1.310 ;
@@ -607,39 +578,39 @@ MACRO af_cmp42_1
         RECT 10.280 1.070 10.580 1.105 ;
         RECT 11.960 1.070 12.260 1.105 ;
         RECT 12.780 1.070 13.080 1.105 ;
-        RECT 1.035 0.615 1.365 0.680 ;
-        RECT 7.655 0.615 7.985 0.680 ;
+        RECT 0.705 0.615 1.365 0.680 ;
+        RECT 7.325 0.615 7.985 0.680 ;
         RECT 1.790 0.615 2.090 0.650 ;
         RECT 4.925 0.615 5.225 0.650 ;
         RECT 8.440 0.615 8.740 0.650 ;
         RECT 11.350 0.615 11.650 0.650 ;
-        RECT 1.035 0.445 2.090 0.615 ;
+        RECT 0.705 0.445 2.090 0.615 ;
         RECT 4.925 0.445 11.650 0.615 ;
-        RECT 1.035 0.410 1.365 0.445 ;
+        RECT 0.705 0.410 1.365 0.445 ;
         RECT 1.790 0.410 2.090 0.445 ;
         RECT 4.925 0.410 5.225 0.445 ;
-        RECT 7.655 0.410 7.985 0.445 ;
+        RECT 7.325 0.410 7.985 0.445 ;
         RECT 8.440 0.410 8.740 0.445 ;
         RECT 11.350 0.410 11.650 0.445 ;
       LAYER met2 ;
-        RECT 1.065 4.730 1.335 5.060 ;
-        RECT 2.875 4.730 3.145 5.060 ;
-        RECT 1.115 0.710 1.285 4.730 ;
-        RECT 2.925 2.035 3.095 4.730 ;
-        RECT 12.435 4.085 12.705 4.415 ;
-        RECT 12.485 2.035 12.655 4.085 ;
-        RECT 0.275 3.670 0.545 4.000 ;
+        RECT 0.705 4.760 1.365 5.030 ;
+        RECT 2.845 4.760 3.505 5.030 ;
+        RECT 1.115 0.680 1.285 4.760 ;
+        RECT 2.925 2.295 3.095 4.760 ;
+        RECT 12.075 4.115 12.735 4.385 ;
+        RECT 12.485 2.295 12.655 4.115 ;
+        RECT 0.275 3.340 0.545 4.000 ;
         RECT 7.685 3.665 7.955 3.995 ;
         RECT 8.145 3.665 8.415 3.995 ;
-        RECT 0.325 2.340 0.495 3.670 ;
-        RECT 7.735 0.710 7.905 3.665 ;
-        RECT 8.195 2.035 8.365 3.665 ;
+        RECT 7.735 0.680 7.905 3.665 ;
+        RECT 8.195 2.005 8.365 3.665 ;
+        RECT 0.325 2.340 0.495 3.340 ;
         RECT 0.275 2.010 0.545 2.340 ;
-        RECT 2.875 1.705 3.145 2.035 ;
-        RECT 8.145 1.705 8.415 2.035 ;
-        RECT 12.435 1.705 12.705 2.035 ;
-        RECT 1.065 0.380 1.335 0.710 ;
-        RECT 7.685 0.380 7.955 0.710 ;
+        RECT 2.875 1.635 3.145 2.295 ;
+        RECT 12.435 1.635 12.705 2.295 ;
+        RECT 8.115 1.735 8.775 2.005 ;
+        RECT 0.705 0.410 1.365 0.680 ;
+        RECT 7.325 0.410 7.985 0.680 ;
   END
 END af_cmp42_1
 END LIBRARY

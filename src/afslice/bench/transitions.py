@@ -39,6 +39,7 @@ SETTLE = 0.25           # the early sample: this fraction of the state before th
 CHUNK = 56              # most transitions in one ngspice run (the 3-input walk's 56 in one)
 DUT = "afdut"           # the DUT subckt is renamed so a kit cell can be benched against the kit netlist
 SUPPLY_PINS = {"VPWR": "vdd_dut", "VPB": "vdd_dut", "VGND": "0", "VNB": "0"}
+BODY_PINS = ("VPB", "VNB")
 BUF = "sky130_fd_sc_hd__buf_1"
 
 
@@ -306,8 +307,11 @@ def _check_dut(netlist, cell, corner, outputs, inputs):
         raise ToolError(f"{netlist}: unknown corner {corner!r} (have {', '.join(CORNERS)})")
     pins = subckt_pins(netlist, cell)
     want = set(inputs) | set(outputs) | set(SUPPLY_PINS)
-    if {p.upper() for p in pins} != want:
-        raise ToolError(f"{netlist}: .subckt {cell} pins {' '.join(pins)} are not {' '.join(sorted(want))}")
+    # a cell with its own well taps has its bodies on the rails and no VPB / VNB pins
+    tied = want - set(BODY_PINS)
+    if {p.upper() for p in pins} not in (want, tied):
+        raise ToolError(f"{netlist}: .subckt {cell} pins {' '.join(pins)} are not {' '.join(sorted(want))}"
+                        f" (or without {' and '.join(BODY_PINS)})")
     return pins
 
 

@@ -163,7 +163,12 @@ PLACED = {
     "XOR4 mux": (_mux, dict(select=False), "XX", 1, 10, True),
     "X3 X4 stage": (_xnx, dict(x_lane=1.80), "XB", 1, 21, False),
 }
-SITES = 32
+# The slice's own well taps: a column of two sites at its right end, so that a chain of
+# slices abutted by CIN and COUT, with no kit tap between them, keeps every diffusion
+# within the latch-up distance of a tap (LU.2, LU.3: 15 um); one site cannot hold a tap
+# with licon.7 and difftap.3 to the stages' diffusion either side.
+TAP_SITE, TAP_SITES = 32, 2
+SITES = TAP_SITE + TAP_SITES
 EXTRA = {"SUM mux": {"XIP": "XPS", "XIN": "XNS"}}
 
 
@@ -225,7 +230,7 @@ def _geometry(w=None):
     w = checked(NAME, w, WIDTHS, misfit)
     for stage, (_, _, _, row, site, _) in PLACED.items():
         ends = [s for (_, _, _, r, s, _) in PLACED.values() if r == row and s > site]
-        room = round((min(ends) if ends else SITES) - site, 3)
+        room = round((min(ends) if ends else TAP_SITE) - site, 3)
         sites = round(_Place(stage, _stage_widths(stage, w)).w / _SITE, 3)
         if sites != room:
             raise ValueError(f"{NAME}: {stage} drawn {sites:g} sites wide, placed in {room:g}")
@@ -304,24 +309,64 @@ def build(w=None):
     H2 = ROW_HEIGHT * ROWS
     dr.rect(L.PR_BOUNDARY, 0, 0, W, H2)
     dr.rect(L.AREAID_SC, 0, 0, W, H2)
+    _taps(dr, round(TAP_SITE * _SITE, 3))
     _wire(dr, places, W)
     return dr
 
 
+def _taps(dr, x0):
+    """The tap column from X0, each row as the kit's row template has it at a cell edge:
+    nsdm on the VGND band and psdm on the VPWR band (0.19 um either side of the rail, so
+    the implants meet a kit neighbour's edge to edge), a p+ tap in psdm above the VGND band
+    and an n+ tap in nsdm below the VPWR band, 0.38 um (nsd.2) above the kit's nsdm step,
+    each tied to its rail by li1. The upper row is the same flipped."""
+    from ..tech.rules import d
+    from .row import LI_RAIL_HALF, NSDM_EDGE_TOP, R, RAIL_HALF, WELL_OVERHANG
+    W, H2 = round(TAP_SITES * _SITE, 3), ROW_HEIGHT * ROWS
+    c = x0 + W / 2
+    for y in (0.0, ROW_HEIGHT, H2):
+        dr.rect(L.MET1, x0, y - RAIL_HALF, x0 + W, y + RAIL_HALF)
+        dr.rect(L.LI1, x0, y - LI_RAIL_HALF, x0 + W, y + LI_RAIL_HALF)
+        for i in range(TAP_SITES):
+            dr.cut(L.MCON, x0 + _SITE / 2 + i * _SITE, y)
+    dr.rect(L.NWELL, x0, R.nwell0, x0 + W + WELL_OVERHANG, H2 - R.nwell0)
+    lic, e, o = d("licon_size"), d("impl_encl_tap"), d("impl_to_opposite")
+    hx = lic / 2 + d("diff_encl_licon")
+    band = WELL_OVERHANG                                  # the implant bands either side of a rail
+    p0 = band + o                                         # p+ tap: psd.7 above the nsdm band
+    p1 = p0 + 2 * (lic / 2 + d("tap_encl_licon_2side"))
+    n0 = max(NSDM_EDGE_TOP + d("impl_space") + e, R.nwell0 + d("nwell_encl_ntap"))
+    n1 = ROW_HEIGHT - band - o                            # n+ tap: psd.7 below the psdm band
+    for row in (0, 1):
+        def Y(y):
+            return round(H2 - y, 3) if row else y
+        def box(layer, xa, ya, xb, yb):
+            dr.rect(layer, xa, min(Y(ya), Y(yb)), xb, max(Y(ya), Y(yb)))
+        box(L.NSDM, x0, -band, x0 + W, band)
+        box(L.PSDM, x0, band, x0 + W, p1 + e)
+        box(L.TAP, c - hx, p0, c + hx, p1)
+        dr.cut(L.LICON1, c, Y((p0 + p1) / 2))
+        box(L.LI1, c - lic / 2, 0.0, c + lic / 2, (p0 + p1) / 2 + lic / 2 + d("li_encl_licon"))
+        box(L.NSDM, x0, n0 - e, x0 + W, ROW_HEIGHT - band)
+        box(L.PSDM, x0, ROW_HEIGHT - band, x0 + W, ROW_HEIGHT)
+        box(L.TAP, c - hx, n0, c + hx, n1)
+        yl = round(round((n0 + n1) / 2 / 0.005) * 0.005, 3)     # on the grid (x.1b)
+        pitch = lic + d("licon_space")                            # two licons (licon.2)
+        for yy in (yl - pitch / 2, yl + pitch / 2):
+            dr.cut(L.LICON1, c, Y(round(yy, 3)))
+        box(L.LI1, c - lic / 2, yl - pitch / 2 - lic / 2 - d("li_encl_licon"), c + lic / 2, ROW_HEIGHT)
+
+
 def _power(dr, W):
-    """Power pins and body labels as the kit's double-height cells carry them: VGND on both
-    outer rails (two ports of one pin), VPWR on the middle rail; the VNB label on the
-    pwell and VPB on the shared nwell (without them the bulks extract as VSUBS)."""
+    """Power pins as the kit's double-height cells carry them: VGND on both outer rails (two
+    ports of one pin), VPWR on the middle rail. No VPB or VNB: the slice's own taps tie
+    the nwell to VPWR and the substrate to VGND."""
     from ..tech.rules import d
     s = d("licon_size")
     H2 = ROW_HEIGHT * ROWS
     for name, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT), ("VGND", H2)):
         dr.box(L.MET1_PIN, _SITE / 2, y, s, s)
         dr.label(name, L.MET1_LABEL, _SITE / 2, y)
-    dr.box(L.PWELL_PIN, _SITE / 2, 0.0, s, s)
-    dr.label("VNB", L.PWELL_LABEL, _SITE / 2, 0.0)
-    dr.box(L.NWELL_PIN, _SITE / 2, ROW_HEIGHT, s, s)
-    dr.label("VPB", L.NWELL_LABEL, _SITE / 2, ROW_HEIGHT)
 
 
 def _pins(dr, P):
@@ -439,14 +484,21 @@ def _wire(dr, P, W):
         return p.at(k, 0)[0]
 
     s_pad = round(sum(S.y["s_pad"]) / 2, 3)          # the S pad's centre (1.605)
-    stub = s_pad                                    # CIN and COUT meet at this height
+    stub = 0.85                                     # CIN and COUT meet at this height
     low, mid, hi, top = 0.53, 1.19, 1.87, 2.19     # lane heights used below (um)
 
-    # CIN: the left edge to the SUM mux's S pad (its select inverter's input)
-    lane(dr, stub, 0.0, sx(S, "R0"))
+    # CIN: the left edge to the SUM mux's S pad (its select inverter's input): the stub
+    # leaves the edge at the 0.85 track, the one height where no kit cell carries met1
+    # within m1.2 of its edge (the sign-off places every kit cell beside the slice), and
+    # rises to the pad's height before the mux's M0 landing
+    jog = round(sx(S, "A0") - LAND_X, 3)
+    lane(dr, stub, 0.0, jog)
+    _m1(dr, jog - H, stub - H, jog + H, s_pad + H)
+    lane(dr, s_pad, jog, sx(S, "R0"))
     land(dr, sx(S, "R0"), s_pad)
-    # COUT: the COUT mux's output strip to the right edge, where the next slice's CIN starts
-    land_stack(dr, sx(O, "X"), stub)
+    # COUT: the COUT mux's output strip (two mcons up it) to the right edge, over the tap
+    # column, where the next slice's CIN starts
+    land_stack(dr, sx(O, "X"), stub, down=False)
     lane(dr, stub, sx(O, "X"), W)
 
     # X1: the X1 X2 stage's A lane on to the COUT mux's A0 strip

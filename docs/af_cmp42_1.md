@@ -23,12 +23,15 @@ depend on CIN, nothing ripples further than one slice.
 | Pin | Direction | Layer | Note |
 |---|---|---|---|
 | X1, X2, X3, X4 | input | li1 | X1 and X3 also feed the COUT mux's transmission gates: drive them from a real gate |
-| CIN | input | li1 | the !CIN inverter, the SUM mux's select pair; its met1 stub reaches the left edge at 1.605 um |
+| CIN | input | li1 | the !CIN inverter, the SUM mux's select pair; its met1 stub reaches the left edge at 0.85 um |
 | SUM, CARRY | output | li1 | each driven by its mux's inner inverter |
-| COUT | output | li1 | driven by the COUT mux's output inverter; its met1 stub reaches the right edge at 1.605 um, where an abutted slice's CIN starts |
+| COUT | output | li1 | driven by the COUT mux's output inverter; its met1 stub reaches the right edge at 0.85 um, where an abutted slice's CIN starts |
 | VPWR | power | met1 rail | the middle rail (2.72 um), 0.48 um wide |
 | VGND | power | met1 rails | both outer rails (0 and 5.44 um), 0.48 um wide: two ports of one pin, joined by the power grid, not inside the cell (as the kit's double-height cells) |
-| VPB, VNB | body | nwell / pwell | one nwell shared by the two rows |
+
+No VPB or VNB pin: the slice carries its own well taps, which tie the nwell to VPWR and
+the substrate to VGND (a chain of slices abutted by CIN and COUT has no kit tap between
+them).
 
 ## Polarity plan
 
@@ -71,9 +74,10 @@ Why:
 
 | Figure | Value |
 |---|---|
-| Size | 32 sites x 2 rows: 14.72 x 5.44 um = 80.0768 um² |
+| Size | 34 sites x 2 rows: 15.64 x 5.44 um = 85.0816 um² |
 | Site | afslice_dbl, 0.46 x 5.44 um (the size of the kit's unithddbl), declared in the library LEF |
 | Transistors | 50, L = 0.15: nfet_01v8 ANI 0.42, AN0 0.42, AN1 0.42, AN2 0.42, ANF 0.42, BNI 0.42, BN0 0.42, BN1 0.42, BN2 0.42, BNF 0.42, ONA0 0.42, ONA1 0.42, ONM 0.42, ONO 0.575, XNA0 0.42, XNA1 0.42, XNM 0.42, XNO 0.42, IN 0.42, SNA0 0.42, SNA1 0.42, SNM 0.575, CNA0 0.42, CNA1 0.42, CNM 0.575; pfet_01v8_hvt API 0.825, AP1 0.825, AP2 0.825, AP0 0.63, APF 0.42, BPI 0.825, BP1 0.825, BP2 0.825, BP0 0.63, BPF 0.42, OPA0 0.42, OPA1 0.42, OPM 0.42, OPO 0.825, XPA0 0.42, XPA1 0.42, XPM 0.63, XPO 0.63, IP 0.42, SPA0 0.42, SPA1 0.42, SPM 0.825, CPA0 0.42, CPA1 0.42, CPM 0.825 (W in um) |
+| met1 tracks free over the cell | 0 of 12 inner tracks (y in um: 0.51 blocked over 8.67 um, 0.85 blocked over 6.72 um, 1.19 blocked over 11.71 um, 1.53 blocked over 6.16 um, 1.87 blocked over 9.50 um, 2.21 blocked over 2.77 um, 3.23 blocked over 10.09 um, 3.57 blocked over 12.11 um, 3.91 blocked over 12.11 um, 4.25 blocked over 10.17 um, 4.59 blocked over 6.75 um, 4.93 blocked over 12.99 um) |
 | Swing margin | 50 mV |
 | Corners signed off | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, sf 25 C 1.80 V, fs 25 C 1.80 V |
 
@@ -144,5 +148,22 @@ column through a via at each end, since li1 and met1 cannot pass the middle VPWR
 The met2 columns are obstructions in the LEF.
 
 CIN and COUT meet by abutment: CIN's met1 stub reaches the cell's left edge and COUT's its
-right edge, both at 1.605 um, so two slices abutted in a row join the first's COUT to the
-second's CIN with no routing.
+right edge, both on the 0.85 um track, so two slices abutted in a row join the first's
+COUT to the second's CIN with no routing. 0.85 um is the one height at which no kit cell
+carries met1 within m1.2 of its edges (the sign-off places every kit cell beside the
+slice).
+
+Well taps: the slice's last two sites are its own tap column (a p+ tap by each VGND rail,
+an n+ tap by the VPWR rail in each row, the implants as the kit's row template has them at
+a cell's edge). Without it a slice between two abutted slices has diffusion more than
+15 um from any tap (LU.2, LU.3); with it every diffusion of a chain of slices is within
+14.8 um of one. One site cannot hold a tap with licon.7 and difftap.3 to the stages'
+diffusion on both sides.
+
+No met1 track is free over the whole cell: the stages' own lanes and the slice's wiring
+each block part of every inner track (the Figures' row gives how much).
+Contacts: 141 single (reports/af_cmp42_1_contacts.md): the stages' narrow (0.42 um)
+diffusion strips and their one-licon poly pads, the landings on the one-licon pads and
+strips, the p+ taps (one licon tall) and three vias, on the S pads and under the CIN
+stub, where a second via would come within m1.2 of a lane; every other via of the met2
+columns is doubled.
