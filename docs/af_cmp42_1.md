@@ -164,6 +164,6 @@ No met1 track is free over the whole cell: the stages' own lanes and the slice's
 each block part of every inner track (the Figures' row gives how much).
 Contacts: 141 single (reports/af_cmp42_1_contacts.md): the stages' narrow (0.42 um)
 diffusion strips and their one-licon poly pads, the landings on the one-licon pads and
-strips, the p+ taps (one licon tall) and three vias, on the S pads and under the CIN
-stub, where a second via would come within m1.2 of a lane; every other via of the met2
-columns is doubled.
+strips, the p+ taps (one licon tall) and three vias: on the XOR4 mux's S pad and SN stripe, and on
+the SUM mux's A0 strip between the CIN stub and the rail, where a second via would come
+within m1.2 of a lane; every other via of the met2 columns is doubled.
