@@ -166,20 +166,25 @@ def _cut_rail(pair, cell, x, y, out):
 
 
 def test_a_rail_that_does_not_meet_fails_lvs_only_named_once(stand_in, stand_pair, work):
-    """Magic joins two unconnected shapes of one label by name, so a VGND rail cut at the
-    boundary would pass LVS if the second copy kept its VGND label (shown here by putting
-    it back); the pair names its rails on the first copy only, and the cut fails."""
+    """Magic joins two unconnected shapes of one label by name: a VGND rail cut at the
+    boundary matches in netgen when the second copy keeps its VGND label (put back here).
+    The pair names its rails on the first copy only, where netgen sees the cut; and the
+    check follows each of the second copy's rails through metal to the first's, which
+    fails the cut either way, naming the rail."""
     gds, t = stand_in
     w = cell_box(*load_cell(gds, XNX)).width() / 1000
     pair = XNX + chain.SUFFIX
     cut = _cut_rail(stand_pair, pair, w, 0.0, work / "rail_cut.gds")
     ok, fig = chain.run_lvs(t, cut, work / "rail_cut_lvs")
-    assert not ok and "badnets" in fig, fig
+    assert not ok and "badnets" in fig and fig.endswith(
+        "; VGND at y = 0 of the second copy does not meet the first's in metal"), fig
     ly, c = load_cell(cut, pair)
     c.shapes(ly.layer(*L.MET1_LABEL)).insert(db.Text("VGND", db.Trans(db.Vector(round(w * 1000) + 230, 0))))
     c.write(str(work / "rail_cut_named.gds"))
+    ext = magic.extract(work / "rail_cut_named.gds", pair, work / "rail_cut_named_ext")
+    assert chain.pair_lvs(ext, t.schematic, XNX, t.abut, t.ports, work / "rail_cut_named_lvs") == []
     ok, fig = chain.run_lvs(t, work / "rail_cut_named.gds", work / "rail_cut_named_lvs")
-    assert ok, fig
+    assert not ok and fig == "VGND at y = 0 of the second copy does not meet the first's in metal"
 
 
 def test_lvs_against_a_pair_joined_elsewhere_fails(stand_in, stand_pair, work):
@@ -319,7 +324,7 @@ def test_slice_chain_checks_pass(drawn, slice_sim):
     assert [c.name for c in checks] == ["abut.chain.lvs", "abut.chain.sim"]
     bad = [c.line() for c in checks if not c.ok]
     assert not bad, bad
-    assert checks[0].figure == "match: two copies, COUT_0 on CIN_1"
+    assert checks[0].figure == "match: two copies, COUT_0 on CIN_1; 3 rails joined in metal"
     assert checks[1].figure.startswith("512 of 512 states x 5 outputs: 0 wrong, 0 past the "
                                        "swing margin, 0 unsettled, 0 delays missing; swing margin ")
 
@@ -335,6 +340,21 @@ def test_slice_pair_one_output_wrong_in_one_state_of_512_fails(slice_target, sli
             w = chain.judge(p, slice_target.limit, 512)
             assert not w.ok and len(w.wrong) == 1 and w.wrong[0][1] == o and not w.far, w.figure()
             assert w.figure().startswith("512 of 512 states x 5 outputs: 1 wrong, ")
+
+
+@pytest.mark.parametrize("name, y", [("VGND", 0.0), ("VPWR", 2.72), ("VGND", 5.44)])
+def test_slice_rail_that_does_not_meet_fails_lvs(slice_target, work, name, y):
+    """af_cmp42_1's own taps tie its wells and substrate to its rails, so Magic joins a
+    rail cut at the boundary through them (netgen matches); the metal check names it. Each
+    of the three rails alone; the intact pair counts three."""
+    t = slice_target
+    pair = chain.pair_layout(t.gds, SLICE, work / "slice_rails.gds", t.abut)
+    ok, fig = chain.run_lvs(t, pair, work / "slice_rails_lvs")
+    assert ok and fig.endswith("; 3 rails joined in metal"), fig
+    w = cell_box(*load_cell(t.gds, SLICE)).width() / 1000
+    cut = _cut_rail(pair, SLICE + chain.SUFFIX, w, y, work / f"slice_rail_{y}.gds")
+    ok, fig = chain.run_lvs(t, cut, work / f"slice_rail_{y}_lvs")
+    assert not ok and fig == f"{name} at y = {y:g} of the second copy does not meet the first's in metal", fig
 
 
 @pytest.mark.parametrize("how", ["apart", "cut"])

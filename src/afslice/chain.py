@@ -15,15 +15,17 @@ The check builds that pair and signs it off as one circuit:
   against the pair's Verilog function: two instances of the cell's model, OUT of the first
   on IN of the second, simulated in Icarus (views/logic.py).
 
-Power labels: Magic joins unconnected shapes that carry one label into one net by name
-(two copies of a cell placed apart, each rail labelled VGND, extract as one VGND net and
-`extract unique` leaves VGND and VPWR joined). The pair's rails would then match whether or
-not they meet across the abutment. So only the first copy's rails carry labels: the
-second's rails are named only through the metal that joins them to the first's, and a rail
-that does not meet its neighbour leaves the second copy's devices on an unnamed net, which
-LVS does not match. The first copy's own separate rails of one name (a double-height cell's
-two VGND rails) are joined by name as in the cell's own LVS: in a row the power grid joins
-them, not the cell.
+Power rails: Magic joins unconnected shapes that carry one label into one net by name (two
+copies of a cell placed apart, each rail labelled VGND, extract as one VGND net, and
+`extract unique` leaves VGND and VPWR joined), and it joins a rail to the wells and
+substrate that a cell's own taps tie to it. So only the first copy's rails carry labels:
+the second's are named only through what joins them to the first's, and a second copy whose
+rails meet nothing leaves its devices on unnamed nets, which LVS does not match. A single
+rail cut at the boundary of a cell with its own taps still reaches the first copy through
+the wells, so the LVS check also follows each of the second copy's rails through metal
+alone (li1, mcon, met1, via, met2) to a label of its name on the first copy (rail_breaks).
+The first copy's own separate rails of one name (a double-height cell's two VGND rails) are
+joined by name, as in the cell's own LVS: in a row the power grid joins them, not the cell.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -131,39 +133,87 @@ def pair_layout(gds, cell, out, abut, gap=0.0):
     return out
 
 
-def net_met1(ly, c, pin):
-    """The met1 (merged Region, dbu) of PIN's net in cell C: followed from its label (on
-    li1 or met1, label or pin purpose) through li1, mcon and met1. A one-line error if PIN
-    has no such label."""
-    def reg(*layers):
-        r = db.Region()
-        for lay in layers:
-            li = ly.find_layer(*lay)
-            if li is not None:
-                r += db.Region(c.begin_shapes_rec(li))
-        return r.merged()
-    li1, mcon, met1 = reg(L.LI1, L.LI1_PIN), reg(L.MCON), reg(L.MET1, L.MET1_PIN)
-    seeds = {"li1": db.Region(), "met1": db.Region()}
-    for lay, key in ((L.LI1_LABEL, "li1"), (L.MET1_LABEL, "met1"), (L.LI1_PIN, "li1"),
-                     (L.MET1_PIN, "met1")):
+# The metal a net runs in, bottom up, and the cuts that join each layer to the next: li1 -
+# mcon - met1 - via - met2 (drawing and pin purposes alike). Text on a label or pin purpose
+# of one of them names the metal under it.
+_METALS = ((L.LI1, L.LI1_PIN), (L.MET1, L.MET1_PIN), (L.MET2, L.MET2_PIN))
+_CUTS = (L.MCON, L.VIA)
+_TEXTS = ((L.LI1_LABEL, 0), (L.LI1_PIN, 0), (L.MET1_LABEL, 1), (L.MET1_PIN, 1),
+          (L.MET2_LABEL, 2), (L.MET2_PIN, 2))
+
+
+def _merged(ly, c, *layers):
+    r = db.Region()
+    for lay in layers:
+        li = ly.find_layer(*lay)
+        if li is not None:
+            r += db.Region(c.begin_shapes_rec(li))
+    return r.merged()
+
+
+def texts(ly, c, name=None):
+    """[(text, metal index (0 li1, 1 met1, 2 met2), Point dbu)] of the texts on the metal
+    label and pin layers of C (only NAME's, if given)."""
+    out = []
+    for lay, k in _TEXTS:
         li = ly.find_layer(*lay)
         if li is None:
             continue
         for it in c.begin_shapes_rec(li):
             s = it.shape()
-            if s.is_text() and s.text_string == pin:
-                p = it.trans() * s.text.trans.disp
-                seeds[key].insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
-    if seeds["li1"].is_empty() and seeds["met1"].is_empty():
+            if s.is_text() and name in (None, s.text_string):
+                out.append((s.text_string, k, it.trans() * s.text.trans.disp))
+    return out
+
+
+def metal_net(ly, c, seeds):
+    """The metal of one net of C, followed from SEEDS [(metal index, Point)] through the
+    metal layers and their cuts only (no diffusion, wells or substrate, and no join by
+    name): [li1, met1, met2] merged Regions (dbu)."""
+    metal = [_merged(ly, c, *m) for m in _METALS]
+    cuts = [_merged(ly, c, x) for x in _CUTS]
+    net = [db.Region() for _ in metal]
+    for k, p in seeds:
+        net[k] += metal[k].interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    size = None
+    while size != [r.area() for r in net]:
+        size = [r.area() for r in net]
+        for i, cut in enumerate(cuts):
+            joined = cut.interacting(net[i]) + cut.interacting(net[i + 1])
+            net[i] = (net[i] + metal[i].interacting(joined)).merged()
+            net[i + 1] = (net[i + 1] + metal[i + 1].interacting(joined)).merged()
+    return net
+
+
+def net_met1(ly, c, pin):
+    """The met1 (merged Region, dbu) of PIN's net in cell C (metal_net from its labels). A
+    one-line error if PIN has no label on li1, met1 or met2."""
+    seeds = [(k, p) for _, k, p in texts(ly, c, pin)]
+    if not seeds:
         raise ToolError(f"{c.name} has no li1 or met1 label {pin}")
-    net_li, net_m1 = li1.interacting(seeds["li1"]), met1.interacting(seeds["met1"])
-    while True:
-        cuts = mcon.interacting(net_li) + mcon.interacting(net_m1)
-        li_ = (li1.interacting(cuts) + net_li).merged()
-        m1_ = (met1.interacting(cuts) + net_m1).merged()
-        if li_.area() == net_li.area() and m1_.area() == net_m1.area():
-            return m1_
-        net_li, net_m1 = li_, m1_
+    return metal_net(ly, c, seeds)[1]
+
+
+def rail_breaks(pair_gds, cell, gds):
+    """Each supply text of CELL (GDS) on metal, placed on the pair's second copy: its metal
+    in the pair (metal_net) must reach a text of its name on the first copy. Returns (how
+    many rails, those that do not: e.g. "VGND at y = 5.44"). Magic's extraction joins two unconnected
+    shapes of one label by name, and through wells and substrate tied to the rails by the
+    cell's own taps: neither shows a rail of the second copy that does not meet the first's."""
+    ly0, c0 = load_cell(gds, cell)
+    w = cell_box(ly0, c0).width()
+    ly, top = load_cell(pair_gds, cell + SUFFIX)
+    first = [(n, j, q) for n, j, q in texts(ly, top) if q.x < w]     # the first copy's
+    out, n = [], 0
+    for name, k, p in texts(ly0, c0):
+        if name not in SUPPLIES:
+            continue
+        n += 1
+        net = metal_net(ly, top, [(k, db.Point(p.x + w, p.y))])
+        if not any(n == name and net[j].interacting(db.Region(db.Box(q.x - 1, q.y - 1, q.x + 1, q.y + 1))).count()
+                   for n, j, q in first):
+            out.append(f"{name} at y = {p.y * ly0.dbu:g}")
+    return n, out
 
 
 def edge_stub(gds, cell, pin, side, depth=0.005):
@@ -368,8 +418,10 @@ def run_lvs(t, pair_gds, rundir):
     rundir = Path(rundir)
     ext = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "ext")
     problems = pair_lvs(ext, t.schematic, t.cell, t.abut, t.ports, rundir)
-    return (not problems, "match: two copies, " + f"{t.abut[0]}_0 on {t.abut[1]}_1"
-            if not problems else "; ".join(problems)[:200])
+    rails, breaks = rail_breaks(pair_gds, t.cell, t.gds)
+    problems += [f"{b} of the second copy does not meet the first's in metal" for b in breaks]
+    return (not problems, f"match: two copies, {t.abut[0]}_0 on {t.abut[1]}_1; {rails} rails "
+            "joined in metal" if not problems else "; ".join(problems)[:200])
 
 
 def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir, workers=1,
