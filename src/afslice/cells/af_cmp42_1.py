@@ -2,9 +2,9 @@
 X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT independent of CIN.
 
 Its circuit is sized and benched as one cell (`afslice size af_cmp42_1`,
-reports/af_cmp42_1_sizing.md, reports/af_cmp42_1.md); it is not drawn yet, so it is
-registered as a circuit (cells.CIRCUITS), not as a drawn cell: sign-off, views and blocks
-take drawn cells only.
+reports/af_cmp42_1_sizing.md) and drawn as one double-height cell (build(), below); the
+comparison with its references is reports/af_cmp42_1.md. Its Liberty and its place in a
+routed block are not built yet (NOT_YET).
 
 The hand schematic (views/spice/af_cmp42_1.spice) is two XOR-XNOR stages of the paper's
 Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), with the polarity plan of
