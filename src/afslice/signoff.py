@@ -12,6 +12,7 @@ import functools
 import json
 import re
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -19,6 +20,7 @@ from pathlib import Path
 from . import BUILD, ROOT, VIEWS
 from . import cells
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
+from .bench import transitions as tb
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS
 
@@ -243,29 +245,106 @@ def bench_outputs(cell):
     return list(m.inputs), m.functions()
 
 
+# Up to this many inputs the sim step walks every ordered pair of input states (the
+# paper's bench: 56 transitions for three inputs). Five inputs would be 992 transitions at
+# every corner; there the walk is every single-input toggle from every state (160): every
+# state is sampled, every output judged in it, every one-input arc timed both ways.
+EVERY_PAIR_UP_TO = 3
+
+
+def sim_walk(cell):
+    """The input states the sim step walks for CELL: its module's SIGNOFF_WALK() if it
+    gives one, else every ordered pair of states (up to EVERY_PAIR_UP_TO inputs), else every
+    single-input toggle from every state. Whichever it is must visit every input state and
+    take every single-input toggle: a one-line error naming the module otherwise."""
+    n = len(model(cell).inputs)
+    mod = cells.circuit(cell)
+    own = getattr(mod, "SIGNOFF_WALK", None)
+    walk = tuple(own()) if own else tb.sequence(n) if n <= EVERY_PAIR_UP_TO else tb.toggles(n)
+    states, arcs = tb.coverage_gaps(walk, n)
+    if states or arcs:
+        miss = [f"{len(states)} states"] * bool(states) + [f"{len(arcs)} single-input toggles"] * bool(arcs)
+        raise ToolError(f"{mod.__file__}: SIGNOFF_WALK leaves out {' and '.join(miss)} "
+                        f"(first: {(states or arcs)[0]})")
+    return walk
+
+
+def state_time(cell, corner):
+    """Seconds per input state at CORNER: the module's STATE_TIME, else the bench's."""
+    return getattr(cells.circuit(cell), "STATE_TIME", {}).get(corner, tb.STATE_TIME)
+
+
+def _state_name(s):
+    return f"{' '.join(s.inputs)}={''.join(str(v) for v in s.inputs.values())}"
+
+
+def _first_fault(r, limit, unseen):
+    """The first thing that fails R's verdict, as a few words: a wrong or unsampled output,
+    a delay not measured, an output off its rail or still moving, a state never sampled."""
+    for s in r.states:
+        for o, e in s.expect.items():
+            if o not in s.volts:
+                return f"{o} not sampled in {_state_name(s)}"
+            if (s.volts[o] > s.vdd / 2) != bool(e):
+                return f"{o} {s.volts[o]:.3f} V in {_state_name(s)}, the model says {e}"
+    if r.missing:
+        a, b, (p, o) = r.missing[0]
+        return f"no {p} -> {o} delay on {''.join(map(str, a.values()))} -> {''.join(map(str, b.values()))}"
+    for s in r.swing_failures(limit):
+        o = max(s.expect, key=lambda o: abs((s.vdd if s.expect[o] else 0.0) - s.volts[o]))
+        return f"{o} {s.volts[o]:.3f} V in {_state_name(s)}"
+    for s in r.unsettled(limit):
+        o = max(s.early, key=lambda o: abs(s.early[o] - s.volts.get(o, s.early[o])))
+        return f"{o} still moving in {_state_name(s)} ({s.early[o]:.3f} -> {s.volts[o]:.3f} V)"
+    if unseen:
+        return f"{unseen} input states never sampled"
+    return ""
+
+
 def judge_sim(r, limit):
     """The verdict on one corner's bench result R (BenchResult.passes): every output on the
-    side of VDD/2 the Verilog model expects, every delay measured, and every output within
-    LIMIT volts of its ideal rail, either way."""
+    side of VDD/2 the Verilog model expects, every delay measured, every output within
+    LIMIT volts of its ideal rail, either way, and settled there before its state ended;
+    and every input state sampled (the walk's states are the inputs' 2^n)."""
     worst = "none" if r.worst_delay is None else f"{r.worst_delay * 1e12:.1f} ps"
-    return Check(f"sim.{r.corner}", r.passes(limit),
+    n = len(r.states[0].inputs) if r.states else 0
+    seen = len({tuple(s.inputs.items()) for s in r.states})
+    ok = r.passes(limit) and seen == 2 ** n
+    fault = "" if ok else _first_fault(r, limit, 2 ** n - seen)
+    return Check(f"sim.{r.corner}", ok,
                  f"{'functional' if r.functional else 'WRONG LOGIC'}, swing margin "
-                 f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}")
+                 f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}, "
+                 f"{seen}/{2 ** n} states, {len(r.transitions)} transitions"
+                 + (f"; {fault}" if fault else ""))
 
 
 def _sim_parts(cell, pex, corners=None):
-    """One bench run per corner (default: the datasheet's), judged against the datasheet's
-    swing margin; the datasheet is read before anything is simulated."""
-    from .bench.transitions import run_bench
+    """The bench on the walk (sim_walk) at each corner (default: the datasheet's), judged
+    against the datasheet's swing margin; the datasheet is read before anything is
+    simulated. A walk longer than the bench's CHUNK runs as its chunks, each a part of its
+    own (one ngspice run, one thread), each from the DC point of its first state; the part
+    that brings a corner's last chunk merges them and gives the corner's check (the parts
+    of each corner are contiguous, so the checks keep the corners' order)."""
     corners = corners or datasheet_corners(cell)
     limit = swing_margin_mv(cell) / 1000
     ins, outs = bench_outputs(cell)
+    walk = sim_walk(cell)
+    pieces = tb.chunks(walk) if len(walk) - 1 > tb.CHUNK else [walk]
     pex = pex()
     build = paths(cell)["build"]
+    lock, got = threading.Lock(), {c: {} for c in corners}
 
-    def one(c):
-        return [judge_sim(run_bench(pex, cell, c, build / f"sim_{c}", outs, inputs=tuple(ins)), limit)]
-    return [functools.partial(one, c) for c in corners]
+    def one(c, i, seq):
+        d = build / f"sim_{c}" if len(pieces) == 1 else build / f"sim_{c}" / f"chunk_{i:03d}"
+        r = tb.run_bench(pex, cell, c, d, outs, inputs=tuple(ins), walk=seq,
+                         state_time=state_time(cell, c))
+        with lock:
+            got[c][i] = r
+            if len(got[c]) < len(pieces):
+                return []
+            runs = [got[c][k] for k in range(len(pieces))]
+        return [judge_sim(runs[0] if len(runs) == 1 else tb.merge(runs), limit)]
+    return [functools.partial(one, c, i, seq) for c in corners for i, seq in enumerate(pieces)]
 
 
 def check_sim(cell, gds, corners=None):

@@ -98,12 +98,32 @@ def euler_walk(pairs, start=0):
     return tuple(walk)
 
 
+def _toggle_edges(n):
+    """Every single-input toggle from every state of the other inputs: n 2^n transitions."""
+    return {(s, s ^ (1 << b)) for s in range(2 ** n) for b in range(n)}
+
+
+def toggles(n):
+    """A walk from state 0 back to it over every single-input toggle from every state of
+    the other inputs, each once (n 2^n transitions: 160 for five inputs): it visits every
+    state and takes every arc of one input alone, in both directions."""
+    return euler_walk(frozenset(_toggle_edges(n)))
+
+
+def coverage_gaps(walk, n):
+    """(states never visited, single-input toggles never taken) of WALK over N inputs:
+    what a walk that checks every state and every one-input arc must leave empty."""
+    states = sorted(set(range(2 ** n)) - set(walk))
+    taken = set(zip(walk, walk[1:]))
+    return states, sorted(_toggle_edges(n) - taken)
+
+
 def toggles_and_pairs(n, seed, pairs):
     """A walk from state 0 over every single-input toggle from every state of the other
     inputs (n 2^n transitions) and PAIRS seeded pairs of states that differ in two or more
     inputs, each pair both ways (so every state is left as often as entered)."""
     rng = random.Random(seed)
-    edges = {(s, s ^ (1 << b)) for s in range(2 ** n) for b in range(n)}
+    edges = _toggle_edges(n)
     extra = []
     while len(extra) < pairs:
         a, b = rng.randrange(2 ** n), rng.randrange(2 ** n)
