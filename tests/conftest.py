@@ -88,3 +88,26 @@ def block_run(kit):
     shutil.rmtree(work, ignore_errors=True)
     res = block.run(work, cores=cores, threads=cores)
     return res, block.paths(work / "flow")
+
+
+@pytest.fixture
+def plant_not_yet(monkeypatch, tmp_path):
+    """plant(cell, steps, held): CELL's module given NOT_YET = STEPS, the mission an item
+    "CELL planted" holding them, and UNMET.md read from a copy in tmp_path with (HELD) or
+    without that item's row; may be called again (each call starts from the real file)."""
+    from afslice import cells, mission
+    real_unmet, real_items = mission.UNMET, mission.ITEMS
+    unmet = tmp_path / "UNMET.md"
+    head = "| Cell, row or fault | What it is |\n|---|---|\n"
+
+    def plant(cell, steps, held):
+        monkeypatch.setattr(cells.CELLS[cell], "NOT_YET", tuple(steps), raising=False)
+        item = mission.Item(f"{cell} planted", "a planted row", lambda: False,
+                            holds=tuple((cell, s) for s in steps))
+        monkeypatch.setattr(mission, "ITEMS", real_items + (item,))
+        text = real_unmet.read_text()
+        assert text.count(head) == 1
+        unmet.write_text(text.replace(head, head + f"| {cell} planted | a planted row |\n")
+                         if held else text)
+        monkeypatch.setattr(mission, "UNMET", unmet)
+    return plant

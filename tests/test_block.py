@@ -69,6 +69,52 @@ def test_cell_count_gate():
     assert not block.BlockResult(af_cells={}).cells_placed
 
 
+def test_cells_left_out_of_the_block_are_named_not_skipped():
+    """The block takes every registered cell but those whose NOT_YET lists it; each of
+    those has its UNMET line (held by UNMET.md), and the block's RTL places none of them
+    while it places every cell it takes."""
+    from afslice import cells, mission, signoff
+    left = [c for c in cells.CELLS if c not in block.registered()]
+    held = signoff.not_covered("block")
+    assert [c.figure.split(":")[0] for c in held] == left
+    assert all(c.ok and c.unmet for c in held), [c.line() for c in held]
+    assert all(mission.in_block(c) for c in block.registered()) and block.registered()
+    assert not [c for c in left if mission.in_block(c)]
+
+
+def test_a_planted_cell_not_yet_in_the_block_leaves_it(plant_not_yet, capsys):
+    """af_mux2_1 planted with the block in its NOT_YET: the block takes the others, and a
+    block without it has every cell it takes placed; without its row, its line is FAIL."""
+    from afslice import signoff
+    plant_not_yet("af_mux2_1", ["block"], True)
+    assert "af_mux2_1" not in block.registered() and "af_xnx2_1" in block.registered()
+    assert block.BlockResult(af_cells={c: (16, 16) for c in block.registered()}).cells_placed
+    plant_not_yet("af_mux2_1", ["block"], False)
+    (c,) = [c for c in signoff.not_covered("block") if c.figure.startswith("af_mux2_1:")]
+    assert not c.ok and c.line().startswith("FAIL  block ")
+
+
+@pytest.mark.parametrize("rc,want", [
+    (0, "cells=af_a af_b"),
+    (1, "afslice cells --step block: a cell left out of the block without its row in UNMET.md")])
+def test_views_mk_stops_on_a_cell_left_out_without_its_row(tmp_path, rc, want):
+    """views.mk takes the cells `afslice cells --step block` lists, and stops the make
+    when that command fails (a cell left out that UNMET.md does not hold): a stand-in for
+    the command in a copy of the block's folder, exiting RC."""
+    import subprocess
+    blk = tmp_path / "flow" / "blk"
+    blk.mkdir(parents=True)
+    shutil.copy(block.FLOW_DIR / "views.mk", blk)
+    (blk / "Makefile").write_text("include $(dir $(lastword $(MAKEFILE_LIST)))views.mk\n"
+                                  "show:\n\t@echo cells=$(AF_CELLS)\n")
+    cmd = tmp_path / ".venv" / "bin" / "afslice"
+    cmd.parent.mkdir(parents=True)
+    cmd.write_text(f"#!/bin/sh\n[ \"$*\" = 'cells --step block' ] || exit 9\necho af_a\necho af_b\nexit {rc}\n")
+    cmd.chmod(0o755)
+    p = subprocess.run(["make", "-s", "-f", str(blk / "Makefile"), "show"], capture_output=True, text=True)
+    assert want in p.stdout + p.stderr and (p.returncode == 0) is (rc == 0), p.stdout + p.stderr
+
+
 def test_cells_have_their_own_footprint(run):
     # without one MATCH_CELL_FOOTPRINT lets the resizer swap our cells for kit cells
     _, p = run

@@ -448,3 +448,20 @@ def test_a_deck_written_apart_gives_the_same_path_delay_and_energy(compared, tmp
             fb = a[1] + (b[1] - a[1]) * (hi - a[0]) / (b[0] - a[0])
             e += -vdd * (fa + fb) / 2 * (hi - lo)
     assert e == pytest.approx(energy, rel=0.01), (e, energy)
+
+
+# ---------------------------------------------------------------- cells the block does not hold
+
+@pytest.mark.parametrize("held", [True, False])
+def test_a_cell_not_in_the_block_yet_is_named(plant_not_yet, monkeypatch, capsys, tmp_path, held):
+    """`python -m afslice.e2e run` names each registered cell the block does not hold yet
+    (af_mux2_1 planted so) by its UNMET line, FAIL without its row in UNMET.md; here the
+    run then stops on a folder without a routed block (exit 1 either way)."""
+    from afslice import block
+    plant_not_yet("af_mux2_1", ["block"], held)
+    monkeypatch.setattr(block, "paths", lambda work: {"results": tmp_path / "none"})
+    rc = e2e.main(["run", "--work", str(tmp_path)])
+    out, err = capsys.readouterr()
+    word = "UNMET" if held else "FAIL "
+    assert f"e2e {word} block                  af_mux2_1: not in a routed block yet" in out, out
+    assert rc == 1 and "no routed block" in err

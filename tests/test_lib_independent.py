@@ -34,14 +34,14 @@ INSIDE, OUTSIDE = 0.99, 1.01     # fractions of the allowed difference in (c)
 
 @pytest.fixture(scope="session")
 def netlists(kit, tmp_path_factory):
-    """Every library cell drawn and extracted with parasitic C (the project's recipe) in a
-    folder of this session's own."""
+    """Every cell of the Liberty drawn and extracted with parasitic C (the project's recipe)
+    in a folder of this session's own: the registered cells but those whose NOT_YET lists
+    the Liberty (test_every_cell_benched_or_not_in_the_liberty_yet)."""
     from afslice import signoff
-    from afslice.cells import CELLS
     from afslice.tools import magic
     root = tmp_path_factory.mktemp("indep_pex")
     out = {}
-    for cell in CELLS:
+    for cell in signoff.covered("liberty"):
         gds = signoff.build_gds(cell, out=root / cell / f"{cell}.gds")
         out[cell] = magic.extract(gds, cell, root / cell, parasitics=True)
     return out
@@ -86,6 +86,20 @@ def _get(benched, name):
     if isinstance(r, Exception):
         pytest.fail(f"{name}: the independent bench failed: {type(r).__name__}: {r}")
     return r
+
+
+def test_every_cell_benched_or_not_in_the_liberty_yet(benched, netlists):
+    """Each registered cell is benched against every file, or named not in the Liberty yet
+    (its UNMET line, held by UNMET.md) and then in no file."""
+    from afslice import signoff
+    from afslice.cells import CELLS
+    pending = {c.figure.split(":")[0]: c for c in signoff.not_covered("liberty")}
+    assert not set(netlists) & set(pending) and set(netlists) | set(pending) == set(CELLS)
+    assert all(c.ok and c.unmet for c in pending.values()), [c.line() for c in pending.values()]
+    for name in NAMES:
+        lib, _, cells, *_ = _get(benched, name)
+        assert set(cells) == set(netlists) and all(cells.values()), name
+        assert not {g.args[0] for g in lib.find("cell")} & set(pending), name
 
 
 def _check(lib, corner, cells, results, limit, record=None):

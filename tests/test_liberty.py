@@ -21,7 +21,9 @@ from afslice.views import char, liberty, logic, verilog
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {c: liberty.lib_path(n) for c, n in char.CORNER_NAMES.items()}
-NAMES = sorted(cells.CELLS)
+# the cells the Liberty covers; a registered cell whose NOT_YET lists it is named apart
+# (test_cells_not_in_the_liberty_yet_are_named_not_skipped)
+NAMES = sorted(signoff.covered("liberty"))
 
 
 @pytest.fixture(scope="module")
@@ -83,6 +85,50 @@ def test_every_cell_with_its_models_arcs_on_kit_indices(corner, targets):
         for key, (i1, i2, rows) in tables.items():
             if key[0] == t.cell:
                 assert (i1, i2) == (idx[key[1]].slews, idx[key[1]].loads) and len(rows) == 7
+
+
+def test_cells_not_in_the_liberty_yet_are_named_not_skipped():
+    """Every registered cell is either in every corner file or not in the Liberty yet by
+    its NOT_YET, held by a row of UNMET.md (its UNMET line), and then in no file: a cell
+    characterised but still listed as pending is as wrong as one left out unlisted."""
+    pending = [c for c in cells.CELLS if c not in NAMES]
+    assert sorted(NAMES + pending) == sorted(cells.CELLS)
+    held = {c.figure.split(":")[0]: c for c in signoff.not_covered("liberty")}
+    assert sorted(held) == sorted(pending)
+    for cell, lib in ((c, p) for c in cells.CELLS for p in LIBS.values()):
+        has = f"cell ({cell})" in lib.read_text() or f'cell ("{cell}")' in lib.read_text()
+        assert has is (cell in NAMES), (cell, lib.name)
+        assert cell in NAMES or (held[cell].ok and held[cell].unmet), held[cell].line()
+
+
+def test_lib_and_bench_char_name_a_cell_not_in_the_liberty_yet(plant_not_yet, monkeypatch, tmp_path,
+                                                              capsys):
+    """`afslice lib` and `afslice bench-char` on a library with a cell whose NOT_YET lists
+    the Liberty (af_mux2_1 planted so): its UNMET line, the others characterised. Without
+    its row in UNMET.md: its FAIL line, exit 1, and `lib` characterises nothing."""
+    from afslice import cli
+    asked = []
+    monkeypatch.setattr(char, "library_targets", lambda names: asked.append(list(names)) or [])
+    monkeypatch.setattr(char, "characterise", lambda targets, corners, *a, **k: {c: [] for c in corners})
+    monkeypatch.setattr(liberty, "write_library", lambda out, *a: tmp_path / Path(out).name)
+    monkeypatch.setattr(verilog, "write_specify", lambda v, lib, cell: tmp_path / f"{cell}.v")
+    monkeypatch.setattr(char, "bench", lambda names, *a, **k: asked.append(list(names)))
+    line = "af_mux2_1: not in the Liberty yet"
+    for held in (True, False):
+        plant_not_yet("af_mux2_1", ["liberty"], held)
+        asked.clear()
+        capsys.readouterr()
+        rc_lib = cli.main(["lib"])
+        rc_bench = cli.main(["bench-char", "af_mux2_1", "af_xnx2_1"])
+        out = capsys.readouterr().out
+        want = [c for c in NAMES if c != "af_mux2_1"]
+        if held:
+            assert rc_lib == rc_bench == 0 and out.count(f"UNMET liberty                {line} "
+                                                         "(UNMET.md: af_mux2_1 planted)") == 2, out
+            assert asked == [want, ["af_xnx2_1"]]
+        else:
+            assert rc_lib == rc_bench == 1 and out.count(f"FAIL  liberty                {line}, ") == 2, out
+            assert asked == [["af_xnx2_1"]]          # lib stopped before characterising
 
 
 def test_full_regeneration_matches(targets, tmp_path):

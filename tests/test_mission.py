@@ -14,9 +14,38 @@ def test_unmet_lists_exactly_what_is_not_built():
 
 
 def test_no_registered_cell_is_listed():
+    """A registered cell has no row of its own; its name starts only the rows that hold
+    the sign-off steps its NOT_YET lists, and each such step has one."""
+    from afslice import signoff
     rows = mission.listed(mission.UNMET.read_text())
+    holding = {i.name: i.holds for i in mission.ITEMS}
     for cell in cells.CELLS:
-        assert not [r for r in rows if r.split()[0] == cell], cell
+        later = {(cell, s) for s in signoff.not_yet(cell)}
+        assert not [r for r in rows if r.split()[0] == cell and not later & set(holding.get(r, ()))], cell
+        assert all(mission.unmet_row(c, s) in rows for c, s in later), cell
+
+
+HELD = (Item("af_a views", "its Liberty", lambda: False, holds=(("af_a", "liberty"),)),
+        Item("af_a block", "its block", lambda: False, holds=(("af_a", "block"), ("af_b", "block"))))
+
+
+@pytest.mark.parametrize("names,cell,step,want", [
+    (("af_a views", "af_a block"), "af_a", "liberty", "af_a views"),
+    (("af_a views", "af_a block"), "af_a", "block", "af_a block"),
+    (("af_a views", "af_a block"), "af_b", "block", "af_a block"),
+    (("af_a block",), "af_a", "liberty", None),        # the row holding it is gone
+    (("af_a views",), "af_a", "block", None),
+    (("af_a views", "af_a block"), "af_b", "liberty", None),    # no item holds it
+    (("af_a views", "af_a block"), "af_a", "sim", None),
+    ((), "af_a", "liberty", None),
+])
+def test_the_row_holding_a_step_not_yet_met(names, cell, step, want):
+    """A cell's step left to later is held by the row of an item holding (cell, step)
+    while the table lists that row; another item's row, or rows of another section,
+    hold nothing."""
+    assert mission.unmet_row(cell, step, HELD, _table(*names)) == want
+    other = _table().replace("| other | row |", "| af_a views | what |")
+    assert mission.unmet_row("af_a", "liberty", HELD, other) is None
 
 
 ITEMS = (Item("built", "x", lambda: True), Item("open1", "y", lambda: False),

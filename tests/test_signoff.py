@@ -256,7 +256,8 @@ def size_row_problems(cell, text):
     from afslice.cells.row import HEIGHT, SITE
     from afslice.sizing import schematic_devices
     mod = CELLS[cell]
-    m = re.search(r"^\| Size \| (\d+) sites x 1 row: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
+    rows = getattr(mod, "ROWS", 1)          # a double-height cell: two rows of the template
+    m = re.search(rf"^\| Size \| (\d+) sites x {rows} rows?: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um² \|$",
                   text, re.M)
     t = re.search(r"^\| Transistors \| (\d+), L = ([0-9.]+): (.*) \|$", text, re.M)
     if not m or not t:
@@ -270,7 +271,7 @@ def size_row_problems(cell, text):
     checks = {
         "sites": int(m.group(1)) == round(mod.width() / SITE),
         "width": abs(float(m.group(2)) - mod.width()) < 1e-9,
-        "height": abs(float(m.group(3)) - HEIGHT) < 1e-9,
+        "height": abs(float(m.group(3)) - HEIGHT * rows) < 1e-9,
         "area": abs(float(m.group(4)) - mod.area()) < 1e-9,
         "count": int(t.group(1)) == len(sch),
         "L": all(abs(prop(x, "l") - float(t.group(2))) < 1e-9 for x in sch),
@@ -354,3 +355,90 @@ def test_block_checks_at_their_limits(monkeypatch):
             assert failing(result(timing=late)) == ["block.sta"], (c, kind)
     assert failing(result(timing={})) == ["block.sta"]
     assert failing(result(spec=["SDC: clock period 8.001 ns"])) == ["block.sta"]
+
+
+# ---------------------------------------------------------------- steps not met yet (NOT_YET)
+
+SLICE = "af_cmp42_1"
+
+
+def test_every_not_yet_step_is_a_sign_off_step_held_in_unmet():
+    """Each registered cell's NOT_YET names sign-off steps, each held by a row of UNMET.md's
+    mission table: its line says UNMET, is no pass and fails nothing."""
+    for cell in ALL:
+        for step in so.not_yet(cell):
+            c = so.unmet_check(cell, step)
+            assert step in so.STEPS and c.ok and c.unmet and c.line().startswith(f"UNMET {step} ")
+    assert so.not_yet(SLICE) == ("liberty", "block")
+    assert [c.line() for c in (so.unmet_check(SLICE, "liberty"), so.unmet_check(SLICE, "block"))] == [
+        f"UNMET liberty                {SLICE}: not in the Liberty yet (UNMET.md: {SLICE} views and block)",
+        f"UNMET block                  {SLICE}: not in a routed block yet (UNMET.md: {SLICE} views and block)"]
+    # every other step covers the slice
+    assert {s for s in so.STEPS if SLICE in so.covered(s)} == set(so.STEPS) - {"liberty", "block"}
+
+
+@pytest.fixture
+def not_yet(cell_gds, plant_not_yet, monkeypatch, tmp_path, capsys):
+    """run(steps, held, only): `afslice signoff af_xnx2_1` with its module's NOT_YET set to
+    STEPS and UNMET.md with (HELD) or without a row of the mission holding them (conftest's
+    plant_not_yet), only the steps ONLY asked for; the cell drawn once, the results in
+    tmp_path. The steps left out must not run: their tools fail the test if called.
+    Returns (exit code, the printed lines, stderr)."""
+    real = so.paths
+    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    monkeypatch.setattr(so, "build_gds", lambda cell, out=None: cell_gds)
+    for name in ("_liberty_parts", "run_block", "_sim_parts"):
+        monkeypatch.setattr(so, name, lambda *a, name=name: pytest.fail(f"{name} ran"))
+
+    def run(steps, held, only):
+        plant_not_yet(CELL, steps, held)
+        capsys.readouterr()
+        rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s not in only for a in ("--skip", s)])
+        out, err = capsys.readouterr()
+        return rc, out.splitlines(), err
+    return run
+
+
+@pytest.mark.parametrize("step,what", [("liberty", "not in the Liberty yet"),
+                                       ("block", "not in a routed block yet"),
+                                       ("sim", "sim not met yet")])
+def test_a_step_not_yet_met_is_unmet_with_its_row_and_fails_without(not_yet, monkeypatch, step, what):
+    """A step in the cell's NOT_YET is not run. With its row in UNMET.md: one UNMET line,
+    the other steps as ever, exit 0, the summary counting it apart. Without the row: FAIL,
+    exit 1. (The block's flow is not even looked for: FLOW_HOME points nowhere.)"""
+    monkeypatch.setenv("FLOW_HOME", "/nonexistent")
+    rc, out, _ = not_yet([step], True, [step, "lef"])
+    assert rc == 0 and out[:-1] and sorted(out[:-1]) == sorted([
+        f"UNMET {step:<22} {CELL}: {what} (UNMET.md: {CELL} planted)",
+        next(l for l in out if l.startswith("PASS  lef "))]), out
+    assert out[-1] == f"{CELL}: 1/2 checks pass, 1 unmet (UNMET.md)"
+    # the results file keeps STEPS order, the unmet check in its step's place
+    want = sorted([("lef", True, False), (step, True, True)], key=lambda c: so.STEPS.index(c[0]))
+    assert [(c.name, c.ok, c.unmet) for c in so.load_results(CELL)] == want
+    rc, out, _ = not_yet([step], False, [step, "lef"])
+    assert rc == 1 and f"FAIL  {step:<22} {CELL}: {what}, and no row of UNMET.md's mission table " \
+        "holds it" in out, out
+    assert out[-1] == f"{CELL}: 1/2 checks pass"
+
+
+def test_not_yet_naming_no_step_is_a_one_line_error(not_yet):
+    from afslice.cells import af_xnx2_1 as mod
+    rc, out, err = not_yet(["libertee"], True, ["lef"])
+    assert rc == 2 and err.count("\n") == 1
+    assert f"{mod.__file__}: NOT_YET names 'libertee', not a sign-off step" in err
+
+
+def test_cells_for_a_step_name_the_ones_left_out(not_yet, capsys):
+    """`afslice cells --step STEP` (what the block's views.mk reads): the cells STEP covers
+    on stdout, each left out on stderr as its UNMET line; without its row in UNMET.md the
+    FAIL line, nothing on stdout and exit 1."""
+    for held in (True, False):
+        not_yet(["block"], held, [])
+        rc = cli.main(["cells", "--step", "block"])
+        out, err = capsys.readouterr()
+        if held:
+            assert rc == 0 and out.split() == [c for c in ALL if c not in (CELL, SLICE)]
+            assert f"UNMET block                  {CELL}: not in a routed block yet" in err
+        else:
+            assert rc == 1 and out == "" and f"FAIL  block                  {CELL}: " in err
+        assert f"UNMET block                  {SLICE}: not in a routed block yet" in err

@@ -65,7 +65,13 @@ def problems(cell, targets, ratios, unmet):
     return out
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)])
+# a circuit of many stages (STAGES in its module: af_cmp42_1, drawn or not) has its targets
+# against its reference (A), the flow's synthesis; a cell's against its kit cells
+ALL = {**CELLS, **CIRCUITS}
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)
+                                  and not hasattr(CELLS[c], "STAGES")])
 def test_targets_met_or_listed(cell):
     mod = CELLS[cell]
     ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), mod.KIT_COMPARE[0])
@@ -74,15 +80,24 @@ def test_targets_met_or_listed(cell):
     assert not bad, bad
 
 
-@pytest.mark.parametrize("cell", [c for c in CIRCUITS if getattr(CIRCUITS[c], "TARGETS", None)])
+@pytest.mark.parametrize("cell", [c for c in ALL if getattr(ALL[c], "TARGETS", None)
+                                  and hasattr(ALL[c], "STAGES")])
 def test_circuit_targets_met_or_listed(cell):
     """A circuit's targets are against its reference (A), the flow's synthesis, at tt."""
     from afslice.circuit import REFS
-    mod = CIRCUITS[cell]
+    mod = ALL[cell]
     ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), f"{REFS['A']} at tt")
     assert set(ratios) == set(CIRCUIT_FIGURES)
     bad = problems(cell, mod.TARGETS, ratios, (ROOT / "UNMET.md").read_text())
     assert not bad, bad
+
+
+def test_every_cell_with_targets_is_checked():
+    """No registered cell or circuit with TARGETS falls between the two tests above."""
+    kit = [c for c in CELLS if getattr(CELLS[c], "TARGETS", None) and not hasattr(CELLS[c], "STAGES")]
+    many = [c for c in ALL if getattr(ALL[c], "TARGETS", None) and hasattr(ALL[c], "STAGES")]
+    assert sorted(kit + many) == sorted(c for c in ALL if getattr(ALL[c], "TARGETS", None))
+    assert "af_cmp42_1" in many and all(hasattr(CELLS[c], "KIT_COMPARE") for c in kit)
 
 
 def test_energy_own_row_is_not_the_energy_row():

@@ -1,8 +1,8 @@
 # Hook (PRE_FLOORPLAN_TCL, POST_PDN_TCL): mark every instance of the library's cells
 # (masters named af_*) dont-touch so the resizer neither swaps, resizes, clones nor
 # removes one. Set in odb (dbInst), so it holds through the later stages. No cell is
-# named here: the registered cells come from $AF_CELLS (views.mk, `afslice cells`), and
-# the flow stops if synthesis lost every instance of one of them.
+# named here: the registered cells come from $AF_CELLS (views.mk, `afslice cells --step
+# block`), and the flow stops if synthesis lost every instance of one of them.
 set af_count [dict create]
 foreach inst [[ord::get_db_block] getInsts] {
   set master [[$inst getMaster] getName]

@@ -33,9 +33,10 @@ _LISTS = ("cells", "gds", "spice", "verilog")   # print-views keys holding lists
 
 
 def registered():
-    """The library's cells, as `afslice cells` lists them."""
-    from .cells import CELLS
-    return list(CELLS)
+    """The library's cells the block takes, as `afslice cells --step block` lists them: a
+    cell whose NOT_YET lists the block is not in it (the sign-off names it: UNMET)."""
+    from .signoff import covered
+    return covered("block")
 
 
 def kit_ref():

@@ -1,15 +1,20 @@
 """afslice command line: one subcommand per step.
 
   afslice cells [--circuits]       the registered cells (or circuits not drawn yet), one a line
+  afslice cells --step STEP        the registered cells STEP covers (the others, those whose
+                                   NOT_YET lists it, named on stderr: UNMET, or FAIL and exit 1)
   afslice gds CELL -o FILE.gds     draw the cell
   afslice signoff [CELL ...] [--skip S]  every check of each cell (default: every
                                    registered cell) and the block once; exit 1 on a failure
   afslice report CELL              reports/CELL.md beside the kit cells it registers (a
-                                   circuit: beside its references, src/afslice/circuit.py)
+                                   circuit of many stages, STAGES in its module: beside its
+                                   references, src/afslice/circuit.py)
   afslice lef                      write views/lef/afslice.lef (every cell) from the layout
   afslice lib                      characterise every cell: views/lib/afslice__{tt,ss,ff}*.lib
-                                   and the Verilog views' specify delays (docs/liberty.md)
+                                   and the Verilog views' specify delays (docs/liberty.md); a
+                                   cell whose NOT_YET lists liberty gets its UNMET line instead
   afslice bench-char [CELL ...]    core-seconds of the characterisation per cell per corner
+                                   (a cell not in the Liberty yet: its UNMET line)
   afslice kitchar                  the characteriser on kit cells against the kit's Liberty
                                    -> reports/characteriser_vs_kit.md
   afslice contacts CELL            write reports/CELL_contacts.md (single contacts)
@@ -23,8 +28,24 @@ from . import BUILD, cells, signoff as so
 from .tools import ToolError
 
 
+def _not_covered(step, names=None, file=None):
+    """Print the UNMET (or FAIL) line of each cell of NAMES (default: every registered cell)
+    STEP leaves out (its NOT_YET); True if every one of them is held in UNMET.md."""
+    checks = so.not_covered(step, names)
+    for c in checks:
+        print(c.line(), file=file or sys.stdout, flush=True)
+    return all(c.ok for c in checks)
+
+
 def cmd_cells(a):
-    for name in (cells.CIRCUITS if a.circuits else cells.CELLS):
+    if a.step:
+        # a cell left out without its UNMET.md row lists nothing: what reads the list stops
+        if not _not_covered(a.step, file=sys.stderr):
+            return 1
+        names = so.covered(a.step)
+    else:
+        names = cells.CIRCUITS if a.circuits else cells.CELLS
+    for name in names:
         print(name)
 
 
@@ -42,7 +63,9 @@ def cmd_signoff(a):
     rc = 0
     for cell, checks in results.items():
         bad = [c for c in checks if not c.ok]
-        print(f"{cell}: {len(checks) - len(bad)}/{len(checks)} checks pass")
+        unmet = [c for c in checks if c.ok and c.unmet]
+        print(f"{cell}: {len(checks) - len(bad) - len(unmet)}/{len(checks)} checks pass"
+              + (f", {len(unmet)} unmet (UNMET.md)" if unmet else ""))
         rc = rc or (1 if bad else 0)
     errors = [(cell, c) for cell, checks in results.items() for c in checks if c.error]
     if errors:
@@ -53,7 +76,8 @@ def cmd_signoff(a):
 
 
 def cmd_report(a):
-    if a.cell in cells.CIRCUITS:
+    # a circuit of many stages (as `size` takes it): beside its references, until drawn too
+    if hasattr(cells.circuit(a.cell), "STAGES"):
         from . import circuit
         out = circuit.write_report(circuit.run(a.cell, progress=lambda s: print(s, flush=True)))
     else:
@@ -70,6 +94,8 @@ def cmd_lef(a):
 
 def cmd_lib(a):
     from .views.char import write_libraries
+    if not _not_covered("liberty"):
+        return 1
 
     def done(d):
         print(f"{d.cell} {d.corner}: characterised", flush=True)
@@ -79,8 +105,11 @@ def cmd_lib(a):
 
 def cmd_bench_char(a):
     from .views.char import bench
-    bench(a.cells or sorted(cells.CELLS), BUILD / "bench-char",
+    names = a.cells or sorted(cells.CELLS)
+    held = _not_covered("liberty", names)
+    bench(so.covered("liberty", names), BUILD / "bench-char",
           out=lambda line: print(line, flush=True))
+    return 0 if held else 1
 
 
 def cmd_kitchar(a):
@@ -113,6 +142,7 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells")
     p.add_argument("--circuits", action="store_true", help="the circuits not drawn yet")
+    p.add_argument("--step", choices=so.STEPS, help="only the cells this sign-off step covers")
     p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)

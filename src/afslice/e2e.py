@@ -1137,6 +1137,10 @@ def main(argv=None):
     r.add_argument("--work", default=str(block.REPO / "build" / "block"),
                    help="a complete block run (make block, or the sign-off's)")
     a = ap.parse_args(argv)
+    from .signoff import not_covered
+    absent = not_covered("block")         # registered cells the block does not hold yet
+    for c in absent:
+        print(f"e2e {c.line()}", flush=True)
     try:
         work = Path(a.work).resolve()
         p = block.paths(work / "flow")
@@ -1153,7 +1157,7 @@ def main(argv=None):
     out = report_path(block.TOP)
     write_atomic(out, report_text(block.TOP, block.spec(), timing, res))
     print(f"e2e: {out} ({'PASS' if res.ok else 'FAIL'})")
-    return 0 if res.ok else 1
+    return 0 if res.ok and all(c.ok for c in absent) else 1
 
 
 if __name__ == "__main__":

@@ -19,6 +19,8 @@ class Item:
     name: str                        # UNMET.md's first column
     what: str                        # its second column
     built: Callable[[], bool]        # what shows it done
+    holds: tuple = ()                # (cell, sign-off step) pairs its row stands for while
+                                     # the cell's NOT_YET lists the step (unmet_row)
 
 
 def drawn(cell):
@@ -56,7 +58,8 @@ ITEMS = (
          "muxes, cin/cout by abutment) drawn and signed off; its circuit is sized and benched "
          "(reports/af_cmp42_1.md)", drawn("af_cmp42_1")),
     Item("af_cmp42_1 views and block", "its Liberty at every corner and its place in a routed block",
-         lambda: in_liberty("af_cmp42_1") and in_block("af_cmp42_1")),
+         lambda: in_liberty("af_cmp42_1") and in_block("af_cmp42_1"),
+         holds=(("af_cmp42_1", "liberty"), ("af_cmp42_1", "block"))),
     Item("8-slice macro", "af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD "
          "build of the same RTL",
          lambda: (ROOT / "flow" / "cmp42x8" / "config.mk").is_file()
@@ -110,6 +113,15 @@ def problems(items, text):
     out += [f"{i.name}: not built, not listed" for i in items if not i.built() and i.name not in rows]
     out += [f"{r}: listed, no such item of the mission" for r in rows if r not in names]
     return out
+
+
+def unmet_row(cell, step, items=None, text=None):
+    """The row of UNMET.md's table (TEXT: default the file's) that holds CELL's sign-off
+    STEP left to later (its module's NOT_YET): an item of ITEMS (default the mission's)
+    holding (CELL, STEP) whose row the table lists; None if there is none."""
+    rows = listed(UNMET.read_text() if text is None else text)
+    return next((i.name for i in (ITEMS if items is None else items)
+                 if (cell, step) in i.holds and i.name in rows), None)
 
 
 def section(items=ITEMS):

@@ -2,6 +2,9 @@
 
     afslice signoff CELL    -> one line per check, non-zero exit on any failure
 
+A step the cell's module lists in NOT_YET is not run on it: its line says UNMET while a
+row of UNMET.md's mission table holds it (not a pass, not a failure), FAIL otherwise.
+
 Build products go to build/<cell>/ (never committed); the committed views the checks
 compare against live under views/ and reports/.
 
@@ -35,9 +38,12 @@ class Check:
     ok: bool
     figure: str
     error: bool = False      # the step could not run (a tool failed, an input was bad)
+    unmet: bool = False      # a step the cell does not meet yet, listed in UNMET.md: no
+                             # pass, and no failure of the command (unmet_check)
 
     def line(self):
-        return f"{'PASS' if self.ok else 'FAIL'}  {self.name:<22} {self.figure}"
+        word = "UNMET" if self.unmet and self.ok else "PASS" if self.ok else "FAIL"
+        return f"{word:<5} {self.name:<22} {self.figure}"
 
 
 def paths(cell):
@@ -424,12 +430,55 @@ def block_checks(cell, r):
 STEPS = ("drc", "abut", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
 
 
-def preflight(steps=STEPS):
-    """The kit (and for the block the flow) must be there before anything runs: a missing
-    one is one error line, not a failure on every check."""
+# What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
+NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
+
+
+def not_yet(cell):
+    """The sign-off steps CELL's module lists in NOT_YET: steps it does not meet yet, each
+    to be held by a row of UNMET.md's mission table (unmet_check). A name that is no step
+    is a one-line error naming the module."""
+    mod = cells.CELLS.get(cell) or cells.CIRCUITS.get(cell)
+    steps = tuple(getattr(mod, "NOT_YET", ()))
+    bad = [s for s in steps if s not in STEPS]
+    if bad:
+        raise ToolError(f"{mod.__file__}: NOT_YET names {', '.join(map(repr, bad))}, "
+                        f"not a sign-off step ({', '.join(STEPS)})")
+    return steps
+
+
+def covered(step, names=None):
+    """The cells of NAMES (default: every registered cell) that STEP covers: those whose
+    NOT_YET does not list it. What covers "every cell" for a step takes these, and names
+    the others with not_covered()."""
+    return [c for c in (cells.CELLS if names is None else names) if step not in not_yet(c)]
+
+
+def unmet_check(cell, step):
+    """CELL's line for a STEP its NOT_YET lists: UNMET (neither a pass nor a failure of the
+    command) while UNMET.md's mission table has a row holding it (mission.unmet_row), a
+    FAIL otherwise: a step left out that the list of what is not met does not name."""
+    from . import mission
+    what = NOT_YET_WHAT.get(step, f"{step} not met yet")
+    row = mission.unmet_row(cell, step)
+    if row:
+        return Check(step, True, f"{cell}: {what} (UNMET.md: {row})", unmet=True)
+    return Check(step, False, f"{cell}: {what}, and no row of UNMET.md's mission table holds it")
+
+
+def not_covered(step, names=None):
+    """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
+    NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
+    return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
+            if step in not_yet(c)]
+
+
+def preflight(steps=STEPS, names=None):
+    """The kit (and for the block, if a cell of NAMES is in it, the flow) must be there
+    before anything runs: a missing one is one error line, not a failure on every check."""
     from .tools import pdk_root
     pdk_root()
-    if "block" in steps:
+    if "block" in steps and covered("block", names):
         from . import block
         block.flow_home()
 
@@ -475,9 +524,14 @@ def _cell_checks(cell, steps, report, jobs):
         done[key] = checks
         for c in checks:
             report(c)
+    later = not_yet(cell)
+    for s in steps:
+        if s in later and s != "block":
+            finish((steps.index(s), 0), [unmet_check(cell, s)])
+    steps_now = [s for s in steps if s not in later]
     with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
         running = {}
-        for s in sorted((s for s in steps if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
+        for s in sorted((s for s in steps_now if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
             try:
                 parts = _parts(s, cell, gds, pex)
             except ToolError as e:
@@ -485,7 +539,7 @@ def _cell_checks(cell, steps, report, jobs):
                 continue
             for i, part in enumerate(parts):
                 running[pool.submit(_guard, s, part)] = (steps.index(s), i)
-        for s in steps:
+        for s in steps_now:
             if s in IN_THREAD:
                 finish((steps.index(s), 0), _guard(s, lambda s=s: _in_thread(s, cell, gds)))
         for f in as_completed(running):
@@ -504,21 +558,27 @@ def _write(cell, done):
 
 def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
     """Run STEPS on each of CELLS_: the cell-level steps cell by cell (their tool runs in
-    parallel), then, if asked, the block once for all of them (its flow spreads over every
-    core itself), each cell's share of it added to its checks. REPORT(cell, check) is called
-    as each check finishes. Returns {cell: checks in STEPS order}."""
-    preflight(steps)
+    parallel), then, if asked, the block once for all of them it covers (its flow spreads
+    over every core itself), each cell's share of it added to its checks. A step a cell's
+    NOT_YET lists is not run on it: its line is unmet_check's. REPORT(cell, check) is
+    called as each check finishes. Returns {cell: checks in STEPS order}."""
+    preflight(steps, cells_)
     report = report or (lambda cell, check: None)
     done = {c: _cell_checks(c, steps, lambda ch, c=c: report(c, ch), jobs) for c in cells_}
     if "block" in steps:
         key = (steps.index("block"), 0)
-        try:
-            r = run_block()
-            for c in cells_:
-                done[c][key] = block_checks(c, r)
-        except ToolError as e:
-            for c in cells_:
-                done[c][key] = _error("block", e)
+        placed = covered("block", cells_)
+        for c in cells_:
+            if c not in placed:
+                done[c][key] = [unmet_check(c, "block")]
+        if placed:
+            try:
+                r = run_block()
+                for c in placed:
+                    done[c][key] = block_checks(c, r)
+            except ToolError as e:
+                for c in placed:
+                    done[c][key] = _error("block", e)
         for c in cells_:
             for ch in done[c][key]:
                 report(c, ch)

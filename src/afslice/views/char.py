@@ -456,10 +456,11 @@ def library_targets(names):
 def write_libraries(rundir, report=None, corners=LIB_CORNERS):
     """Characterise every cell of the library at CORNERS and write one Liberty file per
     corner, then the Verilog views' specify blocks from tt; nothing is written unless
-    every run succeeded. Returns the files written."""
-    from .. import cells, signoff as so
+    every run succeeded. Returns the files written. A cell whose NOT_YET lists the
+    Liberty is left out (`afslice lib` prints its UNMET line: signoff.not_covered)."""
+    from .. import signoff as so
     from .verilog import write_specify
-    names = sorted(cells.CELLS)
+    names = sorted(so.covered("liberty"))
     datas = characterise(library_targets(names), corners, rundir, report)
     out = [liberty.write_library(liberty.lib_path(CORNER_NAMES[c]), c, CORNER_NAMES[c], datas[c])
            for c in corners]

@@ -57,8 +57,11 @@ default_max_transition of the same corner (1.5 ns).
 | Bench: swing margin | Every settled output within the margin of its ideal rail, either way (short of it, or coupled past it) | Datasheet swing margin (50 mV), at each corner's supply | 1 mV inside the margin from the high rail, the low rail, above VDD and below ground; at the margin exactly (sizing) | 1 mV past it from each rail and beyond each rail, each output at each level, each corner; a netlist without the feedback pair fails at AB=00 only | tests/test_swing.py::test_swing_and_function_gates, tests/test_bench.py::test_broken_feedback_fails_swing_at_00, tests/test_bench.py::test_schematic_tt, tests/test_faults.py::test_feedback_gate_cut_fails_swing_at_00 |
 | Bench: delays measured | Every (input, output) arc of every transition that switches the output measured, and positive | delay > 0 | 1 fs | 0, -1 fs, or not measured: that one arc of the 16 missing and the result not functional, the others intact; at each corner in the sign-off | tests/test_bench.py::test_a_delay_must_be_measured_and_positive, tests/test_swing.py::test_a_missing_delay_is_not_functional |
 | Bench: run complete | The supplies' averages and every state's sample came back from ngspice | all present | every measure present | one of them missing: a one-line error naming the log | tests/test_bench.py::test_a_missing_supply_or_sample_is_an_error_naming_the_log, tests/test_bench.py::test_bad_input_is_refused |
-| Sign-off sim, over corners | The cell's sim checks at every corner the datasheet lists, each judged as above; the command fails if any does | every corner passes | one corner with one output 1 mV inside the margin from either rail or beyond it, the other four as simulated: five PASS, exit 0 | one corner 1 mV past from either rail or beyond it, on the wrong side of VDD/2, or missing a delay, the other four clean: that corner alone FAIL, 4/5, exit 1; each of the five corners | tests/test_swing.py::test_one_corner_past_the_margin_fails_the_cell, tests/test_swing.py::test_one_corner_missing_a_delay_fails_the_cell, tests/test_swing.py::test_all_corners_as_simulated_pass, tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner |
+| Sign-off sim, over corners | The cell's sim checks at every corner the datasheet lists, each judged as above; the command fails if any does | every corner passes | one corner with one output 1 mV inside the margin from either rail or beyond it, the other four as simulated: five PASS, exit 0; the same on af_cmp42_1 (five inputs) on results planted from its model, the output moved in the middle one of the corner's three chunks | one corner 1 mV past from either rail or beyond it, on the wrong side of VDD/2, or missing a delay, the other four clean: that corner alone FAIL, 4/5, exit 1; each of the five corners; the same on af_cmp42_1's planted results | tests/test_swing.py::test_one_corner_past_the_margin_fails_the_cell, tests/test_swing.py::test_one_corner_missing_a_delay_fails_the_cell, tests/test_swing.py::test_all_corners_as_simulated_pass, tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner, tests/test_swing.py::test_five_input_one_corner_past_the_margin_fails_the_cell, tests/test_swing.py::test_five_input_sign_off_runs_the_walk_in_chunks_at_every_corner |
+| Sign-off sim walk (`signoff.sim_walk`) | Up to three inputs every ordered pair of states (the paper's bench, as before); more inputs every single-input toggle from every state (160 for five), in chunks of at most the bench's CHUNK, each from its first state's DC point, at the module's STATE_TIME; a module's own SIGNOFF_WALK must visit every state and take every single-input toggle | nothing left out | the toggles walk of five inputs (3 chunks of 53, 54, 53); af_cmp42_1's ranking walk as its own walk (224 transitions); chunks finishing in any order keep the corners' order | a walk one state short, or with every state but one toggle short: a one-line error naming the module; a walk visiting states {0, 1, 3} of two inputs: state 2 and its four toggles named | tests/test_swing.py::test_a_five_input_walk_visits_every_state_and_single_input_arc, tests/test_swing.py::test_coverage_gaps_name_each_state_and_toggle_left_out, tests/test_swing.py::test_a_module_walk_that_leaves_a_state_or_toggle_out_is_an_error, tests/test_swing.py::test_chunks_finishing_out_of_order_keep_the_corners_order |
+| Sign-off sim, every state of five inputs | Every output judged in every sampled state of the walk, every one of the 2^n input states sampled, settled before its state ends; a failing line names its first fault (output and state) | each output right in each of the 32 states | a planted result of af_cmp42_1 from its model at each corner; an output's early sample exactly the margin off its settled one | one output (each of SUM, CARRY, COUT) 1 mV on the wrong side of VDD/2 in one of the 32 states (each), the rest right: WRONG LOGIC naming it; 1 mV on the right side: a swing failure naming it; each output at each level 1 mV past the margin from either rail or beyond it; one state never sampled (31/32); an early sample 1 mV past the margin (still moving) | tests/test_swing.py::test_one_output_wrong_in_one_of_32_states_fails, tests/test_swing.py::test_five_input_swing_and_function_gates, tests/test_swing.py::test_a_state_never_sampled_fails, tests/test_swing.py::test_a_five_input_output_still_moving_fails, tests/test_swing.py::test_a_clean_five_input_result_passes |
 | Datasheet corners and margin | The corners signed off are the bench's own (name, temperature, supply), each once; the margin row is read in mV | the bench's values exactly | tt 25 C 1.80 V ... as the bench runs them; "50 mV", "49.5 mV" | 26 C and 24 C, 1.61 V and 1.59 V, an unknown or repeated corner, a margin without its unit, in V, unreadable or missing: one-line errors naming the datasheet | tests/test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, tests/test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists |
+| Steps not met yet (NOT_YET, `signoff.unmet_check`) | A sign-off step a registered cell's module lists in NOT_YET is not run on it; its line is UNMET (no pass, exit unchanged) while a row of UNMET.md's mission table holds it (mission.unmet_row), FAIL otherwise; everything that covers every cell for that step (`afslice lib`, `bench-char`, `cells --step`, the block's cell list and views.mk, e2e, the tests over the cells) names the cell so instead of leaving it out | the row present | af_xnx2_1 planted with liberty, block or sim in NOT_YET and its row present: UNMET, exit 0, "1/2 checks pass, 1 unmet"; af_cmp42_1's liberty and block held by "af_cmp42_1 views and block"; the row of an item holding another cell's step holds it too | the row missing: FAIL, exit 1 (`signoff`, `lib` before characterising, `bench-char`, `cells --step` with nothing listed, views.mk stopping the make); a row of another section or one holding another step; NOT_YET naming no step: a one-line error naming the module | tests/test_signoff.py::test_a_step_not_yet_met_is_unmet_with_its_row_and_fails_without, tests/test_signoff.py::test_every_not_yet_step_is_a_sign_off_step_held_in_unmet, tests/test_signoff.py::test_not_yet_naming_no_step_is_a_one_line_error, tests/test_signoff.py::test_cells_for_a_step_name_the_ones_left_out, tests/test_mission.py::test_the_row_holding_a_step_not_yet_met, tests/test_mission.py::test_no_registered_cell_is_listed, tests/test_liberty.py::test_lib_and_bench_char_name_a_cell_not_in_the_liberty_yet, tests/test_liberty.py::test_cells_not_in_the_liberty_yet_are_named_not_skipped, tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet, tests/test_block.py::test_cells_left_out_of_the_block_are_named_not_skipped, tests/test_block.py::test_a_planted_cell_not_yet_in_the_block_leaves_it, tests/test_block.py::test_views_mk_stops_on_a_cell_left_out_without_its_row, tests/test_e2e.py::test_a_cell_not_in_the_block_yet_is_named |
 | Kit pair | A kit pair (xor2_1 with xnor2_1) as one: the slower cell's worst delay, the sum of the powers | max of the delays | either cell the slower, listed first or second; one cell alone is its own figures | the faster delay (a min for a max, or the first cell's) | tests/test_bench.py::test_kit_pair_takes_the_slower_delay_and_both_powers, tests/test_bench.py::test_kit_pair_takes_the_slower_delay_whichever_cell_comes_first |
 | ngspice errors | A .meas that finds no crossing is a missing figure; any other ngspice error, at exit 0 or 1, or a transient that stops early, is a one-line error naming the log and ngspice's cause | no error line | a deck whose one measure misses: the others returned | an unknown subckt (exit 1), a bad expression (exit 0), "Timestep too small" (exit 1, memory statistics last); an older log in the folder does not speak for a later run | tests/test_ngspice.py::test_measure_without_crossing_is_missing_not_fatal, tests/test_ngspice.py::test_other_ngspice_error_is_one_line, tests/test_ngspice.py::test_transient_stopped_early_names_its_cause |
 | Characteriser: settling | Every output ends every event within 1 % of the supply of its rail, else the run is redone with twice the settling time, four times at most | 1 % of VDD | 0.99 % from either rail, toward or past it | 1.01 %, above and below either rail; never settling: a one-line error naming the log | tests/test_liberty.py::test_settling_limit |
