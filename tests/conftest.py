@@ -29,11 +29,10 @@ def cell_gds(kit):
 
 
 @pytest.fixture(scope="session")
-def cell_pex(cell_gds):
+def cell_pex(pex):
     """Magic extraction of af_xnx2_1 with parasitic capacitance, the netlist the Liberty
     view was characterised from."""
-    from afslice import signoff
-    return signoff.extracted("af_xnx2_1", cell_gds, parasitics=True)
+    return pex("af_xnx2_1")
 
 
 @pytest.fixture(scope="session")
@@ -51,11 +50,42 @@ def drawn(kit):
 
 
 @pytest.fixture(scope="session")
-def mux_pex(drawn):
+def pex(drawn):
+    """CELL -> its Magic extraction with parasitic capacitance in build/ (as the sign-off
+    extracts it), once a session."""
+    from afslice import signoff
+    made = {}
+
+    def get(cell):
+        if cell not in made:
+            made[cell] = signoff.extracted(cell, drawn(cell), parasitics=True)
+        return made[cell]
+    return get
+
+
+@pytest.fixture(scope="session")
+def mux_pex(pex):
     """Magic extraction of af_mux2_1 with parasitic capacitance, drawn into build/ as the
     sign-off draws it."""
+    return pex("af_mux2_1")
+
+
+@pytest.fixture(scope="session")
+def signoff_sim_runs(pex):
+    """CELL -> (its sim checks, {corner: BenchResult}): the sign-off's sim step on the
+    extracted cell at the datasheet's corners, once a session (af_cmp42_1's is 15 ngspice
+    runs, about 650 core-seconds): the sign-off's test and the verdict's tests on real
+    results (test_swing.py) share it. Tests change copies of the results, never these."""
     from afslice import signoff
-    return signoff.extracted("af_mux2_1", drawn("af_mux2_1"), parasitics=True)
+    made = {}
+
+    def get(cell):
+        if cell not in made:
+            keep = {}
+            checks = signoff._run_parts(signoff._sim_parts(cell, lambda: pex(cell), keep=keep))
+            made[cell] = checks, keep
+        return made[cell]
+    return get
 
 
 @pytest.fixture(scope="session")

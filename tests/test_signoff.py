@@ -39,8 +39,11 @@ def test_single_contacts_match_committed_report(drawn, cell):
 
 
 @pytest.mark.parametrize("cell", ALL)
-def test_extracted_cell_works_at_every_datasheet_corner(drawn, cell):
-    checks = so.check_sim(cell, drawn(cell))
+def test_extracted_cell_works_at_every_datasheet_corner(signoff_sim_runs, cell):
+    """The sign-off's sim step (signoff._sim_parts, as check_sim and `afslice signoff` run
+    it) on the extracted cell, once a session (conftest's signoff_sim_runs)."""
+    checks, results = signoff_sim_runs(cell)
+    assert list(results) == list(so.datasheet_corners(cell))
     assert [c.name for c in checks] == ["sim.tt", "sim.ss", "sim.ff", "sim.sf", "sim.fs"]
     _all_pass(checks)
 
@@ -267,7 +270,7 @@ def size_row_problems(cell, text):
     def prop(x, p):
         return float(re.search(rf"\b{p}=([0-9.]+)", x.line).group(1))
     widths = {x.name: prop(x, "w") for x in sch}
-    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([NP][A-Z0-9]*) ([0-9.]+)\b", t.group(3))}
+    stated = {f"X{k}": float(v) for k, v in re.findall(r"\b([A-Z][A-Z0-9]*) ([0-9.]+)\b", t.group(3))}
     checks = {
         "sites": int(m.group(1)) == round(mod.width() / SITE),
         "width": abs(float(m.group(2)) - mod.width()) < 1e-9,

@@ -5,15 +5,13 @@ by signoff.judge_sim, the function `afslice signoff` uses. The five-input path (
 its walk, chunks and verdict over 32 states) on results planted from its model."""
 import copy
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from afslice import signoff as so
 from afslice.bench import transitions as tb
-from afslice.bench.transitions import run_bench
-from afslice.tools import ToolError, cores, ngspice
+from afslice.tools import ToolError, ngspice
 
 CELL = "af_xnx2_1"
 CORNERS = tuple(ngspice.CORNERS)
@@ -28,13 +26,10 @@ def limit():
 
 
 @pytest.fixture(scope="module")
-def benches(cell_pex, tmp_path_factory):
-    """{corner: BenchResult} of the extracted cell (parasitic C), one run per corner."""
-    ins, outs = so.bench_outputs(CELL)
-    d = tmp_path_factory.mktemp("swing")
-    with ThreadPoolExecutor(max_workers=cores()) as pool:
-        runs = pool.map(lambda c: run_bench(cell_pex, CELL, c, d / c, outs, inputs=tuple(ins)), CORNERS)
-        return dict(zip(CORNERS, runs))
+def benches(signoff_sim_runs):
+    """{corner: BenchResult} of the extracted cell (parasitic C): the sign-off's own sim
+    runs, one per corner, shared with test_signoff.py (conftest's signoff_sim_runs)."""
+    return signoff_sim_runs(CELL)[1]
 
 
 def _moved(r, expect, volts, output=None):

@@ -324,13 +324,14 @@ def judge_sim(r, limit):
                  + (f"; {fault}" if fault else ""))
 
 
-def _sim_parts(cell, pex, corners=None):
+def _sim_parts(cell, pex, corners=None, keep=None):
     """The bench on the walk (sim_walk) at each corner (default: the datasheet's), judged
     against the datasheet's swing margin; the datasheet is read before anything is
     simulated. A walk longer than the bench's CHUNK runs as its chunks, each a part of its
     own (one ngspice run, one thread), each from the DC point of its first state; the part
     that brings a corner's last chunk merges them and gives the corner's check (the parts
-    of each corner are contiguous, so the checks keep the corners' order)."""
+    of each corner are contiguous, so the checks keep the corners' order). KEEP, a dict if
+    given, receives each corner's result (the tests share one run)."""
     corners = corners or datasheet_corners(cell)
     limit = swing_margin_mv(cell) / 1000
     ins, outs = bench_outputs(cell)
@@ -349,7 +350,10 @@ def _sim_parts(cell, pex, corners=None):
             if len(got[c]) < len(pieces):
                 return []
             runs = [got[c][k] for k in range(len(pieces))]
-        return [judge_sim(runs[0] if len(runs) == 1 else tb.merge(runs), limit)]
+        r = runs[0] if len(runs) == 1 else tb.merge(runs)
+        if keep is not None:
+            keep[c] = r
+        return [judge_sim(r, limit)]
     return [functools.partial(one, c, i, seq) for c in corners for i, seq in enumerate(pieces)]
 
 
