@@ -34,6 +34,8 @@ transitive one.
 
     afslice cells                  the registered cells
     afslice cells --circuits       the circuits sized and benched but not drawn yet
+    afslice cells --step STEP      the registered cells a sign-off step covers (the block's
+                                   views.mk reads `--step block`); the others named on stderr
     afslice gds CELL -o FILE.gds   draw a cell
     afslice signoff [CELL ...]     every check of each cell (default all) and the block once,
                                    one line each with its figure; exit 1 on a failure
@@ -69,9 +71,11 @@ own faults subtracted), which caught af_xnx2_1 carrying npc to its edge where th
 conb_1 and and2_0 step theirs in; netgen LVS against the hand-written schematic, with
 every device's W and L equal; the single-contact list against `reports/CELL_contacts.md`;
 the paper's bench (every ordered pair of distinct input states: 12 transitions for two
-inputs, 56 for three) on the Magic-extracted netlist with parasitic C at the corners the
-datasheet lists (tt, ss, ff, sf, fs), against the Verilog model and the datasheet's swing
-margin; its MACRO in the library LEF against a regeneration; each corner's Liberty read by
+inputs, 56 for three; beyond three inputs every single-input toggle from every state, 160
+for af_cmp42_1's five, in chunks of at most 56, at the module's STATE_TIME) on the
+Magic-extracted netlist with parasitic C at the corners the datasheet lists (tt, ss, ff,
+sf, fs), against the Verilog model in every input state and the datasheet's swing margin
+(af_cmp42_1's five corners: about 650 ngspice core-seconds, 100 to 214 a corner); its MACRO in the library LEF against a regeneration; each corner's Liberty read by
 OpenSTA and the cell's middle row re-simulated; a KLayout XOR against every kit cell. Then,
 once for all the cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on
 sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the
@@ -81,6 +85,13 @@ check's line is printed as it finishes. The cell-level sign-off (`afslice signof
 af_xnx2_1 --skip block`, 17 checks) took about 41 s of wall time on this 8-core machine and
 about 44 s when limited to 2 cores with `taskset -c 0,1`, most of it the kit-neighbour
 deck, which runs on one core (`make bench-signoff` measures it).
+
+A step a cell's module lists in `NOT_YET` (af_cmp42_1: `liberty`, `block`) is not run on
+it: its line reads `UNMET liberty  af_cmp42_1: not in the Liberty yet (UNMET.md: ...)`,
+neither a pass nor a failure, while a row of UNMET.md's mission table holds the step
+(`holds` of its item in `src/afslice/mission.py`), and FAIL without one. `afslice lib`,
+`bench-char`, the block's cell list, e2e and the tests over every cell name such a cell by
+that line instead of leaving it out.
 
 Every gate of the project (each check's limit, and the tests holding it just inside and
 just past on each side) is listed in `docs/gates.md`.
@@ -179,7 +190,8 @@ Then `make size` (reports/CELL_sizing.md), `afslice contacts CELL`, `make lef li
 library LEF and Liberty files gain its MACRO and cell) and `make` (sign-off, block,
 reports/CELL.md). Sign-off, views, reports, the tests run over every cell and the block's
 machinery pick it up; the block's RTL (`flow/cmp16/cmp16.v`) must place it, since the block
-checks that every registered cell is in it.
+checks that every registered cell is in it. A view or the block not ready yet: list the
+step in the module's `NOT_YET` and give UNMET.md's mission table a row holding it.
 
 ## Layout of the project
 

@@ -2,7 +2,8 @@
 
 `afslice lib` characterises every cell of the library (`src/afslice/cells/`) from its
 Magic extraction with parasitic capacitance and writes one file per corner, named as the
-kit names its corners:
+kit names its corners (a cell whose module lists `liberty` in `NOT_YET` is left out and
+named by its UNMET line, held by a row of UNMET.md, or the command fails):
 
 | File | Models | Temperature | Supply |
 |---|---|---|---|
