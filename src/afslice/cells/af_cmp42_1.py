@@ -2,9 +2,9 @@
 X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT independent of CIN.
 
 Its circuit is sized and benched as one cell (`afslice size af_cmp42_1`,
-reports/af_cmp42_1_sizing.md, reports/af_cmp42_1.md); it is not drawn yet, so it is
-registered as a circuit (cells.CIRCUITS), not as a drawn cell: sign-off, views and blocks
-take drawn cells only.
+reports/af_cmp42_1_sizing.md) and drawn as one double-height cell (build(), below); the
+comparison with its references is reports/af_cmp42_1.md. Its Liberty and its place in a
+routed block are not built yet (NOT_YET).
 
 The hand schematic (views/spice/af_cmp42_1.spice) is two XOR-XNOR stages of the paper's
 Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), with the polarity plan of
@@ -163,7 +163,12 @@ PLACED = {
     "XOR4 mux": (_mux, dict(select=False), "XX", 1, 10, True),
     "X3 X4 stage": (_xnx, dict(x_lane=1.80), "XB", 1, 21, False),
 }
-SITES = 32
+# The slice's own well taps: a column of two sites at its right end, so that a chain of
+# slices abutted by CIN and COUT, with no kit tap between them, keeps every diffusion
+# within the latch-up distance of a tap (LU.2, LU.3: 15 um); one site cannot hold a tap
+# with licon.7 and difftap.3 to the stages' diffusion either side.
+TAP_SITE, TAP_SITES = 32, 2
+SITES = TAP_SITE + TAP_SITES
 EXTRA = {"SUM mux": {"XIP": "XPS", "XIN": "XNS"}}
 
 
@@ -192,8 +197,22 @@ for _stage, (_m, _o, _p, *_r) in PLACED.items():
             WIDTH_MAX[_k] = _v
 
 
+def _x_lane_min():
+    """The narrowest MP1/MP2 strip of the X3 X4 stage that holds its X lane's mcon at the
+    lowered height (li.5 of the strip's lower licon, ct.4 round the mcon)."""
+    from ..tech.rules import d
+    from .parts import LI_ENC, PD1
+    lane = PLACED["X3 X4 stage"][1]["x_lane"]
+    return round(PD1 + d("diff_encl_licon") - (lane - d("mcon_size") / 2 + LI_ENC), 3)
+
+
 def misfit(w):
-    """Why the drawing cannot hold the slice's widths W, or None: each stage's own limits."""
+    """Why the drawing cannot hold the slice's widths W, or None: each stage's own limits,
+    the X3 X4 stage's lowered X lane, and each stage within its sites."""
+    low = _x_lane_min()
+    if max(w["XBP1"], w["XBP2"]) < low - 1e-9:
+        return (f"XBP1 or XBP2 must be {low:g} um or more: the X3 X4 stage's X lane lands "
+                f"lower on their shared strip")
     for stage in PLACED:
         why = _stage_misfit(stage, _stage_widths(stage, w))
         if why:
@@ -205,8 +224,16 @@ def misfit(w):
 
 
 def _geometry(w=None):
+    """The widths (checked) and the cell width; a stage drawn wider than its sites (the
+    next stage's first site, or the cell's edge) is refused."""
     from .parts import checked
     w = checked(NAME, w, WIDTHS, misfit)
+    for stage, (_, _, _, row, site, _) in PLACED.items():
+        ends = [s for (_, _, _, r, s, _) in PLACED.values() if r == row and s > site]
+        room = round((min(ends) if ends else TAP_SITE) - site, 3)
+        sites = round(_Place(stage, _stage_widths(stage, w)).w / _SITE, 3)
+        if sites != room:
+            raise ValueError(f"{NAME}: {stage} drawn {sites:g} sites wide, placed in {room:g}")
     return w, round(SITES * _SITE, 3)
 
 
@@ -282,24 +309,64 @@ def build(w=None):
     H2 = ROW_HEIGHT * ROWS
     dr.rect(L.PR_BOUNDARY, 0, 0, W, H2)
     dr.rect(L.AREAID_SC, 0, 0, W, H2)
+    _taps(dr, round(TAP_SITE * _SITE, 3))
     _wire(dr, places, W)
     return dr
 
 
+def _taps(dr, x0):
+    """The tap column from X0, each row as the kit's row template has it at a cell edge:
+    nsdm on the VGND band and psdm on the VPWR band (0.19 um either side of the rail, so
+    the implants meet a kit neighbour's edge to edge), a p+ tap in psdm above the VGND band
+    and an n+ tap in nsdm below the VPWR band, 0.38 um (nsd.2) above the kit's nsdm step,
+    each tied to its rail by li1. The upper row is the same flipped."""
+    from ..tech.rules import d
+    from .row import LI_RAIL_HALF, NSDM_EDGE_TOP, R, RAIL_HALF, WELL_OVERHANG
+    W, H2 = round(TAP_SITES * _SITE, 3), ROW_HEIGHT * ROWS
+    c = x0 + W / 2
+    for y in (0.0, ROW_HEIGHT, H2):
+        dr.rect(L.MET1, x0, y - RAIL_HALF, x0 + W, y + RAIL_HALF)
+        dr.rect(L.LI1, x0, y - LI_RAIL_HALF, x0 + W, y + LI_RAIL_HALF)
+        for i in range(TAP_SITES):
+            dr.cut(L.MCON, x0 + _SITE / 2 + i * _SITE, y)
+    dr.rect(L.NWELL, x0, R.nwell0, x0 + W + WELL_OVERHANG, H2 - R.nwell0)
+    lic, e, o = d("licon_size"), d("impl_encl_tap"), d("impl_to_opposite")
+    hx = lic / 2 + d("diff_encl_licon")
+    band = WELL_OVERHANG                                  # the implant bands either side of a rail
+    p0 = band + o                                         # p+ tap: psd.7 above the nsdm band
+    p1 = p0 + 2 * (lic / 2 + d("tap_encl_licon_2side"))
+    n0 = max(NSDM_EDGE_TOP + d("impl_space") + e, R.nwell0 + d("nwell_encl_ntap"))
+    n1 = ROW_HEIGHT - band - o                            # n+ tap: psd.7 below the psdm band
+    for row in (0, 1):
+        def Y(y):
+            return round(H2 - y, 3) if row else y
+        def box(layer, xa, ya, xb, yb):
+            dr.rect(layer, xa, min(Y(ya), Y(yb)), xb, max(Y(ya), Y(yb)))
+        box(L.NSDM, x0, -band, x0 + W, band)
+        box(L.PSDM, x0, band, x0 + W, p1 + e)
+        box(L.TAP, c - hx, p0, c + hx, p1)
+        dr.cut(L.LICON1, c, Y((p0 + p1) / 2))
+        box(L.LI1, c - lic / 2, 0.0, c + lic / 2, (p0 + p1) / 2 + lic / 2 + d("li_encl_licon"))
+        box(L.NSDM, x0, n0 - e, x0 + W, ROW_HEIGHT - band)
+        box(L.PSDM, x0, ROW_HEIGHT - band, x0 + W, ROW_HEIGHT)
+        box(L.TAP, c - hx, n0, c + hx, n1)
+        yl = round(round((n0 + n1) / 2 / 0.005) * 0.005, 3)     # on the grid (x.1b)
+        pitch = lic + d("licon_space")                            # two licons (licon.2)
+        for yy in (yl - pitch / 2, yl + pitch / 2):
+            dr.cut(L.LICON1, c, Y(round(yy, 3)))
+        box(L.LI1, c - lic / 2, yl - pitch / 2 - lic / 2 - d("li_encl_licon"), c + lic / 2, ROW_HEIGHT)
+
+
 def _power(dr, W):
-    """Power pins and body labels as the kit's double-height cells carry them: VGND on both
-    outer rails (two ports of one pin), VPWR on the middle rail; the VNB label on the
-    pwell and VPB on the shared nwell (without them the bulks extract as VSUBS)."""
+    """Power pins as the kit's double-height cells carry them: VGND on both outer rails (two
+    ports of one pin), VPWR on the middle rail. No VPB or VNB: the slice's own taps tie
+    the nwell to VPWR and the substrate to VGND."""
     from ..tech.rules import d
     s = d("licon_size")
     H2 = ROW_HEIGHT * ROWS
     for name, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT), ("VGND", H2)):
         dr.box(L.MET1_PIN, _SITE / 2, y, s, s)
         dr.label(name, L.MET1_LABEL, _SITE / 2, y)
-    dr.box(L.PWELL_PIN, _SITE / 2, 0.0, s, s)
-    dr.label("VNB", L.PWELL_LABEL, _SITE / 2, 0.0)
-    dr.box(L.NWELL_PIN, _SITE / 2, ROW_HEIGHT, s, s)
-    dr.label("VPB", L.NWELL_LABEL, _SITE / 2, ROW_HEIGHT)
 
 
 def _pins(dr, P):
@@ -341,8 +408,8 @@ def _dims():
 
 def _via(dr, cx, cy, tall, mcon):
     """A via (and under it an mcon if MCON) at CX, CY: met1 round both, met2 round the via,
-    both pads long across the row if TALL, else along it."""
-    from .parts import LAND_X  # noqa: F401  (same enclosure rules as the landings)
+    both pads long across the row if TALL, else along it. Single: used where the shape
+    holds one only (reports/af_cmp42_1_contacts.md)."""
     long1, short1, long2, short2 = _dims()
     hx, hy = (short1, long1) if tall else (long1, short1)
     _pad(dr, L.MET1, cx, cy, hx, hy)
@@ -350,6 +417,41 @@ def _via(dr, cx, cy, tall, mcon):
     dr.cut(L.VIA, cx, cy)
     if mcon:
         dr.cut(L.MCON, cx, cy)
+
+
+def _vias(dr, x0, x1, cy):
+    """Two vias side by side along a met1 lane, at X0 and X1 one via pitch apart (via.2):
+    met1 and met2 round both."""
+    from ..tech.rules import d
+    long1, short1, long2, short2 = _dims()
+    assert abs(abs(x1 - x0) - (d("via_size") + d("via_space"))) < 1e-9
+    a, b = sorted((x0, x1))
+    dr.rect(L.MET1, a - long1, cy - short1, b + long1, cy + short1)
+    dr.rect(L.MET2, a - long2, cy - short2, b + long2, cy + short2)
+    for x in (x0, x1):
+        dr.cut(L.VIA, x, cy)
+
+
+def _stack2(dr, cx, y0, y1, mcon=True):
+    """Two vias one above the other at CX (Y0, Y1 one via pitch apart) and, if MCON, two
+    mcons one mcon pitch apart centred on them: met1 round all (m1.5 across, since the vias'
+    and the mcons' pitches differ), met2 round the vias."""
+    from ..tech.rules import d
+    long1, short1, long2, short2 = _dims()
+    a, b = sorted((y0, y1))
+    assert abs(b - a - (d("via_size") + d("via_space"))) < 1e-9
+    cut = []
+    if mcon:
+        mid, half = (a + b) / 2, (d("mcon_size") + d("mcon_space")) / 2
+        cut = [round(mid - half, 3), round(mid + half, 3)]
+    lo = min([a - short1] + [c - d("mcon_size") / 2 - d("m1_encl_mcon") for c in cut])
+    hi = max([b + short1] + [c + d("mcon_size") / 2 + d("m1_encl_mcon") for c in cut])
+    dr.rect(L.MET1, cx - long1, lo, cx + long1, hi)
+    dr.rect(L.MET2, cx - short2, a - long2, cx + short2, b + long2)
+    for y in (a, b):
+        dr.cut(L.VIA, cx, y)
+    for y in cut:
+        dr.cut(L.MCON, cx, y)
 
 
 def _column(dr, x, y0, y1):
@@ -367,7 +469,9 @@ def _vland(dr, cx, cy):
 
 
 def _wire(dr, P, W):
+    from ..tech.rules import d
     from .parts import H, LAND_X, land, land_stack, lane
+    VP = round(d("via_size") + d("via_space"), 3)     # via pitch (via.1a, via.2)
     _power(dr, W)
     S, A, O = P["SUM mux"], P["X1 X2 stage"], P["COUT mux"]
     C, X, B = P["CARRY mux"], P["XOR4 mux"], P["X3 X4 stage"]
@@ -380,14 +484,21 @@ def _wire(dr, P, W):
         return p.at(k, 0)[0]
 
     s_pad = round(sum(S.y["s_pad"]) / 2, 3)          # the S pad's centre (1.605)
-    stub = s_pad                                    # CIN and COUT meet at this height
+    stub = 0.85                                     # CIN and COUT meet at this height
     low, mid, hi, top = 0.53, 1.19, 1.87, 2.19     # lane heights used below (um)
 
-    # CIN: the left edge to the SUM mux's S pad (its select inverter's input)
-    lane(dr, stub, 0.0, sx(S, "R0"))
+    # CIN: the left edge to the SUM mux's S pad (its select inverter's input): the stub
+    # leaves the edge at the 0.85 track, the one height where no kit cell carries met1
+    # within m1.2 of its edge (the sign-off places every kit cell beside the slice), and
+    # rises to the pad's height before the mux's M0 landing
+    jog = round(sx(S, "A0") - LAND_X, 3)
+    lane(dr, stub, 0.0, jog)
+    _m1(dr, jog - H, stub - H, jog + H, s_pad + H)
+    lane(dr, s_pad, jog, sx(S, "R0"))
     land(dr, sx(S, "R0"), s_pad)
-    # COUT: the COUT mux's output strip to the right edge, where the next slice's CIN starts
-    land_stack(dr, sx(O, "X"), stub)
+    # COUT: the COUT mux's output strip (two mcons up it) to the right edge, over the tap
+    # column, where the next slice's CIN starts
+    land_stack(dr, sx(O, "X"), stub, down=False)
     lane(dr, stub, sx(O, "X"), W)
 
     # X1: the X1 X2 stage's A lane on to the COUT mux's A0 strip
@@ -399,7 +510,7 @@ def _wire(dr, P, W):
     _m1(dr, sx(O, "R0") - LAND_X, s_pad, sx(O, "R0") + LAND_X, hi + H)
     land(dr, sx(O, "R0"), s_pad)
     x12 = sx(X, "R0")
-    _via(dr, x12, hi, tall=False, mcon=False)
+    _vias(dr, x12, x12 + VP, hi)
     _column(dr, x12, hi, Y(1.61))
     _via(dr, x12, Y(1.61), tall=True, mcon=True)
     # X12N: the stage's XN lane on to the COUT mux's SN stripe (grown down to it), and up a
@@ -408,15 +519,15 @@ def _wire(dr, P, W):
     land(dr, sx(O, "SN"), low)
     dr.rect(L.LI1, sx(O, "SN") - H, low - H, sx(O, "SN") + H, O.y["snl"][0])
     x12n = sx(X, "SN")
-    _via(dr, x12n, 0.545, tall=False, mcon=False)
+    _vias(dr, x12n - VP, x12n, 0.545)
     _column(dr, x12n, 0.545, Y(1.61))
     _via(dr, x12n, Y(1.61), tall=True, mcon=True)
     dr.rect(L.LI1, x12n - H, Y(1.61 + H), x12n + H, Y(X.y["snr"][1]))
     # X3: the X3 X4 stage's A lane down a met2 column to the COUT mux's A1 strip
     x3 = sx(O, "A1")
-    _via(dr, x3, Y(mid), tall=False, mcon=False)
+    _vias(dr, x3 - VP, x3, Y(mid))
     _column(dr, x3, Y(mid), hi)
-    _via(dr, x3, hi, tall=False, mcon=True)
+    _stack2(dr, x3, 1.80, 1.80 + VP)
 
     # X34, X34N: the X3 X4 stage's X and XN lanes on to the XOR4 mux's A0 and A1 strips
     xl = 1.80                                       # the stage's X lane (PLACED)
@@ -435,16 +546,16 @@ def _wire(dr, P, W):
     land(dr, sx(C, "SN"), Y(low))
     dr.rect(L.LI1, sx(C, "SN") - H, Y(C.y["snl"][0]), sx(C, "SN") + H, Y(low - H))
     xo = sx(S, "A1")
-    _via(dr, xo, Y(0.545), tall=False, mcon=False)
-    _column(dr, xo, Y(0.545), hi)
-    _via(dr, xo, hi, tall=False, mcon=True)
+    _vias(dr, xo, xo + VP, Y(0.545))
+    _column(dr, xo, Y(0.545), 1.80)
+    _stack2(dr, xo, 1.80, 1.80 + VP)
     # XNOR4: the XOR4 mux's MN strip to the CARRY mux's S pad, on to a met2 column down to
     # the SUM mux's A0 strip
     land(dr, sx(X, "MN"), Y(s_pad))
     lane(dr, Y(s_pad), sx(X, "MN"), sx(C, "A0"))
     land(dr, sx(C, "R0"), Y(s_pad))
     xn = sx(S, "A0")
-    _via(dr, xn, Y(s_pad), tall=True, mcon=False)
+    _stack2(dr, xn, Y(s_pad), Y(s_pad + VP), mcon=False)
     _column(dr, xn, Y(s_pad), 2.175)
     _via(dr, xn, 2.175, tall=False, mcon=True)
     # CINN: the SUM mux's SN strip (its select inverter's output) up a met2 column to the
@@ -452,9 +563,9 @@ def _wire(dr, P, W):
     xc = 1.2
     land(dr, sx(S, "SN"), low)
     lane(dr, low, sx(S, "SN"), xc)
-    _via(dr, xc, 0.545, tall=False, mcon=False)
+    _vias(dr, xc - VP, xc, 0.545)
     _column(dr, xc, 0.545, Y(0.545))
-    _via(dr, xc, Y(0.545), tall=False, mcon=False)
+    _vias(dr, xc - VP, xc, Y(0.545))
     lane(dr, Y(low), xc, sx(C, "A0"))
     land(dr, sx(C, "A0"), Y(low))
     _pins(dr, P)
