@@ -74,7 +74,7 @@ def mux_pex(pex):
 def signoff_sim_runs(pex):
     """CELL -> (its sim checks, {corner: BenchResult}): the sign-off's sim step on the
     extracted cell at the datasheet's corners, once a session (af_cmp42_1's is 15 ngspice
-    runs, about 650 core-seconds): the sign-off's test and the verdict's tests on real
+    runs, about 320 core-seconds): the sign-off's test and the verdict's tests on real
     results (test_swing.py) share it. Tests change copies of the results, never these."""
     from afslice import signoff
     made = {}
