@@ -75,7 +75,8 @@ inputs, 56 for three; beyond three inputs every single-input toggle from every s
 for af_cmp42_1's five, in chunks of at most 56, at the module's STATE_TIME) on the
 Magic-extracted netlist with parasitic C at the corners the datasheet lists (tt, ss, ff,
 sf, fs), against the Verilog model in every input state and the datasheet's swing margin
-(af_cmp42_1's five corners: about 320 ngspice core-seconds, 50 to 108 a corner, ss the most); its MACRO in the library LEF against a regeneration; each corner's Liberty read by
+(af_cmp42_1's five corners: about 320 ngspice core-seconds, 50 to 108 a corner, ss the
+most); its MACRO in the library LEF against a regeneration; each corner's Liberty read by
 OpenSTA and the cell's middle row re-simulated; a KLayout XOR against every kit cell. Then,
 once for all the cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on
 sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the
