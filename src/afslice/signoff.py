@@ -2,6 +2,9 @@
 
     afslice signoff CELL    -> one line per check, non-zero exit on any failure
 
+A step the cell's module lists in NOT_YET is not run on it: its line says UNMET while a
+row of UNMET.md's mission table holds it (not a pass, not a failure), FAIL otherwise.
+
 Build products go to build/<cell>/ (never committed); the committed views the checks
 compare against live under views/ and reports/.
 
@@ -12,6 +15,7 @@ import functools
 import json
 import re
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -19,6 +23,7 @@ from pathlib import Path
 from . import BUILD, ROOT, VIEWS
 from . import cells
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
+from .bench import transitions as tb
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS
 
@@ -33,9 +38,12 @@ class Check:
     ok: bool
     figure: str
     error: bool = False      # the step could not run (a tool failed, an input was bad)
+    unmet: bool = False      # a step the cell does not meet yet, listed in UNMET.md: no
+                             # pass, and no failure of the command (unmet_check)
 
     def line(self):
-        return f"{'PASS' if self.ok else 'FAIL'}  {self.name:<22} {self.figure}"
+        word = "UNMET" if self.unmet and self.ok else "PASS" if self.ok else "FAIL"
+        return f"{word:<5} {self.name:<22} {self.figure}"
 
 
 def paths(cell):
@@ -248,29 +256,110 @@ def bench_outputs(cell):
     return list(m.inputs), m.functions()
 
 
+# Up to this many inputs the sim step walks every ordered pair of input states (the
+# paper's bench: 56 transitions for three inputs). Five inputs would be 992 transitions at
+# every corner; there the walk is every single-input toggle from every state (160): every
+# state is sampled, every output judged in it, every one-input arc timed both ways.
+EVERY_PAIR_UP_TO = 3
+
+
+def sim_walk(cell):
+    """The input states the sim step walks for CELL: its module's SIGNOFF_WALK() if it
+    gives one, else every ordered pair of states (up to EVERY_PAIR_UP_TO inputs), else every
+    single-input toggle from every state. Whichever it is must visit every input state and
+    take every single-input toggle: a one-line error naming the module otherwise."""
+    n = len(model(cell).inputs)
+    mod = cells.circuit(cell)
+    own = getattr(mod, "SIGNOFF_WALK", None)
+    walk = tuple(own()) if own else tb.sequence(n) if n <= EVERY_PAIR_UP_TO else tb.toggles(n)
+    states, arcs = tb.coverage_gaps(walk, n)
+    if states or arcs:
+        miss = [f"{len(states)} states"] * bool(states) + [f"{len(arcs)} single-input toggles"] * bool(arcs)
+        raise ToolError(f"{mod.__file__}: SIGNOFF_WALK leaves out {' and '.join(miss)} "
+                        f"(first: {(states or arcs)[0]})")
+    return walk
+
+
+def state_time(cell, corner):
+    """Seconds per input state at CORNER: the module's STATE_TIME, else the bench's."""
+    return getattr(cells.circuit(cell), "STATE_TIME", {}).get(corner, tb.STATE_TIME)
+
+
+def _state_name(s):
+    return f"{' '.join(s.inputs)}={''.join(str(v) for v in s.inputs.values())}"
+
+
+def _first_fault(r, limit, unseen):
+    """The first thing that fails R's verdict, as a few words: a wrong or unsampled output,
+    a delay not measured, an output off its rail or still moving, a state never sampled."""
+    for s in r.states:
+        for o, e in s.expect.items():
+            if o not in s.volts:
+                return f"{o} not sampled in {_state_name(s)}"
+            if (s.volts[o] > s.vdd / 2) != bool(e):
+                return f"{o} {s.volts[o]:.3f} V in {_state_name(s)}, the model says {e}"
+    if r.missing:
+        a, b, (p, o) = r.missing[0]
+        return f"no {p} -> {o} delay on {''.join(map(str, a.values()))} -> {''.join(map(str, b.values()))}"
+    for s in r.swing_failures(limit):
+        o = max(s.expect, key=lambda o: abs((s.vdd if s.expect[o] else 0.0) - s.volts[o]))
+        return f"{o} {s.volts[o]:.3f} V in {_state_name(s)}"
+    for s in r.unsettled(limit):
+        o = max(s.early, key=lambda o: abs(s.early[o] - s.volts.get(o, s.early[o])))
+        return f"{o} still moving in {_state_name(s)} ({s.early[o]:.3f} -> {s.volts[o]:.3f} V)"
+    if unseen:
+        return f"{unseen} input states never sampled"
+    return ""
+
+
 def judge_sim(r, limit):
     """The verdict on one corner's bench result R (BenchResult.passes): every output on the
-    side of VDD/2 the Verilog model expects, every delay measured, and every output within
-    LIMIT volts of its ideal rail, either way."""
+    side of VDD/2 the Verilog model expects, every delay measured, every output within
+    LIMIT volts of its ideal rail, either way, and settled there before its state ended;
+    and every input state sampled (the walk's states are the inputs' 2^n)."""
     worst = "none" if r.worst_delay is None else f"{r.worst_delay * 1e12:.1f} ps"
-    return Check(f"sim.{r.corner}", r.passes(limit),
+    n = len(r.states[0].inputs) if r.states else 0
+    seen = len({tuple(s.inputs.items()) for s in r.states})
+    ok = r.passes(limit) and seen == 2 ** n
+    fault = "" if ok else _first_fault(r, limit, 2 ** n - seen)
+    return Check(f"sim.{r.corner}", ok,
                  f"{'functional' if r.functional else 'WRONG LOGIC'}, swing margin "
-                 f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}")
+                 f"{r.swing_margin * 1000:.1f} mV (limit {limit * 1000:.0f}), worst delay {worst}, "
+                 f"{seen}/{2 ** n} states, {len(r.transitions)} transitions"
+                 + (f"; {fault}" if fault else ""))
 
 
-def _sim_parts(cell, pex, corners=None):
-    """One bench run per corner (default: the datasheet's), judged against the datasheet's
-    swing margin; the datasheet is read before anything is simulated."""
-    from .bench.transitions import run_bench
+def _sim_parts(cell, pex, corners=None, keep=None):
+    """The bench on the walk (sim_walk) at each corner (default: the datasheet's), judged
+    against the datasheet's swing margin; the datasheet is read before anything is
+    simulated. A walk longer than the bench's CHUNK runs as its chunks, each a part of its
+    own (one ngspice run, one thread), each from the DC point of its first state; the part
+    that brings a corner's last chunk merges them and gives the corner's check (the parts
+    of each corner are contiguous, so the checks keep the corners' order). KEEP, a dict if
+    given, receives each corner's result (the tests share one run)."""
     corners = corners or datasheet_corners(cell)
     limit = swing_margin_mv(cell) / 1000
     ins, outs = bench_outputs(cell)
+    walk = sim_walk(cell)
+    pieces = tb.chunks(walk) if len(walk) - 1 > tb.CHUNK else [walk]
     pex = pex()
     build = paths(cell)["build"]
+    lock, got = threading.Lock(), {c: {} for c in corners}
 
-    def one(c):
-        return [judge_sim(run_bench(pex, cell, c, build / f"sim_{c}", outs, inputs=tuple(ins)), limit)]
-    return [functools.partial(one, c) for c in corners]
+    def one(c, i, seq):
+        d = build / f"sim_{c}" if len(pieces) == 1 else build / f"sim_{c}" / f"chunk_{i:03d}"
+        r = tb.run_bench(pex, cell, c, d, outs, inputs=tuple(ins), walk=seq,
+                         state_time=state_time(cell, c))
+        with lock:
+            got[c][i] = r
+            if len(got[c]) < len(pieces):
+                return []
+            runs = [got[c][k] for k in range(len(pieces))]
+        r = runs[0] if len(runs) == 1 else tb.merge(runs)
+        if keep is not None:
+            keep[c] = r
+        return [judge_sim(r, limit)]
+    return [functools.partial(one, c, i, seq) for c in corners for i, seq in enumerate(pieces)]
 
 
 def check_sim(cell, gds, corners=None):
@@ -350,12 +439,55 @@ def block_checks(cell, r):
 STEPS = ("drc", "abut", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
 
 
-def preflight(steps=STEPS):
-    """The kit (and for the block the flow) must be there before anything runs: a missing
-    one is one error line, not a failure on every check."""
+# What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
+NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
+
+
+def not_yet(cell):
+    """The sign-off steps CELL's module lists in NOT_YET: steps it does not meet yet, each
+    to be held by a row of UNMET.md's mission table (unmet_check). A name that is no step
+    is a one-line error naming the module."""
+    mod = cells.CELLS.get(cell) or cells.CIRCUITS.get(cell)
+    steps = tuple(getattr(mod, "NOT_YET", ()))
+    bad = [s for s in steps if s not in STEPS]
+    if bad:
+        raise ToolError(f"{mod.__file__}: NOT_YET names {', '.join(map(repr, bad))}, "
+                        f"not a sign-off step ({', '.join(STEPS)})")
+    return steps
+
+
+def covered(step, names=None):
+    """The cells of NAMES (default: every registered cell) that STEP covers: those whose
+    NOT_YET does not list it. What covers "every cell" for a step takes these, and names
+    the others with not_covered()."""
+    return [c for c in (cells.CELLS if names is None else names) if step not in not_yet(c)]
+
+
+def unmet_check(cell, step):
+    """CELL's line for a STEP its NOT_YET lists: UNMET (neither a pass nor a failure of the
+    command) while UNMET.md's mission table has a row holding it (mission.unmet_row), a
+    FAIL otherwise: a step left out that the list of what is not met does not name."""
+    from . import mission
+    what = NOT_YET_WHAT.get(step, f"{step} not met yet")
+    row = mission.unmet_row(cell, step)
+    if row:
+        return Check(step, True, f"{cell}: {what} (UNMET.md: {row})", unmet=True)
+    return Check(step, False, f"{cell}: {what}, and no row of UNMET.md's mission table holds it")
+
+
+def not_covered(step, names=None):
+    """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
+    NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
+    return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
+            if step in not_yet(c)]
+
+
+def preflight(steps=STEPS, names=None):
+    """The kit (and for the block, if a cell of NAMES is in it, the flow) must be there
+    before anything runs: a missing one is one error line, not a failure on every check."""
     from .tools import pdk_root
     pdk_root()
-    if "block" in steps:
+    if "block" in steps and covered("block", names):
         from . import block
         block.flow_home()
 
@@ -401,9 +533,14 @@ def _cell_checks(cell, steps, report, jobs):
         done[key] = checks
         for c in checks:
             report(c)
+    later = not_yet(cell)
+    for s in steps:
+        if s in later and s != "block":
+            finish((steps.index(s), 0), [unmet_check(cell, s)])
+    steps_now = [s for s in steps if s not in later]
     with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
         running = {}
-        for s in sorted((s for s in steps if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
+        for s in sorted((s for s in steps_now if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
             try:
                 parts = _parts(s, cell, gds, pex)
             except ToolError as e:
@@ -411,7 +548,7 @@ def _cell_checks(cell, steps, report, jobs):
                 continue
             for i, part in enumerate(parts):
                 running[pool.submit(_guard, s, part)] = (steps.index(s), i)
-        for s in steps:
+        for s in steps_now:
             if s in IN_THREAD:
                 finish((steps.index(s), 0), _guard(s, lambda s=s: _in_thread(s, cell, gds)))
         for f in as_completed(running):
@@ -430,21 +567,27 @@ def _write(cell, done):
 
 def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
     """Run STEPS on each of CELLS_: the cell-level steps cell by cell (their tool runs in
-    parallel), then, if asked, the block once for all of them (its flow spreads over every
-    core itself), each cell's share of it added to its checks. REPORT(cell, check) is called
-    as each check finishes. Returns {cell: checks in STEPS order}."""
-    preflight(steps)
+    parallel), then, if asked, the block once for all of them it covers (its flow spreads
+    over every core itself), each cell's share of it added to its checks. A step a cell's
+    NOT_YET lists is not run on it: its line is unmet_check's. REPORT(cell, check) is
+    called as each check finishes. Returns {cell: checks in STEPS order}."""
+    preflight(steps, cells_)
     report = report or (lambda cell, check: None)
     done = {c: _cell_checks(c, steps, lambda ch, c=c: report(c, ch), jobs) for c in cells_}
     if "block" in steps:
         key = (steps.index("block"), 0)
-        try:
-            r = run_block()
-            for c in cells_:
-                done[c][key] = block_checks(c, r)
-        except ToolError as e:
-            for c in cells_:
-                done[c][key] = _error("block", e)
+        placed = covered("block", cells_)
+        for c in cells_:
+            if c not in placed:
+                done[c][key] = [unmet_check(c, "block")]
+        if placed:
+            try:
+                r = run_block()
+                for c in placed:
+                    done[c][key] = block_checks(c, r)
+            except ToolError as e:
+                for c in placed:
+                    done[c][key] = _error("block", e)
         for c in cells_:
             for ch in done[c][key]:
                 report(c, ch)
