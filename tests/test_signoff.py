@@ -43,7 +43,8 @@ def test_extracted_cell_works_at_every_datasheet_corner(signoff_sim_runs, cell):
     """The sign-off's sim step (signoff._sim_parts, as check_sim and `afslice signoff` run
     it) on the extracted cell, once a session (conftest's signoff_sim_runs)."""
     checks, results = signoff_sim_runs(cell)
-    assert list(results) == list(so.datasheet_corners(cell))
+    # the corners' runs finish in any order; the checks come in the datasheet's
+    assert sorted(results) == sorted(so.datasheet_corners(cell))
     assert [c.name for c in checks] == ["sim.tt", "sim.ss", "sim.ff", "sim.sf", "sim.fs"]
     _all_pass(checks)
 
