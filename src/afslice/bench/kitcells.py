@@ -4,11 +4,12 @@ The kit's SPICE netlists carry no wiring or diffusion parasitics (TOOLCHAIN.md: 
 faster than the Liberty), so the cells we compare against are extracted from the kit
 GDS exactly as ours are. Everything lands in a build folder, never in git.
 """
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..layout import load_cell
-from ..tools import kit_view, magic
+from ..tools import ToolError, kit_view, magic, write_atomic
 from ..views.logic import kit_model
 from .transitions import Energy, run_bench
 
@@ -23,6 +24,22 @@ def extract_kit_cell(cell, rundir):
     # Cell.write keeps the cell and its children only: a small file Magic reads quickly
     top.write(str(gds))
     return magic.extract(gds, cell, rundir, parasitics=True)
+
+
+def kit_netlist_cell(cell, rundir):
+    """Write the kit's own SPICE netlist of CELL (its .subckt alone, from the kit's
+    libs.ref spice file: devices only, no diffusion areas, no wiring) to RUNDIR/CELL.spice
+    and return the path: the kit cell as its schematic, beside its extraction."""
+    src = kit_view("spice")
+    text = re.sub(r"\n\+", " ", src.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+    if not m:
+        raise ToolError(f"{src}: no .subckt {cell}")
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    out = rundir / f"{cell}.spice"
+    write_atomic(out, f"* {cell}: the kit's netlist ({src.name}), unextracted\n{m.group(0)}\n")
+    return out
 
 
 def bench_kit_cells(names, corner, work, buf):

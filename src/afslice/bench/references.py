@@ -45,7 +45,7 @@ from ..e2e import Logic, Netlist, cell_logic, read_netlist
 from ..report import kit_area
 from ..tools import ToolError, kit_view, write_atomic
 from ..views.char import kit_lib_path
-from .kitcells import extract_kit_cell
+from .kitcells import extract_kit_cell, kit_netlist_cell
 
 FLOW_DIR = ROOT / "flow" / "cmp42"      # the RTL and its flow config (top module: folder name)
 INPUTS = ("X1", "X2", "X3", "X4", "CIN")
@@ -127,17 +127,19 @@ def shared_nets(insts):
     return sorted(n for n, s in cells.items() if len(s) > 1)
 
 
-def netlist_text(top, insts, extracted, title):
+def netlist_text(top, insts, extracted, title, route_c=ROUTE_C):
     """The reference's SPICE: .subckt TOP (ports and supplies) with one instance a cell of
-    INSTS, a ROUTE_C capacitor to VGND on each shared net, then every extracted subckt of
-    EXTRACTED {cell: spice} renamed TOP__name. A pin INSTS leaves open gets a net of its own."""
+    INSTS, a ROUTE_C capacitor to VGND on each shared net (none if ROUTE_C is 0), then
+    every extracted subckt of EXTRACTED {cell: spice} renamed TOP__name. A pin INSTS leaves
+    open gets a net of its own."""
     prefix = f"{top}__"
     defs = {}
     for cell in sorted({c for c, _ in insts.values()}):
         for name, block in _subckts(extracted[cell], prefix).items():
             if defs.setdefault(name, block) != block:
                 raise ToolError(f"{extracted[cell]}: subckt {name} differs from another cell's")
-    lines = [f"* {title}", f"* af_cmp42_1 reference; shared nets carry {ROUTE_C:g} F to VGND",
+    lines = [f"* {title}", f"* af_cmp42_1 reference; " + (f"shared nets carry {route_c:g} F to VGND"
+                                                          if route_c else "no route capacitance"),
              f".subckt {top} {' '.join(INPUTS + OUTPUTS + SUPPLIES)}"]
     for inst, (cell, pins) in insts.items():
         if cell not in defs:
@@ -149,7 +151,8 @@ def netlist_text(top, insts, extracted, title):
             raise ToolError(f"{extracted[cell]}: {cell} has no pin {unknown[0]} (instance {inst})")
         nets = [p if p.upper() in SUPPLIES else pins.get(p.upper(), f"nc_{inst}_{p}") for p in order]
         lines.append(f"X{inst} {' '.join(nets)} {prefix}{cell}")
-    lines += [f"Croute{k} {net} VGND {ROUTE_C:g}" for k, net in enumerate(shared_nets(insts))]
+    if route_c:
+        lines += [f"Croute{k} {net} VGND {route_c:g}" for k, net in enumerate(shared_nets(insts))]
     lines.append(".ends")
     for name in sorted(defs):
         lines += [""] + defs[name][1]
@@ -215,11 +218,12 @@ def mismatches(netlist, model):
             for s, want in sorted(model.table.items()) if table[s] != want]
 
 
-def write_reference(work, name, top, insts, extracted, areas, ties=None):
+def write_reference(work, name, top, insts, extracted, areas, ties=None, route_c=ROUTE_C):
     """Check and write WORK/TOP.spice (atomically); return its Reference. AREAS: {cell:
-    um2} of every cell counted; TIES: {tie cell: count}, counted but written as rails."""
+    um2} of every cell counted; TIES: {tie cell: count}, counted but written as rails;
+    ROUTE_C on each shared net (0: none)."""
     out = Path(work) / f"{top}.spice"
-    text = netlist_text(top, insts, extracted, f"reference {name} of {NAME}")
+    text = netlist_text(top, insts, extracted, f"reference {name} of {NAME}", route_c)
     try:
         bad = mismatches(structure(text, top), signoff.model(NAME))
     except ToolError as e:
@@ -332,7 +336,19 @@ def composed(work):
     return write_reference(work, "composed", "cmp42_composed", COMPOSED, ext, areas)
 
 
+def fa_chain_unextracted(work):
+    """(B) as its schematic: two kit fa_1 from the kit's own netlist (no diffusion, no
+    wiring) and no route between them, beside (B) for the slowdown from schematic to
+    extraction."""
+    cells = sorted({c for c, _ in FA_CHAIN.values()})
+    nets = {c: kit_netlist_cell(c, Path(work) / "kitnet" / c) for c in cells}
+    return write_reference(work, "fa chain, kit netlist", "cmp42_fa_chain_kitnet", FA_CHAIN, nets,
+                           {c: kit_area(c) for c in cells}, route_c=0)
+
+
 BUILDERS = {"A": synthesised, "B": fa_chain, "C": composed}
+# A reference's counterpart without parasitics (its cells' own netlists, no route)
+UNEXTRACTED = {"B": fa_chain_unextracted}
 
 
 def references(work):

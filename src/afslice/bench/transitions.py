@@ -21,6 +21,7 @@ twice, SETTLE before the state's end and at its end; an output that moved more t
 swing limit between the two is still settling, and the result says the state was too short
 for that netlist (BenchResult.unsettled) instead of passing it.
 """
+import contextlib
 import functools
 import random
 import re
@@ -466,7 +467,7 @@ def merge(parts):
 
 
 def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name="bench",
-                walk=None, state_time=STATE_TIME, workers=1, progress=None):
+                walk=None, state_time=STATE_TIME, workers=1, progress=None, slots=None):
     """Run the bench on every (netlist, cell) of DUTS at CORNER in RUNDIR; return one
     BenchResult each, in order. All DUTs share each ngspice run (the models load once).
 
@@ -475,7 +476,9 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     name, so the pin order of its .subckt line does not matter. WALK: the input states in
     order (default sequence(): every ordered pair once); a walk of more than CHUNK
     transitions runs as chunks (RUNDIR/chunk_NNN), WORKERS runs at a time, one thread each,
-    PROGRESS (if given) told of each chunk as it finishes."""
+    PROGRESS (if given) told of each chunk as it finishes. SLOTS (a semaphore shared by
+    several calls running side by side) bounds their ngspice runs together: each run holds
+    one slot, so no run shares a core and its wall time stays its core-seconds."""
     duts = [(Path(n).resolve(), c) for n, c in duts]
     walk = tuple(walk or sequence(len(inputs)))
     parts = chunks(walk) if len(walk) - 1 > CHUNK else [walk]
@@ -483,9 +486,10 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
     def one(i, seq):
         d = Path(rundir) if len(parts) == 1 else Path(rundir) / f"chunk_{i:03d}"
         deck, vdd = build_deck(duts, corner, d, outputs, inputs, buf, seq, state_time)
-        t0 = time.monotonic()
-        meas = simulate(deck, d, name)
-        share = (time.monotonic() - t0) / len(duts)
+        with slots or contextlib.nullcontext():
+            t0 = time.monotonic()
+            meas = simulate(deck, d, name)
+            share = (time.monotonic() - t0) / len(duts)
         out = [_result(meas, k, c, corner, vdd, inputs, outputs, d / f"{name}.log", seq, state_time)
                for k, (_, c) in enumerate(duts, start=1)]
         for r in out:
