@@ -165,10 +165,10 @@ def _fake(delays, power, input_power, state_time, outs=("SUM", "CARRY", "COUT"))
                                                       input_power * state_time * 496)] * 2)
 
 
-def test_report_and_figures_from_planted_results(tmp_path):
-    """write_report and figures on planted results: the slice at half (A)'s worst delay and
-    0.6 of its energy gives 'worst delay x0.50' and 'energy x0.60' against (A); the JSON
-    holds each netlist's area, supply, energies, chunks and worst arcs as planted."""
+def _planted(drawn=True):
+    """A Comparison of planted results: the slice at half (A)'s worst delay and 0.6 of its
+    energy; drawn (DRAWN) at 0.8 of (A)'s delay and 1.1 of its energy on 80.08 um2, its bare
+    schematic at 200 ps, (B) from the kit's netlist at 600 ps; one slowdown cell."""
     nets = [circuit.Netlist(k, lab, Path(f"{k}.spice"), f"top_{k}", area, {})
             for k, lab, area in (("slice", "s", 76.6), ("A", circuit.REFS["A"], 70.07),
                                  ("B", circuit.REFS["B"], 40.04), ("C", circuit.REFS["C"], 86.33))]
@@ -178,52 +178,110 @@ def test_report_and_figures_from_planted_results(tmp_path):
         res[(corner, "A")] = _fake((1000e-12, 900e-12, 800e-12), 50e-6, 10e-6, st)
         res[(corner, "B")] = _fake((900e-12, 900e-12, 700e-12), 40e-6, 10e-6, st)
         res[(corner, "C")] = _fake((950e-12, 900e-12, 700e-12), 60e-6, 10e-6, st)
-    c = circuit.Comparison(CELL, nets, res, "estimated")
-    out = circuit.write_report(c, tmp_path / "r.md")
+    slow = []
+    if drawn:
+        nets.insert(1, circuit.Netlist("drawn", f"**{CELL}** drawn", Path("d.spice"), CELL, 80.08, {}))
+        nets += [circuit.Netlist("slice_bare", "bare", Path("b.spice"), CELL, 76.6, {}, of="drawn"),
+                 circuit.Netlist("B_bare", "B bare", Path("bb.spice"), "top_bb", 40.04, {}, of="B")]
+        cs = circuit.CellSlowdown("sky130_fd_sc_hd__xor2_1", ("A", "B"), ("X",))
+        for corner, st in (("tt", 2e-9), ("ss", 4e-9)):
+            res[(corner, "drawn")] = _fake((800e-12, 700e-12, 600e-12), 55e-6, 11e-6, st)
+            res[(corner, "slice_bare")] = _fake((200e-12, 150e-12, 100e-12), 20e-6, 5e-6, st)
+            res[(corner, "B_bare")] = _fake((600e-12, 500e-12, 400e-12), 30e-6, 8e-6, st)
+            for kind, d in (("bare", 100e-12), ("extracted", 150e-12)):
+                t = tb.Transition({"A": 0, "B": 0}, {"A": 1, "B": 0}, {("A", "X"): d})
+                cs.results[(corner, kind)] = tb.BenchResult("x", corner, 1.8, [t] * 12, [], 5e-6, 4e-6,
+                                                            2e-9, core_seconds=3.0)
+        slow.append(cs)
+    return circuit.Comparison(CELL, nets, res, "estimated", slow)
+
+
+def test_report_and_figures_from_planted_results(tmp_path):
+    """write_report and figures on planted results: the slice at half (A)'s worst delay and
+    0.6 of its energy gives 'worst delay x0.50' and 'energy x0.60' against (A), the drawn
+    slice its own line; the slowdown table gives extracted / schematic per netlist and
+    corner; the JSON holds each netlist's area, supply, energies, chunks and worst arcs, and
+    each slowdown cell's, as planted."""
+    out = circuit.write_report(_planted(), tmp_path / "r.md")
     text = out.read_text()
     assert (f"{CELL} against {circuit.REFS['A']} at tt: area x1.09, worst delay x0.50, "
             "energy own x0.60, energy x0.60, PDP x0.30, PDP both x0.30.") in text
+    assert (f"{CELL} drawn against {circuit.REFS['A']} at tt: area x1.14, worst delay x0.80, "
+            "energy own x1.10, energy x1.10, PDP x0.88, PDP both x0.88.") in text
     assert "| 00000 -> 11111 from X1: 500.0 ps |" in text
+    assert (f"| **{CELL}** drawn | 992 transitions | 200.0 | 800.0 | x4.00 | 200.0 | 800.0 | x4.00 |"
+            in text)
+    assert f"| {circuit.REFS['B']} | 992 transitions | 600.0 | 900.0 | x1.50 |" in text
+    assert "| kit xor2_1 | 12 transitions | 100.0 | 150.0 | x1.50 | 100.0 | 150.0 | x1.50 |" in text
+    assert "(the first rows above): tt x1.60, ss x1.60." in text
+    # the bare netlists are in the slowdown table only, not in the corner tables
+    tt = text.split("## tt")[1].split("## ss")[0]
+    assert "bare" not in tt and f"**{CELL}** drawn | 80.08 |" in tt
     fig = json.loads((tmp_path / "r.json").read_text())
     a = fig["tt"]["A"]
     assert (a["area"], a["vdd"], a["spice_cell"]) == (70.07, 1.8, "top_A")
     assert a["energy"] == pytest.approx(100e-15) and a["input_energy"] == pytest.approx(20e-15)
     assert a["worst"]["SUM"] == {"from": "00000", "to": "11111", "input": "X1", "delay": 1000e-12}
     assert fig["ss"]["slice"]["state_time"] == 4e-9 and len(fig["ss"]["slice"]["chunks"]) == 2
+    assert fig["tt"]["slice_bare"]["worst"]["SUM"]["delay"] == 200e-12
+    x = fig["cells"]["ss"]["sky130_fd_sc_hd__xor2_1"]
+    assert x["inputs"] == ["A", "B"] and x["outputs"] == ["X"] and x["bare"]["transitions"] == 12
+    assert x["extracted"]["worst"]["X"] == {"from": "00", "to": "10", "input": "A", "delay": 150e-12}
+
+
+def test_report_of_a_circuit_not_drawn(tmp_path):
+    """A circuit not drawn: no drawn row or line, no slowdown section, no cells in the JSON."""
+    out = circuit.write_report(_planted(drawn=False), tmp_path / "r.md")
+    text = out.read_text()
+    assert f"{CELL} drawn" not in text and "From schematic to extraction" not in text
+    assert "cells" not in json.loads((tmp_path / "r.json").read_text())
 
 
 @pytest.mark.parametrize("fault, why", [(None, None), ("unsettled", "state too short"),
                                         ("wrong", "wrong logic"), ("swing", "swing")])
-@pytest.mark.parametrize("bad_key", ["slice", "B"])
+@pytest.mark.parametrize("bad_key", ["slice", "B", "drawn", "slice_bare", "B_bare", "af_xnx2_1"])
 def test_every_netlist_must_hold_the_bench(monkeypatch, tmp_path, fault, why, bad_key):
     """The comparison stops, naming the netlist, the corner and the cause, when one netlist
-    of four fails one term of the bench's verdict (a state too short, wrong logic, swing),
-    the others passing; with none failing it returns every result."""
+    (the slice's schematic, a reference, the drawn slice, a netlist without parasitics, a
+    slowdown cell's) fails one term of the bench's verdict (a state too short, wrong logic,
+    swing), the others passing; with none failing it returns every result."""
     from types import SimpleNamespace as NS
     limit = so.swing_margin_mv(CELL) / 1000
     monkeypatch.setattr(circuit, "netlist", lambda cell, work: (tmp_path / "s.spice", 50))
     monkeypatch.setattr(circuit.references, "references", lambda work: {
         k: NS(spice=tmp_path / f"{k}.spice", cell=f"top_{k}", area=1.0, cells={}) for k in "ABC"})
+    monkeypatch.setattr(circuit.references, "UNEXTRACTED", {
+        "B": lambda work: NS(spice=tmp_path / "B_bare.spice", cell="top_bb", area=1.0, cells={})})
     monkeypatch.setattr(circuit.kitcells, "extract_kit_cell", lambda *a: tmp_path / "buf.spice")
+    monkeypatch.setattr(circuit, "drawn", lambda cell: circuit.Netlist(
+        "drawn", "drawn", tmp_path / "drawn.spice", cell, 1.0, {}))
+    monkeypatch.setattr(circuit, "slowdown_cells", lambda cell, refs: ["af_xnx2_1"])
+    monkeypatch.setattr(circuit, "cell_netlists", lambda name, work: (
+        tmp_path / "af_xnx2_1.spice", tmp_path / "af_xnx2_1.pex.spice", ("A", "B"), {"X": None}))
 
     def bench(duts, corner, rundir, *a, **k):
-        key = Path(rundir).name
-        r = _fake((500e-12, 400e-12, 300e-12), 30e-6, 6e-6, 2e-9)
-        r.states = [tb.State(1e-9, {}, {"SUM": 0.0}, {"SUM": 0}, 1.8, {"SUM": 0.0})]
-        if key == bad_key and corner == "ss":
-            s = r.states[0]
-            if fault == "unsettled":
-                s.early["SUM"] = limit + 1e-3
-            elif fault == "wrong":
-                s.volts["SUM"] = s.early["SUM"] = 1.8
-            elif fault == "swing":
-                s.volts["SUM"] = s.early["SUM"] = limit + 1e-3
-        return [r]
+        out = []
+        for n, (spice, _) in enumerate(duts):
+            r = _fake((500e-12, 400e-12, 300e-12), 30e-6, 6e-6, 2e-9)
+            r.states = [tb.State(1e-9, {}, {"SUM": 0.0}, {"SUM": 0}, 1.8, {"SUM": 0.0})]
+            name = Path(rundir).name if len(duts) == 1 else Path(rundir).name if n == 0 else "pex"
+            if name == bad_key and corner == "ss":
+                s = r.states[0]
+                if fault == "unsettled":
+                    s.early["SUM"] = limit + 1e-3
+                elif fault == "wrong":
+                    s.volts["SUM"] = s.early["SUM"] = 1.8
+                elif fault == "swing":
+                    s.volts["SUM"] = s.early["SUM"] = limit + 1e-3
+            out.append(r)
+        return out
     monkeypatch.setattr(circuit.tb, "run_benches", bench)
     if fault is None:
         c = circuit.run(CELL, tmp_path, progress=lambda s: None)
-        assert len(c.results) == 8
+        assert len(c.results) == 14 and len(c.slowdowns) == 1 and len(c.slowdowns[0].results) == 4
         return
     with pytest.raises(ToolError, match=rf"fails the bench at ss \({why}\)") as e:
         circuit.run(CELL, tmp_path, progress=lambda s: None)
-    assert (f"{bad_key}.spice" if bad_key != "slice" else "s.spice") in str(e.value)
+    named = {"slice": tmp_path / "s.spice", "af_xnx2_1": tmp_path / "af_xnx2_1.spice",
+             "slice_bare": so.paths(CELL)["schematic"]}.get(bad_key, tmp_path / f"{bad_key}.spice")
+    assert str(e.value).startswith(f"{named}:"), e.value

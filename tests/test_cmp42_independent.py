@@ -1,7 +1,10 @@
 """af_cmp42_1's report (reports/af_cmp42_1.json and .md) against a simulation written here.
 
-The report benches four netlists (the slice's schematic with estimated parasitics and the
-three references) over every ordered pair of the 32 input states at tt and ss. This file
+The report benches the slice's schematic with estimated parasitics and the three
+references over every ordered pair of the 32 input states at tt and ss; once the slice is
+drawn, its extraction too, and for the slowdown from schematic to extraction its bare hand
+schematic and (B) from the kit's own netlist (written here), and the cells its stages are
+cut from, their kit cells and (B)'s kit cell alone on the paper's bench. This file
 re-simulates what it can afford of that and checks the rest against the report's own sums:
 
   * delays: each output's worst arc of each netlist at each corner (the JSON's `from`
@@ -15,7 +18,9 @@ re-simulates what it can afford of that and checks the rest against the report's
     0), each netlist's own supply and its drivers' supply less that of drivers driving
     nothing, first edge to the end; the energy per transition at both corners as the sum of
     the chunks' energies over the sum of their transitions;
-  * the md's figures are the JSON's, as printed;
+  * the slowdown cells' worst arc per output, from schematic and from extraction, and its
+    reverse, at tt and ss (one deck a corner);
+  * the md's figures are the JSON's, as printed (the slowdown table's too);
   * the sizing report's chosen point (the schematic the report benches) on the sizing's
     ranking walk, rebuilt from the seed and count the sizing report states: its worst
     delay at tt and ss and its energies at tt.
@@ -25,8 +30,10 @@ rule, smallest next state first) and its cut into chunks, the outputs' functions
 text (PWL sources, drivers, loads, supplies), the waveforms (ngspice's binary raw file, read
 here), the crossings and the supply integrals are this file's (the .subckt pin reader is
 the independent benches' own, tests/indep_lib.py). From the project it takes
-only the model lines (fet_models), the extracted kit buf_1 (extract_kit_cell) and the four
-netlists (circuit.netlist, references.references).
+only the model lines (fet_models), the extracted kit buf_1 (extract_kit_cell) and the
+netlists under test (circuit.netlist, references.references, the drawn slice's and cells'
+extraction as the sign-off makes it, the kit cells' extraction); the kit's own netlists it
+reads from the kit's spice file itself.
 
 The bench's definition re-simulated (the report's header): X1 the most significant input
 bit; each input driven by an extracted kit buf_1 from a PWL source with 50 ps edges at the
@@ -43,6 +50,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from afslice.cells import CELLS
 from indep_lib import subckt_ports   # the independent benches' own .subckt reader
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,11 +60,19 @@ MD = ROOT / "reports" / f"{CELL}.md"
 BUF = "sky130_fd_sc_hd__buf_1"
 INPUTS = ("X1", "X2", "X3", "X4", "CIN")
 OUTPUTS = ("SUM", "CARRY", "COUT")
-KEYS = ("slice", "A", "B", "C")
+# The netlists of the report: the slice's schematic with estimated parasitics, the three
+# references and, once the slice is drawn, its extraction (drawn), its bare hand schematic
+# (slice_bare) and (B) from the kit's own netlist (B_bare); COMPARED those of the corner
+# tables, the bare ones only in the slowdown table.
+DRAWN = CELL in CELLS
+COMPARED = ("slice", "A", "B", "C") + (("drawn",) if DRAWN else ())
+KEYS = COMPARED + (("slice_bare", "B_bare") if DRAWN else ())
+BARE = {"drawn": "slice_bare", "B": "B_bare"} if DRAWN else {}
 # corner: (temperature C, supply V, seconds a state): the kit's Liberty corners tt_025C_1v80
 # and ss_100C_1v60; 2 ns a state at tt (the paper's bench), 4 ns at ss, where two chained
 # kit fa_1 need about 2 ns from an input to SUM
 CORNERS = {"tt": (25.0, 1.80, 2e-9), "ss": (100.0, 1.60, 4e-9)}
+FIRST = next(iter(CORNERS))
 EDGE = 50e-12
 STEP = 5e-12          # .tran step (and so ngspice's largest time step)
 MOST = 56             # most transitions in one bench run
@@ -96,16 +112,28 @@ def function(bits):
     return {"SUM": s, "CARRY": (total - s) // 2 - cout, "COUT": cout}
 
 
-def depends(output):
+class Logic:
+    """A netlist's pins and function: INPUTS (the first the most significant bit of a
+    state), OUTPUTS, FN(bits) -> {output: 0/1}."""
+
+    def __init__(self, inputs, outputs, fn):
+        self.inputs, self.outputs, self.fn = tuple(inputs), tuple(outputs), fn
+
+
+SLICE = Logic(INPUTS, OUTPUTS, function)
+
+
+def depends(output, lg=SLICE):
     """The inputs OUTPUT depends on: those whose flip, from some state of the others, flips
     it (COUT, the majority of X1 X2 X3, never on X4 or CIN). An output is timed only from
     these: an input it ignores that switches with them would only add its driver's skew."""
-    return {p for i, p in enumerate(INPUTS) for s in range(32)
-            if function(fmt(s))[output] != function(fmt(s ^ (1 << (len(INPUTS) - 1 - i))))[output]}
+    n = len(lg.inputs)
+    return {p for i, p in enumerate(lg.inputs) for s in range(2 ** n)
+            if lg.fn(fmt(s, n))[output] != lg.fn(fmt(s ^ (1 << (n - 1 - i)), n))[output]}
 
 
-def fmt(state):
-    return format(state, f"0{len(INPUTS)}b")
+def fmt(state, n=len(INPUTS)):
+    return format(state, f"0{n}b")
 
 
 # ---------------------------------------------------------------- the walk
@@ -183,10 +211,10 @@ def rails(node):
     return {"VPWR": node, "VPB": node, "VGND": "0", "VNB": "0"}
 
 
-def source(name, node, states, bit, vdd, T):
-    """A PWL source at input BIT's level in each of STATES, T a state, 50 ps ramps starting
-    on the state boundaries."""
-    lv = [vdd * ((s >> (len(INPUTS) - 1 - bit)) & 1) for s in states]
+def source(name, node, states, bit, vdd, T, n=len(INPUTS)):
+    """A PWL source at input BIT's level (of N) in each of STATES, T a state, 50 ps ramps
+    starting on the state boundaries."""
+    lv = [vdd * ((s >> (n - 1 - bit)) & 1) for s in states]
     pts = [f"0 {lv[0]:g}"]
     for j in range(1, len(states)):
         if lv[j] != lv[j - 1]:
@@ -194,17 +222,17 @@ def source(name, node, states, bit, vdd, T):
     return f"{name} {node} 0 PWL({' '.join(pts)})"
 
 
-def dut_copy(tag, net, srcs, supplies, buf):
+def dut_copy(tag, net, srcs, supplies, buf, lg=SLICE):
     """Lines of one netlist NET = (spice, cell) with its own drivers (fed from SRCS, one
     node per input) and loads: DUT pins in_TAG_*/out_TAG_*, supplies {'own','drv','load'}."""
     spice, cell = net
     conn = rails(supplies["own"])
     L = []
-    for p in INPUTS:
+    for p in lg.inputs:
         conn[p] = f"in_{tag}_{p.lower()}"
         L.append(place(f"xd_{tag}_{p.lower()}", buf, BUF,
                        dict(rails(supplies["drv"]), A=srcs[p], X=conn[p])))
-    for o in OUTPUTS:
+    for o in lg.outputs:
         conn[o] = f"out_{tag}_{o.lower()}"
         L.append(place(f"xl_{tag}_{o.lower()}", buf, BUF,
                        dict(rails(supplies["load"]), A=conn[o], X=f"lo_{tag}_{o.lower()}")))
@@ -222,17 +250,24 @@ def head(corner, title, buf, spices):
             + [f'.include "{s}"' for s in sorted(set(map(str, spices)))] + [f".temp {temp}"])
 
 
-def delay_deck(corner, key, states, nets, buf):
-    """One netlist KEY on the few STATES of one arc (the last transition), from the DC point
-    of the first; its own sources, drivers and loads, one supply (nothing is integrated)."""
-    _, vdd, T = CORNERS[corner]
-    L = head(corner, f"{CELL}: {key} on {' '.join(map(fmt, states))} at {corner}", buf, [nets[key][0]])
-    srcs = {p: f"s_{p.lower()}" for p in INPUTS}
+def delay_deck(corner, copies, buf, T=None):
+    """COPIES [(tag, (spice, subckt), Logic, states)], each a netlist on the few STATES of
+    one arc (the last transition), from the DC point of the first; each with its own
+    sources, drivers and loads, all on one supply (nothing is integrated). The copies'
+    states change on the same boundaries, T apart (default the corner's state time); the
+    deck runs as long as the longest."""
+    _, vdd, state = CORNERS[corner]
+    T = T or state
+    L = head(corner, f"{CELL}: {len(copies)} arcs at {corner}", buf, [net[0] for _, net, _, _ in copies])
     L.append(f"vdd vdd 0 {vdd}")
-    L += [source(f"v{srcs[p]}", srcs[p], states, i, vdd, T) for i, p in enumerate(INPUTS)]
-    L += dut_copy("c", nets[key], srcs, {"own": "vdd", "drv": "vdd", "load": "vdd"}, buf)
-    save = [f"v(in_c_{p.lower()})" for p in INPUTS] + [f"v(out_c_{o.lower()})" for o in OUTPUTS]
-    stop = T * len(states)
+    save = []
+    for tag, net, lg, states in copies:
+        n = len(lg.inputs)
+        srcs = {p: f"s_{tag}_{p.lower()}" for p in lg.inputs}
+        L += [source(f"v{srcs[p]}", srcs[p], states, i, vdd, T, n) for i, p in enumerate(lg.inputs)]
+        L += dut_copy(tag, net, srcs, {"own": "vdd", "drv": "vdd", "load": "vdd"}, buf, lg)
+        save += [f"v(in_{tag}_{p.lower()})" for p in lg.inputs] + [f"v(out_{tag}_{o.lower()})" for o in lg.outputs]
+    stop = T * max(len(c[3]) for c in copies)
     L += [".save " + " ".join(save), f".tran {STEP * 1e12:g}p {stop * 1e9:g}n", ".end"]
     return "\n".join(L) + "\n", stop
 
@@ -336,16 +371,59 @@ def report():
     return read_report(JSON, MD)
 
 
+def renamed(src, cell, dest, new):
+    """DEST: a copy of netlist SRC with its .subckt CELL named NEW (a deck holds several
+    netlists of one cell), any trailing .end left out; returns (DEST, NEW)."""
+    text = re.sub(r"^\s*\.end\s*$", "", Path(src).read_text(), flags=re.M | re.I)
+    text, n = re.subn(rf"^(\.subckt\s+){re.escape(cell)}(?=\s)", rf"\g<1>{new}", text, flags=re.M | re.I)
+    assert n == 1, f"{src}: {n} .subckt {cell}"
+    text = re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{new}", text, flags=re.M | re.I)
+    Path(dest).write_text(text)
+    return Path(dest), new
+
+
+def kit_netlist(cell, dest, new):
+    """DEST: the kit's own netlist of CELL (its .subckt in the kit's spice file), named NEW."""
+    from afslice.tools import KIT_LIB, pdk_root
+    text = (pdk_root() / "libs.ref" / KIT_LIB / "spice" / f"{KIT_LIB}.spice").read_text()
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S)
+    assert m, f"no .subckt {cell} in the kit's netlist"
+    Path(dest).write_text(m.group(0) + "\n")
+    return renamed(dest, cell, dest, new)
+
+
+# (B) from the kit's own netlists, as written here: FA1(X1, X2, X3) -> S1, COUT and
+# FA2(S1, X4, CIN) -> SUM, CARRY, no route capacitance
+FA_CHAIN = (("xf1", {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "s1", "COUT": "COUT"}),
+            ("xf2", {"A": "s1", "B": "X4", "CIN": "CIN", "SUM": "SUM", "COUT": "CARRY"}))
+
+
+def fa_chain(dest):
+    fa, sub = kit_netlist("sky130_fd_sc_hd__fa_1", Path(dest).with_name("indep_fa.spice"), "indep_fa")
+    L = [".subckt indep_fa_chain " + " ".join(INPUTS + OUTPUTS) + " VGND VNB VPB VPWR"]
+    for name, pins in FA_CHAIN:
+        L.append(place(name, fa, sub, {"VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR", **pins}))
+    Path(dest).write_text(fa.read_text() + "\n".join(L) + "\n.ends\n")
+    return Path(dest), "indep_fa_chain"
+
+
 @pytest.fixture(scope="session")
-def cmp42_nets(kit, refs, tmp_path_factory):
-    """{key: (spice, top subckt)} of the four netlists the report benches, and the
-    extracted kit buf_1."""
-    from afslice import circuit
+def cmp42_nets(kit, refs, drawn, tmp_path_factory):
+    """({key: (spice, top subckt)} of the netlists the report benches, each top named apart
+    for decks that hold several; {key: the top subckt as the project names it}; the
+    extracted kit buf_1). (B) without parasitics is written here from the kit's netlist."""
+    from afslice import circuit, signoff
     from afslice.bench.kitcells import extract_kit_cell
     work = tmp_path_factory.mktemp("cmp42_nets")
-    nets = {"slice": (circuit.netlist(CELL, work)[0], CELL)}
-    nets.update({k: (r.spice, r.cell) for k, r in refs[1].items()})
-    return nets, extract_kit_cell(BUF, work / "buf_1")
+    src = {"slice": (circuit.netlist(CELL, work)[0], CELL)}
+    src.update({k: (r.spice, r.cell) for k, r in refs[1].items()})
+    if DRAWN:
+        src["drawn"] = (signoff.extracted(CELL, drawn(CELL), parasitics=True), CELL)
+        src["slice_bare"] = (ROOT / "views" / "spice" / f"{CELL}.spice", CELL)
+    nets = {k: renamed(p, c, work / f"net_{k}.spice", f"indep_{k.lower()}") for k, (p, c) in src.items()}
+    if DRAWN:
+        nets["B_bare"] = fa_chain(work / "net_b_bare.spice")
+    return nets, {k: c for k, (_, c) in src.items()}, extract_kit_cell(BUF, work / "buf_1")
 
 
 def arcs_of(figures, corner):
@@ -363,44 +441,48 @@ def arcs_of(figures, corner):
     return out
 
 
-def lead_in(a, b, lead):
+def lead_in(a, b, lead, walk=WALK, runs=RUNS):
     """The states a copy simulates for the transition A -> B: up to LEAD states the walk
     passes before A (none before the first state of A's run: the bench starts each run
     from its DC point), A and B."""
-    j = next(j for j in range(1, len(WALK)) if (fmt(WALK[j - 1]), fmt(WALK[j])) == (a, b))
+    n = len(a)
+    j = next(j for j in range(1, len(walk)) if (fmt(walk[j - 1], n), fmt(walk[j], n)) == (a, b))
     start = 0
-    for r in RUNS:
+    for r in runs:
         if start + len(r) - 1 >= j:
             break
         start += len(r) - 1
-    return tuple(WALK[max(start, j - 1 - lead):j + 1])
+    return tuple(walk[max(start, j - 1 - lead):j + 1])
 
 
-def arc_delays(w, key, states, corner):
-    """{(key, output, from, to, input): s} of the last transition of STATES, from every
-    input to every output that switch, and [why] where an output is on the wrong side of
-    VDD/2 at the end of a state or does not cross to its new side in the last state."""
-    _, vdd, T = CORNERS[corner]
+def arc_delays(w, key, states, corner, tag="c", lg=SLICE, T=None):
+    """{(key, output, from, to, input): s} of the last transition of STATES of copy TAG,
+    from every input to every output that switch, and [why] where an output is on the wrong
+    side of VDD/2 at the end of a state or does not cross to its new side in the last state
+    (T a state, default the corner's)."""
+    _, vdd, state = CORNERS[corner]
+    T = T or state
     t = w["time"]
-    a, b = fmt(states[-2]), fmt(states[-1])
+    n = len(lg.inputs)
+    a, b = fmt(states[-2], n), fmt(states[-1], n)
     t0, t1 = T * (len(states) - 1), T * len(states)
     delays, wrong = {}, []
-    for o in OUTPUTS:
-        v = w[f"v(out_c_{o.lower()})"]
+    for o in lg.outputs:
+        v = w[f"v(out_{tag}_{o.lower()})"]
         ends = [float(np.interp((j + 1) * T - 20e-12, t, v)) > vdd / 2 for j in range(len(states))]
-        if ends != [bool(function(fmt(s))[o]) for s in states]:
+        if ends != [bool(lg.fn(fmt(s, n))[o]) for s in states]:
             wrong.append((key, a, b, o, "wrong level"))
             continue
-        if function(a)[o] == function(b)[o]:
+        if lg.fn(a)[o] == lg.fn(b)[o]:
             continue
         last = [(tc, r) for tc, r in crossings(t, v, vdd / 2) if t0 <= tc <= t1]
-        if not last or last[-1][1] != bool(function(b)[o]):
+        if not last or last[-1][1] != bool(lg.fn(b)[o]):
             wrong.append((key, a, b, o, "no crossing to its new level"))
             continue
-        for i, p in enumerate(INPUTS):
-            if a[i] == b[i] or p not in depends(o):
+        for i, p in enumerate(lg.inputs):
+            if a[i] == b[i] or p not in depends(o, lg):
                 continue
-            tin = [tc for tc, r in crossings(t, w[f"v(in_c_{p.lower()})"], vdd / 2)
+            tin = [tc for tc, r in crossings(t, w[f"v(in_{tag}_{p.lower()})"], vdd / 2)
                    if tc >= t0 and r == (b[i] == "1")]
             if not tin:
                 wrong.append((key, a, b, o, f"{p} does not cross"))
@@ -431,44 +513,145 @@ def energies(w, states, nets, corner):
 
 @pytest.fixture(scope="module")
 def sims(report, cmp42_nets, tmp_path_factory):
-    """The re-simulations, JOBS at a time: the first run of the walk at tt (all four
-    netlists in one deck) and every arc of arcs_of, one deck each.
-    {"delays": {corner: ({arc: s}, [why])}, "energy": ({key: (own, drivers)}, [why])}."""
+    """The re-simulations, JOBS at a time: the first run of the walk at tt (one deck a
+    netlist: as fast as all in one, and they run side by side), every arc of arcs_of (one
+    deck each: six arcs of the slice in one deck took 17 s against 1.5 s for one alone)
+    and, once drawn, the slowdown cells' arcs (one deck per corner: small cells).
+    {"delays": {corner: ({arc: s}, [why])}, "energy": ({key: (own, drivers)}, [why]),
+     "cells": {corner: ({(cell, kind, output, from, to, input): s}, [why])}}."""
     figures, _ = report
-    nets, buf = cmp42_nets
+    nets, _, buf = cmp42_nets
     w = tmp_path_factory.mktemp("cmp42_indep")
     with ThreadPoolExecutor(JOBS) as ex:
-        en = ex.submit(run_deck, *energy_deck("tt", RUNS[0], nets, buf), w / "energy", "energy")
+        en = {key: ex.submit(run_deck, *energy_deck("tt", RUNS[0], {key: net}, buf), w / f"energy_{key}", "energy")
+              for key, net in nets.items()}
         runs = {}
         for c in CORNERS:
             for n, (key, a, b) in enumerate(arcs_of(figures, c)):
-                states = lead_in(a, b, LEAD)
-                runs[(c, key, states)] = ex.submit(run_deck, *delay_deck(c, key, states, nets, buf),
-                                                   w / f"arc_{c}_{n:02d}", "arc")
+                copy = ("c", nets[key], SLICE, lead_in(a, b, LEAD))
+                runs[(c, key, n)] = (copy, ex.submit(run_deck, *delay_deck(c, [copy], buf),
+                                                     w / f"arc_{c}_{n:02d}", "arc"))
+        cruns = {c: ex.submit(cell_sims, figures, c, cmp42_cells(figures, w), buf, w / f"cells_{c}")
+                 for c in (CORNERS if DRAWN else ())}
         delays = {c: ({}, []) for c in CORNERS}
-        for (c, key, states), f in runs.items():
-            d, wrong = arc_delays(f.result(), key, states, c)
+        for (c, key, _), ((tag, _, lg, states), f) in runs.items():
+            d, wrong = arc_delays(f.result(), key, states, c, tag, lg)
             delays[c][0].update(d)
             delays[c][1].extend(wrong)
-        energy = energies(en.result(), RUNS[0], nets, "tt")
-    return {"delays": delays, "energy": energy}
+        energy = ({}, [])
+        for key, f in en.items():
+            e, wrong = energies(f.result(), RUNS[0], {key: nets[key]}, "tt")
+            energy[0].update(e)
+            energy[1].extend(wrong)
+        cells = {c: f.result() for c, f in cruns.items()}
+    return {"delays": delays, "energy": energy, "cells": cells}
+
+
+# ---------------------------------------------------------------- the cells alone
+#
+# Once the slice is drawn, the report gives each netlist's slowdown from its schematic to
+# its extraction: the slice and (B) on the bench above, and each cell its stages are cut
+# from, their kit cells and (B)'s kit cell alone on the paper's bench (every ordered pair
+# of the cell's input states, one run, 2 ns a state). Each cell's worst arc per output,
+# from its netlist without parasitics ("bare": the hand schematic, or the kit's own
+# netlist) and its extraction ("extracted"), is re-simulated here with its reverse.
+
+# Each cell's function, written from its datasheet (the kit's or ours), by pin name
+CELL_FUNCTIONS = {
+    "af_xnx2_1": lambda v: {"X": v["A"] ^ v["B"], "XN": 1 - (v["A"] ^ v["B"])},
+    "af_mux2_1": lambda v: {"X": v["A1"] if v["S"] else v["A0"]},
+    "sky130_fd_sc_hd__xor2_1": lambda v: {"X": v["A"] ^ v["B"]},
+    "sky130_fd_sc_hd__xnor2_1": lambda v: {"Y": 1 - (v["A"] ^ v["B"])},
+    "sky130_fd_sc_hd__mux2_1": lambda v: {"X": v["A1"] if v["S"] else v["A0"]},
+    "sky130_fd_sc_hd__fa_1": lambda v: {"COUT": int(v["A"] + v["B"] + v["CIN"] >= 2),
+                                        "SUM": (v["A"] + v["B"] + v["CIN"]) % 2},
+}
+CELL_STATE = 2e-9     # the paper's bench: 2 ns a state at every corner
+
+
+def cell_logic(name, inputs):
+    """The Logic of cell NAME with INPUTS in the report's order (its first the most
+    significant bit of a state)."""
+    assert name in CELL_FUNCTIONS, f"{name}: no function written here"
+    f = CELL_FUNCTIONS[name]
+    outs = tuple(f({p: 0 for p in inputs}))
+    return Logic(inputs, outs, lambda bits: f(dict(zip(inputs, map(int, bits)))))
+
+
+def cmp42_cells(figures, work):
+    """{cell: ({"bare": (spice, subckt), "extracted": (spice, subckt)}, Logic)} of the
+    report's slowdown cells: ours the hand schematic and the drawn layout as the sign-off
+    extracts it, the kit's its own netlist and its extraction from the kit GDS; each subckt
+    named apart (both share a deck)."""
+    from afslice import signoff
+    from afslice.bench.kitcells import extract_kit_cell
+    names = list(figures["cells"][FIRST])
+    out = {}
+    for name in names:
+        d = Path(work) / "cells" / name
+        d.mkdir(parents=True, exist_ok=True)
+        tag = re.sub(r"\W", "_", name.lower())
+        if name.startswith("sky130_fd_sc_hd__"):
+            bare = kit_netlist(name, d / "bare.spice", f"indep_{tag}_bare")
+            ext = renamed(extract_kit_cell(name, d / "ext"), name, d / "ext.spice", f"indep_{tag}_ext")
+        else:
+            bare = renamed(ROOT / "views" / "spice" / f"{name}.spice", name, d / "bare.spice", f"indep_{tag}_bare")
+            ext = renamed(signoff.extracted(name, signoff.build_gds(name), parasitics=True), name,
+                          d / "ext.spice", f"indep_{tag}_ext")
+        out[name] = ({"bare": bare, "extracted": ext},
+                     cell_logic(name, tuple(figures["cells"][FIRST][name]["inputs"])))
+    return out
+
+
+def cell_arcs(fig, lg):
+    """[(from, to)] of FIG's ({"worst": ...}) worst arcs and their reverses."""
+    out = []
+    for o in lg.outputs:
+        arc = fig["worst"].get(o)
+        if arc is None or arc_error(arc, o, lg):
+            continue
+        for ab in ((arc["from"], arc["to"]), (arc["to"], arc["from"])):
+            if ab not in out:
+                out.append(ab)
+    return out
+
+
+def cell_sims(figures, corner, nets, buf, rundir):
+    """Every slowdown cell's worst arcs and their reverses at CORNER, both netlists, in one
+    deck: ({(cell, kind, output, from, to, input): s}, [why])."""
+    copies, meta = [], []
+    for name, (kinds, lg) in nets.items():
+        walk = fleury(len(lg.inputs))
+        for kind, net in kinds.items():
+            for a, b in cell_arcs(figures["cells"][corner][name][kind], lg):
+                tag = f"c{len(copies)}"
+                copies.append((tag, net, lg, lead_in(a, b, LEAD, walk, [walk])))
+                meta.append((name, kind))
+    w = run_deck(*delay_deck(corner, copies, buf, CELL_STATE), rundir, "cells")
+    measured, wrong = {}, []
+    for (tag, _, lg, states), (name, kind) in zip(copies, meta):
+        d, bad = arc_delays(w, name, states, corner, tag, lg, CELL_STATE)
+        measured.update({(name, kind, *k[1:]): v for k, v in d.items()})
+        wrong += [(kind, *x) for x in bad]
+    return measured, wrong
 
 
 # ---------------------------------------------------------------- the comparisons
 
 
-def arc_error(arc, output):
+def arc_error(arc, output, lg=SLICE):
     """Why ARC ({from, to, input, delay}) cannot be OUTPUT's arc, or None."""
     a, b, p = arc.get("from", ""), arc.get("to", ""), arc.get("input")
-    if not (re.fullmatch("[01]{5}", a) and re.fullmatch("[01]{5}", b)):
+    n = len(lg.inputs)
+    if not (re.fullmatch(f"[01]{{{n}}}", a) and re.fullmatch(f"[01]{{{n}}}", b)):
         return f"states {a!r} -> {b!r}"
-    if p not in INPUTS:
+    if p not in lg.inputs:
         return f"input {p!r}"
-    if a[INPUTS.index(p)] == b[INPUTS.index(p)]:
+    if a[lg.inputs.index(p)] == b[lg.inputs.index(p)]:
         return f"{p} does not switch"
-    if p not in depends(output):
+    if p not in depends(output, lg):
         return f"{output} does not depend on {p}"
-    if function(a)[output] == function(b)[output]:
+    if lg.fn(a)[output] == lg.fn(b)[output]:
         return f"{output} does not switch"
     return None
 
@@ -557,6 +740,8 @@ def table(body):
 
 
 def md_row_key(label):
+    if label.startswith(f"**{CELL}** drawn"):
+        return "drawn"
     if label.startswith(f"**{CELL}**"):
         return "slice"
     m = re.match(r"\(([ABC])\) ", label)
@@ -583,6 +768,7 @@ def corner_faults(corner, body, figures):
         f = figures[corner][key]
         want = {f"{o} worst (ps)": (f["worst"][o]["delay"] * 1e12, 1) for o in OUTPUTS}
         want.update({
+            "Area (um²)": (f["area"], 2),
             "Worst delay (ps)": (worst(f) * 1e12, 1),
             "Energy own (fJ)": (f["energy"] * 1e15, 2),
             "From drivers (fJ)": (f["input_energy"] * 1e15, 2),
@@ -592,20 +778,25 @@ def corner_faults(corner, body, figures):
             got = r[cols.index(col)] if col in cols else "missing"
             if not printed(got, v, dec):
                 faults.append(f"{corner} {key} {col}: {got}, JSON {v:.{dec + 2}f}")
-    if sorted(seen) != sorted(KEYS):
+    if sorted(seen) != sorted(COMPARED):
         faults.append(f"{corner}: rows {seen}")
-    for ref in ("A", "B"):
-        m = re.search(rf"^{CELL} against \({ref}\) .* at {corner}: (.*)\.$", body, re.M)
-        got = {k.strip(): v for k, v in re.findall(r"([a-zA-Z ]+) x([-0-9.]+)", m.group(1))} if m else {}
-        s, b = figures[corner]["slice"], figures[corner][ref]
-        both = lambda f: f["energy"] + f["input_energy"]
-        ratios = {"worst delay": worst(s) / worst(b), "energy own": s["energy"] / b["energy"],
-                  "energy": both(s) / both(b),
-                  "PDP": worst(s) * s["energy"] / (worst(b) * b["energy"]),
-                  "PDP both": worst(s) * both(s) / (worst(b) * both(b))}
-        for k, v in ratios.items():
-            if not printed(got.get(k, "missing"), v, 2):
-                faults.append(f"{corner}: {k} against ({ref}) x{got.get(k, ' missing')}, JSON x{v:.4f}")
+    for key, who in (("slice", CELL), ("drawn", f"{CELL} drawn")):
+        if key not in COMPARED:
+            continue
+        for ref in ("A", "B"):
+            m = re.search(rf"^{who} against \({ref}\) .* at {corner}: (.*)\.$", body, re.M)
+            got = {k.strip(): v for k, v in re.findall(r"([a-zA-Z ]+) x([-0-9.]+)", m.group(1))} if m else {}
+            s, b = figures[corner][key], figures[corner][ref]
+            both = lambda f: f["energy"] + f["input_energy"]
+            ratios = {"area": s["area"] / b["area"],
+                      "worst delay": worst(s) / worst(b), "energy own": s["energy"] / b["energy"],
+                      "energy": both(s) / both(b),
+                      "PDP": worst(s) * s["energy"] / (worst(b) * b["energy"]),
+                      "PDP both": worst(s) * both(s) / (worst(b) * both(b))}
+            for k, v in ratios.items():
+                if not printed(got.get(k, "missing"), v, 2):
+                    faults.append(f"{corner}: {key} {k} against ({ref}) x{got.get(k, ' missing')}, "
+                                  f"JSON x{v:.4f}")
     return faults
 
 
@@ -640,6 +831,94 @@ def md_faults(md, figures):
                 faults.append(f"worst arcs {r[0]} {r[1]} {o}: {got}")
     if sorted(seen) != sorted((c, k) for c in CORNERS for k in KEYS):
         faults.append(f"worst arcs: rows {seen}")
+    if DRAWN:
+        faults += slowdown_faults(secs.get(SLOWDOWN, ""), figures)
+    elif SLOWDOWN in secs:
+        faults.append(f"a section '## {SLOWDOWN}' of a slice not drawn")
+    return faults
+
+
+SLOWDOWN = "From schematic to extraction"
+
+
+def slowdown_rows(figures):
+    """{row label: (per corner (schematic s, extracted s), transitions)} the slowdown table
+    must hold: the drawn slice and (B) on the slice's bench, each cell alone on its own."""
+    want = {f"**{CELL}** drawn": ("drawn", "slice_bare"), "(B) two kit fa_1": ("B", "B_bare")}
+    out = {}
+    for label, (key, bare) in want.items():
+        out[label] = ({c: (worst(figures[c][bare]), worst(figures[c][key])) for c in CORNERS},
+                      sum(ch[0] for ch in figures[FIRST][key]["chunks"]))
+    cw = lambda f: max(a["delay"] for a in f["worst"].values())
+    for name, f in figures.get("cells", {}).get(FIRST, {}).items():
+        label = name.replace("sky130_fd_sc_hd__", "kit ")
+        out[label] = ({c: (cw(figures["cells"][c][name]["bare"]), cw(figures["cells"][c][name]["extracted"]))
+                       for c in CORNERS}, f["bare"]["transitions"])
+    return out
+
+
+def slowdown_faults(body, figures):
+    """[why] of the slowdown section BODY against FIGURES: each row's worst delays from
+    schematic and extraction at each corner and their ratio, its bench's transitions; the
+    line of the drawn slice against its schematic with estimated parasitics."""
+    faults = []
+    cols, rows, ndelim = table(body)
+    if ndelim != len(cols) or not cols:
+        faults.append(f"slowdown: table of {len(cols)} columns, delimiter row of {ndelim}")
+    want = slowdown_rows(figures)
+    seen = []
+    for r in rows:
+        if r[0] not in want or len(r) != len(cols):
+            faults.append(f"slowdown: row {r[0]!r}")
+            continue
+        seen.append(r[0])
+        per, n = want[r[0]]
+        if r[cols.index("Bench")] != f"{n} transitions":
+            faults.append(f"slowdown {r[0]}: bench {r[cols.index('Bench')]!r}, JSON {n} transitions")
+        for c, (sch, ext) in per.items():
+            for col, v, dec in ((f"Schematic {c} (ps)", sch * 1e12, 1), (f"Extracted {c} (ps)", ext * 1e12, 1),
+                                (c, ext / sch, 2)):
+                got = r[cols.index(col)] if col in cols else "missing"
+                if not printed(got.removeprefix("x") if col == c else got, v, dec):
+                    faults.append(f"slowdown {r[0]} {col}: {got}, JSON {v:.4f}")
+    if sorted(seen) != sorted(want):
+        faults.append(f"slowdown: rows {seen}")
+    m = re.search(r"^The drawn slice's worst delay against its schematic with the sizing's estimate "
+                  r"of the parasitics \(the first rows above\): (.*)\.$", body, re.M)
+    got = dict(re.findall(r"(\w+) x([-0-9.]+)", m.group(1))) if m else {}
+    for c in CORNERS:
+        v = worst(figures[c]["drawn"]) / worst(figures[c]["slice"])
+        if not printed(got.get(c, "missing"), v, 2):
+            faults.append(f"slowdown: drawn against the estimate at {c} x{got.get(c, ' missing')}, JSON x{v:.4f}")
+    return faults
+
+
+def cell_faults(cfig, measured, tol=TOL_DELAY):
+    """[(cell, kind, output, why)] of one corner's slowdown cells CFIG ({cell: {"inputs",
+    "bare", "extracted"}}) against MEASURED ({(cell, kind, output, from, to, input): s}):
+    as delay_faults, each worst arc an arc of its output, simulated, within TOL, and no
+    simulated arc of the same cell, netlist and output slower by more than TOL."""
+    faults = []
+    for name, f in cfig.items():
+        lg = cell_logic(name, tuple(f["inputs"]))
+        for kind in ("bare", "extracted"):
+            for o in lg.outputs:
+                arc = f[kind]["worst"].get(o)
+                why = "no arc" if arc is None else arc_error(arc, o, lg)
+                if why:
+                    faults.append((name, kind, o, why))
+                    continue
+                d, got = arc["delay"], measured.get((name, kind, o, arc["from"], arc["to"], arc["input"]))
+                if got is None:
+                    faults.append((name, kind, o, "not simulated"))
+                elif not agree(d, got, tol):
+                    faults.append((name, kind, o, f"{d * 1e12:.2f} ps, simulated {got * 1e12:.2f} ps"))
+                else:
+                    slower = max((m for (c, k, oo, *_), m in measured.items() if (c, k, oo) == (name, kind, o)),
+                                 default=0)
+                    if slower > d * (1 + tol):
+                        faults.append((name, kind, o, f"{d * 1e12:.2f} ps, an arc simulated at "
+                                                      f"{slower * 1e12:.2f} ps"))
     return faults
 
 
@@ -649,9 +928,11 @@ def md_faults(md, figures):
 def test_netlists_are_the_reports(report, cmp42_nets):
     """The JSON names the top subckt of each netlist simulated here."""
     figures, _ = report
-    nets, _ = cmp42_nets
+    _, names, _ = cmp42_nets
     for corner in CORNERS:
-        assert {k: figures[corner][k]["spice_cell"] for k in KEYS} == {k: nets[k][1] for k in KEYS}
+        assert {k: figures[corner][k]["spice_cell"] for k in names} == names
+    # (B) without parasitics is written here: its name is the project's own
+    assert set(names) == set(KEYS) - {"B_bare"}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -814,7 +1095,8 @@ def md_edit(md, heading, row, col, change):
 def test_md_faults_alone(report):
     """One printed figure at a time: each output's worst delay doubled, the worst delay
     given as the smallest of the three, an energy halved, a worst arc's edge swapped, a
-    ratio doubled: each is named, and only it."""
+    ratio doubled (the slice's and, drawn, the drawn slice's), a slowdown figure or ratio
+    doubled: each is named, and only it."""
     figures, md = report
     assert not md_faults(md, figures)
     x2 = lambda s: f"{2 * float(s):.1f}"
@@ -823,23 +1105,84 @@ def test_md_faults_alone(report):
         for key in KEYS:
             f = figures[corner][key]
             mine = lambda cells: md_row_key(cells[0]) == key
-            edits = [(heading, mine, f"{o} worst (ps)", x2) for o in OUTPUTS]
-            edits.append((heading, mine, "Worst delay (ps)",
-                          lambda s: f"{min(f['worst'][o]['delay'] for o in OUTPUTS) * 1e12:.1f}"))
-            edits.append((heading, mine, "Energy own (fJ)", lambda s: f"{float(s) / 2:.2f}"))
+            edits = []
+            if key in COMPARED:
+                edits += [(heading, mine, f"{o} worst (ps)", x2) for o in OUTPUTS]
+                edits.append((heading, mine, "Worst delay (ps)",
+                              lambda s: f"{min(f['worst'][o]['delay'] for o in OUTPUTS) * 1e12:.1f}"))
+                edits.append((heading, mine, "Energy own (fJ)", lambda s: f"{float(s) / 2:.2f}"))
+                edits.append((heading, mine, "Area (um²)", lambda s: f"{float(s) * 2:.2f}"))
             arc_row = lambda cells: cells[:2] == [corner, key]
             edits += [("Worst arcs", arc_row, o, lambda s: re.sub(r"(\d+) -> (\d+)", r"\2 -> \1", s))
                       for o in OUTPUTS]
             for e in edits:
                 got = md_faults(md_edit(md, *e), figures)
                 assert len(got) == 1, (corner, key, e[2], got)
-        line = next(l for l in md.splitlines()
-                    if l.startswith(f"{CELL} against (A)") and f" at {corner}: " in l)
-        ratio = lambda m: f"worst delay x{2 * float(m.group(1)):.2f}"
-        assert len(md_faults(md.replace(line, re.sub(r"worst delay x([0-9.]+)", ratio, line)), figures)) == 1
+        for who in [CELL] + ([f"{CELL} drawn"] if DRAWN else []):
+            line = next(l for l in md.splitlines()
+                        if l.startswith(f"{who} against (A)") and f" at {corner}: " in l)
+            ratio = lambda m: f"worst delay x{2 * float(m.group(1)):.2f}"
+            assert len(md_faults(md.replace(line, re.sub(r"worst delay x([0-9.]+)", ratio, line)), figures)) == 1
+        if DRAWN:
+            for label in slowdown_rows(figures):
+                row = lambda cells: cells[0] == label
+                for col, change in ((f"Schematic {corner} (ps)", x2), (f"Extracted {corner} (ps)", x2),
+                                    (corner, lambda s: f"x{2 * float(s[1:]):.2f}")):
+                    got = md_faults(md_edit(md, SLOWDOWN, row, col, change), figures)
+                    assert len(got) == 1, (label, col, got)
+            line = next(l for l in md.splitlines() if l.startswith("The drawn slice's worst delay against"))
+            bent = re.sub(rf"{corner} x(\d+\.\d+)", lambda m: f"{corner} x{2 * float(m.group(1)):.2f}", line)
+            assert len(md_faults(md.replace(line, bent), figures)) == 1
     # a delimiter row one cell longer than its header (Markdown shows no table then)
     delim = "|---" * 10 + "|\n"
     assert len(md_faults(md.replace(delim, "|---" + delim, 1), figures)) == 1
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_cells_worst_arcs(sims, report, corner):
+    """Drawn: each slowdown cell's worst arc per output, from its netlist without parasitics
+    and from its extraction, within TOL_DELAY of this file's simulation, no reverse arc
+    slower; every simulated output on its function's side."""
+    if not DRAWN:
+        pytest.skip(f"{CELL} is not drawn: its report has no slowdown table")
+    figures, _ = report
+    measured, wrong = sims["cells"][corner]
+    assert not wrong, wrong
+    assert set(figures["cells"][corner]) == set(CELL_FUNCTIONS)
+    assert not cell_faults(figures["cells"][corner], measured), cell_faults(figures["cells"][corner], measured)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_cell_gate_alone(sims, report, corner):
+    """One slowdown cell's arc at a time: 0.98 x TOL_DELAY off passes, 1.02 x fails, above
+    and below, and only it is named; x2 and x0.5 fail; its states swapped fail where the
+    reverse differs by more than TOL_DELAY, alone; an input that does not switch fails."""
+    if not DRAWN:
+        pytest.skip(f"{CELL} is not drawn: its report has no slowdown table")
+    figures, _ = report
+    measured, _ = sims["cells"][corner]
+    differ = 0
+    for name, f in figures["cells"][corner].items():
+        lg = cell_logic(name, tuple(f["inputs"]))
+        for kind in ("bare", "extracted"):
+            for o in lg.outputs:
+                a = f[kind]["worst"][o]
+                sim = measured[(name, kind, o, a["from"], a["to"], a["input"])]
+                back = measured[(name, kind, o, a["to"], a["from"], a["input"])]
+                swap = not agree(back, sim, TOL_DELAY)
+                differ += swap
+                changes = [({"delay": sim * k}, fails) for k, fails in (
+                    (1 + 0.98 * TOL_DELAY, False), (1 - 0.98 * TOL_DELAY, False),
+                    (1 + 1.02 * TOL_DELAY, True), (1 - 1.02 * TOL_DELAY, True), (2.0, True), (0.5, True))]
+                changes += [({"from": a["to"], "to": a["from"]}, swap)]
+                changes += [({"input": p}, True) for i, p in enumerate(lg.inputs)
+                            if a["from"][i] == a["to"][i]][:1]
+                for change, fails in changes:
+                    bent = json.loads(json.dumps(figures["cells"][corner]))
+                    bent[name][kind]["worst"][o].update(change)
+                    got = [x[:3] for x in cell_faults(bent, measured)]
+                    assert got == ([(name, kind, o)] if fails else []), (name, kind, o, change, got)
+    assert differ, f"{corner}: no cell arc whose reverse differs by more than TOL_DELAY"
 
 
 def test_an_arc_from_an_input_the_output_ignores_is_refused():
@@ -923,7 +1266,7 @@ def test_the_sizings_chosen_point_on_its_ranking_walk(cmp42_nets, tmp_path):
     walk = ranking_walk(text)
     assert len(walk) - 1 == 224
     delays, own, drv = sizing_figures(text)
-    nets, buf = cmp42_nets
+    nets, _, buf = cmp42_nets
     one = {"slice": nets["slice"]}
     runs = cut(walk)
     with ThreadPoolExecutor(JOBS) as ex:

@@ -1,6 +1,12 @@
 """Each cell's targets (TARGETS in its module, ratios against its first group of kit cells
 on the report's bench) against its committed report, and UNMET.md against both: a target
-not met has its row in UNMET.md with the report's ratio, a target met has none."""
+not met has its row in UNMET.md with the report's ratio, a target met has none.
+
+A circuit (a cell of many stages: STAGES in its module) has its targets against its report's
+reference (A) at tt: TARGETS those of its schematic with estimated parasitics (its report's
+line '<cell> against ...', UNMET.md's rows '<cell> <figure>'), and once drawn DRAWN_TARGETS
+those of its extracted layout (the line '<cell> drawn against ...', the rows '<cell> drawn
+<figure>')."""
 import re
 from pathlib import Path
 
@@ -11,13 +17,15 @@ from afslice.cells import CELLS, CIRCUITS
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def report_ratios(text, group):
+def report_ratios(text, group, who=None):
     """{figure: ratio} from a report's line '<cell> against <group>: area x1.22, ...'; GROUP
-    the kit cells, or a circuit's reference as its report names it ('(A) ... at tt')."""
+    the kit cells, or a circuit's reference as its report names it ('(A) ... at tt'); WHO
+    the line's subject ('af_cmp42_1 drawn'), default any one word."""
     what = group if isinstance(group, str) else \
         " + ".join(kc.replace("sky130_fd_sc_hd__", "kit ") for kc in group)
-    m = re.search(rf"^\S+ against {re.escape(what)}: (.*)\.$", text, re.M)
-    assert m, f"no line against {what}"
+    subject = re.escape(who) if who else r"\S+"
+    m = re.search(rf"^{subject} against {re.escape(what)}: (.*)\.$", text, re.M)
+    assert m, f"no line of {who or 'a cell'} against {what}"
     return {k: float(v) for k, v in re.findall(r"([A-Za-z ]+?) x([0-9.]+)", m.group(1).replace(", ", ","))}
 
 
@@ -65,7 +73,13 @@ def problems(cell, targets, ratios, unmet):
     return out
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)])
+# circuits, drawn or not, by their stages; the other cells are compared with kit cells
+ALL = {**CIRCUITS, **CELLS}
+CIRCUIT_NAMES = [c for c in ALL if hasattr(ALL[c], "STAGES")]
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if getattr(CELLS[c], "TARGETS", None)
+                                  and c not in CIRCUIT_NAMES])
 def test_targets_met_or_listed(cell):
     mod = CELLS[cell]
     ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), mod.KIT_COMPARE[0])
@@ -74,15 +88,54 @@ def test_targets_met_or_listed(cell):
     assert not bad, bad
 
 
-@pytest.mark.parametrize("cell", [c for c in CIRCUITS if getattr(CIRCUITS[c], "TARGETS", None)])
+@pytest.mark.parametrize("cell", [c for c in CIRCUIT_NAMES if getattr(ALL[c], "TARGETS", None)])
 def test_circuit_targets_met_or_listed(cell):
     """A circuit's targets are against its reference (A), the flow's synthesis, at tt."""
     from afslice.circuit import REFS
-    mod = CIRCUITS[cell]
-    ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), f"{REFS['A']} at tt")
+    mod = ALL[cell]
+    ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), f"{REFS['A']} at tt", cell)
     assert set(ratios) == set(CIRCUIT_FIGURES)
     bad = problems(cell, mod.TARGETS, ratios, (ROOT / "UNMET.md").read_text())
     assert not bad, bad
+
+
+@pytest.mark.parametrize("cell", [c for c in CIRCUIT_NAMES if c in CELLS])
+def test_drawn_circuit_targets_met_or_listed(cell):
+    """A drawn circuit states the targets of its drawn, extracted layout (DRAWN_TARGETS),
+    against its reference (A) at tt; its report's line '<cell> drawn against (A) ... at tt'
+    meets each or UNMET.md lists it as '<cell> drawn <figure>' with the report's ratio."""
+    from afslice.circuit import REFS
+    mod = CELLS[cell]
+    assert getattr(mod, "DRAWN_TARGETS", None), f"{cell} is drawn: its module states no DRAWN_TARGETS"
+    ratios = report_ratios((ROOT / "reports" / f"{cell}.md").read_text(), f"{REFS['A']} at tt",
+                           f"{cell} drawn")
+    assert set(ratios) == set(CIRCUIT_FIGURES)
+    bad = problems(f"{cell} drawn", mod.DRAWN_TARGETS, ratios, (ROOT / "UNMET.md").read_text())
+    assert not bad, bad
+
+
+def test_drawn_rows_are_not_the_schematics():
+    """A circuit's schematic and its drawn layout have rows of the same figures: the row of
+    one lists nothing of the other, and a report's drawn line is not its schematic's."""
+    rows = ("| af_c worst delay, the schematic against (A) | <= 0.65x (A) | 0.68x |\n"
+            "| af_c drawn worst delay, extracted, against (A) | <= 0.75x (A) | 0.80x |\n")
+    assert unmet_ratio(rows, "af_c", "worst delay") == 0.68
+    assert unmet_ratio(rows, "af_c drawn", "worst delay") == 0.80
+    assert unmet_ratio(rows.splitlines()[1], "af_c", "worst delay") is None
+    assert unmet_ratio(rows.splitlines()[0], "af_c drawn", "worst delay") is None
+    text = ("af_c against (A) the flow's synthesis at tt: area x1.00, worst delay x0.68, "
+            "energy own x0.60, energy x0.90, PDP x0.40, PDP both x0.61.\n"
+            "af_c drawn against (A) the flow's synthesis at tt: area x1.14, worst delay x0.80, "
+            "energy own x0.70, energy x0.95, PDP x0.50, PDP both x0.70.\n")
+    at = "(A) the flow's synthesis at tt"
+    assert report_ratios(text, at, "af_c")["worst delay"] == 0.68
+    assert report_ratios(text, at, "af_c drawn")["worst delay"] == 0.80
+    with pytest.raises(AssertionError, match="no line of af_c drawn"):
+        report_ratios(text.splitlines()[0], at, "af_c drawn")
+    drawn = {"worst delay": 0.75, "energy": 0.85, "area": 1.00}
+    got = problems("af_c drawn", drawn, report_ratios(text, at, "af_c drawn"), rows)
+    assert got == ["af_c drawn energy: x0.95 is past the target x0.85 and UNMET.md has no row",
+                   "af_c drawn area: x1.14 is past the target x1.00 and UNMET.md has no row"]
 
 
 def test_energy_own_row_is_not_the_energy_row():

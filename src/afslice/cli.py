@@ -53,8 +53,8 @@ def cmd_signoff(a):
 
 
 def cmd_report(a):
-    if a.cell in cells.CIRCUITS:
-        from . import circuit
+    from . import circuit
+    if circuit.is_circuit(a.cell):
         out = circuit.write_report(circuit.run(a.cell, progress=lambda s: print(s, flush=True)))
     else:
         from .report import write_report
