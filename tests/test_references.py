@@ -318,3 +318,33 @@ def test_unknown_cell_names_the_netlist(refs, tmp_path):
         R.from_netlist(bad, tmp_path / "w")
     assert "\n" not in str(e.value)
     assert not (tmp_path / "w" / "cmp42_synthesised.spice").exists()
+
+
+# ---------------------------------------------------------------- (B) without parasitics
+
+def test_fa_chain_from_the_kit_netlist(refs, model, tmp_path):
+    """(B)'s counterpart for the slowdown from schematic to extraction: the slice's function
+    and pins, both fa_1 instances of the kit's own netlist of fa_1 (its devices as the kit's
+    spice file gives them, no capacitor anywhere), no route capacitance; its area (B)'s."""
+    from afslice.bench import references as R
+    from afslice.tools import kit_view
+    _, rs = refs
+    ref = R.UNEXTRACTED["B"](tmp_path)
+    assert R.mismatches(R.structure(ref.spice.read_text(), ref.cell), model) == []
+    subs, top = read_spice(ref.spice)
+    assert set(subs[top][0]) == PINS and not route_caps(ref.spice)[0]
+    assert all(not caps for _, _, caps in subs.values())
+    block = lambda name, text: re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S).group(0)
+    body = lambda text: sorted(" ".join(l.split()) for l in text.splitlines()[1:-1])
+    assert {t[-1] for t in subs[top][1]} == {f"{top}__{FA}"}
+    assert body(block(FA, kit_view("spice").read_text())) == body(block(f"{top}__{FA}", ref.spice.read_text()))
+    assert ref.area == rs["B"].area and ref.cells == rs["B"].cells
+
+
+def test_kit_netlist_of_an_unknown_cell_names_the_file(kit, tmp_path):
+    from afslice.bench.kitcells import kit_netlist_cell
+    from afslice.tools import kit_view
+    with pytest.raises(ToolError, match=rf"^{re.escape(str(kit_view('spice')))}: no .subckt "
+                                        r"sky130_fd_sc_hd__nope_1$"):
+        kit_netlist_cell("sky130_fd_sc_hd__nope_1", tmp_path)
+    assert not list(tmp_path.iterdir())

@@ -100,11 +100,12 @@ default_max_transition of the same corner (1.5 ns).
 | Chunked runs (`transitions.chunks`, `merge`) | a long walk cut into runs of at most 56 transitions, each from its first state's DC point, gives the one run's figures; energies weighted by each chunk's transitions | each delay within 0.5 %, powers within 1 % | af_mux2_1's 56 transitions in one run and in three; 10 transitions at 1 uW and 30 at 3 uW merge to 2.5 uW | an unweighted mean (2.0), the last chunk's (3.0) or a sum (4.0); a piece longer than the limit, a gap or an overlap between pieces | test_bench.py::test_chunked_runs_give_the_one_runs_figures, test_bench.py::test_merge_weights_each_chunk_by_its_transitions, test_bench.py::test_chunks_cover_the_walk_in_order |
 | Walks (`transitions.euler_walk`, `toggles_and_pairs`) | each transition once, from state 0 back to it; the sizing's subset holds every single-input toggle from every state and its seeded multi-input pairs both ways | exact | 992 of five inputs; the subset's 224 | an unbalanced set, a transition that does not change the state, one out of reach: errors; another seed gives another walk | test_bench.py::test_euler_walk_takes_each_pair_once_and_refuses_an_unbalanced_set, test_bench.py::test_the_ranking_subset_of_five_inputs, test_bench.py::test_sequence_of_n_inputs_takes_every_ordered_pair_once |
 | The slice's model (`views/verilog/af_cmp42_1.v`) | X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN, the paper's Fig. 8(a) outputs, over all 32 states | exact | the model | a damaged copy with CARRY's data swapped fails the identity and Fig. 8(a) | test_circuit.py::test_model_is_the_compressor, test_circuit.py::test_a_wrong_model_is_refused |
-| The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells | exact | the three references | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell |
+| The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells; (B) from the kit's netlist (the slowdown's counterpart): the model, the kit's fa_1 devices as its spice file gives them, no capacitor, (B)'s cells and area | exact | the three references; (B) from the kit's netlist | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell, test_references.py::test_fa_chain_from_the_kit_netlist, test_references.py::test_kit_netlist_of_an_unknown_cell_names_the_file |
 | The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
-| The slice's comparison and sizing against a deck of their own (`tests/test_cmp42_independent.py`) | reports/af_cmp42_1.json and .md re-simulated apart from the bench: each output's worst arc of each netlist at tt and ss (and its reverse), the first run's energies at tt, energy per transition as the chunks' sum, the md as the JSON; the sizing report's chosen point on its ranking walk (worst delay at tt and ss, energies at tt) | delays 0.5 %, energies 1 %, sums 1e-9, printed figures half their last digit | each figure at 0.98 of its tolerance, either way; the committed reports (within 0.01 %) | each at 1.02 of its tolerance either way, doubled or halved; an arc with its states swapped, from an input that does not switch or one the output ignores; a faster arc given for the worst; a chunk halved, the energy from the smallest chunk, a chunk dropped; one md figure edited; the sizing report's delay or energy 2 % off or doubled: each alone | test_cmp42_independent.py::test_worst_arcs, test_cmp42_independent.py::test_first_run_energy, test_cmp42_independent.py::test_energy_is_the_chunks_sum, test_cmp42_independent.py::test_md_is_the_json, test_cmp42_independent.py::test_gates_at_their_limits, test_cmp42_independent.py::test_delay_gate_alone, test_cmp42_independent.py::test_swapped_edge_and_wrong_input_fail, test_cmp42_independent.py::test_energy_gate_alone, test_cmp42_independent.py::test_energy_sum_fails, test_cmp42_independent.py::test_md_faults_alone, test_cmp42_independent.py::test_an_arc_from_an_input_the_output_ignores_is_refused, test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk, test_cmp42_independent.py::test_sizing_figures_parser_fails_a_changed_report |
-| The comparison's netlists hold the bench (`circuit.run`) | every netlist of the slice's comparison (the slice and its three references) at tt and ss holds the bench's verdict: settled in its state, right at every state, full swing | each term, each netlist | all four passing | one netlist of four (the slice, or reference B) failing one term at ss, the others passing: a one-line error naming its netlist, the corner and the cause | test_circuit.py::test_every_netlist_must_hold_the_bench |
+| The slice's comparison and sizing against a deck of their own (`tests/test_cmp42_independent.py`) | reports/af_cmp42_1.json and .md re-simulated apart from the bench: each output's worst arc of each netlist at tt and ss (and its reverse), the schematic with estimated parasitics, the three references and, once drawn, the drawn slice's extraction, its bare hand schematic and (B) from the kit's netlist (written by the test); the first run's energies at tt; energy per transition as the chunks' sum; the md as the JSON, the drawn slice's ratio lines and the slowdown table included; each slowdown cell's worst arc per output from schematic and from extraction (and its reverse) at tt and ss; the sizing report's chosen point on its ranking walk (worst delay at tt and ss, energies at tt) | delays 0.5 %, energies 1 %, sums 1e-9, printed figures half their last digit | each figure at 0.98 of its tolerance, either way; the committed reports (within 0.01 %) | each at 1.02 of its tolerance either way, doubled or halved; an arc with its states swapped, from an input that does not switch or one the output ignores; a faster arc given for the worst; a chunk halved, the energy from the smallest chunk, a chunk dropped; one md figure edited (a slowdown figure or ratio, the drawn slice's ratio included); one slowdown cell's arc moved, swapped or from an input that does not switch; the sizing report's delay or energy 2 % off or doubled: each alone | test_cmp42_independent.py::test_worst_arcs, test_cmp42_independent.py::test_first_run_energy, test_cmp42_independent.py::test_energy_is_the_chunks_sum, test_cmp42_independent.py::test_md_is_the_json, test_cmp42_independent.py::test_gates_at_their_limits, test_cmp42_independent.py::test_delay_gate_alone, test_cmp42_independent.py::test_swapped_edge_and_wrong_input_fail, test_cmp42_independent.py::test_energy_gate_alone, test_cmp42_independent.py::test_energy_sum_fails, test_cmp42_independent.py::test_md_faults_alone, test_cmp42_independent.py::test_an_arc_from_an_input_the_output_ignores_is_refused, test_cmp42_independent.py::test_cells_worst_arcs, test_cmp42_independent.py::test_cell_gate_alone, test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk, test_cmp42_independent.py::test_sizing_figures_parser_fails_a_changed_report |
+| The comparison's netlists hold the bench (`circuit.run`) | every netlist of the slice's comparison (the slice's schematic, its three references and, drawn, its extraction, its bare hand schematic, (B) from the kit's netlist, and each slowdown cell from schematic and from extraction) at tt and ss holds the bench's verdict: settled in its state, right at every state, full swing | each term, each netlist | all passing | one netlist failing one term at ss (the slice's schematic, reference B, the drawn slice, the bare schematic, (B) from the kit's netlist, a slowdown cell), the others passing: a one-line error naming its netlist, the corner and the cause | test_circuit.py::test_every_netlist_must_hold_the_bench |
 | A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
+| A drawn circuit's targets (`DRAWN_TARGETS` of af_cmp42_1, against (A) at tt) | area, worst delay and energy per transition (own + drivers) of the drawn slice's Magic extraction with parasitic C against the flow's synthesis, in its report's line '<cell> drawn against (A) ...'; a target not met is a row '<cell> drawn <figure>' of UNMET.md with the report's ratio, apart from the schematic's rows | 1.00x, 0.75x, 0.85x | at the target; just under | 0.001 past and unlisted; listed with another ratio; the schematic's row for the drawn figure or the drawn row for the schematic's; the schematic's line for the drawn | test_targets.py::test_drawn_circuit_targets_met_or_listed, test_targets.py::test_drawn_rows_are_not_the_schematics, test_targets.py::test_one_target_of_several_past_it, test_targets.py::test_gate_at_its_limits |
 | The mission not built yet (`mission.problems`) | UNMET.md's table lists exactly the mission's items not built | exact | the table as it is | one item built and still listed; one not built and missing (each in turn); a row of no item; a cell registered as drawn | test_mission.py::test_unmet_lists_exactly_what_is_not_built, test_mission.py::test_no_registered_cell_is_listed, test_mission.py::test_one_item_wrong_each_way, test_mission.py::test_a_cell_registered_as_drawn_must_leave_the_table, test_mission.py::test_a_missing_row_fails |
 
 What the project's own sign-off liberty step does not re-simulate: it re-runs the first output
