@@ -253,7 +253,7 @@ def test_every_netlist_must_hold_the_bench(monkeypatch, tmp_path, fault, why, ba
     monkeypatch.setattr(circuit.references, "UNEXTRACTED", {
         "B": lambda work: NS(spice=tmp_path / "B_bare.spice", cell="top_bb", area=1.0, cells={})})
     monkeypatch.setattr(circuit.kitcells, "extract_kit_cell", lambda *a: tmp_path / "buf.spice")
-    monkeypatch.setattr(circuit, "drawn", lambda cell: circuit.Netlist(
+    monkeypatch.setattr(circuit, "drawn", lambda cell, work: circuit.Netlist(
         "drawn", "drawn", tmp_path / "drawn.spice", cell, 1.0, {}))
     monkeypatch.setattr(circuit, "slowdown_cells", lambda cell, refs: ["af_xnx2_1"])
     monkeypatch.setattr(circuit, "cell_netlists", lambda name, work: (

@@ -131,13 +131,23 @@ def is_circuit(cell):
     return hasattr(cells.circuit(cell), "STAGES")
 
 
-def drawn(cell):
-    """The drawn circuit (cells.CELLS) as the sign-off extracts it, with parasitic C: its
-    Netlist, area the cell's (width x its rows' height); None for a circuit not drawn yet."""
+def _kept(netlist, work):
+    """A copy of NETLIST in WORK: a sign-off run beside a long comparison re-extracts into
+    the same build folder (and removes the old file first)."""
+    out = Path(work) / Path(netlist).name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(out, Path(netlist).read_text())
+    return out
+
+
+def drawn(cell, work):
+    """The drawn circuit (cells.CELLS) as the sign-off extracts it, with parasitic C (a copy
+    in WORK): its Netlist, area the cell's (width x its rows' height); None for a circuit
+    not drawn yet."""
     if cell not in cells.CELLS:
         return None
     mod = cells.get(cell)
-    spice = so.extracted(cell, so.build_gds(cell), parasitics=True)
+    spice = _kept(so.extracted(cell, so.build_gds(cell), parasitics=True), work)
     return Netlist(DRAWN, f"**{cell}** drawn (Magic extraction, parasitic C)", spice, cell,
                    mod.area(), {cell: 1})
 
@@ -162,7 +172,7 @@ def cell_netlists(name, work):
         return (kitcells.kit_netlist_cell(name, Path(work) / "kitnet"),
                 kitcells.extract_kit_cell(name, Path(work) / "ext"), tuple(m.inputs), m.functions())
     ins, outs = so.bench_outputs(name)
-    return (so.paths(name)["schematic"], references.drawn_extracted(name), tuple(ins), outs)
+    return (so.paths(name)["schematic"], _kept(references.drawn_extracted(name), work), tuple(ins), outs)
 
 
 def _verdict(r, limit, what, corner):
@@ -187,7 +197,7 @@ def run(cell, work=None, progress=print, walk=None):
     est, how = area_estimate(cell, n_dev)
     nets = [Netlist("slice", f"**{cell}** (schematic, estimated parasitics)", spice, cell, est,
                     {cell: 1})]
-    art = drawn(cell)
+    art = drawn(cell, work / "drawn")
     nets += [art] if art else []
     refs = references.references(work / "refs")
     for key, ref in refs.items():
@@ -409,8 +419,8 @@ def write_report(c, out=None):
                 cols.append(f"{_bits(t.start)} -> {_bits(t.end)} from {p}: {d * 1e12:.1f} ps")
             lines.append(f"| {corner} | {n.key} | " + " | ".join(cols) + " |")
     lines += ["", "## The bench's cost", "",
-              "ngspice's core-seconds per netlist and corner over the whole walk (one thread and "
-              f"one netlist a run, {n_runs} runs):", "",
+              "ngspice's core-seconds per netlist and corner over the walk (one thread and "
+              f"one netlist a run, {n_runs} run{'s' if n_runs != 1 else ''}):", "",
               "| Netlist | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for n in c.netlists:
         lines.append(f"| {n.key} | " + " | ".join(
