@@ -52,11 +52,13 @@ def test_a_wrong_model_is_refused(tmp_path):
     assert bad and {why for _, why in bad} == {"sum", "not Fig. 8(a)"}
 
 
-def test_circuit_is_registered_not_drawn():
-    assert CELL in cells.CIRCUITS and CELL not in cells.CELLS
-    assert cells.circuit(CELL) is mod
-    with pytest.raises(ToolError, match="not drawn yet"):
-        cells.get(CELL)
+def test_circuit_is_registered_drawn():
+    """The slice is drawn (cells.CELLS: sign-off and views take it) and is still a circuit
+    by its stages (its report is the comparison beside its references); a drawn cell of one
+    stage is not."""
+    assert CELL in cells.CELLS and CELL not in cells.CIRCUITS
+    assert cells.circuit(CELL) is mod and cells.get(CELL) is mod
+    assert circuit.is_circuit(CELL) and not circuit.is_circuit("af_xnx2_1")
     with pytest.raises(ToolError, match="unknown cell"):
         cells.circuit("af_nope")
 
