@@ -76,9 +76,8 @@ def cmd_signoff(a):
 
 
 def cmd_report(a):
-    # a circuit of many stages (as `size` takes it): beside its references, until drawn too
-    if hasattr(cells.circuit(a.cell), "STAGES"):
-        from . import circuit
+    from . import circuit
+    if circuit.is_circuit(a.cell):
         out = circuit.write_report(circuit.run(a.cell, progress=lambda s: print(s, flush=True)))
     else:
         from .report import write_report
