@@ -1302,3 +1302,62 @@ def test_sizing_figures_parser_fails_a_changed_report():
                       text, flags=re.M)
         assert bent != text
         assert not agree(sizing_figures(bent)[1], own, TOL_ENERGY)
+
+
+# ---------------------------------------------------------------- the sign-off's figure
+#
+# `afslice signoff af_cmp42_1` prints each corner's worst delay on its own walk (every
+# single-input toggle from every state). At tt each output's slowest arc of that walk is
+# re-simulated here from the DC point of its `from` state (the walk's states settle, so
+# what came before does not move a delay beyond the tolerance).
+
+def state_of(inputs):
+    """The state (first input the most significant bit) of an {input: 0/1} map."""
+    return int("".join(str(inputs[p]) for p in INPUTS), 2)
+
+
+def signoff_faults(result, measured, tol=TOL_DELAY):
+    """[why] for each output whose sign-off worst arc (RESULT.worst) is not within TOL of
+    MEASURED {(output, from, to, input): s}."""
+    out = []
+    for o in OUTPUTS:
+        d, tr, p = result.worst(o)
+        key = (o, fmt(state_of(tr.start)), fmt(state_of(tr.end)), p)
+        if not agree(d, measured.get(key), tol):
+            out.append(f"{o}: sign-off {d * 1e12:.1f} ps on {key}, here "
+                       f"{(measured.get(key) or 0) * 1e12:.1f} ps")
+    return out
+
+
+def test_signoff_worst_delays_at_tt(signoff_sim_runs, cmp42_nets, tmp_path):
+    """The sign-off's worst arc of each output at tt within TOL_DELAY of this file's deck.
+    One output's figure doubled, halved, or 1.01 of the tolerance off either way fails,
+    naming that output alone; 0.99 of it off passes."""
+    import copy
+    _, results = signoff_sim_runs(CELL)
+    r = results["tt"]
+    nets, _, buf = cmp42_nets
+    measured = {}
+    for n, o in enumerate(OUTPUTS):
+        _, tr, _ = r.worst(o)
+        states = (state_of(tr.start), state_of(tr.end))
+        w = run_deck(*delay_deck("tt", [("c", nets["drawn"], SLICE, states)], buf), tmp_path / f"arc_{n}", "arc")
+        d, wrong = arc_delays(w, "drawn", states, "tt")
+        assert not wrong, wrong
+        measured.update({k[1:]: v for k, v in d.items()})
+    assert signoff_faults(r, measured) == []
+    for o in OUTPUTS:
+        d0, tr0, p0 = r.worst(o)
+        key = (o, fmt(state_of(tr0.start)), fmt(state_of(tr0.end)), p0)
+        for scale, fails in ((2, True), (0.5, True), (1 + 1.01 * TOL_DELAY, True),
+                             (1 - 1.01 * TOL_DELAY, True), (1 + 0.99 * TOL_DELAY, False),
+                             (1 - 0.99 * TOL_DELAY, False)):
+            bad = copy.deepcopy(r)
+            _, tr, p = bad.worst(o)
+            tr.delays[(p, o)] = scale * measured[key]
+            got = [f.split(":")[0] for f in signoff_faults(bad, measured)]
+            # a figure planted lower may leave another arc, never measured here, the
+            # output's worst: that output fails then too
+            _, tr1, p1 = bad.worst(o)
+            same = (tr1.start, tr1.end, p1) == (tr0.start, tr0.end, p0)
+            assert got == ([o] if fails or not same else []), (o, scale, got)

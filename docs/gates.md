@@ -12,7 +12,7 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 
 | Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
 |---|---|---|---|---|---|
-| Cell DRC (`signoff.check_drc`) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): four checks; each line gives the count and the three rules with the most errors, ties by name | 0 errors in each of the four | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes; one error planted in one of the four checks fails that check alone; a rule with the fewest errors but first by name is left out of the line, one with as many as the third listed by name | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drc_limits.py::test_the_line_lists_the_rules_with_the_most_errors, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole |
+| Cell DRC (`signoff.check_drc`) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): four checks; each line gives the count and the three rules with the most errors, ties by name | 0 errors in each of the four | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes; one error planted in one of the four checks fails that check alone; a rule with the fewest errors but first by name is left out of the line, one with as many as the third listed by name | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drc_limits.py::test_the_line_lists_the_rules_with_the_most_errors, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole, test_drawing.py::test_slice_drawn_clean_at_the_smallest_it_holds |
 | Beside every kit cell (`signoff.check_abut`, `arrange.kit_neighbours`) | the kit's KLayout deck on the cell abutted by every single-row kit cell on both sides, the cell as drawn and mirrored (each kit cell meeting each of its edges with each of its sides), flat; against the kit cells alone | no fault beyond 4 x the kit cells' own, per rule (a cell of several rows: each kit cell stacked in its rows, flipped in odd ones, alone as beside it; the four stacks counted from the placements) | every cell as drawn (0 new); a double-height stand-in beside kit cells with faults of their own (tapvgnd_1's m1.6 in both rows): 0 new | af_xnx2_1 with npc carried to its left edge above the kit's edge band (as it was once drawn): clean between taps and in its array, npc.2 here; the double-height stand-in with that npc in its top row or in its bottom row: npc.2; one fault more than the kit's own of a rule, or of a rule the kit has none of; a kit cell placed once more than the others is an error | test_abut.py::test_clean_beside_every_kit_cell, test_abut.py::test_double_height_beside_the_kit_subtracts_exactly_the_kits_own, test_abut.py::test_double_height_edge_npc_in_either_row_fails_beside_kit_cells, test_abut.py::test_kit_stacks_stand_in_every_row_and_are_counted, test_abut.py::test_an_uneven_kit_placement_is_an_error, test_abut.py::test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells, test_abut.py::test_kit_faults_are_the_cells_beyond_the_kits_own, test_abut.py::test_every_kit_cell_of_one_row_is_a_neighbour, test_abut.py::test_the_kit_band_top_is_the_kits |
 | Abutment chain LVS (`chain.run_lvs`, the abut step's `abut.chain.lvs`) | for a cell whose module declares ABUT = (OUT, IN): two copies abutted (the second at the cell's width), flat, each copy's labels renamed PIN_0 / PIN_1, OUT_0 and IN_1 unlabelled (an internal net), the power and body labels on the first copy only (Magic joins unconnected shapes of one label by name, so the second copy's rails are named only through the metal that meets the first's); its Magic extraction against a pair schematic of two instances of the hand schematic's subcircuit, OUT of the first on IN of the second, by netgen (its verdict as the LVS verdict row's), the pair's (model, W, L) against twice the hand schematic's, and each supply rail of the second copy followed through metal alone (li1, mcon, met1, via, met2: no wells, substrate or join by name) to a label of its name on the first copy | netgen's match, the sizes equal exactly, every rail joined in metal | the stand-in pair (af_xnx2_1 mirrored, A carried to its left edge and X to its right at one height); af_cmp42_1's pair; a cell without ABUT gets no such check | the second copy one site (0.46) further, or 5 nm of the joining met1 cut at the boundary (`damage.break_cout_cin`), on the stand-in and on af_cmp42_1; the stand-in's VGND rail cut 5 nm at the boundary (netgen matches it if the second copy keeps its VGND label; the metal check names it either way); each of af_cmp42_1's three rails alone cut 5 nm at the boundary (netgen matches through its taps' wells; the metal check names that rail); a pair schematic joining XN instead of X; one device of the pair 0.005 wider (netgen matches it, the sizes name it); ABUT not an output and an input (naming the cell's module), a pin without a label or without met1 reaching its edge: one-line errors | test_chain.py::test_intact_stand_in_pair_passes_lvs_and_sim, test_chain.py::test_broken_stand_in_join_fails_lvs_and_sim, test_chain.py::test_the_cut_is_5_nm_of_the_joining_metal_at_the_boundary, test_chain.py::test_a_rail_that_does_not_meet_fails_lvs_only_named_once, test_chain.py::test_slice_rail_that_does_not_meet_fails_lvs, test_chain.py::test_lvs_against_a_pair_joined_elsewhere_fails, test_chain.py::test_pair_lvs_compares_sizes_exactly, test_chain.py::test_pair_ports_schematic_and_model, test_chain.py::test_the_stand_in_is_af_xnx2_1_with_stubs_at_its_edges, test_chain.py::test_slice_chain_checks_pass, test_chain.py::test_broken_slice_join_fails_lvs_and_sim, test_chain.py::test_a_cell_without_abut_gets_no_chain_checks, test_chain.py::test_abut_pins_must_be_an_output_and_an_input, test_chain.py::test_a_wrong_abut_names_the_cells_module, test_chain.py::test_a_pin_that_does_not_reach_its_edge_is_an_error, test_abut.py::test_clean_beside_every_kit_cell |
 | Abutment chain simulation (`chain.run_sim`, `chain.judge`, the abut step's `abut.chain.sim`) | the pair's extraction with parasitic C on the bench (kit buf_1 drivers and loads; no reference drivers; a 20 ps step) at tt with the cell's STATE_TIME, over the Gray-code walk of its inputs (every state once: 8 on the stand-in, 512 on af_cmp42_1 in ten runs, which stop once a run fails), against the pair's model (two instances of the cell's Verilog model, OUT_0 on IN_1, simulated in Icarus); per output per state: on the model's side of VDD/2, within the datasheet's swing margin of its rail either way, settled (no more than the margin between the sample a quarter state early and the settled one); every delay measured; every state sampled; the walk run to its end | the datasheet's swing margin (50 mV) | both intact pairs; each stand-in output high and low 1 mV inside the margin from its rail, above and below; an early sample exactly the margin away | each stand-in output, high and low, 1 mV past the margin above or below its rail, or 1 mV across VDD/2, every other sample as simulated: that one alone named; an early sample 1 mV further, up or down; one delay missing; one state missing; a stopped walk; on af_cmp42_1's 512 states each output, high and low, 1 mV across VDD/2 in one state alone; both broken joins on the stand-in and on af_cmp42_1. The pair model against the slice's truth table composed by hand; the 512 states against an independent .op deck (each output's side and within 1 mV of its settled sample; the swing margin within 1 mV); the stand-in pair's runs (no reference drivers, 20 ps) against the cell bench's own (reference drivers, 5 ps): every sample within 0.1 mV | test_chain.py::test_intact_stand_in_pair_passes_lvs_and_sim, test_chain.py::test_one_output_one_state_past_the_margin_fails, test_chain.py::test_one_output_still_moving_fails, test_chain.py::test_a_missing_delay_a_missing_state_or_a_stopped_walk_fails, test_chain.py::test_broken_stand_in_join_fails_lvs_and_sim, test_chain.py::test_slice_chain_checks_pass, test_chain.py::test_slice_pair_one_output_wrong_in_one_state_of_512_fails, test_chain.py::test_broken_slice_join_fails_lvs_and_sim, test_chain.py::test_slice_pair_model_composes_the_slice_model, test_chain.py::test_gray_walk_visits_every_state_once_one_input_a_step, test_chain.py::test_slice_pair_states_against_an_independent_dc_deck, test_chain.py::test_the_pair_bench_runs_without_reference_drivers |
@@ -31,14 +31,14 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 | Kit copy (`qa/kitxor.py`, `signoff.check_kit_copy`) | a cell's diff, poly, li1 and met1, in all eight orientations, XOR against every kit cell | any difference on any compared layer: no copy | the kit's xor2_1 itself and mirrored are found (a copy), as is one whose nwell (not compared) moved: the check fails on the kit cell under our name | diff, poly, li1 or met1 alone 5 nm off, the other three equal: no copy, the check passes; each cell as drawn is no copy | test_signoff.py::test_no_kit_cell_equal, test_qa.py::test_kitxor_finds_a_copy, test_qa.py::test_kitxor_finds_a_mirrored_copy, test_qa.py::test_kitxor_misses_a_modified_copy, test_qa.py::test_kitxor_one_compared_layer_one_step_off_is_no_copy, test_qa.py::test_kitxor_other_layers_do_not_hide_a_copy, test_qa.py::test_kit_copy_check_fails_on_a_renamed_kit_cell, test_qa.py::test_kitxor_unknown_cell |
 | met1 tracks (`qa/tracks.py`) | an inner met1 track of the kit's tech LEF is blocked where the cell's met1 (rails aside) comes nearer than the kit's met1 spacing; a cell of several rows has a rail on every row edge, its middle VPWR's two tracks left out like the outer rails' | at exactly the spacing the track is free | a box 5 nm farther or exactly the spacing from the track, above or below; boxes at the cell's ends, a cell away from the origin; on two rows, the top row's first track (3.23) with a box above it or one standing on the middle rail at the spacing or 5 nm farther | 1 nm and 5 nm nearer, above and below; above and below over the same x counted once; on two rows the same nearer boxes block that track alone; a boundary 5 nm off two rows is a one-line error; a tech LEF without met1, PITCH, SPACINGTABLE, or with PITCH 0 or garbled is a one-line error | test_tracks.py::test_box_above_a_track, test_tracks.py::test_box_below_a_track, test_tracks.py::test_boxes_above_and_below_over_the_same_x, test_tracks.py::test_boxes_above_and_below_apart, test_tracks.py::test_boxes_at_the_cell_ends, test_tracks.py::test_box_blocking_two_tracks, test_tracks.py::test_cell_away_from_the_origin, test_tracks.py::test_empty_cell_all_inner_tracks_free, test_tracks.py::test_kit_xor2_1_all_tracks_free, test_tracks.py::test_kit_met1_read_from_tech_lef, test_tracks.py::test_kit_met1_garbled_tech_lef, test_tracks.py::test_kit_met1_missing_tech_lef, test_tracks.py::test_kit_met1_fake_good_lef_passes, test_tracks.py::test_met1_tracks_broken_tech_lef, test_tracks.py::test_met1_tracks_bad_gds, test_tracks.py::test_double_height_empty_cell_twelve_inner_tracks, test_tracks.py::test_double_height_box_above_a_top_row_track, test_tracks.py::test_double_height_box_next_to_the_middle_rail, test_tracks.py::test_a_boundary_off_whole_rows_is_an_error |
 | met1 tracks in the report | each cell's row (in its report, its datasheet, or both: every one that states it, at least one) against the tracks found: count, free count, each height and blocked length | lengths within half a printed digit (0.005) | each cell's report or datasheet; a length exactly 0.005 off either way | the next printed value either way, a height 0.01 off, a free track listed blocked, the free count one off: that one named; a cell stating it nowhere | test_tracks.py::test_cell_tracks_match_report, test_tracks.py::test_track_rows_are_read_from_report_and_datasheet, test_tracks.py::test_report_row_one_track_off_is_caught, test_tracks.py::test_report_tracks_parser |
-| Device widths a drawing holds (`misfit`, `parts.checked`) | each device from the kit's minimum channel width (difftap.2, 0.42) to the cell's WIDTH_MAX; af_xnx2_1's X strip two licons wide | both ends held | every WIDTH_MAX and the smallest widths drawn and DRC-clean; each device alone at 0.42; XP1 or XP2 at 0.63 | each device alone one grid step over its WIDTH_MAX or under 0.42 is refused by misfit() and by the drawing; XP1 and XP2 both 0.625 | test_drawing.py::test_one_step_past_a_maximum_is_refused, test_drawing.py::test_one_step_under_the_minimum_is_refused, test_drawing.py::test_one_step_under_the_x_strip_rule_is_refused, test_drawing.py::test_chosen_sizing_is_drawn, test_drawing.py::test_drawn_clean_at_every_maximum |
+| Device widths a drawing holds (`misfit`, `parts.checked`) | each device from the kit's minimum channel width (difftap.2, 0.42) to the cell's WIDTH_MAX; af_xnx2_1's X strip two licons wide; af_cmp42_1: each stage's own limits, its X3 X4 stage's MP1/MP2 strip tall enough for the lowered X lane's mcon (0.66), each stage exactly its sites | both ends held | every WIDTH_MAX and the smallest widths drawn and DRC-clean; each device alone at 0.42; XP1 or XP2 at 0.63 | each device alone one grid step over its WIDTH_MAX or under 0.42 is refused by misfit() and by the drawing; XP1 and XP2 both 0.625 | test_drawing.py::test_one_step_past_a_maximum_is_refused, test_drawing.py::test_one_step_under_the_minimum_is_refused, test_drawing.py::test_one_step_under_the_x_strip_rule_is_refused, test_drawing.py::test_chosen_sizing_is_drawn, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_one_step_under_the_slice_x_lane_rule_is_refused, test_drawing.py::test_a_slice_stage_wider_than_its_sites_is_refused, test_drawing.py::test_slice_drawn_clean_at_the_smallest_it_holds |
 | Drawing geometry (`cells/draw.py`, `cells/row.py`, `cells/parts.py`) | coordinates on the 5 nm grid, Manhattan wires, no empty rectangle; a cell whole sites wide; the raised nsdm over n diffusion psd.2 from the edge; two licons on a strip from 0.63 | as stated | 0.500 on the grid; a rectangle one grid step wide; 10 sites; an implant exactly psd.2 from either edge; 0.63 takes two licons | 0.501 off the grid; a diagonal wire; an empty rectangle; a width 5 nm off whole sites; an island one step nearer the edge; 0.625 takes one licon; fit_sites takes one more site 5 nm past one | test_tech.py::test_wire_is_manhattan_on_grid, test_drawing.py::test_rectangle_one_grid_step_drawn_empty_refused, test_drawing.py::test_cell_width_whole_sites_one_step_off_refused, test_drawing.py::test_fit_sites_rounds_up_one_step_past_a_site, test_drawing.py::test_n_diffusion_at_the_edge_limit_and_one_step_past, test_drawing.py::test_two_licons_from_the_two_licon_width_one_step_under_one |
 | Rule table (`tech/rules.csv`, `tech/rules.py`) | every minimum is the kit's (read by rule name from the kit's periphery rules); drawn = minimum + margin, margin at least 0 | equal; margin >= 0 | the table; a rule drawn at its minimum (margin 0) | poly.2 one grid step under or over the kit's, named alone; li.3 drawn one step under its minimum; m1.1 drawn one step off min + margin either way | test_tech.py::test_minima_are_the_kits, test_tech.py::test_a_minimum_one_step_off_the_kits_is_caught, test_tech.py::test_drawn_is_minimum_plus_margin, test_tech.py::test_drawn_at_the_minimum_passes_one_step_under_fails, test_tech.py::test_drawn_one_step_off_min_plus_margin_is_caught, test_tech.py::test_cross_sections_follow_the_tables |
 | Layer map (`tech/layers.py`) | each drawing layer's layer/datatype is one the kit's layer table gives that name | equal | the 15 drawing layers | li1 one layer number or one datatype off either way: li1 alone named | test_tech.py::test_layer_numbers_are_the_kits, test_tech.py::test_a_layer_one_number_off_is_caught |
 | Verilog model (`views/logic.read_model`) | Icarus compiles the model; every input state simulated; every output 0 or 1 at every state; single-bit inputs and outputs; functions and senses equal the kit Liberty's on the kit's own cells | as stated | both cells' models; the kit's xor2_1, xnor2_1, mux2_1, fa_1, buf_1, inv_1, conb_1 | a syntax error; a missing submodule or module; an output z, or x at one state of four; a one-bit bus; an inout; a bench that ends after one state of four; a missing file; a Liberty function naming an unknown pin or unbalanced | test_logic.py::test_bad_model, test_logic.py::test_xnx2_model, test_logic.py::test_xnx2_against_kit, test_logic.py::test_kit_cell, test_logic.py::test_kit_style_constant_and_one_literal, test_logic.py::test_kit_unknown_cell, test_logic.py::test_eval_function, test_logic.py::test_eval_function_bad, test_signoff.py::test_expectations_come_from_the_verilog_model |
 | Datasheet corners row (`signoff.datasheet_corners`) | each corner listed is one ngspice runs, at the bench's own temperature and supply, listed once | equal | the five corners; a row of two | 26 C or 24 C for 25; 1.61 V or 1.59 V for 1.60; an unknown or misspelt corner; one listed twice; a malformed or missing row: one line naming the datasheet, the sign-off exits 2 and writes no results | test_signoff.py::test_datasheet_lists_the_five_corners, test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists, test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, test_signoff.py::test_unknown_datasheet_corner_stops_signoff |
 | Datasheet swing-margin row (`signoff.swing_margin_mv`) | a number of mV | a number followed by mV | 90 mV, 45.5 mV, 0.5mV | 1.2.3 mV, 90 V, -5 mV, no unit, no number, an empty or missing row, a missing datasheet: one line naming the datasheet | test_signoff.py::test_swing_margin_row_read, test_signoff.py::test_bad_swing_margin_row_is_a_one_line_error, test_signoff.py::test_missing_datasheet_is_a_one_line_error, test_signoff.py::test_datasheet_states_the_swing_margin |
-| Datasheet Size and Transistors rows | sites, width, height and area as drawn; the device count, L and each W as the hand schematic (held to the layout by LVS) and the cell's widths | equal | each cell's datasheet | each of sites, width, height, area, count, L and one W one grid step (a count: one) up or down: that one alone named | test_signoff.py::test_datasheet_states_the_drawn_size_and_widths, test_signoff.py::test_datasheet_size_row_one_step_off_is_caught |
+| Datasheet Size and Transistors rows | sites, rows (ROWS, 1 without), width, height (rows x 2.72) and area as drawn; the device count, L and each W as the hand schematic (held to the layout by LVS) and the cell's widths | equal | each cell's datasheet | each of sites, width, height, area, count, L and one W one grid step (a count: one) up or down: that one alone named | test_signoff.py::test_datasheet_states_the_drawn_size_and_widths, test_signoff.py::test_datasheet_size_row_one_step_off_is_caught |
 | Kit present (`tools.pdk_root`, `signoff.preflight`, the tests' `have_kit`) | $PDK_ROOT/$PDK holds the kit before any check runs; the tests ask the same question | present | the kit on this machine: `have_kit()` is true | PDK=nokit, or PDK_ROOT at a folder without the kit: `afslice signoff` exits 2, one stderr line naming the kit folder and cause, nothing written; `have_kit()` is false and a test taking the kit skips as `nokit` | test_kit_names.py::test_unknown_kit_is_one_line_exit_2_and_writes_nothing, test_signoff.py::test_missing_kit_is_one_line_and_touches_nothing, test_kit_names.py::test_have_kit_agrees_with_the_tools, test_kit_names.py::test_have_kit_finds_the_kit_here, test_kit_names.py::test_a_test_needing_the_kit_skips_as_nokit_without_it |
 | Kits named in the project | every token shaped as a process name (letters and a technology node number) in the project's files has a stem present on this machine (a kit under $PDK_ROOT, a library, a flow platform) or is one of the project's flow designs; the kit's own copied documents aside | none foreign | every file of the project; every name on the machine | a name built at run time from nokit and a node; the machine's letters with another node | test_kit_names.py::test_the_shape_finds_a_made_up_kit_and_passes_the_kits_here, test_kit_names.py::test_no_file_names_a_kit_that_is_not_here |
 | Tool runs (`tools.run`) and the sign-off's exit | a tool's exit code; the command's exit code and results file | exit 0; a failing check exits 1, a tool error 2 | a tool exiting 0 | exit 1 or 3: one line naming the log, code and first error line; a tool missing from PATH is its own error naming no kit; a failing check exits 1 and is recorded; a tool error exits 2 and keeps the last results; an unknown cell is one line | test_kit_names.py::test_a_tool_exit_code_other_than_0_fails_naming_its_log, test_kit_names.py::test_a_missing_tool_is_its_own_one_line_error, test_signoff.py::test_signoff_exits_nonzero_on_a_failing_check, test_signoff.py::test_tool_failure_keeps_earlier_results, test_signoff.py::test_unknown_cell_is_one_line_error |
@@ -110,6 +110,7 @@ default_max_transition of the same corner (1.5 ns).
 | The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells; (B) from the kit's netlist (the slowdown's counterpart): the model, the kit's fa_1 devices as its spice file gives them, no capacitor, (B)'s cells and area | exact | the three references; (B) from the kit's netlist | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell, test_references.py::test_fa_chain_from_the_kit_netlist, test_references.py::test_kit_netlist_of_an_unknown_cell_names_the_file |
 | The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
 | The slice's comparison and sizing against a deck of their own (`tests/test_cmp42_independent.py`) | reports/af_cmp42_1.json and .md re-simulated apart from the bench: each output's worst arc of each netlist at tt and ss (and its reverse), the schematic with estimated parasitics, the three references and, once drawn, the drawn slice's extraction, its bare hand schematic and (B) from the kit's netlist (written by the test); the first run's energies at tt; energy per transition as the chunks' sum; the md as the JSON, the drawn slice's ratio lines and the slowdown table included; each slowdown cell's worst arc per output from schematic and from extraction (and its reverse) at tt and ss; the sizing report's chosen point on its ranking walk (worst delay at tt and ss, energies at tt) | delays 0.5 %, energies 1 %, sums 1e-9, printed figures half their last digit | each figure at 0.98 of its tolerance, either way; the committed reports (within 0.01 %) | each at 1.02 of its tolerance either way, doubled or halved; an arc with its states swapped, from an input that does not switch or one the output ignores; a faster arc given for the worst; a chunk halved, the energy from the smallest chunk, a chunk dropped; one md figure edited (a slowdown figure or ratio, the drawn slice's ratio included); one slowdown cell's arc moved, swapped or from an input that does not switch; the sizing report's delay or energy 2 % off or doubled: each alone | test_cmp42_independent.py::test_worst_arcs, test_cmp42_independent.py::test_first_run_energy, test_cmp42_independent.py::test_energy_is_the_chunks_sum, test_cmp42_independent.py::test_md_is_the_json, test_cmp42_independent.py::test_gates_at_their_limits, test_cmp42_independent.py::test_delay_gate_alone, test_cmp42_independent.py::test_swapped_edge_and_wrong_input_fail, test_cmp42_independent.py::test_energy_gate_alone, test_cmp42_independent.py::test_energy_sum_fails, test_cmp42_independent.py::test_md_faults_alone, test_cmp42_independent.py::test_an_arc_from_an_input_the_output_ignores_is_refused, test_cmp42_independent.py::test_cells_worst_arcs, test_cmp42_independent.py::test_cell_gate_alone, test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk, test_cmp42_independent.py::test_sizing_figures_parser_fails_a_changed_report |
+| The sign-off's worst delays of af_cmp42_1 against a deck of their own (`tests/test_cmp42_independent.py`) | each output's slowest arc of the sign-off's walk at tt (`afslice signoff`'s sim.tt line), re-simulated from the DC point of its from-state on the extracted slice with the file's own deck and measurements | within 0.5 % (TOL_DELAY) | each output as simulated; one output's figure 0.99 of the tolerance above (and below, where that arc stays the output's worst) | one output's figure doubled, halved, or 1.01 of the tolerance off either way: that output alone named | test_cmp42_independent.py::test_signoff_worst_delays_at_tt |
 | The comparison's netlists hold the bench (`circuit.run`) | every netlist of the slice's comparison (the slice's schematic, its three references and, drawn, its extraction, its bare hand schematic, (B) from the kit's netlist, and each slowdown cell from schematic and from extraction) at tt and ss holds the bench's verdict: settled in its state, right at every state, full swing | each term, each netlist | all passing | one netlist failing one term at ss (the slice's schematic, reference B, the drawn slice, the bare schematic, (B) from the kit's netlist, a slowdown cell), the others passing: a one-line error naming its netlist, the corner and the cause | test_circuit.py::test_every_netlist_must_hold_the_bench |
 | A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
 | A drawn circuit's targets (`DRAWN_TARGETS` of af_cmp42_1, against (A) at tt) | area, worst delay and energy per transition (own + drivers) of the drawn slice's Magic extraction with parasitic C against the flow's synthesis, in its report's line '<cell> drawn against (A) ...'; a target not met is a row '<cell> drawn <figure>' of UNMET.md with the report's ratio, apart from the schematic's rows | 1.00x, 0.75x, 0.85x | at the target; just under | 0.001 past and unlisted; listed with another ratio; the schematic's row for the drawn figure or the drawn row for the schematic's; the schematic's line for the drawn | test_targets.py::test_drawn_circuit_targets_met_or_listed, test_targets.py::test_drawn_rows_are_not_the_schematics, test_targets.py::test_one_target_of_several_past_it, test_targets.py::test_gate_at_its_limits |
