@@ -41,8 +41,10 @@ ROUTE_C = 1.0e-15
 
 # The specification's targets, the schematic with estimated parasitics against the flow's
 # synthesis of the slice (reference A) at tt: ratio at most. They leave room for layout:
-# the drawn slice is to keep <= 0.75x and <= 0.85x.
+# the drawn slice, extracted, is to keep DRAWN_TARGETS against the same reference, its
+# area no more than the reference's (the area of the netlist the flow builds).
 TARGETS = {"worst delay": 0.65, "energy": 0.75}
+DRAWN_TARGETS = {"worst delay": 0.75, "energy": 0.85, "area": 1.00}
 
 # Seconds per input state at each corner: long enough for every benched netlist (two kit
 # fa_1 in a chain need about 1.8 ns from an input to SUM at ss: "Toolchain facts for
