@@ -11,6 +11,9 @@ it; no release is cut while it holds a row.
 | af_mux2_1 area against the kit mux2_1 | <= 1.00x (11.26 um², 9 sites) | 1.22x (13.76 um², 11 sites). The transmission-gate form the sweep chose (least PDP) needs its select inverter between the two gates so S and SN reach their split poly without met1 (4 diffusion chains, 3 breaks), and the relaxed rules (li.3 0.19, poly.2 0.24) set its pad columns: the output gate's pad +0.13 um, the inverter's +0.11, R1 +0.07 |
 | af_cmp42_1 worst delay, the hand schematic with estimated parasitics, five-input bench (992 transitions, extracted kit buf_1 drive and load), tt 1.80 V, against (A) the flow's synthesis of the slice (2 kit fa_1 + 8 inv_1, extracted) | <= 0.65x (A) | 0.68x (785.9 ps against 1160.5 ps). The worst arc is SUM on 01011 -> 10001: X1 and X2 swap, X12 glitches and the XOR4 mux's select with it. The sizing chose the least energy x delay: on its ranking walk the fastest point listed takes 724.2 ps against the chosen point's 782.1 ps, for 8 % more energy (reports/af_cmp42_1_sizing.md) |
 | af_cmp42_1 energy per transition (own + drawn from the drivers), same bench | <= 0.75x (A) | 0.90x (108.4 fJ against 120.1 fJ). The slice's own energy is 0.60x (65.1 against 109.1 fJ), but its inputs feed pass devices: the drivers give 43.3 fJ against (A)'s 11.0 fJ, whose inputs see one inverter each |
+| af_cmp42_1 drawn worst delay, extracted (Magic, parasitic C), five-input bench (992 transitions, extracted kit buf_1 drive and load), tt 1.80 V, against (A) the flow's synthesis | <= 0.75x (A) | 0.77x (891.7 ps against 1160.5 ps; at ss 0.76x, 1519.0 against 2008.7 ps). The worst arc is CARRY on 01100 -> 00101 from CIN. The schematic with the sizing's parasitic estimate takes 785.9 ps: the layout adds 13 %, mostly on X12, X12N, XOR4 and XNOR4, which run on met1 lanes and cross the middle rail on met2 columns to reach stages in the other row |
+| af_cmp42_1 drawn energy per transition (own + drawn from the drivers), same bench | <= 0.85x (A) | 0.98x (117.8 fJ against 120.1 fJ). Its own supply takes 72.2 fJ, 0.66x (A)'s 109.1 fJ; its inputs feed pass devices, and the drivers give 45.6 fJ against (A)'s 11.0 fJ |
+| af_cmp42_1 drawn area | <= 1.00x (A) (70.07 um²) | 1.21x (85.08 um², 34 sites x 2 rows). The six stages are the library's own drawn stages placed edge to edge (32 sites; the XOR-XNOR stages and the muxes with an output inverter 11 sites each), and the slice's own well taps take two more |
 
 ## The mission not built yet
 

@@ -12,6 +12,7 @@ delay x average power (the paper's figure, own supply; both: own + drivers).
   sizing's parasitic estimate (reports/af_cmp42_1_sizing.md): diffusion from the row
   template, per net the wiring of the drawn cells its stages are cut from, and 1.0 fF
   on each net joining two or more stages. Area estimated: 50 transistors at the drawn af_mux2_1, af_xnx2_1's 22 sites for 20 transistors, in two rows of 28 sites (28 x 0.46 um x 2 x 2.72 um).
+- **af_cmp42_1** drawn: its layout (`afslice signoff af_cmp42_1` draws it) extracted by Magic with parasitic C, as the sign-off extracts it. Area: 15.64 um x 2 x 2.72 um (34 sites, 2 rows).
 - (A) the flow's synthesis: fa_1 x2, inv_1 x8; extracted cells, 1.0 fF on each net joining two or more cells.
 - (B) two kit fa_1: fa_1 x2; extracted cells, 1.0 fF on each net joining two or more cells.
 - (C) today's cells composed: af_mux2_1 x4, af_xnx2_1 x2, inv_1 x1; extracted cells, 1.0 fF on each net joining two or more cells.
@@ -21,6 +22,7 @@ delay x average power (the paper's figure, own supply; both: own + drivers).
 | Netlist | Area (um²) | SUM worst (ps) | CARRY worst (ps) | COUT worst (ps) | Worst delay (ps) | Energy own (fJ) | From drivers (fJ) | PDP (fJ) | PDP both (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | **af_cmp42_1** (schematic, estimated parasitics) | 70.07 | 785.9 | 781.2 | 464.9 | 785.9 | 65.13 | 43.29 | 25.593 | 42.604 |
+| **af_cmp42_1** drawn (Magic extraction, parasitic C) | 85.08 | 868.0 | 891.7 | 524.2 | 891.7 | 72.15 | 45.62 | 32.165 | 52.504 |
 | (A) the flow's synthesis | 70.07 | 1160.5 | 1035.0 | 566.8 | 1160.5 | 109.09 | 10.97 | 63.298 | 69.662 |
 | (B) two kit fa_1 | 40.04 | 1130.4 | 977.5 | 432.4 | 1130.4 | 53.96 | 26.22 | 30.496 | 45.318 |
 | (C) today's cells composed | 86.33 | 948.6 | 891.2 | 599.9 | 948.6 | 80.67 | 63.36 | 38.262 | 68.314 |
@@ -29,11 +31,16 @@ af_cmp42_1 against (A) the flow's synthesis at tt: area x1.00, worst delay x0.68
 
 af_cmp42_1 against (B) two kit fa_1 at tt: area x1.75, worst delay x0.70, energy own x1.21, energy x1.35, PDP x0.84, PDP both x0.94.
 
+af_cmp42_1 drawn against (A) the flow's synthesis at tt: area x1.21, worst delay x0.77, energy own x0.66, energy x0.98, PDP x0.51, PDP both x0.75.
+
+af_cmp42_1 drawn against (B) two kit fa_1 at tt: area x2.12, worst delay x0.79, energy own x1.34, energy x1.47, PDP x1.05, PDP both x1.16.
+
 ## ss (1.60 V, 4 ns a state)
 
 | Netlist | Area (um²) | SUM worst (ps) | CARRY worst (ps) | COUT worst (ps) | Worst delay (ps) | Energy own (fJ) | From drivers (fJ) | PDP (fJ) | PDP both (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | **af_cmp42_1** (schematic, estimated parasitics) | 70.07 | 1320.2 | 1346.4 | 768.6 | 1346.4 | 50.54 | 34.09 | 17.013 | 28.490 |
+| **af_cmp42_1** drawn (Magic extraction, parasitic C) | 85.08 | 1502.1 | 1519.0 | 869.2 | 1519.0 | 56.41 | 36.37 | 21.422 | 35.235 |
 | (A) the flow's synthesis | 70.07 | 2008.7 | 1787.0 | 965.3 | 2008.7 | 85.80 | 8.50 | 43.087 | 47.355 |
 | (B) two kit fa_1 | 40.04 | 1984.1 | 1713.4 | 758.0 | 1984.1 | 42.18 | 20.27 | 20.922 | 30.976 |
 | (C) today's cells composed | 86.33 | 1560.1 | 1465.3 | 963.1 | 1560.1 | 62.33 | 50.73 | 24.308 | 44.094 |
@@ -42,6 +49,34 @@ af_cmp42_1 against (A) the flow's synthesis at ss: area x1.00, worst delay x0.67
 
 af_cmp42_1 against (B) two kit fa_1 at ss: area x1.75, worst delay x0.68, energy own x1.20, energy x1.36, PDP x0.81, PDP both x0.92.
 
+af_cmp42_1 drawn against (A) the flow's synthesis at ss: area x1.21, worst delay x0.76, energy own x0.66, energy x0.98, PDP x0.50, PDP both x0.74.
+
+af_cmp42_1 drawn against (B) two kit fa_1 at ss: area x2.12, worst delay x0.77, energy own x1.34, energy x1.49, PDP x1.02, PDP both x1.14.
+
+## From schematic to extraction
+
+Each netlist's worst delay from its schematic with no parasitics at all (the hand
+schematic as written; a kit cell's own netlist in the kit's spice folder, devices only)
+and from its layout extracted with parasitic C (Magic, the sign-off's recipe; the kit
+cells from the kit GDS with the same recipe), and the ratio extracted / schematic. The
+slice and (B) on the bench above (992 transitions; (B) extracted carries its
+1.0 fF route on S1, its kit-netlist form none);
+each cell alone on the paper's bench (every ordered pair of its input states, 2 ns a
+state, the same extracted kit buf_1 drivers and loads).
+
+| Netlist | Bench | Schematic tt (ps) | Extracted tt (ps) | tt | Schematic ss (ps) | Extracted ss (ps) | ss |
+|---|---|---|---|---|---|---|---|
+| **af_cmp42_1** drawn | 992 transitions | 392.0 | 891.7 | x2.27 | 648.0 | 1519.0 | x2.34 |
+| (B) two kit fa_1 | 992 transitions | 703.6 | 1130.4 | x1.61 | 1201.5 | 1984.1 | x1.65 |
+| af_mux2_1 | 56 transitions | 151.3 | 246.7 | x1.63 | 239.1 | 415.0 | x1.74 |
+| af_xnx2_1 | 12 transitions | 135.4 | 216.3 | x1.60 | 212.7 | 358.9 | x1.69 |
+| kit mux2_1 | 56 transitions | 218.8 | 317.5 | x1.45 | 373.1 | 556.6 | x1.49 |
+| kit xor2_1 | 12 transitions | 110.7 | 154.5 | x1.40 | 170.3 | 241.4 | x1.42 |
+| kit xnor2_1 | 12 transitions | 101.5 | 129.5 | x1.28 | 149.1 | 192.6 | x1.29 |
+| kit fa_1 | 56 transitions | 358.0 | 585.2 | x1.63 | 609.8 | 1027.8 | x1.69 |
+
+The drawn slice's worst delay against its schematic with the sizing's estimate of the parasitics (the first rows above): tt x1.13, ss x1.13.
+
 ## Worst arcs
 
 Each output's slowest arc (input states X1 X2 X3 X4 CIN before -> after, the input it is timed from):
@@ -49,21 +84,33 @@ Each output's slowest arc (input states X1 X2 X3 X4 CIN before -> after, the inp
 | Corner | Netlist | SUM | CARRY | COUT |
 |---|---|---|---|---|
 | tt | slice | 01011 -> 10001 from X2: 785.9 ps | 01011 -> 00010 from CIN: 781.2 ps | 01110 -> 00111 from X2: 464.9 ps |
+| tt | drawn | 01101 -> 00101 from X2: 868.0 ps | 01100 -> 00101 from CIN: 891.7 ps | 01110 -> 00111 from X2: 524.2 ps |
 | tt | A | 01010 -> 11001 from X1: 1160.5 ps | 01101 -> 11101 from X1: 1035.0 ps | 01011 -> 11000 from X1: 566.8 ps |
 | tt | B | 10001 -> 00001 from X1: 1130.4 ps | 10001 -> 00001 from X1: 977.5 ps | 10100 -> 00111 from X1: 432.4 ps |
 | tt | C | 11011 -> 01110 from CIN: 948.6 ps | 11001 -> 01001 from X1: 891.2 ps | 00100 -> 01110 from X2: 599.9 ps |
+| tt | slice_bare | 10011 -> 01001 from X1: 392.0 ps | 01100 -> 00101 from CIN: 388.4 ps | 01111 -> 00111 from X2: 240.1 ps |
+| tt | B_bare | 10010 -> 00001 from CIN: 703.6 ps | 10010 -> 00001 from CIN: 609.0 ps | 11010 -> 00101 from X3: 267.1 ps |
 | ss | slice | 01011 -> 10001 from X2: 1320.2 ps | 01011 -> 00010 from CIN: 1346.4 ps | 01110 -> 00111 from X2: 768.6 ps |
+| ss | drawn | 01101 -> 00101 from X2: 1502.1 ps | 01011 -> 00010 from CIN: 1519.0 ps | 01110 -> 00111 from X2: 869.2 ps |
 | ss | A | 01101 -> 11101 from X1: 2008.7 ps | 01101 -> 11101 from X1: 1787.0 ps | 01011 -> 11000 from X1: 965.3 ps |
 | ss | B | 10010 -> 00001 from CIN: 1984.1 ps | 10010 -> 00001 from CIN: 1713.4 ps | 10100 -> 00111 from X1: 758.0 ps |
 | ss | C | 11011 -> 01110 from CIN: 1560.1 ps | 11001 -> 01001 from X1: 1465.3 ps | 00010 -> 01110 from X2: 963.1 ps |
+| ss | slice_bare | 10011 -> 01001 from X1: 647.6 ps | 01011 -> 00010 from CIN: 648.0 ps | 01111 -> 00111 from X2: 389.8 ps |
+| ss | B_bare | 10010 -> 00001 from CIN: 1201.5 ps | 10010 -> 00001 from CIN: 1037.1 ps | 11010 -> 00101 from X3: 453.1 ps |
 
 ## The bench's cost
 
-ngspice's core-seconds per netlist and corner over the whole walk (one thread and one netlist a run, 18 runs):
+ngspice's core-seconds per netlist and corner over the walk (one thread and one netlist a run, 18 runs):
 
 | Netlist | tt | ss |
 |---|---|---|
-| slice | 386 | 621 |
-| A | 477 | 796 |
-| B | 434 | 685 |
-| C | 441 | 745 |
+| slice | 380 | 679 |
+| drawn | 382 | 715 |
+| A | 482 | 872 |
+| B | 399 | 740 |
+| C | 439 | 820 |
+| slice_bare | 373 | 693 |
+| B_bare | 394 | 727 |
+| the cells alone (both netlists of each, one run a cell) | 63 | 60 |
+
+In all 8218 core-seconds.
