@@ -33,7 +33,7 @@ transitive one.
 ## Commands
 
     afslice cells                  the registered cells
-    afslice cells --circuits       the circuits sized and benched but not drawn yet
+    afslice cells --circuits       the circuits sized and benched but not drawn yet (none now)
     afslice cells --step STEP      the registered cells a sign-off step covers (the block's
                                    views.mk reads `--step block`); the others named on stderr
     afslice gds CELL -o FILE.gds   draw a cell
@@ -142,14 +142,21 @@ delivers): 477.8 uW against 546.0 uW, 0.875 (limit 1 +- 0.15); the library's cel
 table's middle load for this (it was 15 % short of the simulated power with the outputs at
 the smallest load): `docs/liberty.md`.
 
-## The 4:2 slice's circuit
+## The 4:2 slice
 
 af_cmp42_1, the paper's 4:2 compressor (Fig. 8(a): two XOR-XNOR stages, four 2:1 muxes;
-X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN) is sized and benched as
-one cell; it is not drawn yet (UNMET.md). Its Verilog model, hand schematic (50
-transistors) and datasheet (`docs/af_cmp42_1.md`: the polarity plan, which drops every
-select inverter and takes SUM and CARRY from their mux's inner node) are in the usual
-places; `src/afslice/cells/af_cmp42_1.py` registers it in `cells.CIRCUITS`.
+X1+X2+X3+X4+CIN = SUM + 2(CARRY+COUT), COUT independent of CIN) is sized as one circuit and
+drawn as one double-height cell: 34 sites x 2 rows (15.64 x 5.44 um, 85.08 um²) on the
+library's own site `afslice_dbl` (0.46 x 5.44 um, declared in the library LEF), VGND on
+both outer rails and VPWR shared in the middle, the kit's row template in each row. Its
+Verilog model, hand schematic (50 transistors) and datasheet (`docs/af_cmp42_1.md`: the
+polarity plan, which drops every select inverter and takes SUM and CARRY from their mux's
+inner node, and the floorplan) are in the usual places; `src/afslice/cells/af_cmp42_1.py`
+draws it from the library's own drawn stages and registers it. CIN enters at its left edge
+and COUT leaves at its right edge on met1 stubs at one height (0.85 um), so slices abutted
+in a row chain COUT to CIN with no routing; the slice carries its own well taps (its last
+two sites), so such a chain needs no kit tap between slices, and it has no VPB or VNB pin.
+Its Liberty and its place in a routed block are not built yet (UNMET.md).
 
 **The five-input bench**: every ordered pair of the 32 states (992 transitions), extracted
 kit buf_1 drive and load, 2 ns a state (4 ns at ss), in chunks of at most 56 transitions
@@ -172,19 +179,23 @@ least energy x delay chosen and confirmed on the whole bench (ranking walk 782.1
 bench 785.9 ps at tt). About 25 minutes on 8 cores.
 
 **Against the synthesised slice** (`afslice report af_cmp42_1`, `reports/af_cmp42_1.md`,
-about 12 minutes on 8 cores), at tt:
+about 8200 ngspice core-seconds: 20 minutes on 6 cores), at tt:
 
 | Netlist | Area (um²) | Worst delay (ps) | Energy own + drivers (fJ) |
 |---|---|---|---|
+| af_cmp42_1 drawn, extracted (Magic, parasitic C) | 85.08 | 891.7 | 72.2 + 45.6 |
 | af_cmp42_1, schematic with estimated parasitics | 70.07 (estimated) | 785.9 | 65.1 + 43.3 |
 | (A) the flow's synthesis | 70.07 | 1160.5 | 109.1 + 11.0 |
 | (B) two kit fa_1 | 40.04 | 1130.4 | 54.0 + 26.2 |
 | (C) today's cells composed | 86.33 | 948.6 | 80.7 + 63.4 |
 
-Against (A): worst delay 0.68x, energy 0.90x (own 0.60x), at ss 0.67x and 0.90x; the
-targets (0.65x, 0.75x) are not met (UNMET.md). Against (B): 0.70x the delay, 1.35x the
-energy. A test re-simulates every output's worst arc of each netlist at tt and ss, and the
-first chunk's energies, in a deck of its own (`tests/test_cmp42_independent.py`).
+The drawn slice against (A): worst delay 0.77x, energy 0.98x (own 0.66x), area 1.21x, at
+ss 0.76x and 0.98x; its targets (0.75x, 0.85x, 1.00x) are not met, nor the schematic's
+(0.65x, 0.75x): UNMET.md. Against (B): 0.79x the delay, 1.47x the energy, 2.12x the area.
+From its bare schematic to its extraction the slice slows 2.27x (kit fa_1 alone 1.63x);
+from the sizing's estimate 1.13x. A test re-simulates every output's worst arc of each
+netlist at tt and ss, and the first chunk's energies, in a deck of its own
+(`tests/test_cmp42_independent.py`).
 
 ## Adding a cell
 

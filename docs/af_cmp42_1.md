@@ -86,6 +86,13 @@ sits within this many millivolts of its rail, and moved no more than that over t
 quarter of the state. `afslice signoff af_cmp42_1` checks it on the extracted cell (with
 parasitic capacitance) over all 32 input states.
 
+Delay and energy beside the synthesised slice: reports/af_cmp42_1.md. On the five-input
+bench at tt, the drawn slice extracted takes 891.7 ps at worst (CARRY from CIN) and
+72.2 + 45.6 fJ a transition (own + drawn from the drivers): against (A), the flow's
+synthesis of the same RTL, 0.77x the delay, 0.98x the energy (own 0.66x) and 1.21x the
+area; against two kit fa_1, 0.79x, 1.47x and 2.12x. The targets against (A), 0.75x,
+0.85x and 1.00x, are not met (UNMET.md).
+
 ## Stages and widths
 
 The sizing's choice (reports/af_cmp42_1_sizing.md), W in um, P / N:
