@@ -1307,9 +1307,11 @@ def test_sizing_figures_parser_fails_a_changed_report():
 # ---------------------------------------------------------------- the sign-off's figure
 #
 # `afslice signoff af_cmp42_1` prints each corner's worst delay on its own walk (every
-# single-input toggle from every state). At tt each output's slowest arc of that walk is
-# re-simulated here from the DC point of its `from` state (the walk's states settle, so
-# what came before does not move a delay beyond the tolerance).
+# single-input toggle from every state, in runs each from its first state's DC point). At
+# tt each output's slowest arc of that walk is re-simulated here with the state the walk
+# passes before its `from` state, as for the report's arcs (LEAD), with the sign-off
+# bench's drivers and loads: the kit's own buf_1 netlist, where the report's are extracted
+# (with the extracted ones SUM's worst arc comes out 0.7 % slower).
 
 def state_of(inputs):
     """The state (first input the most significant bit) of an {input: 0/1} map."""
@@ -1336,11 +1338,17 @@ def test_signoff_worst_delays_at_tt(signoff_sim_runs, cmp42_nets, tmp_path):
     import copy
     _, results = signoff_sim_runs(CELL)
     r = results["tt"]
-    nets, _, buf = cmp42_nets
+    nets, _, _ = cmp42_nets
+    # the sign-off's bench drives and loads with the kit's own buf_1 netlist (not extracted)
+    buf, _ = kit_netlist(BUF, tmp_path / "kit_buf_1.spice", BUF)
     measured = {}
+    from afslice import signoff
+    from afslice.bench.transitions import chunks
+    runs = chunks(signoff.sim_walk(CELL))
+    walk = tuple(s for k, run in enumerate(runs) for s in (run if k == 0 else run[1:]))
     for n, o in enumerate(OUTPUTS):
         _, tr, _ = r.worst(o)
-        states = (state_of(tr.start), state_of(tr.end))
+        states = lead_in(fmt(state_of(tr.start)), fmt(state_of(tr.end)), LEAD, walk, runs)
         w = run_deck(*delay_deck("tt", [("c", nets["drawn"], SLICE, states)], buf), tmp_path / f"arc_{n}", "arc")
         d, wrong = arc_delays(w, "drawn", states, "tt")
         assert not wrong, wrong
