@@ -1145,8 +1145,7 @@ def test_cells_worst_arcs(sims, report, corner):
     """Drawn: each slowdown cell's worst arc per output, from its netlist without parasitics
     and from its extraction, within TOL_DELAY of this file's simulation, no reverse arc
     slower; every simulated output on its function's side."""
-    if not DRAWN:
-        pytest.skip(f"{CELL} is not drawn: its report has no slowdown table")
+    assert DRAWN, f"{CELL} is registered drawn: its report has the slowdown table"
     figures, _ = report
     measured, wrong = sims["cells"][corner]
     assert not wrong, wrong
@@ -1159,8 +1158,7 @@ def test_cell_gate_alone(sims, report, corner):
     """One slowdown cell's arc at a time: 0.98 x TOL_DELAY off passes, 1.02 x fails, above
     and below, and only it is named; x2 and x0.5 fail; its states swapped fail where the
     reverse differs by more than TOL_DELAY, alone; an input that does not switch fails."""
-    if not DRAWN:
-        pytest.skip(f"{CELL} is not drawn: its report has no slowdown table")
+    assert DRAWN, f"{CELL} is registered drawn: its report has the slowdown table"
     figures, _ = report
     measured, _ = sims["cells"][corner]
     differ = 0

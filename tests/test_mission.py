@@ -106,9 +106,14 @@ def test_a_block_places_a_cell_by_instance_not_by_mention(tmp_path, monkeypatch)
     assert not mission.in_block("af_cmp42_1")
 
 
-def test_the_fault_probe_reads_the_damage_module(monkeypatch):
+def test_the_fault_probe_needs_the_macro_and_the_damage(monkeypatch):
+    """The fault is the 8-slice macro's: not built without the macro (today), built with
+    the macro and qa/damage.break_cout_cin, not built with the macro but without it."""
     from afslice.qa import damage
     item = next(i for i in mission.ITEMS if i.name == "Broken cout-to-cin abutment fault")
+    assert hasattr(damage, "break_cout_cin") and not mission.macro_built()
+    assert not item.built()
+    monkeypatch.setattr(mission, "macro_built", lambda: True)
     assert item.built()
     monkeypatch.delattr(damage, "break_cout_cin")
     assert not item.built()

@@ -43,6 +43,12 @@ def in_block(cell):
     return bool(inst.search((FLOW_DIR / f"{TOP}.v").read_text()))
 
 
+def macro_built():
+    """The 8-slice macro's flow and its own LEF are there."""
+    return (ROOT / "flow" / "cmp42x8" / "config.mk").is_file() and \
+        (VIEWS / "lef" / "af_cmp42x8.lef").is_file()
+
+
 def all_kit_corners():
     """A Liberty file of the library for each of the kit's sky130_fd_sc_hd corners (its
     ccsnoise files are corners it has already)."""
@@ -62,8 +68,7 @@ ITEMS = (
          holds=(("af_cmp42_1", "liberty"), ("af_cmp42_1", "block"))),
     Item("8-slice macro", "af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD "
          "build of the same RTL",
-         lambda: (ROOT / "flow" / "cmp42x8" / "config.mk").is_file()
-         and (VIEWS / "lef" / "af_cmp42x8.lef").is_file()),
+         lambda: macro_built()),
     Item("af_xnx2_2", "the XOR-XNOR cell at the second drive", drawn("af_xnx2_2")),
     Item("af_xor2_1", "single-output XOR, drive 1", drawn("af_xor2_1")),
     Item("af_xor2_2", "single-output XOR, drive 2", drawn("af_xor2_2")),
@@ -85,9 +90,13 @@ ITEMS = (
          lambda: (ROOT / "reports" / "supply_sweep.md").is_file()),
     Item("Remaining corners", "the library's Liberty at every corner of the kit's sky130_fd_sc_hd "
          "beyond tt, ss and ff", all_kit_corners),
-    Item("Broken cout-to-cin abutment fault", "a damaged slice pair whose COUT no longer reaches "
-         "the next slice's CIN, caught by the sign-off (qa/damage.py)",
-         lambda: hasattr(damage, "break_cout_cin")),
+    # the slice pair's fault (qa/damage.break_cout_cin, the sign-off's abut step) is the
+    # fault's first half; the mission's fault is the tiled macro's, so it is built only once
+    # the macro is there to break
+    Item("Broken cout-to-cin abutment fault", "a damaged 8-slice macro whose one slice's COUT no "
+         "longer reaches the next slice's CIN, caught by the macro's checks (the slice pair's is "
+         "caught by the sign-off: qa/damage.py)",
+         lambda: macro_built() and hasattr(damage, "break_cout_cin")),
 )
 
 

@@ -37,3 +37,4 @@ it; no release is cut while it holds a row.
 | Study cell af_xnxs_8t | the paper's rival eight-transistor XOR-XNOR with a single inverter, drawn and benched beside af_xnx2_1 |
 | Supply sweep | every cell from 0.6 to 1.2 V (reports/supply_sweep.md) |
 | Remaining corners | the library's Liberty at every corner of the kit's sky130_fd_sc_hd beyond tt, ss and ff |
+| Broken cout-to-cin abutment fault | a damaged 8-slice macro whose one slice's COUT no longer reaches the next slice's CIN, caught by the macro's checks (the slice pair's is caught by the sign-off: qa/damage.py) |
