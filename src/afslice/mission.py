@@ -68,7 +68,7 @@ ITEMS = (
          holds=(("af_cmp42_1", "liberty"), ("af_cmp42_1", "block"))),
     Item("8-slice macro", "af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD "
          "build of the same RTL",
-         lambda: macro_built()),
+         macro_built),
     Item("af_xnx2_2", "the XOR-XNOR cell at the second drive", drawn("af_xnx2_2")),
     Item("af_xor2_1", "single-output XOR, drive 1", drawn("af_xor2_1")),
     Item("af_xor2_2", "single-output XOR, drive 2", drawn("af_xor2_2")),
