@@ -1,5 +1,5 @@
 """Every figure the bench reports for af_xnx2_1 and its kit pair, and for af_mux2_1 and the
-kit's mux2_1 and mux2i_1, re-simulated by a deck written here by hand.
+kit's mux2_1 and mux2i_1, re-simulated by a deck written in this file.
 
 The deck below shares no code with afslice.bench.transitions: its own netlist text, its own
 state walks (written out below, not sequence()), its own PWL sources, its own .meas lines
@@ -55,7 +55,7 @@ STATES3 = """
 """.split()
 
 # A walk: its input pins in state-bit order, its states, and how many arcs (transition,
-# switching input, output that switches) one output has on it, counted by hand:
+# switching input, output that switches) one output has on it, counted from the truth tables:
 #   XOR/XNOR: 8 (the four one-input changes each way; 00<->11 and 01<->10 leave it alone);
 #   MUX: X is 1 in 011, 100, 110, 111 and 0 in 000, 001, 010, 101; summed over the 16 pairs
 #   one from each set, the inputs that differ are 6 + 6 + 8 + 8 = 28, each pair both ways.
@@ -70,7 +70,7 @@ def mux(s):
 
 
 # The cells this file re-simulates: tag -> (cell, walk, {output: value as a function of the
-# state string}). Written out by hand, not taken from the Verilog models the benches use.
+# state string}). Written out in full, not taken from the Verilog models the benches use.
 CELLS = {
     "af": ("af_xnx2_1", W2, {"X": lambda s: int(s[0] != s[1]), "XN": lambda s: int(s[0] == s[1])}),
     "xr": (XOR, W2, {"X": lambda s: int(s[0] != s[1])}),

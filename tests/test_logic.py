@@ -75,7 +75,7 @@ def test_xnx2_model(tmp_path):
         for p in m.inputs:
             assert m.senses(o, p) == ("positive_unate", "negative_unate")
     check_walk(m)
-    # worked by hand: lowest input first, Hierholzer splices the B-B loop in at 11
+    # worked out step by step: lowest input first, Hierholzer splices the B-B loop in at 11
     path = [(0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (1, 0), (1, 1), (0, 1), (0, 0)]
     ev = m.walk()
     assert [e.before for e in ev] + [ev[-1].after] == path

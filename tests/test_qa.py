@@ -58,7 +58,7 @@ def test_single_contacts_synthetic(tmp_path):
 
 def test_single_contacts_kit_xor2(tmp_path):
     found = contacts.single_contacts(kit_cell(tmp_path), CELL)
-    # Counted by hand from the layout: one licon on each of the 4 poly gates' contacts,
+    # Counted from the kit layout's shapes: one licon on each of the 4 poly gates' contacts,
     # 4 diffusion pieces with one licon each (2 to VGND, 1 to VPWR, 1 internal).
     assert len(found) == 8
     assert {layer for _, layer, _, _ in found} == {"licon"}

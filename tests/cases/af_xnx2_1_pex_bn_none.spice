@@ -1,4 +1,4 @@
-* Broken Magic extraction of af_xnx2_1 for tests/test_sizing.py (written by hand from a
+* Broken Magic extraction of af_xnx2_1 for tests/test_sizing.py (edited from a
 * real ext2spice output): the input inverter's nfet (X1) has its drain on a_9_9#, a net
 * of its own, so the internal net BN (a_211_317#) no longer carries the devices the
 * schematic puts on it and no unnamed net does: no candidate for BN.

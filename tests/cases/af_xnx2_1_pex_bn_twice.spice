@@ -1,4 +1,4 @@
-* Broken Magic extraction of af_xnx2_1 for tests/test_sizing.py (written by hand from a
+* Broken Magic extraction of af_xnx2_1 for tests/test_sizing.py (edited from a
 * real ext2spice output): X10-X13 repeat the four devices on the internal net BN
 * (a_211_317#) on another unnamed net a_5_5#, so two unnamed nets carry BN's devices
 * (same types, same terminal roles): two candidates for BN.
