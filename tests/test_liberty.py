@@ -280,6 +280,78 @@ def test_internal_energy_split():
     assert char._share(e_min, e_min, 2) * 2 == pytest.approx(e_min)
 
 
+def test_internal_energy_split_of_outputs_loaded_together():
+    """Outputs loaded together: each toggled output books 1/n of the event's internal
+    energy at the point's loads, so the shares add up to it; not the split of outputs
+    loaded one at a time (which would give 5.0 - 0.5 x 2.0 = 4.0 for each of two)."""
+    assert char._share(5.0, 2.0, 1, together=True) == 5.0
+    assert char._share(5.0, 2.0, 2, together=True) == 2.5
+    assert char._share(6.0, 2.0, 3, together=True) * 3 == pytest.approx(6.0)
+
+
+def _slice_job(targets, tmp_path, slew=0):
+    t = next(t for t in targets if t.together)
+    idx = char.indices_for(t.model, t.kit_index, "tt")
+    return t, char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0],
+                       slew=slew, rundir=tmp_path, together=True)
+
+
+def test_outputs_loaded_together_run(targets, tmp_path):
+    """af_cmp42_1 (LOADS_TOGETHER): copy j carries every output at load j of its own
+    table (SUM on fa_1's SUM loads, CARRY and COUT on its COUT loads), walks every event,
+    and measures the delay and transition of every output an event switches, named by
+    output; characterise() gives it one table run per input transition, not one per
+    output."""
+    t, job = _slice_job(targets, tmp_path)
+    assert t.cell == "af_cmp42_1" and t.together
+    loads = char.copy_loads(job)
+    assert loads == [{q: job.idx[q].loads[j] for q in t.model.outputs} for j in range(7)]
+    assert loads[6]["SUM"] != loads[6]["CARRY"] == loads[6]["COUT"]
+    assert char.events(job) == t.model.walk() and char.measured(job) == list(t.model.outputs)
+    deck = char.timing_deck(job, 8.0, 6)
+    for q in t.model.outputs:
+        assert f"C6_{q} n6_{q} 0 {loads[6][q]}p" in deck
+    walk = t.model.walk()
+    want = sorted(f"{m}6_{k}_{q.lower()}" for k, ev in enumerate(walk) for q in t.model.outputs
+                  if ev.outputs[q] for m in "ds")
+    assert sorted(re.findall(r"^\.meas tran ([ds]6_\d+_\w+) ", deck, re.M)) == want
+    assert len(want) == 2 * (160 + 80 + 48)
+
+
+def test_outputs_loaded_together_absorb(targets, tmp_path):
+    """One together run fills every output's tables: each entry the worst over side
+    states (one event 1 % slower than its arc's others is taken, whichever comes first in
+    the walk), each power entry the mean of 1/n shares of the events' internal energy."""
+    t, job = _slice_job(targets, tmp_path)
+    walk, vdd = t.model.walk(), CORNERS["tt"][2]
+    loads = char.copy_loads(job)
+    for slow_first in (True, False):
+        arc = [k for k, ev in enumerate(walk) if ev.pin == "X1" and ev.outputs["CARRY"] == "rise"
+               and ev.edge == "rise"]
+        pick = arc[0] if slow_first else arc[-1]
+        meas = {}
+        for j in range(7):
+            for k, ev in enumerate(walk):
+                # 10 fJ of internal energy an event, plus the loads' 1/2 C V^2
+                sw = [q for q in t.model.outputs if ev.outputs[q]]
+                e = 10e-15 + 0.5 * vdd ** 2 * 1e-12 * sum(loads[j][q] for q in sw)
+                meas[f"ep{j}_{k}"], meas[f"eb{j}_{k}"] = -e / vdd, 0.0
+                for q in sw:
+                    d = 0.30e-9 * (1.01 if (k == pick and q == "CARRY") else 1.0)
+                    meas[f"d{j}_{k}_{q.lower()}"], meas[f"s{j}_{k}_{q.lower()}"] = d, 0.1e-9
+        d = char.CellData(t.cell, "tt", t.netlist, t.model, job.idx, t.area)
+        char.absorb(d, job, meas)
+        assert {k[0] for k in d.timing} == set(t.model.outputs)
+        got = d.timing[("CARRY", "X1", "positive_unate")]["cell_rise"][0]
+        assert got == [pytest.approx(0.303)] * 7
+        assert d.timing[("SUM", "X1", "positive_unate")]["cell_rise"][0] == [pytest.approx(0.30)] * 7
+        # an event switching SUM and CARRY books 5 fJ on each; SUM alone 10 fJ
+        for (o, pin), p in d.power.items():
+            evs = [ev for ev in walk if ev.pin == pin and ev.outputs[o] == "rise"]
+            want = sum(10e-3 / sum(bool(x) for x in ev.outputs.values()) for ev in evs) / len(evs)
+            assert p["rise_power"][0] == [pytest.approx(want)] * 7, (o, pin)
+
+
 def test_pin_capacitance_run(targets, tmp_path):
     """The pin capacitances come from a run of their own (docs/liberty.md): one copy at the
     middle input transition with every output at its own table's middle load (X and XN on
@@ -295,8 +367,9 @@ def test_pin_capacitance_run(targets, tmp_path):
                    slew=char.MID, rundir=tmp_path, charge=True)
     mids = {o: idx[o].loads[char.MID] for o in t.model.outputs}
     assert char.copy_loads(job) == [mids] and len(set(mids.values())) == len(mids)
-    deck = char.timing_deck(job, 8.0)
+    deck = char.timing_deck(job, 8.0, 0)
     events = t.model.walk()
+    assert char.events(job) == events            # the charge run walks every event
     assert re.findall(r"^X\d+ ", deck, re.M) == ["X0 "]
     assert sorted(re.findall(r"^C0_\S+ \S+ 0 (\S+)p$", deck, re.M)) == \
         sorted(str(v) for v in mids.values())
@@ -306,7 +379,7 @@ def test_pin_capacitance_run(targets, tmp_path):
     table = dataclasses.replace(job, charge=False)
     low = {o: idx[o].loads[0] for o in t.model.outputs}
     assert char.copy_loads(table) == [dict(low, **{job.output: x}) for x in idx[job.output].loads]
-    assert not re.search(r"^\.meas tran q", char.timing_deck(table, 8.0), re.M)
+    assert not re.search(r"^\.meas tran q", char.timing_deck(table, 8.0, 3), re.M)
     vdd = CORNERS["tt"][2]
     for k0, ev0 in enumerate(events):
         # every event 10 fF, event K0 1 % more: it alone sets its pin's edge
@@ -596,7 +669,7 @@ def test_settling_limit(targets, monkeypatch, tmp_path):
                    rundir=tmp_path)
     vdd = CORNERS["tt"][2]
     ideal = {f"v{c}_{k}_{q.lower()}": vdd * t.model.table[ev.after][n]
-             for c in range(7) for k, ev in enumerate(t.model.walk())
+             for c in range(7) for k, ev in enumerate(char.events(job))
              for n, q in enumerate(t.model.outputs)}
     high = next(k for k, v in ideal.items() if v > 0)
     low = next(k for k, v in ideal.items() if v == 0)
@@ -607,5 +680,5 @@ def test_settling_limit(targets, monkeypatch, tmp_path):
             assert bool(char.late(job, meas, "log")) == is_late, (key, sign, f)
     stuck = dict(ideal, **{high: 0.5 * vdd})
     monkeypatch.setattr(char, "simulate", lambda deck, rundir, name: stuck)
-    with pytest.raises(ToolError, match=re.escape(str(tmp_path / "char.log"))):
+    with pytest.raises(ToolError, match=re.escape(str(tmp_path / "c0" / "char.log"))):
         char.run_timing(job)

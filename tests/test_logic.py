@@ -214,3 +214,55 @@ def test_eval_function(expr, a, b, c, want):
 def test_eval_function_bad(expr, why):
     with pytest.raises(ToolError, match=why):
         eval_function(expr, ("A", "B", "C"), (0, 0, 0))
+
+
+# ---------------------------------------------------------------- walks of one output
+
+def check_cover_walk(m, wanted):
+    """WANTED's walk: closed from all-zeros, one input a move, every wanted event exactly
+    once; returns (walk, the moves that join them)."""
+    ev = m.walk(wanted)
+    n = len(m.inputs)
+    assert ev[0].before == ev[-1].after == (0,) * n
+    for a, b in zip(ev, ev[1:]):
+        assert a.after == b.before
+    for e in ev:
+        assert sum(x != y for x, y in zip(e.before, e.after)) == 1
+    want = [e for e in m.walk() if wanted(e)]
+    got = [e for e in ev if wanted(e)]
+    assert sorted(map(repr, got)) == sorted(map(repr, want))      # each once, none missing
+    assert m.walk(wanted) == ev                                   # deterministic
+    return ev, [e for e in ev if not wanted(e)]
+
+
+@pytest.mark.parametrize("out, length, joins", [("SUM", 160, 0), ("CARRY", 82, 2), ("COUT", 56, 8)])
+def test_one_output_walk_of_the_slice(out, length, joins, tmp_path):
+    """af_cmp42_1's characterisation walks: each output's switching events once (SUM all
+    160, CARRY 80, COUT 48), joined by 2 and 8 moves that switch it not."""
+    v = Path(__file__).parents[1] / "views" / "verilog" / "af_cmp42_1.v"
+    m = read_model(v, "af_cmp42_1", tmp_path)
+    ev, extra = check_cover_walk(m, lambda e: bool(e.outputs[out]))
+    assert (len(ev), len(extra)) == (length, joins)
+    assert not any(e.outputs[out] for e in extra)
+
+
+def test_one_output_walk_keeps_the_events_that_switch_nothing(tmp_path):
+    """af_mux2_1's first output's walk (its events and those that switch nothing, as the
+    characteriser asks for the input pins' power) is all 24 events; X's 12 events alone
+    are a shorter walk whose other moves switch nothing."""
+    v = Path(__file__).parents[1] / "views" / "verilog" / "af_mux2_1.v"
+    m = read_model(v, "af_mux2_1", tmp_path)
+    ev, extra = check_cover_walk(m, lambda e: bool(e.outputs["X"]) or not any(e.outputs.values()))
+    assert len(ev) == 24 and not extra
+    ev, extra = check_cover_walk(m, lambda e: bool(e.outputs["X"]))
+    assert sum(bool(e.outputs["X"]) for e in ev) == 12 and len(ev) < 24
+    assert extra and not any(e.outputs["X"] for e in extra)
+
+
+def test_walk_refuses_a_wanted_event_whose_reverse_is_not(tmp_path):
+    """A rise wanted without its fall leaves the moves unbalanced: a one-line error naming
+    the model, not a walk that leaves one out."""
+    m = read_model(XNX, "af_xnx2_1", tmp_path)
+    with pytest.raises(ToolError, match=r"af_xnx2_1\.v: af_xnx2_1: a wanted move's reverse"):
+        m.walk(lambda e: e.pin == "A" and e.edge == "rise")
+    assert m.walk(lambda e: False) == []

@@ -5,6 +5,11 @@ rest of the project asks of it:
     build()       the drawing (cells/draw.Drawing); width(), area() in um, um^2
     KIT_INDEX     the kit cell of the same function and drive whose Liberty indices the
                   characteriser uses (views/char.py)
+    LOADS_TOGETHER  optional, True for a cell whose outputs have drivers of their own: the
+                  characteriser loads every output at the same index position in one copy
+                  instead of one copy per output (views/char.py, docs/liberty.md)
+    CHAR_STEP     optional: the characteriser's ngspice step control for the cell's table
+                  runs, (.option line, step cap), where measured to hold (views/char.py)
     KIT_COMPARE   the kit cells the report benches beside it: a tuple of groups, each group
                   the kit cells that together give what this cell gives (xor2_1 + xnor2_1
                   for a dual-output XOR-XNOR); the first group is the reference of the

@@ -2,11 +2,11 @@
 
 The cell's Verilog model gives the pins, functions, arcs and the walk of input events
 (views/logic.py); the kit's Liberty of the same corner gives the 7 x 7 indices of the cell's
-drive reference. Each ngspice run loads the corner's FET models once and walks every
-event of one input transition on seven copies of the cell, one per table load, with the
-measured output at that load; one more run per cell walks the middle input transition on a
-copy with every output at its middle load, for the pin capacitances alone; the leakage is
-one .op over a copy per input state.
+drive reference. For each output and input transition, seven ngspice runs, one per table
+load, each walk one copy of the cell, the measured output at that load, through the events
+that switch that output; one more run per cell walks every event at the middle input
+transition on a copy with every output at its middle load, for the pin capacitances alone;
+the leakage is one .op over a copy per input state.
 """
 import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -38,6 +38,10 @@ TRIES = 4
 # output are near zero and need more: af_mux2_1's S rise_power at trtol 0.02 was up to
 # 0.05 fJ (0.06 x 1/2 C V^2 of the smallest load) off a reltol 1e-5 / trtol 0.005 / 5 ps
 # run, which the independent bench saw; at trtol 0.005 within 0.013 fJ, for 30 % more time.
+# Looser settings cost the small cells accuracy: af_mux2_1 and af_xnx2_1 at reltol 1e-3
+# moved transitions by up to 1.2 % and, with a 1 ns cap, energies by up to 1.9 x 1/2 C V^2
+# of the smallest load. A cell may name its own (its module's CHAR_STEP) where they were
+# measured to hold; the pin-capacitance run always takes these.
 TRAN_OPTIONS = ".option reltol=1e-4 trtol=0.005"
 TMAX = "100p"
 # Leakage: ngspice's default gmin (1e-12 S across every junction) leaks 100x the devices'
@@ -97,6 +101,8 @@ class Job:
     slew: int = None     # timing jobs: index_1 position
     rundir: Path = None
     charge: bool = False  # the pin-capacitance run (copy_loads)
+    together: bool = False  # every output loaded and measured in each copy (Target.together)
+    step: tuple = None      # (.option line, step cap) of the table runs (Target.step)
 
 
 def _header(job):
@@ -122,9 +128,25 @@ def _supplies(c, vdd):
 
 
 def _check_pins(job, pins):
-    need = set(job.model.inputs) | set(job.model.outputs) | set(SUPPLIES)
+    # the body pins are optional: a cell that ties its wells to the rails through its own
+    # taps (af_cmp42_1) has none, and its copies leave V*_VPB idle
+    need = set(job.model.inputs) | set(job.model.outputs) | {"VPWR", "VGND"}
     if need - set(pins):
         raise ToolError(f"{job.netlist}: .subckt {job.cell} lacks pins {sorted(need - set(pins))}")
+
+
+def events(job):
+    """The walk JOB's deck takes (views/logic.Model.walk): the pin-capacitance run every
+    event; a table run the events that switch its output, and for the first output also
+    those that switch none (the input pins' power), joined by the fewest other moves.
+    af_cmp42_1's CARRY switches in 80 of the 160 events and COUT in 48: their walks take
+    82 and 56 events instead of 160."""
+    m = job.model
+    if job.charge or job.together:
+        return m.walk()
+    first = job.output == m.outputs[0]
+    return m.walk(lambda ev: bool(ev.outputs[job.output])
+                  or (first and not any(ev.outputs.values())))
 
 
 def copy_loads(job):
@@ -137,61 +159,80 @@ def copy_loads(job):
     its tables, in their last digits."""
     if job.charge:
         return [{q: job.idx[q].loads[MID] for q in job.model.outputs}]
+    if job.together:        # copy j: every output at its own table's load j
+        return [{q: job.idx[q].loads[j] for q in job.model.outputs}
+                for j in range(len(job.idx[job.output].loads))]
     low = {q: job.idx[q].loads[0] for q in job.model.outputs}
     return [dict(low, **{job.output: x}) for x in job.idx[job.output].loads]
 
 
-def timing_deck(job, settle):
-    """A copy per copy_loads(JOB); every event of the model's walk at input transition
-    index JOB.slew. The table copies measure the delay, transition and supply energy of
-    JOB.output, the charge copy the charge each event's input source delivers."""
+def measured(job):
+    """The outputs whose delay, transition and power JOB's copies measure."""
+    return list(job.model.outputs) if job.together else [job.output]
+
+
+def _mkey(name, c, k, job, o):
+    """A measurement's name: copy C, event K, and for a together run the output O."""
+    return f"{name}{c}_{k}" + (f"_{o.lower()}" if job.together else "")
+
+
+def timing_deck(job, settle, copy):
+    """Copy COPY of copy_loads(JOB) (its instance, sources, loads and measurements named by
+    that number), walking events(JOB) at input transition index JOB.slew. A table copy
+    measures the delay, transition and supply energy of JOB.output, the charge copy the
+    charge each event's input source delivers. One copy a deck: ngspice steps the whole
+    circuit at the pace of its fastest node, so seven copies in one deck (each switching at
+    its own pace) cost 1.5x seven decks of one (af_cmp42_1, tt)."""
     lines, vdd = _header(job)
     pins = subckt_pins(job.netlist, job.cell)
     _check_pins(job, pins)
-    mine, copies = job.idx[job.output], copy_loads(job)
+    mine = job.idx[job.output]
     slew = mine.slews[job.slew]
     ramp = slew / 0.6                       # 20-80 % = slew: full swing in slew / 0.6
     per = ramp + settle
-    events = job.model.walk()
+    walk = events(job)
     ins, outs = job.model.inputs, job.model.outputs
-    for c, loads in enumerate(copies):
+    for c, loads in [(copy, copy_loads(job)[copy])]:
         nodes = _nodes(c, ins + outs)
         lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
         for n, p in enumerate(ins):
-            pts = [f"0 {vdd * events[0].before[n]:.4g}"]
-            for k, ev in enumerate(events):
+            pts = [f"0 {vdd * walk[0].before[n]:.4g}"]
+            for k, ev in enumerate(walk):
                 if ev.pin == p:
                     t0 = (k + 1) * per
                     pts += [f"{t0:.6g}n {vdd * ev.before[n]:.4g}", f"{t0 + ramp:.6g}n {vdd * ev.after[n]:.4g}"]
             lines.append(f"V{c}_{p} {nodes[p]} 0 PWL({' '.join(pts)})")
         for o in outs:
             lines.append(f"C{c}_{o} {nodes[o]} 0 {loads[o]}p")
-    lines.append(TRAN_OPTIONS)
-    lines.append(f".tran 1p {(len(events) + 1) * per:.6g}n 0 {TMAX}")
+    options, tmax = (TRAN_OPTIONS, TMAX) if job.charge or not job.step else job.step
+    lines.append(options)
+    # stop and last sample to 9 digits: at 6 they can round to the same time (AT past the end)
+    lines.append(f".tran 1p {(len(walk) + 1) * per:.9g}n 0 {tmax}")
     half = vdd / 2
-    for c in range(len(copies)):
+    for c in [copy]:
         nodes = _nodes(c, ins + outs)
-        o = nodes[job.output]
-        for k, ev in enumerate(events):
+        for k, ev in enumerate(walk):
             t0 = (k + 1) * per
             td = f"TD={t0:.6g}n"
             win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
-            oe = ev.outputs[job.output]
             if job.charge:      # the input source's charge: pin capacitance
                 lines.append(f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}")
-            elif oe:
+            for out in ([] if job.charge else measured(job)):
+                oe, o = ev.outputs[out], nodes[out]
+                if not oe:
+                    continue
                 lo, hi = (0.2, 0.8) if oe == "rise" else (0.8, 0.2)
                 lines += [
-                    f".meas tran d{c}_{k} TRIG v({nodes[ev.pin]}) VAL={half} {td} "
+                    f".meas tran {_mkey('d', c, k, job, out)} TRIG v({nodes[ev.pin]}) VAL={half} {td} "
                     f"{ev.edge.upper()}=1 TARG v({o}) VAL={half} {td} {oe.upper()}=1",
-                    f".meas tran s{c}_{k} TRIG v({o}) VAL={vdd * lo} {td} {oe.upper()}=1 "
+                    f".meas tran {_mkey('s', c, k, job, out)} TRIG v({o}) VAL={vdd * lo} {td} {oe.upper()}=1 "
                     f"TARG v({o}) VAL={vdd * hi} {td} {oe.upper()}=1"]
             if not job.charge:
                 lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
                           f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}"]
             for q in outs:
                 lines.append(f".meas tran v{c}_{k}_{q.lower()} FIND v({nodes[q]}) "
-                             f"AT={t0 + per * 0.999:.6g}n")
+                             f"AT={t0 + per * 0.999:.9g}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -226,13 +267,13 @@ def _need(meas, key, log):
     return meas[key]
 
 
-def late(job, meas, log):
-    """[(output, copy, event, volts)] for every output that ends an event further than
-    SETTLED x the supply from the rail the model gives it."""
+def late(job, meas, log, copies=None):
+    """[(output, copy, event, volts)] for every output of COPIES (default: all) that ends an
+    event further than SETTLED x the supply from the rail the model gives it."""
     vdd = CORNERS[job.corner][2]
     out = []
-    for c in range(len(copy_loads(job))):
-        for k, ev in enumerate(job.model.walk()):
+    for c in (range(len(copy_loads(job))) if copies is None else copies):
+        for k, ev in enumerate(events(job)):
             for n, q in enumerate(job.model.outputs):
                 end = _need(meas, f"v{c}_{k}_{q.lower()}", log)
                 if abs(end - vdd * job.model.table[ev.after][n]) > SETTLED * vdd:
@@ -241,19 +282,25 @@ def late(job, meas, log):
 
 
 def run_timing(job):
-    """Simulate JOB's deck, doubling the settling time until every output settles; return
-    the measurements."""
-    settle = SETTLE_NS
-    log = Path(job.rundir) / "char.log"
-    for _ in range(TRIES):
-        meas = simulate(timing_deck(job, settle), job.rundir, "char")
-        slow = late(job, meas, log)
-        if not slow:
-            return meas
-        settle *= 2
-    q, c, k, end = slow[0]
-    raise ToolError(f"{log}: {q} of copy {c} ends event {k} at {end:.3f} V after "
-                    f"{settle / 2:g} ns of settling")
+    """Simulate each copy of JOB in a deck of its own (folder c<n>), doubling its settling
+    time until every output settles; return the measurements of all copies."""
+    meas = {}
+    for c in range(len(copy_loads(job))):
+        settle = SETTLE_NS
+        rundir = Path(job.rundir) / f"c{c}"
+        log = rundir / "char.log"
+        for _ in range(TRIES):
+            got = simulate(timing_deck(job, settle, c), rundir, "char")
+            slow = late(job, got, log, [c])
+            if not slow:
+                break
+            settle *= 2
+        else:
+            q, c, k, end = slow[0]
+            raise ToolError(f"{log}: {q} of copy {c} ends event {k} at {end:.3f} V after "
+                            f"{settle / 2:g} ns of settling")
+        meas.update(got)
+    return meas
 
 
 def run_leakage(job):
@@ -307,57 +354,64 @@ def _grid(n):
     return [[None] * n for _ in range(n)]
 
 
-def _share(e_int, e_int_min, n):
-    """Output's share of an event's internal energy E_INT (its load at this point, every
-    other output at the smallest load) when the event switched N outputs: an equal share of
-    the energy at the smallest loads E_INT_MIN, plus all that its own load changes. A
-    power tool adding every toggled output's share then gets the event's energy exactly
-    when one output is loaded and, to first order, when several are."""
+def _share(e_int, e_int_min, n, together=False):
+    """Output's share of an event's internal energy E_INT when the event switched N
+    outputs. Measured with its load at this point and every other output at the smallest
+    load: an equal share of the energy at the smallest loads E_INT_MIN, plus all that its
+    own load changes; a power tool adding every toggled output's share then gets the
+    event's energy exactly when one output is loaded and, to first order, when several
+    are. Measured with every output at the same index position of its own table
+    (TOGETHER): an equal share of E_INT, whose sum is the event's energy exactly when the
+    toggled outputs carry loads of the same position."""
+    if together:
+        return e_int / n
     return e_int - (1 - 1 / n) * e_int_min
 
 
 def absorb(data, job, meas):
     """Fold one timing run into DATA (see docs/liberty.md, "Table entries")."""
     vdd = CORNERS[job.corner][2]
-    log = Path(job.rundir) / "char.log"
+    log = Path(job.rundir)          # the copies' decks are in its c<n> folders
     if job.charge:
-        for k, ev in enumerate(job.model.walk()):
+        for k, ev in enumerate(events(job)):
             q = -_need(meas, f"q0_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
             q = q if ev.edge == "rise" else -q
             caps = data.caps.setdefault(ev.pin, {})
             caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
         return
-    m, n = job.model, len(data.idx[job.output].loads)
-    i = job.slew
+    m, loads = job.model, copy_loads(job)
+    n, i = len(loads), job.slew
     sums = {}
-    for k, ev in enumerate(m.walk()):
+    for k, ev in enumerate(events(job)):
         switched = [q for q in m.outputs if ev.outputs[q]]
         # energy the supply pins delivered (J): a delivering source's current is negative
         e = [-vdd * (_need(meas, f"ep{j}_{k}", log) + _need(meas, f"eb{j}_{k}", log))
              for j in range(n)]
         # less 1/2 C V^2 for each output that switched, at its load in copy j
-        internal = [e[j] - 0.5 * vdd ** 2 * 1e-12 * sum(
-            data.idx[q].loads[j if q == job.output else 0] for q in switched) for j in range(n)]
+        internal = [e[j] - 0.5 * vdd ** 2 * 1e-12 * sum(loads[j][q] for q in switched)
+                    for j in range(n)]
         for j in range(n):
-            oe = ev.outputs[job.output]
-            if oe:
+            if not switched and j == 0 and job.output == m.outputs[0]:
+                sums.setdefault((None, ev.pin, f"{ev.edge}_power", None), []).append(e[j] * 1e12)
+            for out in measured(job):
+                oe = ev.outputs[out]
+                if not oe:
+                    continue
                 sense = "positive_unate" if ev.edge == oe else "negative_unate"
-                tabs = data.timing.setdefault((job.output, ev.pin, sense),
+                tabs = data.timing.setdefault((out, ev.pin, sense),
                                               {t: _grid(n) for t in liberty.TIMING_TABLES})
                 for name, key in ((f"cell_{oe}", "d"), (f"{oe}_transition", "s")):
-                    v = _need(meas, f"{key}{j}_{k}", log) * 1e9
+                    v = _need(meas, _mkey(key, j, k, job, out), log) * 1e9
                     old = tabs[name][i][j]
                     tabs[name][i][j] = v if old is None else max(old, v)   # worst side state
-                sums.setdefault((ev.pin, f"{oe}_power", j), []).append(
-                    _share(internal[j], internal[0], len(switched)) * 1e12)   # pJ
-            elif not switched and j == 0 and job.output == m.outputs[0]:
-                sums.setdefault((ev.pin, f"{ev.edge}_power", None), []).append(e[j] * 1e12)
-    for (pin, name, j), vals in sums.items():
+                sums.setdefault((out, ev.pin, f"{oe}_power", j), []).append(
+                    _share(internal[j], internal[0], len(switched), job.together) * 1e12)  # pJ
+    for (out, pin, name, j), vals in sums.items():
         mean = sum(vals) / len(vals)
         if j is None:
             data.pin_power.setdefault(pin, {}).setdefault(name, [None] * n)[i] = mean
         else:
-            data.power.setdefault((job.output, pin),
+            data.power.setdefault((out, pin),
                                   {t: _grid(n) for t in liberty.POWER_TABLES})[name][i][j] = mean
 
 
@@ -387,6 +441,8 @@ class Target:
     model: object
     area: float
     kit_index: str
+    together: bool = False   # the module's LOADS_TOGETHER (docs/liberty.md, "Bench")
+    step: tuple = None       # the module's CHAR_STEP: (.option line, step cap), else the default
 
 
 def characterise(targets, corners, rundir, report=None, jobs=None):
@@ -400,10 +456,13 @@ def characterise(targets, corners, rundir, report=None, jobs=None):
             idx = indices_for(t.model, t.kit_index, corner)
             d = CellData(t.cell, corner, Path(t.netlist), t.model, idx, t.area)
             datas[(t.cell, corner)] = d
-            base = dict(cell=t.cell, netlist=Path(t.netlist), model=t.model, corner=corner, idx=idx)
+            base = dict(cell=t.cell, netlist=Path(t.netlist), model=t.model, corner=corner, idx=idx,
+                        step=t.step)
             mine = [Job(**base, rundir=rundir / corner / t.cell / "leakage")]
-            mine += [Job(**base, output=o, slew=i, rundir=rundir / corner / t.cell / f"{o}_s{i}")
-                     for o in t.model.outputs for i in range(len(idx[o].slews))]
+            outs = t.model.outputs[:1] if t.together else t.model.outputs
+            mine += [Job(**base, output=o, slew=i, together=t.together,
+                         rundir=rundir / corner / t.cell / f"{o}_s{i}")
+                     for o in outs for i in range(len(idx[o].slews))]
             mine.append(Job(**base, output=t.model.outputs[0], slew=MID, charge=True,
                             rundir=rundir / corner / t.cell / "pincap"))
             pending[(t.cell, corner)] = len(mine)
@@ -443,7 +502,8 @@ def cell_target(name, netlist):
     """Cell NAME of the library as characterise() takes it, from NETLIST."""
     from .. import cells, signoff as so
     mod = cells.get(name)
-    return Target(name, Path(netlist), so.model(name), mod.area(), mod.KIT_INDEX)
+    return Target(name, Path(netlist), so.model(name), mod.area(), mod.KIT_INDEX,
+                  getattr(mod, "LOADS_TOGETHER", False), getattr(mod, "CHAR_STEP", None))
 
 
 def library_targets(names):
@@ -508,7 +568,8 @@ def rebench(target, corner, rundir):
     middle input transition, all seven loads. Returns a CellData holding row MID."""
     idx = indices_for(target.model, target.kit_index, corner)
     job = Job(target.cell, Path(target.netlist), target.model, corner, idx,
-              output=target.model.outputs[0], slew=MID, rundir=Path(rundir))
+              output=target.model.outputs[0], slew=MID, rundir=Path(rundir),
+              together=target.together, step=target.step)
     d = CellData(target.cell, corner, job.netlist, target.model, idx, target.area)
     absorb(d, job, run_timing(job))
     return d

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT, VIEWS
+from ..bench.transitions import subckt_pins
 from ..tools import ToolError, run, write_atomic
 from ..tools.ngspice import CORNERS
 
@@ -33,7 +34,9 @@ HEADER = """/* afslice standard cells, {corner_name}: characterised by afslice (
    1/2 C V^2 for the load C of each output that switched (the switching power a power
    tool books on that net). An event that switches n outputs books on each an equal
    share (1/n) of its energy at the smallest loads plus what its own load changes, so
-   adding the internal power of every output that toggled counts the event once.
+   adding the internal power of every output that toggled counts the event once (a cell
+   whose outputs are loaded together, af_cmp42_1, books 1/n of its energy at the point's
+   loads).
    Mean over side states. Energy a pass-transistor input carries from its driver to the
    load is the driver's, outside these tables (such a rise_power can be negative).
    Leakage: DC operating point per input state, power of every source above ground;
@@ -81,12 +84,17 @@ def _cell(d):
     L += [f"{I}area : {_f(d.area)};",
           f'{I}cell_footprint : "{d.cell.rsplit("_", 1)[0]}";',
           f"{I}cell_leakage_power : {_f(sum(d.leakage.values()) / len(d.leakage))};"]
+    # a cell that ties its wells to the rails through its own taps (af_cmp42_1) has no
+    # body pins: no VNB/VPB pg_pin and no related_bias_pin
+    bodies = {"VNB", "VPB"} <= set(subckt_pins(d.netlist, d.cell))
     for name, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
                       ("VPWR", "primary_power")):
+        if typ in ("pwell", "nwell") and not bodies:
+            continue
         L += [f'{I}pg_pin ("{name}") {{', f'{I}    pg_type : "{typ}";']
         if typ in ("pwell", "nwell"):
             L.append(f'{I}    physical_connection : "device_layer";')
-        else:
+        elif bodies:
             L.append(f'{I}    related_bias_pin : "{"VNB" if name == "VGND" else "VPB"}";')
         L += [f'{I}    voltage_name : "{name}";', f"{I}}}"]
     first = d.idx[m.outputs[0]]     # input pins' power: by input transition, index_1

@@ -60,27 +60,91 @@ class Model:
                  for s in self.table if not s[i]}
         return tuple(x for x, e in zip(SENSES, ("rise", "fall")) if e in moves)
 
-    def walk(self):
-        """Euler circuit of the directed n-cube from all-zeros back to all-zeros
-        (Hierholzer, lowest input index first): every (pin, edge, side state) once."""
+    def walk(self, wanted=None):
+        """A closed walk from all-zeros back to all-zeros, one input moving at a time.
+        Without WANTED: the Euler circuit of the directed n-cube (Hierholzer, lowest input
+        index first), every (pin, edge, side state) once. With WANTED(event) -> bool: every
+        wanted event once and the fewest others found to join them (see _cover_walk); a
+        wanted event's reverse must be wanted too (an output that moves with an input one
+        way moves back with it)."""
         n = len(self.inputs)
         if not n:
             return []
+        if wanted is None:
+            arcs = {v: [v[:i] + (1 - v[i],) + v[i + 1:] for i in range(n)] for v in self.table}
+        else:
+            arcs = self._cover_walk(wanted)
         nxt, stack, circuit = {}, [((0,) * n, None)], []
         while stack:
             v, _ = stack[-1]
-            i = nxt.get(v, 0)
-            if i < n:
-                nxt[v] = i + 1
-                stack.append((v[:i] + (1 - v[i],) + v[i + 1:], i))
+            k = nxt.get(v, 0)
+            if k < len(arcs.get(v, ())):
+                nxt[v] = k + 1
+                w = arcs[v][k]
+                stack.append((w, next(i for i in range(n) if v[i] != w[i])))
             else:
                 circuit.append(stack.pop())
         circuit.reverse()
-        events = []
-        for (a, _), (b, i) in zip(circuit, circuit[1:]):
-            outs = {o: _move(self.value(o, a), self.value(o, b)) for o in self.outputs}
-            events.append(Event(self.inputs[i], _move(a[i], b[i]), a, b, outs))
-        return events
+        return [self._event(a, b, i) for (a, _), (b, i) in zip(circuit, circuit[1:])]
+
+    def _event(self, a, b, i):
+        outs = {o: _move(self.value(o, a), self.value(o, b)) for o in self.outputs}
+        return Event(self.inputs[i], _move(a[i], b[i]), a, b, outs)
+
+    def _cover_walk(self, wanted):
+        """{state: [next states]} of a balanced, connected set of moves holding every wanted
+        move once: the wanted moves (both ways of each), then, while their states fall apart
+        in several groups (all-zeros a group of its own if no wanted move touches it), the
+        shortest path of unwanted moves from the group holding all-zeros to the nearest
+        other group, each of its moves both ways. Every state then has as many moves in as
+        out and all are joined, so the Euler circuit of these moves exists."""
+        n = len(self.inputs)
+        flip = lambda v, i: v[:i] + (1 - v[i],) + v[i + 1:]
+        arcs = {}
+        for v in sorted(self.table):
+            for i in range(n):
+                if wanted(self._event(v, flip(v, i), i)):
+                    if not wanted(self._event(flip(v, i), v, i)):
+                        raise ToolError(f"{self.source}: {self.cell}: a wanted move's reverse is not wanted")
+                    arcs.setdefault(v, []).append(flip(v, i))
+        zero = (0,) * n
+        joined = self._reach(arcs, zero)
+        while len(joined) < sum(1 for v in arcs) + (zero not in arcs):
+            prev, seen, queue = {}, set(joined), list(joined)
+            hit = None
+            while queue and hit is None:       # breadth first, lowest input index first
+                nq = []
+                for v in queue:
+                    for i in range(n):
+                        w = flip(v, i)
+                        if w not in seen:
+                            seen.add(w)
+                            prev[w] = v
+                            if w in arcs:
+                                hit = w
+                                break
+                            nq.append(w)
+                    if hit is not None:
+                        break
+                queue = nq
+            w = hit
+            while w not in joined:
+                v = prev[w]
+                arcs.setdefault(v, []).append(w)
+                arcs.setdefault(w, []).append(v)
+                w = v
+            joined = self._reach(arcs, zero)
+        return arcs
+
+    @staticmethod
+    def _reach(arcs, start):
+        seen, todo = {start}, [start]
+        while todo:
+            for w in arcs.get(todo.pop(), ()):
+                if w not in seen:
+                    seen.add(w)
+                    todo.append(w)
+        return seen
 
 
 def _key(term):

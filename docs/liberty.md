@@ -38,17 +38,38 @@ whose sense toward I depends on the side state gets a `positive_unate` and a
 ## Bench
 
 Every input is driven by its own ideal source; VPWR = VPB = the corner's supply, VGND =
-VNB = 0. The output whose tables are measured carries the table's load; every other output
-carries the smallest load of the table's index. One input moves at a time; the sequence
-visits every (input, edge, side state) once (an Euler circuit of the input states). Each
-event lasts the input ramp plus a settling time (8 ns, doubled until every output ends the
-event within 1 % of the supply of its rail). Each run of ngspice loads the corner's FET
-models once (the kit's combined model lib, its section for the corner without the legacy
-discrete devices no standard cell uses) and walks all the events of one input transition
-on seven copies of the cell, one per table load. The pin capacitances come from one more
-run per cell and corner: the same walk at the middle input transition on a single copy
-with every output at its middle load (a copy of its own, so that the tables' runs stay as
-they are).
+VNB = 0 (a cell that ties its wells to the rails through its own taps, as af_cmp42_1 does,
+has no VPB or VNB pin, and its Liberty no VPB or VNB pg_pin). The output whose tables are
+measured carries the table's load; every other output carries the smallest load of the
+table's index. One input moves at a time. The tables of an output come from a walk through
+the input states that takes every (input, edge, side state) that switches that output once
+(for the first output also those that switch no output, for the input pins' power), joined
+by the fewest other moves found; where every event switches the output it is the Euler
+circuit of the input states. af_cmp42_1's SUM switches in all 160 events, CARRY in 80 (a
+walk of 82) and COUT in 48 (a walk of 56). Each event lasts the input ramp plus a settling
+time (8 ns, doubled until every output ends the event within 1 % of the supply of its
+rail). Each ngspice run holds one copy of the cell at one table load and one input
+transition and walks all of its output's events; it loads the corner's FET models (the
+kit's combined model lib, its section for the corner without the legacy discrete devices
+no standard cell uses). A run with seven copies, one per load, took 1.5x the time of the
+seven runs of one: ngspice steps the whole circuit at the pace of its fastest node. The
+pin capacitances come from one more run per cell and corner: every event at the middle
+input transition on a single copy with every output at its middle load.
+
+A cell whose outputs each have a driver of their own declares it (`LOADS_TOGETHER` in its
+module: af_cmp42_1, whose SUM, CARRY and COUT each come from an inverter): its table runs
+load every output at the same index position of its own table and measure all of them in
+one copy walking every event, one run per load and input transition instead of one per
+output. With CARRY and COUT at their largest load instead of their smallest, SUM's delays
+at its largest load moved by 1.4 % at most (tt, input transition 0.12 ns, all 160 events).
+The independent Liberty bench keeps the other outputs at the smallest load, so it measures
+what this costs.
+
+ngspice's step control is reltol 1e-4, trtol 0.005 and a 100 ps step cap (`views/char.py`
+gives the measurements behind it); a cell may name its own for its table runs where it
+was measured to hold (`CHAR_STEP`): af_cmp42_1 takes reltol 1e-3, which halves its cost
+and keeps its delays within 0.16 %, transitions within 1.5 % and events' energies within
+0.45 fJ of reltol 1e-5 runs. The pin-capacitance run always takes the default.
 
 ## Table entries
 
@@ -76,7 +97,10 @@ they are).
   smallest, the other outputs held at the smallest). A power tool adds the internal power
   of every output that toggled: with one output loaded that sum is the event's energy
   exactly, with several it is the first-order (additive) estimate, and the event is never
-  counted n times.
+  counted n times. For a cell measured with its outputs loaded together (see "Bench"),
+  each output books an equal share, 1/n, of the event's internal energy with every output
+  at the point's index position: the shares add up to the event's energy exactly when the
+  toggled outputs carry loads of the same position.
 - **Pass-transistor inputs.** The energy an input like af_xnx2_1's A or B passes from its
   driver to the load is not the cell's: it comes from the driver's supply, which a power
   tool books only as the input net's switching power, from the pin capacitance below.
