@@ -281,12 +281,21 @@ def test_internal_energy_split():
 
 
 def test_internal_energy_split_of_outputs_loaded_together():
-    """Outputs loaded together: each toggled output books 1/n of the event's internal
-    energy at the point's loads, so the shares add up to it; not the split of outputs
-    loaded one at a time (which would give 5.0 - 0.5 x 2.0 = 4.0 for each of two)."""
-    assert char._share(5.0, 2.0, 1, together=True) == 5.0
-    assert char._share(5.0, 2.0, 2, together=True) == 2.5
-    assert char._share(6.0, 2.0, 3, together=True) * 3 == pytest.approx(6.0)
+    """Outputs loaded together: each toggled output books its own load's term (+1/2 C V^2
+    rising, -1/2 C V^2 falling) and 1/n of the rest, so the shares add up to the event's
+    internal energy and a falling output's term is not booked on one that rose. Not 1/n of
+    the whole (which would give each of a rise at 4 and a fall at 3 units the same 0.75),
+    nor the split of outputs loaded one at a time."""
+    assert char._share_together(5.0, {"SUM": 4.0}, "SUM") == 5.0
+    terms = {"CARRY": 4.0, "SUM": -3.0}        # CARRY rose, SUM fell: e_int 1.5
+    carry, sum_ = (char._share_together(1.5, terms, q) for q in ("CARRY", "SUM"))
+    assert carry == pytest.approx(4.0 + 0.25) and sum_ == pytest.approx(-3.0 + 0.25)
+    assert carry + sum_ == pytest.approx(1.5)
+    three = {"SUM": 1.0, "CARRY": -2.0, "COUT": 0.5}
+    assert sum(char._share_together(6.0, three, q) for q in three) == pytest.approx(6.0)
+    # one output's load alone moves only its own share (to first order: the rest fixed)
+    more = dict(terms, CARRY=5.0)
+    assert char._share_together(2.5, more, "SUM") == pytest.approx(sum_)
 
 
 def _slice_job(targets, tmp_path, slew=0):

@@ -354,18 +354,25 @@ def _grid(n):
     return [[None] * n for _ in range(n)]
 
 
-def _share(e_int, e_int_min, n, together=False):
+def _share(e_int, e_int_min, n):
     """Output's share of an event's internal energy E_INT when the event switched N
-    outputs. Measured with its load at this point and every other output at the smallest
+    outputs, measured with its load at this point and every other output at the smallest
     load: an equal share of the energy at the smallest loads E_INT_MIN, plus all that its
     own load changes; a power tool adding every toggled output's share then gets the
     event's energy exactly when one output is loaded and, to first order, when several
-    are. Measured with every output at the same index position of its own table
-    (TOGETHER): an equal share of E_INT, whose sum is the event's energy exactly when the
-    toggled outputs carry loads of the same position."""
-    if together:
-        return e_int / n
+    are."""
     return e_int - (1 - 1 / n) * e_int_min
+
+
+def _share_together(e_int, terms, out):
+    """OUT's share of an event's internal energy E_INT measured with every output at the
+    same index position of its own table (LOADS_TOGETHER). TERMS {switched output: +1/2 C
+    V^2 for a rise, -1/2 C V^2 for a fall, at its load}: each output books its own load's
+    term, the rest (what the supply gave beyond charging the rising loads: short-circuit
+    and inner nodes) is split equally. The shares add up to E_INT exactly, and an output's
+    entry follows its own load alone to first order, as with one output: a falling SUM's
+    -1/2 C V^2 is not booked on a CARRY that rose in the same event."""
+    return (e_int - sum(terms.values())) / len(terms) + terms[out]
 
 
 def absorb(data, job, meas):
@@ -404,8 +411,13 @@ def absorb(data, job, meas):
                     v = _need(meas, _mkey(key, j, k, job, out), log) * 1e9
                     old = tabs[name][i][j]
                     tabs[name][i][j] = v if old is None else max(old, v)   # worst side state
-                sums.setdefault((out, ev.pin, f"{oe}_power", j), []).append(
-                    _share(internal[j], internal[0], len(switched), job.together) * 1e12)  # pJ
+                if job.together:
+                    terms = {q: (0.5 if ev.outputs[q] == "rise" else -0.5) * vdd ** 2 * 1e-12 * loads[j][q]
+                             for q in switched}
+                    share = _share_together(internal[j], terms, out)
+                else:
+                    share = _share(internal[j], internal[0], len(switched))
+                sums.setdefault((out, ev.pin, f"{oe}_power", j), []).append(share * 1e12)  # pJ
     for (out, pin, name, j), vals in sums.items():
         mean = sum(vals) / len(vals)
         if j is None:

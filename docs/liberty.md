@@ -62,8 +62,8 @@ load every output at the same index position of its own table and measure all of
 one copy walking every event, one run per load and input transition instead of one per
 output. With CARRY and COUT at their largest load instead of their smallest, SUM's delays
 at its largest load moved by 1.4 % at most (tt, input transition 0.12 ns, all 160 events).
-The independent Liberty bench keeps the other outputs at the smallest load, so it measures
-what this costs.
+The independent Liberty bench keeps the other outputs at the smallest load for the
+timing tables, so it measures what this costs.
 
 ngspice's step control is reltol 1e-4, trtol 0.005 and a 100 ps step cap (`views/char.py`
 gives the measurements behind it); a cell may name its own for its table runs where it
@@ -98,9 +98,14 @@ and keeps its delays within 0.16 %, transitions within 1.5 % and events' energie
   of every output that toggled: with one output loaded that sum is the event's energy
   exactly, with several it is the first-order (additive) estimate, and the event is never
   counted n times. For a cell measured with its outputs loaded together (see "Bench"),
-  each output books an equal share, 1/n, of the event's internal energy with every output
-  at the point's index position: the shares add up to the event's energy exactly when the
-  toggled outputs carry loads of the same position.
+  every output at the point's index position, each toggled output books its own load's
+  term, +1/2 x C x V^2 for a rise and -1/2 x C x V^2 for a fall (the part of the internal
+  energy its load sets, as for a single output), plus 1/n of what is left once every
+  toggled output's term is taken off (the supply's energy beyond charging the rising
+  loads: short-circuit current and inner nodes). The shares add up to the event's energy
+  exactly, and a falling SUM's -1/2 C V^2 is not booked on a CARRY that rose in the same
+  event. The independent Liberty bench measures these entries with every output at the
+  point's index position too.
 - **Pass-transistor inputs.** The energy an input like af_xnx2_1's A or B passes from its
   driver to the load is not the cell's: it comes from the driver's supply, which a power
   tool books only as the input net's switching power, from the pin capacitance below.
