@@ -89,21 +89,23 @@ def test_a_missing_row_fails():
 
 
 def test_a_block_places_a_cell_by_instance_not_by_mention(tmp_path, monkeypatch):
-    """The routed block (cmp16) instantiates af_xnx2_1 and af_mux2_1, with an attribute
-    before each; af_cmp42_1 is instantiated only by flow/cmp42, the slice's synthesis-only
-    reference, which is no routed block. A comment naming a cell is no instance; a planted
-    block RTL with one instance places that cell alone."""
+    """The routed blocks place the cells their RTL instantiates: cmp16 af_xnx2_1 and
+    af_mux2_1, cmp42r af_cmp42_1, each with an attribute before it. flow/cmp42, the slice's
+    synthesis-only reference, instantiates the slice too but is no routed block: without
+    cmp42r the slice is in none. A comment naming a cell is no instance."""
     from afslice import block
     assert mission.in_block("af_xnx2_1") and mission.in_block("af_mux2_1")
+    assert mission.in_block("af_cmp42_1")
     assert "af_cmp42_1 slice (" in (mission.ROOT / "flow/cmp42/cmp42.v").read_text()
+    monkeypatch.setattr(block, "BLOCKS", ("cmp16",))
     assert not mission.in_block("af_cmp42_1")
-    (tmp_path / "blk.v").write_text("// af_cmp42_1 is not here\nmodule blk;\n"
-                                    "  (* keep *) af_cmp42_1 u0 (.X1(a));\nendmodule\n")
-    monkeypatch.setattr(block, "FLOW_DIR", tmp_path)
-    monkeypatch.setattr(block, "TOP", "blk")
-    assert mission.in_block("af_cmp42_1") and not mission.in_block("af_xnx2_1")
-    (tmp_path / "blk.v").write_text("// af_cmp42_1 u0 (.X1(a)); in a comment\nmodule blk;\nendmodule\n")
-    assert not mission.in_block("af_cmp42_1")
+    (tmp_path / "blk").mkdir()
+    (tmp_path / "blk" / "blk.v").write_text("// af_cmp42_1 u9 (.X1(a)); not here\nmodule blk;\n"
+                                            "  (* keep *) af_xnx2_1 u0 (.A(a));\nendmodule\n")
+    monkeypatch.setattr(block, "FLOW", tmp_path)
+    monkeypatch.setattr(block, "BLOCKS", ("blk",))
+    assert mission.in_block("af_xnx2_1") and not mission.in_block("af_cmp42_1")
+    assert not mission.in_block("af_mux2_1")
 
 
 def test_the_fault_probe_needs_the_macro_and_the_damage(monkeypatch):

@@ -3,7 +3,6 @@
 holds the two together), so the list cannot keep an item that is done or miss one that
 is not.
 """
-import re
 from dataclasses import dataclass
 from typing import Callable
 
@@ -28,19 +27,12 @@ def drawn(cell):
     return lambda: cell in cells.CELLS
 
 
-def in_liberty(cell):
-    """Every Liberty file of the library has the cell."""
-    libs = sorted((VIEWS / "lib").glob("afslice__*.lib"))
-    return bool(libs) and all(f"cell ({cell})" in p.read_text() for p in libs)
-
-
 def in_block(cell):
-    """The routed block (afslice.block's flow) places the cell: its RTL has an instance of
+    """A routed block (afslice.block.BLOCKS) places the cell: its RTL has an instance of
     it, attributes before it allowed. A mention in a comment is none, and a synthesis-only
     design (flow/cmp42, reference A of the slice's comparison) is no routed block."""
-    from .block import FLOW_DIR, TOP
-    inst = re.compile(rf"^\s*(\(\*.*?\*\)\s*)?{re.escape(cell)}\s+[\w\\$]+\s*\(", re.M)
-    return bool(inst.search((FLOW_DIR / f"{TOP}.v").read_text()))
+    from .block import blocks_of
+    return bool(blocks_of(cell))
 
 
 def macro_built():
@@ -63,9 +55,8 @@ ITEMS = (
     Item("af_cmp42_1 drawn", "the double-height 4:2 compressor slice (two XOR-XNOR stages, four "
          "muxes, cin/cout by abutment) drawn and signed off; its circuit is sized and benched "
          "(reports/af_cmp42_1.md)", drawn("af_cmp42_1")),
-    Item("af_cmp42_1 views and block", "its Liberty at every corner and its place in a routed block",
-         lambda: in_liberty("af_cmp42_1") and in_block("af_cmp42_1"),
-         holds=(("af_cmp42_1", "liberty"), ("af_cmp42_1", "block"))),
+    Item("af_cmp42_1 block", "its place in a routed block, among the kit's cells on double-height rows",
+         lambda: in_block("af_cmp42_1"), holds=(("af_cmp42_1", "block"),)),
     Item("8-slice macro", "af_cmp42_1 tiled eight times with its own LEF, beside a Yosys/OpenROAD "
          "build of the same RTL",
          macro_built),

@@ -260,7 +260,9 @@ MACRO af_cmp42_1
     ANTENNADIFFAREA 0.434000 ;
     PORT
       LAYER li1 ;
-        RECT 3.645 2.995 3.815 5.165 ;
+        RECT 3.645 4.585 3.815 5.165 ;
+        RECT 3.645 4.415 4.555 4.585 ;
+        RECT 3.645 2.995 3.815 4.415 ;
     END
   END CARRY
   PIN CIN
@@ -351,7 +353,9 @@ MACRO af_cmp42_1
     ANTENNADIFFAREA 0.653625 ;
     PORT
       LAYER li1 ;
-        RECT 7.830 1.420 8.000 2.445 ;
+        RECT 7.830 2.305 8.000 2.445 ;
+        RECT 7.580 2.135 8.000 2.305 ;
+        RECT 7.830 1.420 8.000 2.135 ;
         RECT 7.745 1.080 8.000 1.420 ;
         RECT 8.720 1.165 9.060 1.335 ;
         RECT 8.805 0.975 8.975 1.165 ;

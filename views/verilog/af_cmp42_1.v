@@ -24,5 +24,23 @@ module af_cmp42_1 (
     assign COUT  = x12 ? X3 : X1;
     assign CARRY = xor4 ? CIN : X4;
     assign SUM   = xor4 ^ CIN;
+    // specify: written by `afslice lib` from afslice__tt_025C_1v80.lib, input transition 0.122474 ns,
+    // load 0.00884774 pF (index 4 and 4 of 7); ns, worst over the arc's senses
+    specify
+        (CIN => CARRY) = (0.300, 0.458);
+        (CIN => SUM) = (0.443, 0.308);
+        (X1 => CARRY) = (0.887, 0.875);
+        (X1 => COUT) = (0.408, 0.515);
+        (X1 => SUM) = (0.767, 0.886);
+        (X2 => CARRY) = (0.914, 0.902);
+        (X2 => COUT) = (0.419, 0.541);
+        (X2 => SUM) = (0.792, 0.913);
+        (X3 => CARRY) = (0.779, 0.691);
+        (X3 => COUT) = (0.239, 0.224);
+        (X3 => SUM) = (0.665, 0.778);
+        (X4 => CARRY) = (0.601, 0.764);
+        (X4 => SUM) = (0.809, 0.946);
+    endspecify
+    // end specify
 endmodule
 `endcelldefine

@@ -3,8 +3,8 @@ X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT independent of CIN.
 
 Its circuit is sized and benched as one cell (`afslice size af_cmp42_1`,
 reports/af_cmp42_1_sizing.md) and drawn as one double-height cell (build(), below); the
-comparison with its references is reports/af_cmp42_1.md. Its Liberty and its place in a
-routed block are not built yet (NOT_YET).
+comparison with its references is reports/af_cmp42_1.md. The routed block flow/cmp42r
+(afslice.block) places eight of it among the kit's cells on double-height rows.
 
 The hand schematic (views/spice/af_cmp42_1.spice) is two XOR-XNOR stages of the paper's
 Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), with the polarity plan of
@@ -15,6 +15,23 @@ cells' extractions (sizing.stage_wiring).
 from ..bench.transitions import toggles_and_pairs
 
 NAME = "af_cmp42_1"
+# The kit's full adder is the nearest function and drive (a 4:2 compressor is two of them):
+# SUM takes fa_1's SUM indices, CARRY and COUT its COUT's (views/char.indices_for)
+KIT_INDEX = "sky130_fd_sc_hd__fa_1"
+# SUM, CARRY and COUT each come from an inverter of their own, so one output's load barely
+# moves another's delay: the characteriser loads all three at the same index position and
+# measures them in one copy (docs/liberty.md, "Bench"), half the runs of one copy per
+# output. With CARRY and COUT at their largest load instead of their smallest, SUM's delays
+# at its largest load moved by 1.4 % at most (tt, input transition 0.12 ns, all 160 events).
+LOADS_TOGETHER = True
+# The characteriser's step control for this cell (views/char.py): reltol 1e-3 instead of
+# 1e-4 halves the cost of its table runs (160 events a run, 140 to 200 time points an
+# event). Measured against reltol 1e-5 / trtol 0.002 / 20 ps runs of the same decks (tt and
+# ss, input transitions 0.01 and 1.5 ns, smallest and largest loads, all 160 events): delays
+# within 0.16 %, transitions within 1.5 % (the smallest load's), energies within 0.45 fJ an
+# event (its events take 10 to 40 fJ). A 1 ns step cap instead of 100 ps moved single
+# events' energies by up to 5 fJ at the 0.01 ns input transition, so the cap stays.
+CHAR_STEP = (".option reltol=1e-3 trtol=0.005", "100p")
 
 # Each stage: (the drawn cell whose circuit it is, {that cell's net: the slice's net}).
 # A mux stage without its output inverter has no X; the SUM mux keeps its select inverter
@@ -134,10 +151,6 @@ from .row import HEIGHT as ROW_HEIGHT, SITE as _SITE
 
 ROWS = 2
 ABUT = ("COUT", "CIN")
-# Views and checks not built for this cell yet (rows of UNMET.md): the sign-off and the
-# library's views name the cell as not covered by them
-NOT_YET = ("liberty", "block")
-
 # Device widths (um): the chosen point of reports/af_cmp42_1_sizing.md. The hand schematic
 # states the same widths on its own; LVS compares the two.
 WIDTHS = {
@@ -384,6 +397,20 @@ def _pins(dr, P):
     }
     for name, (stage, key, y) in pins.items():
         dr.pin(name, L.LI1, *P[stage].at(key, y))
+    # Pin access: the router reaches a li1 pin through an mcon whose met1 pad (0.29 x 0.23,
+    # either way: the platform's L1M1_PR vias) must keep m1.2 (0.14) from the cell's own
+    # met1. On the CARRY and X2 strips every spot is within 0.110 and 0.127 um of a lane
+    # or a landing (DRT-0073, no access point), so each gets a li1 stub into room clear of
+    # met1, where a pad keeps 0.145 um or more: CARRY's to the right at the upper row's
+    # 0.94 height (between the lanes at 0.52 and 1.69), ending 0.27 um (li.3) before the
+    # next strip; X2's to the left at 2.22 (between the lane at 1.87 and the VPWR rail),
+    # ending 0.19 um (li.3) after the strip beside it.
+    from .parts import LI_W
+    H2 = ROW_HEIGHT * ROWS
+    xc = P["CARRY mux"].at("MN", 0)[0]
+    dr.rect(L.LI1, xc, round(H2 - 0.94 - LI_W / 2, 3), xc + 0.825, round(H2 - 0.94 + LI_W / 2, 3))
+    x2 = P["X1 X2 stage"].at("S4", 0)[0]
+    dr.rect(L.LI1, x2 - 0.335, 2.22 - LI_W / 2, x2, 2.22 + LI_W / 2)
 
 
 # Inside wiring. Each net names its stage terminals; heights are the row's own (the upper
