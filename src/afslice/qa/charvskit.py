@@ -272,8 +272,12 @@ def write_report(comparison, path, header_lines):
 
 # ---------------------------------------------------------------- the run
 
+# the kit cells of the library's functions: the XOR-XNOR's two halves, the mux, and the
+# three a 4:2 slice is built from in synthesis (fa_1; xor3_1 and maj3_1, which Yosys/ABC
+# maps the slice's RTL to)
 KIT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1",
-             "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__fa_1")
+             "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__fa_1",
+             "sky130_fd_sc_hd__xor3_1", "sky130_fd_sc_hd__maj3_1")
 REPORT = ROOT / "reports" / "characteriser_vs_kit.md"
 
 
