@@ -25,13 +25,17 @@ KIT_INDEX = "sky130_fd_sc_hd__fa_1"
 # at its largest load moved by 1.4 % at most (tt, input transition 0.12 ns, all 160 events).
 LOADS_TOGETHER = True
 # The characteriser's step control for this cell (views/char.py): reltol 1e-3 instead of
-# 1e-4 halves the cost of its table runs (160 events a run, 140 to 200 time points an
-# event). Measured against reltol 1e-5 / trtol 0.002 / 20 ps runs of the same decks (tt and
-# ss, input transitions 0.01 and 1.5 ns, smallest and largest loads, all 160 events): delays
-# within 0.16 %, transitions within 1.5 % (the smallest load's), energies within 0.45 fJ an
-# event (its events take 10 to 40 fJ). A 1 ns step cap instead of 100 ps moved single
-# events' energies by up to 5 fJ at the 0.01 ns input transition, so the cap stays.
-CHAR_STEP = (".option reltol=1e-3 trtol=0.005", "100p")
+# 1e-4 halves the cost of its table runs (160 events a run, 100 to 200 time points an
+# event); ngspice's bypass (a device not re-evaluated while its terminal voltages stand
+# still) cuts device evaluation by 25 to 40 % at the same iterations, and a 1 ns step cap
+# instead of 100 ps lets the quiet end of each event go in a few steps (the energy read
+# from the deck's integrator nodes, not INTEG, which was 5 fJ off with the 1 ns cap).
+# Measured against reltol 1e-5 / trtol 0.002 / 20 ps runs of the same decks (tt and ss,
+# input transitions 0.01, 0.12 and 1.5 ns, smallest, middle and largest loads, all 160
+# events): delays within 0.19 %, transitions within 1.30 % (the smallest load's; 1.46 %
+# with a 100 ps cap and no bypass), energies within 0.24 fJ an event (its events take 10
+# to 40 fJ), at 1.1x to 1.5x less ngspice time than the 100 ps cap without bypass.
+CHAR_STEP = (".option reltol=1e-3 trtol=0.005 bypass=1", "1n")
 
 # Each stage: (the drawn cell whose circuit it is, {that cell's net: the slice's net}).
 # A mux stage without its output inverter has no X; the SUM mux keeps its select inverter

@@ -204,10 +204,19 @@ def timing_deck(job, settle, copy):
             lines.append(f"V{c}_{p} {nodes[p]} 0 PWL({' '.join(pts)})")
         for o in outs:
             lines.append(f"C{c}_{o} {nodes[o]} 0 {loads[o]}p")
+        if not job.charge:
+            # the charge each supply source delivers, integrated on a 1 F node by ngspice's
+            # own integration (its truncation error is then step-controlled like every other
+            # node's): INTEG of i(V) over the accepted points was 5 fJ off a tight run with a
+            # 1 ns step cap, this within 0.25 fJ (af_cmp42_1, tt and ss)
+            for s in ("VPWR", "VPB"):
+                lines += [f"F{c}_q{s} n{c}_q{s} 0 V{c}_{s} 1", f"C{c}_q{s} n{c}_q{s} 0 1",
+                          f".ic v(n{c}_q{s})=0"]
     options, tmax = (TRAN_OPTIONS, TMAX) if job.charge or not job.step else job.step
     lines.append(options)
-    # stop and last sample to 9 digits: at 6 they can round to the same time (AT past the end)
-    lines.append(f".tran 1p {(len(walk) + 1) * per:.9g}n 0 {tmax}")
+    # stop and last sample to 9 digits: at 6 they can round to the same time (AT past the
+    # end); the run goes on 10 ps past the last event's end, where its charge is read
+    lines.append(f".tran 1p {(len(walk) + 1) * per + 0.01:.9g}n 0 {tmax}")
     half = vdd / 2
     for c in [copy]:
         nodes = _nodes(c, ins + outs)
@@ -227,9 +236,12 @@ def timing_deck(job, settle, copy):
                     f"{ev.edge.upper()}=1 TARG v({o}) VAL={half} {td} {oe.upper()}=1",
                     f".meas tran {_mkey('s', c, k, job, out)} TRIG v({o}) VAL={vdd * lo} {td} {oe.upper()}=1 "
                     f"TARG v({o}) VAL={vdd * hi} {td} {oe.upper()}=1"]
-            if not job.charge:
-                lines += [f".meas tran ep{c}_{k} INTEG i(V{c}_VPWR) {win}",
-                          f".meas tran eb{c}_{k} INTEG i(V{c}_VPB) {win}"]
+            if not job.charge:      # INTEG's sign: the charge into the source over the window
+                for s, e in (("VPWR", "ep"), ("VPB", "eb")):
+                    a, b = f"c{s.lower()}{c}_{k}", f"c{s.lower()}{c}_{k}e"
+                    lines += [f".meas tran {a} FIND v(n{c}_q{s}) AT={t0:.9g}n",
+                              f".meas tran {b} FIND v(n{c}_q{s}) AT={t0 + per:.9g}n",
+                              f".meas tran {e}{c}_{k} param='{a} - {b}'"]
             for q in outs:
                 lines.append(f".meas tran v{c}_{k}_{q.lower()} FIND v({nodes[q]}) "
                              f"AT={t0 + per * 0.999:.9g}n")
@@ -283,10 +295,13 @@ def late(job, meas, log, copies=None):
 
 def run_timing(job):
     """Simulate each copy of JOB in a deck of its own (folder c<n>), doubling its settling
-    time until every output settles; return the measurements of all copies."""
+    time until every output settles; return the measurements of all copies. The copies'
+    loads grow with their number, so each starts at the settling time the one before it
+    needed: af_cmp42_1's largest loads at ss need 16 to 32 ns, and starting each at 8 ns
+    cost two reruns (a run of 8 + 16 + 32 ns cost 4x the one of 32)."""
     meas = {}
+    settle = SETTLE_NS
     for c in range(len(copy_loads(job))):
-        settle = SETTLE_NS
         rundir = Path(job.rundir) / f"c{c}"
         log = rundir / "char.log"
         for _ in range(TRIES):

@@ -13,8 +13,11 @@ named by its UNMET line, held by a row of UNMET.md, or the command fails):
 
 The conventions are the kit's (`sky130_fd_sc_hd__tt_025C_1v80.lib`), so a tool mixing the
 two libraries sees the same thresholds, slews, units and arc structure. A test bench
-written separately from the characteriser (`tests/test_lib_independent.py`) re-simulates
-points of every table of every file against these rules.
+written separately from the characteriser, with a Liberty reader of its own
+(`tests/indep_lib.py`, `tests/test_lib_independent.py`), re-simulates nine points of every
+table of every arc (the four corners, the centre and the middles of the four edges), three
+of every input pin's power table, every pin capacitance, leakage state and limit, in every
+file, against these rules.
 
 ## Units and thresholds
 
@@ -48,7 +51,8 @@ by the fewest other moves found; where every event switches the output it is the
 circuit of the input states. af_cmp42_1's SUM switches in all 160 events, CARRY in 80 (a
 walk of 82) and COUT in 48 (a walk of 56). Each event lasts the input ramp plus a settling
 time (8 ns, doubled until every output ends the event within 1 % of the supply of its
-rail). Each ngspice run holds one copy of the cell at one table load and one input
+rail; a run's next copy, at a larger load, starts at the time the one before needed). Each
+ngspice run holds one copy of the cell at one table load and one input
 transition and walks all of its output's events; it loads the corner's FET models (the
 kit's combined model lib, its section for the corner without the legacy discrete devices
 no standard cell uses). A run with seven copies, one per load, took 1.5x the time of the
@@ -62,14 +66,18 @@ load every output at the same index position of its own table and measure all of
 one copy walking every event, one run per load and input transition instead of one per
 output. With CARRY and COUT at their largest load instead of their smallest, SUM's delays
 at its largest load moved by 1.4 % at most (tt, input transition 0.12 ns, all 160 events).
-The independent Liberty bench keeps the other outputs at the smallest load for the
-timing tables, so it measures what this costs.
+The entries are defined so: the independent Liberty bench simulates them with every output
+at the point's index position too.
 
 ngspice's step control is reltol 1e-4, trtol 0.005 and a 100 ps step cap (`views/char.py`
 gives the measurements behind it); a cell may name its own for its table runs where it
-was measured to hold (`CHAR_STEP`): af_cmp42_1 takes reltol 1e-3, which halves its cost
-and keeps its delays within 0.16 %, transitions within 1.5 % and events' energies within
-0.45 fJ of reltol 1e-5 runs. The pin-capacitance run always takes the default.
+was measured to hold (`CHAR_STEP`): af_cmp42_1 takes reltol 1e-3, ngspice's bypass and a
+1 ns cap (reltol 1e-3 halved its cost; bypass and the cap took 1.1x to 1.5x less again on
+single decks), and keeps its delays within 0.19 %,
+transitions within 1.3 % and events' energies within 0.24 fJ of reltol 1e-5 runs. Each
+supply source's charge is integrated in the deck on a 1 F node fed by a current-controlled
+source, so ngspice's step control covers the integral too (its `INTEG` over the accepted
+points was 5 fJ off with the 1 ns cap). The pin-capacitance run always takes the default.
 
 ## Table entries
 
@@ -104,8 +112,7 @@ and keeps its delays within 0.16 %, transitions within 1.5 % and events' energie
   toggled output's term is taken off (the supply's energy beyond charging the rising
   loads: short-circuit current and inner nodes). The shares add up to the event's energy
   exactly, and a falling SUM's -1/2 C V^2 is not booked on a CARRY that rose in the same
-  event. The independent Liberty bench measures these entries with every output at the
-  point's index position too.
+  event.
 - **Pass-transistor inputs.** The energy an input like af_xnx2_1's A or B passes from its
   driver to the load is not the cell's: it comes from the driver's supply, which a power
   tool books only as the input net's switching power, from the pin capacitance below.
