@@ -1,26 +1,35 @@
 """An independent bench for the library's Liberty files (docs/liberty.md), test side only.
 
 Written apart from the characteriser (afslice.views.char) and the project's benches: its own
-deck text, its own event sequence, its own .meas lines (crossing times by WHEN, charge by
-INTEG; delays and slews computed here from the crossing times and the ramp's known 50 %
-time), its own Boolean evaluator for the Liberty `function`/`when` strings, and the kit's
-full model section (not the characteriser's FET-only subset). From the project it takes only
-the Liberty parser (parse_liberty, numbers), the cell list and the extracted netlists.
+Liberty reader, deck text, event walk, .meas lines (crossing times by WHEN, charge by INTEG;
+delays and slews computed here from the crossing times and the ramp's known 50 % time), step
+control, Boolean evaluator for the Liberty `function`/`when` strings, and the kit's full
+model section (not the characteriser's FET-only subset). From the project it takes only the
+cell list, the extracted netlists and whether a cell's module declares its outputs loaded
+together (LOADS_TOGETHER: docs/liberty.md defines that cell's table entries with every
+output at the same index position of its own table, and so they are simulated here).
 
 What it re-simulates, for each file (corner from the file name):
-  * timing and internal power at POINTS of every table of every arc: one copy of the cell
-    per (input, input transition, loads) walks that input through every side state, both
-    edges (side state change unmeasured, then the input rises, then falls), so all events
-    of the input at that point come from one copy;
+  * timing and internal power at POINTS of every table of every arc (the four corners, the
+    centre and the four edge middles of a 7 x 7 table; both ends and the middle of an input
+    pin's power table): one copy of the cell per (input transition, loads) walks an Euler
+    circuit of its input cube, so every input rises and falls once from every side state and
+    only one input moves at a time; every event of every input at that point comes from one
+    copy (the copy with every output at its smallest load serves every output's first column
+    and is the power's base); for a cell loaded together, the copy with every output at the
+    same load position serves all its outputs' tables at that position;
   * capacitance: the same walk at index_1's middle with every output at the middle load of
     its own index_2 (a pass-transistor input charges part of the output loads);
   * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
   * limits: each output's worst transition (every arc, both edges, index_1 up to the
     middle) with that output at the file's max_capacitance and at the table loads either
-    side of it, in decks of their own at LIMIT_STEP; every max_transition against the
-    kit's default_max_transition, read from the kit's Liberty of the same corner.
-Every copy has its own sources and loads; many copies share one ngspice run (the model
-section takes ~5 s to load), at most JOBS runs at a time.
+    side of it, at a coarser step control of their own (LIMIT_STEPS); every max_transition
+    against the kit's default_max_transition, read from the kit's Liberty of the same corner.
+Every copy has its own sources and loads. The copies of a deck are one cell's at one input
+transition, their events on one time grid, so ngspice's small steps around each event serve
+them all; the model section takes ~4 s to load, so a deck holds several copies; at most
+JOBS runs at a time. A cell may have no body pins (af_cmp42_1 ties its wells to the rails
+through its own taps): the pg pins come from the Liberty, each on the supply or on ground.
 """
 import itertools
 import os
@@ -32,23 +41,24 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from afslice.tools import KIT_LIB, pdk_root
-from afslice.views.liberty import numbers, parse_liberty
 
 # ---------------------------------------------------------------- tolerances
 #
 # The gate: |file - sim| <= max(REL * |sim|, FLOOR). Each REL is about 3x the numerical
 # difference expected between two correct benches (~1 %: the characteriser steps up to
-# 100 ps at reltol 1e-4 and trtol 0.1 and puts its own error at 0.7 %; this bench steps
-# 1 ps at ngspice's defaults, within 0.1 % of a 0.25 ps run) and far below the damage it
-# must catch: a factor 2 (x2 = +100 %, x0.5 = -50 %), a rise/fall swap and a flipped
-# sense (af_xnx2_1's swapped tables differ by 8x to 190x the tolerance at the checked
-# points), a min given for a max (its pin capacitance: 9x to 17x), a capacitance taken
-# with the outputs at the smallest load (af_xnx2_1's: 12x to 16x below).
-# Seen against the three files of af_xnx2_1: timing within 0.91 % (1.02 % in an earlier
-# write), power 0.76 %, capacitance 0.04 %, leakage 0.06 % (but ff's 8.8e-6 nW state:
-# 1.6 %, 1.4e-7 nW).
+# 100 ps at reltol 1e-4 and trtol 0.005 and puts its own error at 0.2 %; this bench's step
+# control keeps it within a third of each tolerance of the same copies run at a 1 ps
+# maximum step, see TABLE_STEPS) and far below the damage it must catch: a factor 2
+# (x2 = +100 %, x0.5 = -50 %), a rise/fall swap and a flipped sense (af_xnx2_1's swapped
+# tables differ by 8x to 190x the tolerance at the checked points), a min given for a max
+# (its pin capacitance: 9x to 17x), a capacitance taken with the outputs at the smallest
+# load (af_xnx2_1's: 12x to 16x below).
+# Seen against the three files of af_xnx2_1 (1 ps steps, two points a table): timing
+# within 0.91 % (1.02 % in an earlier write), power 0.76 %, capacitance 0.04 %, leakage
+# 0.06 % (but ff's 8.8e-6 nW state: 1.6 %, 1.4e-7 nW).
 REL_TIME = 0.03      # delay and transition
-ABS_TIME = 0.0005    # ns: half a 1 ps time step, for delays near zero (large input slews)
+ABS_TIME = 0.0005    # ns, for delays near zero (large input slews), where 3 % of the delay
+#                      is less than the crossing-time resolution of either bench
 REL_CAP = 0.03       # pin capacitance
 REL_POWER = 0.05     # internal energy: an integral over the event, whose window the two
 #                      benches end differently (outputs within 1 % / 0.2 % of the rail)
@@ -83,33 +93,35 @@ MAX_BEND = 0.03      # x L: a larger curvature is reported, not absorbed (the to
 SAME_LOAD = 1e-9     # pF: two loads written with 10 decimals are the same load
 SAME_LIMIT = 1e-9    # ns: max_transition is the kit's value as written (10 decimals)
 
+
 # ---------------------------------------------------------------- bench settings
 
-STEP = 1e-12         # max time step (s), ngspice's default tolerances otherwise
+# Step control: (options line, maximum step in s). ngspice's own truncation-error control
+# sets the step (small while anything switches, up to the maximum between events); the
+# numbers are this bench's, measured against the same copies at a 1 ps maximum step with
+# ngspice's defaults otherwise (its setting before): see the module's test notes.
+TABLE_STEPS = (".option method=gear reltol=1e-4 trtol=0.02", 1e-9)
+LIMIT_STEPS = (".option trtol=0.3", 2e-10)  # the max_capacitance walks: their gate is 45 ps
 SETTLED = 0.002      # an event ends with every output within 0.2 % of Vdd of its rail
 LEAD = 0.2e-9        # quiet time before the first event (s)
 R_EST = 150e3        # ohm: first guess of the settle time constant (doubled if short)
 SETTLE0 = 1e-9       # s: the cell's own nodes (feedback pair) at the least load, ss
 GMIN_LEAK = 1e-18
 JOBS = max(1, min(2, len(os.sched_getaffinity(0))))   # ngspice runs at a time (shared machine)
-LIMIT_STEP = 50e-12  # s, the max_capacitance walks: their outputs take 0.46-2.9 ns and the
-#                      walks run 60-130 ns (the settle grows with the load), which 1 ps steps
-#                      made 3x slower; against 1 ps (tt and ss) the worst transitions moved by
-#                      0.25 % or less, 0.04 % or less at max_capacitance itself
-LIMIT_COPIES_PER_DECK = 24   # a deck's cost grows faster than its size (48 copies: 1.5x
-#                              two decks of 24); 5 s of each deck is the model load
-COPIES_PER_DECK = 5  # two decks a corner for af_xnx2_1: the pool's two runs stay busy
+DECK_EVENTS = 200    # events a deck plays at most (copies x walk): af_cmp42_1's 160-event
+#                      copies one a deck, af_mux2_1's 24-event ones eight
 
 
 def POINTS(n1, n2):
-    """(index_1 position, index_2 position) pairs checked in an n1 x n2 table: different
-    rows and columns, away from the costliest corner (largest slew and load). 7x7: (0, 4)
-    and (4, 0); 3x3: (0, 2) and (2, 0)."""
-    return [(0, (2 * n2) // 3), ((2 * n1) // 3, 0)]
+    """(index_1 position, index_2 position) checked in an n1 x n2 table: its four corners,
+    its centre and the middles of its four edges (7 x 7: rows and columns 0, 3 and 6)."""
+    return sorted({(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), (n1 // 2, n2 // 2),
+                   (0, n2 // 2), (n1 // 2, 0), (n1 - 1, n2 // 2), (n1 // 2, n2 - 1)})
 
 
 def POINTS_1D(n):
-    return sorted({n // 3, (2 * n) // 3})
+    """Positions checked in an input pin's power table: both ends and the middle."""
+    return sorted({0, n // 2, n - 1})
 
 
 # ---------------------------------------------------------------- corners
@@ -124,6 +136,131 @@ def corner_of(path):
         raise ValueError(f"{path}: not a corner file name afslice__<p>_<T>C_<V>v<mV>.lib")
     temp = float(m.group(3)) * (-1 if m.group(2) else 1)
     return m.group(1), temp, float(f"{m.group(4)}.{m.group(5)}")
+
+
+# ---------------------------------------------------------------- reading Liberty
+#
+# The bench's own reader (not afslice.views.liberty): groups `name (args) { ... }`, simple
+# attributes `name : value ;`, complex attributes `name (args) ;`, quoted strings, /* */
+# and // comments, a backslash ending a line (the files continue their values() rows so).
+# Every index_* and values row must read as numbers, so a table it cannot read is refused
+# here rather than compared.
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)   # simple: str; complex: [str]
+    groups: list = field(default_factory=list)
+
+    def find(self, kind):
+        return [g for g in self.groups if g.kind == kind]
+
+
+_LEX = re.compile(r'(?P<skip>[ \t\r\n\f]+|\\\r?\n|/\*.*?\*/|//[^\n]*)|(?P<str>"(?:[^"\\\n]|\\.)*")'
+                  r'|(?P<punct>[{}();:,])|(?P<word>(?:(?!/\*)[^\s{}();:,"\\])+)', re.S)
+
+
+def _lex(text, where):
+    """[(kind, text, line)], kind 'str' (quotes removed), 'punct' or 'word'."""
+    out, pos, line = [], 0, 1
+    while pos < len(text):
+        m = _LEX.match(text, pos)
+        if not m:
+            what = "an unclosed comment or string" if text[pos] in '/"' else repr(text[pos])
+            raise LibertyError(f"{where}:{line}: unreadable Liberty: {what}")
+        if m.lastgroup == "str":
+            out.append(("str", m.group()[1:-1], line))
+        elif m.lastgroup != "skip":
+            out.append((m.lastgroup, m.group(), line))
+        line += m.group().count("\n")
+        pos = m.end()
+    return out
+
+
+def numbers(s, where="Liberty"):
+    """'0.1, 0.2' -> [0.1, 0.2]; LibertyError naming WHERE on a non-number."""
+    try:
+        return [float(x) for x in s.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{where}: not a list of numbers: {s!r}") from None
+
+
+def read_liberty(path):
+    """The Liberty file PATH as nested Groups (its top group, `library`); LibertyError
+    naming the file, line and cause on anything it cannot read."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise LibertyError(f"{path}: cannot read ({e})") from None
+    toks, i = _lex(text, path), 0
+
+    def where():
+        return f"{path}:{toks[min(i, len(toks) - 1)][2] if toks else 1}"
+
+    def need(what):
+        if i >= len(toks):
+            raise LibertyError(f"{where()}: file ends inside {what} (cut short?)")
+        return toks[i]
+
+    def body(g, closing):
+        nonlocal i
+        while True:
+            if i >= len(toks):
+                if closing:
+                    raise LibertyError(f"{where()}: group {g.kind} ({', '.join(g.args)}) "
+                                       f"is not closed (file cut short?)")
+                return g
+            kind, name, line = toks[i]
+            if (kind, name) == ("punct", "}"):
+                if not closing:
+                    raise LibertyError(f"{where()}: '}}' closes no group")
+                i += 1
+                return g
+            if kind != "word":
+                raise LibertyError(f"{where()}: expected an attribute or group name, "
+                                   f"found {name!r}")
+            i += 1
+            sep = need(f"attribute {name}")[1]
+            i += 1
+            if sep == ":":
+                kind, value, _ = need(f"attribute {name}")
+                if kind == "punct":
+                    raise LibertyError(f"{where()}: attribute {name} has no value")
+                i += 1
+                g.attrs[name] = value
+            elif sep == "(":
+                args = []
+                while need(f"{name} (...)")[:2] != ("punct", ")"):
+                    kind, value, _ = toks[i]
+                    if kind == "punct" and value != ",":
+                        raise LibertyError(f"{where()}: {name} (...): unexpected {value!r}")
+                    if kind != "punct":
+                        args.append(value)
+                    i += 1
+                i += 1
+                if i < len(toks) and toks[i][:2] == ("punct", "{"):
+                    i += 1
+                    g.groups.append(body(Group(name, args), True))
+                    continue
+                if name.startswith("index_") or name == "values":
+                    for a in args:
+                        numbers(a, f"{path}:{line}: {name}")
+                g.attrs[name] = args
+            else:
+                raise LibertyError(f"{where()}: {name} is followed by {sep!r}, not ':' or '('")
+            if i < len(toks) and toks[i][:2] == ("punct", ";"):
+                i += 1
+
+    top = body(Group("file", []), False)
+    libs = top.find("library")
+    if len(libs) != 1 or top.attrs or len(top.groups) != 1:
+        raise LibertyError(f"{path}: not one library group")
+    return libs[0]
 
 
 # ---------------------------------------------------------------- Boolean functions
@@ -211,6 +348,54 @@ def boolean(expr):
 
 # ---------------------------------------------------------------- what a cell does
 
+def euler(n):
+    """An Euler circuit of the directed n-cube from state 0 (bit k of a state: input k):
+    [(state, k)], each of the n 2^n moves 'flip input k in this state' once, each starting
+    where the one before ended, the last one back at 0 (Hierholzer's algorithm, lowest free
+    input first)."""
+    free = {s: list(range(n)) for s in range(2 ** n)}
+    stack, out = [(0, None)], []
+    while stack:
+        s, move = stack[-1]
+        if free[s]:
+            k = free[s].pop(0)
+            stack.append((s ^ (1 << k), (s, k)))
+        else:
+            stack.pop()
+            if move is not None:
+                out.append(move)
+    return out[::-1]
+
+
+def cover(n, need):
+    """A walk of the n-cube from state 0 through every move (state, k) of NEED: a needed
+    move from where it stands if there is one (lowest k), else the fewest moves (breadth
+    first, lowest k first) to the nearest state that has one. A move may come twice."""
+    need, s, out = set(need), 0, []
+    while need:
+        mine = sorted(k for t, k in need if t == s)
+        if mine:
+            need.discard((s, mine[0]))
+            out.append((s, mine[0]))
+            s ^= 1 << mine[0]
+            continue
+        back, todo = {s: None}, [s]
+        for u in todo:
+            if any(t == u for t, _ in need):
+                break
+            for k in range(n):
+                if u ^ (1 << k) not in back:
+                    back[u ^ (1 << k)] = (u, k)
+                    todo.append(u ^ (1 << k))
+        path, s = [], u
+        while back[u]:
+            path.append(back[u])
+            u = back[u][0]
+        out += path[::-1]
+        need -= set(path)
+    return out
+
+
 @dataclass
 class Cell:
     name: str
@@ -219,39 +404,47 @@ class Cell:
     netlist: Path = None
     ports: list = None           # .subckt port order
     pg: dict = field(default_factory=dict)   # pg pin -> volts
-    limits: dict = field(default_factory=dict)   # output -> (pins, slews, loads) benched
-    #                                              for max_capacitance (plan())
-
-    def side_states(self, pin):
-        others = [p for p in self.inputs if p != pin]
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            yield dict(zip(others, bits))
+    limits: dict = field(default_factory=dict)   # output -> (slews, loads) benched for
+    #                                              max_capacitance (plan())
+    together: bool = False       # its module's LOADS_TOGETHER: tables with every output
+    #                              at the same index position (point_loads())
+    _walks: dict = field(default_factory=dict, repr=False, compare=False)
 
     def outputs_of(self, env):
         return {o: f(env) for o, f in self.functions.items()}
 
-    def events(self, pin):
-        """The walk of PIN: [(edge, side state, {output: 'rise'/'fall'/None})], in the order
-        the copy plays them: per side state, PIN rises then falls."""
-        out = []
-        for side in self.side_states(pin):
-            lo = self.outputs_of(dict(side, **{pin: 0}))
-            hi = self.outputs_of(dict(side, **{pin: 1}))
-            up = {o: (None if lo[o] == hi[o] else ("rise" if hi[o] else "fall")) for o in lo}
-            down = {o: (None if e is None else ("fall" if e == "rise" else "rise"))
-                    for o, e in up.items()}
-            out += [("rise", side, up), ("fall", side, down)]
-        return out
+    def move(self, s, k):
+        """(pin, edge, side state, {output: 'rise'/'fall'/None}) of flipping input K in
+        state S."""
+        before = {p: (s >> b) & 1 for b, p in enumerate(self.inputs)}
+        pin = self.inputs[k]
+        after = dict(before, **{pin: 1 - before[pin]})
+        lo, hi = self.outputs_of(before), self.outputs_of(after)
+        sw = {o: None if lo[o] == hi[o] else ("rise" if hi[o] else "fall") for o in lo}
+        side = {p: v for p, v in before.items() if p != pin}
+        return pin, "rise" if after[pin] else "fall", side, sw
+
+    def walk(self, out=None):
+        """The events a walk copy plays, [move()], every input low at the start: every
+        move once (euler()); with OUT, for a copy whose only measured output is OUT, the
+        moves that switch OUT and few between them (cover(); euler() if every move
+        switches OUT)."""
+        if out not in self._walks:
+            n = len(self.inputs)
+            moves = [(s, k) for s in range(2 ** n) for k in range(n)]
+            need = [m for m in moves if out is None or self.move(*m)[3][out]]
+            self._walks[out] = [self.move(s, k) for s, k in (
+                euler(n) if len(need) == len(moves) else cover(n, need))]
+        return self._walks[out]
 
     def arcs(self):
         """{(output, input): {senses}} from the functions."""
         out = {}
-        for pin in self.inputs:
-            for edge, side, sw in self.events(pin):
-                for o, e in sw.items():
-                    if e:
-                        out.setdefault((o, pin), set()).add(
-                            "positive_unate" if e == edge else "negative_unate")
+        for pin, edge, _, sw in self.walk():
+            for o, e in sw.items():
+                if e:
+                    out.setdefault((o, pin), set()).add(
+                        "positive_unate" if e == edge else "negative_unate")
         return out
 
 
@@ -280,7 +473,9 @@ PG_TYPES = {"primary_power": 1, "nwell": 1, "primary_ground": 0, "pwell": 0}
 
 
 def attach_netlist(cell, netlist, lib_cell_group, vdd):
-    """Port order from NETLIST; pg pins at VDD or 0 by their pg_type."""
+    """Port order from NETLIST; pg pins at VDD or 0 by their pg_type. The pg pins are the
+    Liberty's: with body pins (VNB, VPB) or without (bodies tied to the rails inside the
+    cell), as long as the netlist's ports are the Liberty's pins."""
     cell.netlist = Path(netlist).resolve()
     cell.ports = subckt_ports(netlist, cell.name)
     for pg in lib_cell_group.find("pg_pin"):
@@ -292,48 +487,45 @@ def attach_netlist(cell, netlist, lib_cell_group, vdd):
     if set(cell.ports) != known:
         raise ValueError(f"{netlist}: .subckt {cell.name} ports {cell.ports} are not the "
                          f"Liberty pins {sorted(known)}")
+    if 0.0 not in cell.pg.values() or vdd not in cell.pg.values():
+        raise ValueError(f"{cell.name}: no primary power and ground among its pg pins")
 
 
 # ---------------------------------------------------------------- copies and decks
 
 @dataclass
 class Copy:
-    """One instance of CELL walking input PIN at input transition SLEW (ns), loads LOADS
-    {output: pF}; or (pin None) held at STATE for leakage."""
+    """One instance of CELL playing its walk at input transition SLEW (ns) with loads
+    LOADS {output: pF} at step control STEPS (the walk of every move, or of the moves that
+    switch OUT, the one output a table or limit copy loads); or held at input STATE for
+    leakage."""
     cell: Cell
-    pin: str = None
     slew: float = 0.0
     loads: dict = None
     state: dict = None
-    settle: float = 0.0          # s, after the ramp
-    step: float = STEP           # max time step (s) of the deck it runs in
+    steps: tuple = TABLE_STEPS
+    out: str = None
+    slot: float = 0.0            # s, each event's time: ramp and settling (simulate() sets
+    #                              it, the same for every copy of a deck)
 
     def key(self):
-        if self.pin is None:
+        if self.state is not None:
             return ("leak", self.cell.name, tuple(sorted(self.state.items())))
-        return ("walk", self.cell.name, self.pin, self.slew,
-                tuple(sorted(self.loads.items())))
+        return ("walk", self.cell.name, self.slew, tuple(sorted(self.loads.items())))
 
     def ramp(self):
         return self.slew * 1e-9 / 0.6           # full swing, s
 
-    def slot(self):
-        return self.ramp() + self.settle
+    def slot_guess(self):
+        """The ramp, then the ramp again, SETTLE0 and R_EST x the largest load to settle."""
+        return 2 * self.ramp() + SETTLE0 + R_EST * max(self.loads.values()) * 1e-12
 
     def timeline(self):
-        """[(t0, kind, edge, side, switched)] with kind 'side' (unmeasured) or 'event'."""
-        t, out, prev = LEAD, [], None
-        for edge, side, sw in self.cell.events(self.pin):
-            if prev is not None and side != prev:
-                out.append((t, "side", None, side, None))
-                t += self.slot()
-            prev = side
-            out.append((t, "event", edge, side, sw))
-            t += self.slot()
-        return out, t
+        """[(t0, pin, edge, side, switched)] of the walk, an event every slot."""
+        return [(LEAD + k * self.slot,) + ev for k, ev in enumerate(self.cell.walk(self.out))]
 
     def duration(self):
-        return 0.0 if self.pin is None else self.timeline()[1]
+        return 0.0 if self.state is not None else LEAD + len(self.cell.walk(self.out)) * self.slot
 
 
 def _pwl(points):
@@ -344,58 +536,73 @@ def copy_lines(k, c, vdd):
     """Netlist and .meas lines of copy K; returns (lines, measures wanted)."""
     cell, n = c.cell, f"c{k}"
     conn = {p: (f"{n}_vdd" if v > 0 else "0") for p, v in cell.pg.items()}
-    L = [f"* copy {k}: {c.key()}", f"v{n}dd {n}_vdd 0 {vdd}"]
-    for p in cell.inputs:
-        conn[p] = f"{n}_{p}"
-    for o in cell.functions:
-        conn[o] = f"{n}_{o}"
-    L.append(f"x{n} {' '.join(conn[p] for p in cell.ports)} {cell.name}")
-    if c.pin is None:
+    conn.update({p: f"{n}_{p}" for p in cell.inputs + list(cell.functions)})
+    L = [f"* copy {k}: {c.key()}", f"v{n}dd {n}_vdd 0 {vdd}",
+         f"x{n} {' '.join(conn[p] for p in cell.ports)} {cell.name}"]
+    if c.state is not None:
         for p in cell.inputs:
             L.append(f"v{n}i_{p.lower()} {n}_{p} 0 {vdd * c.state[p]}")
         return L, []
     for o, cl in c.loads.items():
         L.append(f"cl{n}_{o} {n}_{o} 0 {cl}p")
-    slots, _ = c.timeline()
-    # piecewise-linear level of every input along the timeline
-    level = dict(slots[0][3], **{c.pin: 0})
-    pts = {p: [(0.0, vdd * level[p])] for p in cell.inputs}
-    for t0, kind, edge, side, _ in slots:
-        new = dict(side, **{c.pin: level[c.pin]})
-        if kind == "event":
-            new[c.pin] = 1 if edge == "rise" else 0
-        for p in cell.inputs:
-            if new[p] != level[p]:
-                pts[p] += [(t0, vdd * level[p]), (t0 + c.ramp(), vdd * new[p])]
-        level = new
+    slots = c.timeline()
+    pts = {p: [(0.0, 0.0)] for p in cell.inputs}        # every input low at the start
+    for t0, pin, edge, _, _ in slots:
+        a, b = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        pts[pin] += [(t0, a), (t0 + c.ramp(), b)]
     for p in cell.inputs:
         L.append(f"v{n}i_{p.lower()} {n}_{p} 0 {_pwl(pts[p])}")
     want = []
-    for j, (t0, kind, edge, side, sw) in enumerate(slots):
-        t1 = t0 + c.slot()
+    for j, (t0, pin, edge, _, sw) in enumerate(slots):
+        t1 = t0 + c.slot
         for o in cell.functions:
             L.append(f".meas tran m{k}_{j}_end_{o.lower()} FIND v({n}_{o}) AT={t1:.9e}")
             want.append(f"m{k}_{j}_end_{o.lower()}")
-        if kind != "event":
-            continue
         L.append(f".meas tran m{k}_{j}_qdd INTEG i(v{n}dd) FROM={t0:.9e} TO={t1:.9e}")
-        L.append(f".meas tran m{k}_{j}_qin INTEG i(v{n}i_{c.pin.lower()}) "
+        L.append(f".meas tran m{k}_{j}_qin INTEG i(v{n}i_{pin.lower()}) "
                  f"FROM={t0:.9e} TO={t1:.9e}")
         want += [f"m{k}_{j}_qdd", f"m{k}_{j}_qin"]
         for o, e in sw.items():
             if e:
                 d = "RISE" if e == "rise" else "FALL"
-                for pct in (20, 50, 80):
-                    L.append(f".meas tran m{k}_{j}_t{pct}_{o.lower()} WHEN v({n}_{o})="
-                             f"{vdd * pct / 100:.6g} {d}=1 TD={t0:.9e}")
+                for pct in (20, 50, 80):     # from the slot's start: .meas prints 6
+                    #                            digits, 10 ps at 2 us into a long walk
+                    L.append(f".meas tran m{k}_{j}_t{pct}_{o.lower()} TRIG AT={t0:.9e} "
+                             f"TARG v({n}_{o}) VAL={vdd * pct / 100:.6g} {d}=1 TD={t0:.9e}")
                     want.append(f"m{k}_{j}_t{pct}_{o.lower()}")
     return L, want
 
 
-def deck_text(copies, models, temp, vdd):
+def model_lines(models):
+    """The corner section MODELS of the kit's combined model lib, as deck lines: its .param
+    lines and its continuous models (every `.include continuous/...`), without its legacy
+    discrete block (RF devices, vpp caps, SONOS: no cell uses them, and they are 5 of the
+    5.2 s ngspice spends loading the section; a deck gives the same figures to every printed
+    digit without them, test_model_lines_give_the_whole_sections_figures)."""
+    lib = pdk_root() / "libs.tech/combined/sky130.lib.spice"
+    m = re.search(rf"^\.lib {models}\s*$(.*?)^\.endl {models}\s*$", lib.read_text(), re.M | re.S)
+    if not m:
+        raise ValueError(f"{lib}: no .lib {models} section")
+    out = []
+    for line in m.group(1).splitlines():
+        w = line.split()
+        if w and w[0] == ".param":
+            out.append(line)
+        elif w[:1] == [".include"] and w[1].strip('"').startswith("continuous/"):
+            out.append(f".include {lib.parent / w[1].strip(chr(34))}")
+    if not any("models_fet" in line for line in out):
+        raise ValueError(f"{lib}: section {models} includes no continuous FET models")
+    return out
+
+
+def deck_text(copies, models, temp, vdd, whole_section=False):
+    """One deck: walk copies (one step control) in a transient, or leakage copies in an
+    .op at gmin 1e-18 (the transient runs at ngspice's default gmin, as the
+    characteriser's)."""
     cells = {c.cell.name: c.cell for c in copies}
-    L = ["* independent Liberty bench (tests/indep_lib.py)",
-         f".lib {pdk_root() / 'libs.tech/combined/sky130.lib.spice'} {models}"]
+    L = ["* independent Liberty bench (tests/indep_lib.py)"]
+    L += ([f".lib {pdk_root() / 'libs.tech/combined/sky130.lib.spice'} {models}"]
+          if whole_section else model_lines(models))
     L += [f".include {c.netlist}" for c in cells.values()]
     L += [f".temp {temp}", ".option num_threads=1"]
     want, leaks = [], []
@@ -403,16 +610,16 @@ def deck_text(copies, models, temp, vdd):
         lines, w = copy_lines(k, c, vdd)
         L += lines
         want += w
-        if c.pin is None:
+        if c.state is not None:
             leaks.append(k)
-    # a little past the last event's end, where its levels are read
-    step = min(c.step for c in copies) if copies else STEP
-    T = max([c.duration() for c in copies] + [1e-9]) + 20 * step
-    L.append(f".tran {step:.3g} {T:.9e} 0 {step:.3g}")
-    ctl = [".control", "set numdgt=12", "run"]
+    ctl = [".control", "set numdgt=12"]
+    walks = [c for c in copies if c.state is None]
+    if walks:
+        (options, tmax), = {c.steps for c in walks}
+        T = max(c.duration() for c in walks) + 1e-11       # past the last slot's end
+        L += [options, f".tran 1e-11 {T:.9e} 0 {tmax:.3g}"]
+        ctl.append("run")
     if leaks:
-        # the DC operating point with the inputs held, at gmin 1e-18 (the transient above
-        # runs at ngspice's default gmin, as the characteriser's)
         ctl += [f"option gmin={GMIN_LEAK:g}", "op"]
         for k in leaks:
             c = copies[k]
@@ -430,12 +637,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_deck(copies, models, temp, vdd, rundir):
+def run_deck(copies, models, temp, vdd, rundir, whole_section=False):
     """Run one deck; {measure: value} (measures and op currents), wall seconds."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text("set num_threads=1\n")
-    text, want = deck_text(copies, models, temp, vdd)
+    text, want = deck_text(copies, models, temp, vdd, whole_section)
     (rundir / "deck.sp").write_text(text)
     t = time.monotonic()
     p = subprocess.run(["ngspice", "deck.sp"], cwd=rundir, stdin=subprocess.DEVNULL,
@@ -445,7 +652,7 @@ def run_deck(copies, models, temp, vdd, rundir):
     got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(p.stdout)}
     got.update({m.group(1).lower(): float(m.group(2)) for m in _PRINT.finditer(p.stdout)})
     missing = [w for w in want if w not in got]
-    if p.returncode or missing:
+    if p.returncode or missing or "aborted" in p.stdout:
         raise BenchError(f"{rundir / 'deck.log'}: ngspice exit {p.returncode}, "
                          f"{len(missing)} measures missing (first {missing[:3]})")
     return got, wall
@@ -455,7 +662,8 @@ def run_deck(copies, models, temp, vdd, rundir):
 
 @dataclass
 class Event:
-    edge: str                    # the walked input's edge
+    pin: str                     # the input that moved
+    edge: str                    # its edge
     side: dict
     switched: dict               # output -> 'rise'/'fall'/None
     delay: dict                  # output -> ns (switched outputs)
@@ -466,19 +674,14 @@ class Event:
 
 def read_copy(k, c, got, vdd):
     """Events of walk copy K, or None if some output had not settled (caller lengthens)."""
-    slots, _ = c.timeline()
     evs = []
-    for j, (t0, kind, edge, side, sw) in enumerate(slots):
+    for j, (t0, pin, edge, side, sw) in enumerate(c.timeline()):
         # levels every output must end at: the function at the slot's final input state
-        env = dict(side, **{c.pin: 1 if (kind == "event" and edge == "rise") else 0})
-        if kind == "side":
-            env[c.pin] = 0
+        env = dict(side, **{pin: 1 if edge == "rise" else 0})
         for o, f in c.cell.functions.items():
             if abs(got[f"m{k}_{j}_end_{o.lower()}"] - vdd * f(env)) > SETTLED * vdd:
                 return None
-        if kind != "event":
-            continue
-        mid = t0 + c.ramp() / 2
+        mid = c.ramp() / 2                       # the crossings are timed from t0
         delay, trans = {}, {}
         for o, e in sw.items():
             if e:
@@ -489,7 +692,7 @@ def read_copy(k, c, got, vdd):
         e_supply = -got[f"m{k}_{j}_qdd"] * vdd
         e_load = sum(0.5 * c.loads[o] * 1e-12 * vdd ** 2 for o in nsw)
         q_in = -got[f"m{k}_{j}_qin"]              # delivered by the input's source
-        evs.append(Event(edge, side, sw, delay, trans, (e_supply - e_load) * 1e12,
+        evs.append(Event(pin, edge, side, sw, delay, trans, (e_supply - e_load) * 1e12,
                          (q_in if edge == "rise" else -q_in) / vdd * 1e12))
     return evs
 
@@ -503,56 +706,56 @@ def leakage_of(k, c, got, vdd):
     return p * 1e9
 
 
+def decks_of(copies):
+    """The decks COPIES are run in: one cell's walk copies of one walk and step control
+    each, their events on one time grid, at most DECK_EVENTS events (the model section
+    loads in 0.1 s, so a deck of one large copy costs no more than its copy, and ngspice
+    steps a deck at the pace of its busiest copy); the leakage copies in one more."""
+    groups = {}
+    for c in copies:
+        if c.state is None:
+            groups.setdefault((c.cell.name, c.steps, c.out or ""), []).append(c)
+    decks = []
+    for _, g in sorted(groups.items()):
+        g.sort(key=lambda c: (c.slew, c.slot_guess()))
+        n = max(1, DECK_EVENTS // len(g[0].cell.walk(g[0].out)))
+        decks += [g[i:i + n] for i in range(0, len(g), n)]
+    leaks = [c for c in copies if c.state is not None]
+    return decks + ([leaks] if leaks else [])
+
+
 def simulate(runs, jobs=JOBS):
     """RUNS {tag: (corner, copies, rundir)} -> {tag: ({copy key: [Event] or leakage nW},
-    {deck: wall s}) or the BenchError that stopped it}. Each tag's copies are packed into
-    decks of similar duration (every copy of a deck is simulated for its longest timeline),
-    copies of another time step (the limit walks) in decks of their own;
-    a deck in which a copy did not settle is re-run with that copy's settle time doubled.
-    All decks of all tags share one pool of JOBS ngspice runs, longest first."""
+    {deck: seconds}) or the BenchError that stopped it}. A deck in which a copy did not
+    settle is re-run with its slot doubled. All decks of all tags share one pool of JOBS
+    ngspice runs, longest first."""
     todo, out = [], {}
     for tag, (corner, copies, rundir) in runs.items():
-        for c in copies:
-            if c.pin is not None:
-                c.settle = c.ramp() + SETTLE0 + R_EST * max(c.loads.values()) * 1e-12
-        # decks of one time step each (the limit copies run at LIMIT_STEP), similar durations
-        walks = sorted([c for c in copies if c.pin is not None],
-                       key=lambda c: (c.step, c.duration()))
-        leaks = [c for c in copies if c.pin is None]
-        decks = []
-        for step in sorted({c.step for c in walks}):
-            w = [c for c in walks if c.step == step]
-            n = COPIES_PER_DECK if step == STEP else LIMIT_COPIES_PER_DECK
-            if step != STEP:                # the decks that many copies need, evened out
-                k = -(-len(w) // n)
-                n = -(-len(w) // k)
-            decks += [w[i:i + n] for i in range(0, len(w), n)]
-        decks = decks or [[]]
-        decks[0] = decks[0] + leaks
         out[tag] = ({}, {})
-        todo += [(tag, corner, d, Path(rundir) / f"deck{n}") for n, d in enumerate(decks)]
+        todo += [(tag, corner, d, Path(rundir) / f"deck{n}")
+                 for n, d in enumerate(decks_of(copies))]
 
     def one(job):
         tag, corner, deck, rundir = job
         results, walls = out[tag]
         vdd = corner[2]
+        slot = max([c.slot_guess() for c in deck if c.state is None] + [0.0])
         for attempt in range(4):
+            for c in deck:
+                c.slot = slot
             got, wall = run_deck(deck, *corner, rundir)
             walls[rundir.name] = walls.get(rundir.name, 0.0) + wall
-            short = []
+            short = False
             for k, c in enumerate(deck):
-                if c.pin is None:
+                if c.state is not None:
                     results[c.key()] = leakage_of(k, c, got, vdd)
                     continue
                 evs = read_copy(k, c, got, vdd)
-                if evs is None:
-                    short.append(c)
-                else:
-                    results[c.key()] = evs
+                short = short or evs is None
+                results[c.key()] = evs
             if not short:
                 return
-            for c in short:
-                c.settle *= 2
+            slot *= 2
         raise BenchError(f"{rundir}: outputs did not settle after 4 doublings")
 
     def guarded(job):
@@ -561,7 +764,7 @@ def simulate(runs, jobs=JOBS):
         except BenchError as e:
             out[job[0]] = e
 
-    todo.sort(key=lambda j: -len(j[2]) * max([c.duration() for c in j[2]] + [0.0]))
+    todo.sort(key=lambda j: -sum(len(c.cell.walk(c.out)) for c in j[2] if c.state is None))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(guarded, todo))
     return out
@@ -653,6 +856,21 @@ def header_max_transition(lines, where):
     raise ValueError(f"{where}: no default_max_transition before the first cell")
 
 
+def declared_together(name):
+    """Whether cell NAME's module declares its outputs loaded together (LOADS_TOGETHER)."""
+    from afslice import cells
+    return bool(getattr(cells.get(name), "LOADS_TOGETHER", False))
+
+
+def point_loads(lib, cell, g, o, i2, j, low):
+    """The loads of output O's table point at load position J (its index_2 I2): O at I2[J]
+    and the others at their smallest; for a cell loaded together (docs/liberty.md, "Bench")
+    every output at position J of its own index_2, as the file's entries are defined."""
+    if not cell.together:
+        return dict(low, **{o: i2[j]})
+    return {q: (i2 if q == o else out_index(lib, g, q)[1])[j] for q in cell.functions}
+
+
 def out_index(lib, g, o):
     """(index_1, index_2) of output O's first timing table in cell group G."""
     for t in pin_groups(g)[o].find("timing"):
@@ -668,32 +886,32 @@ def at_largest(m, i2):
 
 
 def limit_plan(lib, cell, g, o):
-    """(related pins, input transitions, loads) at which output O's worst transition is
-    benched for its max_capacitance: the pins with an arc to O, index_1 up to the middle
-    (positions 0..3 of 7) and the file's max_capacitance M with the table loads either
-    side of it (the interval it was interpolated in; at the largest load, the one below).
-    No loads if M is missing or not a load of the table (compare() reports it)."""
+    """(input transitions, loads) at which output O's worst transition is benched for its
+    max_capacitance: index_1 up to the middle (positions 0..3 of 7) and the file's
+    max_capacitance M with the table loads either side of it (the interval it was
+    interpolated in; at the largest load, the one below). No loads if M is missing or not
+    a load of the table (compare() reports it)."""
     i1, i2 = out_index(lib, g, o)
-    pins = sorted({i for (oo, i) in cell.arcs() if oo == o})
     slews = i1[:len(i1) // 2 + 1]
     m = _num(pin_groups(g)[o].attrs.get("max_capacitance"))
     if m is None or not 0 < m <= i2[-1] + SAME_LOAD:
-        return pins, slews, []
+        return slews, []
     m = i2[-1] if at_largest(m, i2) else m
     below = [x for x in i2 if x < m - SAME_LOAD][-1:]
     above = [x for x in i2 if x > m + SAME_LOAD][:1]
-    return pins, slews, below + [m] + above
+    return slews, below + [m] + above
 
 
 def limit_curve(results, cell, o, low):
-    """[(load, worst transition of O over its arcs' events and the benched input
-    transitions)] at the loads limit_plan() chose, or None if a walk is missing."""
-    pins, slews, loads = cell.limits.get(o, ([], [], []))
+    """[(load, worst transition of O over the events that switch it, every input and the
+    benched input transitions)] at the loads limit_plan() chose, or None if a walk is
+    missing."""
+    slews, loads = cell.limits.get(o, ([], []))
     pts = []
     for load in loads:
         worst = []
-        for pin, slew in itertools.product(pins, slews):
-            evs = results.get(("walk", cell.name, pin, slew,
+        for slew in slews:
+            evs = results.get(("walk", cell.name, slew,
                                tuple(sorted(dict(low, **{o: load}).items()))))
             if evs is None:
                 return None
@@ -751,14 +969,21 @@ def limit_ok(t, limit, largest, tol):
 def plan(lib, corner, netlists):
     """(cells {name: Cell, or None if the file lacks it}, copies [Copy]) to simulate for
     the parsed Liberty LIB at CORNER, NETLISTS {cell: extracted netlist} (every cell of the
-    library): the points come from the file's own indices."""
+    library): the points come from the file's own indices. A walk copy serves every input
+    and every output at its (input transition, loads), so points that are electrically the
+    same share one (every output's first column: every output at its smallest load)."""
     vdd = corner[2]
     cells, copies = {}, {}
 
-    def walk(cell, pin, slew, loads, step=STEP):
-        c = Copy(cell, pin, slew, dict(loads), step=step)
-        c = copies.setdefault(c.key(), c)
-        c.step = min(c.step, step)          # a point wanted by both runs at the finer step
+    def walk(cell, slew, loads, out=None, steps=TABLE_STEPS):
+        """The copy at SLEW, LOADS: walking OUT's moves if only OUT's figures are wanted of
+        it, else every move; at the finer step control if the tables want it."""
+        c = copies.setdefault(Copy(cell, slew, dict(loads)).key(),
+                              Copy(cell, slew, dict(loads), steps=steps, out=out))
+        if c.out != out:
+            c.out = None
+        if steps == TABLE_STEPS:
+            c.steps = steps
 
     for name, net in netlists.items():
         g = next((x for x in lib.find("cell") if x.args[0] == name), None)
@@ -767,34 +992,34 @@ def plan(lib, corner, netlists):
             continue
         cell = lib_cell(g)
         attach_netlist(cell, net, g, vdd)
+        cell.together = declared_together(name)
         cells[name] = cell
         low = min_loads(lib, cell, g)
         for o, p in pin_groups(g).items():
-            groups = p.find("timing") + p.find("internal_power")
-            for grp in groups:
-                pin = grp.attrs.get("related_pin")
+            for grp in p.find("timing") + p.find("internal_power"):
                 for tab in grp.groups:
                     if tab.kind not in TIMING_TABLES + POWER_TABLES:
                         continue
                     i1, i2, _ = table(lib, tab)
                     if i2 is None:           # an input pin's power: outputs at their least
-                        if o not in cell.inputs:
-                            continue         # (compare() reports the malformed table)
                         for i in POINTS_1D(len(i1)):
-                            walk(cell, o, i1[i], low)
+                            walk(cell, i1[i], low)
                         continue
+                    if o not in cell.functions:
+                        continue             # (compare() reports the malformed table)
                     for i, j in POINTS(len(i1), len(i2)):
-                        if pin in cell.inputs and o in cell.functions:
-                            walk(cell, pin, i1[i], dict(low, **{o: i2[j]}))
-                            walk(cell, pin, i1[i], low)     # power's base: all outputs least
-        mid, mids = mid_slew(lib, cell, g), mid_loads(lib, cell, g)
-        for pin in cell.inputs:
-            walk(cell, pin, mid, mids)          # capacitance
+                        if cell.together:     # one copy serves every output's tables
+                            walk(cell, i1[i], point_loads(lib, cell, g, o, i2, j, low))
+                            continue
+                        walk(cell, i1[i], dict(low, **{o: i2[j]}),
+                             o if i2[j] > low[o] + SAME_LOAD else None)
+                        walk(cell, i1[i], low)     # power's base: all outputs least
+        walk(cell, mid_slew(lib, cell, g), mid_loads(lib, cell, g))     # capacitance
         for o in cell.functions:
             cell.limits[o] = limit_plan(lib, cell, g, o)
-            pins, slews, loads = cell.limits[o]
-            for pin, slew, load in itertools.product(pins, slews, loads):
-                walk(cell, pin, slew, dict(low, **{o: load}), LIMIT_STEP)
+            slews, loads = cell.limits[o]
+            for slew, load in itertools.product(slews, loads):
+                walk(cell, slew, dict(low, **{o: load}), o, LIMIT_STEPS)
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             c = Copy(cell, state=dict(zip(cell.inputs, bits)))
             copies.setdefault(c.key(), c)
@@ -881,44 +1106,69 @@ class Mismatch:
         return self.text
 
 
-def _worst(evs, out, edge, sense, what):
-    vals = [getattr(e, what)[out] for e in evs if e.switched.get(out) == edge
+def _walk(results, cell, slew, loads):
+    """The events of the copy at SLEW, LOADS by what they are, {(pin, edge, side): Event}
+    (the first, where a walk between an output's moves comes back to one)."""
+    evs = results.get(("walk", cell.name, slew, tuple(sorted(loads.items()))))
+    if evs is None:
+        return None
+    out = {}
+    for e in evs:
+        out.setdefault((e.pin, e.edge, tuple(sorted(e.side.items()))), e)
+    return out
+
+
+def _worst(evs, pin, out, edge, sense, what):
+    vals = [getattr(e, what)[out] for e in evs.values() if e.pin == pin
+            and e.switched.get(out) == edge
             and (sense is None or (sense == "positive_unate") == (e.edge == edge))]
     return max(vals) if vals else None
 
 
 def sim_timing(results, cell, out, pin, sense, kind, slew, loads):
-    evs = results.get(("walk", cell.name, pin, slew, tuple(sorted(loads.items()))))
+    evs = _walk(results, cell, slew, loads)
     if evs is None:
         return None
     edge = "rise" if "rise" in kind else "fall"
-    return _worst(evs, out, edge, sense, "delay" if kind.startswith("cell_") else "trans")
+    return _worst(evs, pin, out, edge, sense,
+                  "delay" if kind.startswith("cell_") else "trans")
 
 
-def sim_power(results, cell, out, pin, kind, slew, loads, low):
+def sim_power(results, cell, out, pin, kind, slew, loads, low, vdd):
     """Mean over PIN's events that move OUT (None: input-pin power, events moving nothing)
-    of what the event books on OUT: 1/n of its internal energy with every output at its
-    smallest load (LOW), plus the whole change OUT's own load makes (docs/liberty.md)."""
-    def walk(ld):
-        return results.get(("walk", cell.name, pin, slew, tuple(sorted(ld.items()))))
-    evs, base = walk(loads), walk(low)
+    of what the event books on OUT (docs/liberty.md): 1/n of its internal energy with every
+    output at its smallest load (the same event of the copy at LOW), plus the whole change
+    OUT's own load makes; for a cell whose outputs are loaded together (LOADS), +-1/2 C V^2
+    of OUT's own load (rise +, fall -) plus 1/n of what is left of the internal energy once
+    every switched output's term is taken off."""
+    evs, base = _walk(results, cell, slew, loads), _walk(results, cell, slew, low)
     if evs is None or base is None:
         return None
     edge = "rise" if kind == "rise_power" else "fall"
+    mine = [(e, base.get(k)) for k, e in evs.items() if e.pin == pin]
     if out is None:
-        vals = [e.energy for e in evs if e.edge == edge and not any(e.switched.values())]
+        vals = [e.energy for e, _ in mine if e.edge == edge and not any(e.switched.values())]
+    elif cell.together:
+        vals = []
+        for e, _ in mine:
+            if e.switched.get(out) != edge:
+                continue
+            term = {q: (0.5 if sw == "rise" else -0.5) * loads[q] * vdd ** 2
+                    for q, sw in e.switched.items() if sw}
+            vals.append((e.energy - sum(term.values())) / len(term) + term[out])
     else:
         vals = [b.energy / sum(1 for x in e.switched.values() if x) + (e.energy - b.energy)
-                for e, b in zip(evs, base) if e.switched.get(out) == edge]
+                for e, b in mine if e.switched.get(out) == edge]
     return sum(vals) / len(vals) if vals else None
 
 
 def sim_caps(results, cell, pin, slew, loads):
-    """{edge: [charge / Vdd per side state]} of PIN's walk at SLEW, outputs at LOADS."""
-    evs = results.get(("walk", cell.name, pin, slew, tuple(sorted(loads.items()))))
+    """{edge: [charge / Vdd per side state]} of PIN's events at SLEW, outputs at LOADS."""
+    evs = _walk(results, cell, slew, loads)
     if evs is None:
         return None
-    return {edge: [e.charge for e in evs if e.edge == edge] for edge in ("rise", "fall")}
+    return {edge: [e.charge for e in evs.values() if e.pin == pin and e.edge == edge]
+            for edge in ("rise", "fall")}
 
 
 def _num(v):
@@ -999,7 +1249,7 @@ def compare(lib, corner, cells, results, limit, record=None):
                     i1, i2, rows = table(lib, tabs[kind])
                     for i, j in POINTS(len(i1), len(i2)):
                         sv = sim_timing(results, cell, o, pin, sense, kind, i1[i],
-                                        dict(low, **{o: i2[j]}))
+                                        point_loads(lib, cell, g, o, i2, j, low))
                         gate(("timing", name, o, pin, sense, kind, i, j), "time", rows[i][j],
                              sv, what=f"{name} {o}<-{pin} {sense} {kind}[{i}][{j}]")
         # internal power of the outputs
@@ -1019,14 +1269,14 @@ def compare(lib, corner, cells, results, limit, record=None):
                     i1, i2, rows = table(lib, tabs[kind])
                     for i, j in POINTS(len(i1), len(i2)):
                         sv = sim_power(results, cell, o, pin, kind, i1[i],
-                                       dict(low, **{o: i2[j]}), low)
+                                       point_loads(lib, cell, g, o, i2, j, low), low, vdd)
                         gate(("power", name, o, pin, kind, i, j), "power", rows[i][j], sv,
                              0.5 * i2[j] * vdd ** 2, f"{name} {o}<-{pin} {kind}[{i}][{j}]")
         # input pins: internal power of events that move no output; capacitance
         mid = mid_slew(lib, cell, g)
         for pin in cell.inputs:
             p = pins[pin]
-            still = any(not any(sw.values()) for _, _, sw in cell.events(pin))
+            still = any(p == pin and not any(sw.values()) for p, _, _, sw in cell.walk())
             groups = p.find("internal_power")
             if still != bool(groups):
                 why = "missing" if still else "present, but no event leaves the outputs still"
@@ -1039,7 +1289,7 @@ def compare(lib, corner, cells, results, limit, record=None):
                     i1, _, rows = table(lib, tab)
                     vals = rows[0]
                     for i in POINTS_1D(len(i1)):
-                        sv = sim_power(results, cell, None, pin, tab.kind, i1[i], low, low)
+                        sv = sim_power(results, cell, None, pin, tab.kind, i1[i], low, low, vdd)
                         gate(("inpower", name, pin, tab.kind, i), "power", vals[i], sv,
                              0.5 * min(low.values()) * vdd ** 2,
                              f"{name} {pin} input {tab.kind}[{i}]")

@@ -1,10 +1,13 @@
 """The library's Liberty files re-simulated by a bench written apart from the characteriser
-(tests/indep_lib.py: its own decks, .meas lines, event walk and Boolean evaluator).
+(tests/indep_lib.py: its own Liberty reader, decks, .meas lines, event walk, step control
+and Boolean evaluator).
 
-(a) every file, every cell: two points of every table of every arc (timing and internal
-    power), every pin capacitance (every output at its middle load), every leakage state
-    and their mean, each output's max_capacitance (its worst transition simulated there)
-    and every max_transition (the kit's default_max_transition), against the file;
+(a) every file, every cell: nine points of every table of every arc (timing and internal
+    power: the four corners, the centre and the four edge middles; both ends and the middle
+    of an input pin's power table), every pin capacitance (every output at its middle load),
+    every leakage state and their mean, each output's max_capacitance (its worst transition
+    simulated there) and every max_transition (the kit's default_max_transition), against
+    the file;
 (b) damaged copies fail: a table point x2 and x0.5, cell_rise/cell_fall swapped in a group,
     a pin's positive/negative_unate labels swapped, a rise/fall_capacitance given as the min
     over side states, a leakage value x10, a max_capacitance x2 and x0.5, a max_transition
@@ -13,10 +16,15 @@
     below, for every entry type (each timing and power table, the input pins' power, each
     capacitance, leakage and its mean, max_capacitance by both of its rules, max_transition),
     the entry at fault the only one reported;
-(d) af_xnx2_1's datasheet table of its pins' capacitance against the same simulation.
+    and a table damaged at one of the nine points alone (x2, 1.01 x the tolerance either
+    way) is reported at that point and nowhere else, for every point and table type;
+(d) af_xnx2_1's datasheet table of its pins' capacitance against the same simulation;
+(e) the bench's reader: the committed files read to the same tables as afslice's parser,
+    garbled files refused naming the file.
 The simulation runs once per session; (b) and (c) judge edited copies of the parsed file.
 """
 import copy
+import re
 import time
 from pathlib import Path
 
@@ -59,7 +67,7 @@ def benched(netlists, tmp_path_factory):
             continue
         try:
             corner = L.corner_of(path)
-            lib = L.parse_liberty(path)
+            lib = L.read_liberty(path)
             cells, copies = L.plan(lib, corner, netlists)
             limit = L.kit_max_transition(L.kit_lib_of(name))
         except Exception as e:     # reported by this file's tests, the others go on
@@ -117,6 +125,17 @@ def test_file_matches_independent_bench(benched, name):
         if key[0] == "maxcap" and t is not None:
             print(f"\n{name} {key[1]} {key[2]}: max_capacitance {m:.6g} pF, worst simulated "
                   f"transition there {t:.4f} ns, allowed +-{tol * 1e3:.1f} ps", end="")
+    # the largest difference of each entry type, as a share of what its gate allows (the
+    # note of a change quotes these lines)
+    worst = {}
+    for key, (kind, fv, sv, scale) in record.items():
+        if kind in ("time", "cap", "power", "leak") and fv is not None and sv is not None:
+            share = abs(fv - sv) / L.allowed(kind, sv, scale)
+            if share > worst.get(_entry(key), (-1.0,))[0]:
+                worst[_entry(key)] = (share, fv, sv, key)
+    for entry, (share, fv, sv, key) in sorted(worst.items()):
+        print(f"\n{name} largest {entry} difference: {share:.2f} of its allowance "
+              f"(file {fv:.6g}, bench {sv:.6g}, {' '.join(map(str, key[1:]))})", end="")
     assert not bad, f"{name}: {len(bad)} of {len(record)} checks disagree:\n" + \
         "\n".join(map(str, bad))
     # every kind of figure was checked for every cell (no vacuous pass)
@@ -651,23 +670,21 @@ def test_boolean_refuses(expr):
 
 def test_settle_gate():
     """An event whose output ends within SETTLED of its rail is read; just past it, the
-    copy is reported unsettled (and simulate() doubles its settle time), on each rail."""
+    copy is reported unsettled (and simulate() doubles its slot), on each rail."""
     xor = L.boolean("(A&!B) | (!A&B)")[0]
     cell = L.Cell("t", ["A", "B"], {"X": xor}, ports=["VGND", "VPWR", "A", "B", "X"],
                   pg={"VGND": 0.0, "VPWR": 1.8})
-    c = L.Copy(cell, "A", 0.1, {"X": 0.001}, settle=1e-9)
+    c = L.Copy(cell, 0.1, {"X": 0.001}, slot=2e-9)
     _, want = L.copy_lines(0, c, 1.8)
-    slots, _ = c.timeline()
+    slots = c.timeline()
     base = {}
     for w in want:
         j, what = int(w.split("_")[1]), w.split("_", 2)[2]
-        t0 = slots[j][0]
+        t0, pin, edge, side, _ = slots[j]
         if what.startswith("end"):
-            _, kind, edge, side, _ = slots[j]
-            a = 1 if kind == "event" and edge == "rise" else 0
-            base[w] = 1.8 * xor(dict(side, A=a))
+            base[w] = 1.8 * xor(dict(side, **{pin: int(edge == "rise")}))
         else:
-            base[w] = {"t20": t0 + 1e-10, "t50": t0 + 2e-10, "t80": t0 + 3e-10}.get(what, -1e-15)
+            base[w] = {"t20": 1e-10, "t50": 2e-10, "t80": 3e-10}.get(what, -1e-15)
     assert L.read_copy(0, c, base, 1.8) is not None
     for w in [w for w in want if "_end_" in w][:4]:
         toward = -1 if base[w] > 0.9 else 1          # away from the rail it should reach
@@ -696,3 +713,198 @@ def test_kit_lib_of(kit):
         assert L.kit_max_transition(path) > 0
     with pytest.raises(FileNotFoundError, match="nokit_025C_1v80"):
         L.kit_max_transition(L.kit_lib_of("afslice__nokit_025C_1v80.lib"))
+
+
+# ---------------------------------------------------------------- the nine points
+
+def test_points_of_a_table():
+    """A 7 x 7 table is checked at its four corners, its centre and the middles of its four
+    edges; an input pin's 7-entry power table at both ends and the middle."""
+    assert L.POINTS(7, 7) == sorted([(0, 0), (0, 6), (6, 0), (6, 6), (3, 3),
+                                     (0, 3), (3, 0), (6, 3), (3, 6)])
+    assert L.POINTS_1D(7) == [0, 3, 6]
+
+
+@pytest.mark.parametrize("n", [1, 2, 3, 5])
+def test_euler_walk(n):
+    """The walk every copy plays: each input rises and falls once from every state of the
+    others, one input moving at a time, starting and ending with every input low."""
+    inputs = [f"I{k}" for k in range(n)]
+    cell = L.Cell("t", inputs, {"Y": lambda e: sum(e.values()) % 2})
+    walk = cell.walk()
+    seen = {(pin, edge, tuple(sorted(side.items()))) for pin, edge, side, _ in walk}
+    assert len(walk) == len(seen) == n * 2 ** n
+    level = dict.fromkeys(inputs, 0)
+    for pin, edge, side, sw in walk:
+        assert side == {p: v for p, v in level.items() if p != pin}
+        assert level[pin] == (edge == "fall")
+        level[pin] = int(edge == "rise")
+        assert sw == {"Y": "rise" if sum(level.values()) % 2 else "fall"}
+    assert not any(level.values())
+
+
+# Every entry type a table point can be: the output tables and the input pins' power.
+TABLE_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                 "rise_power", "fall_power", "input rise_power", "input fall_power")
+
+
+def _position(key):
+    """(row, column) of a checked table point's KEY; an input pin's power: (column,)."""
+    return key[-1:] if key[0] == "inpower" else key[-2:]
+
+
+@pytest.mark.parametrize("entry", TABLE_ENTRIES)
+def test_one_point_damaged_alone_fails(benched, entry):
+    """Each table type at each of its checked positions (nine in a table, three in an
+    input pin's): one entry at that position, in one cell of one corner file, doubled, or
+    moved from the re-simulated value by 1.01 x the allowed difference up or down, is
+    reported and nothing else is; moved by 0.99 x, up or down, nothing is reported. The
+    doubled entry is one whose double is past the tolerance (a power above its floor),
+    where the file has one at that position."""
+    want = set(L.POINTS_1D(7)) if entry.startswith("input") else set(L.POINTS(7, 7))
+    want = {(p,) if isinstance(p, int) else p for p in want}
+    tried, doubled = set(), set()
+    for name in NAMES:
+        first, big = {}, {}
+        for k, (kind, fv, sv, scale) in _passing(benched, name).items():
+            if k[0] in ("timing", "power", "inpower") and _entry(k) == entry:
+                first.setdefault(_position(k), (k, fv, sv, scale, kind))
+                if abs(fv) > 2 * L.allowed(kind, sv, scale):
+                    big.setdefault(_position(k), (k, fv))
+        for pos, (key, fv, sv, scale, kind) in first.items():
+            a = L.allowed(kind, sv, scale)
+            for sign in (1, -1):
+                for frac, fails in ((INSIDE, False), (OUTSIDE, True)):
+                    val = sv + sign * frac * a
+                    got = _reported(benched, name, lambda lib: L.set_value(lib, key, val))
+                    assert got == ({key} if fails else set()), (name, key, sv, val, a)
+            tried.add(pos)
+        for pos, (key, fv) in big.items():
+            got = _reported(benched, name, lambda lib: L.set_value(lib, key, 2 * fv))
+            assert got == {key}, (name, key, fv)
+            doubled.add(pos)
+    assert tried == want, (entry, sorted(tried))
+    print(f"\n{entry}: doubled at {sorted(doubled)}", end="")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_point_of_every_table_checked(benched, name):
+    """The file's every timing and internal_power table of every arc, output and input
+    pin, of every cell, is judged at each of its nine (three) points."""
+    lib, corner, cells, results, _, limit = _get(benched, name)
+    record = {}
+    _check(lib, corner, cells, results, limit, record)
+    judged = {}
+    for k in record:
+        if k[0] in ("timing", "power", "inpower"):
+            judged.setdefault(k[:-1] if k[0] == "inpower" else k[:-2], set()).add(_position(k))
+    n = 0
+    for c, cell in cells.items():
+        pins = L.pin_groups(L._cellg(lib, c))
+        for p in list(cell.functions) + cell.inputs:
+            for grp in pins[p].find("timing") + pins[p].find("internal_power"):
+                for tab in grp.groups:
+                    if tab.kind not in L.TIMING_TABLES + L.POWER_TABLES:
+                        continue
+                    pin = grp.attrs.get("related_pin")
+                    if p in cell.inputs:
+                        key, pts = ("inpower", c, p, tab.kind), {(i,) for i in L.POINTS_1D(7)}
+                    elif grp.kind == "timing":
+                        key = ("timing", c, p, pin, grp.attrs["timing_sense"], tab.kind)
+                        pts = set(L.POINTS(7, 7))
+                    else:
+                        key, pts = ("power", c, p, pin, tab.kind), set(L.POINTS(7, 7))
+                    assert judged.get(key) == pts, (key, judged.get(key))
+                    n += 1
+    assert n and n == len(judged), (n, len(judged))
+
+
+# ---------------------------------------------------------------- a cell without body pins
+
+def test_cell_without_body_pins(tmp_path):
+    """A cell whose wells are tied to the rails inside it (af_cmp42_1: no VNB or VPB pin,
+    its Liberty's pg pins VPWR and VGND alone) is wired with VPWR on the supply and VGND on
+    ground; a netlist whose ports are not the Liberty's pins, or a cell without a ground,
+    is refused naming it."""
+    net = tmp_path / "t.spice"
+    net.write_text(".subckt t VGND VPWR A X\n.ends\n")
+    g = L.Group("cell", ["t"], groups=[
+        L.Group("pg_pin", ["VPWR"], {"pg_type": "primary_power"}),
+        L.Group("pg_pin", ["VGND"], {"pg_type": "primary_ground"})])
+    cell = L.Cell("t", ["A"], {"X": lambda e: e["A"]})
+    L.attach_netlist(cell, net, g, 1.8)
+    assert cell.pg == {"VPWR": 1.8, "VGND": 0.0} and cell.ports == ["VGND", "VPWR", "A", "X"]
+    lines, _ = L.copy_lines(0, L.Copy(cell, 0.1, {"X": 0.001}, slot=1e-9), 1.8)
+    assert "xc0 0 c0_vdd c0_A c0_X t" in lines
+    net.write_text(".subckt t VGND VPWR VNB VPB A X\n.ends\n")
+    with pytest.raises(ValueError, match=r"t\.spice: \.subckt t ports"):
+        L.attach_netlist(L.Cell("t", ["A"], {"X": lambda e: e["A"]}), net, g, 1.8)
+    net.write_text(".subckt t VPWR A X\n.ends\n")
+    with pytest.raises(ValueError, match="t: no primary power and ground"):
+        L.attach_netlist(L.Cell("t", ["A"], {"X": lambda e: e["A"]}), net,
+                         L.Group("cell", ["t"], groups=g.groups[:1]), 1.8)
+
+
+# ---------------------------------------------------------------- (e) the bench's reader
+
+def _tree(g):
+    return (g.kind, g.args, g.attrs, [_tree(x) for x in g.groups])
+
+
+@pytest.mark.parametrize("name", EXPECTED)
+def test_reader_reads_what_afslice_reads(name):
+    """The bench's own reader and afslice's parser read each committed file to the same
+    groups, attributes and tables (the one place the two meet)."""
+    from afslice.views.liberty import parse_liberty
+    mine, theirs = L.read_liberty(LIBDIR / name), parse_liberty(LIBDIR / name)
+    assert _tree(mine) == _tree(theirs)
+    tables = [t for c in mine.find("cell") for p in c.find("pin")
+              for grp in p.find("timing") + p.find("internal_power") for t in grp.groups]
+    assert len(tables) > 50 and all(L.table(mine, t)[2] for t in tables)
+
+
+GARBLED = [
+    ("unclosed group", lambda t: t[:t.rindex("}")], r":\d+: group library .* is not closed"),
+    ("cut file", lambda t: t[:t.index("values(") + 7], r":\d+: file ends inside values"),
+    ("cut inside a string", lambda t: t[:t.index("values(") + 30],
+     r":\d+: unreadable Liberty: an unclosed comment or string"),
+    ("non-number in a table", lambda t: re.sub(r'(values\(")([-0-9.]+)', r"\1x\2", t, count=1),
+     r":\d+: values: not a list of numbers"),
+    ("stray closing brace", lambda t: t.replace("    }\n", "    }\n}\n", 1),
+     r":\d+: '}' closes no group"),
+    ("attribute without value", lambda t: t.replace("area : ", "area : ;", 1), r":\d+: attribute area has no value"),
+    ("unclosed comment", lambda t: t + "/* no end", r":\d+: unreadable Liberty: an unclosed comment"),
+]
+
+
+@pytest.mark.parametrize("what,damage,cause", GARBLED, ids=[g[0] for g in GARBLED])
+def test_reader_refuses_garbled(tmp_path, what, damage, cause):
+    """A garbled copy of a committed file is refused with a one-line error naming the file,
+    its line and the cause."""
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(damage((LIBDIR / EXPECTED[0]).read_text()))
+    with pytest.raises(L.LibertyError) as e:
+        L.read_liberty(bad)
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith(str(bad)), msg
+    assert re.search(cause, msg), msg
+
+
+def test_model_lines_give_the_whole_sections_figures(netlists, tmp_path):
+    """The bench loads its corner's section of the kit's model lib without the legacy
+    discrete block (L.model_lines): a copy of af_xnx2_1 (its every event at tt) gives every
+    measure to the printed digit as with the whole section loaded by .lib."""
+    lib = L.read_liberty(LIBDIR / EXPECTED[0])
+    corner = L.corner_of(EXPECTED[0])
+    _, copies = L.plan(lib, corner, {"af_xnx2_1": netlists["af_xnx2_1"]})
+    c = min((c for c in copies if c.state is None and c.out is None),
+            key=lambda c: (c.slew, sum(c.loads.values())))
+    c.slot = c.slot_guess()
+    whole, part = (L.run_deck([c], *corner, tmp_path / str(w), whole_section=w)[0]
+                   for w in (True, False))
+    assert len(whole) == 10 * len(c.cell.walk()) and whole == part
+    lines = L.model_lines(corner[0])
+    assert any("continuous/models_fet" in x for x in lines)
+    assert not [x for x in lines if "corners/" in x or "rescap/" in x]
+    with pytest.raises(ValueError, match=r"sky130\.lib\.spice: no \.lib nokit section"):
+        L.model_lines("nokit")
