@@ -71,14 +71,15 @@ bench-signoff: venv
 bench-char: venv
 	$(AFSLICE) bench-char $(CELLS)
 
-# the block alone: flow, merged-GDS sign-off, simulation
+# the blocks alone (each of afslice.block.BLOCKS into build/block/NAME): flow, power
+# check, merged-GDS sign-off, simulation, STA
 block: venv
 	$(PYTHON) -m afslice.block run --work $(BUILD)/block
 
-# The block's STA against ngspice on its extraction (paths at tt and ss, power at tt) on the
-# last complete block run (the sign-off's or `make block`'s): reports/cmp16_e2e.md
+# The comparator block's STA against ngspice on its extraction (paths at tt and ss, power at
+# tt) on its last complete run (the sign-off's or `make block`'s): reports/cmp16_e2e.md
 e2e: venv
-	$(PYTHON) -m afslice.e2e run --work $(BUILD)/block
+	$(PYTHON) -m afslice.e2e run --work $(BUILD)/block/cmp16
 
 # Copy the kit's rule and layer tables into the tests by command (never retyped).
 fixtures:
@@ -86,7 +87,7 @@ fixtures:
 	cp ../shared/reference/skywater-pdk-docs/gds_layers.csv tests/fixtures/gds_layers.csv
 
 test: venv
-	$(PYTHON) -m pytest -q -rs
+	$(PYTHON) -m pytest -q -rs --durations=40
 
 clean:
 	rm -rf $(BUILD) runs

@@ -103,9 +103,9 @@ def refs(kit):
 
 @pytest.fixture(scope="session")
 def block_run(kit):
-    """The block (flow/cmp16) through the flow, signed off, simulated and timed at its
-    corners, once a session (about 2 min on 3 cores): (BlockResult, its paths). The
-    block's tests and the end-to-end comparison share it."""
+    """NAME -> (BlockResult, its paths): block NAME (flow/NAME) through the flow, signed
+    off, simulated and timed at its corners, once a session (cmp16 about 2 min, cmp42r
+    about 3 min on 3 cores). The blocks' tests and the end-to-end comparison share it."""
     import shutil
     from afslice import block, tools
     from afslice.tools import ToolError
@@ -113,11 +113,23 @@ def block_run(kit):
         block.flow_home()
     except ToolError:
         pytest.skip("nokit")
-    work = block.REPO / "build" / "test_block" / os.environ.get("PYTEST_XDIST_WORKER", "main")
-    cores = min(3, tools.cores())
-    shutil.rmtree(work, ignore_errors=True)
-    res = block.run(work, cores=cores, threads=cores)
-    return res, block.paths(work / "flow")
+    made = {}
+
+    def get(name):
+        if name not in made:
+            work = block_work(name)
+            cores = min(3, tools.cores())
+            shutil.rmtree(work, ignore_errors=True)
+            res = block.run(name, work, cores=cores, threads=cores)
+            made[name] = res, block.paths(name, work / "flow")
+        return made[name]
+    return get
+
+
+def block_work(name):
+    """Where the session's run of block NAME lives (one folder per xdist worker)."""
+    from afslice import block
+    return block.REPO / "build" / "test_block" / os.environ.get("PYTEST_XDIST_WORKER", "main") / name
 
 
 @pytest.fixture

@@ -311,10 +311,10 @@ def test_parse_paths():
 def compared(block_run):
     """The comparison on the session's block run (its STA at the corners, its SPEFs)."""
     from afslice import block
-    res, p = block_run
+    res, p = block_run(e2e.BLOCK)
     assert res.timing_met, (res.timing, res.spec)
     work = Path(p["results"]).parents[4] / "e2e"
-    return e2e.run(p["results"], block.spec(), res.timing, p["verilog"], work), res
+    return e2e.run(p["results"], block.spec(e2e.BLOCK), res.timing, p["verilog"], work), res
 
 
 def test_sta_predicts_the_extracted_block(compared):
@@ -340,9 +340,8 @@ def _report_rows(text):
 def test_the_committed_report_is_this_run(compared):
     # the routed block repeats (fixed seed; the same DEF on 2 and 8 cores): the committed
     # report's paths are this run's, its figures within the simulations' last digits
-    from afslice import block
     r, res = compared
-    rows, power = _report_rows(e2e.report_path(block.TOP).read_text())
+    rows, power = _report_rows(e2e.report_path(e2e.BLOCK).read_text())
     assert len(rows) == len(r.timing)
     for row, t in zip(rows, r.timing):
         assert (row[1], row[2], row[3]) == (t.path.start, t.path.end, t.corner)
@@ -420,7 +419,7 @@ def test_a_deck_written_apart_gives_the_same_path_delay_and_energy(compared, tmp
     energy over the window within 1 %."""
     from afslice import block as blk
     r, _ = compared
-    s = blk.spec()
+    s = blk.spec(e2e.BLOCK)
     period = float(s["clock_period"]) * 1e-9
     ramp = float(s["input_transition"]) * 1e-9 / 0.6
     path, stim = r.stimuli[0]
@@ -459,7 +458,7 @@ def test_a_cell_not_in_the_block_yet_is_named(plant_not_yet, monkeypatch, capsys
     run then stops on a folder without a routed block (exit 1 either way)."""
     from afslice import block
     plant_not_yet("af_mux2_1", ["block"], held)
-    monkeypatch.setattr(block, "paths", lambda work: {"results": tmp_path / "none"})
+    monkeypatch.setattr(block, "paths", lambda name, work: {"results": tmp_path / "none"})
     rc = e2e.main(["run", "--work", str(tmp_path)])
     out, err = capsys.readouterr()
     word = "UNMET" if held else "FAIL "

@@ -326,27 +326,33 @@ def test_datasheet_size_row_one_step_off_is_caught(edit, sign):
 
 
 def test_block_checks_at_their_limits(monkeypatch):
-    """Each cell's block checks from a block result: all pass on a clean one; one instance
-    lost, added or absent, one DRC error in either tool, LVS not matched, one mismatch or
-    one cycle short in either netlist, no simulation, a corner's slack -1 ps or a difference
-    from the flow specification, each fails its own check."""
+    """Each cell's block checks from the result of the block that places it: all pass on
+    a clean one; one instance lost, added or absent, one supply pin off its rails or a power
+    check that saw none, one DRC error in either tool, LVS not matched, one mismatch or one
+    cycle short in either netlist, no simulation, a corner's slack -1 ps or a difference from
+    the flow specification, each fails its own check; a block that stopped is an error."""
     from afslice import block, sta
-    monkeypatch.setattr(block, "registered", lambda: ["af_a", "af_b"])
+    monkeypatch.setattr(block, "BLOCKS", ("blk",))
+    monkeypatch.setattr(block, "rtl_cells", lambda name: ["af_a", "af_b"])
     n = block.SIM_CYCLES
     met = {c: sta.CornerTiming(0.0, 0.0) for c in ("tt", "ss", "ff")}
 
     def result(**k):
-        base = dict(af_cells={"af_a": (16, 16), "af_b": (16, 16)}, magic_drc=0, klayout_drc=0,
-                    lvs_match=True, sim={"synth": (n, 0), "routed": (n, 0)}, timing=met)
+        base = dict(name="blk", cells=["af_a", "af_b"], af_cells={"af_a": (16, 16), "af_b": (16, 16)},
+                    power_pins=100, magic_drc=0, klayout_drc=0, lvs_match=True,
+                    sim={"synth": (n, 0), "routed": (n, 0)}, timing=met)
         return block.BlockResult(**{**base, **k})
 
     def failing(r, cell="af_a"):
-        return [c.name for c in so.block_checks(cell, r) if not c.ok]
+        return [c.name for c in so.block_checks(cell, {"blk": r}) if not c.ok]
     assert failing(result()) == [] and failing(result(), "af_b") == []
+    assert all(c.figure.startswith("blk: ") for c in so.block_checks("af_a", {"blk": result()}))
     for counts in ((16, 15), (16, 17), (0, 0)):
         r = result(af_cells={"af_a": counts, "af_b": (16, 16)})
         assert failing(r) == ["block.flow"] and failing(r, "af_b") == []
     assert failing(result(af_cells={"af_b": (16, 16)})) == ["block.flow"]
+    assert failing(result(power_problems=["u1 (af_a) VPWR ..."])) == ["block.power"]
+    assert failing(result(power_pins=0)) == ["block.power"]
     assert failing(result(magic_drc=1)) == ["block.drc.magic"]
     assert failing(result(klayout_drc=1)) == ["block.drc.klayout"]
     assert failing(result(lvs_match=False)) == ["block.lvs"]
@@ -361,6 +367,8 @@ def test_block_checks_at_their_limits(monkeypatch):
             assert failing(result(timing=late)) == ["block.sta"], (c, kind)
     assert failing(result(timing={})) == ["block.sta"]
     assert failing(result(spec=["SDC: clock period 8.001 ns"])) == ["block.sta"]
+    (err,) = so.block_checks("af_a", {"blk": ToolError("flow stopped")})
+    assert err.error and not err.ok and "blk: flow stopped" in err.figure
 
 
 # ---------------------------------------------------------------- steps not met yet (NOT_YET)
@@ -375,12 +383,12 @@ def test_every_not_yet_step_is_a_sign_off_step_held_in_unmet():
         for step in so.not_yet(cell):
             c = so.unmet_check(cell, step)
             assert step in so.STEPS and c.ok and c.unmet and c.line().startswith(f"UNMET {step} ")
-    assert so.not_yet(SLICE) == ("liberty", "block")
-    assert [c.line() for c in (so.unmet_check(SLICE, "liberty"), so.unmet_check(SLICE, "block"))] == [
-        f"UNMET liberty                {SLICE}: not in the Liberty yet (UNMET.md: {SLICE} views and block)",
-        f"UNMET block                  {SLICE}: not in a routed block yet (UNMET.md: {SLICE} views and block)"]
-    # every other step covers the slice
-    assert {s for s in so.STEPS if SLICE in so.covered(s)} == set(so.STEPS) - {"liberty", "block"}
+    # the slice is in the Liberty and in a routed block (cmp42r): every step covers it, and
+    # with no row of UNMET.md holding its block any more, listing the step again fails
+    assert so.not_yet(SLICE) == ()
+    assert {s for s in so.STEPS if SLICE in so.covered(s)} == set(so.STEPS)
+    c = so.unmet_check(SLICE, "block")
+    assert not c.ok and c.line().startswith("FAIL  block ")
 
 
 @pytest.fixture
@@ -393,7 +401,7 @@ def not_yet(cell_gds, plant_not_yet, monkeypatch, tmp_path, capsys):
     real = so.paths
     monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
     monkeypatch.setattr(so, "build_gds", lambda cell, out=None: cell_gds)
-    for name in ("_liberty_parts", "run_block", "_sim_parts"):
+    for name in ("_liberty_parts", "run_blocks", "_sim_parts"):
         monkeypatch.setattr(so, name, lambda *a, name=name: pytest.fail(f"{name} ran"))
 
     def run(steps, held, only):

@@ -1,14 +1,16 @@
-"""The routed block (flow/cmp16): every registered cell of the library in a real OpenROAD
-block on sky130hd.
+"""The routed blocks (BLOCKS, each a folder of flow/): the library's cells in real OpenROAD
+blocks on sky130hd, every registered cell the block step covers placed in at least one.
 
-flow() runs OpenROAD-flow-scripts through the block's Makefile to a routed, merged
+flow() runs OpenROAD-flow-scripts through flow/Makefile (BLOCK=name) to a routed, merged
 6_final.gds; signoff() counts the library's instances in the synthesised and routed
-netlists and checks the GDS with Magic DRC (full), the kit's KLayout deck and Magic
-extraction + netgen LVS against a netlist openroad writes from 6_final.odb; simulate()
-runs the RTL and a gate-level netlist side by side in Icarus on seeded random vectors,
-both also against a reference the bench computes. The block's views (views.mk) are the
-library's committed views of every cell `afslice cells` lists and a GDS per cell drawn by
-`afslice gds`: no code here names a cell.
+netlists, checks that every supply pin of every placed instance lands on a rail of its
+own net and no other (power_check), and checks the GDS with Magic DRC (full), the kit's
+KLayout deck and Magic extraction + netgen LVS against a netlist openroad writes from
+6_final.odb; simulate() runs the RTL and a gate-level netlist side by side in Icarus on
+seeded random vectors, both also against a reference the bench computes. A block's cells
+are the af_* masters its RTL instantiates (rtl_cells), its views (flow/views.mk) the
+library's committed views of those and a GDS per cell drawn by `afslice gds`: no code
+here names a cell.
 """
 import argparse
 import json
@@ -24,19 +26,51 @@ from . import sta, tools
 from .tools import ToolError, magic, netgen, klayout_drc
 
 REPO = Path(__file__).resolve().parents[2]
-FLOW_DIR = REPO / "flow" / "cmp16"
-TOP = FLOW_DIR.name            # the block's top module is its folder's name (views.mk)
+FLOW = REPO / "flow"
 KIT = "sky130_fd_sc_hd"
 SIM_SEED = 20240611            # fixed: the vectors repeat run to run
 SIM_CYCLES = 2000              # limit by count, not by seconds
 _LISTS = ("cells", "gds", "spice", "verilog")   # print-views keys holding lists
 
 
+# The library's routed blocks, each a folder of flow/ whose name is its top module
+# (flow/cmp42 is a synthesis-only reference, no block)
+BLOCKS = ("cmp16", "cmp42r")
+# an instance line of the RTL: attributes before it allowed, a comment is none
+_INSTANCE = r"^\s*(?:\(\*.*?\*\)\s*)?(af_\w+)\s+[\w\\$]+\s*\("
+
+
+def rtl_cells(name):
+    """The library's cells block NAME places: the af_* masters its RTL (flow/NAME/NAME.v)
+    instantiates. A master that is no registered cell, or none at all, is an error naming
+    the file."""
+    from .cells import CELLS
+    rtl = FLOW / name / f"{name}.v"
+    if not rtl.is_file():
+        raise ToolError(f"{rtl}: no such block RTL")
+    found = sorted(set(re.findall(_INSTANCE, rtl.read_text(), re.M)))
+    unknown = [c for c in found if c not in CELLS]
+    if unknown or not found:
+        raise ToolError(f"{rtl}: " + (f"{', '.join(unknown)} not a registered cell" if unknown
+                                      else "places no cell of the library"))
+    return found
+
+
 def registered():
-    """The library's cells the block takes, as `afslice cells --step block` lists them: a
-    cell whose NOT_YET lists the block is not in it (the sign-off names it: UNMET)."""
+    """The library's cells the blocks must place, as `afslice cells --step block` lists
+    them: a cell whose NOT_YET lists the block step is not (the sign-off names it: UNMET)."""
     from .signoff import covered
     return covered("block")
+
+
+def blocks_of(cell):
+    """The blocks whose RTL places CELL."""
+    return [b for b in BLOCKS if cell in rtl_cells(b)]
+
+
+def unplaced():
+    """The cells registered() lists that no block places."""
+    return [c for c in registered() if not blocks_of(c)]
 
 
 def kit_ref():
@@ -51,9 +85,10 @@ def flow_home():
     return home
 
 
-def _make(target, work, cores=None, log="make.log", quiet=False):
+def _make(name, target, work, cores=None, log="make.log", quiet=False, flow_dir=FLOW, more=()):
     flow_home()
-    cmd = ["make", "-f", str(FLOW_DIR / "Makefile"), target, f"BLOCK_WORK={Path(work).resolve()}"]
+    cmd = ["make", "-f", str(Path(flow_dir) / "Makefile"), target, f"BLOCK={name}",
+           f"BLOCK_WORK={Path(work).resolve()}", *more]
     if cores:
         cmd.append(f"NUM_CORES={cores}")
     if quiet:
@@ -61,12 +96,12 @@ def _make(target, work, cores=None, log="make.log", quiet=False):
     return tools.run(cmd, REPO, Path(work).resolve() / log)
 
 
-def paths(work):
-    """The block's files as its views.mk resolves them: top (name), cells (names), rtl, tb,
-    lef, lib, gds, spice, verilog (one file each or, for gds/spice/verilog, one per cell),
-    dir, and the flow's results and logs folders."""
+def paths(name, work, flow_dir=FLOW):
+    """Block NAME's files as flow/views.mk resolves them: top (name), cells (names), rtl,
+    tb, lef, lib, gds, spice, verilog (one file each or, for gds/spice/verilog, one per
+    cell), dir, and the flow's results and logs folders in WORK."""
     Path(work).mkdir(parents=True, exist_ok=True)
-    out = _make("print-views", work, log="print-views.log", quiet=True)
+    out = _make(name, "print-views", work, log="print-views.log", quiet=True, flow_dir=flow_dir)
     p = {}
     for line in out.splitlines():
         if "=" in line:
@@ -79,27 +114,29 @@ def paths(work):
 
 
 def check_views(p):
-    """Every registered cell is in the library LEF (MACRO) and the Liberty file (cell):
+    """Every cell of the block is in the library LEF (MACRO) and the Liberty file (cell):
     a missing one is one error naming the file, before the flow starts."""
     for f, pattern in ((p["lef"], r"^\s*MACRO\s+{}\s*$"), (p["lib"], r'^\s*cell\s*\(\s*"?{}"?\s*\)')):
         if not Path(f).is_file():
             raise ToolError(f"{f}: view not found")
         text = Path(f).read_text()
-        missing = [c for c in registered() if not re.search(pattern.format(c), text, re.M)]
+        missing = [c for c in p["cells"] if not re.search(pattern.format(c), text, re.M)]
         if missing:
             raise ToolError(f"{f}: no {', '.join(missing)} in it")
 
 
-def flow(work, cores=None):
-    """Run ORFS (the block's Makefile `flow`) into WORK; return paths() with 6_final.gds."""
+def flow(name, work, cores=None, target="gds", flow_dir=FLOW):
+    """Run ORFS (flow/Makefile `flow`, BLOCK=NAME) into WORK up to its make TARGET (gds:
+    the whole flow; place: up to detailed placement); return paths(). FLOW_DIR: a copy
+    of flow/ (a test's planted fault)."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    p = paths(work)
+    p = paths(name, work, flow_dir)
     check_views(p)
-    _make("flow", work, cores, log="flow.log")
-    final = p["results"] / "6_final.gds"
+    _make(name, "flow", work, cores, log="flow.log", flow_dir=flow_dir, more=[f"FLOW_TARGET={target}"])
+    final = p["results"] / {"gds": "6_final.gds", "place": "3_place.odb"}[target]
     if not final.is_file():
-        raise ToolError(f"{final}: the flow ended without a final GDS")
+        raise ToolError(f"{final}: the flow ended without it")
     return p
 
 
@@ -115,9 +152,13 @@ def count_af(netlist):
 
 @dataclass
 class BlockResult:
-    # cell -> (instances in the synthesised netlist, in the routed one), every registered
-    # cell and any other af_* master found
+    name: str = ""
+    cells: list = field(default_factory=list)     # the cells the block's RTL places
+    # cell -> (instances in the synthesised netlist, in the routed one), every cell of the
+    # block and any other af_* master found
     af_cells: dict = field(default_factory=dict)
+    power_pins: int = 0                           # supply pin shapes the power check saw
+    power_problems: list = field(default_factory=list)
     magic_drc: int = -1
     klayout_drc: int = -1
     lvs_match: bool = False
@@ -137,9 +178,13 @@ class BlockResult:
 
     @property
     def cells_placed(self):
-        """Every registered cell placed, and so is every other af_* master found."""
-        names = registered()
-        return bool(names) and all(self.placed(c) for c in [*names, *self.af_cells])
+        """Every cell of the block placed, and so is every other af_* master found."""
+        return bool(self.cells) and all(self.placed(c) for c in [*self.cells, *self.af_cells])
+
+    @property
+    def power_ok(self):
+        """The power check saw supply pins, each on rails of its own net alone."""
+        return self.power_pins > 0 and not self.power_problems
 
     @property
     def sims_ok(self):
@@ -154,15 +199,15 @@ class BlockResult:
 
     @property
     def clean(self):
-        return (self.cells_placed and self.magic_drc == 0 and self.klayout_drc == 0
-                and self.lvs_match and self.sims_ok and self.timing_met)
+        return (self.cells_placed and self.power_ok and self.magic_drc == 0
+                and self.klayout_drc == 0 and self.lvs_match and self.sims_ok and self.timing_met)
 
 
 def cell_counts(p):
     """{cell: (synthesised, routed)} from 1_2_yosys.v and 6_final.v."""
     synth = count_af(p["results"] / "1_2_yosys.v")
     routed = count_af(p["results"] / "6_final.v")
-    names = dict.fromkeys([*registered(), *sorted(synth), *sorted(routed)])
+    names = dict.fromkeys([*p["cells"], *sorted(synth), *sorted(routed)])
     return {c: (synth[c], routed[c]) for c in names}
 
 
@@ -174,6 +219,83 @@ def flow_metrics(p):
     d = json.loads(f.read_text())
     return {"setup_ws": d.get("finish__timing__setup__ws"),
             "utilisation": d.get("finish__design__instance__utilization")}
+
+
+# openroad -python: every supply pin shape (VPWR, VGND: POWER or GROUND terminals) of every
+# placed instance on a layer the power grid draws on, and the nets of the grid's shapes
+# on that layer it overlaps. odb's dbTransform takes points (its Rect overload does not
+# bind in Python), so each box goes through as two corners. With "connect", the design's
+# own global connection rules (pdn.tcl's, stored in the block) are applied first, to the
+# unconnected pins only: the buffers placement adds get their supply nets later in the flow.
+_POWER_PY = r"""
+import sys
+import odb
+db = odb.dbDatabase.create()
+odb.read_db(db, sys.argv[1])
+blk = db.getChip().getBlock()
+if sys.argv[2:] == ["connect"]:
+    if not blk.getGlobalConnects():
+        print("AFPWR BAD the design holds no global connection rule")
+    blk.globalConnect(False, False)
+grid = {}
+for net in blk.getNets():
+    if net.getSigType() in ("POWER", "GROUND"):
+        for sw in net.getSWires():
+            for sb in sw.getWires():
+                if not sb.isVia():
+                    grid.setdefault(sb.getTechLayer().getName(), []).append(
+                        (net.getName(), sb.xMin(), sb.yMin(), sb.xMax(), sb.yMax()))
+n = 0
+for inst in blk.getInsts():
+    if not inst.isPlaced():
+        print(f"AFPWR UNPLACED {inst.getName()}")
+        continue
+    t = inst.getTransform()
+    for it in inst.getITerms():
+        mt = it.getMTerm()
+        if mt.getSigType() not in ("POWER", "GROUND"):
+            continue
+        own = it.getNet().getName() if it.getNet() else None
+        for mp in mt.getMPins():
+            for bx in mp.getGeometry():
+                layer = bx.getTechLayer()
+                if layer is None or layer.getName() not in grid:
+                    continue
+                a, b = odb.Point(bx.xMin(), bx.yMin()), odb.Point(bx.xMax(), bx.yMax())
+                t.apply(a)
+                t.apply(b)
+                x0, x1 = sorted((a.x(), b.x()))
+                y0, y1 = sorted((a.y(), b.y()))
+                on = sorted({g[0] for g in grid[layer.getName()]
+                             if g[1] < x1 and x0 < g[3] and g[2] < y1 and y0 < g[4]})
+                n += 1
+                if on != [own]:
+                    print(f"AFPWR BAD {inst.getName()} ({inst.getMaster().getName()}) "
+                          f"{mt.getName()} at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) um: net {own}, "
+                          f"on the grid's {', '.join(on) or 'nothing'}")
+print(f"AFPWR DONE {n}")
+"""
+
+
+def power_check(odb, rundir, connect=False):
+    """The power grid right on every row: each supply pin shape of every placed instance
+    (the kit's cells, taps and fill, and the library's, a double-height cell's three
+    rails each) overlaps the grid's shapes of its own net and of no other. A cell on a
+    row of the wrong polarity, or a rail drawn with the wrong net, puts a pin on the other
+    net's rail; a pin on no net is a problem too. CONNECT: a design from before routing
+    (3_place.odb), whose unconnected supply pins take the nets the design's global
+    connection rules give. Returns (pin shapes checked, [problem lines])."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    if not Path(odb).is_file():
+        raise ToolError(f"{odb}: no placed design to check")
+    (rundir / "power.py").write_text(_POWER_PY)
+    out = tools.run(["openroad", "-python", "-exit", "-no_init", "power.py", str(Path(odb).resolve()),
+                     *(["connect"] if connect else [])], rundir, "power.log")
+    done = re.search(r"^AFPWR DONE (\d+)$", out, re.M)
+    if not done:
+        raise ToolError(f"{rundir / 'power.log'}: the power check did not finish")
+    return int(done.group(1)), re.findall(r"^AFPWR (?:BAD|UNPLACED) (.*)$", out, re.M)
 
 
 def pins_to_drawing(gds, out):
@@ -192,54 +314,59 @@ def pins_to_drawing(gds, out):
     return Path(out)
 
 
-def lvs_netlist(odb, rundir):
-    """Verilog with power pins written by openroad from ODB, escaped names renamed: netgen
-    merges them (\\a_q[0] and a bus bit a_q[0] would be one net)."""
+def lvs_netlist(odb, top, rundir):
+    """Verilog of block TOP with power pins written by openroad from ODB, escaped names
+    renamed: netgen merges them (\\a_q[0] and a bus bit a_q[0] would be one net)."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    raw = rundir / f"{TOP}_pwr.v"
+    raw = rundir / f"{top}_pwr.v"
     (rundir / "write_verilog.tcl").write_text(
         f"read_db {Path(odb).resolve()}\nwrite_verilog -include_pwr_gnd {raw.name}\n")
     tools.run(["openroad", "-exit", "-no_init", "write_verilog.tcl"], rundir, "write_verilog.log")
     if not raw.is_file():
         raise ToolError(f"{raw}: openroad wrote no netlist")
     text = re.sub(r"\\(\S+)\s", lambda m: re.sub(r"\W", "_", m.group(1)) + " ", raw.read_text())
-    out = rundir / f"{TOP}_lvs.v"
+    out = rundir / f"{top}_lvs.v"
     out.write_text(text)
     return out
 
 
-def lvs(layout_spice, netlist_v, cell_spice, rundir):
-    """netgen LVS of the extracted block against the Verilog netlist, read after the kit's
-    SPICE and every cell's transistor SPICE (CELL_SPICE) into the same circuit."""
-    return netgen.lvs(layout_spice, TOP, netlist_v, TOP, rundir,
+def lvs(layout_spice, netlist_v, top, cell_spice, rundir):
+    """netgen LVS of the extracted block TOP against the Verilog netlist, read after the
+    kit's SPICE and every cell's transistor SPICE (CELL_SPICE) into the same circuit."""
+    return netgen.lvs(layout_spice, top, netlist_v, top, rundir,
                       schematic_libs=(tools.kit_view("spice"), *cell_spice))
 
 
 def signoff(p, rundir, threads=None):
-    """Cell counts, Magic DRC (full), the kit's KLayout deck and LVS of the flow's merged
-    6_final.gds."""
+    """Cell counts, the power check, Magic DRC (full), the kit's KLayout deck and LVS of
+    the flow's routed block (6_final.odb, the merged 6_final.gds)."""
     rundir = Path(rundir).resolve()
     threads = threads or tools.cores()
-    res, gds = BlockResult(), p["results"] / "6_final.gds"
+    top, gds = p["top"], p["results"] / "6_final.gds"
+    res = BlockResult(name=top, cells=list(p["cells"]))
     res.af_cells = cell_counts(p)
     res.metrics = flow_metrics(p)
 
     t = time.monotonic()
-    d = magic.drc(gds, TOP, rundir / "magic_drc")
+    res.power_pins, res.power_problems = power_check(p["results"] / "6_final.odb", rundir / "power")
+    res.seconds["power"] = time.monotonic() - t
+
+    t = time.monotonic()
+    d = magic.drc(gds, top, rundir / "magic_drc")
     res.magic_drc, res.by_rule["magic"] = d.count, d.by_rule
     res.seconds["magic_drc"] = time.monotonic() - t
 
     t = time.monotonic()
-    k = klayout_drc.drc(pins_to_drawing(gds, rundir / f"{TOP}_pins20.gds"), TOP,
+    k = klayout_drc.drc(pins_to_drawing(gds, rundir / f"{top}_pins20.gds"), top,
                         rundir / "klayout_drc", threads)
     res.klayout_drc, res.by_rule["klayout"] = k.count, k.by_rule
     res.seconds["klayout_drc"] = time.monotonic() - t
 
     t = time.monotonic()
-    ext = magic.extract(gds, TOP, rundir / "extract")
-    v = lvs_netlist(p["results"] / "6_final.odb", rundir / "netlist")
-    r = lvs(ext, v, p["spice"], rundir / "lvs")
+    ext = magic.extract(gds, top, rundir / "extract")
+    v = lvs_netlist(p["results"] / "6_final.odb", top, rundir / "netlist")
+    r = lvs(ext, v, top, p["spice"], rundir / "lvs")
     res.lvs_match, res.lvs_problems = r.match, r.problems
     res.seconds["lvs"] = time.monotonic() - t
     return res
@@ -257,13 +384,14 @@ def simulate(p, rundir, netlist, cycles=SIM_CYCLES, seed=SIM_SEED):
     if not netlist.is_file():
         raise ToolError(f"{netlist}: netlist not found")
     # the netlist's module has the RTL's name: a renamed copy lets both sit in one bench
-    gl = rundir / f"{TOP}_gl.v"
-    text, n = re.subn(rf"^module {TOP}\b", f"module {TOP}_gl", netlist.read_text(), flags=re.M)
+    top = p["top"]
+    gl = rundir / f"{top}_gl.v"
+    text, n = re.subn(rf"^module {top}\b", f"module {top}_gl", netlist.read_text(), flags=re.M)
     if n != 1:
-        raise ToolError(f"{netlist}: no module {TOP}")
+        raise ToolError(f"{netlist}: no module {top}")
     gl.write_text(text)
     ref = kit_ref() / "verilog"
-    tb = f"tb_{TOP}"
+    tb = f"tb_{top}"
     tools.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "sim.vvp",
                "-s", tb, f"-P{tb}.CYCLES={cycles}", f"-P{tb}.SEED={seed}",
                str(p["tb"]), str(p["rtl"]), *map(str, p["verilog"]), str(gl),
@@ -277,9 +405,9 @@ def simulate(p, rundir, netlist, cycles=SIM_CYCLES, seed=SIM_SEED):
 
 # ---------------------------------------------------------------- timing at the corners
 
-def spec():
-    """The block's rows of the flow specification (flow/spec.csv)."""
-    return sta.spec(TOP)
+def spec(name):
+    """Block NAME's rows of the flow specification (flow/spec.csv)."""
+    return sta.spec(name)
 
 
 def timing(p, rundir):
@@ -289,33 +417,33 @@ def timing(p, rundir):
     flow's configuration and the corner/RC pairs STA read."""
     from .e2e import read_netlist
     rundir = Path(rundir)
-    s = spec()
-    res = p["results"]
+    s = spec(p["top"])
+    res, sdc = p["results"], p["dir"] / "constraint.sdc"
     netlist = read_netlist(res / "6_final.v")
-    problems = [f"{FLOW_DIR / 'constraint.sdc'}: {m}" for m in
-                sta.sdc_mismatches(s, sta.sdc_facts(sta.read_sdc(FLOW_DIR / "constraint.sdc", rundir / "sdc")))]
+    problems = [f"{sdc}: {m}" for m in
+                sta.sdc_mismatches(s, sta.sdc_facts(sta.read_sdc(sdc, rundir / "sdc")))]
     problems += [f"{res / '6_1_fill.sdc'}: {m}" for m in sta.sdc_mismatches(
         s, sta.sdc_facts(sta.read_sdc(res / "6_1_fill.sdc", rundir / "sdc_flow")),
         netlist.inputs, netlist.outputs)]
     problems += [f"flow configuration: {m}" for m in sta.config_mismatches(
-        s, sta.flow_config(FLOW_DIR / "Makefile", rundir / "config"), FLOW_DIR / "constraint.sdc")]
+        s, sta.flow_config(p["top"], rundir / "config"), sdc)]
     t = sta.sta(res / "6_final.odb", res / "6_1_fill.sdc", s, rundir / "sta")
     problems += [f"STA: {m}" for m in sta.sta_mismatches(s, t)]
     return t, problems
 
 
-def run(work, cores=None, threads=None):
-    """The whole block: flow, sign-off, simulation of the synthesised and routed netlists,
-    STA at the specification's corners."""
+def run(name, work, cores=None, threads=None):
+    """Block NAME whole, in WORK: flow, sign-off, simulation of the synthesised and routed
+    netlists, STA at the specification's corners."""
     work = Path(work).resolve()
     t = time.monotonic()
-    p = flow(work / "flow", cores)
+    p = flow(name, work / "flow", cores)
     flow_s = time.monotonic() - t
     res = signoff(p, work / "signoff", threads)
     res.seconds["flow"] = flow_s
     t = time.monotonic()
-    for name, v in (("synth", p["results"] / "1_2_yosys.v"), ("routed", p["results"] / "6_final.v")):
-        res.sim[name] = simulate(p, work / f"sim_{name}", v)
+    for kind, v in (("synth", p["results"] / "1_2_yosys.v"), ("routed", p["results"] / "6_final.v")):
+        res.sim[kind] = simulate(p, work / f"sim_{kind}", v)
     res.seconds["sim"] = time.monotonic() - t
     t = time.monotonic()
     res.timing, res.spec = timing(p, work / "timing")
@@ -323,26 +451,41 @@ def run(work, cores=None, threads=None):
     return res
 
 
+def summary(res):
+    """One line of block result RES."""
+    cells = ", ".join(f"{c} {s}/{r}" for c, (s, r) in res.af_cells.items())
+    return (f"{res.name}: cells synthesised/routed {cells}; power check {res.power_pins} pins, "
+            f"{len(res.power_problems)} off their rails; Magic DRC {res.magic_drc}; "
+            f"KLayout DRC {res.klayout_drc}; LVS {'match' if res.lvs_match else res.lvs_problems}; "
+            f"sim {res.sim}; slack " + ", ".join(f"{c} setup {t.setup:+.3f} hold {t.hold:+.3f} ns"
+                                                  for c, t in res.timing.items())
+            + (f"; specification: {res.spec}" if res.spec else "") + f"; {res.metrics}; seconds "
+            + ", ".join(f"{k} {v:.1f}" for k, v in res.seconds.items()))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m afslice.block")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("run", help=f"flow, sign-off and simulation of the {TOP} block")
-    r.add_argument("--work", default=str(REPO / "build" / "block"))
+    r = sub.add_parser("run", help="flow, sign-off and simulation of each block asked")
+    r.add_argument("blocks", nargs="*", help=f"the blocks (default: all of {', '.join(BLOCKS)})")
+    r.add_argument("--work", default=str(REPO / "build" / "block"),
+                   help="each block runs in WORK/NAME")
     r.add_argument("--cores", type=int)
     a = ap.parse_args(argv)
-    try:
-        res = run(a.work, a.cores)
-    except ToolError as e:
-        print(f"afslice block: {e}", file=sys.stderr)
-        return 1
-    cells = ", ".join(f"{c} {s}/{r}" for c, (s, r) in res.af_cells.items())
-    print(f"{TOP}: cells synthesised/routed {cells}; Magic DRC {res.magic_drc}; "
-          f"KLayout DRC {res.klayout_drc}; LVS {'match' if res.lvs_match else res.lvs_problems}; "
-          f"sim {res.sim}; slack " + ", ".join(f"{c} setup {t.setup:+.3f} hold {t.hold:+.3f} ns"
-                                                for c, t in res.timing.items())
-          + (f"; specification: {res.spec}" if res.spec else "") + f"; {res.metrics}; seconds "
-          + ", ".join(f"{k} {v:.1f}" for k, v in res.seconds.items()))
-    return 0 if res.clean else 1
+    bad = [b for b in a.blocks if b not in BLOCKS]
+    if bad:
+        ap.error(f"{', '.join(bad)}: no such block (blocks: {', '.join(BLOCKS)})")
+    rc = 0
+    for name in a.blocks or BLOCKS:
+        try:
+            res = run(name, Path(a.work) / name, a.cores)
+        except ToolError as e:
+            print(f"afslice block {name}: {e}", file=sys.stderr)
+            rc = 1
+            continue
+        print(summary(res), flush=True)
+        rc = rc or (0 if res.clean else 1)
+    return rc
 
 
 if __name__ == "__main__":

@@ -3,9 +3,11 @@
   afslice cells [--circuits]       the registered cells (or circuits not drawn yet), one a line
   afslice cells --step STEP        the registered cells STEP covers (the others, those whose
                                    NOT_YET lists it, named on stderr: UNMET, or FAIL and exit 1)
+  afslice cells --block NAME       the registered cells the routed block flow/NAME places (the
+                                   af_* masters its RTL instantiates)
   afslice gds CELL -o FILE.gds     draw the cell
   afslice signoff [CELL ...] [--skip S]  every check of each cell (default: every
-                                   registered cell) and the block once; exit 1 on a failure
+                                   registered cell) and each block placing them once; exit 1 on a failure
   afslice report CELL              reports/CELL.md beside the kit cells it registers (a
                                    circuit of many stages, STAGES in its module: beside its
                                    references, src/afslice/circuit.py)
@@ -38,7 +40,10 @@ def _not_covered(step, names=None, file=None):
 
 
 def cmd_cells(a):
-    if a.step:
+    if a.block:
+        from . import block
+        names = block.rtl_cells(a.block)
+    elif a.step:
         # a cell left out without its UNMET.md row lists nothing: what reads the list stops
         if not _not_covered(a.step, file=sys.stderr):
             return 1
@@ -141,7 +146,9 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells")
     p.add_argument("--circuits", action="store_true", help="the circuits not drawn yet")
-    p.add_argument("--step", choices=so.STEPS, help="only the cells this sign-off step covers")
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--step", choices=so.STEPS, help="only the cells this sign-off step covers")
+    g.add_argument("--block", help="the cells the routed block flow/BLOCK places")
     p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)

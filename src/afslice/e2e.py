@@ -1123,6 +1123,11 @@ def report_text(top, s, timing, res):
     return "\n".join(L)
 
 
+# The block the comparison runs on: the comparator, which places the library's row cells
+# (the slice's block, cmp42r, is not compared yet)
+BLOCK = "cmp16"
+
+
 def report_path(top):
     return ROOT / "reports" / f"{top}_e2e.md"
 
@@ -1134,8 +1139,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m afslice.e2e")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="the block's STA against ngspice; writes its report")
-    r.add_argument("--work", default=str(block.REPO / "build" / "block"),
-                   help="a complete block run (make block, or the sign-off's)")
+    r.add_argument("--work", default=str(block.REPO / "build" / "block" / BLOCK),
+                   help=f"a complete run of the {BLOCK} block (make block, or the sign-off's)")
     a = ap.parse_args(argv)
     from .signoff import not_covered
     absent = not_covered("block")         # registered cells the block does not hold yet
@@ -1143,19 +1148,19 @@ def main(argv=None):
         print(f"e2e {c.line()}", flush=True)
     try:
         work = Path(a.work).resolve()
-        p = block.paths(work / "flow")
+        p = block.paths(BLOCK, work / "flow")
         if not (p["results"] / "6_final.gds").is_file():
             raise ToolError(f"{p['results'] / '6_final.gds'}: no routed block (run make block)")
         timing, problems = block.timing(p, work / "e2e" / "timing")
         if problems:
             raise ToolError(f"the flow or STA differs from the specification: {problems[0]}")
-        res = run(p["results"], block.spec(), timing, p["verilog"], work / "e2e",
+        res = run(p["results"], block.spec(BLOCK), timing, p["verilog"], work / "e2e",
                   report=lambda line: print(f"e2e {line}", flush=True))
     except ToolError as e:
         print(f"afslice e2e: {e}", file=sys.stderr)
         return 1
-    out = report_path(block.TOP)
-    write_atomic(out, report_text(block.TOP, block.spec(), timing, res))
+    out = report_path(BLOCK)
+    write_atomic(out, report_text(BLOCK, block.spec(BLOCK), timing, res))
     print(f"e2e: {out} ({'PASS' if res.ok else 'FAIL'})")
     return 0 if res.ok and all(c.ok for c in absent) else 1
 

@@ -403,37 +403,62 @@ def check_kit_copy(cell, gds):
     return [Check("kit-copy", not same, "no kit cell equal" if not same else f"equal to {', '.join(same)}")]
 
 
-def run_block():
-    """The library's block (block.py) built from every registered cell: routed by OpenROAD,
-    its merged GDS signed off, its netlists simulated against the RTL. A fresh flow (ORFS's
-    make would keep stale results) in a folder of its own: the last complete run in
-    build/block is replaced only once this one has finished."""
+def run_blocks(names):
+    """The library's blocks NAMES (block.py), each from the cells its RTL places: routed by
+    OpenROAD, its merged GDS signed off, its netlists simulated against the RTL. A fresh
+    flow (ORFS's make would keep stale results) in a folder of its own: the last complete
+    run in build/block/NAME is replaced only once this one has finished. Returns
+    {name: BlockResult or the ToolError that stopped it}."""
     from . import block
-    work, new = BUILD / "block", BUILD / "block.new"
-    shutil.rmtree(new, ignore_errors=True)
-    r = block.run(new)
-    shutil.rmtree(work, ignore_errors=True)
-    new.rename(work)
-    return r
+    out = {}
+    for name in names:
+        work, new = BUILD / "block" / name, BUILD / "block" / f"{name}.new"
+        shutil.rmtree(new, ignore_errors=True)
+        try:
+            out[name] = block.run(name, new)
+        except ToolError as e:
+            out[name] = e
+            continue
+        shutil.rmtree(work, ignore_errors=True)
+        new.rename(work)
+    return out
 
 
-def block_checks(cell, r):
-    """CELL's checks from the block result R: its instances kept from synthesis to the
-    routed netlist, and the block's DRC, LVS and simulation."""
-    synth, routed = r.af_cells.get(cell, (0, 0))
-    sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
-    return [
-        Check("block.flow", r.placed(cell),
-              f"{routed}/{synth} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
-        Check("block.drc.magic", r.magic_drc == 0, f"{r.magic_drc} errors on the merged GDS"),
-        Check("block.drc.klayout", r.klayout_drc == 0, f"{r.klayout_drc} errors on the merged GDS"),
-        Check("block.lvs", r.lvs_match, "match" if r.lvs_match else "; ".join(r.lvs_problems)[:200]),
-        Check("block.sim", r.sims_ok, sims),
-        Check("block.sta", r.timing_met,
-              ("slack " + ", ".join(f"{c} {t.setup:+.3f}/{t.hold:+.3f} ns" for c, t in r.timing.items())
-               + " (setup/hold)" if r.timing else "no STA")
-              + ("; " + "; ".join(r.spec)[:160] if r.spec else "; as the flow specification says")),
-    ]
+def block_checks(cell, results):
+    """CELL's checks from each block that places it (RESULTS: {name: BlockResult or the
+    ToolError that stopped it}): its instances kept from synthesis to the routed netlist,
+    and the block's power check, DRC, LVS, simulation and STA. A cell no block places
+    fails block.flow."""
+    from . import block
+    names = block.blocks_of(cell)
+    if not names:
+        return [Check("block.flow", False, f"{cell}: no block of {', '.join(block.BLOCKS)} places it")]
+    out = []
+    for name in names:
+        r = results[name]
+        if isinstance(r, ToolError):
+            out += _error("block", ToolError(f"{name}: {r}"))
+            continue
+        synth, routed = r.af_cells.get(cell, (0, 0))
+        sims = ", ".join(f"{k} {m} mismatches in {c} cycles" for k, (c, m) in r.sim.items())
+        out += [
+            Check("block.flow", r.placed(cell),
+                  f"{name}: {routed}/{synth} {cell} placed and routed ({r.seconds.get('flow', 0):.0f} s)"),
+            Check("block.power", r.power_ok,
+                  f"{name}: {r.power_pins} supply pin shapes, {len(r.power_problems)} off their rails"
+                  + (f" ({r.power_problems[0]})" if r.power_problems else "")),
+            Check("block.drc.magic", r.magic_drc == 0, f"{name}: {r.magic_drc} errors on the merged GDS"),
+            Check("block.drc.klayout", r.klayout_drc == 0, f"{name}: {r.klayout_drc} errors on the merged GDS"),
+            Check("block.lvs", r.lvs_match,
+                  f"{name}: " + ("match" if r.lvs_match else "; ".join(r.lvs_problems)[:200])),
+            Check("block.sim", r.sims_ok, f"{name}: {sims}"),
+            Check("block.sta", r.timing_met,
+                  f"{name}: " + ("slack " + ", ".join(f"{c} {t.setup:+.3f}/{t.hold:+.3f} ns"
+                                                       for c, t in r.timing.items())
+                                 + " (setup/hold)" if r.timing else "no STA")
+                  + ("; " + "; ".join(r.spec)[:160] if r.spec else "; as the flow specification says")),
+        ]
+    return out
 
 
 STEPS = ("drc", "abut", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
@@ -567,14 +592,16 @@ def _write(cell, done):
 
 def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
     """Run STEPS on each of CELLS_: the cell-level steps cell by cell (their tool runs in
-    parallel), then, if asked, the block once for all of them it covers (its flow spreads
-    over every core itself), each cell's share of it added to its checks. A step a cell's
+    parallel), then, if asked, each block that places one of those the block step covers,
+    once (its flow spreads over every core itself), each cell's share of its blocks added
+    to its checks. A step a cell's
     NOT_YET lists is not run on it: its line is unmet_check's. REPORT(cell, check) is
     called as each check finishes. Returns {cell: checks in STEPS order}."""
     preflight(steps, cells_)
     report = report or (lambda cell, check: None)
     done = {c: _cell_checks(c, steps, lambda ch, c=c: report(c, ch), jobs) for c in cells_}
     if "block" in steps:
+        from . import block
         key = (steps.index("block"), 0)
         placed = covered("block", cells_)
         for c in cells_:
@@ -582,9 +609,10 @@ def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
                 done[c][key] = [unmet_check(c, "block")]
         if placed:
             try:
-                r = run_block()
+                names = [b for b in block.BLOCKS if set(block.rtl_cells(b)) & set(placed)]
+                results = run_blocks(names)
                 for c in placed:
-                    done[c][key] = block_checks(c, r)
+                    done[c][key] = block_checks(c, results)
             except ToolError as e:
                 for c in placed:
                     done[c][key] = _error("block", e)

@@ -253,10 +253,10 @@ def sdc_mismatches(s, facts, inputs=None, outputs=None):
     return out
 
 
-def flow_config(block_makefile, work, names=("PLATFORM", "OR_SEED", "RCX_RULES", "SDC_FILE")):
-    """{VAR: value} as OpenROAD-flow-scripts' make sees the block's configuration (its
-    print-VAR targets), through the block's own Makefile (BLOCK_MAKEFILE)."""
-    text = run(["make", "-s", "-f", str(Path(block_makefile).resolve()), "flow-var",
+def flow_config(block, work, names=("PLATFORM", "OR_SEED", "RCX_RULES", "SDC_FILE")):
+    """{VAR: value} as OpenROAD-flow-scripts' make sees BLOCK's configuration (its
+    print-VAR targets), through the blocks' Makefile (flow/Makefile BLOCK=name)."""
+    text = run(["make", "-s", "-f", str(ROOT / "flow" / "Makefile"), "flow-var", f"BLOCK={block}",
                 f"VARS={' '.join(names)}", f"BLOCK_WORK={Path(work).resolve()}"],
                Path(work), "flow-var.log")
     out = {}

@@ -65,12 +65,13 @@ default_max_transition of the same corner (1.5 ns).
 | Sign-off sim walk (`signoff.sim_walk`) | Up to three inputs every ordered pair of states (the paper's bench, as before); more inputs every single-input toggle from every state (160 for five), in chunks of at most the bench's CHUNK, each from its first state's DC point, at the module's STATE_TIME; a module's own SIGNOFF_WALK must visit every state and take every single-input toggle | nothing left out | the toggles walk of five inputs (3 chunks of 53, 54, 53); af_cmp42_1's ranking walk as its own walk (224 transitions); chunks finishing in any order keep the corners' order | a walk one state short, or with every state but one toggle short: a one-line error naming the module; a walk visiting states {0, 1, 3} of two inputs: state 2 and its four toggles named | tests/test_swing.py::test_a_five_input_walk_visits_every_state_and_single_input_arc, tests/test_swing.py::test_coverage_gaps_name_each_state_and_toggle_left_out, tests/test_swing.py::test_a_module_walk_that_leaves_a_state_or_toggle_out_is_an_error, tests/test_swing.py::test_chunks_finishing_out_of_order_keep_the_corners_order |
 | Sign-off sim, every state of five inputs | Every output judged in every sampled state of the walk, every one of the 2^n input states sampled, settled before its state ends; a failing line names its first fault (output and state) | each output right in each of the 32 states | a planted result of af_cmp42_1 from its model at each corner; an output's early sample exactly the margin off its settled one | one output (each of SUM, CARRY, COUT) 1 mV on the wrong side of VDD/2 in one of the 32 states (each), the rest right: WRONG LOGIC naming it; 1 mV on the right side: a swing failure naming it; each output at each level 1 mV past the margin from either rail or beyond it; one state never sampled (31/32); an early sample 1 mV past the margin (still moving) | tests/test_swing.py::test_one_output_wrong_in_one_of_32_states_fails, tests/test_swing.py::test_five_input_swing_and_function_gates, tests/test_swing.py::test_a_state_never_sampled_fails, tests/test_swing.py::test_a_five_input_output_still_moving_fails, tests/test_swing.py::test_a_clean_five_input_result_passes |
 | Datasheet corners and margin | The corners signed off are the bench's own (name, temperature, supply), each once; the margin row is read in mV | the bench's values exactly | tt 25 C 1.80 V ... as the bench runs them; "50 mV", "49.5 mV" | 26 C and 24 C, 1.61 V and 1.59 V, an unknown or repeated corner, a margin without its unit, in V, unreadable or missing: one-line errors naming the datasheet | tests/test_signoff.py::test_bad_datasheet_corners_are_one_line_errors, tests/test_signoff.py::test_sign_off_runs_the_corners_the_datasheet_lists |
-| Steps not met yet (NOT_YET, `signoff.unmet_check`) | A sign-off step a registered cell's module lists in NOT_YET is not run on it; its line is UNMET (no pass, exit unchanged) while a row of UNMET.md's mission table holds it (mission.unmet_row), FAIL otherwise; everything that covers every cell for that step (`afslice lib`, `bench-char`, `cells --step`, the block's cell list and views.mk, e2e, the tests over the cells) names the cell so instead of leaving it out | the row present | af_xnx2_1 planted with liberty, block or sim in NOT_YET and its row present: UNMET, exit 0, "1/2 checks pass, 1 unmet"; af_cmp42_1's liberty and block held by "af_cmp42_1 views and block"; the row of an item holding another cell's step holds it too | the row missing: FAIL, exit 1 (`signoff`, `lib` before characterising, `bench-char`, `cells --step` with nothing listed, views.mk stopping the make); a row of another section or one holding another step; NOT_YET naming no step: a one-line error naming the module | tests/test_signoff.py::test_a_step_not_yet_met_is_unmet_with_its_row_and_fails_without, tests/test_signoff.py::test_every_not_yet_step_is_a_sign_off_step_held_in_unmet, tests/test_signoff.py::test_not_yet_naming_no_step_is_a_one_line_error, tests/test_signoff.py::test_cells_for_a_step_name_the_ones_left_out, tests/test_mission.py::test_the_row_holding_a_step_not_yet_met, tests/test_mission.py::test_no_registered_cell_is_listed, tests/test_liberty.py::test_lib_and_bench_char_name_a_cell_not_in_the_liberty_yet, tests/test_liberty.py::test_cells_not_in_the_liberty_yet_are_named_not_skipped, tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet, tests/test_block.py::test_cells_left_out_of_the_block_are_named_not_skipped, tests/test_block.py::test_a_planted_cell_not_yet_in_the_block_leaves_it, tests/test_block.py::test_views_mk_stops_on_a_cell_left_out_without_its_row, tests/test_e2e.py::test_a_cell_not_in_the_block_yet_is_named |
+| Steps not met yet (NOT_YET, `signoff.unmet_check`) | A sign-off step a registered cell's module lists in NOT_YET is not run on it; its line is UNMET (no pass, exit unchanged) while a row of UNMET.md's mission table holds it (mission.unmet_row), FAIL otherwise; everything that covers every cell for that step (`afslice lib`, `bench-char`, `cells --step`, the blocks' cell list, e2e, the tests over the cells) names the cell so instead of leaving it out | the row present | af_xnx2_1 planted with liberty, block or sim in NOT_YET and its row present: UNMET, exit 0, "1/2 checks pass, 1 unmet"; af_cmp42_1, once held so, listed by no step now and FAIL if its block were listed again; the row of an item holding another cell's step holds it too | the row missing: FAIL, exit 1 (`signoff`, `lib` before characterising, `bench-char`, `cells --step` with nothing listed); a row of another section or one holding another step; NOT_YET naming no step: a one-line error naming the module | tests/test_signoff.py::test_a_step_not_yet_met_is_unmet_with_its_row_and_fails_without, tests/test_signoff.py::test_every_not_yet_step_is_a_sign_off_step_held_in_unmet, tests/test_signoff.py::test_not_yet_naming_no_step_is_a_one_line_error, tests/test_signoff.py::test_cells_for_a_step_name_the_ones_left_out, tests/test_mission.py::test_the_row_holding_a_step_not_yet_met, tests/test_mission.py::test_no_registered_cell_is_listed, tests/test_liberty.py::test_lib_and_bench_char_name_a_cell_not_in_the_liberty_yet, tests/test_liberty.py::test_cells_not_in_the_liberty_yet_are_named_not_skipped, tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet, tests/test_block.py::test_a_planted_cell_not_yet_in_the_blocks_leaves_the_list, tests/test_e2e.py::test_a_cell_not_in_the_block_yet_is_named |
 | Kit pair | A kit pair (xor2_1 with xnor2_1) as one: the slower cell's worst delay, the sum of the powers | max of the delays | either cell the slower, listed first or second; one cell alone is its own figures | the faster delay (a min for a max, or the first cell's) | tests/test_bench.py::test_kit_pair_takes_the_slower_delay_and_both_powers, tests/test_bench.py::test_kit_pair_takes_the_slower_delay_whichever_cell_comes_first |
 | ngspice errors | A .meas that finds no crossing is a missing figure; any other ngspice error, at exit 0 or 1, or a transient that stops early, is a one-line error naming the log and ngspice's cause | no error line | a deck whose one measure misses: the others returned | an unknown subckt (exit 1), a bad expression (exit 0), "Timestep too small" (exit 1, memory statistics last); an older log in the folder does not speak for a later run | tests/test_ngspice.py::test_measure_without_crossing_is_missing_not_fatal, tests/test_ngspice.py::test_other_ngspice_error_is_one_line, tests/test_ngspice.py::test_transient_stopped_early_names_its_cause |
 | Characteriser: settling | Every output ends every event within 1 % of the supply of its rail, else the run is redone with twice the settling time, four times at most | 1 % of VDD | 0.99 % from either rail, toward or past it | 1.01 %, above and below either rail; never settling: a one-line error naming the log | tests/test_liberty.py::test_settling_limit |
 | Characteriser: complete | Every sense the model gives found, every table entry filled before a cell is written | all | every row filled | a row missing ("an event is missing"), one sense missing | tests/test_liberty.py::test_characterisation_must_be_complete, tests/test_liberty.py::test_failed_run_leaves_the_libraries |
-| Characteriser: pin capacitance | rise/fall_capacitance from a run of its own per cell and corner: one copy at the middle input transition with every output at its own table's middle load, each event's input charge / VDD, the worst over side states; the table runs keep their seven copies and measure no charge | the worst side state | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall: that one taken | a second copy, a load other than the middle, a charge measured in a table run, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test | tests/test_liberty.py::test_pin_capacitance_run |
+| Characteriser: pin capacitance | rise/fall_capacitance from a run of its own per cell and corner: one copy at the middle input transition with every output at its own table's middle load, each event's input charge / VDD, the worst over side states; the table runs keep their seven loads (one copy a run) and measure no charge | the worst side state | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall: that one taken | a second copy, a load other than the middle, a charge measured in a table run, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test | tests/test_liberty.py::test_pin_capacitance_run |
+| Characteriser: one output's walk (`logic.Model.walk` with the events wanted, `char.events`) | A closed walk from all-zeros, one input a move, holding every event that switches the output once (for the first output also every event that switches none), joined by moves that switch it not | every wanted event exactly once | af_cmp42_1: SUM 160 of 160, CARRY 80 in 82 moves, COUT 48 in 56; af_mux2_1's first output all 24, X's 12 alone in a shorter walk | a wanted rise whose fall is not wanted: a one-line error naming the model; nothing wanted: an empty walk | tests/test_logic.py::test_one_output_walk_of_the_slice, tests/test_logic.py::test_one_output_walk_keeps_the_events_that_switch_nothing, tests/test_logic.py::test_walk_refuses_a_wanted_event_whose_reverse_is_not |
 | max_capacitance rule | The load where the output's worst transition, over its arcs and both edges, for input transitions up to the middle, reaches the kit's limit (linear between loads); the largest load if never | the kit's limit | 1.5 ns - 1e-9 at the last load (the largest load); a slower input past it at every load (not a load limit) | 1.5 ns + 1e-6 at the last load (a hair under it), in the rise or the fall table of either arc of the output, the others inside; another output's arc moves nothing | tests/test_liberty.py::test_max_capacitance_rule, tests/test_liberty.py::test_max_capacitance_rule_takes_the_worst_edge_and_arc |
 | One max_transition | Every pin and the library carry the one default_max_transition of the kit cells whose indices are used | equal | 1.5 and 1.5 | 1.5 and 1.501: refused | tests/test_liberty.py::test_one_max_transition_for_the_library |
 | Sign-off liberty, rows | Per corner file: the middle row (index 4 of 7) of every timing table of the cell's first output re-simulated, against the file | 1 %, or 0.5 ps where 1 % is less | 0.99 % and 0.49 ps off, up and down, each of cell_rise, cell_fall, rise_transition, fall_transition | 1.01 % and 0.51 ps off, up and down, each table: that entry alone reported with its place; an arc the file lacks; one corner failing, the other two pass | tests/test_liberty.py::test_row_check_limits, tests/test_liberty.py::test_row_check_names_a_table_the_file_lacks, tests/test_liberty.py::test_rebench_matches_committed_row, tests/test_liberty.py::test_signoff_liberty_one_corner_failing |
@@ -78,8 +79,8 @@ default_max_transition of the same corner (1.5 ns).
 | Regeneration | A full re-characterisation gives every figure of each corner file again | 1 % of the figure, or 0.5 ps in a timing table, or 0.05 fJ in an internal-power table | 0.99 x the allowance off, up and down, for cell_rise, cell_fall, rise/fall_transition, the outputs' and the input pins' rise/fall_power (in each regime the file has), capacitance, rise/fall_capacitance, a leakage state, cell_leakage_power, max_capacitance, max_transition, default_max_transition | 1.01 x off, up and down, each of those: that figure alone reported; outside the timing tables 0.49 ps' worth fails, outside the power tables 0.049 fJ' worth; a figure missing or extra; one corner file damaged, the other two clean | tests/test_liberty.py::test_regeneration_allowance_limits, tests/test_liberty.py::test_regeneration_floors_belong_to_their_tables, tests/test_liberty.py::test_regeneration_missing_or_extra_figure_fails, tests/test_liberty.py::test_regeneration_one_corner_damaged, tests/test_liberty.py::test_full_regeneration_matches |
 | Verilog specify delays | Each path of the Verilog view's specify block is the worst cell_rise / cell_fall of the tt file at index (4, 4), as printed | 0.5 ps (3 decimals) | 0.4 ps off, up and down, rise and fall, on one path | 0.6 ps off, up and down, rise and fall, on one path, the others as written; a path missing; a path the file has no arc for | tests/test_liberty.py::test_verilog_delay_check_limits, tests/test_liberty.py::test_verilog_delays_come_from_tt |
 | Liberty tables read | Every table's values fit its indices, one timing group per (output, related pin, sense), the file reads to its end; a bad file is a one-line error naming it | exact | the committed files; the kit's four cells cut out of its Liberty | a row one value long, two groups with one key, a timing group left open, a truncated file, an unreadable number or function, a 3 x 3 table against the kit's 7 x 7 | tests/test_charvskit.py::test_corrupt_ours_names_file, tests/test_charvskit.py::test_three_point_table_fails, tests/test_liberty.py::test_parser_names_file_on_corrupt_input, tests/test_liberty.py::test_sta_rejects_truncated_lib |
-| Independent Liberty bench: timing | Two points of every cell_rise, cell_fall, rise_transition and fall_transition table of every arc, every cell, every corner file, against a bench written apart | 3 %, or 0.5 ps | 0.99 x the allowance off, up and down, each table type in each regime, in every file and cell | 1.01 x off, up and down, each table type and regime, file and cell: that entry alone reported; x2, x0.5, rise/fall swapped, senses flipped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails, tests/test_lib_independent.py::test_flipped_sense_fails, tests/test_lib_independent.py::test_file_matches_independent_bench |
-| Independent Liberty bench: internal power | Two points of every rise_power and fall_power table of every output, and of every input pin's internal power | 5 %, or 0.05 x 1/2 C V^2 of the point's load | 0.99 x (4.95 %) off, up and down, each of the four types in each regime | 1.01 x (5.05 %) off, each type and regime, that entry alone; x2, x0.5, rise/fall swapped | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails |
+| Independent Liberty bench: timing | Nine points (the four corners, the centre, the four edge middles) of every cell_rise, cell_fall, rise_transition and fall_transition table of every arc, every cell, every corner file, against a bench written apart with a Liberty reader of its own | 3 %, or 0.5 ps | 0.99 x the allowance off, up and down, each table type in each regime, in every file and cell | 1.01 x off, up and down, each table type and regime, file and cell: that entry alone reported; x2, x0.5, rise/fall swapped, senses flipped; one entry at each of the nine points of each table type (x2, 1.01 x either way; 0.99 x passes): that entry alone | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails, tests/test_lib_independent.py::test_flipped_sense_fails, tests/test_lib_independent.py::test_file_matches_independent_bench, tests/test_lib_independent.py::test_one_point_damaged_alone_fails, tests/test_lib_independent.py::test_every_point_of_every_table_checked, tests/test_lib_independent.py::test_points_of_a_table |
+| Independent Liberty bench: internal power | Nine points of every rise_power and fall_power table of every output, and three (both ends, the middle) of every input pin's internal power | 5 %, or 0.05 x 1/2 C V^2 of the point's load | 0.99 x (4.95 %) off, up and down, each of the four types in each regime | 1.01 x (5.05 %) off, each type and regime, that entry alone; x2, x0.5, rise/fall swapped; one entry at each of the nine (three) points of each power table type (x2, 1.01 x either way; 0.99 x passes): that entry alone | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_gate_edges, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_rise_fall_swap_fails, tests/test_lib_independent.py::test_one_point_damaged_alone_fails |
 | Independent Liberty bench: pin capacitance | rise_capacitance, fall_capacitance (the worst side state) and capacitance of every input pin, simulated with every output at its middle table load | 3 % | 0.99 x off, up and down, each of the three | 1.01 x off, each of the three, that one alone; the min over side states given for the max; the walk at the middle loads left out: that pin's three alone | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_min_capacitance_for_max_fails, tests/test_lib_independent.py::test_factor_two_fails, tests/test_lib_independent.py::test_capacitance_benched_at_the_middle_loads |
 | Datasheet pin capacitance | af_xnx2_1's table of A's and B's capacitance, rise and fall, at each corner, against the independent Liberty bench's simulation (every output at its middle load), and the middle load it names against the corner file's | 3 %; the load 0.005 fF (its printed rounding) | 0.99 x off, up and down, a capacitance, a rise, a fall figure and the load | 1.01 x off, up and down, each of them: that one alone; a corner's row missing: its figures alone; no table, or a figure that does not read: a one-line error naming the datasheet | tests/test_lib_independent.py::test_datasheet_pin_capacitance, tests/test_lib_independent.py::test_datasheet_caps_refuses |
 | Independent Liberty bench: leakage | Every input state's leakage_power and cell_leakage_power, by .op | 1 %, or 1e-5 nW | 0.99 x off, up and down, a state and the mean | 1.01 x off, each, that one alone; x10 | tests/test_lib_independent.py::test_tolerance_edges, tests/test_lib_independent.py::test_leakage_x10_fails |
@@ -90,7 +91,7 @@ default_max_transition of the same corner (1.5 ns).
 | Independent bench deck: delays | The bench's worst delay and each of its arcs (every transition, switching input, output) against a deck written apart | 0.2 % | 0.98 x (0.99 x for the gate alone) off, up and down, on one arc whose output rises and one whose output falls, of each output of each of the six cells | 1.02 x off, each of those: that arc alone; an arc missing; x2, a swapped edge or sense, the best delay for the worst, the first input's delay for all | tests/test_independent.py::test_one_arc_just_past_the_limit_fails_alone, tests/test_independent.py::test_gate_just_past_the_limit, tests/test_independent.py::test_gate_limits, tests/test_independent.py::test_every_arc_and_edge, tests/test_independent.py::test_worst_delay, tests/test_independent.py::test_gross_faults_fail |
 | Independent bench deck: powers | The cell's own power and the power it draws through its inputs | 0.5 % each | 0.98 x off, up and down | 1.02 x off, up and down; x2, x0.5, the two swapped | tests/test_independent.py::test_gate_just_past_the_limit, tests/test_independent.py::test_own_power, tests/test_independent.py::test_input_power, tests/test_independent.py::test_gross_faults_fail |
 | Independent bench deck: function | Every output in every state of the deck's own walk on the side of VDD/2 its function gives | VDD/2 | 1 mV on the right side, a high and a low level of each output | 1 mV on the wrong side: that level alone | tests/test_independent.py::test_one_level_on_the_wrong_side_alone, tests/test_independent.py::test_both_decks_are_functional |
-| Characteriser against the kit: points | Every point of the four timing tables of xor2_1, xnor2_1, mux2_1 and fa_1 characterised here against the kit's tt Liberty | ours/kit within 1 +- 0.30 | 1.30 - 1e-6 and 0.70 + 1e-6, each timing table | 1.30 + 1e-6 and 0.70 - 1e-6 at one point of one table of one cell, all four compared: that point alone, for each timing and power table of each cell | tests/test_charvskit.py::test_point_gate, tests/test_charvskit.py::test_one_point_past_its_gate_among_all_cells, tests/test_charvskit.py::test_worst_is_farthest_as_the_gate_measures, tests/test_charvskit.py::test_point_of_opposite_sign_fails |
+| Characteriser against the kit: points | Every point of the four timing tables of xor2_1, xnor2_1, mux2_1, fa_1, xor3_1 and maj3_1 characterised here against the kit's tt Liberty | ours/kit within 1 +- 0.30 | 1.30 - 1e-6 and 0.70 + 1e-6, each timing table | 1.30 + 1e-6 and 0.70 - 1e-6 at one point of one table of one cell, all four compared: that point alone, for each timing and power table of each cell | tests/test_charvskit.py::test_point_gate, tests/test_charvskit.py::test_one_point_past_its_gate_among_all_cells, tests/test_charvskit.py::test_worst_is_farthest_as_the_gate_measures, tests/test_charvskit.py::test_point_of_opposite_sign_fails |
 | Characteriser against the kit: medians | The median of ours/kit over each 7 x 7 timing table | 1 +- 0.25 | 1.25 - 1e-6 and 0.75 + 1e-6, each of the four timing tables | 1.25 + 1e-6 and 0.75 - 1e-6, each table, one table of one cell among all four | tests/test_charvskit.py::test_median_gate |
 | Characteriser against the kit: internal power | Output internal power of the single-output cells at load index 3..6 | ours/kit within 1 +- 0.30 | 1.30 - 1e-6, 0.70 + 1e-6; below the middle load any amount (not gated) | 1.30 + 1e-6, 0.70 - 1e-6, rise and fall, that point alone; fa_1 (two outputs) reported, not gated | tests/test_charvskit.py::test_power_gate, tests/test_charvskit.py::test_one_point_past_its_gate_among_all_cells, tests/test_charvskit.py::test_power_of_two_output_cell_is_reported_not_gated |
 | Characteriser against the kit: indices and conventions | Table indices, library units and thresholds, pins, functions, arcs and senses the kit's | indices 1e-5 relative | 0.5e-5; the kit's own rounding of an index | 2e-5 and 0.5; a threshold, unit, pin, function, arc or sense changed | tests/test_charvskit.py::test_index_gate, tests/test_charvskit.py::test_kit_rounding_of_its_own_index_passes, tests/test_charvskit.py::test_library_conventions, tests/test_charvskit.py::test_function_by_truth_table, tests/test_charvskit.py::test_missing_arc_fails, tests/test_charvskit.py::test_flipped_sense_fails, tests/test_charvskit.py::test_pins_must_match |
@@ -125,11 +126,14 @@ the full regeneration instead.
 
 | Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
 |---|---|---|---|---|---|
-| Block cells placed (`BlockResult.placed`) | every registered cell is in the block, every instance synthesis made is in the routed netlist (none lost, swapped or added) | routed = synthesised > 0, for each cell | 16 of 16 for each cell | one lost (16/15), one added (16/17), absent (0/0), a cell missing from the counts, an unregistered af_* master | test_block.py::test_cell_count_gate, test_block.py::test_block_signs_off, test_signoff.py::test_block_checks_at_their_limits |
-| Block DRC and LVS | Magic drc(full) and the kit's KLayout deck on the merged GDS; Magic extraction against openroad's netlist in netgen | 0 errors; a unique match | the routed block | a 0.05 um met2 sliver inside each cell (both tools); each cell's two pins exchanged in the netlist (LVS) | test_block.py::test_block_signs_off, test_block.py::test_drc_finds_a_fault_inside_each_cell, test_block.py::test_lvs_finds_swapped_pins |
-| Block simulation | Icarus: RTL, synthesised and routed netlists against each other and the bench's own reference | 0 mismatches in 2000 seeded cycles | the block | each cell's two pins exchanged; an RTL that is wrong | test_block.py::test_sim_finds_swapped_pins, test_block.py::test_sim_finds_a_wrong_rtl, test_block.py::test_the_bench_sees_every_outcome |
+| Block cells placed (`BlockResult.placed`) | every cell a block's RTL places (`block.rtl_cells`) is in that block, every instance synthesis made is in the routed netlist (none lost, swapped or added) | routed = synthesised > 0, for each cell | 16 of 16 for each cell | one lost (16/15), one added (16/17), absent (0/0), a cell missing from the counts, an unregistered af_* master, a block with no cell | test_block.py::test_cell_count_gate, test_block.py::test_block_signs_off, test_signoff.py::test_block_checks_at_their_limits |
+| Every cell in a block (`block.unplaced`, `block.rtl_cells`, views.mk) | every registered cell the block step covers is placed by one of the blocks (cmp16, cmp42r): an instance line of its RTL, a comment is none; views.mk takes the cells `afslice cells --block NAME` lists | none left out | the committed blocks | the blocks cut to cmp42r: the comparator's cells named and their block.flow failing; a comment naming a cell; an unregistered master or an RTL placing none: one-line errors naming the file; the listing command failing stops the make | test_block.py::test_every_registered_cell_is_placed_by_a_block, test_block.py::test_a_cell_no_block_places_is_named, test_block.py::test_rtl_cells_reads_instances_not_mentions, test_block.py::test_views_mk_takes_the_cells_its_rtl_places, test_mission.py::test_a_block_places_a_cell_by_instance_not_by_mention |
+| Power grid on every row (`block.power_check`, `BlockResult.power_ok`) | each supply pin shape of every placed instance (kit cells, taps, fill, the library's cells, the slice's three rails) overlaps the power grid's shapes of its own net and of no other; before routing, the design's own global connection rules give unconnected pins their nets | every pin on its own net's rail alone; some pins seen | the routed blocks; cmp42r at detailed placement | one kit flop (both blocks) or one slice moved one unithd row: exactly its pins named; the slice rows one unithd row up (fault_slice_off_row.patch) and a slice row left in the PDN step (fault_row_in_pdn.patch) on a copy of flow/: the check fails; buffers without a supply net named; a missing or garbled ODB: one-line error | test_block.py::test_the_power_check_finds_one_cell_off_its_rails, test_block.py::test_a_slice_row_fault_fails_the_power_check, test_block.py::test_the_power_check_sees_a_pin_on_no_net, test_block.py::test_the_power_check_that_cannot_run_fails, test_block.py::test_power_gate, test_block.py::test_block_signs_off |
+| The slice's rows (`flow/pre_pdn.tcl`, `flow/post_pdn.tcl`) | every af_cmp42_1 of cmp42r on a double-height row of the library's site, the rows cut clear of the power stacks on their middle rail; the kit's taps in columns, one in every unithd row | all 8 slices on such rows | the routed cmp42r | the two row faults above | test_block.py::test_the_slices_stand_on_their_own_rows, test_block.py::test_a_slice_row_fault_fails_the_power_check |
+| Block DRC and LVS | Magic drc(full) and the kit's KLayout deck on the merged GDS; Magic extraction against openroad's netlist in netgen | 0 errors; a unique match | each routed block | a 0.05 um met2 sliver inside each cell of each block (both tools); two pins of a cell of each block exchanged in the netlist (LVS) | test_block.py::test_block_signs_off, test_block.py::test_drc_finds_a_fault_inside_each_cell, test_block.py::test_lvs_finds_swapped_pins |
+| Block simulation | Icarus: RTL, synthesised and routed netlists against each other and the bench's own reference | 0 mismatches in 2000 seeded cycles | each block | two pins of a cell of each block exchanged (the slice's CARRY and COUT, equal weights in the row's sum, seen only against the RTL); each block's RTL wrong | test_block.py::test_sim_finds_swapped_pins, test_block.py::test_sim_finds_a_wrong_rtl, test_block.py::test_the_bench_sees_every_outcome |
 | Slack at every corner (`BlockResult.timing_met`) | OpenSTA on the routed block at each corner of the flow specification, with that corner's Liberty, its RC (OpenRCX, the kit's rules) and the SDC's derates: worst setup and worst hold slack | >= 0 ns at every corner, both kinds; STA ran; nothing differs from the specification | 0 ps at one corner and kind, every other met by 1 ps; the block as routed | -1 ps at one corner and kind (each of tt, ss, ff; setup and hold) while the others are met; no STA; one difference from the specification | test_spec.py::test_slack_gate_one_corner, test_spec.py::test_slack_gate_needs_sta_and_the_specification, test_signoff.py::test_block_checks_at_their_limits, test_block.py::test_block_signs_off |
-| The block's SDC (`sta.sdc_mismatches`) | every value the SDC sets (as tclsh runs it, each SDC command recorded) against the flow specification: clock port and period, input and output delay, input transition, max transition / capacitance / fanout on the design, early and late derate on every delay | equal (to 1e-9 relative); one clock | the committed SDC; the flow's own SDC naming every port | each value one step off either way (1 ps, 0.001, one fanout) fails alone and is named; a derate, or the fanout limit, left out; a derate on cell delays only; a second clock; the clock on another port; one port of 33 one step off either way, or without its input delay, named alone; a command the specification does not cover is an error | test_spec.py::test_the_block_sdc_is_the_specification, test_spec.py::test_one_item_one_step_off_fails_alone, test_spec.py::test_a_missing_line_fails, test_spec.py::test_a_derate_on_cell_delays_only_fails, test_spec.py::test_clock_on_another_port_or_a_second_clock_fails, test_spec.py::test_a_flow_sdc_naming_every_port, test_spec.py::test_an_sdc_command_the_specification_does_not_cover_is_an_error |
+| The block's SDC (`sta.sdc_mismatches`) | every value the SDC sets (as tclsh runs it, each SDC command recorded) against the flow specification: clock port and period, input and output delay, input transition, max transition / capacitance / fanout on the design, early and late derate on every delay | equal (to 1e-9 relative); one clock | the committed SDC; the flow's own SDC naming every port | each value one step off either way (1 ps, 0.001, one fanout) fails alone and is named; a derate, or the fanout limit, left out; a derate on cell delays only; a second clock; the clock on another port; one port of each block one step off either way, or without its input delay, named alone; each block's SDC, specification rows and flow configuration; a command the specification does not cover is an error | test_spec.py::test_the_block_sdc_is_the_specification, test_spec.py::test_one_item_one_step_off_fails_alone, test_spec.py::test_a_missing_line_fails, test_spec.py::test_a_derate_on_cell_delays_only_fails, test_spec.py::test_clock_on_another_port_or_a_second_clock_fails, test_spec.py::test_a_flow_sdc_naming_every_port, test_spec.py::test_an_sdc_command_the_specification_does_not_cover_is_an_error |
 | The flow's configuration (`sta.config_mismatches`) | PLATFORM, OR_SEED, RCX_RULES (the first corner's RC) and SDC_FILE as ORFS's make prints them | equal | the committed configuration | each one changed alone (another platform, seed 8, the maximum RC rules, another SDC) is named | test_spec.py::test_the_flow_uses_the_specification |
 | Corner/RC pairs STA read (`sta.sta_mismatches`) | the Liberty libraries (their names, from the files read) and the OpenRCX rule file openroad loaded at each corner | the specification's pair at every corner, every corner there | every pair as specified | ss and ff RC swapped (both named); one corner with the nominal RC; one corner with another corner's kit Liberty; a corner missing | test_spec.py::test_sta_pairs_as_the_specification |
 | The specification file | flow/spec.csv has the block, every item once, the kit has the RC rules it names | present, once | the committed file | a missing file, block, item; an item twice; another file's columns; an RC set the kit lacks: one-line errors naming the file | test_spec.py::test_a_bad_specification_is_one_line, test_spec.py::test_the_specification_has_every_item_and_the_kits_corners |
