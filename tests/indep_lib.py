@@ -31,6 +31,7 @@ them all; the model section takes ~4 s to load, so a deck holds several copies; 
 JOBS runs at a time. A cell may have no body pins (af_cmp42_1 ties its wells to the rails
 through its own taps): the pg pins come from the Liberty, each on the supply or on ground.
 """
+import functools
 import itertools
 import os
 import re
@@ -182,10 +183,16 @@ def _lex(text, where):
     return out
 
 
+@functools.lru_cache(maxsize=None)
+def _numbers(s):
+    return tuple(float(x) for x in s.replace(",", " ").split())
+
+
 def numbers(s, where="Liberty"):
-    """'0.1, 0.2' -> [0.1, 0.2]; LibertyError naming WHERE on a non-number."""
+    """'0.1, 0.2' -> [0.1, 0.2]; LibertyError naming WHERE on a non-number. Each string is
+    read once (the damaged-copy tests judge a file a thousand times)."""
     try:
-        return [float(x) for x in s.replace(",", " ").split()]
+        return list(_numbers(s))
     except ValueError:
         raise LibertyError(f"{where}: not a list of numbers: {s!r}") from None
 
@@ -1106,16 +1113,22 @@ class Mismatch:
         return self.text
 
 
+_BY_EVENT = {}   # id(events list) -> (the list, its events by what they are)
+
+
 def _walk(results, cell, slew, loads):
     """The events of the copy at SLEW, LOADS by what they are, {(pin, edge, side): Event}
-    (the first, where a walk between an output's moves comes back to one)."""
+    (the first, where a walk between an output's moves comes back to one). Kept per list:
+    the damaged-copy tests judge a file a thousand times over the same results."""
     evs = results.get(("walk", cell.name, slew, tuple(sorted(loads.items()))))
     if evs is None:
         return None
-    out = {}
-    for e in evs:
-        out.setdefault((e.pin, e.edge, tuple(sorted(e.side.items()))), e)
-    return out
+    if id(evs) not in _BY_EVENT:        # the list is held with it: its id stays its own
+        out = {}
+        for e in evs:
+            out.setdefault((e.pin, e.edge, tuple(sorted(e.side.items()))), e)
+        _BY_EVENT[id(evs)] = (evs, out)
+    return _BY_EVENT[id(evs)][1]
 
 
 def _worst(evs, pin, out, edge, sense, what):
