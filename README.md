@@ -16,8 +16,8 @@ with a datasheet (`docs/CELL.md`) and its sign-off and comparison beside the kit
 ## Set-up and use (a fresh machine of this kind)
 
     make          # creates .venv/ if missing, draws, signs off and reports every cell (tt),
-                  # routes the block that places them all, times it at its corners and
-                  # compares its STA with ngspice on its extraction (reports/cmp16_e2e.md)
+                  # routes the blocks that place them all, times them at their corners and
+                  # compares cmp16's STA with ngspice on its extraction (reports/cmp16_e2e.md)
     make test     # the test suite (what .ci/run calls)
 
 Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of the shared toolchain
@@ -34,8 +34,10 @@ transitive one.
 
     afslice cells                  the registered cells
     afslice cells --circuits       the circuits sized and benched but not drawn yet (none now)
-    afslice cells --step STEP      the registered cells a sign-off step covers (the block's
-                                   views.mk reads `--step block`); the others named on stderr
+    afslice cells --step STEP      the registered cells a sign-off step covers; the others
+                                   named on stderr
+    afslice cells --block NAME     the cells block flow/NAME places (its RTL's af_* instances;
+                                   flow/views.mk reads it)
     afslice gds CELL -o FILE.gds   draw a cell
     afslice signoff [CELL ...]     every check of each cell (default all) and the block once,
                                    one line each with its figure; exit 1 on a failure
@@ -46,8 +48,9 @@ transitive one.
                                    energy x delay) -> reports/CELL_sizing.md
     afslice kitchar                the characteriser on kit cells against the kit's Liberty
     afslice bench-char [CELL ...]  core-seconds of the characterisation per cell per corner
-    python -m afslice.block run    the block alone: flow, sign-off, simulation, STA (make block)
-    python -m afslice.e2e run      the block's STA against ngspice on its extraction (make e2e)
+    python -m afslice.block run [NAME ...]  the blocks alone (cmp16, cmp42r): flow, power
+                                   check, sign-off, simulation, STA (make block)
+    python -m afslice.e2e run      cmp16's STA against ngspice on its extraction (make e2e)
     python -m afslice.bench.references   af_cmp42_1's three reference netlists (make refs)
 
 `afslice lib` (`make lib`) characterises every cell from its Magic extraction at tt, ss and
@@ -56,12 +59,13 @@ transition and internal-power tables on the kit's own indices, pin capacitances,
 per input state, and max_capacitance, with the kit's thresholds and arc conventions; the
 Verilog views' `specify` delays come from the tt file. How each figure is made, and how
 internal power is booked when one input event switches two outputs: `docs/liberty.md`.
-Its speed (`make bench-char`): af_xnx2_1 (2 inputs, 2 outputs) took 36 core-seconds at
-tt, 57 at ss and 38 at ff on this machine (target 60 per 2-input cell per corner), af_mux2_1
-(3 inputs) 37, 116 and 40; both cells' three corners take about 50 s of wall time on 8
-cores. `afslice kitchar` (`make kitchar`)
-characterises the kit's xor2_1, xnor2_1, mux2_1 and fa_1 the same way and compares them
-with the kit's Liberty: `reports/characteriser_vs_kit.md`.
+Its speed (`make bench-char`, ngspice core-seconds per cell and corner, on 4 cores of this
+8-core machine with other runs beside it, load about 6): af_xnx2_1 (2 inputs, 2 outputs)
+46 at tt, 55 at ss and 49 at ff, af_mux2_1 (3 inputs) 48, 57 and 49 (target 60 per 2-input
+cell per corner; the same commands on a busier machine have read up to 1.3x more),
+af_cmp42_1 (5 inputs, 3 outputs) 874, 991 and 863 (target 300: UNMET.md). `afslice kitchar` (`make kitchar`)
+characterises the kit's xor2_1, xnor2_1, mux2_1, fa_1, xor3_1 and maj3_1 the same way and
+compares them with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
 `afslice signoff CELL` runs on each cell: Magic DRC (drc(full)) and the kit's KLayout deck
 (feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
@@ -83,17 +87,20 @@ sf, fs), against the Verilog model in every input state and the datasheet's swin
 (af_cmp42_1's five corners: about 320 ngspice core-seconds, 50 to 108 a corner, ss the
 most); its MACRO in the library LEF against a regeneration; each corner's Liberty read by
 OpenSTA and the cell's middle row re-simulated; a KLayout XOR against every kit cell. Then,
-once for all the cells asked for, the block (`flow/cmp16`, `afslice.block`): OpenROAD on
-sky130hd, Magic/KLayout DRC and Magic+netgen LVS of the merged GDS, Icarus against the
-RTL, STA at every corner of the flow specification; each cell's instances must survive
-synthesis to the routed netlist. The tool runs go in parallel, one per core, and each
+once for all the cells asked for, each block that places one of them (`flow/cmp16`,
+`flow/cmp42r`, `afslice.block`): OpenROAD on sky130hd, the power check (every supply pin of
+every placed instance on its own net's rail alone), Magic/KLayout DRC and Magic+netgen LVS
+of the merged GDS, Icarus against the RTL, STA at every corner of the flow specification;
+each cell's instances must survive synthesis to the routed netlist, and every cell the
+block step covers must be placed by a block. The tool runs go in parallel, one per core, and each
 check's line is printed as it finishes. The cell-level sign-off (`afslice signoff
 af_xnx2_1 --skip block`, 17 checks) took about 41 s of wall time on this 8-core machine and
 about 44 s when limited to 2 cores with `taskset -c 0,1`, most of it the kit-neighbour
 deck, which runs on one core (`make bench-signoff` measures it).
 
-A step a cell's module lists in `NOT_YET` (af_cmp42_1: `liberty`, `block`) is not run on
-it: its line reads `UNMET liberty  af_cmp42_1: not in the Liberty yet (UNMET.md: ...)`,
+A step a cell's module lists in `NOT_YET` (no cell lists one today) is not run on
+it: its line reads, for a cell CELL left out of the Liberty, `UNMET liberty  CELL: not in
+the Liberty yet (UNMET.md: ...)`,
 neither a pass nor a failure, while a row of UNMET.md's mission table holds the step
 (`holds` of its item in `src/afslice/mission.py`), and FAIL without one. `afslice lib`,
 `bench-char`, the block's cell list, e2e and the tests over every cell name such a cell by
@@ -102,9 +109,32 @@ that line instead of leaving it out.
 Every gate of the project (each check's limit, and the tests holding it just inside and
 just past on each side) is listed in `docs/gates.md`.
 
-## The block
+## The blocks
 
-`flow/cmp16` (`make block`, `python -m afslice.block run`) is a registered 16-bit unsigned
+Each block is a folder of `flow/` (its RTL, bench, SDC and `config.mk`); `flow/Makefile`
+(`BLOCK=NAME`), `views.mk` (the block's cells: the af_* masters its RTL instantiates, and
+their views), `block.mk` (the ORFS settings every block shares) and the hooks
+(`dont_touch.tcl`, `pre_pdn.tcl`, `post_pdn.tcl`) serve them all. `make block` runs every
+block into `build/block/NAME`.
+
+`flow/cmp42r` is a registered 8-bit row of af_cmp42_1 (x1..x4[7:0] and cin in flops, each
+slice's COUT routed to the next one's CIN, sum, carry and cout to flops), placed where the
+placer likes among the kit's single-height cells: the floorplan adds rows of the library
+LEF's SITE afslice_dbl (`ADDITIONAL_SITES`); `pre_pdn.tcl` hides them from the PDN step
+(pdngen would draw a 5.44 um row's top rail as VPWR where the unithd rows need VGND) and
+`post_pdn.tcl` puts them back as segments clear of the power grid's via stacks on their
+middle rail (a stack there would meet the slice's met2), with the kit's taps in the columns
+cut out (the platform's tapcell checkerboard leaves no gap a slice fits in). Its bench
+checks sum + 2 carry + 256 cout against the inputs' sum besides RTL against netlist.
+`python -m afslice.block run cmp42r` (18 December 2026, 8 cores with other runs beside it):
+8 af_cmp42_1 among 122 kit cells (50 dfrtp_1, 51 clkdlybuf4s50_1 the hold repair added,
+15 clkbuf, 6 buf) and 96 taps in 3 columns, 51.8 % utilisation; the 12 double-height rows
+came back as 36 segments; every one of 1290 supply pins on its own net's rail; 0 Magic and
+0 KLayout DRC errors on the merged GDS; LVS match; RTL, synthesised and routed netlists
+agree over 2000 seeded cycles; setup/hold slack (6 ns clock) tt +3.574/+0.502 ns, ss
++2.586/+0.735, ff +3.991/+0.322; the flow took 222 s, LVS 72 s, DRC 18 s.
+
+`flow/cmp16` is a registered 16-bit unsigned
 comparator built on every row cell: per bit an af_xnx2_1 gives a^b and its complement, an
 af_mux2_1 ripples "greater" from the LSB, eq is the AND of the complements in kit cells.
 OpenROAD-flow-scripts takes it to a routed, merged GDS on sky130hd (fixed OR_SEED; the
@@ -142,6 +172,66 @@ delivers): 477.8 uW against 546.0 uW, 0.875 (limit 1 +- 0.15); the library's cel
 table's middle load for this (it was 15 % short of the simulated power with the outputs at
 the smallest load): `docs/liberty.md`.
 
+## Adding the library to a team's flow (OpenROAD-flow-scripts, sky130hd)
+
+The worked example is `flow/cmp42r/config.mk` with `flow/block.mk` and `flow/views.mk`,
+which it includes; a team's own `config.mk` can set the same variables directly.
+
+Files to copy beside the design (the GDS is not committed: `make gds` draws every cell into
+`build/CELL/CELL.gds`):
+
+| file | for |
+|---|---|
+| `views/lef/afslice.lef` | every cell's MACRO and the slice's SITE afslice_dbl |
+| `views/lib/afslice__tt_025C_1v80.lib` (and the ss, ff files for other corners) | synthesis, the resizer, STA |
+| `build/CELL/CELL.gds` | the merged GDS |
+| `views/spice/CELL.spice` | LVS of the merged GDS |
+| `views/verilog/CELL.v` | gate-level simulation |
+| `flow/dont_touch.tcl`, `flow/pre_pdn.tcl`, `flow/post_pdn.tcl` | the hooks below |
+
+The config variables:
+
+    export ADDITIONAL_LEFS = .../afslice.lef
+    export ADDITIONAL_LIBS = .../afslice__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  = .../af_cmp42_1.gds ...
+    # the kit's own cell GDS (the platform's copy gives licon.8a errors in Magic), then ours;
+    # `override`: the platform config sets GDS_FILES after the design config is read
+    override GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds .../af_cmp42_1.gds
+    export GDS_FILES
+    # synthesis maps no logic onto the library's cells: the RTL instantiates them
+    export DONT_USE_CELLS += af_*
+    # the hooks; dont_touch.tcl checks that each cell named in AF_CELLS is still there
+    export AF_CELLS          = af_cmp42_1
+    export PRE_FLOORPLAN_TCL = .../dont_touch.tcl
+    export PRE_PDN_TCL       = .../pre_pdn.tcl
+    export POST_PDN_TCL      = .../post_pdn.tcl
+    # only where the design places af_cmp42_1 (two unithd rows high):
+    export ADDITIONAL_SITES  = afslice_dbl
+    export TAPCELL_TCL       =
+
+What each hook does and why:
+
+- `dont_touch.tcl` (before floorplan, and again after PDN) marks every af_* instance
+  dont-touch, so the resizer neither resizes, clones nor removes one; instantiate the cells
+  in the RTL with `(* keep *)` so synthesis keeps them too.
+- `pre_pdn.tcl` lifts dont-touch for the PDN step (global power connection skips
+  dont-touched instances) and removes every row of a site other than unithd: pdngen draws
+  a followpins rail along both edges of every row and takes each row as VGND at its bottom
+  and VPWR at its top, so a 5.44 um afslice_dbl row would put VPWR where the unithd row
+  above its middle needs VGND.
+- `post_pdn.tcl` puts those rows back as segments clear of the power grid's via stacks
+  (a stack on a slice's middle rail would meet its met2), places the kit's tapvpwrvgnd_1
+  taps in the columns cut out and at row ends (every point of a row within 14 um of a tap),
+  and sets dont-touch again. That is why `TAPCELL_TCL` is empty: the platform's tapcell
+  checkerboard leaves no gap a 34-site slice fits in both of its rows. A design without
+  the slice has no other rows, and the hook places no taps then; keep the platform's
+  tapcell step.
+
+For LVS, extract the merged GDS with Magic and compare it in netgen with a netlist openroad
+writes from the final ODB, reading the kit's cell SPICE and `views/spice/CELL.spice`
+(`afslice.block.lvs`); the flow's own `make lvs` fails as installed (shared toolchain
+notes).
+
 ## The 4:2 slice
 
 af_cmp42_1, the paper's 4:2 compressor (Fig. 8(a): two XOR-XNOR stages, four 2:1 muxes;
@@ -156,7 +246,7 @@ draws it from the library's own drawn stages and registers it. CIN enters at its
 and COUT leaves at its right edge on met1 stubs at one height (0.85 um), so slices abutted
 in a row chain COUT to CIN with no routing; the slice carries its own well taps (its last
 two sites), so such a chain needs no kit tap between slices, and it has no VPB or VNB pin.
-Its Liberty and its place in a routed block are not built yet (UNMET.md).
+Its place in a routed block is `flow/cmp42r` (The blocks).
 
 **The five-input bench**: every ordered pair of the 32 states (992 transitions), extracted
 kit buf_1 drive and load, 2 ns a state (4 ns at ss), in chunks of at most 56 transitions
@@ -206,8 +296,8 @@ and its datasheet (`docs/CELL.md`), and register it in `src/afslice/cells/__init
 Then `make size` (reports/CELL_sizing.md), `afslice contacts CELL`, `make lef lib` (the
 library LEF and Liberty files gain its MACRO and cell) and `make` (sign-off, block,
 reports/CELL.md). Sign-off, views, reports, the tests run over every cell and the block's
-machinery pick it up; the block's RTL (`flow/cmp16/cmp16.v`) must place it, since the block
-checks that every registered cell is in it. A view or the block not ready yet: list the
+machinery pick it up; a block's RTL (`flow/cmp16/cmp16.v`, or a new block's) must place
+it, since the sign-off checks that every registered cell is in a block. A view or the block not ready yet: list the
 step in the module's `NOT_YET` and give UNMET.md's mission table a row holding it.
 
 ## Layout of the project
@@ -223,7 +313,8 @@ step in the module's `NOT_YET` and give UNMET.md's mission table a row holding i
 | `studies/` | schematics of forms benched but not drawn (af_mux2_1's complementary stage) |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
 | `flow/spec.csv` | the flow specification: per block its clock, delays, limits, derates and corner/RC pairs |
-| `flow/cmp16/` | the OpenROAD block: a registered 16-bit comparator placing every cell |
+| `flow/Makefile`, `views.mk`, `block.mk`, `*.tcl` | the blocks' flow (`BLOCK=NAME`), views, shared ORFS settings and hooks |
+| `flow/cmp16/`, `flow/cmp42r/` | the OpenROAD blocks: a registered 16-bit comparator (the row cells), a registered 8-bit 4:2 compressor row (the slice on double-height rows) |
 | `src/afslice/circuit.py`, `bench/references.py`, `flow/cmp42/` | a circuit of many stages beside its references: the slice's comparison, (A) (B) (C) built by command |
 | `src/afslice/mission.py` | the mission's items and what shows each built: UNMET.md's table of what is not |
 | `src/afslice/block.py`, `sta.py`, `e2e.py` | the block's flow, sign-off and simulation; the specification and STA at its corners; the Liberty end to end (paths and power against ngspice) |
