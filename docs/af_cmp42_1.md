@@ -2,8 +2,10 @@
 
 The 4:2 compressor of Amini Valashani & Mirzakuchaki, "A Novel Fast, Low-Power and
 High-Performance XOR-XNOR Cell" (2016), Sec. III.C and Fig. 8(a): two XOR-XNOR stages of
-the paper's Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), sized and drawn as one double-height cell (5.44 um, two of the kit's rows). Its Liberty
-view and its place in a routed block are not built yet (UNMET.md).
+the paper's Fig. 3 circuit and four 2:1 mux stages of its Fig. 8(b), sized and drawn as one double-height cell (5.44 um, two of the kit's rows). It is in the
+library's three corner Liberty files (`docs/liberty.md`: its outputs loaded together, fa_1's
+indices), and the routed block `flow/cmp42r` places eight of it on double-height rows
+(README, "The blocks").
 
 ## Function
 
