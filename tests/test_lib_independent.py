@@ -179,18 +179,24 @@ def _reported(benched, name, edit):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_factor_two_fails(benched, name):
-    """x2 and x0.5 of every checked table point, pin capacitance and leakage state whose
-    value is resolvable (for power: |value| above twice its floor, so that half of it is
-    more than the floor), each reported at that point."""
+    """x2 and x0.5 of every checked table point and pin capacitance whose value is
+    resolvable (for power: |value| above twice its floor, so that half of it is more than
+    the floor), each reported at that point (leakage and the limits: their own tests)."""
     ok = _passing(benched, name)
     done, missed = set(), []
-    for key, (kind, fv, sv, scale) in ok.items():
-        if key[0] in ("leak", "maxcap", "maxtrans") or (
-                kind == "power" and abs(sv) <= 2 * L.POWER_FLOOR * scale):
-            continue                 # (the limits have their own tests below)
-        for f in (2.0, 0.5):
-            if key not in _flagged(benched, name, lambda lib: L.set_value(lib, key, fv * f)):
-                missed.append((key, f))
+    mine = {key: fv for key, (kind, fv, sv, scale) in ok.items()
+            if key[0] not in ("leak", "maxcap", "maxtrans")       # (their own tests below)
+            and not (kind == "power" and abs(sv) <= 2 * L.POWER_FLOOR * scale)}
+    # every such figure damaged in one copy for each factor: each is judged against its own
+    # simulated value alone, so one copy with all of them shows each caught (one figure
+    # damaged alone among the rest passing: test_one_point_damaged_alone_fails)
+    for f in (2.0, 0.5):
+        def edit(lib, f=f):
+            for key, fv in mine.items():
+                L.set_value(lib, key, fv * f)
+        got = _flagged(benched, name, edit)
+        missed += [(key, f) for key in mine if key not in got]
+    for key in mine:
         done.add(key[0] if key[0] != "timing" else key[5])
         if key[0] == "power":
             done.add(key[4])
@@ -266,9 +272,10 @@ def test_min_capacitance_for_max_fails(benched, name):
 def test_capacitance_benched_at_the_middle_loads(benched, name):
     """Pin capacitance is judged on the walk at the middle input transition with every
     output at the middle load of its own index_2 (docs/liberty.md), and on no other: each
-    output's load there is the fourth of its table's seven, and with that walk of one pin
-    left out of the results, that pin's three capacitance figures alone have no simulated
-    value (the other pins, cells and figures still judged)."""
+    output's load there is the fourth of its table's seven, and with that walk (one a cell,
+    every input's events in it) left out of the results, that cell's pins' capacitance
+    figures have no simulated value, and nothing else does but, for a cell loaded together
+    (whose tables' centre point is the same walk), its tables' centre entries."""
     lib, corner, cells, results, _, limit = _get(benched, name)
     tried = 0
     for c, cell in ((c, x) for c, x in cells.items() if x):
@@ -277,14 +284,20 @@ def test_capacitance_benched_at_the_middle_loads(benched, name):
         for o in cell.functions:
             i2 = L.out_index(lib, g, o)[1]
             assert len(i2) == 7 and mids[o] == i2[3] > L.min_loads(lib, cell, g)[o], (c, o)
-        for pin in cell.inputs:
-            walk = ("walk", c, pin, mid, tuple(sorted(mids.items())))
-            assert walk in results, walk
-            less = {k: v for k, v in results.items() if k != walk}
-            got = {m.key for m in L.compare(lib, corner, cells, less, limit)}
-            assert got == {("cap", c, pin, a) for a in
-                           ("rise_capacitance", "fall_capacitance", "capacitance")}, (c, pin, got)
-            tried += 1
+        walk = ("walk", c, mid, tuple(sorted(mids.items())))
+        assert walk in results, walk
+        less = {k: v for k, v in results.items() if k != walk}
+        got = {m.key for m in L.compare(lib, corner, cells, less, limit)}
+        caps = {("cap", c, pin, a) for pin in cell.inputs
+                for a in ("rise_capacitance", "fall_capacitance", "capacitance")}
+        assert caps <= got, (c, caps - got)
+        rest = got - caps
+        if cell.together:
+            assert rest and all(k[0] in ("timing", "power") and k[1] == c and k[-2:] == (3, 3)
+                                for k in rest), (c, rest)
+        else:
+            assert not rest, (c, rest)
+        tried += 1
     assert tried
 
 

@@ -330,7 +330,8 @@ def test_outputs_loaded_together_run(targets, tmp_path):
 def test_outputs_loaded_together_absorb(targets, tmp_path):
     """One together run fills every output's tables: each entry the worst over side
     states (one event 1 % slower than its arc's others is taken, whichever comes first in
-    the walk), each power entry the mean of 1/n shares of the events' internal energy."""
+    the walk), each power entry the mean over the events of the output's own +1/2 C V^2
+    and 1/n of the rest of their internal energy."""
     t, job = _slice_job(targets, tmp_path)
     walk, vdd = t.model.walk(), CORNERS["tt"][2]
     loads = char.copy_loads(job)
@@ -341,9 +342,9 @@ def test_outputs_loaded_together_absorb(targets, tmp_path):
         meas = {}
         for j in range(7):
             for k, ev in enumerate(walk):
-                # 10 fJ of internal energy an event, plus the loads' 1/2 C V^2
+                # the supply gives 10 fJ an event besides C V^2 for each rising output
                 sw = [q for q in t.model.outputs if ev.outputs[q]]
-                e = 10e-15 + 0.5 * vdd ** 2 * 1e-12 * sum(loads[j][q] for q in sw)
+                e = 10e-15 + vdd ** 2 * 1e-12 * sum(loads[j][q] for q in sw if ev.outputs[q] == "rise")
                 meas[f"ep{j}_{k}"], meas[f"eb{j}_{k}"] = -e / vdd, 0.0
                 for q in sw:
                     d = 0.30e-9 * (1.01 if (k == pick and q == "CARRY") else 1.0)
@@ -354,11 +355,14 @@ def test_outputs_loaded_together_absorb(targets, tmp_path):
         got = d.timing[("CARRY", "X1", "positive_unate")]["cell_rise"][0]
         assert got == [pytest.approx(0.303)] * 7
         assert d.timing[("SUM", "X1", "positive_unate")]["cell_rise"][0] == [pytest.approx(0.30)] * 7
-        # an event switching SUM and CARRY books 5 fJ on each; SUM alone 10 fJ
+        # a rising output books its own 1/2 C V^2 and 10 fJ / n (an event switching SUM and
+        # CARRY: 5 fJ on each; SUM alone: 10 fJ), a falling one -1/2 C V^2 and the same
         for (o, pin), p in d.power.items():
-            evs = [ev for ev in walk if ev.pin == pin and ev.outputs[o] == "rise"]
-            want = sum(10e-3 / sum(bool(x) for x in ev.outputs.values()) for ev in evs) / len(evs)
-            assert p["rise_power"][0] == [pytest.approx(want)] * 7, (o, pin)
+            for edge, sign in (("rise", 1), ("fall", -1)):
+                evs = [ev for ev in walk if ev.pin == pin and ev.outputs[o] == edge]
+                rest = sum(10e-3 / sum(bool(x) for x in ev.outputs.values()) for ev in evs) / len(evs)
+                want = [rest + sign * 0.5 * vdd ** 2 * loads[j][o] for j in range(7)]
+                assert p[f"{edge}_power"][0] == pytest.approx(want), (o, pin, edge)
 
 
 def test_pin_capacitance_run(targets, tmp_path):
