@@ -23,7 +23,8 @@ What it re-simulates, for each file (corner from the file name):
   * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
   * limits: each output's worst transition (every arc, both edges, index_1 up to the
     middle) with that output at the file's max_capacitance and at the table loads either
-    side of it, at a coarser step control of their own (LIMIT_STEPS); every max_transition
+    side of it, at a coarser step control of their own (LIMIT_STEPS; a cell loaded together
+    has every output at its own such load in one walk); every max_transition
     against the kit's default_max_transition, read from the kit's Liberty of the same corner.
 Every copy has its own sources and loads. The copies of a deck are one cell's at one input
 transition, their events on one time grid, so ngspice's small steps around each event serve
@@ -909,17 +910,32 @@ def limit_plan(lib, cell, g, o):
     return slews, below + [m] + above
 
 
+def limit_loads(cell, o, k, low):
+    """The loads of the walk that benches output O at the K-th of its limit_plan() loads:
+    O there and the others at their smallest; for a cell loaded together (whose
+    max_capacitance comes from tables with every output at the same position) every output
+    at its own K-th limit load (its last where it has fewer), so one walk serves all its
+    outputs' limits."""
+    if not cell.together:
+        return dict(low, **{o: cell.limits[o][1][k]})
+    out = {}
+    for q in cell.functions:
+        mine = cell.limits.get(q, ([], []))[1]
+        out[q] = mine[min(k, len(mine) - 1)] if mine else low[q]
+    return out
+
+
 def limit_curve(results, cell, o, low):
     """[(load, worst transition of O over the events that switch it, every input and the
     benched input transitions)] at the loads limit_plan() chose, or None if a walk is
     missing."""
     slews, loads = cell.limits.get(o, ([], []))
     pts = []
-    for load in loads:
+    for k, load in enumerate(loads):
         worst = []
         for slew in slews:
             evs = results.get(("walk", cell.name, slew,
-                               tuple(sorted(dict(low, **{o: load}).items()))))
+                               tuple(sorted(limit_loads(cell, o, k, low).items()))))
             if evs is None:
                 return None
             worst += [e.trans[o] for e in evs if e.switched.get(o)]
@@ -1024,9 +1040,11 @@ def plan(lib, corner, netlists):
         walk(cell, mid_slew(lib, cell, g), mid_loads(lib, cell, g))     # capacitance
         for o in cell.functions:
             cell.limits[o] = limit_plan(lib, cell, g, o)
+        for o in cell.functions:
             slews, loads = cell.limits[o]
-            for slew, load in itertools.product(slews, loads):
-                walk(cell, slew, dict(low, **{o: load}), o, LIMIT_STEPS)
+            for slew, k in itertools.product(slews, range(len(loads))):
+                walk(cell, slew, limit_loads(cell, o, k, low), None if cell.together else o,
+                     LIMIT_STEPS)
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             c = Copy(cell, state=dict(zip(cell.inputs, bits)))
             copies.setdefault(c.key(), c)

@@ -275,7 +275,8 @@ def test_capacitance_benched_at_the_middle_loads(benched, name):
     output's load there is the fourth of its table's seven, and with that walk (one a cell,
     every input's events in it) left out of the results, that cell's pins' capacitance
     figures have no simulated value, and nothing else does but, for a cell loaded together
-    (whose tables' centre point is the same walk), its tables' centre entries."""
+    or with one output (whose tables' centre point is the same walk), its tables' centre
+    entries."""
     lib, corner, cells, results, _, limit = _get(benched, name)
     tried = 0
     for c, cell in ((c, x) for c, x in cells.items() if x):
@@ -291,12 +292,12 @@ def test_capacitance_benched_at_the_middle_loads(benched, name):
         caps = {("cap", c, pin, a) for pin in cell.inputs
                 for a in ("rise_capacitance", "fall_capacitance", "capacitance")}
         assert caps <= got, (c, caps - got)
+        # a single-output cell's, or a cell loaded together's, tables take their centre
+        # point from the same walk: those entries go with it, nothing else
         rest = got - caps
-        if cell.together:
-            assert rest and all(k[0] in ("timing", "power") and k[1] == c and k[-2:] == (3, 3)
-                                for k in rest), (c, rest)
-        else:
-            assert not rest, (c, rest)
+        assert all(k[0] in ("timing", "power") and k[1] == c and k[-2:] == (3, 3)
+                   for k in rest), (c, rest)
+        assert bool(rest) == (cell.together or len(cell.functions) == 1), (c, rest)
         tried += 1
     assert tried
 
@@ -520,7 +521,13 @@ def test_max_capacitance_edges(benched):
                         def edit(lib):
                             _end_table_at(lib, c, o, m2)
                             L.set_value(lib, key, m2)
-                        got = _reported(benched, name, edit)
+                        # the edited tables' last column now lies at a load no walk ran at:
+                        # those entries (o's; every output's of a cell loaded together,
+                        # whose points load all outputs by position) have no simulated value
+                        together = _get(benched, name)[2][c].together
+                        got = {k for k in _reported(benched, name, edit)
+                               if not (k[0] in ("timing", "power") and k[1] == c
+                                       and (together or k[2] == o) and k[-1] == len(i2) - 1)}
                         assert got == ({key} if outside and sign > 0 else set()), \
                             (name, key, m2, sign, frac)
                         seen.add(("largest", sign))

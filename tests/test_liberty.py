@@ -453,8 +453,10 @@ def test_row_check_limits(rebenched):
 
 
 def test_row_check_names_a_table_the_file_lacks(rebenched):
-    """An arc the re-simulation finds and the file has not: one message per table."""
-    (o, pin, sense), tabs = next(iter(rebenched.timing.items()))
+    """An arc the re-simulation finds and the file has not: one message per table (an arc
+    of one sense given the other too)."""
+    (o, pin, sense), tabs = next((k, v) for k, v in rebenched.timing.items()
+                                 if any((*k[:2], x) not in rebenched.timing for x in liberty.SENSES))
     other = next(x for x in liberty.SENSES if (o, pin, x) not in rebenched.timing)
     d = dataclasses.replace(rebenched, timing={**rebenched.timing, (o, pin, other): tabs})
     bad = char.row_mismatches(LIBS["tt"], d)
@@ -535,7 +537,9 @@ def test_failed_run_leaves_the_libraries(targets, tmp_path, monkeypatch):
     the committed files are as they were."""
     bad = tmp_path / "bad.spice"
     good = Path(targets[0].netlist).read_text()
-    bad.write_text(re.sub(r"^(\.subckt \S+.*) XN\b", r"\1", good, flags=re.M))
+    pin = targets[0].model.outputs[-1]          # the first cell's last output, left off
+    bad.write_text(re.sub(rf"^(\.subckt \S+.*) {pin}\b", r"\1", good, count=1, flags=re.M))
+    assert bad.read_text() != good
     broken = [char.Target(t.cell, bad, t.model, t.area, t.kit_index) for t in targets]
     before = {c: p.read_text() for c, p in LIBS.items()}
     monkeypatch.setattr(char, "library_targets", lambda names: broken)
