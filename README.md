@@ -152,22 +152,23 @@ with the kit's nominal OpenRCX rules, ss with maximum, ff with minimum (the kit'
 (and the one the flow ended with) in tclsh with every SDC command recorded, asks the flow's
 make for its platform, seed, RC rules and SDC file, and times the routed block in OpenSTA
 at each corner with its RC, checking that the libraries and rule files openroad read are
-the specification's. Slack (`reports/cmp16_e2e.md`): tt setup +3.700 ns, hold +0.607; ss
-+0.603, +1.179; ff +5.044, +0.409.
+the specification's. Slack (`reports/cmp16_e2e.md`): tt setup +3.692 ns, hold +0.619; ss
++0.596, +1.185; ff +5.040, +0.417.
 
 **The Liberty end to end** (`make e2e`, `python -m afslice.e2e run`, about 5 minutes on
-8 cores): OpenSTA with the library's Liberty and the block's routed parasitics against
+8 cores; `python -m afslice.e2e run --work build/test_block/main/cmp16` made the
+committed report on 18 December 2026, 6.6 minutes on 6 cores): OpenSTA with the library's Liberty and the block's routed parasitics against
 ngspice on Magic's flat extraction of the same routed GDS with parasitic C (kit cells from
 their layout, every side load in place). The three worst register-to-register paths
-through the library's cells that a vector can exercise (OpenSTA lists three worse ones
+through the library's cells that a vector can exercise (OpenSTA lists two worse ones
 first: a mux select and its data input switching from the one flop, which no vector makes
 switch as timed) are found by a seeded search over the block's logic (the Liberty
-functions) and simulated at tt and ss: STA / ngspice is 0.945, 0.936, 0.929 at tt and
-0.964, 0.960, 0.957 at ss (limit 1 +- 0.10). STA is early where af_xnx2_1 passes its input
+functions) and simulated at tt and ss: STA / ngspice is 0.951, 0.944, 0.947 at tt and
+0.969, 0.967, 0.975 at ss (limit 1 +- 0.10). STA is early where af_xnx2_1 passes its input
 flop's drive to its outputs: the next mux's select-to-output delay is 0.24 ns in STA and
 0.34 ns simulated (`docs/af_xnx2_1.md`). Power at tt over 16 seeded cycles (Icarus VCD of
 the routed netlist in OpenSTA's `report_power`, against the energy ngspice's supply
-delivers): 477.8 uW against 546.0 uW, 0.875 (limit 1 +- 0.15); the library's cells draw
+delivers): 478.1 uW against 544.3 uW, 0.878 (limit 1 +- 0.15); the library's cells draw
 8 % of it. af_xnx2_1's A and B capacitance is characterised with its outputs at the
 table's middle load for this (it was 15 % short of the simulated power with the outputs at
 the smallest load): `docs/liberty.md`.
