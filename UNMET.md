@@ -9,6 +9,7 @@ it; no release is cut while it holds a row.
 | af_xnx2_1 PDP (the cell's own supply), same bench | <= 0.45x the pair | 0.62x (1.140 fJ against 1.837 fJ) |
 | Kit cells' internal power, characterised here against the kit's tt Liberty (single-output cells, load index 3..6, reports/characteriser_vs_kit.md) | every point within 30 % | 152 of 728 points outside: xor2_1 fall_power 28/56, xnor2_1 rise_power 13/56, xnor2_1 fall_power 42/56, mux2_1 fall_power 21/84, xor3_1 fall_power 27/84, maj3_1 fall_power 21/84 (the rise_power tables of xor2_1, mux2_1, xor3_1 and maj3_1 pass). Ours is the mean over side states, the kit's one side state's; near the middle load the net energy is close to zero |
 | af_mux2_1 area against the kit mux2_1 | <= 1.00x (11.26 um², 9 sites) | 1.22x (13.76 um², 11 sites). The transmission-gate form the sweep chose (least PDP) needs its select inverter between the two gates so S and SN reach their split poly without met1 (4 diffusion chains, 3 breaks), and the relaxed rules (li.3 0.19, poly.2 0.24) set its pad columns: the output gate's pad +0.13 um, the inverter's +0.11, R1 +0.07 |
+| CI on 2 cores (`.ci/run` on a clean clone under `taskset -c 0,1`, ../shared/tools/clean-ci) | <= 60 min | over 60: a clean-ci of commit f03a680 had run 48 % of the test suite after 65 minutes, with the Liberty regeneration (every cell at three corners, about 3,000 ngspice core-seconds by `make bench-char`, 2,700 of them af_cmp42_1's) still to come. Measured apart: test_lib_independent 16 minutes on 2 cores (its simulation 12), test_e2e with the comparator's flow 9 minutes on 4 cores. The slice's characterisation speed (the row below) sets most of it |
 | af_cmp42_1 characterisation at one corner (`make bench-char`: ngspice core-seconds, 7 x 7 tables and power, pin capacitances, leakage) | <= 300 core-s a corner | 874 at tt, 991 at ss, 863 at ff (`make bench-char` on 4 cores of this 8-core machine with other runs beside it). Each of the 49 table points walks all 160 events of the five inputs (every output's tables are the worst or the mean over side states), and an event takes 100 to 200 ngspice time points on 50 transistors at reltol 1e-3, trtol 0.005, bypass and a 1 ns step cap. Looser step control costs accuracy: on the same decks at tt, trtol 0.02 put transitions 1.9 % to 2.5 % off a tight run at the smallest load, trtol 0.05 5 % to 8 %, and a looser chgtol 2.7 % to 6.8 %; gear integration took 30 % more iterations, KLU or other solvers changed nothing |
 | af_cmp42_1 worst delay, the hand schematic with estimated parasitics, five-input bench (992 transitions, extracted kit buf_1 drive and load), tt 1.80 V, against (A) the flow's synthesis of the slice (2 kit fa_1 + 8 inv_1, extracted) | <= 0.65x (A) | 0.68x (785.9 ps against 1160.5 ps). The worst arc is SUM on 01011 -> 10001: X1 and X2 swap, X12 glitches and the XOR4 mux's select with it. The sizing chose the least energy x delay: on its ranking walk the fastest point listed takes 724.2 ps against the chosen point's 782.1 ps, for 8 % more energy (reports/af_cmp42_1_sizing.md) |
 | af_cmp42_1 energy per transition (own + drawn from the drivers), same bench | <= 0.75x (A) | 0.90x (108.4 fJ against 120.1 fJ). The slice's own energy is 0.60x (65.1 against 109.1 fJ), but its inputs feed pass devices: the drivers give 43.3 fJ against (A)'s 11.0 fJ, whose inputs see one inverter each |
