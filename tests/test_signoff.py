@@ -443,16 +443,16 @@ def test_not_yet_naming_no_step_is_a_one_line_error(not_yet):
 
 
 def test_cells_for_a_step_name_the_ones_left_out(not_yet, capsys):
-    """`afslice cells --step STEP` (what the block's views.mk reads): the cells STEP covers
-    on stdout, each left out on stderr as its UNMET line; without its row in UNMET.md the
-    FAIL line, nothing on stdout and exit 1."""
+    """`afslice cells --step STEP`: the cells STEP covers on stdout (the slice among them,
+    now placed by cmp42r), each left out on stderr as its UNMET line; without its row in
+    UNMET.md the FAIL line, nothing on stdout and exit 1."""
     for held in (True, False):
         not_yet(["block"], held, [])
         rc = cli.main(["cells", "--step", "block"])
         out, err = capsys.readouterr()
         if held:
-            assert rc == 0 and out.split() == [c for c in ALL if c not in (CELL, SLICE)]
+            assert rc == 0 and out.split() == [c for c in ALL if c != CELL] and SLICE in out.split()
             assert f"UNMET block                  {CELL}: not in a routed block yet" in err
         else:
             assert rc == 1 and out == "" and f"FAIL  block                  {CELL}: " in err
-        assert f"UNMET block                  {SLICE}: not in a routed block yet" in err
+        assert SLICE not in err
