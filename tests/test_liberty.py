@@ -699,3 +699,22 @@ def test_settling_limit(targets, monkeypatch, tmp_path):
     monkeypatch.setattr(char, "simulate", lambda deck, rundir, name: stuck)
     with pytest.raises(ToolError, match=re.escape(str(tmp_path / "c0" / "char.log"))):
         char.run_timing(job)
+
+
+def test_each_copy_starts_at_the_settling_time_the_one_before_needed(targets, monkeypatch, tmp_path):
+    """run_timing: copy 2 late at the first settling time is rerun at twice it, and every
+    later (larger-load) copy starts there, not back at SETTLE_NS; a copy before it never
+    takes the longer time."""
+    t = targets[0]
+    idx = char.indices_for(t.model, t.kit_index, "tt")
+    job = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0], slew=0,
+                   rundir=tmp_path, together=t.together)
+    runs = []
+    monkeypatch.setattr(char, "timing_deck", lambda job, settle, c: (settle, c))
+    monkeypatch.setattr(char, "simulate", lambda deck, rundir, name: (runs.append(deck), {})[1])
+    monkeypatch.setattr(char, "late", lambda job, got, log, copies:
+                        ["late"] if runs[-1] == (char.SETTLE_NS, 2) else [])
+    char.run_timing(job)
+    s = char.SETTLE_NS
+    n = len(char.copy_loads(job))
+    assert runs == [(s, 0), (s, 1), (s, 2), (2 * s, 2)] + [(2 * s, c) for c in range(3, n)]
