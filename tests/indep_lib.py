@@ -20,7 +20,8 @@ What it re-simulates, for each file (corner from the file name):
     same load position serves all its outputs' tables at that position;
   * capacitance: the same walk at index_1's middle with every output at the middle load of
     its own index_2 (a pass-transistor input charges part of the output loads);
-  * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources;
+  * leakage: .op with gmin 1e-18 on one copy per input state, held by DC sources, each
+    copy a deck of its own;
   * limits: each output's worst transition (every arc, both edges, index_1 up to the
     middle) with that output at the file's max_capacitance and at the table loads either
     side of it, at a coarser step control of their own (LIMIT_STEPS; a cell loaded together
@@ -718,7 +719,9 @@ def decks_of(copies):
     """The decks COPIES are run in: one cell's walk copies of one walk and step control
     each, their events on one time grid, at most DECK_EVENTS events (the model section
     loads in 0.1 s, so a deck of one large copy costs no more than its copy, and ngspice
-    steps a deck at the pace of its busiest copy); the leakage copies in one more."""
+    steps a deck at the pace of its busiest copy); each leakage copy in a deck of its own
+    (ngspice's subcircuit expansion grows faster than the copies do: af_cmp42_1's 32 states
+    in one deck spent 51 s expanding, one state 0.3 s)."""
     groups = {}
     for c in copies:
         if c.state is None:
@@ -729,7 +732,7 @@ def decks_of(copies):
         n = max(1, DECK_EVENTS // len(g[0].cell.walk(g[0].out)))
         decks += [g[i:i + n] for i in range(0, len(g), n)]
     leaks = [c for c in copies if c.state is not None]
-    return decks + ([leaks] if leaks else [])
+    return decks + [[c] for c in leaks]
 
 
 def simulate(runs, jobs=JOBS):

@@ -409,7 +409,12 @@ def test_pin_capacitance_run(targets, tmp_path):
 
 @pytest.fixture(scope="module")
 def rebenched(targets, tmp_path_factory):
-    t = targets[0]
+    """The middle row of the cell with the shortest walk among those with an arc of one
+    sense (test_row_check_names_a_table_the_file_lacks needs one): af_mux2_1's 24 events
+    against af_cmp42_1's 160 (7 runs, about 100 core-s)."""
+    t = min((t for t in targets if any(len(t.model.senses(o, p)) == 1
+                                       for o in t.model.outputs for p in t.model.inputs)),
+            key=lambda t: len(t.model.walk()))
     return char.rebench(t, "tt", tmp_path_factory.mktemp("rebench"))
 
 

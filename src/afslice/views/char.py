@@ -6,7 +6,7 @@ drive reference. For each output and input transition, seven ngspice runs, one p
 load, each walk one copy of the cell, the measured output at that load, through the events
 that switch that output; one more run per cell walks every event at the middle input
 transition on a copy with every output at its middle load, for the pin capacitances alone;
-the leakage is one .op over a copy per input state.
+the leakage is an .op per input state on one copy.
 """
 import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -250,23 +250,26 @@ def timing_deck(job, settle, copy):
 
 
 def leakage_deck(job):
-    """A copy per input state, inputs held; one DC operating point."""
+    """One copy, one DC operating point per input state: the inputs' sources are set with
+    `alter` between the points. A copy per state in one deck was the same sums but slow:
+    ngspice's subcircuit expansion grows faster than the instances do (af_cmp42_1's 32
+    copies: 51 s of expansion for 0.2 s of solving; one copy: 0.3 s)."""
     lines, vdd = _header(job)
     pins = subckt_pins(job.netlist, job.cell)
     _check_pins(job, pins)
     lines.append(f".option gmin={GMIN}")
     states = sorted(job.model.table)
-    lets = []
+    nodes = _nodes(0, job.model.inputs + job.model.outputs)
+    lines += _supplies(0, vdd) + [_wire(job, 0, pins, nodes)]
+    lines += [f"V0_{p} {nodes[p]} 0 {vdd * b}" for p, b in zip(job.model.inputs, states[0])]
+    lines.append(".control")
     for c, state in enumerate(states):
-        nodes = _nodes(c, job.model.inputs + job.model.outputs)
-        lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
-        lines += [f"V{c}_{p} {nodes[p]} 0 {vdd * b}" for p, b in zip(job.model.inputs, state)]
+        lines += [f"alter V0_{p} dc={vdd * b}" for p, b in zip(job.model.inputs, state)]
         # power delivered by every source held above ground (a source's current is
         # positive into its + node from the circuit, so delivered power is -V*I)
-        held = [f"V{c}_{p}" for p in ("VPWR", "VPB")]
-        held += [f"V{c}_{p}" for p, b in zip(job.model.inputs, state) if b]
-        lets.append(f"let leak{c} = -{vdd}*(" + " + ".join(f"i({s})" for s in held) + ")")
-    lines += [".control", "op"] + lets + [f"print leak{c}" for c in range(len(states))]
+        held = ["V0_VPWR", "V0_VPB"] + [f"V0_{p}" for p, b in zip(job.model.inputs, state) if b]
+        lines += ["op", f"let leak{c} = -{vdd}*(" + " + ".join(f"i({s})" for s in held) + ")",
+                  f"print leak{c}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", states
 
