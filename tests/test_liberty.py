@@ -723,3 +723,40 @@ def test_each_copy_starts_at_the_settling_time_the_one_before_needed(targets, mo
     s = char.SETTLE_NS
     n = len(char.copy_loads(job))
     assert runs == [(s, 0), (s, 1), (s, 2), (2 * s, 2)] + [(2 * s, c) for c in range(3, n)]
+
+
+@pytest.mark.parametrize("need, first", [(7.99, 1), (8.01, 2), (15.99, 2), (16.01, 4)])
+def test_a_copy_starts_at_the_settling_time_the_loads_before_it_foretell(targets, monkeypatch, tmp_path,
+                                                                          need, first):
+    """run_timing: from copy 2 on, a copy starts at the settling time (SETTLE_NS doubled)
+    that covers one event's delay plus TAIL transitions of one output, each extrapolated
+    along the load from the two copies before; every other event and output is quick. Just
+    under a step it stays, just over it takes the next; copies 0 and 1 start at SETTLE_NS."""
+    t = next(t for t in targets if t.together)
+    idx = char.indices_for(t.model, t.kit_index, "tt")
+    job = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0], slew=0,
+                   rundir=tmp_path, together=True)
+    loads = char.copy_loads(job)
+    k0, q0 = 17, "CARRY"
+    assert char.events(job)[k0].outputs[q0]
+
+    def meas(c):
+        # delay 0.3 ns and transition s(C) = a + b C on event k0's CARRY, s(load 2) = the
+        # transition that needs NEED; 10 ps everywhere else
+        x = [loads[j][q0] for j in range(3)]
+        b = 1.0 / (x[2] - x[0])
+        a = (need - 0.3) / char.TAIL - b * x[2]
+        out = {}
+        for k, ev in enumerate(char.events(job)):
+            for q in t.model.outputs:
+                big = (k, q) == (k0, q0)
+                out[f"d{c}_{k}_{q.lower()}"] = (0.3 if big else 0.01) * 1e-9
+                out[f"s{c}_{k}_{q.lower()}"] = ((a + b * loads[c][q]) if big else 0.01) * 1e-9
+        return out
+    runs = []
+    monkeypatch.setattr(char, "timing_deck", lambda job, settle, c: (settle, c))
+    monkeypatch.setattr(char, "simulate", lambda deck, rundir, name: (runs.append(deck), meas(deck[1]))[1])
+    monkeypatch.setattr(char, "late", lambda job, got, log, copies: [])
+    char.run_timing(job)
+    s = char.SETTLE_NS
+    assert runs[:3] == [(s, 0), (s, 1), (first * s, 2)], runs

@@ -296,17 +296,48 @@ def late(job, meas, log, copies=None):
     return out
 
 
+# An output that crosses 50 % and then settles as one RC reaches 1 % of the supply from its
+# rail ln(50) / ln(4) = 2.82 of its 20-80 % transitions later.
+TAIL = 2.82
+
+
+def settle_guess(job, meas, c):
+    """The settling time copy C will likely need (ns), from the two copies before it: each
+    event's delay and transition of each measured output, extrapolated along the load
+    (both are near-linear in it at the larger loads), plus TAIL transitions; 0 where the
+    copies before give no measurement."""
+    if c < 2:
+        return 0.0
+    loads = copy_loads(job)
+    need = 0.0
+    for k in range(len(events(job))):
+        for q in measured(job):
+            x0, x1, x2 = (loads[j][q] for j in (c - 2, c - 1, c))
+            try:
+                d0, d1 = (meas[_mkey("d", j, k, job, q)] for j in (c - 2, c - 1))
+                s0, s1 = (meas[_mkey("s", j, k, job, q)] for j in (c - 2, c - 1))
+            except KeyError:
+                continue
+            f = (x2 - x1) / (x1 - x0)
+            need = max(need, (d1 + f * (d1 - d0)) * 1e9 + TAIL * (s1 + f * (s1 - s0)) * 1e9)
+    return need
+
+
 def run_timing(job):
     """Simulate each copy of JOB in a deck of its own (folder c<n>), doubling its settling
     time until every output settles; return the measurements of all copies. The copies'
     loads grow with their number, so each starts at the settling time the one before it
-    needed: af_cmp42_1's largest loads at ss need 16 to 32 ns, and starting each at 8 ns
-    cost two reruns (a run of 8 + 16 + 32 ns cost 4x the one of 32)."""
+    needed, doubled while settle_guess asks for more: af_cmp42_1's largest loads at ss
+    need 32 ns where the one before needed 8, and reaching it by reruns cost two runs of 8
+    and 16 ns (12 of 63 runs, 180 of 976 core-s at ss)."""
     meas = {}
     settle = SETTLE_NS
     for c in range(len(copy_loads(job))):
         rundir = Path(job.rundir) / f"c{c}"
         log = rundir / "char.log"
+        need = settle_guess(job, meas, c)
+        while settle < need and settle < SETTLE_NS * 2 ** (TRIES - 1):   # a wild guess: reruns
+            settle *= 2
         for _ in range(TRIES):
             got = simulate(timing_deck(job, settle, c), rundir, "char")
             slow = late(job, got, log, [c])

@@ -70,6 +70,7 @@ default_max_transition of the same corner (1.5 ns).
 | ngspice errors | A .meas that finds no crossing is a missing figure; any other ngspice error, at exit 0 or 1, or a transient that stops early, is a one-line error naming the log and ngspice's cause | no error line | a deck whose one measure misses: the others returned | an unknown subckt (exit 1), a bad expression (exit 0), "Timestep too small" (exit 1, memory statistics last); an older log in the folder does not speak for a later run | tests/test_ngspice.py::test_measure_without_crossing_is_missing_not_fatal, tests/test_ngspice.py::test_other_ngspice_error_is_one_line, tests/test_ngspice.py::test_transient_stopped_early_names_its_cause |
 | Characteriser: settling | Every output ends every event within 1 % of the supply of its rail, else the run is redone with twice the settling time, four times at most | 1 % of VDD | 0.99 % from either rail, toward or past it | 1.01 %, above and below either rail; never settling: a one-line error naming the log | tests/test_liberty.py::test_settling_limit |
 | Characteriser: settling carried from load to load (`char.run_timing`) | A run's copies (loads growing with their number) each start at the settling time the copy before needed | the previous copy's final time | copy 2 late at 8 ns: rerun at 16, copies 3 to 6 at 16; copies 0 and 1 at 8 | each copy back at 8 ns (the rule undone on a copy of the code): fails | tests/test_liberty.py::test_each_copy_starts_at_the_settling_time_the_one_before_needed |
+| Characteriser: settling foretold from the loads before (`char.settle_guess`) | From copy 2 on, a copy starts at the settling time (8 ns doubled) that covers each event's delay plus 2.82 transitions of each measured output (an RC's 50 % to 1 %), both extrapolated along the load from the two copies before; the settling gate above still reruns a copy that ends late | the next doubling of 8 ns | one event's output needing 7.99 ns: 8; 15.99: 16; every other event and output quick; copies 0 and 1 at 8 | 8.01 ns: 16; 16.01: 32 | tests/test_liberty.py::test_a_copy_starts_at_the_settling_time_the_loads_before_it_foretell |
 | Characteriser: complete | Every sense the model gives found, every table entry filled before a cell is written | all | every row filled | a row missing ("an event is missing"), one sense missing | tests/test_liberty.py::test_characterisation_must_be_complete, tests/test_liberty.py::test_failed_run_leaves_the_libraries |
 | Characteriser: pin capacitance | rise/fall_capacitance from a run of its own per cell and corner: one copy at the middle input transition with every output at its own table's middle load, each event's input charge / VDD, the worst over side states; the table runs keep their seven loads (one copy a run) and measure no charge | the worst side state | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall: that one taken | a second copy, a load other than the middle, a charge measured in a table run, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test | tests/test_liberty.py::test_pin_capacitance_run |
 | Characteriser: one output's walk (`logic.Model.walk` with the events wanted, `char.events`) | A closed walk from all-zeros, one input a move, holding every event that switches the output once (for the first output also every event that switches none), joined by moves that switch it not | every wanted event exactly once | af_cmp42_1: SUM 160 of 160, CARRY 80 in 82 moves, COUT 48 in 56; af_mux2_1's first output all 24, X's 12 alone in a shorter walk | a wanted rise whose fall is not wanted: a one-line error naming the model; nothing wanted: an empty walk | tests/test_logic.py::test_one_output_walk_of_the_slice, tests/test_logic.py::test_one_output_walk_keeps_the_events_that_switch_nothing, tests/test_logic.py::test_walk_refuses_a_wanted_event_whose_reverse_is_not |

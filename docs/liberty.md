@@ -51,7 +51,9 @@ by the fewest other moves found; where every event switches the output it is the
 circuit of the input states. af_cmp42_1's SUM switches in all 160 events, CARRY in 80 (a
 walk of 82) and COUT in 48 (a walk of 56). Each event lasts the input ramp plus a settling
 time (8 ns, doubled until every output ends the event within 1 % of the supply of its
-rail; a run's next copy, at a larger load, starts at the time the one before needed). Each
+rail; a run's next copy, at a larger load, starts at the time the one before needed, or
+longer where the delays and transitions of the two copies before, extrapolated along the
+load, call for it: an output's 50 % crossing plus 2.82 transitions). Each
 ngspice run holds one copy of the cell at one table load and one input
 transition and walks all of its output's events; it loads the corner's FET models (the
 kit's combined model lib, its section for the corner without the legacy discrete devices
