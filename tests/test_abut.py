@@ -280,16 +280,26 @@ def kit_runs(kit, tmp_path_factory):
     """{case: (beside's faults by rule, the cell's own faults)} of the frame stand-in, as
     drawn and with each edge npc, beside FEW_KITS in the kit's deck; the kit cells alone
     once."""
+    from concurrent.futures import ThreadPoolExecutor
+    from afslice.tools import cores
     work = tmp_path_factory.mktemp("kit2")
-    out, alone = {}, None
-    for case, plant in (("clean", None), *EDGE_NPC.items()):
-        name = f"af_edge_{len(out)}"
-        gds = frame_cell(work, name, [plant] if plant else [])
-        beside, alone_gds = arrange.kit_neighbours(gds, name, work / name, only=FEW_KITS)
-        if alone is None:
-            alone = klayout_drc.drc(alone_gds, alone_gds.stem, work / "alone").by_rule
-        b = klayout_drc.drc(beside, beside.stem, work / f"{name}_beside").by_rule
-        out[case] = (b, so.kit_faults(b, alone), alone)
+    drc = lambda gds, name: klayout_drc.drc(gds, gds.stem, work / name).by_rule
+    # the four KLayout runs on the cores the process may use (one after another the
+    # fixture took 19 s on 2 cores, side by side 11 s)
+    with ThreadPoolExecutor(cores()) as ex:
+        runs, alone = {}, None
+        for n, (case, plant) in enumerate((("clean", None), *EDGE_NPC.items())):
+            name = f"af_edge_{n}"
+            gds = frame_cell(work, name, [plant] if plant else [])
+            beside, alone_gds = arrange.kit_neighbours(gds, name, work / name, only=FEW_KITS)
+            if alone is None:
+                alone = ex.submit(drc, alone_gds, "alone")
+            runs[case] = ex.submit(drc, beside, f"{name}_beside")
+        alone = alone.result()
+        out = {}
+        for case, f in runs.items():
+            b = f.result()
+            out[case] = (b, so.kit_faults(b, alone), alone)
     return out
 
 

@@ -1344,13 +1344,18 @@ def test_signoff_worst_delays_at_tt(signoff_sim_runs, cmp42_nets, tmp_path):
     from afslice.bench.transitions import chunks
     runs = chunks(signoff.sim_walk(CELL))
     walk = tuple(s for k, run in enumerate(runs) for s in (run if k == 0 else run[1:]))
-    for n, o in enumerate(OUTPUTS):
-        _, tr, _ = r.worst(o)
-        states = lead_in(fmt(state_of(tr.start)), fmt(state_of(tr.end)), LEAD, walk, runs)
-        w = run_deck(*delay_deck("tt", [("c", nets["drawn"], SLICE, states)], buf), tmp_path / f"arc_{n}", "arc")
-        d, wrong = arc_delays(w, "drawn", states, "tt")
-        assert not wrong, wrong
-        measured.update({k[1:]: v for k, v in d.items()})
+    # the three decks JOBS at a time (one after another: 3 x 1.3 s)
+    with ThreadPoolExecutor(JOBS) as ex:
+        futs = []
+        for n, o in enumerate(OUTPUTS):
+            _, tr, _ = r.worst(o)
+            states = lead_in(fmt(state_of(tr.start)), fmt(state_of(tr.end)), LEAD, walk, runs)
+            futs.append((states, ex.submit(run_deck, *delay_deck("tt", [("c", nets["drawn"], SLICE, states)], buf),
+                                           tmp_path / f"arc_{n}", "arc")))
+        for states, f in futs:
+            d, wrong = arc_delays(f.result(), "drawn", states, "tt")
+            assert not wrong, wrong
+            measured.update({k[1:]: v for k, v in d.items()})
     assert signoff_faults(r, measured) == []
     for o in OUTPUTS:
         d0, tr0, p0 = r.worst(o)

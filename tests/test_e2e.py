@@ -360,7 +360,9 @@ def _own_deck(block, corner, stop, sources, probes, rundir):
     from afslice.tools import pdk_root
     temp, vdd = {"tt": (25.0, 1.8)}[corner]
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    # the kit's own spinit (HSPICE mode: the block loads in seconds, not a minute)
+    spinit = (pdk_root() / "libs.tech" / "ngspice" / "spinit").read_text()
+    (rundir / ".spiceinit").write_text(spinit + "set num_threads=1\n")
     lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     deck = ["* written apart from afslice.e2e", f".lib {lib} {corner}", f".temp {temp}",
             f".include {block.deck}", *sources, ".option klu",

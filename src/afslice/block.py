@@ -19,6 +19,7 @@ import re
 import sys
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -352,23 +353,32 @@ def signoff(p, rundir, threads=None):
     res.power_pins, res.power_problems = power_check(p["results"] / "6_final.odb", rundir / "power")
     res.seconds["power"] = time.monotonic() - t
 
-    t = time.monotonic()
-    d = magic.drc(gds, top, rundir / "magic_drc")
-    res.magic_drc, res.by_rule["magic"] = d.count, d.by_rule
-    res.seconds["magic_drc"] = time.monotonic() - t
+    def magic_drc():
+        t = time.monotonic()
+        d = magic.drc(gds, top, rundir / "magic_drc")
+        res.magic_drc, res.by_rule["magic"] = d.count, d.by_rule
+        res.seconds["magic_drc"] = time.monotonic() - t
 
-    t = time.monotonic()
-    k = klayout_drc.drc(pins_to_drawing(gds, rundir / f"{top}_pins20.gds"), top,
-                        rundir / "klayout_drc", threads)
-    res.klayout_drc, res.by_rule["klayout"] = k.count, k.by_rule
-    res.seconds["klayout_drc"] = time.monotonic() - t
+    def klayout():
+        t = time.monotonic()
+        k = klayout_drc.drc(pins_to_drawing(gds, rundir / f"{top}_pins20.gds"), top,
+                            rundir / "klayout_drc", threads)
+        res.klayout_drc, res.by_rule["klayout"] = k.count, k.by_rule
+        res.seconds["klayout_drc"] = time.monotonic() - t
 
-    t = time.monotonic()
-    ext = magic.extract(gds, top, rundir / "extract")
-    v = lvs_netlist(p["results"] / "6_final.odb", top, rundir / "netlist")
-    r = lvs(ext, v, top, p["spice"], rundir / "lvs")
-    res.lvs_match, res.lvs_problems = r.match, r.problems
-    res.seconds["lvs"] = time.monotonic() - t
+    def extract_lvs():
+        t = time.monotonic()
+        ext = magic.extract(gds, top, rundir / "extract")
+        v = lvs_netlist(p["results"] / "6_final.odb", top, rundir / "netlist")
+        r = lvs(ext, v, top, p["spice"], rundir / "lvs")
+        res.lvs_match, res.lvs_problems = r.match, r.problems
+        res.seconds["lvs"] = time.monotonic() - t
+
+    # the three read the merged GDS each into a folder of its own; Magic and netgen run on
+    # one core, so side by side they take the time of the longest, not of the sum
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for f in [pool.submit(step) for step in (magic_drc, klayout, extract_lvs)]:
+            f.result()
     return res
 
 

@@ -1005,6 +1005,12 @@ def chunks(vec, n):
             for c in range(n)]
 
 
+# ngspice's HSPICE mode (the kit's libs.tech/ngspice/spinit sets it too): loading the block
+# with the kit's binned FET subcircuits took 52-59 s a deck without it, 5 s with it; path0_tt
+# and power0 measured the same to every printed digit.
+BLOCK_INIT = ("set ngbehavior=hs",)
+
+
 def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     """The comparison on the flow's RESULTS folder with the specification S and the
     block's STA at its corners (TIMING: sta.sta, whose SPEFs it reads); VERILOG: the
@@ -1045,7 +1051,7 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
 
     def one(d):
         name, c, what, chain, text = d
-        meas = simulate(text, rundir / name, "deck")
+        meas = simulate(text, rundir / name, "deck", init=BLOCK_INIT)
         log = rundir / name / "deck.log"
         vdd = CORNERS[c][2]
         if chain is not None:

@@ -79,13 +79,14 @@ def kit_spice():
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def simulate(deck, rundir, name="deck"):
-    """Write DECK to RUNDIR/NAME.sp and run it; return {measure: float}."""
+def simulate(deck, rundir, name="deck", init=()):
+    """Write DECK to RUNDIR/NAME.sp and run it; return {measure: float}. INIT: more
+    .spiceinit lines."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     # This ngspice is built with OpenMP and ignores OMP_NUM_THREADS: one thread per run
     # has to be set in a .spiceinit beside the deck (TOOLCHAIN.md).
-    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    (rundir / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
     log = rundir / f"{name}.log"
