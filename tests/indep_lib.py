@@ -35,6 +35,7 @@ through its own taps): the pg pins come from the Liberty, each on the supply or 
 """
 import functools
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -104,11 +105,19 @@ SAME_LIMIT = 1e-9    # ns: max_transition is the kit's value as written (10 deci
 # numbers are this bench's, measured against the same copies at a 1 ps maximum step with
 # ngspice's defaults otherwise (its setting before): see the module's test notes.
 TABLE_STEPS = (".option method=gear reltol=1e-4 trtol=0.02", 1e-9)
+# (bypass=1 took 7 % off af_cmp42_1's table decks and held them within 0.25 of the allowance
+# of 1 ps steps, but moved af_mux2_1's and af_xnx2_1's smallest energies by up to 0.76 of
+# theirs: not used)
 LIMIT_STEPS = (".option trtol=0.3", 2e-10)  # the max_capacitance walks: their gate is 45 ps
 SETTLED = 0.002      # an event ends with every output within 0.2 % of Vdd of its rail
 LEAD = 0.2e-9        # quiet time before the first event (s)
 R_EST = 150e3        # ohm: first guess of the settle time constant (doubled if short)
 SETTLE0 = 1e-9       # s: the cell's own nodes (feedback pair) at the least load, ss
+LIMIT_SETTLE = 8     # x tau: a limit walk's settle guess, tau = (max_transition / ln 4) x
+#                      load / max_capacitance (20-80 % of an RC edge is ln 4 tau; 0.2 % of
+#                      the rail is 5.5 tau past 50 %). R_EST x load was 2 to 2.5x that at
+#                      the limit loads, and their 0.2 ns steps make quiet time most of
+#                      their cost (tt af_cmp42_1 at 0.157 pF: 19 650 of 25 273 points)
 GMIN_LEAK = 1e-18
 JOBS = max(1, min(2, len(os.sched_getaffinity(0))))   # ngspice runs at a time (shared machine)
 DECK_EVENTS = 200    # events a deck plays at most (copies x walk): af_cmp42_1's 160-event
@@ -162,6 +171,13 @@ class Group:
 
     def find(self, kind):
         return [g for g in self.groups if g.kind == kind]
+
+    def clone(self):
+        """A copy to edit (copy.deepcopy gives the same, 8x slower: the damage tests copy
+        a parsed file about a thousand times)."""
+        return Group(self.kind, list(self.args),
+                     {k: list(v) if isinstance(v, list) else v for k, v in self.attrs.items()},
+                     [g.clone() for g in self.groups])
 
 
 _LEX = re.compile(r'(?P<skip>[ \t\r\n\f]+|\\\r?\n|/\*.*?\*/|//[^\n]*)|(?P<str>"(?:[^"\\\n]|\\.)*")'
@@ -516,6 +532,7 @@ class Copy:
     out: str = None
     slot: float = 0.0            # s, each event's time: ramp and settling (simulate() sets
     #                              it, the same for every copy of a deck)
+    tau: float = None            # s: a limit walk's settle time constant (plan())
 
     def key(self):
         if self.state is not None:
@@ -526,7 +543,10 @@ class Copy:
         return self.slew * 1e-9 / 0.6           # full swing, s
 
     def slot_guess(self):
-        """The ramp, then the ramp again, SETTLE0 and R_EST x the largest load to settle."""
+        """The ramp, then the ramp again, SETTLE0 and R_EST x the largest load to settle
+        (a walk for the limits alone: LIMIT_SETTLE x its tau)."""
+        if self.steps == LIMIT_STEPS and self.tau:
+            return 2 * self.ramp() + SETTLE0 + LIMIT_SETTLE * self.tau
         return 2 * self.ramp() + SETTLE0 + R_EST * max(self.loads.values()) * 1e-12
 
     def timeline(self):
@@ -790,13 +810,12 @@ POWER_TABLES = ("rise_power", "fall_power")
 def table(lib, g):
     """(index_1, index_2 or None, rows) of table group G (indices from its template when
     the table does not carry them)."""
-    tmpl = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for t in lib.find(kind):
-            tmpl[t.args[0]] = t
     def index(n):
-        v = g.attrs.get(n) or (tmpl[g.args[0]].attrs.get(n) if g.args and g.args[0] in tmpl
-                               else None)
+        v = g.attrs.get(n)
+        if not v:                    # (templates looked up only then: compare() reads
+            tmpl = {t.args[0]: t for kind in ("lu_table_template", "power_lut_template")
+                    for t in lib.find(kind)}        # tables 300 000 times a session)
+            v = (tmpl[g.args[0]].attrs.get(n) if g.args and g.args[0] in tmpl else None)
         return numbers(v[0]) if v else None
     return index("index_1"), index("index_2"), [numbers(r) for r in g.attrs["values"]]
 
@@ -873,13 +892,15 @@ def declared_together(name):
     return bool(getattr(cells.get(name), "LOADS_TOGETHER", False))
 
 
-def point_loads(lib, cell, g, o, i2, j, low):
+def point_loads(lib, cell, g, o, i2, j, low, index_2=None):
     """The loads of output O's table point at load position J (its index_2 I2): O at I2[J]
     and the others at their smallest; for a cell loaded together (docs/liberty.md, "Bench")
-    every output at position J of its own index_2, as the file's entries are defined."""
+    every output at position J of its own index_2, as the file's entries are defined
+    (INDEX_2: output -> its index_2, out_index()'s, kept by the caller)."""
     if not cell.together:
         return dict(low, **{o: i2[j]})
-    return {q: (i2 if q == o else out_index(lib, g, q)[1])[j] for q in cell.functions}
+    index_2 = index_2 or (lambda q: out_index(lib, g, q)[1])
+    return {q: (i2 if q == o else index_2(q))[j] for q in cell.functions}
 
 
 def out_index(lib, g, o):
@@ -1001,15 +1022,17 @@ def plan(lib, corner, netlists):
     vdd = corner[2]
     cells, copies = {}, {}
 
-    def walk(cell, slew, loads, out=None, steps=TABLE_STEPS):
+    def walk(cell, slew, loads, out=None, steps=TABLE_STEPS, tau=None):
         """The copy at SLEW, LOADS: walking OUT's moves if only OUT's figures are wanted of
         it, else every move; at the finer step control if the tables want it."""
         c = copies.setdefault(Copy(cell, slew, dict(loads)).key(),
-                              Copy(cell, slew, dict(loads), steps=steps, out=out))
+                              Copy(cell, slew, dict(loads), steps=steps, out=out, tau=tau))
         if c.out != out:
             c.out = None
         if steps == TABLE_STEPS:
             c.steps = steps
+        if tau and c.tau:
+            c.tau = max(c.tau, tau)
 
     for name, net in netlists.items():
         g = next((x for x in lib.find("cell") if x.args[0] == name), None)
@@ -1021,6 +1044,7 @@ def plan(lib, corner, netlists):
         cell.together = declared_together(name)
         cells[name] = cell
         low = min_loads(lib, cell, g)
+        pins = pin_groups(g)
         for o, p in pin_groups(g).items():
             for grp in p.find("timing") + p.find("internal_power"):
                 for tab in grp.groups:
@@ -1043,11 +1067,15 @@ def plan(lib, corner, netlists):
         walk(cell, mid_slew(lib, cell, g), mid_loads(lib, cell, g))     # capacitance
         for o in cell.functions:
             cell.limits[o] = limit_plan(lib, cell, g, o)
+        lim = _num(lib.attrs.get("default_max_transition"))
+        ms = {q: _num(pins[q].attrs.get("max_capacitance")) for q in cell.functions}
         for o in cell.functions:
             slews, loads = cell.limits[o]
             for slew, k in itertools.product(slews, range(len(loads))):
-                walk(cell, slew, limit_loads(cell, o, k, low), None if cell.together else o,
-                     LIMIT_STEPS)
+                at = limit_loads(cell, o, k, low)
+                tau = max([lim * 1e-9 / math.log(4) * at[q] / m for q, m in ms.items()
+                           if m and (cell.together or q == o)], default=None) if lim else None
+                walk(cell, slew, at, None if cell.together else o, LIMIT_STEPS, tau)
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             c = Copy(cell, state=dict(zip(cell.inputs, bits)))
             copies.setdefault(c.key(), c)
@@ -1134,13 +1162,11 @@ class Mismatch:
         return self.text
 
 
-_BY_EVENT = {}   # id(events list) -> (the list, its events by what they are)
+_BY_EVENT = {}   # id(events list) -> (the list, its events by what they are, figures
+#                  taken from them)
 
 
-def _walk(results, cell, slew, loads):
-    """The events of the copy at SLEW, LOADS by what they are, {(pin, edge, side): Event}
-    (the first, where a walk between an output's moves comes back to one). Kept per list:
-    the damaged-copy tests judge a file a thousand times over the same results."""
+def _entry(results, cell, slew, loads):
     evs = results.get(("walk", cell.name, slew, tuple(sorted(loads.items()))))
     if evs is None:
         return None
@@ -1148,8 +1174,16 @@ def _walk(results, cell, slew, loads):
         out = {}
         for e in evs:
             out.setdefault((e.pin, e.edge, tuple(sorted(e.side.items()))), e)
-        _BY_EVENT[id(evs)] = (evs, out)
-    return _BY_EVENT[id(evs)][1]
+        _BY_EVENT[id(evs)] = (evs, out, {})
+    return _BY_EVENT[id(evs)]
+
+
+def _walk(results, cell, slew, loads):
+    """The events of the copy at SLEW, LOADS by what they are, {(pin, edge, side): Event}
+    (the first, where a walk between an output's moves comes back to one). Kept per list:
+    the damaged-copy tests judge a file a thousand times over the same results."""
+    w = _entry(results, cell, slew, loads)
+    return None if w is None else w[1]
 
 
 def _worst(evs, pin, out, edge, sense, what):
@@ -1160,12 +1194,15 @@ def _worst(evs, pin, out, edge, sense, what):
 
 
 def sim_timing(results, cell, out, pin, sense, kind, slew, loads):
-    evs = _walk(results, cell, slew, loads)
-    if evs is None:
+    w = _entry(results, cell, slew, loads)
+    if w is None:
         return None
-    edge = "rise" if "rise" in kind else "fall"
-    return _worst(evs, pin, out, edge, sense,
-                  "delay" if kind.startswith("cell_") else "trans")
+    key = ("timing", out, pin, sense, kind)      # kept with the list (a figure is asked
+    if key not in w[2]:                          # for at every judgement of a file)
+        edge = "rise" if "rise" in kind else "fall"
+        w[2][key] = _worst(w[1], pin, out, edge, sense,
+                           "delay" if kind.startswith("cell_") else "trans")
+    return w[2][key]
 
 
 def sim_power(results, cell, out, pin, kind, slew, loads, low, vdd):
@@ -1175,9 +1212,16 @@ def sim_power(results, cell, out, pin, kind, slew, loads, low, vdd):
     OUT's own load makes; for a cell whose outputs are loaded together (LOADS), +-1/2 C V^2
     of OUT's own load (rise +, fall -) plus 1/n of what is left of the internal energy once
     every switched output's term is taken off."""
-    evs, base = _walk(results, cell, slew, loads), _walk(results, cell, slew, low)
-    if evs is None or base is None:
+    w, b = _entry(results, cell, slew, loads), _entry(results, cell, slew, low)
+    if w is None or b is None:
         return None
+    key = ("power", out, pin, kind, id(b[0]), cell.together, vdd)
+    if key not in w[2]:
+        w[2][key] = _power(w[1], b[1], cell, out, pin, kind, loads, vdd)
+    return w[2][key]
+
+
+def _power(evs, base, cell, out, pin, kind, loads, vdd):
     edge = "rise" if kind == "rise_power" else "fall"
     mine = [(e, base.get(k)) for k, e in evs.items() if e.pin == pin]
     if out is None:
@@ -1264,6 +1308,12 @@ def compare(lib, corner, cells, results, limit, record=None):
         pins = pin_groups(g)
         low = min_loads(lib, cell, g)
         arcs = cell.arcs()
+        i2s = {}
+
+        def index_2(q):                 # out_index() once per output (0.3 M calls a session)
+            if q not in i2s:
+                i2s[q] = out_index(lib, g, q)[1]
+            return i2s[q]
         want = {(o, i, s) for (o, i), ss in arcs.items() for s in ss}
         have = {(o, t.attrs.get("related_pin"), t.attrs.get("timing_sense"))
                 for o in cell.functions for t in pins[o].find("timing")}
@@ -1283,7 +1333,7 @@ def compare(lib, corner, cells, results, limit, record=None):
                     i1, i2, rows = table(lib, tabs[kind])
                     for i, j in POINTS(len(i1), len(i2)):
                         sv = sim_timing(results, cell, o, pin, sense, kind, i1[i],
-                                        point_loads(lib, cell, g, o, i2, j, low))
+                                        point_loads(lib, cell, g, o, i2, j, low, index_2))
                         gate(("timing", name, o, pin, sense, kind, i, j), "time", rows[i][j],
                              sv, what=f"{name} {o}<-{pin} {sense} {kind}[{i}][{j}]")
         # internal power of the outputs
@@ -1303,7 +1353,8 @@ def compare(lib, corner, cells, results, limit, record=None):
                     i1, i2, rows = table(lib, tabs[kind])
                     for i, j in POINTS(len(i1), len(i2)):
                         sv = sim_power(results, cell, o, pin, kind, i1[i],
-                                       point_loads(lib, cell, g, o, i2, j, low), low, vdd)
+                                       point_loads(lib, cell, g, o, i2, j, low, index_2),
+                                       low, vdd)
                         gate(("power", name, o, pin, kind, i, j), "power", rows[i][j], sv,
                              0.5 * i2[j] * vdd ** 2, f"{name} {o}<-{pin} {kind}[{i}][{j}]")
         # input pins: internal power of events that move no output; capacitance

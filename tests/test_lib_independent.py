@@ -161,7 +161,7 @@ def _passing(benched, name):
 def _flagged(benched, name, edit):
     """Keys the checker reports on a deep copy of the parsed file changed by EDIT(lib)."""
     lib, corner, cells, results, _, limit = _get(benched, name)
-    lib = copy.deepcopy(lib)
+    lib = lib.clone()
     edit(lib)
     return {m.key for m in _check(lib, corner, cells, results, limit)}
 
