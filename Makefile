@@ -86,8 +86,10 @@ fixtures:
 	cp ../shared/reference/skywater-pdk-docs/periphery.csv tests/fixtures/periphery.csv
 	cp ../shared/reference/skywater-pdk-docs/gds_layers.csv tests/fixtures/gds_layers.csv
 
+# the suite on pytest-xdist, one worker per core of this process's CPU affinity (`-n auto`
+# asks tests/conftest.py), tests handed to idle workers as the others finish (worksteal)
 test: venv
-	$(PYTHON) -m pytest -q -rs --durations=40
+	$(PYTHON) -m pytest -q -rs --durations=40 -n auto --dist worksteal
 
 clean:
 	rm -rf $(BUILD) runs

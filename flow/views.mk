@@ -27,9 +27,11 @@ endif
 export AF_CELLS
 
 # One library LEF and one Liberty file hold every cell; SPICE and Verilog are per cell;
-# the GDS is drawn into build/ by `afslice gds` (GDS is never committed).
+# the GDS is drawn into build/ by `afslice gds` (GDS is never committed); AFSLICE_BUILD,
+# if set, moves build/ as it moves afslice's own (a test worker's folder).
+AF_BUILD := $(if $(AFSLICE_BUILD),$(AFSLICE_BUILD),$(AF_REPO)/build)
 export AF_LEF     = $(AF_REPO)/views/lef/afslice.lef
 export AF_LIB     = $(AF_REPO)/views/lib/afslice__tt_025C_1v80.lib
-export AF_GDS     = $(foreach c,$(AF_CELLS),$(AF_REPO)/build/$c/$c.gds)
+export AF_GDS     = $(foreach c,$(AF_CELLS),$(AF_BUILD)/$c/$c.gds)
 export AF_SPICE   = $(foreach c,$(AF_CELLS),$(AF_REPO)/views/spice/$c.spice)
 export AF_VERILOG = $(foreach c,$(AF_CELLS),$(AF_REPO)/views/verilog/$c.v)

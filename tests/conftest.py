@@ -1,7 +1,42 @@
-"""Shared fixtures. A test that finds no process kit skips as `nokit`, the only skip."""
+"""Shared fixtures. A test that finds no process kit skips as `nokit`, the only skip.
+
+The suite runs on pytest-xdist, one worker per core of the process's CPU affinity. Every
+worker builds in a folder of its own (AFSLICE_BUILD, build/test/WORKER), shares one store
+of artefacts (AFSLICE_STORE, build/store: afslice.store) and one core budget
+(AFSLICE_SLOTS, one slot per core: afslice.tools.slots), both set here in the controller
+before the workers start, so N cores never run more than N tool processes at once.
+"""
 import os
+import weakref
+from pathlib import Path
 
 import pytest
+
+_ROOT = Path(__file__).resolve().parents[1]
+# before afslice is imported anywhere in this process (its BUILD is read at import);
+# AFSLICE_TEST_RUN names a session's folder where two sessions run side by side
+os.environ["AFSLICE_BUILD"] = str(_ROOT / "build" / "test" / os.environ.get("AFSLICE_TEST_RUN", "suite")
+                                  / os.environ.get("PYTEST_XDIST_WORKER", "main"))
+os.environ.setdefault("AFSLICE_STORE", str(_ROOT / "build" / "store"))
+
+
+def pytest_xdist_auto_num_workers(config):
+    """`-n auto`: one worker per core this process may use (its CPU affinity, as
+    `taskset` sets it), not the machine's count that psutil would give."""
+    return len(os.sched_getaffinity(0))
+
+
+def pytest_configure(config):
+    """In the controller (or a run without workers): the one core budget every worker
+    and every tool run shares, made before the workers start so they inherit it."""
+    if hasattr(config, "workerinput"):
+        return
+    from afslice import tools
+    if not os.environ.get(tools.SLOTS_ENV):
+        folder = _ROOT / "build" / "slots" / str(os.getpid())
+        import shutil
+        shutil.rmtree(folder, ignore_errors=True)
+        os.environ[tools.SLOTS_ENV] = str(tools.make_budget(folder, tools.cores()))
 
 
 def have_kit():
@@ -15,6 +50,47 @@ def have_kit():
     return True
 
 
+def _planted(mp):
+    """The patches of MonkeyPatch MP still in place that change the project: an attribute
+    set on one of afslice's modules, classes or objects (but the store's own, which its
+    tests bend), or an item set in any mapping but the environment."""
+    def ours(obj):
+        mod = obj.__name__ if isinstance(obj, type(os)) else type(obj).__module__ \
+            if not isinstance(obj, type) else obj.__module__
+        return mod.startswith("afslice") and mod != "afslice.store"
+    return any(ours(obj) for obj, _, _ in mp._setattr) or any(d is not os.environ for d, _, _ in mp._setitem)
+
+
+_PATCHERS = weakref.WeakSet()
+_real_setattr, _real_setitem = pytest.MonkeyPatch.setattr, pytest.MonkeyPatch.setitem
+
+
+def _seen_setattr(self, *a, **k):
+    _PATCHERS.add(self)
+    return _real_setattr(self, *a, **k)
+
+
+def _seen_setitem(self, *a, **k):
+    _PATCHERS.add(self)
+    return _real_setitem(self, *a, **k)
+
+
+# Every MonkeyPatch (the fixture's and pytest.MonkeyPatch.context()'s) is seen: while one
+# holds a patch of the project (a planted fault), the store is shut for this process: what
+# is made is made in the caller's folders, never served from the store nor written into it
+# (afslice.store.patched). A patch undone leaves nothing in the lists _planted reads.
+pytest.MonkeyPatch.setattr, pytest.MonkeyPatch.setitem = _seen_setattr, _seen_setitem
+
+
+def _store_shut():
+    return any(_planted(mp) for mp in list(_PATCHERS))
+
+
+def pytest_sessionstart(session):
+    from afslice import store
+    store.patched = _store_shut
+
+
 @pytest.fixture(scope="session")
 def kit():
     if not have_kit():
@@ -24,8 +100,8 @@ def kit():
 @pytest.fixture(scope="session")
 def cell_gds(kit):
     """af_xnx2_1 drawn into build/ (the place the sign-off and the views refer to)."""
-    from afslice import signoff
-    return signoff.build_gds("af_xnx2_1")
+    from afslice import store
+    return store.build_gds("af_xnx2_1")
 
 
 @pytest.fixture(scope="session")
@@ -39,12 +115,12 @@ def cell_pex(pex):
 def drawn(kit):
     """CELL -> its GDS, drawn into build/ once a session (the place the sign-off and the
     views refer to), for tests run over every registered cell."""
-    from afslice import signoff
+    from afslice import store
     made = {}
 
     def get(cell):
         if cell not in made:
-            made[cell] = signoff.build_gds(cell)
+            made[cell] = store.build_gds(cell)
         return made[cell]
     return get
 
@@ -53,12 +129,12 @@ def drawn(kit):
 def pex(drawn):
     """CELL -> its Magic extraction with parasitic capacitance in build/ (as the sign-off
     extracts it), once a session."""
-    from afslice import signoff
+    from afslice import store
     made = {}
 
     def get(cell):
         if cell not in made:
-            made[cell] = signoff.extracted(cell, drawn(cell), parasitics=True)
+            made[cell] = store.extracted(cell, drawn(cell), parasitics=True)
         return made[cell]
     return get
 
@@ -94,9 +170,9 @@ def refs(kit):
     build/ (the flow's synthesis takes seconds): (work folder, {"A": Reference, ...}). The
     references' tests and the report's independent re-simulation share them."""
     import shutil
-    from afslice import ROOT
+    from afslice import BUILD
     from afslice.bench import references as R
-    work = ROOT / "build" / "test_refs" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+    work = BUILD / "test_refs"
     shutil.rmtree(work, ignore_errors=True)
     return work, R.references(work)
 
@@ -104,32 +180,39 @@ def refs(kit):
 @pytest.fixture(scope="session")
 def block_run(kit):
     """NAME -> (BlockResult, its paths): block NAME (flow/NAME) through the flow, signed
-    off, simulated and timed at its corners, once a session (cmp16 about 2 min, cmp42r
-    about 3 min on 3 cores). The blocks' tests and the end-to-end comparison share it."""
-    import shutil
+    off, simulated and timed at its corners, from the store (afslice.block.stored: made
+    once a CI run whichever worker asks first; cmp16 about 2 min, cmp42r about 3 min on 3
+    cores). The blocks' tests and the end-to-end comparison share it; its folder
+    (block_work) is the store's and only read: a test's own runs go to block_scratch."""
     from afslice import block, tools
     from afslice.tools import ToolError
     try:
         block.flow_home()
     except ToolError:
         pytest.skip("nokit")
-    made = {}
 
     def get(name):
-        if name not in made:
-            work = block_work(name)
+        if name not in _BLOCKS:
             cores = min(3, tools.cores())
-            shutil.rmtree(work, ignore_errors=True)
-            res = block.run(name, work, cores=cores, threads=cores)
-            made[name] = res, block.paths(name, work / "flow")
-        return made[name]
+            folder, res, p = block.stored(name, cores=cores, threads=cores)
+            _BLOCKS[name] = folder, res, p
+        _, res, p = _BLOCKS[name]
+        return res, p
     return get
 
 
+_BLOCKS = {}
+
+
 def block_work(name):
-    """Where the session's run of block NAME lives (one folder per xdist worker)."""
-    from afslice import block
-    return block.REPO / "build" / "test_block" / os.environ.get("PYTEST_XDIST_WORKER", "main") / name
+    """The folder of the session's run of block NAME (block_run fills it; read only)."""
+    return _BLOCKS[name][0]
+
+
+def block_scratch(name):
+    """Where a test's own runs on block NAME go (one folder per xdist worker)."""
+    from afslice import BUILD
+    return BUILD / "test_block" / name
 
 
 @pytest.fixture

@@ -44,7 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from afslice.tools import KIT_LIB, pdk_root
+from afslice.tools import KIT_LIB, pdk_root, slots
 
 # ---------------------------------------------------------------- tolerances
 #
@@ -673,10 +673,11 @@ def run_deck(copies, models, temp, vdd, rundir, whole_section=False):
     (rundir / ".spiceinit").write_text("set num_threads=1\n")
     text, want = deck_text(copies, models, temp, vdd, whole_section)
     (rundir / "deck.sp").write_text(text)
-    t = time.monotonic()
-    p = subprocess.run(["ngspice", "deck.sp"], cwd=rundir, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    wall = time.monotonic() - t
+    with slots():            # one of the core budget's slots, as the project's runs hold
+        t = time.monotonic()
+        p = subprocess.run(["ngspice", "deck.sp"], cwd=rundir, stdin=subprocess.DEVNULL,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        wall = time.monotonic() - t
     (rundir / "deck.log").write_text(p.stdout)
     got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(p.stdout)}
     got.update({m.group(1).lower(): float(m.group(2)) for m in _PRINT.finditer(p.stdout)})

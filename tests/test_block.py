@@ -15,7 +15,7 @@ import pytest
 
 from afslice import block, tools
 from afslice.tools import ToolError, klayout_drc, magic
-from conftest import block_work
+from conftest import block_scratch, block_work
 
 CORES = min(3, tools.cores())   # share the machine: at most 3 parallel tool runs
 CASES = Path(__file__).parent / "cases"
@@ -191,7 +191,7 @@ def test_the_slices_stand_on_their_own_rows(block_run):
     """cmp42r: every slice on a double-height row of the library's site, none under a
     power stack on its middle rail (post_pdn.tcl), the kit's taps in columns."""
     _, p = block_run("cmp42r")
-    rundir = block_work("cmp42r") / "neg" / "rows"
+    rundir = block_scratch("cmp42r") / "rows"
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "rows.tcl").write_text("\n".join([
         f"read_db {p['results'] / '6_final.odb'}",
@@ -248,7 +248,7 @@ def _dont_touch_run(p, rundir, cells):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_dont_touch_hooks_take_every_af_cell(block_run, name):
     res, p = block_run(name)
-    seen, out = _dont_touch_run(p, block_work(name) / "neg" / "dont_touch", p["cells"])
+    seen, out = _dont_touch_run(p, block_scratch(name) / "dont_touch", p["cells"])
     routed = {c: r for c, (_, r) in res.af_cells.items()}
     # pre_pdn lifts dont-touch from every instance, dont_touch.tcl sets it on every one
     assert seen["pre_pdn"] == {f"{c} 0": str(n) for c, n in routed.items()}
@@ -257,7 +257,7 @@ def test_dont_touch_hooks_take_every_af_cell(block_run, name):
         assert f"dont_touch.tcl: {n} {c} instances set dont-touch" in out
     # a cell of the block that synthesis lost stops the flow, named
     with pytest.raises(ToolError, match="no af_nocell instance"):
-        _dont_touch_run(p, block_work(name) / "neg" / "dont_touch_lost", [*p["cells"], "af_nocell"])
+        _dont_touch_run(p, block_scratch(name) / "dont_touch_lost", [*p["cells"], "af_nocell"])
 
 
 @pytest.mark.parametrize("name,cell", CELLS_OF)
@@ -275,7 +275,7 @@ def test_drc_finds_a_fault_inside_each_cell(block_run, name, cell):
                   [kdb.Box(box.x + dx - 25, box.y - 50, box.x + dx + 25, box.y + 50)]
                   if m2.interacting(kdb.Region(s.enlarged(300, 300))).is_empty())
     c.shapes(ly.layer(69, 20)).insert(sliver)
-    neg = block_work(name) / "neg" / f"drc_{cell}"
+    neg = block_scratch(name) / f"drc_{cell}"
     neg.mkdir(parents=True, exist_ok=True)
     bad = neg / "bad.gds"
     ly.write(str(bad))
@@ -292,11 +292,11 @@ def test_lvs_finds_swapped_pins(block_run, name, cell, p, q):
     _, paths = block_run(name)
     work = block_work(name)
     good = work / "signoff" / "netlist" / f"{name}_lvs.v"
-    bad = work / "neg" / f"lvs_{cell}_{p}_{q}.v"
+    bad = block_scratch(name) / f"lvs_{cell}_{p}_{q}.v"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(_swap(good.read_text(), cell, p, q))
     ext = work / "signoff" / "extract" / f"{name}.spice"
-    r = block.lvs(ext, bad, name, paths["spice"], work / "neg" / f"lvs_{cell}")
+    r = block.lvs(ext, bad, name, paths["spice"], block_scratch(name) / f"lvs_{cell}")
     assert not r.match and r.problems
 
 
@@ -304,10 +304,10 @@ def test_lvs_finds_swapped_pins(block_run, name, cell, p, q):
 def test_sim_finds_swapped_pins(block_run, name, cell, p, q):
     _, paths = block_run(name)
     work = block_work(name)
-    bad = work / "neg" / f"sim_{cell}_{p}_{q}.v"
+    bad = block_scratch(name) / f"sim_{cell}_{p}_{q}.v"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(_swap((paths["results"] / "6_final.v").read_text(), cell, p, q))
-    cycles, mismatches = block.simulate(paths, work / "neg" / f"sim_{cell}", bad)
+    cycles, mismatches = block.simulate(paths, block_scratch(name) / f"sim_{cell}", bad)
     assert cycles == block.SIM_CYCLES and mismatches > 0
 
 
@@ -367,9 +367,9 @@ def test_the_power_check_finds_one_cell_off_its_rails(block_run, name):
     _, p = block_run(name)
     masters = ["sky130_fd_sc_hd__dfrtp_1"] + (["af_cmp42_1"] if name == "cmp42r" else [])
     for master in masters:
-        odb, moved = _moved(p, block_work(name) / "neg" / f"power_{master}", [(master, 2720)])
+        odb, moved = _moved(p, block_scratch(name) / f"power_{master}", [(master, 2720)])
         assert len(moved) == 1
-        n, problems = block.power_check(odb, block_work(name) / "neg" / f"power_{master}" / "check")
+        n, problems = block.power_check(odb, block_scratch(name) / f"power_{master}" / "check")
         assert n > 0 and problems
         assert all(pr.startswith(f"{moved[0]} ({master}) ") for pr in problems), problems
         # every supply pin of the moved cell: the slice's three rails, the flop's two

@@ -17,13 +17,13 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from afslice import chain, signoff as so
+from afslice import chain, signoff as so, store
 from afslice.bench.transitions import chunks
 from afslice.cells import af_cmp42_1
 from afslice.layout import cell_box, load_cell
 from afslice.qa import damage
 from afslice.tech import layers as L
-from afslice.tools import ToolError, magic, netgen
+from afslice.tools import ToolError, magic, netgen, slots
 
 XNX = "af_xnx2_1"
 SLICE = af_cmp42_1.NAME
@@ -54,9 +54,9 @@ def work(kit, tmp_path_factory):
 def stand_in(drawn, work):
     """(GDS, chain.Target) of the stand-in."""
     gds = _stand_in(drawn(XNX), work / "stand_in.gds")
-    p = so.paths(XNX)
-    t = chain.Target(XNX, gds, p["schematic"], p["verilog"], so.model(XNX), STAND_ABUT,
-                     so.swing_margin_mv(XNX) * MV, 2e-9, work / "stand_in")
+    p = store.paths(XNX)
+    t = chain.Target(XNX, gds, p["schematic"], p["verilog"], store.model(XNX), STAND_ABUT,
+                     store.swing_margin_mv(XNX) * MV, 2e-9, work / "stand_in")
     return gds, t
 
 
@@ -413,8 +413,9 @@ def _dc_states(pex, cell, inputs, outputs, rundir):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text("set num_threads=1\n")
     (rundir / "dc.sp").write_text("\n".join(L) + "\n")
-    out = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=rundir, text=True,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT).stdout
+    with slots():            # one of the core budget's slots, as the project's runs hold
+        out = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=rundir, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT).stdout
     (rundir / "dc.log").write_text(out)
     got, k = {}, None
     for line in out.splitlines():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from afslice import cells, circuit, signoff as so, sizing
+from afslice import cells, circuit, signoff as so, sizing, store
 from afslice.bench import transitions as tb
 from afslice.cells import af_cmp42_1 as mod
 from afslice.tools import ToolError
@@ -87,8 +87,8 @@ def test_stage_wiring(kit, drawn):
     caps = sizing.stage_wiring(mod, _devices(), SCH)
     per = {}
     for c in ("af_xnx2_1", "af_mux2_1"):
-        devs = sizing.schematic_devices(so.paths(c)["schematic"], c)
-        per[c] = sizing.wiring_caps(so.extracted(c, drawn(c), parasitics=True), devs)
+        devs = sizing.schematic_devices(store.paths(c)["schematic"], c)
+        per[c] = sizing.wiring_caps(store.extracted(c, drawn(c), parasitics=True), devs)
     x, m = per["af_xnx2_1"], per["af_mux2_1"]
     assert caps["X12"] == pytest.approx(x["X"] + 2 * m["S"] + mod.ROUTE_C)
     assert caps["X12N"] == pytest.approx(x["XN"] + 2 * m["SN"] + mod.ROUTE_C)
@@ -147,12 +147,12 @@ def test_schematic_on_the_bench(kit, tmp_path):
     from afslice.bench.kitcells import extract_kit_cell
     net, n = circuit.netlist(CELL, tmp_path)
     assert n == 50
-    ins, outs = so.bench_outputs(CELL)
+    ins, outs = store.bench_outputs(CELL)
     buf = extract_kit_cell("sky130_fd_sc_hd__buf_1", tmp_path / "buf")
     walk = tb.chunks(tb.sequence(5))[0]
     r = tb.run_bench(net, CELL, "tt", tmp_path / "run", outs, tuple(ins), buf, walk=walk,
                      state_time=mod.STATE_TIME["tt"])
-    limit = so.swing_margin_mv(CELL) / 1000
+    limit = store.swing_margin_mv(CELL) / 1000
     assert r.functional and r.passes(limit), (r.missing, r.swing_margin)
     assert len(r.transitions) == 55
 
@@ -248,7 +248,7 @@ def test_every_netlist_must_hold_the_bench(monkeypatch, tmp_path, fault, why, ba
     slowdown cell's) fails one term of the bench's verdict (a state too short, wrong logic,
     swing), the others passing; with none failing it returns every result."""
     from types import SimpleNamespace as NS
-    limit = so.swing_margin_mv(CELL) / 1000
+    limit = store.swing_margin_mv(CELL) / 1000
     monkeypatch.setattr(circuit, "netlist", lambda cell, work: (tmp_path / "s.spice", 50))
     monkeypatch.setattr(circuit.references, "references", lambda work: {
         k: NS(spice=tmp_path / f"{k}.spice", cell=f"top_{k}", area=1.0, cells={}) for k in "ABC"})
@@ -285,5 +285,5 @@ def test_every_netlist_must_hold_the_bench(monkeypatch, tmp_path, fault, why, ba
     with pytest.raises(ToolError, match=rf"fails the bench at ss \({why}\)") as e:
         circuit.run(CELL, tmp_path, progress=lambda s: None)
     named = {"slice": tmp_path / "s.spice", "af_xnx2_1": tmp_path / "af_xnx2_1.spice",
-             "slice_bare": so.paths(CELL)["schematic"]}.get(bad_key, tmp_path / f"{bad_key}.spice")
+             "slice_bare": store.paths(CELL)["schematic"]}.get(bad_key, tmp_path / f"{bad_key}.spice")
     assert str(e.value).startswith(f"{named}:"), e.value

@@ -50,7 +50,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from afslice import store
+
 from afslice.cells import CELLS
+from afslice.tools import slots
 from indep_lib import subckt_ports   # the independent benches' own .subckt reader
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -321,8 +324,9 @@ def run_deck(text, stop, rundir, name):
     (rundir / f"{name}.sp").write_text(text)
     raw = rundir / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    p = subprocess.run(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=rundir, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with slots():            # one of the core budget's slots, as the project's runs hold
+        p = subprocess.run(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=rundir, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log = rundir / f"{name}.log"
     log.write_text(p.stdout)
     assert p.returncode == 0 and raw.is_file(), f"{log}: ngspice exited {p.returncode}"
@@ -420,7 +424,7 @@ def cmp42_nets(kit, refs, drawn, tmp_path_factory):
     src = {"slice": (circuit.netlist(CELL, work)[0], CELL)}
     src.update({k: (r.spice, r.cell) for k, r in refs[1].items()})
     if DRAWN:
-        src["drawn"] = (signoff.extracted(CELL, drawn(CELL), parasitics=True), CELL)
+        src["drawn"] = (store.extracted(CELL, drawn(CELL), parasitics=True), CELL)
         src["slice_bare"] = (ROOT / "views" / "spice" / f"{CELL}.spice", CELL)
     nets = {k: renamed(p, c, work / f"net_{k}.spice", f"indep_{k.lower()}") for k, (p, c) in src.items()}
     if DRAWN:
@@ -598,7 +602,7 @@ def cmp42_cells(figures, work):
             ext = renamed(extract_kit_cell(name, d / "ext"), name, d / "ext.spice", f"indep_{tag}_ext")
         else:
             bare = renamed(ROOT / "views" / "spice" / f"{name}.spice", name, d / "bare.spice", f"indep_{tag}_bare")
-            ext = renamed(signoff.extracted(name, signoff.build_gds(name), parasitics=True), name,
+            ext = renamed(store.extracted(name, store.build_gds(name), parasitics=True), name,
                           d / "ext.spice", f"indep_{tag}_ext")
         out[name] = ({"bare": bare, "extracted": ext},
                      cell_logic(name, tuple(figures["cells"][FIRST][name]["inputs"])))

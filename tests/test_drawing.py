@@ -3,7 +3,7 @@ own rules) are drawn at their extremes and signed off in both DRC tools, and one
 past each limit is refused. The sizing chooses only among widths the drawing holds."""
 import pytest
 
-from afslice import arrange
+from afslice import arrange, store
 from afslice.cells import CELLS
 from afslice.cells import af_cmp42_1 as cmp42
 from afslice.cells import af_mux2_1 as mux
@@ -139,7 +139,7 @@ def test_mux_select_inverter_comes_away_whole(kit, tmp_path):
             r = run(arr, arr.stem, tmp_path / f"{tool}_{arr.stem}")
             assert r.count == 0, (tool, arr.stem, r.by_rule)
     lines = []
-    for line in so.paths(mux.NAME)["schematic"].read_text().splitlines():
+    for line in store.paths(mux.NAME)["schematic"].read_text().splitlines():
         w = line.split()
         if w[:1] in (["XPS"], ["XNS"]):
             continue

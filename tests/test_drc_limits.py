@@ -14,7 +14,7 @@ import xml.etree.ElementTree as ET
 import klayout.db as db
 import pytest
 
-from afslice import signoff as so
+from afslice import signoff as so, store
 from afslice.arrange import TAP
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.cells.parts import H
@@ -101,13 +101,13 @@ def runs(work):
             return r
         return run
     out = {}
-    real_paths = so.paths
+    real_paths = store.paths
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(magic, "drc", recording("magic", magic.drc))
         mp.setattr(klayout_drc, "drc", recording("klayout", klayout_drc.drc))
         for case, args in CASES.items():
             gds = damaged(src, work / f"{case}.gds", *args)
-            mp.setattr(so, "paths", lambda cell, case=case: dict(real_paths(cell), build=work / case))
+            mp.setattr(store, "paths", lambda cell, case=case: dict(real_paths(cell), build=work / case))
             seen.clear()
             checks = {c.name: c for c in so.check_drc(CELL, gds)}
             out[case] = (checks, dict(seen))
@@ -247,7 +247,7 @@ def test_klayout_unreadable_report_is_an_error(tmp_path):
 def planted_checks(monkeypatch, tmp_path, errors):
     """signoff.check_drc with each tool's result planted: ERRORS(check name) gives the
     errors per rule of that check (tool and arrangement); no tool runs."""
-    monkeypatch.setattr(so, "paths", lambda cell: {"build": tmp_path})
+    monkeypatch.setattr(store, "paths", lambda cell: {"build": tmp_path})
     monkeypatch.setattr(so, "arrangements", lambda gds, cell, out: (
         tmp_path / f"{cell}_tapped.gds", tmp_path / f"{cell}_array.gds"))
 

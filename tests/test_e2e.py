@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from afslice import e2e, sta
-from afslice.tools import ToolError
+from afslice.tools import ToolError, slots
 from afslice.views.logic import compile_function, function_of
 
 K = "sky130_fd_sc_hd__"
@@ -310,10 +310,10 @@ def test_parse_paths():
 @pytest.fixture(scope="module")
 def compared(block_run):
     """The comparison on the session's block run (its STA at the corners, its SPEFs)."""
-    from afslice import block
+    from afslice import BUILD, block
     res, p = block_run(e2e.BLOCK)
     assert res.timing_met, (res.timing, res.spec)
-    work = Path(p["results"]).parents[4] / "e2e"
+    work = BUILD / "test_e2e"             # the block's own folder is the store's
     return e2e.run(p["results"], block.spec(e2e.BLOCK), res.timing, p["verilog"], work), res
 
 
@@ -369,8 +369,9 @@ def _own_deck(block, corner, stop, sources, probes, rundir):
             ".control", "set wr_singlescale", f"tran 1p {stop:.6g} 0 20p",
             f"wrdata probes.txt {' '.join(probes)}", ".endc", ".end"]
     (rundir / "own.sp").write_text("\n".join(deck) + "\n")
-    subprocess.run(["ngspice", "-b", "own.sp"], cwd=rundir, check=True,
-                   stdout=(rundir / "own.log").open("w"), stderr=subprocess.STDOUT)
+    with slots():            # one of the core budget's slots, as the project's runs hold
+        subprocess.run(["ngspice", "-b", "own.sp"], cwd=rundir, check=True,
+                       stdout=(rundir / "own.log").open("w"), stderr=subprocess.STDOUT)
     rows = [[float(x) for x in l.split()] for l in (rundir / "probes.txt").read_text().splitlines()
             if l.strip() and not l.lstrip().startswith(("t", "T"))]
     assert rows and rows[-1][0] >= stop * 0.999, "the run stopped early"

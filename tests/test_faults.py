@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from afslice import store
+
 from afslice.bench.transitions import run_bench
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.cells.row import R
@@ -112,8 +114,8 @@ def test_lef_pin_moved_off_its_shape_fails(work, intact):
     the committed LEF itself passes both (the control)."""
     from afslice.views import lef
     from afslice import signoff
-    committed = signoff.LIBRARY_LEF
-    dirs = signoff.directions(CELL)
+    committed = store.LIBRARY_LEF
+    dirs = store.directions(CELL)
     assert lef.lef_matches(intact, CELL, committed, dirs) == []
     assert lef.pin_on_shape(committed, intact, macros=[CELL]) == []
     text = committed.read_text()
@@ -138,7 +140,7 @@ MUX_SCHEMATIC = ROOT / "views/spice/af_mux2_1.spice"
 def _mux_model():
     """af_mux2_1's inputs and output functions from its Verilog model."""
     from afslice import signoff as so
-    ins, outs = so.bench_outputs("af_mux2_1")
+    ins, outs = store.bench_outputs("af_mux2_1")
     return tuple(ins), outs
 
 

@@ -26,6 +26,10 @@ from pathlib import Path
 
 import pytest
 
+from afslice import store
+
+from afslice.tools import slots
+
 VDD = 1.8
 TEMP = 25
 STATE = 2e-9
@@ -280,8 +284,9 @@ def simulate(text, rundir):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text("set num_threads=1\n")
     (rundir / "indep.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "indep.sp"], cwd=rundir, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with slots():            # one of the core budget's slots, as the project's runs hold
+        p = subprocess.run(["ngspice", "-b", "indep.sp"], cwd=rundir, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (rundir / "indep.log").write_text(p.stdout)
     assert p.returncode == 0, f"{rundir}/indep.log: ngspice exited {p.returncode}"
     return {m.group(1).lower(): float(m.group(2)) for m in NUM.finditer(p.stdout)}
@@ -359,7 +364,7 @@ def mux_runs(kit, mux_pex, tmp_path_factory):
     nets = {"am": mux_pex, "mx": extract_kit_cell(MUX, w / "mux2_1"),
             "mi": extract_kit_cell(MUXI, w / "mux2i_1")}
     mm, mi = kit_model(MUX, w / "mm"), kit_model(MUXI, w / "mi")
-    ins, outs = signoff.bench_outputs("af_mux2_1")
+    ins, outs = store.bench_outputs("af_mux2_1")
     bench_outs = {"am": (tuple(ins), outs), "mx": (mm.inputs, mm.functions()),
                   "mi": (mi.inputs, mi.functions())}
     return side_by_side(w, buf, nets, bench_outs)

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import pytest
 
+from afslice import store
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "af_xnx2_1"
 
@@ -135,7 +137,7 @@ def test_unknown_kit_is_one_line_exit_2_and_writes_nothing(tmp_path, env):
         missing = empty / run_env.get("PDK", "sky130A")
     cwd = tmp_path / "cwd"
     cwd.mkdir()
-    build = so.paths(CELL)["build"]
+    build = store.paths(CELL)["build"]
     before = _tree(build)
     p = subprocess.run([str(_afslice()), "signoff", CELL], cwd=cwd, env=run_env,
                        capture_output=True, text=True)

@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from afslice import store
+
 from afslice.cells import CELLS
 from afslice.tools import ToolError
 from afslice.views import lef
@@ -229,7 +231,7 @@ def test_library_lef_holds_every_cell_once():
     registered cell, no other, each once."""
     from afslice import signoff
     from afslice.cells import CELLS
-    text = signoff.LIBRARY_LEF.read_text()
+    text = store.LIBRARY_LEF.read_text()
     assert sorted(lef.parse_lef(text)) == sorted(CELLS)
     assert [l.split()[1] for l in text.splitlines() if l.startswith("MACRO ")] == list(CELLS)
     assert text.startswith("VERSION 5.7 ;") and text.count("END LIBRARY") == 1
@@ -263,8 +265,8 @@ def _lef_check(monkeypatch, tmp_path, text):
     from afslice import signoff
     lib = tmp_path / "afslice.lef"
     lib.write_text(text)
-    real = signoff.paths
-    monkeypatch.setattr(signoff, "paths", lambda cell: dict(real(cell), lef=lib))
+    real = store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), lef=lib))
     return signoff
 
 
@@ -276,7 +278,7 @@ def test_a_pin_moved_one_grid_step_fails_the_lef_check(drawn, monkeypatch, tmp_p
     5 nm: the sign-off's LEF check fails and names that pin alone (the other pins, the
     other macro and the unmoved LEF pass: the last is test_signoff's)."""
     from afslice import signoff
-    committed = signoff.LIBRARY_LEF.read_text()
+    committed = store.LIBRARY_LEF.read_text()
     block = lef.macro_block(committed, OURS)
     rect = _layer_rects(_pin_block(block + "\n", pin), layer)[0]
     x0, y0, x1, y1 = (float(v) for v in rect.split()[1:5])
@@ -290,7 +292,7 @@ def test_a_pin_moved_one_grid_step_fails_the_lef_check(drawn, monkeypatch, tmp_p
     gds = drawn(OURS)
     (check,) = so.check_lef(OURS, gds)
     assert not check.ok
-    diffs = lef.lef_matches(gds, OURS, so.paths(OURS)["lef"], so.directions(OURS))
+    diffs = lef.lef_matches(gds, OURS, store.paths(OURS)["lef"], store.directions(OURS))
     assert diffs and all(f"pin {pin} {layer} geometry differs" in d for d in diffs), diffs
     # pin_on_shape sees the move where the rectangle leaves its net's shapes (the pin's
     # committed geometry); one moved along the shape it is part of stays on it, and only
@@ -298,7 +300,7 @@ def test_a_pin_moved_one_grid_step_fails_the_lef_check(drawn, monkeypatch, tmp_p
     net = lef.parse_lef(committed)[OURS]["pins"][pin]["layers"][layer]
     box = db.Box(*(round(v * 1000) for v in (x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
     leaves = not (db.Region(box) - net).is_empty()
-    off = lef.pin_on_shape(so.paths(OURS)["lef"], gds, macros=[OURS])
+    off = lef.pin_on_shape(store.paths(OURS)["lef"], gds, macros=[OURS])
     assert len(off) == leaves and all(f"pin {pin} {layer} leaves its net's shapes" in o for o in off), off
 
 
@@ -311,7 +313,7 @@ def test_the_size_one_grid_step_off_fails_the_lef_check(drawn, monkeypatch, tmp_
     naming nothing else."""
     from afslice import signoff
     from afslice.cells.row import HEIGHT, SITE
-    committed = signoff.LIBRARY_LEF.read_text()
+    committed = store.LIBRARY_LEF.read_text()
     block = lef.macro_block(committed, cell)
     mod = CELLS[cell]
     rows = getattr(mod, "ROWS", 1)
@@ -376,7 +378,7 @@ def test_double_height_macro_stands_on_the_librarys_site(cell):
     double-height macro stands on it, 5.44 tall; VGND is one PORT per outer rail, VPWR one on
     the middle rail; the single-height macros stay on the kit's unithd."""
     from afslice import signoff
-    text = signoff.LIBRARY_LEF.read_text()
+    text = store.LIBRARY_LEF.read_text()
     assert text.count("\nSITE ") == 1 and text.index(SITE_TEXT) < text.index("\nMACRO ")
     block = lef.macro_block(text, cell)
     w = CELLS[cell].width()
@@ -420,17 +422,17 @@ def test_a_site_missing_or_off_fails_lef_matches(drawn, tmp_path, cell, edit):
     otherwise: lef_matches fails the double-height macro on the site alone; the single-height
     macros, on the kit's site, still match."""
     from afslice import signoff
-    text = signoff.LIBRARY_LEF.read_text()
+    text = store.LIBRARY_LEF.read_text()
     new, said = SITE_EDITS[edit]
     bad = tmp_path / "afslice.lef"
     bad.write_text(text.replace(SITE_TEXT + ("\n" if not new else ""), new))
     assert bad.read_text() != text
-    diffs = lef.lef_matches(drawn(cell), cell, bad, signoff.directions(cell))
+    diffs = lef.lef_matches(drawn(cell), cell, bad, store.directions(cell))
     assert len(diffs) == 1 and said in diffs[0], diffs
-    assert lef.lef_matches(drawn(cell), cell, signoff.LIBRARY_LEF, signoff.directions(cell)) == []
+    assert lef.lef_matches(drawn(cell), cell, store.LIBRARY_LEF, store.directions(cell)) == []
     for other in CELLS:
         if other not in DBL:
-            assert lef.lef_matches(drawn(other), other, bad, signoff.directions(other)) == [], other
+            assert lef.lef_matches(drawn(other), other, bad, store.directions(other)) == [], other
 
 
 PIN_SITE_EDITS = {       # the site as the LEF declares it -> pin_on_shape's problem
@@ -451,8 +453,8 @@ def test_pin_on_shape_needs_the_macros_site_declared_and_fitting(drawn, tmp_path
     step taller or wider: the double-height macro is named, its pins still on their shapes;
     the committed LEF passes."""
     from afslice import signoff
-    text = signoff.LIBRARY_LEF.read_text()
-    assert lef.pin_on_shape(signoff.LIBRARY_LEF, drawn(cell), macros=[cell]) == []
+    text = store.LIBRARY_LEF.read_text()
+    assert lef.pin_on_shape(store.LIBRARY_LEF, drawn(cell), macros=[cell]) == []
     new, said = PIN_SITE_EDITS[edit]
     bad = tmp_path / "afslice.lef"
     bad.write_text(text.replace(SITE_TEXT + ("\n" if not new else ""), new))
@@ -465,14 +467,14 @@ def test_vgnd_in_one_port_fails_lef_matches(drawn, tmp_path, cell):
     """The two VGND rails written as one PORT (the same rectangles): lef_matches names the
     PORT count."""
     from afslice import signoff
-    text = signoff.LIBRARY_LEF.read_text()
+    text = store.LIBRARY_LEF.read_text()
     block = lef.macro_block(text, cell)
     vgnd = _pin_block(block + "\n", "VGND")
     one = vgnd.replace("    END\n    PORT\n      LAYER met1 ;\n", "")
     assert one.count("PORT") == 1 and one != vgnd
     bad = tmp_path / "afslice.lef"
     bad.write_text(text.replace(block, block.replace(vgnd, one)))
-    diffs = lef.lef_matches(drawn(cell), cell, bad, signoff.directions(cell))
+    diffs = lef.lef_matches(drawn(cell), cell, bad, store.directions(cell))
     assert diffs == [f"{cell}: pin VGND PORTs 2 vs 1"], diffs
 
 
@@ -507,7 +509,7 @@ def test_openroad_reads_the_library_lef_on_its_sites(kit, tmp_path):
     same LEF without the site's declaration makes OpenROAD warn that the macro's site is
     unknown (ODB-0186)."""
     from afslice import signoff
-    log, found = _openroad_reads(signoff.LIBRARY_LEF, tmp_path / "good")
+    log, found = _openroad_reads(store.LIBRARY_LEF, tmp_path / "good")
     assert "WARNING" not in log and "ERROR" not in log, log
     assert sorted(found) == sorted(CELLS)
     for cell, mod in CELLS.items():
@@ -515,7 +517,7 @@ def test_openroad_reads_the_library_lef_on_its_sites(kit, tmp_path):
         assert found[cell] == (lef.SITES[rows], round(mod.width() * 1000), rows * 2720,
                                2 if rows == 2 else 1), cell
     bad = tmp_path / "nosite.lef"
-    bad.write_text(signoff.LIBRARY_LEF.read_text().replace(SITE_TEXT + "\n", ""))
+    bad.write_text(store.LIBRARY_LEF.read_text().replace(SITE_TEXT + "\n", ""))
     log, found = _openroad_reads(bad, tmp_path / "bad")
     for cell in DBL:
         assert f"ODB-0186] macro {cell} references unknown site afslice_dbl" in log

@@ -30,6 +30,8 @@ from pathlib import Path
 
 import pytest
 
+from afslice import store
+
 import indep_lib as L
 
 LIBDIR = Path(__file__).resolve().parents[1] / "views" / "lib"
@@ -49,8 +51,8 @@ def netlists(kit, tmp_path_factory):
     from afslice.tools import magic
     root = tmp_path_factory.mktemp("indep_pex")
     out = {}
-    for cell in signoff.covered("liberty"):
-        gds = signoff.build_gds(cell, out=root / cell / f"{cell}.gds")
+    for cell in store.covered("liberty"):
+        gds = store.build_gds(cell, out=root / cell / f"{cell}.gds")
         out[cell] = magic.extract(gds, cell, root / cell, parasitics=True)
     return out
 

@@ -14,7 +14,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from afslice import cells, signoff
+from afslice import cells, signoff, store
 from afslice.tools import ToolError
 from afslice.tools.ngspice import CORNERS
 from afslice.views import char, liberty, logic, verilog
@@ -23,7 +23,7 @@ REPO = Path(__file__).resolve().parents[1]
 LIBS = {c: liberty.lib_path(n) for c, n in char.CORNER_NAMES.items()}
 # the cells the Liberty covers; a registered cell whose NOT_YET lists it is named apart
 # (test_cells_not_in_the_liberty_yet_are_named_not_skipped)
-NAMES = sorted(signoff.covered("liberty"))
+NAMES = sorted(store.covered("liberty"))
 
 
 @pytest.fixture(scope="module")
@@ -164,7 +164,7 @@ def _specify_mismatches(v, lib, cell, tol=0.0005):
 
 @pytest.mark.parametrize("cell", NAMES)
 def test_verilog_delays_come_from_tt(cell):
-    assert not _specify_mismatches(signoff.paths(cell)["verilog"], LIBS["tt"], cell)
+    assert not _specify_mismatches(store.paths(cell)["verilog"], LIBS["tt"], cell)
 
 
 def test_verilog_delay_check_limits(tmp_path):
@@ -172,7 +172,7 @@ def test_verilog_delay_check_limits(tmp_path):
     fall, on one path while the others are as written; a missing path fails, and so does
     one the file has no arc for."""
     cell = NAMES[0]
-    src = signoff.paths(cell)["verilog"]
+    src = store.paths(cell)["verilog"]
     want = verilog.delays(LIBS["tt"], cell)
     (rel, o), (r, f) = sorted(want.items())[0]
     for k, (dr, df) in enumerate([(4e-4, 0), (-4e-4, 0), (0, 4e-4), (0, -4e-4),
@@ -194,7 +194,7 @@ def test_verilog_delay_check_limits(tmp_path):
 def test_verilog_view_compiles_with_its_delays(tmp_path):
     for cell in NAMES:
         out = tmp_path / f"{cell}.vvp"
-        r = os.system(f"iverilog -gspecify -o {out} {signoff.paths(cell)['verilog']} > {tmp_path}/log 2>&1")
+        r = os.system(f"iverilog -gspecify -o {out} {store.paths(cell)['verilog']} > {tmp_path}/log 2>&1")
         assert r == 0, (tmp_path / "log").read_text()
 
 

@@ -12,7 +12,7 @@ import re
 
 import pytest
 
-from afslice import signoff as so
+from afslice import signoff as so, store
 from afslice.cells import CELLS, af_xnx2_1 as xnx
 from afslice.tools import ToolError, magic, netgen, pdk_root
 
@@ -42,7 +42,7 @@ def layout(work):
 @pytest.fixture(scope="module")
 def good(work, layout):
     """The run folder of netgen's report on the intact cell against its hand schematic."""
-    r = netgen.lvs(layout, CELL, so.paths(CELL)["schematic"], CELL, work / "good")
+    r = netgen.lvs(layout, CELL, store.paths(CELL)["schematic"], CELL, work / "good")
     assert r.match, r.problems
     return work / "good"
 
@@ -56,7 +56,7 @@ def schematic_with(cell, name, prop, change, out):
     """A copy of CELL's hand schematic at OUT in which device NAME's PROP (w or l), a plain
     number of um, reads CHANGE(that number); every other line as committed. Returns OUT and
     the number as committed."""
-    text = so.paths(cell)["schematic"].read_text()
+    text = store.paths(cell)["schematic"].read_text()
     line = next(l for l in text.splitlines() if l.startswith(name + " "))
     was = float(re.search(rf" {prop}=([0-9.]+)(?:\s|$)", line).group(1))
     new = re.sub(rf" {prop}=\S+", f" {prop}={change(was)}", line)
@@ -189,7 +189,7 @@ STEP = 0.005        # one grid step (x.1b), um
 
 def schematic_device(cell, name):
     """Model, W and L of device NAME as the hand schematic's line writes them (plain um)."""
-    line = next(l for l in so.paths(cell)["schematic"].read_text().splitlines()
+    line = next(l for l in store.paths(cell)["schematic"].read_text().splitlines()
                 if l.startswith(name + " "))
     w, l = (float(re.search(rf" {p}=([0-9.]+)", line).group(1)) for p in "wl")
     return line.split()[5], w, l
@@ -219,7 +219,7 @@ def test_one_device_of_many_one_step_off_is_named_alone(extractions, tmp_path, c
     """Each device of each cell in turn, its W or L one grid step up or down in a copy of the
     schematic, every other device as committed: the comparison names that device's size in
     the schematic and the layout's as drawn, nothing else. The committed schematic is equal."""
-    sch = so.paths(cell)["schematic"]
+    sch = store.paths(cell)["schematic"]
     assert netgen.size_differences(extractions[cell], sch, cell) == []
     names = [l.split()[0] for l in sch.read_text().splitlines() if re.match(r"X\w+ ", l)]
     assert len(names) == sum(netgen.device_sizes(sch, cell).values()) > 0
@@ -240,8 +240,8 @@ def test_signoff_lvs_fails_on_one_device_one_step_off(drawn, monkeypatch, tmp_pa
     it, so the sizes are all the check reports; an L 3.3 % off netgen also reports."""
     name, prop, step = SIGNOFF_EDITS[edit]
     sch, _ = schematic_with(CELL, name, prop, lambda v: f"{v + step:.3f}", tmp_path / "sch.spice")
-    sizes, gds, real = "; ".join(moved(CELL, name, prop, step)), drawn(CELL), so.paths
-    monkeypatch.setattr(so, "paths", lambda cell: {**real(cell), "schematic": sch,
+    sizes, gds, real = "; ".join(moved(CELL, name, prop, step)), drawn(CELL), store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: {**real(cell), "schematic": sch,
                                                     "build": tmp_path / "build"})
     [c] = so.check_lvs(CELL, gds)
     assert not c.ok
@@ -257,7 +257,7 @@ def test_the_same_sizes_in_the_kits_form_are_equal(extractions, tmp_path):
     1e+06u: with the models' scale of 1u, microns after the suffix): no difference."""
     def kit_form(m):
         return f" {m.group(1)}={float(m.group(2)) * 1e6:g}u"
-    text = re.sub(r" ([wl])=([0-9.]+)", kit_form, so.paths(CELL)["schematic"].read_text())
+    text = re.sub(r" ([wl])=([0-9.]+)", kit_form, store.paths(CELL)["schematic"].read_text())
     assert "w=825000u" in text and "l=150000u" in text
     (tmp_path / "kit_form.spice").write_text(text)
     assert netgen.size_differences(extractions[CELL], tmp_path / "kit_form.spice", CELL) == []

@@ -3,7 +3,7 @@
 and no row names something the mission does not hold."""
 import pytest
 
-from afslice import cells, mission
+from afslice import cells, mission, store
 from afslice.mission import Item
 
 
@@ -20,7 +20,7 @@ def test_no_registered_cell_is_listed():
     rows = mission.listed(mission.UNMET.read_text())
     holding = {i.name: i.holds for i in mission.ITEMS}
     for cell in cells.CELLS:
-        later = {(cell, s) for s in signoff.not_yet(cell)}
+        later = {(cell, s) for s in store.not_yet(cell)}
         assert not [r for r in rows if r.split()[0] == cell and not later & set(holding.get(r, ()))], cell
         assert all(mission.unmet_row(c, s) in rows for c, s in later), cell
 

@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from afslice import store
+
 from afslice.qa import contacts, kitxor
 from afslice.tech import layers as L
 from afslice.tech.rules import d
@@ -152,11 +154,11 @@ def test_kit_copy_check_fails_on_a_renamed_kit_cell(tmp_path):
 
 def _contacts_check(monkeypatch, tmp_path, cell, gds, report=None):
     from afslice import signoff as so
-    real = so.paths
+    real = store.paths
     if report is not None:
         path = tmp_path / f"{cell}_contacts.md"
         path.write_text(report)
-        monkeypatch.setattr(so, "paths", lambda c: dict(real(c), contacts=path))
+        monkeypatch.setattr(store, "paths", lambda c: dict(real(c), contacts=path))
     (check,) = so.check_contacts(cell, gds)
     return check
 
@@ -166,7 +168,7 @@ def test_contacts_report_one_location_one_step_off_fails(drawn, monkeypatch, tmp
     unchanged): the check fails."""
     from afslice import signoff as so
     cell = "af_xnx2_1"
-    text = so.paths(cell)["contacts"].read_text()
+    text = store.paths(cell)["contacts"].read_text()
     row = next(l for l in text.splitlines() if re.search(r"\| \([0-9.]+, ", l))
     x = re.search(r"\| \(([0-9.]+), ", row).group(1)
     moved = row.replace(f"({x}, ", f"({float(x) + 0.005:.3f}, ")

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from afslice import store
+
 from afslice.tools import ToolError
 
 INPUTS = ("X1", "X2", "X3", "X4", "CIN")
@@ -22,7 +24,7 @@ FA, INV = "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__inv_1"
 @pytest.fixture(scope="session")
 def model(kit):
     from afslice import signoff
-    return signoff.model("af_cmp42_1")
+    return store.model("af_cmp42_1")
 
 
 @pytest.fixture(scope="session")
@@ -32,7 +34,7 @@ def cell_models(kit, refs):
     from afslice import signoff
     from afslice.views.logic import kit_model
     work, _ = refs
-    return {c: (kit_model(c, work / "models" / c) if c.startswith("sky130") else signoff.model(c))
+    return {c: (kit_model(c, work / "models" / c) if c.startswith("sky130") else store.model(c))
             for c in (FA, INV, "af_xnx2_1", "af_mux2_1")}
 
 

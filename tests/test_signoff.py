@@ -4,9 +4,11 @@ tests/test_block.py; damaged copies that each check must catch are tests/test_fa
 import re
 import threading
 
+from pathlib import Path
+
 import pytest
 
-from afslice import arrange, cli, signoff as so
+from afslice import arrange, cli, signoff as so, store
 from afslice.cells import CELLS
 from afslice.tools import ToolError, magic, ngspice
 
@@ -44,7 +46,7 @@ def test_extracted_cell_works_at_every_datasheet_corner(signoff_sim_runs, cell):
     it) on the extracted cell, once a session (conftest's signoff_sim_runs)."""
     checks, results = signoff_sim_runs(cell)
     # the corners' runs finish in any order; the checks come in the datasheet's
-    assert sorted(results) == sorted(so.datasheet_corners(cell))
+    assert sorted(results) == sorted(store.datasheet_corners(cell))
     assert [c.name for c in checks] == ["sim.tt", "sim.ss", "sim.ff", "sim.sf", "sim.fs"]
     _all_pass(checks)
 
@@ -60,11 +62,11 @@ def test_no_kit_cell_equal(drawn, cell):
 
 
 def test_expectations_come_from_the_verilog_model(kit):
-    ins, outs = so.bench_outputs(CELL)
+    ins, outs = store.bench_outputs(CELL)
     assert ins == ["A", "B"]
     assert [(outs["X"](a, b), outs["XN"](a, b)) for a in (0, 1) for b in (0, 1)] == \
         [(0, 1), (1, 0), (1, 0), (0, 1)]
-    ins, outs = so.bench_outputs("af_mux2_1")
+    ins, outs = store.bench_outputs("af_mux2_1")
     assert ins == ["A0", "A1", "S"] and list(outs) == ["X"]
     assert [outs["X"](a0, a1, s) for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1)] == \
         [0, 0, 0, 1, 1, 0, 1, 1]
@@ -72,33 +74,33 @@ def test_expectations_come_from_the_verilog_model(kit):
 
 @pytest.mark.parametrize("cell", ALL)
 def test_datasheet_states_the_swing_margin(cell):
-    assert 0 < so.swing_margin_mv(cell) <= 90   # a margin of 0.05 VDD or tighter
+    assert 0 < store.swing_margin_mv(cell) <= 90   # a margin of 0.05 VDD or tighter
 
 
 @pytest.mark.parametrize("cell", ALL)
 def test_datasheet_lists_the_five_corners(cell):
-    assert so.datasheet_corners(cell) == ("tt", "ss", "ff", "sf", "fs")
-    assert set(so.datasheet_corners(cell)) == set(ngspice.CORNERS)
+    assert store.datasheet_corners(cell) == ("tt", "ss", "ff", "sf", "fs")
+    assert set(store.datasheet_corners(cell)) == set(ngspice.CORNERS)
 
 
 def _datasheet(monkeypatch, tmp_path, row, name="Corners signed off"):
     """A copy of the datasheet with its NAME row (default: the corners) replaced by ROW
     (None: no row), the sign-off's results redirected to tmp_path."""
-    real = so.paths
+    real = store.paths
     ds = tmp_path / f"{CELL}.md"
     text = real(CELL)["datasheet"].read_text()
     assert re.search(rf"^\| {name} \|", text, re.M)
     text = re.sub(rf"^\| {name} \|.*\n", "" if row is None else f"| {name} | {row} |\n",
                   text, flags=re.M)
     ds.write_text(text)
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds,
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), datasheet=ds,
                                                        results=tmp_path / "signoff.json"))
     return ds
 
 
 def test_sign_off_runs_the_corners_the_datasheet_lists(monkeypatch, tmp_path):
     _datasheet(monkeypatch, tmp_path, "fs 25 C 1.80 V, ss 100 C 1.60 V")
-    assert so.datasheet_corners(CELL) == ("fs", "ss")
+    assert store.datasheet_corners(CELL) == ("fs", "ss")
 
 
 @pytest.mark.parametrize("row,why", [
@@ -118,7 +120,7 @@ def test_sign_off_runs_the_corners_the_datasheet_lists(monkeypatch, tmp_path):
 def test_bad_datasheet_corners_are_one_line_errors(monkeypatch, tmp_path, row, why):
     ds = _datasheet(monkeypatch, tmp_path, row)
     with pytest.raises(ToolError) as e:
-        so.datasheet_corners(CELL)
+        store.datasheet_corners(CELL)
     msg = str(e.value)
     assert msg.startswith(f"{ds}: ") and why in msg and "\n" not in msg
 
@@ -126,7 +128,7 @@ def test_bad_datasheet_corners_are_one_line_errors(monkeypatch, tmp_path, row, w
 @pytest.mark.parametrize("row,want", [("90 mV", 90.0), ("45.5 mV", 45.5), ("0.5mV", 0.5)])
 def test_swing_margin_row_read(monkeypatch, tmp_path, row, want):
     _datasheet(monkeypatch, tmp_path, row, "Swing margin")
-    assert so.swing_margin_mv(CELL) == want
+    assert store.swing_margin_mv(CELL) == want
 
 
 @pytest.mark.parametrize("row", ["1.2.3 mV", "90 V", "-5 mV", "90", "mV", "", None])
@@ -135,16 +137,16 @@ def test_bad_swing_margin_row_is_a_one_line_error(monkeypatch, tmp_path, row):
     number, an empty or missing row: one line naming the datasheet."""
     ds = _datasheet(monkeypatch, tmp_path, row, "Swing margin")
     with pytest.raises(ToolError) as e:
-        so.swing_margin_mv(CELL)
+        store.swing_margin_mv(CELL)
     assert str(e.value) == (f"{ds}: no '| Swing margin | N mV |' row" if row is None
                             else f"{ds}: swing margin {row!r} is not 'N mV'")
 
 
 def test_missing_datasheet_is_a_one_line_error(monkeypatch, tmp_path):
-    real = so.paths
+    real = store.paths
     ds = tmp_path / "none.md"
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), datasheet=ds))
-    for read in (so.swing_margin_mv, so.datasheet_corners):
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), datasheet=ds))
+    for read in (store.swing_margin_mv, store.datasheet_corners):
         with pytest.raises(ToolError) as e:
             read(CELL)
         assert str(e.value) == f"{ds}: datasheet not found"
@@ -153,7 +155,7 @@ def test_missing_datasheet_is_a_one_line_error(monkeypatch, tmp_path):
 def test_unknown_datasheet_corner_stops_signoff(kit, monkeypatch, capsys, tmp_path):
     """The command names the datasheet in its one error line, exits 2 and writes no results."""
     ds = _datasheet(monkeypatch, tmp_path, "tt 25 C 1.80 V, xx 25 C 1.80 V")
-    rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "sim" for a in ("--skip", s)])
+    rc = cli.main(["signoff", CELL] + [a for s in store.STEPS if s != "sim" for a in ("--skip", s)])
     out, err = capsys.readouterr()
     assert rc == 2 and "FAIL  sim " in out
     assert err.count("\n") == 1 and f"{ds}: corner 'xx' unknown to ngspice" in err
@@ -164,8 +166,8 @@ def test_checks_run_in_parallel_report_as_they_finish_and_keep_step_order(cell_g
                                                                          tmp_path):
     """The Magic DRC runs wait until LVS has been reported: that finishes only when the runs
     are parallel and each check is reported as it finishes. The results stay in STEPS order."""
-    real = so.paths
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    real = store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
     lvs_reported = threading.Event()
     real_drc = magic.drc
 
@@ -207,22 +209,22 @@ def test_corrupt_or_missing_gds_names_the_file(kit, tmp_path):
 def test_signoff_exits_nonzero_on_a_failing_check(cell_gds, monkeypatch, capsys, tmp_path):
     """A schematic missing the feedback (a case file) must fail LVS, the command exit 1,
     and the failure be recorded (here in tmp_path, not over the real results)."""
-    real = so.paths
+    real = store.paths
 
     def bent(cell):
         p = dict(real(cell))
-        p["schematic"] = p["build"].parents[1] / "tests" / "cases" / "af_xnx2_1_nofeedback.spice"
+        p["schematic"] = Path(__file__).parent / "cases" / "af_xnx2_1_nofeedback.spice"
         p["results"] = tmp_path / "signoff.json"
         return p
-    monkeypatch.setattr(so, "paths", bent)
-    rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "lvs" for a in ("--skip", s)])
+    monkeypatch.setattr(store, "paths", bent)
+    rc = cli.main(["signoff", CELL] + [a for s in store.STEPS if s != "lvs" for a in ("--skip", s)])
     out = capsys.readouterr().out
     assert rc == 1 and "FAIL  lvs" in out
     assert [(c.name, c.ok) for c in so.load_results(CELL)] == [("lvs", False)]
 
 
 def _results_before(cell):
-    res = so.paths(cell)["results"]
+    res = store.paths(cell)["results"]
     return res, (res.read_bytes() if res.is_file() else None)
 
 
@@ -244,7 +246,7 @@ def test_tool_failure_keeps_earlier_results(cell_gds, monkeypatch, capsys):
     def broken(gds, top, rundir):
         raise ToolError(f"{rundir}/magic_drc.log: magic exited 1: segmentation fault")
     monkeypatch.setattr(magic, "drc", broken)
-    rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s not in ("drc", "lef")
+    rc = cli.main(["signoff", CELL] + [a for s in store.STEPS if s not in ("drc", "lef")
                                        for a in ("--skip", s)])
     out, err = capsys.readouterr()
     assert rc == 2
@@ -265,7 +267,7 @@ def size_row_problems(cell, text):
     t = re.search(r"^\| Transistors \| (\d+), L = ([0-9.]+): (.*) \|$", text, re.M)
     if not m or not t:
         return ["no Size row" if not m else "no Transistors row"]
-    sch = schematic_devices(so.paths(cell)["schematic"], cell)
+    sch = schematic_devices(store.paths(cell)["schematic"], cell)
 
     def prop(x, p):
         return float(re.search(rf"\b{p}=([0-9.]+)", x.line).group(1))
@@ -288,7 +290,7 @@ def size_row_problems(cell, text):
 
 @pytest.mark.parametrize("cell", ALL)
 def test_datasheet_states_the_drawn_size_and_widths(cell):
-    assert size_row_problems(cell, so.paths(cell)["datasheet"].read_text()) == []
+    assert size_row_problems(cell, store.paths(cell)["datasheet"].read_text()) == []
 
 
 def _one_step(m, sign=1):
@@ -317,7 +319,7 @@ def test_datasheet_size_row_one_step_off_is_caught(edit, sign):
     """One number of the Size or Transistors row one grid step (a count: one) up or down,
     the rest as drawn: that one alone is named."""
     cell = CELL
-    text = so.paths(cell)["datasheet"].read_text()
+    text = store.paths(cell)["datasheet"].read_text()
     pattern, name = SIZE_EDITS[edit]
     m = re.search(pattern, text)
     bad = text[:m.start(1)] + _one_step(m, sign) + text[m.end(1):]
@@ -380,13 +382,13 @@ def test_every_not_yet_step_is_a_sign_off_step_held_in_unmet():
     """Each registered cell's NOT_YET names sign-off steps, each held by a row of UNMET.md's
     mission table: its line says UNMET, is no pass and fails nothing."""
     for cell in ALL:
-        for step in so.not_yet(cell):
+        for step in store.not_yet(cell):
             c = so.unmet_check(cell, step)
-            assert step in so.STEPS and c.ok and c.unmet and c.line().startswith(f"UNMET {step} ")
+            assert step in store.STEPS and c.ok and c.unmet and c.line().startswith(f"UNMET {step} ")
     # the slice is in the Liberty and in a routed block (cmp42r): every step covers it, and
     # with no row of UNMET.md holding its block any more, listing the step again fails
-    assert so.not_yet(SLICE) == ()
-    assert {s for s in so.STEPS if SLICE in so.covered(s)} == set(so.STEPS)
+    assert store.not_yet(SLICE) == ()
+    assert {s for s in store.STEPS if SLICE in store.covered(s)} == set(store.STEPS)
     c = so.unmet_check(SLICE, "block")
     assert not c.ok and c.line().startswith("FAIL  block ")
 
@@ -398,16 +400,16 @@ def not_yet(cell_gds, plant_not_yet, monkeypatch, tmp_path, capsys):
     plant_not_yet), only the steps ONLY asked for; the cell drawn once, the results in
     tmp_path. The steps left out must not run: their tools fail the test if called.
     Returns (exit code, the printed lines, stderr)."""
-    real = so.paths
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
-    monkeypatch.setattr(so, "build_gds", lambda cell, out=None: cell_gds)
+    real = store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    monkeypatch.setattr(store, "build_gds", lambda cell, out=None: cell_gds)
     for name in ("_liberty_parts", "run_blocks", "_sim_parts"):
         monkeypatch.setattr(so, name, lambda *a, name=name: pytest.fail(f"{name} ran"))
 
     def run(steps, held, only):
         plant_not_yet(CELL, steps, held)
         capsys.readouterr()
-        rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s not in only for a in ("--skip", s)])
+        rc = cli.main(["signoff", CELL] + [a for s in store.STEPS if s not in only for a in ("--skip", s)])
         out, err = capsys.readouterr()
         return rc, out.splitlines(), err
     return run
@@ -427,7 +429,7 @@ def test_a_step_not_yet_met_is_unmet_with_its_row_and_fails_without(not_yet, mon
         next(l for l in out if l.startswith("PASS  lef "))]), out
     assert out[-1] == f"{CELL}: 1/2 checks pass, 1 unmet (UNMET.md)"
     # the results file keeps STEPS order, the unmet check in its step's place
-    want = sorted([("lef", True, False), (step, True, True)], key=lambda c: so.STEPS.index(c[0]))
+    want = sorted([("lef", True, False), (step, True, True)], key=lambda c: store.STEPS.index(c[0]))
     assert [(c.name, c.ok, c.unmet) for c in so.load_results(CELL)] == want
     rc, out, _ = not_yet([step], False, [step, "lef"])
     assert rc == 1 and f"FAIL  {step:<22} {CELL}: {what}, and no row of UNMET.md's mission table " \

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from afslice import cells, cli, sizing
+from afslice import cells, cli, sizing, store
 from afslice.cells import row
 from afslice.tech.rules import RULES
 from afslice.tools import ToolError
@@ -270,7 +270,7 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
     it fails, from either rail and beyond either rail; on the wrong side of VDD/2 or with
     a delay missing it fails. The points share runs: each gets its own verdict."""
     from afslice import signoff as so
-    limit = so.swing_margin_mv(CELL) / 1000
+    limit = store.swing_margin_mv(CELL) / 1000
     mv = 1e-3
     cases = [(0, lambda v: limit - mv, True), (0, lambda v: limit, True),
              (0, lambda v: limit + mv, False), (0, lambda v: -(limit - mv), True),
@@ -282,7 +282,7 @@ def test_swing_limit_decides_each_point(monkeypatch, tmp_path, corner):
     want = [ok for _, _, ok in cases] + [False]
     sz = object.__new__(sizing.Sizer)        # the verdict alone: no kit, no extraction
     sz.cell, sz.devices, sz.caps, sz.work, sz.say = CELL, _devices(), {}, tmp_path, print
-    sz.schematic = so.paths(CELL)["schematic"]
+    sz.schematic = store.paths(CELL)["schematic"]
     sz.ins, sz.outs, sz.buf, sz.limit, sz.n_runs = ["A", "B"], {}, None, limit, 0
     sz.walk, sz.state_time, sz.mod = None, {}, cells.get(CELL)
 

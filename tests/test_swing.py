@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from afslice import signoff as so
+from afslice import signoff as so, store
 from afslice.bench import transitions as tb
 from afslice.tools import ToolError, ngspice
 
@@ -22,7 +22,7 @@ LINE = re.compile(r"(functional|WRONG LOGIC), swing margin (-?[0-9.]+) mV \(limi
 
 @pytest.fixture(scope="module")
 def limit():
-    return so.swing_margin_mv(CELL) * MV
+    return store.swing_margin_mv(CELL) * MV
 
 
 @pytest.fixture(scope="module")
@@ -143,16 +143,16 @@ def signoff_sim(benches, cell_gds, cell_pex, monkeypatch, tmp_path, capsys):
     simulated) and returns (exit code, {check: PASS/FAIL}, the summary line)."""
     import afslice.bench.transitions as tb
     from afslice import cli
-    real = so.paths
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
-    monkeypatch.setattr(so, "build_gds", lambda cell, out=None: cell_gds)
-    monkeypatch.setattr(so, "extracted", lambda cell, gds, parasitics=False: cell_pex)
+    real = store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    monkeypatch.setattr(store, "build_gds", lambda cell, out=None: cell_gds)
+    monkeypatch.setattr(store, "extracted", lambda cell, gds, parasitics=False: cell_pex)
 
     def run(planted):
         monkeypatch.setattr(tb, "run_bench", lambda net, cell, corner, *a, **k:
                             planted.get(corner, benches[corner]))
         capsys.readouterr()
-        rc = cli.main(["signoff", CELL] + [a for s in so.STEPS if s != "sim" for a in ("--skip", s)])
+        rc = cli.main(["signoff", CELL] + [a for s in store.STEPS if s != "sim" for a in ("--skip", s)])
         out = capsys.readouterr().out.splitlines()
         return rc, {l.split()[1]: l.split()[0] for l in out[:-1]}, out[-1]
     return run
@@ -226,12 +226,12 @@ def planted(cell, corner, walk, state_time, outs, ins):
 
 @pytest.fixture(scope="module")
 def slice_limit():
-    return so.swing_margin_mv(SLICE) * MV
+    return store.swing_margin_mv(SLICE) * MV
 
 
 @pytest.fixture(scope="module")
 def slice_model():
-    ins, outs = so.bench_outputs(SLICE)
+    ins, outs = store.bench_outputs(SLICE)
     assert tuple(ins) == SLICE_INPUTS and tuple(outs) == SLICE_OUTPUTS
     return tuple(ins), outs
 
@@ -363,10 +363,10 @@ def slice_signoff(kit, slice_model, monkeypatch, tmp_path, capsys):
     {check: PASS/FAIL}, the summary line); CALLS holds each bench call (corner, folder,
     walk, state time)."""
     from afslice import cli
-    real = so.paths
-    monkeypatch.setattr(so, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
-    monkeypatch.setattr(so, "build_gds", lambda cell, out=None: tmp_path / "none.gds")
-    monkeypatch.setattr(so, "extracted", lambda cell, gds, parasitics=False: tmp_path / "none.spice")
+    real = store.paths
+    monkeypatch.setattr(store, "paths", lambda cell: dict(real(cell), results=tmp_path / "signoff.json"))
+    monkeypatch.setattr(store, "build_gds", lambda cell, out=None: tmp_path / "none.gds")
+    monkeypatch.setattr(store, "extracted", lambda cell, gds, parasitics=False: tmp_path / "none.spice")
     calls = []
 
     def run(plant=lambda corner, folder, r: r):
@@ -378,7 +378,7 @@ def slice_signoff(kit, slice_model, monkeypatch, tmp_path, capsys):
             return plant(corner, Path(rundir), _PLANTED[key])
         monkeypatch.setattr(tb, "run_bench", fake)
         capsys.readouterr()
-        rc = cli.main(["signoff", SLICE] + [a for s in so.STEPS if s != "sim" for a in ("--skip", s)])
+        rc = cli.main(["signoff", SLICE] + [a for s in store.STEPS if s != "sim" for a in ("--skip", s)])
         out = capsys.readouterr().out.splitlines()
         return rc, {l.split()[1]: l.split()[0] for l in out[:-1]}, out[-1]
     return run, calls
@@ -389,7 +389,7 @@ def test_five_input_sign_off_runs_the_walk_in_chunks_at_every_corner(slice_signo
     rc, lines, summary = run()
     assert rc == 0 and lines == {f"sim.{c}": "PASS" for c in CORNERS}
     assert summary == f"{SLICE}: 5/5 checks pass"
-    build = so.paths(SLICE)["build"]
+    build = store.paths(SLICE)["build"]
     walk = tb.toggles(5)
     for c in CORNERS:
         mine = sorted((d, w, t) for k, d, w, t in calls if k == c)

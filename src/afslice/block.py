@@ -23,7 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sta, tools
+from . import BUILD, sta, tools
 from .tools import ToolError, magic, netgen, klayout_drc
 
 REPO = Path(__file__).resolve().parents[2]
@@ -94,7 +94,7 @@ def _make(name, target, work, cores=None, log="make.log", quiet=False, flow_dir=
         cmd.append(f"NUM_CORES={cores}")
     if quiet:
         cmd.insert(1, "-s")
-    return tools.run(cmd, REPO, Path(work).resolve() / log)
+    return tools.run(cmd, REPO, Path(work).resolve() / log, threads=cores or 1)
 
 
 def paths(name, work, flow_dir=FLOW):
@@ -134,7 +134,8 @@ def flow(name, work, cores=None, target="gds", flow_dir=FLOW):
     work.mkdir(parents=True, exist_ok=True)
     p = paths(name, work, flow_dir)
     check_views(p)
-    _make(name, "flow", work, cores, log="flow.log", flow_dir=flow_dir, more=[f"FLOW_TARGET={target}"])
+    # NUM_CORES is what the flow's run holds of the core budget (tools.slots)
+    _make(name, "flow", work, cores or tools.cores(), log="flow.log", flow_dir=flow_dir, more=[f"FLOW_TARGET={target}"])
     final = p["results"] / {"gds": "6_final.gds", "place": "3_place.odb"}[target]
     if not final.is_file():
         raise ToolError(f"{final}: the flow ended without it")
@@ -459,6 +460,24 @@ def run(name, work, cores=None, threads=None):
     res.timing, res.spec = timing(p, work / "timing")
     res.seconds["sta"] = time.monotonic() - t
     return res
+
+
+def stored(name, cores=None, threads=None):
+    """Block NAME whole (run()) as an artefact of the store, made once per key: the flow's
+    folder, the library's views, the GDS of the cells its RTL places, the source and the
+    tools (afslice.store). Returns (its folder: WORK as run() fills it, BlockResult, the
+    flow's paths()). The folder is the store's: what a caller writes goes elsewhere."""
+    from . import store
+
+    def make(work):
+        res = run(name, work, cores, threads)
+        return res, paths(name, work / "flow")
+    inputs = [FLOW, REPO / "views", *(store.gds(c) for c in rtl_cells(name))]
+    folder, (res, p) = store.artefact(
+        "block", name, make, inputs=inputs,
+        tools=("openroad", "yosys", "magic", "netgen", "klayout", "iverilog", "sta"),
+        here=BUILD / "block" / f"{name}.unstored")
+    return folder, res, p
 
 
 def summary(res):

@@ -399,17 +399,17 @@ class Target:
 def target(cell, gds):
     """The chain Target of a registered cell with ABUT, from its module and views, or None
     for a cell without ABUT."""
-    from . import cells, signoff as so
+    from . import cells, store
     from .bench.transitions import STATE_TIME
     mod = cells.circuit(cell)
     if not hasattr(mod, "ABUT"):
         return None
-    p = so.paths(cell)
-    m = so.model(cell)
+    p = store.paths(cell)
+    m = store.model(cell)
     abut = abut_pins(mod.ABUT, m.inputs, m.outputs, mod.__file__)
     st = getattr(mod, "STATE_TIME", {}).get("tt", STATE_TIME)
     return Target(cell, Path(gds), p["schematic"], p["verilog"], m, abut,
-                  so.swing_margin_mv(cell) / 1000, st, p["build"] / "chain")
+                  store.swing_margin_mv(cell) / 1000, st, p["build"] / "chain")
 
 
 def run_lvs(t, pair_gds, rundir):

@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, ROOT, cells, sizing
-from . import signoff as so
+from . import store
 from .bench import kitcells, references
 from .bench import transitions as tb
 from .cells.row import HEIGHT, SITE
@@ -39,7 +39,7 @@ BARE = "_bare"               # suffix of the key of a netlist's counterpart with
 def netlist(cell, work):
     """The hand schematic at its stated widths, with estimated parasitics."""
     mod = cells.circuit(cell)
-    sch = so.paths(cell)["schematic"]
+    sch = store.paths(cell)["schematic"]
     devices = sizing.schematic_devices(sch, cell)
     caps = sizing.stage_wiring(mod, devices, sch)
     Path(work).mkdir(parents=True, exist_ok=True)
@@ -52,7 +52,7 @@ def area_estimate(cell, n_devices):
     in two rows of the row template (the slice is double height)."""
     drawn = [cells.get(c) for c in sorted({c for c, _ in cells.circuit(cell).STAGES.values()})]
     sites = sum(round(m.width() / SITE) for m in drawn)
-    devs = sum(len(sizing.schematic_devices(so.paths(m.NAME)["schematic"], m.NAME)) for m in drawn)
+    devs = sum(len(sizing.schematic_devices(store.paths(m.NAME)["schematic"], m.NAME)) for m in drawn)
     per_row = math.ceil(n_devices * sites / devs / 2)
     area = per_row * SITE * 2 * HEIGHT
     how = (f"{n_devices} transistors at the drawn {', '.join(m.NAME for m in drawn)}'s {sites} sites "
@@ -147,7 +147,7 @@ def drawn(cell, work):
     if cell not in cells.CELLS:
         return None
     mod = cells.get(cell)
-    spice = _kept(so.extracted(cell, so.build_gds(cell), parasitics=True), work)
+    spice = _kept(store.extracted(cell, store.build_gds(cell), parasitics=True), work)
     return Netlist(DRAWN, f"**{cell}** drawn (Magic extraction, parasitic C)", spice, cell,
                    mod.area(), {cell: 1})
 
@@ -171,8 +171,8 @@ def cell_netlists(name, work):
         m = kit_model(name, Path(work) / "model")
         return (kitcells.kit_netlist_cell(name, Path(work) / "kitnet"),
                 kitcells.extract_kit_cell(name, Path(work) / "ext"), tuple(m.inputs), m.functions())
-    ins, outs = so.bench_outputs(name)
-    return (so.paths(name)["schematic"], _kept(references.drawn_extracted(name), work), tuple(ins), outs)
+    ins, outs = store.bench_outputs(name)
+    return (store.paths(name)["schematic"], _kept(references.drawn_extracted(name), work), tuple(ins), outs)
 
 
 def _verdict(r, limit, what, corner):
@@ -190,8 +190,8 @@ def run(cell, work=None, progress=print, walk=None):
     counterparts without parasitics and the slowdown cells alone (slowdown_cells)."""
     mod = cells.circuit(cell)
     work = Path(work or BUILD / cell / "compare")
-    ins, outs = so.bench_outputs(cell)
-    limit = so.swing_margin_mv(cell) / 1000
+    ins, outs = store.bench_outputs(cell)
+    limit = store.swing_margin_mv(cell) / 1000
     walk = tuple(walk or tb.sequence(len(ins)))
     spice, n_dev = netlist(cell, work)
     est, how = area_estimate(cell, n_dev)
@@ -205,7 +205,7 @@ def run(cell, work=None, progress=print, walk=None):
     slow = []
     if art:
         nets.append(Netlist("slice" + BARE, f"{cell} (hand schematic, no parasitics)",
-                            so.paths(cell)["schematic"], cell, est, {cell: 1}, of=DRAWN))
+                            store.paths(cell)["schematic"], cell, est, {cell: 1}, of=DRAWN))
         for key, build in references.UNEXTRACTED.items():
             ref = build(work / "refs")
             nets.append(Netlist(key + BARE, f"{REFS[key]} (kit netlist, no parasitics)", ref.spice,
@@ -276,7 +276,7 @@ def figures(c):
             "state_time": r.state_time,
             "energy": r.energy, "input_energy": r.input_energy,
             "chunks": [list(ch) for ch in r.chunks],
-            "worst": _worst_arcs(r, so.bench_outputs(c.cell)[1])}
+            "worst": _worst_arcs(r, store.bench_outputs(c.cell)[1])}
     for cs in c.slowdowns:
         for (corner, kind), r in cs.results.items():
             one = out.setdefault("cells", {}).setdefault(corner, {}).setdefault(
@@ -346,8 +346,8 @@ def _slowdown_lines(c):
 
 def write_report(c, out=None):
     mod = cells.circuit(c.cell)
-    outs = list(so.bench_outputs(c.cell)[1])
-    ins = so.bench_outputs(c.cell)[0]
+    outs = list(store.bench_outputs(c.cell)[1])
+    ins = store.bench_outputs(c.cell)[0]
     n_tr = len(c.results[(CORNERS[0], "slice")].transitions)
     n_runs = len(c.results[(CORNERS[0], "slice")].chunks)
     states = 2 ** len(ins)

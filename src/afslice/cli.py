@@ -26,7 +26,8 @@
 import argparse
 import sys
 
-from . import BUILD, cells, signoff as so
+from . import BUILD, cells, store
+from . import signoff as so
 from .tools import ToolError
 
 
@@ -47,7 +48,7 @@ def cmd_cells(a):
         # a cell left out without its UNMET.md row lists nothing: what reads the list stops
         if not _not_covered(a.step, file=sys.stderr):
             return 1
-        names = so.covered(a.step)
+        names = store.covered(a.step)
     else:
         names = cells.CIRCUITS if a.circuits else cells.CELLS
     for name in names:
@@ -55,12 +56,12 @@ def cmd_cells(a):
 
 
 def cmd_gds(a):
-    out = so.build_gds(a.cell, a.output)
+    out = store.build_gds(a.cell, a.output)
     print(f"{a.cell}: {out}")
 
 
 def cmd_signoff(a):
-    steps = [s for s in so.STEPS if s not in (a.skip or [])]
+    steps = [s for s in store.STEPS if s not in (a.skip or [])]
     names = a.cells or list(cells.CELLS)
     # each line as its check finishes (the order may vary); the results files keep STEPS order
     results = so.signoff_cells(names, steps, report=lambda cell, c: print(
@@ -76,7 +77,7 @@ def cmd_signoff(a):
     if errors:
         cell, c = errors[0]
         raise ToolError(f"{c.figure.removeprefix('error: ')} "
-                        f"({so.paths(cell)['results']} left as it was)")
+                        f"({store.paths(cell)['results']} left as it was)")
     return rc
 
 
@@ -92,8 +93,8 @@ def cmd_report(a):
 
 def cmd_lef(a):
     from .views.lef import write_library
-    items = [(so.build_gds(c), c, so.directions(c)) for c in cells.CELLS]
-    print(write_library(items, so.LIBRARY_LEF))
+    items = [(store.build_gds(c), c, store.directions(c)) for c in cells.CELLS]
+    print(write_library(items, store.LIBRARY_LEF))
 
 
 def cmd_lib(a):
@@ -111,7 +112,7 @@ def cmd_bench_char(a):
     from .views.char import bench
     names = a.cells or sorted(cells.CELLS)
     held = _not_covered("liberty", names)
-    bench(so.covered("liberty", names), BUILD / "bench-char",
+    bench(store.covered("liberty", names), BUILD / "bench-char",
           out=lambda line: print(line, flush=True))
     return 0 if held else 1
 
@@ -126,8 +127,8 @@ def cmd_kitchar(a):
 
 def cmd_contacts(a):
     from .qa.contacts import write_contacts_report
-    gds = so.build_gds(a.cell)
-    out, rows = write_contacts_report(gds, a.cell, so.paths(a.cell)["contacts"])
+    gds = store.build_gds(a.cell)
+    out, rows = write_contacts_report(gds, a.cell, store.paths(a.cell)["contacts"])
     print(f"{a.cell}: {out} ({len(rows)} single contacts)")
 
 
@@ -147,13 +148,13 @@ def main(argv=None):
     p = sub.add_parser("cells")
     p.add_argument("--circuits", action="store_true", help="the circuits not drawn yet")
     g = p.add_mutually_exclusive_group()
-    g.add_argument("--step", choices=so.STEPS, help="only the cells this sign-off step covers")
+    g.add_argument("--step", choices=store.STEPS, help="only the cells this sign-off step covers")
     g.add_argument("--block", help="the cells the routed block flow/BLOCK places")
     p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("gds"); p.add_argument("cell"); p.add_argument("-o", "--output")
     p.set_defaults(fn=cmd_gds)
     p = sub.add_parser("signoff"); p.add_argument("cells", nargs="*")
-    p.add_argument("--skip", action="append", choices=so.STEPS, help="leave out a step (repeatable)")
+    p.add_argument("--skip", action="append", choices=store.STEPS, help="leave out a step (repeatable)")
     p.set_defaults(fn=cmd_signoff)
     for name, fn in (("report", cmd_report), ("contacts", cmd_contacts), ("size", cmd_size)):
         p = sub.add_parser(name); p.add_argument("cell"); p.set_defaults(fn=fn)

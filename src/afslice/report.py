@@ -9,7 +9,7 @@ import re
 from pathlib import Path
 
 from . import ROOT, cells
-from . import signoff as so
+from . import store
 from .bench import kitcells
 from .bench.transitions import run_bench, sequence
 from .cells.row import SITE
@@ -47,26 +47,26 @@ def _free(gds, cell):
 def write_report(cell, corner="tt"):
     """reports/CELL.md from the last sign-off's results, the cell benched at CORNER beside
     each group of kit cells it registers (KIT_COMPARE), all on the same bench."""
-    results = {c.name: c for c in so.load_results(cell)}
-    p = so.paths(cell)
+    results = {c["name"]: c for c in store.load_results(cell)}
+    p = store.paths(cell)
     b = p["build"] / "report"
-    gds = so.build_gds(cell)
+    gds = store.build_gds(cell)
     buf = kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", b / "buf_1")
-    ins, outs = so.bench_outputs(cell)
-    ours = run_bench(so.extracted(cell, gds, parasitics=True), cell, corner, b / "ours", outs,
+    ins, outs = store.bench_outputs(cell)
+    ours = run_bench(store.extracted(cell, gds, parasitics=True), cell, corner, b / "ours", outs,
                      inputs=tuple(ins), buf=buf)
     mod = cells.get(cell)
-    n_ours = transistors(so.extracted(cell, gds))
+    n_ours = transistors(store.extracted(cell, gds))
     rows = [_row(f"**{cell}** ({' and '.join(outs)})", mod.area(), n_ours, ours)]
     groups = []
     for group in getattr(mod, "KIT_COMPARE", ()):
         kit = kitcells.bench_kit_cells(group, corner, b, buf)
         rows += [_row(_short(kc), kit_area(kc), transistors(spice), r) for kc, spice, r in kit]
         groups.append((group, kit))
-    drc = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split()[0]}"
+    drc = ", ".join(f"{k.split('.', 1)[1]} {results[k]['figure'].split()[0]}"
                     for k in results if k.startswith("drc."))
-    sims = ", ".join(f"{k.split('.', 1)[1]} {results[k].figure.split('swing margin ')[1].split(' (')[0]}"
-                     for k in results if k.startswith("sim.") and "swing margin" in results[k].figure)
+    sims = ", ".join(f"{k.split('.', 1)[1]} {results[k]['figure'].split('swing margin ')[1].split(' (')[0]}"
+                     for k in results if k.startswith("sim.") and "swing margin" in results[k]['figure'])
     tracks, width = met1_tracks(gds, cell)
     free = [t for t in tracks if t.free()]
     track_txt = ", ".join(f"{t.y:.2f} {'free' if t.free() else f'blocked over {t.blocked:.2f} um'}"
@@ -83,8 +83,8 @@ def write_report(cell, corner="tt"):
         f"| Area | {mod.area():.2f} um² ({mod.width() / SITE:.0f} sites x 1 row) |",
         f"| Transistors | {n_ours} |",
         f"| DRC errors (Magic full / KLayout deck; tapped, array) | {drc} |",
-        f"| LVS (netgen vs hand schematic) | {results['lvs'].figure if 'lvs' in results else 'not run'} |",
-        f"| Single contacts | {results['contacts'].figure if 'contacts' in results else 'not run'} |",
+        f"| LVS (netgen vs hand schematic) | {results['lvs']['figure'] if 'lvs' in results else 'not run'} |",
+        f"| Single contacts | {results['contacts']['figure'] if 'contacts' in results else 'not run'} |",
         f"| Swing margin, extracted (worst state, per corner) | {sims or 'not run'} |",
         f"| met1 tracks free over the cell | {len(free)} of {len(tracks)} inner tracks "
         f"(y in um: {track_txt}) |",

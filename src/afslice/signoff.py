@@ -20,16 +20,11 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, VIEWS
-from . import cells
+from . import BUILD, cells, store
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .bench import transitions as tb
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
-from .tools.ngspice import CORNERS
-
-
-# The library's LEF: one file, every cell's MACRO (as the kit's lef/sky130_fd_sc_hd.lef)
-LIBRARY_LEF = VIEWS / "lef" / "afslice.lef"
+from .tools.ngspice import CORNERS, model_lib
 
 
 @dataclass
@@ -44,99 +39,6 @@ class Check:
     def line(self):
         word = "UNMET" if self.unmet and self.ok else "PASS" if self.ok else "FAIL"
         return f"{word:<5} {self.name:<22} {self.figure}"
-
-
-def paths(cell):
-    b = BUILD / cell
-    return {
-        "build": b, "gds": b / f"{cell}.gds",
-        "schematic": VIEWS / "spice" / f"{cell}.spice",
-        "verilog": VIEWS / "verilog" / f"{cell}.v",
-        "lef": LIBRARY_LEF,
-        "contacts": ROOT / "reports" / f"{cell}_contacts.md",
-        "datasheet": ROOT / "docs" / f"{cell}.md",
-        "results": b / "signoff.json",
-    }
-
-
-def build_gds(cell, out=None):
-    mod = cells.get(cell)
-    out = Path(out or paths(cell)["gds"])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp.gds")
-    mod.build().write(tmp)
-    tmp.replace(out)
-    return out
-
-
-def model(cell):
-    """The cell's Verilog view, simulated in Icarus over every input state (views/logic.py):
-    the benches' expectations come from the model users simulate. Read once per content
-    of the file: the sign-off's bench and Liberty steps both ask for it."""
-    v = paths(cell)["verilog"]
-    return _model(cell, v, v.read_text() if v.is_file() else None)
-
-
-@functools.lru_cache(maxsize=16)
-def _model(cell, verilog, text):
-    from .views.logic import read_model
-    return read_model(verilog, cell, paths(cell)["build"] / "verilog")
-
-
-def directions(cell):
-    """{signal pin: "input"/"output"} as the cell's Verilog model declares them."""
-    m = model(cell)
-    return {**{p: "input" for p in m.inputs}, **{p: "output" for p in m.outputs}}
-
-
-def _datasheet_row(cell, name, example):
-    """The text of the datasheet's '| NAME | ... |' row; a one-line error naming the
-    datasheet if it or the row is missing (EXAMPLE shows the row the error asks for)."""
-    ds = paths(cell)["datasheet"]
-    if not ds.is_file():
-        raise ToolError(f"{ds}: datasheet not found")
-    m = re.search(rf"^\|\s*{name}\s*\|([^|\n]*)\|", ds.read_text(), re.M)
-    if not m:
-        raise ToolError(f"{ds}: no '| {name} | {example} |' row")
-    return ds, m.group(1).strip()
-
-
-def swing_margin_mv(cell):
-    """The swing margin the cell's datasheet promises, in mV."""
-    ds, text = _datasheet_row(cell, "Swing margin", "N mV")
-    m = re.fullmatch(r"(\d+(?:\.\d+)?)\s*mV", text)
-    if not m:
-        raise ToolError(f"{ds}: swing margin {text!r} is not 'N mV'")
-    return float(m.group(1))
-
-
-_CORNER = re.compile(r"(\w+)\s+(-?\d+(?:\.\d+)?)\s*C\s+(\d+(?:\.\d+)?)\s*V")
-
-
-def datasheet_corners(cell):
-    """The corners the cell's datasheet lists as signed off (a circuit's: as benched), in
-    its order: the sign-off simulates exactly these. Each one's temperature and supply must
-    be the bench's own (ngspice.CORNERS), so the datasheet cannot promise a corner the check
-    did not run."""
-    # a circuit not drawn yet (cells.CIRCUITS) is benched at its corners, not signed off
-    row = "Corners signed off" if cell in cells.CELLS else "Corners benched"
-    ds, text = _datasheet_row(cell, row, "tt 25 C 1.80 V, ...")
-    names = []
-    for entry in (e.strip() for e in text.split(",")):
-        e = _CORNER.fullmatch(entry)
-        if not e:
-            raise ToolError(f"{ds}: corner {entry!r} is not 'NAME T C V V'")
-        name, temp, vdd = e.group(1), float(e.group(2)), float(e.group(3))
-        if name not in CORNERS:
-            raise ToolError(f"{ds}: corner {name!r} unknown to ngspice (have {', '.join(CORNERS)})")
-        _, t, v = CORNERS[name]
-        if (temp, vdd) != (t, v):
-            raise ToolError(f"{ds}: corner {name} says {temp:g} C {vdd:.2f} V, "
-                            f"the bench runs it at {t:g} C {v:.2f} V")
-        if name in names:
-            raise ToolError(f"{ds}: corner {name} listed twice")
-        names.append(name)
-    return tuple(names)
 
 
 def _error(name, e):
@@ -166,7 +68,7 @@ def _worst(by_rule):
 def _drc_parts(cell, gds):
     """One part per tool and arrangement. The arrangements are drawn here, in the calling
     thread (KLayout in this process); the parts only run the tools."""
-    b = paths(cell)["build"]
+    b = store.paths(cell)["build"]
     tapped, array = arrangements(gds, cell, b / "arrange")
 
     def one(tool, run, arr):
@@ -197,7 +99,7 @@ def _abut_parts(cell, gds):
     too: LVS and a simulation of two copies abutted (afslice.chain, `abut.chain.lvs` and
     `abut.chain.sim`)."""
     from . import chain
-    b = paths(cell)["build"]
+    b = store.paths(cell)["build"]
     beside, alone = kit_neighbours(gds, cell, b / "arrange_kit")
 
     def one():
@@ -225,16 +127,11 @@ def check_abut(cell, gds):
     return _run_parts(_abut_parts(cell, gds))
 
 
-def extracted(cell, gds, parasitics=False):
-    b = paths(cell)["build"]
-    return magic.extract(gds, cell, b / ("pex" if parasitics else "ext"), parasitics=parasitics)
-
-
 def check_lvs(cell, gds):
     """netgen's verdict, and every device drawn at exactly the schematic's W and L (netgen
     lets them differ by 1 %)."""
-    p = paths(cell)
-    ext = extracted(cell, gds)
+    p = store.paths(cell)
+    ext = store.extracted(cell, gds)
     r = netgen.lvs(ext, cell, p["schematic"], cell, p["build"] / "lvs")
     problems = r.problems + netgen.size_differences(ext, p["schematic"], cell)
     return [Check("lvs", not problems, "match" if not problems else "; ".join(problems)[:200])]
@@ -242,18 +139,13 @@ def check_lvs(cell, gds):
 
 def check_contacts(cell, gds):
     from .qa.contacts import contacts_markdown, single_contacts
-    p = paths(cell)
+    p = store.paths(cell)
     rows = single_contacts(gds, cell)
     if not p["contacts"].is_file():
         raise ToolError(f"{p['contacts']}: committed single-contact report missing (afslice contacts {cell})")
     same = contacts_markdown(cell, rows) == p["contacts"].read_text()
     return [Check("contacts", same, f"{len(rows)} single contacts"
                   + ("" if same else f", differ from {p['contacts'].name}"))]
-
-
-def bench_outputs(cell):
-    m = model(cell)
-    return list(m.inputs), m.functions()
 
 
 # Up to this many inputs the sim step walks every ordered pair of input states (the
@@ -268,7 +160,7 @@ def sim_walk(cell):
     gives one, else every ordered pair of states (up to EVERY_PAIR_UP_TO inputs), else every
     single-input toggle from every state. Whichever it is must visit every input state and
     take every single-input toggle: a one-line error naming the module otherwise."""
-    n = len(model(cell).inputs)
+    n = len(store.model(cell).inputs)
     mod = cells.circuit(cell)
     own = getattr(mod, "SIGNOFF_WALK", None)
     walk = tuple(own()) if own else tb.sequence(n) if n <= EVERY_PAIR_UP_TO else tb.toggles(n)
@@ -337,19 +229,26 @@ def _sim_parts(cell, pex, corners=None, keep=None):
     that brings a corner's last chunk merges them and gives the corner's check (the parts
     of each corner are contiguous, so the checks keep the corners' order). KEEP, a dict if
     given, receives each corner's result (the tests share one run)."""
-    corners = corners or datasheet_corners(cell)
-    limit = swing_margin_mv(cell) / 1000
-    ins, outs = bench_outputs(cell)
+    corners = corners or store.datasheet_corners(cell)
+    limit = store.swing_margin_mv(cell) / 1000
+    ins, outs = store.bench_outputs(cell)
     walk = sim_walk(cell)
     pieces = tb.chunks(walk) if len(walk) - 1 > tb.CHUNK else [walk]
     pex = pex()
-    build = paths(cell)["build"]
+    build = store.paths(cell)["build"]
     lock, got = threading.Lock(), {c: {} for c in corners}
 
     def one(c, i, seq):
         d = build / f"sim_{c}" if len(pieces) == 1 else build / f"sim_{c}" / f"chunk_{i:03d}"
-        r = tb.run_bench(pex, cell, c, d, outs, inputs=tuple(ins), walk=seq,
-                         state_time=state_time(cell, c))
+        st = state_time(cell, c)
+        # one ngspice run: made once per netlist, walk and corner (afslice.store)
+        _, r = store.artefact(
+            "sim", f"{cell}-{c}-{i:03d}",
+            lambda folder: tb.run_bench(pex, cell, c, folder, outs, inputs=tuple(ins), walk=seq,
+                                        state_time=st),
+            params={"corner": c, "walk": seq, "state_time": st, "inputs": list(ins),
+                    "outputs": list(outs)},
+            inputs=[pex, store.paths(cell)["verilog"], model_lib()], tools=("ngspice",), here=d)
         with lock:
             got[c][i] = r
             if len(got[c]) < len(pieces):
@@ -363,15 +262,15 @@ def _sim_parts(cell, pex, corners=None, keep=None):
 
 
 def check_sim(cell, gds, corners=None):
-    return _run_parts(_sim_parts(cell, lambda: extracted(cell, gds, parasitics=True), corners))
+    return _run_parts(_sim_parts(cell, lambda: store.extracted(cell, gds, parasitics=True), corners))
 
 
 def check_lef(cell, gds):
     from .views.lef import lef_matches, pin_on_shape
-    p = paths(cell)
+    p = store.paths(cell)
     if not p["lef"].is_file():
         raise ToolError(f"{p['lef']}: committed LEF missing (afslice lef)")
-    diff = lef_matches(gds, cell, p["lef"], directions(cell))
+    diff = lef_matches(gds, cell, p["lef"], store.directions(cell))
     off = pin_on_shape(p["lef"], gds, macros=[cell])
     ok = not diff and not off
     return [Check("lef", ok, "matches the layout" if ok else "; ".join(diff + off)[:200])]
@@ -382,7 +281,7 @@ def _liberty_parts(cell, pex):
     transition matches its tables (views/char.rebench)."""
     from .views import char, liberty
     target = char.cell_target(cell, pex)
-    b = paths(cell)["build"]
+    b = store.paths(cell)["build"]
 
     def one(corner):
         lib = liberty.lib_path(char.CORNER_NAMES[corner])
@@ -461,31 +360,8 @@ def block_checks(cell, results):
     return out
 
 
-STEPS = ("drc", "abut", "lvs", "contacts", "sim", "lef", "liberty", "kit-copy", "block")
-
-
 # What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
 NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
-
-
-def not_yet(cell):
-    """The sign-off steps CELL's module lists in NOT_YET: steps it does not meet yet, each
-    to be held by a row of UNMET.md's mission table (unmet_check). A name that is no step
-    is a one-line error naming the module."""
-    mod = cells.CELLS.get(cell) or cells.CIRCUITS.get(cell)
-    steps = tuple(getattr(mod, "NOT_YET", ()))
-    bad = [s for s in steps if s not in STEPS]
-    if bad:
-        raise ToolError(f"{mod.__file__}: NOT_YET names {', '.join(map(repr, bad))}, "
-                        f"not a sign-off step ({', '.join(STEPS)})")
-    return steps
-
-
-def covered(step, names=None):
-    """The cells of NAMES (default: every registered cell) that STEP covers: those whose
-    NOT_YET does not list it. What covers "every cell" for a step takes these, and names
-    the others with not_covered()."""
-    return [c for c in (cells.CELLS if names is None else names) if step not in not_yet(c)]
 
 
 def unmet_check(cell, step):
@@ -504,15 +380,15 @@ def not_covered(step, names=None):
     """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
     NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
     return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
-            if step in not_yet(c)]
+            if step in store.not_yet(c)]
 
 
-def preflight(steps=STEPS, names=None):
+def preflight(steps=store.STEPS, names=None):
     """The kit (and for the block, if a cell of NAMES is in it, the flow) must be there
     before anything runs: a missing one is one error line, not a failure on every check."""
     from .tools import pdk_root
     pdk_root()
-    if "block" in steps and covered("block", names):
+    if "block" in steps and store.covered("block", names):
         from . import block
         block.flow_home()
 
@@ -550,15 +426,15 @@ SUBMIT_ORDER = ("sim", "liberty", "abut", "drc", "lvs")
 def _cell_checks(cell, steps, report, jobs):
     """CELL's cell-level STEPS (all but the block), the independent tool runs in parallel
     on JOBS threads; REPORT(check) as each finishes. Returns {(step's place, part): checks}."""
-    gds = build_gds(cell)
-    pex = functools.cache(lambda: extracted(cell, gds, parasitics=True))
+    gds = store.build_gds(cell)
+    pex = functools.cache(lambda: store.extracted(cell, gds, parasitics=True))
     done = {}                       # (step's place in STEPS, part) -> its Checks
 
     def finish(key, checks):
         done[key] = checks
         for c in checks:
             report(c)
-    later = not_yet(cell)
+    later = store.not_yet(cell)
     for s in steps:
         if s in later and s != "block":
             finish((steps.index(s), 0), [unmet_check(cell, s)])
@@ -586,11 +462,11 @@ def _write(cell, done):
     every step ran: a tool error leaves the last complete sign-off's results as they were."""
     checks = [c for key in sorted(done) for c in done[key]]
     if not any(c.error for c in checks):
-        write_atomic(paths(cell)["results"], json.dumps([asdict(c) for c in checks], indent=1))
+        write_atomic(store.paths(cell)["results"], json.dumps([asdict(c) for c in checks], indent=1))
     return checks
 
 
-def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
+def signoff_cells(cells_, steps=store.STEPS, report=None, jobs=None):
     """Run STEPS on each of CELLS_: the cell-level steps cell by cell (their tool runs in
     parallel), then, if asked, each block that places one of those the block step covers,
     once (its flow spreads over every core itself), each cell's share of its blocks added
@@ -603,7 +479,7 @@ def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
     if "block" in steps:
         from . import block
         key = (steps.index("block"), 0)
-        placed = covered("block", cells_)
+        placed = store.covered("block", cells_)
         for c in cells_:
             if c not in placed:
                 done[c][key] = [unmet_check(c, "block")]
@@ -622,14 +498,12 @@ def signoff_cells(cells_, steps=STEPS, report=None, jobs=None):
     return {c: _write(c, done[c]) for c in cells_}
 
 
-def signoff(cell, steps=STEPS, report=None, jobs=None):
+def signoff(cell, steps=store.STEPS, report=None, jobs=None):
     """STEPS on CELL alone (signoff_cells with one cell); REPORT(check) as each finishes."""
     report = report or (lambda check: None)
     return signoff_cells([cell], steps, lambda _, check: report(check), jobs)[cell]
 
 
 def load_results(cell):
-    res = paths(cell)["results"]
-    if not res.is_file():
-        raise ToolError(f"{res}: no sign-off results (run: afslice signoff {cell})")
-    return [Check(**c) for c in json.loads(res.read_text())]
+    """The last complete sign-off's checks of CELL (store.load_results, as Checks)."""
+    return [Check(**c) for c in store.load_results(cell)]

@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, ROOT, cells
-from . import signoff as so
+from . import store
 from .bench import kitcells
 from .bench import transitions as tb
 from .bench.transitions import Energy, run_benches
@@ -125,8 +125,8 @@ def stage_wiring(mod, devices, where):
     per_cell, total, users = {}, {}, {}
     for stage, (cell, nets) in mod.STAGES.items():
         if cell not in per_cell:
-            devs = schematic_devices(so.paths(cell)["schematic"], cell)
-            per_cell[cell] = wiring_caps(so.extracted(cell, so.build_gds(cell), parasitics=True), devs)
+            devs = schematic_devices(store.paths(cell)["schematic"], cell)
+            per_cell[cell] = wiring_caps(store.extracted(cell, store.build_gds(cell), parasitics=True), devs)
         for cnet, net in nets.items():
             if cnet not in per_cell[cell]:
                 raise ToolError(f"{where}: stage {stage!r} maps {cell}'s net {cnet}, which it has not")
@@ -194,7 +194,7 @@ def variant(cell, devices, widths, caps, path, schematic=None):
     _drawable(devices, widths, path)
     fingers = {x.name: n_fingers(x.kind, widths[x.name]) for x in devices}
     diff = diffusion(devices, widths, fingers)
-    src = Path(schematic or so.paths(cell)["schematic"]).read_text()
+    src = Path(schematic or store.paths(cell)["schematic"]).read_text()
     lines = []
     for x in devices:
         ad, as_, pd, ps = diff[x.name]
@@ -263,7 +263,7 @@ class Sizer:
         self.mod = cells.circuit(cell)
         if not hasattr(self.mod, "SIZING"):
             raise ToolError(f"{cell}: the cell registers no SIZING grid")
-        p = so.paths(cell)
+        p = store.paths(cell)
         if form is None:
             self.schematic, self.sizing = p["schematic"], self.mod.SIZING
             self.devices = schematic_devices(self.schematic, cell)
@@ -272,7 +272,7 @@ class Sizer:
                 self.pex = None
                 self.caps = stage_wiring(self.mod, self.devices, self.schematic)
             else:
-                self.pex = so.extracted(cell, so.build_gds(cell), parasitics=True)
+                self.pex = store.extracted(cell, store.build_gds(cell), parasitics=True)
                 self.caps = wiring_caps(self.pex, self.devices)
         else:
             path, self.sizing = self.mod.FORMS[form]
@@ -281,9 +281,9 @@ class Sizer:
             self.pex, self.caps = None, {}
         # devices the sweep keeps at their grid value (the refinement does not move them)
         self.fixed = set(getattr(self.mod, "FIXED", ()))
-        self.ins, self.outs = so.bench_outputs(cell)
-        self.limit = so.swing_margin_mv(cell) / 1000
-        self.corners = [c for c in so.datasheet_corners(cell) if c != "tt"]
+        self.ins, self.outs = store.bench_outputs(cell)
+        self.limit = store.swing_margin_mv(cell) / 1000
+        self.corners = [c for c in store.datasheet_corners(cell) if c != "tt"]
         self.buf = buf or kitcells.extract_kit_cell("sky130_fd_sc_hd__buf_1", self.work / "buf_1")
         # the walk points are ranked on (the cell's SUBSET, default every ordered pair of
         # states) and each corner's state time (the cell's STATE_TIME, default the bench's)
@@ -532,7 +532,7 @@ def forms_section(cell, forms, kit):
                 f"{p.pdp_total * 1e15:.3f} ({p.pdp_total / kit.pdp_total:.2f}x) |")
     own = min(forms.values(), key=lambda f: f.best.pdp)
     total = min(forms.values(), key=lambda f: f.best_total.pdp_total)
-    drawn = next(f.name for f in forms.values() if f.schematic == so.paths(cell)["schematic"])
+    drawn = next(f.name for f in forms.values() if f.schematic == store.paths(cell)["schematic"])
     lines = [
         "## Forms", "",
         "Each form the cell registers (FORMS in its module), swept over its own grid on the",

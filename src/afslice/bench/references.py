@@ -11,7 +11,7 @@
 
 Every cell is its layout extracted with parasitic C: the kit's from the kit GDS
 (kitcells.extract_kit_cell, once per distinct cell), the library's from their drawn layout
-(signoff.extracted), so the three compare like for like with the drawn slice. Nets inside
+(store.extracted), so the three compare like for like with the drawn slice. Nets inside
 a cell are as extracted; every net that joins two or more cells also carries ROUTE_C
 (af_cmp42_1's estimate of a route across the slice) to VGND, one capacitor a net; a net on
 one cell only (a port, an unused output) carries none: the bench wires its drivers and
@@ -38,7 +38,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT, VIEWS, signoff, tools
+from .. import ROOT, VIEWS, store, tools
 from ..block import flow_home
 from ..cells.af_cmp42_1 import NAME, ROUTE_C
 from ..e2e import Logic, Netlist, cell_logic, read_netlist
@@ -225,7 +225,7 @@ def write_reference(work, name, top, insts, extracted, areas, ties=None, route_c
     out = Path(work) / f"{top}.spice"
     text = netlist_text(top, insts, extracted, f"reference {name} of {NAME}", route_c)
     try:
-        bad = mismatches(structure(text, top), signoff.model(NAME))
+        bad = mismatches(structure(text, top), store.model(NAME))
     except ToolError as e:
         raise ToolError(f"{out}: {e}") from None
     if bad:
@@ -255,7 +255,7 @@ def kit_extracted(cells, work):
 @functools.lru_cache(maxsize=None)
 def drawn_extracted(cell):
     """The library CELL drawn and extracted as the sign-off does (build/CELL), once."""
-    return signoff.extracted(cell, signoff.build_gds(cell), parasitics=True)
+    return store.extracted(cell, store.build_gds(cell), parasitics=True)
 
 
 @functools.lru_cache(maxsize=None)
@@ -297,9 +297,10 @@ def synth(work, cores=None):
     # yosys-abc hangs where TERM is unset and TMPDIR is long ("Toolchain facts for SKY130
     # cell work on these machines", "OpenROAD flow with the project's cells")
     env = {"TMPDIR": "/tmp", "TERM": os.environ.get("TERM") or "xterm"}
+    cores = cores or min(3, tools.cores())
     tools.run(["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-               f"WORK_HOME={flow}", f"NUM_CORES={cores or min(3, tools.cores())}", "synth"],
-              flow, "synth.log", env=env)
+               f"WORK_HOME={flow}", f"NUM_CORES={cores}", "synth"],
+              flow, "synth.log", env=env, threads=cores)
     netlist = flow / "results" / "sky130hd" / FLOW_DIR.name / "base" / "1_2_yosys.v"
     if not netlist.is_file():
         raise ToolError(f"{netlist}: the flow's synthesis wrote no netlist")
@@ -332,7 +333,7 @@ def composed(work):
     ours = [c for c in cells if not c.startswith(KIT)]
     ext = dict(kit_extracted([c for c in cells if c.startswith(KIT)], work),
                **{c: drawn_extracted(c) for c in ours})
-    areas = {c: kit_area(c, signoff.LIBRARY_LEF if c in ours else None) for c in cells}
+    areas = {c: kit_area(c, store.LIBRARY_LEF if c in ours else None) for c in cells}
     return write_reference(work, "composed", "cmp42_composed", COMPOSED, ext, areas)
 
 

@@ -1,8 +1,12 @@
 """One wrapper per tool. Each returns a result object; none hands back text to grep."""
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 
@@ -14,6 +18,73 @@ def cores():
     """Cores this process may use, as `nproc` counts them (CPU affinity, not the machine's
     total): parallel runs share these, one ngspice thread each."""
     return len(os.sched_getaffinity(0))
+
+
+# ---- the core budget -------------------------------------------------------------------
+# Every tool process the project starts (ngspice, Magic, KLayout, netgen, OpenROAD and the
+# flow's make) holds one slot of one budget while it runs, a multi-threaded one as many slots
+# as its threads: N cores never run more than N of them at once, however many threads and
+# pytest-xdist workers ask. The budget is a folder of N slot files (AFSLICE_SLOTS names it;
+# the first process that needs one makes it for its cores() and hands it to its children
+# through the environment); a slot is held by an exclusive flock on its file, which the
+# kernel drops when the holder exits, so a crashed run never keeps one.
+SLOTS_ENV = "AFSLICE_SLOTS"
+_made = threading.Lock()
+
+
+def make_budget(folder, n):
+    """A budget of N slots in FOLDER (made if missing); returns FOLDER."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for k in range(n):
+        (folder / f"slot.{k}").touch()
+    (folder / "acquire.lock").touch()
+    return folder
+
+
+def budget():
+    """(folder, slot count) of the budget this process shares: AFSLICE_SLOTS's, else one
+    made now for cores() in a temporary folder and named in the environment for the
+    processes started after."""
+    with _made:
+        folder = os.environ.get(SLOTS_ENV)
+        if not folder:
+            folder = str(make_budget(tempfile.mkdtemp(prefix="afslice-slots-"), cores()))
+            os.environ[SLOTS_ENV] = folder
+    slots = sorted(Path(folder).glob("slot.*"))
+    if not slots:
+        raise ToolError(f"{folder}: the core budget ({SLOTS_ENV}) has no slot files")
+    return Path(folder), slots
+
+
+@contextlib.contextmanager
+def slots(n=1):
+    """Hold N slots of the budget (at most all of them) for the block. One process takes
+    slots at a time (acquire.lock), so two asking for several at once cannot each hold
+    part and wait on the other; a holder releases without it."""
+    folder, files = budget()
+    n = max(1, min(n, len(files)))
+    held = []
+    try:
+        with open(folder / "acquire.lock") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            while len(held) < n:
+                for f in files:
+                    if len(held) == n:
+                        break
+                    fd = os.open(f, os.O_RDONLY)
+                    try:
+                        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        os.close(fd)
+                        continue
+                    held.append(fd)
+                if len(held) < n:
+                    time.sleep(0.02)
+        yield n
+    finally:
+        for fd in held:
+            os.close(fd)
 
 
 def pdk_root():
@@ -37,14 +108,16 @@ def kit_view(view):
     return path
 
 
-def run(cmd, cwd, log, env=None, stdin=None):
-    """Run a tool in its own run folder; keep its output in LOG; raise ToolError on failure."""
+def run(cmd, cwd, log, env=None, stdin=None, threads=1):
+    """Run a tool in its own run folder, holding THREADS slots of the core budget; keep its
+    output in LOG; raise ToolError on failure."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     full_env = dict(os.environ, **(env or {}))
     try:
-        p = subprocess.run(cmd, cwd=cwd, env=full_env, input=stdin, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        with slots(threads):
+            p = subprocess.run(cmd, cwd=cwd, env=full_env, input=stdin, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError as e:
         raise ToolError(f"{cmd[0]}: not installed ({e.strerror})") from None
     (cwd / log).write_text(p.stdout)

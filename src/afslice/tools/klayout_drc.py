@@ -20,7 +20,7 @@ def drc(gds, top, rundir, threads=1):
     run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
          "-rd", f"report={report.resolve()}", "-rd", "feol=1", "-rd", "beol=1",
          "-rd", "offgrid=1", "-rd", "floating_met=0", "-rd", "seal=0", "-rd", f"thr={threads}"],
-        rundir, "klayout_drc.log")
+        rundir, "klayout_drc.log", threads=threads)
     if not report.is_file():
         raise ToolError(f"{report}: KLayout wrote no report")
     return count_lyrdb(report)

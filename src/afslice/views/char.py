@@ -561,33 +561,33 @@ LIB_CORNERS = ("tt", "ss", "ff")
 
 def cell_target(name, netlist):
     """Cell NAME of the library as characterise() takes it, from NETLIST."""
-    from .. import cells, signoff as so
+    from .. import cells, store
     mod = cells.get(name)
-    return Target(name, Path(netlist), so.model(name), mod.area(), mod.KIT_INDEX,
+    return Target(name, Path(netlist), store.model(name), mod.area(), mod.KIT_INDEX,
                   getattr(mod, "LOADS_TOGETHER", False), getattr(mod, "CHAR_STEP", None))
 
 
 def library_targets(names):
     """Each named cell of the library drawn, extracted with parasitic C, its Verilog view
     read."""
-    from .. import signoff as so
-    return [cell_target(n, so.extracted(n, so.build_gds(n), parasitics=True)) for n in names]
+    from .. import store
+    return [cell_target(n, store.extracted(n, store.build_gds(n), parasitics=True)) for n in names]
 
 
 def write_libraries(rundir, report=None, corners=LIB_CORNERS):
     """Characterise every cell of the library at CORNERS and write one Liberty file per
     corner, then the Verilog views' specify blocks from tt; nothing is written unless
     every run succeeded. Returns the files written. A cell whose NOT_YET lists the
-    Liberty is left out (`afslice lib` prints its UNMET line: signoff.not_covered)."""
-    from .. import signoff as so
+    Liberty is left out (`afslice lib` prints its UNMET line, as the sign-off names a step a cell leaves out)."""
+    from .. import store
     from .verilog import write_specify
-    names = sorted(so.covered("liberty"))
+    names = sorted(store.covered("liberty"))
     datas = characterise(library_targets(names), corners, rundir, report)
     out = [liberty.write_library(liberty.lib_path(CORNER_NAMES[c]), c, CORNER_NAMES[c], datas[c])
            for c in corners]
     if "tt" in corners:
         tt = liberty.lib_path(CORNER_NAMES["tt"])
-        out += [write_specify(so.paths(n)["verilog"], tt, n) for n in names]
+        out += [write_specify(store.paths(n)["verilog"], tt, n) for n in names]
     return out
 
 

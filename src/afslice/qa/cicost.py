@@ -1,0 +1,189 @@
+"""What the test suite costs: wall and core-seconds per test file, per test phase and per
+expensive step, on the cores it is given (`make bench-ci`, a benchmark, never a test).
+
+    python -m afslice.qa.cicost --cpus 0,1 [--out reports/ci_cost.md] [-- PYTEST ARGS]
+
+runs `make test`'s pytest under `taskset -c CPUS` with this module loaded as a plugin
+(`-p afslice.qa.cicost`). Each pytest process (the controller and every xdist worker)
+appends one JSON line per test phase to AFSLICE_CICOST/PID.jsonl: its wall time and the
+core-seconds its process tree used meanwhile (getrusage of the process and of its reaped
+children: a worker runs one test at a time, so the delta is that test's). The artefact
+store (afslice.store) appends a line per artefact it builds, with the same two figures
+taken around the build. The run's totals come from the pytest process tree as a whole
+(wait4) and the machine's load from /proc/stat over the run.
+"""
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+ENV = "AFSLICE_CICOST"
+
+
+def cpu_seconds():
+    """Core-seconds this process and its reaped children have used so far."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def record(**fields):
+    """Append FIELDS as one JSON line to this process's ledger, if a bench asked for one."""
+    folder = os.environ.get(ENV)
+    if not folder:
+        return
+    with open(Path(folder) / f"{os.getpid()}.jsonl", "a") as f:
+        f.write(json.dumps(fields) + "\n")
+
+
+class measured:
+    """`with measured(kind, name):` records the block's wall and core-seconds."""
+
+    def __init__(self, kind, name):
+        self.kind, self.name = kind, name
+
+    def __enter__(self):
+        self.t0, self.c0 = time.monotonic(), cpu_seconds()
+        return self
+
+    def __exit__(self, *exc):
+        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0,
+               cpu=cpu_seconds() - self.c0, ok=exc[0] is None)
+
+
+# ---- the pytest plugin ---------------------------------------------------------------
+
+def _wrap(phase):
+    import pytest
+
+    @pytest.hookimpl(wrapper=True)
+    def hook(item, *args, **kwargs):
+        if not os.environ.get(ENV):
+            return (yield)
+        with measured("test", f"{item.nodeid}|{phase}"):
+            return (yield)
+    return hook
+
+
+pytest_runtest_setup = _wrap("setup")
+pytest_runtest_call = _wrap("call")
+pytest_runtest_teardown = _wrap("teardown")
+
+
+# ---- the benchmark -------------------------------------------------------------------
+
+def _busy_jiffies():
+    """(busy, total) jiffies of the whole machine, from /proc/stat's cpu line."""
+    vals = [int(v) for v in Path("/proc/stat").read_text().split("\n", 1)[0].split()[1:]]
+    idle = vals[3] + vals[4]
+    return sum(vals) - idle, sum(vals)
+
+
+def _read(folder):
+    rows = []
+    for f in sorted(Path(folder).glob("*.jsonl")):
+        for n, line in enumerate(f.read_text().splitlines(), 1):
+            try:
+                rows.append(json.loads(line))
+            except json.JSONDecodeError:
+                raise SystemExit(f"{f}:{n}: not a JSON line") from None
+    return rows
+
+
+def table(rows, run):
+    """The report's markdown for one run: RUN (its facts) and ROWS (the ledgers' lines)."""
+    files = defaultdict(lambda: [0.0, 0.0, 0])
+    tests = []
+    for r in rows:
+        if r["kind"] != "test":
+            continue
+        node, phase = r["name"].rsplit("|", 1)
+        f = files[node.split("::", 1)[0]]
+        f[0] += r["wall"]
+        f[1] += r["cpu"]
+        f[2] += phase == "call"
+        tests.append((r["cpu"], r["wall"], node, phase))
+    steps = defaultdict(lambda: [0.0, 0.0, 0])
+    for r in rows:
+        if r["kind"] == "step":
+            s = steps[r["name"]]
+            s[0] += r["wall"]
+            s[1] += r["cpu"]
+            s[2] += 1
+    out = [f"### {run['cores']} cores ({run['cpus']}), commit {run['commit']}, {run['date']}", "",
+           f"`{run['command']}`: exit {run['exit']}, {run['wall']:.0f} s wall, "
+           f"{run['cpu']:.0f} core-s ({run['cpu'] / max(run['wall'], 1e-9):.2f} cores busy on "
+           f"average); the machine's other load {run['other']:.2f} cores on average over the run "
+           f"({run['machine_cores']} cores, /proc/stat).", "",
+           "| test file | tests | wall s (sum of phases) | core-s |", "|---|---|---|---|"]
+    for name, (w, c, n) in sorted(files.items(), key=lambda kv: -kv[1][1]):
+        out.append(f"| {name} | {n} | {w:.0f} | {c:.0f} |")
+    out += ["", "The 15 costliest test phases (a session fixture is paid in the setup of the "
+            "first test on its worker that asks for it):", "",
+            "| test | phase | wall s | core-s |", "|---|---|---|---|"]
+    for c, w, node, phase in sorted(tests, reverse=True)[:15]:
+        out.append(f"| {node} | {phase} | {w:.0f} | {c:.0f} |")
+    if steps:
+        out += ["", "Expensive steps (each artefact the store built; a step built on two "
+                "workers shows twice in the count):", "",
+                "| step | built | wall s | core-s |", "|---|---|---|---|"]
+        for name, (w, c, n) in sorted(steps.items(), key=lambda kv: -kv[1][1]):
+            out.append(f"| {name} | {n} | {w:.0f} | {c:.0f} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m afslice.qa.cicost", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cpus", required=True, help="taskset's CPU list, e.g. 0,1 or 0-7")
+    ap.add_argument("--json", type=Path, help="write the run's facts and ledger lines here")
+    ap.add_argument("pytest_args", nargs="*")
+    a = ap.parse_args(argv)
+    from afslice import ROOT
+    ledger = ROOT / "build" / "cicost" / a.cpus.replace(",", "_")
+    if ledger.exists():
+        for f in ledger.glob("*.jsonl"):
+            f.unlink()
+    ledger.mkdir(parents=True, exist_ok=True)
+    cmd = ["taskset", "-c", a.cpus, sys.executable, "-m", "pytest", "-q", "-p", "afslice.qa.cicost",
+           *a.pytest_args]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    b0, t0, w0 = *_busy_jiffies(), time.monotonic()
+    print(f"bench-ci: {' '.join(cmd)}", flush=True)
+    p = subprocess.Popen(cmd, cwd=ROOT, env=dict(os.environ, **{ENV: str(ledger)}))
+    _, status, ru = os.wait4(p.pid, 0)
+    wall = time.monotonic() - w0
+    b1, t1 = _busy_jiffies()
+    cpu = ru.ru_utime + ru.ru_stime
+    machine = os.cpu_count()
+    busy = (b1 - b0) / max(t1 - t0, 1) * machine          # cores busy on average, all of them
+    run = {"cores": len(_cpus(a.cpus)), "cpus": a.cpus, "commit": commit + ("+changes" if dirty else ""),
+           "date": time.strftime("%Y-%m-%d"), "command": " ".join(cmd[3:]), "exit": os.waitstatus_to_exitcode(status),
+           "wall": wall, "cpu": cpu, "other": max(0.0, busy - cpu / wall), "machine_cores": machine}
+    rows = _read(ledger)
+    if not any(r["kind"] == "test" for r in rows):
+        raise SystemExit(f"{ledger}: the run left no test lines (was the plugin loaded?)")
+    text = table(rows, run)
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps({"run": run, "rows": rows}))
+    print(text)
+    return 0
+
+
+def _cpus(spec):
+    out = set()
+    for part in spec.split(","):
+        lo, _, hi = part.partition("-")
+        out.update(range(int(lo), int(hi or lo) + 1))
+    return sorted(out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
