@@ -10,7 +10,7 @@ CELLS   = $(shell $(AFSLICE) cells)
 CIRCUITS = $(shell $(AFSLICE) cells --circuits)
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size refs bench-signoff bench-char kitchar block e2e test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size refs bench-signoff bench-char bench-ci kitchar block e2e test fixtures clean
 all: signoff reports e2e
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -70,6 +70,13 @@ bench-signoff: venv
 # 60 for a 2-input cell at one corner, 7x7 tables and power); README states the figure.
 bench-char: venv
 	$(AFSLICE) bench-char $(CELLS)
+
+# Benchmark (not a test): the suite as `make test` runs it, under `taskset -c $(CPUS)`; wall
+# and core-seconds per test file, test phase and expensive step into reports/ci_cost.md's
+# section for that many cores (targets: 20 minutes on 8 cores, 60 on 2)
+CPUS ?= 0-$(shell echo $$(( $$(nproc) - 1 )))
+bench-ci: venv
+	$(PYTHON) -m afslice.qa.cicost --cpus $(CPUS) --report reports/ci_cost.md -- -rs -n auto --dist worksteal
 
 # the blocks alone (each of afslice.block.BLOCKS into build/block/NAME): flow, power
 # check, merged-GDS sign-off, simulation, STA

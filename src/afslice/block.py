@@ -446,11 +446,14 @@ def timing(p, rundir):
 def run(name, work, cores=None, threads=None):
     """Block NAME whole, in WORK: flow, sign-off, simulation of the synthesised and routed
     netlists, STA at the specification's corners."""
+    from .qa.cicost import measured
     work = Path(work).resolve()
     t = time.monotonic()
-    p = flow(name, work / "flow", cores)
+    with measured("step", f"block {name} flow"):
+        p = flow(name, work / "flow", cores)
     flow_s = time.monotonic() - t
-    res = signoff(p, work / "signoff", threads)
+    with measured("step", f"block {name} merged-GDS sign-off"):
+        res = signoff(p, work / "signoff", threads)
     res.seconds["flow"] = flow_s
     t = time.monotonic()
     for kind, v in (("synth", p["results"] / "1_2_yosys.v"), ("routed", p["results"] / "6_final.v")):

@@ -23,6 +23,7 @@ from pathlib import Path
 from . import BUILD, cells, store
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .bench import transitions as tb
+from .qa.cicost import measured
 from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS, model_lib
 
@@ -103,7 +104,8 @@ def _abut_parts(cell, gds):
     beside, alone = kit_neighbours(gds, cell, b / "arrange_kit")
 
     def one():
-        r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", cores())
+        with measured("step", f"kit-neighbour deck {cell}"):
+            r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", cores())
         new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
         return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
                       + _worst(new))]

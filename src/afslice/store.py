@@ -274,7 +274,7 @@ def build_gds(cell, out=None):
     return out
 
 
-def _magic_kit():
+def magic_kit():
     return [pdk_root() / "libs.tech/magic/sky130A.tech", pdk_root() / "libs.tech/magic/sky130A.magicrc"]
 
 
@@ -283,7 +283,7 @@ def extracted(cell, gds_file, parasitics=False):
     store's when GDS_FILE is the project's own drawing, else made in build/CELL/."""
     kind = "pex" if parasitics else "ext"
     folder, _ = artefact(kind, cell, lambda d: magic.extract(gds_file, cell, d, parasitics=parasitics),
-                         params={"parasitics": parasitics}, inputs=[gds_file, *_magic_kit()],
+                         params={"parasitics": parasitics}, inputs=[gds_file, *magic_kit()],
                          tools=("magic",), here=paths(cell)["build"] / kind)
     return folder / f"{cell}{'.pex' if parasitics else ''}.spice"
 

@@ -15,15 +15,21 @@ from .transitions import Energy, run_bench
 
 
 def extract_kit_cell(cell, rundir):
-    """Write CELL alone from the kit GDS to RUNDIR/CELL.gds and extract it with
-    parasitic C (magic.extract(..., parasitics=True)); return the SPICE path."""
-    _, top = load_cell(kit_view("gds"), cell)
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    gds = rundir / f"{cell}.gds"
-    # Cell.write keeps the cell and its children only: a small file Magic reads quickly
-    top.write(str(gds))
-    return magic.extract(gds, cell, rundir, parasitics=True)
+    """CELL alone from the kit GDS, extracted with parasitic C (magic.extract(...,
+    parasitics=True)): the store's (afslice.store, made once per kit and recipe; made in
+    RUNDIR while a test has patched the project). Returns the SPICE path."""
+    from .. import store
+
+    def make(folder):
+        _, top = load_cell(kit_view("gds"), cell)
+        gds = folder / f"{cell}.gds"
+        # Cell.write keeps the cell and its children only: a small file Magic reads quickly
+        top.write(str(gds))
+        return magic.extract(gds, cell, folder, parasitics=True).name
+    folder, name = store.artefact("kit-pex", cell, make, params={"parasitics": True},
+                                  inputs=[kit_view("gds"), *store.magic_kit()], tools=("magic",),
+                                  here=rundir)
+    return folder / name
 
 
 def kit_netlist_cell(cell, rundir):

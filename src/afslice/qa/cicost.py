@@ -1,7 +1,7 @@
 """What the test suite costs: wall and core-seconds per test file, per test phase and per
 expensive step, on the cores it is given (`make bench-ci`, a benchmark, never a test).
 
-    python -m afslice.qa.cicost --cpus 0,1 [--out reports/ci_cost.md] [-- PYTEST ARGS]
+    python -m afslice.qa.cicost --cpus 0,1 --report reports/ci_cost.md [-- PYTEST ARGS]
 
 runs `make test`'s pytest under `taskset -c CPUS` with this module loaded as a plugin
 (`-p afslice.qa.cicost`). Each pytest process (the controller and every xdist worker)
@@ -136,45 +136,99 @@ def table(rows, run):
     return "\n".join(out) + "\n"
 
 
+REPORT_HEAD = """# What CI costs
+
+`make bench-ci CPUS=...` (python -m afslice.qa.cicost) runs the test suite as `make test`
+does, under `taskset -c CPUS`, and writes its section here: wall and core-seconds per
+test file, the costliest test phases, and each expensive step the store built (a step
+built on two workers, or twice, shows in its count). Core-seconds of a test phase are its
+worker's process tree's while it ran (a worker runs one test at a time); those of a step
+are its process's while it ran, shared with whatever else that process ran beside it. A
+section replaced by a new run keeps its heading; the other sections stay as they were.
+"""
+
+
+def write_section(report, label, text):
+    """REPORT with the section headed '## LABEL' replaced by TEXT (added at the end if
+    missing), written whole by rename."""
+    from afslice.tools import write_atomic
+    report = Path(report)
+    old = report.read_text() if report.is_file() else REPORT_HEAD
+    head = f"## {label}\n"
+    body = head + "\n" + text.rstrip() + "\n"
+    if head in old:
+        a = old.index(head)
+        b = old.find("\n## ", a + len(head))
+        new = old[:a] + body + ("\n" + old[b + 1:] if b >= 0 else "")
+    else:
+        new = old.rstrip() + "\n\n" + body
+    write_atomic(report, new)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m afslice.qa.cicost", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cpus", required=True, help="taskset's CPU list, e.g. 0,1 or 0-7")
-    ap.add_argument("--json", type=Path, help="write the run's facts and ledger lines here")
+    ap.add_argument("--cpus", help="taskset's CPU list, e.g. 0,1 or 0-7")
+    ap.add_argument("--label", help="the report section to replace (default: 'N cores')")
+    ap.add_argument("--report", type=Path, help="the report to write (reports/ci_cost.md)")
+    ap.add_argument("--json", type=Path, help="also keep the run's facts and ledger lines here")
+    ap.add_argument("--from-json", type=Path, help="write the section from a run kept by --json "
+                    "instead of running the suite")
     ap.add_argument("pytest_args", nargs="*")
     a = ap.parse_args(argv)
     from afslice import ROOT
-    ledger = ROOT / "build" / "cicost" / a.cpus.replace(",", "_")
+    if a.from_json:
+        try:
+            kept = json.loads(a.from_json.read_text())
+            run, rows = kept["run"], kept["rows"]
+        except (OSError, ValueError, KeyError) as e:
+            raise SystemExit(f"{a.from_json}: not a run kept by --json ({e})") from None
+    else:
+        if not a.cpus:
+            ap.error("--cpus is needed to run the suite")
+        run, rows = _bench(ROOT, a.cpus, a.pytest_args)
+    text = table(rows, run)
+    print(text)
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps({"run": run, "rows": rows}))
+    if run["exit"] != 0:
+        print(f"bench-ci: the suite exited {run['exit']}: the report is left as it was", file=sys.stderr)
+        return 1
+    if a.report:
+        write_section(a.report, a.label or f"{run['cores']} cores", text)
+    return 0
+
+
+def _bench(root, cpus, pytest_args):
+    """Run the suite under taskset -c CPUS; (the run's facts, the ledgers' lines)."""
+    ledger = root / "build" / "cicost" / cpus.replace(",", "_")
     if ledger.exists():
         for f in ledger.glob("*.jsonl"):
             f.unlink()
     ledger.mkdir(parents=True, exist_ok=True)
-    cmd = ["taskset", "-c", a.cpus, sys.executable, "-m", "pytest", "-q", "-p", "afslice.qa.cicost",
-           *a.pytest_args]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    cmd = ["taskset", "-c", cpus, sys.executable, "-m", "pytest", "-q", "-p", "afslice.qa.cicost",
+           *pytest_args]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                            capture_output=True, text=True).stdout.strip()
     b0, t0, w0 = *_busy_jiffies(), time.monotonic()
     print(f"bench-ci: {' '.join(cmd)}", flush=True)
-    p = subprocess.Popen(cmd, cwd=ROOT, env=dict(os.environ, **{ENV: str(ledger)}))
+    p = subprocess.Popen(cmd, cwd=root, env=dict(os.environ, **{ENV: str(ledger)}))
     _, status, ru = os.wait4(p.pid, 0)
     wall = time.monotonic() - w0
     b1, t1 = _busy_jiffies()
     cpu = ru.ru_utime + ru.ru_stime
     machine = os.cpu_count()
     busy = (b1 - b0) / max(t1 - t0, 1) * machine          # cores busy on average, all of them
-    run = {"cores": len(_cpus(a.cpus)), "cpus": a.cpus, "commit": commit + ("+changes" if dirty else ""),
-           "date": time.strftime("%Y-%m-%d"), "command": " ".join(cmd[3:]), "exit": os.waitstatus_to_exitcode(status),
-           "wall": wall, "cpu": cpu, "other": max(0.0, busy - cpu / wall), "machine_cores": machine}
+    run = {"cores": len(_cpus(cpus)), "cpus": cpus, "commit": commit + ("+changes" if dirty else ""),
+           "date": time.strftime("%Y-%m-%d"), "command": " ".join(cmd[3:]),
+           "exit": os.waitstatus_to_exitcode(status), "wall": wall, "cpu": cpu,
+           "other": max(0.0, busy - cpu / wall), "machine_cores": machine}
     rows = _read(ledger)
     if not any(r["kind"] == "test" for r in rows):
         raise SystemExit(f"{ledger}: the run left no test lines (was the plugin loaded?)")
-    text = table(rows, run)
-    if a.json:
-        a.json.parent.mkdir(parents=True, exist_ok=True)
-        a.json.write_text(json.dumps({"run": run, "rows": rows}))
-    print(text)
-    return 0
+    return run, rows
 
 
 def _cpus(spec):
