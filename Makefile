@@ -76,7 +76,7 @@ bench-char: venv
 # section for that many cores (targets: 20 minutes on 8 cores, 60 on 2)
 CPUS ?= 0-$(shell echo $$(( $$(nproc) - 1 )))
 bench-ci: venv
-	$(PYTHON) -m afslice.qa.cicost --cpus $(CPUS) --report reports/ci_cost.md -- -rs -n auto --dist worksteal
+	$(PYTHON) -m afslice.qa.cicost --cpus $(CPUS) --report reports/ci_cost.md -- $(PYTEST_ARGS)
 
 # the blocks alone (each of afslice.block.BLOCKS into build/block/NAME): flow, power
 # check, merged-GDS sign-off, simulation, STA
@@ -94,9 +94,11 @@ fixtures:
 	cp ../shared/reference/skywater-pdk-docs/gds_layers.csv tests/fixtures/gds_layers.csv
 
 # the suite on pytest-xdist, one worker per core of this process's CPU affinity (`-n auto`
-# asks tests/conftest.py), tests handed to idle workers as the others finish (worksteal)
+# asks tests/conftest.py), each test handed to the next free worker in the order
+# tests/conftest.py puts them (the costliest first)
+PYTEST_ARGS = -rs --durations=40 -n auto --dist load --maxschedchunk 1
 test: venv
-	$(PYTHON) -m pytest -q -rs --durations=40 -n auto --dist worksteal
+	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 
 clean:
 	rm -rf $(BUILD) runs

@@ -20,6 +20,7 @@ os.environ["AFSLICE_BUILD"] = str(_ROOT / "build" / "test" / os.environ.get("AFS
 os.environ.setdefault("AFSLICE_STORE", str(_ROOT / "build" / "store"))
 
 
+@pytest.hookimpl(optionalhook=True)         # a run with -p no:xdist has no such hook
 def pytest_xdist_auto_num_workers(config):
     """`-n auto`: one worker per core this process may use (its CPU affinity, as
     `taskset` sets it), not the machine's count that psutil would give."""
@@ -84,6 +85,36 @@ pytest.MonkeyPatch.setattr, pytest.MonkeyPatch.setitem = _seen_setattr, _seen_se
 
 def _store_shut():
     return any(_planted(mp) for mp in list(_PATCHERS))
+
+
+# The costliest tests first (reports/ci_cost.md: each the first of its file or fixture to
+# make a large artefact), so the scheduler (`--dist load --maxschedchunk 1`, one test at a
+# time to whichever worker is free) starts them on different workers at once and the
+# short ones fill in around them; the rest keep their collection order.
+FIRST = (
+    "tests/test_liberty.py::test_full_regeneration_matches",
+    "tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet",
+    "tests/test_e2e.py::test_sta_predicts_the_extracted_block",
+    "tests/test_block.py::test_block_signs_off[cmp42r]",
+    "tests/test_cmp42_independent.py::test_worst_arcs",
+    "tests/test_charvskit.py",
+    "tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner[af_cmp42_1]",
+    "tests/test_abut.py::test_clean_beside_every_kit_cell[af_cmp42_1]",
+    "tests/test_cmp42_independent.py::test_signoff_worst_delays_at_tt",
+    "tests/test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk",
+    "tests/test_chain.py",
+)
+
+
+def _rank(item):
+    for k, head in enumerate(FIRST):
+        if item.nodeid.startswith(head):
+            return k
+    return len(FIRST)
+
+
+def pytest_collection_modifyitems(session, config, items):
+    items.sort(key=_rank)          # stable: the rest keep their order
 
 
 def pytest_sessionstart(session):

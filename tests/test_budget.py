@@ -108,3 +108,20 @@ def test_the_suite_runs_on_the_budget():
     assert folder, "the suite runs without a shared budget"
     got, slots = tools.budget()
     assert str(got) == folder and len(slots) == len(os.sched_getaffinity(0))
+
+
+def test_the_costliest_tests_named_first_exist():
+    """Each entry of conftest.FIRST names a collected test (or file) of the whole suite: a
+    renamed test would otherwise drop out of the head of the schedule unseen. And the
+    collection puts them first, in FIRST's order."""
+    import conftest
+    here = os.path.dirname(__file__)
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        "-p", "no:xdist", here], cwd=os.path.dirname(here), capture_output=True, text=True)
+    ids = [l for l in p.stdout.splitlines() if "::" in l]
+    assert p.returncode == 0 and len(ids) > 1000, p.stdout[-2000:]
+    for head in conftest.FIRST:
+        assert any(i.startswith(head) for i in ids), f"conftest.FIRST: {head} is no collected test"
+    ranks = [next((k for k, h in enumerate(conftest.FIRST) if i.startswith(h)), len(conftest.FIRST))
+             for i in ids]
+    assert ranks == sorted(ranks)
