@@ -197,15 +197,21 @@ def signoff_sim_runs(pex):
 
 @pytest.fixture(scope="session")
 def refs(kit):
-    """af_cmp42_1's three references (afslice.bench.references) built once a session into
-    build/ (the flow's synthesis takes seconds): (work folder, {"A": Reference, ...}). The
-    references' tests and the report's independent re-simulation share them."""
+    """af_cmp42_1's three references (afslice.bench.references.stored: made once a CI run,
+    the flow's synthesis takes seconds): (a work folder holding a copy of their folder,
+    {"A": Reference, ...}). The references' tests and the report's independent
+    re-simulation share them."""
+    import dataclasses
     import shutil
     from afslice import BUILD
     from afslice.bench import references as R
+    folder, made = R.stored()
+    # the tests read the flow's files in WORK and write their own beside them: a copy of
+    # the store's folder (the synthesis folder and netlists, a few MB)
     work = BUILD / "test_refs"
     shutil.rmtree(work, ignore_errors=True)
-    return work, R.references(work)
+    shutil.copytree(folder, work)
+    return work, {k: dataclasses.replace(r, spice=work / r.spice.relative_to(folder)) for k, r in made.items()}
 
 
 @pytest.fixture(scope="session")

@@ -357,6 +357,14 @@ def references(work):
     return {k: f(work) for k, f in BUILDERS.items()}
 
 
+def stored():
+    """references() as an artefact of the store (afslice.store: made once per key of the
+    slice's RTL and flow settings, the library's drawings, the source, the kit and the
+    tools): (its folder, the references). The folder is the store's: only read it."""
+    return store.artefact("refs", NAME, references, inputs=[FLOW_DIR, ROOT / "views"],
+                          tools=("yosys", "magic"), here=store.paths(NAME)["build"] / "refs.unstored")
+
+
 def line(key, ref, seconds=None):
     cells = ", ".join(f"{n} {c.replace(KIT, 'kit ')}" for c, n in ref.cells.items())
     return (f"{key} {ref.name}: {ref.spice} (.subckt {ref.cell}), {ref.area:.2f} um2, {cells}"
