@@ -94,9 +94,10 @@ fixtures:
 	cp ../shared/reference/skywater-pdk-docs/gds_layers.csv tests/fixtures/gds_layers.csv
 
 # the suite on pytest-xdist, one worker per core of this process's CPU affinity (`-n auto`
-# asks tests/conftest.py), each test handed to the next free worker in the order
-# tests/conftest.py puts them (the costliest first)
-PYTEST_ARGS = -rs --durations=40 -n auto --dist load --maxschedchunk 1
+# asks tests/conftest.py), each file (or, for the files conftest.SPREAD names, each test)
+# handed to the next free worker in the order tests/conftest.py puts them (the costliest
+# first; --no-loadscope-reorder keeps that order)
+PYTEST_ARGS = -rs --durations=40 -n auto --dist loadgroup --no-loadscope-reorder
 test: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 

@@ -30,6 +30,8 @@ def pytest_xdist_auto_num_workers(config):
 def pytest_configure(config):
     """In the controller (or a run without workers): the one core budget every worker
     and every tool run shares, made before the workers start so they inherit it."""
+    # the mark pytest-xdist reads, known to a run without it (-p no:xdist) too
+    config.addinivalue_line("markers", "xdist_group(name): tests run on one worker")
     if hasattr(config, "workerinput"):
         return
     from afslice import tools
@@ -88,9 +90,10 @@ def _store_shut():
 
 
 # The costliest tests first (reports/ci_cost.md: each the first of its file or fixture to
-# make a large artefact), so the scheduler (`--dist load --maxschedchunk 1`, one test at a
-# time to whichever worker is free) starts them on different workers at once and the
-# short ones fill in around them; the rest keep their collection order.
+# make a large artefact), so the scheduler (`--dist loadgroup --no-loadscope-reorder`: each
+# file, or each test of a SPREAD file, to whichever worker is free, in this order) starts
+# them on different workers at once and the short ones fill in around them; the rest keep
+# their collection order.
 FIRST = (
     "tests/test_liberty.py::test_full_regeneration_matches",
     "tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet",
@@ -113,8 +116,20 @@ def _rank(item):
     return len(FIRST)
 
 
+# The files whose tests go to any free worker one by one: what they share comes from the
+# store (afslice.store), made once whichever worker asks first. Every other file runs on
+# one worker (`--dist loadgroup`, its xdist_group), as its module and session fixtures
+# would otherwise be made again on each worker that runs one of its tests.
+SPREAD = ("tests/test_block.py", "tests/test_signoff.py", "tests/test_swing.py",
+          "tests/test_budget.py", "tests/test_store.py")
+
+
 def pytest_collection_modifyitems(session, config, items):
     items.sort(key=_rank)          # stable: the rest keep their order
+    for item in items:
+        path = item.nodeid.split("::", 1)[0]
+        if path not in SPREAD:
+            item.add_marker(pytest.mark.xdist_group(path))
 
 
 def pytest_sessionstart(session):
