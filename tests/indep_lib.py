@@ -119,7 +119,9 @@ LIMIT_SETTLE = 8     # x tau: a limit walk's settle guess, tau = (max_transition
 #                      the limit loads, and their 0.2 ns steps make quiet time most of
 #                      their cost (tt af_cmp42_1 at 0.157 pF: 19 650 of 25 273 points)
 GMIN_LEAK = 1e-18
-JOBS = max(1, min(2, len(os.sched_getaffinity(0))))   # ngspice runs at a time (shared machine)
+# ngspice runs this bench asks for at once: one per core the process may use; the core
+# budget every worker shares (afslice.tools.slots) bounds what runs
+JOBS = len(os.sched_getaffinity(0))
 DECK_EVENTS = 200    # events a deck plays at most (copies x walk): af_cmp42_1's 160-event
 #                      copies one a deck, af_mux2_1's 24-event ones eight
 
