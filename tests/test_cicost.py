@@ -45,7 +45,7 @@ def test_files_and_steps_summed_costliest_first(order):
     phases = _lines(text, "| test | phase |")
     assert phases[0].startswith("| tests/test_b.py::t2 | call | 20 | 90 |")
     assert phases[1].startswith("| tests/test_a.py::t1 | setup | 30 | 10 |")
-    steps = _lines(text, "| step | built |")
+    steps = _lines(text, "| step | made |")
     assert steps == ["| block cmp16 | 1 | 60 | 120 |", "| pex af_x | 2 | 5 | 5 |"]
     assert "exit 0, 100 s wall, 150 core-s (1.50 cores busy" in text
 
@@ -92,3 +92,46 @@ def test_the_ledger_records_a_step(tmp_path, monkeypatch):
     (line,) = [json.loads(l) for f in tmp_path.glob("*.jsonl") for l in f.read_text().splitlines()]
     assert line["kind"] == "step" and line["name"] == "pex af_x" and line["ok"]
     assert line["wall"] >= 0 and line["cpu"] >= 0
+
+
+CELLS, BLOCKS = ["af_a_1", "af_b_1", "af_d_1"], ["blk1", "blk2"]
+
+
+def owned_rows():
+    return [
+        {"kind": "test", "name": "tests/t.py::test_x[af_a_1]|call", "wall": 1, "cpu": 10.0, "ok": True},
+        {"kind": "test", "name": "tests/t.py::test_x[af_b_1]|call", "wall": 1, "cpu": 30.0, "ok": True},
+        {"kind": "test", "name": "tests/t.py::test_x[af_d_1]|call", "wall": 1, "cpu": 100.0, "ok": True},
+        {"kind": "test", "name": "tests/b.py::test_y[blk1-af_a_1]|call", "wall": 1, "cpu": 40.0, "ok": True},
+        {"kind": "test", "name": "tests/e.py::test_z|call", "wall": 1, "cpu": 20.0, "ok": True},
+        {"kind": "test", "name": "tests/all.py::test_every_cell|call", "wall": 1, "cpu": 200.0, "ok": True},
+        {"kind": "step", "name": "char af_b_1 tt", "wall": 1, "cpu": 50.0, "ok": True,
+         "test": "tests/all.py::test_every_cell"},
+        {"kind": "step", "name": "pex af_a_1", "wall": 1, "cpu": 5.0, "ok": True,
+         "test": "tests/t.py::test_x[af_a_1]"},
+    ]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_costs_split_by_owner(order):
+    """A block's test of a cell is the block's; a file mapped to a block is its; a step
+    named after a cell inside a test of every cell moves to that cell; one inside the
+    cell's own test is not counted twice; the rest is what no one owns."""
+    rows = owned_rows() if order else owned_rows()[::-1]
+    cells, blocks, rest = cicost.split_costs(rows, CELLS, BLOCKS, {"tests/e.py": "blk2"})
+    assert cells == {"af_a_1": 10.0, "af_b_1": 80.0, "af_d_1": 100.0}
+    assert blocks == {"blk1": 40.0, "blk2": 20.0}
+    assert rest == 150.0
+
+
+def test_projection_of_the_release():
+    """single = mean of the single-height cells, double = the double-height one, block =
+    the mean block; the release's core-seconds at the run's use of its cores."""
+    run = dict(RUN, cores=2, wall=100.0, cpu=160.0)          # 80 % of 2 cores
+    text = "\n".join(cicost.projection(owned_rows(), run, CELLS, BLOCKS, double=["af_d_1"],
+                                       uses={"tests/e.py": "blk2"}, release=(13, 2, 4)))
+    # single (10 + 80) / 2 = 45, double 100, block (40 + 20) / 2 = 30, rest 150
+    total = 150 + 13 * 45 + 2 * 100 + 4 * 30
+    assert "An added single-height cell: about 45 core-s" in text
+    assert "a double-height one about 100; an added block about 30" in text
+    assert f": {total} core-s, at this run's use of its 2 cores (80%) about {total / 1.6 / 60:.0f} minutes" in text

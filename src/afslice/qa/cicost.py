@@ -31,11 +31,17 @@ def cpu_seconds():
     return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
+CURRENT = None                  # the test this process runs now (the plugin sets it)
+
+
 def record(**fields):
-    """Append FIELDS as one JSON line to this process's ledger, if a bench asked for one."""
+    """Append FIELDS as one JSON line to this process's ledger, if a bench asked for one;
+    a step's line names the test it ran in."""
     folder = os.environ.get(ENV)
     if not folder:
         return
+    if fields.get("kind") == "step":
+        fields["test"] = CURRENT
     with open(Path(folder) / f"{os.getpid()}.jsonl", "a") as f:
         f.write(json.dumps(fields) + "\n")
 
@@ -62,8 +68,10 @@ def _wrap(phase):
 
     @pytest.hookimpl(wrapper=True)
     def hook(item, *args, **kwargs):
+        global CURRENT
         if not os.environ.get(ENV):
             return (yield)
+        CURRENT = item.nodeid
         with measured("test", f"{item.nodeid}|{phase}"):
             return (yield)
     return hook
@@ -94,8 +102,9 @@ def _read(folder):
     return rows
 
 
-def table(rows, run):
-    """The report's markdown for one run: RUN (its facts) and ROWS (the ledgers' lines)."""
+def table(rows, run, owners=None):
+    """The report's markdown for one run: RUN (its facts) and ROWS (the ledgers' lines);
+    with OWNERS (projection's cells, blocks, double, uses) the projection too."""
     files = defaultdict(lambda: [0.0, 0.0, 0])
     tests = []
     for r in rows:
@@ -128,12 +137,80 @@ def table(rows, run):
     for c, w, node, phase in sorted(tests, reverse=True)[:15]:
         out.append(f"| {node} | {phase} | {w:.0f} | {c:.0f} |")
     if steps:
-        out += ["", "Expensive steps (each artefact the store built; a step built on two "
-                "workers shows twice in the count):", "",
-                "| step | built | wall s | core-s |", "|---|---|---|---|"]
+        out += ["", "Expensive steps (each artefact the store built, and the steps recorded "
+                "where they run; a step made on two workers shows twice in the count):", "",
+                "| step | made | wall s | core-s |", "|---|---|---|---|"]
         for name, (w, c, n) in sorted(steps.items(), key=lambda kv: -kv[1][1]):
             out.append(f"| {name} | {n} | {w:.0f} | {c:.0f} |")
+    if owners:
+        out += ["", *projection(rows, run, **owners)]
     return "\n".join(out) + "\n"
+
+
+def _owner(text, names):
+    """The one name of NAMES that TEXT names as a word (None for none or several)."""
+    import re
+    hit = {n for n in names if re.search(rf"(?<![\w]){re.escape(n)}(?![\w])", text)}
+    return hit.pop() if len(hit) == 1 else None
+
+
+def split_costs(rows, cells, blocks, uses=None):
+    """Core-seconds of the run by owner: {cell: s}, {block: s}, the rest. A test phase is a
+    block's when its id names one alone or its file is one USES maps to a block, else a
+    cell's when its id names one alone; a step run inside a test of nobody's (a cell's characterisation inside the
+    regeneration of every cell) is moved from the rest to the owner its name gives."""
+    uses = uses or {}
+    by_cell, by_block, rest = defaultdict(float), defaultdict(float), 0.0
+    owned_tests = set()
+    for r in rows:
+        if r["kind"] != "test":
+            continue
+        node = r["name"].rsplit("|", 1)[0]
+        b = _owner(node, blocks) or uses.get(node.split("::", 1)[0])
+        c = _owner(node, cells)
+        if b:                       # a block's test of one of its cells is the block's
+            by_block[b] += r["cpu"]
+            owned_tests.add(node)
+        elif c:
+            by_cell[c] += r["cpu"]
+            owned_tests.add(node)
+        else:
+            rest += r["cpu"]
+    for r in rows:
+        if r["kind"] != "step" or r.get("test") in owned_tests:
+            continue
+        c, b = _owner(r["name"], cells), _owner(r["name"], blocks)
+        if c or b:
+            (by_cell if c else by_block)[c or b] += r["cpu"]
+            rest -= r["cpu"]
+    return dict(by_cell), dict(by_block), rest
+
+
+def projection(rows, run, cells, blocks, double=(), uses=None, release=(13, 2, 4)):
+    """What one more cell or block costs, and the release's time on this run's cores:
+    RELEASE = (single-height cells, double-height cells, blocks)."""
+    by_cell, by_block, rest = split_costs(rows, cells, blocks, uses)
+    single = [by_cell.get(c, 0.0) for c in cells if c not in double]
+    dbl = [by_cell.get(c, 0.0) for c in cells if c in double]
+    one = sum(single) / max(len(single), 1)
+    two = sum(dbl) / max(len(dbl), 1) if dbl else one
+    blk = sum(by_block.values()) / max(len(blocks), 1)
+    n1, n2, nb = release
+    total = rest + n1 * one + n2 * two + nb * blk
+    use = run["cpu"] / max(run["wall"] * run["cores"], 1e-9)
+    wall = total / (run["cores"] * use)
+    return ["What a cell and a block add (core-seconds of this run by owner: a test whose id "
+            "names one cell or block alone is its own, and a store step named after one, run "
+            "inside a test of every cell, is moved to it):", "",
+            "| owner | core-s |", "|---|---|",
+            *[f"| {c} | {by_cell.get(c, 0.0):.0f} |" for c in cells],
+            *[f"| block {b} | {by_block.get(b, 0.0):.0f} |" for b in blocks],
+            f"| the rest (every cell at once, the kit's, the tools') | {rest:.0f} |", "",
+            f"An added single-height cell: about {one:.0f} core-s (the mean of "
+            f"{', '.join(c for c in cells if c not in double)}); a double-height one about "
+            f"{two:.0f}; an added block about {blk:.0f}. The release ({n1} single-height and "
+            f"{n2} double-height cells, {nb} blocks): {total:.0f} core-s, at this run's use of "
+            f"its {run['cores']} cores ({use:.0%}) about {wall / 60:.0f} minutes."]
 
 
 REPORT_HEAD = """# What CI costs
@@ -186,7 +263,7 @@ def main(argv=None):
         if not a.cpus:
             ap.error("--cpus is needed to run the suite")
         run, rows = _bench(ROOT, a.cpus, a.pytest_args)
-    text = table(rows, run)
+    text = table(rows, run, owners())
     print(text)
     if a.json:
         a.json.parent.mkdir(parents=True, exist_ok=True)
@@ -197,6 +274,16 @@ def main(argv=None):
     if a.report:
         write_section(a.report, a.label or f"{run['cores']} cores", text)
     return 0
+
+
+def owners():
+    """The project's cells and blocks for the projection: the double-height cells (ROWS
+    2), and the test files that stand for a block (the end-to-end comparison is cmp16's)."""
+    from afslice import block, cells
+    names = list(cells.CELLS)
+    return {"cells": names, "blocks": list(block.BLOCKS),
+            "double": [c for c in names if getattr(cells.CELLS[c], "ROWS", 1) > 1],
+            "uses": {"tests/test_e2e.py": "cmp16"}}
 
 
 def _bench(root, cpus, pytest_args):
