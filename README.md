@@ -18,7 +18,7 @@ with a datasheet (`docs/CELL.md`) and its sign-off and comparison beside the kit
     make          # creates .venv/ if missing, draws, signs off and reports every cell (tt),
                   # routes the blocks that place them all, times them at their corners and
                   # compares cmp16's STA with ngspice on its extraction (reports/cmp16_e2e.md)
-    make test     # the test suite (what .ci/run calls)
+    make test     # the test suite (what .ci/run calls), on every core this process may use
 
 Both need the process kit in `$PDK_ROOT` (sky130A) and the tools of the shared toolchain
 notes, "Toolchain facts for SKY130 cell work on these machines" (Magic, netgen, KLayout,
@@ -323,5 +323,34 @@ step in the module's `NOT_YET` and give UNMET.md's mission table a row holding i
 | `docs/gates.md` | every gate of the project, its limit and the tests holding it on each side |
 | `tests/cases/`, `tests/fixtures/` | inputs we write / copied from elsewhere (`make fixtures`) |
 
+| `src/afslice/store.py` | a cell's files (views, datasheet, build folder) and the artefact store every step reads (below) |
+| `src/afslice/qa/cicost.py` | `make bench-ci`: what the test suite costs, per file, test and step (`reports/ci_cost.md`) |
+
 Build products (GDS, extraction, DEF, logs) go to `build/` and are never committed.
 Figures not yet met: `UNMET.md`.
+
+## The store, the core budget and the test run
+
+`afslice.store` is the low module every step reads for a cell's files and for what is made
+from them. An expensive artefact (a cell's drawing, its extractions, each sign-off
+simulation run, a kit cell's extraction, the slice's references, a block's whole flow with
+its sign-off) is made once and kept in `build/store` (`AFSLICE_STORE` moves it), in a
+folder keyed by the hash of everything that makes it: its kind, name and parameters, every
+input file's content, every file of `src/afslice`, the kit and the tools. Whoever asks next
+(the same process, another pytest-xdist worker, `afslice signoff` started by a test) waits
+on the key's file lock while the first makes it, then is served; a folder is served only
+while every file has the bytes its manifest lists, and an artefact made from a file that is
+not the project's own (a test's damaged copy) or while a test has patched the project (a
+planted fault) is made in the caller's folder and never stored. A fresh clone starts with
+an empty store, so CI regenerates every view and compares it with the committed one.
+
+Every tool process (ngspice, Magic, KLayout, netgen, OpenROAD, the flow's make) holds a
+slot of one core budget while it runs, one per thread it runs (`afslice.tools.slots`; the
+flow's NUM_CORES slots for ORFS): N cores never run more than N of them, however many
+threads and workers ask. `make test` runs the suite on pytest-xdist, one worker per core
+of the process's CPU affinity (`taskset` sets it), the costliest tests started first
+(`tests/conftest.py`), each worker building in its own folder (`build/test/...`) and all
+sharing one budget and one store. `make bench-ci CPUS=0,1` (or `CPUS=0-7`) runs the suite
+the same way under `taskset` and writes that core count's section of `reports/ci_cost.md`:
+wall and core-seconds per test file, per costly test and per store step, and what an added
+cell or block costs.
