@@ -110,7 +110,22 @@ def _relabel(ly, c, k, abut):
 
 def pair_layout(gds, cell, out, abut, gap=0.0):
     """Write OUT: the flat pair CELL_pair of CELL from GDS, the second copy at x = the
-    cell's width + GAP um, labels as the module docstring says. Returns OUT."""
+    cell's width + GAP um, labels as the module docstring says (a copy of the store's pair
+    when GDS is the project's own drawing: afslice.store). Returns OUT."""
+    import shutil
+    from . import store
+    out = Path(out)
+    folder, _ = store.artefact("pair", cell, lambda d: _pair_layout(gds, cell, d / "pair.gds", abut, gap),
+                               params={"abut": list(abut), "gap": gap}, inputs=[gds],
+                               here=out.parent / f".{out.stem}.made")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(f".{out.name}.tmp")
+    shutil.copyfile(folder / "pair.gds", tmp)
+    tmp.replace(out)
+    return out
+
+
+def _pair_layout(gds, cell, out, abut, gap):
     ly, c = load_cell(gds, cell)
     w = cell_box(ly, c).width()
     if cell_box(ly, c).left != 0:
@@ -127,7 +142,7 @@ def pair_layout(gds, cell, out, abut, gap=0.0):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False       # the same pair, the same bytes (run_sim's cache)
+    opt.gds2_write_timestamps = False       # the same pair, the same bytes (the store keys on them)
     opt.select_cell(top.cell_index())
     ly.write(str(out), opt)
     return out
@@ -460,28 +475,29 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
     return merge([done[i] for i in sorted(done)]), (len(done), len(parts))
 
 
-_SIMS = {}
-
 
 def run_sim(t, pair_gds, rundir, pair_mod=None, workers=1, progress=None):
     """Extract the pair with parasitic C and bench it at tt over the Gray walk of its
-    inputs against the pair's model (bench_walk): (SimVerdict, BenchResult). The bench of
-    one pair layout, model, state time and limit runs once a process (the sign-off's abut
-    step and the tests share it)."""
-    import hashlib
+    inputs against the pair's model (bench_walk): (SimVerdict, BenchResult)."""
+    from . import store
     from .tools import magic
     rundir = Path(rundir)
     pair_mod = pair_mod or pair_model(t.verilog, t.cell, t.model, t.abut, rundir / "model")
     walk = gray_walk(len(pair_mod.inputs))
-    key = (hashlib.sha256(Path(pair_gds).read_bytes()).hexdigest(), t.cell,
-           tuple(sorted(pair_mod.table.items())), pair_mod.inputs, t.state_time, t.limit)
-    if key not in _SIMS:
-        pex = magic.extract(pair_gds, t.cell + SUFFIX, rundir / "pex", parasitics=True)
-        deck = rundir / "pex" / f"{t.cell}{SUFFIX}.rshunt.spice"
+
+    def make(folder):
+        pex = magic.extract(pair_gds, t.cell + SUFFIX, folder / "pex", parasitics=True)
+        deck = folder / "pex" / f"{t.cell}{SUFFIX}.rshunt.spice"
         deck.write_text(RSHUNT + "\n" + pex.read_text())
-        _SIMS[key] = bench_walk(deck, t.cell + SUFFIX, pair_mod.functions(), pair_mod.inputs,
-                                walk, t.state_time, t.limit, rundir / "bench", workers, progress)
-    r, runs = _SIMS[key]
+        return bench_walk(deck, t.cell + SUFFIX, pair_mod.functions(), pair_mod.inputs,
+                          walk, t.state_time, t.limit, folder / "bench", workers, progress)
+    # once per pair layout, model, state time and limit (the sign-off's abut step and the
+    # tests share it, on any worker): the store's, or made in RUNDIR for a damaged pair
+    _, (r, runs) = store.artefact(
+        "chain-sim", t.cell, make,
+        params={"table": sorted(pair_mod.table.items()), "inputs": list(pair_mod.inputs),
+                "state_time": t.state_time, "limit": t.limit},
+        inputs=[pair_gds], tools=("magic", "ngspice"), here=rundir)
     return judge(r, t.limit, len(walk), runs), r
 
 
