@@ -19,7 +19,7 @@ re-simulates what it can afford of that and checks the rest against the report's
     nothing, first edge to the end; the energy per transition at both corners as the sum of
     the chunks' energies over the sum of their transitions;
   * the slowdown cells' worst arc per output, from schematic and from extraction, and its
-    reverse, at tt and ss (one deck a corner);
+    reverse, at tt and ss (a deck of its own each, as the slice's arcs);
   * the md's figures are the JSON's, as printed (the slowdown table's too);
   * the sizing report's chosen point (the schematic the report benches) on the sizing's
     ranking walk, rebuilt from the seed and count the sizing report states: its worst
@@ -50,8 +50,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afslice import store
-
 from afslice.cells import CELLS
 from afslice.tools import slots
 from indep_lib import subckt_ports   # the independent benches' own .subckt reader
@@ -80,7 +78,9 @@ EDGE = 50e-12
 STEP = 5e-12          # .tran step (and so ngspice's largest time step)
 MOST = 56             # most transitions in one bench run
 LEAD = 1              # states of the walk simulated before an arc's `from` state
-JOBS = min(2, len(os.sched_getaffinity(0)))   # ngspice runs at a time, one thread each
+# ngspice runs asked for at once (one thread each): one per core the process may use; the
+# core budget every worker shares (afslice.tools.slots) bounds what runs
+JOBS = len(os.sched_getaffinity(0))
 
 # Tolerances, relative to this file's figure. Seen against a report of the walk's first
 # two runs (the same code as the whole report's): all 24 worst arcs within 0.009 %, own
@@ -414,17 +414,19 @@ def fa_chain(dest):
 
 
 @pytest.fixture(scope="session")
-def cmp42_nets(kit, refs, drawn, tmp_path_factory):
+def cmp42_nets(kit, refs, pex, tmp_path_factory):
     """({key: (spice, top subckt)} of the netlists the report benches, each top named apart
     for decks that hold several; {key: the top subckt as the project names it}; the
-    extracted kit buf_1). (B) without parasitics is written here from the kit's netlist."""
-    from afslice import circuit, signoff
+    extracted kit buf_1). (B) without parasitics is written here from the kit's netlist.
+    The drawn slice is the session's one extraction (the pex fixture: the store's, as the
+    sign-off extracts it), the one the sign-off's simulation below runs on too."""
+    from afslice import circuit
     from afslice.bench.kitcells import extract_kit_cell
     work = tmp_path_factory.mktemp("cmp42_nets")
     src = {"slice": (circuit.netlist(CELL, work)[0], CELL)}
     src.update({k: (r.spice, r.cell) for k, r in refs[1].items()})
     if DRAWN:
-        src["drawn"] = (store.extracted(CELL, drawn(CELL), parasitics=True), CELL)
+        src["drawn"] = (pex(CELL), CELL)
         src["slice_bare"] = (ROOT / "views" / "spice" / f"{CELL}.spice", CELL)
     nets = {k: renamed(p, c, work / f"net_{k}.spice", f"indep_{k.lower()}") for k, (p, c) in src.items()}
     if DRAWN:
@@ -452,7 +454,8 @@ def lead_in(a, b, lead, walk=WALK, runs=RUNS):
     passes before A (none before the first state of A's run: the bench starts each run
     from its DC point), A and B."""
     n = len(a)
-    j = next(j for j in range(1, len(walk)) if (fmt(walk[j - 1], n), fmt(walk[j], n)) == (a, b))
+    j = next((j for j in range(1, len(walk)) if (fmt(walk[j - 1], n), fmt(walk[j], n)) == (a, b)), None)
+    assert j is not None, f"{a} -> {b} is no transition of the walk"
     start = 0
     for r in runs:
         if start + len(r) - 1 >= j:
@@ -518,16 +521,20 @@ def energies(w, states, nets, corner):
 
 
 @pytest.fixture(scope="module")
-def sims(report, cmp42_nets, tmp_path_factory):
-    """The re-simulations, JOBS at a time: the first run of the walk at tt (one deck a
-    netlist: as fast as all in one, and they run side by side), every arc of arcs_of (one
-    deck each: six arcs of the slice in one deck took 17 s against 1.5 s for one alone)
-    and, once drawn, the slowdown cells' arcs (one deck per corner: small cells).
+def sims(report, cmp42_nets, pex, tmp_path_factory):
+    """The re-simulations, all in one pool JOBS at a time: the first run of the walk at tt
+    (one deck a netlist), every arc of arcs_of and, once drawn, every slowdown cell's arc
+    (one deck an arc). Measured on 2 cores (ngspice core-seconds, af_cmp42_1 as drawn):
+    the seven first-run decks 121 s, all seven netlists in one deck 164 s; tt's 38 arcs one
+    deck each 39 s, two a deck 43 s, one deck a netlist 64 s; a corner's 24 cell arcs in
+    one deck 19-20 s, eight a deck 9.1 s, one deck each 8.3-9.8 s. A deck's models load in
+    0.1 s, all that putting copies in one deck could save; the copies cost more together.
     {"delays": {corner: ({arc: s}, [why])}, "energy": ({key: (own, drivers)}, [why]),
      "cells": {corner: ({(cell, kind, output, from, to, input): s}, [why])}}."""
     figures, _ = report
     nets, _, buf = cmp42_nets
     w = tmp_path_factory.mktemp("cmp42_indep")
+    cnets = cmp42_cells(figures, w, pex) if DRAWN else {}
     with ThreadPoolExecutor(JOBS) as ex:
         en = {key: ex.submit(run_deck, *energy_deck("tt", RUNS[0], {key: net}, buf), w / f"energy_{key}", "energy")
               for key, net in nets.items()}
@@ -537,8 +544,7 @@ def sims(report, cmp42_nets, tmp_path_factory):
                 copy = ("c", nets[key], SLICE, lead_in(a, b, LEAD))
                 runs[(c, key, n)] = (copy, ex.submit(run_deck, *delay_deck(c, [copy], buf),
                                                      w / f"arc_{c}_{n:02d}", "arc"))
-        cruns = {c: ex.submit(cell_sims, figures, c, cmp42_cells(figures, w), buf, w / f"cells_{c}")
-                 for c in (CORNERS if DRAWN else ())}
+        cruns = {c: cell_sims(ex, figures, c, cnets, buf, w / f"cells_{c}") for c in (CORNERS if DRAWN else ())}
         delays = {c: ({}, []) for c in CORNERS}
         for (c, key, _), ((tag, _, lg, states), f) in runs.items():
             d, wrong = arc_delays(f.result(), key, states, c, tag, lg)
@@ -549,7 +555,7 @@ def sims(report, cmp42_nets, tmp_path_factory):
             e, wrong = energies(f.result(), RUNS[0], {key: nets[key]}, "tt")
             energy[0].update(e)
             energy[1].extend(wrong)
-        cells = {c: f.result() for c, f in cruns.items()}
+        cells = {c: collect() for c, collect in cruns.items()}
     return {"delays": delays, "energy": energy, "cells": cells}
 
 
@@ -584,12 +590,12 @@ def cell_logic(name, inputs):
     return Logic(inputs, outs, lambda bits: f(dict(zip(inputs, map(int, bits)))))
 
 
-def cmp42_cells(figures, work):
+def cmp42_cells(figures, work, pex):
     """{cell: ({"bare": (spice, subckt), "extracted": (spice, subckt)}, Logic)} of the
     report's slowdown cells: ours the hand schematic and the drawn layout as the sign-off
-    extracts it, the kit's its own netlist and its extraction from the kit GDS; each subckt
-    named apart (both share a deck)."""
-    from afslice import signoff
+    extracts it (PEX: the session's extraction, the store's), the kit's its own netlist and
+    its extraction from the kit GDS (the store's); each subckt named apart (a deck may hold
+    both)."""
     from afslice.bench.kitcells import extract_kit_cell
     names = list(figures["cells"][FIRST])
     out = {}
@@ -602,8 +608,7 @@ def cmp42_cells(figures, work):
             ext = renamed(extract_kit_cell(name, d / "ext"), name, d / "ext.spice", f"indep_{tag}_ext")
         else:
             bare = renamed(ROOT / "views" / "spice" / f"{name}.spice", name, d / "bare.spice", f"indep_{tag}_bare")
-            ext = renamed(store.extracted(name, store.build_gds(name), parasitics=True), name,
-                          d / "ext.spice", f"indep_{tag}_ext")
+            ext = renamed(pex(name), name, d / "ext.spice", f"indep_{tag}_ext")
         out[name] = ({"bare": bare, "extracted": ext},
                      cell_logic(name, tuple(figures["cells"][FIRST][name]["inputs"])))
     return out
@@ -622,24 +627,27 @@ def cell_arcs(fig, lg):
     return out
 
 
-def cell_sims(figures, corner, nets, buf, rundir):
-    """Every slowdown cell's worst arcs and their reverses at CORNER, both netlists, in one
-    deck: ({(cell, kind, output, from, to, input): s}, [why])."""
-    copies, meta = [], []
+def cell_sims(ex, figures, corner, nets, buf, rundir):
+    """Every slowdown cell's worst arcs and their reverses at CORNER, both netlists, one
+    deck an arc, submitted to the pool EX; returns a function that waits for them and gives
+    ({(cell, kind, output, from, to, input): s}, [why])."""
+    runs = []
     for name, (kinds, lg) in nets.items():
         walk = fleury(len(lg.inputs))
         for kind, net in kinds.items():
             for a, b in cell_arcs(figures["cells"][corner][name][kind], lg):
-                tag = f"c{len(copies)}"
-                copies.append((tag, net, lg, lead_in(a, b, LEAD, walk, [walk])))
-                meta.append((name, kind))
-    w = run_deck(*delay_deck(corner, copies, buf, CELL_STATE), rundir, "cells")
-    measured, wrong = {}, []
-    for (tag, _, lg, states), (name, kind) in zip(copies, meta):
-        d, bad = arc_delays(w, name, states, corner, tag, lg, CELL_STATE)
-        measured.update({(name, kind, *k[1:]): v for k, v in d.items()})
-        wrong += [(kind, *x) for x in bad]
-    return measured, wrong
+                copy = ("c", net, lg, lead_in(a, b, LEAD, walk, [walk]))
+                runs.append((name, kind, copy, ex.submit(run_deck, *delay_deck(corner, [copy], buf, CELL_STATE),
+                                                         Path(rundir) / f"arc_{len(runs):02d}", "cells")))
+
+    def collect():
+        measured, wrong = {}, []
+        for name, kind, (tag, _, lg, states), f in runs:
+            d, bad = arc_delays(f.result(), name, states, corner, tag, lg, CELL_STATE)
+            measured.update({(name, kind, *k[1:]): v for k, v in d.items()})
+            wrong += [(kind, *x) for x in bad]
+        return measured, wrong
+    return collect
 
 
 # ---------------------------------------------------------------- the comparisons
@@ -1313,7 +1321,27 @@ def test_sizing_figures_parser_fails_a_changed_report():
 # tt each output's slowest arc of that walk is re-simulated here with the state the walk
 # passes before its `from` state, as for the report's arcs (LEAD), with the sign-off
 # bench's drivers and loads: the kit's own buf_1 netlist, where the report's are extracted
-# (with the extracted ones SUM's worst arc comes out 0.7 % slower).
+# (with the extracted ones SUM's worst arc comes out 0.7 % slower). The walk is rebuilt
+# here as the sign-off states it (Fleury's rule over every single-input toggle, cut as the
+# bench cuts its runs); an arc of the sign-off that is no transition of it fails.
+
+TOGGLES = {(s, s ^ (1 << k)) for s in range(2 ** len(INPUTS)) for k in range(len(INPUTS))}
+SIGNOFF_RUNS = cut(fleury(len(INPUTS), TOGGLES))
+SIGNOFF_WALK = tuple(s for k, r in enumerate(SIGNOFF_RUNS) for s in (r if k == 0 else r[1:]))
+
+
+@pytest.fixture(scope="module")
+def signoff_tt(pex):
+    """The sign-off's sim step on the session's extraction of the slice (pex, the one the
+    report's re-simulation above runs on) at tt alone, the corner checked here: its
+    BenchResult. Each of its runs is the store's (made once per netlist, walk and corner,
+    whichever test or worker asks first); the sign-off's own tests ask for every corner."""
+    from afslice import signoff
+    keep = {}
+    signoff._run_parts(signoff._sim_parts(CELL, lambda: pex(CELL), corners=("tt",), keep=keep))
+    assert set(keep) == {"tt"}, f"the sign-off's sim step gave corners {sorted(keep)}"
+    return keep["tt"]
+
 
 def state_of(inputs):
     """The state (first input the most significant bit) of an {input: 0/1} map."""
@@ -1333,27 +1361,35 @@ def signoff_faults(result, measured, tol=TOL_DELAY):
     return out
 
 
-def test_signoff_worst_delays_at_tt(signoff_sim_runs, cmp42_nets, tmp_path):
+def test_signoff_walk_is_rebuilt_here():
+    """The walk rebuilt here: 160 single-input toggles, each once, from 0 back to 0, in 3
+    runs of 53 or 54, each starting where the one before ended."""
+    pairs = list(zip(SIGNOFF_WALK, SIGNOFF_WALK[1:]))
+    assert len(pairs) == 160 and set(pairs) == TOGGLES
+    assert SIGNOFF_WALK[0] == SIGNOFF_WALK[-1] == 0
+    assert [len(r) - 1 for r in SIGNOFF_RUNS] == [53, 54, 53]
+    assert all(a[-1] == b[0] for a, b in zip(SIGNOFF_RUNS, SIGNOFF_RUNS[1:]))
+    # an arc the walk never takes (two inputs at once) has no place on it
+    with pytest.raises(AssertionError, match="no transition of the walk"):
+        lead_in("00000", "00011", LEAD, SIGNOFF_WALK, SIGNOFF_RUNS)
+
+
+def test_signoff_worst_delays_at_tt(signoff_tt, cmp42_nets, tmp_path):
     """The sign-off's worst arc of each output at tt within TOL_DELAY of this file's deck.
     One output's figure doubled, halved, or 1.01 of the tolerance off either way fails,
     naming that output alone; 0.99 of it off passes."""
     import copy
-    _, results = signoff_sim_runs(CELL)
-    r = results["tt"]
+    r = signoff_tt
     nets, _, _ = cmp42_nets
     # the sign-off's bench drives and loads with the kit's own buf_1 netlist (not extracted)
     buf, _ = kit_netlist(BUF, tmp_path / "kit_buf_1.spice", BUF)
     measured = {}
-    from afslice import signoff
-    from afslice.bench.transitions import chunks
-    runs = chunks(signoff.sim_walk(CELL))
-    walk = tuple(s for k, run in enumerate(runs) for s in (run if k == 0 else run[1:]))
     # the three decks JOBS at a time (one after another: 3 x 1.3 s)
     with ThreadPoolExecutor(JOBS) as ex:
         futs = []
         for n, o in enumerate(OUTPUTS):
             _, tr, _ = r.worst(o)
-            states = lead_in(fmt(state_of(tr.start)), fmt(state_of(tr.end)), LEAD, walk, runs)
+            states = lead_in(fmt(state_of(tr.start)), fmt(state_of(tr.end)), LEAD, SIGNOFF_WALK, SIGNOFF_RUNS)
             futs.append((states, ex.submit(run_deck, *delay_deck("tt", [("c", nets["drawn"], SLICE, states)], buf),
                                            tmp_path / f"arc_{n}", "arc")))
         for states, f in futs:
