@@ -439,7 +439,7 @@ def test_slice_pair_states_against_an_independent_dc_deck(slice_target, slice_si
     swing margin the line reports within 1 mV of the deck's worst."""
     t = slice_target
     v, r = slice_sim
-    pex = t.build / "sim" / "pex" / f"{SLICE}{chain.SUFFIX}.pex.spice"
+    pex = r.netlist                   # the pair's extraction the sign-off's run benched
     ins, outs = chain.pair_ports(t.model.inputs, t.model.outputs, t.abut)
     dc = _dc_states(pex, SLICE + chain.SUFFIX, ins, outs, work / "dc")
     assert len(dc) == 512 and all(len(x) == 5 for x in dc.values())

@@ -27,6 +27,7 @@ alone (li1, mcon, met1, via, met2) to a label of its name on the first copy (rai
 The first copy's own separate rails of one name (a double-height cell's two VGND rails) are
 joined by name, as in the cell's own LVS: in a row the power grid joins them, not the cell.
 """
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -493,11 +494,12 @@ def run_sim(t, pair_gds, rundir, pair_mod=None, workers=1, progress=None):
                           walk, t.state_time, t.limit, folder / "bench", workers, progress)
     # once per pair layout, model, state time and limit (the sign-off's abut step and the
     # tests share it, on any worker): the store's, or made in RUNDIR for a damaged pair
-    _, (r, runs) = store.artefact(
+    folder, (r, runs) = store.artefact(
         "chain-sim", t.cell, make,
         params={"table": sorted(pair_mod.table.items()), "inputs": list(pair_mod.inputs),
                 "state_time": t.state_time, "limit": t.limit},
         inputs=[pair_gds], tools=("magic", "ngspice"), here=rundir)
+    r = dataclasses.replace(r, netlist=folder / "pex" / f"{t.cell}{SUFFIX}.pex.spice")
     return judge(r, t.limit, len(walk), runs), r
 
 

@@ -246,6 +246,7 @@ class BenchResult(Energy):
     core_seconds: float = 0.0        # ngspice's wall time on its one thread, shared equally
                                      # among the DUTs of each run
     chunks: list = field(default_factory=list)   # per run: (transitions, own J, drivers J)
+    netlist: Path = None             # the netlist benched, where a caller keeps it (chain.run_sim)
 
     @property
     def energy(self):
