@@ -104,6 +104,7 @@ def owned_rows():
         {"kind": "test", "name": "tests/t.py::test_x[af_d_1]|call", "wall": 1, "cpu": 100.0, "ok": True},
         {"kind": "test", "name": "tests/b.py::test_y[blk1-af_a_1]|call", "wall": 1, "cpu": 40.0, "ok": True},
         {"kind": "test", "name": "tests/e.py::test_z|call", "wall": 1, "cpu": 20.0, "ok": True},
+        {"kind": "test", "name": "tests/d.py::test_w|call", "wall": 1, "cpu": 7.0, "ok": True},
         {"kind": "test", "name": "tests/all.py::test_every_cell|call", "wall": 1, "cpu": 200.0, "ok": True},
         {"kind": "step", "name": "char af_b_1 tt", "wall": 1, "cpu": 50.0, "ok": True,
          "test": "tests/all.py::test_every_cell"},
@@ -114,12 +115,13 @@ def owned_rows():
 
 @pytest.mark.parametrize("order", [True, False])
 def test_costs_split_by_owner(order):
-    """A block's test of a cell is the block's; a file mapped to a block is its; a step
+    """A block's test of a cell is the block's; a file mapped to a block or a cell is its; a step
     named after a cell inside a test of every cell moves to that cell; one inside the
     cell's own test is not counted twice; the rest is what no one owns."""
     rows = owned_rows() if order else owned_rows()[::-1]
-    cells, blocks, rest = cicost.split_costs(rows, CELLS, BLOCKS, {"tests/e.py": "blk2"})
-    assert cells == {"af_a_1": 10.0, "af_b_1": 80.0, "af_d_1": 100.0}
+    cells, blocks, rest = cicost.split_costs(rows, CELLS, BLOCKS, {"tests/e.py": "blk2",
+                                                                   "tests/d.py": "af_d_1"})
+    assert cells == {"af_a_1": 10.0, "af_b_1": 80.0, "af_d_1": 107.0}
     assert blocks == {"blk1": 40.0, "blk2": 20.0}
     assert rest == 150.0
 
@@ -129,9 +131,10 @@ def test_projection_of_the_release():
     the mean block; the release's core-seconds at the run's use of its cores."""
     run = dict(RUN, cores=2, wall=100.0, cpu=160.0)          # 80 % of 2 cores
     text = "\n".join(cicost.projection(owned_rows(), run, CELLS, BLOCKS, double=["af_d_1"],
-                                       uses={"tests/e.py": "blk2"}, release=(13, 2, 4)))
-    # single (10 + 80) / 2 = 45, double 100, block (40 + 20) / 2 = 30, rest 150
-    total = 150 + 13 * 45 + 2 * 100 + 4 * 30
+                                       uses={"tests/e.py": "blk2", "tests/d.py": "af_d_1"},
+                                       release=(13, 2, 4)))
+    # single (10 + 80) / 2 = 45, double 107, block (40 + 20) / 2 = 30, rest 150
+    total = 150 + 13 * 45 + 2 * 107 + 4 * 30
     assert "An added single-height cell: about 45 core-s" in text
-    assert "a double-height one about 100; an added block about 30" in text
+    assert "a double-height one about 107; an added block about 30" in text
     assert f": {total} core-s, at this run's use of its 2 cores (80%) about {total / 1.6 / 60:.0f} minutes" in text

@@ -156,8 +156,8 @@ def _owner(text, names):
 
 def split_costs(rows, cells, blocks, uses=None):
     """Core-seconds of the run by owner: {cell: s}, {block: s}, the rest. A test phase is a
-    block's when its id names one alone or its file is one USES maps to a block, else a
-    cell's when its id names one alone; a step run inside a test of nobody's (a cell's characterisation inside the
+    block's when its id names one alone or USES maps its file to a block, else a cell's
+    when its id names one alone or USES maps its file to the cell; a step run inside a test of nobody's (a cell's characterisation inside the
     regeneration of every cell) is moved from the rest to the owner its name gives."""
     uses = uses or {}
     by_cell, by_block, rest = defaultdict(float), defaultdict(float), 0.0
@@ -166,8 +166,9 @@ def split_costs(rows, cells, blocks, uses=None):
         if r["kind"] != "test":
             continue
         node = r["name"].rsplit("|", 1)[0]
-        b = _owner(node, blocks) or uses.get(node.split("::", 1)[0])
-        c = _owner(node, cells)
+        mine = uses.get(node.split("::", 1)[0])
+        b = _owner(node, blocks) or (mine if mine in blocks else None)
+        c = _owner(node, cells) or (mine if mine in cells else None)
         if b:                       # a block's test of one of its cells is the block's
             by_block[b] += r["cpu"]
             owned_tests.add(node)
@@ -283,7 +284,9 @@ def owners():
     names = list(cells.CELLS)
     return {"cells": names, "blocks": list(block.BLOCKS),
             "double": [c for c in names if getattr(cells.CELLS[c], "ROWS", 1) > 1],
-            "uses": {"tests/test_e2e.py": "cmp16"}}
+            # a file about one cell or block though its tests' ids do not name it
+            "uses": {"tests/test_e2e.py": "cmp16", "tests/test_cmp42_independent.py": "af_cmp42_1",
+                     "tests/test_circuit.py": "af_cmp42_1", "tests/test_references.py": "af_cmp42_1"}}
 
 
 def _bench(root, cpus, pytest_args):
