@@ -129,6 +129,22 @@ def test_a_path_exercised_with_its_side_input_settled_early(kit_cells):
     assert st.p2["dz"] == 0          # A0 low: g low before, as the path needs
 
 
+def test_spans_switch_the_path_at_the_launch_and_hold_the_reset_first(kit_cells):
+    # the levels a cone's held nets take (e2e.spans): the path's nets switch between the
+    # span before the launch and the one after it, with STA's edges; the reset span clears
+    lg = tiny(kit_cells)
+    arrivals = {"u2/A1": (0.41, 0.41), "u2/A0": (0.3, 0.3), "u1/B": (0.4, 0.4)}
+    p = path("fa", "fg", XOR_PATH)
+    st = e2e.exercise(lg, p, arrivals)
+    sp = e2e.spans(lg, st)
+    assert len(sp) == 5 and sp[0]["rst_n"] == 0 and sp[1]["rst_n"] == sp[4]["rst_n"] == 1
+    assert sp[0]["qa"] == sp[0]["qb"] == 0 and sp[1]["qa"] == 0
+    for stage in e2e.stages(lg.n, p):
+        assert sp[3][stage.net_out] != sp[4][stage.net_out]
+        assert sp[4][stage.net_out] == (stage.edge_out == "r")
+    assert e2e.clock_nets(lg, st) == {"clk": 1}
+
+
 def test_a_side_input_that_may_arrive_after_the_path_is_refused(kit_cells):
     # the same path, but A1 may arrive after S: g could switch at A1, not at S
     lg = tiny(kit_cells)
@@ -309,12 +325,24 @@ def test_parse_paths():
 
 @pytest.fixture(scope="module")
 def compared(block_run):
-    """The comparison on the session's block run (its STA at the corners, its SPEFs)."""
-    from afslice import BUILD, block
+    """The comparison on the session's block run (its STA at the corners, its SPEFs), made
+    once however many xdist workers ask (afslice.store): a module fixture is made on each
+    worker that runs one of its tests, and under `--dist load` two workers each ran the
+    whole comparison (about 760 core-seconds on the whole block)."""
+    from afslice import BUILD, block, store
     res, p = block_run(e2e.BLOCK)
     assert res.timing_met, (res.timing, res.spec)
-    work = BUILD / "test_e2e"             # the block's own folder is the store's
-    return e2e.run(p["results"], block.spec(e2e.BLOCK), res.timing, p["verilog"], work), res
+    spec = block.spec(e2e.BLOCK)
+    corners = {c.name: c for c in sta.corners(spec)}
+    inputs = [p["results"] / f for f in ("6_final.gds", "6_final.odb", "6_final.v", "6_1_fill.sdc")]
+    inputs += [Path(t.spef) for _, t in sorted(res.timing.items())] + list(p["verilog"]) + [sta.SPEC]
+    inputs += [f for c in sorted({*e2e.TIMING_CORNERS, e2e.POWER_CORNER}) for f in sta.liberty_files(corners[c])]
+    # the block's own folder is the store's: the comparison has a folder of its own
+    _, r = store.artefact("e2e", e2e.BLOCK,
+                          lambda d: e2e.run(p["results"], spec, res.timing, p["verilog"], d),
+                          inputs=inputs, tools=("magic", "ngspice", "openroad", "iverilog", "vvp"),
+                          here=BUILD / "test_e2e")
+    return r, res
 
 
 def test_sta_predicts_the_extracted_block(compared):
@@ -351,11 +379,138 @@ def test_the_committed_report_is_this_run(compared):
     assert float(power.group(2)) == pytest.approx(r.power.spice * 1e6, rel=0.01)
 
 
+# ---------------------------------------------------------------- each path's cone
+
+ROWS = e2e.PATHS * len(e2e.TIMING_CORNERS)
+
+
+def _whole_block(r, k, here):
+    """Timing row K of comparison R simulated on the whole flat block (the deck e2e wrote
+    before the cones: path_deck without one), once per key in the store: PathTiming."""
+    from afslice import store
+    from afslice.tools.ngspice import CORNERS, simulate
+    row = r.timing[k]
+    chain = e2e.stages(r.block.netlist, row.path)
+    deck = e2e.path_deck(r.block, r.stimulus(row), chain, row.corner, r.period, r.ramp, r.clock)
+
+    def make(d):
+        meas = simulate(deck, d, "deck", init=e2e.BLOCK_INIT)
+        return e2e.read_path(meas, chain, row.path, row.corner, CORNERS[row.corner][2], d / "deck.log")
+    _, flat = store.artefact("e2e-whole", f"{e2e.BLOCK}-row{k}", make, params={"deck": deck},
+                             inputs=[r.block.deck], tools=("ngspice",), here=here)
+    return flat
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_cone_gate(ratio, ok):
+    assert e2e.cone_agrees(4.5 * ratio, 4.5) == ok
+    assert e2e.cone_agrees(4.5, 4.5 / ratio) == ok
+
+
+@pytest.fixture(scope="module")
+def whole_block(compared, tmp_path_factory):
+    """Every timing row of the comparison on the whole flat block, once (the store's, the
+    runs side by side on the cores the budget gives): [PathTiming]."""
+    from concurrent.futures import ThreadPoolExecutor
+    from afslice.tools import cores
+    r, _ = compared
+    here = tmp_path_factory.mktemp("whole")
+    with ThreadPoolExecutor(cores()) as pool:
+        return list(pool.map(lambda k: _whole_block(r, k, here / f"row{k}"), range(len(r.timing))))
+
+
+@pytest.mark.parametrize("k", range(ROWS))
+def test_the_cone_gives_the_whole_blocks_path_delay(compared, whole_block, k):
+    """Each committed path at each corner (the report's rows), simulated on its cone by the
+    comparison and on the whole flat block (whole_block): the arrival at the capture pin
+    within CONE_LIMIT (1 %)."""
+    r, _ = compared
+    rows, _ = _report_rows(e2e.report_path(e2e.BLOCK).read_text())
+    row, cn = r.timing[k], r.cones[k]
+    assert len(rows) == ROWS and len(whole_block) == ROWS
+    assert rows[k][1:4] == (row.path.start, row.path.end, row.corner)
+    assert cn.path.key() == row.path.key() and cn.corner == row.corner
+    flat = whole_block[k]
+    assert flat.path.key() == row.path.key() and flat.corner == row.corner
+    assert e2e.cone_agrees(row.spice, flat.spice), (row.spice, flat.spice)
+
+
+def _cut(cone_deck, drop, why, root):
+    """A copy of CONE_DECK under ROOT with the lines DROP (a predicate) taken out by a
+    patch applied to it (git apply), the patch's first lines saying why."""
+    import difflib
+    import subprocess
+    root.mkdir(parents=True, exist_ok=True)
+    copy = root / "cone.spice"
+    text = cone_deck.read_text()
+    copy.write_text(text)
+    lines = text.splitlines(keepends=True)
+    patch = (f"DELIBERATE TEST BUG (tests/test_e2e.py): {why}. Applied to a copy of a cone;\n"
+             "never to the comparison's.\n"
+             + "".join(difflib.unified_diff(lines, [l for l in lines if not drop(l)],
+                                            "a/cone.spice", "b/cone.spice")))
+    assert patch.startswith("DELIBERATE TEST BUG") and "\n-" in patch
+    (root / "cut.patch").write_text(patch)
+    # git apply: git is on every machine that has the clone; it skips the lines before "---"
+    subprocess.run(["git", "apply", "-p1", "cut.patch"], cwd=root, check=True)
+    assert copy.read_text() != text
+    return copy
+
+
+def _devices_of(block, inst):
+    """The element names of INST's devices in BLOCK."""
+    names, k = set(), 0
+    for line in block.lines:
+        if line[0] in "Xx":
+            if block.owner[k] == inst:
+                names.add(line.split()[0])
+            k += 1
+    return names
+
+
+def test_a_cone_missing_a_side_load_is_refused(compared, tmp_path):
+    """Path 1's cone at tt as the comparison wrote it passes check_cone; a copy with one
+    side load cut out (each in turn), one driver cut out, one capacitor of the path's
+    wiring cut out, or one held net's source cut out (an input left floating) is refused,
+    naming what is missing."""
+    import dataclasses
+    r, _ = compared
+    cn = r.cones[0]
+    e2e.check_cone(r.block, cn)
+    assert cn.side and cn.drivers
+    def first(line, names):
+        return bool(line.split()) and line.split()[0] in names
+    for i, (inst, (pin, net)) in enumerate(cn.side.items()):
+        names = _devices_of(r.block, inst)
+        copy = _cut(cn.deck, lambda l: first(l, names), f"side load {inst} ({pin} on {net}) cut",
+                    tmp_path / f"side{i}")
+        with pytest.raises(ToolError, match=rf"side load {re.escape(inst)} \({pin} on {re.escape(net)}\) "
+                                            rf"has 0 of its {len(names)} devices"):
+            e2e.check_cone(r.block, dataclasses.replace(cn, deck=copy))
+    drv = cn.drivers[0]
+    names = _devices_of(r.block, drv)
+    copy = _cut(cn.deck, lambda l: first(l, names), f"driver {drv} cut", tmp_path / "driver")
+    with pytest.raises(ToolError, match=rf"driver {re.escape(drv)} has 0 of"):
+        e2e.check_cone(r.block, dataclasses.replace(cn, deck=copy))
+    d_node = r.block.node[e2e.stages(r.block.netlist, cn.path)[-1].net_out]
+    cap = next(l.split()[0] for l in cn.deck.read_text().splitlines()
+               if l.startswith("C") and d_node in l.split()[1:3])
+    copy = _cut(cn.deck, lambda l: first(l, {cap}), f"capacitor {cap} of the D net cut", tmp_path / "cap")
+    with pytest.raises(ToolError, match=rf"{cap} \(.*\) of the block is not in the cone"):
+        e2e.check_cone(r.block, dataclasses.replace(cn, deck=copy))
+    net, node = sorted(cn.held.items())[0]
+    copy = _cut(cn.deck, lambda l: l.startswith("Vhold") and l.split()[1] == node,
+                f"the source holding {net} cut", tmp_path / "held")
+    with pytest.raises(ToolError, match=rf"net {re.escape(net)} \({node}\) is driven by no instance"):
+        e2e.check_cone(r.block, dataclasses.replace(cn, deck=copy))
+
+
 # ---------------------------------------------------------------- a deck written apart
 
-def _own_deck(block, corner, stop, sources, probes, rundir):
-    """ngspice on the block's extraction with this test's own deck: the kit's whole model
-    section for CORNER, SOURCES as given, PROBES written out by wrdata (no .meas)."""
+def _own_deck(netlist, corner, stop, sources, probes, rundir):
+    """ngspice on NETLIST (the block's extraction, or a path's cone cut from it, which holds
+    its own held nets' sources) with this test's own deck: the kit's whole model section
+    for CORNER, SOURCES as given, PROBES written out by wrdata (no .meas)."""
     import subprocess
     from afslice.tools import pdk_root
     temp, vdd = {"tt": (25.0, 1.8)}[corner]
@@ -365,7 +520,7 @@ def _own_deck(block, corner, stop, sources, probes, rundir):
     (rundir / ".spiceinit").write_text(spinit + "set num_threads=1\n")
     lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     deck = ["* written apart from afslice.e2e", f".lib {lib} {corner}", f".temp {temp}",
-            f".include {block.deck}", *sources, ".option klu",
+            f".include {netlist}", *sources, ".option klu",
             ".control", "set wr_singlescale", f"tran 1p {stop:.6g} 0 20p",
             f"wrdata probes.txt {' '.join(probes)}", ".endc", ".end"]
     (rundir / "own.sp").write_text("\n".join(deck) + "\n")
@@ -418,25 +573,30 @@ def _crossings(rows, col, level):
 def test_a_deck_written_apart_gives_the_same_path_delay_and_energy(compared, tmp_path):
     """Path 1 at tt and the first power run, in a deck this test writes itself (the kit's
     whole model section, its own sources, waveforms written out and read here): the
-    arrival at the capture pin within 1 % of the comparison's ngspice figure, the supply's
-    energy over the window within 1 %."""
+    arrival at the capture pin within 1 % of the comparison's ngspice figure, on the cone
+    netlist the comparison ran (its held nets' sources are the cone's: the cone's agreement
+    with the whole block is test_the_cone_gives_the_whole_blocks_path_delay's), and the
+    supply's energy over the window within 1 %, on the whole block."""
     from afslice import block as blk
     r, _ = compared
     s = blk.spec(e2e.BLOCK)
     period = float(s["clock_period"]) * 1e-9
     ramp = float(s["input_transition"]) * 1e-9 / 0.6
     path, stim = r.stimuli[0]
-    mine = next(t for t in r.timing if t.corner == "tt" and t.path.key() == path.key())
+    k = next(k for k, t in enumerate(r.timing) if t.corner == "tt" and t.path.key() == path.key())
+    mine, cn = r.timing[k], r.cones[k]
+    assert cn.path.key() == path.key() and cn.corner == "tt"
     d_net = e2e.stages(r.block.netlist, path)[-1].net_out
     vec, energy = r.runs[0]
     t0 = (vec.warm + 1) * period - period / 4
     t1 = t0 + (len(vec.sets) - vec.warm - 1) * period
-    decks = [(3 * period - ramp / 2, _sources(r.block, stim.resets, [stim.p1, stim.p2], period, ramp, 1.8, 3),
+    decks = [(cn.deck, 3 * period - ramp / 2,
+              _sources(r.block, stim.resets, [stim.p1, stim.p2], period, ramp, 1.8, 3),
               [f"v({r.block.node['clk']})", f"v({r.block.node[d_net]})"], tmp_path / "path"),
-             (t1, _sources(r.block, vec.resets, vec.sets, period, ramp, 1.8, len(vec.sets) - 1),
+             (r.block.deck, t1, _sources(r.block, vec.resets, vec.sets, period, ramp, 1.8, len(vec.sets) - 1),
               ["i(VDDX)"], tmp_path / "power")]
     with ThreadPoolExecutor(2) as pool:           # one ngspice thread each
-        (rows, vdd), (prow, _) = pool.map(lambda d: _own_deck(r.block, "tt", *d), decks)
+        (rows, vdd), (prow, _) = pool.map(lambda d: _own_deck(d[0], "tt", *d[1:]), decks)
     launch = [t for t, up in _crossings(rows, 1, vdd / 2) if up][1]       # the second rising edge
     d_cross = _crossings(rows, 2, vdd / 2)          # wr_singlescale: time, then each probe
     assert d_cross

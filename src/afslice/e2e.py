@@ -5,14 +5,17 @@ Timing: the worst register-to-register paths through the library's cells that a 
 can exercise (OpenSTA lists paths by structure; one whose edges no input change produces,
 such as a mux select and its data input switching from the same flop, is passed over),
 each found by a search over the block's logic (cell functions from the Liberty files),
-then simulated on the flat extraction of the whole block (every side load kept) at the
-corners asked, launch clock at the clock port to the capture flop's D, against OpenSTA's
-arrival at D with the block's routed parasitics at that corner's RC (derates off: they
-are margins, not predictions).
+then simulated at the corners asked on its cone cut from the flat extraction of the whole
+block (cone(): the path's instances, the drivers that pass their level to it, every side
+load and the wiring of their nets; the nets around them held as the stimulus sets them),
+launch clock at the clock port to the capture flop's D, against OpenSTA's arrival at D
+with the block's routed parasitics at that corner's RC (derates off: they are margins,
+not predictions). The end-to-end tests hold each cone to the whole block's simulation.
 
 Power: the block's switching activity from a simulation of the routed netlist on seeded
 vectors (a VCD from Icarus) in OpenSTA's report_power, against ngspice on the same
-vectors: the energy the supply delivers over the same cycles.
+vectors: the energy the supply delivers over the same cycles, on the whole flat block
+(power is every instance's: a cone holds a path's).
 """
 import random
 import re
@@ -296,7 +299,7 @@ _REPORT = "-format full_clock_expanded -fields {input_pins} -digits 4"
 def candidate_paths(odb, sdc, corner, spef, rundir, count=100):
     """Register-to-register paths through an instance of the library (an af_* master),
     worst first: up to COUNT per endpoint, so every edge and startpoint variant is there;
-    and {input pin: (latest rise, latest fall arrival in ns; -1: none)} for exercise()."""
+    and {pin: (latest rise, latest fall arrival in ns; negative: none)} (_ARRIVALS)."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     lines = _sta_session(odb, sdc, corner, spef) + [
@@ -304,29 +307,51 @@ def candidate_paths(odb, sdc, corner, spef, rundir, count=100):
         'if {![llength $af]} { puts "AFE2E no af cell"; exit 1 }',
         f"report_checks -path_delay max -from [all_registers -clock_pins] "
         f"-to [all_registers -data_pins] -through [get_pins -of_objects $af] "
-        f"-group_path_count {count} -endpoint_path_count {count} {_REPORT}",
-        # the latest rise and fall arrival at every input pin, s (for exercise())
-        "foreach pin [get_pins -of_objects [get_cells *]] {",
-        "  if {![$pin is_load]} continue",
-        "  set r {}",
-        "  foreach rf {rise fall} {",
-        "    set late -1",
-        "    foreach v [$pin vertices] {",
-        "      set p [sta::vertex_worst_arrival_path_rf $v $rf max]",
-        '      if {$p ne "NULL" && [$p arrival] > $late} { set late [$p arrival] }',
-        "    }",
-        "    lappend r $late",
-        "  }",
-        '  puts "AFARR [get_full_name $pin] $r"',
-        "}"]
+        f"-group_path_count {count} -endpoint_path_count {count} {_REPORT}"] + _ARRIVALS
     (rundir / "paths.tcl").write_text("\n".join(lines) + "\n")
     out = tools.run(["openroad", "-exit", "-no_init", "paths.tcl"], rundir, "paths.log")
     paths = parse_paths(out)
     if not paths:
         raise ToolError(f"{rundir / 'paths.log'}: OpenSTA reported no path through the library's cells")
-    arrivals = {m.group(1): (float(m.group(2)) * 1e9, float(m.group(3)) * 1e9)
-                for m in re.finditer(r"^AFARR (\S+) (\S+) (\S+)$", out, re.M)}
-    return paths, arrivals
+    return paths, _read_arrivals(out, rundir / "paths.log")
+
+
+# The latest rise and fall arrival at every pin of every instance, s: at the input pins for
+# exercise(), at the output pins for the cone's held nets (cone())
+_ARRIVALS = [
+    "foreach pin [get_pins -of_objects [get_cells *]] {",
+    "  set r {}",
+    "  foreach rf {rise fall} {",
+    "    set late -1",
+    "    foreach v [$pin vertices] {",
+    "      set p [sta::vertex_worst_arrival_path_rf $v $rf max]",
+    '      if {$p ne "NULL" && [$p arrival] > $late} { set late [$p arrival] }',
+    "    }",
+    "    lappend r $late",
+    "  }",
+    '  puts "AFARR [get_full_name $pin] $r"',
+    "}"]
+
+
+def _read_arrivals(out, log):
+    """{pin: (latest rise, latest fall arrival in ns; negative: none)} from _ARRIVALS' lines."""
+    got = {m.group(1): (float(m.group(2)) * 1e9, float(m.group(3)) * 1e9)
+           for m in re.finditer(r"^AFARR (\S+) (\S+) (\S+)$", out, re.M)}
+    if not got:
+        raise ToolError(f"{log}: no arrival printed")
+    return got
+
+
+def pin_arrivals(odb, sdc, corner, spef, rundir):
+    """{pin: (latest rise, latest fall arrival in ns; negative: none)} at CORNER."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    # vertex_worst_arrival_path_rf reads the arrivals as they stand: without a report first
+    # (report_checks in candidate_paths) OpenSTA has computed none, and every one read -1
+    lines = _sta_session(odb, sdc, corner, spef) + ["report_wns"] + _ARRIVALS
+    (rundir / "arrivals.tcl").write_text("\n".join(lines) + "\n")
+    out = tools.run(["openroad", "-exit", "-no_init", "arrivals.tcl"], rundir, "arrivals.log")
+    return _read_arrivals(out, rundir / "arrivals.log")
 
 
 def exact_path(odb, sdc, corner, spef, path, rundir):
@@ -711,34 +736,47 @@ def _pwl(events, v0, ramp):
     return "PWL(" + " ".join(f"{t:.6g} {x:.6g}" for t, x in pts) + ")"
 
 
-def sources(block, resets, sets, period, ramp, vdd, clock, edges):
+def _clock_events(period, vdd, edges, shift=0.0, high=1):
+    """The clock's (time, volts): rising at PERIOD, 2 PERIOD, ... (EDGES edges), falling
+    half a period after each; SHIFT later, inverted when HIGH is 0."""
+    out = []
+    for k in range(1, edges + 1):
+        out += [(k * period + shift, vdd * high), ((k + 0.5) * period + shift, vdd * (1 - high))]
+    return out
+
+
+def sources(block, resets, sets, period, ramp, vdd, clock, edges, only=None):
     """Voltage sources of the supplies and every input port: the clock rising at PERIOD,
     2 PERIOD, ... (EDGES edges, each a ramp of RAMP), the resets released at PERIOD / 4,
-    the data ports at SETS[0] from the start and at SETS[k] from (k + 0.5) PERIOD."""
+    the data ports at SETS[0] from the start and at SETS[k] from (k + 0.5) PERIOD. ONLY:
+    the nodes a cone holds (a port on none of them gets no source; the clock always)."""
     n = block.node
     lines = [f"Vsupply {n[block.power]} 0 {vdd}", f"Vground {n[block.ground]} 0 0"]
-    clk = []
-    for k in range(1, edges + 1):
-        clk += [(k * period, vdd), ((k + 0.5) * period, 0.0)]
-    lines.append(f"Vclk {n[clock]} 0 {_pwl(clk, 0.0, ramp)}")
+    lines.append(f"Vclk {n[clock]} 0 {_pwl(_clock_events(period, vdd, edges), 0.0, ramp)}")
     for i, (port, inactive) in enumerate(sorted(resets.items())):
-        lines.append(f"Vrst{i} {n[port]} 0 "
-                     + _pwl([(period / 4, vdd * inactive)], vdd * (1 - inactive), ramp))
+        if only is None or n[port] in only:
+            lines.append(f"Vrst{i} {n[port]} 0 "
+                         + _pwl([(period / 4, vdd * inactive)], vdd * (1 - inactive), ramp))
     for i, port in enumerate(sorted(sets[0])):
-        ev = [((k + 0.5) * period, vdd * v[port]) for k, v in enumerate(sets) if k]
-        lines.append(f"Vin{i} {n[port]} 0 {_pwl(ev, vdd * sets[0][port], ramp)}")
+        if only is None or n[port] in only:
+            ev = [((k + 0.5) * period, vdd * v[port]) for k, v in enumerate(sets) if k]
+            lines.append(f"Vin{i} {n[port]} 0 {_pwl(ev, vdd * sets[0][port], ramp)}")
     return lines
 
 
-def path_deck(block, stim, chain, corner, period, ramp, clock):
+def path_deck(block, stim, chain, corner, period, ramp, clock, cone=None):
     """The deck timing one path: launch at the second clock edge (2 PERIOD), the last
     crossing of every path net before the third, and each net's level just before the
-    launch and at the end (the path must have switched, and switched the way STA says)."""
+    launch and at the end (the path must have switched, and switched the way STA says).
+    On the whole flat block, or on the path's CONE (cone(): its netlist holds its held
+    nets' sources; the ports it touches are driven as on the block)."""
     _, temp, vdd = CORNERS[corner]
     half = vdd / 2
-    lines = [f"* one path of {block.netlist.top} at {corner}"] + fet_models(corner, kit_cells=True)
-    lines += [f".temp {temp}", f".include {block.deck.resolve()}"]
-    lines += sources(block, stim.resets, [stim.p1, stim.p2], period, ramp, vdd, clock, edges=3)
+    what = "the cone of one path" if cone else "one path"
+    lines = [f"* {what} of {block.netlist.top} at {corner}"] + fet_models(corner, kit_cells=True)
+    lines += [f".temp {temp}", f".include {(cone.deck if cone else block.deck).resolve()}"]
+    lines += sources(block, stim.resets, [stim.p1, stim.p2], period, ramp, vdd, clock, edges=3,
+                     only=cone.nodes if cone else None)
     lines.append(f".meas tran tclk WHEN v({block.node[clock]})={half} RISE=2")
     for k, st in enumerate(chain):
         v = f"v({block.node[st.net_out]})"
@@ -749,6 +787,334 @@ def path_deck(block, stim, chain, corner, period, ramp, clock):
     # crossings are interpolated within a step)
     lines += [".option klu", f".tran 1p {3 * period - ramp / 2:.6g} 0 20p", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- the cone of a path
+
+def spans(logic, stim):
+    """The block's nets {net: 0/1} in the five spans of a path deck (sources()), as
+    exercise() evaluates them: reset held (from 0), reset released (PERIOD / 4), after the
+    first clock edge (PERIOD), P2 applied (1.5 PERIOD), after the launch edge (2 PERIOD)."""
+    zero = {f: 0 for f in logic.flops}
+    p1, p2 = dict(stim.p1, **stim.resets), dict(stim.p2, **stim.resets)
+    held = dict(stim.p1, **{r: 1 - v for r, v in stim.resets.items()})
+    s0 = logic.edge(zero, logic.nets(zero, held))
+    a, b = logic.nets(s0, held), logic.nets(s0, p1)
+    s1 = logic.edge(s0, b)
+    c, d = logic.nets(s1, p1), logic.nets(s1, p2)
+    e = logic.nets(logic.edge(s1, d), p2)
+    return [a, b, c, d, e]
+
+
+def clock_nets(logic, stim):
+    """{net: its value while the clock is high} of the nets the clock port switches
+    through combinational cells (the clock tree), in the launch span."""
+    ports = {p: 3 if v else 0 for p, v in dict(stim.p2, **stim.resets).items()}
+    ports[logic.clock] = 0b10                 # lane 0 clock low, lane 1 high
+    zero = {f: 0 for f in logic.flops}
+    v = logic.nets(zero, ports, lanes=2)
+    return {n: x >> 1 for n, x in v.items() if x in (1, 2)}
+
+
+def path_cells(netlist, path):
+    """PATH's instances in its order (the clock buffers, the launch flop, each gate, the
+    capture flop) and its nets {net: the path pin on it} (the clock port's net: its name)."""
+    insts, nets = [], {}
+    for p in path.pins:
+        inst, _, pin = p.pin.rpartition("/")
+        if not inst:
+            nets.setdefault(pin, p.pin)
+            continue
+        if inst not in netlist.insts or pin not in netlist.insts[inst][1]:
+            raise ToolError(f"{p.pin}: not in {netlist.top}'s netlist")
+        if inst not in insts:
+            insts.append(inst)
+        nets.setdefault(netlist.insts[inst][1][pin], p.pin)
+    return insts, nets
+
+
+def side_loads(netlist, outputs, path_nets, drivers):
+    """{instance: (its first pin, the net)} of every instance outside DRIVERS (the cone's
+    driving instances: the path's and those cone() adds) with a pin on a path net or on a
+    net one of DRIVERS drives (OUTPUTS: {cell: output pins}, the Liberty's)."""
+    driven = set(path_nets)
+    for inst in drivers:
+        cell, pins = netlist.insts[inst]
+        driven |= {n for p, n in pins.items() if p in outputs[cell]}
+    side = {}
+    for inst, (_, pins) in netlist.insts.items():
+        if inst not in drivers:
+            on = sorted((p, n) for p, n in pins.items() if n in driven)
+            if on:
+                side[inst] = on[0]
+    return side
+
+
+def _fets(block):
+    """{instance: [words of each of its FET lines]} of the block (renamed nodes)."""
+    out, k = {}, 0
+    for line in block.lines:
+        t = line.split()
+        if t[0][0] in "Xx":
+            if block.owner[k] and len(t) > 5 and t[5].startswith("sky130_fd_pr__") and "fet" in t[5]:
+                out.setdefault(block.owner[k], []).append(t)
+            k += 1
+    return out
+
+
+def _nodes_of(t):
+    """The nodes of a renamed element line's words T (a device: up to its model)."""
+    if t[0][0] in "Xx":
+        return t[1:next(i for i, w in enumerate(t) if w.startswith("sky130_fd_pr__"))]
+    return t[1:3]
+
+
+@dataclass
+class Cone:
+    """A path's cone cut from the block's flat extraction (cone()): the devices of the
+    path's instances, of the drivers cone() adds and of every side load, every capacitor
+    and resistor touching their nodes, and a source on each net they reach that no
+    instance of the cone drives (held: the level the path's stimulus gives it)."""
+    path: TimingPath
+    corner: str
+    insts: list                # the path's instances
+    drivers: list              # the drivers added (a side input's, see cone())
+    side: dict                 # side load -> (its pin, the net it hangs on)
+    outputs: dict              # {cell: output pins} (the Liberty's) of the block's cells
+    deck: Path                 # the cone's netlist: device, C and R lines, then the held sources
+    nodes: set                 # every node its lines name
+    held: dict                 # held net -> its node
+
+
+def _net_arrival(netlist, logic, arrivals, net, rise, where):
+    """OpenSTA's latest arrival (ns) of NET's RISE (or fall) at its driver's output pin; an
+    error naming WHERE (the cone's netlist) if OpenSTA has none (the logic says it switches)."""
+    d = logic.driver.get(net)
+    if d:
+        cell, pins = netlist.insts[d]
+        for p, n in pins.items():
+            if n == net and p in logic.cells[cell].outputs:
+                a = arrivals.get(f"{d}/{p}", (-1, -1))[0 if rise else 1]
+                if a >= 0:
+                    return a
+    raise ToolError(f"{where}: held net {net} switches in the path's stimulus but OpenSTA gives "
+                    f"its driver no {'rising' if rise else 'falling'} arrival")
+
+
+def cone(block, logic, path, stim, arrivals, corner, period, ramp, rundir):
+    """PATH's cone (Cone) at CORNER, written to RUNDIR/cone.spice and checked (check_cone).
+
+    Its instances: the path's; the driver of each other input of theirs that drives it
+    through a channel rather than a gate (the library's pass-transistor cells): a driver
+    that passes one of its own inputs to that net (a FET joining its output to another net:
+    no restoring stage, so the path's coupling moves the net as in the block), or any
+    driver of a net on a FET's source or drain of the path's instance while that instance's
+    output follows it (its Liberty function, just before or after the launch: its channel
+    conducts); and, as side loads, every other instance with a pin on a path net or on a
+    net those drive (a second output, such as af_xnx2_1's XN, loads its first through the
+    cell). Measured on cmp16's path 1 at tt against the whole block (4.5568 ns): with
+    neither the drivers nor the second outputs' loads, 0.50 % fast (af_xnx2_1's XN then
+    unloaded speeds X through its feedback pair: 10 ps); with the loads but not the
+    drivers, 0.20 % fast (the muxes' select nets held still, where af_xnx2_1 lets the
+    path's coupling move them: 0.6 ps a mux); with both, 0.2 ps.
+
+    A held net takes each span's level (spans()) from its start: at PERIOD / 4 and
+    1.5 PERIOD as the ports change, at PERIOD and 2 PERIOD after the clock edge by its
+    OpenSTA arrival at CORNER (ARRIVALS, pin_arrivals()); a clock-tree net is the clock
+    shifted by its arrival. A capacitor's far node that is no net of the block (an inner
+    node of a cell outside the cone) is tied to ground: nothing drives it there."""
+    netlist, clock = block.netlist, logic.clock
+    _, _, vdd = CORNERS[corner]
+    outputs = {c: sorted(cl.outputs) for c, cl in logic.cells.items()}
+    insts, nets = path_cells(netlist, path)
+    fets = _fets(block)
+    supplies = {block.node[block.power], block.node[block.ground]}
+    named = set(block.node.values())
+    sp = spans(logic, stim)
+
+    def passes(inst, net):
+        node = block.node.get(net)
+        return any(node in (t[1], t[3]) and ({t[1], t[3]} - {node}) & (named - supplies)
+                   for t in fets.get(inst, ()))
+
+    def follows(inst, pin):
+        """INST's output follows PIN just before or after the launch (spans 3, 4)."""
+        cell, pins = netlist.insts[inst]
+        cl = logic.cells[cell]
+        if cl.ff:
+            return True           # a flip-flop's channels are its own: keep its driver
+        for v in (sp[3], sp[4]):
+            local = {p: v.get(n, 0) for p, n in pins.items()}
+            flip = dict(local, **{pin: 1 - local[pin]})
+            if any(fn(local, 1) != fn(flip, 1) for fn in cl.outputs.values()):
+                return True
+        return False
+    drivers = []
+    for inst in insts:
+        cell, pins = netlist.insts[inst]
+        for pin, net in sorted(pins.items()):
+            d = logic.driver.get(net)
+            if pin in outputs[cell] or net in nets or d is None or d in insts or d in drivers:
+                continue
+            on_channel = any(block.node.get(net) in (t[1], t[3]) for t in fets.get(inst, ()))
+            if passes(d, net) or (on_channel and follows(inst, pin)):
+                drivers.append(d)
+    side = side_loads(netlist, outputs, nets, insts + drivers)
+    keep = set(insts) | set(drivers) | set(side)
+    lines, k, nodes = [], 0, set()
+    for line in block.lines:
+        t = line.split()
+        if t[0][0] in "Xx":
+            if block.owner[k] in keep:
+                lines.append(line)
+                nodes.update(_nodes_of(t))
+            k += 1
+    # resistors (an extraction with R) carry a net's wiring on: follow them to the end
+    rs = [line.split() for line in block.lines if line[0] in "Rr"]
+    grew = True
+    while grew:
+        grew = False
+        for t in rs:
+            if set(t[1:3]) & nodes and not set(t[1:3]) <= nodes:
+                nodes.update(t[1:3])
+                grew = True
+    lines += [" ".join(t) for t in rs if set(t[1:3]) & nodes]
+    name = {}
+    for n, node in block.node.items():
+        name.setdefault(node, n)
+    far = set()
+    for line in block.lines:
+        t = line.split()
+        if t[0][0] in "Cc" and set(t[1:3]) & nodes:
+            out = [n for n in t[1:3] if n not in nodes]
+            if out and out[0] not in name:        # no net: an inner node outside the cone
+                t = [t[0]] + [block.node[block.ground] if n == out[0] else n for n in t[1:3]] + t[3:]
+            far.update(n for n in t[1:3] if n not in nodes)
+            lines.append(" ".join(t))
+    every = nodes | far
+    ports = {block.node[p] for p in netlist.inputs}
+    driven = {block.node[n] for i in keep for p, n in netlist.insts[i][1].items()
+              if p in outputs[netlist.insts[i][0]] and n in block.node}
+    held = {name[n]: n for n in sorted(every) if n in name and n not in supplies | ports | driven}
+    ck = clock_nets(logic, stim)
+    at = [0.0, period / 4, period, 1.5 * period, 2 * period]
+    deck = Path(rundir) / "cone.spice"
+    src = []
+    for i, (net, node) in enumerate(sorted(held.items())):
+        if net in ck:
+            shift = _net_arrival(netlist, logic, arrivals, net, bool(ck[net]), deck) * 1e-9
+            ev = _clock_events(period, vdd, 3, shift, ck[net])
+            src.append(f"Vhold{i} {node} 0 {_pwl(ev, vdd * (1 - ck[net]), ramp)}")
+            continue
+        if any(net not in v for v in sp):
+            raise ToolError(f"{deck}: held net {net} has no value in the block's logic")
+        ev = []
+        for j in range(1, 5):
+            t = at[j]
+            if j in (2, 4) and sp[j][net] != sp[j - 1][net]:       # after a clock edge
+                t += _net_arrival(netlist, logic, arrivals, net, bool(sp[j][net]), deck) * 1e-9
+            ev.append((t, vdd * sp[j][net]))
+        src.append(f"Vhold{i} {node} 0 {_pwl(ev, vdd * sp[0][net], ramp)}")
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(f"* the cone of {path.start} -> {path.end} in {netlist.top} at {corner}: "
+                    f"{len(insts)} path instances, {len(drivers)} drivers, {len(side)} side loads, "
+                    f"{len(held)} held nets\n" + "\n".join(lines + src) + "\n")
+    c = Cone(path, corner, insts, drivers, side, outputs, deck, every | supplies, held)
+    check_cone(block, c)
+    return c
+
+
+def check_cone(block, c):
+    """The cone's netlist as written (C.deck) against the block it was cut from: every
+    device of the path's instances, of the drivers cone() added and of every side load
+    (side_loads(), found again here), every capacitor and resistor of the block touching
+    their nodes with its value (a far node that is no net may be tied to ground), nothing
+    else; every net of those lines that no instance of the cone drives held by one source
+    (or a port's, or a supply). An error names the first instance, element or net that
+    differs."""
+    netlist, deck = block.netlist, Path(c.deck)
+    insts, nets = path_cells(netlist, c.path)
+    if insts != list(c.insts):
+        raise ToolError(f"{deck}: the cone's path instances are not its path's")
+    side = side_loads(netlist, c.outputs, nets, insts + list(c.drivers))
+    keep = set(insts) | set(c.drivers) | set(side)
+    devices, wires, k = {}, {}, 0
+    for line in block.lines:
+        t = line.split()
+        if t[0][0] in "Xx":
+            devices[t[0]] = (line, block.owner[k])
+            k += 1
+        else:
+            wires[t[0]] = t
+    want = {}
+    for name, (line, owner) in devices.items():
+        if owner in keep:
+            want.setdefault(owner, set()).add(name)
+    if not deck.is_file():
+        raise ToolError(f"{deck}: no cone netlist")
+    got, elems, held = {}, {}, {}
+    for line in _spice_lines(deck):
+        t = line.split()
+        if t[0][0] in "Xx":
+            if t[0] not in devices or devices[t[0]][0] != line:
+                raise ToolError(f"{deck}: device {t[0]} is not the block's")
+            got.setdefault(devices[t[0]][1], set()).add(t[0])
+        elif t[0][0] in "CcRr":
+            if t[0] in elems:
+                raise ToolError(f"{deck}: {t[0]} twice")
+            elems[t[0]] = t
+        elif t[0].startswith("Vhold"):
+            if t[1] in held:
+                raise ToolError(f"{deck}: two sources hold node {t[1]}")
+            held[t[1]] = t[0]
+        else:
+            raise ToolError(f"{deck}: unexpected element {t[0]}")
+    for inst in [*insts, *c.drivers, *side]:
+        n, have = len(want.get(inst, ())), len(got.get(inst, set()))
+        if not n or have != n:
+            what = (f"side load {inst} ({side[inst][0]} on {side[inst][1]})" if inst in side
+                    else f"driver {inst}" if inst in c.drivers else f"path instance {inst}")
+            raise ToolError(f"{deck}: {what} has {have} of its {n} devices in the cone")
+    extra = sorted(set(got) - keep, key=str)
+    if extra:
+        raise ToolError(f"{deck}: devices of {extra[0]}, neither on the path, a driver nor a side load")
+    nodes = {n for inst in keep for name in want[inst] for n in _nodes_of(devices[name][0].split())}
+    rs = [t for t in wires.values() if t[0][0] in "Rr"]
+    grew = True
+    while grew:
+        grew = False
+        for t in rs:
+            if set(t[1:3]) & nodes and not set(t[1:3]) <= nodes:
+                nodes.update(t[1:3])
+                grew = True
+    named = set(block.node.values())
+    ground = block.node[block.ground]
+    every = set(nodes)
+    for name, t in wires.items():
+        if not set(t[1:3]) & nodes:
+            continue
+        every.update(t[1:3])
+        e = elems.pop(name, None)
+        if e is None:
+            raise ToolError(f"{deck}: {name} ({' '.join(t[1:])}) of the block is not in the cone")
+        ok = e[3:] == t[3:] and all(a == b or (b not in nodes and b not in named and a == ground)
+                                    for a, b in zip(e[1:3], t[1:3]))
+        if not ok:
+            raise ToolError(f"{deck}: {name} is {' '.join(e[1:])}, the block's {' '.join(t[1:])}")
+    if elems:
+        raise ToolError(f"{deck}: {sorted(elems)[0]} touches none of the cone's devices")
+    supplies = {block.node[block.power], ground}
+    ports = {block.node[p] for p in netlist.inputs}
+    driven = {block.node[n] for i in keep for p, n in netlist.insts[i][1].items()
+              if p in c.outputs[netlist.insts[i][0]] and n in block.node}
+    for node in sorted(every & named - supplies - ports - driven):
+        if node not in held:
+            net = next(n for n, v in block.node.items() if v == node)
+            raise ToolError(f"{deck}: net {net} ({node}) is driven by no instance of the cone "
+                            f"and held by no source")
+    for node, v in held.items():
+        if node in driven | supplies | ports or node not in every:
+            raise ToolError(f"{deck}: {v} holds {node}, which the cone drives or does not hold")
 
 
 @dataclass
@@ -957,6 +1323,12 @@ POWER_CYCLES = 16       # measured cycles, by count
 POWER_CHUNKS = 2        # ngspice runs sharing them (one core each)
 TIMING_LIMIT = 0.10     # |STA / ngspice - 1| of a path's arrival at its capture pin
 POWER_LIMIT = 0.15      # |STA / ngspice - 1| of the block's total power
+CONE_LIMIT = 0.01       # |cone / whole block - 1| of a path's ngspice arrival at its capture pin
+
+
+def cone_agrees(cone, whole, limit=CONE_LIMIT):
+    """A path's arrival simulated on its cone (ns) agrees with the whole block's WHOLE."""
+    return abs(cone / whole - 1) <= limit
 
 
 @dataclass
@@ -981,6 +1353,14 @@ class Result:
     block: Block = None
     stimuli: list = field(default_factory=list)     # (path, Stimulus) per path
     runs: list = field(default_factory=list)        # (Vectors, supply energy J) per power run
+    cones: list = field(default_factory=list)       # the Cone each timing row ran on
+    period: float = 0.0                              # s, and the ports' ramp, s
+    ramp: float = 0.0
+    clock: str = ""
+
+    def stimulus(self, row):
+        """The Stimulus of timing row ROW (its path's, at every corner)."""
+        return next(st for p, st in self.stimuli if p.key() == row.path.key())
 
     def timing_bad(self, limit=TIMING_LIMIT):
         return [t for t in self.timing if not abs(t.ratio - 1) <= limit]
@@ -1014,7 +1394,8 @@ BLOCK_INIT = ("set ngbehavior=hs",)
 def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     """The comparison on the flow's RESULTS folder with the specification S and the
     block's STA at its corners (TIMING: sta.sta, whose SPEFs it reads); VERILOG: the
-    library's Verilog views for the activity run. Prints a line per step as it ends."""
+    library's Verilog views for the activity run. Prints a line per step as it ends. Each
+    path is simulated on its cone (cone()), the power on the whole block."""
     from concurrent.futures import ThreadPoolExecutor, as_completed
     results, rundir = Path(results), Path(rundir)
     odb, sdc = results / "6_final.odb", results / "6_1_fill.sdc"
@@ -1034,14 +1415,26 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
            f"({skipped} worse ones none could)")
     block = prepare(results, netlist.top, rundir)
     report(f"extraction: {len(block.lines)} devices and capacitors, every net on its node")
-    decks = []
+    # each path on its cone (cone(): the path's instances, the drivers that pass their level
+    # to it, every side load, their wiring, the nets around them held as the stimulus sets
+    # them): about 40 % of the block's devices, half its time a deck. The end-to-end tests
+    # hold the cones to the whole block's figures (within CONE_LIMIT)
+    late = {c: arrivals if c == "tt" else pin_arrivals(odb, sdc, corner[c], timing[c].spef,
+                                                       rundir / f"arrivals_{c}")
+            for c in TIMING_CORNERS}
+    decks, cones = [], {}
     for k, (path, stim) in enumerate(chosen):
         for c in TIMING_CORNERS:
             at = path if c == "tt" else exact_path(odb, sdc, corner[c], timing[c].spef, path,
                                                      rundir / f"path{k}_{c}")
             chain = stages(netlist, at)
+            cn = cone(block, logic, at, stim, late[c], c, period, ramp, rundir / f"path{k}_{c}")
+            cones[f"path{k}_{c}"] = cn
             decks.append((f"path{k}_{c}", c, at, chain,
-                          path_deck(block, stim, chain, c, period, ramp, clock)))
+                          path_deck(block, stim, chain, c, period, ramp, clock, cone=cn)))
+    for n, cn in cones.items():
+        report(f"{n} cone: {len(cn.insts)} path instances, {len(cn.drivers)} drivers, "
+               f"{len(cn.side)} side loads, {len(cn.held)} held nets")
     vec = power_vectors(logic, SEED, POWER_CYCLES)
     part = lambda inst: netlist.insts[inst][0].startswith("af_")     # noqa: E731
     for i, v in enumerate(chunks(vec, POWER_CHUNKS)):
@@ -1081,7 +1474,8 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
            f"{pw.ratio:.3f}; the library's cells {pw.sta_part * 1e6:.1f} / {pw.spice_part * 1e6:.1f} uW")
     timing_rows = [out[d[0]] for d in decks if d[3] is not None]
     return Result(timing_rows, skipped, pw, block, chosen,
-                  list(zip(chunks(vec, POWER_CHUNKS), (e for e, _ in energy))))
+                  list(zip(chunks(vec, POWER_CHUNKS), (e for e, _ in energy))),
+                  [cones[d[0]] for d in decks if d[3] is not None], period, ramp, clock)
 
 
 # ---------------------------------------------------------------- report and command
@@ -1091,9 +1485,11 @@ def report_text(top, s, timing, res):
     L = [f"# {top}: the library's timing and power end to end", "",
          "OpenSTA with the Liberty files and the routed block's parasitics (OpenRCX with the kit's "
          "rules for the corner) against ngspice on Magic's flat extraction of the same routed GDS "
-         "with parasitic C (kit cells from their layout, the library's from theirs, every side "
-         "load in place). Written by `make e2e` (afslice.e2e); the gates and their tests are in "
-         "docs/gates.md.", "",
+         "with parasitic C (kit cells from their layout, the library's from theirs): each path on "
+         "its cone cut from it (the path's cells, the drivers that pass their level to it, every "
+         "side load and their wiring; the nets around held as the stimulus sets them), the power "
+         "on the whole block. Written by `make e2e` (afslice.e2e); the gates and their tests are "
+         "in docs/gates.md.", "",
          "## Slack at the specification's corners (derates on)", "",
          "| Corner | Liberty | RC | Setup slack (ns) | Hold slack (ns) |", "|---|---|---|---|---|"]
     for c in sta.corners(s):
