@@ -121,7 +121,7 @@ def _rank(item):
 # one worker (`--dist loadgroup`, its xdist_group), as its module and session fixtures
 # would otherwise be made again on each worker that runs one of its tests.
 SPREAD = ("tests/test_block.py", "tests/test_signoff.py", "tests/test_swing.py",
-          "tests/test_budget.py", "tests/test_store.py")
+          "tests/test_e2e.py", "tests/test_budget.py", "tests/test_store.py")
 
 
 def pytest_collection_modifyitems(session, config, items):
