@@ -365,14 +365,41 @@ def test_outputs_loaded_together_absorb(targets, tmp_path):
                 assert p[f"{edge}_power"][0] == pytest.approx(want), (o, pin, edge)
 
 
+def _jobs(targets, tmp_path):
+    """{cell: [Job]} as characterise() makes them at tt, no run simulated."""
+    jobs = {}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(char, "run_timing", lambda job: jobs.setdefault(job.cell, []).append(job) or {})
+        mp.setattr(char, "run_leakage", lambda job: jobs.setdefault(job.cell, []).append(job) or {})
+        mp.setattr(char, "absorb", lambda data, job, meas: None)
+        mp.setattr(char, "_check_complete", lambda data: None)
+        char.characterise(targets, ["tt"], tmp_path, jobs=1)
+    return jobs
+
+
 def test_pin_capacitance_run(targets, tmp_path):
-    """The pin capacitances come from a run of their own (docs/liberty.md): one copy at the
-    middle input transition with every output at its own table's middle load (X and XN on
-    indices of their own here), measuring each event's input charge and nothing else; a
-    table run keeps its seven copies and measures no charge. The charge run gives each
-    pin and edge the worst side state: one side state's charge 1 % above the others' is
-    taken, rise and fall, on each pin."""
-    t = next(t for t in targets if len(t.model.outputs) > 1)
+    """The pin capacitances (docs/liberty.md): each event's input charge at the middle input
+    transition with every output at its own table's middle load, every event walked. A cell
+    whose table copies hold the other outputs at the smallest load (af_xnx2_1) measures them
+    in a run of their own: one copy (X and XN on indices of their own here, each at its own
+    fourth load), each event's input charge and nothing else; its table runs keep their
+    seven copies and measure no charge. af_cmp42_1 (outputs loaded together) and af_mux2_1
+    (one output) have no such run: one table run of each carries them (the next test). The
+    charge run gives each pin and edge the worst side state: one side state's charge 1 %
+    above the others' is taken, and one 1 % below is not, rise and fall, on each pin, at
+    every place in the walk."""
+    jobs = _jobs(targets, tmp_path)
+    assert sorted(jobs) == NAMES
+    for cell, js in jobs.items():
+        own = [j for j in js if j.charge]
+        carry = [j for j in js if char.carries_caps(j)]
+        if cell == "af_xnx2_1":
+            assert len(own) == 1 and not carry, cell
+        else:
+            t = next(t for t in targets if t.cell == cell)
+            assert not own and len(carry) == 1, cell
+            assert (carry[0].output, carry[0].slew) == (t.model.outputs[0], char.MID), cell
+    t = next(t for t in targets if t.cell == "af_xnx2_1")
     slews = char.indices_for(t.model, t.kit_index, "tt")[t.model.outputs[0]].slews
     idx = {o: char.Indices(slews, [0.001 * (n + 1) * (k + 1) for k in range(7)], 1.5)
            for n, o in enumerate(t.model.outputs)}
@@ -392,19 +419,171 @@ def test_pin_capacitance_run(targets, tmp_path):
     table = dataclasses.replace(job, charge=False)
     low = {o: idx[o].loads[0] for o in t.model.outputs}
     assert char.copy_loads(table) == [dict(low, **{job.output: x}) for x in idx[job.output].loads]
-    assert not re.search(r"^\.meas tran q", char.timing_deck(table, 8.0, 3), re.M)
+    assert not char.carries_caps(table)
+    for c in range(7):
+        assert not re.search(r"^\.meas tran q|^F\d+_i", char.timing_deck(table, 8.0, c), re.M)
     vdd = CORNERS["tt"][2]
     for k0, ev0 in enumerate(events):
-        # every event 10 fF, event K0 1 % more: it alone sets its pin's edge
-        pf = {k: 0.0101 if k == k0 else 0.010 for k in range(len(events))}
-        meas = {f"q0_{k}": (-1 if ev.edge == "rise" else 1) * pf[k] * vdd * 1e-12
-                for k, ev in enumerate(events)}
+        for f in (1.01, 0.99):
+            # every event 10 fF, event K0 1 % more (it alone sets its pin's edge) or 1 % less
+            pf = {k: 0.010 * f if k == k0 else 0.010 for k in range(len(events))}
+            meas = {f"q0_{k}": (-1 if ev.edge == "rise" else 1) * pf[k] * vdd * 1e-12
+                    for k, ev in enumerate(events)}
+            d = char.CellData(t.cell, "tt", t.netlist, t.model, idx, t.area)
+            char.absorb(d, job, meas)
+            assert not d.timing and not d.power
+            top = 0.010 * max(f, 1)
+            want = {p: {e: pytest.approx(top if (p, e) == (ev0.pin, ev0.edge) else 0.010)
+                        for e in ("rise", "fall")} for p in t.model.inputs}
+            assert d.caps == want, (ev0.pin, ev0.edge, f, d.caps)
+
+
+def _fake_table_meas(t, job, pick=None, f=1.0):
+    """Measurements of every copy of table run JOB of T as run_timing returns them: 10 fJ
+    an event besides C V^2 per rising output, 0.3 ns delays, 0.1 ns transitions, and where
+    JOB carries the pin capacitances, copy MID's input charge: 10 fF an event, event PICK
+    F times that."""
+    walk, vdd = char.events(job), CORNERS[job.corner][2]
+    loads = char.copy_loads(job)
+    meas = {}
+    for j in range(len(loads)):
+        for k, ev in enumerate(walk):
+            sw = [q for q in char.measured(job) if ev.outputs[q]]
+            e = 10e-15 + vdd ** 2 * 1e-12 * sum(loads[j][q] for q in sw if ev.outputs[q] == "rise")
+            meas[f"ep{j}_{k}"], meas[f"eb{j}_{k}"] = -e / vdd, 0.0
+            for q in sw:
+                meas[char._mkey("d", j, k, job, q)] = 0.3e-9
+                meas[char._mkey("s", j, k, job, q)] = 0.1e-9
+            if j == char.MID and char.carries_caps(job):
+                pf = 0.010 * (f if k == pick else 1.0)
+                meas[f"q{j}_{k}"] = (-1 if ev.edge == "rise" else 1) * pf * vdd * 1e-12
+    return meas
+
+
+def test_pin_capacitance_from_the_centre_table_run(targets, tmp_path):
+    """af_cmp42_1 (outputs loaded together) and af_mux2_1 (one output): the table run at
+    the middle input transition measures the pin capacitances in its copy at the middle
+    load (every output at its own fourth load, every event walked), each input's charge on
+    an integrator of its own, read at the start and end of each of its events; no other
+    copy and no run at another input transition does. A run whose middle copy holds
+    another output at the smallest load, or that walks fewer than every event, measures
+    none. Folding it takes the worst side state: one side state's charge 1 % above the
+    others' of its pin and edge is taken and one 1 % below is not, the first and the last
+    of each pin's and edge's events in the walk, rise and fall, on every pin; it fills the
+    tables as any table run does."""
+    for cell in ("af_cmp42_1", "af_mux2_1"):
+        t = next(t for t in targets if t.cell == cell)
+        idx = char.indices_for(t.model, t.kit_index, "tt")
+        job = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=t.model.outputs[0],
+                       slew=char.MID, rundir=tmp_path, together=t.together, step=t.step)
+        assert char.carries_caps(job), cell
+        mids = {o: idx[o].loads[char.MID] for o in t.model.outputs}
+        assert char.copy_loads(job)[char.MID] == mids
+        events = char.events(job)
+        assert sorted((e.pin, e.before) for e in events) == \
+            sorted((e.pin, e.before) for e in t.model.walk())
+        deck = char.timing_deck(job, 8.0, char.MID)
+        m = char.MID
+        assert sorted(re.findall(rf"^F{m}_i(\w+) nq{m}_(\w+) 0 V{m}_(\w+) 1$", deck, re.M)) == \
+            sorted((p, p, p) for p in t.model.inputs)
+        assert sorted(re.findall(rf"^C{m}_i(\w+) nq{m}_\w+ 0 1$", deck, re.M)) == sorted(t.model.inputs)
+        for k, ev in enumerate(events):
+            per = re.search(rf"^\.meas tran qa{m}_{k} FIND v\(nq{m}_(\w+)\) AT=(\S+)n$", deck, re.M)
+            end = re.search(rf"^\.meas tran qb{m}_{k} FIND v\(nq{m}_(\w+)\) AT=(\S+)n$", deck, re.M)
+            assert per.group(1) == end.group(1) == ev.pin, (cell, k)
+            assert f".meas tran q{m}_{k} param='qa{m}_{k} - qb{m}_{k}'" in deck
+            # the event's window: its ramp's start to the next event's
+            span = idx[job.output].slews[m] / 0.6 + 8.0
+            assert float(per.group(2)) == pytest.approx((k + 1) * span)
+            assert float(end.group(2)) == pytest.approx((k + 2) * span)
+        assert len(re.findall(r"^\.meas tran q", deck, re.M)) == 3 * len(events)
+        for other in [dataclasses.replace(job, slew=s) for s in range(7) if s != m] + [job]:
+            for c in range(7):
+                if (other.slew, c) != (m, m):
+                    assert not re.search(r"^\.meas tran q|^F\d+_i", char.timing_deck(other, 8.0, c),
+                                         re.M), (cell, other.slew, c)
         d = char.CellData(t.cell, "tt", t.netlist, t.model, idx, t.area)
-        char.absorb(d, job, meas)
-        assert not d.timing and not d.power
-        want = {p: {e: pytest.approx(0.0101 if (p, e) == (ev0.pin, ev0.edge) else 0.010)
-                    for e in ("rise", "fall")} for p in t.model.inputs}
-        assert d.caps == want, (ev0.pin, ev0.edge, d.caps)
+        char.absorb(d, dataclasses.replace(job, slew=0), _fake_table_meas(t, dataclasses.replace(job, slew=0)))
+        assert d.timing and not d.caps          # a table run off the centre: no capacitance
+        groups = {}
+        for k, ev in enumerate(events):
+            groups.setdefault((ev.pin, ev.edge), []).append(k)
+        assert sorted(groups) == sorted((p, e) for p in t.model.inputs for e in ("rise", "fall"))
+        for (pin, edge), ks in groups.items():
+            assert len(ks) > 1, (cell, pin, edge)
+            for k0 in (ks[0], ks[-1]):
+                for f in (1.01, 0.99):
+                    d = char.CellData(t.cell, "tt", t.netlist, t.model, idx, t.area)
+                    char.absorb(d, job, _fake_table_meas(t, job, k0, f))
+                    assert {k[0] for k in d.timing} == set(char.measured(job))
+                    top = 0.010 * max(f, 1)
+                    want = {p: {e: pytest.approx(top if (p, e) == (pin, edge) else 0.010)
+                                for e in ("rise", "fall")} for p in t.model.inputs}
+                    assert d.caps == want, (cell, pin, edge, k0, f, d.caps)
+    # a middle copy with another output at the smallest load, or a walk of fewer events
+    t = next(t for t in targets if t.cell == "af_cmp42_1")
+    idx = char.indices_for(t.model, t.kit_index, "tt")
+    for o in t.model.outputs:
+        alone = char.Job(t.cell, t.netlist, t.model, "tt", idx, output=o, slew=char.MID, rundir=tmp_path)
+        assert not char.carries_caps(alone), o
+        assert not re.search(r"^\.meas tran q", char.timing_deck(alone, 8.0, char.MID), re.M)
+    assert len(char.events(dataclasses.replace(alone, output="CARRY"))) == 82
+
+
+def _cap_mismatches(new, old, rel=0.01):
+    """Every pin's rise, fall and mean capacitance in NEW ({pin: {"rise", "fall": pF}}) off
+    OLD's by more than REL of OLD's (the regeneration's allowance, liberty.compare_libs),
+    and every pin one of them lacks: one message each."""
+    bad = [f"{p}: in one only" for p in sorted(new.keys() ^ old.keys())]
+    for p in sorted(new.keys() & old.keys()):
+        a = dict(new[p], mean=(new[p]["rise"] + new[p]["fall"]) / 2)
+        b = dict(old[p], mean=(old[p]["rise"] + old[p]["fall"]) / 2)
+        bad += [f"{p} {k}: {a[k]:.6f} pF against {b[k]:.6f} pF" for k in b
+                if not b[k] > 0 or abs(a[k] - b[k]) > rel * abs(b[k])]
+    return bad
+
+
+def test_pin_capacitance_agreement_limits():
+    """_cap_mismatches at its edges: one pin's rise or fall 0.99 % off, up or down, passes
+    and 1.01 % fails, that figure alone named; both 0.99 % off pass and 1.01 % fail with
+    the mean; a pin missing on either side, or a figure not above zero, fails."""
+    old = {"A": {"rise": 0.0050, "fall": 0.0060}, "B": {"rise": 0.0030, "fall": 0.0020}}
+    assert not _cap_mismatches(old, old)
+    for edges in (("rise",), ("fall",), ("rise", "fall")):
+        for sign in (1, -1):
+            for f, fails in ((0.0099, False), (0.0101, True)):
+                new = copy.deepcopy(old)
+                for e in edges:
+                    new["B"][e] *= 1 + sign * f
+                bad = _cap_mismatches(new, old)
+                want = [f"B {k}:" for k in edges + (("mean",) if len(edges) == 2 else ())] if fails else []
+                assert [m[:len(w)] for m, w in zip(bad, want)] == want and len(bad) == len(want), \
+                    (edges, sign, f, bad)
+    assert _cap_mismatches({"A": old["A"]}, old) == ["B: in one only"]
+    assert _cap_mismatches(old, {"A": old["A"]}) == ["B: in one only"]
+    zero = dict(old, B={"rise": 0.0, "fall": 0.0})
+    assert len(_cap_mismatches(zero, zero)) == 3
+
+
+# The pin capacitances taken from the centre table run against a run of their own, each as
+# characterise() runs it (the centre run's middle copy alone): within the regeneration's
+# allowance. Slow: about 35 core-s a corner for af_cmp42_1, 1 for af_mux2_1.
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", ["af_cmp42_1", "af_mux2_1"])
+def test_pin_capacitance_of_the_centre_run_matches_a_run_of_its_own(targets, tmp_path, cell, corner):
+    t = next(t for t in targets if t.cell == cell)
+    idx = char.indices_for(t.model, t.kit_index, corner)
+    base = dict(cell=t.cell, netlist=t.netlist, model=t.model, corner=corner, idx=idx,
+                output=t.model.outputs[0], slew=char.MID, step=t.step)
+    centre = char.Job(**base, together=t.together, rundir=tmp_path / "centre")
+    own = char.Job(**base, charge=True, rundir=tmp_path / "own")
+    assert char.carries_caps(centre)
+    a = char.CellData(t.cell, corner, t.netlist, t.model, idx, t.area)
+    char._fold_caps(a, centre, char.run_timing(centre, copies=[char.MID]), char.MID, tmp_path)
+    b = char.CellData(t.cell, corner, t.netlist, t.model, idx, t.area)
+    char.absorb(b, own, char.run_timing(own))
+    assert sorted(b.caps) == sorted(t.model.inputs)
+    assert not _cap_mismatches(a.caps, b.caps), _cap_mismatches(a.caps, b.caps)
 
 
 @pytest.fixture(scope="module")

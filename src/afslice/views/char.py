@@ -4,9 +4,10 @@ The cell's Verilog model gives the pins, functions, arcs and the walk of input e
 (views/logic.py); the kit's Liberty of the same corner gives the 7 x 7 indices of the cell's
 drive reference. For each output and input transition, seven ngspice runs, one per table
 load, each walk one copy of the cell, the measured output at that load, through the events
-that switch that output; one more run per cell walks every event at the middle input
-transition on a copy with every output at its middle load, for the pin capacitances alone;
-the leakage is an .op per input state on one copy.
+that switch that output. The pin capacitances are each event's input charge at the middle
+input transition with every output at its own middle load, walking every event: measured in
+the table run whose middle-load copy is that (carries_caps), else in one more run per cell
+for them alone; the leakage is an .op per input state on one copy.
 """
 import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -100,7 +101,7 @@ class Job:
     output: str = None   # timing jobs: the output whose load walks the table
     slew: int = None     # timing jobs: index_1 position
     rundir: Path = None
-    charge: bool = False  # the pin-capacitance run (copy_loads)
+    charge: bool = False  # the pin-capacitance run of its own (copy_loads, carries_caps)
     together: bool = False  # every output loaded and measured in each copy (Target.together)
     step: tuple = None      # (.option line, step cap) of the table runs (Target.step)
 
@@ -155,8 +156,8 @@ def copy_loads(job):
     run: one, every output at its own middle load (index_2 position MID). A pass-transistor
     input (af_xnx2_1's A and B) charges part of the output loads through the cell, so its
     charge grows with them, and in a block an output carries about the middle load. It is
-    a run of its own: a copy added to a table run would move that run's time steps, and
-    its tables, in their last digits."""
+    measured in a table run's copy of exactly those loads and events where there is one
+    (carries_caps), else in a run of its own."""
     if job.charge:
         return [{q: job.idx[q].loads[MID] for q in job.model.outputs}]
     if job.together:        # copy j: every output at its own table's load j
@@ -164,6 +165,28 @@ def copy_loads(job):
                 for j in range(len(job.idx[job.output].loads))]
     low = {q: job.idx[q].loads[0] for q in job.model.outputs}
     return [dict(low, **{job.output: x}) for x in job.idx[job.output].loads]
+
+
+def carries_caps(job):
+    """Whether table run JOB measures the pin capacitances too, in its copy MID: it is at
+    the middle input transition (index_1 position MID), that copy carries every output at
+    its own middle load and it walks every event, the quantity the run of their own
+    measures (docs/liberty.md, rise_capacitance). af_cmp42_1's (outputs loaded together)
+    and a one-output cell's first output's run are such runs; af_xnx2_1's are not (a
+    table copy holds the other output at the smallest load, and a pass-transistor input's
+    charge grows with it: read from that copy its fall_capacitance was 32 to 43 % low), so
+    it keeps the run of their own. From the centre run the figures were within 0.36 %
+    (af_cmp42_1) and 0.12 % (af_mux2_1) of that run's at tt, ss and ff; the integrators
+    moved the centre copy's cost by less than its run-to-run scatter (10 to 12 core-s), and
+    the run dropped was af_cmp42_1's 24 to 26 core-s a corner."""
+    if job.charge or job.output is None or job.slew != MID:
+        return False
+    m = job.model
+    loads = copy_loads(job)
+    if len(loads) <= MID or loads[MID] != {q: job.idx[q].loads[MID] for q in m.outputs}:
+        return False
+    have = [(ev.pin, ev.before) for ev in events(job)]
+    return sorted(have) == sorted((ev.pin, ev.before) for ev in m.walk())
 
 
 def measured(job):
@@ -182,7 +205,8 @@ def timing_deck(job, settle, copy):
     measures the delay, transition and supply energy of JOB.output, the charge copy the
     charge each event's input source delivers. One copy a deck: ngspice steps the whole
     circuit at the pace of its fastest node, so seven copies in one deck (each switching at
-    its own pace) cost 1.5x seven decks of one (af_cmp42_1, tt)."""
+    its own pace) cost 1.5x seven decks of one (af_cmp42_1, tt). The copy MID of a table
+    run that carries_caps measures each event's input charge as well."""
     lines, vdd = _header(job)
     pins = subckt_pins(job.netlist, job.cell)
     _check_pins(job, pins)
@@ -192,6 +216,10 @@ def timing_deck(job, settle, copy):
     per = ramp + settle
     walk = events(job)
     ins, outs = job.model.inputs, job.model.outputs
+    # a table copy measuring the pin capacitances: each input source's charge on an
+    # integrator node of its own, as the supplies' below, so the table run's own step
+    # control (af_cmp42_1: a 1 ns cap, where the supplies' INTEG was 5 fJ off) covers it
+    integ = copy == MID and carries_caps(job)
     for c, loads in [(copy, copy_loads(job)[copy])]:
         nodes = _nodes(c, ins + outs)
         lines += _supplies(c, vdd) + [_wire(job, c, pins, nodes)]
@@ -212,6 +240,10 @@ def timing_deck(job, settle, copy):
             for s in ("VPWR", "VPB"):
                 lines += [f"F{c}_q{s} n{c}_q{s} 0 V{c}_{s} 1", f"C{c}_q{s} n{c}_q{s} 0 1",
                           f".ic v(n{c}_q{s})=0"]
+        if integ:
+            for p in ins:
+                lines += [f"F{c}_i{p} nq{c}_{p} 0 V{c}_{p} 1", f"C{c}_i{p} nq{c}_{p} 0 1",
+                          f".ic v(nq{c}_{p})=0"]
     options, tmax = (TRAN_OPTIONS, TMAX) if job.charge or not job.step else job.step
     lines.append(options)
     # stop and last sample to 9 digits: at 6 they can round to the same time (AT past the
@@ -226,6 +258,11 @@ def timing_deck(job, settle, copy):
             win = f"FROM={t0:.6g}n TO={t0 + per:.6g}n"
             if job.charge:      # the input source's charge: pin capacitance
                 lines.append(f".meas tran q{c}_{k} INTEG i(V{c}_{ev.pin}) {win}")
+            elif integ:         # the same charge, from the moving input's integrator
+                a, b = f"qa{c}_{k}", f"qb{c}_{k}"
+                lines += [f".meas tran {a} FIND v(nq{c}_{ev.pin}) AT={t0:.9g}n",
+                          f".meas tran {b} FIND v(nq{c}_{ev.pin}) AT={t0 + per:.9g}n",
+                          f".meas tran q{c}_{k} param='{a} - {b}'"]
             for out in ([] if job.charge else measured(job)):
                 oe, o = ev.outputs[out], nodes[out]
                 if not oe:
@@ -323,8 +360,9 @@ def settle_guess(job, meas, c):
     return need
 
 
-def run_timing(job):
-    """Simulate each copy of JOB in a deck of its own (folder c<n>), doubling its settling
+def run_timing(job, copies=None):
+    """Simulate each copy of JOB (or those listed in COPIES: the pin-capacitance check
+    runs a centre copy alone) in a deck of its own (folder c<n>), doubling its settling
     time until every output settles; return the measurements of all copies. The copies'
     loads grow with their number, so each starts at the settling time the one before it
     needed, doubled while settle_guess asks for more: af_cmp42_1's largest loads at ss
@@ -332,7 +370,7 @@ def run_timing(job):
     and 16 ns (12 of 63 runs, 180 of 976 core-s at ss)."""
     meas = {}
     settle = SETTLE_NS
-    for c in range(len(copy_loads(job))):
+    for c in (range(len(copy_loads(job))) if copies is None else copies):
         rundir = Path(job.rundir) / f"c{c}"
         log = rundir / "char.log"
         need = settle_guess(job, meas, c)
@@ -424,17 +462,26 @@ def _share_together(e_int, terms, out):
     return (e_int - sum(terms.values())) / len(terms) + terms[out]
 
 
+def _fold_caps(data, job, meas, c, log):
+    """Each event's input charge measured in copy C (the charge run's 0, a table run's
+    MID) into DATA.caps: per pin and edge the worst (largest) over side states."""
+    vdd = CORNERS[job.corner][2]
+    for k, ev in enumerate(events(job)):
+        q = -_need(meas, f"q{c}_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
+        q = q if ev.edge == "rise" else -q
+        caps = data.caps.setdefault(ev.pin, {})
+        caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
+
+
 def absorb(data, job, meas):
     """Fold one timing run into DATA (see docs/liberty.md, "Table entries")."""
     vdd = CORNERS[job.corner][2]
     log = Path(job.rundir)          # the copies' decks are in its c<n> folders
     if job.charge:
-        for k, ev in enumerate(events(job)):
-            q = -_need(meas, f"q0_{k}", log) / vdd * 1e12   # pF; falling: charge taken back
-            q = q if ev.edge == "rise" else -q
-            caps = data.caps.setdefault(ev.pin, {})
-            caps[ev.edge] = max(caps.get(ev.edge, q), q)          # worst side state
+        _fold_caps(data, job, meas, 0, log)
         return
+    if carries_caps(job):
+        _fold_caps(data, job, meas, MID, log)
     m, loads = job.model, copy_loads(job)
     n, i = len(loads), job.slew
     sums = {}
@@ -521,11 +568,13 @@ def characterise(targets, corners, rundir, report=None, jobs=None):
                         step=t.step)
             mine = [Job(**base, rundir=rundir / corner / t.cell / "leakage")]
             outs = t.model.outputs[:1] if t.together else t.model.outputs
-            mine += [Job(**base, output=o, slew=i, together=t.together,
-                         rundir=rundir / corner / t.cell / f"{o}_s{i}")
-                     for o in outs for i in range(len(idx[o].slews))]
-            mine.append(Job(**base, output=t.model.outputs[0], slew=MID, charge=True,
-                            rundir=rundir / corner / t.cell / "pincap"))
+            tables = [Job(**base, output=o, slew=i, together=t.together,
+                          rundir=rundir / corner / t.cell / f"{o}_s{i}")
+                      for o in outs for i in range(len(idx[o].slews))]
+            mine += tables
+            if not any(carries_caps(j) for j in tables):
+                mine.append(Job(**base, output=t.model.outputs[0], slew=MID, charge=True,
+                                rundir=rundir / corner / t.cell / "pincap"))
             pending[(t.cell, corner)] = len(mine)
             work += mine
 

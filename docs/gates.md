@@ -72,7 +72,7 @@ default_max_transition of the same corner (1.5 ns).
 | Characteriser: settling carried from load to load (`char.run_timing`) | A run's copies (loads growing with their number) each start at the settling time the copy before needed | the previous copy's final time | copy 2 late at 8 ns: rerun at 16, copies 3 to 6 at 16; copies 0 and 1 at 8 | each copy back at 8 ns (the rule undone on a copy of the code): fails | tests/test_liberty.py::test_each_copy_starts_at_the_settling_time_the_one_before_needed |
 | Characteriser: settling foretold from the loads before (`char.settle_guess`) | From copy 2 on, a copy starts at the settling time (8 ns doubled) that covers each event's delay plus 2.82 transitions of each measured output (an RC's 50 % to 1 %), both extrapolated along the load from the two copies before; the settling gate above still reruns a copy that ends late | the next doubling of 8 ns | one event's output needing 7.99 ns: 8; 15.99: 16; every other event and output quick; copies 0 and 1 at 8 | 8.01 ns: 16; 16.01: 32 | tests/test_liberty.py::test_a_copy_starts_at_the_settling_time_the_loads_before_it_foretell |
 | Characteriser: complete | Every sense the model gives found, every table entry filled before a cell is written | all | every row filled | a row missing ("an event is missing"), one sense missing | tests/test_liberty.py::test_characterisation_must_be_complete, tests/test_liberty.py::test_failed_run_leaves_the_libraries |
-| Characteriser: pin capacitance | rise/fall_capacitance from a run of its own per cell and corner: one copy at the middle input transition with every output at its own table's middle load, each event's input charge / VDD, the worst over side states; the table runs keep their seven loads (one copy a run) and measure no charge | the worst side state | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall: that one taken | a second copy, a load other than the middle, a charge measured in a table run, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test | tests/test_liberty.py::test_pin_capacitance_run |
+| Characteriser: pin capacitance | rise/fall_capacitance: each event's input charge / VDD at the middle input transition with every output at its own table's middle load, every event walked, the worst over side states; measured in the middle-load copy of the table run at the middle input transition where that copy is such (af_cmp42_1, af_mux2_1: each input's charge on an integrator, no run of their own), else (af_xnx2_1) in a run of its own per cell and corner, one copy; no other table copy measures charge; from the table run within the regeneration's allowance of a run of their own | the worst side state; 1 % of a run of their own | X and XN on indices of their own: each at its own fourth load; one side state's charge 1 % above the others', each pin, rise and fall, and for the table run the first and the last of each pin's and edge's events: that one taken, one 1 % below: not taken; af_cmp42_1 and af_mux2_1 at tt and ss: every pin's rise, fall and mean from the centre table run within 1 % of a run of their own; 0.99 % off, up and down, rise, fall, both | a second copy, a load other than the middle, a charge measured in a table run that is not at the middle input transition and load, a middle copy with another output at the smallest load, a walk of fewer than every event, the other side states' charge (1 % less) taken, a table filled by the charge run: each fails the test; 1.01 % off, up and down, rise, fall, both (with the mean), that figure alone; a pin missing on either side; a figure not above zero | tests/test_liberty.py::test_pin_capacitance_run, tests/test_liberty.py::test_pin_capacitance_from_the_centre_table_run, tests/test_liberty.py::test_pin_capacitance_agreement_limits, tests/test_liberty.py::test_pin_capacitance_of_the_centre_run_matches_a_run_of_its_own |
 | Characteriser: one output's walk (`logic.Model.walk` with the events wanted, `char.events`) | A closed walk from all-zeros, one input a move, holding every event that switches the output once (for the first output also every event that switches none), joined by moves that switch it not | every wanted event exactly once | af_cmp42_1: SUM 160 of 160, CARRY 80 in 82 moves, COUT 48 in 56; af_mux2_1's first output all 24, X's 12 alone in a shorter walk | a wanted rise whose fall is not wanted: a one-line error naming the model; nothing wanted: an empty walk | tests/test_logic.py::test_one_output_walk_of_the_slice, tests/test_logic.py::test_one_output_walk_keeps_the_events_that_switch_nothing, tests/test_logic.py::test_walk_refuses_a_wanted_event_whose_reverse_is_not |
 | max_capacitance rule | The load where the output's worst transition, over its arcs and both edges, for input transitions up to the middle, reaches the kit's limit (linear between loads); the largest load if never | the kit's limit | 1.5 ns - 1e-9 at the last load (the largest load); a slower input past it at every load (not a load limit) | 1.5 ns + 1e-6 at the last load (a hair under it), in the rise or the fall table of either arc of the output, the others inside; another output's arc moves nothing | tests/test_liberty.py::test_max_capacitance_rule, tests/test_liberty.py::test_max_capacitance_rule_takes_the_worst_edge_and_arc |
 | One max_transition | Every pin and the library carry the one default_max_transition of the kit cells whose indices are used | equal | 1.5 and 1.5 | 1.5 and 1.501: refused | tests/test_liberty.py::test_one_max_transition_for_the_library |
@@ -113,7 +113,7 @@ default_max_transition of the same corner (1.5 ns).
 | The references' function (`bench/references.py`) | (A), (B) and (C), read back from their SPICE, compute the slice's model in all 32 states; ROUTE_C on exactly the nets joining two or more cells; (B) from the kit's netlist (the slowdown's counterpart): the model, the kit's fa_1 devices as its spice file gives them, no capacitor, (B)'s cells and area | exact | the three references; (B) from the kit's netlist | X3 and X4 swapped in (B), a wrong data input in (C): refused, the good file kept; a net on one cell given a route, or none on a shared one | test_references.py::test_synthesised_netlist_is_the_model, test_references.py::test_reference_spice_is_the_model, test_references.py::test_fa_chain_is_the_slice_by_the_kit_liberty, test_references.py::test_planted_wrong_connections_fail, test_references.py::test_route_c_on_each_shared_net_only, test_references.py::test_route_c_planted_nets_on_one_cell, test_references.py::test_fa_chain_from_the_kit_netlist, test_references.py::test_kit_netlist_of_an_unknown_cell_names_the_file |
 | The slice's wiring estimate (`sizing.stage_wiring`) | each net carries its stages' drawn wiring on the mapped nets, plus ROUTE_C when it joins two or more stages; every schematic net covered | exact | the slice's nets | a stage map that leaves a net out, or maps a net its cell has not: one-line errors naming it | test_circuit.py::test_stage_wiring, test_circuit.py::test_stage_wiring_refuses_a_bad_map |
 | The slice's comparison and sizing against a deck of their own (`tests/test_cmp42_independent.py`) | reports/af_cmp42_1.json and .md re-simulated apart from the bench: each output's worst arc of each netlist at tt and ss (and its reverse), the schematic with estimated parasitics, the three references and, once drawn, the drawn slice's extraction, its bare hand schematic and (B) from the kit's netlist (written by the test); the first run's energies at tt; energy per transition as the chunks' sum; the md as the JSON, the drawn slice's ratio lines and the slowdown table included; each slowdown cell's worst arc per output from schematic and from extraction (and its reverse) at tt and ss; the sizing report's chosen point on its ranking walk (worst delay at tt and ss, energies at tt) | delays 0.5 %, energies 1 %, sums 1e-9, printed figures half their last digit | each figure at 0.98 of its tolerance, either way; the committed reports (within 0.01 %) | each at 1.02 of its tolerance either way, doubled or halved; an arc with its states swapped, from an input that does not switch or one the output ignores; a faster arc given for the worst; a chunk halved, the energy from the smallest chunk, a chunk dropped; one md figure edited (a slowdown figure or ratio, the drawn slice's ratio included); one slowdown cell's arc moved, swapped or from an input that does not switch; the sizing report's delay or energy 2 % off or doubled: each alone | test_cmp42_independent.py::test_worst_arcs, test_cmp42_independent.py::test_first_run_energy, test_cmp42_independent.py::test_energy_is_the_chunks_sum, test_cmp42_independent.py::test_md_is_the_json, test_cmp42_independent.py::test_gates_at_their_limits, test_cmp42_independent.py::test_delay_gate_alone, test_cmp42_independent.py::test_swapped_edge_and_wrong_input_fail, test_cmp42_independent.py::test_energy_gate_alone, test_cmp42_independent.py::test_energy_sum_fails, test_cmp42_independent.py::test_md_faults_alone, test_cmp42_independent.py::test_an_arc_from_an_input_the_output_ignores_is_refused, test_cmp42_independent.py::test_cells_worst_arcs, test_cmp42_independent.py::test_cell_gate_alone, test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk, test_cmp42_independent.py::test_sizing_figures_parser_fails_a_changed_report |
-| The sign-off's worst delays of af_cmp42_1 against a deck of their own (`tests/test_cmp42_independent.py`) | each output's slowest arc of the sign-off's walk at tt (`afslice signoff`'s sim.tt line), re-simulated from the DC point of its from-state on the extracted slice with the file's own deck and measurements | within 0.5 % (TOL_DELAY) | each output as simulated; one output's figure 0.99 of the tolerance above (and below, where that arc stays the output's worst) | one output's figure doubled, halved, or 1.01 of the tolerance off either way: that output alone named | test_cmp42_independent.py::test_signoff_worst_delays_at_tt |
+| The sign-off's worst delays of af_cmp42_1 against a deck of their own (`tests/test_cmp42_independent.py`) | each output's slowest arc of the sign-off's walk at tt (`afslice signoff`'s sim.tt line), re-simulated from the DC point of its from-state on the extracted slice with the file's own deck and measurements | within 0.5 % (TOL_DELAY) | each output as simulated; one output's figure 0.99 of the tolerance above (and below, where that arc stays the output's worst) | one output's figure doubled, halved, or 1.01 of the tolerance off either way: that output alone named | test_cmp42_independent.py::test_signoff_worst_delays_at_tt, test_cmp42_independent.py::test_signoff_walk_is_rebuilt_here |
 | The comparison's netlists hold the bench (`circuit.run`) | every netlist of the slice's comparison (the slice's schematic, its three references and, drawn, its extraction, its bare hand schematic, (B) from the kit's netlist, and each slowdown cell from schematic and from extraction) at tt and ss holds the bench's verdict: settled in its state, right at every state, full swing | each term, each netlist | all passing | one netlist failing one term at ss (the slice's schematic, reference B, the drawn slice, the bare schematic, (B) from the kit's netlist, a slowdown cell), the others passing: a one-line error naming its netlist, the corner and the cause | test_circuit.py::test_every_netlist_must_hold_the_bench |
 | A circuit's targets (`TARGETS` of af_cmp42_1, against (A) at tt) | worst delay and energy per transition (own + drivers) of the schematic with estimated parasitics against the flow's synthesis, in its report; a target not met is a row of UNMET.md with the report's ratio | 0.65x, 0.75x | at the target; just under | 0.001 past and unlisted; listed with another ratio; a row of 'energy own' listing 'energy' | test_targets.py::test_circuit_targets_met_or_listed, test_targets.py::test_energy_own_row_is_not_the_energy_row |
 | A drawn circuit's targets (`DRAWN_TARGETS` of af_cmp42_1, against (A) at tt) | area, worst delay and energy per transition (own + drivers) of the drawn slice's Magic extraction with parasitic C against the flow's synthesis, in its report's line '<cell> drawn against (A) ...'; a target not met is a row '<cell> drawn <figure>' of UNMET.md with the report's ratio, apart from the schematic's rows | 1.00x, 0.75x, 0.85x | at the target; just under | 0.001 past and unlisted; listed with another ratio; the schematic's row for the drawn figure or the drawn row for the schematic's; the schematic's line for the drawn | test_targets.py::test_drawn_circuit_targets_met_or_listed, test_targets.py::test_drawn_rows_are_not_the_schematics, test_targets.py::test_one_target_of_several_past_it, test_targets.py::test_gate_at_its_limits |
@@ -139,7 +139,8 @@ the full regeneration instead.
 | The flow's configuration (`sta.config_mismatches`) | PLATFORM, OR_SEED, RCX_RULES (the first corner's RC) and SDC_FILE as ORFS's make prints them | equal | the committed configuration | each one changed alone (another platform, seed 8, the maximum RC rules, another SDC) is named | test_spec.py::test_the_flow_uses_the_specification |
 | Corner/RC pairs STA read (`sta.sta_mismatches`) | the Liberty libraries (their names, from the files read) and the OpenRCX rule file openroad loaded at each corner | the specification's pair at every corner, every corner there | every pair as specified | ss and ff RC swapped (both named); one corner with the nominal RC; one corner with another corner's kit Liberty; a corner missing | test_spec.py::test_sta_pairs_as_the_specification |
 | The specification file | flow/spec.csv has the block, every item once, the kit has the RC rules it names | present, once | the committed file | a missing file, block, item; an item twice; another file's columns; an RC set the kit lacks: one-line errors naming the file | test_spec.py::test_a_bad_specification_is_one_line, test_spec.py::test_the_specification_has_every_item_and_the_kits_corners |
-| Path delay end to end (`e2e.Result`) | OpenSTA's arrival at the capture pin (derates off, the corner's SPEF) against ngspice on Magic's flat extraction of the routed block, for the 3 worst paths through the library's cells that a vector exercises, at tt and ss | STA / ngspice within 1 +- 0.10 on every path at every corner; all 6 present | 1.099 and 0.901 on one path at one corner, the others at 1; the block | 1.101 and 0.899 on one path at one corner (each of the six) while the others are at 1, that one alone reported; five of six results, none | test_e2e.py::test_timing_gate_one_path_at_one_corner, test_e2e.py::test_every_path_at_every_corner_is_needed, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_the_committed_report_is_this_run, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy |
+| Path delay end to end (`e2e.Result`) | OpenSTA's arrival at the capture pin (derates off, the corner's SPEF) against ngspice on Magic's flat extraction of the routed block, for the 3 worst paths through the library's cells that a vector exercises, at tt and ss | STA / ngspice within 1 +- 0.10 on every path at every corner; all 6 present | 1.099 and 0.901 on one path at one corner, the others at 1; the block | 1.101 and 0.899 on one path at one corner (each of the six) while the others are at 1, that one alone reported; five of six results, none | test_e2e.py::test_timing_gate_one_path_at_one_corner, test_e2e.py::test_every_path_at_every_corner_is_needed, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_the_committed_report_is_this_run, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy, test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay |
+| A path's cone against the whole block (`e2e.cone`, `e2e.check_cone`, `e2e.cone_agrees`) | each compared path's arrival at its capture pin simulated on its cone (the path's instances, the drivers that pass their level to it, every side load: every other instance with a pin on a net those drive; every capacitor and resistor touching their nodes; every other net they reach held as the path's stimulus sets it) against the same deck on the whole flat block, for the 3 paths at tt and ss; the cone's netlist as written against the block it was cut from | cone / whole block within 1 +- 0.01 on each path at each corner; the netlist exact: every device and element, every undriven net held | 1.0099 and 0.9901, either way round; the six committed rows; each cone as the comparison writes it | 1.0101 and 0.9899; a copy of path 1's cone (tt) with, by a planted patch, one side load cut out (each in turn), one driver, one capacitor of the capture pin's net or one held net's source (an input left floating): refused, naming it | test_e2e.py::test_cone_gate, test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay, test_e2e.py::test_a_cone_missing_a_side_load_is_refused, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy |
 | Power end to end (`e2e.Result.power_ok`) | OpenSTA's report_power with the routed netlist's activity on seeded vectors (Icarus VCD) against the energy ngspice's supply delivers over the same cycles | total STA / ngspice within 1 +- 0.15 | 1.149, 0.851; the block | 1.151, 0.849 | test_e2e.py::test_power_gate, test_e2e.py::test_sta_predicts_the_extracted_block, test_e2e.py::test_chunks_put_end_to_end_are_the_window, test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy |
 | A path exercised as STA times it (`e2e.exercise`) | port vectors under which every gate of the path switches with STA's edges, its output held until the path input switches whatever the order of its other inputs, and final once it has for every input that may still arrive later | every gate of the path | a mux select switched by an XOR while the mux's data input, from the same flop, settles earlier; a mux data path whose select settles first | the same data input arriving after the select; the select arriving after the data path; edges no vector makes (select up while the data falls); a data input that switches the output early while the select still holds it | test_e2e.py::test_a_path_exercised_with_its_side_input_settled_early, test_e2e.py::test_a_side_input_that_may_arrive_after_the_path_is_refused, test_e2e.py::test_a_path_whose_edges_no_vector_makes_is_refused, test_e2e.py::test_a_side_input_that_cannot_switch_the_output_early_passes, test_e2e.py::test_a_side_input_that_switches_the_output_early_is_refused |
 | A path simulated as exercised (`e2e.read_path`) | every path net on the far side of VDD/2 just before the launch edge and on its final side at the end, and its last crossing measured | each net, each side | every net switched | one net on the wrong side before, or after, or never crossing; no launch edge | test_e2e.py::test_read_path, test_e2e.py::test_a_net_that_did_not_switch_is_an_error |

@@ -59,8 +59,17 @@ transition and walks all of its output's events; it loads the corner's FET model
 kit's combined model lib, its section for the corner without the legacy discrete devices
 no standard cell uses). A run with seven copies, one per load, took 1.5x the time of the
 seven runs of one: ngspice steps the whole circuit at the pace of its fastest node. The
-pin capacitances come from one more run per cell and corner: every event at the middle
-input transition on a single copy with every output at its middle load.
+pin capacitances are measured on a copy at the middle input transition with every output
+at its own table's middle load, walking every event. Where a table run's copy at the middle
+load is such a copy (af_cmp42_1, whose outputs are loaded together, and a one-output cell
+such as af_mux2_1: the first output's run at the middle input transition), that copy
+measures them too, each input source's charge integrated in the deck as the supplies' are
+(below); there they were within 0.36 % (af_cmp42_1, at tt, ss and ff) and 0.12 %
+(af_mux2_1) of a run of their own, which cost af_cmp42_1 24 to 26 core-s a corner. Any
+other cell (af_xnx2_1, whose table copies hold the other output at the smallest load: read
+from its middle copy, A's and B's fall_capacitance would be 32 to 43 % low) takes one more
+run per cell and corner for them: every event at the middle input transition on a single
+copy with every output at its middle load.
 
 A cell whose outputs each have a driver of their own declares it (`LOADS_TOGETHER` in its
 module: af_cmp42_1, whose SUM, CARRY and COUT each come from an inverter): its table runs
@@ -79,7 +88,8 @@ single decks), and keeps its delays within 0.19 %,
 transitions within 1.3 % and events' energies within 0.24 fJ of reltol 1e-5 runs. Each
 supply source's charge is integrated in the deck on a 1 F node fed by a current-controlled
 source, so ngspice's step control covers the integral too (its `INTEG` over the accepted
-points was 5 fJ off with the 1 ns cap). The pin-capacitance run always takes the default.
+points was 5 fJ off with the 1 ns cap). A run of its own for the pin capacitances always
+takes the default; a table run measuring them takes the step control of its tables.
 
 ## Table entries
 
