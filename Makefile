@@ -76,7 +76,7 @@ bench-char: venv
 # section for that many cores (targets: 20 minutes on 8 cores, 60 on 2)
 CPUS ?= 0-$(shell echo $$(( $$(nproc) - 1 )))
 bench-ci: venv
-	$(PYTHON) -m afslice.qa.cicost --cpus $(CPUS) --report reports/ci_cost.md -- $(PYTEST_ARGS)
+	$(PYTHON) -m afslice.qa.cicost --cpus $(CPUS) --report reports/ci_cost.md -- $(MAKE) test
 
 # the blocks alone (each of afslice.block.BLOCKS into build/block/NAME): flow, power
 # check, merged-GDS sign-off, simulation, STA
@@ -97,7 +97,8 @@ fixtures:
 # asks tests/conftest.py), each file (or, for the files conftest.SPREAD names, each test)
 # handed to the next free worker in the order tests/conftest.py puts them (the costliest
 # first; --no-loadscope-reorder keeps that order)
-PYTEST_ARGS = -rs --durations=40 -n auto --dist loadgroup --no-loadscope-reorder
+# (-p afslice.qa.cicost: the cost ledger `make bench-ci` reads, inert unless it asks)
+PYTEST_ARGS = -rs --durations=40 -n auto --dist loadgroup --no-loadscope-reorder -p afslice.qa.cicost
 test: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 

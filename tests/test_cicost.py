@@ -138,3 +138,29 @@ def test_projection_of_the_release():
     assert "An added single-height cell: about 45 core-s" in text
     assert "a double-height one about 107; an added block about 30" in text
     assert f": {total} core-s, at this run's use of its 2 cores (80%) about {total / 1.6 / 60:.0f} minutes" in text
+
+
+def test_a_step_counts_its_own_tool_runs(tmp_path, monkeypatch):
+    """Two steps side by side in one process, one running one tool process and the other
+    three on a tools.Pool: each is charged its own runs' core-seconds (0.5 s of CPU each,
+    burnt by the process itself), not the other's."""
+    import sys
+    import threading
+    from afslice import tools
+    monkeypatch.setenv(cicost.ENV, str(tmp_path))
+    burn = [sys.executable, "-c",
+            "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.5: pass"]
+
+    def step(name, n):
+        with cicost.measured("step", name):
+            with tools.Pool(3) as pool:
+                list(pool.map(lambda k: tools.run(burn, tmp_path / f"{name}{k}", "b.log"), range(n)))
+    ts = [threading.Thread(target=step, args=a) for a in (("one", 1), ("three", 3))]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    got = {json.loads(l)["name"]: json.loads(l)["cpu"] for f in tmp_path.glob("*.jsonl")
+           for l in f.read_text().splitlines()}
+    assert 0.5 <= got["one"] < 1.0, got
+    assert 1.5 <= got["three"] < 2.5, got

@@ -19,12 +19,11 @@ import re
 import sys
 import time
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, sta, tools
-from .tools import ToolError, magic, netgen, klayout_drc
+from .tools import Pool, ToolError, magic, netgen, klayout_drc
 
 REPO = Path(__file__).resolve().parents[2]
 FLOW = REPO / "flow"
@@ -377,7 +376,7 @@ def signoff(p, rundir, threads=None):
 
     # the three read the merged GDS each into a folder of its own; Magic and netgen run on
     # one core, so side by side they take the time of the longest, not of the sum
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with Pool(max_workers=3) as pool:
         for f in [pool.submit(step) for step in (magic_drc, klayout, extract_lvs)]:
             f.result()
     return res

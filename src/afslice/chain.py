@@ -35,7 +35,7 @@ import klayout.db as db
 
 from .layout import cell_box, load_cell
 from .tech import layers as L
-from .tools import ToolError, write_atomic
+from .tools import Pool, ToolError, write_atomic
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SUFFIX = "_pair"
@@ -447,7 +447,7 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
     LIMIT) fails the walk: the runs not started yet are cancelled. The bench runs without its
     reference drivers (a check of function: no input energy). Returns (the runs done,
     merged in walk order; (runs done, runs))."""
-    from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+    from concurrent.futures import FIRST_COMPLETED, wait
     from .bench.transitions import chunks, merge, run_bench
     parts = chunks(walk)
     rundir = Path(rundir)
@@ -457,7 +457,7 @@ def bench_walk(netlist, cell, functions, inputs, walk, state_time, limit, rundir
                          inputs=tuple(inputs), walk=parts[i], state_time=state_time,
                          reference=False, tstep=TSTEP)
     done = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+    with Pool(max_workers=max(1, workers)) as ex:
         todo = {ex.submit(one, i): i for i in range(len(parts))}
         while todo:
             finished, _ = wait(todo, return_when=FIRST_COMPLETED)

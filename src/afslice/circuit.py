@@ -19,7 +19,6 @@ their kit cells and the references' kit cells, alone on the paper's bench.
 import json
 import math
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,7 +27,7 @@ from . import store
 from .bench import kitcells, references
 from .bench import transitions as tb
 from .cells.row import HEIGHT, SITE
-from .tools import ToolError, cores, write_atomic
+from .tools import Pool, ToolError, cores, write_atomic
 
 CORNERS = ("tt", "ss")
 REFS = {"A": "(A) the flow's synthesis", "B": "(B) two kit fa_1", "C": "(C) today's cells composed"}
@@ -233,7 +232,7 @@ def run(cell, work=None, progress=print, walk=None):
                               slots=slots)
     jobs = [(corner, n) for corner in CORNERS for n in nets]
     cjobs = [(corner, x) for corner in CORNERS for x in slow]
-    with ThreadPoolExecutor(max_workers=len(jobs) + len(cjobs)) as ex:
+    with Pool(max_workers=len(jobs) + len(cjobs)) as ex:
         got = ex.map(one, jobs)
         cgot = ex.map(alone, cjobs)
         got, cgot = list(got), list(cgot)

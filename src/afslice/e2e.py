@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, sta, tools
-from .tools import ToolError, cores, kit_view, magic, write_atomic
+from .tools import Pool, ToolError, cores, kit_view, magic, write_atomic
 from .tools.ngspice import CORNERS, fet_models, simulate
 from .views.logic import function_of
 
@@ -1396,7 +1396,7 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
     block's STA at its corners (TIMING: sta.sta, whose SPEFs it reads); VERILOG: the
     library's Verilog views for the activity run. Prints a line per step as it ends. Each
     path is simulated on its cone (cone()), the power on the whole block."""
-    from concurrent.futures import ThreadPoolExecutor, as_completed
+    from concurrent.futures import as_completed
     results, rundir = Path(results), Path(rundir)
     odb, sdc = results / "6_final.odb", results / "6_1_fill.sdc"
     corner = {c.name: c for c in sta.corners(s)}
@@ -1454,7 +1454,7 @@ def run(results, s, timing, verilog, rundir, report=print, jobs=None):
         return name, (-meas["qall"] * vdd, -meas["qpart"] * vdd)
 
     out = {}
-    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+    with Pool(max_workers=jobs or cores()) as pool:
         for f in as_completed([pool.submit(one, d) for d in decks]):     # a line as each ends
             name, r = f.result()
             out[name] = r

@@ -16,7 +16,7 @@ import json
 import re
 import shutil
 import threading
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -24,7 +24,7 @@ from . import BUILD, cells, store
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .bench import transitions as tb
 from .qa.cicost import measured
-from .tools import ToolError, cores, klayout_drc, magic, netgen, write_atomic
+from .tools import Pool, ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS, model_lib
 
 
@@ -55,7 +55,7 @@ def _guard(name, fn):
 
 def _run_parts(parts):
     """Run PARTS (callables returning Checks) on the pool; their Checks in PARTS' order."""
-    with ThreadPoolExecutor(max_workers=cores()) as pool:
+    with Pool(max_workers=cores()) as pool:
         return [c for checks in pool.map(lambda part: part(), parts) for c in checks]
 
 
@@ -441,7 +441,7 @@ def _cell_checks(cell, steps, report, jobs):
         if s in later and s != "block":
             finish((steps.index(s), 0), [unmet_check(cell, s)])
     steps_now = [s for s in steps if s not in later]
-    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+    with Pool(max_workers=jobs or cores()) as pool:
         running = {}
         for s in sorted((s for s in steps_now if s in SUBMIT_ORDER), key=SUBMIT_ORDER.index):
             try:

@@ -25,7 +25,6 @@ candidates are checked at every corner in rank order before they are listed or c
 import itertools
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,7 +35,7 @@ from .bench import transitions as tb
 from .bench.transitions import Energy, run_benches
 from .cells.row import MIN_WIDTH, finger_max
 from .tech.rules import d
-from .tools import ToolError, cores, write_atomic
+from .tools import Pool, ToolError, cores, write_atomic
 
 BATCH = 16            # bench copies per ngspice run: the models load once for all of them
 REFINE_ROUNDS = 3     # local refinement: rounds of one-step moves, a fixed count
@@ -320,7 +319,7 @@ class Sizer:
             return run_benches(duts, corner, rundir, self.outs, tuple(self.ins), self.buf,
                                walk=seq, state_time=self.state_time.get(corner, tb.STATE_TIME))
         got = {}
-        with ThreadPoolExecutor(max_workers=cores()) as ex:
+        with Pool(max_workers=cores()) as ex:
             for done, ((corner, _, idx, _, _), results) in enumerate(
                     zip(jobs, ex.map(lambda a: one(*a), jobs)), start=1):
                 for i, r in zip(idx, results):

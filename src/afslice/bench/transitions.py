@@ -26,11 +26,10 @@ import functools
 import random
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..tools import ToolError
+from ..tools import Pool, ToolError
 from ..tools.ngspice import CORNERS, fet_models, kit_spice, simulate
 
 STATE_TIME = 2e-9       # seconds per input state (the paper's bench)
@@ -534,7 +533,7 @@ def run_benches(duts, corner, rundir, outputs, inputs=("A", "B"), buf=None, name
                      f"{share * len(duts):.0f} s)")
         return out
     if workers > 1 and len(parts) > 1:
-        with ThreadPoolExecutor(max_workers=workers) as ex:
+        with Pool(max_workers=workers) as ex:
             runs = list(ex.map(one, range(len(parts)), parts))
     else:
         runs = [one(i, seq) for i, seq in enumerate(parts)]

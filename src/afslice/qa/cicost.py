@@ -1,15 +1,17 @@
 """What the test suite costs: wall and core-seconds per test file, per test phase and per
 expensive step, on the cores it is given (`make bench-ci`, a benchmark, never a test).
 
-    python -m afslice.qa.cicost --cpus 0,1 --report reports/ci_cost.md [-- PYTEST ARGS]
+    python -m afslice.qa.cicost --cpus 0,1 --report reports/ci_cost.md [-- COMMAND]
 
-runs `make test`'s pytest under `taskset -c CPUS` with this module loaded as a plugin
-(`-p afslice.qa.cicost`). Each pytest process (the controller and every xdist worker)
-appends one JSON line per test phase to AFSLICE_CICOST/PID.jsonl: its wall time and the
+runs `make test` (or COMMAND: ../shared/tools/clean-ci runs it on a fresh clone) under
+`taskset -c CPUS`, whose pytest loads this module as a plugin (`-p afslice.qa.cicost`,
+inert unless AFSLICE_CICOST names a ledger folder). Each pytest process (the controller
+and every xdist worker) appends one JSON line per test phase to AFSLICE_CICOST/PID.jsonl:
+its wall time and the
 core-seconds its process tree used meanwhile (getrusage of the process and of its reaped
 children: a worker runs one test at a time, so the delta is that test's). The artefact
-store (afslice.store) appends a line per artefact it builds, with the same two figures
-taken around the build. The run's totals come from the pytest process tree as a whole
+store (afslice.store) appends a line per artefact it builds, with its wall time and the
+core-seconds of the tool processes it ran (tools.accounted) and of its thread's Python. The run's totals come from the pytest process tree as a whole
 (wait4) and the machine's load from /proc/stat over the run.
 """
 import argparse
@@ -46,19 +48,39 @@ def record(**fields):
         f.write(json.dumps(fields) + "\n")
 
 
+def _thread_cpu():
+    r = resource.getrusage(resource.RUSAGE_THREAD)
+    return r.ru_utime + r.ru_stime
+
+
 class measured:
-    """`with measured(kind, name):` records the block's wall and core-seconds."""
+    """`with measured(kind, name):` records the block's wall and core-seconds: a test
+    phase's are its process tree's (a worker runs one test at a time); a step's are the
+    tool processes it ran, on its own thread or a tools.Pool's (tools.accounted), and its
+    own thread's Python, so two steps side by side in one process are told apart."""
 
     def __init__(self, kind, name):
         self.kind, self.name = kind, name
 
     def __enter__(self):
-        self.t0, self.c0 = time.monotonic(), cpu_seconds()
+        from afslice.tools import accounted
+        self.t0 = time.monotonic()
+        if self.kind == "step":
+            self._acc = accounted()
+            self.tools = self._acc.__enter__()
+            self.c0 = _thread_cpu()
+        else:
+            self.c0 = cpu_seconds()
         return self
 
     def __exit__(self, *exc):
-        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0,
-               cpu=cpu_seconds() - self.c0, ok=exc[0] is None)
+        if self.kind == "step":
+            cpu = self.tools[0] + _thread_cpu() - self.c0
+            self._acc.__exit__(*exc)
+        else:
+            cpu = cpu_seconds() - self.c0
+        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0, cpu=cpu,
+               ok=exc[0] is None)
 
 
 # ---- the pytest plugin ---------------------------------------------------------------
@@ -251,7 +273,9 @@ def main(argv=None):
     ap.add_argument("--json", type=Path, help="also keep the run's facts and ledger lines here")
     ap.add_argument("--from-json", type=Path, help="write the section from a run kept by --json "
                     "instead of running the suite")
-    ap.add_argument("pytest_args", nargs="*")
+    ap.add_argument("command", nargs=argparse.REMAINDER,
+                    help="the command that runs the suite (default: `make test`); its pytest "
+                         "must load this module (-p afslice.qa.cicost, as `make test` does)")
     a = ap.parse_args(argv)
     from afslice import ROOT
     if a.from_json:
@@ -263,7 +287,8 @@ def main(argv=None):
     else:
         if not a.cpus:
             ap.error("--cpus is needed to run the suite")
-        run, rows = _bench(ROOT, a.cpus, a.pytest_args)
+        cmd = [c for c in a.command if c != "--"] or ["make", "test"]
+        run, rows = _bench(ROOT, a.cpus, cmd)
     text = table(rows, run, owners())
     print(text)
     if a.json:
@@ -289,15 +314,15 @@ def owners():
                      "tests/test_circuit.py": "af_cmp42_1", "tests/test_references.py": "af_cmp42_1"}}
 
 
-def _bench(root, cpus, pytest_args):
-    """Run the suite under taskset -c CPUS; (the run's facts, the ledgers' lines)."""
+def _bench(root, cpus, command):
+    """Run COMMAND (the suite) under taskset -c CPUS with the ledger asked for; (the run's
+    facts, the ledgers' lines)."""
     ledger = root / "build" / "cicost" / cpus.replace(",", "_")
     if ledger.exists():
         for f in ledger.glob("*.jsonl"):
             f.unlink()
     ledger.mkdir(parents=True, exist_ok=True)
-    cmd = ["taskset", "-c", cpus, sys.executable, "-m", "pytest", "-q", "-p", "afslice.qa.cicost",
-           *pytest_args]
+    cmd = ["taskset", "-c", cpus, *command]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
@@ -312,7 +337,7 @@ def _bench(root, cpus, pytest_args):
     machine = os.cpu_count()
     busy = (b1 - b0) / max(t1 - t0, 1) * machine          # cores busy on average, all of them
     run = {"cores": len(_cpus(cpus)), "cpus": cpus, "commit": commit + ("+changes" if dirty else ""),
-           "date": time.strftime("%Y-%m-%d"), "command": " ".join(cmd[3:]),
+           "date": time.strftime("%Y-%m-%d"), "command": " ".join(command),
            "exit": os.waitstatus_to_exitcode(status), "wall": wall, "cpu": cpu,
            "other": max(0.0, busy - cpu / wall), "machine_cores": machine}
     rows = _read(ledger)

@@ -1,5 +1,6 @@
 """One wrapper per tool. Each returns a result object; none hands back text to grep."""
 import contextlib
+import contextvars
 import fcntl
 import os
 import re
@@ -7,6 +8,7 @@ import subprocess
 import tempfile
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
@@ -87,6 +89,32 @@ def slots(n=1):
             os.close(fd)
 
 
+# ---- what the tools cost ----------------------------------------------------------------
+# Each tool process's own core-seconds (wait4's rusage: the process and the children it
+# reaped) are added to every account open in the context that started it: a step of
+# `make bench-ci`'s ledger (qa/cicost.measured) opens one. Pool runs its tasks in the
+# submitter's context, so a step's runs on the pool's threads are its own too.
+_ACCOUNTS = contextvars.ContextVar("afslice_accounts", default=())
+
+
+@contextlib.contextmanager
+def accounted():
+    """Open an account: [core-seconds of the tool processes run in this context since]."""
+    acc = [0.0]
+    token = _ACCOUNTS.set(_ACCOUNTS.get() + (acc,))
+    try:
+        yield acc
+    finally:
+        _ACCOUNTS.reset(token)
+
+
+class Pool(ThreadPoolExecutor):
+    """A thread pool whose tasks run in the context of the thread that submits them."""
+
+    def submit(self, fn, /, *args, **kwargs):
+        return super().submit(contextvars.copy_context().run, fn, *args, **kwargs)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = os.environ.get("PDK", "sky130A")
@@ -116,18 +144,29 @@ def run(cmd, cwd, log, env=None, stdin=None, threads=1):
     full_env = dict(os.environ, **(env or {}))
     try:
         with slots(threads):
-            p = subprocess.run(cmd, cwd=cwd, env=full_env, input=stdin, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            p = subprocess.Popen(cmd, cwd=cwd, env=full_env, text=True,
+                                 stdin=subprocess.DEVNULL if stdin is None else subprocess.PIPE,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            if stdin is not None:
+                p.stdin.write(stdin)
+                p.stdin.close()
+            out = p.stdout.read()
+            p.stdout.close()
+            # reaped here, not by Popen: wait4 gives the process's own rusage
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError as e:
         raise ToolError(f"{cmd[0]}: not installed ({e.strerror})") from None
-    (cwd / log).write_text(p.stdout)
+    for acc in _ACCOUNTS.get():
+        acc[0] += ru.ru_utime + ru.ru_stime
+    (cwd / log).write_text(out)
     if p.returncode != 0:
         # name the cause: the first error line if the tool printed one, else its last line
-        lines = [l for l in p.stdout.strip().splitlines() if l.strip()]
+        lines = [l for l in out.strip().splitlines() if l.strip()]
         errs = [l for l in lines if re.search(r"\berror\b|\bunknown\b", l, re.I)]
         why = (errs or lines[-1:] or ["no output"])[0].strip()
         raise ToolError(f"{cwd / log}: {cmd[0]} exited {p.returncode}: {why[:200]}")
-    return p.stdout
+    return out
 
 
 def write_atomic(out, text):

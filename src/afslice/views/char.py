@@ -10,12 +10,12 @@ the table run whose middle-load copy is that (carries_caps), else in one more ru
 for them alone; the leakage is an .op per input state on one copy.
 """
 import re
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..bench.transitions import subckt_pins
-from ..tools import ToolError, cores, pdk_root, KIT_LIB
+from ..tools import KIT_LIB, Pool, ToolError, cores, pdk_root
 from ..tools.ngspice import CORNERS, fet_models, simulate
 from . import liberty
 
@@ -553,10 +553,29 @@ class Target:
     step: tuple = None       # the module's CHAR_STEP: (.option line, step cap), else the default
 
 
-def characterise(targets, corners, rundir, report=None, jobs=None):
+def stored(job, run):
+    """RUN(JOB) made once per key in the store (afslice.store: the job's cell, corner,
+    output, input transition, loads, step control and model, its netlist's content, the
+    source, the kit and ngspice), every worker and every command served from it: the
+    regeneration, the sign-off's re-simulated row (rebench) and the tests share a run."""
+    import dataclasses
+    from .. import store
+    m = job.model
+    params = {"run": run.__name__, "output": job.output, "slew": job.slew, "charge": job.charge,
+              "together": job.together, "step": job.step,
+              "idx": {o: (i.slews, i.loads, i.max_transition) for o, i in sorted(job.idx.items())},
+              "model": [list(m.inputs), list(m.outputs), sorted(m.table.items())]}
+    _, meas = store.artefact("char", f"{job.cell}-{job.corner}",
+                             lambda d: run(dataclasses.replace(job, rundir=d)), params=params,
+                             inputs=[job.netlist], tools=("ngspice",), here=job.rundir)
+    return meas
+
+
+def characterise(targets, corners, rundir, report=None, jobs=None, fresh=False):
     """Characterise every TARGET at every corner of CORNERS, all runs on one pool; REPORT
     is called with each (cell, corner) as it completes. Returns {corner: [CellData]} in
-    TARGETS' order."""
+    TARGETS' order. Each run comes from the store (stored()) unless FRESH (the benchmark
+    of its cost runs every one)."""
     rundir = Path(rundir)
     datas, pending, work = {}, {}, []
     for corner in corners:
@@ -579,9 +598,10 @@ def characterise(targets, corners, rundir, report=None, jobs=None):
             work += mine
 
     def one(job):
-        return job, (run_leakage(job) if job.output is None else run_timing(job))
+        run = run_leakage if job.output is None else run_timing
+        return job, (run(job) if fresh else stored(job, run))
 
-    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+    with Pool(max_workers=jobs or cores()) as pool:
         futs = [pool.submit(one, j) for j in work]
         try:
             for f in as_completed(futs):
@@ -650,7 +670,7 @@ def bench(names, rundir, corners=LIB_CORNERS, out=print):
     for t in targets:
         for c in corners:
             r0, w0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
-            characterise([t], [c], Path(rundir) / "bench")
+            characterise([t], [c], Path(rundir) / "bench", fresh=True)
             r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
             cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
             rows.append((t.cell, c, cpu))
@@ -681,7 +701,7 @@ def rebench(target, corner, rundir):
               output=target.model.outputs[0], slew=MID, rundir=Path(rundir),
               together=target.together, step=target.step)
     d = CellData(target.cell, corner, job.netlist, target.model, idx, target.area)
-    absorb(d, job, run_timing(job))
+    absorb(d, job, stored(job, run_timing))
     return d
 
 

@@ -63,8 +63,11 @@ Its speed (`make bench-char`, ngspice core-seconds per cell and corner, on 4 cor
 8-core machine with other runs beside it, load about 6): af_xnx2_1 (2 inputs, 2 outputs)
 46 at tt, 55 at ss and 49 at ff, af_mux2_1 (3 inputs) 48, 57 and 49 (target 60 per 2-input
 cell per corner; the same commands on a busier machine have read up to 1.3x more),
-af_cmp42_1 (5 inputs, 3 outputs) 716, 727 and 843 (on 2 cores beside other runs; target
-300: UNMET.md). `afslice kitchar` (`make kitchar`)
+af_cmp42_1 (5 inputs, 3 outputs) 468, 462 and 480, the middle of three runs on 2 cores
+beside other runs, which spread from 443 to 581 (target 300: UNMET.md says why it is not
+met). Each run of the characterisation is made once per key in the store (`afslice lib`,
+the sign-off's re-simulated row and the tests share it); `bench-char` runs every one
+afresh. `afslice kitchar` (`make kitchar`)
 characterises the kit's xor2_1, xnor2_1, mux2_1, fa_1, xor3_1 and maj3_1 the same way and
 compares them with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
