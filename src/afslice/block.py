@@ -59,7 +59,7 @@ def rtl_cells(name):
 def registered():
     """The library's cells the blocks must place, as `afslice cells --step block` lists
     them: a cell whose NOT_YET lists the block step is not (the sign-off names it: UNMET)."""
-    from .signoff import covered
+    from .store import covered
     return covered("block")
 
 

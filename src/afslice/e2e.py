@@ -1544,7 +1544,7 @@ def main(argv=None):
     r.add_argument("--work", default=str(block.REPO / "build" / "block" / BLOCK),
                    help=f"a complete run of the {BLOCK} block (make block, or the sign-off's)")
     a = ap.parse_args(argv)
-    from .signoff import not_covered
+    from .store import not_covered
     absent = not_covered("block")         # registered cells the block does not hold yet
     for c in absent:
         print(f"e2e {c.line()}", flush=True)

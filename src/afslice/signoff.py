@@ -17,29 +17,16 @@ import re
 import shutil
 import threading
 from concurrent.futures import as_completed
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 from . import BUILD, cells, store
+from .store import Check, not_covered, unmet_check
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .bench import transitions as tb
 from .qa.cicost import measured
 from .tools import Pool, ToolError, cores, klayout_drc, magic, netgen, write_atomic
 from .tools.ngspice import CORNERS, model_lib
-
-
-@dataclass
-class Check:
-    name: str
-    ok: bool
-    figure: str
-    error: bool = False      # the step could not run (a tool failed, an input was bad)
-    unmet: bool = False      # a step the cell does not meet yet, listed in UNMET.md: no
-                             # pass, and no failure of the command (unmet_check)
-
-    def line(self):
-        word = "UNMET" if self.unmet and self.ok else "PASS" if self.ok else "FAIL"
-        return f"{word:<5} {self.name:<22} {self.figure}"
 
 
 def _error(name, e):
@@ -360,29 +347,6 @@ def block_checks(cell, results):
                   + ("; " + "; ".join(r.spec)[:160] if r.spec else "; as the flow specification says")),
         ]
     return out
-
-
-# What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
-NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
-
-
-def unmet_check(cell, step):
-    """CELL's line for a STEP its NOT_YET lists: UNMET (neither a pass nor a failure of the
-    command) while UNMET.md's mission table has a row holding it (mission.unmet_row), a
-    FAIL otherwise: a step left out that the list of what is not met does not name."""
-    from . import mission
-    what = NOT_YET_WHAT.get(step, f"{step} not met yet")
-    row = mission.unmet_row(cell, step)
-    if row:
-        return Check(step, True, f"{cell}: {what} (UNMET.md: {row})", unmet=True)
-    return Check(step, False, f"{cell}: {what}, and no row of UNMET.md's mission table holds it")
-
-
-def not_covered(step, names=None):
-    """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
-    NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
-    return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
-            if step in store.not_yet(c)]
 
 
 def preflight(steps=store.STEPS, names=None):
