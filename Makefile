@@ -97,8 +97,7 @@ fixtures:
 # asks tests/conftest.py), each file (or, for the files conftest.SPREAD names, each test)
 # handed to the next free worker in the order tests/conftest.py puts them (the costliest
 # first; --no-loadscope-reorder keeps that order)
-# (-p afslice.qa.cicost: the cost ledger `make bench-ci` reads, inert unless it asks)
-PYTEST_ARGS = -rs --durations=40 -n auto --dist loadgroup --no-loadscope-reorder -p afslice.qa.cicost
+PYTEST_ARGS = -rs --durations=40 -n auto --dist loadgroup --no-loadscope-reorder
 test: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 

@@ -7,6 +7,7 @@ of artefacts (AFSLICE_STORE, build/store: afslice.store) and one core budget
 before the workers start, so N cores never run more than N tool processes at once.
 """
 import os
+import sys
 import weakref
 from pathlib import Path
 
@@ -18,6 +19,15 @@ _ROOT = Path(__file__).resolve().parents[1]
 os.environ["AFSLICE_BUILD"] = str(_ROOT / "build" / "test" / os.environ.get("AFSLICE_TEST_RUN", "suite")
                                   / os.environ.get("PYTEST_XDIST_WORKER", "main"))
 os.environ.setdefault("AFSLICE_STORE", str(_ROOT / "build" / "store"))
+if "afslice" in sys.modules and str(sys.modules["afslice"].BUILD) != os.environ["AFSLICE_BUILD"]:
+    # imported before this file (a -p plugin of the package): two workers would share one
+    # build folder; the ledger plugin is loaded below instead
+    raise RuntimeError(f"afslice was imported before tests/conftest.py set its build folder "
+                       f"({sys.modules['afslice'].BUILD}, not {os.environ['AFSLICE_BUILD']})")
+
+# `make bench-ci`'s ledger (inert unless AFSLICE_CICOST names a folder), loaded here, after
+# the build folder is set
+pytest_plugins = ["afslice.qa.cicost"]
 
 
 @pytest.hookimpl(optionalhook=True)         # a run with -p no:xdist has no such hook
@@ -245,7 +255,10 @@ def block_run(kit):
 
     def get(name):
         if name not in _BLOCKS:
-            cores = min(3, tools.cores())
+            # two threads each: the flow and the merged GDS's deck keep about one core busy
+            # (cmp42r's flow: 95 core-s in 191 s on three), and the routed DEF is the same on
+            # 2 and 8 cores
+            cores = min(2, tools.cores())
             folder, res, p = block.stored(name, cores=cores, threads=cores)
             _BLOCKS[name] = folder, res, p
         _, res, p = _BLOCKS[name]

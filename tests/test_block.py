@@ -17,7 +17,7 @@ from afslice import block, tools
 from afslice.tools import ToolError, klayout_drc, magic
 from conftest import block_scratch, block_work
 
-CORES = min(3, tools.cores())   # share the machine: at most 3 parallel tool runs
+CORES = min(2, tools.cores())   # the flow and the deck keep about one core busy (conftest)
 CASES = Path(__file__).parent / "cases"
 BLOCKS = block.BLOCKS
 # one instance of a cell of each block with two of its pins' nets exchanged: LVS and

@@ -125,3 +125,12 @@ def test_the_costliest_tests_named_first_exist():
     ranks = [next((k for k, h in enumerate(conftest.FIRST) if i.startswith(h)), len(conftest.FIRST))
              for i in ids]
     assert ranks == sorted(ranks)
+
+
+def test_each_worker_builds_in_its_own_folder():
+    """afslice's build folder is this worker's (AFSLICE_BUILD as tests/conftest.py sets
+    it): a plugin that imported afslice before it would leave every worker in one folder,
+    and conftest refuses that."""
+    from afslice import BUILD
+    assert BUILD.name == os.environ.get("PYTEST_XDIST_WORKER", "main")
+    assert str(BUILD) == os.environ["AFSLICE_BUILD"]

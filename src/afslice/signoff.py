@@ -92,7 +92,7 @@ def _abut_parts(cell, gds):
 
     def one():
         with measured("step", f"kit-neighbour deck {cell}"):
-            r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", cores())
+            r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", klayout_drc.DECK_THREADS)
         new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
         return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
                       + _worst(new))]
@@ -108,7 +108,7 @@ def _kit_alone(gds, rundir):
     import hashlib
     key = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
     if key not in _KIT_ALONE:
-        _KIT_ALONE[key] = klayout_drc.drc(gds, Path(gds).stem, rundir, cores()).by_rule
+        _KIT_ALONE[key] = klayout_drc.drc(gds, Path(gds).stem, rundir, klayout_drc.DECK_THREADS).by_rule
     return _KIT_ALONE[key]
 
 

@@ -4,8 +4,8 @@ expensive step, on the cores it is given (`make bench-ci`, a benchmark, never a 
     python -m afslice.qa.cicost --cpus 0,1 --report reports/ci_cost.md [-- COMMAND]
 
 runs `make test` (or COMMAND: ../shared/tools/clean-ci runs it on a fresh clone) under
-`taskset -c CPUS`, whose pytest loads this module as a plugin (`-p afslice.qa.cicost`,
-inert unless AFSLICE_CICOST names a ledger folder). Each pytest process (the controller
+`taskset -c CPUS`, whose pytest loads this module as a plugin (tests/conftest.py's
+pytest_plugins; inert unless AFSLICE_CICOST names a ledger folder). Each pytest process (the controller
 and every xdist worker) appends one JSON line per test phase to AFSLICE_CICOST/PID.jsonl:
 its wall time and the
 core-seconds its process tree used meanwhile (getrusage of the process and of its reaped
@@ -44,6 +44,7 @@ def record(**fields):
         return
     if fields.get("kind") == "step":
         fields["test"] = CURRENT
+    Path(folder).mkdir(parents=True, exist_ok=True)
     with open(Path(folder) / f"{os.getpid()}.jsonl", "a") as f:
         f.write(json.dumps(fields) + "\n")
 
@@ -274,8 +275,8 @@ def main(argv=None):
     ap.add_argument("--from-json", type=Path, help="write the section from a run kept by --json "
                     "instead of running the suite")
     ap.add_argument("command", nargs=argparse.REMAINDER,
-                    help="the command that runs the suite (default: `make test`); its pytest "
-                         "must load this module (-p afslice.qa.cicost, as `make test` does)")
+                    help="the command that runs the suite (default: `make test`), whose "
+                         "pytest loads this module (tests/conftest.py does)")
     a = ap.parse_args(argv)
     from afslice import ROOT
     if a.from_json:

@@ -7,6 +7,12 @@ from . import ToolError, pdk_root, run
 from .magic import DrcResult
 
 
+# Threads for the large decks (a cell beside every kit cell, a routed block): KLayout ran
+# af_cmp42_1's kit-neighbour arrangement in 70 core-s at 1 and at 2 threads alike (about one
+# core busy), so more threads would only hold more slots of the core budget idle.
+DECK_THREADS = 2
+
+
 def drc(gds, top, rundir, threads=1):
     deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
     gds = Path(gds).resolve()
