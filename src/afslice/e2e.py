@@ -901,6 +901,18 @@ def _net_arrival(netlist, logic, arrivals, net, rise, where):
                     f"its driver no {'rising' if rise else 'falling'} arrival")
 
 
+def _follow(resistors, nodes):
+    """Grow NODES along RESISTORS (token lists: name, node, node, ...) to the end of every
+    wire a node of it starts: an extraction with R carries a net's wiring on through them."""
+    grew = True
+    while grew:
+        grew = False
+        for t in resistors:
+            if set(t[1:3]) & nodes and not set(t[1:3]) <= nodes:
+                nodes.update(t[1:3])
+                grew = True
+
+
 def cone(block, logic, path, stim, arrivals, corner, period, ramp, rundir):
     """PATH's cone (Cone) at CORNER, written to RUNDIR/cone.spice and checked (check_cone).
 
@@ -971,13 +983,7 @@ def cone(block, logic, path, stim, arrivals, corner, period, ramp, rundir):
             k += 1
     # resistors (an extraction with R) carry a net's wiring on: follow them to the end
     rs = [line.split() for line in block.lines if line[0] in "Rr"]
-    grew = True
-    while grew:
-        grew = False
-        for t in rs:
-            if set(t[1:3]) & nodes and not set(t[1:3]) <= nodes:
-                nodes.update(t[1:3])
-                grew = True
+    _follow(rs, nodes)
     lines += [" ".join(t) for t in rs if set(t[1:3]) & nodes]
     name = {}
     for n, node in block.node.items():
@@ -1080,13 +1086,7 @@ def check_cone(block, c):
         raise ToolError(f"{deck}: devices of {extra[0]}, neither on the path, a driver nor a side load")
     nodes = {n for inst in keep for name in want[inst] for n in _nodes_of(devices[name][0].split())}
     rs = [t for t in wires.values() if t[0][0] in "Rr"]
-    grew = True
-    while grew:
-        grew = False
-        for t in rs:
-            if set(t[1:3]) & nodes and not set(t[1:3]) <= nodes:
-                nodes.update(t[1:3])
-                grew = True
+    _follow(rs, nodes)
     named = set(block.node.values())
     ground = block.node[block.ground]
     every = set(nodes)
