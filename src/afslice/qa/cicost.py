@@ -240,12 +240,13 @@ def projection(rows, run, cells, blocks, double=(), uses=None, release=(13, 2, 4
 REPORT_HEAD = """# What CI costs
 
 `make bench-ci CPUS=...` (python -m afslice.qa.cicost) runs the test suite as `make test`
-does, under `taskset -c CPUS`, and writes its section here: wall and core-seconds per
-test file, the costliest test phases, and each expensive step the store built (a step
-built on two workers, or twice, shows in its count). Core-seconds of a test phase are its
-worker's process tree's while it ran (a worker runs one test at a time); those of a step
-are its process's while it ran, shared with whatever else that process ran beside it. A
-section replaced by a new run keeps its heading; the other sections stay as they were.
+does (or, given `-- ../shared/tools/clean-ci`, CI itself on a fresh clone), under
+`taskset -c CPUS`, and writes its section here: wall and core-seconds per test file, the
+costliest test phases, each expensive step (an artefact the store made, or a step recorded
+where it runs; a step made twice shows twice in its count), and what a cell and a block add.
+Core-seconds of a test phase are its worker's process tree's while it ran (a worker runs
+one test at a time); those of a step are its own tool processes' (wait4) and its thread's.
+A section replaced by a new run keeps its heading; the other sections stay as they were.
 """
 
 

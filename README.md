@@ -167,7 +167,12 @@ their layout, every side load in place). The three worst register-to-register pa
 through the library's cells that a vector can exercise (OpenSTA lists two worse ones
 first: a mux select and its data input switching from the one flop, which no vector makes
 switch as timed) are found by a seeded search over the block's logic (the Liberty
-functions) and simulated at tt and ss: STA / ngspice is 0.951, 0.944, 0.947 at tt and
+functions) and simulated at tt and ss, each on its cone of the flat extraction (the
+path's cells, every other cell on the path's nets and on the nets those cells drive, the
+drivers of inputs that reach it through a channel, every element on those nodes, every
+other net held at its exercised level: within 0.031 % of the whole block on every
+committed path, where a test holds 1 %; the power runs stay on the whole block): STA /
+ngspice is 0.951, 0.944, 0.947 at tt and
 0.969, 0.967, 0.975 at ss (limit 1 +- 0.10). STA is early where af_xnx2_1 passes its input
 flop's drive to its outputs: the next mux's select-to-output delay is 0.24 ns in STA and
 0.34 ns simulated (`docs/af_xnx2_1.md`). Power at tt over 16 seeded cycles (Icarus VCD of
@@ -353,7 +358,9 @@ flow's NUM_CORES slots for ORFS): N cores never run more than N of them, however
 threads and workers ask. `make test` runs the suite on pytest-xdist, one worker per core
 of the process's CPU affinity (`taskset` sets it), the costliest tests started first
 (`tests/conftest.py`), each worker building in its own folder (`build/test/...`) and all
-sharing one budget and one store. `make bench-ci CPUS=0,1` (or `CPUS=0-7`) runs the suite
+sharing one budget and one store. A clean-ci (`../shared/tools/clean-ci`, empty HOME, the
+machine otherwise idle) took 942 s under `taskset -c 0-7` (52b1cd4) and 3,134 s under
+`taskset -c 0,1` (6e39925), 1828 tests passed each time (`reports/ci_cost.md`). `make bench-ci CPUS=0,1` (or `CPUS=0-7`) runs the suite
 the same way under `taskset` and writes that core count's section of `reports/ci_cost.md`:
 wall and core-seconds per test file, per costly test and per store step, and what an added
 cell or block costs.

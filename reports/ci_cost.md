@@ -1,12 +1,48 @@
 # What CI costs
 
 `make bench-ci CPUS=...` (python -m afslice.qa.cicost) runs the test suite as `make test`
-does, under `taskset -c CPUS`, and writes its section here: wall and core-seconds per
-test file, the costliest test phases, and each expensive step the store built (a step
-built on two workers, or twice, shows in its count). Core-seconds of a test phase are its
-worker's process tree's while it ran (a worker runs one test at a time); those of a step
-are its process's while it ran, shared with whatever else that process ran beside it. A
-section replaced by a new run keeps its heading; the other sections stay as they were.
+does (or, given `-- ../shared/tools/clean-ci`, CI itself on a fresh clone), under
+`taskset -c CPUS`, and writes its section here: wall and core-seconds per test file, the
+costliest test phases, each expensive step (an artefact the store made, or a step recorded
+where it runs; a step made twice shows twice in its count), and what a cell and a block add.
+Core-seconds of a test phase are its worker's process tree's while it ran (a worker runs
+one test at a time); those of a step are its own tool processes' (wait4) and its thread's.
+A section replaced by a new run keeps its heading; the other sections stay as they were.
+
+## Summary
+
+Each figure below is from a section of this file, made by the command it names.
+
+| run | cores | wall | core-s | tests |
+|---|---|---|---|---|
+| before: 6087cc5, the suite one test at a time in a clone (`python -m afslice.qa.cicost --cpus 6,7`, the machine's other cores busy: 3.5 cores of other load) | 2 | 3144 s | 5394 | 1776 passed |
+| before: the same (`--cpus 0-7`, 3.9 cores of other load) | 8 | 3095 s | 6505 | 1776 passed |
+| after: `python -m afslice.qa.cicost --cpus 0,1 -- env HOME=$(mktemp -d) bash ../shared/tools/clean-ci`, 6e39925, the machine otherwise idle | 2 | 3134 s (52 min) | 5846 | 1828 passed |
+| after: the same with `--cpus 0-7`, 52b1cd4 | 8 | 942 s (16 min) | 6010 | 1828 passed |
+
+Targets (issue: CI on its cores): at most 20 minutes on 8 cores and 60 on 2, met by both
+clean-ci runs. The before runs are the old suite in a clone, without the clone's venv
+being made (about a minute): they were not clean-ci runs, and the session that filed the
+work measured the old code's clean-ci at 5,067 s (5772a39, idle) and 7,032 s (6087cc5, other
+cores busy) on 2 cores, CI's own at 3,302 and 3,864 s on 8.
+
+On 2 cores the suite keeps both cores busy (1.87 on average, 93 %); on 8 it keeps 6.4
+busy (80 %). What is left on 2 cores is the work itself (the 2-core section's steps):
+the Liberty regeneration (test_liberty 1,678 core-s, af_cmp42_1's three corners 1,390 of
+it: UNMET.md's row on it says why that is its floor at the Liberty's accuracy), the
+end-to-end comparison (test_e2e 1,232: the comparison on the cones 522, the six
+whole-block rows its test needs 321), the independent Liberty bench (860, 761 of it
+af_cmp42_1's), the slice's independent re-simulations (438), the kit's characterisation
+(317).
+
+What one more cell or block costs, from the after runs' owners tables: a single-height
+cell about 170 to 178 core-s, a double-height cell like af_cmp42_1 about 3,081 to 3,191
+(three corners of a five-input characterisation and its independent re-simulations), a
+block about 678 to 699. The release (13 single-height and 2 double-height cells, 4
+blocks) comes to about 12,100 to 12,300 core-s: about 108 minutes on 2 cores and 32 on
+8 at these runs' use of their cores, over both targets (UNMET.md). (The before sections'
+owners tables undercount a cell: those runs recorded no steps, so a cell's share of the
+tests of every cell stayed in the rest.)
 
 ## 2 cores, before: 6087cc5, the suite one test at a time
 
@@ -314,3 +350,166 @@ What a cell and a block add (core-seconds of this run by owner: a test whose id 
 | the rest (every cell at once, the kit's, the tools') | 960 |
 
 An added single-height cell: about 175 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 3191; an added block about 678. The release (13 single-height and 2 double-height cells, 4 blocks): 12331 core-s, at this run's use of its 8 cores (80%) about 32 minutes.
+
+## 2 cores
+
+### 2 cores (0,1), commit 6e39925, 2026-12-19
+
+`env HOME=/tmp/tmp.SQzPFLuuEg bash ../shared/tools/clean-ci`: exit 0, 3134 s wall, 5846 core-s (1.87 cores busy on average); the machine's other load 0.01 cores on average over the run (8 cores, /proc/stat).
+
+| test file | tests | wall s (sum of phases) | core-s |
+|---|---|---|---|
+| tests/test_liberty.py | 56 | 2012 | 1678 |
+| tests/test_e2e.py | 80 | 824 | 1232 |
+| tests/test_lib_independent.py | 113 | 872 | 860 |
+| tests/test_cmp42_independent.py | 26 | 435 | 438 |
+| tests/test_charvskit.py | 132 | 508 | 317 |
+| tests/test_signoff.py | 82 | 210 | 296 |
+| tests/test_abut.py | 28 | 225 | 240 |
+| tests/test_block.py | 37 | 267 | 212 |
+| tests/test_sizing.py | 28 | 63 | 84 |
+| tests/test_drawing.py | 159 | 265 | 71 |
+| tests/test_chain.py | 33 | 65 | 58 |
+| tests/test_independent.py | 74 | 58 | 58 |
+| tests/test_faults.py | 7 | 32 | 32 |
+| tests/test_lef.py | 65 | 30 | 27 |
+| tests/test_drc_limits.py | 20 | 41 | 25 |
+| tests/test_references.py | 21 | 19 | 18 |
+| tests/test_kit_names.py | 13 | 17 | 17 |
+| tests/test_bench.py | 43 | 20 | 16 |
+| tests/test_circuit.py | 36 | 16 | 16 |
+| tests/test_store.py | 13 | 18 | 13 |
+| tests/test_spec.py | 65 | 10 | 10 |
+| tests/test_budget.py | 9 | 10 | 8 |
+| tests/test_swing.py | 455 | 8 | 5 |
+| tests/test_logic.py | 57 | 5 | 5 |
+| tests/test_lvs_limits.py | 54 | 3 | 3 |
+| tests/test_qa.py | 15 | 1 | 1 |
+| tests/test_tracks.py | 45 | 1 | 0 |
+| tests/test_gates_doc.py | 2 | 0 | 0 |
+| tests/test_ngspice.py | 5 | 0 | 0 |
+| tests/test_tech.py | 14 | 0 | 0 |
+| tests/test_targets.py | 10 | 0 | 0 |
+| tests/test_mission.py | 20 | 0 | 0 |
+| tests/test_cicost.py | 9 | 0 | 0 |
+
+The 15 costliest test phases (a session fixture is paid in the setup of the first test on its worker that asks for it):
+
+| test | phase | wall s | core-s |
+|---|---|---|---|
+| tests/test_liberty.py::test_full_regeneration_matches | call | 1794 | 1545 |
+| tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet | setup | 785 | 812 |
+| tests/test_e2e.py::test_sta_predicts_the_extracted_block | setup | 419 | 642 |
+| tests/test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay[0] | setup | 168 | 321 |
+| tests/test_charvskit.py::test_kit_cells_same_arcs_senses_conventions_and_timing | setup | 489 | 298 |
+| tests/test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy | call | 233 | 266 |
+| tests/test_cmp42_independent.py::test_worst_arcs[tt] | setup | 294 | 213 |
+| tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner[af_cmp42_1] | call | 126 | 209 |
+| tests/test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk | call | 99 | 169 |
+| tests/test_abut.py::test_clean_beside_every_kit_cell[af_cmp42_1] | call | 115 | 136 |
+| tests/test_block.py::test_block_signs_off[cmp42r] | call | 160 | 132 |
+| tests/test_sizing.py::test_point_failing_one_corner_is_never_ranked | setup | 62 | 84 |
+| tests/test_independent.py::test_one_level_on_the_wrong_side_alone[am] | setup | 45 | 45 |
+| tests/test_cmp42_independent.py::test_signoff_worst_delays_at_tt | setup | 28 | 42 |
+| tests/test_liberty.py::test_pin_capacitance_of_the_centre_run_matches_a_run_of_its_own[af_cmp42_1-tt] | call | 32 | 32 |
+
+Expensive steps (each artefact the store built, and the steps recorded where they run; a step made on two workers shows twice in the count):
+
+| step | made | wall s | core-s |
+|---|---|---|---|
+| independent Liberty bench af_cmp42_1 | 157 | 761 | 761 |
+| e2e cmp16 | 1 | 291 | 522 |
+| char af_cmp42_1-tt | 8 | 1058 | 472 |
+| char af_cmp42_1-ff | 8 | 625 | 463 |
+| char af_cmp42_1-ss | 8 | 593 | 455 |
+| char sky130_fd_sc_hd__fa_1-tt | 16 | 575 | 145 |
+| block cmp42r | 1 | 160 | 131 |
+| block cmp16 | 1 | 128 | 119 |
+| block cmp42r flow | 1 | 66 | 88 |
+| chain-sim af_cmp42_1 | 2 | 65 | 85 |
+| block cmp16 flow | 1 | 76 | 79 |
+| char sky130_fd_sc_hd__xor3_1-tt | 8 | 250 | 63 |
+| e2e-whole cmp16-row4 | 1 | 61 | 60 |
+| e2e-whole cmp16-row5 | 1 | 62 | 58 |
+| kit-neighbour deck af_cmp42_1 | 1 | 59 | 58 |
+| e2e-whole cmp16-row0 | 1 | 53 | 52 |
+| e2e-whole cmp16-row2 | 1 | 52 | 51 |
+| e2e-whole cmp16-row3 | 1 | 53 | 50 |
+| e2e-whole cmp16-row1 | 1 | 50 | 49 |
+| kit-neighbour deck af_xnx2_1 | 2 | 38 | 37 |
+| block cmp42r merged-GDS sign-off | 1 | 44 | 35 |
+| block cmp16 merged-GDS sign-off | 1 | 39 | 31 |
+| char sky130_fd_sc_hd__maj3_1-tt | 8 | 44 | 29 |
+| char sky130_fd_sc_hd__mux2_1-tt | 8 | 35 | 29 |
+| char af_xnx2_1-ss | 16 | 673 | 27 |
+| sim af_cmp42_1-ss-002 | 1 | 29 | 27 |
+| sim af_cmp42_1-ss-000 | 1 | 28 | 27 |
+| sim af_cmp42_1-ss-001 | 1 | 29 | 27 |
+| char af_xnx2_1-ff | 16 | 115 | 27 |
+| independent Liberty bench af_mux2_1 | 33 | 26 | 26 |
+| char af_mux2_1-ss | 8 | 161 | 25 |
+| char af_xnx2_1-tt | 16 | 49 | 25 |
+| independent Liberty bench af_xnx2_1 | 27 | 24 | 24 |
+| char af_mux2_1-ff | 8 | 90 | 23 |
+| char af_mux2_1-tt | 8 | 217 | 23 |
+| kit-neighbour deck af_mux2_1 | 1 | 18 | 18 |
+| sim af_cmp42_1-ff-000 | 1 | 17 | 15 |
+| sim af_cmp42_1-ff-002 | 1 | 18 | 15 |
+| sim af_cmp42_1-ff-001 | 1 | 18 | 15 |
+| sim af_cmp42_1-tt-002 | 1 | 15 | 14 |
+| sim af_cmp42_1-tt-001 | 1 | 14 | 14 |
+| sim af_cmp42_1-sf-000 | 1 | 18 | 14 |
+| sim af_cmp42_1-sf-001 | 1 | 17 | 14 |
+| sim af_cmp42_1-sf-002 | 1 | 17 | 14 |
+| sim af_cmp42_1-fs-001 | 1 | 17 | 14 |
+| sim af_cmp42_1-fs-002 | 1 | 17 | 14 |
+| sim af_cmp42_1-tt-000 | 1 | 14 | 14 |
+| char sky130_fd_sc_hd__xnor2_1-tt | 8 | 28 | 13 |
+| sim af_cmp42_1-fs-000 | 1 | 17 | 13 |
+| char sky130_fd_sc_hd__xor2_1-tt | 8 | 26 | 13 |
+| sim af_mux2_1-tt-000 | 1 | 6 | 6 |
+| sim af_mux2_1-ss-000 | 1 | 6 | 6 |
+| sim af_mux2_1-sf-000 | 1 | 12 | 6 |
+| sim af_mux2_1-fs-000 | 1 | 8 | 6 |
+| sim af_mux2_1-ff-000 | 1 | 6 | 5 |
+| refs af_cmp42_1 | 1 | 24 | 5 |
+| sim af_xnx2_1-tt-000 | 1 | 4 | 2 |
+| sim af_xnx2_1-ss-000 | 1 | 2 | 1 |
+| sim af_xnx2_1-ff-000 | 1 | 3 | 1 |
+| sim af_xnx2_1-sf-000 | 1 | 3 | 1 |
+| sim af_xnx2_1-fs-000 | 1 | 3 | 1 |
+| ext af_xnx2_1 | 2 | 1 | 1 |
+| kit-pex sky130_fd_sc_hd__mux2i_1 | 1 | 0 | 0 |
+| ext af_cmp42_1 | 1 | 0 | 0 |
+| kit-pex sky130_fd_sc_hd__buf_1 | 1 | 6 | 0 |
+| kit-pex sky130_fd_sc_hd__maj3_1 | 1 | 0 | 0 |
+| kit-pex sky130_fd_sc_hd__xor3_1 | 1 | 0 | 0 |
+| kit-pex sky130_fd_sc_hd__fa_1 | 1 | 8 | 0 |
+| kit-pex sky130_fd_sc_hd__xnor2_1 | 1 | 7 | 0 |
+| kit-pex sky130_fd_sc_hd__mux2_1 | 1 | 2 | 0 |
+| kit-pex sky130_fd_sc_hd__xor2_1 | 1 | 3 | 0 |
+| pex af_cmp42_1 | 1 | 0 | 0 |
+| ext af_mux2_1 | 1 | 1 | 0 |
+| pex af_mux2_1 | 1 | 0 | 0 |
+| kit-pex sky130_fd_sc_hd__inv_1 | 1 | 1 | 0 |
+| pex af_xnx2_1 | 1 | 0 | 0 |
+| gds af_cmp42_1 | 1 | 0 | 0 |
+| gds af_xnx2_1 | 3 | 0 | 0 |
+| pair af_cmp42_1 | 2 | 0 | 0 |
+| gds af_mux2_1 | 1 | 0 | 0 |
+| k2 y | 1 | 0 | 0 |
+| k together | 1 | 1 | 0 |
+| k x | 16 | 0 | 0 |
+
+What a cell and a block add (core-seconds of this run by owner: a test whose id names one cell or block alone is its own, and a store step named after one, run inside a test of every cell, is moved to it):
+
+| owner | core-s |
+|---|---|
+| af_xnx2_1 | 173 |
+| af_mux2_1 | 167 |
+| af_cmp42_1 | 3081 |
+| block cmp16 | 1252 |
+| block cmp42r | 146 |
+| the rest (every cell at once, the kit's, the tools') | 921 |
+
+An added single-height cell: about 170 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 3081; an added block about 699. The release (13 single-height and 2 double-height cells, 4 blocks): 12085 core-s, at this run's use of its 2 cores (93%) about 108 minutes.
