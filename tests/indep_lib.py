@@ -44,8 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from afslice.qa import cicost
-from afslice.tools import KIT_LIB, pdk_root, slots
+from afslice.tools import KIT_LIB, pdk_root, record, slots
 
 # ---------------------------------------------------------------- tolerances
 #
@@ -781,8 +780,8 @@ def simulate(runs, jobs=JOBS):
             got, wall = run_deck(deck, *corner, rundir)
             walls[rundir.name] = walls.get(rundir.name, 0.0) + wall
             # `make bench-ci`'s ledger: one ngspice thread, its wall its core-seconds
-            cicost.record(kind="step", name=f"independent Liberty bench {deck[0].cell.name}",
-                          wall=wall, cpu=wall, ok=True)
+            record(kind="step", name=f"independent Liberty bench {deck[0].cell.name}",
+                   wall=wall, cpu=wall, ok=True)
             short = False
             for k, c in enumerate(deck):
                 if c.state is not None:

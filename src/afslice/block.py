@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, sta, tools
-from .tools import Pool, ToolError, magic, netgen, klayout_drc
+from .tools import Pool, ToolError, klayout_drc, magic, measured, netgen
 
 REPO = Path(__file__).resolve().parents[2]
 FLOW = REPO / "flow"
@@ -425,7 +425,7 @@ def timing(p, rundir):
     sta.CornerTiming}), and every difference between what the flow and STA used and the
     specification: the block's SDC, the SDC the flow ended with (every port named), the
     flow's configuration and the corner/RC pairs STA read."""
-    from .e2e import read_netlist
+    from .sta import read_netlist
     rundir = Path(rundir)
     s = spec(p["top"])
     res, sdc = p["results"], p["dir"] / "constraint.sdc"
@@ -445,7 +445,6 @@ def timing(p, rundir):
 def run(name, work, cores=None, threads=None):
     """Block NAME whole, in WORK: flow, sign-off, simulation of the synthesised and routed
     netlists, STA at the specification's corners."""
-    from .qa.cicost import measured
     work = Path(work).resolve()
     t = time.monotonic()
     with measured("step", f"block {name} flow"):

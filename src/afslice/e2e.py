@@ -23,66 +23,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, sta, tools
+from .sta import Netlist, read_netlist   # the routed netlist's reader (block.py reads it too)
 from .tools import Pool, ToolError, cores, kit_view, magic, write_atomic
 from .tools.ngspice import CORNERS, fet_models, simulate
 from .views.logic import function_of
-
-# ---------------------------------------------------------------- the routed netlist
-
-
-@dataclass
-class Netlist:
-    top: str
-    inputs: list                  # port bits: clk, a[0], ...
-    outputs: list
-    insts: dict                   # instance -> (cell, {pin: net})
-
-
-def _unescape(name):
-    return name[1:] if name.startswith("\\") else name
-
-
-def _bits(rng, name):
-    if not rng:
-        return [name]
-    hi, lo = (int(x) for x in rng)
-    step = -1 if hi >= lo else 1
-    return [f"{name}[{i}]" for i in range(hi, lo + step, step)]
-
-
-_ID = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-
-
-def read_netlist(path):
-    """The flat gate-level Verilog openroad writes (6_final.v): ports, instances and the
-    nets on their pins (escaped names unescaped, so they read as OpenSTA prints them)."""
-    path = Path(path)
-    try:
-        text = re.sub(r"//.*?$|/\*.*?\*/", "", path.read_text(), flags=re.M | re.S)
-    except OSError as e:
-        raise ToolError(f"{path}: cannot read the netlist ({e.strerror})") from None
-    m = re.search(r"\bmodule\s+(\w+)", text)
-    if not m:
-        raise ToolError(f"{path}: no module in it")
-    if re.search(r"\bassign\b", text):
-        raise ToolError(f"{path}: assign statements: only instances are read")
-    ports = {"input": [], "output": []}
-    for d in re.finditer(r"\b(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", text):
-        rng = (d.group(2), d.group(3)) if d.group(2) else None
-        for n in d.group(4).split(","):
-            ports[d.group(1)] += _bits(rng, _unescape(n.strip()))
-    insts = {}
-    for i in re.finditer(rf"^\s*(\w+)\s+({_ID})\s*\((.*?)\);", text, re.M | re.S):
-        cell, name, body = i.group(1), _unescape(i.group(2)), i.group(3)
-        if cell in ("module", "input", "output", "wire"):
-            continue
-        conns = re.findall(rf"\.(\w+)\s*\(\s*({_ID}(?:\[\d+\])?)?\s*\)", body)
-        pins = {p: _unescape(n.strip()) for p, n in conns if n}
-        insts[name] = (cell, pins)
-    if not insts:
-        raise ToolError(f"{path}: no instances in {m.group(1)}")
-    return Netlist(m.group(1), ports["input"], ports["output"], insts)
-
 
 # ---------------------------------------------------------------- the block's logic
 
@@ -1544,7 +1488,7 @@ def main(argv=None):
     r.add_argument("--work", default=str(block.REPO / "build" / "block" / BLOCK),
                    help=f"a complete run of the {BLOCK} block (make block, or the sign-off's)")
     a = ap.parse_args(argv)
-    from .store import not_covered
+    from .mission import not_covered
     absent = not_covered("block")         # registered cells the block does not hold yet
     for c in absent:
         print(f"e2e {c.line()}", flush=True)

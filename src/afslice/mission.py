@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from typing import Callable
 
 from . import ROOT, VIEWS, cells
+from .store import Check, not_yet
 from .qa import damage
 
 UNMET = ROOT / "UNMET.md"
@@ -129,3 +130,25 @@ def section(items=ITEMS):
     lines = [SECTION, "", "| Cell, row or fault | What it is |", "|---|---|"]
     lines += [f"| {i.name} | {i.what} |" for i in items if not i.built()]
     return "\n".join(lines) + "\n"
+
+
+# What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
+NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
+
+
+def unmet_check(cell, step):
+    """CELL's line for a STEP its NOT_YET lists: UNMET (neither a pass nor a failure of the
+    command) while UNMET.md's mission table has a row holding it (unmet_row), a
+    FAIL otherwise: a step left out that the list of what is not met does not name."""
+    what = NOT_YET_WHAT.get(step, f"{step} not met yet")
+    row = unmet_row(cell, step)
+    if row:
+        return Check(step, True, f"{cell}: {what} (UNMET.md: {row})", unmet=True)
+    return Check(step, False, f"{cell}: {what}, and no row of UNMET.md's mission table holds it")
+
+
+def not_covered(step, names=None):
+    """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
+    NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
+    return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
+            if step in not_yet(c)]

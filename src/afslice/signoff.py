@@ -21,11 +21,11 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import BUILD, cells, store
-from .store import Check, not_covered, unmet_check
+from .mission import not_covered, unmet_check
+from .store import Check
 from .arrange import KIT_SIDES, arrangements, kit_neighbours
 from .bench import transitions as tb
-from .qa.cicost import measured
-from .tools import Pool, ToolError, cores, klayout_drc, magic, netgen, write_atomic
+from .tools import Pool, ToolError, cores, klayout_drc, magic, measured, netgen, write_atomic
 from .tools.ngspice import CORNERS, model_lib
 
 

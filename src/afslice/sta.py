@@ -12,7 +12,9 @@ reports which Liberty and rule files openroad read at each corner. mismatches() 
 each against the specification.
 
 sta() extracts the routed block with each corner's RC rules (OpenRCX) and reports the
-worst setup and hold slack at each corner, with the derates of the SDC.
+worst setup and hold slack at each corner, with the derates of the SDC. read_netlist()
+reads the routed gate-level netlist the flow writes (6_final.v), for the block's cell
+counts, the end-to-end comparison and the references.
 """
 import csv
 import json
@@ -92,6 +94,63 @@ def liberty_files(corner):
         if not f.is_file():
             raise ToolError(f"{f}: no Liberty for corner {corner.name}")
     return [kit, ours]
+
+
+# ---------------------------------------------------------------- the routed netlist
+
+
+@dataclass
+class Netlist:
+    top: str
+    inputs: list                  # port bits: clk, a[0], ...
+    outputs: list
+    insts: dict                   # instance -> (cell, {pin: net})
+
+
+def _unescape(name):
+    return name[1:] if name.startswith("\\") else name
+
+
+def _bits(rng, name):
+    if not rng:
+        return [name]
+    hi, lo = (int(x) for x in rng)
+    step = -1 if hi >= lo else 1
+    return [f"{name}[{i}]" for i in range(hi, lo + step, step)]
+
+
+_ID = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+
+
+def read_netlist(path):
+    """The flat gate-level Verilog openroad writes (6_final.v): ports, instances and the
+    nets on their pins (escaped names unescaped, so they read as OpenSTA prints them)."""
+    path = Path(path)
+    try:
+        text = re.sub(r"//.*?$|/\*.*?\*/", "", path.read_text(), flags=re.M | re.S)
+    except OSError as e:
+        raise ToolError(f"{path}: cannot read the netlist ({e.strerror})") from None
+    m = re.search(r"\bmodule\s+(\w+)", text)
+    if not m:
+        raise ToolError(f"{path}: no module in it")
+    if re.search(r"\bassign\b", text):
+        raise ToolError(f"{path}: assign statements: only instances are read")
+    ports = {"input": [], "output": []}
+    for d in re.finditer(r"\b(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", text):
+        rng = (d.group(2), d.group(3)) if d.group(2) else None
+        for n in d.group(4).split(","):
+            ports[d.group(1)] += _bits(rng, _unescape(n.strip()))
+    insts = {}
+    for i in re.finditer(rf"^\s*(\w+)\s+({_ID})\s*\((.*?)\);", text, re.M | re.S):
+        cell, name, body = i.group(1), _unescape(i.group(2)), i.group(3)
+        if cell in ("module", "input", "output", "wire"):
+            continue
+        conns = re.findall(rf"\.(\w+)\s*\(\s*({_ID}(?:\[\d+\])?)?\s*\)", body)
+        pins = {p: _unescape(n.strip()) for p, n in conns if n}
+        insts[name] = (cell, pins)
+    if not insts:
+        raise ToolError(f"{path}: no instances in {m.group(1)}")
+    return Netlist(m.group(1), ports["input"], ports["output"], insts)
 
 
 # ---------------------------------------------------------------- what the flow uses

@@ -34,8 +34,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT, VIEWS, cells
-from .qa.cicost import measured
-from .tools import ToolError, magic, pdk_root
+from .tools import ToolError, magic, measured, pdk_root
 
 STORE_ENV = "AFSLICE_STORE"
 
@@ -369,7 +368,7 @@ def datasheet_corners(cell):
 
 def not_yet(cell):
     """The sign-off steps CELL's module lists in NOT_YET: steps it does not meet yet, each
-    to be held by a row of UNMET.md's mission table (unmet_check). A name that is
+    to be held by a row of UNMET.md's mission table (mission.unmet_check). A name that is
     no step is a one-line error naming the module."""
     mod = cells.CELLS.get(cell) or cells.CIRCUITS.get(cell)
     steps = tuple(getattr(mod, "NOT_YET", ()))
@@ -383,7 +382,7 @@ def not_yet(cell):
 def covered(step, names=None):
     """The cells of NAMES (default: every registered cell) that STEP covers: those whose
     NOT_YET does not list it. What covers "every cell" for a step takes these, and names
-    the others (not_covered)."""
+    the others (mission.not_covered)."""
     return [c for c in (cells.CELLS if names is None else names) if step not in not_yet(c)]
 
 
@@ -409,26 +408,3 @@ class Check:
     def line(self):
         word = "UNMET" if self.unmet and self.ok else "PASS" if self.ok else "FAIL"
         return f"{word:<5} {self.name:<22} {self.figure}"
-
-
-# What a step left to later (a module's NOT_YET) means for the cell, as the line says it.
-NOT_YET_WHAT = {"liberty": "not in the Liberty yet", "block": "not in a routed block yet"}
-
-
-def unmet_check(cell, step):
-    """CELL's line for a STEP its NOT_YET lists: UNMET (neither a pass nor a failure of the
-    command) while UNMET.md's mission table has a row holding it (mission.unmet_row), a
-    FAIL otherwise: a step left out that the list of what is not met does not name."""
-    from . import mission
-    what = NOT_YET_WHAT.get(step, f"{step} not met yet")
-    row = mission.unmet_row(cell, step)
-    if row:
-        return Check(step, True, f"{cell}: {what} (UNMET.md: {row})", unmet=True)
-    return Check(step, False, f"{cell}: {what}, and no row of UNMET.md's mission table holds it")
-
-
-def not_covered(step, names=None):
-    """unmet_check(cell, STEP) of each cell of NAMES (default: every registered cell) whose
-    NOT_YET lists STEP: what "every cell" for STEP leaves out, named."""
-    return [unmet_check(c, step) for c in (cells.CELLS if names is None else names)
-            if step in not_yet(c)]

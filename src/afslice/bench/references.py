@@ -41,7 +41,8 @@ from pathlib import Path
 from .. import ROOT, VIEWS, store, tools
 from ..block import flow_home
 from ..cells.af_cmp42_1 import NAME, ROUTE_C
-from ..e2e import Logic, Netlist, cell_logic, read_netlist
+from ..e2e import Logic, cell_logic
+from ..sta import Netlist, read_netlist
 from ..report import kit_area
 from ..tools import ToolError, kit_view, write_atomic
 from ..views.char import kit_lib_path

@@ -24,64 +24,8 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-ENV = "AFSLICE_CICOST"
-
-
-def cpu_seconds():
-    """Core-seconds this process and its reaped children have used so far."""
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
-
-
-CURRENT = None                  # the test this process runs now (the plugin sets it)
-
-
-def record(**fields):
-    """Append FIELDS as one JSON line to this process's ledger, if a bench asked for one;
-    a step's line names the test it ran in."""
-    folder = os.environ.get(ENV)
-    if not folder:
-        return
-    if fields.get("kind") == "step":
-        fields["test"] = CURRENT
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    with open(Path(folder) / f"{os.getpid()}.jsonl", "a") as f:
-        f.write(json.dumps(fields) + "\n")
-
-
-def _thread_cpu():
-    r = resource.getrusage(resource.RUSAGE_THREAD)
-    return r.ru_utime + r.ru_stime
-
-
-class measured:
-    """`with measured(kind, name):` records the block's wall and core-seconds: a test
-    phase's are its process tree's (a worker runs one test at a time); a step's are the
-    tool processes it ran, on its own thread or a tools.Pool's (tools.accounted), and its
-    own thread's Python, so two steps side by side in one process are told apart."""
-
-    def __init__(self, kind, name):
-        self.kind, self.name = kind, name
-
-    def __enter__(self):
-        from afslice.tools import accounted
-        self.t0 = time.monotonic()
-        if self.kind == "step":
-            self._acc = accounted()
-            self.tools = self._acc.__enter__()
-            self.c0 = _thread_cpu()
-        else:
-            self.c0 = cpu_seconds()
-        return self
-
-    def __exit__(self, *exc):
-        if self.kind == "step":
-            cpu = self.tools[0] + _thread_cpu() - self.c0
-            self._acc.__exit__(*exc)
-        else:
-            cpu = cpu_seconds() - self.c0
-        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0, cpu=cpu,
-               ok=exc[0] is None)
+from afslice import tools
+from afslice.tools import LEDGER_ENV as ENV, cpu_seconds, measured, record   # noqa: F401 (the ledger)
 
 
 # ---- the pytest plugin ---------------------------------------------------------------
@@ -91,10 +35,9 @@ def _wrap(phase):
 
     @pytest.hookimpl(wrapper=True)
     def hook(item, *args, **kwargs):
-        global CURRENT
         if not os.environ.get(ENV):
             return (yield)
-        CURRENT = item.nodeid
+        tools.CURRENT = item.nodeid
         with measured("test", f"{item.nodeid}|{phase}"):
             return (yield)
     return hook

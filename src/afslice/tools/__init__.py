@@ -2,8 +2,10 @@
 import contextlib
 import contextvars
 import fcntl
+import json
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import threading
@@ -113,6 +115,68 @@ class Pool(ThreadPoolExecutor):
 
     def submit(self, fn, /, *args, **kwargs):
         return super().submit(contextvars.copy_context().run, fn, *args, **kwargs)
+
+
+# ---- the cost ledger ---------------------------------------------------------------------
+# `make bench-ci` (qa/cicost) names a folder in AFSLICE_CICOST; each process appends its
+# lines there: a test phase's and a step's wall and core-seconds.
+LEDGER_ENV = "AFSLICE_CICOST"
+
+
+def cpu_seconds():
+    """Core-seconds this process and its reaped children have used so far."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+CURRENT = None                  # the test this process runs now (qa/cicost's plugin sets it)
+
+
+def record(**fields):
+    """Append FIELDS as one JSON line to this process's ledger, if a bench asked for one;
+    a step's line names the test it ran in."""
+    folder = os.environ.get(LEDGER_ENV)
+    if not folder:
+        return
+    if fields.get("kind") == "step":
+        fields["test"] = CURRENT
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with open(Path(folder) / f"{os.getpid()}.jsonl", "a") as f:
+        f.write(json.dumps(fields) + "\n")
+
+
+def _thread_cpu():
+    r = resource.getrusage(resource.RUSAGE_THREAD)
+    return r.ru_utime + r.ru_stime
+
+
+class measured:
+    """`with measured(kind, name):` records the block's wall and core-seconds: a test
+    phase's are its process tree's (a worker runs one test at a time); a step's are the
+    tool processes it ran, on its own thread or a tools.Pool's (tools.accounted), and its
+    own thread's Python, so two steps side by side in one process are told apart."""
+
+    def __init__(self, kind, name):
+        self.kind, self.name = kind, name
+
+    def __enter__(self):
+        self.t0 = time.monotonic()
+        if self.kind == "step":
+            self._acc = accounted()
+            self.tools = self._acc.__enter__()
+            self.c0 = _thread_cpu()
+        else:
+            self.c0 = cpu_seconds()
+        return self
+
+    def __exit__(self, *exc):
+        if self.kind == "step":
+            cpu = self.tools[0] + _thread_cpu() - self.c0
+            self._acc.__exit__(*exc)
+        else:
+            cpu = cpu_seconds() - self.c0
+        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0, cpu=cpu,
+               ok=exc[0] is None)
 
 
 def pdk_root():
