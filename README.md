@@ -316,7 +316,7 @@ step in the module's `NOT_YET` and give UNMET.md's mission table a row holding i
 |---|---|
 | `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table), the drawing parts every cell uses (`parts.py`: strips, gates, poly contacts, li1 pads, met1 landings and lanes) and the cells |
-| `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result |
+| `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result; the core budget every tool run holds and what each run costs (`make bench-ci`'s ledger) |
 | `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), the cells' logic from their Verilog models (`logic.py`), Liberty characterisation (`char.py`, own ngspice benches) and files (`liberty.py`), the Verilog views' delays (`verilog.py`) |
 | `src/afslice/bench/`, `qa/` | the paper's bench for any number of inputs (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`) |
 | `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement; the cell's alternative forms (its `FORMS`) compared first |
