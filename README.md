@@ -359,8 +359,9 @@ threads and workers ask. `make test` runs the suite on pytest-xdist, one worker 
 of the process's CPU affinity (`taskset` sets it), the costliest tests started first
 (`tests/conftest.py`), each worker building in its own folder (`build/test/...`) and all
 sharing one budget and one store. A clean-ci (`../shared/tools/clean-ci`, empty HOME, the
-machine otherwise idle) took 942 s under `taskset -c 0-7` (52b1cd4) and 3,134 s under
-`taskset -c 0,1` (6e39925), 1828 tests passed each time (`reports/ci_cost.md`). `make bench-ci CPUS=0,1` (or `CPUS=0-7`) runs the suite
+machine otherwise idle) took 942 s and 1,101 s under `taskset -c 0-7` (52b1cd4, cbefaf5)
+and 3,134 s under `taskset -c 0,1` (6e39925), 1828 tests passed each time
+(`reports/ci_cost.md`). `make bench-ci CPUS=0,1` (or `CPUS=0-7`) runs the suite
 the same way under `taskset` and writes that core count's section of `reports/ci_cost.md`:
 wall and core-seconds per test file, per costly test and per store step, and what an added
 cell or block costs.

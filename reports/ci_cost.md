@@ -19,15 +19,16 @@ Each figure below is from a section of this file, made by the command it names.
 | before: the same (`--cpus 0-7`, 3.9 cores of other load) | 8 | 3095 s | 6505 | 1776 passed |
 | after: `python -m afslice.qa.cicost --cpus 0,1 -- env HOME=$(mktemp -d) bash ../shared/tools/clean-ci`, 6e39925, the machine otherwise idle | 2 | 3134 s (52 min) | 5846 | 1828 passed |
 | after: the same with `--cpus 0-7`, 52b1cd4 | 8 | 942 s (16 min) | 6010 | 1828 passed |
+| after: the same with `--cpus 0-7`, cbefaf5 (the 8-core section below; the same work, the machine's cores about 15 % slower per test this time) | 8 | 1101 s (18 min) | 6996 | 1828 passed |
 
-Targets (issue: CI on its cores): at most 20 minutes on 8 cores and 60 on 2, met by both
-clean-ci runs. The before runs are the old suite in a clone, without the clone's venv
+Targets (issue: CI on its cores): at most 20 minutes on 8 cores and 60 on 2, met by every
+clean-ci run. The before runs are the old suite in a clone, without the clone's venv
 being made (about a minute): they were not clean-ci runs, and the session that filed the
 work measured the old code's clean-ci at 5,067 s (5772a39, idle) and 7,032 s (6087cc5, other
 cores busy) on 2 cores, CI's own at 3,302 and 3,864 s on 8.
 
 On 2 cores the suite keeps both cores busy (1.87 on average, 93 %); on 8 it keeps 6.4
-busy (80 %). What is left on 2 cores is the work itself (the 2-core section's steps):
+busy (79 to 80 %). What is left on 2 cores is the work itself (the 2-core section's steps):
 the Liberty regeneration (test_liberty 1,678 core-s, af_cmp42_1's three corners 1,390 of
 it: UNMET.md's row on it says why that is its floor at the Liberty's accuracy), the
 end-to-end comparison (test_e2e 1,232: the comparison on the cones 522, the six
@@ -36,11 +37,11 @@ af_cmp42_1's), the slice's independent re-simulations (438), the kit's character
 (317).
 
 What one more cell or block costs, from the after runs' owners tables: a single-height
-cell about 170 to 178 core-s, a double-height cell like af_cmp42_1 about 3,081 to 3,191
+cell about 170 to 196 core-s, a double-height cell like af_cmp42_1 about 3,081 to 3,748
 (three corners of a five-input characterisation and its independent re-simulations), a
-block about 678 to 699. The release (13 single-height and 2 double-height cells, 4
-blocks) comes to about 12,100 to 12,300 core-s: about 108 minutes on 2 cores and 32 on
-8 at these runs' use of their cores, over both targets (UNMET.md). (The before sections'
+block about 678 to 806. The release (13 single-height and 2 double-height cells, 4
+blocks) comes to about 12,100 to 14,300 core-s: about 108 minutes on 2 cores and 32 to
+38 on 8 at these runs' use of their cores, over both targets (UNMET.md). (The before sections'
 owners tables undercount a cell: those runs recorded no steps, so a cell's share of the
 tests of every cell stayed in the rest.)
 
@@ -190,146 +191,146 @@ An added single-height cell: about 62 core-s (the mean of af_xnx2_1, af_mux2_1);
 
 ## 8 cores
 
-### 8 cores (0-7), commit 52b1cd4, 2026-12-18
+### 8 cores (0-7), commit cbefaf5, 2026-12-19
 
-`env HOME=/tmp/tmp.8YWBNC2S4w bash ../shared/tools/clean-ci`: exit 0, 942 s wall, 6010 core-s (6.38 cores busy on average); the machine's other load 0.02 cores on average over the run (8 cores, /proc/stat).
+`env HOME=/tmp/tmp.2srrURUYzh bash ../shared/tools/clean-ci`: exit 0, 1101 s wall, 6996 core-s (6.36 cores busy on average); the machine's other load 0.02 cores on average over the run (8 cores, /proc/stat).
 
 | test file | tests | wall s (sum of phases) | core-s |
 |---|---|---|---|
-| tests/test_liberty.py | 56 | 832 | 1748 |
-| tests/test_e2e.py | 80 | 1461 | 1183 |
-| tests/test_lib_independent.py | 113 | 454 | 859 |
-| tests/test_cmp42_independent.py | 26 | 369 | 405 |
-| tests/test_signoff.py | 82 | 202 | 323 |
-| tests/test_charvskit.py | 132 | 532 | 313 |
-| tests/test_abut.py | 28 | 372 | 250 |
-| tests/test_block.py | 37 | 869 | 220 |
-| tests/test_chain.py | 33 | 133 | 169 |
-| tests/test_sizing.py | 28 | 47 | 91 |
-| tests/test_drawing.py | 159 | 231 | 61 |
-| tests/test_independent.py | 74 | 75 | 53 |
-| tests/test_faults.py | 7 | 156 | 30 |
-| tests/test_kit_names.py | 13 | 16 | 22 |
-| tests/test_drc_limits.py | 20 | 41 | 22 |
-| tests/test_references.py | 21 | 25 | 17 |
-| tests/test_bench.py | 43 | 59 | 17 |
-| tests/test_circuit.py | 36 | 62 | 16 |
+| tests/test_liberty.py | 56 | 989 | 1997 |
+| tests/test_e2e.py | 80 | 1337 | 1393 |
+| tests/test_lib_independent.py | 113 | 558 | 1033 |
+| tests/test_cmp42_independent.py | 26 | 462 | 483 |
+| tests/test_charvskit.py | 132 | 677 | 371 |
+| tests/test_signoff.py | 82 | 210 | 371 |
+| tests/test_abut.py | 28 | 471 | 315 |
+| tests/test_block.py | 37 | 1253 | 288 |
+| tests/test_chain.py | 33 | 188 | 165 |
+| tests/test_sizing.py | 28 | 50 | 82 |
+| tests/test_drawing.py | 159 | 256 | 69 |
+| tests/test_independent.py | 74 | 96 | 51 |
+| tests/test_drc_limits.py | 20 | 34 | 31 |
+| tests/test_faults.py | 7 | 160 | 28 |
+| tests/test_kit_names.py | 13 | 15 | 20 |
+| tests/test_bench.py | 43 | 70 | 20 |
+| tests/test_circuit.py | 36 | 77 | 20 |
+| tests/test_references.py | 21 | 23 | 18 |
 | tests/test_store.py | 13 | 12 | 14 |
-| tests/test_spec.py | 65 | 16 | 12 |
-| tests/test_lef.py | 65 | 34 | 11 |
-| tests/test_budget.py | 9 | 10 | 8 |
-| tests/test_swing.py | 455 | 9 | 6 |
-| tests/test_logic.py | 57 | 5 | 4 |
-| tests/test_lvs_limits.py | 54 | 9 | 3 |
+| tests/test_spec.py | 65 | 12 | 11 |
+| tests/test_lef.py | 65 | 31 | 11 |
+| tests/test_budget.py | 9 | 13 | 11 |
+| tests/test_swing.py | 455 | 8 | 5 |
+| tests/test_logic.py | 57 | 7 | 4 |
+| tests/test_lvs_limits.py | 54 | 55 | 3 |
 | tests/test_qa.py | 15 | 1 | 1 |
 | tests/test_tracks.py | 45 | 0 | 0 |
 | tests/test_gates_doc.py | 2 | 0 | 0 |
-| tests/test_ngspice.py | 5 | 2 | 0 |
+| tests/test_ngspice.py | 5 | 16 | 0 |
 | tests/test_tech.py | 14 | 0 | 0 |
-| tests/test_targets.py | 10 | 0 | 0 |
 | tests/test_mission.py | 20 | 0 | 0 |
+| tests/test_targets.py | 10 | 0 | 0 |
 | tests/test_cicost.py | 9 | 0 | 0 |
 
 The 15 costliest test phases (a session fixture is paid in the setup of the first test on its worker that asks for it):
 
 | test | phase | wall s | core-s |
 |---|---|---|---|
-| tests/test_liberty.py::test_full_regeneration_matches | call | 664 | 1606 |
-| tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet | setup | 381 | 809 |
-| tests/test_e2e.py::test_sta_predicts_the_extracted_block | setup | 611 | 647 |
-| tests/test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay[0] | setup | 187 | 310 |
-| tests/test_charvskit.py::test_kit_cells_same_arcs_senses_conventions_and_timing | setup | 512 | 295 |
-| tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner[af_cmp42_1] | call | 121 | 242 |
-| tests/test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy | call | 219 | 223 |
-| tests/test_cmp42_independent.py::test_worst_arcs[tt] | setup | 323 | 221 |
-| tests/test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk | call | 32 | 170 |
-| tests/test_abut.py::test_clean_beside_every_kit_cell[af_cmp42_1] | call | 135 | 138 |
-| tests/test_block.py::test_block_signs_off[cmp42r] | call | 314 | 138 |
-| tests/test_sizing.py::test_point_failing_one_corner_is_never_ranked | setup | 46 | 91 |
-| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[cut] | call | 24 | 81 |
-| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[apart] | call | 27 | 71 |
-| tests/test_independent.py::test_one_level_on_the_wrong_side_alone[am] | setup | 57 | 39 |
+| tests/test_liberty.py::test_full_regeneration_matches | call | 825 | 1860 |
+| tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet | setup | 467 | 966 |
+| tests/test_e2e.py::test_sta_predicts_the_extracted_block | setup | 704 | 800 |
+| tests/test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay[0] | setup | 126 | 353 |
+| tests/test_charvskit.py::test_kit_cells_same_arcs_senses_conventions_and_timing | setup | 653 | 349 |
+| tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner[af_cmp42_1] | call | 155 | 291 |
+| tests/test_cmp42_independent.py::test_worst_arcs[tt] | setup | 396 | 270 |
+| tests/test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy | call | 237 | 236 |
+| tests/test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk | call | 49 | 197 |
+| tests/test_block.py::test_block_signs_off[cmp42r] | call | 387 | 175 |
+| tests/test_abut.py::test_clean_beside_every_kit_cell[af_cmp42_1] | call | 173 | 173 |
+| tests/test_sizing.py::test_point_failing_one_corner_is_never_ranked | setup | 50 | 82 |
+| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[apart] | call | 23 | 74 |
+| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[cut] | call | 20 | 73 |
+| tests/test_block.py::test_a_slice_row_fault_fails_the_power_check[fault_row_in_pdn.patch] | call | 84 | 41 |
 
 Expensive steps (each artefact the store built, and the steps recorded where they run; a step made on two workers shows twice in the count):
 
 | step | made | wall s | core-s |
 |---|---|---|---|
-| independent Liberty bench af_cmp42_1 | 157 | 761 | 761 |
-| e2e cmp16 | 1 | 298 | 522 |
-| char af_cmp42_1-ff | 8 | 638 | 520 |
-| char af_cmp42_1-tt | 8 | 1874 | 469 |
-| char af_cmp42_1-ss | 8 | 941 | 459 |
-| block cmp42r | 1 | 314 | 137 |
-| char sky130_fd_sc_hd__fa_1-tt | 16 | 959 | 136 |
-| chain-sim af_cmp42_1 | 2 | 160 | 135 |
-| block cmp16 | 1 | 313 | 124 |
-| block cmp42r flow | 1 | 93 | 92 |
-| block cmp16 flow | 1 | 83 | 84 |
-| char sky130_fd_sc_hd__xor3_1-tt | 8 | 327 | 65 |
-| kit-neighbour deck af_cmp42_1 | 1 | 73 | 59 |
-| e2e-whole cmp16-row0 | 1 | 54 | 53 |
-| e2e-whole cmp16-row4 | 1 | 58 | 52 |
-| e2e-whole cmp16-row2 | 1 | 54 | 52 |
-| e2e-whole cmp16-row5 | 1 | 53 | 51 |
-| e2e-whole cmp16-row1 | 1 | 52 | 51 |
-| e2e-whole cmp16-row3 | 1 | 57 | 51 |
-| kit-neighbour deck af_xnx2_1 | 2 | 70 | 39 |
-| block cmp42r merged-GDS sign-off | 1 | 120 | 35 |
-| char sky130_fd_sc_hd__maj3_1-tt | 8 | 95 | 32 |
-| block cmp16 merged-GDS sign-off | 1 | 129 | 29 |
-| char sky130_fd_sc_hd__mux2_1-tt | 8 | 255 | 28 |
-| char af_xnx2_1-ss | 16 | 112 | 28 |
-| independent Liberty bench af_mux2_1 | 33 | 28 | 28 |
-| char af_xnx2_1-ff | 16 | 268 | 27 |
-| sim af_cmp42_1-ss-001 | 1 | 31 | 26 |
-| sim af_cmp42_1-ss-000 | 1 | 29 | 26 |
-| sim af_cmp42_1-ss-002 | 1 | 32 | 26 |
-| independent Liberty bench af_xnx2_1 | 27 | 26 | 26 |
-| char af_mux2_1-ff | 8 | 336 | 26 |
-| char af_xnx2_1-tt | 16 | 369 | 26 |
-| char af_mux2_1-ss | 8 | 304 | 25 |
-| char af_mux2_1-tt | 8 | 435 | 23 |
-| kit-neighbour deck af_mux2_1 | 1 | 34 | 22 |
-| sim af_cmp42_1-sf-000 | 1 | 30 | 14 |
-| char sky130_fd_sc_hd__xor2_1-tt | 8 | 641 | 14 |
-| sim af_cmp42_1-ff-002 | 1 | 31 | 14 |
-| sim af_cmp42_1-fs-000 | 1 | 93 | 14 |
-| sim af_cmp42_1-tt-001 | 1 | 15 | 14 |
-| sim af_cmp42_1-sf-001 | 1 | 89 | 14 |
-| char sky130_fd_sc_hd__xnor2_1-tt | 8 | 188 | 14 |
-| sim af_cmp42_1-ff-001 | 1 | 18 | 14 |
-| sim af_cmp42_1-ff-000 | 1 | 18 | 14 |
-| sim af_cmp42_1-fs-001 | 1 | 92 | 13 |
-| sim af_cmp42_1-sf-002 | 1 | 90 | 13 |
-| sim af_cmp42_1-tt-002 | 1 | 17 | 13 |
-| sim af_cmp42_1-tt-000 | 1 | 15 | 13 |
-| sim af_cmp42_1-fs-002 | 1 | 89 | 13 |
-| sim af_mux2_1-fs-000 | 1 | 10 | 6 |
-| sim af_mux2_1-ss-000 | 1 | 8 | 6 |
-| sim af_mux2_1-tt-000 | 1 | 9 | 6 |
-| sim af_mux2_1-ff-000 | 1 | 8 | 5 |
-| sim af_mux2_1-sf-000 | 1 | 9 | 5 |
-| refs af_cmp42_1 | 1 | 109 | 5 |
-| sim af_xnx2_1-fs-000 | 1 | 12 | 1 |
-| sim af_xnx2_1-ff-000 | 1 | 11 | 1 |
-| sim af_xnx2_1-ss-000 | 1 | 10 | 1 |
-| sim af_xnx2_1-tt-000 | 1 | 10 | 1 |
-| sim af_xnx2_1-sf-000 | 1 | 11 | 1 |
-| ext af_xnx2_1 | 2 | 1 | 1 |
-| kit-pex sky130_fd_sc_hd__fa_1 | 1 | 29 | 0 |
-| kit-pex sky130_fd_sc_hd__mux2i_1 | 1 | 32 | 0 |
-| ext af_cmp42_1 | 1 | 0 | 0 |
+| independent Liberty bench af_cmp42_1 | 157 | 914 | 914 |
+| e2e cmp16 | 1 | 321 | 642 |
+| char af_cmp42_1-tt | 8 | 2359 | 590 |
+| char af_cmp42_1-ss | 8 | 1303 | 572 |
+| char af_cmp42_1-ff | 8 | 1047 | 527 |
+| block cmp42r | 1 | 387 | 174 |
+| char sky130_fd_sc_hd__fa_1-tt | 16 | 1376 | 169 |
+| block cmp16 | 1 | 382 | 157 |
+| chain-sim af_cmp42_1 | 2 | 193 | 152 |
+| block cmp42r flow | 1 | 116 | 117 |
+| block cmp16 flow | 1 | 106 | 108 |
+| char sky130_fd_sc_hd__xor3_1-tt | 8 | 425 | 77 |
+| kit-neighbour deck af_cmp42_1 | 1 | 90 | 73 |
+| e2e-whole cmp16-row0 | 1 | 63 | 62 |
+| e2e-whole cmp16-row4 | 1 | 64 | 60 |
+| e2e-whole cmp16-row2 | 1 | 63 | 60 |
+| e2e-whole cmp16-row3 | 1 | 60 | 58 |
+| e2e-whole cmp16-row5 | 1 | 62 | 57 |
+| e2e-whole cmp16-row1 | 1 | 57 | 56 |
+| kit-neighbour deck af_xnx2_1 | 2 | 90 | 51 |
+| block cmp42r merged-GDS sign-off | 1 | 159 | 46 |
+| block cmp16 merged-GDS sign-off | 1 | 151 | 38 |
+| char sky130_fd_sc_hd__maj3_1-tt | 8 | 114 | 35 |
+| independent Liberty bench af_mux2_1 | 33 | 32 | 32 |
+| char sky130_fd_sc_hd__mux2_1-tt | 8 | 279 | 31 |
+| sim af_cmp42_1-ss-001 | 1 | 37 | 31 |
+| char af_xnx2_1-ss | 16 | 169 | 30 |
+| sim af_cmp42_1-ss-000 | 1 | 34 | 30 |
+| sim af_cmp42_1-ss-002 | 1 | 32 | 29 |
+| char af_mux2_1-ss | 8 | 423 | 29 |
+| char af_xnx2_1-tt | 16 | 407 | 29 |
+| char af_xnx2_1-ff | 16 | 153 | 28 |
+| independent Liberty bench af_xnx2_1 | 27 | 28 | 28 |
+| char af_mux2_1-tt | 8 | 506 | 27 |
+| kit-neighbour deck af_mux2_1 | 1 | 42 | 25 |
+| char af_mux2_1-ff | 8 | 197 | 25 |
+| sim af_cmp42_1-fs-000 | 1 | 120 | 20 |
+| sim af_cmp42_1-fs-001 | 1 | 122 | 18 |
+| sim af_cmp42_1-tt-002 | 1 | 22 | 17 |
+| sim af_cmp42_1-sf-000 | 1 | 104 | 17 |
+| sim af_cmp42_1-ff-000 | 1 | 22 | 16 |
+| sim af_cmp42_1-sf-001 | 1 | 113 | 16 |
+| sim af_cmp42_1-tt-001 | 1 | 19 | 16 |
+| sim af_cmp42_1-tt-000 | 1 | 18 | 16 |
+| sim af_cmp42_1-ff-001 | 1 | 22 | 16 |
+| sim af_cmp42_1-ff-002 | 1 | 90 | 16 |
+| sim af_cmp42_1-fs-002 | 1 | 118 | 16 |
+| sim af_cmp42_1-sf-002 | 1 | 116 | 16 |
+| char sky130_fd_sc_hd__xor2_1-tt | 8 | 696 | 16 |
+| char sky130_fd_sc_hd__xnor2_1-tt | 8 | 203 | 14 |
+| refs af_cmp42_1 | 1 | 140 | 6 |
+| sim af_mux2_1-ss-000 | 1 | 7 | 6 |
+| sim af_mux2_1-ff-000 | 1 | 6 | 5 |
+| sim af_mux2_1-tt-000 | 1 | 6 | 5 |
+| sim af_mux2_1-fs-000 | 1 | 6 | 5 |
+| sim af_mux2_1-sf-000 | 1 | 6 | 5 |
+| sim af_xnx2_1-fs-000 | 1 | 4 | 1 |
+| sim af_xnx2_1-sf-000 | 1 | 5 | 1 |
+| sim af_xnx2_1-tt-000 | 1 | 4 | 1 |
+| sim af_xnx2_1-ff-000 | 1 | 4 | 1 |
+| sim af_xnx2_1-ss-000 | 1 | 4 | 1 |
+| ext af_xnx2_1 | 2 | 2 | 1 |
+| kit-pex sky130_fd_sc_hd__xor3_1 | 1 | 55 | 1 |
+| kit-pex sky130_fd_sc_hd__buf_1 | 1 | 25 | 1 |
+| pex af_xnx2_1 | 1 | 18 | 1 |
 | kit-pex sky130_fd_sc_hd__maj3_1 | 1 | 25 | 0 |
-| kit-pex sky130_fd_sc_hd__xnor2_1 | 1 | 22 | 0 |
-| kit-pex sky130_fd_sc_hd__inv_1 | 1 | 76 | 0 |
-| kit-pex sky130_fd_sc_hd__buf_1 | 1 | 21 | 0 |
-| kit-pex sky130_fd_sc_hd__mux2_1 | 1 | 17 | 0 |
-| kit-pex sky130_fd_sc_hd__xor3_1 | 1 | 37 | 0 |
-| kit-pex sky130_fd_sc_hd__xor2_1 | 1 | 87 | 0 |
-| ext af_mux2_1 | 1 | 0 | 0 |
-| pex af_cmp42_1 | 1 | 0 | 0 |
-| pex af_xnx2_1 | 1 | 15 | 0 |
 | pex af_mux2_1 | 1 | 1 | 0 |
+| kit-pex sky130_fd_sc_hd__xnor2_1 | 1 | 28 | 0 |
+| kit-pex sky130_fd_sc_hd__mux2_1 | 1 | 28 | 0 |
+| pex af_cmp42_1 | 1 | 0 | 0 |
+| kit-pex sky130_fd_sc_hd__inv_1 | 1 | 103 | 0 |
+| kit-pex sky130_fd_sc_hd__fa_1 | 1 | 31 | 0 |
+| kit-pex sky130_fd_sc_hd__xor2_1 | 1 | 112 | 0 |
+| kit-pex sky130_fd_sc_hd__mux2i_1 | 1 | 42 | 0 |
+| ext af_cmp42_1 | 1 | 1 | 0 |
+| ext af_mux2_1 | 1 | 2 | 0 |
 | gds af_cmp42_1 | 1 | 0 | 0 |
 | gds af_xnx2_1 | 3 | 0 | 0 |
 | gds af_mux2_1 | 1 | 0 | 0 |
@@ -342,14 +343,14 @@ What a cell and a block add (core-seconds of this run by owner: a test whose id 
 
 | owner | core-s |
 |---|---|
-| af_xnx2_1 | 178 |
-| af_mux2_1 | 172 |
-| af_cmp42_1 | 3191 |
-| block cmp16 | 1204 |
-| block cmp42r | 152 |
-| the rest (every cell at once, the kit's, the tools') | 960 |
+| af_xnx2_1 | 203 |
+| af_mux2_1 | 190 |
+| af_cmp42_1 | 3748 |
+| block cmp16 | 1419 |
+| block cmp42r | 193 |
+| the rest (every cell at once, the kit's, the tools') | 1062 |
 
-An added single-height cell: about 175 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 3191; an added block about 678. The release (13 single-height and 2 double-height cells, 4 blocks): 12331 core-s, at this run's use of its 8 cores (80%) about 32 minutes.
+An added single-height cell: about 196 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 3748; an added block about 806. The release (13 single-height and 2 double-height cells, 4 blocks): 14335 core-s, at this run's use of its 8 cores (79%) about 38 minutes.
 
 ## 2 cores
 
