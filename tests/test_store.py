@@ -109,13 +109,14 @@ def test_an_input_made_by_the_store_counts_as_the_projects(own, tmp_path):
 
 def test_damaged_copy_is_never_served(own):
     """A stored file changed in place (same size), a file added, a file removed, the
-    manifest lost (a half-made folder): each time the artefact is made anew."""
+    manifest lost (a half-made folder) or garbled: each time the artefact is made anew."""
     calls = []
     folder, _ = store.artefact("k", "x", maker(calls))
     for damage in (lambda: (folder / "out.txt").write_text("mide"),
                    lambda: (folder / "extra.txt").write_text("x"),
                    lambda: (folder / "out.txt").unlink(),
-                   lambda: (folder / "manifest.json").unlink()):
+                   lambda: (folder / "manifest.json").unlink(),
+                   lambda: (folder / "manifest.json").write_text('{"files": {')):
         n = len(calls)
         damage()
         again, _ = store.artefact("k", "x", maker(calls))

@@ -243,20 +243,15 @@ def write_reference(work, name, top, insts, extracted, areas, ties=None, route_c
 
 # ---------------------------------------------------------------- the cells
 
-@functools.lru_cache(maxsize=None)
-def _kit_extracted(cell, work):
-    return extract_kit_cell(cell, Path(work) / "kit" / cell)
-
-
 def kit_extracted(cells, work):
-    """{cell: extracted SPICE} for kit CELLS, each extracted once into WORK/kit/CELL."""
-    return {c: _kit_extracted(c, str(Path(work).resolve())) for c in cells}
+    """{cell: extracted SPICE} for kit CELLS (the store's: made once per kit and recipe;
+    in WORK/kit/CELL while a test has patched the project)."""
+    return {c: extract_kit_cell(c, Path(work) / "kit" / c) for c in cells}
 
 
-@functools.lru_cache(maxsize=None)
 def drawn_extracted(cell):
-    """The library CELL drawn and extracted as the sign-off does (build/CELL), once."""
-    return store.extracted(cell, store.build_gds(cell), parasitics=True)
+    """The library CELL drawn and extracted as the sign-off does (the store's)."""
+    return store.extracted(cell, store.gds(cell), parasitics=True)
 
 
 @functools.lru_cache(maxsize=None)

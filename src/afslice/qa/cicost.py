@@ -5,14 +5,14 @@ expensive step, on the cores it is given (`make bench-ci`, a benchmark, never a 
 
 runs `make test` (or COMMAND: ../shared/tools/clean-ci runs it on a fresh clone) under
 `taskset -c CPUS`, whose pytest loads this module as a plugin (tests/conftest.py's
-pytest_plugins; inert unless AFSLICE_CICOST names a ledger folder). Each pytest process (the controller
-and every xdist worker) appends one JSON line per test phase to AFSLICE_CICOST/PID.jsonl:
-its wall time and the
-core-seconds its process tree used meanwhile (getrusage of the process and of its reaped
-children: a worker runs one test at a time, so the delta is that test's). The artefact
-store (afslice.store) appends a line per artefact it builds, with its wall time and the
-core-seconds of the tool processes it ran (tools.accounted) and of its thread's Python. The run's totals come from the pytest process tree as a whole
-(wait4) and the machine's load from /proc/stat over the run.
+pytest_plugins; inert unless AFSLICE_CICOST names a ledger folder). Each pytest process
+(the controller and every xdist worker) appends one JSON line per test phase to
+AFSLICE_CICOST/PID.jsonl: its wall time and the core-seconds its process tree used
+meanwhile (getrusage of the process and of its reaped children: a worker runs one test at
+a time, so the delta is that test's). The artefact store (afslice.store) appends a line
+per artefact it builds, with its wall time and the core-seconds of the tool processes it
+ran (tools.accounted) and of its thread's Python. The run's totals come from the command's
+process tree as a whole (wait4) and the machine's load from /proc/stat over the run.
 """
 import argparse
 import json
@@ -123,8 +123,9 @@ def _owner(text, names):
 def split_costs(rows, cells, blocks, uses=None):
     """Core-seconds of the run by owner: {cell: s}, {block: s}, the rest. A test phase is a
     block's when its id names one alone or USES maps its file to a block, else a cell's
-    when its id names one alone or USES maps its file to the cell; a step run inside a test of nobody's (a cell's characterisation inside the
-    regeneration of every cell) is moved from the rest to the owner its name gives."""
+    when its id names one alone or USES maps its file to the cell; a step run inside a
+    test of nobody's (a cell's characterisation inside the regeneration of every cell) is
+    moved from the rest to the owner its name gives."""
     uses = uses or {}
     by_cell, by_block, rest = defaultdict(float), defaultdict(float), 0.0
     owned_tests = set()

@@ -150,33 +150,21 @@ def _thread_cpu():
     return r.ru_utime + r.ru_stime
 
 
-class measured:
+@contextlib.contextmanager
+def measured(kind, name):
     """`with measured(kind, name):` records the block's wall and core-seconds: a test
     phase's are its process tree's (a worker runs one test at a time); a step's are the
-    tool processes it ran, on its own thread or a tools.Pool's (tools.accounted), and its
-    own thread's Python, so two steps side by side in one process are told apart."""
-
-    def __init__(self, kind, name):
-        self.kind, self.name = kind, name
-
-    def __enter__(self):
-        self.t0 = time.monotonic()
-        if self.kind == "step":
-            self._acc = accounted()
-            self.tools = self._acc.__enter__()
-            self.c0 = _thread_cpu()
-        else:
-            self.c0 = cpu_seconds()
-        return self
-
-    def __exit__(self, *exc):
-        if self.kind == "step":
-            cpu = self.tools[0] + _thread_cpu() - self.c0
-            self._acc.__exit__(*exc)
-        else:
-            cpu = cpu_seconds() - self.c0
-        record(kind=self.kind, name=self.name, wall=time.monotonic() - self.t0, cpu=cpu,
-               ok=exc[0] is None)
+    tool processes it ran, on its own thread or a Pool's (accounted), and its own thread's
+    Python, so two steps side by side in one process are told apart."""
+    t0, ok = time.monotonic(), False
+    with accounted() as acc:
+        c0 = _thread_cpu() if kind == "step" else cpu_seconds()
+        try:
+            yield
+            ok = True
+        finally:
+            cpu = acc[0] + _thread_cpu() - c0 if kind == "step" else cpu_seconds() - c0
+            record(kind=kind, name=name, wall=time.monotonic() - t0, cpu=cpu, ok=ok)
 
 
 def pdk_root():
@@ -200,7 +188,7 @@ def kit_view(view):
     return path
 
 
-def run(cmd, cwd, log, env=None, stdin=None, threads=1):
+def run(cmd, cwd, log, env=None, threads=1):
     """Run a tool in its own run folder, holding THREADS slots of the core budget; keep its
     output in LOG; raise ToolError on failure."""
     cwd = Path(cwd)
@@ -208,12 +196,8 @@ def run(cmd, cwd, log, env=None, stdin=None, threads=1):
     full_env = dict(os.environ, **(env or {}))
     try:
         with slots(threads):
-            p = subprocess.Popen(cmd, cwd=cwd, env=full_env, text=True,
-                                 stdin=subprocess.DEVNULL if stdin is None else subprocess.PIPE,
+            p = subprocess.Popen(cmd, cwd=cwd, env=full_env, text=True, stdin=subprocess.DEVNULL,
                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-            if stdin is not None:
-                p.stdin.write(stdin)
-                p.stdin.close()
             out = p.stdout.read()
             p.stdout.close()
             # reaped here, not by Popen: wait4 gives the process's own rusage
