@@ -37,11 +37,14 @@ def peak(lines):
     return most
 
 
-def _run_workers(tmp_path, n_slots, jobs):
-    """JOBS: (runs, threads) per worker process, all started together on one budget."""
+def _run_workers(tmp_path, n_slots, jobs, src=None):
+    """JOBS: (runs, threads) per worker process, all started together on one budget; SRC:
+    a folder holding a copy of the afslice package to run instead."""
     budget = tools.make_budget(tmp_path / "slots", n_slots)
     log = tmp_path / "runs.log"
     env = dict(os.environ, **{tools.SLOTS_ENV: str(budget)})
+    if src:
+        env["PYTHONPATH"] = os.pathsep.join([str(src), env.get("PYTHONPATH", "")])
     procs = []
     for i, (runs, threads) in enumerate(jobs):
         d = tmp_path / f"w{i}"
@@ -59,6 +62,22 @@ def test_two_workers_never_exceed_the_budget(tmp_path):
     reached (the budget is used, not just obeyed)."""
     lines = _run_workers(tmp_path, 3, [(6, 1), (6, 1)])
     assert peak(lines) == 3
+
+
+def test_a_slot_taken_without_its_lock_lets_runs_past_the_budget(tmp_path):
+    """The same two workers on a copy of the package with the slot lock patched out (a
+    deliberate test bug, tests/cases/fault_budget_no_lock.patch): past three at once, so
+    the two tests above would fail on it."""
+    import shutil
+    from pathlib import Path
+    import afslice
+    src = tmp_path / "src"
+    shutil.copytree(Path(afslice.__file__).parent, src / "afslice",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    patch = Path(__file__).parent / "cases" / "fault_budget_no_lock.patch"
+    subprocess.run(["git", "apply", "-p1", str(patch)], cwd=src / "afslice", check=True)
+    lines = _run_workers(tmp_path, 3, [(6, 1), (6, 1)], src=src)
+    assert peak(lines) > 3
 
 
 def test_runs_of_several_threads_hold_as_many_slots(tmp_path):

@@ -151,7 +151,7 @@ the full regeneration instead.
 
 | Gate | What it checks | Limit | Just inside (passes) | Just past (fails) | Tests |
 |---|---|---|---|---|---|
-| Core budget (`tools.slots`, `tools.run(threads=N)`) | every tool process (ngspice, Magic, KLayout, netgen, OpenROAD, the flow's make) holds one slot of the one budget its process and every worker share (AFSLICE_SLOTS, a folder of N slot files, held by flock), a run of N threads N slots; slots taken by one asker at a time | at most N slots held at once; the budget used to the full | two worker processes of six one-slot runs each on three slots reach exactly three at once; runs of two threads beside runs of one on four slots reach exactly four; a request for more than the budget takes all of it | the same runs with the slot lock removed reach 12 (measured when the gate was written); the measure itself: one overlapping run more than N reads N + 1, back-to-back runs read 1, a two-thread run 2; a budget folder without slots is a one-line error | test_budget.py::test_two_workers_never_exceed_the_budget, test_budget.py::test_runs_of_several_threads_hold_as_many_slots, test_budget.py::test_peak_counts_one_run_past_the_budget, test_budget.py::test_asking_for_more_than_the_budget_takes_all_of_it, test_budget.py::test_a_budget_without_slots_is_an_error, test_budget.py::test_the_suite_runs_on_the_budget |
+| Core budget (`tools.slots`, `tools.run(threads=N)`) | every tool process (ngspice, Magic, KLayout, netgen, OpenROAD, the flow's make) holds one slot of the one budget its process and every worker share (AFSLICE_SLOTS, a folder of N slot files, held by flock), a run of N threads N slots; slots taken by one asker at a time | at most N slots held at once; the budget used to the full | two worker processes of six one-slot runs each on three slots reach exactly three at once; runs of two threads beside runs of one on four slots reach exactly four; a request for more than the budget takes all of it | the same runs on a copy of the package with the slot lock patched out (a deliberate test bug) go past three; the measure itself: one overlapping run more than N reads N + 1, back-to-back runs read 1, a two-thread run 2; a budget folder without slots is a one-line error | test_budget.py::test_two_workers_never_exceed_the_budget, test_budget.py::test_a_slot_taken_without_its_lock_lets_runs_past_the_budget, test_budget.py::test_runs_of_several_threads_hold_as_many_slots, test_budget.py::test_peak_counts_one_run_past_the_budget, test_budget.py::test_asking_for_more_than_the_budget_takes_all_of_it, test_budget.py::test_a_budget_without_slots_is_an_error, test_budget.py::test_the_suite_runs_on_the_budget |
 | Workers and their order (tests/conftest.py) | one pytest-xdist worker per CPU of the process's affinity (`-n auto`), each building in a folder of its own; the costliest tests (conftest.FIRST) collected first, in that order | as stated | under `taskset -c 0` the count is 1; each worker's build folder is named after it; every FIRST entry names a collected test and the collection puts them first | a FIRST entry naming no test fails; afslice imported before conftest sets the folder is refused | test_budget.py::test_worker_count_is_the_affinity, test_budget.py::test_each_worker_builds_in_its_own_folder, test_budget.py::test_the_costliest_tests_named_first_exist |
 | Artefact store (`store.artefact`) | an artefact is made once per key (its kind, name, parameters, every input file's content, the source, the kit and the tools) and served to every later request, in the same process or another, while its folder's every file has the bytes its manifest lists; an artefact is stored only when every input is the project's, the kit's or the store's own and no patch of the project is in place | served only when intact; stored only from the project's own | a second request and a second process are served; two processes asking at once make it once; the same input given back is served again; an input the store made, copied elsewhere, is the project's own; a cell's drawing and extraction each come from one folder | a parameter, an input's content or the source changed is made anew; a stored file changed in place (same size, even with its mtime put back), a file added or removed, or the manifest lost or garbled: made anew, never served; an input from a test's folder, or any attribute of the project patched (a fixture's or a context's monkeypatch): made in the caller's folder and nothing stored (without such a folder, a one-line error); a failed make stores nothing; a missing input is a one-line error; a drawing made while a cell's build() is replaced is not the one the store gives afterwards | test_store.py::test_second_request_served_from_the_first, test_store.py::test_another_process_is_served, test_store.py::test_two_processes_at_once_make_it_once, test_store.py::test_changed_parameter_input_or_source_is_made_anew, test_store.py::test_an_input_made_by_the_store_counts_as_the_projects, test_store.py::test_damaged_copy_is_never_served, test_store.py::test_same_size_same_mtime_damage_is_found, test_store.py::test_damaged_input_is_never_written_into_the_store, test_store.py::test_a_failed_make_stores_nothing, test_store.py::test_missing_input_is_one_line, test_store.py::test_cell_drawing_and_extraction_served, test_store.py::test_a_planted_fault_shuts_the_store, test_store.py::test_a_drawing_with_a_planted_fault_is_not_stored |
 | CI cost ledger (`qa/cicost`, `make bench-ci`) | the ledger's lines summed per test file and per store step, listed costliest first; a step charged the core-seconds of its own tool processes (on its thread or a tools.Pool's), not those of a step beside it; core-seconds split by owner (a block's test, a cell's test, a cell's step inside a test of every cell moved to it, the rest) and the release projected from them; a report section replaced alone | as stated | two files and two steps, and the owners' rows, given in either order | the costlier file listed second in either order fails the test; a garbled ledger line or kept run is a one-line error naming the file, and a failed suite leaves the report as it was | test_cicost.py::test_costs_split_by_owner, test_cicost.py::test_projection_of_the_release, test_cicost.py::test_a_step_counts_its_own_tool_runs, test_cicost.py::test_files_and_steps_summed_costliest_first, test_cicost.py::test_section_replaced_alone, test_cicost.py::test_garbled_ledger_names_the_file, test_cicost.py::test_garbled_kept_run_names_the_file_and_writes_nothing, test_cicost.py::test_a_failed_suite_leaves_the_report, test_cicost.py::test_the_ledger_records_a_step |
