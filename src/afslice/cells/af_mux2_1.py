@@ -61,10 +61,12 @@ WIDTHS = {"XPS": 0.42, "XNS": 0.42, "XPA0": 0.68, "XNA0": 0.42, "XPA1": 0.53, "X
 # What this drawing holds in one finger (um), each drawn and DRC-clean at these values
 # (tests/test_drawing.py). n devices of the select and transmission-gate chains: the poly
 # arms run 0.1 above their diffusion (poly.4) and the SN pad stands 0.2 above it
-# (licon.14); PS: the S pad's psdm notch ends 0.13 under it (psd.5a); PA0, PA1: GA's S arm
-# runs 0.1 under them (poly.4); PM, NM: R1's strip grown to two licons would come nearer
-# GO's pad than li.3; NO: the kit's nsdm step at the cell's edge (nsd.5a).
-WIDTH_MAX = {"XPS": 0.47, "XNS": 0.42, "XPA0": 0.73, "XNA0": 0.42, "XPA1": 0.73,
+# (licon.14); PS: the S pad's psdm notch ends 0.13 under it (psd.5a); PA0: GA's S arm
+# runs 0.1 under it (poly.4); PA1: its diffusion's corner keeps psd.5a's 0.13 to the
+# corner of the psdm notch over SN's right pad (0.685 comes nearer); PM, NM: R1's strip
+# grown to two licons would come nearer GO's pad than li.3; NO: the kit's nsdm step at the
+# cell's edge (nsd.5a).
+WIDTH_MAX = {"XPS": 0.47, "XNS": 0.42, "XPA0": 0.73, "XNA0": 0.42, "XPA1": 0.68,
              "XNA1": 0.42, "XPM": 0.63, "XNM": 0.575, "XPO": 0.825, "XNO": 0.575}
 # Drawn without its output inverter (build(output=False), as the compressor slice's SUM and
 # CARRY muxes, whose output is the inner inverter): PM's strip R1 is then the cell's edge
@@ -210,10 +212,15 @@ def build(w=None, select=True, output=True):
         if ND0 + nw + d("impl_encl_diff") > NSDM_EDGE_TOP + 1e-9:
             n_islands.append((x0, x1))
     # psdm stays licon.9 from the poly contacts above the band (the S pin's and SN's right
-    # pad): one notch over both (two would leave a psdm sliver between them, psd.1)
+    # pad): one notch over both (two apart would leave a psdm sliver between them, psd.1),
+    # stepped: over each pad only as high as that pad needs, so that the TG p diffusion
+    # right of SN's lower pad keeps psd.5a's enclosure to the notch's corner too (a notch
+    # as high as the S pin's pad came 0.073 um from it, corner to corner)
     e9 = d("polylicon_to_psdm")
-    notch = (x["R0"] - H - e9, x["SNR"] + H + e9, max(y["s_pad"][1], y["snr"][1]) + e9)
-    frame(dr, W, n_islands=n_islands, psdm_notches=[notch])
+    step = x["R0"] + H + e9
+    notches = [(x["R0"] - H - e9, step, y["s_pad"][1] + e9),
+               (step, x["SNR"] + H + e9, y["snr"][1] + e9)]
+    frame(dr, W, n_islands=n_islands, psdm_notches=notches)
 
     # --- gate poly: whole columns, and the split columns' halves with their arms
     if select:
