@@ -1,30 +1,28 @@
 """What each cell's drawing holds: the widths it claims to draw (misfit(): WIDTH_MAX and its
-own rules) are drawn at their extremes and signed off in both DRC tools, and one grid step
-past each limit is refused. The sizing chooses only among widths the drawing holds."""
+own rules) are drawn at their extremes and signed off in the three DRC checks (Magic, the
+kit's deck, the own deck), and one grid step past each limit is refused. The sizing
+chooses only among widths the drawing holds."""
 import pytest
 
-from afslice import arrange, store
+from afslice import store
 from afslice.cells import CELLS
 from afslice.cells import af_cmp42_1 as cmp42
 from afslice.cells import af_mux2_1 as mux
 from afslice.cells import af_xnx2_1 as xnx
 from afslice.cells.parts import TWO
 from afslice.tech.rules import RULES
-from afslice.tools import klayout_drc, magic
+from afslice.tools import magic
 
 STEP = 0.005        # the manufacturing grid
 
 
 def _drc_clean(mod, widths, work):
+    """The sign-off's DRC checks (Magic, the kit's deck, the own deck; between taps and in
+    the array) on the cell drawn at WIDTHS: the failing ones' (name, line)."""
+    from afslice import signoff as so
     cell = mod.NAME
     gds = mod.build(widths).write(work / f"{cell}.gds")
-    tapped, array = arrange.arrangements(gds, cell, work / "arrange")
-    found = []
-    for arr in (tapped, array):
-        for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc)):
-            r = run(arr, arr.stem, work / f"{tool}_{arr.stem}")
-            found.append((tool, arr.stem, r.count, r.by_rule))
-    return [f for f in found if f[2]]
+    return [(c.name, c.figure) for c in so.check_drc(cell, gds, work) if not c.ok]
 
 
 @pytest.mark.parametrize("cell", list(CELLS))
@@ -48,6 +46,19 @@ def test_mux_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
     w = {k: 0.42 for k in mux.WIDTHS}
     assert mux.misfit(w) is None
     assert _drc_clean(mux, w, tmp_path) == []
+
+
+def test_mux_pa1_one_step_past_its_maximum_fails_the_own_deck(kit, tmp_path, monkeypatch):
+    """PA1's maximum (0.68) is where its diffusion's corner keeps psd.5a's 0.130 to the psdm
+    notch over SN's right pad: drawn 0.685 (the maximum lifted for the test), the own deck
+    names psd.5a between taps and in the array, Magic and the kit's deck pass it."""
+    w = dict(mux.WIDTH_MAX)
+    assert w["XPA1"] == 0.68 and _drc_clean(mux, w, tmp_path / "at") == []
+    monkeypatch.setitem(mux.WIDTH_MAX, "XPA1", 0.73)
+    w["XPA1"] = 0.685
+    bad = dict(_drc_clean(mux, w, tmp_path / "past"))
+    assert sorted(bad) == ["drc.afslice.array", "drc.afslice.tapped"], bad
+    assert all("(psd.5a: " in f and f.count(":") == 1 for f in bad.values()), bad
 
 
 def test_slice_drawn_clean_at_the_smallest_it_holds(kit, tmp_path):
@@ -127,17 +138,14 @@ def test_chosen_sizing_is_drawn(cell):
 
 def test_mux_select_inverter_comes_away_whole(kit, tmp_path):
     """af_mux2_1 without its select inverter (as the compressor slice will use it, S and SN
-    both driven from outside): still clean in both DRC tools between taps and in the
+    both driven from outside): still clean in the three DRC checks between taps and in the
     array, and LVS-equal to the hand schematic less PS and NS with SN made a pin."""
     from afslice import signoff as so
     from afslice.tools import netgen
     cell = f"{mux.NAME}_core"
     gds = mux.build(select=False).write(tmp_path / f"{cell}.gds")
-    tapped, array = arrange.arrangements(gds, cell, tmp_path / "arrange")
-    for arr in (tapped, array):
-        for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc)):
-            r = run(arr, arr.stem, tmp_path / f"{tool}_{arr.stem}")
-            assert r.count == 0, (tool, arr.stem, r.by_rule)
+    bad = [(c.name, c.figure) for c in so.check_drc(cell, gds, tmp_path) if not c.ok]
+    assert bad == []
     lines = []
     for line in store.paths(mux.NAME)["schematic"].read_text().splitlines():
         w = line.split()

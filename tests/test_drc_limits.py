@@ -1,15 +1,17 @@
-"""The cell DRC gate at its limits: 0 errors in Magic's drc(full) and in the kit's KLayout
-deck, between kit taps and in the abutment array (signoff.check_drc, the sign-off's own
-arrangements and tool wrappers).
+"""The cell DRC gate at its limits: 0 errors in Magic's drc(full), the kit's KLayout deck
+and the project's own deck, between kit taps and in the abutment array (signoff.check_drc,
+the sign-off's own arrangements and tool wrappers; the own deck's rules at their limits:
+tests/test_rules.py).
 
 Damaged copies of af_xnx2_1 carry a li1 gap and a met1 width one grid step under the kit's
 minimum (li.3, m1.1: the rule table's minima); the control carries the same shapes at
 exactly the minimum. Each tool must name the rule in each arrangement. A third copy has
 li1 that only abutment brings too near (the array fails, the cell between taps passes).
-Below, the count parsing of each tool and the verdict over the four checks, on planted
+Below, the count parsing of each tool and the verdict over the six checks, on planted
 copies of the tools' real output."""
 import re
 import xml.etree.ElementTree as ET
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -32,7 +34,10 @@ LI3, M11 = RULES["li_space"], RULES["m1_width"]
 # met1's rules met1.N and puts the name in parentheses at the end of its reason
 NAMES = {"klayout": {"li.3": "li.3", "m1.1": "m1.1"},
          "magic": {"li.3": "(li.3)", "m1.1": "(met1.1)"}}
+# the checks of the two tools that test li.3 and m1.1, and the own deck's, which tests
+# neither (docs/rules.md)
 CHECKS = ["drc.magic.tapped", "drc.magic.array", "drc.klayout.tapped", "drc.klayout.array"]
+OWN = ["drc.afslice.tapped", "drc.afslice.array"]
 
 
 def r3(v):
@@ -136,7 +141,7 @@ def test_the_damage_is_what_it_says(kit, tmp_path):
 
 def test_at_the_minimum_every_check_passes(runs):
     checks, seen = runs["at"]
-    assert sorted(checks) == sorted(CHECKS)
+    assert sorted(checks) == sorted(CHECKS + OWN)
     assert all(c.ok and c.figure == "0 errors" for c in checks.values()), checks
     assert len(seen) == 4 and all(r.count == 0 for r in seen.values()), seen
 
@@ -146,8 +151,9 @@ def test_one_step_under_fails_every_check_naming_the_rule(runs, rule):
     """li1 spacing 0.165 (li.3 0.17) and met1 width 0.135 (m1.1 0.14): each tool names
     each rule in each arrangement, and each check fails."""
     checks, seen = runs["under"]
-    assert sorted(checks) == sorted(CHECKS)
-    assert not any(c.ok for c in checks.values())
+    assert sorted(checks) == sorted(CHECKS + OWN)
+    assert not any(checks[c].ok for c in CHECKS)
+    assert all(checks[c].ok for c in OWN)
     assert len(seen) == 4
     for (tool, arr), r in seen.items():
         name = NAMES[tool][rule]
@@ -184,18 +190,27 @@ def _parse_magic(monkeypatch, tmp_path, text):
 
 def test_magic_count_one_box_fails_none_passes(magic_out, monkeypatch, tmp_path):
     rules = [l for l in magic_out.splitlines() if l.startswith("AFDRC ")]
+    boxes = [l for l in magic_out.splitlines() if l.startswith("AFBOX ")]
     assert len(rules) == 2 and "AFDRC_END" in magic_out
     full = _parse_magic(monkeypatch, tmp_path, magic_out)
-    assert full.count == sum(int(l.split()[1]) for l in rules) and len(full.by_rule) == len(rules)
-    # the same log with every rule gone: clean; one rule left with one box: 1 error, named
-    none = "\n".join(l for l in magic_out.splitlines() if l not in rules)
+    assert full.count == sum(int(l.split()[1]) for l in rules) == len(boxes) == len(full.items)
+    assert len(full.by_rule) == len(rules)
+    # the same log with every rule and box gone: clean; one rule left with one box: 1
+    # error, named, at its box's centre
+    none = "\n".join(l for l in magic_out.splitlines() if l not in rules + boxes)
     assert _parse_magic(monkeypatch, tmp_path, none).clean
     one = re.sub(r"^AFDRC \d+\t", "AFDRC 1\t", rules[0])
-    r = _parse_magic(monkeypatch, tmp_path, none.replace("AFDRC_END", one + "\nAFDRC_END"))
-    assert (r.count, r.clean, list(r.by_rule.values())) == (1, False, [1])
+    why = one.split("\t", 1)[1]
+    box = f"AFBOX 1.5 2.25\t{why}"
+    r = _parse_magic(monkeypatch, tmp_path, none.replace("AFDRC_END", f"{one}\n{box}\nAFDRC_END"))
+    assert (r.count, r.clean, list(r.by_rule.values()), r.items) == (1, False, [1], [(why, 1.5, 2.25)])
     # boxes of one reason listed twice are added
-    r = _parse_magic(monkeypatch, tmp_path, none.replace("AFDRC_END", f"{one}\n{one}\nAFDRC_END"))
+    r = _parse_magic(monkeypatch, tmp_path, none.replace("AFDRC_END", f"{one}\n{box}\n{one}\n{box}\nAFDRC_END"))
     assert r.count == 2 and len(r.by_rule) == 1
+    # a box counted but not located, or located but not counted: an error
+    for text in (f"{one}\nAFDRC_END", f"{one}\n{box}\n{box}\nAFDRC_END"):
+        with pytest.raises(ToolError, match="error boxes located"):
+            _parse_magic(monkeypatch, tmp_path, none.replace("AFDRC_END", text))
 
 
 def test_magic_stopped_early_or_no_cell_is_an_error(magic_out, monkeypatch, tmp_path):
@@ -242,31 +257,55 @@ def test_klayout_unreadable_report_is_an_error(tmp_path):
         klayout_drc.count_lyrdb(bad)
 
 
-# ---- the verdict over the four checks: one item of four one error past ------------------
+def test_klayout_items_are_located_at_their_values_centre(lyrdb, tmp_path):
+    """Each item at the mean of its first value's points; an item whose value gives no point
+    is an error, not an item nowhere."""
+    full = klayout_drc.count_lyrdb(lyrdb)
+    assert len(full.items) == full.count
+    doc = _lyrdb_items(lyrdb, lambda i: i == 0)
+    item = doc.getroot().find("items/item")
+    item.find("values/value").text = "edge-pair: (1,2;3,2)|(1,2.5;3,2.5)"
+    doc.write(tmp_path / "one.lyrdb")
+    (rule, x, y), = klayout_drc.count_lyrdb(tmp_path / "one.lyrdb").items
+    assert (x, y) == (2.0, 2.25)
+    item.find("values/value").text = "text: 'x'"
+    doc.write(tmp_path / "none.lyrdb")
+    with pytest.raises(ToolError, match="an item with no location"):
+        klayout_drc.count_lyrdb(tmp_path / "none.lyrdb")
+
+
+# ---- the verdict over the six checks: one item of six one error past --------------------
 
 def planted_checks(monkeypatch, tmp_path, errors):
     """signoff.check_drc with each tool's result planted: ERRORS(check name) gives the
-    errors per rule of that check (tool and arrangement); no tool runs."""
+    errors per rule of that check (tool and arrangement); no tool runs. The own deck's run
+    on the kit cells alone finds nothing."""
     monkeypatch.setattr(store, "paths", lambda cell: {"build": tmp_path})
     monkeypatch.setattr(so, "arrangements", lambda gds, cell, out: (
         tmp_path / f"{cell}_tapped.gds", tmp_path / f"{cell}_array.gds"))
+    monkeypatch.setattr(so, "kit_only", lambda gds, cell, out: (
+        tmp_path / "kit" / f"{cell}_tapped.gds", tmp_path / "kit" / f"{cell}_array.gds"))
 
     def fake(tool):
-        def run(gds, top, rundir):
+        def run(gds, top, rundir, require=None):
+            if Path(rundir).name.endswith("_kit_only"):
+                return DrcResult(tool, 0, {}, [])
             by_rule = errors(f"drc.{tool}.{top.rsplit('_', 1)[1]}")
-            return DrcResult(tool, sum(by_rule.values()), by_rule)
+            items = [(rule, float(i), 0.0) for rule, n in by_rule.items() for i in range(n)]
+            return DrcResult(tool, sum(by_rule.values()), by_rule, items)
         return run
     monkeypatch.setattr(magic, "drc", fake("magic"))
     monkeypatch.setattr(klayout_drc, "drc", fake("klayout"))
+    monkeypatch.setattr(klayout_drc, "own", fake("afslice"))
     return so.check_drc(CELL, tmp_path / "cell.gds")
 
 
-@pytest.mark.parametrize("bad", [None] + CHECKS)
+@pytest.mark.parametrize("bad", [None] + CHECKS + OWN)
 def test_one_error_in_one_check_fails_that_check_alone(monkeypatch, tmp_path, bad):
     """Tool results planted per (tool, arrangement): all 0 passes every check; 1 error in
-    one of the four fails that check alone, with its count and rule in its line."""
+    one of the six fails that check alone, with its count and rule in its line."""
     checks = planted_checks(monkeypatch, tmp_path, lambda check: {"li.3": 1} if check == bad else {})
-    assert sorted(c.name for c in checks) == sorted(CHECKS)
+    assert sorted(c.name for c in checks) == sorted(CHECKS + OWN)
     assert [c.name for c in checks if not c.ok] == ([bad] if bad else [])
     for c in checks:
         assert c.figure == ("1 errors (li.3: 1)" if c.name == bad else "0 errors")
@@ -285,13 +324,13 @@ WORST = {
 
 @pytest.mark.parametrize("case", sorted(WORST))
 def test_the_line_lists_the_rules_with_the_most_errors(monkeypatch, tmp_path, case):
-    """The errors of one check of four planted per rule, the others clean: its line gives the
+    """The errors of one check of six planted per rule, the others clean: its line gives the
     total and the three rules with the most errors, ties by name; the others say 0 errors."""
     by_rule, listed = WORST[case]
     checks = planted_checks(monkeypatch, tmp_path,
                             lambda check: dict(by_rule) if check == "drc.klayout.array" else {})
     figures = {c.name: c.figure for c in checks}
-    assert figures == {**{c: "0 errors" for c in CHECKS},
+    assert figures == {**{c: "0 errors" for c in CHECKS + OWN},
                        "drc.klayout.array": f"{sum(by_rule.values())} errors ({listed})"}
 
 

@@ -26,7 +26,8 @@ def _all_pass(checks):
 def test_drc_zero_between_taps_and_in_array(drawn, cell):
     checks = so.check_drc(cell, drawn(cell))
     assert {c.name for c in checks} == {"drc.magic.tapped", "drc.magic.array",
-                                        "drc.klayout.tapped", "drc.klayout.array"}
+                                        "drc.klayout.tapped", "drc.klayout.array",
+                                        "drc.afslice.tapped", "drc.afslice.array"}
     _all_pass(checks)
 
 
@@ -183,7 +184,8 @@ def test_checks_run_in_parallel_report_as_they_finish_and_keep_step_order(cell_g
         if c.name == "lvs":
             lvs_reported.set()
     checks = so.signoff(CELL, ["drc", "lvs"], report=report, jobs=6)
-    names = ["drc.magic.tapped", "drc.magic.array", "drc.klayout.tapped", "drc.klayout.array", "lvs"]
+    names = ["drc.magic.tapped", "drc.magic.array", "drc.klayout.tapped", "drc.klayout.array",
+             "drc.afslice.tapped", "drc.afslice.array", "lvs"]
     assert order.index("lvs") < order.index("drc.magic.tapped") and sorted(order) == sorted(names)
     assert [c.name for c in checks] == names
     assert [c.name for c in so.load_results(CELL)] == names

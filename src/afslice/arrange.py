@@ -17,6 +17,7 @@ import klayout.db as db
 
 from .cells.row import HEIGHT
 from .layout import cell_box, load_cell, rows_of
+from .tech import layers as L
 from .tools import KIT_LIB, ToolError, kit_view
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -144,6 +145,21 @@ def arrangements(gds, cell, outdir):
         p.kit_row(array, -1, width)
         p.kit_row(array, 2 * n, width)
     return _write_flat(ly, (tapped, array), outdir)
+
+
+def kit_only(gds, cell, outdir):
+    """arrangements() with CELL replaced by an empty cell of its boundary: the same kit cells
+    at the same places and nothing of ours, to tell the kit cells' own faults in a deck run
+    on an arrangement from the cell's (OUTDIR/<cell>_tapped.gds and _array.gds)."""
+    ly, c = load_cell(gds, cell)
+    stand = db.Layout()
+    stand.dbu = ly.dbu
+    stand.create_cell(cell).shapes(stand.layer(*L.PR_BOUNDARY)).insert(cell_box(ly, c))
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    path = outdir / f"{cell}_stand_in.gds"
+    stand.write(str(path))
+    return arrangements(path, cell, outdir)
 
 
 def _write_flat(ly, tops, outdir):

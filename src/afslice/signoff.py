@@ -16,6 +16,7 @@ import json
 import re
 import shutil
 import threading
+from collections import Counter
 from concurrent.futures import as_completed
 from dataclasses import asdict
 from pathlib import Path
@@ -23,9 +24,10 @@ from pathlib import Path
 from . import BUILD, cells, store
 from .mission import not_covered, unmet_check
 from .store import Check
-from .arrange import KIT_SIDES, arrangements, kit_neighbours
+from .arrange import KIT_SIDES, arrangements, kit_neighbours, kit_only
 from .bench import transitions as tb
 from .tools import Pool, ToolError, cores, klayout_drc, magic, measured, netgen, write_atomic
+from .tools.magic import DrcResult
 from .tools.ngspice import CORNERS, model_lib
 
 
@@ -53,23 +55,41 @@ def _worst(by_rule):
     return f" ({', '.join(f'{k}: {v}' for k, v in most)})" if most else ""
 
 
-def _drc_parts(cell, gds):
-    """One part per tool and arrangement. The arrangements are drawn here, in the calling
-    thread (KLayout in this process); the parts only run the tools."""
-    b = store.paths(cell)["build"]
+def _drc_parts(cell, gds, folder=None):
+    """One part per tool and arrangement: Magic's drc(full), the kit's deck and the
+    project's own deck (the table's rules neither of them tests on a cell: docs/rules.md).
+    The arrangements are drawn here, in the calling thread (KLayout in this process), in
+    FOLDER (default: the cell's build folder); the parts only run the tools."""
+    b = Path(folder or store.paths(cell)["build"])
     tapped, array = arrangements(gds, cell, b / "arrange")
+    kit = dict(zip(("tapped", "array"), kit_only(gds, cell, b / "arrange_kit_only")))
 
     def one(tool, run, arr):
         kind = arr.stem.rsplit("_", 1)[1]
         r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
+        if tool == "afslice":
+            alone = klayout_drc.own(kit[kind], arr.stem, b / f"drc_{tool}_{kind}_kit_only",
+                                    require=())
+            r = own_faults(r, alone)
         return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors{_worst(r.by_rule)}")]
     return [functools.partial(one, tool, run, arr)
-            for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc))
+            for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc),
+                              ("afslice", klayout_drc.own))
             for arr in (tapped, array)]
 
 
-def check_drc(cell, gds):
-    return _run_parts(_drc_parts(cell, gds))
+def own_faults(placed, kit):
+    """The own deck's faults of an arrangement (PLACED) that are not the kit cells' own: those
+    the same deck finds at the same place, by the same rule, with the cell left out (KIT).
+    The kit's cells are drawn to the kit's minima, and the own deck checks the table's drawn
+    values (minimum plus margin), which some kit cells do not keep."""
+    rest = Counter(placed.items) - Counter(kit.items)
+    by_rule = Counter(rule for rule, _, _ in rest.elements())
+    return DrcResult(placed.tool, sum(by_rule.values()), dict(by_rule), sorted(rest.elements()))
+
+
+def check_drc(cell, gds, folder=None):
+    return _run_parts(_drc_parts(cell, gds, folder))
 
 
 def kit_faults(beside, alone):

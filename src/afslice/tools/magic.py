@@ -11,6 +11,7 @@ class DrcResult:
     tool: str
     count: int                      # error boxes, counted from `drc listall why`
     by_rule: dict = field(default_factory=dict)
+    items: list = field(default_factory=list)   # (rule, x, y): each error's centre, in um
 
     @property
     def clean(self):
@@ -43,8 +44,15 @@ select top cell
 drc style drc(full)
 drc check
 drc catchup
-# count boxes from listall: `drc list count total` undercounts (TOOLCHAIN.md)
-foreach {{why boxes}} [drc listall why] {{ puts "AFDRC [llength $boxes]\t$why" }}
+# count boxes from listall: `drc list count total` undercounts (TOOLCHAIN.md); each box's
+# centre in um (internal units times the CIF output scale)
+set s [cif scale out]
+foreach {{why boxes}} [drc listall why] {{
+    puts "AFDRC [llength $boxes]\t$why"
+    foreach b $boxes {{
+        puts "AFBOX [expr {{([lindex $b 0] + [lindex $b 2]) * $s / 2}}] [expr {{([lindex $b 1] + [lindex $b 3]) * $s / 2}}]\t$why"
+    }}
+}}
 puts "AFDRC_END"
 """, rundir, "magic_drc")
     if "AFERR" in out:
@@ -54,7 +62,12 @@ puts "AFDRC_END"
     by_rule = {}
     for m in re.finditer(r"^AFDRC (\d+)\t(.*)$", out, re.M):
         by_rule[m.group(2)] = by_rule.get(m.group(2), 0) + int(m.group(1))
-    return DrcResult("magic", sum(by_rule.values()), by_rule)
+    items = [(m.group(3), round(float(m.group(1)), 4), round(float(m.group(2)), 4))
+             for m in re.finditer(r"^AFBOX (\S+) (\S+)\t(.*)$", out, re.M)]
+    if len(items) != sum(by_rule.values()):
+        raise ToolError(f"{Path(rundir) / 'magic_drc.log'}: {len(items)} error boxes located "
+                        f"of {sum(by_rule.values())} counted")
+    return DrcResult("magic", sum(by_rule.values()), by_rule, items)
 
 
 def extract(gds, top, rundir, parasitics=False):
