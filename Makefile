@@ -10,7 +10,7 @@ CELLS   = $(shell $(AFSLICE) cells)
 CIRCUITS = $(shell $(AFSLICE) cells --circuits)
 BUILD  ?= build
 
-.PHONY: all venv gds signoff views lef lib contacts reports size refs bench-signoff bench-char bench-ci kitchar block e2e test fixtures clean
+.PHONY: all venv gds signoff views lef lib contacts reports size refs bench-signoff bench-char bench-ci kitchar block e2e rules test fixtures clean
 all: signoff reports e2e
 
 # The venv is made once; requirements.lock pins every transitive package.
@@ -36,6 +36,12 @@ reports: signoff kitchar
 	for c in $(CELLS) $(CIRCUITS); do $(AFSLICE) report $$c || exit 1; done
 kitchar: venv
 	$(AFSLICE) kitchar
+
+# docs/rules.md: which check tests each rule of src/afslice/tech/rules.csv (Magic drc(full),
+# the kit's KLayout deck, the project's own deck src/afslice/tech/afslice.drc), each shown by a
+# planted case one grid step past the rule's limit (about 10 s)
+rules: venv
+	$(AFSLICE) rules
 
 # Regenerate the committed views from the layout (the sign-off checks they still match).
 views: lef lib contacts

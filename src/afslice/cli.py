@@ -20,13 +20,15 @@
   afslice kitchar                  the characteriser on kit cells against the kit's Liberty
                                    -> reports/characteriser_vs_kit.md
   afslice contacts CELL            write reports/CELL_contacts.md (single contacts)
+  afslice rules                    docs/rules.md: which check (Magic, the kit's deck, the own
+                                   deck) tests each rule of the table, from planted cases
   afslice size CELL                transistor sizing for minimum PDP (a circuit: least energy x
                                    delay) -> reports/CELL_sizing.md
 """
 import argparse
 import sys
 
-from . import BUILD, cells, store
+from . import BUILD, ROOT, cells, store
 from . import signoff as so
 from .tools import ToolError
 
@@ -141,6 +143,17 @@ def cmd_size(a):
     print(f"{a.cell}: {sizing.report_path(a.cell)}")
 
 
+def cmd_rules(a):
+    from .qa import coverage
+    from .tools import write_atomic
+    folder = BUILD / "rules"
+    print(f"rules: {len(coverage.PROBES)} probes, each tool once on {folder / coverage.TOP}.gds", flush=True)
+    cov, _ = coverage.run(folder)
+    out = ROOT / "docs" / "rules.md"
+    write_atomic(out, coverage.markdown(cov))
+    print(f"rules: {out}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="afslice", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -161,6 +174,7 @@ def main(argv=None):
     p = sub.add_parser("lib"); p.set_defaults(fn=cmd_lib)
     p = sub.add_parser("lef"); p.set_defaults(fn=cmd_lef)
     p = sub.add_parser("kitchar"); p.set_defaults(fn=cmd_kitchar)
+    p = sub.add_parser("rules"); p.set_defaults(fn=cmd_rules)
     p = sub.add_parser("bench-char"); p.add_argument("cells", nargs="*"); p.set_defaults(fn=cmd_bench_char)
     a = ap.parse_args(argv)
     try:

@@ -120,3 +120,29 @@ def break_cout_cin(src, dst, cell, how, abut=None, gap=0.005):
             for p in kept:
                 top.shapes(li).insert(p)
     return _edit(dst, dst, cell + chain.SUFFIX, change)
+
+
+def _shape_at(ly, c, layer, box):
+    """The first shape of LAYER in C whose box is exactly BOX (um); ValueError if none (a
+    drawing that has moved on: the planted fault no longer lands where it was meant to)."""
+    li = ly.find_layer(*layer)
+    want = db.Box(db.DBox(*box).to_itype(ly.dbu))
+    hits = [] if li is None else [s for s in c.shapes(li).each() if s.box == want]
+    if not hits:
+        raise ValueError(f"no {layer} shape {box} in {c.name}")
+    return hits[0]
+
+
+def move_shape(src, dst, cell, layer, box, dx, dy):
+    """Move one shape of LAYER, the one drawn as BOX, by (DX, DY) um: a shape off by a
+    step, as a layout mutation makes it (of two identical shapes, one moves)."""
+    def change(ly, c):
+        _shape_at(ly, c, layer, box).transform(db.DTrans(db.DVector(dx, dy)))
+    return _edit(src, dst, cell, change)
+
+
+def delete_shape(src, dst, cell, layer, box):
+    """Delete the shape of LAYER drawn as BOX."""
+    def change(ly, c):
+        c.shapes(ly.find_layer(*layer)).erase(_shape_at(ly, c, layer, box))
+    return _edit(src, dst, cell, change)
