@@ -71,9 +71,13 @@ afresh. `afslice kitchar` (`make kitchar`)
 characterises the kit's xor2_1, xnor2_1, mux2_1, fa_1, xor3_1 and maj3_1 the same way and
 compares them with the kit's Liberty: `reports/characteriser_vs_kit.md`.
 
-`afslice signoff CELL` runs on each cell: Magic DRC (drc(full)) and the kit's KLayout deck
-(feol, beol, offgrid) on the cell between kit `tapvpwrvgnd_1` taps and in an abutment array
-(mirrored neighbours, a flipped second row); the kit's KLayout deck on the cell beside every
+`afslice signoff CELL` runs on each cell: Magic DRC (drc(full)), the kit's KLayout deck
+(feol, beol, offgrid) and the project's own KLayout deck (`src/afslice/tech/afslice.drc`: the
+rules of the table that neither of the others tests on a cell, at their drawn values, the
+kit cells' own faults subtracted) on the cell between kit `tapvpwrvgnd_1` taps and in an
+abutment array (mirrored neighbours, a flipped second row); which tool tests each rule is
+`docs/rules.md`, written by `afslice rules` (`make rules`) from a planted case past each
+rule's limit; the kit's KLayout deck on the cell beside every
 single-row kit cell (each kit cell against each edge with each of its sides; the kit cells'
 own faults subtracted), which caught af_xnx2_1 carrying npc to its edge where the kit's
 conb_1 and and2_0 step theirs in; for a cell whose module declares ABUT (af_cmp42_1: COUT at
@@ -98,9 +102,9 @@ of the merged GDS, Icarus against the RTL, STA at every corner of the flow speci
 each cell's instances must survive synthesis to the routed netlist, and every cell the
 block step covers must be placed by a block. The tool runs go in parallel, one per core, and each
 check's line is printed as it finishes. The cell-level sign-off (`afslice signoff
-af_xnx2_1 --skip block`, 17 checks) took about 41 s of wall time on this 8-core machine and
-about 44 s when limited to 2 cores with `taskset -c 0,1`, most of it the kit-neighbour
-deck, which runs on one core (`make bench-signoff` measures it).
+af_xnx2_1 --skip block`, 19 checks) took about 59 s of wall time on this 8-core machine and
+about 79 s when limited to 2 cores with `taskset -c 0,1` (medians of three runs, 2026-12-19),
+most of it the kit-neighbour deck, which runs on one core (`make bench-signoff` measures it).
 
 A step a cell's module lists in `NOT_YET` (no cell lists one today) is not run on
 it: its line reads, for a cell CELL left out of the Liberty, `UNMET liberty  CELL: not in
@@ -314,11 +318,11 @@ step in the module's `NOT_YET` and give UNMET.md's mission table a row holding i
 
 | Path | What |
 |---|---|
-| `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), li1/met1/met2 cross-sections (`xsections.py`) |
+| `src/afslice/tech/` | layer map (`layers.py`), relaxed-rule table (`rules.csv`: kit rule, minimum, margin, drawn), the own KLayout deck for the table's rules no other tool tests on a cell (`afslice.drc`), li1/met1/met2 cross-sections (`xsections.py`) |
 | `src/afslice/cells/` | row template (`row.py`, every height from the rule table), the drawing parts every cell uses (`parts.py`: strips, gates, poly contacts, li1 pads, met1 landings and lanes) and the cells |
 | `src/afslice/tools/` | one wrapper per tool (Magic, netgen, KLayout DRC, ngspice), each returning a result; the core budget every tool run holds and what each run costs (`make bench-ci`'s ledger) |
 | `src/afslice/views/` | LEF writer (pins, OBS, antenna areas from the connectivity in `nets.py`), the cells' logic from their Verilog models (`logic.py`), Liberty characterisation (`char.py`, own ngspice benches) and files (`liberty.py`), the Verilog views' delays (`verilog.py`) |
-| `src/afslice/bench/`, `qa/` | the paper's bench for any number of inputs (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`) |
+| `src/afslice/bench/`, `qa/` | the paper's bench for any number of inputs (several DUT copies per ngspice run), kit-cell extraction, single-contact QA, met1 tracks left free, kit-copy XOR, fault injection, the characteriser against the kit's Liberty (`charvskit.py`), each rule's probe and which tool tests it (`coverage.py`) |
 | `src/afslice/sizing.py` | `afslice size`: the bench on the hand schematic over the cell's grid of widths (its `SIZING`), with estimated parasitics, corners checked, local refinement; the cell's alternative forms (its `FORMS`) compared first |
 | `studies/` | schematics of forms benched but not drawn (af_mux2_1's complementary stage) |
 | `views/{lef,lib,spice,verilog}` | the library's views, one folder per view as the kit's `libs.ref` |
