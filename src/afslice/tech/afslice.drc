@@ -39,7 +39,8 @@ layers = { "diff" => diff, "tap" => tap, "nwell" => nwell, "poly" => poly, "lico
            "npc" => npc, "nsdm" => nsdm, "psdm" => psdm, "hvtp" => hvtp, "mcon" => mcon }
 ($require || "").split(",").each do |name|
   layers[name] or raise "afslice.drc: -rd require names an unknown layer #{name}"
-  layers[name].is_empty? and raise "afslice.drc: #{$input} cell #{$top_cell} has no #{name}: nothing to check"
+  # the cause before the path: the wrapper's one-line error keeps the first 200 characters
+  layers[name].is_empty? and raise "afslice.drc: cell #{$top_cell} has no #{name}: nothing to check (#{$input})"
 end
 
 difftap   = diff.or(tap)
