@@ -20,9 +20,19 @@ Each figure below is from a section of this file, made by the command it names.
 | after: `python -m afslice.qa.cicost --cpus 0,1 -- env HOME=$(mktemp -d) bash ../shared/tools/clean-ci`, 6e39925, the machine otherwise idle | 2 | 3134 s (52 min) | 5846 | 1828 passed |
 | after: the same with `--cpus 0-7`, 52b1cd4 | 8 | 942 s (16 min) | 6010 | 1828 passed |
 | after: the same with `--cpus 0-7`, cbefaf5 (the 8-core section below; the same work, the machine's cores about 15 % slower per test this time) | 8 | 1101 s (18 min) | 6996 | 1828 passed |
+| the own deck added (issue 33): the same with `--cpus 0-7`, 42c23bf, on a machine about 1.8x slower per core-second (the section '8 cores, 42c23bf' below) | 8 | 2004 s (33 min) | 13458 | 1892 passed |
 
-Targets (issue: CI on its cores): at most 20 minutes on 8 cores and 60 on 2, met by every
-clean-ci run. The before runs are the old suite in a clone, without the clone's venv
+Targets (issue: CI on its cores): at most 20 minutes on 8 cores and 60 on 2. The runs to
+cbefaf5 met both. The 42c23bf run missed the 8-core one (UNMET.md), and the cause is the
+machine, not the suite's added work. The test files that the own deck did not touch took
+1.68 to 1.87 times their cbefaf5 core-seconds (test_liberty 1,997 to 3,702; test_e2e
+1,393 to 2,340; test_lib_independent 1,033 to 1,897; test_charvskit 371 to 678;
+test_cmp42_independent 483 to 902): 1.80x taken together. What the own deck adds (test_rules
+343 core-s; test_signoff, test_drawing and test_drc_limits together about 380 more than
+1.80 times their cbefaf5 core-s) is about 720 core-s on that machine, about 400 at
+cbefaf5's speed: about 5 % of the suite. At the speed of the 2-core run below, that
+projects its 3,134 s to about 3,350 s, within the 60 minutes. No 2-core run was made on
+the slow machine. The before runs are the old suite in a clone, without the clone's venv
 being made (about a minute): they were not clean-ci runs, and the session that filed the
 work measured the old code's clean-ci at 5,067 s (5772a39, idle) and 7,032 s (6087cc5, other
 cores busy) on 2 cores, CI's own at 3,302 and 3,864 s on 8.
@@ -514,3 +524,167 @@ What a cell and a block add (core-seconds of this run by owner: a test whose id 
 | the rest (every cell at once, the kit's, the tools') | 921 |
 
 An added single-height cell: about 170 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 3081; an added block about 699. The release (13 single-height and 2 double-height cells, 4 blocks): 12085 core-s, at this run's use of its 2 cores (93%) about 108 minutes.
+
+## 8 cores, 42c23bf: the own deck (issue 33), a slower machine
+
+### 8 cores (0-7), commit 42c23bf, 2026-12-19
+
+`env HOME=/tmp/tmp.W1dwPrMu6w bash ../shared/tools/clean-ci`: exit 0, 2004 s wall, 13458 core-s (6.72 cores busy on average); the machine's other load 0.02 cores on average over the run (8 cores, /proc/stat).
+
+| test file | tests | wall s (sum of phases) | core-s |
+|---|---|---|---|
+| tests/test_liberty.py | 56 | 1829 | 3702 |
+| tests/test_e2e.py | 80 | 2684 | 2340 |
+| tests/test_lib_independent.py | 113 | 1037 | 1897 |
+| tests/test_cmp42_independent.py | 26 | 812 | 902 |
+| tests/test_signoff.py | 82 | 431 | 791 |
+| tests/test_charvskit.py | 132 | 1227 | 678 |
+| tests/test_abut.py | 28 | 869 | 610 |
+| tests/test_block.py | 37 | 2057 | 525 |
+| tests/test_rules.py | 59 | 305 | 343 |
+| tests/test_chain.py | 33 | 389 | 337 |
+| tests/test_drawing.py | 160 | 372 | 332 |
+| tests/test_sizing.py | 28 | 101 | 164 |
+| tests/test_independent.py | 74 | 175 | 113 |
+| tests/test_drc_limits.py | 23 | 137 | 106 |
+| tests/test_faults.py | 7 | 323 | 59 |
+| tests/test_circuit.py | 36 | 154 | 37 |
+| tests/test_references.py | 21 | 50 | 37 |
+| tests/test_bench.py | 43 | 124 | 35 |
+| tests/test_kit_names.py | 13 | 83 | 34 |
+| tests/test_store.py | 13 | 21 | 25 |
+| tests/test_spec.py | 65 | 24 | 21 |
+| tests/test_budget.py | 10 | 26 | 20 |
+| tests/test_lef.py | 65 | 63 | 19 |
+| tests/test_swing.py | 455 | 14 | 9 |
+| tests/test_logic.py | 57 | 7 | 8 |
+| tests/test_lvs_limits.py | 54 | 113 | 6 |
+| tests/test_qa.py | 15 | 2 | 2 |
+| tests/test_tracks.py | 45 | 1 | 0 |
+| tests/test_gates_doc.py | 2 | 0 | 0 |
+| tests/test_ngspice.py | 5 | 25 | 0 |
+| tests/test_tech.py | 14 | 0 | 0 |
+| tests/test_targets.py | 10 | 0 | 0 |
+| tests/test_mission.py | 20 | 0 | 0 |
+| tests/test_cicost.py | 9 | 0 | 0 |
+
+The 15 costliest test phases (a session fixture is paid in the setup of the first test on its worker that asks for it):
+
+| test | phase | wall s | core-s |
+|---|---|---|---|
+| tests/test_liberty.py::test_full_regeneration_matches | call | 1540 | 3458 |
+| tests/test_lib_independent.py::test_every_cell_benched_or_not_in_the_liberty_yet | setup | 847 | 1782 |
+| tests/test_e2e.py::test_sta_predicts_the_extracted_block | setup | 1291 | 1344 |
+| tests/test_charvskit.py::test_kit_cells_same_arcs_senses_conventions_and_timing | setup | 1187 | 639 |
+| tests/test_e2e.py::test_the_cone_gives_the_whole_blocks_path_delay[0] | setup | 269 | 588 |
+| tests/test_signoff.py::test_extracted_cell_works_at_every_datasheet_corner[af_cmp42_1] | call | 273 | 541 |
+| tests/test_cmp42_independent.py::test_worst_arcs[tt] | setup | 717 | 511 |
+| tests/test_e2e.py::test_a_deck_written_apart_gives_the_same_path_delay_and_energy | call | 372 | 401 |
+| tests/test_cmp42_independent.py::test_the_sizings_chosen_point_on_its_ranking_walk | call | 71 | 366 |
+| tests/test_block.py::test_block_signs_off[cmp42r] | call | 705 | 331 |
+| tests/test_abut.py::test_clean_beside_every_kit_cell[af_cmp42_1] | call | 306 | 327 |
+| tests/test_sizing.py::test_point_failing_one_corner_is_never_ranked | setup | 101 | 164 |
+| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[apart] | call | 48 | 160 |
+| tests/test_chain.py::test_broken_slice_join_fails_lvs_and_sim[cut] | call | 44 | 145 |
+| tests/test_drc_limits.py::test_at_the_minimum_every_check_passes | setup | 136 | 105 |
+
+Expensive steps (each artefact the store built, and the steps recorded where they run; a step made on two workers shows twice in the count):
+
+| step | made | wall s | core-s |
+|---|---|---|---|
+| independent Liberty bench af_cmp42_1 | 157 | 1677 | 1677 |
+| char af_cmp42_1-ff | 8 | 1907 | 1073 |
+| e2e cmp16 | 1 | 590 | 1058 |
+| char af_cmp42_1-ss | 8 | 2130 | 1022 |
+| char af_cmp42_1-tt | 8 | 4252 | 1021 |
+| block cmp42r | 1 | 704 | 330 |
+| chain-sim af_cmp42_1 | 2 | 347 | 311 |
+| char sky130_fd_sc_hd__fa_1-tt | 16 | 2137 | 303 |
+| block cmp16 | 1 | 700 | 284 |
+| block cmp42r flow | 1 | 216 | 212 |
+| block cmp16 flow | 1 | 153 | 186 |
+| char sky130_fd_sc_hd__xor3_1-tt | 8 | 1112 | 138 |
+| kit-neighbour deck af_cmp42_1 | 1 | 169 | 137 |
+| e2e-whole cmp16-row0 | 1 | 121 | 104 |
+| e2e-whole cmp16-row2 | 1 | 123 | 103 |
+| e2e-whole cmp16-row4 | 1 | 105 | 97 |
+| e2e-whole cmp16-row3 | 1 | 118 | 96 |
+| block cmp42r merged-GDS sign-off | 1 | 270 | 96 |
+| kit-neighbour deck af_xnx2_1 | 2 | 165 | 96 |
+| e2e-whole cmp16-row5 | 1 | 103 | 96 |
+| e2e-whole cmp16-row1 | 1 | 97 | 92 |
+| block cmp16 merged-GDS sign-off | 1 | 323 | 76 |
+| char sky130_fd_sc_hd__maj3_1-tt | 8 | 312 | 64 |
+| char af_xnx2_1-ss | 16 | 430 | 61 |
+| char sky130_fd_sc_hd__mux2_1-tt | 8 | 511 | 61 |
+| independent Liberty bench af_mux2_1 | 33 | 59 | 59 |
+| sim af_cmp42_1-ss-001 | 1 | 90 | 59 |
+| sim af_cmp42_1-ss-002 | 1 | 67 | 59 |
+| char af_xnx2_1-ff | 16 | 396 | 57 |
+| char af_xnx2_1-tt | 16 | 929 | 56 |
+| sim af_cmp42_1-ss-000 | 1 | 87 | 56 |
+| independent Liberty bench af_xnx2_1 | 27 | 55 | 55 |
+| char af_mux2_1-ss | 8 | 863 | 54 |
+| char af_mux2_1-tt | 8 | 936 | 52 |
+| char af_mux2_1-ff | 8 | 413 | 52 |
+| kit-neighbour deck af_mux2_1 | 1 | 66 | 46 |
+| sim af_cmp42_1-fs-000 | 1 | 213 | 34 |
+| sim af_cmp42_1-fs-001 | 1 | 204 | 32 |
+| sim af_cmp42_1-fs-002 | 1 | 184 | 31 |
+| sim af_cmp42_1-sf-001 | 1 | 115 | 31 |
+| sim af_cmp42_1-ff-000 | 1 | 32 | 31 |
+| sim af_cmp42_1-tt-001 | 1 | 39 | 31 |
+| sim af_cmp42_1-ff-002 | 1 | 87 | 30 |
+| sim af_cmp42_1-tt-000 | 1 | 31 | 30 |
+| char sky130_fd_sc_hd__xor2_1-tt | 8 | 1381 | 30 |
+| sim af_cmp42_1-sf-002 | 1 | 177 | 30 |
+| sim af_cmp42_1-ff-001 | 1 | 36 | 30 |
+| sim af_cmp42_1-tt-002 | 1 | 31 | 30 |
+| char sky130_fd_sc_hd__xnor2_1-tt | 8 | 473 | 29 |
+| sim af_cmp42_1-sf-000 | 1 | 85 | 27 |
+| refs af_cmp42_1 | 1 | 252 | 13 |
+| sim af_mux2_1-ff-000 | 1 | 21 | 12 |
+| sim af_mux2_1-fs-000 | 1 | 21 | 10 |
+| sim af_mux2_1-sf-000 | 1 | 20 | 10 |
+| sim af_mux2_1-tt-000 | 1 | 18 | 10 |
+| sim af_mux2_1-ss-000 | 1 | 17 | 9 |
+| sim af_xnx2_1-sf-000 | 1 | 7 | 3 |
+| sim af_xnx2_1-ff-000 | 1 | 7 | 3 |
+| sim af_xnx2_1-fs-000 | 1 | 6 | 3 |
+| sim af_xnx2_1-ss-000 | 1 | 6 | 3 |
+| sim af_xnx2_1-tt-000 | 1 | 6 | 2 |
+| ext af_xnx2_1 | 2 | 4 | 2 |
+| kit-pex sky130_fd_sc_hd__fa_1 | 1 | 80 | 1 |
+| pex af_cmp42_1 | 1 | 1 | 1 |
+| kit-pex sky130_fd_sc_hd__xor3_1 | 1 | 104 | 1 |
+| kit-pex sky130_fd_sc_hd__inv_1 | 1 | 160 | 1 |
+| kit-pex sky130_fd_sc_hd__mux2_1 | 1 | 37 | 1 |
+| kit-pex sky130_fd_sc_hd__buf_1 | 1 | 51 | 1 |
+| kit-pex sky130_fd_sc_hd__mux2i_1 | 1 | 55 | 1 |
+| pex af_xnx2_1 | 1 | 32 | 1 |
+| ext af_mux2_1 | 1 | 2 | 1 |
+| kit-pex sky130_fd_sc_hd__xor2_1 | 1 | 182 | 1 |
+| kit-pex sky130_fd_sc_hd__xnor2_1 | 1 | 50 | 1 |
+| pex af_mux2_1 | 1 | 1 | 1 |
+| kit-pex sky130_fd_sc_hd__maj3_1 | 1 | 49 | 1 |
+| ext af_cmp42_1 | 1 | 4 | 1 |
+| gds af_cmp42_1 | 1 | 0 | 0 |
+| gds af_xnx2_1 | 3 | 0 | 0 |
+| gds af_mux2_1 | 1 | 0 | 0 |
+| pair af_cmp42_1 | 2 | 0 | 0 |
+| k x | 17 | 0 | 0 |
+| k together | 1 | 1 | 0 |
+| k2 y | 1 | 0 | 0 |
+
+What a cell and a block add (core-seconds of this run by owner: a test whose id names one cell or block alone is its own, and a store step named after one, run inside a test of every cell, is moved to it):
+
+| owner | core-s |
+|---|---|
+| af_xnx2_1 | 431 |
+| af_mux2_1 | 395 |
+| af_cmp42_1 | 7012 |
+| block cmp16 | 2386 |
+| block cmp42r | 365 |
+| the rest (every cell at once, the kit's, the tools') | 2565 |
+
+An added single-height cell: about 413 core-s (the mean of af_xnx2_1, af_mux2_1); a double-height one about 7012; an added block about 1376. The release (13 single-height and 2 double-height cells, 4 blocks): 27458 core-s, at this run's use of its 8 cores (84%) about 68 minutes.
