@@ -283,8 +283,12 @@ def planted_checks(monkeypatch, tmp_path, errors):
     monkeypatch.setattr(store, "paths", lambda cell: {"build": tmp_path})
     monkeypatch.setattr(so, "arrangements", lambda gds, cell, out: (
         tmp_path / f"{cell}_tapped.gds", tmp_path / f"{cell}_array.gds"))
-    monkeypatch.setattr(so, "kit_only", lambda gds, cell, out: (
-        tmp_path / "kit" / f"{cell}_tapped.gds", tmp_path / "kit" / f"{cell}_array.gds"))
+    kit = [tmp_path / "kit" / f"{CELL}_{kind}.gds" for kind in ("tapped", "array")]
+    kit[0].parent.mkdir()
+    for k in kit:
+        k.write_text(k.stem)        # read only for its bytes, the key of the kit cells' run
+    monkeypatch.setattr(so, "kit_only", lambda gds, cell, out: tuple(kit))
+    monkeypatch.setattr(so, "_KIT_ALONE", {})     # planted results stay in this test
 
     def fake(tool):
         def run(gds, top, rundir, require=None):

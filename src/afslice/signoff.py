@@ -68,9 +68,7 @@ def _drc_parts(cell, gds, folder=None):
         kind = arr.stem.rsplit("_", 1)[1]
         r = run(arr, arr.stem, b / f"drc_{tool}_{kind}")
         if tool == "afslice":
-            alone = klayout_drc.own(kit[kind], arr.stem, b / f"drc_{tool}_{kind}_kit_only",
-                                    require=())
-            r = own_faults(r, alone)
+            r = own_faults(r, _kit_alone(kit[kind], b / f"drc_{tool}_{kind}_kit_only", own=True))
         return [Check(f"drc.{tool}.{kind}", r.clean, f"{r.count} errors{_worst(r.by_rule)}")]
     return [functools.partial(one, tool, run, arr)
             for tool, run in (("magic", magic.drc), ("klayout", klayout_drc.drc),
@@ -113,7 +111,7 @@ def _abut_parts(cell, gds):
     def one():
         with measured("step", f"kit-neighbour deck {cell}"):
             r = klayout_drc.drc(beside, beside.stem, b / "drc_klayout_kit", klayout_drc.DECK_THREADS)
-        new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone"))
+        new = kit_faults(r.by_rule, _kit_alone(alone, b / "drc_klayout_kit_alone").by_rule)
         return [Check("abut.kit", not new, f"{sum(new.values())} errors beside the kit's cells"
                       + _worst(new))]
     return [one] + chain.signoff_parts(cell, gds, Check)
@@ -122,13 +120,16 @@ def _abut_parts(cell, gds):
 _KIT_ALONE = {}
 
 
-def _kit_alone(gds, rundir):
-    """{rule: count} of the kit cells alone: the same file for every cell (its bytes the
-    key), so the deck runs on it once a process."""
+def _kit_alone(gds, rundir, own=False):
+    """The kit's deck's result on the kit cells alone (OWN: the own deck's, no layer
+    required of them): the same file for every call on a cell of the same name and
+    boundary (its bytes the key), so each deck runs on it once a process."""
     import hashlib
-    key = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+    key = (own, hashlib.sha256(Path(gds).read_bytes()).hexdigest())
     if key not in _KIT_ALONE:
-        _KIT_ALONE[key] = klayout_drc.drc(gds, Path(gds).stem, rundir, klayout_drc.DECK_THREADS).by_rule
+        top = Path(gds).stem
+        _KIT_ALONE[key] = (klayout_drc.own(gds, top, rundir, require=()) if own else
+                           klayout_drc.drc(gds, top, rundir, klayout_drc.DECK_THREADS))
     return _KIT_ALONE[key]
 
 
