@@ -229,12 +229,6 @@ def _(d, ref):
     return [c, li_over(c)] + ndiff(*encl_left(c, L.DIFF, d, 0.1)[1])
 
 
-@probe("diff_encl_licon_2side", what="above and below the licon, its sides one step under")
-def _(d, ref):
-    c = cut(L.LICON1, 0, 0)
-    return [c, li_over(c)] + ndiff(*two_side(c, L.DIFF, r3(ref - GRID), d)[1])
-
-
 @probe("poly_encl_licon", what="on the licon's left side")
 def _(d, ref):
     c = cut(L.LICON1, 0, 0)
@@ -294,12 +288,6 @@ def _(d, ref):
     return [box(L.MET1, 0, 0, 0.2, d)]
 
 
-@probe("tap_encl_licon_2side", what="above and below a p tap's licon, its sides one step under")
-def _(d, ref):
-    c = cut(L.LICON1, 0, 0)
-    return [c, li_over(c)] + ptap(*two_side(c, L.TAP, r3(ref - GRID), d)[1])
-
-
 @probe("nwell_encl_ntap", what="on the tap's left side")
 def _(d, ref):
     t = box(L.TAP, 0, 0, 0.6, 0.6)
@@ -353,6 +341,15 @@ def _cut_space(cut_layer, below, above):
     return draw
 
 
+def _licon_2side(island):
+    """A licon in an ISLAND (ndiff or ptap) D above and below it, its sides one step under
+    the rule."""
+    def draw(d, ref):
+        c = cut(L.LICON1, 0, 0)
+        return [c, li_over(c)] + island(*two_side(c, L.DIFF, r3(ref - GRID), d)[1])
+    return draw
+
+
 def _encl(cut_layer, outer, other, two=False):
     """OUTER round a cut of CUT_LAYER: D on its left side (TWO: above and below it, its sides
     one step under the rule), OTHER 0.12 round it on every side."""
@@ -363,6 +360,10 @@ def _encl(cut_layer, outer, other, two=False):
     return draw
 
 
+probe("diff_encl_licon_2side", what="above and below the licon, its sides one step under")(
+    _licon_2side(ndiff))
+probe("tap_encl_licon_2side", what="above and below a p tap's licon, its sides one step under")(
+    _licon_2side(ptap))
 for _key, _layer in (("npc_width", L.NPC), ("li_width", L.LI1), ("m1_width", L.MET1),
                      ("m2_width", L.MET2)):
     probe(_key)(_width(_layer))
@@ -584,11 +585,16 @@ def markdown(cov):
                          + " | ".join(_cell(cov.names(t, k, s), t) for t, _ in TOOLS) + " |")
     lines += [
         "",
-        "## The kit deck's rules that fired, in its own words",
+        "## The kit deck's rules that fired, as its report describes them",
         "",
-        "The condition under which the deck checks a rule is in its words: 'in periphery' is",
-        "outside areaid.core (81/2), which no cell carries, so on a cell it always applies.",
+        "Each line quotes the description the deck's report gives the rule's category, as",
+        "written in sky130A_mr.drc (its advice included). The condition under which the deck",
+        "checks a rule is in it: 'in periphery' is outside areaid.core (81/2), which no cell",
+        "carries, so on a cell it always applies.",
         "",
     ]
-    lines += [f"- `{n}`: {cov.words.get(n, '(no description)')}" for n in deck_seen]
+    missing = [n for n in deck_seen if n not in cov.words]
+    if missing:
+        raise ToolError(f"the kit deck's report describes no category {', '.join(missing)}")
+    lines += [f'- `{n}`: "{cov.words[n]}"' for n in deck_seen]
     return "\n".join(lines) + "\n"

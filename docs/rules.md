@@ -82,42 +82,44 @@ Magic and the kit's deck together test 45 of them on every side; the own deck is
 | psd.5b | implant enclosure of tap (psdm on the tap's left side) | 0.125 | 0.13 | under | - | - | `psd.5b` |
 | psd.7 | implant to a diff or tap of the opposite implant (nsdm to a p tap, psdm and nsdm abutting) | 0.13 | 0.14 | under | - | - | `psd.7` |
 
-## The kit deck's rules that fired, in its own words
+## The kit deck's rules that fired, as its report describes them
 
-The condition under which the deck checks a rule is in its words: 'in periphery' is
-outside areaid.core (81/2), which no cell carries, so on a cell it always applies.
+Each line quotes the description the deck's report gives the rule's category, as
+written in sky130A_mr.drc (its advice included). The condition under which the deck
+checks a rule is in it: 'in periphery' is outside areaid.core (81/2), which no cell
+carries, so on a cell it always applies.
 
-- `791_m1.4`: 791_m1.4 : min. m1 enclosure of mcon : 0.03um
-- `ct.1_a`: ct.1_a : minimum width of mcon : 0.17um
-- `ct.1_b`: ct.1_b : maximum length of mcon : 0.17um
-- `ct.2`: ct.2 : min. mcon spacing : 0.19um
-- `ct.4`: ct.4 : mcon should covered by li
-- `difftap.1_a`: difftap.1_a : min. diff width in periphery : 0.15um
-- `difftap.3`: difftap.3 : min. difftap spacing : 0.27um
-- `hvtp.1`: hvtp.1 : min. hvtp width : 0.38um
-- `li.1`: li.1 : min. li width outside or crossing areaid:ce : 0.17um
-- `li.3`: li.3 : min. li spacing outside or crossing areaid:ce : 0.17um
-- `li.5`: li.5 : min. li enclosure of licon of 2 adjacent edges : 0.08um
-- `li.6`: li.6 : min. li area : 0.0561um²
-- `licon.2`: licon.2: min. licon spacing in periphery : 0.17um
-- `licon.3`: licon.3: min. licon width : 0.17um
-- `licon.4`: licon.4:  min. licon on diff spacing to npc in periphery : 0.09um
-- `m1.1`: m1.1 : min. m1 width : 0.14um
-- `m1.2`: m1.2 : min. m1 spacing : 0.14um
-- `m1.5`: m1.5 : min. m1 enclosure of mcon of 2 adjacent edges : 0.06um
-- `m1.6`: m1.6 : min. m1 area : 0.083um²
-- `m2.1`: m2.1 : min. m2 width : 0.14um
-- `m2.2`: m2.2 : min. m2 spacing : 0.14um
-- `m2.4`: m2.4 : min. m2 enclosure of via : 0.055um
-- `m2.5`: m2.5 : min. m2 enclosure of via of 2 adjacent edges : 0.085um
-- `npc.1`: npc.1 : min. npc width : 0.27um
-- `npc.2`: npc.2 : min. npc spacing, should be manually merged if less than : 0.27um
-- `nsdm.1`: nsdm.1 : min. nsdm spacing in periphery : 0.38um
-- `nwell.1`: nwell.1 : min. nwell width : 0.84um
-- `poly.1a`: poly.1a : min. poly width : 0.15um
-- `poly.2`: poly.2 : min. poly spacing : 0.21um
-- `via.1a_a`: via.1a_a : min. width of via outside of moduleCut : 0.15um
-- `via.1a_b`: via.1a_b : maximum length of via : 0.15um
-- `via.2`: via.2 : min. via spacing : 0.17um
-- `via.4a`: via.4a : min. m1 enclosure of 0.15um via : 0.055um
-- `via.5a`: via.5a : min. m1 enclosure of 0.15um via of 2 adjacent edges : 0.085um
+- `791_m1.4`: "791_m1.4 : min. m1 enclosure of mcon : 0.03um"
+- `ct.1_a`: "ct.1_a : minimum width of mcon : 0.17um"
+- `ct.1_b`: "ct.1_b : maximum length of mcon : 0.17um"
+- `ct.2`: "ct.2 : min. mcon spacing : 0.19um"
+- `ct.4`: "ct.4 : mcon should covered by li"
+- `difftap.1_a`: "difftap.1_a : min. diff width in periphery : 0.15um"
+- `difftap.3`: "difftap.3 : min. difftap spacing : 0.27um"
+- `hvtp.1`: "hvtp.1 : min. hvtp width : 0.38um"
+- `li.1`: "li.1 : min. li width outside or crossing areaid:ce : 0.17um"
+- `li.3`: "li.3 : min. li spacing outside or crossing areaid:ce : 0.17um"
+- `li.5`: "li.5 : min. li enclosure of licon of 2 adjacent edges : 0.08um"
+- `li.6`: "li.6 : min. li area : 0.0561um²"
+- `licon.2`: "licon.2: min. licon spacing in periphery : 0.17um"
+- `licon.3`: "licon.3: min. licon width : 0.17um"
+- `licon.4`: "licon.4:  min. licon on diff spacing to npc in periphery : 0.09um"
+- `m1.1`: "m1.1 : min. m1 width : 0.14um"
+- `m1.2`: "m1.2 : min. m1 spacing : 0.14um"
+- `m1.5`: "m1.5 : min. m1 enclosure of mcon of 2 adjacent edges : 0.06um"
+- `m1.6`: "m1.6 : min. m1 area : 0.083um²"
+- `m2.1`: "m2.1 : min. m2 width : 0.14um"
+- `m2.2`: "m2.2 : min. m2 spacing : 0.14um"
+- `m2.4`: "m2.4 : min. m2 enclosure of via : 0.055um"
+- `m2.5`: "m2.5 : min. m2 enclosure of via of 2 adjacent edges : 0.085um"
+- `npc.1`: "npc.1 : min. npc width : 0.27um"
+- `npc.2`: "npc.2 : min. npc spacing, should be manually merged if less than : 0.27um"
+- `nsdm.1`: "nsdm.1 : min. nsdm spacing in periphery : 0.38um"
+- `nwell.1`: "nwell.1 : min. nwell width : 0.84um"
+- `poly.1a`: "poly.1a : min. poly width : 0.15um"
+- `poly.2`: "poly.2 : min. poly spacing : 0.21um"
+- `via.1a_a`: "via.1a_a : min. width of via outside of moduleCut : 0.15um"
+- `via.1a_b`: "via.1a_b : maximum length of via : 0.15um"
+- `via.2`: "via.2 : min. via spacing : 0.17um"
+- `via.4a`: "via.4a : min. m1 enclosure of 0.15um via : 0.055um"
+- `via.5a`: "via.5a : min. m1 enclosure of 0.15um via of 2 adjacent edges : 0.085um"
