@@ -7,6 +7,7 @@ each applied to a copy), and on input it cannot check."""
 import json
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from afslice import ROOT
@@ -197,6 +198,37 @@ def test_each_campaign_fault_fails_the_own_deck_alone(drawn, tmp_path, case):
         assert not c.ok and f"({f['fails']}: " in c.figure and c.figure.count(":") == 1, c.figure
     assert all(c.ok for n, c in checks.items() if not n.startswith("drc.afslice")), \
         {n: c.figure for n, c in checks.items()}
+
+
+def _npc_enclosure(gds, cell, at):
+    """The npc enclosure (um, on the 5 nm grid) of the licon centred at AT, measured on the
+    shapes (the licon grown step by step until it leaves the merged npc); None when the
+    licon is not inside npc at all. Reads the layout, not any deck."""
+    from afslice.layout import load_cell, region
+    ly, c = load_cell(gds, cell)
+    npc = region(ly, c, L.NPC)
+    centre = db.DPoint(*at).to_itype(ly.dbu)
+    cut, = [p.bbox() for p in region(ly, c, L.LICON1).each() if p.bbox().center() == centre]
+    step = round(GRID / ly.dbu)
+    if not (db.Region(cut) - npc).is_empty():
+        return None
+    e = 0
+    while (db.Region(cut.enlarged(e + step, e + step)) - npc).is_empty():
+        e += step
+    return round(e * ly.dbu, 3)
+
+
+@pytest.mark.parametrize("case", [f for f in FAULTS if f.startswith("fault_npc")])
+def test_each_npc_fault_is_what_it_says_on_the_shapes(drawn, tmp_path, case):
+    """Measured on the layout, apart from every deck: the poly licon at the fault keeps
+    licon.15's 0.100 as drawn; moved, 0.095; deleted, no npc round it."""
+    f = json.loads((CASES / case).read_text())
+    x0, y0, x1, y1 = f["box"]
+    at = ((x0 + x1) / 2, (y0 + y1) / 2)
+    want = RULES["npc_encl_polylicon"].drawn
+    assert _npc_enclosure(drawn(f["cell"]), f["cell"], at) >= want
+    bad = _npc_enclosure(_apply(case, drawn(f["cell"]), tmp_path / "f.gds"), f["cell"], at)
+    assert bad == (round(want - GRID, 3) if f["edit"] == "move_shape" else None), bad
 
 
 def test_the_licon_fault_makes_one_cut_5_nm_long(drawn, tmp_path):

@@ -14,7 +14,7 @@ kit's 5 nm manufacturing grid (x.1b). Rule names are the kit's (its periphery ru
 |---|---|---|---|---|---|
 | Cell DRC (`signoff.check_drc`) | Magic drc(full), the kit's KLayout deck (feol, beol, offgrid on) and the project's own deck (`tech/afslice.drc`, the kit cells' own faults at the same place subtracted), each on the cell between two kit taps and in the abutment array (beside itself, mirrored, a flipped second row): six checks; each line gives the count and the three rules with the most errors, ties by name | 0 errors in each of the six | every cell as drawn, and at every WIDTH_MAX and its smallest widths; af_xnx2_1 with a li1 gap of exactly li.3 (0.170), a met1 lane narrowed to exactly m1.1 (0.140) and li1 0.170 apart across an abutment | li1 gap 0.165 and met1 width 0.135: every check fails, each tool naming li.3 and m1.1 (Magic: met1.1) in each arrangement; li1 0.165 apart only across the abutment: the array fails in both tools on li.3 alone while the cell between taps passes (the own deck, which tests neither rule, passes all three copies); one error planted in one of the six checks fails that check alone; a rule with the fewest errors but first by name is left out of the line, one with as many as the third listed by name | test_signoff.py::test_drc_zero_between_taps_and_in_array, test_drc_limits.py::test_the_damage_is_what_it_says, test_drc_limits.py::test_at_the_minimum_every_check_passes, test_drc_limits.py::test_one_step_under_fails_every_check_naming_the_rule, test_drc_limits.py::test_only_abutment_brings_it_too_near_the_array_fails, test_drc_limits.py::test_one_error_in_one_check_fails_that_check_alone, test_drc_limits.py::test_the_line_lists_the_rules_with_the_most_errors, test_drawing.py::test_drawn_clean_at_every_maximum, test_drawing.py::test_xnx_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_select_inverter_comes_away_whole, test_drawing.py::test_slice_drawn_clean_at_the_smallest_it_holds, test_drawing.py::test_mux_pa1_one_step_past_its_maximum_fails_the_own_deck |
 | Every rule tested on a cell (`qa/coverage.py`, docs/rules.md) | each rule of rules.csv as a probe (a small structure with the cell's markers) at its limit and one grid step past it (a size: under and over), all in one layout; Magic drc(full) and the kit's deck on the cases at the kit's minimum, the own deck on those at the drawn value; a tool tests a side when it reports on the case past the limit what it does not report on the case at it; the committed table against a fresh run | every side of every rule past its limit fails at least one tool; the table equal to the run | every probe at its limit; the own deck on every probe at the drawn value (0 errors) | each rule one step past on each side: docs/rules.md lists what each tool names (54 rules: Magic every side of 37, the kit's deck of 31, the own deck of 11; 9 tested by the own deck alone); npc.4 at 0.095, between the kit's 0.090 and the drawn 0.100: the own deck names it, the kit's deck not; an error outside every probe and a probe too large for its place are errors | test_rules.py::test_every_rule_of_the_table_has_a_probe, test_rules.py::test_the_committed_table_is_what_the_tools_find, test_rules.py::test_every_side_of_every_rule_past_its_limit_fails_a_tool, test_rules.py::test_the_own_deck_tests_exactly_its_rules, test_rules.py::test_each_tool_is_judged_against_its_own_limit, test_rules.py::test_an_error_outside_every_probe_is_an_error, test_rules.py::test_a_probe_too_large_for_its_place_is_refused |
-| Own deck (`tech/afslice.drc`, `tools/klayout_drc.own`, `signoff.own_faults`) | the table's rules no other tool tests on a cell, at the drawn value: licon.1 and ct.1 (every cut exactly 0.170 square, touching cuts merged), difftap.2 (channel width of each gate edge on its poly), hvtp.3, npc.4, licon.13, licon.15, licon.9 (each a separation or enclosure, euclidian, and the overlap or crossing kind), psd.5a, psd.5b (implant round each diff or tap; abutting nsdm and psdm together), psd.7 (each implant to the other's diff or tap); on the cell's arrangements, less the faults the kit cells alone carry at the same place by the same rule | 0 errors | every own rule's probe at the drawn value, all in one layout with one case past; each drawn cell between taps and in its array; af_mux2_1 with PA1 at its maximum 0.68 | each own rule's probe one step past on each side and of each kind (crossing the other shape's edge; psdm to an n tap; a pfet; a cut one step long; two cuts touching), the others at their limit: that rule alone, in that case alone; one licon of af_xnx2_1's 27 one step long: licon.1 once between taps and six times in the array, Magic and the kit's deck pass; the campaign's faults (`tests/cases/fault_*.json`: af_cmp42_1's npc 5 nm west of a poly licon, npc deleted round a poly contact of af_xnx2_1 and of af_mux2_1, a doubled licon of af_mux2_1 moved into one 0.170 x 0.175 cut): the own deck names licon.15 or licon.1 alone, Magic and the kit's deck pass; PA1 at 0.685: psd.5a; a layer the rules read missing from the cell (each of nine), a missing or garbled GDS, a rule value missing: one-line errors; a kit cell's fault one more, elsewhere or of another rule is the cell's, and in both orders | test_rules.py::test_one_item_past_its_limit_fails_alone_among_all_at_theirs, test_signoff.py::test_drc_zero_between_taps_and_in_array, test_rules.py::test_one_licon_of_a_cell_one_step_long_fails_it_alone, test_rules.py::test_the_fault_cases_are_the_campaigns_three, test_rules.py::test_each_campaign_fault_fails_the_own_deck_alone, test_rules.py::test_the_licon_fault_makes_one_cut_5_nm_long, test_rules.py::test_a_fault_that_no_longer_lands_is_an_error, test_rules.py::test_a_cell_without_a_layer_the_rules_read_is_an_error, test_rules.py::test_a_missing_or_garbled_gds_is_an_error, test_rules.py::test_a_rule_value_missing_is_an_error, test_rules.py::test_own_faults_are_the_arrangements_beyond_the_kit_cells, test_rules.py::test_own_faults_in_both_orders, test_drawing.py::test_mux_pa1_one_step_past_its_maximum_fails_the_own_deck |
+| Own deck (`tech/afslice.drc`, `tools/klayout_drc.own`, `signoff.own_faults`) | the table's rules no other tool tests on a cell, at the drawn value: licon.1 and ct.1 (every cut exactly 0.170 square, touching cuts merged), difftap.2 (channel width of each gate edge on its poly), hvtp.3, npc.4, licon.13, licon.15, licon.9 (each a separation or enclosure, euclidian, and the overlap or crossing kind), psd.5a, psd.5b (implant round each diff or tap; abutting nsdm and psdm together), psd.7 (each implant to the other's diff or tap); on the cell's arrangements, less the faults the kit cells alone carry at the same place by the same rule | 0 errors | every own rule's probe at the drawn value, all in one layout with one case past; each drawn cell between taps and in its array; af_mux2_1 with PA1 at its maximum 0.68 | each own rule's probe one step past on each side and of each kind (crossing the other shape's edge; psdm to an n tap; a pfet; a cut one step long; two cuts touching), the others at their limit: that rule alone, in that case alone; one licon of af_xnx2_1's 27 one step long: licon.1 once between taps and six times in the array, Magic and the kit's deck pass; the campaign's faults (`tests/cases/fault_*.json`: af_cmp42_1's npc 5 nm west of a poly licon, npc deleted round a poly contact of af_xnx2_1 and of af_mux2_1, a doubled licon of af_mux2_1 moved into one 0.170 x 0.175 cut; each measured on the shapes apart from any deck: npc enclosure 0.100 as drawn, 0.095 moved, none deleted; the cut 0.170 x 0.175): the own deck names licon.15 or licon.1 alone, Magic and the kit's deck pass; PA1 at 0.685: psd.5a; a layer the rules read missing from the cell (each of nine), a missing or garbled GDS, a rule value missing: one-line errors; a kit cell's fault one more, elsewhere or of another rule is the cell's, and in both orders | test_rules.py::test_one_item_past_its_limit_fails_alone_among_all_at_theirs, test_signoff.py::test_drc_zero_between_taps_and_in_array, test_rules.py::test_one_licon_of_a_cell_one_step_long_fails_it_alone, test_rules.py::test_the_fault_cases_are_the_campaigns_three, test_rules.py::test_each_campaign_fault_fails_the_own_deck_alone, test_rules.py::test_each_npc_fault_is_what_it_says_on_the_shapes, test_rules.py::test_the_licon_fault_makes_one_cut_5_nm_long, test_rules.py::test_a_fault_that_no_longer_lands_is_an_error, test_rules.py::test_a_cell_without_a_layer_the_rules_read_is_an_error, test_rules.py::test_a_missing_or_garbled_gds_is_an_error, test_rules.py::test_a_rule_value_missing_is_an_error, test_rules.py::test_own_faults_are_the_arrangements_beyond_the_kit_cells, test_rules.py::test_own_faults_in_both_orders, test_drawing.py::test_mux_pa1_one_step_past_its_maximum_fails_the_own_deck |
 | Beside every kit cell (`signoff.check_abut`, `arrange.kit_neighbours`) | the kit's KLayout deck on the cell abutted by every single-row kit cell on both sides, the cell as drawn and mirrored (each kit cell meeting each of its edges with each of its sides), flat; against the kit cells alone | no fault beyond 4 x the kit cells' own, per rule (a cell of several rows: each kit cell stacked in its rows, flipped in odd ones, alone as beside it; the four stacks counted from the placements) | every cell as drawn (0 new); a double-height stand-in beside kit cells with faults of their own (tapvgnd_1's m1.6 in both rows): 0 new | af_xnx2_1 with npc carried to its left edge above the kit's edge band (as it was once drawn): clean between taps and in its array, npc.2 here; the double-height stand-in with that npc in its top row or in its bottom row: npc.2; one fault more than the kit's own of a rule, or of a rule the kit has none of; a kit cell placed once more than the others is an error | test_abut.py::test_clean_beside_every_kit_cell, test_abut.py::test_double_height_beside_the_kit_subtracts_exactly_the_kits_own, test_abut.py::test_double_height_edge_npc_in_either_row_fails_beside_kit_cells, test_abut.py::test_kit_stacks_stand_in_every_row_and_are_counted, test_abut.py::test_an_uneven_kit_placement_is_an_error, test_abut.py::test_npc_at_the_edge_above_the_kit_band_fails_beside_kit_cells, test_abut.py::test_kit_faults_are_the_cells_beyond_the_kits_own, test_abut.py::test_every_kit_cell_of_one_row_is_a_neighbour, test_abut.py::test_the_kit_band_top_is_the_kits |
 | Abutment chain LVS (`chain.run_lvs`, the abut step's `abut.chain.lvs`) | for a cell whose module declares ABUT = (OUT, IN): two copies abutted (the second at the cell's width), flat, each copy's labels renamed PIN_0 / PIN_1, OUT_0 and IN_1 unlabelled (an internal net), the power and body labels on the first copy only (Magic joins unconnected shapes of one label by name, so the second copy's rails are named only through the metal that meets the first's); its Magic extraction against a pair schematic of two instances of the hand schematic's subcircuit, OUT of the first on IN of the second, by netgen (its verdict as the LVS verdict row's), the pair's (model, W, L) against twice the hand schematic's, and each supply rail of the second copy followed through metal alone (li1, mcon, met1, via, met2: no wells, substrate or join by name) to a label of its name on the first copy | netgen's match, the sizes equal exactly, every rail joined in metal | the stand-in pair (af_xnx2_1 mirrored, A carried to its left edge and X to its right at one height); af_cmp42_1's pair; a cell without ABUT gets no such check | the second copy one site (0.46) further, or 5 nm of the joining met1 cut at the boundary (`damage.break_cout_cin`), on the stand-in and on af_cmp42_1; the stand-in's VGND rail cut 5 nm at the boundary (netgen matches it if the second copy keeps its VGND label; the metal check names it either way); each of af_cmp42_1's three rails alone cut 5 nm at the boundary (netgen matches through its taps' wells; the metal check names that rail); a pair schematic joining XN instead of X; one device of the pair 0.005 wider (netgen matches it, the sizes name it); ABUT not an output and an input (naming the cell's module), a pin without a label or without met1 reaching its edge: one-line errors | test_chain.py::test_intact_stand_in_pair_passes_lvs_and_sim, test_chain.py::test_broken_stand_in_join_fails_lvs_and_sim, test_chain.py::test_the_cut_is_5_nm_of_the_joining_metal_at_the_boundary, test_chain.py::test_a_rail_that_does_not_meet_fails_lvs_only_named_once, test_chain.py::test_slice_rail_that_does_not_meet_fails_lvs, test_chain.py::test_lvs_against_a_pair_joined_elsewhere_fails, test_chain.py::test_pair_lvs_compares_sizes_exactly, test_chain.py::test_pair_ports_schematic_and_model, test_chain.py::test_the_stand_in_is_af_xnx2_1_with_stubs_at_its_edges, test_chain.py::test_slice_chain_checks_pass, test_chain.py::test_broken_slice_join_fails_lvs_and_sim, test_chain.py::test_a_cell_without_abut_gets_no_chain_checks, test_chain.py::test_abut_pins_must_be_an_output_and_an_input, test_chain.py::test_a_wrong_abut_names_the_cells_module, test_chain.py::test_a_pin_that_does_not_reach_its_edge_is_an_error, test_abut.py::test_clean_beside_every_kit_cell |
 | Abutment chain simulation (`chain.run_sim`, `chain.judge`, the abut step's `abut.chain.sim`) | the pair's extraction with parasitic C on the bench (kit buf_1 drivers and loads; no reference drivers; a 20 ps step) at tt with the cell's STATE_TIME, over the Gray-code walk of its inputs (every state once: 8 on the stand-in, 512 on af_cmp42_1 in ten runs, which stop once a run fails), against the pair's model (two instances of the cell's Verilog model, OUT_0 on IN_1, simulated in Icarus); per output per state: on the model's side of VDD/2, within the datasheet's swing margin of its rail either way, settled (no more than the margin between the sample a quarter state early and the settled one); every delay measured; every state sampled; the walk run to its end | the datasheet's swing margin (50 mV) | both intact pairs; each stand-in output high and low 1 mV inside the margin from its rail, above and below; an early sample exactly the margin away | each stand-in output, high and low, 1 mV past the margin above or below its rail, or 1 mV across VDD/2, every other sample as simulated: that one alone named; an early sample 1 mV further, up or down; one delay missing; one state missing; a stopped walk; on af_cmp42_1's 512 states each output, high and low, 1 mV across VDD/2 in one state alone; both broken joins on the stand-in and on af_cmp42_1. The pair model against the slice model's table applied twice in the test (COUT of the first on CIN of the second); the 512 states against an independent .op deck (each output's side and within 1 mV of its settled sample; the swing margin within 1 mV); the stand-in pair's runs (no reference drivers, 20 ps) against the cell bench's own (reference drivers, 5 ps): every sample within 0.1 mV | test_chain.py::test_intact_stand_in_pair_passes_lvs_and_sim, test_chain.py::test_one_output_one_state_past_the_margin_fails, test_chain.py::test_one_output_still_moving_fails, test_chain.py::test_a_missing_delay_a_missing_state_or_a_stopped_walk_fails, test_chain.py::test_broken_stand_in_join_fails_lvs_and_sim, test_chain.py::test_slice_chain_checks_pass, test_chain.py::test_slice_pair_one_output_wrong_in_one_state_of_512_fails, test_chain.py::test_broken_slice_join_fails_lvs_and_sim, test_chain.py::test_slice_pair_model_composes_the_slice_model, test_chain.py::test_gray_walk_visits_every_state_once_one_input_a_step, test_chain.py::test_slice_pair_states_against_an_independent_dc_deck, test_chain.py::test_the_pair_bench_runs_without_reference_drivers |
