@@ -31,8 +31,9 @@ test_cmp42_independent 483 to 902): 1.80x taken together. What the own deck adds
 343 core-s; test_signoff, test_drawing and test_drc_limits together about 380 more than
 1.80 times their cbefaf5 core-s) is about 720 core-s on that machine, about 400 at
 cbefaf5's speed: about 5 % of the suite. At the speed of the 2-core run below, that
-projects its 3,134 s to about 3,350 s, within the 60 minutes. No 2-core run was made on
-the slow machine. The before runs are the old suite in a clone, without the clone's venv
+projects its 3,134 s to about 3,350 s, within the 60 minutes. On the slow machine a 2-core
+clean-ci of e953af0 (`--cpus 0,1`) had run about 300 of the 1,892 tests, the costliest
+first, after 4,760 s, and was stopped there: past the 60 minutes, with no total. The before runs are the old suite in a clone, without the clone's venv
 being made (about a minute): they were not clean-ci runs, and the session that filed the
 work measured the old code's clean-ci at 5,067 s (5772a39, idle) and 7,032 s (6087cc5, other
 cores busy) on 2 cores, CI's own at 3,302 and 3,864 s on 8.
